@@ -1,0 +1,152 @@
+Design review of the deskew DLL plan
+====================================
+
+The plan was read by reviewers who had no part in it and who were given only
+the requirements and the plan. Each finding below came with a failing case that
+was worked by hand from the kit's data and arithmetic. The plan was then fixed.
+The table keeps, for each finding, the case, how much it matters, the fix, and
+the test or run that covers it. "To come" marks a test that is not built yet and
+stands on the pending list (``signoff/pending``).
+
+A second set of cases was found later by reading the plan and the
+specification (S1 to S5). They are entered below the first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The TDC decode assumed 16 steps a ring turn. With eight non-inverting
+       stages the gating NAND is needed to oscillate, so a turn is 17 steps,
+       and a 55-step interval at ff read 3 to 3.5 steps low. Snapshot latches
+       on ring nodes only would also make a ring step longer than a line step.
+     - blocks tdc_error and lock time
+     - Decode as P x count + phase with P and an offset held in a register.
+       Every line stage carries one snapshot latch as its tap load.
+     - tdc bench (row tdc_error, fitted P and offset printed); the same
+       decode in ``benches/measure.py`` and in ``rtl/``
+   * - R2
+     - A slow replica leaf edge against a sharp CKIN edge made refbuf and
+       fbbuf differ by 20 to 80 ps at ss, and a signed mean would hide a
+       large negative error.
+     - blocks phase_error
+     - Trunks shorten towards the leaf, CKIN is driven through a kit buffer,
+       refbuf's first stage is large and lightly loaded, and phase error is
+       printed as a magnitude.
+     - refbuf bench (project row, 8 ps), tree bench (leaf edge against
+       CKIN edge), loop bench (phase_error_ps as a magnitude, both edges
+       printed)
+   * - R3
+     - At a coarse and fine hand-off, fine latches clocked by cki passed the
+       new fine code to edges already in the line with the old coarse code,
+       moving one output edge by a whole coarse step.
+     - blocks jitter_pp in service
+     - Fine latches follow ckd. A one-bit tag written at cki and read at ckd
+       swaps in the new fine code for the first edge launched with the new
+       coarse code.
+     - line bench at 600 MHz with edges in flight (row jitter_handoff)
+   * - R4
+     - A loss count of 4 tripped inside the bench's own 6-step error, and a
+       binary search that could not move coarse ended in cal_error with the
+       codes held.
+     - blocks lock
+     - Loss count 8, tracking with hand-offs continues after a loss, and a
+       restart follows 16 more decisions outside the window. cal_error is
+       raised at start-up only.
+     - logic tests under Icarus (loss and relock, retune, calibration that
+       cannot succeed)
+   * - R5
+     - A phase step at CKIN reaches fb one line delay later and cancels
+       itself, so it gives no loop response to compare.
+     - blocks model_agreement
+     - The step is a fine code forced 3 steps off through the register port
+       and released.
+     - loop bench (forced offset and settle trajectory); the model comparison
+       is to come
+   * - R6
+     - The lock budget summed to 200 to 216 input cycles at ff.
+     - margin on lock_time_300
+     - One TDC pass snapshots two reference edges, and U defaults to 3 logic
+       cycles, giving 144 cycles.
+     - model rows lock_time_300 and lock_time_600 (to come)
+   * - R7
+     - The duty budget left out the systematic term, which with mismatch
+       gave 4.6 % at tt and 6 % at ss.
+     - fails duty at ss
+     - Systematic duty error held to 1 % at every corner, with the fine
+       section and the output buffer included.
+     - duty bench (rows duty with 20 samples, duty_corners)
+   * - R8
+     - A window of two fine steps at ff closed to 1.8 ps under PD flop
+       offsets, so the loop dithered and never saw an in-window decision.
+     - blocks lock under mismatch
+     - Offset difference of the window flops held to half a fine step.
+       Lock is also asserted on two alternating out-of-window decisions.
+     - pd bench; logic test with a PD offset
+   * - R9
+     - 250 to 280 cycles of about 2,800 PSP devices took 25 to 95 minutes,
+       and ten cycles started in lock showed no code movement.
+     - CI time
+     - About 150 cycles with preset codes and a timed slice at ss. The
+       fallback run starts 2 to 3 steps outside the window.
+     - CPU times recorded in ``doc/loop.md``
+   * - R10
+     - The CI sum was 150 CPU minutes, not 130.
+     - CI time
+     - Wall time is the build plus the slowest loop corner. Faults are aimed
+       at short benches.
+     - CI duration recorded at each landing
+   * - R11
+     - The kit latch's clock energy on 64 select latches would take 1.1 mW.
+     - power margin
+     - A custom select latch with about 1 fF of clock load.
+     - loop bench (power_mw at tt)
+   * - R12
+     - A range of 3.8 ns at ff needs a step of at least 59 ps.
+     - range margin
+     - The stage is sized for at least 60 ps at ff.
+     - line bench (row range)
+   * - S1
+     - At ff near 390 MHz a reference edge 10 ps after a ring turn ends can
+       snapshot the ripple counter before it has switched, reading 17
+       instead of 34 steps, so start-up ends in cal_error.
+     - blocks start-up at some frequencies
+     - See the TDC notes for the behaviour found and the fix, if any.
+     - tdc bench with a fine sweep across a count change (to come where
+       listed)
+   * - S2
+     - A healthy fine search that ends at code 16 was reported as a
+       calibration failure, about one start-up in eleven.
+     - blocks lock
+     - After the search the logic always enters tracking. cal_error is
+       raised only when the PD is still outside the window and coarse cannot
+       move further in the needed direction.
+     - logic test (search ending at fine 16)
+   * - S3
+     - A restart after loss of lock ran the TDC without returning the line
+       to minimum, so the reading was short by the code already in the line.
+     - blocks relock after a large frequency step
+     - Restart from RESET, which drains the line, resets the tag pointers
+       and sets minimum codes.
+     - logic test (relock from a high coarse code)
+   * - S4
+     - Measuring only one side of the dead window can pass a circuit whose
+       resting error on the other side misses 40 ps.
+     - hides a phase_error miss
+     - The loop bench enters the window once from each side and reports the
+       larger magnitude.
+     - loop bench (phase_error_ps)
+   * - S5
+     - Nothing constrained the routed logic's select outputs to arrive
+       inside one cki latch window, so a late bit could drop a stage and
+       slip the tag FIFO by one edge.
+     - hidden by d_cosim, which drives every bit together
+     - Output constraints on coarse_sel, fine_next and handoff against the
+       latch window, counting divider and clock-tree delay, at both STA
+       corners.
+     - flow script (to come)
