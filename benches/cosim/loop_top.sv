@@ -1,0 +1,207 @@
+// Loop testbench top for d_cosim: dll_ctrl plus the register sequence that the bench plays.
+`timescale 1ps/1ps
+
+module loop_top #(
+    parameter int MODE = 0,                // 0 start-up and code probes, 1 preset, lock, forced step
+    parameter int PRESET_COARSE = 0,
+    parameter int PRESET_FINE = 0,
+    parameter int STEP_FINE = -4,          // forced offset from the locked fine code
+    parameter int PROBE_HOLD = 3,          // logic cycles a probe is held
+    parameter int SETTLE_LIMIT = 40,       // logic cycles allowed to reach the window
+    parameter int WINDOW = 4,              // logic cycles measured (16 input cycles)
+    parameter int KRATIO = 11              // the logic's reset value of K
+) (
+    input  logic [26:0]  din,
+    output logic [103:96] dout_3,          // ivlng carries at most 32 bits a port
+    output logic [95:64]  dout_2,
+    output logic [63:32]  dout_1,
+    output logic [31:0]   dout_0
+);
+
+    // INPUTS
+    logic       clk_logic, pd_early, pd_late;
+    logic [3:0] tdc_count1, tdc_count2;
+    logic [7:0] tdc_phase1, tdc_phase2;
+    assign clk_logic  = din[0];
+    assign pd_early   = din[1];
+    assign pd_late    = din[2];
+    assign tdc_count1 = din[6:3];
+    assign tdc_count2 = din[10:7];
+    assign tdc_phase1 = din[18:11];
+    assign tdc_phase2 = din[26:19];
+
+    // CONTROLLER
+    logic        rst_n;
+    logic [2:0]  reg_addr;
+    logic [7:0]  reg_wdata, reg_rdata;
+    logic        reg_write;
+    logic [63:0] coarse_sel;
+    logic [15:0] fine_code, fine_next;
+    logic        handoff, tag_reset, tdc_arm, lock, lost, cal_error;
+
+    dll_ctrl controller (
+        .clk_logic, .rst_n, .pd_early, .pd_late,
+        .tdc_count1, .tdc_count2, .tdc_phase1, .tdc_phase2,
+        .tdc_arm, .coarse_sel, .fine_code, .fine_next, .handoff, .tag_reset,
+        .lock, .lost, .cal_error,
+        .reg_addr, .reg_wdata, .reg_write, .reg_rdata
+    );
+
+    // OUTPUTS
+    logic window, done;
+    logic [103:0] dout;
+    assign {dout_3, dout_2, dout_1, dout_0} = dout;
+    always_comb begin
+        dout[63:0]   = coarse_sel;
+        dout[79:64]  = fine_code;
+        dout[95:80]  = fine_next;
+        dout[96]     = handoff;
+        dout[97]     = tag_reset;
+        dout[98]     = tdc_arm;
+        dout[99]     = lock;
+        dout[100]    = lost;
+        dout[101]    = cal_error;
+        dout[102]    = window;
+        dout[103]    = done;
+    end
+
+    // CODE READ-BACK
+    localparam logic [2:0] CTRL = 3'd0, COARSE = 3'd2, FINE = 3'd3;
+    localparam logic [7:0] ENABLE = 8'h01, FORCE = 8'h09;
+
+    function automatic int coarse_index(input logic [63:0] sel);
+        coarse_index = -1;
+        for (int i = 0; i < 64; i++) if (sel[i]) coarse_index = i;
+    endfunction
+
+    function automatic int fine_count(input logic [15:0] code);
+        fine_count = 0;
+        for (int i = 0; i < 16; i++) fine_count += code[i];
+    endfunction
+
+    always @(posedge clk_logic)
+        $display("CODE %0d coarse=%0d fine=%0d lock=%0d early=%0d late=%0d handoff=%0d cal_error=%0d",
+                 $time, coarse_index(coarse_sel), fine_count(fine_code), lock, pd_early, pd_late,
+                 handoff, cal_error);
+
+    // REGISTER SEQUENCE
+    task automatic cycles(input int count);
+        repeat (count) @(posedge clk_logic);
+        #100;
+    endtask
+
+    task automatic write(input logic [2:0] address, input int value);
+        reg_addr = address;
+        reg_wdata = value[7:0];
+        reg_write = 1'b1;
+        cycles(1);
+        reg_write = 1'b0;
+    endtask
+
+    task automatic mark(input string name);
+        $display("MARK %0d %s", $time, name);
+    endtask
+
+    task automatic finish_run;
+        mark("done");
+        done = 1'b1;
+        forever cycles(1);
+    endtask
+
+    task automatic probe(input int coarse, input int fine);
+        write(COARSE, coarse < 0 ? 0 : coarse);
+        write(FINE, fine);
+        write(CTRL, FORCE);
+        $display("PROBE %0d coarse=%0d fine=%0d", $time, coarse < 0 ? 0 : coarse, fine);
+        cycles(PROBE_HOLD);
+        mark("probe_end");
+    endtask
+
+    // The window is entered when lock is asserted and the retimed PD reports neither side.
+    task automatic settle(output bit reached);
+        int count;
+        count = 0;
+        while (!(lock && !pd_early && !pd_late) && count < SETTLE_LIMIT) begin
+            cycles(1);
+            count++;
+        end
+        reached = count < SETTLE_LIMIT;
+        mark(reached ? "settled" : "not_settled");
+    endtask
+
+    task automatic measure(input string name);
+        mark({name, "_start"});
+        window = 1'b1;
+        cycles(WINDOW);
+        window = 1'b0;
+        mark({name, "_end"});
+    endtask
+
+    int seed, locked_coarse, locked_fine, forced_fine, waited;
+    bit reached;
+
+    initial begin
+        rst_n = 1'b0;
+        reg_addr = '0;
+        reg_wdata = '0;
+        reg_write = 1'b0;
+        window = 1'b0;
+        done = 1'b0;
+        cycles(2);
+        rst_n = 1'b1;
+        mark("reset_released");
+
+        if (MODE == 0) begin
+            // start-up until the TDC seed is loaded
+            waited = 0;
+            while (coarse_index(coarse_sel) <= 0 && !cal_error && waited < 40) begin
+                cycles(1);
+                waited++;
+            end
+            seed = coarse_index(coarse_sel) + 1;
+            $display("SEED %0d %0d", $time, seed);
+            if (cal_error || waited >= 40) finish_run();
+
+            // open-loop probes around the seed
+            probe(seed - 1, 0);
+            probe(seed - 1, 16);
+            probe(seed, 0);
+            finish_run();
+        end
+
+        // preset outside the window, then release
+        write(COARSE, PRESET_COARSE);
+        write(FINE, PRESET_FINE);
+        write(CTRL, FORCE);
+        cycles(2);
+        write(CTRL, ENABLE);
+        mark("released_1");
+        settle(reached);
+        if (!reached) finish_run();
+        measure("window_1");
+
+        // forced step to the other side of the window
+        locked_coarse = coarse_index(coarse_sel);
+        locked_fine = fine_count(fine_code);
+        $display("LOCKED %0d coarse=%0d fine=%0d", $time, locked_coarse, locked_fine);
+        forced_fine = locked_fine + STEP_FINE;
+        if (forced_fine > 16) begin
+            forced_fine -= KRATIO;
+            locked_coarse++;
+        end else if (forced_fine < 0) begin
+            forced_fine += KRATIO;
+            locked_coarse--;
+        end
+        write(COARSE, locked_coarse);
+        write(FINE, forced_fine);
+        write(CTRL, FORCE);
+        cycles(2);
+        write(CTRL, ENABLE);
+        mark("released_2");
+        settle(reached);
+        if (!reached) finish_run();
+        measure("window_2");
+        finish_run();
+    end
+
+endmodule

@@ -1,0 +1,117 @@
+// Host register block of the deskew controller.
+`timescale 1ps/1ps
+
+module dll_regs (
+    input  logic        clk,
+    input  logic        rst_n,         // raw pin reset
+    input  logic        rst_sync_n,
+
+    // HOST PORT
+    input  logic [2:0]  addr,
+    input  logic [7:0]  wdata,
+    input  logic        write,
+    output logic [7:0]  rdata,
+
+    // STATUS
+    input  logic        lock,
+    input  logic        lost,
+    input  logic        cal_error,
+    input  logic        busy,          // hand-off in progress
+    input  logic [2:0]  state,
+    input  logic [5:0]  coarse,
+    input  logic [4:0]  fine,
+    input  logic [7:0]  reading1,
+    input  logic [7:0]  reading2,
+
+    // CONTROL
+    output logic        enable,
+    output logic        restart,
+    output logic        hold,
+    output logic        force_codes,
+    output logic [5:0]  force_coarse,
+    output logic [4:0]  force_fine,
+    output logic [3:0]  update_interval,
+    output logic [3:0]  loss_count,
+    output logic [4:0]  kratio,
+    output logic [4:0]  tdc_turn,
+    output logic signed [2:0] tdc_offset,
+    output logic [5:0]  min_start
+);
+
+    // ADDRESS MAP
+    localparam logic [2:0] A_CTRL   = 3'd0;
+    localparam logic [2:0] A_STATUS = 3'd1;
+    localparam logic [2:0] A_COARSE = 3'd2;
+    localparam logic [2:0] A_FINE   = 3'd3;
+    localparam logic [2:0] A_UPDATE = 3'd4;
+    localparam logic [2:0] A_KRATIO = 3'd5;
+    localparam logic [2:0] A_TDC    = 3'd6;
+    localparam logic [2:0] A_TDCCFG = 3'd7;
+
+    logic       page;
+    logic [4:0] fine_written;
+
+    // WRITES
+    // These flops take the raw reset so that a write in the first cycles after release is kept.
+    // Each holds its value unless written, so the asynchronous release can't upset it.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            enable          <= 1'b1;
+            restart         <= 1'b0;
+            hold            <= 1'b0;
+            force_codes     <= 1'b0;
+            page            <= 1'b0;
+            force_coarse    <= 6'd0;
+            fine_written    <= 5'd0;
+            update_interval <= 4'd3;
+            loss_count      <= 4'd8;
+            kratio          <= 5'd11;
+            tdc_turn        <= 5'd17;
+            tdc_offset      <= 3'sd0;
+            min_start       <= 6'd12;
+        end else begin
+            restart <= 1'b0;
+            if (write) begin
+                case (addr)
+                    A_CTRL: begin
+                        enable      <= wdata[0];
+                        restart     <= wdata[1];
+                        hold        <= wdata[2];
+                        force_codes <= wdata[3];
+                        page        <= wdata[4];
+                    end
+                    A_COARSE: force_coarse <= wdata[5:0];
+                    A_FINE:   fine_written <= wdata[4:0];
+                    A_UPDATE: {loss_count, update_interval} <= wdata;
+                    A_KRATIO: kratio <= wdata[4:0];
+                    A_TDCCFG: begin
+                        if (page) min_start <= wdata[5:0];
+                        else      {tdc_offset, tdc_turn} <= wdata;
+                    end
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    assign force_fine = (fine_written > 5'd16) ? 5'd16 : fine_written;
+
+    // READS
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            rdata <= 8'd0;
+        end else begin
+            case (addr)
+                A_CTRL:   rdata <= {3'd0, page, force_codes, hold, restart, enable};
+                A_STATUS: rdata <= {1'b0, state, busy, cal_error, lost, lock};
+                A_COARSE: rdata <= {2'd0, coarse};
+                A_FINE:   rdata <= {3'd0, fine};
+                A_UPDATE: rdata <= {loss_count, update_interval};
+                A_KRATIO: rdata <= {3'd0, kratio};
+                A_TDC:    rdata <= page ? reading2 : reading1;
+                A_TDCCFG: rdata <= page ? {2'd0, min_start} : {tdc_offset, tdc_turn};
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,79 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+BENCHES = ROOT / "tests" / "logic"
+
+LOOP_CASES = [
+    "cold600",
+    "cold300",
+    "cold300ff",
+    "drift",
+    "retune",
+    "restart",
+    "nofb",
+    "range",
+    "dither",
+    "fine16",
+    "force",
+    "force_during_cal",
+]
+
+
+def compile_bench(top, out_dir):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp must be installed"
+    assert RTL, "no RTL found in rtl/"
+    image = out_dir / f"{top}.vvp"
+    result = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(image), "-s", top, str(BENCHES / f"{top}.sv")]
+        + [str(path) for path in RTL],
+        capture_output=True, text=True, timeout=60,
+    )
+    assert result.returncode == 0, f"compile of {top} failed:\n{result.stdout}{result.stderr}"
+    return image
+
+
+def run_bench(image, *plusargs):
+    result = subprocess.run(
+        ["vvp", "-n", str(image), *plusargs],
+        capture_output=True, text=True, timeout=60,
+    )
+    output = result.stdout + result.stderr
+    print(output)
+    return result.returncode, output
+
+
+def verdict(output, case):
+    # A case passes only on its own PASS line, with no FAIL and no simulator error.
+    lines = output.splitlines()
+    assert not any(line.startswith("FAIL") for line in lines), output
+    assert not any("ERROR" in line or "error:" in line for line in lines), output
+    assert f"PASS {case}" in lines or any(line.startswith(f"PASS {case}:") for line in lines), output
+
+
+@pytest.fixture(scope="module")
+def images(tmp_path_factory):
+    out_dir = tmp_path_factory.mktemp("logic")
+    return {top: compile_bench(top, out_dir) for top in ("tb_reset", "tb_loop")}
+
+
+def test_reset_outputs_known(images):
+    code, output = run_bench(images["tb_reset"])
+    assert code == 0, output
+    verdict(output, "reset")
+
+
+@pytest.mark.parametrize("case", LOOP_CASES)
+def test_loop_case(images, case):
+    code, output = run_bench(images["tb_loop"], f"+case={case}")
+    assert code == 0, output
+    verdict(output, case)
+
+
+def test_unknown_case_fails(images):
+    code, output = run_bench(images["tb_loop"], "+case=no_such_case")
+    assert "FAIL no_such_case" in output
