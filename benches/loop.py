@@ -14,12 +14,18 @@ from measure import (MeasureError, average_power, edge_rate, edge_times, peak_to
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-BLOCKS = ["dsk_line", "dsk_path", "dsk_tree", "dsk_div4", "dsk_tdc", "dsk_core"]
+BLOCKS = ["dsk_path", "dsk_tree", "dsk_div4", "dsk_tdc", "dsk_core"]
 FREQUENCY = 600e6
 POINTS_PER_CYCLE = 200
 PRESET_OFFSET = 4        # fine steps from the estimated centre: 3 outside a window of +-1
-FORCED_STEP = 3          # fine steps off the locked code, to the other side
 KRATIO = 11              # the logic's reset value of K
+FIRST_EDGE = 0.2e-9      # first CKIN rising edge at the source
+CODE_DELAY = 1.1e-9      # codes change this long after a CKIN edge, as the logic's do
+PROBE_CHANGES = (2, 9, 16)   # cycles at which the probe codes change
+PROBE_CYCLES = 23
+SEED_CYCLES = 60         # upper bounds, the logic ends each run earlier
+PRESET_CYCLES = 120
+SLICE_CYCLES = 20
 SAVED = ["ckin", "leaf", "xcore.ref", "xcore.fb", "lock", "window", "done", "i(vsupply)"]
 
 
@@ -49,31 +55,92 @@ def logic_outputs():
             + ["handoff", "tagreset", "arm", "lock", "lost", "cal_error", "window", "done"])
 
 
-def deck(folder, vvp, stop_time, vdd):
+def common(title):
+    """Models, cells, supplies and CKIN, shared by every deck of the bench."""
     period = 1 / FREQUENCY
-    inputs, outputs = logic_inputs(), logic_outputs()
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    lines = [
-        f"* deskew DLL closed loop at {FREQUENCY / 1e6:g} MHz",
+    return [
+        f"* {title}",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {pdk}{STDCELLS}",
         *[f".include {ROOT / 'spice' / name}.sp" for name in BLOCKS],
         "",
         "* SUPPLIES",
-        "vsupply vdd_source 0 {vdd}",
-        "rsupply vdd_source vdd 0.5",
-        "xdecap vdd 0 dsk_decap",
-        "vtree vddt 0 {vdd}",
-        "vbench vddb 0 {vdd}",
+        "vsupply supply_source 0 {vdd}",
+        "rsupply supply_source supply 0.5",
+        "xdecap supply 0 dsk_decap",
+        "vtree supply_tree 0 {vdd}",
+        "vbench supply_bench 0 {vdd}",
         "",
         "* CKIN THROUGH A KIT BUFFER",
-        f"vclock clock 0 pulse(0 {{vdd}} 0.2n 60p 60p {period / 2 - 60e-12:.6g} {period:.6g})",
-        "xdriver ckin clock vddb 0 sg13g2_buf_8",
+        f"vclock clock 0 pulse(0 {{vdd}} {FIRST_EDGE:.4g} 60p 60p {period / 2 - 60e-12:.6g} {period:.6g})",
+        "xdriver ckin clock supply_bench 0 sg13g2_buf_8",
         "",
+    ]
+
+
+def transient(stop_time, saved, vdd, stop_when=None):
+    period = 1 / FREQUENCY
+    return [
+        ".option method=trap klu",
+        ".control",
+        "set num_threads=1",
+        "set xtrtol=7",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *([f"stop when v({stop_when}) > {vdd / 2:.4g}"] if stop_when else []),
+        f"tran {period / POINTS_PER_CYCLE:.4g} {stop_time:.4g}",
+        "wrdata waves.txt " + " ".join(name if name.startswith("i(") else f"v({name})" for name in saved),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+
+
+def probe_deck(folder, vdd):
+    """Open-loop path and replica with codes from sources: (4, 0), then (8, 0), then (8, 16)."""
+    period = 1 / FREQUENCY
+    change = [FIRST_EDGE + (cycle * period) + CODE_DELAY for cycle in PROBE_CHANGES]
+
+    def level(name, intervals):
+        points = ["0 0"]
+        for start, end in intervals:
+            points += [f"{start:.6g} 0", f"{start + 50e-12:.6g} {vdd:.4g}"]
+            if end is not None:
+                points += [f"{end:.6g} {vdd:.4g}", f"{end + 50e-12:.6g} 0"]
+        return f"v{name} {name} 0 pwl({' '.join(points)})"
+
+    selects = {4: [(change[0], change[1])], 8: [(change[1], None)]}
+    lines = common("deskew DLL open-loop code probes") + [
+        "* CODES AS THE LOGIC WOULD DRIVE THEM",
+        f"vtagreset tagreset 0 pwl(0 {vdd:.4g} {change[0]:.6g} {vdd:.4g} {change[0] + 50e-12:.6g} 0)",
+        "vhandoff handoff 0 0",
+        *[level(f"sel{index}", selects[index]) if index in selects else f"vsel{index} sel{index} 0 0"
+          for index in range(64)],
+        *[level(f"fine{index}", [(change[2], None)]) for index in range(16)],
+        "",
+        "* PATH, TREES AND THE DETECTOR INPUTS",
+        "xrefbuf ckin ref supply 0 dsk_refbuf",
+        "xpath ckin " + " ".join(bus("sel", 64)) + " " + " ".join(bus("fine", 16)) + " "
+        + " ".join(bus("fine", 16)) + " handoff tagreset cki ckout supply 0 dsk_path",
+        "xreplica ckout replica_leaf supply 0 dsk_tree",
+        "xfbbuf replica_leaf fb supply 0 dsk_refbuf",
+        "xpd ref fb pd_early pd_late supply 0 dsk_pd",
+        "xrefload ref ref_load supply 0 dsk_clock_inv",
+        "xfbload fb fb_load supply 0 dsk_clock_inv",
+        "xtree ckout leaf supply_tree 0 dsk_tree",
+        "",
+    ] + transient(PROBE_CYCLES * period, ["ckin", "leaf", "ref", "fb"], vdd)
+    (folder / "loop.sp").write_text("\n".join(lines) + "\n")
+
+
+def deck(folder, vvp, stop_time, vdd):
+    inputs, outputs = logic_inputs(), logic_outputs()
+    lines = common(f"deskew DLL closed loop at {FREQUENCY / 1e6:g} MHz") + [
         "* IP AND RECEIVE TREE",
-        "xcore " + " ".join(core_ports()) + " vdd 0 dsk_core",
-        "xtree ckout leaf vddt 0 dsk_tree",
+        "xcore " + " ".join(core_ports()) + " supply 0 dsk_core",
+        "xtree ckout leaf supply_tree 0 dsk_tree",
         "",
         "* LOGIC",
         f".model to_digital adc_bridge in_low={0.3 * vdd:.4g} in_high={0.7 * vdd:.4g} rise_delay=1p fall_delay=1p",
@@ -86,22 +153,12 @@ def deck(folder, vvp, stop_time, vdd):
         + " ".join(f"d_{name}" for name in reversed(outputs)) + "] controller",
         "adrive [" + " ".join(f"d_{name}" for name in outputs) + "] [" + " ".join(outputs) + "] to_analog",
         "",
-        ".option method=trap klu",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "stop when v(done) > " + f"{vdd / 2:.4g}",
-        f"tran {period / POINTS_PER_CYCLE:.4g} {stop_time:.4g}",
-        "wrdata waves.txt " + " ".join(name if name.startswith("i(") else f"v({name})" for name in SAVED),
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    ] + transient(stop_time, SAVED, vdd, stop_when="done")
     (folder / "loop.sp").write_text("\n".join(lines) + "\n")
 
 
 def compile_logic(folder, name, parameters):
+    folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / f"{name}.vvp"
     flags = [f"-Ploop_top.{key}={value}" for key, value in parameters.items()]
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
@@ -111,23 +168,42 @@ def compile_logic(folder, name, parameters):
     return vvp
 
 
-def simulate(folder, vvp, stop_time, vdd):
-    folder.mkdir(parents=True, exist_ok=True)
-    deck(folder, vvp, stop_time, vdd)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(folder / "loop.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    text = (folder / "loop.log").read_text(errors="replace")
-    for pattern in (r"^\s*Error", r"^\s*ERROR", r"Timestep too small", r"simulation\(s\) aborted",
-                    r"fatal", r"Unable to open"):
-        found = re.search(pattern, text, re.M | re.I)
-        if found:
-            raise LoopError(f"ngspice failed in {folder}: {text[found.start():found.start() + 200]!r}")
-    if "MARK" not in text:
-        raise LoopError(f"the logic printed nothing in {folder}; d_cosim did not run")
-    waves = read_wrdata(folder / "waves.txt", SAVED)
-    return text, waves, cpu
+class Run:
+    """One ngspice run in its own folder, started in the background; with no parameters, the probe deck."""
+
+    def __init__(self, folder, vdd, parameters=None, cycles=0):
+        self.folder = folder
+        self.logic = parameters is not None
+        folder.mkdir(parents=True, exist_ok=True)
+        if self.logic:
+            deck(folder, compile_logic(folder, "logic", parameters), cycles / FREQUENCY, vdd)
+        else:
+            probe_deck(folder, vdd)
+        self.log = open(folder / "loop.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-b", "loop.sp"], cwd=folder,
+                                        stdout=self.log, stderr=subprocess.STDOUT)
+
+    def finish(self):
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.log.close()
+        self.cpu = usage.ru_utime + usage.ru_stime
+        self.text = (self.folder / "loop.log").read_text(errors="replace")
+        for pattern in (r"^\s*Error", r"Timestep too small", r"simulation\(s\) aborted",
+                        r"fatal", r"Unable to open"):
+            found = re.search(pattern, self.text, re.M | re.I)
+            if found:
+                raise LoopError(f"ngspice failed in {self.folder}: "
+                                f"{self.text[found.start():found.start() + 200]!r}")
+        if os.waitstatus_to_exitcode(status) != 0:
+            raise LoopError(f"ngspice exited with {os.waitstatus_to_exitcode(status)} in {self.folder}")
+        if self.logic:
+            self.marks = marks(self.text)
+            if "done" not in self.marks:
+                raise LoopError(f"the run in {self.folder} ended before its sequence was done")
+            self.waves = read_wrdata(self.folder / "waves.txt", SAVED)
+        else:
+            self.waves = read_wrdata(self.folder / "waves.txt", ["ckin", "leaf", "ref", "fb"])
+        return self
 
 
 # LOG OF THE LOGIC
@@ -168,16 +244,18 @@ def errors_between(waves, vdd, t0, t1):
     return phase_errors(reference, leaf, period)
 
 
-def probe_errors(text, waves, vdd):
-    found = marks(text)
-    ends = found.get("probe_end", [])
-    if len(ends) != 3:
-        raise LoopError(f"expected three probes, saw {len(ends)}")
+def probe_errors(run, vdd):
+    """Mean fb-to-ref error of each probe over its last three cycles, as the detector sees it."""
     period = 1 / FREQUENCY
+    ref = edge_times(run.waves["time"], run.waves["ref"], vdd)
+    fb = edge_times(run.waves["time"], run.waves["fb"], vdd)
     results = []
-    for end in ends:
-        errors = errors_between(waves, vdd, end - 4 * period, end)
-        results.append(float(np.mean(errors)))
+    for change in PROBE_CHANGES[1:] + (PROBE_CYCLES,):
+        start = FIRST_EDGE + (change - 3.5) * period
+        chosen = ref[(ref >= start) & (ref < start + 3 * period)]
+        if chosen.size != 3:
+            raise MeasureError(f"expected three reference edges after {start:.4g} s, found {chosen.size}")
+        results.append(float(np.mean(phase_errors(chosen, fb, period))))
     return results
 
 
@@ -186,58 +264,48 @@ def wrap(value):
     return value - period * np.ceil(value / period - 0.5)
 
 
-def lock_estimate(seed, probes):
-    """Codes whose predicted error is zero, from the three open-loop probes."""
+def lock_estimate(probes):
+    """Coarse and fine codes whose predicted error is zero, from probes at (4, 0), (8, 0) and (8, 16)."""
     period = 1 / FREQUENCY
-    base, fine_span, coarse = probes
-    coarse_step = wrap(coarse - base)
-    fine_step = wrap(fine_span - base) / 16
+    first, second, span = probes
+    coarse_step = wrap(second - first) / 4
+    fine_step = wrap(span - second) / 16
     if coarse_step <= 0 or fine_step <= 0:
         raise LoopError(f"probes give a step of {coarse_step:.3g} s and a fine step of {fine_step:.3g} s")
-    needed = (-base) % period
-    start = max(seed - 1, 0)
-    offset = round((needed - 8 * fine_step) / coarse_step)
-    fine = (needed - offset * coarse_step) / fine_step
-    return start + offset, fine, coarse_step, fine_step
+    needed = (-second + 4 * coarse_step) % period - 4 * coarse_step
+    coarse = 8 + round((needed - 8 * fine_step) / coarse_step)
+    if coarse < 1:
+        needed += period
+        coarse = 8 + round((needed - 8 * fine_step) / coarse_step)
+    fine = (needed - (coarse - 8) * coarse_step) / fine_step
+    return coarse, fine, coarse_step, fine_step
 
 
-def run_startup(folder, vdd):
-    vvp = compile_logic(folder, "startup", {"MODE": 0, "PROBE_HOLD": 3})
-    stop = 90 / FREQUENCY
-    text, waves, cpu = simulate(folder, vvp, stop, vdd)
-    seed_line = re.search(r"^SEED \d+ (-?\d+)", text, re.M)
-    if not seed_line:
-        raise LoopError("the start-up run gave no TDC seed")
-    seed = int(seed_line.group(1))
-    if "cal_error=1" in text.split("SEED")[0]:
-        raise LoopError("cal_error was raised during the TDC start-up")
-    probes = probe_errors(text, waves, vdd)
-    return seed, probes, cpu
-
-
-def run_loop(folder, vdd, coarse, fine):
-    vvp = compile_logic(folder, "loop", {
-        "MODE": 1, "PRESET_COARSE": coarse, "PRESET_FINE": fine,
-        "STEP_FINE": FORCED_STEP if fine < 8 else -FORCED_STEP})
-    stop = 260 / FREQUENCY
-    text, waves, cpu = simulate(folder, vvp, stop, vdd)
-    return text, waves, cpu
-
-
-def settle_trajectory(text, waves, vdd, start, end):
-    rows = [(time, row) for time, row in codes(text) if start <= time <= end]
-    trajectory = []
-    for time, row in rows:
-        errors = errors_between(waves, vdd, time - 1 / FREQUENCY, time)
-        trajectory.append((time, row["coarse"], row["fine"], float(np.mean(errors))))
-    return trajectory
-
-
-def window_check(text, start, end):
-    rows = [row for time, row in codes(text) if start < time <= end]
+def window_check(run, start, end, width, vdd):
+    rows = [row for time, row in codes(run.text) if start < time <= end]
     if not rows:
         raise LoopError("no logic cycle inside the measurement window")
-    return all(row["lock"] == 1 and row["early"] == 0 and row["late"] == 0 for row in rows)
+    decisions = all(row["lock"] == 1 and row["early"] == 0 and row["late"] == 0 for row in rows)
+    return decisions and peak_to_peak(errors_between(run.waves, vdd, start, end)) <= width
+
+
+def trajectory(run, vdd, start, end):
+    rows = []
+    for time, row in codes(run.text):
+        if start <= time <= end:
+            error = float(np.mean(errors_between(run.waves, vdd, time - 1 / FREQUENCY, time)))
+            rows.append((time, row["coarse"], row["fine"], error))
+    return rows
+
+
+def timing_slice(folder, vdd, cycles):
+    run = Run(folder / "slice", vdd, {"MODE": 0}, cycles)
+    _, status, usage = os.wait4(run.process.pid, 0)
+    run.log.close()
+    if os.waitstatus_to_exitcode(status) != 0 or not (folder / "slice" / "waves.txt").exists():
+        raise LoopError("the timing slice did not finish")
+    print_figure("slice_cycles", cycles)
+    print_figure("slice_cpu_s", usage.ru_utime + usage.ru_stime)
 
 
 def main():
@@ -247,73 +315,84 @@ def main():
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
 
     if arguments.slice:
-        vvp = compile_logic(folder / "slice", "startup", {"MODE": 0})
-        (folder / "slice").mkdir(parents=True, exist_ok=True)
-        _, _, cpu = simulate(folder / "slice", vvp, arguments.slice / FREQUENCY, vdd)
-        print_figure("slice_cycles", arguments.slice)
-        print_figure("slice_cpu_s", cpu)
+        timing_slice(folder, vdd, arguments.slice)
         return
 
-    # start-up from reset: TDC seed, then open-loop probes
-    (folder / "startup").mkdir(parents=True, exist_ok=True)
-    seed, probes, cpu_startup = run_startup(folder / "startup", vdd)
-    target_coarse, target_fine, coarse_step, fine_step = lock_estimate(seed, probes)
-    print_figure("tdc_seed", seed)
-    print_figure("coarse_step_ps", coarse_step * 1e12)
-    print_figure("fine_step_ps", fine_step * 1e12)
-    print_figure("startup_cpu_s", cpu_startup)
+    # The whole loop runs at the typical corner; elsewhere only the timing slice runs, and the bench fails.
+    if corner != "tt":
+        timing_slice(folder, vdd, SLICE_CYCLES)
+        raise LoopError(f"the whole loop is not run at corner {corner or 'unnamed'} yet; "
+                        f"a {SLICE_CYCLES}-cycle timing slice ran instead")
 
-    # preset outside the window on the side that keeps both codes in range
-    side = 1 if target_fine <= 8 else -1
-    preset_fine = int(round(target_fine)) + side * PRESET_OFFSET
-    preset_coarse = target_coarse
-    if not 0 <= preset_fine <= 16:
-        preset_fine -= side * KRATIO
-        preset_coarse += side
-    print_figure("preset_coarse", preset_coarse)
-    print_figure("preset_fine", preset_fine)
+    # TDC seed from reset, and open-loop probes, side by side
+    seed_run = Run(folder / "seed", vdd, {"MODE": 0}, SEED_CYCLES)
+    probe_run = Run(folder / "probe", vdd).finish()
+    coarse, fine, coarse_step, fine_step = lock_estimate(probe_errors(probe_run, vdd))
 
-    (folder / "loop").mkdir(parents=True, exist_ok=True)
-    text, waves, cpu_loop = run_loop(folder / "loop", vdd, preset_coarse, preset_fine)
-    print_figure("loop_cpu_s", cpu_loop)
-    found = marks(text)
+    # preset 3 fine steps outside the window, once on each side
+    runs = []
+    for side in (1, -1):
+        preset_coarse, preset_fine = coarse, int(round(fine)) + side * PRESET_OFFSET
+        if preset_fine > 16:
+            preset_coarse, preset_fine = preset_coarse + 1, preset_fine - KRATIO
+        elif preset_fine < 0:
+            preset_coarse, preset_fine = preset_coarse - 1, preset_fine + KRATIO
+        name = "late" if side > 0 else "early"
+        print_figure(f"preset_{name}_coarse", preset_coarse)
+        print_figure(f"preset_{name}_fine", preset_fine)
+        runs.append(Run(folder / f"preset_{name}", vdd, {"MODE": 1, "PRESET_COARSE": preset_coarse,
+                                                          "PRESET_FINE": preset_fine}, PRESET_CYCLES))
 
-    window_1 = (one_mark(found, "window_1_start"), one_mark(found, "window_1_end"))
-    window_2 = (one_mark(found, "window_2_start"), one_mark(found, "window_2_end"))
-    errors_1 = errors_between(waves, vdd, *window_1)
-    errors_2 = errors_between(waves, vdd, *window_2)
-    window_width = 2 * fine_step
-    held = (window_check(text, *window_1) and window_check(text, *window_2)
-            and peak_to_peak(errors_1) <= window_width and peak_to_peak(errors_2) <= window_width)
+    seed_run.finish()
+    seed_line = re.search(r"^SEED \d+ (-?\d+)", seed_run.text, re.M)
+    if not seed_line or int(seed_line.group(1)) <= 0:
+        raise LoopError("the start-up run gave no TDC seed")
+    seed = int(seed_line.group(1))
+    for run in runs:
+        run.finish()
 
-    locked = re.search(r"^LOCKED \d+ coarse=(\d+) fine=(\d+)", text, re.M)
+    width = 2 * fine_step
+    windows = [(one_mark(run.marks, "window_start"), one_mark(run.marks, "window_end")) for run in runs]
+    errors = [errors_between(run.waves, vdd, *window) for run, window in zip(runs, windows)]
+    held = all(window_check(run, *window, width, vdd) for run, window in zip(runs, windows))
+
+    locked = re.search(r"^LOCKED \d+ coarse=(\d+) fine=(\d+)", runs[0].text, re.M)
     if not locked:
         raise LoopError("the loop never reported its locked codes")
     locked_code = int(locked.group(1)) + int(locked.group(2)) * fine_step / coarse_step
 
     print_figure("locked", 1 if held else 0)
-    print_figure("phase_error_ps", max(static_phase_error(errors_1), static_phase_error(errors_2)) * 1e12)
-    print_figure("phase_error_first_ps", float(np.mean(errors_1)) * 1e12)
-    print_figure("phase_error_second_ps", float(np.mean(errors_2)) * 1e12)
-    print_figure("jitter_pp_ps", max(peak_to_peak(errors_1), peak_to_peak(errors_2)) * 1e12)
-    print_figure("power_mw", average_power(waves["time"], waves["i(vsupply)"], vdd, *window_1) * 1e3)
+    print_figure("phase_error_ps", max(static_phase_error(one) for one in errors) * 1e12)
+    print_figure("phase_error_from_late_ps", float(np.mean(errors[0])) * 1e12)
+    print_figure("phase_error_from_early_ps", float(np.mean(errors[1])) * 1e12)
+    print_figure("jitter_pp_ps", max(peak_to_peak(one) for one in errors) * 1e12)
+    print_figure("power_mw", average_power(runs[0].waves["time"], runs[0].waves["i(vsupply)"],
+                                           vdd, *windows[0]) * 1e3)
+    print_figure("tdc_seed", seed)
     print_figure("tdc_seed_error_steps", abs(seed - locked_code))
-    print_figure("leaf_edge_ps", float(np.mean(edge_rate(waves["time"], waves["leaf"], vdd))) * 1e12)
-    print_figure("ckin_edge_ps", float(np.mean(edge_rate(waves["time"], waves["ckin"], vdd))) * 1e12)
-    print_figure("lock_cycles_after_release",
-                 (one_mark(found, "settled") - one_mark(found, "released_1")) * FREQUENCY)
+    print_figure("coarse_step_ps", coarse_step * 1e12)
+    print_figure("fine_step_ps", fine_step * 1e12)
+    for name, run in zip(("late", "early"), runs):
+        print_figure(f"settle_cycles_from_{name}",
+                     (one_mark(run.marks, "settled") - one_mark(run.marks, "released")) * FREQUENCY)
+    print_figure("leaf_edge_ps", float(np.mean(edge_rate(runs[0].waves["time"], runs[0].waves["leaf"], vdd))) * 1e12)
+    print_figure("ckin_edge_ps", float(np.mean(edge_rate(runs[0].waves["time"], runs[0].waves["ckin"], vdd))) * 1e12)
+    for name, run in (("seed", seed_run), ("probe", probe_run), ("late", runs[0]), ("early", runs[1])):
+        print_figure(f"cpu_{name}_s", run.cpu)
 
-    release = found["released_2"][0]
-    for index, (time, coarse, fine, error) in enumerate(
-            settle_trajectory(text, waves, vdd, release, window_2[0])):
-        print(f"settle {index}: t {time * 1e9:.3f} ns, coarse {coarse}, fine {fine}, error {error * 1e12:.1f} ps")
+    for name, run, window in zip(("late", "early"), runs, windows):
+        release = one_mark(run.marks, "released")
+        for index, (time, coarse_code, fine_code, error) in enumerate(trajectory(run, vdd, release, window[0])):
+            print(f"settle from {name} {index}: t {time * 1e9:.3f} ns, coarse {coarse_code}, "
+                  f"fine {fine_code}, error {error * 1e12:.1f} ps")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (LoopError, MeasureError, subprocess.CalledProcessError, KeyError) as error:
+    except (LoopError, MeasureError, subprocess.CalledProcessError, KeyError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -67,7 +67,7 @@ module dll_regs (
             loss_count      <= 4'd8;
             kratio          <= 5'd11;
             tdc_turn        <= 5'd17;
-            tdc_offset      <= 3'sd0;
+            tdc_offset      <= 3'sd3;                       // fitted by the tdc bench at every corner
             min_start       <= 6'd12;
         end else begin
             restart <= 1'b0;

@@ -27,6 +27,8 @@ xfbbuf replica_leaf fb VDD VSS dsk_refbuf
 xpd ref fb pd_early pd_late VDD VSS dsk_pd
 xretime clk_logic pd_early pd_late early late VDD VSS dsk_retime
 xdivider ref clk_logic VDD VSS dsk_div4
+* fb carries a copy of the divider's input gate so that refbuf and fbbuf see equal loads
+xfbdummy fb fb_dummy VDD VSS dsk_clock_inv
 
 * START-UP TDC
 xtdc arm fb ref cnt1_0 cnt1_1 cnt1_2 cnt1_3 cnt2_0 cnt2_1 cnt2_2 cnt2_3 ph1_1 ph1_2 ph1_3 ph1_4

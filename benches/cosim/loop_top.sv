@@ -2,14 +2,12 @@
 `timescale 1ps/1ps
 
 module loop_top #(
-    parameter int MODE = 0,                // 0 start-up and code probes, 1 preset, lock, forced step
+    parameter int MODE = 0,                // SEED or PRESET below
     parameter int PRESET_COARSE = 0,
     parameter int PRESET_FINE = 0,
-    parameter int STEP_FINE = -4,          // forced offset from the locked fine code
-    parameter int PROBE_HOLD = 3,          // logic cycles a probe is held
+    parameter int PRESET_HOLD = 2,         // logic cycles a preset is forced
     parameter int SETTLE_LIMIT = 40,       // logic cycles allowed to reach the window
-    parameter int WINDOW = 4,              // logic cycles measured (16 input cycles)
-    parameter int KRATIO = 11              // the logic's reset value of K
+    parameter int WINDOW = 4               // logic cycles measured (16 input cycles)
 ) (
     input  logic [26:0]  din,
     output logic [103:96] dout_3,          // ivlng carries at most 32 bits a port
@@ -68,6 +66,7 @@ module loop_top #(
     // CODE READ-BACK
     localparam logic [2:0] CTRL = 3'd0, COARSE = 3'd2, FINE = 3'd3;
     localparam logic [7:0] ENABLE = 8'h01, FORCE = 8'h09;
+    localparam int SEED = 0, PRESET = 1;
 
     function automatic int coarse_index(input logic [63:0] sel);
         coarse_index = -1;
@@ -108,15 +107,6 @@ module loop_top #(
         forever cycles(1);
     endtask
 
-    task automatic probe(input int coarse, input int fine);
-        write(COARSE, coarse < 0 ? 0 : coarse);
-        write(FINE, fine);
-        write(CTRL, FORCE);
-        $display("PROBE %0d coarse=%0d fine=%0d", $time, coarse < 0 ? 0 : coarse, fine);
-        cycles(PROBE_HOLD);
-        mark("probe_end");
-    endtask
-
     // The window is entered when lock is asserted and the retimed PD reports neither side.
     task automatic settle(output bit reached);
         int count;
@@ -137,7 +127,15 @@ module loop_top #(
         mark({name, "_end"});
     endtask
 
-    int seed, locked_coarse, locked_fine, forced_fine, waited;
+    task automatic preset(input int coarse, input int fine);
+        write(COARSE, coarse);
+        write(FINE, fine);
+        write(CTRL, FORCE);
+        cycles(PRESET_HOLD);
+        write(CTRL, ENABLE);
+    endtask
+
+    int seed, waited;
     bit reached;
 
     initial begin
@@ -147,60 +145,35 @@ module loop_top #(
         reg_write = 1'b0;
         window = 1'b0;
         done = 1'b0;
-        cycles(2);
+        cycles(1);
         rst_n = 1'b1;
         mark("reset_released");
 
-        if (MODE == 0) begin
-            // start-up until the TDC seed is loaded
-            waited = 0;
-            while (coarse_index(coarse_sel) <= 0 && !cal_error && waited < 40) begin
-                cycles(1);
-                waited++;
+        case (MODE)
+            SEED: begin
+                waited = 0;
+                while (coarse_index(coarse_sel) <= 0 && !cal_error && waited < 40) begin
+                    cycles(1);
+                    waited++;
+                end
+                seed = coarse_index(coarse_sel) + 1;
+                $display("SEED %0d %0d", $time, seed);
             end
-            seed = coarse_index(coarse_sel) + 1;
-            $display("SEED %0d %0d", $time, seed);
-            if (cal_error || waited >= 40) finish_run();
 
-            // open-loop probes around the seed
-            probe(seed - 1, 0);
-            probe(seed - 1, 16);
-            probe(seed, 0);
-            finish_run();
-        end
+            // preset outside the window, release, settle, measure
+            PRESET: begin
+                preset(PRESET_COARSE, PRESET_FINE);
+                mark("released");
+                settle(reached);
+                if (reached) begin
+                    $display("LOCKED %0d coarse=%0d fine=%0d", $time, coarse_index(coarse_sel),
+                             fine_count(fine_code));
+                    measure("window");
+                end
+            end
 
-        // preset outside the window, then release
-        write(COARSE, PRESET_COARSE);
-        write(FINE, PRESET_FINE);
-        write(CTRL, FORCE);
-        cycles(2);
-        write(CTRL, ENABLE);
-        mark("released_1");
-        settle(reached);
-        if (!reached) finish_run();
-        measure("window_1");
-
-        // forced step to the other side of the window
-        locked_coarse = coarse_index(coarse_sel);
-        locked_fine = fine_count(fine_code);
-        $display("LOCKED %0d coarse=%0d fine=%0d", $time, locked_coarse, locked_fine);
-        forced_fine = locked_fine + STEP_FINE;
-        if (forced_fine > 16) begin
-            forced_fine -= KRATIO;
-            locked_coarse++;
-        end else if (forced_fine < 0) begin
-            forced_fine += KRATIO;
-            locked_coarse--;
-        end
-        write(COARSE, locked_coarse);
-        write(FINE, forced_fine);
-        write(CTRL, FORCE);
-        cycles(2);
-        write(CTRL, ENABLE);
-        mark("released_2");
-        settle(reached);
-        if (!reached) finish_run();
-        measure("window_2");
+            default: $display("MARK %0d unknown_mode", $time);
+        endcase
         finish_run();
     end
 

@@ -80,6 +80,7 @@ module tb_loop;
     logic arm_last = 1'b0;
     int  tdc_wait = -1;
     int  interval_steps1, interval_steps2;
+    localparam int TDC_SHORT = 3;
 
     always @(negedge clk_logic) begin
         d_fixed = d_fixed + drift;
@@ -100,8 +101,10 @@ module tb_loop;
         if (tdc_arm && !arm_last) begin
             real interval;
             interval = period - (d_fixed + line_delay() - period * $floor((d_fixed + line_delay()) / period));
-            interval_steps1 = $rtoi($floor(interval / coarse_step));
-            interval_steps2 = $rtoi($floor((interval + period) / coarse_step));
+            // the transistor TDC reads about 3 steps short, which the reset offset of +3 restores
+            interval_steps1 = $rtoi($floor(interval / coarse_step)) - TDC_SHORT;
+            interval_steps2 = $rtoi($floor((interval + period) / coarse_step)) - TDC_SHORT;
+            if (interval_steps1 < 1) interval_steps1 = 1;
             tdc_count1 <= 4'd0;
             tdc_count2 <= 4'd0;
             tdc_phase1 <= 8'hFF;
@@ -435,7 +438,7 @@ module tb_loop;
                 tdc_mode = 2;
                 reset_and_release();
                 run(40);
-                if (!cal_error) fail("cal_error not raised for a reading of 68 steps");
+                if (!cal_error) fail("cal_error not raised for a reading of 71 steps");
                 seen = 1'b0;
                 for (int i = 0; i < 100; i++) begin
                     @(negedge clk_logic);
@@ -443,7 +446,7 @@ module tb_loop;
                 end
                 if (seen) fail("codes moved after cal_error");
                 read_register(3'd6, live_coarse);
-                if (live_coarse != 8'd68) fail($sformatf("TDC register reads %0d, expected 68", live_coarse));
+                if (live_coarse != 8'd71) fail($sformatf("TDC register reads %0d, expected 71", live_coarse));
             end
 
             8: begin  // dither
@@ -461,7 +464,7 @@ module tb_loop;
             9: begin  // fine16
                 // reading 4 steps short, so COARSE ends low and the search ends at fine 16
                 reset_and_release();
-                write_register(3'd7, 8'h91);
+                write_register(3'd7, 8'hF1);  // offset -1, four below the reset value
                 wait_state(4, 200);
                 if (ones({48'd0, fine_code}) != 16) fail($sformatf("search ended at fine %0d, expected 16",
                                                                   ones({48'd0, fine_code})));

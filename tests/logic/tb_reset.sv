@@ -74,7 +74,7 @@ module tb_reset;
         read_register(3'd0, 8'h01, "CTRL");
         read_register(3'd4, 8'h83, "UPDATE");
         read_register(3'd5, 8'h0B, "KRATIO");
-        read_register(3'd7, 8'h11, "TDCCFG page 0");
+        read_register(3'd7, 8'h71, "TDCCFG page 0");
         write_register(3'd0, 8'h11);
         read_register(3'd7, 8'h0C, "TDCCFG page 1");
 

@@ -70,7 +70,7 @@ We drain for 2 logic cycles rather than 1. At 600 MHz one logic cycle is 6.7 ns,
 | 4 | UPDATE | [3:0] U, [7:4] loss count | 0x83 | U of 0 acts as 1, loss count of 0 acts as 16 |
 | 5 | KRATIO | [4:0] K | 11 | 0 acts as 1, over 16 as 16 |
 | 6 | TDC | [7:0] | 0 | read only, page 0 first reading, page 1 second reading, decoded and clamped to 0..255 |
-| 7 | TDCCFG | page 0: [4:0] P, [7:5] offset; page 1: [5:0] minimum start code | 0x11, 0x0C | offset is two's complement, -4 to +3 |
+| 7 | TDCCFG | page 0: [4:0] P, [7:5] offset; page 1: [5:0] minimum start code | 0x71, 0x0C | offset is two's complement, -4 to +3 |
 
 CTRL.page selects which half of TDCCFG and which TDC reading address 6 and 7 show, because three address bits leave no room for a second configuration address.
 
