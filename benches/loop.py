@@ -18,7 +18,6 @@ BLOCKS = ["dsk_path", "dsk_tree", "dsk_div4", "dsk_tdc", "dsk_core"]
 FREQUENCY = 600e6
 POINTS_PER_CYCLE = 200
 PRESET_OFFSET = 4        # fine steps from the estimated centre: 3 outside a window of +-1
-KRATIO = 11              # the logic's reset value of K
 FIRST_EDGE = 0.2e-9      # first CKIN rising edge at the source
 CODE_DELAY = 1.1e-9      # codes change this long after a CKIN edge, as the logic's do
 PROBE_CHANGES = (2, 9, 16)   # cycles at which the probe codes change
@@ -27,6 +26,7 @@ SEED_CYCLES = 60         # upper bounds, the logic ends each run earlier
 PRESET_CYCLES = 120
 SLICE_CYCLES = 20
 SAVED = ["ckin", "leaf", "xcore.ref", "xcore.fb", "lock", "window", "done", "i(vsupply)"]
+PROBED = ["ckin", "leaf", "ref", "fb"]
 
 
 class LoopError(Exception):
@@ -131,7 +131,7 @@ def probe_deck(folder, vdd):
         "xfbload fb fb_load supply 0 dsk_clock_inv",
         "xtree ckout leaf supply_tree 0 dsk_tree",
         "",
-    ] + transient(PROBE_CYCLES * period, ["ckin", "leaf", "ref", "fb"], vdd)
+    ] + transient(PROBE_CYCLES * period, PROBED, vdd)
     (folder / "loop.sp").write_text("\n".join(lines) + "\n")
 
 
@@ -143,7 +143,9 @@ def deck(folder, vvp, stop_time, vdd):
         "xtree ckout leaf supply_tree 0 dsk_tree",
         "",
         "* LOGIC",
-        f".model to_digital adc_bridge in_low={0.3 * vdd:.4g} in_high={0.7 * vdd:.4g} rise_delay=1p fall_delay=1p",
+        "* One threshold: a band between in_low and in_high reads as unknown, and Verilog takes 0 to x and",
+        "* x to 1 as two rising edges of the logic clock.",
+        f".model to_digital adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p",
         f".model to_analog dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} "
         "input_load=1e-15 t_rise=50p t_fall=50p",
         f'.model controller d_cosim simulation="ivlng" delay=1p sim_args=["{vvp}"]',
@@ -187,7 +189,8 @@ class Run:
         _, status, usage = os.wait4(self.process.pid, 0)
         self.log.close()
         self.cpu = usage.ru_utime + usage.ru_stime
-        self.text = (self.folder / "loop.log").read_text(errors="replace")
+        # ngspice's progress lines end in a carriage return, so the logic's lines can start mid-line
+        self.text = (self.folder / "loop.log").read_text(errors="replace").replace("\r", "\n")
         for pattern in (r"^\s*Error", r"Timestep too small", r"simulation\(s\) aborted",
                         r"fatal", r"Unable to open"):
             found = re.search(pattern, self.text, re.M | re.I)
@@ -200,10 +203,17 @@ class Run:
             self.marks = marks(self.text)
             if "done" not in self.marks:
                 raise LoopError(f"the run in {self.folder} ended before its sequence was done")
-            self.waves = read_wrdata(self.folder / "waves.txt", SAVED)
+            self.waves = saved(self.folder / "waves.txt", SAVED)
         else:
-            self.waves = read_wrdata(self.folder / "waves.txt", ["ckin", "leaf", "ref", "fb"])
+            self.waves = saved(self.folder / "waves.txt", PROBED)
         return self
+
+
+def saved(path, names):
+    """The waveforms that wrdata wrote, keyed by node name."""
+    columns = [name if name.startswith("i(") else f"v({name})" for name in names]
+    waves = read_wrdata(path, columns)
+    return {"time": waves["time"], **{name: waves[column] for name, column in zip(names, columns)}}
 
 
 # LOG OF THE LOGIC
@@ -215,12 +225,17 @@ def marks(text):
     return found
 
 
+CODE_FIELDS = ("coarse", "fine", "lock", "early", "late", "handoff", "cal_error")
+
+
 def codes(text):
     rows = []
-    for line in re.findall(r"^CODE .*$", text, re.M):
-        fields = dict(re.findall(r"(\w+)=(-?\d+)", line))
-        time = int(line.split()[1]) * 1e-12
-        rows.append((time, {key: int(value) for key, value in fields.items()}))
+    for line in re.findall(r"^CODE\b.*$", text, re.M):
+        found = re.fullmatch(r"CODE (\d+)((?: \w+=-?\d+)+)", line.strip())
+        fields = dict(re.findall(r"(\w+)=(-?\d+)", found.group(2))) if found else {}
+        if not found or set(fields) != set(CODE_FIELDS):
+            raise LoopError(f"garbled code line from the logic: {line!r}")
+        rows.append((int(found.group(1)) * 1e-12, {key: int(value) for key, value in fields.items()}))
     if not rows:
         raise LoopError("no code lines from the logic")
     return rows
@@ -335,11 +350,13 @@ def main():
     # preset 3 fine steps outside the window, once on each side
     runs = []
     for side in (1, -1):
-        preset_coarse, preset_fine = coarse, int(round(fine)) + side * PRESET_OFFSET
+        # a code off the fine range moves one coarse step, worth the measured number of fine steps
+        preset_coarse, preset_fine = coarse, int(round(fine + side * PRESET_OFFSET))
+        ratio = coarse_step / fine_step
         if preset_fine > 16:
-            preset_coarse, preset_fine = preset_coarse + 1, preset_fine - KRATIO
+            preset_coarse, preset_fine = preset_coarse + 1, int(round(fine + side * PRESET_OFFSET - ratio))
         elif preset_fine < 0:
-            preset_coarse, preset_fine = preset_coarse - 1, preset_fine + KRATIO
+            preset_coarse, preset_fine = preset_coarse - 1, int(round(fine + side * PRESET_OFFSET + ratio))
         name = "late" if side > 0 else "early"
         print_figure(f"preset_{name}_coarse", preset_coarse)
         print_figure(f"preset_{name}_fine", preset_fine)
@@ -347,9 +364,9 @@ def main():
                                                           "PRESET_FINE": preset_fine}, PRESET_CYCLES))
 
     seed_run.finish()
-    seed_line = re.search(r"^SEED \d+ (-?\d+)", seed_run.text, re.M)
-    if not seed_line or int(seed_line.group(1)) <= 0:
-        raise LoopError("the start-up run gave no TDC seed")
+    seed_line = re.search(r"^SEED \d+ (-?\d+) cal_error=(\d)", seed_run.text, re.M)
+    if not seed_line or int(seed_line.group(1)) <= 0 or seed_line.group(2) != "0":
+        raise LoopError("the start-up run gave no TDC seed" + (" (cal_error)" if seed_line else ""))
     seed = int(seed_line.group(1))
     for run in runs:
         run.finish()

@@ -157,7 +157,7 @@ module loop_top #(
                     waited++;
                 end
                 seed = coarse_index(coarse_sel) + 1;
-                $display("SEED %0d %0d", $time, seed);
+                $display("SEED %0d %0d cal_error=%0d", $time, seed, cal_error);
             end
 
             // preset outside the window, release, settle, measure

@@ -1,0 +1,65 @@
+# Deskew DLL datasheet
+
+The deskew DLL aligns the clock at the receive flops of a die-to-die link with the
+forwarded clock CKIN at the IP's pin. CKIN (300 to 600 MHz, 50 % duty) is buffered,
+delayed by a 64-stage entry-point NAND line and a fine section of 16 switched MOS
+loads, and drives the receive clock tree. A replica of that tree closes the loop, and a
+bang-bang window detector compares its output (fb) with the buffered pin (ref). The
+control logic, clocked at CKIN/4, seeds the coarse code from a cyclic TDC at start-up,
+searches the fine code, and then tracks. The process is IHP SG13G2 with sg13_lv devices
+at 1.2 V (1.14 to 1.26 V), -40 to 125 C.
+
+## Pins
+
+| Pin | Dir | Notes |
+|---|---|---|
+| CKIN | in | forwarded clock, 300 to 600 MHz, about 30 fF (refbuf) plus the input buffer |
+| CKOUT | out | output buffer, drives the receive tree input and the replica input |
+| VDD, VSS | supply | core, 1.2 V; 20 pF of kit MIM decoupling inside the IP |
+| VDDT | supply | receive tree alone |
+| rst_n | in | asynchronous assertion, synchronised release |
+| reg_addr, reg_wdata, reg_write, reg_rdata | in, in, in, out | 3, 8, 1 and 8 bits, synchronous to the logic clock |
+| lock, lost, cal_error | out | status |
+
+## Operation
+
+After reset the logic drains the line (all entry selects low for 2 logic cycles),
+resets the hand-off tag pointers and sets the line to its minimum. The TDC then
+measures the time from a feedback edge to the next two reference edges in line steps,
+and the logic loads the reading less one as the coarse code with the fine code at 16.
+Up to three coarse decisions and a five-step binary search of the fine code follow,
+and the loop enters tracking.
+
+In tracking, one decision is taken every U logic cycles (U = 3 by default). The fine
+code moves by one step towards the window, and nothing moves inside it. At either end
+of the fine range the logic hands off into the coarse line: coarse moves by one and
+fine by K (11 by default) the other way. A one-bit tag, written with each edge that
+enters the line and read when that edge leaves it, makes the new fine code act on
+exactly the first edge launched with the new coarse code.
+
+Lock is asserted on an in-window decision or on two alternating out-of-window
+decisions. Eight out-of-window decisions in one direction raise lost, and tracking
+goes on. If the window is not regained within 16 more decisions, the logic restarts
+from reset. cal_error is raised only at start-up, for a missing feedback edge, a TDC
+reading outside the line, or a search that ends outside the window with the coarse
+code at its limit. The codes are then held.
+
+## Registers
+
+| Addr | Name | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | [0] enable, [1] restart, [2] hold, [3] force, [4] page | 0x01 |
+| 1 | STATUS | [0] lock, [1] lost, [2] cal_error, [3] hand-off, [6:4] state (read only) | |
+| 2 | COARSE | [5:0] forced code on write, live code on read | 0 |
+| 3 | FINE | [4:0] forced code on write, live code on read | 0 |
+| 4 | UPDATE | [3:0] U, [7:4] loss count | 0x83 |
+| 5 | KRATIO | [4:0] K | 11 |
+| 6 | TDC | last reading (page 0 first, page 1 second), read only | |
+| 7 | TDCCFG | page 0: [4:0] steps a turn, [7:5] offset; page 1: [5:0] minimum start code | 0x71, 0x0C |
+
+With force set, the COARSE and FINE registers drive the line. When force is cleared
+the loop tracks from those codes without calibrating.
+
+## Performance
+
+PERFORMANCE_TABLE

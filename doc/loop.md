@@ -1,0 +1,58 @@
+# Closed loop on transistors
+
+The loop bench (`benches/loop.py`, bench `loop` in `signoff/loop.toml`) runs the whole
+IP on transistors at 600 MHz: dsk_core on VDD, fed through 0.5 ohm into the IP's own
+20 pF of kit MIM decoupling (dsk_decap), and the receive tree alone on VDDT. CKIN comes
+from a pulse source through a kit sg13g2_buf_8 on a supply of its own, so the pin sees
+real edges and the buffer's current is not counted. The logic runs in d_cosim under
+Icarus with its outputs through dac_bridges of 50 ps edges. The deck is built by the
+script from the corner's models and our netlists (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`).
+
+## Runs
+
+The bench makes four ngspice runs, two at a time, each with one thread:
+
+| Run | What it is | Ends |
+|---|---|---|
+| seed | the logic from reset: RESET drains the line, the TDC measures fb to ref with the line at its minimum, and the logic loads the seed | when the seeded code is loaded |
+| probe | the path, both trees, refbuf, fbbuf and the detector open-loop, with the codes (4, 0), (8, 0) and (8, 16) driven as the logic would drive them | 23 input cycles |
+| preset, late side | the logic forced through its register port to the estimated lock code plus 4 fine steps (3 fine steps outside the window), released, settled, then 16 input cycles measured in lock | after the window |
+| preset, early side | the same from 4 fine steps below the estimate | after the window |
+
+The probe run gives the coarse and fine steps and the code whose feedback edge meets the
+reference edge, as the detector sees them. The two preset runs start only once it has
+finished. The seed run goes on beside them and is compared with the code the loop
+settles at (`tdc_seed_error_steps`).
+
+The loop enters the window once from each side, so a systematic offset inside the dead
+window can't hide on the side that was not tried. The static phase error is the larger
+magnitude of the two 16-cycle means of the error from the CKIN pin's 50 % rising
+crossing to the leaf's, wrapped to half a period. `jitter_pp_ps` is the larger of the two
+peak-to-peak values, and `power_mw` is VDD's average power over the late-side window.
+`locked` is 1 only when lock is asserted and the retimed detector reports the window at
+every logic cycle of both windows, and the error stays within two fine steps peak to peak.
+
+The forced step from lock that the plan describes is made here as the second preset run,
+from the other side, started in parallel rather than after the first lock. Both runs
+force the codes through the register port and release them, so each settle trajectory
+after the release is a response to a forced code offset. The bench prints both
+trajectories. The run order halves the wall time of the bench.
+
+At the slow and fast corners the bench runs a 20-cycle slice of the seed deck, prints
+its CPU time and fails, because the whole loop is run at the typical corner only so far.
+The rows lock, phase_error and jitter_pp therefore stay on the pending list.
+
+## Simulator settings
+
+- trap, with the largest step at 1/200 of the input period. A run of the open-loop path
+  with the largest step at 1/50 of a period put every leaf edge about 41 ps early against
+  1/200, so the step is kept small.
+- `set xtrtol=7`. ngspice lowers trtol to 1 for the whole circuit when XSPICE devices
+  are present; the override keeps the default time-step control of the block benches.
+- KLU as the matrix solver (never for .noise, which it breaks).
+- Node names never equal a parameter name: a bench supply node named `vdd` became a node
+  literally named `{vdd}` inside the subcircuits, and the whole IP sat at 0 V.
+
+## CPU time
+
+RUN_TIMES
