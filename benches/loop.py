@@ -203,6 +203,8 @@ class Run:
             self.marks = marks(self.text)
             if "done" not in self.marks:
                 raise LoopError(f"the run in {self.folder} ended before its sequence was done")
+            if "not_forced" in self.marks:
+                raise LoopError(f"the preset codes never reached the line in {self.folder}")
             self.waves = saved(self.folder / "waves.txt", SAVED)
         else:
             self.waves = saved(self.folder / "waves.txt", PROBED)

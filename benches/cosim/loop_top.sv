@@ -127,10 +127,19 @@ module loop_top #(
         mark({name, "_end"});
     endtask
 
+    // Force waits for the reset drain and for its own hand-off, so the hold counts from the forced codes.
     task automatic preset(input int coarse, input int fine);
+        int waited;
         write(COARSE, coarse);
         write(FINE, fine);
         write(CTRL, FORCE);
+        waited = 0;
+        while (!(coarse_index(coarse_sel) == coarse && fine_count(fine_code) == fine && !handoff)
+               && waited < 12) begin
+            cycles(1);
+            waited++;
+        end
+        mark(waited < 12 ? "forced" : "not_forced");
         cycles(PRESET_HOLD);
         write(CTRL, ENABLE);
     endtask

@@ -1,0 +1,29 @@
+# Closing the loop: failures met
+
+The blocks went into the loop deck together, not one at a time as planned, because the
+transistor deck takes about 20 s of CPU for every nanosecond simulated and a swap series
+would have cost several hours. The behavioural loop (`make loop-behavioural`) had locked
+with the same logic first. Each failure below was met in a hand-run copy of the loop
+bench at tt (run folders under a scratch directory, not kept).
+
+- The supply node of the first deck was named `vdd`, the same as the corner's `.param
+  vdd`. ngspice turned it into a node named `{vdd}`, the core sat at 0 V and the logic
+  printed nothing because clk_logic never toggled. The top-level supply nodes are now
+  `supply`, `supply_tree` and `supply_bench`.
+- The adc_bridge into the logic had thresholds at 30 % and 70 % of vdd. Between them the
+  bridge gives an unknown, and Verilog counts both 0 to x and x to 1 as rising edges, so
+  the logic saw two clock edges 17 ps apart every cycle and its TDC wait ended early with
+  cal_error. The bridges now have one threshold at vdd/2.
+- ngspice lowers trtol to 1 for the whole circuit when XSPICE devices are present. We set
+  `xtrtol=7` so the loop deck keeps the time-step control of the block benches. It saved
+  only about 7 % of the CPU time.
+- With the largest step at 1/50 of a period, the open-loop path put the leaf edge about
+  41 ps early against 1/200. The step stays at 1/200.
+- The preset was released two logic cycles after the CTRL write, but force waits for the
+  reset drain and then hands off both codes, so the release came before the forced codes
+  reached the line. The bench now waits until the logic drives the preset codes, holds
+  them two logic cycles and then releases.
+- dsk_core's supply port was named VDD. On its instance line of dsk_path (103 nodes) ngspice
+  replaced the node VDD by `{vdd}` and left it floating, so inbuf, line, fine section and
+  output buffer were unpowered while refbuf and the detector worked. A small deck showed
+  the same from about 100 nodes on an instance line. The port is now VCORE.
