@@ -94,7 +94,7 @@ specification (S1 to S5). They are entered below the first.
      - CI time
      - About 150 cycles with preset codes and a timed slice at ss. The
        fallback run starts 2 to 3 steps outside the window.
-     - CPU times recorded in ``doc/loop.md``
+     - CPU times in "Closed loop on transistors", section CPU time
    * - R10
      - The CI sum was 150 CPU minutes, not 130.
      - CI time
@@ -116,9 +116,12 @@ specification (S1 to S5). They are entered below the first.
        snapshot the ripple counter before it has switched, reading 17
        instead of 34 steps, so start-up ends in cal_error.
      - blocks start-up at some frequencies
-     - See the TDC notes for the behaviour found and the fix, if any.
-     - tdc bench with a fine sweep across a count change (to come where
-       listed)
+     - Two counters, one clocked as the gating NAND falls and one as it
+       rises. The latched state of stage 8 picks the counter whose last
+       edge is about 8 steps old.
+     - hand-run sweep at tt in 1 to 2 ps steps across one count change (no
+       mixed count); the same sweep at ss and ff and across the switch
+       between the counters is still to come
    * - S2
      - A healthy fine search that ends at code 16 was reported as a
        calibration failure, about one start-up in eleven.
