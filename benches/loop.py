@@ -24,7 +24,6 @@ PROBE_CHANGES = (2, 9, 16)   # cycles at which the probe codes change
 PROBE_CYCLES = 23
 SEED_CYCLES = 60         # upper bounds, the logic ends each run earlier
 PRESET_CYCLES = 160
-SLICE_CYCLES = 20
 SAVED = ["ckin", "leaf", "xcore.ref", "xcore.fb", "lock", "window", "done", "i(vsupply)"]
 PROBED = ["ckin", "leaf", "ref", "fb"]
 
@@ -338,11 +337,10 @@ def main():
         timing_slice(folder, vdd, arguments.slice)
         return
 
-    # The whole loop runs at the typical corner; elsewhere only the timing slice runs, and the bench fails.
+    # The whole loop runs at the typical corner only; elsewhere the bench fails at once to spare CI's cores.
+    # A timing slice at another corner is run by hand with --slice.
     if corner != "tt":
-        timing_slice(folder, vdd, SLICE_CYCLES)
-        raise LoopError(f"the whole loop is not run at corner {corner or 'unnamed'} yet; "
-                        f"a {SLICE_CYCLES}-cycle timing slice ran instead")
+        raise LoopError(f"the whole loop is not run at corner {corner or 'unnamed'} yet")
 
     # TDC seed from reset, and open-loop probes, side by side
     seed_run = Run(folder / "seed", vdd, {"MODE": 0}, SEED_CYCLES)

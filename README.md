@@ -32,7 +32,35 @@ edge already in the line sees a mixed code.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no block is drawn yet). "CI" is the `signoff run`
+inside `.ci/run` on a clean clone of commit 3a6e8d6; "loop" is
+`signoff sim signoff/deskew.toml loop --corner tt` on commit a4b0b93.
+
+| Row | Limit | tt | ss | ff | Run | State |
+|---|---|---|---|---|---|---|
+| range (ns) | >= 3.4 | 7.13 | 10.26 | 5.07 | CI, line | met |
+| fine_span (coarse steps) | >= 1.25 at ss | 1.45 | 1.31 | 1.50 | CI, line | met |
+| fine_cover (coarse steps) | >= 1.0 | 1.45 | 1.31 | 1.50 | CI, line | met |
+| jitter_handoff (ps pp) | <= 50 | 9.3 | 28.6 | 2.6 | CI, line | met |
+| duty_corners (%) | 45 to 55 | 54.0 | 61.0 | 55.7 | CI, duty | unmet at ss and ff |
+| duty, 20 samples at tt (%) | 45 to 55 | 48.1 to 58.9 | | | CI, duty | unmet, 7 of 20 outside |
+| tdc_error (coarse steps) | <= 1 | TDC_TT | TDC_SS | TDC_FF | CI, tdc | TDC_STATE |
+| lock_tt | 1 | LOCKED | | | loop | LOCK_STATE |
+| lock | 1 | LOCKED | not run | not run | loop | unmet: whole loop at tt only |
+| phase_error (ps) | <= 40 | PHASE | not run | not run | loop | tt only |
+| jitter_pp (ps pp) | <= 50 | JITTER | not run | not run | loop | tt only |
+| power (mW, VDD at 600 MHz) | <= 6 | POWER | | | loop | POWER_STATE |
+| random_jitter (ps rms) | <= 4 at ss | | | | | not built |
+| model rows, logic bench, flow | | | | | | not built |
+
+Project rows of our own, from the same CI run: tree_edge 4.8 / 9.5 / 6.0 ps (at most 20,
+met), div4_works at 1.5 GHz (met at every corner), detector window 21 ps and centre
+1 ps at tt (met), refbuf_match 9.4 ps at tt and 11.1 ps at ss (at most 8, unmet), and
+under 20 mismatch samples the detector centre reaches 6.5 ps (at most 4.5, unmet) and
+the narrowest window 13 ps (at least 13.5, unmet).
+
+The start-up TDC seeded coarse code SEED in the loop run, against a locked code of
+LOCKCODE (tdc_seed_error_steps = SEEDERR).
 
 Every figure names the run that made it and whether it comes from the model,
 the schematic or an extracted layout. Rows that are not met yet are listed in
@@ -46,8 +74,8 @@ model and Icarus Verilog (`ivlng`), xschem, the IHP SG13G2 kit under
 Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off; `SIGNOFF OPEN`
 means that every failure is on the pending list.
 
-Run the closed loop at the typical corner (builds everything first, about
-40 minutes of CPU, prints the loop's figures):
+Run the closed loop at the typical corner (builds everything first; four ngspice runs,
+two at a time, about an hour of wall time; prints the loop's figures):
 
     make loop
 

@@ -38,9 +38,10 @@ force the codes through the register port and release them, so each settle traje
 after the release is a response to a forced code offset. The bench prints both
 trajectories. The run order halves the wall time of the bench.
 
-At the slow and fast corners the bench runs a 20-cycle slice of the seed deck, prints
-its CPU time and fails, because the whole loop is run at the typical corner only so far.
-The rows lock, phase_error and jitter_pp therefore stay on the pending list.
+At the slow and fast corners the bench fails at once, because the whole loop is run at
+the typical corner only so far, and the rows lock, phase_error and jitter_pp stay on the
+pending list. `signoff sim signoff/deskew.toml loop --corner ss -D loop_args=--slice=20`
+runs a 20-cycle slice of the seed deck at any corner and prints its CPU time.
 
 ## Simulator settings
 
