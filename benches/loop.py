@@ -190,12 +190,9 @@ class Run:
         self.cpu = usage.ru_utime + usage.ru_stime
         # ngspice's progress lines end in a carriage return, so the logic's lines can start mid-line
         self.text = (self.folder / "loop.log").read_text(errors="replace").replace("\r", "\n")
-        for pattern in (r"^\s*Error", r"Timestep too small", r"simulation\(s\) aborted",
-                        r"fatal", r"Unable to open"):
-            found = re.search(pattern, self.text, re.M | re.I)
-            if found:
-                raise LoopError(f"ngspice failed in {self.folder}: "
-                                f"{self.text[found.start():found.start() + 200]!r}")
+        found = log_error(self.text)
+        if found:
+            raise LoopError(f"ngspice failed in {self.folder}: {found!r}")
         if os.waitstatus_to_exitcode(status) != 0:
             raise LoopError(f"ngspice exited with {os.waitstatus_to_exitcode(status)} in {self.folder}")
         if self.logic:
@@ -208,6 +205,19 @@ class Run:
         else:
             self.waves = saved(self.folder / "waves.txt", PROBED)
         return self
+
+
+def log_error(text):
+    """The first line of an ngspice log that voids the run, or None."""
+    # The stop on v(done) steps time back, which the Icarus shim reports as an error after the run's end.
+    checked = re.sub(r"Error: time reversal \([^)]*\) in Icarus Shim VPI!\s*\n\s*\d+ : condition met: "
+                     r"stop\s+when v\(done\)", "", text)
+    for pattern in (r"^\s*Error.*", r".*Timestep too small.*", r".*simulation\(s\) aborted.*",
+                    r".*fatal.*", r".*Unable to open.*"):
+        found = re.search(pattern, checked, re.M | re.I)
+        if found:
+            return found.group(0).strip()
+    return None
 
 
 def saved(path, names):
@@ -295,6 +305,17 @@ def lock_estimate(probes):
         coarse = 8 + round((needed - 8 * fine_step) / coarse_step)
     fine = (needed - (coarse - 8) * coarse_step) / fine_step
     return coarse, fine, coarse_step, fine_step
+
+
+def seed_error(seed, locked_code, period_steps):
+    """Distance of the TDC seed from the locked code, in coarse steps, and the whole periods between them.
+
+    The seed may point at a lock one period of delay further on (N + 1), which is as good a lock, so the
+    distance is taken to the nearest lock point."""
+    if period_steps <= 0:
+        raise LoopError(f"a period of {period_steps:.3g} steps")
+    periods = round((seed - locked_code) / period_steps)
+    return abs(seed - locked_code - periods * period_steps), periods
 
 
 def window_check(run, start, end, width, vdd):
@@ -389,7 +410,9 @@ def main():
     print_figure("power_mw", average_power(runs[0].waves["time"], runs[0].waves["i(vsupply)"],
                                            vdd, *windows[0]) * 1e3)
     print_figure("tdc_seed", seed)
-    print_figure("tdc_seed_error_steps", abs(seed - locked_code))
+    error, periods = seed_error(seed, locked_code, (1 / FREQUENCY) / coarse_step)
+    print_figure("tdc_seed_error_steps", error)
+    print_figure("tdc_seed_periods_off", periods)
     print_figure("coarse_step_ps", coarse_step * 1e12)
     print_figure("fine_step_ps", fine_step * 1e12)
     for name, run in zip(("late", "early"), runs):

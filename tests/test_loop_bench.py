@@ -161,3 +161,33 @@ def test_marks_and_codes():
         loop.one_mark(found, "window_start")
     with pytest.raises(loop.LoopError):
         loop.codes("MARK 1 done\nCODE garbled")
+
+
+# TDC SEED
+
+def test_seed_error_to_the_nearest_lock():
+    error, periods = loop.seed_error(18, 4.2, 14.8)
+    assert periods == 1
+    assert error == pytest.approx(1.0)
+    error, periods = loop.seed_error(5, 4.2, 14.8)
+    assert periods == 0
+    assert error == pytest.approx(0.8)
+    error, periods = loop.seed_error(3, 18.6, 14.8)
+    assert periods == -1
+    assert error == pytest.approx(0.8)
+
+
+def test_seed_error_refuses_a_bad_period():
+    with pytest.raises(loop.LoopError):
+        loop.seed_error(18, 4.2, 0)
+
+
+# LOG CHECK
+
+def test_log_error_passes_only_the_stop_at_the_end():
+    stop = ("MARK 58140 done\nError: time reversal (5.814e-08->5.813533607e-08) in Icarus Shim VPI!\n"
+            "1 : condition met: stop  when v(done) > 0.6\ntran simulation interrupted\n")
+    assert loop.log_error(stop) is None
+    assert loop.log_error("Error: time reversal (1e-9->0.9e-9) in Icarus Shim VPI!\nCODE 1\n")
+    assert "Timestep too small" in loop.log_error("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    assert loop.log_error("Error: unknown subckt: dsk_core\n").startswith("Error")

@@ -62,4 +62,26 @@ the loop tracks from those codes without calibrating.
 
 ## Performance
 
-PERFORMANCE_TABLE
+Schematic figures (no block is drawn yet). "CI" is the `signoff run` inside `.ci/run` on
+a clean clone of commit 3a6e8d6, and "loop" the loop bench at tt on commit a4b0b93.
+
+| Parameter | Condition | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|---|
+| Delay range above the minimum | sel63 against sel0 | 7.13 ns | 10.26 ns | 5.07 ns | >= 3.4 ns | CI, line |
+| Minimum delay, CKIN pin to CKOUT | sel0, fine 0 | 0.82 ns | 1.18 ns | 0.58 ns | | CI, line |
+| Coarse step | mid code | 112.7 ps | 163.1 ps | 82.7 ps | | CI, line |
+| Fine span | mid code | 1.45 steps | 1.31 steps | 1.50 steps | >= 1.25 at ss | CI, line |
+| Fine step | | 10.2 ps | 13.4 ps | 7.7 ps | | CI, line |
+| Output move at a hand-off | 600 MHz, K = 11 | 9.3 ps pp | 28.6 ps pp | 2.6 ps pp | <= 50 ps | CI, line |
+| Output duty cycle | 600 MHz, longest setting | 54.0 % | 61.0 % | 55.7 % | 45 to 55 % | CI, duty |
+| Output duty cycle, 20 mismatch samples | tt | 48.1 to 58.9 % | | | 45 to 55 % | CI, duty |
+| TDC error after the fit | 20 intervals over 3.33 ns | 0.86 steps | 0.88 steps | 0.92 steps | <= 1 step | CI, tdc |
+| TDC steps a turn, offset | fitted | 16.8, 3.3 | 16.6, 3.4 | 17.0, 3.1 | reset 17, +3 | CI, tdc |
+| Detector window | | 21 ps | 28 ps | 15 ps | | CI, pd |
+| Tree leaf edge against CKIN edge | 20 to 80 % | 4.8 ps | 9.5 ps | 6.0 ps | <= 20 ps | CI, tree |
+| refbuf against fbbuf | 38 to 127 ps input edges | 9.4 ps | 11.1 ps | 1.1 ps | <= 8 ps | CI, refbuf |
+LOOP_ROWS
+
+The duty cycle at ss and ff and under mismatch, the refbuf match and the detector under
+mismatch miss their limits. These rows are listed as unmet in `signoff/pending`, with
+the cause that is known so far.
