@@ -44,12 +44,12 @@ inside `.ci/run` on a clean clone of commit 3a6e8d6; "loop" is
 | jitter_handoff (ps pp) | <= 50 | 9.3 | 28.6 | 2.6 | CI, line | met |
 | duty_corners (%) | 45 to 55 | 54.0 | 61.0 | 55.7 | CI, duty | unmet at ss and ff |
 | duty, 20 samples at tt (%) | 45 to 55 | 48.1 to 58.9 | | | CI, duty | unmet, 7 of 20 outside |
-| tdc_error (coarse steps) | <= 1 | TDC_TT | TDC_SS | TDC_FF | CI, tdc | TDC_STATE |
-| lock_tt | 1 | LOCKED | | | loop | LOCK_STATE |
-| lock | 1 | LOCKED | not run | not run | loop | unmet: whole loop at tt only |
-| phase_error (ps) | <= 40 | PHASE | not run | not run | loop | tt only |
-| jitter_pp (ps pp) | <= 50 | JITTER | not run | not run | loop | tt only |
-| power (mW, VDD at 600 MHz) | <= 6 | POWER | | | loop | POWER_STATE |
+| tdc_error (coarse steps) | <= 1 | 0.86 | 0.88 | 0.92 | CI, tdc | met |
+| lock_tt | 1 | LOOP_LOCKED | | | loop | LOOP_STATE |
+| lock | 1 | LOOP_LOCKED | not run | not run | loop | unmet: whole loop at tt only |
+| phase_error (ps) | <= 40 | LOOP_PHASE | not run | not run | loop | tt only |
+| jitter_pp (ps pp) | <= 50 | LOOP_JITTER | not run | not run | loop | tt only |
+| power (mW, VDD at 600 MHz) | <= 6 | LOOP_POWER | | | loop | LOOP_STATE |
 | random_jitter (ps rms) | <= 4 at ss | | | | | not built |
 | model rows, logic bench, flow | | | | | | not built |
 
@@ -59,8 +59,9 @@ met), div4_works at 1.5 GHz (met at every corner), detector window 21 ps and cen
 under 20 mismatch samples the detector centre reaches 6.5 ps (at most 4.5, unmet) and
 the narrowest window 13 ps (at least 13.5, unmet).
 
-The start-up TDC seeded coarse code SEED in the loop run, against a locked code of
-LOCKCODE (tdc_seed_error_steps = SEEDERR).
+In the loop bench's start-up run at tt the TDC seeded coarse code 18, one period of
+delay (14.8 steps) above the lock near coarse 4 fine 2 that the probe run found, so the
+seed points at the next lock point, about one step off (LOOP_SEED).
 
 Every figure names the run that made it and whether it comes from the model,
 the schematic or an extracted layout. Rows that are not met yet are listed in

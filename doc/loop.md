@@ -56,4 +56,19 @@ runs a 20-cycle slice of the seed deck at any corner and prints its CPU time.
 
 ## CPU time
 
-RUN_TIMES
+All times are CPU seconds of one ngspice run with one thread, on the machine that runs CI.
+
+| Run | Corner | CPU | Source |
+|---|---|---|---|
+| timing slice, 20 input cycles of the seed deck | ss | 718 s (36 s a cycle) | `signoff sim signoff/deskew.toml loop --corner ss` on commit 3a6e8d6, when the bench still ran the slice at ss |
+| seed, from reset to the loaded seed (35 cycles) | tt | about 11 minutes | the loop bench at tt on commit a4b0b93 |
+| probe, 23 cycles | tt | about 8 minutes | the same run |
+| each preset run, up to 160 cycles | tt | about 19 s a nanosecond, so 60 to 80 minutes | hand-run copy of the two preset decks of that run, rate read from their progress |
+
+The whole loop at tt therefore takes over an hour of wall time even with its runs side by
+side, which is over the 30 minutes a corner that the plan aims at. At ss a cycle costs
+about 1.6 times as much. The corners will need the plan's fallback: the settling run with
+a behavioural line fitted to the line bench, and a short transistor run started near lock.
+CI on 8 cores takes about 30 minutes for every bench but the loop, and the loop at tt
+starts about 15 minutes into the sign-off run, so a whole CI run takes between 90 and
+110 minutes.

@@ -27,3 +27,14 @@ bench at tt (run folders under a scratch directory, not kept).
   replaced the node VDD by `{vdd}` and left it floating, so inbuf, line, fine section and
   output buffer were unpowered while refbuf and the detector worked. A small deck showed
   the same from about 100 nodes on an instance line. The port is now VCORE.
+- The stop on v(done) made ngspice step time back at the end of the run, and the Icarus
+  shim reported "time reversal" as an error, which failed the first signoff run of the
+  bench after its seed run had finished. The bench now passes that one message when it
+  comes right at the stop on v(done), and fails on any other error line.
+- The preset runs were first given 120 input cycles. A Verilog run of the stimulus with a
+  plant of the measured steps showed that four tracking updates end after about 210 ns,
+  past that bound, so the bound is now 160 cycles; the run ends at the logic's done mark.
+- The first TDC seed at tt read 18 steps while the loop settles at about coarse 4. The
+  two differ by about one period of delay (14.8 steps at 113 ps), so the seed points at
+  the lock one period further on, which is as good a lock. The bench now compares the
+  seed with the nearest lock point and prints how many periods apart they are.
