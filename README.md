@@ -33,8 +33,8 @@ edge already in the line sees a mixed code.
 ## Results
 
 All figures come from the schematic (no block is drawn yet). "CI" is the `signoff run`
-inside `.ci/run` on a clean clone of commit 3a6e8d6; "loop" is
-`signoff sim signoff/deskew.toml loop --corner tt` on commit a4b0b93.
+inside `.ci/run` on a clean clone of commit 3a6e8d6, whose loop bench was stopped by hand
+and whose other benches all finished; "loop" is the loop bench at tt.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
@@ -45,11 +45,11 @@ inside `.ci/run` on a clean clone of commit 3a6e8d6; "loop" is
 | duty_corners (%) | 45 to 55 | 54.0 | 61.0 | 55.7 | CI, duty | unmet at ss and ff |
 | duty, 20 samples at tt (%) | 45 to 55 | 48.1 to 58.9 | | | CI, duty | unmet, 7 of 20 outside |
 | tdc_error (coarse steps) | <= 1 | 0.86 | 0.88 | 0.92 | CI, tdc | met |
-| lock_tt | 1 | LOOP_LOCKED | | | loop | LOOP_STATE |
-| lock | 1 | LOOP_LOCKED | not run | not run | loop | unmet: whole loop at tt only |
-| phase_error (ps) | <= 40 | LOOP_PHASE | not run | not run | loop | tt only |
-| jitter_pp (ps pp) | <= 50 | LOOP_JITTER | not run | not run | loop | tt only |
-| power (mW, VDD at 600 MHz) | <= 6 | LOOP_POWER | | | loop | LOOP_STATE |
+| lock_tt | 1 | not recorded | | | loop | judged in CI |
+| lock | 1 | not recorded | not run | not run | loop | unmet: whole loop at tt only |
+| phase_error (ps) | <= 40 | not recorded | not run | not run | loop | tt only |
+| jitter_pp (ps pp) | <= 50 | not recorded | not run | not run | loop | tt only |
+| power (mW, VDD at 600 MHz) | <= 6 | not recorded | | | loop | judged in CI |
 | random_jitter (ps rms) | <= 4 at ss | | | | | not built |
 | model rows, logic bench, flow | | | | | | not built |
 
@@ -61,7 +61,10 @@ the narrowest window 13 ps (at least 13.5, unmet).
 
 In the loop bench's start-up run at tt the TDC seeded coarse code 18, one period of
 delay (14.8 steps) above the lock near coarse 4 fine 2 that the probe run found, so the
-seed points at the next lock point, about one step off (LOOP_SEED).
+seed points at the next lock point, about one step off.
+
+No completed run of the final loop bench is recorded here yet. Its preset runs take over
+an hour at tt; the notes "Closed loop on transistors" give the run plan and CPU times.
 
 Every figure names the run that made it and whether it comes from the model,
 the schematic or an extracted layout. Rows that are not met yet are listed in

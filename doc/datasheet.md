@@ -80,7 +80,13 @@ a clean clone of commit 3a6e8d6, and "loop" the loop bench at tt on commit a4b0b
 | Detector window | | 21 ps | 28 ps | 15 ps | | CI, pd |
 | Tree leaf edge against CKIN edge | 20 to 80 % | 4.8 ps | 9.5 ps | 6.0 ps | <= 20 ps | CI, tree |
 | refbuf against fbbuf | 38 to 127 ps input edges | 9.4 ps | 11.1 ps | 1.1 ps | <= 8 ps | CI, refbuf |
-LOOP_ROWS
+| Closed loop at 600 MHz: locked, phase error, jitter, power | tt | see below | not run | not run | lock, 40 ps, 50 ps pp, 6 mW | loop |
+
+The closed-loop figures at tt come from the loop bench, which CI runs on every landing.
+Its preset runs take over an hour, and no completed run of the final bench is recorded
+here yet: the first signoff run of the bench stopped on a simulator message at the end
+of its seed run (see the loop failure notes), and the hand-run copy of its preset decks
+was still running when this sheet was written.
 
 The duty cycle at ss and ff and under mismatch, the refbuf match and the detector under
 mismatch miss their limits. These rows are listed as unmet in `signoff/pending`, with
