@@ -66,8 +66,8 @@ All times are CPU seconds of one ngspice run with one thread, on the machine tha
 | each preset run, up to 160 cycles | tt | about 19 s a nanosecond, so 60 to 80 minutes | hand-run copy of the two preset decks of that run, rate read from their progress |
 
 The whole loop at tt therefore takes over an hour of wall time even with its runs side by
-side, which is over the 30 minutes a corner that the plan aims at. At ss a cycle costs
-about 1.6 times as much. The corners will need the plan's fallback: the settling run with
+side, which is over the 30 minutes a corner that the plan aims at. A cycle costs about 36 s
+of CPU at ss against about 32 s at tt. The corners will need the plan's fallback: the settling run with
 a behavioural line fitted to the line bench, and a short transistor run started near lock.
 CI on 8 cores takes about 30 minutes for every bench but the loop, and the loop at tt
 starts about 15 minutes into the sign-off run, so a whole CI run takes between 90 and
