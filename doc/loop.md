@@ -72,3 +72,13 @@ a behavioural line fitted to the line bench, and a short transistor run started 
 CI on 8 cores takes about 30 minutes for every bench but the loop, and the loop at tt
 starts about 15 minutes into the sign-off run, so a whole CI run takes between 90 and
 110 minutes.
+
+## First run at tt
+
+The preset decks of the loop bench at tt (commit a4b0b93, rerun by hand from that run's
+own seed and probe results) were still running when these notes were written. Up to
+125 ns both loops moved the way the detector asked, one fine step an update: from the
+late side the fine code went 6, 5, 4 at coarse 4, and from the early side 9, 10, 11 at
+coarse 3, towards the lock near coarse 4 fine 2 that the probe run found. Lock itself,
+the phase error, the jitter and the power were not yet reached in that run; CI's loop
+bench at tt gives them.
