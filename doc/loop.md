@@ -77,8 +77,8 @@ starts about 15 minutes into the sign-off run, so a whole CI run takes between 9
 
 The preset decks of the loop bench at tt (commit a4b0b93, rerun by hand from that run's
 own seed and probe results) were still running when these notes were written. Up to
-125 ns both loops moved the way the detector asked, one fine step an update: from the
-late side the fine code went 6, 5, 4 at coarse 4, and from the early side 9, 10, 11 at
-coarse 3, towards the lock near coarse 4 fine 2 that the probe run found. Lock itself,
+145 ns both loops moved the way the detector asked, one fine step an update: from the
+late side the fine code went 6, 5, 4, 3 at coarse 4, and from the early side 9, 10, 11,
+12 at coarse 3, towards the lock near coarse 4 fine 2 that the probe run found. Lock itself,
 the phase error, the jitter and the power were not yet reached in that run; CI's loop
 bench at tt gives them.
