@@ -23,7 +23,7 @@ CODE_DELAY = 1.1e-9      # codes change this long after a CKIN edge, as the logi
 PROBE_CHANGES = (2, 9, 16)   # cycles at which the probe codes change
 PROBE_CYCLES = 23
 SEED_CYCLES = 60         # upper bounds, the logic ends each run earlier
-PRESET_CYCLES = 160
+PRESET_CYCLES = 220      # release at 71 ns, SETTLE_LIMIT and the window fit inside
 SAVED = ["ckin", "leaf", "xcore.ref", "xcore.fb", "lock", "window", "done", "i(vsupply)"]
 PROBED = ["ckin", "leaf", "ref", "fb"]
 
@@ -188,13 +188,23 @@ class Run:
         _, status, usage = os.wait4(self.process.pid, 0)
         self.log.close()
         self.cpu = usage.ru_utime + usage.ru_stime
+        return self.load(os.waitstatus_to_exitcode(status))
+
+    @classmethod
+    def existing(cls, folder, logic):
+        """A run already in its folder, read again without ngspice; its CPU time is unknown."""
+        run = cls.__new__(cls)
+        run.folder, run.logic, run.cpu = folder, logic, None
+        return run.load(0)
+
+    def load(self, exit_code):
         # ngspice's progress lines end in a carriage return, so the logic's lines can start mid-line
         self.text = (self.folder / "loop.log").read_text(errors="replace").replace("\r", "\n")
         found = log_error(self.text)
         if found:
             raise LoopError(f"ngspice failed in {self.folder}: {found!r}")
-        if os.waitstatus_to_exitcode(status) != 0:
-            raise LoopError(f"ngspice exited with {os.waitstatus_to_exitcode(status)} in {self.folder}")
+        if exit_code != 0:
+            raise LoopError(f"ngspice exited with {exit_code} in {self.folder}")
         if self.logic:
             self.marks = marks(self.text)
             if "done" not in self.marks:
@@ -207,11 +217,31 @@ class Run:
         return self
 
 
+REVERSAL = re.compile(r"Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!")
+
+
+def time_reversals(text):
+    """How far back, in seconds, ngspice stepped each time the Icarus shim reported a time reversal.
+
+    The shim cannot roll the logic back when ngspice rejects a step, so the logic may run ahead of
+    the analog time by less than one analog step; the shim reports this as an error all the same."""
+    return [step_back(found) for found in REVERSAL.finditer(text)]
+
+
+def step_back(found):
+    try:
+        return float(found.group(1)) - float(found.group(2))
+    except ValueError:
+        raise LoopError(f"garbled time reversal line: {found.group(0)!r}") from None
+
+
 def log_error(text):
-    """The first line of an ngspice log that voids the run, or None."""
-    # The stop on v(done) steps time back, which the Icarus shim reports as an error after the run's end.
-    checked = re.sub(r"Error: time reversal \([^)]*\) in Icarus Shim VPI!\s*\n\s*\d+ : condition met: "
-                     r"stop\s+when v\(done\)", "", text)
+    """The first line of an ngspice log that voids the run, or None.
+
+    A time reversal passes only when the logic ran ahead by more than nothing and less than the
+    largest analog step, a period over POINTS_PER_CYCLE; any other error line voids the run."""
+    largest = 1 / (FREQUENCY * POINTS_PER_CYCLE)
+    checked = REVERSAL.sub(lambda found: "" if 0 < step_back(found) <= largest else found.group(0), text)
     for pattern in (r"^\s*Error.*", r".*Timestep too small.*", r".*simulation\(s\) aborted.*",
                     r".*fatal.*", r".*Unable to open.*"):
         found = re.search(pattern, checked, re.M | re.I)
@@ -348,6 +378,8 @@ def timing_slice(folder, vdd, cycles):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--slice", type=int, default=0, help="input cycles of a timing slice, no figures")
+    parser.add_argument("--again", action="store_true",
+                        help="read the run folders of an earlier run again and print its figures, without ngspice")
     arguments = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -356,6 +388,10 @@ def main():
 
     if arguments.slice:
         timing_slice(folder, vdd, arguments.slice)
+        return
+    if arguments.again:
+        report(vdd, Run.existing(folder / "seed", True), Run.existing(folder / "probe", False),
+               [Run.existing(folder / f"preset_{name}", True) for name in ("late", "early")])
         return
 
     # The whole loop runs at the typical corner only; elsewhere the bench fails at once to spare CI's cores.
@@ -385,12 +421,18 @@ def main():
                                                           "PRESET_FINE": preset_fine}, PRESET_CYCLES))
 
     seed_run.finish()
+    for run in runs:
+        run.finish()
+    report(vdd, seed_run, probe_run, runs)
+
+
+def report(vdd, seed_run, probe_run, runs):
+    """The figures of a finished loop run: the probe, the seed run and the two preset runs."""
+    _, _, coarse_step, fine_step = lock_estimate(probe_errors(probe_run, vdd))
     seed_line = re.search(r"^SEED \d+ (-?\d+) cal_error=(\d)", seed_run.text, re.M)
     if not seed_line or int(seed_line.group(1)) <= 0 or seed_line.group(2) != "0":
         raise LoopError("the start-up run gave no TDC seed" + (" (cal_error)" if seed_line else ""))
     seed = int(seed_line.group(1))
-    for run in runs:
-        run.finish()
 
     width = 2 * fine_step
     windows = [(one_mark(run.marks, "window_start"), one_mark(run.marks, "window_end")) for run in runs]
@@ -421,7 +463,11 @@ def main():
     print_figure("leaf_edge_ps", float(np.mean(edge_rate(runs[0].waves["time"], runs[0].waves["leaf"], vdd))) * 1e12)
     print_figure("ckin_edge_ps", float(np.mean(edge_rate(runs[0].waves["time"], runs[0].waves["ckin"], vdd))) * 1e12)
     for name, run in (("seed", seed_run), ("probe", probe_run), ("late", runs[0]), ("early", runs[1])):
-        print_figure(f"cpu_{name}_s", run.cpu)
+        if run.cpu is not None:
+            print_figure(f"cpu_{name}_s", run.cpu)
+    reversals = [step for run in (seed_run, *runs) for step in time_reversals(run.text)]
+    print_figure("logic_time_reversals", len(reversals))
+    print_figure("logic_time_reversal_max_ps", max(reversals, default=0.0) * 1e12)
 
     for name, run, window in zip(("late", "early"), runs, windows):
         release = one_mark(run.marks, "released")

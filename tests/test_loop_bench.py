@@ -184,10 +184,34 @@ def test_seed_error_refuses_a_bad_period():
 
 # LOG CHECK
 
-def test_log_error_passes_only_the_stop_at_the_end():
+def test_log_error_passes_a_small_time_reversal_anywhere():
     stop = ("MARK 58140 done\nError: time reversal (5.814e-08->5.813533607e-08) in Icarus Shim VPI!\n"
             "1 : condition met: stop  when v(done) > 0.6\ntran simulation interrupted\n")
     assert loop.log_error(stop) is None
+    middle = "CODE 1\nError: time reversal (1.5814e-07->1.581386295e-07) in Icarus Shim VPI!\nCODE 2\n"
+    assert loop.log_error(middle) is None
+
+
+def test_log_error_refuses_a_reversal_past_one_step_or_forward():
+    # 100 ps back is twelve of the largest steps (8.3 ps); 9 ps is just past one
     assert loop.log_error("Error: time reversal (1e-9->0.9e-9) in Icarus Shim VPI!\nCODE 1\n")
+    assert loop.log_error("Error: time reversal (1.009e-9->1e-9) in Icarus Shim VPI!\n")
+    assert loop.log_error("Error: time reversal (0.9e-9->1e-9) in Icarus Shim VPI!\n")
+
+
+def test_log_error_other_errors():
     assert "Timestep too small" in loop.log_error("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
     assert loop.log_error("Error: unknown subckt: dsk_core\n").startswith("Error")
+    assert loop.log_error("Error: time reversal (nan->1e-9) in Icarus Shim VPI!\n")
+
+
+def test_time_reversals_sizes_in_order():
+    text = ("Error: time reversal (2e-9->1.999e-9) in Icarus Shim VPI!\n"
+            "Error: time reversal (3e-9->2.996e-9) in Icarus Shim VPI!\n")
+    assert loop.time_reversals(text) == pytest.approx([1e-12, 4e-12], rel=1e-6)
+    assert loop.time_reversals("CODE 1\n") == []
+
+
+def test_time_reversal_garbled_number_fails():
+    with pytest.raises(loop.LoopError):
+        loop.log_error("Error: time reversal (1e-9->e) in Icarus Shim VPI!\n")

@@ -78,10 +78,11 @@ module loop_top #(
         for (int i = 0; i < 16; i++) fine_count += code[i];
     endfunction
 
+    // printed once reset is released: before that the logic's outputs are still unknown
     always @(posedge clk_logic)
-        $display("CODE %0d coarse=%0d fine=%0d lock=%0d early=%0d late=%0d handoff=%0d cal_error=%0d",
-                 $time, coarse_index(coarse_sel), fine_count(fine_code), lock, pd_early, pd_late,
-                 handoff, cal_error);
+        if (rst_n) $display("CODE %0d coarse=%0d fine=%0d lock=%0d early=%0d late=%0d handoff=%0d cal_error=%0d",
+                            $time, coarse_index(coarse_sel), fine_count(fine_code), lock, pd_early,
+                            pd_late, handoff, cal_error);
 
     // REGISTER SEQUENCE
     task automatic cycles(input int count);

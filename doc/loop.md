@@ -50,6 +50,10 @@ runs a 20-cycle slice of the seed deck at any corner and prints its CPU time.
   1/200, so the step is kept small.
 - `set xtrtol=7`. ngspice lowers trtol to 1 for the whole circuit when XSPICE devices
   are present; the override keeps the default time-step control of the block benches.
+- The Icarus shim of d_cosim prints "Error: time reversal" whenever ngspice steps back past
+  a time that the logic has already reached. The bench accepts such a step back of up to the
+  largest analog step (8.3 ps, against 1.1 ns from a CKIN edge to a code change) and fails on
+  anything larger; it prints how many there were and the largest.
 - KLU as the matrix solver (never for .noise, which it breaks).
 - Node names never equal a parameter name: a bench supply node named `vdd` became a node
   literally named `{vdd}` inside the subcircuits, and the whole IP sat at 0 V.

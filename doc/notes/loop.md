@@ -31,9 +31,25 @@ bench at tt (run folders under a scratch directory, not kept).
   shim reported "time reversal" as an error, which failed the first signoff run of the
   bench after its seed run had finished. The bench now passes that one message when it
   comes right at the stop on v(done), and fails on any other error line.
+- The same run showed that the shim's time-reversal message is not limited to the stop: the
+  early preset run printed one at 158.14 ns, 1.4 ps back, 100 ps after a logic clock edge
+  when the bench's top changed an output. The shim cannot roll the logic back when ngspice
+  rejects a step, so the logic may run ahead of the analog time by less than one step, and
+  it reports that as an error. The bench now passes a time reversal of more than zero and at
+  most the largest analog step (a period over 200, 8.3 ps) anywhere in a run, fails on a
+  larger or garbled one, and prints their count and the largest (logic_time_reversals,
+  logic_time_reversal_max_ps).
 - The preset runs were first given 120 input cycles. A Verilog run of the stimulus with a
   plant of the measured steps showed that four tracking updates end after about 210 ns,
-  past that bound, so the bound is now 160 cycles; the run ends at the logic's done mark.
+  past that bound, so the bound became 160 cycles; the run ends at the logic's done mark.
+- The first CI run of the bench (commit 5c0d317) ran all four decks to their end and then
+  failed on its own parser: the logic printed a code line at time 0, before reset had
+  reached its flops, with lock, handoff and cal_error unknown (`lock=x`). The parser
+  rightly refuses an unknown, so the run gave no figure. The read-back in the bench's top
+  (benches/cosim/loop_top.sv) now prints code lines only once reset is released; the
+  parser still fails on any unknown. The same run's preset bound was raised from 160 to
+  220 input cycles, so that the logic's own settle limit (40 logic cycles after the release
+  at 71 ns) and the 16-cycle window end the run, not ngspice's stop time.
 - The first TDC seed at tt read 18 steps while the loop settles at about coarse 4. The
   two differ by about one period of delay (14.8 steps at 113 ps), so the seed points at
   the lock one period further on, which is as good a lock. The bench now compares the
