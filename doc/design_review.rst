@@ -142,7 +142,9 @@ specification (S1 to S5). They are entered below the first.
        resting error on the other side misses 40 ps.
      - hides a phase_error miss
      - The loop bench enters the window once from each side and reports the
-       larger magnitude.
+       larger magnitude. At tt (schematic, decks of commit 61784c7) the two
+       sides rest at -7.7 and -17.4 ps, so the case was real: one side alone
+       would have reported 7.7 ps.
      - loop bench (phase_error_ps)
    * - S5
      - Nothing constrained the routed logic's select outputs to arrive

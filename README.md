@@ -34,7 +34,8 @@ edge already in the line sees a mixed code.
 
 All figures come from the schematic (no block is drawn yet). "CI" is the `signoff run`
 inside `.ci/run` on a clean clone of commit 3a6e8d6, whose loop bench was stopped by hand
-and whose other benches all finished; "loop" is the loop bench at tt.
+and whose other benches all finished; "loop" is the loop bench at tt run by
+`signoff sim signoff/deskew.toml loop --corner tt` on the decks of commit 61784c7.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
@@ -45,11 +46,11 @@ and whose other benches all finished; "loop" is the loop bench at tt.
 | duty_corners (%) | 45 to 55 | 54.0 | 61.0 | 55.7 | CI, duty | unmet at ss and ff |
 | duty, 20 samples at tt (%) | 45 to 55 | 48.1 to 58.9 | | | CI, duty | unmet, 7 of 20 outside |
 | tdc_error (coarse steps) | <= 1 | 0.86 | 0.88 | 0.92 | CI, tdc | met |
-| lock_tt | 1 | not recorded | | | loop | judged in CI |
-| lock | 1 | not recorded | not run | not run | loop | unmet: whole loop at tt only |
-| phase_error (ps) | <= 40 | not recorded | not run | not run | loop | tt only |
-| jitter_pp (ps pp) | <= 50 | not recorded | not run | not run | loop | tt only |
-| power (mW, VDD at 600 MHz) | <= 6 | not recorded | | | loop | judged in CI |
+| lock_tt | 1 | 1 | | | loop | met |
+| lock | 1 | 1 | not run | not run | loop | unmet: whole loop at tt only |
+| phase_error (ps) | <= 40 | 17.4 | not run | not run | loop | tt only |
+| jitter_pp (ps pp, no noise sources) | <= 50 | 0.27 | not run | not run | loop | tt only |
+| power (mW, VDD at 600 MHz) | <= 6 | 1.17 | | | loop | met |
 | random_jitter (ps rms) | <= 4 at ss | | | | | not built |
 | model rows, logic bench, flow | | | | | | not built |
 
@@ -63,8 +64,14 @@ In the loop bench's start-up run at tt the TDC seeded coarse code 18, one period
 delay (14.8 steps) above the lock near coarse 4 fine 2 that the probe run found, so the
 seed points at the next lock point, about one step off.
 
-No completed run of the final loop bench is recorded here yet. Its preset runs take over
-an hour at tt; the notes "Closed loop on transistors" give the run plan and CPU times.
+In the loop run both preset runs locked: from 4 fine steps late (coarse 4, fine 6) in
+64 input cycles, resting 7.7 ps early of the CKIN pin, and from 4 fine steps early (coarse 3,
+fine 9) in 52 cycles, resting 17.4 ps early, so the detector's window sits about 10 ps early
+of zero. The transient has no noise sources, so its 0.27 ps of peak-to-peak error is only
+the deterministic ripple; random jitter waits for the noise bench. The four ngspice runs took
+1340, 623, 4429 and 4097 CPU seconds (seed, probe, late, early), about 80 minutes of wall time
+on two cores. The plot doc/plots/lock_transient.png (made by doc/plots/plot_loop.py from that
+run folder) shows the error after each release, with the 16-cycle measurement windows shaded.
 
 Every figure names the run that made it and whether it comes from the model,
 the schematic or an extracted layout. Rows that are not met yet are listed in

@@ -63,7 +63,8 @@ the loop tracks from those codes without calibrating.
 ## Performance
 
 Schematic figures (no block is drawn yet). "CI" is the `signoff run` inside `.ci/run` on
-a clean clone of commit 3a6e8d6, and "loop" the loop bench at tt on commit a4b0b93.
+a clean clone of commit 3a6e8d6, and "loop" the loop bench at tt
+(`signoff sim signoff/deskew.toml loop --corner tt`) on the decks of commit 61784c7.
 
 | Parameter | Condition | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -80,13 +81,18 @@ a clean clone of commit 3a6e8d6, and "loop" the loop bench at tt on commit a4b0b
 | Detector window | | 21 ps | 28 ps | 15 ps | | CI, pd |
 | Tree leaf edge against CKIN edge | 20 to 80 % | 4.8 ps | 9.5 ps | 6.0 ps | <= 20 ps | CI, tree |
 | refbuf against fbbuf | 38 to 127 ps input edges | 9.4 ps | 11.1 ps | 1.1 ps | <= 8 ps | CI, refbuf |
-| Closed loop at 600 MHz: locked, phase error, jitter, power | tt | see below | not run | not run | lock, 40 ps, 50 ps pp, 6 mW | loop |
+| Closed loop at 600 MHz: locked | preset 4 fine steps off, each side | 1 | not run | not run | 1 | loop |
+| Static phase error, CKIN pin to leaf | larger of the two sides | 17.4 ps | not run | not run | <= 40 ps | loop |
+| Error peak to peak over 16 cycles | no noise sources | 0.27 ps | not run | not run | <= 50 ps | loop |
+| Supply power, VDD | 600 MHz, in lock | 1.17 mW | | | <= 6 mW | loop |
+| Settling from the preset | late side, early side | 64, 52 cycles | | | | loop |
 
-The closed-loop figures at tt come from the loop bench, which CI runs on every landing.
-Its preset runs take over an hour, and no completed run of the final bench is recorded
-here yet: the first signoff run of the bench stopped on a simulator message at the end
-of its seed run (see the loop failure notes), and the hand-run copy of its preset decks
-was still running when this sheet was written.
+The closed-loop figures at tt come from the loop bench, which CI runs on every landing;
+at ss and ff the whole loop is not run yet. From the late side the loop rests 7.7 ps early
+of the CKIN pin, from the early side 17.4 ps early: the detector's window of two fine steps
+sits about 10 ps early of zero, and the larger magnitude is the figure. The peak-to-peak
+error comes from a transient without noise sources; random jitter needs the noise bench,
+which is not built yet.
 
 The duty cycle at ss and ff and under mismatch, the refbuf match and the detector under
 mismatch miss their limits. These rows are listed as unmet in `signoff/pending`, with

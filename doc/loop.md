@@ -68,6 +68,7 @@ All times are CPU seconds of one ngspice run with one thread, on the machine tha
 | seed, from reset to the loaded seed (35 cycles) | tt | about 11 minutes | the loop bench at tt on commit a4b0b93 |
 | probe, 23 cycles | tt | about 8 minutes | the same run |
 | each preset run, up to 160 cycles | tt | about 19 s a nanosecond, so 60 to 80 minutes | hand-run copy of the two preset decks of that run, rate read from their progress |
+| seed, probe, late and early preset runs | tt | 1340, 623, 4429 and 4097 s; 81 minutes of wall time on two cores | `signoff sim signoff/deskew.toml loop --corner tt` on the decks of commit 61784c7 |
 
 The whole loop at tt therefore takes over an hour of wall time even with its runs side by
 side, which is over the 30 minutes a corner that the plan aims at. A cycle costs about 36 s
@@ -86,3 +87,32 @@ late side the fine code went 6, 5, 4, 3 at coarse 4, and from the early side 9, 
 12 at coarse 3, towards the lock near coarse 4 fine 2 that the probe run found. Lock itself,
 the phase error, the jitter and the power were not yet reached in that run; CI's loop
 bench at tt gives them.
+
+## Locked run at tt
+
+`signoff sim signoff/deskew.toml loop --corner tt` on the decks of commit 61784c7 (the
+bench's Python then still had the older log check; its figures were read again with
+`--again` under 61784c7 and came out the same, with 3 time reversals of at most 4.7 ps).
+Schematic, 600 MHz, 20 pF MIM on VDD behind 0.5 ohm.
+
+| Figure | Value |
+|---|---|
+| locked | 1 (both sides) |
+| phase_error_ps (larger magnitude) | 17.4 |
+| error from the late side, from the early side | -7.7 ps, -17.4 ps |
+| jitter_pp_ps (no noise sources) | 0.27 |
+| power_mw | 1.17 |
+| settle cycles from release, late and early | 64, 52 |
+| TDC seed | 18, 0.97 steps from the lock point one period further on |
+| probe coarse step, fine step | 112.7 ps, 10.2 ps |
+
+The error moved one fine step an update (every 3 logic cycles, 20 ns) the way the
+detector asked. The steps it took were uneven: from the late side 7.4, 13.9, 7.4 and
+14.9 ps, from the early side 6.8, 12.5 and 6.9 ps, so the fine section alternates short
+and long steps around its 10.2 ps mean. The detector called +7.1 ps late and -7.8 ps in
+window from one side, -24.2 ps early and -17.3 ps in window from the other, so its window
+lies between about -24 and +7 ps, centred about 10 ps early of the CKIN pin. That offset
+has not been split by source yet; the refbuf against fbbuf difference (9.4 ps at tt, an
+unmet project row) is one candidate. The plot doc/plots/lock_transient.png
+is made from this run folder by doc/plots/plot_loop.py.
+
