@@ -36,6 +36,9 @@ All figures come from the schematic (no block is drawn yet). "CI" is the `signof
 inside `.ci/run` on a clean clone of commit 3a6e8d6, whose loop bench was stopped by hand
 and whose other benches all finished; "loop" is the loop bench at tt run by
 `signoff sim signoff/deskew.toml loop --corner tt` on the decks of commit 61784c7.
+`.ci/run` on a clean clone of commit 6f70a94 then passed (exit 0, SIGNOFF OPEN with every
+miss on the pending list, 101 minutes on two cores): its worst figure of each row equals
+the one below, and its loop bench printed the loop figures below to the last digit.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|

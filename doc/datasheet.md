@@ -64,7 +64,9 @@ the loop tracks from those codes without calibrating.
 
 Schematic figures (no block is drawn yet). "CI" is the `signoff run` inside `.ci/run` on
 a clean clone of commit 3a6e8d6, and "loop" the loop bench at tt
-(`signoff sim signoff/deskew.toml loop --corner tt`) on the decks of commit 61784c7.
+(`signoff sim signoff/deskew.toml loop --corner tt`) on the decks of commit 61784c7. `.ci/run`
+on a clean clone of commit 6f70a94 gave the same worst figure of each row and the same
+loop figures.
 
 | Parameter | Condition | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|

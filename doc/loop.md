@@ -69,6 +69,7 @@ All times are CPU seconds of one ngspice run with one thread, on the machine tha
 | probe, 23 cycles | tt | about 8 minutes | the same run |
 | each preset run, up to 160 cycles | tt | about 19 s a nanosecond, so 60 to 80 minutes | hand-run copy of the two preset decks of that run, rate read from their progress |
 | seed, probe, late and early preset runs | tt | 1340, 623, 4429 and 4097 s; 81 minutes of wall time on two cores | `signoff sim signoff/deskew.toml loop --corner tt` on the decks of commit 61784c7 |
+| the same four runs | tt | 1288, 573, 4432 and 4050 s; the whole `.ci/run` took 101 minutes on two cores | `.ci/run` on a clean clone of commit 6f70a94 |
 
 The whole loop at tt therefore takes over an hour of wall time even with its runs side by
 side, which is over the 30 minutes a corner that the plan aims at. A cycle costs about 36 s
