@@ -26,9 +26,9 @@ module dll_ctrl (
 );
 
     logic        rst_sync_n;
-    logic        enable, restart, hold, force_codes;
+    logic        enable, restart, hold, force_codes, k_correct;
     logic [5:0]  force_coarse, min_start;
-    logic [4:0]  force_fine, kratio, tdc_turn;
+    logic [4:0]  force_fine, k_up, k_down, tdc_turn;
     logic [3:0]  update_interval, loss_count;
     logic signed [2:0] tdc_offset;
     logic        busy;
@@ -47,16 +47,16 @@ module dll_ctrl (
         .lock(lock), .lost(lost), .cal_error(cal_error), .busy(busy), .state(state),
         .coarse(coarse), .fine(fine), .reading1(reading1), .reading2(reading2),
         .enable(enable), .restart(restart), .hold(hold), .force_codes(force_codes),
-        .force_coarse(force_coarse), .force_fine(force_fine),
-        .update_interval(update_interval), .loss_count(loss_count), .kratio(kratio),
+        .k_correct(k_correct), .force_coarse(force_coarse), .force_fine(force_fine),
+        .update_interval(update_interval), .loss_count(loss_count), .k_up(k_up), .k_down(k_down),
         .tdc_turn(tdc_turn), .tdc_offset(tdc_offset), .min_start(min_start)
     );
 
     dll_seq seq (
         .clk(clk_logic), .rst_n(rst_sync_n),
         .enable(enable), .restart(restart), .hold(hold), .force_codes(force_codes),
-        .force_coarse(force_coarse), .force_fine(force_fine),
-        .update_interval(update_interval), .loss_count(loss_count), .kratio(kratio),
+        .k_correct(k_correct), .force_coarse(force_coarse), .force_fine(force_fine),
+        .update_interval(update_interval), .loss_count(loss_count), .k_up(k_up), .k_down(k_down),
         .tdc_turn(tdc_turn), .tdc_offset(tdc_offset), .min_start(min_start),
         .pd_early(pd_early), .pd_late(pd_late),
         .tdc_count1(tdc_count1), .tdc_count2(tdc_count2),

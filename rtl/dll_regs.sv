@@ -28,11 +28,13 @@ module dll_regs (
     output logic        restart,
     output logic        hold,
     output logic        force_codes,
+    output logic        k_correct,
     output logic [5:0]  force_coarse,
     output logic [4:0]  force_fine,
     output logic [3:0]  update_interval,
     output logic [3:0]  loss_count,
-    output logic [4:0]  kratio,
+    output logic [4:0]  k_up,
+    output logic [4:0]  k_down,
     output logic [4:0]  tdc_turn,
     output logic signed [2:0] tdc_offset,
     output logic [5:0]  min_start
@@ -48,8 +50,14 @@ module dll_regs (
     localparam logic [2:0] A_TDC    = 3'd6;
     localparam logic [2:0] A_TDCCFG = 3'd7;
 
+    // A decision needs a detector sample taken after the last code change reached fb.
+    localparam logic [3:0] U_MIN = 4'd3;
+
     logic       page;
     logic [4:0] fine_written;
+    logic [3:0] interval_written;
+
+    assign interval_written = (wdata[3:0] < U_MIN) ? U_MIN : wdata[3:0];
 
     // WRITES
     // These flops take the raw reset so that a write in the first cycles after release is kept.
@@ -61,11 +69,13 @@ module dll_regs (
             hold            <= 1'b0;
             force_codes     <= 1'b0;
             page            <= 1'b0;
+            k_correct       <= 1'b0;
             force_coarse    <= 6'd0;
             fine_written    <= 5'd0;
             update_interval <= 4'd3;
             loss_count      <= 4'd8;
-            kratio          <= 5'd11;
+            k_up            <= 5'd11;
+            k_down          <= 5'd11;
             tdc_turn        <= 5'd17;
             tdc_offset      <= 3'sd3;                       // fitted by the tdc bench at every corner
             min_start       <= 6'd12;
@@ -79,11 +89,18 @@ module dll_regs (
                         hold        <= wdata[2];
                         force_codes <= wdata[3];
                         page        <= wdata[4];
+                        k_correct   <= wdata[5];
                     end
                     A_COARSE: force_coarse <= wdata[5:0];
                     A_FINE:   fine_written <= wdata[4:0];
-                    A_UPDATE: {loss_count, update_interval} <= wdata;
-                    A_KRATIO: kratio <= wdata[4:0];
+                    A_UPDATE: begin
+                        loss_count      <= wdata[7:4];
+                        update_interval <= interval_written;
+                    end
+                    A_KRATIO: begin
+                        if (page) k_down <= wdata[4:0];
+                        else      k_up   <= wdata[4:0];
+                    end
                     A_TDCCFG: begin
                         if (page) min_start <= wdata[5:0];
                         else      {tdc_offset, tdc_turn} <= wdata;
@@ -102,12 +119,12 @@ module dll_regs (
             rdata <= 8'd0;
         end else begin
             case (addr)
-                A_CTRL:   rdata <= {3'd0, page, force_codes, hold, restart, enable};
+                A_CTRL:   rdata <= {2'd0, k_correct, page, force_codes, hold, restart, enable};
                 A_STATUS: rdata <= {1'b0, state, busy, cal_error, lost, lock};
                 A_COARSE: rdata <= {2'd0, coarse};
                 A_FINE:   rdata <= {3'd0, fine};
                 A_UPDATE: rdata <= {loss_count, update_interval};
-                A_KRATIO: rdata <= {3'd0, kratio};
+                A_KRATIO: rdata <= {3'd0, page ? k_down : k_up};
                 A_TDC:    rdata <= page ? reading2 : reading1;
                 A_TDCCFG: rdata <= page ? {2'd0, min_start} : {tdc_offset, tdc_turn};
             endcase

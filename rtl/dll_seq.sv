@@ -14,11 +14,13 @@ module dll_seq #(
     input  logic        restart,
     input  logic        hold,
     input  logic        force_codes,
+    input  logic        k_correct,
     input  logic [5:0]  force_coarse,
     input  logic [4:0]  force_fine,
     input  logic [3:0]  update_interval,
     input  logic [3:0]  loss_count,
-    input  logic [4:0]  kratio,
+    input  logic [4:0]  k_up,
+    input  logic [4:0]  k_down,
     input  logic [4:0]  tdc_turn,
     input  logic signed [2:0] tdc_offset,
     input  logic [5:0]  min_start,
@@ -96,27 +98,53 @@ module dll_seq #(
     logic       error_q, error_n;
     logic       away_q, away_n;           // lock lost and window not yet regained
     logic       again_q, again_n;         // restart waiting for a hand-off to finish
+    logic [1:0] watch_q, watch_n;         // direction of the hand-off being judged
+    logic       seen_q, seen_n;           // one decision in that direction since
+    logic signed [2:0] up_adjust_q, up_adjust_n;
+    logic signed [2:0] down_adjust_q, down_adjust_n;
     logic [7:0] reading1_q, reading1_n;
     logic [7:0] reading2_q, reading2_n;
 
     // DECODE OF CONTROLS
     logic [3:0] interval_m1;
     logic [4:0] loss_limit;
-    logic [4:0] k;
     logic       early, late, in_window, decide;
+    logic       force_new;
 
-    assign interval_m1 = (update_interval == 4'd0) ? 4'd0 : update_interval - 4'd1;
+    // U is at least 3, because the register block clamps it on write.
+    assign interval_m1 = update_interval - 4'd1;
     assign loss_limit  = (loss_count == 4'd0) ? 5'd16 : {1'b0, loss_count};
-    assign k           = (kratio == 5'd0) ? 5'd1 : ((kratio > FINE_MAX) ? FINE_MAX : kratio);
 
     assign early  =  pd_early && !pd_late;
     assign late   =  pd_late  && !pd_early;
     assign in_window = !pd_early && !pd_late;
     assign decide = (timer_q == 4'd0) && !hold && !busy_q;
 
+    // Forced codes are applied only to a drained line. A drop of 6 coarse steps or more
+    // with edges in flight can merge two pulses (ss) and slip the tag pointers.
+    assign force_new = force_codes &&
+                       (state_q != ST_FORCE || force_coarse != coarse_q || force_fine != fine_q);
+
+    // HAND-OFF RATIOS
+    // K as written plus the learnt correction (-3 to +3), held to 1..16
+    logic signed [2:0] up_plus, up_minus, down_plus, down_minus;
+    logic signed [6:0] k_up_sum, k_down_sum;
+    logic [4:0]        k_up_used, k_down_used;
+
+    assign up_plus     = (up_adjust_q == 3'sd3) ? up_adjust_q : up_adjust_q + 3'sd1;
+    assign up_minus    = (up_adjust_q == -3'sd3) ? up_adjust_q : up_adjust_q - 3'sd1;
+    assign down_plus   = (down_adjust_q == 3'sd3) ? down_adjust_q : down_adjust_q + 3'sd1;
+    assign down_minus  = (down_adjust_q == -3'sd3) ? down_adjust_q : down_adjust_q - 3'sd1;
+
+    assign k_up_sum    = $signed({2'b00, k_up}) + up_adjust_q;
+    assign k_down_sum  = $signed({2'b00, k_down}) + down_adjust_q;
+    assign k_up_used   = (k_up_sum < 7'sd1) ? 5'd1 : ((k_up_sum > 7'sd16) ? FINE_MAX : k_up_sum[4:0]);
+    assign k_down_used = (k_down_sum < 7'sd1) ? 5'd1 : ((k_down_sum > 7'sd16) ? FINE_MAX : k_down_sum[4:0]);
+
     // TDC DECODE
     logic               no_edge1, no_edge2;
     logic signed [10:0] steps1, steps2;
+    logic               no_feedback;
     logic               use_second;
     logic signed [10:0] seed;
 
@@ -130,8 +158,11 @@ module dll_seq #(
         .no_edge(no_edge2), .steps(steps2)
     );
 
-    // The second reading is taken for headroom only when it still fits the line.
-    assign use_second = (steps1 < $signed({5'd0, min_start})) && (steps2 <= 11'sd63) && !no_edge2;
+    // A zero first snapshot alone is a ref edge less than a step after fb, so the second is taken and
+    // range checked. Otherwise the second is taken for headroom only when it still fits the line.
+    assign no_feedback = no_edge1 && no_edge2;
+    assign use_second  = no_edge1 ||
+                         ((steps1 < $signed({5'd0, min_start})) && (steps2 <= 11'sd63) && !no_edge2);
     assign seed       = use_second ? steps2 : steps1;
 
     logic [5:0] seed_code;
@@ -150,6 +181,8 @@ module dll_seq #(
     logic [4:0] next_low, next_high, final_fine;
     logic [5:0] span;
     logic [4:0] trial;
+    logic       go_reset;
+    logic       k_short, k_long;          // verdict on the last hand-off
 
     assign span  = {1'b0, next_low} + {1'b0, next_high} - 6'd1;
     assign trial = span[5:1];
@@ -178,9 +211,16 @@ module dll_seq #(
         error_n    = error_q;
         away_n     = away_q;
         again_n    = again_q || restart;
+        watch_n    = watch_q;
+        seen_n     = seen_q;
+        up_adjust_n   = up_adjust_q;
+        down_adjust_n = down_adjust_q;
+        k_short       = 1'b0;
+        k_long        = 1'b0;
         reading1_n = reading1_q;
         reading2_n = reading2_q;
 
+        go_reset       = 1'b0;
         request        = 1'b0;
         request_coarse = coarse_q;
         request_fine   = fine_q;
@@ -207,7 +247,10 @@ module dll_seq #(
                 drain_n = 1'b0;
                 step_n  = 4'd0;
                 if (force_codes) begin
-                    state_n = ST_FORCE;
+                    state_n   = ST_FORCE;
+                    coarse_n  = force_coarse;
+                    fine_n    = force_fine;
+                    pending_n = force_fine;
                 end else if (!enable) begin
                     state_n = ST_IDLE;
                 end else begin
@@ -216,30 +259,12 @@ module dll_seq #(
                 end
             end
 
-        end else if (restart || again_q || (!enable && !force_codes && state_q != ST_IDLE)) begin
-            state_n = ST_RESET;
-            again_n = 1'b0;
-            step_n  = 4'd0;
-            drain_n = 1'b1;
-            arm_n   = 1'b0;
-            coarse_n  = 6'd0;
-            fine_n    = 5'd0;
-            pending_n = 5'd0;
-            lock_n  = 1'b0;
-            error_n = 1'b0;
+        end else if (restart || again_q || force_new ||
+                     (!enable && !force_codes && state_q != ST_IDLE)) begin
+            go_reset = 1'b1;
 
         end else if (force_codes) begin
-            state_n = ST_FORCE;
-            arm_n   = 1'b0;
-            lock_n  = 1'b0;
-            lost_n  = 1'b0;
-            error_n = 1'b0;
-            away_n  = 1'b0;
-            if (force_coarse != coarse_q || force_fine != fine_q) begin
-                request        = 1'b1;
-                request_coarse = force_coarse;
-                request_fine   = force_fine;
-            end
+            // forced codes held
 
         end else begin
             case (state_q)
@@ -256,7 +281,7 @@ module dll_seq #(
                         step_n     = 4'd0;
                         reading1_n = clamped1;
                         reading2_n = clamped2;
-                        if (no_edge1 || seed > 11'sd63) begin
+                        if (no_feedback || seed > 11'sd63) begin
                             state_n = ST_HALT;
                             error_n = 1'b1;
                         end else begin
@@ -341,6 +366,28 @@ module dll_seq #(
 
                 ST_TRACK: if (decide) begin
                     timer_n = interval_m1;
+
+                    // K correction
+                    // After a hand-off one more decision the same way is expected. None means
+                    // K was one short, and a second one means K was one too many.
+                    if (watch_q != DIR_NONE) begin
+                        watch_n = DIR_NONE;
+                        seen_n  = 1'b0;
+                        if ((watch_q == DIR_EARLY && early) || (watch_q == DIR_LATE && late)) begin
+                            if (seen_q) k_long = 1'b1;
+                            else begin
+                                watch_n = watch_q;
+                                seen_n  = 1'b1;
+                            end
+                        end else if (!seen_q) begin
+                            k_short = 1'b1;
+                        end
+                    end
+                    if (watch_q == DIR_EARLY && k_short) up_adjust_n   = up_plus;
+                    if (watch_q == DIR_EARLY && k_long)  up_adjust_n   = up_minus;
+                    if (watch_q == DIR_LATE  && k_short) down_adjust_n = down_plus;
+                    if (watch_q == DIR_LATE  && k_long)  down_adjust_n = down_minus;
+
                     if (in_window) begin
                         lock_n  = 1'b1;
                         lost_n  = 1'b0;
@@ -371,17 +418,7 @@ module dll_seq #(
                         end
 
                         if (away_q && since_n >= RESTART_DECISIONS) begin
-                            state_n   = ST_RESET;
-                            step_n    = 4'd0;
-                            drain_n   = 1'b1;
-                            coarse_n  = 6'd0;
-                            fine_n    = 5'd0;
-                            pending_n = 5'd0;
-                            lock_n    = 1'b0;
-                            away_n    = 1'b0;
-                            since_n   = 5'd0;
-                            run_n     = 5'd0;
-                            dir_n     = DIR_NONE;
+                            go_reset = 1'b1;
                         end else if (early) begin
                             if (fine_q != FINE_MAX) begin
                                 request      = 1'b1;
@@ -389,7 +426,9 @@ module dll_seq #(
                             end else if (coarse_q != COARSE_MAX) begin
                                 request        = 1'b1;
                                 request_coarse = coarse_q + 6'd1;
-                                request_fine   = FINE_MAX - k;
+                                request_fine   = FINE_MAX - k_up_used;
+                                watch_n        = DIR_EARLY;
+                                seen_n         = 1'b0;
                             end
                         end else begin
                             if (fine_q != 5'd0) begin
@@ -398,7 +437,9 @@ module dll_seq #(
                             end else if (coarse_q != 6'd0) begin
                                 request        = 1'b1;
                                 request_coarse = coarse_q - 6'd1;
-                                request_fine   = k;
+                                request_fine   = k_down_used;
+                                watch_n        = DIR_LATE;
+                                seen_n         = 1'b0;
                             end
                         end
                     end
@@ -430,6 +471,35 @@ module dll_seq #(
                 timer_n   = interval_m1;
             end
         end
+
+        // RESET ENTRY
+        // lost survives a restart and is cleared only by a force or a new lock.
+        if (go_reset) begin
+            state_n   = ST_RESET;
+            again_n   = 1'b0;
+            step_n    = 4'd0;
+            drain_n   = 1'b1;
+            arm_n     = 1'b0;
+            coarse_n  = 6'd0;
+            fine_n    = 5'd0;
+            pending_n = 5'd0;
+            lock_n    = 1'b0;
+            error_n   = 1'b0;
+            away_n    = 1'b0;
+            since_n   = 5'd0;
+            run_n     = 5'd0;
+            dir_n     = DIR_NONE;
+            if (force_codes) lost_n = 1'b0;
+        end
+
+        if (go_reset || !k_correct || !lock_q) begin
+            watch_n = DIR_NONE;
+            seen_n  = 1'b0;
+        end
+        if (go_reset || !k_correct) begin
+            up_adjust_n   = 3'sd0;
+            down_adjust_n = 3'sd0;
+        end
     end
 
     // STATE AND OUTPUT FLOPS
@@ -456,6 +526,10 @@ module dll_seq #(
             error_q    <= 1'b0;
             away_q     <= 1'b0;
             again_q    <= 1'b0;
+            watch_q    <= DIR_NONE;
+            seen_q     <= 1'b0;
+            up_adjust_q   <= 3'sd0;
+            down_adjust_q <= 3'sd0;
             reading1_q <= 8'd0;
             reading2_q <= 8'd0;
             coarse_sel <= 64'd0;
@@ -484,6 +558,10 @@ module dll_seq #(
             error_q    <= error_n;
             away_q     <= away_n;
             again_q    <= again_n;
+            watch_q    <= watch_n;
+            seen_q     <= seen_n;
+            up_adjust_q   <= up_adjust_n;
+            down_adjust_q <= down_adjust_n;
             reading1_q <= reading1_n;
             reading2_q <= reading2_n;
             coarse_sel <= drain_n ? 64'd0 : (64'd1 << coarse_n);

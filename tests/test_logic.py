@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -21,7 +22,15 @@ LOOP_CASES = [
     "fine16",
     "force",
     "force_during_cal",
+    "force_drop",
+    "update_clamp",
+    "kratio",
+    "kcorrect",
+    "firstzero",
+    "firstzero_range",
 ]
+
+UNKNOWN_LINE = re.compile(r"unknown_outputs = (\d+)")
 
 
 def compile_bench(top, out_dir):
@@ -47,6 +56,17 @@ def run_bench(image, *plusargs):
     return result.returncode, output
 
 
+def unknown_outputs(output):
+    # The reset testbench ends with exactly one line giving the count of unknown output bits.
+    lines = [line for line in output.splitlines() if line.startswith("unknown_outputs")]
+    if len(lines) != 1:
+        raise ValueError(f"expected one unknown_outputs line, found {len(lines)}")
+    match = UNKNOWN_LINE.fullmatch(lines[0].strip())
+    if not match:
+        raise ValueError(f"unparsed line: {lines[0]!r}")
+    return int(match.group(1))
+
+
 def verdict(output, case):
     # A case passes only on its own PASS line, with no FAIL and no simulator error.
     lines = output.splitlines()
@@ -65,6 +85,19 @@ def test_reset_outputs_known(images):
     code, output = run_bench(images["tb_reset"])
     assert code == 0, output
     verdict(output, "reset")
+    assert unknown_outputs(output) == 0, output
+
+
+def test_unknown_outputs_parse():
+    assert unknown_outputs("PASS reset: 9 checks\nunknown_outputs = 0\n") == 0
+    assert unknown_outputs("FAIL reset: x\nunknown_outputs = 16\n") == 16
+    for text in ("PASS reset: 9 checks\n",
+                 "unknown_outputs = 0\nunknown_outputs = 0\n",
+                 "unknown_outputs = none\n",
+                 "unknown_outputs = -1\n",
+                 "unknown_outputs=3\n"):
+        with pytest.raises(ValueError):
+            unknown_outputs(text)
 
 
 @pytest.mark.parametrize("case", LOOP_CASES)

@@ -27,7 +27,7 @@ module tb_loop;
     real pd_offset = 0.0;
     real drift = 0.0;           // ps a logic cycle
     int  latency = 1;           // logic cycles from the code flops to the PD sample, less one
-    int  tdc_mode = 0;          // 0 measured, 1 no feedback edge, 2 out of range
+    int  tdc_mode = 0;          // 0 measured, 1 no feedback edge, 2 out of range, 3 zero first, 4 zero first and 71
 
     always begin
         #(2.0 * period) clk_logic = ~clk_logic;
@@ -104,7 +104,7 @@ module tb_loop;
             // the transistor TDC reads about 3 steps short, which the reset offset of +3 restores
             interval_steps1 = $rtoi($floor(interval / coarse_step)) - TDC_SHORT;
             interval_steps2 = $rtoi($floor((interval + period) / coarse_step)) - TDC_SHORT;
-            if (interval_steps1 < 1) interval_steps1 = 1;
+            if (interval_steps1 < 1) interval_steps1 = (tdc_mode == 3) ? 0 : 1;
             tdc_count1 <= 4'd0;
             tdc_count2 <= 4'd0;
             tdc_phase1 <= 8'hFF;
@@ -119,6 +119,8 @@ module tb_loop;
                 c1 = 4'd0; c2 = 4'd0; p1 = 8'hFF; p2 = 8'hFF;
             end else if (tdc_mode == 2) begin
                 c1 = 4'd4; c2 = 4'd5; p1 = 8'hFF; p2 = 8'hFF;
+            end else if (tdc_mode == 4) begin
+                c1 = 4'd0; c2 = 4'd4; p1 = 8'hFF; p2 = 8'hFF;
             end
             tdc_count1 <= c1;
             tdc_count2 <= c2;
@@ -135,6 +137,11 @@ module tb_loop;
     int cycles = 0;
     int handoffs_up = 0, handoffs_down = 0, lost_rises = 0, lock_falls = 0;
     int tag_pulses = 0, arm_rises = 0, handoff_length = 0;
+    int drains = 0, zero_run = 0, change_gap = 0, shortest_gap = 1000;
+    int k_up = 11, k_down = 11;     // KRATIO pages as written
+    int up_fine = -1, down_fine = -1;
+    bit k_learnt = 1'b0;            // K correction on, hand-off codes not predicted
+    bit tag_in_drain = 1'b0;
     bit watch_phase = 1'b0;
     real phase_limit = 30.0;
     real worst_phase = 0.0;
@@ -172,6 +179,11 @@ module tb_loop;
             if (fine_code !== fine_last) fine_code_moved();
             if (coarse_index(coarse_sel) > coarse_index(coarse_last)) handoffs_up++;
             else handoffs_down++;
+            if (state() == 4) begin
+                if (!k_learnt) check_ratio();
+                if (coarse_index(coarse_sel) > coarse_index(coarse_last)) up_fine = ones({48'd0, fine_next});
+                else down_fine = ones({48'd0, fine_next});
+            end
         end else if (handoff) begin
             handoff_length++;
             if (coarse_sel !== coarse_last || fine_code !== fine_last || fine_next !== next_last)
@@ -195,6 +207,27 @@ module tb_loop;
         if (tag_reset && (coarse_sel != 0 || coarse_last != 0))
             fail("tag_reset with the line not drained");
         if (tag_reset && !tag_last) tag_pulses++;
+        if (coarse_sel == 0) begin
+            zero_run++;
+            if (tag_reset) tag_in_drain = 1'b1;
+        end else if (coarse_last == 0) begin
+            if (zero_run < 2 || !tag_in_drain) fail("line opened without a full drain and a tag reset");
+            if (handoff) fail("line opened with handoff high");
+            drains++;
+            zero_run = 0;
+            tag_in_drain = 1'b0;
+        end else if (coarse_index(coarse_sel) < coarse_index(coarse_last) - 1) begin
+            fail($sformatf("coarse code dropped %0d steps with edges in flight",
+                           coarse_index(coarse_last) - coarse_index(coarse_sel)));
+        end
+
+        // decision spacing in TRACK
+        change_gap++;
+        if (coarse_sel !== coarse_last || fine_code !== fine_last) begin
+            if (state() == 4 && !handoff && !handoff_last && change_gap < shortest_gap)
+                shortest_gap = change_gap;
+            change_gap = 0;
+        end
         if (tdc_arm && !arm_seen) begin
             arm_rises++;
             if (coarse_sel != 64'd1 || fine_code != 16'd0) fail("TDC armed with the line off its minimum");
@@ -224,6 +257,16 @@ module tb_loop;
 
     task automatic fine_code_moved();
         fail("fine_code changed when a hand-off began");
+    endtask
+
+    // An up hand-off removes K_up fine steps and a down hand-off adds K_down.
+    task automatic check_ratio();
+        int expected;
+        expected = coarse_index(coarse_sel) > coarse_index(coarse_last) ? 16 - k_up : k_down;
+        if (ones({48'd0, fine_next}) != expected)
+            fail($sformatf("hand-off from coarse %0d to %0d gave fine %0d, expected %0d",
+                           coarse_index(coarse_last), coarse_index(coarse_sel),
+                           ones({48'd0, fine_next}), expected));
     endtask
 
     // HOST PORT
@@ -299,6 +342,22 @@ module tb_loop;
         if (cal_error) fail("cal_error raised");
     endtask
 
+    // Set COARSE, FINE and force, then wait for the forced codes on a line opened after a drain.
+    task automatic force_codes(input int coarse, input int fine, input int limit);
+        int waited;
+        write_register(3'd2, coarse[7:0]);
+        write_register(3'd3, fine[7:0]);
+        write_register(3'd0, 8'h09);
+        waited = 0;
+        while (!(state() == 5 && coarse_index(coarse_sel) == coarse && ones({48'd0, fine_code}) == fine)
+               && waited < limit) begin
+            @(negedge clk_logic);
+            waited++;
+        end
+        if (waited >= limit) fail($sformatf("forced codes %0d and %0d not applied", coarse, fine));
+        if (handoff) fail("forced codes applied with handoff high");
+    endtask
+
     task automatic cold_start(input int limit);
         int taken;
         reset_and_release();
@@ -311,12 +370,14 @@ module tb_loop;
     endtask
 
     // CASES
-    string cases [12] = '{"cold600", "cold300", "cold300ff", "drift", "retune", "restart", "nofb", "range", "dither", "fine16", "force", "force_during_cal"};
+    string cases [18] = '{"cold600", "cold300", "cold300ff", "drift", "retune", "restart", "nofb", "range",
+                          "dither", "fine16", "force", "force_during_cal", "force_drop", "update_clamp",
+                          "kratio", "kcorrect", "firstzero", "firstzero_range"};
     int which;
 
     initial begin
-        int tags, arms, value, taken;
-        logic [7:0] live_coarse, live_fine;
+        int tags, arms, value, taken, drained, downs;
+        logic [7:0] live_coarse, live_fine, data;
         bit seen;
 
         if (!$value$plusargs("case=%s", name)) name = "cold600";
@@ -478,17 +539,10 @@ module tb_loop;
                 rst_n = 1'b0;
                 run(2);
                 rst_n = 1'b1;
-                write_register(3'd2, 8'd19);
-                write_register(3'd3, 8'd6);
-                write_register(3'd0, 8'h09);
+                force_codes(19, 6, 12);
                 run(2);
                 write_register(3'd0, 8'h01);
-                seen = 1'b0;
-                for (int i = 0; i < 6 && !seen; i++) begin
-                    if (coarse_sel == 64'd1 << 19 && fine_code == 16'h003F) seen = 1'b1;
-                    else @(negedge clk_logic);
-                end
-                if (!seen) fail("preset codes 19 and 6 not applied");
+                if (coarse_sel != 64'd1 << 19 || fine_code != 16'h003F) fail("preset codes 19 and 6 not held");
                 expect_lock(40, "after the preset");
                 if (arm_rises != 0) fail("calibration ran after a forced preset");
                 hold_lock(40, "after the preset");
@@ -496,12 +550,19 @@ module tb_loop;
                 // forced 3 fine steps off and released
                 read_register(3'd2, live_coarse);
                 read_register(3'd3, live_fine);
-                write_register(3'd2, live_coarse);
-                write_register(3'd3, live_fine + 8'd3);
-                write_register(3'd0, 8'h09);
-                run(2);
+                drained = drains;
+                tags = tag_pulses;
+                force_codes(live_coarse, live_fine + 3, 12);
                 if (lock) fail("lock held while forced");
-                if (ones({48'd0, fine_code}) != live_fine + 3) fail("forced fine code not applied");
+                if (drains != drained + 1 || tag_pulses != tags + 1) fail("force did not drain the line");
+                run(2);
+
+                // a new code under force drains again
+                write_register(3'd3, live_fine + 8'd2);
+                wait_state(0, 3);
+                wait_state(5, 6);
+                if (ones({48'd0, fine_code}) != live_fine + 2) fail("second forced fine code not applied");
+                if (drains != drained + 2 || tag_pulses != tags + 2) fail("a new forced code did not drain the line");
                 run(2);
                 write_register(3'd0, 8'h01);
                 expect_lock(40, "after the forced offset");
@@ -523,15 +584,164 @@ module tb_loop;
                 write_register(3'd3, 8'd13);
                 write_register(3'd0, 8'h03);
                 wait_state(2, 40);
-                // the load hand-off in progress finishes first
+                // the load hand-off in progress finishes first, then the line drains
                 write_register(3'd0, 8'h09);
-                run(4);
+                run(7);
                 if (coarse_sel != 64'd1 << 19 || ones({48'd0, fine_code}) != 13)
                     fail("force did not take over during calibration");
                 if (tdc_arm || lock) fail("calibration kept running under force");
                 write_register(3'd0, 8'h01);
                 expect_lock(40, "after release from a forced calibration");
                 hold_lock(60, "after release");
+            end
+
+            12: begin  // force_drop
+                // 13 coarse steps down from tracking at 600 MHz, then a down hand-off
+                cold_start(60);
+                hold_lock(40, "before the force");
+                read_register(3'd2, live_coarse);
+                if (live_coarse < 14) fail("lock too low for a 13-step drop");
+                drained = drains;
+                tags = tag_pulses;
+                downs = handoffs_down;
+                write_register(3'd2, live_coarse - 8'd13);
+                write_register(3'd3, 8'd0);
+                write_register(3'd0, 8'h09);
+                seen = 1'b0;
+                for (int i = 0; i < 4 && !seen; i++) begin
+                    if (coarse_sel == 0) seen = 1'b1;
+                    else @(negedge clk_logic);
+                end
+                if (!seen) fail("line not drained after the force");
+                read_register(3'd1, data);
+                if (data[6:4] != 3'd0) fail($sformatf("STATUS state %0d during the drain", data[6:4]));
+                wait_state(5, 6);
+                if (coarse_index(coarse_sel) != live_coarse - 13 || fine_code != 16'd0)
+                    fail("forced codes not applied after the drain");
+                if (drains != drained + 1 || tag_pulses != tags + 1)
+                    fail("force did not pass through one drain and one tag reset");
+                read_register(3'd2, data);
+                if (data != live_coarse - 13) fail($sformatf("COARSE reads %0d under force", data));
+                read_register(3'd1, data);
+                if (data[6:4] != 3'd5 || data[2:0] != 3'd0)
+                    fail($sformatf("STATUS reads %h under force", data));
+
+                // released, late at fine 0, so the next decision hands off down
+                write_register(3'd0, 8'h01);
+                run(8);
+                if (handoffs_down != downs + 1) fail("no down hand-off after the release");
+                if (coarse_index(coarse_sel) != live_coarse - 14) fail("hand-off not one step below the forced code");
+                expect_lock(400, "after the force and the hand-offs");
+                expect_no_error();
+                hold_lock(100, "after the forced drop");
+            end
+
+            13: begin  // update_clamp
+                // U written as 1 tracks a drift with a decision every 3 cycles
+                reset_and_release();
+                write_register(3'd4, 8'h81);
+                expect_lock(80, "with U written as 1");
+                read_register(3'd4, data);
+                if (data != 8'h83) fail($sformatf("UPDATE written 81 reads %h", data));
+                drift = 0.6;
+                shortest_gap = 1000;
+                hold_lock(500, "with U written as 1");
+                drift = 0.0;
+                if (shortest_gap != 3) fail($sformatf("shortest gap between decisions %0d cycles, expected 3",
+                                                      shortest_gap));
+                if (handoffs_up < 1) fail("no hand-off during the drift");
+
+                // every U value read back
+                for (int u = 0; u < 16; u++) begin
+                    write_register(3'd4, 8'h80 | u[7:0]);
+                    read_register(3'd4, data);
+                    if (data != (8'h80 | (u < 3 ? 8'd3 : u[7:0])))
+                        fail($sformatf("UPDATE written %h reads %h", 8'h80 | u[7:0], data));
+                end
+                write_register(3'd4, 8'h00);
+                read_register(3'd4, data);
+                if (data != 8'h03) fail($sformatf("UPDATE written 00 reads %h", data));
+            end
+
+            14: begin  // kratio
+                reset_and_release();
+                write_register(3'd5, 8'd10);
+                write_register(3'd0, 8'h11);
+                write_register(3'd5, 8'd12);
+                read_register(3'd5, data);
+                if (data != 8'd12) fail($sformatf("KRATIO page 1 reads %0d, expected 12", data));
+                write_register(3'd0, 8'h01);
+                read_register(3'd5, data);
+                if (data != 8'd10) fail($sformatf("KRATIO page 0 reads %0d, expected 10", data));
+                k_up = 10;
+                k_down = 12;
+                expect_lock(80, "with K_up 10 and K_down 12");
+                drift = 0.6;
+                hold_lock(700, "while the path slows");
+                drift = -0.6;
+                hold_lock(1400, "while the path speeds up");
+                drift = 0.0;
+                if (handoffs_down < 2 || handoffs_up < 2)
+                    fail($sformatf("hand-offs down %0d up %0d, expected at least 2 each",
+                                   handoffs_down, handoffs_up));
+                if (lost_rises != 0) fail("lost raised during a slow drift");
+            end
+
+            15: begin  // kcorrect
+                // 12 fine steps to a coarse step, both K written as 11, correction on
+                fine_step = 100.0 / 12.0;
+                half_window = fine_step;
+                reset_and_release();
+                write_register(3'd0, 8'h21);
+                k_learnt = 1'b1;
+                expect_lock(80, "with K correction on");
+                read_register(3'd0, data);
+                if (data != 8'h21) fail($sformatf("CTRL reads %h, expected 21", data));
+                drift = 0.6;
+                hold_lock(700, "while the path slows");
+                drift = -0.6;
+                hold_lock(1400, "while the path speeds up");
+                drift = 0.0;
+                if (handoffs_down < 3 || handoffs_up < 3)
+                    fail($sformatf("hand-offs down %0d up %0d, expected at least 3 each",
+                                   handoffs_down, handoffs_up));
+                if (up_fine != 4) fail($sformatf("last up hand-off to fine %0d, expected 4", up_fine));
+                if (down_fine != 12) fail($sformatf("last down hand-off to fine %0d, expected 12", down_fine));
+                if (lost_rises != 0) fail("lost raised during a slow drift");
+                $display("INFO %s: %0d hand-offs down, %0d up, worst phase error %0.1f ps",
+                         name, handoffs_down, handoffs_up, worst_phase);
+            end
+
+            16: begin  // firstzero
+                // the first ref edge comes less than a step after the ring start, so only the second counts
+                tdc_mode = 3;
+                reset_and_release();
+                wait_state(2, 20);
+                if (interval_steps1 != 0) fail($sformatf("first snapshot %0d steps, expected 0", interval_steps1));
+                if (dut.seq.reading1_q != 3) fail($sformatf("first reading %0d, expected the offset of 3",
+                                                            dut.seq.reading1_q));
+                if (coarse_index(coarse_sel) != dut.seq.reading2_q - 1)
+                    fail($sformatf("coarse loaded at %0d from a second reading of %0d",
+                                   coarse_index(coarse_sel), dut.seq.reading2_q));
+                expect_no_error();
+                expect_lock(60, "after a zero first snapshot");
+                hold_lock(200, "after a zero first snapshot");
+            end
+
+            17: begin  // firstzero_range
+                tdc_mode = 4;
+                reset_and_release();
+                run(40);
+                if (!cal_error) fail("cal_error not raised for a zero first reading and a second of 71 steps");
+                seen = 1'b0;
+                for (int i = 0; i < 100; i++) begin
+                    @(negedge clk_logic);
+                    if (coarse_sel != 64'd1 || fine_code != 16'd0 || tdc_arm || lock) seen = 1'b1;
+                end
+                if (seen) fail("codes moved after cal_error");
+                write_register(3'd0, 8'h11);
+                read_register(3'd6, data);
+                if (data != 8'd71) fail($sformatf("TDC page 1 reads %0d, expected 71", data));
             end
 
             default: fail("unknown case");

@@ -21,13 +21,22 @@ module tb_reset;
 
     int errors = 0;
     int checks = 0;
+    bit released = 1'b0;
+    logic [109:0] unknown_bits = '0;     // output bits seen x or z after release
+
+    function automatic int ones(input logic [109:0] bits);
+        ones = 0;
+        for (int i = 0; i < 110; i++) ones += bits[i];
+    endfunction
 
     task automatic check_known(input string when);
-        logic [109:0] outputs;
+        logic [109:0] outputs, unknown;
         outputs = {reg_rdata, cal_error, lost, lock, tdc_arm, tag_reset, handoff,
                    fine_next, fine_code, coarse_sel};
+        for (int i = 0; i < 110; i++) unknown[i] = (outputs[i] === 1'bx) || (outputs[i] === 1'bz);
         checks++;
-        if ((^outputs) === 1'bx) begin
+        if (released) unknown_bits |= unknown;
+        if (unknown != 0) begin
             errors++;
             if (errors <= 5) $display("FAIL reset: unknown output bit %s (%b)", when, outputs);
         end
@@ -52,31 +61,47 @@ module tb_reset;
         reg_write = 1'b1;
         @(negedge clk_logic);
         reg_write = 1'b0;
+        check_known("after a write");
+    endtask
+
+    task automatic run(input int count, input string when);
+        repeat (count) begin
+            @(negedge clk_logic);
+            check_known(when);
+        end
     endtask
 
     initial begin
         rst_n = 1'b0;
 
         // held in reset
-        repeat (3) begin
-            @(negedge clk_logic);
-            check_known("during reset");
-        end
+        run(3, "during reset");
 
         // released, with the TDC idle and the PD quiet
         rst_n = 1'b1;
-        repeat (60) begin
-            @(negedge clk_logic);
-            check_known("after release");
-        end
+        released = 1'b1;
+        run(60, "after release");
 
         // register defaults
         read_register(3'd0, 8'h01, "CTRL");
         read_register(3'd4, 8'h83, "UPDATE");
-        read_register(3'd5, 8'h0B, "KRATIO");
+        read_register(3'd5, 8'h0B, "KRATIO page 0");
         read_register(3'd7, 8'h71, "TDCCFG page 0");
         write_register(3'd0, 8'h11);
+        read_register(3'd5, 8'h0B, "KRATIO page 1");
         read_register(3'd7, 8'h0C, "TDCCFG page 1");
+
+        // force, restart and disable from the halted state
+        write_register(3'd2, 8'd40);
+        write_register(3'd3, 8'd20);
+        write_register(3'd0, 8'h09);
+        run(10, "under force");
+        write_register(3'd0, 8'h03);
+        run(20, "after a restart");
+        write_register(3'd0, 8'h00);
+        run(10, "with enable low");
+        write_register(3'd0, 8'h01);
+        run(10, "after enable");
 
         // asserted again in the middle of operation
         #1000 rst_n = 1'b0;
@@ -89,6 +114,7 @@ module tb_reset;
 
         if (errors == 0) $display("PASS reset: %0d checks, every output known", checks);
         else             $display("FAIL reset: %0d of %0d checks failed", errors, checks);
+        $display("unknown_outputs = %0d", ones(unknown_bits));
         $finish;
     end
 

@@ -34,51 +34,78 @@ Every output is a flop (or a direct copy of one), so no decode glitch reaches th
 
 | State | Code | Action |
 |---|---|---|
-| RESET | 0 | coarse_sel zero for 2 cycles, tag_reset for 1 cycle, then coarse 0 and fine 0 |
+| RESET | 0 | coarse_sel zero for 3 cycles with tag_reset in the last, then coarse 0 and fine 0, or the forced codes |
 | TDC | 1 | tdc_arm for 4 cycles, both snapshots read in the last one |
 | COARSE | 2 | load reading - 1 with fine 16, then coarse + 1 on early, at most 3 decisions |
 | FINE | 3 | binary search over fine 0..16, at most 5 decisions |
 | TRACK | 4 | one decision every U cycles, hand-off at the fine ends |
-| FORCE | 5 | codes from the COARSE and FINE registers |
+| FORCE | 5 | codes from the COARSE and FINE registers, entered only through RESET |
 | HALT | 6 | cal_error, codes held |
 | IDLE | 7 | enable low, line at its minimum |
 
-A decision is taken U cycles after the last code change, so the PD has seen the new code when it is sampled (the latency is about 2 logic cycles). An in-window decision in COARSE, FINE or TRACK asserts lock and puts the loop in TRACK.
+A decision is taken U cycles after the last code change, so the PD has seen the new code when it is sampled (the latency is about 2 logic cycles). U is at least 3, because a U of 1 decides on a PD sample taken before the last code change reached fb and the loop limit-cycles over two or three steps. An in-window decision in COARSE, FINE or TRACK asserts lock and puts the loop in TRACK.
 
-The TDC decode is as planned: z zeros among the phase bits, phase z while ph_1 is low, otherwise 16 - z (0 when z is 0), and steps = P x count + phase + offset. A raw reading of zero (count 0 and phase 0) means no feedback edge. The first reading is kept unless it is under the minimum start code, in which case the second is taken. We take the second only when it is at most 63. Otherwise the first is kept, because at 300 MHz and ff a first reading of 9 to 11 steps gives a second of 64 to 66, and halting there would turn a usable start into cal_error. cal_error is raised for a missing feedback edge, for a kept reading over 63, for early at coarse 63 in COARSE, and when the search ends at fine 16 still early with coarse 63 (or at fine 0 still late with coarse 0). A search that ends at fine 0 or 16 otherwise goes to TRACK, where the hand-off carries on.
+The update counter is `dll_ctrl.seq.timer_q` (4 bits, `dut.seq.timer_q` from a testbench that names its instance `dut`). It counts logic cycles down to the next decision and is loaded with U - 1 at every decision and every code change. A decision is taken in the cycle it reads 0, unless hold is set or a hand-off is in progress. Testbenches may preset it with a hierarchical assignment or a `force` and `release`.
+
+The TDC decode is as planned: z zeros among the phase bits, phase z while ph_1 is low, otherwise 16 - z (0 when z is 0), and steps = P x count + phase + offset. The first reading is kept unless it is under the minimum start code, in which case the second is taken. We take the second only when it is at most 63. Otherwise the first is kept, because at 300 MHz and ff a first reading of 9 to 11 steps gives a second of 64 to 66, and halting there would turn a usable start into cal_error.
+
+A snapshot of count 0 and phase 0 reads zero. Only two zero snapshots mean a missing feedback edge. A zero first snapshot with a valid second means the first reference edge came less than a step after the ring start, and the second reading is then taken whatever the minimum start code, with the same limit of 63. Halting there would again turn a usable start into cal_error. With the typical figures typed in for the logic bench, the model's TDC pass at coarse 0 and fine 0 reads a zero first snapshot at 125 C from 576 to 595 MHz, and nowhere between 300 and 600 MHz at -40 C or 25 C (a 1 MHz scan of `Loop.tdc_pass` run by hand, not part of a bench).
+
+cal_error is raised when both snapshots read zero, for a kept reading over 63, for early at coarse 63 in COARSE, and when the search ends at fine 16 still early with coarse 63 (or at fine 0 still late with coarse 0). A search that ends at fine 0 or 16 otherwise goes to TRACK, where the hand-off carries on.
 
 FINE keeps a candidate range, starting at 0..16. The trial is the middle of the range. Early moves the low bound above the trial, late moves the high bound below it. When the range is empty the fine code is set to the low bound (16 at most).
 
 ## Tracking, hand-off and lock
 
-In TRACK, early gives fine + 1 and late gives fine - 1. At fine 16 and still early, coarse + 1 with fine 16 - K, and at fine 0 and still late, coarse - 1 with fine K. K is taken from KRATIO at each hand-off. The correction of K from the steps needed to re-enter the window is not implemented in this version.
+In TRACK, early gives fine + 1 and late gives fine - 1. At fine 16 and still early, coarse + 1 with fine 16 - K_up, and at fine 0 and still late, coarse - 1 with fine K_down. The two ratios are separate because the up hand-off removes the upper fine bits and the down hand-off adds the lower ones, and their steps need not add up to the same coarse step. Both are read from KRATIO at each hand-off (page 0 K_up, page 1 K_down, 11 at reset).
 
-A change of both codes uses the tag protocol. coarse_sel and fine_next take the new codes with handoff high in one clock, the codes are held for 2 cycles, then fine_code takes fine_next and handoff falls in one clock. No decision, force or restart is acted on during those 2 cycles. A change of one code alone is made directly, because an edge in flight then sees only one code change and no mixed pair. The COARSE load and any hand-off in TRACK or FORCE use the protocol.
+The K correction is switched on by CTRL bit 5 and is off at reset. With it on, each hand-off made while locked is judged by the decisions that follow it. One more decision in the hand-off's own direction is what a correct K gives, because the loop was just outside the window when it handed off. If the next decision is in the window or the other way, that direction's K is raised by one, and if the next two are both the hand-off's direction it is lowered by one. The correction is held to -3 to +3 on top of the written K, and the result to 1 to 16. It is cleared by RESET, by a force and by switching the correction off. The learnt offsets are `dll_ctrl.seq.up_adjust_q` and `dll_ctrl.seq.down_adjust_q`, and KRATIO always reads back the written value. On the testbench plant with 12 fine steps to a coarse step and both K written as 11, the correction gives 12 after one hand-off each way. With a ratio of 13.5 it settles between 13 and 14.
+
+A change of both codes uses the tag protocol. coarse_sel and fine_next take the new codes with handoff high in one clock, the codes are held for 2 cycles, then fine_code takes fine_next and handoff falls in one clock. No decision, force or restart is acted on during those 2 cycles. A change of one code alone is made directly, because an edge in flight then sees only one code change and no mixed pair. The COARSE load, the last COARSE step into FINE and every hand-off in TRACK use the protocol. Codes set at the end of a drain (the forced codes) are applied together with handoff low, because no edge is in the line.
 
 Lock is asserted on an in-window decision or on two alternating out-of-window decisions in a row. Loss of lock is a run of same-direction out-of-window decisions as long as the loss count (UPDATE, default 8). It drops lock and raises lost, and tracking continues. If neither an in-window decision nor the dither pattern comes within 16 further decisions, the sequencer goes to RESET (drain, tag pointers, TDC at the line minimum). lost stays high until lock is asserted again.
 
-We drain for 2 logic cycles rather than 1. At 600 MHz one logic cycle is 6.7 ns, and the line at full code is about 11 ns at ss, so edges could still be in the line when the tag pointers are reset.
+We drain for 2 logic cycles rather than 1 before tag_reset. At 600 MHz one logic cycle is 6.7 ns, and the line at full code is about 11 ns at ss, so edges could still be in the line when the tag pointers are reset.
+
+## Force
+
+A force (CTRL bit 3) written in any state other than RESET goes through RESET, and so does a change of COARSE or FINE while force is held:
+
+- coarse_sel goes to zero, tdc_arm falls, and lock, lost and cal_error are cleared,
+- coarse_sel stays zero for 3 logic cycles, and tag_reset is high in the third,
+- at the next clock coarse_sel, fine_code and fine_next take the forced codes together, with handoff low, and the state is FORCE.
+
+STATUS reads state 0 during the drain and 5 once the codes are applied, and COARSE and FINE then read the forced codes. A hand-off in progress finishes first. A force written during the power-up RESET, as the transistor loop bench does in its first cycles, opens the line at the forced codes at the end of that drain. A force released before the codes are applied is dropped, and the RESET goes on into TDC. When force falls in FORCE, the loop enters TRACK from the forced codes without calibrating.
+
+Edges in flight when the entry point drops by many stages can merge, because the last pulse from the old stage and the first from the new one overlap at the chain gate. At 600 MHz and tt a drop of 13 steps (1.47 ns) gives one ckd edge for two launches, and the tag read pointer then falls one edge behind the write pointer for good. The smallest drop that does this is about 8 steps at tt, 6 at ss and 11 at ff. Tracking moves the coarse code one step at a time and the COARSE load only raises it, so only a force could make such a drop.
 
 ## Registers
 
-| Addr | Name | Bits | Reset | Notes |
+| Addr | Name | Field | Reset | Meaning |
 |---|---|---|---|---|
-| 0 | CTRL | [0] enable, [1] restart, [2] hold, [3] force, [4] page | 0x01 | restart clears itself after one cycle |
+| 0 | CTRL | [0] enable | 1 | low goes through RESET to IDLE, with the line at its minimum |
+| 0 | CTRL | [1] restart | 0 | goes through RESET and TDC, clears itself after one cycle |
+| 0 | CTRL | [2] hold | 0 | stops decisions in COARSE, FINE and TRACK, codes held |
+| 0 | CTRL | [3] force | 0 | applies COARSE and FINE after a RESET drain |
+| 0 | CTRL | [4] page | 0 | selects K_up or K_down at 5, the reading at 6 and the half of 7 |
+| 0 | CTRL | [5] K correction | 0 | adjusts K_up and K_down after each hand-off while locked |
 | 1 | STATUS | [0] lock, [1] lost, [2] cal_error, [3] hand-off in progress, [6:4] state | | read only |
 | 2 | COARSE | [5:0] | 0 | write sets the forced code, read gives the live code |
 | 3 | FINE | [4:0] | 0 | write sets the forced code (over 16 taken as 16), read gives the live code |
-| 4 | UPDATE | [3:0] U, [7:4] loss count | 0x83 | U of 0 acts as 1, loss count of 0 acts as 16 |
-| 5 | KRATIO | [4:0] K | 11 | 0 acts as 1, over 16 as 16 |
-| 6 | TDC | [7:0] | 0 | read only, page 0 first reading, page 1 second reading, decoded and clamped to 0..255 |
-| 7 | TDCCFG | page 0: [4:0] P, [7:5] offset; page 1: [5:0] minimum start code | 0x71, 0x0C | offset is two's complement, -4 to +3 |
+| 4 | UPDATE | [3:0] U | 3 | logic cycles between decisions, a write below 3 is stored (and read back) as 3 |
+| 4 | UPDATE | [7:4] loss count | 8 | same-direction decisions that drop lock, 0 acts as 16 |
+| 5 | KRATIO, page 0 | [4:0] K_up | 11 | fine steps removed on an up hand-off (coarse + 1), 0 acts as 1, over 16 as 16 |
+| 5 | KRATIO, page 1 | [4:0] K_down | 11 | fine steps added on a down hand-off (coarse - 1), 0 acts as 1, over 16 as 16 |
+| 6 | TDC, page 0 | [7:0] | 0 | first reading, decoded and clamped to 0..255, read only |
+| 6 | TDC, page 1 | [7:0] | 0 | second reading, read only |
+| 7 | TDCCFG, page 0 | [4:0] P, [7:5] offset | 17, +3 (0x71) | steps a ring turn, offset in two's complement (-4 to +3) |
+| 7 | TDCCFG, page 1 | [5:0] minimum start code | 12 (0x0C) | a first reading below it takes the second |
 
-CTRL.page selects which half of TDCCFG and which TDC reading address 6 and 7 show, because three address bits leave no room for a second configuration address.
+CTRL.page selects what addresses 5, 6 and 7 show and which half a write to 5 or 7 sets, because three address bits leave no room for more addresses. The defaults of K_up and K_down stand until the fine section's measured ratios set new ones.
 
-hold stops decisions in COARSE, FINE and TRACK and leaves the codes where they are. force takes over from any state except the RESET drain, which always completes, and a hand-off in progress, which finishes first. Under force the written codes are applied (through a hand-off when both differ), lock, lost and cal_error are cleared and tdc_arm falls. When force falls the loop enters TRACK from the forced codes without calibrating. restart and a fall of enable go through RESET. With enable low the line stays at its minimum in IDLE.
+hold stops decisions and leaves the codes where they are. restart and a fall of enable go through RESET. With enable low the line stays at its minimum in IDLE. Writing COARSE or FINE without force changes nothing until force is set. Note that the live code read back is what a host needs to force an offset from the locked codes.
 
-The register flops are reset by the raw rst_n, not by the synchronised one. A host that writes in the first two cycles after release (as the transistor loop bench does) would otherwise lose those writes. These flops hold their value unless written, so an asynchronous release cannot upset them. reg_rdata and the sequencer use the synchronised reset.
-
-Writing COARSE or FINE without force changes nothing until force is set. Note that the live code read back is what a host needs to force an offset from the locked codes.
+The register flops are reset by the raw rst_n, not by the synchronised one. A host that writes in the first two cycles after release (as the transistor loop bench does) would otherwise lose those writes. These flops hold their value unless written, so an asynchronous release cannot upset them. reg_rdata and the sequencer use the synchronised reset, so a read in the first two cycles after release returns 0.
 
 ## Simulation wrapper for d_cosim
 
@@ -119,27 +146,37 @@ The wrapper is built with `iverilog -g2012 -o build/rtl/dll_ctrl_cosim.vvp -s dl
 
 `build/venv/bin/python -m pytest -q tests/test_logic.py` compiles `tests/logic/tb_reset.sv` and `tests/logic/tb_loop.sv` with `rtl/*.sv` (iverilog -g2012) and runs each case in vvp. A case passes only on its own PASS line with no FAIL line and no simulator error, so a compile error, a crash, a time-out or an unknown case name fails.
 
-The loop testbench holds a behavioural plant: delay = dmin + coarse x step + fine x fstep (the fine code is fine_next while handoff is high, as the tag does), a PD with a window and an offset, a PD latency of 2 or 3 logic cycles, and a TDC snapshot made from the interval between the feedback edge at the line minimum and the next two reference edges, with a 17-step turn. A monitor runs in every case and fails on: an unknown output bit, coarse_sel not one-hot, a fine code not a thermometer, fine_next differing from fine_code outside a hand-off, any code change during a hand-off, a hand-off shorter than 2 cycles or ending on a wrong code, both codes changed without a hand-off, an edge moving by more than 2.5 fine steps in one update while locked, tag_reset without a drained line, tdc_arm with the line off its minimum, and a phase error over the case's limit while locked.
+The reset testbench samples all 110 output bits at every falling clk_logic edge: 3 in reset, 60 after release, then through the register reads, a force, a restart, enable low and high, and right after a second asynchronous reset. Any x or z bit fails it. Its last line is `unknown_outputs = N`, where N is the number of output bits found x or z at any sample after release, printed also when N is 0. The pytest wrapper fails when that line is missing, repeated or garbled, or when N is over 0.
+
+The loop testbench holds a behavioural plant: delay = dmin + coarse x step + fine x fstep (the fine code is fine_next while handoff is high, as the tag does), a PD with a window and an offset, a PD latency of 2 or 3 logic cycles, and a TDC snapshot made from the interval between the feedback edge at the line minimum and the next two reference edges, with a 17-step turn. A monitor runs in every case and fails on: an unknown output bit, coarse_sel not one-hot, a fine code not a thermometer, fine_next differing from fine_code outside a hand-off, any code change during a hand-off, a hand-off shorter than 2 cycles or ending on a wrong code, both codes changed without a hand-off, an edge moving by more than 2.5 fine steps in one update while locked, tag_reset without a drained line, tdc_arm with the line off its minimum, a phase error over the case's limit while locked, a coarse drop of more than one step without a drain, a line opened after fewer than 2 drained cycles or without tag_reset, and a TRACK hand-off whose fine code is not 16 - K_up (up) or K_down (down) for the K the case wrote (skipped with the K correction on).
 
 | Case | What it checks |
 |---|---|
-| reset | every output known while rst_n is low and for 60 cycles after, register defaults, asynchronous assertion |
+| reset | every output known in reset, after release and through a force, a restart and enable low, register defaults on both pages, asynchronous assertion, `unknown_outputs = 0` |
 | cold600 | cold start at 600 MHz locks within 200 input cycles and holds lock |
 | cold300 | 300 MHz, ss-like steps (170 ps), PD latency of 3 cycles |
 | cold300ff | 300 MHz, ff-like steps (60 ps), first reading 10 with a second over 63, first kept |
-| drift | slow drift both ways forces at least 2 hand-offs each way without loss of lock, with a fine step that makes K off by one |
+| drift | slow drift both ways forces at least 2 hand-offs each way without loss of lock, with 12 fine steps to a coarse step against K of 11 |
 | retune | 600 to 580 MHz raises lost and relocks without a restart |
 | restart | a 1 ns jump from coarse 51 at 300 MHz raises lost, restarts through RESET and TDC, and relocks at a low code |
-| nofb | no feedback edge raises cal_error, codes and tdc_arm stay put, restart through CTRL relocks |
-| range | a reading of 68 steps raises cal_error with the codes held, TDC register reads 68 |
+| nofb | both snapshots zero (no feedback edge) raise cal_error, codes and tdc_arm stay put, restart through CTRL relocks |
+| range | a reading of 71 steps (4 turns of 17 and the offset of 3) raises cal_error with the codes held, TDC register reads 71 |
 | dither | a window closed by the PD offset still asserts lock and keeps it without lost |
 | fine16 | a reading 4 steps short makes the search end at fine 16 without cal_error, then the loop locks |
-| force | the transistor loop bench's sequence (COARSE, FINE, CTRL force in the first cycles after reset, release), then a forced 3-step offset from the live codes read back, release, relock, no TDC pass |
-| force_during_cal | COARSE and FINE writes during TDC leave the calibration alone, force during COARSE takes over within 4 cycles, release locks |
+| force | the transistor loop bench's sequence (COARSE, FINE, CTRL force in the first cycles after reset, wait for the codes, release), then a forced 3-step offset from the live codes read back through one drain and one tag reset, a new FINE under force through a second drain, release, relock, no TDC pass |
+| force_during_cal | COARSE and FINE writes during TDC leave the calibration alone, force during COARSE takes over within 7 cycles (hand-off, drain, codes), release locks |
+| force_drop | locked at coarse 19, force 13 steps down at fine 0: drain, one tag reset, STATUS state 0 then 5, forced codes with handoff low, COARSE read back, then a down hand-off to coarse 5 with fine K_down after release, and a relock |
+| update_clamp | U written as 1 reads 3 and tracks a drift with decisions 3 cycles apart, every U from 0 to 15 reads back max(U, 3) |
+| kratio | K_up 10 and K_down 12 written on the two pages and read back, at least 2 hand-offs each way with its own K |
+| kcorrect | 12 fine steps to a coarse step, both K written as 11, correction on: the last up hand-off goes to fine 4 and the last down to fine 12 |
+| firstzero | the first snapshot reads zero and the second is measured (20 steps): no cal_error, COARSE loads the second reading - 1, lock within 60 logic cycles of the load |
+| firstzero_range | a zero first snapshot and a second of 71 steps raise cal_error with the codes held, TDC page 1 reads 71 |
 
-All 14 tests passed (about 7 s). Some lock times from the testbench: 104 input cycles at 600 MHz, 116 at 300 MHz with ss steps, 56 at 300 MHz with ff steps.
+All 21 tests passed (20 s of CPU). The lock times from reset are 92 input cycles at 600 MHz, 116 at 300 MHz with ss steps and 56 at 300 MHz with ff steps. After the 13-step forced drop the loop runs into loss of lock, restarts and relocks at coarse 19 after 360 input cycles. Run against the previous version of `rtl/`, the new cases fail where they should: force_drop on the 13-step drop with edges in flight, update_clamp on U read back as 1 and decisions 1 cycle apart, kratio on the second page and on every up hand-off. Against the version before a zero first snapshot was accepted, firstzero fails with cal_error after the TDC pass, while firstzero_range and nofb pass on both versions.
 
-Synthesis was checked with `yosys -p "read_slang rtl/*.sv; synth -top dll_ctrl"` (TMPDIR=/tmp), which gives about 2000 cells, 226 flops and no latch. `iverilog -g2012 -Wall` gives no warning.
+The cocotb logic bench (`benches/logic/cases.py`) holds the same start-up in `first_snapshot_zero`. It runs the loop model at 585 MHz with the typical figures scaled to 125 C, where the first snapshot reads zero and the second reads count 0 and phase 0x7F (18 steps). It checks that the snapshots are as stated, that lock comes within 200 input cycles without cal_error, and that lock holds for 100 logic cycles. With the previous `rtl/` the case ends in cal_error after 32 input cycles, and with the current one it locks after 76.
+
+Synthesis was checked with `yosys -p "read_slang rtl/*.sv; synth -top dll_ctrl"` (TMPDIR=/tmp), which gives 2234 cells, 241 flops and no latch. `iverilog -g2012 -Wall` gives no warning.
 
 ## Design failures met
 
@@ -150,4 +187,9 @@ Synthesis was checked with `yosys -p "read_slang rtl/*.sv; synth -top dll_ctrl"`
 - A `case` on a string in the testbench matched nothing in Icarus and every case printed PASS. Cases are now dispatched by index, an unknown name fails, and pytest needs the case's own PASS line and rejects any "ERROR" from vvp.
 - The force check after a write came one cycle too early when the COARSE load hand-off was in progress. The bench now allows 4 cycles, which is the hand-off plus the register and sequencer cycles.
 - A single 40-bit input and 110-bit output d_cosim port hung ngspice, because the ivlng bridge holds one 32-bit word for each port. The wrapper splits the ports and keeps the node order.
+- A force from TRACK was applied through a hand-off, so a drop of 13 coarse steps reached a line with edges in flight, where two pulses merge and the tag pointers slip. A force now goes through RESET, and the forced codes open the drained line.
+- U could be written as 1 or 2, and with U of 1 a decision uses a PD sample older than the last code change. The register block now stores a U below 3 as 3.
+- One K served both hand-off directions, although the up and down hand-offs move different fine bits. KRATIO now holds K_up and K_down on the two pages.
+- The saturating step of the K correction was first a function with part-selects called inside `always_comb`, which Icarus again flagged as not fully supported. The steps are now continuous assignments. Its first form also added in 3 bits, so +3 + 1 wrapped to -4. This was seen in reading the code, before simulation.
 - In the behavioural deck the TDC read zero and raised cal_error, because the XSPICE flops had the default 1 ns output delay, which moved the ring start and the snapshots by 1 ns. Every XSPICE model now sets rise_delay and fall_delay. The d_cosim output delay defaults to 1 ns as well and is set to 1 ps.
+- The model's frequency sweep ended 7 of 189 start-ups in cal_error (4 at tt, 3 at ss). The first reference edge came less than a step after the ring start, so the first snapshot read zero, and the sequencer took that for a missing feedback edge although the second snapshot held a valid reading. A missing edge now needs both snapshots at zero, and a zero first snapshot alone takes the second, which must still be at most 63.
