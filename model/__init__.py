@@ -1,0 +1,30 @@
+import os
+import tempfile
+from pathlib import Path
+
+from model.blocks import measure
+
+__all__ = ["measure", "offset_response"]
+
+
+def offset_response(params: dict, period_s: float, coarse: int, fine: int, cycles: int,
+                    update_preset: int | None = None) -> list[float]:
+    """Phase error at the receive leaf against the CKIN pin, one value a CKIN cycle, in seconds.
+
+    The loop starts in TRACK at (coarse, fine): the codes are forced from reset through the register
+    port and released, as the loop bench does, and the first value is the CKIN edge of the release."""
+    from model import sim
+
+    base = Path(os.environ.get("SIGNOFF_DIR", Path(__file__).resolve().parent.parent / "build"))
+    base.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix="offset_response_", dir=base))
+    job = {"kind": "offset", "frequency": 1 / period_s, "blocks": params, "temp": params["temp"],
+           "coarse": int(coarse), "fine": int(fine), "cycles": int(cycles), "update_preset": update_preset}
+    results, _ = sim.run(folder, "model.scenarios", [job])
+    result = results[0]
+    if "error" in result or result.get("errors") is None:
+        raise sim.SimulationError(f"offset response failed: {result.get('error') or result.get('reason')}")
+    errors = [float(value) for value in result["errors"]]
+    if len(errors) != cycles or any(value != value for value in errors):
+        raise sim.SimulationError(f"offset response gave {len(errors)} values for {cycles} cycles, or a gap")
+    return errors

@@ -1,0 +1,661 @@
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.append(str(ROOT / "benches"))
+from measure import MeasureError, edge_times, logic_bits, read_wrdata, tdc_steps  # noqa: E402
+
+STDCELLS = "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+STAGES = 64
+FINE_CODES = 17
+FREQUENCY = 600e6
+EDGE = 60e-12
+STEP_MAX = "20p"           # the line bench's largest step; 60 ps stretched the line by 5 %
+PULSE_START = 0.4e-9       # latches settle from uic before the first edge
+PULSE_WIDTH = 0.45e-9
+PATH_TAIL = 0.4e-9         # run on after fb rises, for the fall at fout
+SHORT_ENTRY = 4            # entry point of the short runs that give the temperature scaling
+FINE_ENTRY = 2             # entry point of the fine section's own chain
+FINE_WARMUP = 2            # launches at fine 0 before the code steps
+PD_STEP = 2e-12            # fb walks through ref by this much a cycle
+PD_SPAN = 26e-12
+PD_PERIOD = 1 / 600e6      # the loop rate; at 1 GHz the detector stopped resolving at ss
+TDC_INTERVALS = (0.6e-9, 2.4e-9)  # stop edge after the start edge that starts the ring
+TDC_SPACING = 0.9e-9       # second stop edge after the first
+TDC_COUNTS = [[f"cnt{reading}_{bit}" for bit in range(4)] for reading in (1, 2)]
+TDC_PHASES = [[f"ph{reading}_{stage}" for stage in range(1, 9)] for reading in (1, 2)]
+
+PATH_NODES = ["ckin", "cki", "xpath.ckd", "xpath.fout", "ckout", "leaf", "fb", "ref"]
+RISE_ONLY = ("ckin", "ckout", "leaf", "fb", "ref")   # the run ends before these fall
+CHAIN_NODES = [f"xpath.xline.c{stage}" for stage in range(1, STAGES)]
+
+
+CPU_SECONDS = {}           # ngspice CPU time of every run, by deck
+RUN_TEMPS = {}             # temperature of every run, from its log
+
+
+class BlockError(Exception):
+    pass
+
+
+# DECKS
+
+def environment():
+    try:
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise BlockError(f"{missing.args[0]} is not set (signoff sets it; for a hand run take the pair "
+                         "from a signoff sim run folder)") from None
+
+
+def block_files(names):
+    """The spice/ files that define the named blocks, leaving out those that another of them includes."""
+    files = [ROOT / "spice" / f"{name}.sp" for name in names]
+    files = [path for path in files if path.exists()]
+    included = set()
+    for path in files:
+        for line in path.read_text().splitlines():
+            if line.lower().startswith(".include"):
+                included.add((path.parent / line.split()[1]).resolve())
+    return [path for path in files if path.resolve() not in included]
+
+
+def preamble(title, temp, blocks=()):
+    header, netlist = environment()
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = [
+        f"* {title}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {pdk}{STDCELLS}",
+        *[f".include {path}" for path in block_files(blocks)],
+    ]
+    # A second .temp card overrides the header's; .option temp does not.
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    return lines + [".option klu", ""]
+
+
+def control(stop, saved, data):
+    return [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 5p {stop:.6g} 0 {STEP_MAX} uic",
+        f"wrdata {data} " + " ".join(f"v({name})" for name in saved),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
+
+
+def single_pulse(vdd):
+    start, width = PULSE_START, PULSE_WIDTH
+    return pwl([(0, 0), (start, 0), (start + EDGE, vdd), (start + width, vdd),
+                (start + width + EDGE, 0)])
+
+
+def path_deck(vdd, runs):
+    """Path, trees and detector inputs on one CKIN pulse, the line entered at one stage a run.
+
+    runs holds (temperature, entry, data file); the first runs at the temperature of the header, or at
+    its own, and the others at theirs, set between runs in one ngspice process to parse the deck once."""
+    entries = sorted({entry for _, entry, _ in runs})
+    first_temp, first_entry, _ = runs[0]
+    selects = [f"sel{stage}" if stage in entries else "0" for stage in range(STAGES)]
+    lines = preamble(f"deskew DLL path delays, entries {' '.join(map(str, entries))}", first_temp,
+                     ["dsk_path", "dsk_tree", "dsk_div4", "dsk_pd", "dsk_handoff", "dsk_line"]) + [
+        "vsupply supply 0 {vdd}",
+        f"vclock clock 0 {single_pulse(vdd)}",
+        "xdriver ckin clock supply 0 sg13g2_buf_8",
+        *[f"vsel{entry} sel{entry} 0 " + ("{vdd}" if entry == first_entry else "0") for entry in entries],
+        f"vtagreset tagreset 0 {pwl([(0, vdd), (PULSE_START / 2, vdd), (PULSE_START / 2 + EDGE, 0)])}",
+        "",
+        "* PATH AND BOTH TREES",
+        f"xpath ckin {' '.join(selects + ['0'] * 32)} 0 tagreset cki ckout supply 0 dsk_path",
+        "xtree ckout leaf supply 0 dsk_tree",
+        "xreplica ckout replica_leaf supply 0 dsk_tree",
+        "xfbbuf replica_leaf fb supply 0 dsk_refbuf",
+        "xrefbuf ckin ref supply 0 dsk_refbuf",
+        "",
+        "* DETECTOR, DIVIDER AND TDC INPUTS AS LOADS",
+        "xpd ref fb early late supply 0 dsk_pd",
+        "xdivider ref clk_logic supply 0 dsk_div4",
+        "xstop1 ref supply 0 dsk_clock_tdcpin",
+        "xstop2 ref supply 0 dsk_clock_tdcpin",
+        "xstart1 fb supply 0 dsk_clock_tdcpin",
+        "xstart2 fb supply 0 dsk_clock_tdcpin",
+        "xfbdummy fb fb_dummy supply 0 dsk_clock_inv",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    active = first_entry
+    for number, (temp, entry, data) in enumerate(runs):
+        if number:
+            if entry != active:
+                lines += [f"alter vsel{active} dc=0", f"alter vsel{entry} dc={vdd:.4g}"]
+                active = entry
+            lines.append(f"option temp={temp:g}")
+        lines += [
+            f"stop when v(fb) > {vdd / 2:.4g} when time > {PULSE_START + 0.5e-9:.6g}",
+            f"tran 5p {path_stop(entry):.6g} 0 {STEP_MAX} uic",
+            "delete all",
+            f"let until = time[length(time) - 1] + {PATH_TAIL:.6g}",
+            "stop when time > $&until",
+            "resume",
+            "delete all",
+            f"wrdata {data} " + " ".join(f"v({name})" for name in PATH_NODES + CHAIN_NODES[:entry]),
+        ]
+    return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
+
+
+def fine_schedule(vdd, settle):
+    """Launch times and the fine code's bit levels: code 0 for the first launches, then 1 to 16.
+
+    Each code lands in the low phase of ckd before its launch, well after the fall of the previous
+    launch has left the loaded nodes, because the latches open as ckd falls."""
+    period = 1 / FREQUENCY
+    launches = [PULSE_START + index * period for index in range(FINE_WARMUP + FINE_CODES - 1)]
+    changes = [launches[FINE_WARMUP + code - 1] + settle - 0.225 * period for code in range(1, FINE_CODES)]
+    bits = []
+    for bit in range(16):
+        change = changes[bit]
+        bits.append(pwl([(0, 0), (change, 0), (change + 50e-12, vdd)]))
+    return launches, changes, bits
+
+
+def fine_deck(vdd, temp, settle, stop, data):
+    """The fine section behind a short chain of line stages, loaded as in dsk_path."""
+    period = 1 / FREQUENCY
+    launches, _, bits = fine_schedule(vdd, settle)
+    clock = f"pulse(0 {vdd:.4g} {PULSE_START:.6g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g})"
+    chain = []
+    for stage in range(FINE_ENTRY, -1, -1):
+        node_in = "0" if stage == FINE_ENTRY else f"c{stage + 1}"
+        node_out = "ckd" if stage == 0 else f"c{stage}"
+        select = "supply" if stage == FINE_ENTRY else "0"
+        chain += [f"x{stage} cki ckib {select} {node_in} {node_out} supply 0 dsk_stage",
+                  f"xtap{stage} {node_out} supply 0 dsk_path_tap",
+                  f"cw{stage} {node_out} 0 1f"]
+    codes = " ".join(f"fine{bit}" for bit in range(16))
+    return "\n".join(preamble("deskew DLL fine section, one code a launch", temp, ["dsk_fine"]) + [
+        "vsupply supply 0 {vdd}",
+        f"vclock clock 0 {clock}",
+        "xdriver ckin clock supply 0 sg13g2_buf_8",
+        *[f"vfine{bit} fine{bit} 0 {level}" for bit, level in enumerate(bits)],
+        "",
+        "* INPUT BUFFER AND CHAIN",
+        "* wire estimate of the cki broadcast, as in dsk_line",
+        "xin ckin cki ckib supply 0 dsk_inbuf",
+        "cwcki cki 0 64f",
+        "cwckib ckib 0 64f",
+        *chain,
+        "",
+        "* FINE SECTION AND OUTPUT BUFFER",
+        "* fine and next carry the same code, so the tag is tied low and of the tag FIFO only its",
+        "* read clock buffer is kept, as the load on ckd",
+        f"xfine ckd 0 {codes} {codes} fout supply 0 dsk_fine",
+        "xtagload ckd tag_rdb tag_rd supply 0 dsk_tag_clock",
+        "xout fout ckout supply 0 dsk_outbuf",
+        "cwckd ckd 0 4f",
+        "cwfout fout 0 2f",
+        "* first buffers of the receive and replica trees",
+        "xload1 ckout tree1 supply 0 dsk_tbuf2",
+        "xload2 ckout tree2 supply 0 dsk_tbuf2",
+        "",
+    ] + control(stop, ["ckin", "ckd", "fout"], data)) + "\n"
+
+
+def pd_deck(vdd, temp, stop, data):
+    """fb walks through ref one step a cycle, both through their buffers, loaded as in dsk_core."""
+    start = -PD_SPAN
+    return "\n".join(preamble("deskew DLL detector window", temp, ["dsk_div4", "dsk_pd"]) + [
+        "vsupply supply 0 {vdd}",
+        f"vref pulse_ref 0 pulse(0 {vdd:.4g} 0.5n {EDGE:.3g} {EDGE:.3g} {PD_PERIOD / 2 - EDGE:.6g} {PD_PERIOD:.6g})",
+        f"vfb pulse_fb 0 pulse(0 {vdd:.4g} {0.5e-9 + start:.6g} {EDGE:.3g} {EDGE:.3g} "
+        f"{(PD_PERIOD + PD_STEP) / 2 - EDGE:.6g} {PD_PERIOD + PD_STEP:.6g})",
+        "xdriver_ref ckin pulse_ref supply 0 sg13g2_buf_8",
+        "xdriver_fb leaf pulse_fb supply 0 sg13g2_buf_8",
+        "xrefbuf ckin ref supply 0 dsk_refbuf",
+        "xfbbuf leaf fb supply 0 dsk_refbuf",
+        "xdivider ref clk_logic supply 0 dsk_div4",
+        "xstop1 ref supply 0 dsk_clock_tdcpin",
+        "xstop2 ref supply 0 dsk_clock_tdcpin",
+        "xstart1 fb supply 0 dsk_clock_tdcpin",
+        "xstart2 fb supply 0 dsk_clock_tdcpin",
+        "xfbdummy fb fb_dummy supply 0 dsk_clock_inv",
+        "xpd ref fb early late supply 0 dsk_pd",
+        "",
+    ] + control(stop, ["ref", "fb", "early", "late"], data)) + "\n"
+
+
+def tdc_schedule():
+    """Arm, start and stop edges of one pass a stop interval; each pass takes both snapshots."""
+    passes, starts, stops, arms = [], [], [], []
+    time = 0.3e-9
+    for interval in TDC_INTERVALS:
+        sample = time + 0.3e-9
+        begin = sample + 0.6e-9
+        first = begin + interval
+        read = first + TDC_SPACING + 0.8e-9
+        arms.append((time, read + 0.1e-9))
+        starts += [sample, begin]
+        stops += [first, first + TDC_SPACING]
+        passes.append({"begin": begin, "read": read, "window": (time, read + 0.1e-9)})
+        time = read + 0.4e-9
+    return passes, starts, stops, arms, time + 0.2e-9
+
+
+def tdc_deck(vdd, temp, data):
+    passes, starts, stops, arms, stop_time = tdc_schedule()
+
+    def train(edges, width):
+        points = [(0, 0)]
+        for rise in edges:
+            points += [(rise, 0), (rise + EDGE, vdd), (rise + width, vdd), (rise + width + EDGE, 0)]
+        return pwl(points)
+
+    outputs = TDC_COUNTS[0] + TDC_COUNTS[1] + TDC_PHASES[0] + TDC_PHASES[1]
+    text = "\n".join(preamble("deskew DLL TDC readings", temp, ["dsk_tdc"]) + [
+        "vsupply supply 0 {vdd}",
+        f"vstart start_source 0 {train(starts, 0.3e-9)}",
+        f"vstop stop_source 0 {train(stops, 0.25e-9)}",
+        f"varm arm 0 {pwl(arm_levels(arms, vdd))}",
+        "xstart start start_source supply 0 sg13g2_buf_8",
+        "xstop stop stop_source supply 0 sg13g2_buf_8",
+        "xdut arm start stop " + " ".join(outputs) + " supply 0 dsk_tdc",
+        "* logic input pins and wire estimate",
+        *[f"cload_{name} {name} 0 3f" for name in outputs],
+        "",
+    ] + control(stop_time, ["start", "stop"] + outputs, data)) + "\n"
+    return text, passes
+
+
+def arm_levels(arms, vdd):
+    points = [(0, 0)]
+    for rise, fall in arms:
+        points += [(rise, 0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0)]
+    return points
+
+
+# RUNS
+
+def spice_environment(folder):
+    """ngspice finds the kit's OSDI models through signoff's init folder, or through our own."""
+    environment_copy = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment_copy:
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        lines = ["set num_threads=1", "set ng_nomodcheck"]
+        lines += [f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}" for name in OSDI]
+        (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+        environment_copy["SPICE_USERINIT_DIR"] = str(folder)
+    return environment_copy
+
+
+LOG_ERRORS = (r"^\s*Error.*", r".*Timestep too small.*", r".*simulation\(s\) aborted.*", r".*fatal.*",
+              r".*Unable to open.*", r".*could not be found.*", r".*interrupted due to error.*")
+
+
+def log_error(text):
+    for pattern in LOG_ERRORS:
+        found = re.search(pattern, text, re.M | re.I)
+        if found:
+            return found.group(0).strip()
+    return None
+
+
+def run_deck(folder, name, text, temp):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, env=spice_environment(folder))
+        _, wait_status, usage = os.wait4(process.pid, 0)
+        process.returncode = status = os.waitstatus_to_exitcode(wait_status)
+    CPU_SECONDS[str(folder / name)] = usage.ru_utime + usage.ru_stime
+    log_text = (folder / f"{name}.log").read_text(errors="replace")
+    found = log_error(log_text)
+    if found:
+        raise BlockError(f"ngspice failed in {folder / name}.sp: {found!r}")
+    if status != 0:
+        raise BlockError(f"ngspice exited with {status} in {folder / name}.sp")
+    RUN_TEMPS[str(folder / name)] = check_temperature(log_text, temp, folder / f"{name}.log")
+    return log_text
+
+
+def check_temperature(text, temps, where):
+    """The temperatures of the runs in a log, in order, each the one asked for (None: the corner's)."""
+    if not isinstance(temps, (list, tuple)):
+        temps = [temps]
+    found = [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+.\deE]+)", text)]
+    if not found:
+        raise BlockError(f"{where}: no analysis temperature in the log")
+    distinct = [value for index, value in enumerate(found) if index == 0 or value != found[index - 1]]
+    corner = float(os.environ.get("SIGNOFF_TEMP", distinct[0]))
+    wanted = [corner if temp is None else float(temp) for temp in temps]
+    collapsed = [value for index, value in enumerate(wanted) if index == 0 or value != wanted[index - 1]]
+    if len(distinct) != len(collapsed) or any(abs(a - b) > 1e-6 for a, b in zip(distinct, collapsed)):
+        raise BlockError(f"{where}: ran at {distinct} C, not {collapsed} C")
+    return wanted
+
+
+# MEASUREMENTS
+
+def single_edges(waves, node, vdd, after, edges=("rise", "fall")):
+    """The one crossing of each kind of a node after a time, as (rise, fall)."""
+    found = []
+    for edge in edges:
+        times = edge_times(waves["time"], waves[f"v({node})"], vdd, edge)
+        times = times[times > after]
+        if times.size != 1:
+            raise MeasureError(f"{node}: {times.size} {edge} edges after {after:.4g} s, expected one")
+        found.append(float(times[0]))
+    return tuple(found)
+
+
+def path_delays(waves, vdd, entry):
+    """Per-code line delays up to the entry stage, and the fixed delays, from one pulse."""
+    start = PULSE_START - EDGE
+    edges = {node: single_edges(waves, node, vdd, start, ("rise",) if node in RISE_ONLY else ("rise", "fall"))
+             for node in PATH_NODES}
+    chain = {0: edges["xpath.ckd"]}
+    for stage in range(1, entry + 1):
+        chain[stage] = single_edges(waves, f"xpath.xline.c{stage}", vdd, start)
+
+    result = {}
+    for index, name in enumerate(("rise", "fall")):
+        cki = edges["cki"][index]
+        ckd = edges["xpath.ckd"][index]
+        fine_zero = edges["xpath.fout"][index] - ckd
+        entry_delay = chain[entry][index] - cki
+        times = [chain[stage][index] for stage in range(entry + 1)]
+        if any(nearer <= farther for nearer, farther in zip(times[:-1], times[1:])) or entry_delay <= 0:
+            raise MeasureError(f"{name} edges do not run down the line in order")
+        delays = [entry_delay + ckd - chain[stage][index] + fine_zero for stage in range(entry + 1)]
+        # Entered at stage 0, the entry gate drives ckd itself, which carries the fine section and the tag
+        # FIFO. It is taken as the far entry plus what that load adds to the last chain stage.
+        delays[0] += (ckd - chain[1][index]) - (chain[1][index] - chain[2][index])
+        result[f"line_{name}_s"] = delays
+    rise = {node: times[0] for node, times in edges.items()}
+    result.update({
+        "ckd_to_fout_s": rise["xpath.fout"] - rise["xpath.ckd"],
+        "pin_to_cki_s": rise["cki"] - rise["ckin"],
+        "fout_to_ckout_s": rise["ckout"] - rise["xpath.fout"],
+        "tree_s": rise["leaf"] - rise["ckout"],
+        "replica_s": rise["fb"] - rise["ckout"],
+        "ref_s": rise["ref"] - rise["ckin"],
+    })
+    for key in ("ckd_to_fout_s", "pin_to_cki_s", "fout_to_ckout_s", "tree_s", "replica_s", "ref_s"):
+        if result[key] <= 0:
+            raise MeasureError(f"{key} of {result[key]:.4g} s is not a delay")
+    return result
+
+
+def fine_settle(waves, vdd):
+    """Time from the CKIN pin to ckd of the short chain, from its first launch."""
+    ckin = edge_times(waves["time"], waves["v(ckin)"], vdd, "rise")
+    ckd = edge_times(waves["time"], waves["v(ckd)"], vdd, "rise")
+    ckin = ckin[ckin > PULSE_START - EDGE]
+    if ckin.size == 0:
+        raise MeasureError("no CKIN edge in the fine section's run")
+    later = ckd[ckd > ckin[0]]
+    if later.size == 0:
+        raise MeasureError("no ckd edge after the first CKIN edge")
+    return float(later[0] - ckin[0])
+
+
+def fine_delays(waves, vdd, settle):
+    """Added delay of each fine code, rising and falling, against fine 0."""
+    period = 1 / FREQUENCY
+    launches, _, _ = fine_schedule(vdd, settle)
+    result = {}
+    for edge, shift in (("rise", 0.0), ("fall", period / 2)):
+        ckd = edge_times(waves["time"], waves["v(ckd)"], vdd, edge)
+        fout = edge_times(waves["time"], waves["v(fout)"], vdd, edge)
+        delays = []
+        for launch in launches[FINE_WARMUP - 1:]:
+            expected = launch + shift + settle
+            near = ckd[np.abs(ckd - expected) < period / 4]
+            if near.size != 1:
+                raise MeasureError(f"{near.size} ckd {edge} edges near {expected:.4g} s, expected one")
+            later = fout[fout > near[0]]
+            if later.size == 0 or later[0] - near[0] > period / 2:
+                raise MeasureError(f"no fout {edge} edge after ckd at {near[0]:.4g} s")
+            delays.append(float(later[0] - near[0]))
+        added = [delay - delays[0] for delay in delays]
+        if len(added) != FINE_CODES:
+            raise MeasureError(f"{len(added)} fine codes measured, expected {FINE_CODES}")
+        if added[-1] <= 0 or min(np.diff(added)) < -0.5 * added[-1] / 16:
+            raise MeasureError(f"fine {edge} delays are not rising with the code: {added}")
+        result[f"fine_{edge}_s"] = added
+    return result
+
+
+def detector_window(waves, vdd):
+    """Full width and centre of the offsets of fb against ref that leave both outputs low.
+
+    The walk's own offsets are used, shifted by the median difference of the measured fb and ref
+    edges from them: crossings found between 20 ps time steps scatter by a few ps, while the
+    buffers' difference is one number. The decision on a ref edge is read just before the next
+    one, so it is settled. A positive centre means fb may come that much after ref and still read
+    inside the window."""
+    ref = edge_times(waves["time"], waves["v(ref)"], vdd, "rise")
+    fb = edge_times(waves["time"], waves["v(fb)"], vdd, "rise")
+    rows, shifts = [], []
+    for first, second in zip(ref[:-1], ref[1:]):
+        cycle = int(round((first - ref[0]) / PD_PERIOD))
+        near = fb[np.abs(fb - first) < PD_PERIOD / 2]
+        if cycle == 0 or near.size != 1:
+            continue
+        commanded = -PD_SPAN + cycle * PD_STEP
+        shifts.append(float(near[0] - first) - commanded)
+        sample = second - 0.05 * PD_PERIOD
+        early = float(np.interp(sample, waves["time"], waves["v(early)"])) > vdd / 2
+        late = float(np.interp(sample, waves["time"], waves["v(late)"])) > vdd / 2
+        rows.append((commanded, early, late))
+    if len(rows) < 10:
+        raise MeasureError(f"only {len(rows)} detector decisions found")
+    shift = float(np.median(shifts))
+    if max(abs(value - shift) for value in shifts) > 10e-12:
+        raise MeasureError("fb does not follow the walk through ref")
+    rows = [(offset + shift, early, late) for offset, early, late in rows]
+    inside = [offset for offset, early, late in rows if not early and not late]
+    if not inside:
+        raise MeasureError("no offset left both detector outputs low")
+    if any(early and late for _, early, late in rows):
+        raise MeasureError("both detector outputs high at once")
+    low, high = min(inside), max(inside)
+    if not any(early for offset, early, _ in rows if offset < low) or not any(
+            late for offset, _, late in rows if offset > high):
+        raise MeasureError("the walk did not reach both sides of the window")
+    if any(early or late for offset, early, late in rows if low <= offset <= high):
+        raise MeasureError("the window is not one interval of offsets")
+    if not all(early for offset, early, _ in rows if offset < low):
+        raise MeasureError("early fb offsets read other than early")
+    return {"window_s": high - low + PD_STEP, "centre_s": (low + high) / 2}
+
+
+def tdc_readings(waves, passes, vdd):
+    """Raw count, phase and interval of both snapshots of every pass."""
+    start = edge_times(waves["time"], waves["v(start)"], vdd, "rise")
+    stop = edge_times(waves["time"], waves["v(stop)"], vdd, "rise")
+    found = []
+    for one in passes:
+        began = start[np.abs(start - one["begin"]) < 0.25e-9]
+        ends = stop[(stop > one["begin"]) & (stop < one["read"])]
+        if began.size != 1 or ends.size != 2:
+            raise MeasureError(f"pass at {one['begin']:.4g} s has {began.size} start and {ends.size} stop edges")
+        for reading in (0, 1):
+            levels = [float(np.interp(one["read"], waves["time"], waves[f"v({name})"]))
+                      for name in TDC_COUNTS[reading] + TDC_PHASES[reading]]
+            bits = logic_bits(levels, vdd)
+            count = sum(bit << index for index, bit in enumerate(bits[:4]))
+            phase = tdc_steps(count, bits[4:], steps_per_turn=0)
+            found.append((count, phase, float(ends[reading] - began[0])))
+    return found
+
+
+def fit_turn(readings, step, resolution=1e-3):
+    """Steps a turn and offset that minimise the worst error of P x count + phase + offset in line steps.
+
+    A snapshot taken as the turn counter changes can read a whole turn low. When the fit leaves more
+    than three steps of spread, the one reading whose removal leaves the least spread is dropped."""
+    counts = np.array([count for count, _, _ in readings], dtype=float)
+    phases = np.array([phase for _, phase, _ in readings], dtype=float)
+    targets = np.array([interval for _, _, interval in readings]) / step
+    if counts.size < 4 or np.ptp(counts) == 0:
+        raise MeasureError("the TDC fit needs four readings or more over more than one count")
+    candidates = np.arange(12.0, 22.0 + resolution / 2, resolution)
+
+    def fit(keep):
+        residues = targets[None, keep] - phases[None, keep] - candidates[:, None] * counts[None, keep]
+        spans = residues.max(axis=1) - residues.min(axis=1)
+        best = int(np.argmin(spans))
+        return spans[best], best, residues[best]
+
+    keep = np.ones(counts.size, dtype=bool)
+    span, best, residues = fit(keep)
+    if span > 3:
+        trials = []
+        for dropped in range(counts.size):
+            trial = keep.copy()
+            trial[dropped] = False
+            if np.ptp(counts[trial]) > 0:
+                trials.append((fit(trial), trial))
+        (span, best, residues), keep = min(trials, key=lambda item: item[0][0])
+        if span > 3:
+            raise MeasureError(f"the TDC readings leave {span:.2f} steps of spread after dropping one")
+    if best in (0, candidates.size - 1):
+        raise MeasureError(f"the fitted steps a turn sit at the search limit {candidates[best]:g}")
+    return {"tdc_turn": float(candidates[best]), "tdc_offset": float((residues.max() + residues.min()) / 2)}
+
+
+def mean_step(delays):
+    """Mean coarse step over the middle of the line, the unit of the TDC fit."""
+    middle = np.asarray(delays[8:56])
+    return float(np.mean(np.diff(middle)))
+
+
+# ENTRY POINTS
+
+def path_stop(entry):
+    """A bound for the run; it ends PATH_TAIL after fb rises."""
+    return PULSE_START + PULSE_WIDTH + 2e-9 + (entry + 1) * 0.3e-9
+
+
+def run_path(folder, vdd, runs):
+    """Path delays of each (temperature, entry) run, in the order given."""
+    files = [(temp, entry, f"path_{entry}_{'corner' if temp is None else f'{temp:g}'}.txt") for temp, entry in runs]
+    run_deck(folder, "path", path_deck(vdd, files), [temp for temp, _ in runs])
+    found = []
+    for _, entry, data in files:
+        nodes = PATH_NODES + CHAIN_NODES[:entry]
+        found.append(path_delays(read_wrdata(folder / data, [f"v({node})" for node in nodes]), vdd, entry))
+    return found
+
+
+def run_fine(folder, vdd, temp):
+    period = 1 / FREQUENCY
+    probe_stop = PULSE_START + 1.5e-9
+    run_deck(folder, "fine_probe", fine_deck(vdd, temp, 0.4e-9, probe_stop, "fine_probe.txt"), temp)
+    settle = fine_settle(read_wrdata(folder / "fine_probe.txt", ["v(ckin)", "v(ckd)"]), vdd)
+    launches, _, _ = fine_schedule(vdd, settle)
+    stop = launches[-1] + period / 2 + settle + 0.8e-9
+    run_deck(folder, "fine", fine_deck(vdd, temp, settle, stop, "fine.txt"), temp)
+    return fine_delays(read_wrdata(folder / "fine.txt", ["v(ckin)", "v(ckd)", "v(fout)"]), vdd, settle)
+
+
+def run_detector(folder, vdd, temp):
+    cycles = int(round(2 * PD_SPAN / PD_STEP)) + 2
+    stop = 0.5e-9 + (cycles + 0.5) * PD_PERIOD
+    run_deck(folder, "pd", pd_deck(vdd, temp, stop, "pd.txt"), temp)
+    return detector_window(read_wrdata(folder / "pd.txt", ["v(ref)", "v(fb)", "v(early)", "v(late)"]), vdd)
+
+
+def run_tdc(folder, vdd, temp):
+    text, passes = tdc_deck(vdd, temp, "tdc.txt")
+    run_deck(folder, "tdc", text, temp)
+    names = ["start", "stop"] + TDC_COUNTS[0] + TDC_COUNTS[1] + TDC_PHASES[0] + TDC_PHASES[1]
+    return tdc_readings(read_wrdata(folder / "tdc.txt", [f"v({name})" for name in names]), passes, vdd)
+
+
+def measure(folder: Path, vdd: float, temp: float | None = None, jobs: int = 1) -> dict:
+    """Block delays of the path, fine section, trees, detector and TDC at one temperature, in seconds."""
+    return measure_with_scaling(folder, vdd, temp, [], jobs)[0]
+
+
+def measure_with_scaling(folder, vdd, temp, others, jobs=1):
+    """measure() at one temperature, plus short path runs at others for the temperature ratios.
+
+    The short runs share the ngspice process of the long one. Returns the blocks and, for every other
+    temperature, the ratios of its delays to the same delays at the first."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    environment()
+    runs = [(temp, STAGES - 1)] + [(float(other), SHORT_ENTRY) for other in others]
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as pool:
+        path = pool.submit(run_path, folder, vdd, runs)
+        rest = pool.submit(lambda: (run_fine(folder, vdd, temp), run_detector(folder, vdd, temp),
+                                    run_tdc(folder, vdd, temp)))
+        paths = path.result()
+        fine, window, readings = rest.result()
+    result = dict(paths[0])
+    result.update(fine)
+    result.update(window)
+    result.update(fit_turn(readings, mean_step(result["line_rise_s"])))
+    result["vdd"] = float(vdd)
+    result["temp"] = RUN_TEMPS[str(folder / "path")][0]
+    check(result)
+    (folder / "blocks.json").write_text(json.dumps(result, indent=1) + "\n")
+    scaling = {}
+    for other, short in zip(others, paths[1:]):
+        scaling[float(other)] = temperature_ratios(result, short)
+    return result, scaling
+
+
+def temperature_ratios(corner, short):
+    """Ratios of a short run's delays to the same delays of the corner's long run."""
+    last = len(short["line_rise_s"]) - 1
+    found = {key: short[key] / corner[key]
+             for key in ("pin_to_cki_s", "fout_to_ckout_s", "tree_s", "replica_s", "ref_s")}
+    found["entry"] = short["line_rise_s"][1] / corner["line_rise_s"][1]
+    found["chain"] = ((short["line_rise_s"][last] - short["line_rise_s"][1])
+                      / (corner["line_rise_s"][last] - corner["line_rise_s"][1]))
+    for key, value in found.items():
+        if not (np.isfinite(value) and 0.5 < value < 2):
+            raise MeasureError(f"temperature ratio of {key} is {value:.4g}")
+    return found
+
+
+KEYS = {"line_rise_s": STAGES, "line_fall_s": STAGES, "fine_rise_s": FINE_CODES, "fine_fall_s": FINE_CODES,
+        "ckd_to_fout_s": None, "pin_to_cki_s": None, "fout_to_ckout_s": None, "tree_s": None, "replica_s": None, "ref_s": None,
+        "window_s": None, "centre_s": None, "tdc_turn": None, "tdc_offset": None, "vdd": None, "temp": None}
+
+
+def check(result):
+    """Every figure of the contract is there, finite and of the right length."""
+    for key, length in KEYS.items():
+        if key not in result:
+            raise BlockError(f"figure {key} is missing")
+        values = result[key] if length else [result[key]]
+        if length and len(values) != length:
+            raise BlockError(f"{key} has {len(values)} values, expected {length}")
+        if not all(isinstance(value, float) and np.isfinite(value) for value in values):
+            raise BlockError(f"{key} holds a value that is not a finite number")
+    return result

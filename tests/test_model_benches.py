@@ -1,0 +1,93 @@
+import importlib.util
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+import model
+from model import sim
+
+CASE = json.loads((ROOT / "tests" / "cases" / "model" / "blocks_tt.json").read_text())
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+model_bench = load("model")
+logic_bench = load("logic")
+
+
+# MODEL BENCH
+
+def test_jobs_cover_both_ramps_at_each_frequency():
+    jobs = model_bench.jobs_for((300e6, 600e6), CASE["blocks"], {-40.0: {}, 125.0: {}}, 25.0)
+    names = [job["name"] for job in jobs]
+    assert names == ["lock_300mhz", "ramp_300mhz", "back_300mhz", "lock_600mhz", "ramp_600mhz", "back_600mhz"]
+    ramp = jobs[1]
+    assert (ramp["from"], ramp["to"], ramp["duration"]) == (-40.0, 125.0, 1e-3)
+    assert (jobs[2]["from"], jobs[2]["to"]) == (125.0, -40.0)
+
+
+def test_figures_of_failed_runs_fail_their_rows():
+    assert model_bench.lock_figure({"name": "lock", "lock_cycles": 96}) == 96
+    assert model_bench.lock_figure({"name": "lock", "lock_cycles": None}) > 200
+    assert model_bench.ramp_figure({"name": "ramp", "losses": 0}) == 0
+    assert model_bench.ramp_figure({"name": "ramp", "losses": None, "reason": "no lock"}) == 1
+
+
+def test_a_job_that_crashed_stops_the_bench():
+    with pytest.raises(model_bench.BenchError, match="lock_300mhz"):
+        model_bench.results_by_name([{"name": "lock_300mhz", "error": "PlantError: garbled"}])
+
+
+# LOGIC BENCH
+
+def test_case_counts_list_every_miss(capsys):
+    results = [{"cases": [{"name": "one", "checks": 3, "failures": [], "result": 96},
+                          {"name": "two", "checks": 4, "failures": ["a", "b"], "result": None}]}]
+    assert logic_bench.count(results) == (2, 2)
+    printed = capsys.readouterr().out
+    assert "case two: MISS" in printed and "two: b" in printed
+
+
+def test_case_counts_refuse_garbled_results():
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.count([{"cases": [{"name": "empty", "checks": 0, "failures": [], "result": None}]}])
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.count([])
+
+
+def test_reset_test_line():
+    assert logic_bench.UNKNOWN.findall("PASS reset\nunknown_outputs = 0\n") == ["0"]
+    assert logic_bench.UNKNOWN.findall("unknown_outputs = \n") == []
+
+
+# THE MODEL WITH THE LOGIC IN ICARUS
+
+def test_offset_response_settles_from_four_fine_steps_off(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    job = {"kind": "lock", "name": "lock", "frequency": 600e6, "blocks": CASE["blocks"], "temp": 25.0}
+    locked = sim.run(tmp_path / "lock", "model.scenarios", [job])[0][0]
+    coarse, fine = locked["coarse"], locked["fine"]
+    start = (coarse, fine - 4) if fine >= 4 else (coarse, fine + 4)
+    errors = model.offset_response(CASE["blocks"], 1 / 600e6, *start, 80, update_preset=0)
+    assert len(errors) == 80
+    step = CASE["blocks"]["fine_rise_s"][16] / 16
+    # four steps early leaves fb, and so the leaf, early: a negative error
+    assert (errors[0] < -2 * step) if fine >= 4 else (errors[0] > 2 * step)
+    assert abs(errors[-1]) < CASE["blocks"]["window_s"] / 2 + abs(CASE["blocks"]["centre_s"]) + 25e-12
+    assert abs(errors[-1]) < abs(errors[0]) - 2 * step
+
+
+def test_lock_job_from_reset(tmp_path):
+    job = {"kind": "lock", "name": "lock", "frequency": 600e6, "blocks": CASE["blocks"], "temp": 25.0}
+    results, _ = sim.run(tmp_path, "model.scenarios", [job])
+    assert results[0]["lock_cycles"] is not None and results[0]["lock_cycles"] <= 200
+    assert results[0]["cal_error"] == 0

@@ -1,0 +1,249 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import blocks
+from measure import MeasureError
+
+VDD = 1.2
+RAMP = 20e-12
+
+
+def wave(time, edges):
+    """A logic waveform with 20 ps ramps whose 50% crossings fall exactly at the given (time, level) edges."""
+    values = np.zeros_like(time)
+    level = 0.0
+    points = [(0.0, 0.0)]
+    for when, new in sorted(edges):
+        points += [(when - RAMP / 2, level * VDD), (when + RAMP / 2, new * VDD)]
+        level = new
+    points.append((time[-1] + 1e-9, level * VDD))
+    times, levels = zip(*points)
+    values = np.interp(time, times, levels)
+    return values
+
+
+# PATH
+
+def path_waves(entry, swap=False):
+    """One pulse through a line entered at `entry`: entry gate 100 ps, chain stages 50 ps, the stage
+    into ckd 80 ps, fine 0 30 ps; falling edges 2 ps a stage slower than rising ones."""
+    time = np.arange(0, 12e-9, 1e-12)
+    width = blocks.PULSE_WIDTH
+    pin = blocks.PULSE_START + 30e-12
+    cki = pin + 200e-12
+    rise, fall = {}, {}
+    rise[entry], fall[entry] = cki + 100e-12, cki + width + 100e-12
+    for stage in range(entry - 1, -1, -1):
+        step = 80e-12 if stage == 0 else 50e-12
+        rise[stage] = rise[stage + 1] + step
+        fall[stage] = fall[stage + 1] + step + 2e-12
+    if swap:
+        rise[3], rise[4] = rise[4], rise[3]
+    fout = (rise[0] + 30e-12, fall[0] + 30e-12)
+    ckout = fout[0] + 90e-12
+    waves = {
+        "time": time,
+        "v(ckin)": wave(time, [(pin, 1), (pin + width, 0)]),
+        "v(cki)": wave(time, [(cki, 1), (cki + width, 0)]),
+        "v(xpath.ckd)": wave(time, [(rise[0], 1), (fall[0], 0)]),
+        "v(xpath.fout)": wave(time, [(fout[0], 1), (fout[1], 0)]),
+        "v(ckout)": wave(time, [(ckout, 1)]),
+        "v(leaf)": wave(time, [(ckout + 350e-12, 1)]),
+        "v(fb)": wave(time, [(ckout + 400e-12, 1)]),
+        "v(ref)": wave(time, [(pin + 40e-12, 1)]),
+    }
+    for stage in range(1, entry + 1):
+        waves[f"v(xpath.xline.c{stage})"] = wave(time, [(rise[stage], 1), (fall[stage], 0)])
+    return waves
+
+
+def test_path_delays_known_line():
+    found = blocks.path_delays(path_waves(8), VDD, 8)
+    rise, fall = np.array(found["line_rise_s"]), np.array(found["line_fall_s"])
+    # code c: entry 100, c - 1 stages of 50, the last stage 80, fine 0 30
+    assert rise[5] == pytest.approx(100e-12 + 4 * 50e-12 + 80e-12 + 30e-12, abs=0.3e-12)
+    assert np.diff(rise[1:]) == pytest.approx([50e-12] * 7, abs=0.3e-12)
+    assert np.diff(fall[1:]) == pytest.approx([52e-12] * 7, abs=0.3e-12)
+    # code 0: the entry gate drives ckd, which is 30 ps slower than a chain node
+    assert rise[0] == pytest.approx(100e-12 + 30e-12 + 30e-12, abs=0.3e-12)
+    assert found["pin_to_cki_s"] == pytest.approx(200e-12, abs=0.3e-12)
+    assert found["fout_to_ckout_s"] == pytest.approx(90e-12, abs=0.3e-12)
+    assert found["tree_s"] == pytest.approx(350e-12, abs=0.3e-12)
+    assert found["replica_s"] == pytest.approx(400e-12, abs=0.3e-12)
+    assert found["ref_s"] == pytest.approx(40e-12, abs=0.3e-12)
+
+
+def test_path_delays_refuse_edges_out_of_order():
+    with pytest.raises(MeasureError, match="in order"):
+        blocks.path_delays(path_waves(8, swap=True), VDD, 8)
+
+
+def test_path_delays_refuse_a_missing_edge():
+    waves = path_waves(8)
+    waves["v(xpath.fout)"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        blocks.path_delays(waves, VDD, 8)
+
+
+# FINE SECTION
+
+def fine_waves(settle, rise_steps, fall_steps):
+    period = 1 / blocks.FREQUENCY
+    launches, _, _ = blocks.fine_schedule(VDD, settle)
+    time = np.arange(0, launches[-1] + 3e-9, 1e-12)
+    base = 120e-12
+    ckd, fout = [], []
+    for index, launch in enumerate(launches):
+        code = max(0, index - blocks.FINE_WARMUP + 1)
+        rise, fall = launch + settle, launch + settle + period / 2
+        ckd += [(rise, 1), (fall, 0)]
+        fout += [(rise + base + sum(rise_steps[:code]), 1), (fall + base + sum(fall_steps[:code]), 0)]
+    return {"time": time, "v(ckin)": wave(time, [(launch, 1) for launch in launches]),
+            "v(ckd)": wave(time, ckd), "v(fout)": wave(time, fout)}
+
+
+def test_fine_delays_known_steps():
+    rise_steps = [14e-12, 8e-12] * 8
+    fall_steps = [11e-12] * 16
+    found = blocks.fine_delays(fine_waves(0.4e-9, rise_steps, fall_steps), VDD, 0.4e-9)
+    assert found["fine_rise_s"][0] == 0
+    assert found["fine_rise_s"][1] == pytest.approx(14e-12, abs=0.3e-12)
+    assert found["fine_rise_s"][2] == pytest.approx(22e-12, abs=0.3e-12)
+    assert found["fine_rise_s"][16] == pytest.approx(176e-12, abs=0.3e-12)
+    assert found["fine_fall_s"][16] == pytest.approx(176e-12, abs=0.3e-12)
+    assert len(found["fine_fall_s"]) == 17
+
+
+def test_fine_delays_refuse_a_falling_code():
+    steps = [10e-12] * 16
+    steps[5] = -40e-12
+    with pytest.raises(MeasureError, match="not rising"):
+        blocks.fine_delays(fine_waves(0.4e-9, steps, [10e-12] * 16), VDD, 0.4e-9)
+
+
+def test_fine_delays_refuse_a_missing_launch():
+    waves = fine_waves(0.4e-9, [10e-12] * 16, [10e-12] * 16)
+    cut = waves["time"] > waves["time"][-1] - 2.5e-9
+    waves["v(ckd)"][cut] = 0.0
+    with pytest.raises(MeasureError):
+        blocks.fine_delays(waves, VDD, 0.4e-9)
+
+
+def test_fine_schedule_lands_in_the_low_phase():
+    period = 1 / blocks.FREQUENCY
+    settle = 0.4e-9
+    launches, changes, _ = blocks.fine_schedule(VDD, settle)
+    for code, change in enumerate(changes, 1):
+        rise = launches[blocks.FINE_WARMUP + code - 1] + settle
+        assert rise - period / 2 + 0.3e-9 < change < rise - 0.3e-9
+
+
+# DETECTOR
+
+def detector_waves(low, high, swap=False, shift=2e-12, scatter=0.0):
+    """fb walks through ref as the deck makes it; inside [low, high] both outputs stay low.
+
+    The measured fb edges sit `shift` later than the walk, as a buffer difference would put them,
+    with an alternating scatter like that of crossings found between time steps."""
+    period = blocks.PD_PERIOD
+    cycles = int(round(2 * blocks.PD_SPAN / blocks.PD_STEP)) + 2
+    offsets = -blocks.PD_SPAN + np.arange(cycles) * blocks.PD_STEP
+    refs = 0.5e-9 + np.arange(cycles + 1) * period
+    time = np.arange(0, refs[-1] + period, 0.25e-12)
+    early, late, fbs = [], [], []
+    for index, (ref, offset) in enumerate(zip(refs, offsets)):
+        seen = offset + shift
+        is_early, is_late = seen < low - 1e-15, seen > high + 1e-15
+        if swap:
+            is_early, is_late = is_late, is_early
+        early.append((ref + 250e-12, int(is_early)))
+        late.append((ref + 250e-12, int(is_late)))
+        fbs += [(ref + seen + scatter * (1, -1, 0)[index % 3], 1), (ref + seen + period / 2, 0)]
+    return {"time": time,
+            "v(ref)": wave(time, [item for ref in refs for item in ((ref, 1), (ref + period / 2, 0))]),
+            "v(fb)": wave(time, fbs), "v(early)": wave(time, early), "v(late)": wave(time, late)}
+
+
+@pytest.mark.parametrize("low, high", [(-8e-12, 10e-12), (-12e-12, 4e-12)])
+def test_detector_window_and_centre(low, high):
+    found = blocks.detector_window(detector_waves(low, high, scatter=2e-12), VDD)
+    step = blocks.PD_STEP
+    assert found["window_s"] == pytest.approx(high - low, abs=step + 0.1e-12)
+    assert found["centre_s"] == pytest.approx((low + high) / 2, abs=step / 2 + 0.1e-12)
+
+
+def test_detector_refuses_swapped_outputs():
+    with pytest.raises(MeasureError):
+        blocks.detector_window(detector_waves(-8e-12, 10e-12, swap=True), VDD)
+
+
+def test_detector_refuses_a_walk_that_stays_inside():
+    with pytest.raises(MeasureError, match="both sides"):
+        blocks.detector_window(detector_waves(-60e-12, 60e-12), VDD)
+
+
+# TDC FIT
+
+def test_fit_turn_recovers_turn_and_offset():
+    step = 100e-12
+    readings = []
+    for interval in np.linspace(0.4e-9, 3.6e-9, 9):
+        raw = interval / step - 3.3
+        count = int(raw // 16.9)
+        readings.append((count, raw - 16.9 * count, interval))
+    found = blocks.fit_turn(readings, step)
+    assert found["tdc_turn"] == pytest.approx(16.9, abs=2e-3)
+    assert found["tdc_offset"] == pytest.approx(3.3, abs=0.01)
+
+
+def test_fit_turn_refuses_one_count():
+    with pytest.raises(MeasureError):
+        blocks.fit_turn([(0, 3, 0.6e-9), (0, 8, 1.1e-9), (0, 12, 1.5e-9)], 100e-12)
+
+
+# LOGS AND RESULTS
+
+def test_log_checks():
+    assert blocks.log_error("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n") is None
+    assert blocks.log_error("Error on line 12 :\n") is not None
+    blocks.check_temperature("Doing analysis at TEMP = -40.000000 and TNOM = 27\n", -40.0, "log")
+    two = "Doing analysis at TEMP = 25.000000\nDoing analysis at TEMP = 25.000000\nDoing analysis at TEMP = 125.000000\n"
+    assert blocks.check_temperature(two, [25.0, 125.0], "log") == [25.0, 125.0]
+    with pytest.raises(blocks.BlockError):
+        blocks.check_temperature(two, [25.0, -40.0], "log")
+    with pytest.raises(blocks.BlockError):
+        blocks.check_temperature("Doing analysis at TEMP = 25.000000 and TNOM = 27\n", 125.0, "log")
+    with pytest.raises(blocks.BlockError):
+        blocks.check_temperature("no analysis\n", 125.0, "log")
+
+
+def complete_result():
+    result = {key: ([1e-10] * length if length else 1e-10) for key, length in blocks.KEYS.items()}
+    return result
+
+
+def test_check_accepts_a_whole_result_and_refuses_gaps():
+    blocks.check(complete_result())
+    missing = complete_result()
+    del missing["centre_s"]
+    with pytest.raises(blocks.BlockError, match="centre_s"):
+        blocks.check(missing)
+    short = complete_result()
+    short["line_rise_s"] = short["line_rise_s"][:63]
+    with pytest.raises(blocks.BlockError):
+        blocks.check(short)
+    broken = complete_result()
+    broken["tree_s"] = float("nan")
+    with pytest.raises(blocks.BlockError):
+        blocks.check(broken)
+
+
+def test_measure_needs_the_signoff_pair(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(blocks.BlockError, match="SIGNOFF_HEADER"):
+        blocks.measure(tmp_path, 1.2)

@@ -1,0 +1,137 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import plant
+from measure import tdc_steps
+
+PERIOD = 1 / 600e6
+
+
+def parameters(temp=25.0):
+    """A plant with round numbers: 100 ps steps after 500 ps at code 0, 10 ps fine steps."""
+    line = [500e-12 + 100e-12 * code for code in range(64)]
+    return {"line_rise_s": line, "line_fall_s": line, "fine_rise_s": [10e-12 * code for code in range(17)],
+            "fine_fall_s": [10e-12 * code for code in range(17)], "ckd_to_fout_s": 200e-12,
+            "pin_to_cki_s": 200e-12, "fout_to_ckout_s": 100e-12, "tree_s": 350e-12, "replica_s": 400e-12,
+            "ref_s": 50e-12, "window_s": 20e-12, "centre_s": 0.0, "tdc_turn": 17.0, "tdc_offset": 3.0,
+            "vdd": 1.2, "temp": temp}
+
+
+def loop_with(coarse, fine, temperature=None, ratios=None, cycles=80):
+    blocks = parameters()
+    loop = plant.Loop(blocks, plant.Scaling(25.0, ratios), temperature)
+    loop.edges = [index * PERIOD for index in range(4 * cycles)]
+    loop.logic_outputs(0, 1 << coarse, (1 << fine) - 1, (1 << fine) - 1, 0)
+    loop.final_until = loop.edges[-1]
+    return loop
+
+
+# CODES AND TDC
+
+def test_codes_decode_and_refuse_garbled_buses():
+    assert plant.coarse_code(1 << 17) == 17
+    assert plant.coarse_code(0) == -1
+    assert plant.fine_count(0x07FF) == 11
+    with pytest.raises(plant.PlantError):
+        plant.coarse_code((1 << 3) | (1 << 9))
+    with pytest.raises(plant.PlantError):
+        plant.fine_count(0x0101)
+
+
+@pytest.mark.parametrize("phase", range(16))
+def test_phase_bits_decode_as_the_logic_does(phase):
+    bits = plant.phase_bits(phase)
+    assert tdc_steps(0, [(bits >> stage) & 1 for stage in range(8)], steps_per_turn=0) == phase
+
+
+def test_tdc_reading_counts_turns_and_phase():
+    step = 100e-12
+    count, bits = plant.tdc_reading((3.0 + 17.0 * 2 + 5.0) * step, step, 17.0, 3.0)
+    assert count == 2
+    assert tdc_steps(count, [(bits >> stage) & 1 for stage in range(8)], 17, 3) == 3 + 34 + 5
+    assert plant.tdc_reading(3.2 * step, step, 17.0, 3.0) == (0, 0xFF)
+
+
+# TEMPERATURE
+
+def test_scaling_is_linear_between_runs_and_refuses_outside():
+    scaling = plant.Scaling(25.0, {-40.0: dict.fromkeys(plant.SCALED, 0.9),
+                                   125.0: dict.fromkeys(plant.SCALED, 1.2)})
+    assert scaling.ratio("chain", 25.0) == 1.0
+    assert scaling.ratio("chain", -7.5) == pytest.approx(0.95)
+    assert scaling.ratio("chain", 75.0) == pytest.approx(1.1)
+    with pytest.raises(plant.PlantError):
+        scaling.ratio("chain", 130.0)
+    with pytest.raises(plant.PlantError):
+        plant.Scaling(25.0).ratio("chain", -40.0)
+
+
+def test_profile_ramps_and_holds():
+    profile = plant.Profile([(1e-6, -40.0), (2e-6, 125.0)])
+    assert profile(0.0) == -40.0
+    assert profile(1.5e-6) == pytest.approx(42.5)
+    assert profile(np.array([1e-6, 3e-6])) == pytest.approx([-40.0, 125.0])
+
+
+# EDGES AND DECISIONS
+
+def test_launch_adds_the_path_delays():
+    loop = loop_with(10, 4)
+    launch = loop.launch(40)
+    fout = loop.edges[40] + 200e-12 + 1500e-12 + 40e-12
+    assert launch.fb == pytest.approx(fout + 100e-12 + 400e-12)
+    assert launch.leaf == pytest.approx(fout + 100e-12 + 350e-12)
+
+
+def test_decision_signs():
+    # fb comes 1200 ps + 100 ps a coarse step + 10 ps a fine step after its pin edge; ref 50 ps after the next
+    early = loop_with(5, 0).decide(60)
+    assert early.early and not early.late
+    assert early.offset == pytest.approx(1700e-12 - PERIOD - 50e-12)
+    inside = loop_with(5, 2).decide(60)
+    assert not inside.early and not inside.late
+    late = loop_with(5, 4).decide(60)
+    assert late.late and not late.early
+    # the receive tree is 50 ps faster than replica and fbbuf, which is what ref adds
+    assert inside.error == pytest.approx(inside.offset, abs=1e-15)
+
+
+def test_leaf_error_is_wrapped_to_half_a_period():
+    assert plant.wrap(0.9 * PERIOD, PERIOD) == pytest.approx(-0.1 * PERIOD)
+    assert plant.wrap(-0.6 * PERIOD, PERIOD) == pytest.approx(0.4 * PERIOD)
+
+
+def test_steady_decisions_agree_with_decide_through_a_ramp():
+    ratios = {-40.0: dict.fromkeys(plant.SCALED, 0.8), 125.0: dict.fromkeys(plant.SCALED, 1.2)}
+    profile = plant.Profile([(0.0, -40.0), (60 * 4 * PERIOD, 125.0)])
+    loop = loop_with(5, 2, profile, ratios, cycles=80)
+    steady = loop.steady_decisions(4, 70)
+    for row, cycle in enumerate(range(4, 70)):
+        decision = loop.decide(4 * cycle - 1)
+        assert steady["early"][row] == decision.early
+        assert steady["late"][row] == decision.late
+        assert steady["offset"][row] == pytest.approx(decision.offset, abs=1e-15)
+        assert steady["error"][row] == pytest.approx(decision.error, abs=1e-15)
+    assert steady["early"].any() and steady["late"].any()
+
+
+def test_missing_fb_reads_late():
+    loop = loop_with(10, 4)
+    loop.codes[-1].coarse = -1
+    loop.launches.clear()
+    decision = loop.decide(60)
+    assert decision.late and not decision.early and math.isnan(decision.error)
+
+
+def test_tag_takes_the_next_code():
+    loop = loop_with(10, 4)
+    loop.logic_outputs(40, 1 << 11, (1 << 16) - 1, (1 << 5) - 1, 1)
+    loop.final_until = loop.edges[-1]
+    tagged = loop.launch(44)
+    assert (tagged.coarse, tagged.fine, tagged.tag) == (11, 5, True)
+    assert loop.launch(30).coarse == 10

@@ -1,0 +1,167 @@
+# Loop model
+
+The loop model is a sampled model of the analog side of the DLL, one sample a CKIN cycle, closed around the real `dll_ctrl` running in Icarus under cocotb. Every delay in it comes from block runs on transistors at the corner being judged, and temperature enters as a scaling of those delays between short block runs at -40 C, at the corner and at 125 C. The model bench (`benches/model.py`) gives the lock time from reset and the losses of lock in temperature ramps, the logic bench (`benches/logic.py`) closes the logic's self-checking cases around the same model, and the loop bench compares its transistor runs with the model's response to a forced code offset (`model.offset_response`).
+
+| File | Contents |
+|---|---|
+| `model/blocks.py` | block decks, their measurements, `measure()` |
+| `model/plant.py` | the sampled loop: edges, detector, TDC, temperature |
+| `model/harness.py` | one logic cycle at a time between Icarus and the plant, and the coasting of long runs |
+| `model/scenarios.py` | lock, ramp and offset jobs (cocotb test module) |
+| `model/sim.py` | builds `model/model_top.sv` with the RTL and runs a cocotb module on it |
+| `benches/model.py`, `benches/logic.py`, `benches/logic/cases.py` | the two command benches |
+
+## Equations
+
+CKIN pin edge n comes at t(n), with t(n+1) = t(n) + T. The temperature theta(t) is a function of time (constant, or a ramp). Every delay d is taken at the temperature of the edge it belongs to, as d x r(theta), where r is linear in theta between the ratios measured at -40 C, 1 at the corner and the ratio at 125 C.
+
+For the edge launched at CKIN edge n with coarse code c and fine code f:
+
+    t_fout(n) = t(n) + d_cki + L(c) + F(f)
+    L(c)      = L_meas(c0) r_entry + (L_meas(c) - L_meas(c0)) r_chain,   c0 = min(c, 1)
+    F(f)      = F_meas(f) r_chain
+    t_fb(n)   = t_fout(n) + d_out + d_replica
+    t_leaf(n) = t_fout(n) + d_out + d_tree
+    t_ref(m)  = t(m) + d_ref
+
+L_meas(c) is the measured delay from cki to fout at coarse code c and fine 0, so the line has its own delay at every code and no mean step. The detector takes, at each ref edge m, the fb edge nearest to it:
+
+    o(m) = t_fb(n*) - t_ref(m)
+    early  if o(m) < (centre - window/2) r_chain
+    late   if o(m) > (centre + window/2) r_chain
+    late   when no fb edge lies within half a period (drained line)
+
+The phase error that the specification judges is e(m) = t_leaf(n*) - t(m), wrapped to half a period.
+
+The logic sees the detector through the retime flops. Logic clock edge k belongs to CKIN edge 4k, its retime flops take the decision on ref edge 4k - 1, and the logic acts on it at edge k + 1. The logic's outputs after edge k settle at t(4k) + 0.7 ns, the middle of the 0.3 to 1.0 ns that the plan gives. A launch takes the coarse code and the hand-off tag that have settled 0.1 ns before its cki edge, and the fine code (fine_next when its tag is set) that has settled 0.1 ns before its ckd edge, which is how the select latches (open while cki is low) and the fine latches (open while ckd is low) behave. An edge already in the line therefore sees a fine change, as in the circuit.
+
+The TDC is modelled from its fitted steps a turn P and offset o, in line steps s (the mean coarse step at the temperature). The ring starts on the second fb edge after tdc_arm rises. A stop (ref) edge that comes less than o steps after that start finds the ring not yet running and is missed. For the first and second ref edges after it:
+
+    x     = (t_ref - t_start) / s - o
+    count = floor(x / P),   phase = min(round(x - P count), 15)
+
+and the phase goes to the logic as the eight stage states (a falling wave over stages 1 to 8, then a rising one). The logic decodes the reading with its own register values (17 and 3), so a fitted turn or offset that differs from those moves the seed as it would on the chip.
+
+## Parameters
+
+| Parameter | Symbol | Block run |
+|---|---|---|
+| line_rise_s (64) | L_meas(c) | path deck: one CKIN pulse with the line entered at stage 63; every chain node's edge gives the code it stands for |
+| ckd_to_fout_s | fine 0 delay | same run |
+| pin_to_cki_s, fout_to_ckout_s | d_cki, d_out | same run |
+| tree_s, replica_s, ref_s | d_tree, d_replica, d_ref | same run (receive tree, replica tree with fbbuf, refbuf) |
+| fine_rise_s (17) | F_meas(f) | fine deck: the fine section behind three line stages, one code a launch at 600 MHz |
+| window_s, centre_s | window, centre | detector deck: fb walks through ref 2 ps a cycle at 600 MHz, from -26 to +26 ps |
+| tdc_turn, tdc_offset | P, o | TDC deck: two passes, four snapshots, fitted in line steps |
+| ratios at -40 and 125 C | r | path deck entered at stage 4, in the same ngspice process as the corner run |
+
+Falling-edge delays (line_fall_s, fine_fall_s) are measured and returned but not used, because the detector and the leaf error act on rising edges.
+
+Every deck is a plain ngspice deck that includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, the kit's standard cells and the spice/ blocks, drives CKIN from a pulse source through `sg13g2_buf_8`, and loads each block with its next stage: both trees on ckout, fbbuf, the detector, the divider and the TDC's input pins on ref and fb. The runs start from uic with tagreset asserted, use trap with a 20 ps largest step, and check the analysis temperature in the log. A run at another temperature sets it with a second `.temp` card or with `option temp` between runs, since `.option temp` does not override the header.
+
+The fine deck keeps only the tag FIFO's read clock buffer (`dsk_tag_clock`) as the load on ckd and ties the tag low, because fine and next carry the same code. Its code changes are timed from a first short run of the same deck, to land in the middle of the low phase of ckd before the launch they are meant for.
+
+## Running the logic
+
+`model/model_top.sv` holds `dll_ctrl` with a free-running logic clock. The logic counts cycles and knows no absolute time, so the model keeps its own CKIN time line and places four CKIN edges in each logic cycle. At each falling clock edge the harness reads what the rising edge set, hands it to the plant, and drives pd_early, pd_late and the TDC snapshots for the next rising edge. A coarse_sel that is not one-hot, a fine code that is not a thermometer code, or an output that is x or z stops the job.
+
+A 1 ms ramp is 150,000 logic cycles at 600 MHz. While the codes stand still and the plant predicts, for those codes and the temperature ahead, that every sampled decision stays inside the window, the harness lets Icarus run on alone up to two cycles before the first decision that would leave it (`Harness.coast`). The prediction uses the same equations over arrays (`Loop.steady_decisions`), and a test holds it to the per-cycle decisions through a ramp. The logic then sees only in-window decisions and changes nothing; the harness checks that the codes and the lock flag are unchanged afterwards.
+
+## Model bench
+
+`signoff sim signoff/deskew.toml model --corner C` measures the blocks at the corner and at whichever of -40 and 125 C is not the corner, then runs six jobs in one Icarus process:
+
+| Job | Figure |
+|---|---|
+| reset at the corner temperature, 300 and 600 MHz | lock_cycles_300mhz, lock_cycles_600mhz: CKIN cycles from the release of rst_n to lock |
+| reset at -40 C, lock, 64 logic cycles, then -40 to 125 C in 1 ms | ramp_lock_losses_300mhz, ramp_lock_losses_600mhz |
+| reset at 125 C, lock, then 125 to -40 C in 1 ms | ramp_back_losses_300mhz, ramp_back_losses_600mhz (project rows ramp_back_300, ramp_back_600) |
+
+A loss is a fall of the lock flag, or a decision taken in TRACK on a leaf error over 40 ps. A run that never locks before its ramp counts as one loss, and a start-up that never locks gives the 4000 cycles it ran, so both fail their rows rather than giving no figure. At most two ngspice processes run at once.
+
+## Logic bench
+
+`signoff sim signoff/deskew.toml logic --corner tt` runs twelve cocotb cases around the model, with the typical block figures typed in `tests/cases/model/blocks_tt.json` (the file names the model bench run that made them), and then the Icarus reset test `tests/logic/tb_reset.sv`, whose `unknown_outputs = N` line it relays. A missing line, a compile error or a case that makes no check fails the bench. A failing check is listed under its case and counted in failed_checks.
+
+| Case | Checks |
+|---|---|
+| startup_600, startup_300 | lock within 200 input cycles of reset, then held for 100 logic cycles without lost |
+| calibration_fails | at 100 MHz the reading is over 63: cal_error, codes, tdc_arm and lock held for 60 cycles, state HALT |
+| retune | 600 to 580 MHz in lock raises lost, the loop locks again and holds |
+| restart_high | tracking at coarse 51 (300 MHz), restart: coarse_sel zero for 2 cycles, tag reset while drained, a TDC pass, lock at a lower code |
+| search_to_16 | a TDC reading 4 steps short: the search ends at fine 16 without cal_error, then lock |
+| handoffs | forced two coarse steps below and above lock: an up and a down hand-off, no fb edge moving more than 2.5 fine steps, lock after each |
+| dither | a 0.1 ps window: lock on alternating decisions, no lost, the path within 2.5 fine steps |
+| reset_running | rst_n in lock clears every output, then lock from reset |
+| registers | reset values, STATUS, live COARSE and FINE, both TDC readings, CTRL page, both K ratios, the UPDATE clamp (U of 0, 1 and 2 read 3, 5 reads 5), TDCCFG |
+| force_through_reset | forced 13 steps down from tracking: coarse_sel zero for 2 cycles with tag_reset, the forced codes with handoff low, then a hand-off after release |
+| update_clamp | U written as 1 reads 3, lock, and no limit cycle over 300 logic cycles |
+
+## Results
+
+Runs on the schematic, each `signoff sim signoff/deskew.toml model --corner C -j 1 --out build/signoff-model-final-C` on the working tree of 21 Dec 2026 between 07:53 and 08:05 UTC, after commit 6ae9705, with the fine section, the detector and the tag FIFO split into leaf cells and the coarse stage as resized that morning.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_cycles_300mhz | 88 | 52 | 76 |
+| lock_cycles_600mhz | 88 | 76 | 76 |
+| ramp_lock_losses_300mhz, _600mhz | 0, 0 | 0, 0 | 0, 0 |
+| ramp_back_losses_300mhz, _600mhz | 0, 0 | 0, 0 | 0, 0 |
+| worst leaf error of a decision in the ramps (ps) | 23.2 | 26.8 | 20.8 |
+| coarse step (ps, codes 8 to 56) | 105.4 | 146.8 | 78.2 |
+| fine span (coarse steps) | 1.48 | 1.41 | 1.54 |
+| window, centre (ps) | 24, -1.3 | 28, -3.7 | 18, -2.2 |
+| TDC turn, offset (steps) | 17.07, 3.46 | 16.39, 3.65 | 16.50, 3.42 |
+| chain ratio at -40 C, at 125 C | 0.976, 1.080 | 0.935, 1 | 1, 1.146 |
+| CPU: ngspice, cocotb, whole bench (s) | 199, 28, 228 | 193, 28, 222 | 180, 33, 214 |
+
+Every row is met at every corner in these runs. The logic bench, with the tt figures of this run typed in, ran 12 cases with no failed check and unknown_outputs = 0, in about 3 CPU seconds (`signoff sim signoff/deskew.toml logic --corner tt`).
+
+The model has found one way for start-up to fail. When the interval from the fb edge to the next ref edge, with the line at its minimum, falls just past the TDC's zero, the first snapshot reads count 0 and phase 0. The logic takes that for a missing feedback edge and raises cal_error, although the second snapshot of the same pass holds a valid reading one period later. Earlier runs of the same day hit it at tt at 125 C and 600 MHz, and at -40 C and 600 MHz, with cells that have since changed, and the frequency sweep below hits it at some frequencies at tt and ss. In the model the window is half a step wide. On the chip it may be wider, from the moment the snapshot flop sees the ring armed to the first stage change. The logic could take the second snapshot when only the first reads zero, and keep cal_error for two zero readings.
+
+Delays change less with temperature than the plan assumed: the chain step moves by 11 % at tt, 7 % at ss and 15 % at ff between -40 and 125 C, against about 30 % in the plan, so a ramp moves the loop through at most three coarse codes at tt and ss and six at ff.
+
+## Frequency sweep
+
+`make model-sweep` runs the model bench at tt, ss and ff with `--sweep`, which adds 19 frequencies between 300 and 600 MHz to the two of the rows: at each, lock from reset at the corner temperature and both ramps, each ramp after its own start-up at its first temperature. The tables go to `build/model_sweep/`. It is not part of CI. It took 287, 239 and 309 CPU seconds of ngspice and cocotb at tt, ss and ff, besides the block runs.
+
+We ran it on the working tree of 21 Dec 2026 between 07:00 and 07:23 UTC, after commit 6ae9705: `make model-sweep` for tt (it stopped after tt, because signoff exits non-zero on a missed row, which the target now allows), then the same `signoff sim ... -D model_args=--sweep=...` for ss and ff. The cells changed under the runs (the fine section and the detector were split into leaf cells before them, and the coarse stage was resized after them), so these tables belong to that state of the tree only.
+
+Each cell gives the input cycles to lock from reset (with the locked coarse and fine codes) and then the losses in the ramp from -40 C and in the ramp from 125 C. "cal_error" and "no start" mark start-ups that ended in cal_error, which the bench counts as one loss of the ramp.
+
+| MHz | tt lock | tt ramps | ss lock | ss ramps | ff lock | ff ramps |
+|---|---|---|---|---|---|---|
+| 300 | 76 (17/12) | 0, 0 | 100 (29/9) | 0, 0 | 76 (30/12) | 0, 0 |
+| 315 | 112 (16/6) | 0, 0 | 88 (27/10) | 0, 0 | 76 (28/12) | 0, 0 |
+| 330 | 88 (14/14) | 0, 0 | 76 (25/12) | 0, 0 | 88 (26/14) | 0, 0 |
+| 345 | 100 (13/13) | 0, 0 | 100 (24/5) | 0, 0 | 52 (24/16) | 0, 0 |
+| 360 | 76 (12/12) | 0, 0 | 100 (22/11) | 0, 0 | 100 (23/11) | 0, 0 |
+| 375 | 76 (11/12) | 0, 0 | 112 (21/7) | 0, 0 | 112 (22/6) | 0, 0 |
+| 390 | 88 (33/10) | 0, 0 | 52 (19/16) | 0, 0 | 88 (20/14) | 0, 0 |
+| 405 | 88 (31/14) | 0, 0 | 100 (18/14) | 0, 0 | 100 (19/12) | 0, 0 |
+| 420 | 124 (30/7) | 0, 0 | 100 (17/13) | 0, 0 | 100 (18/10) | 0, 0 |
+| 435 | 88 (28/14) | 0, 0 | cal_error | no start, no start | 88 (17/10) | 0, 0 |
+| 450 | 100 (27/10) | 0, 0 | 88 (15/14) | 0, 0 | 88 (16/10) | 0, 0 |
+| 465 | 112 (26/6) | 0, 0 | 100 (14/15) | 0, 0 | 88 (15/10) | 0, 0 |
+| 480 | 52 (24/16) | 0, 0 | 88 (14/5) | 0, 0 | 76 (14/12) | 0, 0 |
+| 495 | 88 (23/14) | 0, 0 | 64 (13/8) | 0, 0 | 88 (13/14) | 0, 0 |
+| 510 | 88 (22/14) | 0, 0 | 100 (12/11) | 0, 0 | 52 (12/16) | 0, 0 |
+| 525 | 88 (21/14) | 0, 0 | 100 (11/15) | 0, 0 | 88 (12/10) | 0, 0 |
+| 540 | 88 (20/14) | 0, 0 | 112 (11/7) | 0, 0 | 76 (11/12) | 0, 0 |
+| 555 | 52 (19/16) | 0, 0 | 76 (21/12) | 0, 0 | 112 (34/6) | 0, 0 |
+| 570 | 124 (19/6) | 0, no start | 88 (20/14) | 0, 0 | 88 (32/14) | 0, 0 |
+| 585 | cal_error | no start, 0 | 52 (19/16) | 0, 0 | 100 (31/13) | 0, 0 |
+| 600 | 76 (17/12) | no start, 0 | 124 (19/6) | 0, 0 | 76 (30/12) | 0, 0 |
+
+Every start-up that locked did so within 124 input cycles, and no ramp lost lock or took a decision on a leaf error over 40 ps once the loop had locked. Seven of the 189 start-ups (four at tt, three at ss) ended in cal_error, all from the TDC's zero reading described above.
+
+## Circuit fault
+
+`tests/faults/tree_trunk_kilohm.patch` enters the last Metal3 segment of the clock tree as 3.667 kilohms. Both leaves get slow edges, and fbbuf, driven by the replica leaf, then lags refbuf, driven by the CKIN pin, so the loop holds the receive leaf early of the pin. We checked it by hand on a copy of the tree in `build/faultcheck/tree` (patch applied, `make cells`, then `signoff sim signoff/deskew.toml model --corner tt -j 1`, at 07:40 UTC). The tree delay went to 609 ps and the replica with fbbuf to 697 ps (about 350 and 395 ps without the slip), the worst leaf error of a decision in the ramps to 93 ps, and the ramps lost lock 10,281 and 20,561 times at 300 and 600 MHz, so ramp_300 and ramp_600 fail while the start-up rows still pass (88 cycles). The `[[fault]]` entry in `signoff/model.toml` expects spec:ramp_300 to fail.
+
+## Limits of the model
+
+- Supply noise, device noise and mismatch are absent; the model is deterministic.
+- The 0.7 ns settling of the logic's outputs and the 0.1 ns latch setup are assumed from the plan, not measured.
+- The temperature ratios of the fine section and the detector window are taken as the chain's, because both are gate loads on inverter nodes.
+- The TDC takes its missed-edge threshold at the decode's zero, which is optimistic if the ring starts later than the snapshot flops arm.

@@ -1,0 +1,18 @@
+# Loop model notes
+
+Design failures met while building the block runs, the model and the logic bench, with their cause and fix.
+
+- Hand-run block decks at tt: ngspice loaded the OSDI models from another kit's folder and stopped with "Library couldn't be loaded", because the shell's PDK variable named that kit and the kit's `.spiceinit` builds its paths from it. `model/blocks.py` now uses signoff's init folder when `SPICE_USERINIT_DIR` is set and otherwise writes its own `.spiceinit` with the paths of this kit.
+- Temperature override: a `.option temp=125` card after the header left the run at 25 C (the log said "Doing analysis at TEMP = 25"), because the header's `.temp` card wins. A second `.temp` card does override it, and so does `option temp` inside `.control`. Every block run now checks the analysis temperature in its log against the one asked for.
+- Largest time step: a path run with a 60 ps step stretched the line by 5 % (7.64 ns against 7.21 ns at entry 63, tt). The decks keep the line bench's 20 ps.
+- Path run with `stop when v(fb) > 0.6`: the run stopped at 0.12 ns on a glitch of the uic start. The condition now also needs the time to be past the first CKIN edge.
+- Code 0 of the line came out 90 ps short against the line bench's minimum delay. Entered at stage 0, the entry gate drives ckd, which carries the fine section and the tag FIFO, while the far entry of the run drives a light chain node. Code 0 now adds what that load adds to the last chain stage.
+- The fine section's run took 64 CPU seconds with the whole tag FIFO in it. The FIFO only loads ckd when fine and next carry the same code, so the run keeps its read clock buffer (dsk_tag_clock) as that load and drops the rest; fine 16 moved by 1.3 ps and the run takes about 25 CPU seconds.
+- TDC fit at tt: one snapshot taken as the turn counter changed read count 0 and phase 0 for an interval of 20.3 steps, a turn low, and the fit of steps a turn hit its search limit. The fit now drops the one reading whose removal leaves the least spread when the spread exceeds 3 steps.
+- TDC readout at ss: a second snapshot was still settling 0.5 ns after its stop edge (0.68 V on one phase bit). The readout now waits 1 ns.
+- `benches/model.py` imported itself as the package `model`, because Python puts the script's own folder first on the path. The bench puts the project root ahead of it, and `model/blocks.py` appends `benches/` rather than prepending it.
+- cocotb's runner hands the calling process's `sys.path` to the simulator as its PYTHONPATH, so a PYTHONPATH given in its environment is ignored. `model/sim.py` appends the folders of the test modules to `sys.path` before the run.
+- The ramps at 600 MHz take 150,000 logic cycles, and stepping them in Python cost about 130 us a cycle. While the codes stand still and the predicted decisions stay inside the window, the harness now lets Icarus run on alone (`Harness.coast`), which brought a 1 ms ramp to about 3 s.
+- Detector window at ss: the fb and ref crossings, found between 20 ps time steps, scattered by up to 3 ps against the walk, so offsets of -5.9 and -7.1 ps read early and inside in the wrong order and the window was refused as not one interval. The window now uses the walk's own offsets, shifted by the median difference of the measured edges from them.
+- Detector window at ss, later cells: run at 1 GHz to save time, the detector read early over the whole walk from -22 to +22 ps, while at 600 MHz the same cells gave a window of 28 ps. The deck now runs at 600 MHz, the loop's own rate.
+- CPU a corner: with every run at its first settings the bench took 261 CPU seconds at tt. A coarser walk of the detector (2 ps), shorter TDC passes and an earlier first edge brought it to 228 s.
