@@ -29,22 +29,23 @@ xload2n out2 ckout 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 cload2 out2 0 10f
 
 * LOGIC OUTPUTS, 0.6 ns after a CKIN rise with 50 ps edges
-vtagreset tagreset 0 pwl(0 {vdd} 3.2667n {vdd} 3.3167n 0)
-vsel63 sel63 0 pwl(0 0 3.2667n 0 3.3167n {vdd})
+* sel63 is set after CKIN rise 0 and cleared after rise 3, so rises 1 to 3 launch the only three
+* edges in the line. A run with every rise launching gave the same duty within 0.03 % at tt for
+* 1.5 times the CPU time.
+vtagreset tagreset 0 pwl(0 {vdd} 1.575n {vdd} 1.625n 0)
+vsel63 sel63 0 pwl(0 0 1.575n 0 1.625n {vdd} 6.575n {vdd} 6.625n 0)
 
-.tran 5p {17*period+1n} 0 20p uic
+.tran 5p 18.5n 0 20p uic
 
-* THREE OUTPUT CYCLES, LAUNCHED AT CKIN RISES 6 TO 9
-.meas tran high4 trig v(ckout) val={vdd/2} rise=4 targ v(ckout) val={vdd/2} fall=4
-.meas tran cycle4 trig v(ckout) val={vdd/2} rise=4 targ v(ckout) val={vdd/2} rise=5
-.meas tran high5 trig v(ckout) val={vdd/2} rise=5 targ v(ckout) val={vdd/2} fall=5
-.meas tran cycle5 trig v(ckout) val={vdd/2} rise=5 targ v(ckout) val={vdd/2} rise=6
-.meas tran high6 trig v(ckout) val={vdd/2} rise=6 targ v(ckout) val={vdd/2} fall=6
-.meas tran cycle6 trig v(ckout) val={vdd/2} rise=6 targ v(ckout) val={vdd/2} rise=7
-.meas tran inhigh trig v(ckin) val={vdd/2} rise=8 targ v(ckin) val={vdd/2} fall=8
+* TWO OUTPUT CYCLES
+.meas tran high1 trig v(ckout) val={vdd/2} rise=1 targ v(ckout) val={vdd/2} fall=1
+.meas tran cycle1 trig v(ckout) val={vdd/2} rise=1 targ v(ckout) val={vdd/2} rise=2
+.meas tran high2 trig v(ckout) val={vdd/2} rise=2 targ v(ckout) val={vdd/2} fall=2
+.meas tran cycle2 trig v(ckout) val={vdd/2} rise=2 targ v(ckout) val={vdd/2} rise=3
+.meas tran inhigh trig v(ckin) val={vdd/2} rise=2 targ v(ckin) val={vdd/2} fall=2
 
 * FIGURES
-.meas tran duty_pct param='100*(high4+high5+high6)/(cycle4+cycle5+cycle6)'
+.meas tran duty_pct param='100*(high1+high2)/(cycle1+cycle2)'
 .meas tran input_duty_pct param='100*inhigh/period'
 
 .end

@@ -4,24 +4,33 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=in}
-C {opin.sym} -400 40 0 0 {name=p2 lab=out}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=VDD}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1
-l=0.13u
-w=20u
-ng=10
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=mid}
-C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=in}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {wide, so slow rising inputs switch it near 50%} 70 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MP1
+N -60 0 380 0 {lab=VDD}
+N -60 300 380 300 {lab=VSS}
+N -60 150 80 150 {lab=in}
+N 80 60 80 240 {lab=in}
+N 120 0 120 30 {lab=VDD}
+N 120 60 160 60 {lab=VDD}
+N 160 0 160 60 {lab=VDD}
+N 120 90 120 210 {lab=mid}
+N 120 240 160 240 {lab=VSS}
+N 160 240 160 300 {lab=VSS}
+N 120 270 120 300 {lab=VSS}
+N 120 150 280 150 {lab=mid}
+N 280 60 280 240 {lab=mid}
+N 320 0 320 30 {lab=VDD}
+N 320 60 360 60 {lab=VDD}
+N 360 0 360 60 {lab=VDD}
+N 320 90 320 210 {lab=out}
+N 320 240 360 240 {lab=VSS}
+N 360 240 360 300 {lab=VSS}
+N 320 270 320 300 {lab=VSS}
+N 320 150 460 150 {lab=out}
+C {lab_wire.sym} 200 150 0 0 {name=l1 sig_type=std_logic lab=mid}
+C {ipin.sym} -60 150 0 0 {name=p1 lab=in}
+C {opin.sym} 460 150 0 0 {name=p2 lab=out}
+C {iopin.sym} -60 0 0 1 {name=p3 lab=VDD}
+C {iopin.sym} -60 300 0 1 {name=p4 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 60 0 0 {name=MP1
 l=0.13u
 w=3u
 ng=2
@@ -29,34 +38,33 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 440 30 0 0 {name=l5 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 400 0 0 1 {name=l6 sig_type=std_logic lab=in}
-C {lab_pin.sym} 440 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {weak pull-up keeps the trip point low, strong enough for 1.5 GHz} 490 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MN2
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 240 0 0 {name=MN1
 l=0.13u
-w=0.8u
-ng=1
+w=20u
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 860 -30 0 0 {name=l9 sig_type=std_logic lab=out}
-C {lab_pin.sym} 820 0 0 1 {name=l10 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 860 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {small, so the first stage is lightly loaded} 910 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MP2
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 60 0 0 {name=MP2
 l=0.13u
-w=2.5u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 30 0 0 {name=l13 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1240 0 0 1 {name=l14 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 1280 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {high trip point on the falling mid edge, drives PD and div4} 1330 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 240 0 0 {name=MN2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {MN1: wide, 10 fingers, so a slow
+rising input switches it early} -40 380 0 0 0.2 0.2 {}
+T {MP1: about 1:7 against MN1 for a low trip point.
+Narrower, the divider stops at 1.5 GHz ss} -40 -110 0 0 0.2 0.2 {}
+T {MP2, MN2: small, so mid is lightly loaded.
+The high trip point catches the falling mid early} 240 -110 0 0 0.2 0.2 {}

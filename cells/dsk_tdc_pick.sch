@@ -4,7 +4,385 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPSB
+N -140 0 20 0 {lab=VDD}
+N 20 0 20 40 {lab=VDD}
+N 20 0 30 0 {lab=VDD}
+N 20 70 30 70 {lab=VDD}
+N 30 0 30 70 {lab=VDD}
+N 30 0 280 0 {lab=VDD}
+N 280 0 280 40 {lab=VDD}
+N 280 0 290 0 {lab=VDD}
+N 280 70 290 70 {lab=VDD}
+N 280 190 290 190 {lab=VDD}
+N 290 0 290 70 {lab=VDD}
+N 290 0 540 0 {lab=VDD}
+N 290 70 290 190 {lab=VDD}
+N 540 0 540 40 {lab=VDD}
+N 540 0 550 0 {lab=VDD}
+N 540 70 550 70 {lab=VDD}
+N 540 190 550 190 {lab=VDD}
+N 550 0 550 70 {lab=VDD}
+N 550 0 800 0 {lab=VDD}
+N 550 70 550 190 {lab=VDD}
+N 800 0 800 40 {lab=VDD}
+N 800 0 810 0 {lab=VDD}
+N 800 70 810 70 {lab=VDD}
+N 800 190 810 190 {lab=VDD}
+N 810 0 810 70 {lab=VDD}
+N 810 0 1060 0 {lab=VDD}
+N 810 70 810 190 {lab=VDD}
+N 1060 0 1060 40 {lab=VDD}
+N 1060 0 1070 0 {lab=VDD}
+N 1060 70 1070 70 {lab=VDD}
+N 1060 190 1070 190 {lab=VDD}
+N 1070 0 1070 70 {lab=VDD}
+N 1070 0 1320 0 {lab=VDD}
+N 1070 70 1070 190 {lab=VDD}
+N 1320 0 1320 40 {lab=VDD}
+N 1320 0 1330 0 {lab=VDD}
+N 1320 70 1330 70 {lab=VDD}
+N 1320 190 1330 190 {lab=VDD}
+N 1330 0 1330 70 {lab=VDD}
+N 1330 0 1580 0 {lab=VDD}
+N 1330 70 1330 190 {lab=VDD}
+N 1580 0 1580 40 {lab=VDD}
+N 1580 0 1590 0 {lab=VDD}
+N 1580 70 1590 70 {lab=VDD}
+N 1580 190 1590 190 {lab=VDD}
+N 1590 0 1590 70 {lab=VDD}
+N 1590 0 1840 0 {lab=VDD}
+N 1590 70 1590 190 {lab=VDD}
+N 1840 0 1840 40 {lab=VDD}
+N 1840 0 1850 0 {lab=VDD}
+N 1840 70 1850 70 {lab=VDD}
+N 1840 190 1850 190 {lab=VDD}
+N 1850 0 1850 70 {lab=VDD}
+N 1850 0 2100 0 {lab=VDD}
+N 1850 70 1850 190 {lab=VDD}
+N 2100 0 2100 40 {lab=VDD}
+N 2100 0 2110 0 {lab=VDD}
+N 2100 70 2110 70 {lab=VDD}
+N 2100 190 2110 190 {lab=VDD}
+N 2110 0 2110 70 {lab=VDD}
+N 2110 0 2360 0 {lab=VDD}
+N 2110 70 2110 190 {lab=VDD}
+N 2360 0 2360 40 {lab=VDD}
+N 2360 0 2370 0 {lab=VDD}
+N 2360 70 2370 70 {lab=VDD}
+N 2370 0 2370 70 {lab=VDD}
+N 2370 0 2620 0 {lab=VDD}
+N 2620 0 2620 40 {lab=VDD}
+N 2620 0 2630 0 {lab=VDD}
+N 2620 70 2630 70 {lab=VDD}
+N 2630 0 2630 70 {lab=VDD}
+N 2630 0 2880 0 {lab=VDD}
+N 2880 0 2880 40 {lab=VDD}
+N 2880 0 2890 0 {lab=VDD}
+N 2880 70 2890 70 {lab=VDD}
+N 2890 0 2890 70 {lab=VDD}
+N 2890 0 3140 0 {lab=VDD}
+N 3140 0 3140 40 {lab=VDD}
+N 3140 0 3150 0 {lab=VDD}
+N 3140 70 3150 70 {lab=VDD}
+N 3150 0 3150 70 {lab=VDD}
+N 3150 0 3200 0 {lab=VDD}
+N -140 500 20 500 {lab=VSS}
+N 20 430 30 430 {lab=VSS}
+N 20 460 20 500 {lab=VSS}
+N 20 500 30 500 {lab=VSS}
+N 30 430 30 500 {lab=VSS}
+N 30 500 280 500 {lab=VSS}
+N 280 310 290 310 {lab=VSS}
+N 280 430 290 430 {lab=VSS}
+N 280 460 280 500 {lab=VSS}
+N 280 500 290 500 {lab=VSS}
+N 290 310 290 430 {lab=VSS}
+N 290 430 290 500 {lab=VSS}
+N 290 500 540 500 {lab=VSS}
+N 540 310 550 310 {lab=VSS}
+N 540 430 550 430 {lab=VSS}
+N 540 460 540 500 {lab=VSS}
+N 540 500 550 500 {lab=VSS}
+N 550 310 550 430 {lab=VSS}
+N 550 430 550 500 {lab=VSS}
+N 550 500 800 500 {lab=VSS}
+N 800 310 810 310 {lab=VSS}
+N 800 430 810 430 {lab=VSS}
+N 800 460 800 500 {lab=VSS}
+N 800 500 810 500 {lab=VSS}
+N 810 310 810 430 {lab=VSS}
+N 810 430 810 500 {lab=VSS}
+N 810 500 1060 500 {lab=VSS}
+N 1060 310 1070 310 {lab=VSS}
+N 1060 430 1070 430 {lab=VSS}
+N 1060 460 1060 500 {lab=VSS}
+N 1060 500 1070 500 {lab=VSS}
+N 1070 310 1070 430 {lab=VSS}
+N 1070 430 1070 500 {lab=VSS}
+N 1070 500 1320 500 {lab=VSS}
+N 1320 310 1330 310 {lab=VSS}
+N 1320 430 1330 430 {lab=VSS}
+N 1320 460 1320 500 {lab=VSS}
+N 1320 500 1330 500 {lab=VSS}
+N 1330 310 1330 430 {lab=VSS}
+N 1330 430 1330 500 {lab=VSS}
+N 1330 500 1580 500 {lab=VSS}
+N 1580 310 1590 310 {lab=VSS}
+N 1580 430 1590 430 {lab=VSS}
+N 1580 460 1580 500 {lab=VSS}
+N 1580 500 1590 500 {lab=VSS}
+N 1590 310 1590 430 {lab=VSS}
+N 1590 430 1590 500 {lab=VSS}
+N 1590 500 1840 500 {lab=VSS}
+N 1840 310 1850 310 {lab=VSS}
+N 1840 430 1850 430 {lab=VSS}
+N 1840 460 1840 500 {lab=VSS}
+N 1840 500 1850 500 {lab=VSS}
+N 1850 310 1850 430 {lab=VSS}
+N 1850 430 1850 500 {lab=VSS}
+N 1850 500 2100 500 {lab=VSS}
+N 2100 310 2110 310 {lab=VSS}
+N 2100 430 2110 430 {lab=VSS}
+N 2100 460 2100 500 {lab=VSS}
+N 2100 500 2110 500 {lab=VSS}
+N 2110 310 2110 430 {lab=VSS}
+N 2110 430 2110 500 {lab=VSS}
+N 2110 500 2360 500 {lab=VSS}
+N 2360 430 2370 430 {lab=VSS}
+N 2360 460 2360 500 {lab=VSS}
+N 2360 500 2370 500 {lab=VSS}
+N 2370 430 2370 500 {lab=VSS}
+N 2370 500 2620 500 {lab=VSS}
+N 2620 430 2630 430 {lab=VSS}
+N 2620 460 2620 500 {lab=VSS}
+N 2620 500 2630 500 {lab=VSS}
+N 2630 430 2630 500 {lab=VSS}
+N 2630 500 2880 500 {lab=VSS}
+N 2880 430 2890 430 {lab=VSS}
+N 2880 460 2880 500 {lab=VSS}
+N 2880 500 2890 500 {lab=VSS}
+N 2890 430 2890 500 {lab=VSS}
+N 2890 500 3140 500 {lab=VSS}
+N 3140 430 3150 430 {lab=VSS}
+N 3140 460 3140 500 {lab=VSS}
+N 3140 500 3150 500 {lab=VSS}
+N 3150 430 3150 500 {lab=VSS}
+N 3150 500 3200 500 {lab=VSS}
+N -200 90 -200 110 {lab=a0}
+N -200 110 230 110 {lab=a0}
+N 230 70 230 110 {lab=a0}
+N 230 70 240 70 {lab=a0}
+N 230 110 230 310 {lab=a0}
+N 230 310 240 310 {lab=a0}
+N -200 130 750 130 {lab=a1}
+N 750 70 750 130 {lab=a1}
+N 750 70 760 70 {lab=a1}
+N 750 130 750 310 {lab=a1}
+N 750 310 760 310 {lab=a1}
+N -200 170 210 170 {lab=a2}
+N 210 170 210 240 {lab=a2}
+N 210 240 1270 240 {lab=a2}
+N 1270 70 1270 240 {lab=a2}
+N 1270 70 1280 70 {lab=a2}
+N 1270 240 1270 310 {lab=a2}
+N 1270 310 1280 310 {lab=a2}
+N -210 -20 -210 210 {lab=a3}
+N -210 -20 1790 -20 {lab=a3}
+N -210 210 -200 210 {lab=a3}
+N 1790 -20 1790 70 {lab=a3}
+N 1790 70 1790 310 {lab=a3}
+N 1790 70 1800 70 {lab=a3}
+N 1790 310 1800 310 {lab=a3}
+N -200 230 -200 250 {lab=b0}
+N -200 230 220 230 {lab=b0}
+N 220 190 220 230 {lab=b0}
+N 220 190 240 190 {lab=b0}
+N 220 230 300 230 {lab=b0}
+N 300 230 300 310 {lab=b0}
+N 300 310 500 310 {lab=b0}
+N -200 260 -200 290 {lab=b1}
+N -200 260 740 260 {lab=b1}
+N 740 190 740 230 {lab=b1}
+N 740 190 760 190 {lab=b1}
+N 740 230 740 260 {lab=b1}
+N 740 230 820 230 {lab=b1}
+N 820 230 820 310 {lab=b1}
+N 820 310 1020 310 {lab=b1}
+N -200 330 220 330 {lab=b2}
+N 220 270 220 330 {lab=b2}
+N 220 270 1340 270 {lab=b2}
+N 1260 190 1260 230 {lab=b2}
+N 1260 190 1280 190 {lab=b2}
+N 1260 230 1340 230 {lab=b2}
+N 1340 230 1340 270 {lab=b2}
+N 1340 270 1340 310 {lab=b2}
+N 1340 310 1540 310 {lab=b2}
+N -200 370 -150 370 {lab=b3}
+N -150 370 -150 510 {lab=b3}
+N -150 510 1860 510 {lab=b3}
+N 1780 190 1780 250 {lab=b3}
+N 1780 190 1800 190 {lab=b3}
+N 1780 250 1860 250 {lab=b3}
+N 1860 250 1860 310 {lab=b3}
+N 1860 310 1860 510 {lab=b3}
+N 1860 310 2060 310 {lab=b3}
+N 280 340 280 400 {lab=na0}
+N 800 340 800 400 {lab=na1}
+N 1320 340 1320 400 {lab=na2}
+N 1840 340 1840 400 {lab=na3}
+N 540 340 540 400 {lab=nb0}
+N 1060 340 1060 400 {lab=nb1}
+N 1580 340 1580 400 {lab=nb2}
+N 2100 340 2100 400 {lab=nb3}
+N 280 100 280 110 {lab=pu0}
+N 280 110 280 160 {lab=pu0}
+N 280 110 540 110 {lab=pu0}
+N 540 100 540 110 {lab=pu0}
+N 540 110 540 160 {lab=pu0}
+N 800 100 800 110 {lab=pu1}
+N 800 110 800 160 {lab=pu1}
+N 800 110 1060 110 {lab=pu1}
+N 1060 100 1060 110 {lab=pu1}
+N 1060 110 1060 160 {lab=pu1}
+N 1320 100 1320 110 {lab=pu2}
+N 1320 110 1320 160 {lab=pu2}
+N 1320 110 1580 110 {lab=pu2}
+N 1580 100 1580 110 {lab=pu2}
+N 1580 110 1580 160 {lab=pu2}
+N 1840 100 1840 110 {lab=pu3}
+N 1840 110 1840 160 {lab=pu3}
+N 1840 110 2100 110 {lab=pu3}
+N 2100 100 2100 110 {lab=pu3}
+N 2100 110 2100 160 {lab=pu3}
+N -200 410 -30 410 {lab=s}
+N -30 70 -30 390 {lab=s}
+N -30 70 -20 70 {lab=s}
+N -30 390 -30 410 {lab=s}
+N -30 390 300 390 {lab=s}
+N -30 410 -30 430 {lab=s}
+N -30 430 -20 430 {lab=s}
+N 300 390 300 430 {lab=s}
+N 300 430 490 430 {lab=s}
+N 490 190 490 390 {lab=s}
+N 490 190 500 190 {lab=s}
+N 490 390 490 430 {lab=s}
+N 490 390 820 390 {lab=s}
+N 490 430 500 430 {lab=s}
+N 820 390 820 430 {lab=s}
+N 820 430 1010 430 {lab=s}
+N 1010 190 1010 390 {lab=s}
+N 1010 190 1020 190 {lab=s}
+N 1010 390 1010 430 {lab=s}
+N 1010 390 1340 390 {lab=s}
+N 1010 430 1020 430 {lab=s}
+N 1340 390 1340 430 {lab=s}
+N 1340 430 1520 430 {lab=s}
+N 1520 190 1520 390 {lab=s}
+N 1520 190 1540 190 {lab=s}
+N 1520 390 1520 430 {lab=s}
+N 1520 390 1870 390 {lab=s}
+N 1520 430 1540 430 {lab=s}
+N 1870 390 1870 430 {lab=s}
+N 1870 430 2050 430 {lab=s}
+N 2050 190 2050 430 {lab=s}
+N 2050 190 2060 190 {lab=s}
+N 2050 430 2060 430 {lab=s}
+N 20 100 20 120 {lab=selb}
+N 20 120 20 400 {lab=selb}
+N 20 120 300 120 {lab=selb}
+N 20 400 40 400 {lab=selb}
+N 40 400 40 430 {lab=selb}
+N 40 430 230 430 {lab=selb}
+N 230 430 230 470 {lab=selb}
+N 230 430 240 430 {lab=selb}
+N 230 470 560 470 {lab=selb}
+N 300 70 300 120 {lab=selb}
+N 300 70 490 70 {lab=selb}
+N 490 30 490 70 {lab=selb}
+N 490 30 820 30 {lab=selb}
+N 490 70 500 70 {lab=selb}
+N 560 430 560 470 {lab=selb}
+N 560 430 750 430 {lab=selb}
+N 750 430 750 470 {lab=selb}
+N 750 430 760 430 {lab=selb}
+N 750 470 1080 470 {lab=selb}
+N 820 30 820 70 {lab=selb}
+N 820 70 1010 70 {lab=selb}
+N 1010 30 1010 70 {lab=selb}
+N 1010 30 1340 30 {lab=selb}
+N 1010 70 1020 70 {lab=selb}
+N 1080 430 1080 470 {lab=selb}
+N 1080 430 1280 430 {lab=selb}
+N 1340 30 1340 70 {lab=selb}
+N 1340 70 1530 70 {lab=selb}
+N 1530 70 1530 120 {lab=selb}
+N 1530 70 1540 70 {lab=selb}
+N 1530 120 1530 230 {lab=selb}
+N 1530 120 1860 120 {lab=selb}
+N 1530 230 1600 230 {lab=selb}
+N 1600 230 1600 430 {lab=selb}
+N 1600 430 1800 430 {lab=selb}
+N 1860 70 1860 120 {lab=selb}
+N 1860 70 2060 70 {lab=selb}
+N 2360 100 2360 170 {lab=y0}
+N 2360 170 2360 400 {lab=y0}
+N 2360 170 3480 170 {lab=y0}
+N 2620 100 2620 210 {lab=y1}
+N 2620 210 2620 400 {lab=y1}
+N 2620 210 3480 210 {lab=y1}
+N 2880 100 2880 250 {lab=y2}
+N 2880 250 2880 400 {lab=y2}
+N 2880 250 3480 250 {lab=y2}
+N 3140 100 3140 290 {lab=y3}
+N 3140 290 3140 400 {lab=y3}
+N 3140 290 3480 290 {lab=y3}
+N 280 220 280 250 {lab=z0}
+N 280 250 280 280 {lab=z0}
+N 280 250 540 250 {lab=z0}
+N 540 220 540 250 {lab=z0}
+N 540 220 560 220 {lab=z0}
+N 540 250 540 280 {lab=z0}
+N 560 -30 560 220 {lab=z0}
+N 560 -30 2120 -30 {lab=z0}
+N 2120 -30 2120 70 {lab=z0}
+N 2120 70 2310 70 {lab=z0}
+N 2310 70 2310 430 {lab=z0}
+N 2310 70 2320 70 {lab=z0}
+N 2310 430 2320 430 {lab=z0}
+N 800 220 800 250 {lab=z1}
+N 800 250 800 280 {lab=z1}
+N 800 250 1060 250 {lab=z1}
+N 1060 220 1060 250 {lab=z1}
+N 1060 220 1080 220 {lab=z1}
+N 1060 250 1060 280 {lab=z1}
+N 1080 -10 1080 220 {lab=z1}
+N 1080 -10 2380 -10 {lab=z1}
+N 2380 -10 2380 70 {lab=z1}
+N 2380 70 2570 70 {lab=z1}
+N 2570 70 2570 430 {lab=z1}
+N 2570 70 2580 70 {lab=z1}
+N 2570 430 2580 430 {lab=z1}
+N 1320 220 1320 240 {lab=z2}
+N 1320 240 1320 280 {lab=z2}
+N 1320 240 1580 240 {lab=z2}
+N 1580 220 1580 240 {lab=z2}
+N 1580 240 1580 280 {lab=z2}
+N 1580 240 2640 240 {lab=z2}
+N 2640 70 2640 240 {lab=z2}
+N 2640 70 2840 70 {lab=z2}
+N 2640 240 2640 430 {lab=z2}
+N 2640 430 2840 430 {lab=z2}
+N 1840 220 1840 230 {lab=z3}
+N 1840 230 1840 280 {lab=z3}
+N 1840 230 2100 230 {lab=z3}
+N 2100 220 2100 230 {lab=z3}
+N 2100 220 2900 220 {lab=z3}
+N 2100 230 2100 280 {lab=z3}
+N 2900 70 2900 220 {lab=z3}
+N 2900 70 3100 70 {lab=z3}
+N 2900 220 2900 430 {lab=z3}
+N 2900 430 3100 430 {lab=z3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 70 0 0 {name=MPSB
 l=0.13u
 w=0.3u
 ng=1
@@ -12,12 +390,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 30 0 0 {name=l257 sig_type=std_logic lab=selb}
-C {lab_pin.sym} -20 0 0 0 {name=l258 sig_type=std_logic lab=s}
-C {lab_pin.sym} 20 -30 0 0 {name=l259 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 0 0 0 {name=l260 sig_type=std_logic lab=VDD}
-T {static select, read long after the snapshot} -40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MNSB
+T {MPSB: static select, read
+long after the snapshot} 40 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 430 0 0 {name=MNSB
 l=0.13u
 w=0.15u
 ng=1
@@ -25,12 +400,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 -30 0 0 {name=l261 sig_type=std_logic lab=selb}
-C {lab_pin.sym} 300 0 0 0 {name=l262 sig_type=std_logic lab=s}
-C {lab_pin.sym} 340 30 0 0 {name=l263 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 340 0 0 0 {name=l264 sig_type=std_logic lab=VSS}
-T {static select, read long after the snapshot} 280 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MPA0
+T {MNSB: static select, read
+long after the snapshot} 40 434 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 70 0 0 {name=MPA0
 l=0.13u
 w=0.3u
 ng=1
@@ -38,12 +410,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 660 30 0 0 {name=l265 sig_type=std_logic lab=pu0}
-C {lab_pin.sym} 620 0 0 0 {name=l266 sig_type=std_logic lab=a0}
-C {lab_pin.sym} 660 -30 0 0 {name=l267 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 660 0 0 0 {name=l268 sig_type=std_logic lab=VDD}
-T {stacked pull-up, static} 600 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MPU0
+T {MPA0: stacked pull-up,
+static} 300 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 70 0 0 {name=MPU0
 l=0.13u
 w=0.3u
 ng=1
@@ -51,12 +420,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 30 0 0 {name=l269 sig_type=std_logic lab=pu0}
-C {lab_pin.sym} 940 0 0 0 {name=l270 sig_type=std_logic lab=selb}
-C {lab_pin.sym} 980 -30 0 0 {name=l271 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 980 0 0 0 {name=l272 sig_type=std_logic lab=VDD}
-T {stacked pull-up, static} 920 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=MPB0
+T {MPU0: stacked pull-up,
+static} 560 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 190 0 0 {name=MPB0
 l=0.13u
 w=0.3u
 ng=1
@@ -64,12 +430,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 30 0 0 {name=l273 sig_type=std_logic lab=z0}
-C {lab_pin.sym} 1260 0 0 0 {name=l274 sig_type=std_logic lab=b0}
-C {lab_pin.sym} 1300 -30 0 0 {name=l275 sig_type=std_logic lab=pu0}
-C {lab_pin.sym} 1300 0 0 0 {name=l276 sig_type=std_logic lab=VDD}
-T {stacked pull-up, static} 1240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPV0
+T {MPB0: stacked pull-up,
+static} 300 194 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 190 0 0 {name=MPV0
 l=0.13u
 w=0.3u
 ng=1
@@ -77,12 +440,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 30 0 0 {name=l277 sig_type=std_logic lab=z0}
-C {lab_pin.sym} 1580 0 0 0 {name=l278 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1620 -30 0 0 {name=l279 sig_type=std_logic lab=pu0}
-C {lab_pin.sym} 1620 0 0 0 {name=l280 sig_type=std_logic lab=VDD}
-T {stacked pull-up, static} 1560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MNA0
+T {MPV0: stacked pull-up,
+static} 560 194 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 310 0 0 {name=MNA0
 l=0.13u
 w=0.15u
 ng=1
@@ -90,12 +450,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 230 0 0 {name=l281 sig_type=std_logic lab=z0}
-C {lab_pin.sym} -20 260 0 0 {name=l282 sig_type=std_logic lab=a0}
-C {lab_pin.sym} 20 290 0 0 {name=l283 sig_type=std_logic lab=na0}
-C {lab_pin.sym} 20 260 0 0 {name=l284 sig_type=std_logic lab=VSS}
-T {stacked pull-down, static, minimum} -40 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 260 0 0 {name=MNU0
+T {MNA0: stacked pull-down,
+static, minimum} 300 314 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 430 0 0 {name=MNU0
 l=0.13u
 w=0.15u
 ng=1
@@ -103,12 +460,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 230 0 0 {name=l285 sig_type=std_logic lab=na0}
-C {lab_pin.sym} 300 260 0 0 {name=l286 sig_type=std_logic lab=selb}
-C {lab_pin.sym} 340 290 0 0 {name=l287 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 340 260 0 0 {name=l288 sig_type=std_logic lab=VSS}
-T {stacked pull-down, static, minimum} 280 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=MNB0
+T {MNU0: stacked pull-down,
+static, minimum} 300 434 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 310 0 0 {name=MNB0
 l=0.13u
 w=0.15u
 ng=1
@@ -116,12 +470,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 660 230 0 0 {name=l289 sig_type=std_logic lab=z0}
-C {lab_pin.sym} 620 260 0 0 {name=l290 sig_type=std_logic lab=b0}
-C {lab_pin.sym} 660 290 0 0 {name=l291 sig_type=std_logic lab=nb0}
-C {lab_pin.sym} 660 260 0 0 {name=l292 sig_type=std_logic lab=VSS}
-T {stacked pull-down, static, minimum} 600 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=MNV0
+T {MNB0: stacked pull-down,
+static, minimum} 560 314 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 430 0 0 {name=MNV0
 l=0.13u
 w=0.15u
 ng=1
@@ -129,12 +480,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 230 0 0 {name=l293 sig_type=std_logic lab=nb0}
-C {lab_pin.sym} 940 260 0 0 {name=l294 sig_type=std_logic lab=s}
-C {lab_pin.sym} 980 290 0 0 {name=l295 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 260 0 0 {name=l296 sig_type=std_logic lab=VSS}
-T {stacked pull-down, static, minimum} 920 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 260 0 0 {name=MPY0
+T {MNV0: stacked pull-down,
+static, minimum} 560 434 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 70 0 0 {name=MPY0
 l=0.13u
 w=0.3u
 ng=1
@@ -142,12 +490,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 290 0 0 {name=l297 sig_type=std_logic lab=y0}
-C {lab_pin.sym} 1260 260 0 0 {name=l298 sig_type=std_logic lab=z0}
-C {lab_pin.sym} 1300 230 0 0 {name=l299 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1300 260 0 0 {name=l300 sig_type=std_logic lab=VDD}
-T {drives a logic input pin} 1240 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=MNY0
+T {MPY0: drives a logic input
+pin} 2380 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 430 0 0 {name=MNY0
 l=0.13u
 w=0.15u
 ng=1
@@ -155,12 +500,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 230 0 0 {name=l301 sig_type=std_logic lab=y0}
-C {lab_pin.sym} 1580 260 0 0 {name=l302 sig_type=std_logic lab=z0}
-C {lab_pin.sym} 1620 290 0 0 {name=l303 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 260 0 0 {name=l304 sig_type=std_logic lab=VSS}
-T {drives a logic input pin} 1560 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPA1
+T {MNY0: drives a logic input
+pin} 2380 434 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 70 0 0 {name=MPA1
 l=0.13u
 w=0.3u
 ng=1
@@ -168,12 +510,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 550 0 0 {name=l305 sig_type=std_logic lab=pu1}
-C {lab_pin.sym} -20 520 0 0 {name=l306 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 20 490 0 0 {name=l307 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 520 0 0 {name=l308 sig_type=std_logic lab=VDD}
-T {stacked pull-up, static} -40 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=MPU1
+T {MPA1: stacked pull-up,
+static} 820 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 70 0 0 {name=MPU1
 l=0.13u
 w=0.3u
 ng=1
@@ -181,12 +520,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 550 0 0 {name=l309 sig_type=std_logic lab=pu1}
-C {lab_pin.sym} 300 520 0 0 {name=l310 sig_type=std_logic lab=selb}
-C {lab_pin.sym} 340 490 0 0 {name=l311 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 340 520 0 0 {name=l312 sig_type=std_logic lab=VDD}
-T {stacked pull-up, static} 280 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 520 0 0 {name=MPB1
+T {MPU1: stacked pull-up,
+static} 1080 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 190 0 0 {name=MPB1
 l=0.13u
 w=0.3u
 ng=1
@@ -194,12 +530,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 660 550 0 0 {name=l313 sig_type=std_logic lab=z1}
-C {lab_pin.sym} 620 520 0 0 {name=l314 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 660 490 0 0 {name=l315 sig_type=std_logic lab=pu1}
-C {lab_pin.sym} 660 520 0 0 {name=l316 sig_type=std_logic lab=VDD}
-T {stacked pull-up, static} 600 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=MPV1
+T {MPB1: stacked pull-up,
+static} 820 194 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 190 0 0 {name=MPV1
 l=0.13u
 w=0.3u
 ng=1
@@ -207,12 +540,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 550 0 0 {name=l317 sig_type=std_logic lab=z1}
-C {lab_pin.sym} 940 520 0 0 {name=l318 sig_type=std_logic lab=s}
-C {lab_pin.sym} 980 490 0 0 {name=l319 sig_type=std_logic lab=pu1}
-C {lab_pin.sym} 980 520 0 0 {name=l320 sig_type=std_logic lab=VDD}
-T {stacked pull-up, static} 920 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 520 0 0 {name=MNA1
+T {MPV1: stacked pull-up,
+static} 1080 194 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 310 0 0 {name=MNA1
 l=0.13u
 w=0.15u
 ng=1
@@ -220,12 +550,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 490 0 0 {name=l321 sig_type=std_logic lab=z1}
-C {lab_pin.sym} 1260 520 0 0 {name=l322 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 1300 550 0 0 {name=l323 sig_type=std_logic lab=na1}
-C {lab_pin.sym} 1300 520 0 0 {name=l324 sig_type=std_logic lab=VSS}
-T {stacked pull-down, static, minimum} 1240 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=MNU1
+T {MNA1: stacked pull-down,
+static, minimum} 820 314 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 430 0 0 {name=MNU1
 l=0.13u
 w=0.15u
 ng=1
@@ -233,12 +560,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 490 0 0 {name=l325 sig_type=std_logic lab=na1}
-C {lab_pin.sym} 1580 520 0 0 {name=l326 sig_type=std_logic lab=selb}
-C {lab_pin.sym} 1620 550 0 0 {name=l327 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 520 0 0 {name=l328 sig_type=std_logic lab=VSS}
-T {stacked pull-down, static, minimum} 1560 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MNB1
+T {MNU1: stacked pull-down,
+static, minimum} 820 434 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 310 0 0 {name=MNB1
 l=0.13u
 w=0.15u
 ng=1
@@ -246,12 +570,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 750 0 0 {name=l329 sig_type=std_logic lab=z1}
-C {lab_pin.sym} -20 780 0 0 {name=l330 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 20 810 0 0 {name=l331 sig_type=std_logic lab=nb1}
-C {lab_pin.sym} 20 780 0 0 {name=l332 sig_type=std_logic lab=VSS}
-T {stacked pull-down, static, minimum} -40 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 780 0 0 {name=MNV1
+T {MNB1: stacked pull-down,
+static, minimum} 1080 314 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 430 0 0 {name=MNV1
 l=0.13u
 w=0.15u
 ng=1
@@ -259,12 +580,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 750 0 0 {name=l333 sig_type=std_logic lab=nb1}
-C {lab_pin.sym} 300 780 0 0 {name=l334 sig_type=std_logic lab=s}
-C {lab_pin.sym} 340 810 0 0 {name=l335 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 340 780 0 0 {name=l336 sig_type=std_logic lab=VSS}
-T {stacked pull-down, static, minimum} 280 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 780 0 0 {name=MPY1
+T {MNV1: stacked pull-down,
+static, minimum} 1080 434 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 70 0 0 {name=MPY1
 l=0.13u
 w=0.3u
 ng=1
@@ -272,12 +590,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 660 810 0 0 {name=l337 sig_type=std_logic lab=y1}
-C {lab_pin.sym} 620 780 0 0 {name=l338 sig_type=std_logic lab=z1}
-C {lab_pin.sym} 660 750 0 0 {name=l339 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 660 780 0 0 {name=l340 sig_type=std_logic lab=VDD}
-T {drives a logic input pin} 600 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 780 0 0 {name=MNY1
+T {MPY1: drives a logic input
+pin} 2640 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 430 0 0 {name=MNY1
 l=0.13u
 w=0.15u
 ng=1
@@ -285,12 +600,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 750 0 0 {name=l341 sig_type=std_logic lab=y1}
-C {lab_pin.sym} 940 780 0 0 {name=l342 sig_type=std_logic lab=z1}
-C {lab_pin.sym} 980 810 0 0 {name=l343 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 780 0 0 {name=l344 sig_type=std_logic lab=VSS}
-T {drives a logic input pin} 920 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 780 0 0 {name=MPA2
+T {MNY1: drives a logic input
+pin} 2640 434 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 70 0 0 {name=MPA2
 l=0.13u
 w=0.3u
 ng=1
@@ -298,12 +610,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 810 0 0 {name=l345 sig_type=std_logic lab=pu2}
-C {lab_pin.sym} 1260 780 0 0 {name=l346 sig_type=std_logic lab=a2}
-C {lab_pin.sym} 1300 750 0 0 {name=l347 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1300 780 0 0 {name=l348 sig_type=std_logic lab=VDD}
-T {stacked pull-up, static} 1240 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 780 0 0 {name=MPU2
+T {MPA2: stacked pull-up,
+static} 1340 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 70 0 0 {name=MPU2
 l=0.13u
 w=0.3u
 ng=1
@@ -311,12 +620,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 810 0 0 {name=l349 sig_type=std_logic lab=pu2}
-C {lab_pin.sym} 1580 780 0 0 {name=l350 sig_type=std_logic lab=selb}
-C {lab_pin.sym} 1620 750 0 0 {name=l351 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1620 780 0 0 {name=l352 sig_type=std_logic lab=VDD}
-T {stacked pull-up, static} 1560 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MPB2
+T {MPU2: stacked pull-up,
+static} 1600 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 190 0 0 {name=MPB2
 l=0.13u
 w=0.3u
 ng=1
@@ -324,12 +630,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1070 0 0 {name=l353 sig_type=std_logic lab=z2}
-C {lab_pin.sym} -20 1040 0 0 {name=l354 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 20 1010 0 0 {name=l355 sig_type=std_logic lab=pu2}
-C {lab_pin.sym} 20 1040 0 0 {name=l356 sig_type=std_logic lab=VDD}
-T {stacked pull-up, static} -40 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1040 0 0 {name=MPV2
+T {MPB2: stacked pull-up,
+static} 1340 194 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 190 0 0 {name=MPV2
 l=0.13u
 w=0.3u
 ng=1
@@ -337,12 +640,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 1070 0 0 {name=l357 sig_type=std_logic lab=z2}
-C {lab_pin.sym} 300 1040 0 0 {name=l358 sig_type=std_logic lab=s}
-C {lab_pin.sym} 340 1010 0 0 {name=l359 sig_type=std_logic lab=pu2}
-C {lab_pin.sym} 340 1040 0 0 {name=l360 sig_type=std_logic lab=VDD}
-T {stacked pull-up, static} 280 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1040 0 0 {name=MNA2
+T {MPV2: stacked pull-up,
+static} 1600 194 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 310 0 0 {name=MNA2
 l=0.13u
 w=0.15u
 ng=1
@@ -350,12 +650,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 660 1010 0 0 {name=l361 sig_type=std_logic lab=z2}
-C {lab_pin.sym} 620 1040 0 0 {name=l362 sig_type=std_logic lab=a2}
-C {lab_pin.sym} 660 1070 0 0 {name=l363 sig_type=std_logic lab=na2}
-C {lab_pin.sym} 660 1040 0 0 {name=l364 sig_type=std_logic lab=VSS}
-T {stacked pull-down, static, minimum} 600 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1040 0 0 {name=MNU2
+T {MNA2: stacked pull-down,
+static, minimum} 1340 314 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 430 0 0 {name=MNU2
 l=0.13u
 w=0.15u
 ng=1
@@ -363,12 +660,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 1010 0 0 {name=l365 sig_type=std_logic lab=na2}
-C {lab_pin.sym} 940 1040 0 0 {name=l366 sig_type=std_logic lab=selb}
-C {lab_pin.sym} 980 1070 0 0 {name=l367 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 1040 0 0 {name=l368 sig_type=std_logic lab=VSS}
-T {stacked pull-down, static, minimum} 920 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1040 0 0 {name=MNB2
+T {MNU2: stacked pull-down,
+static, minimum} 1340 434 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 310 0 0 {name=MNB2
 l=0.13u
 w=0.15u
 ng=1
@@ -376,12 +670,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 1010 0 0 {name=l369 sig_type=std_logic lab=z2}
-C {lab_pin.sym} 1260 1040 0 0 {name=l370 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 1300 1070 0 0 {name=l371 sig_type=std_logic lab=nb2}
-C {lab_pin.sym} 1300 1040 0 0 {name=l372 sig_type=std_logic lab=VSS}
-T {stacked pull-down, static, minimum} 1240 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1040 0 0 {name=MNV2
+T {MNB2: stacked pull-down,
+static, minimum} 1600 314 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 430 0 0 {name=MNV2
 l=0.13u
 w=0.15u
 ng=1
@@ -389,12 +680,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 1010 0 0 {name=l373 sig_type=std_logic lab=nb2}
-C {lab_pin.sym} 1580 1040 0 0 {name=l374 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1620 1070 0 0 {name=l375 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 1040 0 0 {name=l376 sig_type=std_logic lab=VSS}
-T {stacked pull-down, static, minimum} 1560 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MPY2
+T {MNV2: stacked pull-down,
+static, minimum} 1600 434 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 70 0 0 {name=MPY2
 l=0.13u
 w=0.3u
 ng=1
@@ -402,12 +690,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1330 0 0 {name=l377 sig_type=std_logic lab=y2}
-C {lab_pin.sym} -20 1300 0 0 {name=l378 sig_type=std_logic lab=z2}
-C {lab_pin.sym} 20 1270 0 0 {name=l379 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1300 0 0 {name=l380 sig_type=std_logic lab=VDD}
-T {drives a logic input pin} -40 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1300 0 0 {name=MNY2
+T {MPY2: drives a logic input
+pin} 2900 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 430 0 0 {name=MNY2
 l=0.13u
 w=0.15u
 ng=1
@@ -415,12 +700,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 1270 0 0 {name=l381 sig_type=std_logic lab=y2}
-C {lab_pin.sym} 300 1300 0 0 {name=l382 sig_type=std_logic lab=z2}
-C {lab_pin.sym} 340 1330 0 0 {name=l383 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 340 1300 0 0 {name=l384 sig_type=std_logic lab=VSS}
-T {drives a logic input pin} 280 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1300 0 0 {name=MPA3
+T {MNY2: drives a logic input
+pin} 2900 434 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 70 0 0 {name=MPA3
 l=0.13u
 w=0.3u
 ng=1
@@ -428,12 +710,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 660 1330 0 0 {name=l385 sig_type=std_logic lab=pu3}
-C {lab_pin.sym} 620 1300 0 0 {name=l386 sig_type=std_logic lab=a3}
-C {lab_pin.sym} 660 1270 0 0 {name=l387 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 660 1300 0 0 {name=l388 sig_type=std_logic lab=VDD}
-T {stacked pull-up, static} 600 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1300 0 0 {name=MPU3
+T {MPA3: stacked pull-up,
+static} 1860 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 70 0 0 {name=MPU3
 l=0.13u
 w=0.3u
 ng=1
@@ -441,12 +720,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 1330 0 0 {name=l389 sig_type=std_logic lab=pu3}
-C {lab_pin.sym} 940 1300 0 0 {name=l390 sig_type=std_logic lab=selb}
-C {lab_pin.sym} 980 1270 0 0 {name=l391 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 980 1300 0 0 {name=l392 sig_type=std_logic lab=VDD}
-T {stacked pull-up, static} 920 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1300 0 0 {name=MPB3
+T {MPU3: stacked pull-up,
+static} 2120 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 190 0 0 {name=MPB3
 l=0.13u
 w=0.3u
 ng=1
@@ -454,12 +730,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 1330 0 0 {name=l393 sig_type=std_logic lab=z3}
-C {lab_pin.sym} 1260 1300 0 0 {name=l394 sig_type=std_logic lab=b3}
-C {lab_pin.sym} 1300 1270 0 0 {name=l395 sig_type=std_logic lab=pu3}
-C {lab_pin.sym} 1300 1300 0 0 {name=l396 sig_type=std_logic lab=VDD}
-T {stacked pull-up, static} 1240 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=MPV3
+T {MPB3: stacked pull-up,
+static} 1860 194 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 190 0 0 {name=MPV3
 l=0.13u
 w=0.3u
 ng=1
@@ -467,12 +740,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 1330 0 0 {name=l397 sig_type=std_logic lab=z3}
-C {lab_pin.sym} 1580 1300 0 0 {name=l398 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1620 1270 0 0 {name=l399 sig_type=std_logic lab=pu3}
-C {lab_pin.sym} 1620 1300 0 0 {name=l400 sig_type=std_logic lab=VDD}
-T {stacked pull-up, static} 1560 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MNA3
+T {MPV3: stacked pull-up,
+static} 2120 194 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 310 0 0 {name=MNA3
 l=0.13u
 w=0.15u
 ng=1
@@ -480,12 +750,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1530 0 0 {name=l401 sig_type=std_logic lab=z3}
-C {lab_pin.sym} -20 1560 0 0 {name=l402 sig_type=std_logic lab=a3}
-C {lab_pin.sym} 20 1590 0 0 {name=l403 sig_type=std_logic lab=na3}
-C {lab_pin.sym} 20 1560 0 0 {name=l404 sig_type=std_logic lab=VSS}
-T {stacked pull-down, static, minimum} -40 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1560 0 0 {name=MNU3
+T {MNA3: stacked pull-down,
+static, minimum} 1860 314 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 430 0 0 {name=MNU3
 l=0.13u
 w=0.15u
 ng=1
@@ -493,12 +760,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 1530 0 0 {name=l405 sig_type=std_logic lab=na3}
-C {lab_pin.sym} 300 1560 0 0 {name=l406 sig_type=std_logic lab=selb}
-C {lab_pin.sym} 340 1590 0 0 {name=l407 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 340 1560 0 0 {name=l408 sig_type=std_logic lab=VSS}
-T {stacked pull-down, static, minimum} 280 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1560 0 0 {name=MNB3
+T {MNU3: stacked pull-down,
+static, minimum} 1860 434 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 310 0 0 {name=MNB3
 l=0.13u
 w=0.15u
 ng=1
@@ -506,12 +770,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 660 1530 0 0 {name=l409 sig_type=std_logic lab=z3}
-C {lab_pin.sym} 620 1560 0 0 {name=l410 sig_type=std_logic lab=b3}
-C {lab_pin.sym} 660 1590 0 0 {name=l411 sig_type=std_logic lab=nb3}
-C {lab_pin.sym} 660 1560 0 0 {name=l412 sig_type=std_logic lab=VSS}
-T {stacked pull-down, static, minimum} 600 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1560 0 0 {name=MNV3
+T {MNB3: stacked pull-down,
+static, minimum} 2120 314 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 430 0 0 {name=MNV3
 l=0.13u
 w=0.15u
 ng=1
@@ -519,12 +780,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 1530 0 0 {name=l413 sig_type=std_logic lab=nb3}
-C {lab_pin.sym} 940 1560 0 0 {name=l414 sig_type=std_logic lab=s}
-C {lab_pin.sym} 980 1590 0 0 {name=l415 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 1560 0 0 {name=l416 sig_type=std_logic lab=VSS}
-T {stacked pull-down, static, minimum} 920 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1560 0 0 {name=MPY3
+T {MNV3: stacked pull-down,
+static, minimum} 2120 434 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 70 0 0 {name=MPY3
 l=0.13u
 w=0.3u
 ng=1
@@ -532,12 +790,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 1590 0 0 {name=l417 sig_type=std_logic lab=y3}
-C {lab_pin.sym} 1260 1560 0 0 {name=l418 sig_type=std_logic lab=z3}
-C {lab_pin.sym} 1300 1530 0 0 {name=l419 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1300 1560 0 0 {name=l420 sig_type=std_logic lab=VDD}
-T {drives a logic input pin} 1240 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=MNY3
+T {MPY3: drives a logic input
+pin} 3160 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3120 430 0 0 {name=MNY3
 l=0.13u
 w=0.15u
 ng=1
@@ -545,23 +800,38 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 1530 0 0 {name=l421 sig_type=std_logic lab=y3}
-C {lab_pin.sym} 1580 1560 0 0 {name=l422 sig_type=std_logic lab=z3}
-C {lab_pin.sym} 1620 1590 0 0 {name=l423 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 1560 0 0 {name=l424 sig_type=std_logic lab=VSS}
-T {drives a logic input pin} 1560 1610 0 0 0.2 0.2 {}
-C {ipin.sym} -300 0 0 0 {name=p1 lab=a0}
-C {ipin.sym} -300 40 0 0 {name=p2 lab=a1}
-C {ipin.sym} -300 80 0 0 {name=p3 lab=a2}
-C {ipin.sym} -300 120 0 0 {name=p4 lab=a3}
-C {ipin.sym} -300 160 0 0 {name=p5 lab=b0}
-C {ipin.sym} -300 200 0 0 {name=p6 lab=b1}
-C {ipin.sym} -300 240 0 0 {name=p7 lab=b2}
-C {ipin.sym} -300 280 0 0 {name=p8 lab=b3}
-C {ipin.sym} -300 320 0 0 {name=p9 lab=s}
-C {opin.sym} -300 360 0 0 {name=p10 lab=y0}
-C {opin.sym} -300 400 0 0 {name=p11 lab=y1}
-C {opin.sym} -300 440 0 0 {name=p12 lab=y2}
-C {opin.sym} -300 480 0 0 {name=p13 lab=y3}
-C {iopin.sym} -300 520 0 0 {name=p14 lab=VDD}
-C {iopin.sym} -300 560 0 0 {name=p15 lab=VSS}
+T {MNY3: drives a logic input
+pin} 3160 434 0 0 0.16 0.16 {}
+C {lab_pin.sym} 280 340 0 0 {name=l1 sig_type=std_logic lab=na0}
+C {lab_pin.sym} 800 340 0 0 {name=l2 sig_type=std_logic lab=na1}
+C {lab_pin.sym} 1320 340 0 0 {name=l3 sig_type=std_logic lab=na2}
+C {lab_pin.sym} 1840 340 0 0 {name=l4 sig_type=std_logic lab=na3}
+C {lab_pin.sym} 540 340 0 0 {name=l5 sig_type=std_logic lab=nb0}
+C {lab_pin.sym} 1060 340 0 0 {name=l6 sig_type=std_logic lab=nb1}
+C {lab_pin.sym} 1580 340 0 0 {name=l7 sig_type=std_logic lab=nb2}
+C {lab_pin.sym} 2100 340 0 0 {name=l8 sig_type=std_logic lab=nb3}
+C {lab_pin.sym} 280 100 0 0 {name=l9 sig_type=std_logic lab=pu0}
+C {lab_pin.sym} 800 100 0 0 {name=l10 sig_type=std_logic lab=pu1}
+C {lab_pin.sym} 1320 100 0 0 {name=l11 sig_type=std_logic lab=pu2}
+C {lab_pin.sym} 1840 100 0 0 {name=l12 sig_type=std_logic lab=pu3}
+C {lab_pin.sym} 20 100 0 0 {name=l13 sig_type=std_logic lab=selb}
+C {lab_pin.sym} 280 220 0 0 {name=l14 sig_type=std_logic lab=z0}
+C {lab_pin.sym} 800 220 0 0 {name=l15 sig_type=std_logic lab=z1}
+C {lab_pin.sym} 1320 220 0 0 {name=l16 sig_type=std_logic lab=z2}
+C {lab_pin.sym} 1840 220 0 0 {name=l17 sig_type=std_logic lab=z3}
+C {ipin.sym} -200 90 0 0 {name=p1 lab=a0}
+C {ipin.sym} -200 130 0 0 {name=p2 lab=a1}
+C {ipin.sym} -200 170 0 0 {name=p3 lab=a2}
+C {ipin.sym} -200 210 0 0 {name=p4 lab=a3}
+C {ipin.sym} -200 250 0 0 {name=p5 lab=b0}
+C {ipin.sym} -200 290 0 0 {name=p6 lab=b1}
+C {ipin.sym} -200 330 0 0 {name=p7 lab=b2}
+C {ipin.sym} -200 370 0 0 {name=p8 lab=b3}
+C {ipin.sym} -200 410 0 0 {name=p9 lab=s}
+C {opin.sym} 3480 170 0 0 {name=p10 lab=y0}
+C {opin.sym} 3480 210 0 0 {name=p11 lab=y1}
+C {opin.sym} 3480 250 0 0 {name=p12 lab=y2}
+C {opin.sym} 3480 290 0 0 {name=p13 lab=y3}
+C {iopin.sym} -140 0 0 1 {name=p14 lab=VDD}
+C {iopin.sym} -140 500 0 1 {name=p15 lab=VSS}
+T {Generated by cells/draw.py from its device table. Edit the table and run cells/draw.py, not this file.} -200 -110 0 0 0.2 0.2 {}

@@ -4,7 +4,241 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPC1
+N -140 0 20 0 {lab=VDD}
+N 20 0 20 40 {lab=VDD}
+N 20 0 30 0 {lab=VDD}
+N 20 70 30 70 {lab=VDD}
+N 30 0 30 70 {lab=VDD}
+N 30 0 280 0 {lab=VDD}
+N 280 0 280 40 {lab=VDD}
+N 280 0 290 0 {lab=VDD}
+N 280 70 290 70 {lab=VDD}
+N 290 0 290 70 {lab=VDD}
+N 290 0 540 0 {lab=VDD}
+N 540 0 540 40 {lab=VDD}
+N 540 0 550 0 {lab=VDD}
+N 540 70 550 70 {lab=VDD}
+N 550 0 550 70 {lab=VDD}
+N 550 0 810 0 {lab=VDD}
+N 800 70 810 70 {lab=VDD}
+N 810 0 810 70 {lab=VDD}
+N 810 0 1060 0 {lab=VDD}
+N 1060 0 1060 40 {lab=VDD}
+N 1060 0 1070 0 {lab=VDD}
+N 1060 70 1070 70 {lab=VDD}
+N 1060 190 1070 190 {lab=VDD}
+N 1070 0 1070 70 {lab=VDD}
+N 1070 0 1320 0 {lab=VDD}
+N 1070 70 1070 190 {lab=VDD}
+N 1320 0 1320 40 {lab=VDD}
+N 1320 0 1330 0 {lab=VDD}
+N 1320 70 1330 70 {lab=VDD}
+N 1330 0 1330 70 {lab=VDD}
+N 1330 0 1580 0 {lab=VDD}
+N 1580 0 1580 40 {lab=VDD}
+N 1580 0 1590 0 {lab=VDD}
+N 1580 70 1590 70 {lab=VDD}
+N 1590 0 1590 70 {lab=VDD}
+N 1590 0 1850 0 {lab=VDD}
+N 1840 70 1850 70 {lab=VDD}
+N 1850 0 1850 70 {lab=VDD}
+N 1850 0 2100 0 {lab=VDD}
+N 2100 0 2100 40 {lab=VDD}
+N 2100 0 2110 0 {lab=VDD}
+N 2100 70 2110 70 {lab=VDD}
+N 2100 190 2110 190 {lab=VDD}
+N 2110 0 2110 70 {lab=VDD}
+N 2110 0 2360 0 {lab=VDD}
+N 2110 70 2110 190 {lab=VDD}
+N 2360 0 2360 40 {lab=VDD}
+N 2360 0 2370 0 {lab=VDD}
+N 2360 70 2370 70 {lab=VDD}
+N 2370 0 2370 70 {lab=VDD}
+N 2370 0 2620 0 {lab=VDD}
+N 2620 0 2620 40 {lab=VDD}
+N 2620 0 2630 0 {lab=VDD}
+N 2620 70 2630 70 {lab=VDD}
+N 2630 0 2630 70 {lab=VDD}
+N 2630 0 2680 0 {lab=VDD}
+N -140 620 20 620 {lab=VSS}
+N 20 550 30 550 {lab=VSS}
+N 20 580 20 620 {lab=VSS}
+N 20 620 30 620 {lab=VSS}
+N 30 550 30 620 {lab=VSS}
+N 30 620 280 620 {lab=VSS}
+N 280 430 290 430 {lab=VSS}
+N 280 550 290 550 {lab=VSS}
+N 280 580 280 620 {lab=VSS}
+N 280 620 290 620 {lab=VSS}
+N 290 430 290 550 {lab=VSS}
+N 290 550 290 620 {lab=VSS}
+N 290 620 810 620 {lab=VSS}
+N 800 550 810 550 {lab=VSS}
+N 810 550 810 620 {lab=VSS}
+N 810 620 1060 620 {lab=VSS}
+N 1060 310 1070 310 {lab=VSS}
+N 1060 430 1070 430 {lab=VSS}
+N 1060 550 1070 550 {lab=VSS}
+N 1060 580 1060 620 {lab=VSS}
+N 1060 620 1070 620 {lab=VSS}
+N 1070 310 1070 430 {lab=VSS}
+N 1070 430 1070 550 {lab=VSS}
+N 1070 550 1070 620 {lab=VSS}
+N 1070 620 1580 620 {lab=VSS}
+N 1580 550 1590 550 {lab=VSS}
+N 1580 580 1580 620 {lab=VSS}
+N 1580 620 1590 620 {lab=VSS}
+N 1590 550 1590 620 {lab=VSS}
+N 1590 620 1850 620 {lab=VSS}
+N 1840 550 1850 550 {lab=VSS}
+N 1850 550 1850 620 {lab=VSS}
+N 1850 620 2100 620 {lab=VSS}
+N 2100 430 2110 430 {lab=VSS}
+N 2100 550 2110 550 {lab=VSS}
+N 2100 580 2100 620 {lab=VSS}
+N 2100 620 2110 620 {lab=VSS}
+N 2110 430 2110 550 {lab=VSS}
+N 2110 550 2110 620 {lab=VSS}
+N 2110 620 2360 620 {lab=VSS}
+N 2360 550 2370 550 {lab=VSS}
+N 2360 580 2360 620 {lab=VSS}
+N 2360 620 2370 620 {lab=VSS}
+N 2370 550 2370 620 {lab=VSS}
+N 2370 620 2620 620 {lab=VSS}
+N 2620 550 2630 550 {lab=VSS}
+N 2620 580 2620 620 {lab=VSS}
+N 2620 620 2630 620 {lab=VSS}
+N 2630 550 2630 620 {lab=VSS}
+N 2630 620 2680 620 {lab=VSS}
+N -200 70 -200 270 {lab=ck}
+N -200 70 -30 70 {lab=ck}
+N -30 70 -30 550 {lab=ck}
+N -30 70 -20 70 {lab=ck}
+N -30 550 -20 550 {lab=ck}
+N 20 100 20 150 {lab=ckb}
+N 20 150 20 520 {lab=ckb}
+N 20 150 570 150 {lab=ckb}
+N 570 70 570 150 {lab=ckb}
+N 570 70 760 70 {lab=ckb}
+N 570 150 570 310 {lab=ckb}
+N 570 310 1010 310 {lab=ckb}
+N 1010 260 1010 310 {lab=ckb}
+N 1010 260 1340 260 {lab=ckb}
+N 1010 310 1020 310 {lab=ckb}
+N 1340 70 1340 190 {lab=ckb}
+N 1340 70 1540 70 {lab=ckb}
+N 1340 190 1340 260 {lab=ckb}
+N 1340 190 2060 190 {lab=ckb}
+N 1340 260 1340 550 {lab=ckb}
+N 1340 550 1530 550 {lab=ckb}
+N 1530 510 1530 550 {lab=ckb}
+N 1530 510 1600 510 {lab=ckb}
+N 1530 550 1540 550 {lab=ckb}
+N 1600 510 1600 550 {lab=ckb}
+N 1600 550 1800 550 {lab=ckb}
+N 750 190 750 550 {lab=ckd}
+N 750 190 1010 190 {lab=ckd}
+N 750 550 760 550 {lab=ckd}
+N 1010 190 1010 230 {lab=ckd}
+N 1010 190 1020 190 {lab=ckd}
+N 1010 230 1580 230 {lab=ckd}
+N 1580 100 1580 230 {lab=ckd}
+N 1580 100 1600 100 {lab=ckd}
+N 1580 230 1580 430 {lab=ckd}
+N 1580 430 1580 520 {lab=ckd}
+N 1580 430 2060 430 {lab=ckd}
+N 1600 70 1600 100 {lab=ckd}
+N 1600 70 1800 70 {lab=ckd}
+N -200 310 230 310 {lab=clrb}
+N 230 110 230 310 {lab=clrb}
+N 230 110 490 110 {lab=clrb}
+N 230 310 230 550 {lab=clrb}
+N 230 550 240 550 {lab=clrb}
+N 490 70 490 110 {lab=clrb}
+N 490 70 500 70 {lab=clrb}
+N 490 110 490 120 {lab=clrb}
+N 490 120 1000 120 {lab=clrb}
+N 1000 120 1000 550 {lab=clrb}
+N 1000 120 1080 120 {lab=clrb}
+N 1000 550 1020 550 {lab=clrb}
+N 1080 70 1080 120 {lab=clrb}
+N 1080 70 1280 70 {lab=clrb}
+N 220 70 220 130 {lab=m1}
+N 220 70 240 70 {lab=m1}
+N 220 130 220 430 {lab=m1}
+N 220 130 1840 130 {lab=m1}
+N 220 430 240 430 {lab=m1}
+N 1840 100 1840 130 {lab=m1}
+N 1840 130 1840 230 {lab=m1}
+N 1840 230 1840 520 {lab=m1}
+N 1840 230 2100 230 {lab=m1}
+N 2100 220 2100 230 {lab=m1}
+N 2100 230 2100 400 {lab=m1}
+N 280 100 280 140 {lab=m2}
+N 280 140 280 400 {lab=m2}
+N 280 140 540 140 {lab=m2}
+N 540 100 540 140 {lab=m2}
+N 540 100 560 100 {lab=m2}
+N 560 30 560 100 {lab=m2}
+N 560 30 740 30 {lab=m2}
+N 740 30 740 590 {lab=m2}
+N 740 30 800 30 {lab=m2}
+N 740 590 800 590 {lab=m2}
+N 800 -10 800 30 {lab=m2}
+N 800 -10 1870 -10 {lab=m2}
+N 800 30 800 40 {lab=m2}
+N 800 580 800 590 {lab=m2}
+N 1870 -10 1870 70 {lab=m2}
+N 1870 70 2050 70 {lab=m2}
+N 2050 70 2050 550 {lab=m2}
+N 2050 70 2060 70 {lab=m2}
+N 2050 550 2060 550 {lab=m2}
+N 2100 460 2100 520 {lab=nf}
+N 1060 340 1060 400 {lab=nk1}
+N 1060 460 1060 520 {lab=nk2}
+N 280 460 280 520 {lab=nm}
+N 2100 100 2100 160 {lab=pf}
+N 1060 100 1060 110 {lab=pk}
+N 1060 110 1060 160 {lab=pk}
+N 1060 110 1320 110 {lab=pk}
+N 1320 100 1320 110 {lab=pk}
+N 990 70 990 250 {lab=q}
+N 990 70 1020 70 {lab=q}
+N 990 250 990 430 {lab=q}
+N 990 250 2360 250 {lab=q}
+N 990 430 1020 430 {lab=q}
+N 2360 100 2360 250 {lab=q}
+N 2360 100 2380 100 {lab=q}
+N 2360 250 2360 270 {lab=q}
+N 2360 270 2360 520 {lab=q}
+N 2360 270 2960 270 {lab=q}
+N 2360 520 2380 520 {lab=q}
+N 2380 70 2380 100 {lab=q}
+N 2380 70 2580 70 {lab=q}
+N 2380 520 2380 550 {lab=q}
+N 2380 550 2580 550 {lab=q}
+N 1840 40 1860 40 {lab=qb}
+N 1840 580 1860 580 {lab=qb}
+N 1860 40 1860 510 {lab=qb}
+N 1860 510 1860 580 {lab=qb}
+N 1860 510 2620 510 {lab=qb}
+N 2620 100 2620 310 {lab=qb}
+N 2620 310 2620 510 {lab=qb}
+N 2620 310 2960 310 {lab=qb}
+N 2620 510 2620 520 {lab=qb}
+N 800 100 800 270 {lab=s1}
+N 800 270 800 520 {lab=s1}
+N 800 270 1060 270 {lab=s1}
+N 1060 220 1060 240 {lab=s1}
+N 1060 240 1060 270 {lab=s1}
+N 1060 240 2120 240 {lab=s1}
+N 1060 270 1060 280 {lab=s1}
+N 2120 70 2120 240 {lab=s1}
+N 2120 70 2310 70 {lab=s1}
+N 2310 70 2310 550 {lab=s1}
+N 2310 70 2320 70 {lab=s1}
+N 2310 550 2320 550 {lab=s1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 70 0 0 {name=MPC1
 l=0.13u
 w=0.3u
 ng=1
@@ -12,12 +246,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 30 0 0 {name=l17 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} -20 0 0 0 {name=l18 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 20 -30 0 0 {name=l19 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {local clock inverse, small clock load} -40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MNC1
+T {MPC1: local clock inverse,
+small clock load} 40 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=MNC1
 l=0.13u
 w=0.15u
 ng=1
@@ -25,12 +256,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 -30 0 0 {name=l21 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 300 0 0 0 {name=l22 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 340 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 340 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {local clock inverse, small clock load} 280 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MPC2
+T {MNC1: local clock inverse,
+small clock load} 40 554 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 70 0 0 {name=MPC2
 l=0.13u
 w=0.3u
 ng=1
@@ -38,12 +266,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 660 30 0 0 {name=l25 sig_type=std_logic lab=ckd}
-C {lab_pin.sym} 620 0 0 0 {name=l26 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 660 -30 0 0 {name=l27 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 660 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {restores the clock edge for the pass gates} 600 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MNC2
+T {MPC2: restores the clock
+edge for the pass gates} 1600 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 550 0 0 {name=MNC2
 l=0.13u
 w=0.15u
 ng=1
@@ -51,12 +276,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 -30 0 0 {name=l29 sig_type=std_logic lab=ckd}
-C {lab_pin.sym} 940 0 0 0 {name=l30 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 980 30 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {restores the clock edge for the pass gates} 920 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MNM
+T {MNC2: restores the clock
+edge for the pass gates} 1600 554 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 550 0 0 {name=MNM
 l=0.13u
 w=0.15u
 ng=1
@@ -64,12 +286,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 -30 0 0 {name=l33 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 1260 0 0 0 {name=l34 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 1300 30 0 0 {name=l35 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1300 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {master pass gate, open while ck is low, minimum} 1240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPM
+T {MNM: master pass gate,
+open while ck is low,
+minimum} 1860 554 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 70 0 0 {name=MPM
 l=0.13u
 w=0.15u
 ng=1
@@ -77,12 +297,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 30 0 0 {name=l37 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 1580 0 0 0 {name=l38 sig_type=std_logic lab=ckd}
-C {lab_pin.sym} 1620 -30 0 0 {name=l39 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1620 0 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {master pass gate, open while ck is low, minimum} 1560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MPA
+T {MPM: master pass gate,
+open while ck is low,
+minimum} 1860 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 70 0 0 {name=MPA
 l=0.13u
 w=0.3u
 ng=1
@@ -90,12 +308,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 290 0 0 {name=l41 sig_type=std_logic lab=m2}
-C {lab_pin.sym} -20 260 0 0 {name=l42 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 20 230 0 0 {name=l43 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 260 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {master inverse, drives the slave pass gate} -40 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=MPB
+T {MPA: master inverse,
+drives the slave pass gate} 300 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 70 0 0 {name=MPB
 l=0.13u
 w=0.3u
 ng=1
@@ -103,12 +318,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 290 0 0 {name=l45 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 300 260 0 0 {name=l46 sig_type=std_logic lab=clrb}
-C {lab_pin.sym} 340 230 0 0 {name=l47 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 340 260 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {clear holds the master high} 280 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=MNA
+T {MPB: clear holds the
+master high} 560 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 430 0 0 {name=MNA
 l=0.13u
 w=0.3u
 ng=1
@@ -116,12 +328,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 660 230 0 0 {name=l49 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 620 260 0 0 {name=l50 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 660 290 0 0 {name=l51 sig_type=std_logic lab=nm}
-C {lab_pin.sym} 660 260 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {stacked pull-down, twice minimum} 600 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=MNB
+T {MNA: stacked pull-down,
+twice minimum} 300 434 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 550 0 0 {name=MNB
 l=0.13u
 w=0.3u
 ng=1
@@ -129,12 +338,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 230 0 0 {name=l53 sig_type=std_logic lab=nm}
-C {lab_pin.sym} 940 260 0 0 {name=l54 sig_type=std_logic lab=clrb}
-C {lab_pin.sym} 980 290 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 260 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {stacked pull-down, twice minimum} 920 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 260 0 0 {name=MPF1
+T {MNB: stacked pull-down,
+twice minimum} 300 554 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 70 0 0 {name=MPF1
 l=0.13u
 w=0.15u
 ng=1
@@ -142,12 +348,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 290 0 0 {name=l57 sig_type=std_logic lab=pf}
-C {lab_pin.sym} 1260 260 0 0 {name=l58 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 1300 230 0 0 {name=l59 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1300 260 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {master keeper, minimum} 1240 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 260 0 0 {name=MPF2
+T {MPF1: master keeper,
+minimum} 2120 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 190 0 0 {name=MPF2
 l=0.13u
 w=0.15u
 ng=1
@@ -155,12 +358,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 290 0 0 {name=l61 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 1580 260 0 0 {name=l62 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 1620 230 0 0 {name=l63 sig_type=std_logic lab=pf}
-C {lab_pin.sym} 1620 260 0 0 {name=l64 sig_type=std_logic lab=VDD}
-T {keeper switch, on while ck is high} 1560 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MNF2
+T {MPF2: keeper switch, on
+while ck is high} 2120 194 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 430 0 0 {name=MNF2
 l=0.13u
 w=0.15u
 ng=1
@@ -168,12 +368,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 490 0 0 {name=l65 sig_type=std_logic lab=m1}
-C {lab_pin.sym} -20 520 0 0 {name=l66 sig_type=std_logic lab=ckd}
-C {lab_pin.sym} 20 550 0 0 {name=l67 sig_type=std_logic lab=nf}
-C {lab_pin.sym} 20 520 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {keeper switch, on while ck is high} -40 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 520 0 0 {name=MNF1
+T {MNF2: keeper switch, on
+while ck is high} 2120 434 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 550 0 0 {name=MNF1
 l=0.13u
 w=0.15u
 ng=1
@@ -181,12 +378,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 490 0 0 {name=l69 sig_type=std_logic lab=nf}
-C {lab_pin.sym} 300 520 0 0 {name=l70 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 340 550 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 340 520 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {master keeper, minimum} 280 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 520 0 0 {name=MNS
+T {MNF1: master keeper,
+minimum} 2120 554 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 550 0 0 {name=MNS
 l=0.13u
 w=0.15u
 ng=1
@@ -194,12 +388,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 660 490 0 0 {name=l73 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 620 520 0 0 {name=l74 sig_type=std_logic lab=ckd}
-C {lab_pin.sym} 660 550 0 0 {name=l75 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 660 520 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {slave pass gate, open while ck is high, minimum} 600 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=MPS
+T {MNS: slave pass gate, open
+while ck is high, minimum} 820 554 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 70 0 0 {name=MPS
 l=0.13u
 w=0.15u
 ng=1
@@ -207,12 +398,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 550 0 0 {name=l77 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 940 520 0 0 {name=l78 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 980 490 0 0 {name=l79 sig_type=std_logic lab=m2}
-C {lab_pin.sym} 980 520 0 0 {name=l80 sig_type=std_logic lab=VDD}
-T {slave pass gate, open while ck is high, minimum} 920 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 520 0 0 {name=MPQ
+T {MPS: slave pass gate, open
+while ck is high, minimum} 820 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 70 0 0 {name=MPQ
 l=0.13u
 w=0.3u
 ng=1
@@ -220,12 +408,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 550 0 0 {name=l81 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1260 520 0 0 {name=l82 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1300 490 0 0 {name=l83 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1300 520 0 0 {name=l84 sig_type=std_logic lab=VDD}
-T {drives the next clock or a latch} 1240 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=MNQ
+T {MPQ: drives the next clock
+or a latch} 2380 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 550 0 0 {name=MNQ
 l=0.13u
 w=0.15u
 ng=1
@@ -233,12 +418,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 490 0 0 {name=l85 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1580 520 0 0 {name=l86 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1620 550 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 520 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {drives the next clock or a latch} 1560 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MPK1
+T {MNQ: drives the next clock
+or a latch} 2380 554 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 70 0 0 {name=MPK1
 l=0.13u
 w=0.15u
 ng=1
@@ -246,12 +428,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 810 0 0 {name=l89 sig_type=std_logic lab=pk}
-C {lab_pin.sym} -20 780 0 0 {name=l90 sig_type=std_logic lab=q}
-C {lab_pin.sym} 20 750 0 0 {name=l91 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 780 0 0 {name=l92 sig_type=std_logic lab=VDD}
-T {slave keeper, minimum} -40 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 780 0 0 {name=MPK2
+T {MPK1: slave keeper,
+minimum} 1080 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 70 0 0 {name=MPK2
 l=0.13u
 w=0.15u
 ng=1
@@ -259,12 +438,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 810 0 0 {name=l93 sig_type=std_logic lab=pk}
-C {lab_pin.sym} 300 780 0 0 {name=l94 sig_type=std_logic lab=clrb}
-C {lab_pin.sym} 340 750 0 0 {name=l95 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 340 780 0 0 {name=l96 sig_type=std_logic lab=VDD}
-T {clear pulls the slave high while ck is low} 280 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 780 0 0 {name=MPK3
+T {MPK2: clear pulls the
+slave high while ck is low} 1340 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 190 0 0 {name=MPK3
 l=0.13u
 w=0.15u
 ng=1
@@ -272,12 +448,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 660 810 0 0 {name=l97 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 620 780 0 0 {name=l98 sig_type=std_logic lab=ckd}
-C {lab_pin.sym} 660 750 0 0 {name=l99 sig_type=std_logic lab=pk}
-C {lab_pin.sym} 660 780 0 0 {name=l100 sig_type=std_logic lab=VDD}
-T {keeper switch, on while ck is low} 600 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 780 0 0 {name=MNK3
+T {MPK3: keeper switch, on
+while ck is low} 1080 194 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 310 0 0 {name=MNK3
 l=0.13u
 w=0.15u
 ng=1
@@ -285,12 +458,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 750 0 0 {name=l101 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 940 780 0 0 {name=l102 sig_type=std_logic lab=ckb}
-C {lab_pin.sym} 980 810 0 0 {name=l103 sig_type=std_logic lab=nk1}
-C {lab_pin.sym} 980 780 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {keeper switch, on while ck is low} 920 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 780 0 0 {name=MNK1
+T {MNK3: keeper switch, on
+while ck is low} 1080 314 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 430 0 0 {name=MNK1
 l=0.13u
 w=0.15u
 ng=1
@@ -298,12 +468,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 750 0 0 {name=l105 sig_type=std_logic lab=nk1}
-C {lab_pin.sym} 1260 780 0 0 {name=l106 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1300 810 0 0 {name=l107 sig_type=std_logic lab=nk2}
-C {lab_pin.sym} 1300 780 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {slave keeper, minimum} 1240 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 780 0 0 {name=MNK2
+T {MNK1: slave keeper,
+minimum} 1080 434 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 550 0 0 {name=MNK2
 l=0.13u
 w=0.15u
 ng=1
@@ -311,12 +478,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 750 0 0 {name=l109 sig_type=std_logic lab=nk2}
-C {lab_pin.sym} 1580 780 0 0 {name=l110 sig_type=std_logic lab=clrb}
-C {lab_pin.sym} 1620 810 0 0 {name=l111 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 780 0 0 {name=l112 sig_type=std_logic lab=VSS}
-T {clear opens the keeper pull-down} 1560 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MPQB
+T {MNK2: clear opens the
+keeper pull-down} 1080 554 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 70 0 0 {name=MPQB
 l=0.13u
 w=0.3u
 ng=1
@@ -324,12 +488,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1070 0 0 {name=l113 sig_type=std_logic lab=qb}
-C {lab_pin.sym} -20 1040 0 0 {name=l114 sig_type=std_logic lab=q}
-C {lab_pin.sym} 20 1010 0 0 {name=l115 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1040 0 0 {name=l116 sig_type=std_logic lab=VDD}
-T {drives the master and a latch or the next clock} -40 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1040 0 0 {name=MNQB
+T {MPQB: drives the master
+and a latch or the next
+clock} 2640 74 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 550 0 0 {name=MNQB
 l=0.13u
 w=0.15u
 ng=1
@@ -337,14 +499,24 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 340 1010 0 0 {name=l117 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 300 1040 0 0 {name=l118 sig_type=std_logic lab=q}
-C {lab_pin.sym} 340 1070 0 0 {name=l119 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 340 1040 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {drives the master and a latch or the next clock} 280 1090 0 0 0.2 0.2 {}
-C {ipin.sym} -300 0 0 0 {name=p1 lab=ck}
-C {ipin.sym} -300 40 0 0 {name=p2 lab=clrb}
-C {opin.sym} -300 80 0 0 {name=p3 lab=q}
-C {opin.sym} -300 120 0 0 {name=p4 lab=qb}
-C {iopin.sym} -300 160 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -300 200 0 0 {name=p6 lab=VSS}
+T {MNQB: drives the master
+and a latch or the next
+clock} 2640 554 0 0 0.16 0.16 {}
+C {lab_pin.sym} 20 100 0 0 {name=l1 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 750 190 0 0 {name=l2 sig_type=std_logic lab=ckd}
+C {lab_pin.sym} 220 70 0 0 {name=l3 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 280 100 0 0 {name=l4 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 2100 460 0 0 {name=l5 sig_type=std_logic lab=nf}
+C {lab_pin.sym} 1060 340 0 0 {name=l6 sig_type=std_logic lab=nk1}
+C {lab_pin.sym} 1060 460 0 0 {name=l7 sig_type=std_logic lab=nk2}
+C {lab_pin.sym} 280 460 0 0 {name=l8 sig_type=std_logic lab=nm}
+C {lab_pin.sym} 2100 100 0 0 {name=l9 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 1060 100 0 0 {name=l10 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 800 100 0 0 {name=l11 sig_type=std_logic lab=s1}
+C {ipin.sym} -200 270 0 0 {name=p1 lab=ck}
+C {ipin.sym} -200 310 0 0 {name=p2 lab=clrb}
+C {opin.sym} 2960 270 0 0 {name=p3 lab=q}
+C {opin.sym} 2960 310 0 0 {name=p4 lab=qb}
+C {iopin.sym} -140 0 0 1 {name=p5 lab=VDD}
+C {iopin.sym} -140 620 0 1 {name=p6 lab=VSS}
+T {Generated by cells/draw.py from its device table. Edit the table and run cells/draw.py, not this file.} -200 -90 0 0 0.2 0.2 {}

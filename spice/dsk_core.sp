@@ -1,3 +1,5 @@
+.include dsk_pd.sp
+
 * DLL CORE ON ITS OWN SUPPLY
 * The supply port is VCORE, not VDD. On an instance line of about 100 nodes ngspice turns a node named
 * like a parameter (vdd) into {vdd} and leaves it floating, which unpowered the whole delay path.

@@ -74,3 +74,11 @@ xpin29 leaf VDD VSS dsk_ckpin
 xpin30 leaf VDD VSS dsk_ckpin
 xpin31 leaf VDD VSS dsk_ckpin
 .ends
+
+* RECEIVE TREE
+* The replica leaf also carries fbbuf, about 30 fF, which put the receive leaf about 5 ps early of CKIN
+* in lock. A copy of fbbuf, its output left open, gives the receive leaf the same load.
+.subckt dsk_rxtree in leaf VDD VSS
+xtree in leaf VDD VSS dsk_tree
+xfbcopy leaf fbcopy VDD VSS dsk_refbuf
+.ends

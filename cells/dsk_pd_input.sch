@@ -1,0 +1,44 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -140 0 0 0 {name=p1 lab=a}
+C {opin.sym} 140 0 0 0 {name=p2 lab=y}
+C {iopin.sym} -140 -160 0 0 {name=p3 lab=VDD}
+C {iopin.sym} -140 160 0 0 {name=p4 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=MP1
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=MN1
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -140 0 -60 0 {lab=a}
+N -60 -80 -60 0 {lab=a}
+N -60 0 -60 80 {lab=a}
+N -60 -80 -20 -80 {lab=a}
+N -60 80 -20 80 {lab=a}
+N 20 -50 20 0 {lab=y}
+N 20 0 20 50 {lab=y}
+N 20 0 140 0 {lab=y}
+N 20 -110 60 -110 {lab=VDD}
+N 20 -80 60 -80 {lab=VDD}
+N 60 -80 60 -110 {lab=VDD}
+N 20 110 60 110 {lab=VSS}
+N 20 80 60 80 {lab=VSS}
+N 60 80 60 110 {lab=VSS}
+C {lab_pin.sym} 60 -110 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 60 110 0 1 {name=l2 sig_type=std_logic lab=VSS}
+T {pmos only resets the paths on a falling input; minimum-like, so ref and fb see 2 um of gate and refbuf edges stay fast} 80 -160 0 0 0.2 0.2 {}
+T {nmos 3x the pmos: the falling y edge carries the timing} 80 120 0 0 0.2 0.2 {}

@@ -8,7 +8,12 @@ These notes cover dsk_refbuf, dsk_tree, dsk_pd, dsk_retime and dsk_div4. Every f
 |---|---|---|---|
 | dsk_refbuf | leaf | in out VDD VSS | 4 |
 | dsk_tree | SPICE | in leaf VDD VSS | 80 (16 in buffers, 64 in clock pins) |
-| dsk_pd | leaf | ref fb early late VDD VSS | 96 |
+| dsk_rxtree | SPICE | in leaf VDD VSS | 84 (dsk_tree and a copy of fbbuf on the leaf) |
+| dsk_pd | SPICE | ref fb early late VDD VSS | 92 |
+| dsk_pd_input | leaf | a y VDD VSS | 2 |
+| dsk_pd_path | leaf | a y off VDD VSS | 3 |
+| dsk_pd_arbiter | leaf | a b qa qb VDD VSS | 12 |
+| dsk_pd_flop | leaf | d ck ckb q VDD VSS | 18 |
 | dsk_retime | leaf | clk early_in late_in early late VDD VSS | 40 |
 | dsk_div4 | SPICE | in out VDD VSS | 24 |
 | dsk_tspc | leaf | clk d q qb VDD VSS | 11 |
@@ -18,7 +23,9 @@ These notes cover dsk_refbuf, dsk_tree, dsk_pd, dsk_retime and dsk_div4. Every f
 
 ## Reference buffer
 
-refbuf is an inverter pair. The first stage has a 20 um nmos against a 3 um pmos, so its trip point sits low and a slow rising edge switches it close to its own 50% point. The second stage is skewed the other way (0.8 um nmos, 2.5 um pmos) so the slow falling edge of the middle node is caught early. Only rising edges were matched, because the detector compares rising edges. Falling delays differ by about 40 ps between a 30 ps and a 120 ps input, which the detector never sees.
+refbuf is an inverter pair. The first stage has a 20 um nmos in ten fingers against a 3 um pmos, so its trip point sits low and a slow rising edge switches it close to its own 50% point. The second stage is small (0.5 um nmos, 1.5 um pmos), which keeps the middle node light and puts its trip point high, so the slow falling edge of the middle node is caught early. Only rising edges were matched, because the detector compares rising edges. Falling delays differ by about 45 ps between a 38 ps and a 127 ps input, which the detector never sees.
+
+The delay difference for a slow input comes from the first stage, which follows a slow ramp while its nmos is only partly on. Scaling that stage up at the same ratio does not help, because its own drain capacitance grows with it, and a narrower pmos (a lower trip point) stops the divider at 1.5 GHz at ss. The attempts are listed under the failures below.
 
 fbbuf is a second instance. Its load is made equal to refbuf's as follows:
 
@@ -38,18 +45,59 @@ Each tree buffer is an inverter pair, so the leaf is in phase with the input aft
 | dsk_tbuf8 | 3 / 7.5 | 6 / 15 | 100 um trunk |
 | dsk_tbuf16 | 4 / 10 | 8 / 20 | 50 um trunk, 32 clock pins |
 
+The replica tree and the receive tree are the same dsk_tree, but the replica leaf also drives fbbuf, about 30 fF. We therefore place the receive tree as dsk_rxtree, which adds a dsk_refbuf on the leaf with its output left open. Its input equals fbbuf's, Miller charge included, so both leaves carry the same load. The dummy belongs to the receive tree and not to dsk_tree, since the replica would otherwise carry it as well. With the dummy the tree bench puts the receive leaf 0.004 ps from the replica leaf at tt, against 4.2 ps early without it, and the receive tree's power at tt rises from 0.54 to 0.60 mW.
+
 Wide devices are split into fingers of about 2 um. A single 25 um finger made the leaf edge 20 ps slower, because the model includes the gate resistance of the finger.
 
 ## Phase detector
 
-Each input (ref, fb) drives one inverter, whose output feeds two matched path inverters. Every path inverter carries a unit load, a 0.5 um nmos switch into the gate of a 0.8 um by 0.5 um nmos. The switch is on in exactly one path of each pair, which delays that path by one unit. Two NAND arbiters compare the paths:
+dsk_pd is a SPICE block (spice/dsk_pd.sp) over four leaves of its own and dsk_clock_inv. Each input (ref, fb) drives one dsk_pd_input inverter, whose output feeds two matched path inverters (dsk_pd_path). Every path inverter carries a unit load, an nMOS gate of 1.6 um by 0.5 um on its output whose source and drain are tied together to the path's off pin. With off at VSS the channel forms as the node rises and the gate loads it. With off at VDD no channel can form and only the overlap and depletion capacitance remain. This is the same kind of load as in the fine section, so the unit tracks a fine step over the corners. Two NAND arbiters (dsk_pd_arbiter) compare the paths:
 
 - The early arbiter sees ref unloaded against fb loaded. early is asserted when fb wins, so fb leads ref by more than one unit.
 - The late arbiter sees ref loaded against fb unloaded. late is asserted when ref wins, so fb lags ref by more than one unit.
 
-The window is then two units wide and centred on zero by symmetry, with no flop setup time in it. Both arbiter outputs carry an equal inverter load, because a flop on one output alone biased each arbiter by about 10 ps (see the failures below). Two static flops capture the arbiters on a clock taken from the ref path through five more inverters, about 200 ps after ref at tt. So early and late change about 250 ps after each ref rising edge and then hold for one period. They can't both be asserted, because each needs the opposite edge order by more than one unit.
+The window is then two units wide and centred on zero by symmetry, with no flop setup time in it. Both arbiter outputs carry an equal inverter load, because a flop on one output alone biased each arbiter by about 10 ps (see the failures below). Two static flops (dsk_pd_flop) capture the arbiters on a clock taken from the ref path through five more inverters, about 200 ps after ref at tt. So early and late change about 250 ps after each ref rising edge and then hold for one period. They can't both be asserted, because each needs the opposite edge order by more than one unit.
 
-The unit load acts on rising edges of the path node. It tracks a fine step only if the fine section's load is the same kind of switched MOS gate on a node of similar drive.
+| Leaf | Devices | Contents |
+|---|---|---|
+| dsk_pd_input | 2 | input inverter |
+| dsk_pd_path | 3 | path inverter and its unit load |
+| dsk_pd_arbiter | 12 | NAND pair and two equal output inverters |
+| dsk_pd_flop | 18 | transmission-gate master-slave flop |
+
+The block has 92 devices: two inputs, four paths, two arbiters, nine dsk_clock_inv (five delay stages, the two clock inverters and a dummy on nf that matches the first delay stage on nr) and two flops.
+
+### Sizes
+
+Only rising edges of ref and fb carry the timing. On that edge the input nMOS pulls nr and nf down, the path pMOS pulls the path nodes up and the arbiter nMOS pull one side down, so those devices are widened. The input pMOS and the path nMOS only reset the nodes on the falling edge, which has half a period to finish.
+
+| Devices | First cut (um) | Now (um) | Reason |
+|---|---|---|---|
+| input nMOS | 1 | 1.5 | carries the falling nr, nf edge, three times the pMOS; its drive spread moved the centre by 1.1 ps rms in the first cut |
+| input pMOS | 2.5 | 0.5 | resets only, and leaves 2 um of gate on ref and fb against 3.5 um |
+| path pMOS | 1.25 | 2.5 | carries the rising path edge into the arbiter |
+| path nMOS | 0.5 | 0.5 | resets only |
+| unit load | 0.5 switch into a 0.8 x 0.5 gate | 1.6 x 0.5 gate, source and drain on off | sets the window (about 25 ps at tt), and removes the switch whose spread moved one sample's early edge by 2.5 to 3.5 ps at any width |
+| arbiter NAND devices | 1 | 2 | their share of each edge's spread fell from 1.3 to 0.8 ps rms |
+| output inverters, delay chain, flops | | unchanged | outside the timing of the decision |
+
+All lengths are 0.13 um except the unit load (0.5 um). The kit's mismatch model spreads every device by a Pelgrom term (3.9 mV um for nMOS and 2.2 mV um for pMOS threshold) and by 2 nm of length and 4 nm of width that do not shrink with area. The unit load is long so that the length spread stays small on the device that sets the window.
+
+refbuf and fbbuf now set most of the centre spread (see Mismatch). Their delay difference grows with their load, so the detector input was made lighter rather than wider: 2 um of gate on ref and fb against 3.5 um in the first cut.
+
+### Detector bench
+
+benches/pd.sp drives refbuf and fbbuf from two kit sg13g2_buf_8 with the loads they have in the core (the divider's input inverter, two TDC clock pins each, the dummy inverter on fb). The retime flops are left out, since they only load early and late. It then finds both window edges by bisection in a single transient at 600 MHz:
+
+- Every cycle tries one fb offset. The control block reads early and late 0.85 periods after the ref edge, moves the fb source's delay while both clocks are low, and resumes.
+- Even cycles halve the bracket of the early edge and odd cycles that of the late edge, starting from plus and minus 36 ps. Each reading narrows both brackets where it can.
+- After 17 cycles each edge is known within 0.14 ps. Both edges must lie inside the starting brackets, or the bench prints no window and no centre (edges_found = 0).
+- Offsets are referred to the buffer inputs (ckin and leaf). The bench drivers are not part of the IP, and their own mismatch (0.9 ps rms) would otherwise count as detector offset.
+- both_high is the largest product of the early and late levels at the reading times, over the supply squared.
+
+A dsk_fine in the same deck, clocked through a kit sg13g2_buf_2 and loaded by dsk_outbuf, with the tag low, runs a thermometer code from 0 to 16, one bit more each cycle while ckd is high. The bench prints the largest rising step (fine_step_max_ps) and the window over it (window_steps). Under mismatch both come from the same sample.
+
+Time steps are set by trtol=1 under a 10 ps ceiling. On the first-cut detector and fine section, against a 2.5 ps ceiling, the window edges moved by at most 0.15 ps and the largest fine step by 0.01 ps, while a plain 10 ps ceiling moved the early edge by 0.8 ps. On attempt 3 a 5 ps ceiling gave a window 0.3 ps wider.
 
 ## Divider and retiming
 
@@ -61,23 +109,76 @@ dsk_retime contains two static master-slave flops that share one pair of clock i
 
 | Bench and figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| tree insertion_ps | 340 | 475 | 252 | 300 to 400 at tt |
-| tree leaf_edge_ps / ckin_edge_ps | 49 / 54 | 65 / 75 | 36 / 38 | |
-| tree edge_diff_ps (worse of rise and fall) | 4.8 | 9.5 | 6.0 | tree_edge, at most 20 |
-| tree tree_power_mw at 600 MHz | 0.54 | 0.48 | 0.62 | |
-| refbuf mismatch_ps | 9.4 | 11.1 | 1.1 | refbuf_match, at most 8 |
-| refbuf sharp / slow input edge, ps | 38 / 127 | 50 / 132 | 29 / 124 | |
-| refbuf power_mw (refbuf, fbbuf, PD, retime, div4) | 0.22 | | | |
-| pd window_ps | 20 | 28 | 15 | pd_window, 9 to 34 |
-| pd center_offset_ps | 1.5 | 1.5 | 1 | pd_center, at most 3 |
+| tree insertion_ps (receive tree, dummy included) | 345 | 482 | 255 | 300 to 400 at tt |
+| tree leaf_edge_ps / ckin_edge_ps | 59 / 78 | 79 / 107 | 44 / 56 | |
+| tree edge_diff_ps (worse of rise and fall) | 18.8 | 27.5 | 11.6 | tree_edge, at most 20 |
+| tree tree_power_mw at 600 MHz | 0.60 | 0.53 | 0.68 | |
+| refbuf mismatch_ps | 7.9 | 10.0 | 2.1 | refbuf_match, at most 8 |
+| refbuf sharp / slow input edge, ps | 38 / 126 | 50 / 132 | 29 / 123 | |
+| refbuf power_mw (refbuf, fbbuf, PD, retime, div4) | 0.26 | 0.24 | 0.31 | |
+| pd window_ps | 24.8 | 32.9 | 18.8 | pd_window, 9 to 34 |
+| pd center_offset_ps | 0.07 | 0.07 | 0.07 | pd_center, at most 3 |
+| pd both_high | 2e-6 | 2e-5 | 3e-5 | pd_exclusive, at most 0.25 |
+| pd fine_step_max_ps (largest rising step of dsk_fine) | 9.9 | 13.4 | 7.8 | |
+| pd window_steps | 2.49 | 2.46 | 2.41 | pd_window_steps, at least 1.5 |
+| pd CPU seconds a run | 48 | 48 | 48 | |
 | div4 div_ok at 1.5 GHz | 1 | 1 | 1 | div4_works, at least 1 |
 | div4 duty_pct at 1.5 GHz | 53.1 | 54.4 | 52.3 | |
 
-The detector figures have a resolution of 1 ps, the step by which fb walks through ref. The window narrows less than the fine step does at ff (15 ps against two steps of 6 ps) because the arbiters add a few picoseconds that do not scale.
+The detector figures above come from `signoff sim signoff/deskew.toml pd --corner tt,ss,ff --samples 0 -j 1 --out build/signoff-pd` on the schematic, with refbuf's second stage at 1.5 um pMOS and 0.5 um nMOS. Each edge is found within 0.14 ps. The fine figures are those of the fine section in the tree at the time of the run. The window at ss is 1.1 ps inside its limit and grows as the ref and fb edges slow down. The window narrows less than the fine step does at ff (19 ps against two steps of 7.8 ps) because the arbiters add a few picoseconds that do not scale.
 
-Under mismatch (`--samples 20` at tt, seven samples finished when these notes were written) the window stayed between 20 and 23 ps, but the centre moved by up to 6.5 ps, above the 4.5 ps of row pd_center_mismatch. A partial run of 13 samples at ss gave windows of 19 to 32 ps and centres up to 8 ps. The input, path and arbiter devices are near minimum size and set this offset. Widening them is the next step.
+The tree and refbuf figures above come from `signoff sim signoff/deskew.toml tree --corner C -j 1` and the same for refbuf, on the schematic, with the stage, refbuf and tree of these notes. The tree bench now carries refbuf and its loads on the CKIN pin, as the core does, and takes 45, 36 and 41 CPU seconds at tt, ss and ff. The earlier bench left refbuf's 30 fF off the pin, so its CKIN edge was 54 ps at tt against 78 ps now, and tree_edge is now missed at ss (27.5 ps). Either the CKIN driver of the benches must meet the plan's 40 to 80 ps with the pin's real load, or the leaf edge must be slowed to match.
 
-refbuf_match is not met at tt and ss. The sharp input edge can't be made faster than about 38 ps at tt with a kit sg13g2_buf_8 into the 30 fF refbuf input, so the bench spans 38 to 127 ps rather than 30 to 120 ps. In the loop, ref and fb see edges within 10 ps of each other (tree_edge), so the buffer pair adds about 1 ps there.
+refbuf_match is met at tt and ff and missed at ss (10.0 ps). The sharp input edge can't be made faster than about 38 ps at tt with a kit sg13g2_buf_8 into the 30 fF refbuf input, so the bench spans 38 to 127 ps rather than 30 to 120 ps.
+
+### Mismatch
+
+`signoff sim signoff/deskew.toml pd --corner tt -j 1 --out build/signoff-pd-mm` runs the nominal deck and 20 mismatch samples at tt (schematic):
+
+| Figure over 20 samples | Worst | Range | Row |
+|---|---|---|---|
+| center_offset_ps | 3.75 | 0.21 to 3.75 | pd_center_mismatch, at most 4.5 |
+| window_ps | 18.4 | 18.4 to 29.5 | pd_window_mismatch, at least 13.5 |
+| fine_step_max_ps | 10.75 | 9.62 to 10.75 | |
+| window_steps | 1.78 | 1.78 to 2.87 | pd_window_steps_mismatch, at least 1.5 |
+
+All three rows are met. The worst centre and the narrowest window both come from sample 19. The run took 1027 CPU seconds for its 21 decks, and the fine section in the tree at that time gave a largest step of 9.93 ps in the nominal deck.
+
+The sizes were chosen on hand-run decks of the same bench without the fine section, with the kit's mismatch models at tt, seeds 1 to 10 and the first refbuf (2.5 um pMOS and 0.8 um nMOS in its second stage). Their draws differ from those of signoff. Centres are taken at the buffer inputs, except for the first cut, whose deck measured them at the sources and so includes the bench drivers' 0.9 ps rms.
+
+| Attempt | Change | Samples | Worst centre (ps) | Centre sd (ps) | Narrowest window (ps) | Window sd (ps) | Nominal window (ps) |
+|---|---|---|---|---|---|---|---|
+| first cut | | 8 | 2.9 | 1.8 | 16.2 | 2.3 | 21.5 |
+| 1 | input nMOS 2.5 and pMOS 1, path pMOS 2.5, switch 1 and load gate 1.6 x 0.5, arbiter 2 | 8 | 3.3 | 1.4 | 13.4 | 1.7 | 17.3 |
+| 2 | as 1, switch 1.2 and load gate 2.4 x 0.5 | 10 | 3.1 | 1.5 | 18.1 | 1.8 | 22.1 |
+| 3 | as 1, gate load 1.3 x 0.5 with driven source and drain, no switch | 10 | 2.9 | 1.5 | 17.6 | 1.8 | 20.7 |
+| 3b | as 3, input nMOS 2 and pMOS 0.8, arbiter 3 | 7 | 3.0 | 1.6 | 18.4 | 1.3 | 20.1 |
+
+In the decks of attempt 3 the spread of each edge came from refbuf and fbbuf (0.9 ps rms between them), the input inverters (0.5 ps), each path pair (0.7 ps) and each arbiter (0.8 ps).
+
+Attempt 3 then went through signoff's 20 samples three times, each run after one change:
+
+| signoff run | Change | Worst centre (ps) | Narrowest window (ps) | Narrowest window over fine step |
+|---|---|---|---|---|
+| A | attempt 3 as it stood | 3.6 | 14.3 | 1.34 |
+| B | unit load 1.6 um; refbuf's second stage changed to 1.5 and 0.5 um meanwhile | 4.69 | 17.9 | 1.67 |
+| C | detector input 1.5 um nMOS and 0.5 um pMOS | 3.75 | 18.4 | 1.78 |
+
+Run A missed pd_window_steps_mismatch and run B missed pd_center_mismatch. The causes and fixes are in the failures below. Run C is the block as it stands.
+
+## Static offset by source
+
+The tree bench instantiates both trees, refbuf on the CKIN pin and fbbuf on the replica leaf, each with its loads as in the core. Once fb meets ref, the receive leaf sits late of the CKIN pin by the difference of the two insertion delays plus the difference of the two buffer delays. The detector's own offset comes on top. A positive figure is late.
+
+| Source | tt | ss | ff | Figure |
+|---|---|---|---|---|
+| receive tree against replica, without the dummy | -4.2 | | | tree_offset_ps, hand run of the tt deck with dsk_tree |
+| receive tree against replica, with the dummy | 0.004 | 0.005 | 0.004 | tree_offset_ps |
+| refbuf against fbbuf on the CKIN and leaf edges | 2.3 | 3.4 | 1.0 | buffer_offset_ps |
+| sum before the detector | 2.3 | 3.4 | 1.0 | static_offset_ps |
+| detector centre, its own bench | 0.07 | 0.07 | 0.07 | pd center_offset_ps (magnitude) |
+
+The dummy removes the tree term. The buffer term comes from the CKIN edge being 19 to 28 ps slower than the leaf edge, and it shrinks with tree_edge. These two benches and the detector's do not explain all of the window offset of about 10 ps early that the loop showed at tt, so part of it must come from conditions of the loop that no block bench has (edge shapes at lock, supply, the detector's sampling clock). The loop bench at tt with dsk_rxtree would tell.
 
 ## Failures met and their fixes
 
@@ -88,5 +189,23 @@ refbuf_match is not met at tt and ss. The sharp input edge can't be made faster 
 - **Arbiter bias from its own load (pd, tt).** With a flop on one arbiter output only, the loaded side lost ties by about 10 ps and the window grew to 35 ps. An equal inverter on every arbiter output brought it to 20 ps.
 - **Late capture (pd, tt).** With three delay stages the flop sampled the late arbiter before its output had settled, and late never rose up to +60 ps. Five stages fixed it.
 - **Divider at 1.5 GHz (div4, ss).** With a 1.5 um pmos in refbuf's first stage, the falling delay was 250 ps at ss. The ref low pulse never went below 0.2 V, and the divider did not count. A 3 um pmos and a 0.8 um second-stage nmos fixed the divider but moved refbuf_match from 7.7 to 9.4 ps at tt.
-- **Centre offset under mismatch (pd, tt, 20 samples).** One sample in seven put the window centre 6.5 ps off zero, against 4.5 ps allowed. Not fixed yet.
-- **Bench measures run twice (tree, tt).** A `.control` block with `run` made ngspice run the transient twice, and the second pass reported every parameter measure as failed. The benches have no `.control` block now.
+- **Bench measures run twice (tree, tt).** A `.control` block with `run` made ngspice run the transient twice, and the second pass reported every parameter measure as failed. The benches have no `.control` block now, except the pd bench, whose control block runs the only transient and has no `.tran` card beside it.
+- **Centre offset under mismatch (pd, tt, 20 samples).** One sample in seven put the window centre 6.5 ps off zero, against 4.5 ps allowed. The input, path and arbiter devices were near minimum size. They were resized as described in Sizes, and the unit load became a gate with driven source and drain (attempts and runs in Mismatch).
+- **Labels of the redrawn leaves (pd, netlist).** In the first netlists of dsk_pd_arbiter and dsk_pd_flop the cross-coupled gates and the feedback devices carried labels (oa, ob, m1, m2, s1) that no driven node carried, so xschem made them separate nets. Labels on the driven nodes fixed it, and the flattened block then compared equal to the flat cell.
+- **Bench CPU time (pd, tt).** The walk of fb through ref by 1 ps a cycle took 75 s for 56 cycles at a 5 ps step ceiling. Ceilings of 10 and 40 ps cut the time but moved the window from 21 to 20 and 18 ps. The bench now finds the edges by bisection and holds the steps by trtol=1 (see Detector bench).
+- **Comparison in the control block (pd, tt).** The first bisection used `let early_now = v(early)[n-1] > supply/2`. ngspice made no vector from it, every trial read as asserted, and the window came out as the whole 72 ps bracket. The levels are now compared in if blocks.
+- **Overlap over the whole transient (pd, tt).** both_high read 0.32, because early fell and late rose in the same cycle after a jump of the offset, and the measure caught the crossing. It is now taken at the reading times only.
+- **Switched unit load under mismatch (pd, tt, attempts 1 and 2).** One sample moved the early edge by 2.5 to 3.5 ps through the fb path of the early arbiter, with the switch at 0.5, 1 and 1.2 um and its load gate widened with it. A spread that does not shrink with width points at the switch's length. The gate load with driven source and drain (attempt 3) left 0.6 ps in that sample.
+- **dsk_fine moved into spice/ (pd, all corners).** The bench stopped with "unknown subckt dsk_fine" once the fine section became a SPICE block. benches/pd.sp now includes spice/dsk_fine.sp.
+- **Narrowest window against the fine step (pd, tt, 20 samples, signoff run A).** With a 1.3 um unit load, sample 19 put the early edge 5 ps late and closed the window to 14.3 ps, 1.34 times its largest fine step of 10.7 ps, under the 1.5 of row pd_window_steps_mismatch. Its fb path into the early arbiter came 2.8 ps early against the ref path, and the arbiter added the rest. A longer path nMOS (0.3 um) left that sample unchanged, so it was not the cause. The unit load went to 1.6 um, which widens every window by a fifth. A rerun of that sample's deck then gave 18.0 ps.
+- **Centre under mismatch after the refbuf change (pd, tt, 20 samples, signoff run B).** refbuf's second stage went from 2.5 um pMOS and 0.8 um nMOS to 1.5 and 0.5 um between runs A and B. Sample 2 then put the centre 4.69 ps off zero, and 4.2 ps of it was the delay difference of refbuf and fbbuf themselves. Their difference grows with their load, so the detector input went from 2.5 um nMOS and 1 um pMOS to 1.5 and 0.5 um (2 um of gate on ref and fb against 3.5 um). A rerun of that sample's deck then gave 3.57 ps.
+- **Bench CPU time over its budget (pd, all corners).** A run takes about 48 CPU seconds at each corner and 49 under mismatch, against 30, because the dsk_fine in the deck (182 devices) needs 17 clock edges and doubles the cost of the detector part. Not fixed.
+- **refbuf_match at ss (refbuf, three attempts).** The first cut (20/3 um first stage, 0.8/2.5 um second stage) gave 9.4 ps at tt and 11.1 ps at ss. We tried:
+  - the first stage 1.5 times larger at the same ratio (30/4.5 um), with the bench's drivers retuned to 32 and 122 ps edges: 9.7 ps at tt (hand-run deck), no better, since the stage's own drain capacitance grows with it;
+  - a lower trip point, pmos of 2 or 1.5 um: 8.3 and 7.9 ps at tt (hand-run deck), and with the small second stage 7.4 ps at tt and 9.6 ps at ss, but the divider stopped at 1.5 GHz at ss (div4 bench, rise6 not found);
+  - a small second stage (0.5/1.5 um) with the 3 um pmos kept: 7.9 ps at tt, 10.0 ps at ss, 2.1 ps at ff (refbuf bench), which is the cell now.
+  The row stays missed at ss. A slow input keeps the first stage's nmos only partly on, so the middle node follows the input ramp, and only a lower trip point moves that, which the divider's falling edge does not allow.
+- **Divider at 1.5 GHz with a 2 um refbuf pmos (div4, ss).** The same failure as before: the ref low pulse was too short for the counter. The pmos is back at 3 um.
+- **Receive leaf early of CKIN (tree, tt).** The replica leaf carried fbbuf and the receive leaf did not, which put the receive leaf 4.2 ps early of the replica leaf. The receive tree is now dsk_rxtree, with a copy of fbbuf on its leaf.
+- **tree_edge with refbuf on the CKIN pin (tree, ss).** Once the bench carried refbuf and its loads on the pin, as the core does, the CKIN edge slowed from 54 to 78 ps at tt and from 75 to 107 ps at ss, and edge_diff_ps rose to 18.8 ps at tt and 27.5 ps at ss (row at most 20). A kit buf_16 in place of the buf_8 overshot the other way (CKIN edges of 44, 60 and 32 ps, edge_diff_ps 24.0, 31.8 and 20.8 ps at tt, ss and ff). The bench keeps the buf_8 and the real pin load, and the row is missed at ss. Not fixed.
+- **refbuf bench CPU time (refbuf, all corners).** A run takes 95, 69 and 94 CPU seconds at tt, ss and ff against a budget of 60. The step ceiling is the 2 ps print step, over nine periods of two buffer pairs with their detectors and dividers. Not fixed.

@@ -2,7 +2,18 @@
 
 ## Design
 
-The path is dsk_inbuf, the 64-stage coarse line (dsk_line), the fine section (dsk_fine) with its tag FIFO (dsk_handoff), and dsk_outbuf. Every stage is an entry NAND on cki and the latched select, followed by two equal chain NANDs. The first chain NAND (A) inverts chin with its second input tied high, and the second (B) takes node a on the same pin and the entry output on the other. Both carry the chain signal on the top nMOS, and node a carries a copy of the freeze latch data gate (MPX, MNX) so that A and B see the same load. A rising and a falling edge therefore cross one fall and one rise of equal gates in every stage.
+The path is dsk_inbuf, the 64-stage coarse line (dsk_line), the fine section (dsk_fine) with its tag FIFO (dsk_handoff), and dsk_outbuf. Every stage is an entry NAND on cki and the latched select, followed by two equal chain NANDs. The first chain NAND (A) inverts chin with its second input tied high, and the second (B) takes node a on the same pin and the entry output e on the other. Both carry the chain signal on the top nMOS. A rising and a falling edge therefore cross one fall and one rise of equal gates in every stage, and the two delays agree only if node a and chout carry the same load and both second inputs hold equally still.
+
+| Device | W/L (um) | Reason |
+|---|---|---|
+| MPA1, MPA2, MNA1, MNA2, MPB1, MPB2, MNB1, MNB2 | 1/0.15 | four times the area of the first cut for mismatch, with a step of 77 ps at ff |
+| MPX, MNX (gates on a) | 0.45/0.13 | stand for the tap cell and the 1 fF chain wire estimate, both on chout |
+| MPE2 (select pull-up of e) | 2/0.13 | holds e still while chain edges couple into it through MPB2 and MNB2 |
+| MNE1, MNE2 (entry pull-down) | 0.35/0.13 | set the launch, rise against fall, for the whole path (see Duty cycle) |
+| MPE1 (entry pull-up on cki) | 0.3/0.13 | small for the 64-way cki broadcast |
+| select latch and hold loop | 0.15/0.13 | minimum, about 1 fF on each clock |
+
+The balance on a is made of kit transistors rather than a second wire estimate, and it holds the rise and fall steps within 0.05 ps at tt, ss and ff (below). Note that the tap load seen from the TDC is unchanged: a ring stage carries a dsk_freeze and the 1 fF wire, a line stage a dsk_path_tap and the same wire, and both present the freeze latch data gate.
 
 The idle level of every chain node is low. While cki is low every entry output is high, so the whole line rests low whatever the select, and a select change while cki is low cannot cut or add an edge. The far end of the line is tied to VSS for the same reason. ckd rises one line delay after cki rises, in phase with cki.
 
@@ -12,21 +23,83 @@ Each line stage carries a tap load cell (dsk_path_tap) on its output in place of
 
 ## Stage step
 
-Measured on a chain of eight stages, each with a dsk_freeze on its output (hand-run deck, schematic):
+Measured on a chain of twelve stages, each output with a dsk_path_tap and the 1 fF wire estimate as in dsk_line, entered at the far stage from an inverter pair on cki (hand-run deck, schematic, step from stage 9 to stage 3):
 
-| Corner | Step, ps |
-|---|---|
-| tt, 1.2 V, 25 C | 94 |
-| ss, 1.14 V, 125 C | 136 |
-| ff, 1.26 V, -40 C | 67 |
+| Corner | Step, ps | Falling minus rising, ps a stage | First cut (0.3/0.13 um), step and difference |
+|---|---|---|---|
+| tt, 1.2 V, 25 C | 104.5 | 0.03 | 112.3, 0.65 |
+| ss, 1.14 V, 125 C | 146.1 | 0.05 | 162.3, 2.11 |
+| ff, 1.26 V, -40 C | 76.9 | 0.04 | 79.3, 1.13 |
 
-Rise and fall steps agree within 0.3 ps at every corner. In the full path the step is larger, because the 64 entry gates and select latches load cki and ckib and the wire estimates are in.
+Under 8 mismatch samples at tt the difference averaged over six stages moved by 1.1 ps rms (2.2 ps with the first cut), so the path's mismatch duty error is about half of what it was. In the full path the step is a little larger, because of the cki broadcast.
 
-## Fine code and hand-off tag
+## Fine section
 
-The fine section is four equal inverters. The 16 code loads sit on the first two nodes, even bits on n1 and odd bits on n2, so each edge direction sees one loaded fall and one loaded rise. Every load is an nMOS gate (0.45/0.45 um) on the chain node whose source and drain are driven by the inverted code latch output (sb). With the bit on, sb is at VSS and the gate capacitance loads the node. With the bit off, sb is at VDD and no channel can form, so only the overlap and depletion capacitance remain. No node floats, so the first edge after a code change already sees the new load.
+The fine section (dsk_fine in spice/dsk_fine.sp) is a chain of four equal inverters from ckd to the input of outbuf, with the 16 code loads on the first two nodes (n1, n2). Every code bit has a latch and a load cell. The load cell puts one nMOS gate on n1 and an equal one on n2, and ties both sources and drains to the latch output sb. With the bit on, sb is at VSS and a channel forms under the gate whenever the node is above threshold. With the bit off, sb is at VDD and no channel can form, so only the overlap and junction capacitance remain. Every bit therefore adds the same load to both nodes, and every code step sees the same pair of nodes. Each edge direction crosses one loaded fall and one loaded rise.
 
-Each code bit is held by a latch that loads either fine or next, chosen by the tag. The latch window is open while ckd is low, so a code change lands before the next rising edge reaches the fine section. Note that the falling edge of the cycle in which the code changes can see part of the new code. This moves that one falling edge by at most the code change (one fine step in tracking), and the rising edges the loop aligns are not affected.
+| Cell | Contents | Size (W/L, um) | Reason |
+|---|---|---|---|
+| dsk_fine_inv (x4) | chain inverter | 0.8/0.13 p, 0.4/0.13 n | sets the step with the loads; rise and fall match |
+| dsk_fine_load (x16) | two gate loads, on n1 and n2 | 0.225/0.45 each | sets the span (below) |
+| dsk_fine_latch (x16) | fine and next transmission gates, sb inverter, keeper | 0.15/0.13 switches; 0.3 p, 0.6 n inverter; 0.15/1 keeper | the 0.6 um nMOS holds both channels at VSS while edges couple into them |
+| dsk_fine_window (x2) | NOR of ckd and the tag select, output inverter | 1.8/0.13 p stack with ckd next to the output, 0.3/0.13 n; 1.2/0.6 inverter | opens the latches early enough in a shortened low phase at ss (below) |
+| dsk_fine_taginv | tag inverter | 0.3/0.13 p, 0.15/0.13 n | one window gate |
+
+Wire estimates at 0.2 fF/um: 5 fF on n1 and n2 (25 um along the load cells), 8 fF on each window output (40 um along the latches) and 1 fF on n3.
+
+The span in coarse steps is smallest at ss and largest at ff, because the gate loads scale less with the corner than the NAND chain of the line does. The load size sets the middle of that spread. With 0.225/0.45 um and 8 fF on n1 and n2 the fine bench gave 12.7 ps a step at ss, 1.25 coarse steps on the line of the last commit, and 0.25/0.45 um with 5 fF gave 1.68 at ff, so we settled on 5 fF and 0.235/0.45 um. When the stage of the line was resized, its step fell by 4 to 9%, the span reached 1.62 at ff, and the loads went to 0.225/0.45 um. A short wide gate (0.45/0.225 um) gave about a quarter less step for the same area and a wider spread between ss and ff.
+
+The old section put even bits on n1 and odd bits on n2, and a load on n1 weighs more. In the fine bench below it gave steps alternating between 14.8 and 7.8 ps at tt (20.1 and 10.3 ps at ss), a DNL of 0.46 (tt) and 0.48 (ss).
+
+### Latches and windows
+
+Each latch loads fine or next, chosen by the tag, while ckd is low. The window gate dsk_fine_window for fine opens when ckd and the tag are low, the one for next when ckd is low and the tag is high (through dsk_fine_taginv). The code must be written between the rise of one edge at ckd and the rise of the next. At ss this is tight:
+
+- The low phase of ckd is 0.83 ns at 600 MHz in steady state, but after a step down of the coarse code the next edge comes one stage early, and the line's falling edges come out later than its rising ones, so the low phase was 0.56 ns after a down-shift at ss.
+- With the first window sizes (0.9/0.13 um p stack with ckd at the supply side, 0.15 um pull-downs, 0.6/0.3 um inverter) the window opened 200 to 260 ps after ckd fell, and sb moved 450 ps later. The first edge of a down hand-off at ss then saw about a third of its new loads and came 103 ps early.
+- The window is now 1.8 um wide with ckd next to the output, so its stack node is already charged when ckd falls, and its pull-downs are 0.3 um so that it closes soon after ckd rises. On the fine bench at ss the window opens 141 ps after ckd falls and sb moves 315 ps later, 183 ps sooner than before. A 0.3 um pMOS switch in the latch gained only 17 ps more and was left out.
+
+Note that the window opens only when ckd falls, whenever the code arrives, so a code change never takes effect sooner than that. On the fine bench at ss the first edge after a one-bit change now gets its whole step (14.3 ps against 14.2 ps for the next step), where the first window sizes gave it 95%.
+
+### Fine bench
+
+`signoff sim signoff/fine.toml fine --corner C -j 1` (schematic). The deck drives dsk_fine from a selected copy of the last line stage (dsk_stage with its tap and the read clock inverter of the tag FIFO on ckd) fed by dsk_inbuf, and loads it with outbuf and the two tree inputs, at 600 MHz with the tag low. The code moves up one bit every second cycle, 1.1 ns after a CKIN rise, and the second edge at each code is measured, CKIN rise to ckout rise. fine_dnl is the largest deviation of a step from the mean step over codes 0 to 16, in mean steps.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| fine_step_ps (mean) | 9.84 | 13.11 | 7.73 |
+| fine_dnl (mean steps) | 0.056 | 0.055 | 0.048 |
+| up_delay_ps (fine 5 to 16) | 106.5 | 142.0 | 83.7 |
+| down_delay_ps (fine 0 to 11) | 109.8 | 146.5 | 86.1 |
+| CPU seconds | 68 | 69 | 61 |
+
+Steps in ps, from code k-1 to code k:
+
+| k | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.39 | 10.08 | 10.10 | 10.13 | 10.19 | 10.01 | 9.77 | 9.73 | 9.77 | 9.87 | 9.75 | 9.54 | 9.49 | 9.53 | 9.57 | 9.50 |
+| ss | 13.83 | 13.66 | 13.53 | 13.42 | 13.39 | 13.40 | 13.20 | 13.05 | 13.06 | 13.04 | 12.90 | 12.80 | 12.77 | 12.65 | 12.56 | 12.52 |
+| ff | 8.07 | 7.97 | 8.02 | 8.00 | 7.91 | 7.74 | 7.70 | 7.79 | 7.75 | 7.62 | 7.48 | 7.62 | 7.62 | 7.51 | 7.35 | 7.50 |
+
+The CPU figures come from runs two at a time on a machine with about ten busy cores, and they miss the budget of 60 s a corner by up to 15%. Hand runs of the same deck took 32 to 47 s when fewer jobs were running.
+
+The steps shrink by 7 to 10% from code 1 to code 16, slowly and without alternation. The bench's own timing noise was checked at tt against a run with a 2 ps step limit: every delay agreed within 0.3 ps with 10 ps, while 20 ps left 0.8 ps of noise, enough to make the steps alternate by 1.5 ps.
+
+### Hand-off ratio
+
+An up hand-off (coarse + 1) removes K_up fine steps from the top of the code, and a down hand-off (coarse - 1) adds K_down steps from the bottom. With K = 11 an up hand-off leaves fine 16 for fine 5 and a down hand-off leaves fine 0 for fine 11. From the fine bench (up_delay_ps, down_delay_ps) and the line bench's coarse step:
+
+| Corner | Coarse step, ps | Up residue, ps | Down residue, ps | Fine steps a coarse step (line bench) |
+|---|---|---|---|---|
+| tt | 106.8 | 0.3 | -3.0 | 10.75 |
+| ss | 148.1 | 6.2 | 1.6 | 11.22 |
+| ff | 77.3 | -6.4 | -8.8 | 10.04 |
+
+A residue is the coarse step less the fine delay moved, so a positive one leaves the edge late after the hand-off.
+
+A ratio of 10 would suit ff alone (1.4 and -1.3 ps) but leaves 10 ps at tt and 20 ps at ss, and 12 is worse at every corner. The KRATIO defaults therefore stay at 11 on both pages, K_up and K_down.
+
+## Hand-off tag
 
 The tag FIFO has eight one-bit slots and two Johnson counters of four flops:
 
@@ -38,38 +111,82 @@ The pairing holds only while every cki rise launches an edge. With all selects l
 
 Outside a hand-off the fine code acts on every edge that reaches the fine section after the change, including edges launched before it. In tracking the loop moves the fine code by one step outside a hand-off, so this is one fine step on at most four edges in flight. The binary search at start-up makes larger jumps and is followed by a settling interval.
 
-The load gate size (0.45/0.45 um) was set on a hand-run deck of inbuf, four stages, dsk_fine and outbuf, which gives spans of 1.43 (tt), 1.33 (ss) and 1.56 (ff) coarse steps on rising edges, with rise and fall within 2 ps at tt. The line bench figures are below.
-
 ## Line bench
 
-`signoff sim signoff/deskew.toml line --corner C --samples 0` (schematic, 600 MHz, 41 input cycles). The bench launches at sel0 (fine 0, then 5), sel32 and sel33 at fine 0, sel32 at fine 16, a hand-off to sel33 with next 5 held for 8 cycles, fine 5, and sel63 at fine 5. The range is taken between sel0 and sel63 at the same fine code, and the hand-off jitter is the peak-to-peak delay of launches 17 to 31 (six before the hand-off, eight under the tag and seven after).
+`signoff sim signoff/deskew.toml line --corner C -j 1` (schematic, 600 MHz, 25 input cycles). Every fine change that meets edges still in the line is carried by the tag, and static figures are taken only after a step up of the coarse code or after a launch left out, because a step down shortens the next low phase of ckd (see Latches and windows).
+
+| Launch | Select | Fine code | Used for |
+|---|---|---|---|
+| 3 | sel0 | 0 | min_delay_ns, span |
+| 5 | sel0 | 11 | range |
+| 7 | sel0 | 16 | span |
+| 8 to 10 | sel32 | 11 | before the up hand-off |
+| 11 to 14 | sel33 | next 0 under the tag | up hand-off, K_up = 11 |
+| 15 to 18 | sel33 | 0 | after the up hand-off, before the down hand-off |
+| 19 to 22 | sel32 | next 11 under the tag | down hand-off, K_down = 11 |
+| 23 | sel32 | 11 | after the down hand-off, coarse step |
+| 24 | sel33 | 11 | coarse step |
+| 25 | sel63 | 11 | range |
+
+Launches 4 and 6 are left out with tagreset asserted, which gives each jump of the fine code at sel0 a whole window. handoff is held for four launches, the flight time at sel33 at ss, and next then stays put for four more, because edges launched under the tag read next when they reach the fine section. The up window is launches 9 to 16 and the down window 17 to 23, and handoff_jitter_pp_ps is the larger peak-to-peak delay of the two. The up hand-off here removes bits 0 to 10 rather than 5 to 15 as in service, which saves a move of the fine code and the four launches it would flush. The fine bench covers the difference (see Hand-off ratio).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| range_ns | 7.13 | 10.26 | 5.07 |
-| coarse_step_ps | 112.7 | 163.1 | 82.7 |
-| fine_step_ps | 10.19 | 13.40 | 7.75 |
-| fine_span_steps | 1.447 | 1.315 | 1.499 |
-| K that fits (coarse step over fine step) | 11 | 12 | 11 |
-| handoff_jitter_pp_ps (K = 11) | 9.3 | 28.6 | 2.6 |
-| min_delay_ns | 0.822 | 1.176 | 0.585 |
-| power_mw (sel32, fine 16) | 0.60 | 0.54 | 0.69 |
+| range_ns | 6.642 | 9.250 | 4.924 |
+| min_delay_ns | 0.875 | 1.251 | 0.629 |
+| coarse_step_ps | 106.8 | 148.1 | 77.3 |
+| fine_step_ps | 9.93 | 13.21 | 7.70 |
+| fine_span_steps | 1.488 | 1.427 | 1.593 |
+| fine_per_coarse | 10.75 | 11.22 | 10.04 |
+| handoff_up_ps (static) | -4.0 | 0.5 | -6.0 |
+| handoff_down_ps (static) | 3.1 | -1.4 | 6.9 |
+| jitter_up_pp_ps | 4.6 | 1.8 | 7.6 |
+| jitter_down_pp_ps | 4.2 | 18.2 | 7.6 |
+| handoff_jitter_pp_ps | 4.6 | 18.2 | 7.6 |
+| power_mw (sel32, fine 11) | 0.57 | 0.45 | 0.77 |
+| CPU seconds | 361 | 347 | 392 |
 
-The ff run predates the move from launch 16 to launch 17 in the span and jitter measures, so its span and fine step are worked out from launch 17 of that run (launch 16 gives 1.486 coarse steps). A run takes 7.8 minutes at tt and about 10 at ss.
+The figures come from the tree with the resized stage of the line and the fine section above. The worst hand-off figure is the first edge of the down hand-off at ss, 18 ps early, which stays within the two fine steps the design aims at. It is what remains of the short write window after a step down (see Latches and windows).
 
-The hand-off jitter is almost all the difference between one coarse step and K fine steps. At ss K = 11 is one step short, and the jump of about 25 ps is the residue that the loop's K correction removes.
+The fine span is taken at sel0 between launches 3 and 7. The fine section sees the same ckd edge at every coarse code, since ckd always comes from stage 0, and the mean step of the fine bench agrees with fine_step_ps within 1% at every corner.
+
+The line bench took 361, 347 and 392 CPU seconds (tt, ss, ff), run two at a time on a machine with about ten busy cores, against a budget of 180 s a corner. The deck holds about 2,200 PSP devices, and each Newton iteration costs about 21 ms, almost all of it in device evaluation. The 25 launches and the seven cycles that the last sel63 edge needs at ss come to 53 ns. We tried:
+
+- the old 41-cycle schedule: 426 CPU seconds at tt;
+- KLU in place of Sparse on the first 12 ns: 80 s against 84 s;
+- a 50 ps step limit on the first 12 ns: 24% less CPU, but min_delay_ns moved by 5.7 ps, so it stays at 20 ps.
+
+The budget is missed by about a factor of two. Closing it needs a shorter deck, with fewer launches around each hand-off.
 
 ## Duty cycle
 
-`signoff sim signoff/deskew.toml duty --corner C --samples 0` (schematic, sel63, fine 16, 600 MHz):
+The duty bench runs the path at sel63 and fine 16 with three launches at 600 MHz. sel63 is set after CKIN rise 0 and cleared after rise 3, as the logic would, so only three edges travel the line, and the duty is taken over the two output cycles they form. A run in which every rise launches gave the same duty within 0.03% at tt.
 
-| Corner | ckout duty, % | CKIN pin duty, % |
-|---|---|---|
-| tt | 54.0 | 50.4 |
-| ss | 61.0 | 50.5 |
-| ff | 55.7 | 50.2 |
+Hand-run decks of the same bench, schematic, on the path of the last commit with the stage below:
 
-The duty row (45 to 55%) is missed at ss and ff. The fine section is now symmetric (rise and fall spans within 2 ps at tt and ss on the hand-run deck), so the error sits in the line, where falling edges come out about 60 ps (tt) to 175 ps (ss) later than rising ones at sel63. That is about 1 ps (tt) to 2.7 ps (ss) a stage. A rising edge crosses every node a falling and every chout rising, and a falling edge the reverse, so any load difference between a and chout, or a strength difference between the single pMOS and the two-high nMOS stack, adds up over the stages. The old fine section pushed the other way by about 6% at fine 16 at tt, which is why the earlier tt figure was 47.5%. The stage has not been corrected yet.
+| Corner | ckout duty, % (first cut) | ckout duty, % (MNE 0.3 um) | ckout duty, % (MNE 0.35 um) |
+|---|---|---|---|
+| tt | 54.0 | 49.8 | 50.7 |
+| ss | 61.0 | 49.1 | 50.5 |
+| ff | 55.7 | 49.4 | 49.9 |
+
+On the tree of these notes, `signoff sim signoff/deskew.toml duty --corner tt --samples 20 -j 1` gave 50.42% at tt and 48.14 to 53.01% over the 20 mismatch samples (sigma 1.65%), so row duty is met with 2% to spare at the top. The first cut spread over 48.1 to 58.9%. DUTYCORNERS
+
+Three things set the duty of the path:
+
+- The chain wire estimate (1 fF on every chout, none on a) made falling edges 0.65 ps (tt) to 2.1 ps (ss) a stage later than rising ones, 40 to 135 ps over 64 stages. MPX and MNX on a now stand for it.
+- With equal loads, falling edges were still 0.4 ps a stage late at ss. A falling chout couples through MPB2 into e, which pulls the gate of MNB2 down while it discharges chout, and no such node sits under A. MPE2 at 2 um holds e still enough that the rest is below 0.05 ps a stage after the balance on a is set.
+- The entry NAND launches a rising edge through its nMOS stack into e and a falling one through MPE1. With MNE1 and MNE2 at 0.3 um the path came out 0.2 to 0.9% low, and the entry alone, measured on the chain deck, swings by 18 to 40 ps between 0.3 and 0.4 um. At 0.35 um the path sits within 0.7% of 50% at every corner. Note that this balances the rest of the path (inbuf, fine section, outbuf and the CKIN pin, itself at 50.4%) at the entry, not gate by gate.
+
+Mismatch now moves the duty by about half as much as in the first cut, because the chain devices have four times the area.
+
+A duty run takes about 140 CPU seconds at tt against a budget of 30. Nearly all of it is device evaluation: the path holds about 2,400 PSP transistors, and the matrix load takes about 22 ms a Newton iteration, 101 of 115 s in a hand run. We tried three ways to cut it, on hand-run decks at tt:
+
+- three launches in place of one every cycle, and a shorter run: about 190 s down to 125 to 145 s, duty within 0.03%, which the bench keeps;
+- a 50 ps step ceiling in place of 20 ps: 95 s, but the duty moved by 0.2%;
+- reltol 3e-3: 130 s against 138 s, with the duty moved by 0.04%.
+
+The budget is not met.
 
 ## Failures met
 
@@ -83,4 +200,44 @@ The duty row (45 to 55%) is missed at ss and ff. The fine section is now symmetr
 - line bench at tt, second schedule: coarse_step_ps came out as 276 ps. The fine code went from 0 to 16 while the sel33 edges were still in the line, and the fine code acts on edges in flight. The schedule now makes every fine change where the edges still in the line are not measured.
 - line bench at ss: the first edge under the hand-off came 170 ps late (jitter 57 ps). The read pointer advanced on the falling edge of ckd, and at ss its flop and decode took about 750 ps, so the tag reached the fine latches after that low phase had ended. The read pointer now advances on the rising edge of ckd and settles while ckd is high.
 - line bench at ss: the first sel32 edge at fine 16 came 29 ps early and pulled fine_span_steps down to 1.14. It follows a jump of all 16 bits and a coarse step down, which leaves the shortest window, and at ss not all bits are written in time. The bench now measures from the second such edge.
-- duty bench at ss and ff (new fine section): 61.0% and 55.7%, over the 55% limit. Cause and fix are in the section Duty cycle. Not fixed yet.
+- duty bench at ss and ff (new fine section): 61.0% and 55.7%, over the 55% limit, and 7 of 20 mismatch samples at tt outside 45 to 55% (48.1 to 58.9%). The 1 fF chain wire on chout had no counterpart on a, and the 0.3 um chain devices gave a large mismatch. The chain gates are now 1/0.15 um and MPX, MNX on a are 0.45 um (section Duty cycle).
+- hand-run chain deck at ss, equal loads on a and chout: falling edges still 0.4 to 0.6 ps a stage late. A falling chout coupled into e through MPB2 and weakened MNB2. MPE2 went from 0.3 to 2 um. Tying A's second input to e as well did not help: falling edges then came 0.3 to 0.7 ps a stage early, since in a falling edge the rise of a lifts e just before chout pulls it down.
+- duty bench at tt, ss and ff with the new chain and the entry at 0.3 um: 49.8, 49.1 and 49.4%, all low. The heavier e (MPE2 and the wider B gates) slowed the entry's rising launch through its 0.3 um stack. MNE1 and MNE2 are now 0.35 um.
+- fine bench at tt: the steps alternated by 1.5 ps and fine_dnl came out 0.18. It was the bench's own timing noise with a 20 ps step limit, about 0.8 ps on each edge. The limit is now 10 ps, checked against a 2 ps run within 0.3 ps.
+- fine bench at ss: every delay came out negative (-0.42 ns). At ss the whole delay is longer than the gap between the CKIN rise and the start of the ckout search, so each delay was paired with the edge before. The ckout search now starts 0.25 ns after the CKIN rise.
+- fine section at ss, first split loads (0.225/0.45 um with 8 fF on n1 and n2): 12.7 ps a step, a span of 1.25 coarse steps on the line of the last commit, at the edge of the fine_span row. The wire estimate is now 5 fF (25 um of wire), and the loads were sized again (see Fine section).
+- line bench at tt, first schedule with both hand-offs: fine_span_steps 0.50 and handoff_jitter_pp_ps 227. The bench moved next again while edges launched under the tag were still in the line, and those edges read the new next. next now stays put for four launches after handoff falls.
+- line bench at ss, second schedule: coarse_step_ps 276 and handoff_jitter_pp_ps 164. The edges measured right after a step down of the coarse code came 98 ps (fine 16, no tag change) and 164 ps (down hand-off to fine 16) early. After a step down the low phase of ckd was 0.56 ns, too short for the fully loaded section to settle and for the latches to write. Static figures are now taken only after a step up, and the down hand-off starts from fine 0 as in service.
+- line bench at ss, down hand-off from fine 0: the first edge under the tag came 103 ps early (handoff_jitter_pp_ps 106). The window opened 200 to 260 ps after ckd fell and sb moved 450 ps later, longer than the 0.56 ns low phase. The window gate now has 1.8 um pMOS with ckd next to the output, 0.3 um pull-downs and a 1.2/0.6 um inverter, after which that edge is 18 ps early.
+- fine bench, 30% duty at the input to give the latches a longer window with one code a cycle: at ss the loaded chain swallowed the short high pulses, and the delays ran away from code 6 on. The bench keeps a 50% clock and two cycles a code.
+
+## Tag FIFO cells
+
+dsk_handoff is a SPICE block (spice/dsk_handoff.sp) over five leaves. It has the same 374 devices, sizes and connections as the flat cell it replaces, so the function, the device count and the clock loads are unchanged.
+
+| Leaf | Devices | Contents |
+|---|---|---|
+| dsk_tag_latch | 12 | clocked inverter open while ck is low, NOR with reset, clocked hold loop |
+| dsk_tag_slot | 14 | write select (NOR of ck and two pointer bits), pass gate, storage inverter with a 1 um keeper |
+| dsk_tag_tap | 8 | read select (NOR of two pointer bits), pass gate onto the read bus |
+| dsk_tag_clock | 4 | two inverters that give the read pointer rd and rdb from ckd |
+| dsk_tag_inv | 2 | output inverter from the read bus to tag |
+
+Each pointer flop (dsk_tag_flop, defined in the block) is two dsk_tag_latch, the slave with its clocks swapped. The block holds:
+
+- the read clock buffer (4 devices),
+- the write and read pointers, four flops each (192),
+- eight slots (112) and eight taps (64) decoded from the Johnson states,
+- the output inverter (2).
+
+The clock loads are those of the flat cell:
+
+| Clock | Load |
+|---|---|
+| cki | 16 gates of 0.15 um in the write flops, 8 write selects (0.3 um pMOS and 0.15 um nMOS each) |
+| ckib | 16 gates of 0.15 um in the write flops |
+| ckd | one inverter, 0.3 um pMOS and 0.15 um nMOS |
+
+The rebuilt block was checked against the flat cell in two ways. A comparison of the flattened netlists (device kinds, sizes and connections, with nets matched by their neighbourhoods) found the same graph of 374 devices. A hand-run deck at tt put both side by side for 32 ns at 600 MHz, with ckd 2.3 periods behind cki, tagreset for the first two cycles and again at 17.5 ns, and a handoff pattern of four pulses. tag differed by at most 1.5 pV between the two, and the pointer and slot nodes compared (wq2, rqb1, tb5) by at most 0.6 pV, while tag and rq3 swung the full supply. The deck is not part of the tree.
+
+The line bench then ran on the rebuilt block at tt (`signoff sim signoff/deskew.toml line --corner tt --samples 0 -j 1 --out build/signoff-tagline`, schematic, with the path and fine section in the tree at the time). It gave jitter_handoff 4.6 ps (row at most 50), with the hand-off moving the edge by -4.0 ps going up and 3.1 ps going down.
