@@ -11,7 +11,7 @@ RTL := $(wildcard rtl/*.sv)
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all cells rtl venv test loop loop-behavioural signoff clean
+.PHONY: all cells rtl venv test loop loop-full loop-behavioural signoff clean model-sweep crossings
 
 all: cells rtl venv
 
@@ -58,6 +58,39 @@ test: all
 
 loop: all
 	signoff sim signoff/deskew.toml loop --corner tt
+
+# Whole loop on transistors at tt, about 3 CPU hours and 80 minutes of wall time. Not in CI.
+# The bench's time-out fits the two-run form, so a configuration beside the build raises its patience.
+loop-full: all
+	printf 'include = ["signoff/deskew.toml"]\npatience = 4\n' > $(BUILD)/loop_full.toml
+	signoff sim $(BUILD)/loop_full.toml loop --corner tt -D loop_args=--full --out $(BUILD)/signoff-loop-full
+
+# Loop model over 21 frequencies from 300 to 600 MHz at every corner, about 8 CPU minutes a corner.
+# Not in CI; the tables go to build/model_sweep. A corner fails only if it wrote no table, since
+# the rows it misses are the sweep's result.
+model-sweep: all
+	@mkdir -p $(BUILD)/model_sweep
+	for corner in tt ss ff; do \
+	  rm -f $(BUILD)/model_sweep/$$corner.md; \
+	  signoff sim signoff/deskew.toml model --corner $$corner -j 1 --out $(BUILD)/signoff-model-sweep \
+	    -D model_args=--sweep=$(abspath $(BUILD))/model_sweep/$$corner.md; \
+	  test -s $(BUILD)/model_sweep/$$corner.md || exit 1; \
+	done
+	for corner in tt ss ff; do echo "$$corner"; cat $(BUILD)/model_sweep/$$corner.md; done
+
+# Shortest bench of each block at the crossings of the specification's ranges, once before the
+# corners are closed. Not in CI. The tdc bench runs two ngspice processes of its own, so it runs on
+# its own. A missed row is a result, so the table is written either way.
+CROSSINGS := ss_cold,ff_hot_low,ss_bcs,ff_wcs
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	-signoff sim benches/crossings.toml line duty pd refbuf tree div4 --corner $(CROSSINGS) --samples 0 -j 2 \
+	  --out $(BUILD)/crossings/blocks > $(BUILD)/crossings/blocks.log 2>&1
+	-signoff sim benches/crossings.toml tdc --corner $(CROSSINGS) -j 1 \
+	  --out $(BUILD)/crossings/tdc > $(BUILD)/crossings/tdc.log 2>&1
+	$(PYTHON) benches/crossings.py benches/crossings.toml line,duty,tdc,pd,refbuf,tree,div4 \
+	  $(BUILD)/crossings/blocks $(BUILD)/crossings/tdc > $(BUILD)/crossings/table.md
+	cat $(BUILD)/crossings/table.md
 
 signoff: all
 	signoff run signoff/deskew.toml

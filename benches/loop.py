@@ -1,9 +1,12 @@
 import argparse
+import json
+import math
 import os
 import re
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -13,18 +16,35 @@ from measure import (MeasureError, average_power, edge_rate, edge_times, peak_to
                      print_figure, read_wrdata, static_phase_error)
 
 ROOT = Path(__file__).resolve().parent.parent
+COSIM = ROOT / "benches" / "cosim"
 STDCELLS = "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-BLOCKS = ["dsk_path", "dsk_tree", "dsk_div4", "dsk_tdc", "dsk_core"]
 FREQUENCY = 600e6
-POINTS_PER_CYCLE = 200
-PRESET_OFFSET = 4        # fine steps from the estimated centre: 3 outside a window of +-1
+POINTS_PER_CYCLE = 100   # largest step of the two-run form; the whole loop keeps 200
+FULL_POINTS_PER_CYCLE = 200
 FIRST_EDGE = 0.2e-9      # first CKIN rising edge at the source
+JOBS = 3                 # ngspice runs at once
+
+# two-run form
+SETTLE_OFFSET = 4        # fine steps each settling run starts from the predicted centre
+START_STEPS = 2          # decisions before lock that each transistor run starts from
+SETTLE_CYCLES = 180      # upper bounds, the logic ends each run earlier
+START_CYCLES = 90
+BRIDGE = 27e-12          # adc delay 1 ps, d_cosim delay 1 ps, half of the dac's 50 ps edge
+RAMP_START = 1e-9
+DIVIDER_DELAY = 60e-12   # ref fall to clk_logic in dsk_div4 (inverter and TSPC flop)
+MIN_LOCK_CYCLES = 10
+MAX_JITTER_STEPS = 2
+
+# whole transistor loop (--full)
+PRESET_OFFSET = 4        # fine steps from the estimated centre: 3 outside a window of +-1
 CODE_DELAY = 1.1e-9      # codes change this long after a CKIN edge, as the logic's do
 PROBE_CHANGES = (2, 9, 16)   # cycles at which the probe codes change
 PROBE_CYCLES = 23
-SEED_CYCLES = 60         # upper bounds, the logic ends each run earlier
+SEED_CYCLES = 60
 PRESET_CYCLES = 220      # release at 71 ns, SETTLE_LIMIT and the window fit inside
-SAVED = ["ckin", "leaf", "xcore.ref", "xcore.fb", "lock", "window", "done", "i(vsupply)"]
+
+SAVED = ["ckin", "leaf", "xcore.ref", "xcore.fb", "clk_logic", "lock", "window", "done", "i(vsupply)"]
+SETTLE_SAVED = ["ckin", "leaf", "ref", "fb", "pd_early", "pd_late", "clk_logic", "lock", "window", "done"]
 PROBED = ["ckin", "leaf", "ref", "fb"]
 
 
@@ -32,7 +52,7 @@ class LoopError(Exception):
     pass
 
 
-# DECK
+# DECK PIECES
 
 def bus(name, width, first=0):
     return [f"{name}{index}" for index in range(first, first + width)]
@@ -54,6 +74,19 @@ def logic_outputs():
             + ["handoff", "tagreset", "arm", "lock", "lost", "cal_error", "window", "done"])
 
 
+def spice_blocks(folder=ROOT / "spice", netlist=None):
+    """Every block of spice/ that no other block includes and the leaf netlist does not define.
+
+    A block that moves from an xschem leaf into spice/ is picked up once the cell list drops it."""
+    if netlist is None:
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.M | re.I))
+    files = sorted(folder.glob("*.sp"))
+    included = {Path(name).stem for path in files
+                for name in re.findall(r"^\s*\.include\s+(\S+)", path.read_text(), re.M | re.I)}
+    return [f".include {path}" for path in files if path.stem not in included and path.stem not in defined]
+
+
 def common(title):
     """Models, cells, supplies and CKIN, shared by every deck of the bench."""
     period = 1 / FREQUENCY
@@ -63,7 +96,7 @@ def common(title):
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {pdk}{STDCELLS}",
-        *[f".include {ROOT / 'spice' / name}.sp" for name in BLOCKS],
+        *spice_blocks(),
         "",
         "* SUPPLIES",
         "vsupply supply_source 0 {vdd}",
@@ -79,8 +112,37 @@ def common(title):
     ]
 
 
-def transient(stop_time, saved, vdd, stop_when=None):
+def bridges(vdd, vvp):
+    return [
+        "* One threshold: a band between in_low and in_high reads as unknown, and Verilog takes 0 to x and",
+        "* x to 1 as two rising edges of the logic clock.",
+        f".model to_digital adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p",
+        f".model to_analog dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} "
+        "input_load=1e-15 t_rise=50p t_fall=50p",
+        f'.model controller d_cosim simulation="ivlng" delay=1p sim_args=["{vvp}"]',
+    ]
+
+
+def cosim(inputs, outputs):
+    """Bridges and the d_cosim instance; digital nodes are named apart, since clk_logic can be both."""
+    return [
+        "aread [" + " ".join(inputs) + "] [" + " ".join(f"d_{name}" for name in inputs) + "] to_digital",
+        "* d_cosim takes the top bit of each vector first",
+        "alogic [" + " ".join(f"d_{name}" for name in reversed(inputs)) + "] ["
+        + " ".join(f"q_{name}" for name in reversed(outputs)) + "] controller",
+        "adrive [" + " ".join(f"q_{name}" for name in outputs) + "] [" + " ".join(outputs) + "] to_analog",
+    ]
+
+
+def transient(stop_time, saved, vdd, stop_when=None, points=POINTS_PER_CYCLE, uic=True):
+    """Transient control; the two-run form starts from uic, the whole loop from an operating point.
+
+    With the tag and detector cells of the dsk_pd_* and dsk_tag_* leaves, the operating point of the
+    whole IP needs source stepping and takes minutes. From uic every node starts at 0 V, the supply
+    comes up through 0.5 ohm in tens of picoseconds, and the logic holds reset and an empty line for
+    the first logic cycles anyway."""
     period = 1 / FREQUENCY
+    start = " uic" if uic else ""
     return [
         ".option method=trap klu",
         ".control",
@@ -89,7 +151,8 @@ def transient(stop_time, saved, vdd, stop_when=None):
         "set wr_singlescale",
         "set wr_vecnames",
         *([f"stop when v({stop_when}) > {vdd / 2:.4g}"] if stop_when else []),
-        f"tran {period / POINTS_PER_CYCLE:.4g} {stop_time:.4g}",
+        f"tran {period / points:.4g} {stop_time:.4g}{start}",
+        "rusage all",
         "wrdata waves.txt " + " ".join(name if name.startswith("i(") else f"v({name})" for name in saved),
         "quit",
         ".endc",
@@ -130,77 +193,151 @@ def probe_deck(folder, vdd):
         "xfbload fb fb_load supply 0 dsk_clock_inv",
         "xtree ckout leaf supply_tree 0 dsk_tree",
         "",
-    ] + transient(PROBE_CYCLES * period, PROBED, vdd)
+    ] + transient(PROBE_CYCLES * period, PROBED, vdd, points=FULL_POINTS_PER_CYCLE, uic=False)
     (folder / "loop.sp").write_text("\n".join(lines) + "\n")
 
 
-def deck(folder, vvp, stop_time, vdd):
-    inputs, outputs = logic_inputs(), logic_outputs()
+def loop_deck(folder, vvp, stop_time, vdd, full=False):
+    """The whole IP on transistors with the logic in d_cosim."""
     lines = common(f"deskew DLL closed loop at {FREQUENCY / 1e6:g} MHz") + [
         "* IP AND RECEIVE TREE",
         "xcore " + " ".join(core_ports()) + " supply 0 dsk_core",
         "xtree ckout leaf supply_tree 0 dsk_tree",
         "",
         "* LOGIC",
-        "* One threshold: a band between in_low and in_high reads as unknown, and Verilog takes 0 to x and",
-        "* x to 1 as two rising edges of the logic clock.",
-        f".model to_digital adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p",
-        f".model to_analog dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} "
-        "input_load=1e-15 t_rise=50p t_fall=50p",
-        f'.model controller d_cosim simulation="ivlng" delay=1p sim_args=["{vvp}"]',
-        "aread [" + " ".join(inputs) + "] [" + " ".join(f"d_{name}" for name in inputs) + "] to_digital",
-        "* d_cosim takes the top bit of each vector first",
-        "alogic [" + " ".join(f"d_{name}" for name in reversed(inputs)) + "] ["
-        + " ".join(f"d_{name}" for name in reversed(outputs)) + "] controller",
-        "adrive [" + " ".join(f"d_{name}" for name in outputs) + "] [" + " ".join(outputs) + "] to_analog",
+        *bridges(vdd, vvp),
+        *cosim(logic_inputs(), logic_outputs()),
         "",
-    ] + transient(stop_time, SAVED, vdd, stop_when="done")
+    ] + transient(stop_time, SAVED, vdd, stop_when="done",
+                  points=FULL_POINTS_PER_CYCLE if full else POINTS_PER_CYCLE, uic=not full)
     (folder / "loop.sp").write_text("\n".join(lines) + "\n")
 
 
-def compile_logic(folder, name, parameters):
+def settle_deck(folder, vvp, stop_time, vdd):
+    """dsk_core's blocks on transistors around a behavioural line, fine section and divider."""
+    lines = common(f"deskew DLL settling run at {FREQUENCY / 1e6:g} MHz, behavioural line") + [
+        "* INPUT AND OUTPUT BUFFERS",
+        "xinbuf ckin cki ckib supply 0 dsk_inbuf",
+        "* wire estimate of the line's cki and ckib broadcast, as in dsk_line",
+        "cwcki cki 0 64f",
+        "cwckib ckib 0 64f",
+        "xoutbuf fout ckout supply 0 dsk_outbuf",
+        "cwfout fout 0 2f",
+        "",
+        "* REFERENCE, REPLICA AND DETECTOR AS IN DSK_CORE",
+        "xrefbuf ckin ref supply 0 dsk_refbuf",
+        "xreplica ckout replica_leaf supply 0 dsk_tree",
+        "xfbbuf replica_leaf fb supply 0 dsk_refbuf",
+        "xfbdummy fb fb_dummy supply 0 dsk_clock_inv",
+        "xpd ref fb pd_early pd_late supply 0 dsk_pd",
+        "xretime clk_logic pd_early pd_late early late supply 0 dsk_retime",
+        "* input gate of the divider, and the TDC's start and stop flops, idle with arm low",
+        "xdivload ref divider_in supply 0 dsk_clock_inv",
+        "xstart1 0 fb 0 start1 start1b supply 0 dsk_tdc_dff",
+        "xstart2 0 fb 0 start2 start2b supply 0 dsk_tdc_dff",
+        "xstop1 0 ref 0 stop1 stop1b supply 0 dsk_tdc_dff",
+        "xstop2 0 ref 0 stop2 stop2b supply 0 dsk_tdc_dff",
+        "",
+        "* RECEIVE TREE",
+        "xtree ckout leaf supply_tree 0 dsk_tree",
+        "",
+        "* LOGIC WITH THE LINE, FINE SECTION AND DIVIDER",
+        *bridges(vdd, vvp),
+        *cosim(["clk_logic", "early", "late", "cki", "ckin", "ref"],
+               ["fout", "clk_logic", "lock", "window", "done"]),
+        "",
+    ] + transient(stop_time, SETTLE_SAVED, vdd, stop_when="done")
+    (folder / "loop.sp").write_text("\n".join(lines) + "\n")
+
+
+def ramp_deck(folder, vdd):
+    """outbuf with its two trees, driven by a 50 ps ramp as the behavioural line drives it."""
+    period = 1 / FREQUENCY
+    rise, fall = RAMP_START, RAMP_START + period / 2
+    lines = [
+        "* deskew DLL outbuf from a 50 ps ramp",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        *spice_blocks(),
+        "",
+        "vsupply supply 0 {vdd}",
+        f"vfout fout 0 pwl(0 0 {rise:.6g} 0 {rise + 50e-12:.6g} {vdd:.4g} {fall:.6g} {vdd:.4g} "
+        f"{fall + 50e-12:.6g} 0)",
+        "cwfout fout 0 2f",
+        "xoutbuf fout ckout supply 0 dsk_outbuf",
+        "xreplica ckout replica_leaf supply 0 dsk_tree",
+        "xtree ckout leaf supply 0 dsk_tree",
+        "",
+        ".option method=trap klu",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1p {fall + 1e-9:.6g} 0 2p",
+        "wrdata waves.txt v(fout) v(ckout)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    (folder / "loop.sp").write_text("\n".join(lines) + "\n")
+
+
+def ramp_delays(waves, vdd):
+    """outbuf's rise and fall delay from the ramp, one edge each."""
+    found = []
+    for edge in ("rise", "fall"):
+        source = edge_times(waves["time"], waves["fout"], vdd, edge)
+        output = edge_times(waves["time"], waves["ckout"], vdd, edge)
+        if source.size != 1 or output.size != 1 or not 0 < output[0] - source[0] < 1e-9:
+            raise MeasureError(f"outbuf ramp run: {source.size} fout and {output.size} ckout {edge} edges")
+        found.append(float(output[0] - source[0]))
+    return tuple(found)
+
+
+def compile_logic(folder, top, parameters):
     folder.mkdir(parents=True, exist_ok=True)
-    vvp = folder / f"{name}.vvp"
-    flags = [f"-Ploop_top.{key}={value}" for key, value in parameters.items()]
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "loop_top", *flags,
-                    str(ROOT / "benches" / "cosim" / "loop_top.sv"), *sources],
-                   check=True, capture_output=True, text=True)
+    vvp = folder / f"{top}.vvp"
+    flags = [f"-P{top}.{key}={value}" for key, value in parameters.items()]
+    sources = [COSIM / f"{top}.sv"] + ([COSIM / "loop_line.sv"] if top == "settle_top" else [])
+    sources += sorted((ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", top, "-I", str(COSIM), *flags,
+                    *map(str, sources)], check=True, capture_output=True, text=True)
     return vvp
 
 
-class Run:
-    """One ngspice run in its own folder, started in the background; with no parameters, the probe deck."""
+# RUNS
 
-    def __init__(self, folder, vdd, parameters=None, cycles=0):
-        self.folder = folder
-        self.logic = parameters is not None
+class Run:
+    """One ngspice run in its own folder, started in the background."""
+
+    def __init__(self, folder, write_deck, saved, logic=True, points=POINTS_PER_CYCLE):
+        self.folder, self.saved, self.logic, self.points = folder, saved, logic, points
         folder.mkdir(parents=True, exist_ok=True)
-        if self.logic:
-            deck(folder, compile_logic(folder, "logic", parameters), cycles / FREQUENCY, vdd)
-        else:
-            probe_deck(folder, vdd)
+        write_deck(folder)
         self.log = open(folder / "loop.log", "w")
         self.process = subprocess.Popen(["ngspice", "-b", "loop.sp"], cwd=folder,
                                         stdout=self.log, stderr=subprocess.STDOUT)
 
-    def finish(self):
+    def wait(self):
         _, status, usage = os.wait4(self.process.pid, 0)
         self.log.close()
         self.cpu = usage.ru_utime + usage.ru_stime
-        return self.load(os.waitstatus_to_exitcode(status))
+        return os.waitstatus_to_exitcode(status)
+
+    def finish(self):
+        return self.load(self.wait())
 
     @classmethod
-    def existing(cls, folder, logic):
+    def existing(cls, folder, saved, logic=True, points=POINTS_PER_CYCLE):
         """A run already in its folder, read again without ngspice; its CPU time is unknown."""
         run = cls.__new__(cls)
-        run.folder, run.logic, run.cpu = folder, logic, None
+        run.folder, run.saved, run.logic, run.points, run.cpu = folder, saved, logic, points, None
         return run.load(0)
 
     def load(self, exit_code):
         # ngspice's progress lines end in a carriage return, so the logic's lines can start mid-line
         self.text = (self.folder / "loop.log").read_text(errors="replace").replace("\r", "\n")
-        found = log_error(self.text)
+        found = log_error(self.text, 1 / (FREQUENCY * self.points))
         if found:
             raise LoopError(f"ngspice failed in {self.folder}: {found!r}")
         if exit_code != 0:
@@ -211,10 +348,14 @@ class Run:
                 raise LoopError(f"the run in {self.folder} ended before its sequence was done")
             if "not_forced" in self.marks:
                 raise LoopError(f"the preset codes never reached the line in {self.folder}")
-            self.waves = saved(self.folder / "waves.txt", SAVED)
-        else:
-            self.waves = saved(self.folder / "waves.txt", PROBED)
+        self.waves = saved(self.folder / "waves.txt", self.saved)
         return self
+
+
+def finish_all(runs):
+    """Waits for every run before reading any, so that a failed run leaves no other one behind."""
+    codes = [run.wait() for run in runs]
+    return [run.load(code) for run, code in zip(runs, codes)]
 
 
 REVERSAL = re.compile(r"Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!")
@@ -235,15 +376,14 @@ def step_back(found):
         raise LoopError(f"garbled time reversal line: {found.group(0)!r}") from None
 
 
-def log_error(text):
+def log_error(text, largest):
     """The first line of an ngspice log that voids the run, or None.
 
-    A time reversal passes only when the logic ran ahead by more than nothing and less than the
-    largest analog step, a period over POINTS_PER_CYCLE; any other error line voids the run."""
-    largest = 1 / (FREQUENCY * POINTS_PER_CYCLE)
+    A time reversal passes only when the logic ran ahead by more than nothing and at most the
+    largest analog step; any other error line voids the run."""
     checked = REVERSAL.sub(lambda found: "" if 0 < step_back(found) <= largest else found.group(0), text)
     for pattern in (r"^\s*Error.*", r".*Timestep too small.*", r".*simulation\(s\) aborted.*",
-                    r".*fatal.*", r".*Unable to open.*"):
+                    r".*fatal.*", r".*Unable to open.*", r".*redefinition of \.subckt.*"):
         found = re.search(pattern, checked, re.M | re.I)
         if found:
             return found.group(0).strip()
@@ -254,7 +394,7 @@ def saved(path, names):
     """The waveforms that wrdata wrote, keyed by node name."""
     columns = [name if name.startswith("i(") else f"v({name})" for name in names]
     waves = read_wrdata(path, columns)
-    return {"time": waves["time"], **{name: waves[column] for name, column in zip(names, columns)}}
+    return {"time": waves["time"], **{name.split(".")[-1]: waves[column] for name, column in zip(names, columns)}}
 
 
 # LOG OF THE LOGIC
@@ -266,7 +406,7 @@ def marks(text):
     return found
 
 
-CODE_FIELDS = ("coarse", "fine", "lock", "early", "late", "handoff", "cal_error")
+CODE_FIELDS = ("coarse", "fine", "next", "lock", "early", "late", "handoff", "cal_error")
 
 
 def codes(text):
@@ -282,13 +422,128 @@ def codes(text):
     return rows
 
 
+def end_line(text):
+    found = re.findall(r"^END (\d+) coarse=(-?\d+) fine=(\d+) lock=(\w)\s*$", text, re.M)
+    if len(found) != 1 or found[0][3] not in "01":
+        raise LoopError("the logic printed no single END line with its codes and lock")
+    time, coarse, fine, lock = found[0]
+    return int(time) * 1e-12, int(coarse), int(fine), int(lock)
+
+
 def one_mark(found, name):
     if name not in found:
         raise LoopError(f"the run never reached '{name}'")
     return found[name][0]
 
 
-# MEASUREMENTS
+def effective(row):
+    """The code pair that an edge launched now gets: under a hand-off the tag gives it fine_next."""
+    return row["coarse"], row["next"] if row["handoff"] else row["fine"]
+
+
+def decisions(rows, after):
+    """Code moves after a time: (time, code before, code after, early, late) at each logic edge that moved it.
+
+    A CODE line shows the state before its own edge, so the move made at an edge is seen in the next line."""
+    moves = []
+    for (time, row), (_, following) in zip(rows, rows[1:]):
+        if time > after and effective(row) != effective(following):
+            moves.append((time, effective(row), effective(following), row["early"], row["late"]))
+    return moves
+
+
+# BLOCK FIGURES
+
+BLOCK_LISTS = {"line_rise_s": 64, "line_fall_s": 64, "fine_rise_s": 17, "fine_fall_s": 17}
+BLOCK_VALUES = ("pin_to_cki_s", "fout_to_ckout_s", "tree_s", "replica_s", "ref_s", "window_s", "centre_s")
+
+
+def check_blocks(blocks):
+    """The block figures that the bench uses, checked for presence, length and sense."""
+    if not isinstance(blocks, dict):
+        raise LoopError("the block figures are not a dictionary")
+    for name, length in BLOCK_LISTS.items():
+        values = blocks.get(name)
+        if not isinstance(values, (list, tuple)) or len(values) != length:
+            raise LoopError(f"block figure {name} is not a list of {length}")
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise LoopError(f"block figure {name} holds a value that is not a finite number")
+    for name in BLOCK_VALUES:
+        value = blocks.get(name)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise LoopError(f"block figure {name} is missing or not a finite number")
+    for name in ("line_rise_s", "line_fall_s"):
+        if not all(second > first for first, second in zip(blocks[name], blocks[name][1:])):
+            raise LoopError(f"{name} does not grow with the coarse code")
+        if blocks[name][0] <= 0:
+            raise LoopError(f"{name} starts at {blocks[name][0]:.3g} s")
+    for name in ("fine_rise_s", "fine_fall_s"):
+        if blocks[name][0] != 0 or blocks[name][-1] <= 0:
+            raise LoopError(f"{name} must start at 0 and end above it")
+    if blocks["window_s"] <= 0:
+        raise LoopError(f"a detector window of {blocks['window_s']:.3g} s")
+    return blocks
+
+
+def fine_step(blocks):
+    return blocks["fine_rise_s"][-1] / 16
+
+
+def delay_table(blocks, outbuf_extra=0.0):
+    """The behavioural line's table, in femtoseconds, as loop_line.sv reads it.
+
+    outbuf_extra is outbuf's delay from the fine section's own edge less its delay from the 50 ps ramp
+    of the dac_bridge, added to every edge."""
+    def femto(value):
+        return int(round(value * 1e15))
+    lines = [f"{femto(blocks['pin_to_cki_s'])} {femto(BRIDGE)} {femto(outbuf_extra)}"]
+    lines += [f"{femto(rise)} {femto(fall)}" for rise, fall in zip(blocks["line_rise_s"], blocks["line_fall_s"])]
+    lines += [f"{femto(rise)} {femto(fall)}" for rise, fall in zip(blocks["fine_rise_s"], blocks["fine_fall_s"])]
+    return "\n".join(lines) + "\n"
+
+
+def wrap(value, period=1 / FREQUENCY):
+    return value - period * np.ceil(value / period - 0.5)
+
+
+def path_delay(blocks, coarse, fine):
+    """Rising-edge delay from ref to fb at the detector, unwrapped, for the code pair."""
+    return (blocks["pin_to_cki_s"] + blocks["line_rise_s"][coarse] + blocks["fine_rise_s"][fine]
+            + blocks["fout_to_ckout_s"] + blocks["replica_s"] - blocks["ref_s"])
+
+
+def settle_presets(blocks, period, steps):
+    """Code pairs whose fb edge is predicted the given number of fine steps late and early of the
+    detector's centre, on the shortest delay that holds both; returns (late, early), each (coarse, fine)."""
+    offset = steps * fine_step(blocks)
+    table = [(path_delay(blocks, coarse, fine), coarse, fine) for coarse in range(64) for fine in range(17)]
+    shortest, longest = min(entry[0] for entry in table), max(entry[0] for entry in table)
+    periods = math.ceil((shortest + offset - blocks["centre_s"]) / period)
+    if periods * period + blocks["centre_s"] + offset > longest:
+        raise LoopError("the line cannot reach a lock point with room on both sides")
+
+    def nearest(target):
+        return min(table, key=lambda entry: (round(abs(entry[0] - target) * 1e15), abs(entry[2] - 8)))[1:]
+
+    centre = periods * period + blocks["centre_s"]
+    return nearest(centre + offset), nearest(centre - offset)
+
+
+def start_code(rows, released, side, steps=START_STEPS):
+    """The code that a transistor run starts from: the code in force at the steps-th last decision
+    of the side's own sense (late or early) before the logic first asserted lock."""
+    lock_time = next((time for time, row in rows if time > released and row["lock"]), None)
+    if lock_time is None:
+        raise LoopError("the settling run never showed lock in its code lines")
+    chosen = [before for time, before, _, early, late in decisions(rows, released)
+              if time < lock_time and (late if side == "late" else early) and not (early and late)]
+    if len(chosen) < steps:
+        raise LoopError(f"the settling run from the {side} side made {len(chosen)} decisions its own way, "
+                        f"{steps} needed")
+    return chosen[-steps]
+
+
+# TRANSISTOR RUN MEASUREMENTS
 
 def errors_between(waves, vdd, t0, t1):
     period = 1 / FREQUENCY
@@ -299,6 +554,142 @@ def errors_between(waves, vdd, t0, t1):
         raise MeasureError(f"no CKIN edge between {t0:.4g} and {t1:.4g} s")
     return phase_errors(reference, leaf, period)
 
+
+def logic_clock_counts(waves, vdd, t0, t1):
+    """Input cycles in each whole clk_logic period between two times."""
+    period = 1 / FREQUENCY
+    clock = edge_times(waves["time"], waves["clk_logic"], vdd)
+    clock = clock[(clock >= t0) & (clock <= t1)]
+    if clock.size < 3:
+        raise MeasureError(f"{clock.size} clk_logic edges between {t0:.4g} and {t1:.4g} s, at least 3 needed")
+    return np.diff(clock) / period
+
+
+def start_result(run, blocks, side, start, vdd):
+    """Figures of one transistor run from its start code, checked against the side it comes from."""
+    released = one_mark(run.marks, "released")
+    preset = one_mark(run.marks, "counter_preset")
+    done = one_mark(run.marks, "done")
+    rows = codes(run.text)
+    _, end_coarse, end_fine, end_lock = end_line(run.text)
+
+    first = [(time, row) for time, row in rows if time > preset]
+    if not first:
+        raise LoopError(f"the {side} run has no logic cycle after the counter preset")
+    first_time, row = first[0]
+    if effective(row) != tuple(start):
+        raise LoopError(f"the {side} run decided first at {effective(row)}, not at its start code {tuple(start)}")
+    early, late = row["early"], row["late"]
+    moves = decisions(rows, preset)
+    after = moves[0][2] if moves and moves[0][0] == first_time else None
+    wanted = late if side == "late" else early
+    right_sign = False
+    if after is not None and wanted and not (early and late):
+        moved = path_delay(blocks, *after) - path_delay(blocks, *start)
+        right_sign = moved < 0 if side == "late" else moved > 0
+
+    if "lock_asserted" not in run.marks:
+        lock_time = None
+    else:
+        lock_time = [time for time in run.marks["lock_asserted"] if time > preset]
+        lock_time = lock_time[0] if lock_time else None
+    dropped = [time for time in run.marks.get("lock_dropped", []) if lock_time is not None and time > lock_time]
+    period = 1 / FREQUENCY
+    counts = logic_clock_counts(run.waves, vdd, released, done)
+    result = {
+        "side": side, "start": tuple(start), "first_decision": "late" if late else "early" if early else "window",
+        "corrected_to": after, "right_sign": right_sign, "end_code": (end_coarse, end_fine),
+        "logic_clock_counts": counts, "lock_time": lock_time,
+        "held": lock_time is not None and not dropped and end_lock == 1,
+    }
+
+    before_errors = errors_between(run.waves, vdd, first_time - 2 * period, first_time)
+    result["error_before"] = float(np.mean(before_errors))
+    if lock_time is None:
+        result.update(errors=None, cycles_in_lock=0, rested=False)
+        return result
+    errors = errors_between(run.waves, vdd, lock_time, done)
+    result["errors"] = errors
+    result["cycles_in_lock"] = int(errors.size)
+    result["rested"] = not [move for move in moves if move[0] >= lock_time]
+    result["error_moved"] = float(np.mean(errors)) - result["error_before"]
+    return result
+
+
+def locked_figure(results, step):
+    """1 when every side corrected the right way, reached the logic's own lock after it, held it for the
+    cycles needed, kept its error within two fine steps peak to peak, and counted four input cycles a
+    logic cycle."""
+    for result in results:
+        if not result["right_sign"] or not result["held"] or result["errors"] is None:
+            return 0
+        if result["cycles_in_lock"] < MIN_LOCK_CYCLES:
+            return 0
+        if peak_to_peak(result["errors"]) > MAX_JITTER_STEPS * step:
+            return 0
+        if np.any(np.abs(result["logic_clock_counts"] - 4) > 0.05):
+            return 0
+        moved = result["error_moved"]
+        if (moved >= 0) if result["side"] == "late" else (moved <= 0):
+            return 0
+    return 1
+
+
+def worst_error(results):
+    """The side whose mean error in lock has the larger magnitude, and that magnitude."""
+    if not results or any(result["errors"] is None for result in results):
+        raise LoopError("a side has no cycles in lock to measure")
+    magnitudes = [static_phase_error(result["errors"]) for result in results]
+    worst = int(np.argmax(magnitudes))
+    return results[worst]["side"], magnitudes[worst]
+
+
+def worst_jitter(results):
+    if not results or any(result["errors"] is None for result in results):
+        raise LoopError("a side has no cycles in lock to measure")
+    spans = [peak_to_peak(result["errors"]) for result in results]
+    worst = int(np.argmax(spans))
+    return results[worst]["side"], spans[worst]
+
+
+# MODEL AGREEMENT
+
+def trajectory_errors(waves, vdd, start, end):
+    """Phase error at each CKIN cycle from the first CKIN edge after start to end, as the model gives it
+    from the edge of the release."""
+    return errors_between(waves, vdd, start, end)
+
+
+def model_error(model, transistor, offset):
+    """RMS difference of the two trajectories over the transistor run, as a percentage of the offset."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.size == 0:
+        raise LoopError("an empty transistor trajectory")
+    if model.size < transistor.size:
+        raise LoopError(f"the model gave {model.size} cycles for a transistor run of {transistor.size}")
+    if not np.all(np.isfinite(model)):
+        raise LoopError("the model's trajectory holds a value that is not finite")
+    if not offset > 0:
+        raise LoopError(f"an offset of {offset:.3g} s")
+    difference = model[:transistor.size] - transistor
+    return 100 * float(np.sqrt(np.mean(difference ** 2))) / offset
+
+
+# TIMING SLICE
+
+def timing_slice(folder, vdd, cycles):
+    """A slice of the transistor run's deck, from reset with a mid code forced."""
+    vvp = compile_logic(folder / "slice", "loop_top", {"MODE": 2, "PRESET_COARSE": 8, "PRESET_FINE": 8})
+    run = Run(folder / "slice", lambda where: loop_deck(where, vvp, cycles / FREQUENCY, vdd), SAVED)
+    code = run.wait()
+    if code != 0 or not (folder / "slice" / "waves.txt").exists():
+        raise LoopError("the timing slice did not finish")
+    print_figure("slice_cycles", cycles)
+    print_figure("slice_cpu_s", run.cpu)
+
+
+# WHOLE TRANSISTOR LOOP
 
 def probe_errors(run, vdd):
     """Mean fb-to-ref error of each probe over its last three cycles, as the detector sees it."""
@@ -313,11 +704,6 @@ def probe_errors(run, vdd):
             raise MeasureError(f"expected three reference edges after {start:.4g} s, found {chosen.size}")
         results.append(float(np.mean(phase_errors(chosen, fb, period))))
     return results
-
-
-def wrap(value):
-    period = 1 / FREQUENCY
-    return value - period * np.ceil(value / period - 0.5)
 
 
 def lock_estimate(probes):
@@ -352,8 +738,8 @@ def window_check(run, start, end, width, vdd):
     rows = [row for time, row in codes(run.text) if start < time <= end]
     if not rows:
         raise LoopError("no logic cycle inside the measurement window")
-    decisions = all(row["lock"] == 1 and row["early"] == 0 and row["late"] == 0 for row in rows)
-    return decisions and peak_to_peak(errors_between(run.waves, vdd, start, end)) <= width
+    held = all(row["lock"] == 1 for row in rows)
+    return held and peak_to_peak(errors_between(run.waves, vdd, start, end)) <= width
 
 
 def trajectory(run, vdd, start, end):
@@ -365,51 +751,24 @@ def trajectory(run, vdd, start, end):
     return rows
 
 
-def timing_slice(folder, vdd, cycles):
-    run = Run(folder / "slice", vdd, {"MODE": 0}, cycles)
-    _, status, usage = os.wait4(run.process.pid, 0)
-    run.log.close()
-    if os.waitstatus_to_exitcode(status) != 0 or not (folder / "slice" / "waves.txt").exists():
-        raise LoopError("the timing slice did not finish")
-    print_figure("slice_cycles", cycles)
-    print_figure("slice_cpu_s", usage.ru_utime + usage.ru_stime)
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--slice", type=int, default=0, help="input cycles of a timing slice, no figures")
-    parser.add_argument("--again", action="store_true",
-                        help="read the run folders of an earlier run again and print its figures, without ngspice")
-    arguments = parser.parse_args()
-
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-
-    if arguments.slice:
-        timing_slice(folder, vdd, arguments.slice)
-        return
-    if arguments.again:
-        report(vdd, Run.existing(folder / "seed", True), Run.existing(folder / "probe", False),
-               [Run.existing(folder / f"preset_{name}", True) for name in ("late", "early")])
-        return
-
-    # The whole loop runs at the typical corner only; elsewhere the bench fails at once to spare CI's cores.
-    # A timing slice at another corner is run by hand with --slice.
-    if corner != "tt":
-        raise LoopError(f"the whole loop is not run at corner {corner or 'unnamed'} yet")
+def full_loop(folder, vdd):
+    def logic_run(name, parameters, cycles):
+        vvp = compile_logic(folder / name, "loop_top", parameters)
+        return Run(folder / name, lambda where: loop_deck(where, vvp, cycles / FREQUENCY, vdd, full=True),
+                   SAVED, points=FULL_POINTS_PER_CYCLE)
 
     # TDC seed from reset, and open-loop probes, side by side
-    seed_run = Run(folder / "seed", vdd, {"MODE": 0}, SEED_CYCLES)
-    probe_run = Run(folder / "probe", vdd).finish()
-    coarse, fine, coarse_step, fine_step = lock_estimate(probe_errors(probe_run, vdd))
+    seed_run = logic_run("seed", {"MODE": 0}, SEED_CYCLES)
+    probe_run = Run(folder / "probe", lambda where: probe_deck(where, vdd), PROBED, logic=False,
+                    points=FULL_POINTS_PER_CYCLE).finish()
+    coarse, fine, coarse_step, step = lock_estimate(probe_errors(probe_run, vdd))
 
     # preset 3 fine steps outside the window, once on each side
     runs = []
     for side in (1, -1):
         # a code off the fine range moves one coarse step, worth the measured number of fine steps
         preset_coarse, preset_fine = coarse, int(round(fine + side * PRESET_OFFSET))
-        ratio = coarse_step / fine_step
+        ratio = coarse_step / step
         if preset_fine > 16:
             preset_coarse, preset_fine = preset_coarse + 1, int(round(fine + side * PRESET_OFFSET - ratio))
         elif preset_fine < 0:
@@ -417,24 +776,21 @@ def main():
         name = "late" if side > 0 else "early"
         print_figure(f"preset_{name}_coarse", preset_coarse)
         print_figure(f"preset_{name}_fine", preset_fine)
-        runs.append(Run(folder / f"preset_{name}", vdd, {"MODE": 1, "PRESET_COARSE": preset_coarse,
-                                                          "PRESET_FINE": preset_fine}, PRESET_CYCLES))
-
-    seed_run.finish()
-    for run in runs:
-        run.finish()
-    report(vdd, seed_run, probe_run, runs)
+        runs.append(logic_run(f"preset_{name}", {"MODE": 1, "PRESET_COARSE": preset_coarse,
+                                                 "PRESET_FINE": preset_fine}, PRESET_CYCLES))
+    seed_run, *runs = finish_all([seed_run, *runs])
+    report_full(vdd, seed_run, probe_run, runs)
 
 
-def report(vdd, seed_run, probe_run, runs):
-    """The figures of a finished loop run: the probe, the seed run and the two preset runs."""
-    _, _, coarse_step, fine_step = lock_estimate(probe_errors(probe_run, vdd))
+def report_full(vdd, seed_run, probe_run, runs):
+    """The figures of a finished whole loop: the probe, the seed run and the two preset runs."""
+    _, _, coarse_step, step = lock_estimate(probe_errors(probe_run, vdd))
     seed_line = re.search(r"^SEED \d+ (-?\d+) cal_error=(\d)", seed_run.text, re.M)
     if not seed_line or int(seed_line.group(1)) <= 0 or seed_line.group(2) != "0":
         raise LoopError("the start-up run gave no TDC seed" + (" (cal_error)" if seed_line else ""))
     seed = int(seed_line.group(1))
 
-    width = 2 * fine_step
+    width = 2 * step
     windows = [(one_mark(run.marks, "window_start"), one_mark(run.marks, "window_end")) for run in runs]
     errors = [errors_between(run.waves, vdd, *window) for run, window in zip(runs, windows)]
     held = all(window_check(run, *window, width, vdd) for run, window in zip(runs, windows))
@@ -442,7 +798,7 @@ def report(vdd, seed_run, probe_run, runs):
     locked = re.search(r"^LOCKED \d+ coarse=(\d+) fine=(\d+)", runs[0].text, re.M)
     if not locked:
         raise LoopError("the loop never reported its locked codes")
-    locked_code = int(locked.group(1)) + int(locked.group(2)) * fine_step / coarse_step
+    locked_code = int(locked.group(1)) + int(locked.group(2)) * step / coarse_step
 
     print_figure("locked", 1 if held else 0)
     print_figure("phase_error_ps", max(static_phase_error(one) for one in errors) * 1e12)
@@ -456,7 +812,7 @@ def report(vdd, seed_run, probe_run, runs):
     print_figure("tdc_seed_error_steps", error)
     print_figure("tdc_seed_periods_off", periods)
     print_figure("coarse_step_ps", coarse_step * 1e12)
-    print_figure("fine_step_ps", fine_step * 1e12)
+    print_figure("fine_step_ps", step * 1e12)
     for name, run in zip(("late", "early"), runs):
         print_figure(f"settle_cycles_from_{name}",
                      (one_mark(run.marks, "settled") - one_mark(run.marks, "released")) * FREQUENCY)
@@ -465,9 +821,7 @@ def report(vdd, seed_run, probe_run, runs):
     for name, run in (("seed", seed_run), ("probe", probe_run), ("late", runs[0]), ("early", runs[1])):
         if run.cpu is not None:
             print_figure(f"cpu_{name}_s", run.cpu)
-    reversals = [step for run in (seed_run, *runs) for step in time_reversals(run.text)]
-    print_figure("logic_time_reversals", len(reversals))
-    print_figure("logic_time_reversal_max_ps", max(reversals, default=0.0) * 1e12)
+    print_reversals([seed_run, *runs])
 
     for name, run, window in zip(("late", "early"), runs, windows):
         release = one_mark(run.marks, "released")
@@ -476,9 +830,216 @@ def report(vdd, seed_run, probe_run, runs):
                   f"fine {fine_code}, error {error * 1e12:.1f} ps")
 
 
+def print_reversals(runs):
+    reversals = [step for run in runs for step in time_reversals(run.text)]
+    print_figure("logic_time_reversals", len(reversals))
+    print_figure("logic_time_reversal_max_ps", max(reversals, default=0.0) * 1e12)
+
+
+# TWO-RUN FORM
+
+def measure_blocks(folder, vdd, temp):
+    """Block figures at this corner from model/blocks.py, with the CPU time of its runs."""
+    sys.path.insert(0, str(ROOT))
+    from model.blocks import measure
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        blocks = measure(folder, vdd, temp, jobs=JOBS)
+    except Exception as error:   # the model's own BlockError and MeasureError, or a crash in it
+        raise LoopError(f"the block runs failed: {type(error).__name__}: {error}") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return check_blocks(blocks), (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def settle_run(folder, side, code, blocks, vdd, outbuf_extra):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "line_delays.txt").write_text(delay_table(blocks, outbuf_extra))
+    vvp = compile_logic(folder, "settle_top", {"PRESET_COARSE": code[0], "PRESET_FINE": code[1],
+                                               "DIVIDER_DELAY": round(DIVIDER_DELAY * 1e12)})
+    return Run(folder, lambda where: settle_deck(where, vvp, SETTLE_CYCLES / FREQUENCY, vdd), SETTLE_SAVED)
+
+
+def start_run(folder, code, vdd):
+    hold = round((MIN_LOCK_CYCLES + 0.5) / FREQUENCY * 1e12)
+    vvp = compile_logic(folder, "loop_top", {"MODE": 2, "PRESET_COARSE": code[0], "PRESET_FINE": code[1],
+                                             "LOCK_HOLD": hold})
+    return Run(folder, lambda where: loop_deck(where, vvp, START_CYCLES / FREQUENCY, vdd), SAVED)
+
+
+def settled(run, side):
+    """The settled codes of a settling run and the code its transistor run starts from."""
+    if "settled" not in run.marks:
+        raise LoopError(f"the settling run from the {side} side never reached lock")
+    if "lock_dropped" in run.marks and run.marks["lock_dropped"][-1] > one_mark(run.marks, "settled"):
+        raise LoopError(f"the settling run from the {side} side lost lock in its 16 cycles")
+    locked = re.search(r"^LOCKED \d+ coarse=(\d+) fine=(\d+)", run.text, re.M)
+    if not locked:
+        raise LoopError(f"the settling run from the {side} side printed no locked codes")
+    released = one_mark(run.marks, "released")
+    start = start_code(codes(run.text), released, side)
+    return (int(locked.group(1)), int(locked.group(2))), start
+
+
+def model_trajectory(blocks, start, cycles):
+    sys.path.insert(0, str(ROOT))
+    from model import offset_response
+    return offset_response(blocks, 1 / FREQUENCY, start[0], start[1], cycles, update_preset=0)
+
+
+def two_runs(folder, vdd, temp, again=False):
+    period = 1 / FREQUENCY
+    sides = ("late", "early")
+    cpu = {}
+
+    # BLOCK RUNS AT THIS CORNER
+    if again:
+        blocks = check_blocks(json.loads((folder / "blocks" / "blocks.json").read_text()))
+    else:
+        blocks, cpu["blocks"] = measure_blocks(folder / "blocks", vdd, temp)
+    step = fine_step(blocks)
+    print_figure("fine_step_ps", step * 1e12)
+    print_figure("window_ps", blocks["window_s"] * 1e12)
+    print_figure("centre_ps", blocks["centre_s"] * 1e12)
+
+    # OUTBUF FROM THE DAC'S RAMP
+    if again:
+        ramp = Run.existing(folder / "ramp", ["fout", "ckout"], logic=False)
+    else:
+        ramp = Run(folder / "ramp", lambda where: ramp_deck(where, vdd), ["fout", "ckout"], logic=False).finish()
+        cpu["ramp"] = ramp.cpu
+    ramp_rise, _ = ramp_delays(ramp.waves, vdd)
+    outbuf_extra = blocks["fout_to_ckout_s"] - ramp_rise
+    print_figure("outbuf_extra_ps", outbuf_extra * 1e12)
+
+    # SETTLING RUNS, BEHAVIOURAL LINE
+    presets = dict(zip(sides, settle_presets(blocks, period, SETTLE_OFFSET)))
+    for side in sides:
+        print_figure(f"settle_{side}_preset_coarse", presets[side][0])
+        print_figure(f"settle_{side}_preset_fine", presets[side][1])
+    if again:
+        settles = [Run.existing(folder / f"settle_{side}", SETTLE_SAVED) for side in sides]
+    else:
+        settles = finish_all([settle_run(folder / f"settle_{side}", side, presets[side], blocks, vdd, outbuf_extra)
+                              for side in sides])
+    starts = {}
+    for side, run in zip(sides, settles):
+        code, starts[side] = settled(run, side)
+        print_figure(f"settled_{side}_coarse", code[0])
+        print_figure(f"settled_{side}_fine", code[1])
+        print_figure(f"start_{side}_coarse", starts[side][0])
+        print_figure(f"start_{side}_fine", starts[side][1])
+        print_figure(f"settle_{side}_cycles",
+                     (one_mark(run.marks, "settled") - one_mark(run.marks, "released")) * FREQUENCY)
+        if run.cpu is not None:
+            cpu[f"settle_{side}"] = run.cpu
+
+    # TRANSISTOR RUNS, AND THE MODEL BESIDE THEM
+    model = {}
+
+    def run_model():
+        for side in sides:
+            try:
+                model[side] = model_trajectory(blocks, starts[side], START_CYCLES)
+            except Exception as error:   # the comparison waits; the transistor figures still stand
+                model["error"] = f"{type(error).__name__}: {error}"
+                return
+
+    before = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    modelling = threading.Thread(target=run_model)
+    modelling.start()
+    if again:
+        runs = [Run.existing(folder / f"start_{side}", SAVED) for side in sides]
+    else:
+        runs = finish_all([start_run(folder / f"start_{side}", starts[side], vdd) for side in sides])
+    modelling.join()
+    after = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    for side, run in zip(sides, runs):
+        if run.cpu is not None:
+            cpu[f"start_{side}"] = run.cpu
+    if not again:
+        spent = sum(now.ru_utime + now.ru_stime - then.ru_utime - then.ru_stime for now, then in zip(after, before))
+        cpu["model"] = spent - sum(run.cpu for run in runs)
+
+    # FIGURES OF THE TRANSISTOR RUNS
+    results = [start_result(run, blocks, side, starts[side], vdd) for side, run in zip(sides, runs)]
+    print_figure("locked", locked_figure(results, step))
+    unlocked = [result["side"] for result in results if result["errors"] is None]
+    if unlocked:
+        print(f"phase_error_ps, jitter_pp_ps and power_mw not given: no lock in the {' and '.join(unlocked)} run")
+    else:
+        side, error = worst_error(results)
+        print_figure("phase_error_ps", error * 1e12)
+        print(f"phase_error_ps from the {side} transistor run ({folder / ('start_' + side)})")
+        side, span = worst_jitter(results)
+        print_figure("jitter_pp_ps", span * 1e12)
+        print(f"jitter_pp_ps from the {side} transistor run ({folder / ('start_' + side)})")
+        window = (results[0]["lock_time"], one_mark(runs[0].marks, "done"))
+        print_figure("power_mw", average_power(runs[0].waves["time"], runs[0].waves["i(vsupply)"], vdd,
+                                               *window) * 1e3)
+        print(f"power_mw from the late transistor run ({folder / 'start_late'}), VDD over its cycles in lock")
+    for result in results:
+        name = result["side"]
+        if result["errors"] is not None:
+            print_figure(f"phase_error_{name}_ps", float(np.mean(result["errors"])) * 1e12)
+            print_figure(f"jitter_pp_{name}_ps", peak_to_peak(result["errors"]) * 1e12)
+        print_figure(f"cycles_in_lock_{name}", result["cycles_in_lock"])
+        print_figure(f"right_sign_{name}", int(result["right_sign"]))
+        print_figure(f"rested_{name}", int(result["rested"]))
+        print_figure(f"error_before_{name}_ps", result["error_before"] * 1e12)
+        print_figure(f"logic_clock_count_{name}", float(np.median(result["logic_clock_counts"])))
+        print(f"{name} run: start {result['start']}, first decision {result['first_decision']}, "
+              f"corrected to {result['corrected_to']}, lock {'held' if result['held'] else 'not held'}, "
+              f"{'rested' if result['rested'] else 'dithered'}, end code {result['end_code']}")
+    print_reversals([*settles, *runs])
+
+    # MODEL AGREEMENT
+    if "error" in model:
+        print(f"model_error_pct not given: the model did not run ({model['error']})")
+    else:
+        worst = 0.0
+        for side, run, result in zip(sides, runs, results):
+            released = one_mark(run.marks, "released")
+            transistor = trajectory_errors(run.waves, vdd, released, one_mark(run.marks, "done"))
+            offset = abs(path_delay(blocks, *result["start"]) - path_delay(blocks, *result["end_code"]))
+            if offset == 0:
+                offset = step
+            figure = model_error(model[side], transistor, offset)
+            print_figure(f"model_error_{side}_pct", figure)
+            worst = max(worst, figure)
+        print_figure("model_error_pct", worst)
+
+    for name, seconds in cpu.items():
+        print_figure(f"cpu_{name}_s", seconds)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--slice", type=int, default=0, help="input cycles of a timing slice, no figures")
+    parser.add_argument("--full", action="store_true", help="the whole loop on transistors (make loop-full)")
+    parser.add_argument("--again", action="store_true",
+                        help="read the run folders of an earlier run again and print its figures, without ngspice")
+    arguments = parser.parse_args()
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else None
+
+    if arguments.slice:
+        timing_slice(folder, vdd, arguments.slice)
+    elif arguments.full and arguments.again:
+        full = FULL_POINTS_PER_CYCLE
+        report_full(vdd, Run.existing(folder / "seed", SAVED, points=full),
+                    Run.existing(folder / "probe", PROBED, logic=False, points=full),
+                    [Run.existing(folder / f"preset_{name}", SAVED, points=full) for name in ("late", "early")])
+    elif arguments.full:
+        full_loop(folder, vdd)
+    else:
+        two_runs(folder, vdd, temp, again=arguments.again)
+
+
 if __name__ == "__main__":
     try:
         main()
-    except (LoopError, MeasureError, subprocess.CalledProcessError, KeyError, OSError) as error:
+    except (LoopError, MeasureError, subprocess.CalledProcessError, KeyError, OSError, ImportError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,33 +13,61 @@ from measure import MeasureError, edge_times, logic_bits, print_figure, read_wrd
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+REGISTERS = ROOT / "rtl" / "dll_regs.sv"
 PERIOD = 1 / 300e6
-INTERVALS = 20
-NEAR_ZERO = 0.05e-9      # too soon for the first snapshot, so the next stop edge is taken
-FIRST_TAKEN = 0.45e-9    # clear of the start-to-stop race at every corner
-FULL_PERIOD = (2, 7, 12, 17)   # runs whose second stop edge is a whole period after the first
-SHORT_SPACING = 0.5e-9
-PARTS = 2                # decks run side by side
-ARM_LEAD = 0.4e-9        # arm rise to the start edge that samples it
-START_GAP = 1.2e-9       # that edge to the start edge that starts the ring
-READ_DELAY = 0.5e-9      # spare stop edge to the reading
-ARM_LOW = 0.4e-9
+FAST_PERIOD = 1 / 600e6
+PARTS = 2                         # decks run side by side
+
+# PASSES
+NEAR_ZERO = 0.05e-9               # too soon for the first snapshot, so the next stop edge is taken
+FIRST_TAKEN = 0.45e-9             # clear of the start-to-stop race at every corner
+MIN_SPACING = 0.5e-9              # between the two stop edges of one pass
+ARM_LEAD = 0.2e-9                 # arm rise to the start edge that samples it
+START_GAP = 0.5e-9                # that edge to the start edge that starts the ring
+READ_DELAY = 0.75e-9              # last stop edge to the reading, 0.6 ns needed at ss
+ARM_LOW = 0.4e-9                  # 0.2 ns left the sequence flops set at ss
 EDGE = 50e-12
-CHAIN = 8                # stages in the step chain
-OUTPUT_LOAD = "3f"       # logic input pin and wire estimate
+STOP_WIDTH = 0.25e-9
+OUTPUT_LOAD = "3f"                # logic input pin and wire estimate
+
+# COUNT SWEEP
+# The ph_8 snapshot latch takes the new level only when its gate falls well after its inner node
+# has crossed, because the keeper follows the slow output: about 0.4 to 0.8 coarse steps later on
+# a rising tap 8 edge and 0.2 to 0.4 on a falling one over tt, ss and ff. The sweep starts on both
+# sides of the usual value and widens where it has not crossed the change.
+LATCH_LEAD = {"rise": 0.55, "fall": 0.29}
+SWEEP_STEP = 0.2                  # between stop edges of one sweep, in coarse steps
+SWEEP_ROUNDS = 4
+
+# STEP CHAIN
+CHAIN = 8
 # Both decks take the same largest time step, because a step of 100 ps stretched
 # every gate delay by about 8% and the stretch differed between ring and chain.
 STEP_MAX = "20p"
-REGISTER_TURN = 17       # TDCCFG steps a turn and offset for the logic, whole numbers
-REGISTER_OFFSET = 3
 
 CNT = [[f"cnt{reading}_{bit}" for bit in range(4)] for reading in (1, 2)]
 PH = [[f"ph{reading}_{stage}" for stage in range(1, 9)] for reading in (1, 2)]
-PROBES = ["start", "stop", "xdut.run", "xdut.g1", "xdut.g2"]
+PROBES = ["start", "stop", "xdut.run", "xdut.g1", "xdut.g2", "xdut.tap8", "xdut.xph2_8.x"]
 
 
 class BenchError(Exception):
     pass
+
+
+# REGISTER DEFAULTS
+
+def register_defaults(text):
+    """Steps a turn and offset that TDCCFG holds after reset, read from the register block."""
+    values = {}
+    for name in ("tdc_turn", "tdc_offset"):
+        found = re.findall(rf"^\s*{name}\s*<=\s*(-?)\s*\d+'s?d(\d+)\s*;", text, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasureError(f"expected one reset value of {name} in the register block, found {len(found)}")
+        sign, digits = found[0]
+        values[name] = -int(digits) if sign else int(digits)
+    if not 1 <= values["tdc_turn"] <= 31 or not -4 <= values["tdc_offset"] <= 3:
+        raise MeasureError(f"TDCCFG reset values out of range: {values}")
+    return values["tdc_turn"], values["tdc_offset"]
 
 
 # STIMULUS
@@ -63,34 +92,38 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
 
 
-def schedule(runs):
-    """Cycle windows and edge times, one arm pulse for each (interval, stop spacing) pair."""
+def schedule(passes):
+    """Cycle windows and edge times, one arm pulse for each pass (its stop edges after the ring's start edge)."""
     cycles, starts, stops = [], [], []
     time = 0.3e-9
-    free = 0.0
-    for interval, spacing in runs:
+    for pass_stops in passes:
+        if len(pass_stops) < 2 or any(later - earlier < MIN_SPACING - 1e-15
+                                      for earlier, later in zip(pass_stops, pass_stops[1:])):
+            raise BenchError(f"a pass needs two or more stop edges {MIN_SPACING * 1e9:g} ns apart, got {pass_stops}")
         arm_rise = time
         sample = arm_rise + ARM_LEAD
         begin = sample + START_GAP
-        first = begin + interval
-        # The stop edge a period before the first is real, and must be ignored. The spare
-        # edge after the second serves a run whose first stop edge came too soon to count.
-        cycle_stops = [first - PERIOD, first, first + spacing, first + 2 * spacing]
-        cycle_starts = [sample, begin, begin + PERIOD, begin + 2 * PERIOD]
-        read = cycle_stops[-1] + READ_DELAY
-        arm_fall = read + 0.1e-9
+        edges = [begin + stop for stop in pass_stops]
+        read = edges[-1] + READ_DELAY
+        arm_fall = read + 0.05e-9
         cycles.append({"window": (arm_rise, arm_fall), "read": read})
-        starts += [start for start in cycle_starts if start + START_GAP / 2 + EDGE < arm_fall]
-        stops += [(stop, spacing / 2) for stop in cycle_stops if stop > max(arm_rise, free + 0.1e-9)]
-        free = stops[-1][0] + spacing / 2 + EDGE
+
+        # The start clock runs on after the ring starts, as fb does.
+        starts.append(sample)
+        start = begin
+        while start < arm_fall:
+            starts.append(start)
+            start += PERIOD
+        stops += edges
         time = arm_fall + ARM_LOW
-    time = max([time] + [stop + width + 0.1e-9 for stop, width in stops]
-               + [start + START_GAP / 2 + 0.1e-9 for start in starts])
-    return cycles, starts, stops, time
+
+    widths = [min(STOP_WIDTH, (later - earlier) / 2) for earlier, later in zip(stops, stops[1:])] + [STOP_WIDTH]
+    end = max(time, stops[-1] + STOP_WIDTH + 0.1e-9, starts[-1] + START_GAP / 2 + 0.1e-9)
+    return cycles, [(start, START_GAP / 2) for start in starts], list(zip(stops, widths)), end
 
 
-def tdc_deck(runs, vdd, data):
-    cycles, starts, stops, end = schedule(runs)
+def tdc_deck(passes, vdd, data):
+    cycles, starts, stops, end = schedule(passes)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     arm = level_train([cycle["window"] for cycle in cycles], vdd, end)
     outputs = [name for names in CNT + PH for name in names]
@@ -101,10 +134,14 @@ def tdc_deck(runs, vdd, data):
         f".include {pdk}{STDCELLS}",
         f".include {ROOT / 'spice' / 'dsk_tdc.sp'}",
         "",
+        "* KLU finds the operating point in a few hundred iterations where the default solver takes",
+        "* about two thousand (17 s of CPU a deck at tt). The transient takes the same steps.",
+        ".option klu",
+        "",
         "vsupply vdd 0 {vdd}",
         "",
         "* CLOCKS THROUGH KIT BUFFERS",
-        f"vstart start_source 0 {pwl(pulse_train([(start, START_GAP / 2) for start in starts], vdd, end))}",
+        f"vstart start_source 0 {pwl(pulse_train(starts, vdd, end))}",
         f"vstop stop_source 0 {pwl(pulse_train(stops, vdd, end))}",
         "xstart start start_source vdd 0 sg13g2_buf_8",
         "xstop stop stop_source vdd 0 sg13g2_buf_8",
@@ -119,6 +156,7 @@ def tdc_deck(runs, vdd, data):
         "set wr_vecnames",
         f"tran {STEP_MAX} {end:.6e} 0 {STEP_MAX}",
         f"wrdata {data} " + " ".join(f"v({name})" for name in PROBES + outputs),
+        "rusage all",
         "quit",
         ".endc",
         ".end",
@@ -149,8 +187,9 @@ def step_deck(vdd, data):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {STEP_MAX} 12.3n 0 {STEP_MAX}",
+        f"tran {STEP_MAX} 6.3n 0 {STEP_MAX}",
         f"wrdata {data} v(c2) v(c{CHAIN - 2})",
+        "rusage all",
         "quit",
         ".endc",
         ".end",
@@ -205,8 +244,8 @@ def sample(waves, name, time):
     return float(np.interp(time, waves["time"], waves[name]))
 
 
-def readings(waves, cycles, vdd):
-    """Raw count, phase bits and the measured interval of every snapshot."""
+def snapshots(waves, cycles, vdd):
+    """Output levels, measured interval and snapshot delay of both snapshots of every pass."""
     t = waves["time"]
     start = edge_times(t, waves["v(start)"], vdd, "rise")
     stop = edge_times(t, waves["v(stop)"], vdd, "rise")
@@ -218,12 +257,164 @@ def readings(waves, cycles, vdd):
         for reading in (0, 1):
             close = first_inside(closes[reading], cycle["window"], f"snapshot {reading + 1}")
             used = last_before(stop, close, "stop")
-            bits = logic_bits([sample(waves, f"v({name})", cycle["read"]) for name in CNT[reading]], vdd)
-            phase = logic_bits([sample(waves, f"v({name})", cycle["read"]) for name in PH[reading]], vdd)
-            count = sum(bit << index for index, bit in enumerate(bits))
-            found.append({"reading": reading + 1, "count": count, "phase": phase,
+            levels = [sample(waves, f"v({name})", cycle["read"]) for name in CNT[reading] + PH[reading]]
+            found.append({"reading": reading + 1, "began": began, "close": close, "levels": levels,
                           "interval": used - began, "snapshot_delay": close - used})
     return found
+
+
+def decode(levels, vdd):
+    """Count and phase of one snapshot. An undecided bit or a phase that is no thermometer code raises."""
+    bits = logic_bits(levels, vdd)
+    count = sum(bit << index for index, bit in enumerate(bits[:4]))
+    return count, int(tdc_steps(count, bits[4:], steps_per_turn=0))
+
+
+def ring_edges(waves, began, end, vdd):
+    """Tap 8 edges after the ring's start edge, with the readings just before and just after each."""
+    t = waves["time"]
+    tap = waves["v(xdut.tap8)"]
+    edges = []
+    for kind in ("fall", "rise"):
+        try:
+            edges += [(time, kind) for time in edge_times(t, tap, vdd, kind)]
+        except MeasureError:
+            pass
+    edges = sorted((time, kind) for time, kind in edges if began < time < end)
+    if not edges:
+        raise MeasureError("the ring's tap 8 never switched")
+
+    found = []
+    for index, (time, kind) in enumerate(edges):
+        if kind != ("fall" if index % 2 == 0 else "rise"):
+            raise MeasureError(f"tap 8 edge {index} at {time:.6g} s is a {kind}, the ring lost its order")
+        turns = index // 2
+        if kind == "fall":
+            before, after = (turns, 7), (turns, 8)
+        else:
+            before, after = (turns, 15), (turns + 1, 0)
+
+        # An edge just before the second snapshot closes may never reach the latch's inner node.
+        try:
+            inner = edge_times(t, waves["v(xdut.xph2_8.x)"], vdd, "rise" if kind == "fall" else "fall")
+        except MeasureError:
+            inner = np.array([])
+        inner = inner[(inner > time) & (inner < end)]
+        found.append({"time": time - began, "kind": kind, "before": before, "after": after,
+                      "inner": float(inner[0]) - time if inner.size else None})
+    return found
+
+
+def sweep_groups(edges, delays, step):
+    """(snapshot, edge index) of each tap 8 edge that a snapshot meets in the first period."""
+    ranges = {1: (FIRST_TAKEN, PERIOD), 2: (FAST_PERIOD, PERIOD)}
+    groups = []
+    for snapshot in (1, 2):
+        low, high = ranges[snapshot]
+        for index, edge in enumerate(edges):
+            if edge["time"] > PERIOD + step:
+                continue
+            if edge["inner"] is None:
+                raise MeasureError(f"the second snapshot latch did not follow the tap 8 {edge['kind']} "
+                                   f"{edge['time'] * 1e9:.4f} ns after the start edge")
+            if low <= stop_time(edge, delays[snapshot - 1], step, aperture(edge, step)) <= high:
+                groups.append((snapshot, index))
+    if not any(group[0] == 1 for group in groups) or not any(group[0] == 2 for group in groups):
+        raise MeasureError("no tap 8 edge inside the range of a snapshot, so nothing to sweep")
+    return groups
+
+
+def aperture(edge, step):
+    """Expected gate fall of the ph_8 snapshot latch that just takes the new level, in steps after the edge."""
+    return edge["inner"] / step + LATCH_LEAD[edge["kind"]]
+
+
+def stop_time(edge, delay, step, point):
+    """Stop edge after the ring's start edge that closes a snapshot a fraction of a step after a tap 8 edge."""
+    return edge["time"] + point * step - delay
+
+
+def sweep_passes(targets, fill):
+    """Passes that carry every target, each second stop edge paired with a first one that leaves room."""
+    firsts = sorted(((stop, group) for group, stops in targets.items() if group[0] == 1 for stop in stops),
+                    key=lambda item: -item[0])
+    seconds = sorted(((stop, group) for group, stops in targets.items() if group[0] == 2 for stop in stops),
+                     key=lambda item: -item[0])
+    fill = sorted(fill, reverse=True)
+    passes = []
+    for second in seconds:
+        fits = [first for first in firsts if first[0] <= second[0] - MIN_SPACING]
+        if fits:
+            first = fits[0]
+            firsts.remove(first)
+        else:
+            spare = [value for value in fill if value <= second[0] - MIN_SPACING]
+            value = spare[0] if spare else max(FIRST_TAKEN, second[0] - MIN_SPACING)
+            if spare:
+                fill.remove(value)
+            first = (value, None)
+        passes.append({"stops": [first[0], second[0]], "groups": [first[1], second[1]]})
+    for first in firsts:
+        passes.append({"stops": [first[0], first[0] + MIN_SPACING], "groups": [first[1], None]})
+    return passes
+
+
+def widen(points, verdicts):
+    """Sweep point past the side that a sweep has not reached yet, or none once it crossed its edge."""
+    if "wrong" in verdicts or ("before" in verdicts and "after" in verdicts):
+        return []
+    if "after" in verdicts:
+        return [min(points) - SWEEP_STEP]
+    return [max(points) + SWEEP_STEP]
+
+
+def split(passes, parts):
+    """Passes shared out over the decks, longest first, for about equal run times."""
+    decks = [[] for _ in range(parts)]
+    loads = [0.0] * parts
+    for item in sorted(passes, key=lambda item: -item["stops"][-1]):
+        lightest = loads.index(min(loads))
+        decks[lightest].append(item)
+        loads[lightest] += item["stops"][-1] + ARM_LEAD + START_GAP + READ_DELAY + ARM_LOW
+    return [deck for deck in decks if deck]
+
+
+def classify(reading, group, edges, vdd):
+    """'before', 'after', 'plain' for a reading outside the sweep, or 'wrong'."""
+    try:
+        value = decode(reading["levels"], vdd)
+    except MeasureError:
+        return "wrong"
+    if group is None:
+        return "plain"
+    edge = edges[group[1]]
+    if value == edge["before"]:
+        return "before"
+    if value == edge["after"]:
+        return "after"
+    return "wrong"
+
+
+def change_error(entries, turn, offset):
+    """Worst decode error that a stop edge between the closest readings on either side of a swept edge can
+    give, taking each side's decoded value at the other side's interval."""
+    sides = {}
+    for entry in entries:
+        if entry["verdict"] in ("before", "after"):
+            sides.setdefault(entry["group"], {}).setdefault(entry["verdict"], []).append(entry)
+    worst = None
+    for group, found in sides.items():
+        if "before" not in found or "after" not in found:
+            continue
+        before = max(found["before"], key=lambda entry: entry["target"])
+        after = min(found["after"], key=lambda entry: entry["target"])
+        for near, far in ((before, after), (after, before)):
+            count, phase = near["value"]
+            error = abs(decode_errors([count], [phase], [far["target"]], turn, offset)[0])
+            worst = error if worst is None else max(worst, error)
+    if worst is None:
+        raise MeasureError("no swept edge was read on both sides")
+    return float(worst)
 
 
 def coarse_step(waves, vdd, stages):
@@ -265,78 +456,160 @@ def fit_turn(counts, phases, targets, resolution=1e-4):
     return steps_per_turn, offset, errors
 
 
+def decode_errors(counts, phases, targets, steps_per_turn, offset):
+    """Error of each reading decoded with fixed constants, in steps."""
+    counts = np.asarray(counts, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    targets = np.asarray(targets, dtype=float)
+    if not (counts.size == phases.size == targets.size) or counts.size == 0:
+        raise MeasureError("the decode needs readings with a count, a phase and a target each")
+    if not (np.all(np.isfinite(counts)) and np.all(np.isfinite(phases)) and np.all(np.isfinite(targets))):
+        raise MeasureError("the decode was given a value that is not finite")
+    return steps_per_turn * counts + phases + offset - targets
+
+
 # MAIN
+
+def run_passes(folder, passes, vdd, name):
+    """Snapshots of the given passes, run in decks side by side, each tagged with its sweep group."""
+    decks, schedules = [], []
+    for index, part in enumerate(split(passes, PARTS)):
+        text, cycles = tdc_deck([item["stops"] for item in part], vdd, f"{name}_{index}.txt")
+        decks.append((f"{name}_{index}", text))
+        schedules.append((f"{name}_{index}", part, cycles))
+    run_decks(folder, decks)
+    found = []
+    for deck, part, cycles in schedules:
+        items = snapshots(read_waves(folder, deck), cycles, vdd)
+        for pass_index, item in enumerate(part):
+            for reading in (0, 1):
+                entry = items[2 * pass_index + reading]
+                entry["group"] = item["groups"][reading]
+                found.append(entry)
+    return found
+
+
+def read_waves(folder, name):
+    names = [f"v({probe})" for probe in PROBES] + [f"v({bit})" for bits in CNT + PH for bit in bits]
+    return read_wrdata(folder / f"{name}.txt", names)
+
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--intervals", type=float, nargs="*",
-                        help="stop edges after the start edge in ns, in place of the default sweep")
+    parser.add_argument("--passes", nargs="*",
+                        help="pairs of stop edges after the start edge in ns (first,second), in place of the sweep")
     arguments = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    if arguments.intervals:
-        runs = [(value * 1e-9, SHORT_SPACING) for value in arguments.intervals]
-    else:
-        # Only a few runs wait a whole period for the second snapshot, because the ring's
-        # run time sets the bench's cost. The others take it 0.5 ns after the first.
-        intervals = [NEAR_ZERO] + list(np.linspace(FIRST_TAKEN, PERIOD - NEAR_ZERO, INTERVALS - 1))
-        runs = [(interval, PERIOD if index in FULL_PERIOD else SHORT_SPACING)
-                for index, interval in enumerate(intervals)]
+    turn, offset = register_defaults(REGISTERS.read_text())
 
-    parts = [runs[index::PARTS] for index in range(PARTS)]
-    decks, schedules = [], []
-    for index, part in enumerate(parts):
-        if part:
-            text, cycles = tdc_deck(part, vdd, f"tdc{index}.txt")
-            decks.append((f"tdc{index}", text))
-            schedules.append((f"tdc{index}", cycles))
-    decks.append(("step", step_deck(vdd, "step.txt")))
-    run_decks(folder, decks)
-
+    # LOCATE THE RING EDGES
+    # One pass whose first stop edge comes too soon to be taken, so the snapshots take the next two,
+    # one and one and a half periods later.
+    locate = [[NEAR_ZERO, NEAR_ZERO + PERIOD, NEAR_ZERO + 1.5 * PERIOD]]
+    text, locate_cycles = tdc_deck(locate, vdd, "locate.txt")
+    run_decks(folder, [("locate", text), ("step", step_deck(vdd, "step.txt"))])
     step = coarse_step(read_wrdata(folder / "step.txt", ["v(c2)", f"v(c{CHAIN - 2})"]), vdd, CHAIN - 4)
-    found = []
-    for name, cycles in schedules:
-        names = [f"v({probe})" for probe in PROBES] + [f"v({bit})" for bits in CNT + PH for bit in bits]
-        found += readings(read_wrdata(folder / f"{name}.txt", names), cycles, vdd)
+    waves = read_waves(folder, "locate")
+    located = snapshots(waves, locate_cycles, vdd)
+    edges = ring_edges(waves, located[0]["began"], located[1]["close"], vdd)
+    delays = [item["snapshot_delay"] for item in located]
 
-    raw = [tdc_steps(item["count"], item["phase"], steps_per_turn=0) for item in found]
-    targets = [item["interval"] / step for item in found]
-    if arguments.intervals:
-        for item, phase, target in zip(found, raw, targets):
-            print(f"reading {item['reading']} interval {item['interval'] * 1e12:.1f} ps, {target:.3f} steps: "
-                  f"count {item['count']} phase {phase:.0f} snapshot delay {item['snapshot_delay'] * 1e12:.1f} ps")
+    found = [dict(item, group=None) for item in located]
+
+    # HAND-PICKED PASSES
+    if arguments.passes:
+        try:
+            pairs = [[float(value) * 1e-9 for value in text.split(",")] for text in arguments.passes]
+        except ValueError:
+            raise BenchError(f"passes must be pairs of numbers in ns, got {arguments.passes}") from None
+        found += run_passes(folder, [{"stops": pair, "groups": [None, None]} for pair in pairs], vdd, "hand")
+
+    # SWEEP
+    else:
+        groups = sweep_groups(edges, delays, step)
+        points = {group: [aperture(edges[group[1]], step) + SWEEP_STEP * side for side in (-0.5, 0.5)]
+                  for group in groups}
+        swept = {group: [] for group in groups}
+        verdicts = {group: [] for group in groups}
+        fill = list(np.linspace(FIRST_TAKEN, PERIOD - NEAR_ZERO, 8))
+        for round_index in range(SWEEP_ROUNDS):
+            targets = {group: [stop_time(edges[group[1]], delays[group[0] - 1], step, point)
+                               for point in points[group]] for group in groups if points[group]}
+            if not targets:
+                break
+            entries = run_passes(folder, sweep_passes(targets, fill), vdd, f"sweep{round_index}")
+            for entry in entries:
+                entry["verdict"] = classify(entry, entry["group"], edges, vdd)
+                if entry["group"] is not None:
+                    verdicts[entry["group"]].append(entry["verdict"])
+            found += entries
+            for group in groups:
+                swept[group] += points[group]
+                points[group] = widen(swept[group], verdicts[group])
+
+        # A sweep that did not cross its edge has tested nothing there.
+        for group in groups:
+            if widen(swept[group], verdicts[group]):
+                edge = edges[group[1]]
+                raise MeasureError(f"the sweep of snapshot {group[0]} across the tap 8 {edge['kind']} at "
+                                   f"{edge['time'] * 1e9:.4f} ns read only {sorted(set(verdicts[group]))} "
+                                   f"after {SWEEP_ROUNDS} rounds")
+
+    for entry in found:
+        entry.setdefault("verdict", classify(entry, entry["group"], edges, vdd))
+        entry["value"] = None if entry["verdict"] == "wrong" else decode(entry["levels"], vdd)
+        entry["target"] = entry["interval"] / step
+
+    if arguments.passes:
+        for entry in found[2:]:
+            value = entry["value"] or ("-", "-")
+            print(f"reading {entry['reading']} interval {entry['interval'] * 1e12:.1f} ps, "
+                  f"{entry['target']:.3f} steps: count {value[0]} phase {value[1]} "
+                  f"snapshot delay {entry['snapshot_delay'] * 1e12:.1f} ps")
         return
-    steps_per_turn, offset, errors = fit_turn([item["count"] for item in found], raw, targets)
+
+    decoded = [entry for entry in found if entry["value"] is not None]
+    counts = [entry["value"][0] for entry in decoded]
+    phases = [entry["value"][1] for entry in decoded]
+    targets = [entry["target"] for entry in decoded]
+    errors = decode_errors(counts, phases, targets, turn, offset)
+    fitted_turn, fitted_offset, fitted_errors = fit_turn(counts, phases, targets)
+    bound = change_error([entry for entry in found if entry["group"] is not None], turn, offset)
 
     with open(folder / "readings.txt", "w") as table:
-        table.write("reading interval_ns count phase target_steps decoded_steps error_steps snapshot_delay_ps\n")
-        for item, phase, target, error in zip(found, raw, targets, errors):
-            table.write(f"{item['reading']} {item['interval'] * 1e9:.4f} {item['count']} {phase:.0f} "
-                        f"{target:.3f} {target + error:.3f} {error:+.3f} {item['snapshot_delay'] * 1e12:.1f}\n")
+        table.write("reading interval_ns count phase target_steps error_steps fitted_error_steps "
+                    "snapshot_delay_ps edge verdict\n")
+        errors_by_entry = dict(zip(map(id, decoded), zip(errors, fitted_errors)))
+        for entry in found:
+            value = entry["value"] or ("-", "-")
+            error, fitted = errors_by_entry.get(id(entry), (float("nan"), float("nan")))
+            edge = "-" if entry["group"] is None else f"{edges[entry['group'][1]]['time'] * 1e9:.4f}"
+            table.write(f"{entry['reading']} {entry['interval'] * 1e9:.4f} {value[0]} {value[1]} "
+                        f"{entry['target']:.3f} {error:+.3f} {fitted:+.3f} "
+                        f"{entry['snapshot_delay'] * 1e12:.1f} {edge} {entry['verdict']}\n")
 
-    # Both snapshots of one run must differ by the spacing of the stop edges they took.
-    firsts = [target + error for item, target, error in zip(found, targets, errors) if item["reading"] == 1]
-    seconds = [target + error for item, target, error in zip(found, targets, errors) if item["reading"] == 2]
-    spans = [(found[2 * index + 1]["interval"] - found[2 * index]["interval"]) / step
-             for index in range(len(firsts))]
-    period_errors = np.array(seconds) - np.array(firsts) - np.array(spans)
-
-    held = [tdc_steps(item["count"], item["phase"], REGISTER_TURN, REGISTER_OFFSET) - target
-            for item, target in zip(found, targets)]
-
-    print_figure("error_steps", float(np.max(np.abs(errors))))
-    print_figure("register_error_steps", float(np.max(np.abs(held))))
-    print_figure("steps_per_turn", steps_per_turn)
-    print_figure("offset_steps", offset)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice used {usage.ru_utime + usage.ru_stime:.0f} s of CPU")
+    print_figure("error_steps", max(float(np.max(np.abs(errors))), bound))
+    print_figure("sampled_error_steps", float(np.max(np.abs(errors))))
+    print_figure("change_error_steps", bound)
+    print_figure("bad_readings", sum(entry["verdict"] == "wrong" for entry in found))
+    print_figure("swept_edges", len(verdicts))
+    print_figure("readings", len(found))
+    print_figure("register_steps_per_turn", turn)
+    print_figure("register_offset_steps", offset)
+    print_figure("fitted_error_steps", float(np.max(np.abs(fitted_errors))))
+    print_figure("fitted_steps_per_turn", fitted_turn)
+    print_figure("fitted_offset_steps", fitted_offset)
     print_figure("step_ps", step * 1e12)
-    print_figure("spacing_error_steps", float(np.max(np.abs(period_errors))))
-    print_figure("snapshot_delay_ps", max(item["snapshot_delay"] for item in found) * 1e12)
+    print_figure("snapshot_delay_ps", max(entry["snapshot_delay"] for entry in found) * 1e12)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, BenchError) as error:
+    except (MeasureError, BenchError, OSError) as error:
         print(f"tdc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

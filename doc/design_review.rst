@@ -9,7 +9,9 @@ the test or run that covers it. "To come" marks a test that is not built yet and
 stands on the pending list (``signoff/pending``).
 
 A second set of cases was found later by reading the plan and the
-specification (S1 to S5). They are entered below the first.
+specification (S1 to S5). They are entered below the first. The third set
+(R13 to R19) came from reading the first closed loop at tt as a designer
+would: its netlists, RTL, benches and lock waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -155,3 +157,69 @@ specification (S1 to S5). They are entered below the first.
        latch window, counting divider and clock-tree delay, at both STA
        corners.
      - flow script (to come)
+   * - R13
+     - A forced code drop of more than half a period of delay (13 coarse
+       steps at tt and 600 MHz) merged two pulses at the new entry, so ckd
+       lost an edge and the tag FIFO paired every later edge with the wrong
+       tag. The next hand-off then put one edge a whole coarse step off.
+     - breaks jitter_pp after a force
+     - A force or restart from any running state goes through RESET: three
+       logic cycles with coarse_sel zero, tag_reset in the third, then the
+       forced codes with handoff low.
+     - Icarus case ``force_drop`` (13 steps down from tracking, drain, tag
+       reset, codes, then a down hand-off); logic bench case
+       ``force_through_reset``
+   * - R14
+     - Even fine bits loaded the first chain node and odd bits the second,
+       so the steps alternated about 7 and 14 ps at tt. The largest step was
+       wider than the narrowest detector window under mismatch (13 ps), so
+       the loop could step across the window and dither, and the loop bench
+       then gave no figure.
+     - voids the loop's lock figure under mismatch
+     - Every bit's load is split evenly over the two nodes. The narrowest
+       window under mismatch is held to 1.5 times the largest fine step.
+       The loop bench takes the logic's own lock and prints whether the loop
+       rested or dithered.
+     - fine bench (row fine_dnl on the schematic, every corner), pd bench
+       (window over the largest fine step), loop bench (locked, rest or
+       dither)
+   * - R15
+     - One K served both hand-off directions, which switch different bits.
+       At ff a down hand-off moved the edge the wrong way, and at ss the up
+       residue was 22.7 ps.
+     - costs margin and lock-loss headroom
+     - Even fine steps (R14), and K_up and K_down as two register values
+       (KRATIO, page-selected), with an optional K correction after each
+       hand-off.
+     - Icarus cases ``kratio`` and ``kcorrect``; line bench hand-off in
+       each direction (row jitter_handoff, the worse direction)
+   * - R16
+     - The replica leaf carried fbbuf's input and the receive leaf did not,
+       which put the receive leaf about 5 ps early of CKIN.
+     - 4 to 6 ps of static phase error
+     - A dummy equal to fbbuf's input loads the receive leaf.
+     - tree bench; loop bench (phase_error at every corner)
+   * - R17
+     - UPDATE accepted U = 1, where a decision uses a detector sample taken
+       before the last code change reached fb, and the loop limit-cycled
+       over two or three steps.
+     - breaks tracking if written
+     - A U below 3 is stored as 3 and reads back as 3.
+     - Icarus case ``update_clamp``; logic bench cases ``registers`` and
+       ``update_clamp``; logic fault ``logic_update_clamp``
+   * - R18
+     - The retime flops run on the raw clk_logic while the routed logic's
+       flops sit behind a clock tree, so pd_early and pd_late can race the
+       logic's capture edge.
+     - hidden by d_cosim
+     - The flow's constraints hold these inputs against clk_logic at the
+       clock tree's latency, as they hold the select outputs (S5).
+     - flow script (to come, with the logic's flow)
+   * - R19
+     - The TDC row was judged with the steps a turn and offset fitted at
+       each corner, while the logic decodes with the register defaults (17
+       and 3). With those the error was 0.93 steps at ss and 0.96 at ff.
+     - overstates the margin of tdc_error
+     - The row's figure is the error with the values the logic uses. The
+       fitted error and constants are printed beside it.
+     - tdc bench (row tdc_error at every corner)

@@ -1,3 +1,7 @@
+import re
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -6,6 +10,7 @@ from measure import MeasureError
 
 PERIOD = 1 / loop.FREQUENCY
 VDD = 1.2
+LARGEST = PERIOD / 200       # largest step of the whole loop's decks, 8.3 ps
 
 
 def clock(edges, stop, step=5e-12, rise=50e-12):
@@ -109,8 +114,10 @@ def window_run(leaf_offsets, lines):
     return FakeRun({"time": time, "ckin": ckin, "leaf": leaf}, "\n".join(lines))
 
 
-def code_line(time_ps, lock=1, early=0, late=0):
-    return f"CODE {time_ps} coarse=12 fine=7 lock={lock} early={early} late={late} handoff=0 cal_error=0"
+def code_line(time_ps, lock=1, early=0, late=0, coarse=12, fine=7, following=None, handoff=0):
+    following = fine if following is None else following
+    return (f"CODE {time_ps} coarse={coarse} fine={fine} next={following} lock={lock} early={early} late={late} "
+            f"handoff={handoff} cal_error=0")
 
 
 def test_window_check_accepts_a_quiet_lock():
@@ -118,9 +125,10 @@ def test_window_check_accepts_a_quiet_lock():
     assert loop.window_check(run, 0, 20e-9, 18e-12, VDD)
 
 
-def test_window_check_refuses_a_decision_outside():
+def test_window_check_takes_the_logic_lock():
+    # a dither decides outside the window and keeps lock
     run = window_run([3e-12] * 12, [code_line(3000), code_line(9000, early=1), code_line(15000)])
-    assert not loop.window_check(run, 0, 20e-9, 18e-12, VDD)
+    assert loop.window_check(run, 0, 20e-9, 18e-12, VDD)
     run = window_run([3e-12] * 12, [code_line(3000), code_line(9000, lock=0), code_line(15000)])
     assert not loop.window_check(run, 0, 20e-9, 18e-12, VDD)
 
@@ -187,22 +195,22 @@ def test_seed_error_refuses_a_bad_period():
 def test_log_error_passes_a_small_time_reversal_anywhere():
     stop = ("MARK 58140 done\nError: time reversal (5.814e-08->5.813533607e-08) in Icarus Shim VPI!\n"
             "1 : condition met: stop  when v(done) > 0.6\ntran simulation interrupted\n")
-    assert loop.log_error(stop) is None
+    assert loop.log_error(stop, LARGEST) is None
     middle = "CODE 1\nError: time reversal (1.5814e-07->1.581386295e-07) in Icarus Shim VPI!\nCODE 2\n"
-    assert loop.log_error(middle) is None
+    assert loop.log_error(middle, LARGEST) is None
 
 
 def test_log_error_refuses_a_reversal_past_one_step_or_forward():
     # 100 ps back is twelve of the largest steps (8.3 ps); 9 ps is just past one
-    assert loop.log_error("Error: time reversal (1e-9->0.9e-9) in Icarus Shim VPI!\nCODE 1\n")
-    assert loop.log_error("Error: time reversal (1.009e-9->1e-9) in Icarus Shim VPI!\n")
-    assert loop.log_error("Error: time reversal (0.9e-9->1e-9) in Icarus Shim VPI!\n")
+    assert loop.log_error("Error: time reversal (1e-9->0.9e-9) in Icarus Shim VPI!\nCODE 1\n", LARGEST)
+    assert loop.log_error("Error: time reversal (1.009e-9->1e-9) in Icarus Shim VPI!\n", LARGEST)
+    assert loop.log_error("Error: time reversal (0.9e-9->1e-9) in Icarus Shim VPI!\n", LARGEST)
 
 
 def test_log_error_other_errors():
-    assert "Timestep too small" in loop.log_error("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
-    assert loop.log_error("Error: unknown subckt: dsk_core\n").startswith("Error")
-    assert loop.log_error("Error: time reversal (nan->1e-9) in Icarus Shim VPI!\n")
+    assert "Timestep too small" in loop.log_error("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", LARGEST)
+    assert loop.log_error("Error: unknown subckt: dsk_core\n", LARGEST).startswith("Error")
+    assert loop.log_error("Error: time reversal (nan->1e-9) in Icarus Shim VPI!\n", LARGEST)
 
 
 def test_time_reversals_sizes_in_order():
@@ -214,4 +222,303 @@ def test_time_reversals_sizes_in_order():
 
 def test_time_reversal_garbled_number_fails():
     with pytest.raises(loop.LoopError):
-        loop.log_error("Error: time reversal (1e-9->e) in Icarus Shim VPI!\n")
+        loop.log_error("Error: time reversal (1e-9->e) in Icarus Shim VPI!\n", LARGEST)
+
+
+# BLOCK FIGURES
+
+def linear_blocks(coarse_step=112e-12, step=10e-12, centre=1e-12):
+    return {
+        "line_rise_s": [600e-12 + coarse_step * code for code in range(64)],
+        "line_fall_s": [610e-12 + coarse_step * code for code in range(64)],
+        "fine_rise_s": [step * code for code in range(17)],
+        "fine_fall_s": [0.9 * step * code for code in range(17)],
+        "pin_to_cki_s": 90e-12, "fout_to_ckout_s": 70e-12, "tree_s": 420e-12, "replica_s": 500e-12,
+        "ref_s": 100e-12, "window_s": 2 * step, "centre_s": centre,
+    }
+
+
+def test_check_blocks_accepts_and_refuses():
+    assert loop.check_blocks(linear_blocks())
+    for change in ({"line_rise_s": [1e-9] * 63}, {"fine_rise_s": [float("nan")] * 17},
+                   {"window_s": 0.0}, {"centre_s": None}, {"line_fall_s": list(reversed(linear_blocks()["line_fall_s"]))},
+                   {"fine_fall_s": [1e-12] * 17}):
+        with pytest.raises(loop.LoopError):
+            loop.check_blocks({**linear_blocks(), **change})
+    broken = linear_blocks()
+    del broken["replica_s"]
+    with pytest.raises(loop.LoopError):
+        loop.check_blocks(broken)
+    with pytest.raises(loop.LoopError):
+        loop.check_blocks([1, 2])
+
+
+def test_delay_table_femtoseconds_rise_before_fall():
+    lines = loop.delay_table(linear_blocks(), 12.5e-12).splitlines()
+    assert len(lines) == 1 + 64 + 17
+    assert lines[0] == f"90000 {round(loop.BRIDGE * 1e15)} 12500"
+    assert lines[1] == "600000 610000"
+    assert lines[64] == f"{600000 + 63 * 112000} {610000 + 63 * 112000}"
+    assert lines[65 + 16] == "160000 144000"
+
+
+def test_fine_step_is_the_mean_step():
+    assert loop.fine_step(linear_blocks(step=7e-12)) == pytest.approx(7e-12)
+
+
+def test_settle_presets_either_side_of_the_centre():
+    blocks = linear_blocks(centre=3e-12)
+    late, early = loop.settle_presets(blocks, PERIOD, 4)
+    late_error = loop.wrap(loop.path_delay(blocks, *late))
+    early_error = loop.wrap(loop.path_delay(blocks, *early))
+    assert late_error - 3e-12 == pytest.approx(40e-12, abs=5e-12)
+    assert early_error - 3e-12 == pytest.approx(-40e-12, abs=5e-12)
+    assert loop.path_delay(blocks, *late) > loop.path_delay(blocks, *early)
+    # the shortest lock point: one period of delay from ref to fb
+    assert loop.path_delay(blocks, *early) < PERIOD
+
+
+def test_settle_presets_refuse_a_line_too_short():
+    blocks = linear_blocks(coarse_step=1e-12, step=0.1e-12)
+    blocks["line_rise_s"] = [10e-12 + 1e-12 * code for code in range(64)]
+    with pytest.raises(loop.LoopError):
+        loop.settle_presets(blocks, PERIOD, 4)
+
+
+# SETTLED CODES
+
+def settle_rows(moves, lock_after):
+    """CODE lines of a settling run: each entry is (code, early, late) for one logic edge."""
+    lines = []
+    for index, ((coarse, fine), early, late) in enumerate(moves):
+        lines.append(code_line(10000 + 6667 * index, lock=int(index > lock_after), early=early, late=late,
+                               coarse=coarse, fine=fine))
+    return loop.codes("\n".join(lines))
+
+
+def test_start_code_one_update_before_lock_from_each_side():
+    late_side = [((5, 9), 0, 1), ((5, 8), 0, 1), ((5, 7), 0, 1), ((5, 6), 0, 0), ((5, 6), 0, 0)]
+    rows = settle_rows(late_side, 3)
+    assert loop.start_code(rows, 0, "late", 1) == (5, 7)
+    assert loop.start_code(rows, 0, "late", 2) == (5, 8)
+    early_side = [((5, 1), 1, 0), ((5, 2), 1, 0), ((5, 3), 1, 0), ((5, 4), 0, 0), ((5, 4), 0, 0)]
+    rows = settle_rows(early_side, 3)
+    assert loop.start_code(rows, 0, "early", 1) == (5, 3)
+    with pytest.raises(loop.LoopError):
+        loop.start_code(rows, 0, "late", 1)
+
+
+def test_start_code_in_a_dither_keeps_the_side():
+    # from the late side the loop passes the window, is sent back once, and locks on the alternation
+    moves = [((5, 9), 0, 1), ((5, 8), 0, 1), ((5, 7), 1, 0), ((5, 8), 0, 0), ((5, 8), 0, 0)]
+    assert loop.start_code(settle_rows(moves, 3), 0, "late", 1) == (5, 8)
+
+
+def test_start_code_needs_lock_and_decisions():
+    moves = [((5, 9), 0, 1), ((5, 8), 0, 1)]
+    with pytest.raises(loop.LoopError):
+        loop.start_code(settle_rows(moves, 9), 0, "late", 1)
+    with pytest.raises(loop.LoopError):
+        loop.start_code(settle_rows(moves + [((5, 7), 0, 0)], 1), 0, "late", 3)
+
+
+def test_decisions_follow_the_tag_under_a_hand_off():
+    lines = [code_line(1000, coarse=5, fine=16, early=1), code_line(2000, coarse=6, fine=16, following=5, handoff=1),
+             code_line(3000, coarse=6, fine=16, following=5, handoff=1), code_line(4000, coarse=6, fine=5)]
+    moves = loop.decisions(loop.codes("\n".join(lines)), 0)
+    assert moves == [(1e-9, (5, 16), (6, 5), 1, 0)]
+
+
+def test_end_line_parse_and_refusals():
+    assert loop.end_line("x\nEND 51000 coarse=5 fine=7 lock=1\n") == (pytest.approx(51e-9), 5, 7, 1)
+    for text in ("", "END 51000 coarse=5 fine=7 lock=x\n",
+                 "END 1 coarse=5 fine=7 lock=1\nEND 2 coarse=5 fine=7 lock=1\n"):
+        with pytest.raises(loop.LoopError):
+            loop.end_line(text)
+
+
+# TRANSISTOR RUNS
+
+def start_run(side="late", first=(0, 1), offsets=None, divide=4, lock=True, dropped=False):
+    """A transistor run: forced at (5, 8), the first decision at 30 ns, lock at 50 ns, done at 72 ns."""
+    early, late = first
+    moved = 7 if late else 9
+    cycles = 46
+    if offsets is None:
+        offsets = [(12e-12 if side == "late" else -12e-12) if cycle < 22 else 2e-12 for cycle in range(cycles)]
+    ckin_edges = [0.3e-9 + cycle * PERIOD for cycle in range(cycles)]
+    stop = ckin_edges[-1] + PERIOD
+    time, ckin = clock(ckin_edges, stop)
+    _, leaf = clock([edge + offset for edge, offset in zip(ckin_edges, offsets)], stop)
+    _, logic = clock([1.1e-9 + index * divide * PERIOD for index in range(cycles // divide + 1)], stop)
+    current = -np.full_like(time, 1e-3)
+    lines = ["MARK 1000 reset_released", "MARK 12000 released", "MARK 20000 counter_preset"]
+    for index in range(9):
+        edge = 30000 + index * 4500
+        code = (5, 8) if edge <= 30000 else (5, moved)
+        row_early, row_late = (early, late) if edge == 30000 else (0, 0)
+        lines.append(code_line(edge, lock=int(lock and edge > 50000), early=row_early, late=row_late,
+                               coarse=code[0], fine=code[1]))
+    if lock:
+        lines.append("MARK 50000 lock_asserted")
+    if dropped:
+        lines.append("MARK 60000 lock_dropped")
+    lines += ["MARK 72000 done", f"END 72100 coarse=5 fine={moved} lock={int(lock and not dropped)}"]
+    run = FakeRun({"time": time, "ckin": ckin, "leaf": leaf, "clk_logic": logic, "i(vsupply)": current},
+                  "\n".join(lines))
+    run.marks = loop.marks(run.text)
+    return run
+
+
+def test_start_result_from_the_late_side():
+    result = loop.start_result(start_run(), linear_blocks(), "late", (5, 8), VDD)
+    assert result["first_decision"] == "late"
+    assert result["corrected_to"] == (5, 7)
+    assert result["right_sign"] and result["held"] and result["rested"]
+    assert result["cycles_in_lock"] >= 10
+    assert np.mean(result["errors"]) == pytest.approx(2e-12, abs=0.5e-12)
+    assert result["error_before"] == pytest.approx(12e-12, abs=0.5e-12)
+    assert np.all(np.abs(result["logic_clock_counts"] - 4) < 0.01)
+    assert loop.locked_figure([result], 10e-12) == 1
+
+
+def test_start_result_wrong_sign_fails_lock():
+    # the detector calls early from the late side, so the code moves up
+    result = loop.start_result(start_run(first=(1, 0)), linear_blocks(), "late", (5, 8), VDD)
+    assert not result["right_sign"]
+    assert loop.locked_figure([result], 10e-12) == 0
+    early = loop.start_result(start_run("early", first=(1, 0)), linear_blocks(), "early", (5, 8), VDD)
+    assert early["right_sign"]
+
+
+def test_start_result_without_a_correction_fails_lock():
+    result = loop.start_result(start_run(first=(0, 0)), linear_blocks(), "late", (5, 8), VDD)
+    assert result["first_decision"] == "window" and not result["right_sign"]
+    assert loop.locked_figure([result], 10e-12) == 0
+
+
+def test_start_result_error_moving_away_fails_lock():
+    offsets = [12e-12 if cycle < 22 else 20e-12 for cycle in range(46)]
+    result = loop.start_result(start_run(offsets=offsets), linear_blocks(), "late", (5, 8), VDD)
+    assert loop.locked_figure([result], 10e-12) == 0
+
+
+def test_start_result_lock_dropped_or_missing():
+    result = loop.start_result(start_run(dropped=True), linear_blocks(), "late", (5, 8), VDD)
+    assert not result["held"]
+    assert loop.locked_figure([result], 10e-12) == 0
+    result = loop.start_result(start_run(lock=False), linear_blocks(), "late", (5, 8), VDD)
+    assert result["errors"] is None
+    assert loop.locked_figure([result], 10e-12) == 0
+    with pytest.raises(loop.LoopError):
+        loop.worst_error([result])
+
+
+def test_start_result_wide_jitter_or_wrong_count_fails_lock():
+    offsets = [12e-12 if cycle < 22 else (2e-12 if cycle % 2 else 25e-12) for cycle in range(46)]
+    result = loop.start_result(start_run(offsets=offsets), linear_blocks(), "late", (5, 8), VDD)
+    assert loop.locked_figure([result], 10e-12) == 0
+    result = loop.start_result(start_run(divide=3), linear_blocks(), "late", (5, 8), VDD)
+    assert loop.locked_figure([result], 10e-12) == 0
+
+
+def test_start_result_from_another_code_fails():
+    with pytest.raises(loop.LoopError):
+        loop.start_result(start_run(), linear_blocks(), "late", (5, 9), VDD)
+
+
+def test_logic_clock_counts_known_and_missing():
+    time, logic = clock([1e-9 + index * 4 * PERIOD for index in range(5)], 40e-9)
+    counts = loop.logic_clock_counts({"time": time, "clk_logic": logic}, VDD, 0, 40e-9)
+    assert counts == pytest.approx([4, 4, 4, 4], abs=0.01)
+    with pytest.raises(MeasureError):
+        loop.logic_clock_counts({"time": time, "clk_logic": logic}, VDD, 0, 5e-9)
+
+
+def test_worst_error_and_jitter_both_orders():
+    small = {"side": "late", "errors": np.array([4e-12, 6e-12])}
+    large = {"side": "early", "errors": np.array([-12e-12, -18e-12])}
+    for order in ([small, large], [large, small]):
+        side, value = loop.worst_error(order)
+        assert side == "early" and value == pytest.approx(15e-12)
+        side, value = loop.worst_jitter(order)
+        assert side == "early" and value == pytest.approx(6e-12)
+
+
+# MODEL AGREEMENT
+
+def test_model_error_known_answer():
+    transistor = np.array([20e-12, 20e-12, 10e-12, 10e-12])
+    assert loop.model_error(transistor + 2e-12, transistor, 10e-12) == pytest.approx(20.0)
+    assert loop.model_error(list(transistor - 4e-12) + [0.0, 0.0], transistor, 10e-12) == pytest.approx(40.0)
+
+
+def test_model_error_refuses_bad_input():
+    transistor = np.array([20e-12, 10e-12, 10e-12])
+    with pytest.raises(loop.LoopError):
+        loop.model_error([20e-12, 10e-12], transistor, 10e-12)
+    with pytest.raises(loop.LoopError):
+        loop.model_error([20e-12, float("nan"), 10e-12], transistor, 10e-12)
+    with pytest.raises(loop.LoopError):
+        loop.model_error(transistor, transistor, 0.0)
+    with pytest.raises(loop.LoopError):
+        loop.model_error(transistor, [], 10e-12)
+
+
+# BEHAVIOURAL LINE
+
+def run_plant(folder, table):
+    """The settling-run top closed around the Verilog plant of tests/cases/loop, in a folder of its own."""
+    root = Path(loop.ROOT)
+    (folder / "line_delays.txt").write_text(table)
+    sources = [root / "tests" / "cases" / "loop" / "settle_plant.sv", loop.COSIM / "settle_top.sv",
+               loop.COSIM / "loop_line.sv", *sorted((root / "rtl").glob("*.sv"))]
+    subprocess.run(["iverilog", "-g2012", "-I", str(loop.COSIM), "-o", str(folder / "plant.vvp"),
+                    "-s", "settle_plant", *map(str, sources)], check=True, capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", "plant.vvp"], cwd=folder, capture_output=True, text=True, timeout=120)
+
+
+def test_behavioural_line_delay_from_the_pin_and_lock(tmp_path):
+    blocks = linear_blocks(coarse_step=112.7e-12, step=10.2e-12)
+    done = run_plant(tmp_path, loop.delay_table(blocks, 12e-12))
+    assert done.returncode == 0, done.stderr
+    # first edge at the preset (5, 4): inbuf 90 ps + outbuf 12 + line 600 + 5 x 112.7 + 4 x 10.2,
+    # less the bridges
+    delay = int(re.search(r"^FOUT \d+ (\d+)", done.stdout, re.M).group(1))
+    assert delay == pytest.approx(90 + 12 + 600 + 5 * 112.7 + 40.8 - loop.BRIDGE * 1e12, abs=1.5)
+    assert "LOCKED" in done.stdout and "TIMEOUT" not in done.stdout
+    assert loop.end_line(done.stdout)[3] == 1
+
+
+def test_behavioural_line_refuses_a_short_table(tmp_path):
+    table = "\n".join(loop.delay_table(linear_blocks()).splitlines()[:70]) + "\n"
+    done = run_plant(tmp_path, table)
+    assert "fine code" in done.stdout + done.stderr
+    assert "LOCKED" not in done.stdout
+
+
+# DECK
+
+def test_spice_blocks_top_level_only_and_not_twice(tmp_path):
+    (tmp_path / "dsk_path.sp").write_text(".include dsk_line.sp\n.include dsk_handoff.sp\n.subckt dsk_path a\n.ends\n")
+    for name in ("dsk_line", "dsk_handoff", "dsk_fine", "dsk_core"):
+        (tmp_path / f"{name}.sp").write_text(f".subckt {name} a\n.ends\n")
+    found = loop.spice_blocks(tmp_path, "* cells\n.subckt dsk_fine ckd tag\n.ends\n")
+    assert [Path(line.split()[1]).stem for line in found] == ["dsk_core", "dsk_path"]
+    found = loop.spice_blocks(tmp_path, "* cells\n")
+    assert [Path(line.split()[1]).stem for line in found] == ["dsk_core", "dsk_fine", "dsk_path"]
+
+
+def test_log_error_refuses_a_subcircuit_defined_twice():
+    assert "redefinition" in loop.log_error("Warning: redefinition of .subckt dsk_pd, ignored\n", LARGEST)
+
+
+def test_ramp_delays_rise_and_fall():
+    time = np.arange(0, 3e-9, 2e-12)
+    fout = VDD * np.clip((time - 1e-9) / 50e-12, 0, 1) * np.clip((1.88e-9 - time) / 50e-12, 0, 1)
+    ckout = VDD * np.clip((time - 1.075e-9) / 40e-12, 0, 1) * np.clip((1.97e-9 - time) / 40e-12, 0, 1)
+    rise, fall = loop.ramp_delays({"time": time, "fout": fout, "ckout": ckout}, VDD)
+    assert rise == pytest.approx(70e-12, abs=1e-12)
+    assert fall == pytest.approx(95e-12, abs=1e-12)
+    with pytest.raises(MeasureError):
+        loop.ramp_delays({"time": time, "fout": fout, "ckout": np.zeros_like(time)}, VDD)

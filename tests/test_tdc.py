@@ -4,6 +4,71 @@ import pytest
 import tdc
 from measure import MeasureError
 
+VDD = 1.2
+
+
+# REGISTER DEFAULTS
+
+def test_register_defaults_known_answer():
+    text = "if (!rst_n) begin\n    tdc_turn   <= 5'd16;\n    tdc_offset <= 3'sd2;   // note\nend\n"
+    assert tdc.register_defaults(text) == (16, 2)
+
+
+def test_register_defaults_negative_offset():
+    text = "tdc_turn <= 5'd18;\ntdc_offset <= -3'sd3;\n{tdc_offset, tdc_turn} <= wdata;\n"
+    assert tdc.register_defaults(text) == (18, -3)
+
+
+def test_register_defaults_of_the_register_block():
+    turn, offset = tdc.register_defaults(tdc.REGISTERS.read_text())
+    assert 14 <= turn <= 20
+    assert -4 <= offset <= 3
+
+
+@pytest.mark.parametrize("text", [
+    "tdc_turn <= 5'd17;\n",
+    "tdc_turn <= 5'd17;\ntdc_offset <= 3'sd3;\ntdc_offset <= 3'sd1;\n",
+    "tdc_turn <= 5'd0;\ntdc_offset <= 3'sd3;\n",
+    "tdc_turn <= 5'd17;\ntdc_offset <= 3'sd7;\n",
+    "tdc_turn <= TURN;\ntdc_offset <= 3'sd3;\n",
+    "",
+])
+def test_register_defaults_refuse_garbled_text(text):
+    with pytest.raises(MeasureError):
+        tdc.register_defaults(text)
+
+
+# DECODE WITH FIXED CONSTANTS
+
+def test_decode_errors_known_answer():
+    errors = tdc.decode_errors([0, 1, 2], [5, 0, 8], [8.5, 19.2, 44.0], 17, 3)
+    assert errors == pytest.approx([-0.5, 0.8, 1.0])
+
+
+def test_decode_errors_sign_and_constants():
+    # A count of 3 read with 16 steps a turn lands 3 steps low, and the offset counts once.
+    errors = tdc.decode_errors([3], [4], [55.0], 16, -1)
+    assert errors == pytest.approx([-4.0])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_decode_errors_worst_in_both_orders(order):
+    counts = np.array([0, 1, 1, 2, 3])[::order]
+    phases = np.array([6, 2, 12, 9, 1])[::order]
+    shifts = np.array([0.3, -0.7, 0.2, 0.95, -0.1])[::order]
+    targets = 17 * counts + phases + 3 - shifts
+    errors = tdc.decode_errors(counts, phases, targets, 17, 3)
+    assert np.max(np.abs(errors)) == pytest.approx(0.95)
+
+
+def test_decode_errors_refuse_garbled_input():
+    with pytest.raises(MeasureError):
+        tdc.decode_errors([0, 1], [3], [6.0, 23.0], 17, 3)
+    with pytest.raises(MeasureError):
+        tdc.decode_errors([0, 1], [3, float("nan")], [6.0, 23.0], 17, 3)
+    with pytest.raises(MeasureError):
+        tdc.decode_errors([], [], [], 17, 3)
+
 
 # FIT
 
@@ -51,6 +116,170 @@ def test_fit_refuses_a_turn_outside_the_search():
         tdc.fit_turn(counts, np.zeros(4), 25.0 * counts)
 
 
+# READINGS AND THEIR VERDICT
+
+def levels(count, phase_bits):
+    return [VDD * ((count >> bit) & 1) for bit in range(4)] + [VDD * bit for bit in phase_bits]
+
+
+PHASE_0 = [1, 1, 1, 1, 1, 1, 1, 1]
+PHASE_7 = [0, 0, 0, 0, 0, 0, 0, 1]
+PHASE_8 = [0, 0, 0, 0, 0, 0, 0, 0]
+PHASE_15 = [1, 1, 1, 1, 1, 1, 1, 0]
+EDGES = [{"before": (0, 7), "after": (0, 8)}, {"before": (0, 15), "after": (1, 0)}]
+
+
+def test_decode_count_and_phase():
+    assert tdc.decode(levels(5, PHASE_15), VDD) == (5, 15)
+    assert tdc.decode(levels(2, [0, 0, 0, 1, 1, 1, 1, 1]), VDD) == (2, 3)
+
+
+@pytest.mark.parametrize("count, bits, group, verdict", [
+    (0, PHASE_15, (1, 1), "before"),
+    (1, PHASE_0, (1, 1), "after"),
+    (0, PHASE_0, (1, 1), "wrong"),          # old count with the new phase, 17 steps low
+    (1, PHASE_15, (2, 1), "wrong"),         # new count with the old phase, 17 steps high
+    (3, PHASE_0, (1, 1), "wrong"),          # bits of both counters mixed
+    (0, PHASE_7, (2, 0), "before"),
+    (0, PHASE_8, (2, 0), "after"),
+    (1, PHASE_8, (2, 0), "wrong"),
+    (0, [1, 1, 0, 1, 1, 1, 1, 0], (1, 1), "wrong"),
+    (2, [0, 0, 0, 1, 1, 1, 1, 1], None, "plain"),
+])
+def test_classify(count, bits, group, verdict):
+    assert tdc.classify({"levels": levels(count, bits)}, group, EDGES, VDD) == verdict
+
+
+def test_classify_undecided_bit_is_wrong():
+    reading = {"levels": levels(1, PHASE_0)}
+    reading["levels"][11] = 0.55
+    assert tdc.classify(reading, (1, 1), EDGES, VDD) == "wrong"
+    assert tdc.classify(reading, None, EDGES, VDD) == "wrong"
+
+
+# RING EDGES
+
+def square(t, edges, start_high):
+    """A logic wave that toggles at each of the given times."""
+    level = np.full_like(t, VDD if start_high else 0.0)
+    for time in edges:
+        level = np.where(t >= time, VDD - level, level)
+    return level
+
+
+def ring_waves(tap_edges, start_high=True):
+    t = np.linspace(0, 5e-9, 50001)
+    inner = np.array(tap_edges) + np.array([60e-12, 40e-12] * 4)[:len(tap_edges)]
+    return {"time": t, "v(xdut.tap8)": square(t, tap_edges, start_high),
+            "v(xdut.xph2_8.x)": square(t, inner, not start_high)}
+
+
+def test_ring_edges_order_and_readings():
+    edges = tdc.ring_edges(ring_waves([1e-9, 2e-9, 3e-9, 4.5e-9]), 0.1e-9, 4.0e-9, VDD)
+    assert [edge["kind"] for edge in edges] == ["fall", "rise", "fall"]
+    assert [edge["time"] for edge in edges] == pytest.approx([0.9e-9, 1.9e-9, 2.9e-9], abs=2e-13)
+    assert [(edge["before"], edge["after"]) for edge in edges] == [((0, 7), (0, 8)), ((0, 15), (1, 0)),
+                                                                     ((1, 7), (1, 8))]
+    assert [edge["inner"] for edge in edges] == pytest.approx([60e-12, 40e-12, 60e-12], abs=2e-13)
+
+
+def test_sweep_refuses_a_latch_that_does_not_follow():
+    waves = ring_waves([1e-9, 2e-9, 3e-9])
+    waves["v(xdut.xph2_8.x)"] = np.zeros_like(waves["time"])
+    edges = tdc.ring_edges(waves, 0.1e-9, 4.0e-9, VDD)
+    assert [edge["inner"] for edge in edges] == [None, None, None]
+    with pytest.raises(MeasureError, match="did not follow"):
+        tdc.sweep_groups(edges, DELAYS, STEP)
+
+
+def test_ring_edges_refuse_a_ring_out_of_order():
+    with pytest.raises(MeasureError, match="order"):
+        tdc.ring_edges(ring_waves([1e-9, 2e-9], start_high=False), 0.1e-9, 4e-9, VDD)
+
+
+def test_ring_edges_refuse_a_still_ring():
+    with pytest.raises(MeasureError):
+        tdc.ring_edges(ring_waves([]), 0.1e-9, 4e-9, VDD)
+
+
+# SWEEP PLAN
+
+STEP = 100e-12
+DELAYS = [0.2e-9, 0.25e-9]
+
+
+def plan_edges():
+    return [{"time": time, "kind": "fall" if index % 2 == 0 else "rise", "inner": 50e-12}
+            for index, time in enumerate([1.0e-9, 1.9e-9, 2.8e-9, 3.7e-9])]
+
+
+def test_aperture_leads_the_inner_node_by_kind():
+    assert tdc.aperture({"kind": "rise", "inner": 40e-12}, STEP) == pytest.approx(0.4 + tdc.LATCH_LEAD["rise"])
+    assert tdc.aperture({"kind": "fall", "inner": 60e-12}, 2 * STEP) == pytest.approx(0.3 + tdc.LATCH_LEAD["fall"])
+
+
+def test_sweep_groups_follow_each_snapshot_range():
+    groups = tdc.sweep_groups(plan_edges(), DELAYS, STEP)
+    # The first snapshot meets the first three edges, the second only those after half a period.
+    assert groups == [(1, 0), (1, 1), (1, 2), (2, 1), (2, 2)]
+
+
+def test_stop_time_closes_the_snapshot_after_the_edge():
+    edge = {"time": 2.0e-9}
+    assert tdc.stop_time(edge, 0.2e-9, STEP, 0.9) == pytest.approx(1.89e-9)
+    assert tdc.stop_time(edge, 0.2e-9, 2 * STEP, 0.9) == pytest.approx(1.98e-9)
+
+
+def test_sweep_groups_refuse_when_nothing_is_in_range():
+    with pytest.raises(MeasureError):
+        tdc.sweep_groups([{"time": 6e-9, "kind": "fall", "inner": 50e-12}], DELAYS, STEP)
+
+
+def plan_targets():
+    edges = plan_edges()
+    return {group: [tdc.stop_time(edges[group[1]], DELAYS[group[0] - 1], STEP, point) for point in (0.8, 0.9, 1.0)]
+            for group in tdc.sweep_groups(edges, DELAYS, STEP)}
+
+
+def test_sweep_passes_carry_every_target_once():
+    targets = plan_targets()
+    passes = tdc.sweep_passes(targets, [0.45e-9, 1e-9])
+    carried = {}
+    for item in passes:
+        for stop, group in zip(item["stops"], item["groups"]):
+            if group is not None:
+                carried.setdefault(group, []).append(stop)
+    assert {group: sorted(stops) for group, stops in carried.items()} == \
+        {group: pytest.approx(sorted(stops)) for group, stops in targets.items()}
+
+
+def test_sweep_passes_are_runnable():
+    passes = tdc.sweep_passes(plan_targets(), [0.45e-9, 1e-9])
+    for item in passes:
+        first, second = item["stops"]
+        assert first >= tdc.FIRST_TAKEN - 1e-15
+        assert second - first >= tdc.MIN_SPACING - 1e-15
+    tdc.schedule([item["stops"] for item in passes])
+
+
+@pytest.mark.parametrize("verdicts, expected", [
+    (["before", "after"], []),
+    (["wrong", "before"], []),
+    (["after", "after"], [0.82 - tdc.SWEEP_STEP]),
+    (["before", "before"], [0.92 + tdc.SWEEP_STEP]),
+])
+def test_widen_moves_past_the_side_not_reached(verdicts, expected):
+    assert tdc.widen([0.82, 0.92], verdicts) == pytest.approx(expected)
+
+
+def test_split_keeps_every_pass_and_balances():
+    passes = [{"stops": [0.5e-9, stop * 1e-9]} for stop in (6, 5, 4, 3, 2, 1)]
+    decks = tdc.split(passes, 2)
+    assert sorted(item["stops"][1] for deck in decks for item in deck) == sorted(p["stops"][1] for p in passes)
+    loads = [sum(item["stops"][1] for item in deck) for deck in decks]
+    assert abs(loads[0] - loads[1]) <= 1.5e-9
+
+
 # COARSE STEP
 
 def ramp_clock(t, delay, rise_delay, fall_delay, period=4e-9):
@@ -89,11 +318,48 @@ def test_last_before_and_first_inside():
 # SCHEDULE
 
 def test_schedule_edges_rise_in_order():
-    cycles, starts, stops, end = tdc.schedule([(0.05e-9, 0.5e-9), (3.0e-9, tdc.PERIOD)])
+    cycles, starts, stops, end = tdc.schedule([[0.05e-9, 0.05e-9 + tdc.PERIOD, 0.05e-9 + 2 * tdc.PERIOD],
+                                                [3.0e-9, 3.5e-9]])
     assert len(cycles) == 2
-    assert all(later > earlier for earlier, later in zip(sorted(starts), sorted(starts)[1:]))
-    rises = sorted(stop for stop, _ in stops)
-    assert all(later - earlier > 0.2e-9 for earlier, later in zip(rises, rises[1:]))
-    assert end > max(rises) + tdc.PERIOD / 2
-    points = tdc.pulse_train(stops, 1.2, end)
-    assert all(later[0] >= earlier[0] for earlier, later in zip(points, points[1:]))
+    rises = [stop for stop, _ in stops]
+    assert len(rises) == 5
+    assert all(later - earlier >= tdc.MIN_SPACING - 1e-15 for earlier, later in zip(rises, rises[1:]))
+    assert end > max(rises)
+    for pulses in (starts, stops):
+        points = tdc.pulse_train(pulses, 1.2, end)
+        assert all(later[0] >= earlier[0] for earlier, later in zip(points, points[1:]))
+    assert all(cycle["window"][0] < cycle["read"] < cycle["window"][1] for cycle in cycles)
+
+
+def test_schedule_refuses_stop_edges_too_close():
+    with pytest.raises(tdc.BenchError):
+        tdc.schedule([[1.0e-9, 1.2e-9]])
+    with pytest.raises(tdc.BenchError):
+        tdc.schedule([[1.0e-9]])
+
+
+# ERROR AT A COUNT CHANGE
+
+def change_entries():
+    return [{"group": (1, 1), "verdict": "before", "value": (0, 15), "target": 18.95},
+            {"group": (1, 1), "verdict": "before", "value": (0, 15), "target": 19.009},
+            {"group": (1, 1), "verdict": "after", "value": (1, 0), "target": 19.071},
+            {"group": (1, 1), "verdict": "after", "value": (1, 0), "target": 19.2},
+            {"group": (2, 0), "verdict": "before", "value": (0, 7), "target": 10.6},
+            {"group": (2, 0), "verdict": "after", "value": (0, 8), "target": 10.8}]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_change_error_takes_each_side_at_the_other(order):
+    # 17 x 0 + 15 + 3 = 18 against 19.071 is the worst; the switch at phase 8 gives at most 0.8.
+    assert tdc.change_error(change_entries()[::order], 17, 3) == pytest.approx(1.071)
+
+
+def test_change_error_skips_an_edge_read_on_one_side():
+    entries = change_entries()[4:] + [{"group": (1, 2), "verdict": "before", "value": (1, 7), "target": 40.0}]
+    assert tdc.change_error(entries, 17, 3) == pytest.approx(0.8)
+
+
+def test_change_error_refuses_when_no_edge_has_both_sides():
+    with pytest.raises(MeasureError):
+        tdc.change_error(change_entries()[:2], 17, 3)

@@ -2,12 +2,15 @@
 `timescale 1ps/1ps
 
 module loop_top #(
-    parameter int MODE = 0,                // SEED or PRESET below
+    parameter int MODE = 0,                // SEED, PRESET or START below
     parameter int PRESET_COARSE = 0,
     parameter int PRESET_FINE = 0,
     parameter int PRESET_HOLD = 2,         // logic cycles a preset is forced
     parameter int SETTLE_LIMIT = 40,       // logic cycles allowed to reach the window
-    parameter int WINDOW = 4               // logic cycles measured (16 input cycles)
+    parameter int WINDOW = 4,              // logic cycles measured (16 input cycles)
+    parameter int DECISIONS = 4,           // decisions a START run waits for lock
+    parameter int UPDATE = 3,              // logic cycles between decisions (register default)
+    parameter int LOCK_HOLD = 17500        // ps a START run goes on in lock
 ) (
     input  logic [26:0]  din,
     output logic [103:96] dout_3,          // ivlng carries at most 32 bits a port
@@ -63,56 +66,15 @@ module loop_top #(
         dout[103]    = done;
     end
 
-    // CODE READ-BACK
-    localparam logic [2:0] CTRL = 3'd0, COARSE = 3'd2, FINE = 3'd3;
-    localparam logic [7:0] ENABLE = 8'h01, FORCE = 8'h09;
-    localparam int SEED = 0, PRESET = 1;
+    localparam int SEED = 0, PRESET = 1, START = 2;
 
-    function automatic int coarse_index(input logic [63:0] sel);
-        coarse_index = -1;
-        for (int i = 0; i < 64; i++) if (sel[i]) coarse_index = i;
-    endfunction
+    `include "loop_tasks.svh"
 
-    function automatic int fine_count(input logic [15:0] code);
-        fine_count = 0;
-        for (int i = 0; i < 16; i++) fine_count += code[i];
-    endfunction
-
-    // printed once reset is released: before that the logic's outputs are still unknown
-    always @(posedge clk_logic)
-        if (rst_n) $display("CODE %0d coarse=%0d fine=%0d lock=%0d early=%0d late=%0d handoff=%0d cal_error=%0d",
-                            $time, coarse_index(coarse_sel), fine_count(fine_code), lock, pd_early,
-                            pd_late, handoff, cal_error);
-
-    // REGISTER SEQUENCE
-    task automatic cycles(input int count);
-        repeat (count) @(posedge clk_logic);
-        #100;
-    endtask
-
-    task automatic write(input logic [2:0] address, input int value);
-        reg_addr = address;
-        reg_wdata = value[7:0];
-        reg_write = 1'b1;
-        cycles(1);
-        reg_write = 1'b0;
-    endtask
-
-    task automatic mark(input string name);
-        $display("MARK %0d %s", $time, name);
-    endtask
-
-    task automatic finish_run;
-        mark("done");
-        done = 1'b1;
-        forever cycles(1);
-    endtask
-
-    // The window is entered when lock is asserted and the retimed PD reports neither side.
+    // Settled is the logic's own lock, which a dither between two codes asserts as well.
     task automatic settle(output bit reached);
         int count;
         count = 0;
-        while (!(lock && !pd_early && !pd_late) && count < SETTLE_LIMIT) begin
+        while (!lock && count < SETTLE_LIMIT) begin
             cycles(1);
             count++;
         end
@@ -128,7 +90,7 @@ module loop_top #(
         mark({name, "_end"});
     endtask
 
-    // Force waits for the reset drain and for its own hand-off, so the hold counts from the forced codes.
+    // Force waits for the reset drain and for the forced codes, so the hold counts from them.
     task automatic preset(input int coarse, input int fine);
         int waited;
         write(COARSE, coarse);
@@ -155,12 +117,12 @@ module loop_top #(
         reg_write = 1'b0;
         window = 1'b0;
         done = 1'b0;
-        cycles(1);
-        rst_n = 1'b1;
-        mark("reset_released");
 
         case (MODE)
             SEED: begin
+                cycles(1);
+                rst_n = 1'b1;
+                mark("reset_released");
                 waited = 0;
                 while (coarse_index(coarse_sel) <= 0 && !cal_error && waited < 40) begin
                     cycles(1);
@@ -172,6 +134,9 @@ module loop_top #(
 
             // preset outside the window, release, settle, measure
             PRESET: begin
+                cycles(1);
+                rst_n = 1'b1;
+                mark("reset_released");
                 preset(PRESET_COARSE, PRESET_FINE);
                 mark("released");
                 settle(reached);
@@ -180,6 +145,20 @@ module loop_top #(
                              fine_count(fine_code));
                     measure("window");
                 end
+            end
+
+            // forced from reset outside the window, corrections, then lock
+            START: begin
+                start_forced(PRESET_COARSE, PRESET_FINE);
+                preset_counter();
+                waited = 0;
+                while (!lock && waited < 1 + UPDATE * (DECISIONS - 1)) begin
+                    cycles(1);
+                    waited++;
+                end
+                if (lock) #(LOCK_HOLD);
+                $display("END %0d coarse=%0d fine=%0d lock=%0d", $time, coarse_index(coarse_sel),
+                         fine_count(fine_code), lock);
             end
 
             default: $display("MARK %0d unknown_mode", $time);

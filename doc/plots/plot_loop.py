@@ -2,6 +2,7 @@
 
 The PNG is generated: rerun this script on a new loop run to renew it.
 Usage: build/venv/bin/python doc/plots/plot_loop.py RUN_FOLDER [LABEL]
+RUN_FOLDER holds settle_* and start_* (two-run form) or preset_* (make loop-full).
 """
 import sys
 from pathlib import Path
@@ -9,36 +10,68 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 from measure import edge_times, phase_errors  # noqa: E402
 
+COLOURS = {"late": "tab:red", "early": "tab:blue"}
 
-def main():
-    folder = Path(sys.argv[1])
-    label = sys.argv[2] if len(sys.argv) > 2 else folder.name
-    vdd = 1.2
+
+def errors(folder, saved, vdd, origin_mark):
+    """Error at every CKIN cycle against input cycles from a mark, and the mark times of the run."""
     period = 1 / loop.FREQUENCY
+    text = (folder / "loop.log").read_text(errors="replace").replace("\r", "\n")
+    waves = loop.saved(folder / "waves.txt", saved)
+    found = loop.marks(text)
+    reference = edge_times(waves["time"], waves["ckin"], vdd)
+    leaf = edge_times(waves["time"], waves["leaf"], vdd)
+    origin = loop.one_mark(found, origin_mark)
+    keep = reference > origin - 4 * period
+    return ((reference[keep] - origin) / period, phase_errors(reference[keep], leaf, period) * 1e12,
+            found, origin)
 
-    figure, axes = plt.subplots(figsize=(7, 3.6), dpi=110)
-    for name, colour in (("preset_late", "tab:red"), ("preset_early", "tab:blue")):
-        text = (folder / name / "loop.log").read_text(errors="replace")
-        waves = loop.saved(folder / name / "waves.txt", loop.SAVED)
-        found = loop.marks(text)
-        reference = edge_times(waves["time"], waves["ckin"], vdd)
-        leaf = edge_times(waves["time"], waves["leaf"], vdd)
-        errors = phase_errors(reference, leaf, period)
-        released = loop.one_mark(found, "released")
-        cycles = (reference - released) / period
-        keep = cycles > -4
-        axes.plot(cycles[keep], errors[keep] * 1e12, ".-", color=colour, markersize=3,
-                  label=f"from {name.split('_')[1]} side")
+
+def two_run(folder, vdd, label):
+    period = 1 / loop.FREQUENCY
+    figure, (settle_axes, start_axes) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=110)
+    for side, colour in COLOURS.items():
+        cycles, values, found, origin = errors(folder / f"settle_{side}", loop.SETTLE_SAVED, vdd, "released")
+        settle_axes.plot(cycles, values, ".-", color=colour, markersize=3, label=f"from the {side} side")
         start, end = loop.one_mark(found, "window_start"), loop.one_mark(found, "window_end")
-        axes.axvspan((start - released) / period, (end - released) / period, color=colour, alpha=0.08)
+        settle_axes.axvspan((start - origin) / period, (end - origin) / period, color=colour, alpha=0.08)
 
+        cycles, values, found, origin = errors(folder / f"start_{side}", loop.SAVED, vdd, "counter_preset")
+        start_axes.plot(cycles, values, ".-", color=colour, markersize=3, label=f"{side} side")
+        if "lock_asserted" in found:
+            lock = [time for time in found["lock_asserted"] if time > origin]
+            if lock:
+                start_axes.axvspan((lock[0] - origin) / period, (loop.one_mark(found, "done") - origin) / period,
+                                   color=colour, alpha=0.08)
+
+    settle_axes.set_title("settling runs, behavioural line", fontsize=9)
+    settle_axes.set_xlabel("input cycles after the forced codes are released")
+    start_axes.set_title("transistor runs, shaded in the logic's lock", fontsize=9)
+    start_axes.set_xlabel("input cycles after the update counter preset")
+    for axes in (settle_axes, start_axes):
+        axes.axhline(0, color="black", linewidth=0.6)
+        axes.set_ylabel("CKIN pin to leaf error (ps)")
+        axes.legend(fontsize=8)
+        axes.grid(alpha=0.3)
+    figure.suptitle(f"Lock from both sides, 600 MHz, schematic ({label})", fontsize=9)
+    figure.tight_layout()
+    return figure
+
+
+def full_loop(folder, vdd, label):
+    period = 1 / loop.FREQUENCY
+    figure, axes = plt.subplots(figsize=(7, 3.6), dpi=110)
+    for side, colour in COLOURS.items():
+        cycles, values, found, origin = errors(folder / f"preset_{side}", loop.SAVED, vdd, "released")
+        axes.plot(cycles, values, ".-", color=colour, markersize=3, label=f"from the {side} side")
+        start, end = loop.one_mark(found, "window_start"), loop.one_mark(found, "window_end")
+        axes.axvspan((start - origin) / period, (end - origin) / period, color=colour, alpha=0.08)
     axes.axhline(0, color="black", linewidth=0.6)
     axes.set_xlabel("input cycles after the forced codes are released")
     axes.set_ylabel("CKIN pin to leaf error (ps)")
@@ -46,6 +79,14 @@ def main():
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
+    return figure
+
+
+def main():
+    folder = Path(sys.argv[1])
+    label = sys.argv[2] if len(sys.argv) > 2 else folder.name
+    vdd = float(sys.argv[3]) if len(sys.argv) > 3 else 1.2
+    figure = two_run(folder, vdd, label) if (folder / "start_late").is_dir() else full_loop(folder, vdd, label)
     figure.savefig(ROOT / "doc" / "plots" / "lock_transient.png")
 
 

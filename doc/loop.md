@@ -1,119 +1,178 @@
 # Closed loop on transistors
 
-The loop bench (`benches/loop.py`, bench `loop` in `signoff/loop.toml`) runs the whole
-IP on transistors at 600 MHz: dsk_core on VDD, fed through 0.5 ohm into the IP's own
-20 pF of kit MIM decoupling (dsk_decap), and the receive tree alone on VDDT. CKIN comes
-from a pulse source through a kit sg13g2_buf_8 on a supply of its own, so the pin sees
-real edges and the buffer's current is not counted. The logic runs in d_cosim under
-Icarus with its outputs through dac_bridges of 50 ps edges. The deck is built by the
-script from the corner's models and our netlists (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`).
+The loop bench (`benches/loop.py`, bench `loop` in `signoff/loop.toml`) shows at each corner that
+the loop reaches and holds lock with the IP on transistors. A whole transistor loop from a preset
+offset took about 74 CPU minutes for each side at tt, so CI's bench uses the two-run form that the
+specification allows: a settling run with the line behavioural, then a short run of each side on
+transistors alone. The whole transistor loop is kept as `make loop-full`.
+
+Every run is schematic and at 600 MHz. dsk_core sits on VDD, fed through 0.5 ohm into the IP's own
+20 pF of kit MIM decoupling (dsk_decap), and the receive tree alone sits on VDDT. CKIN comes from a
+pulse source through a kit sg13g2_buf_8 on a supply of its own, so the pin sees real edges and the
+buffer's current is not counted. The logic runs in d_cosim under Icarus with its outputs through
+dac_bridges of 50 ps edges. The decks are written by the script from the corner's models and our
+netlists (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, and every spice/ block that no other block
+includes).
 
 ## Runs
 
-The bench makes four ngspice runs, two at a time, each with one thread:
+At each corner the bench makes these runs, never more than three ngspice runs at once:
 
 | Run | What it is | Ends |
 |---|---|---|
-| seed | the logic from reset: RESET drains the line, the TDC measures fb to ref with the line at its minimum, and the logic loads the seed | when the seeded code is loaded |
-| probe | the path, both trees, refbuf, fbbuf and the detector open-loop, with the codes (4, 0), (8, 0) and (8, 16) driven as the logic would drive them | 23 input cycles |
-| preset, late side | the logic forced through its register port to the estimated lock code plus 4 fine steps (3 fine steps outside the window), released, settled, then 16 input cycles measured in lock | after the window |
-| preset, early side | the same from 4 fine steps below the estimate | after the window |
+| blocks | `measure()` of `model/blocks.py` at this corner: line delay at each coarse code, fine delay at each fine code, inbuf, outbuf, both trees, refbuf, detector window and TDC | its own decks |
+| ramp | outbuf with both trees, driven by a 50 ps ramp as the dac_bridge drives it | 2.4 ns |
+| settle_late, settle_early | settling runs from 4 fine steps late and 4 early, side by side | 16 input cycles after the logic asserts lock |
+| start_late, start_early | transistor runs from two decisions before the settling runs' lock, side by side | 10.5 input cycles after the logic asserts lock |
+| model | `offset_response()` of `model/` from each start code, beside the transistor runs | |
 
-The probe run gives the coarse and fine steps and the code whose feedback edge meets the
-reference edge, as the detector sees them. The two preset runs start only once it has
-finished. The seed run goes on beside them and is compared with the code the loop
-settles at (`tdc_seed_error_steps`).
+### Settling runs
 
-The loop enters the window once from each side, so a systematic offset inside the dead
-window can't hide on the side that was not tried. The static phase error is the larger
-magnitude of the two 16-cycle means of the error from the CKIN pin's 50 % rising
-crossing to the leaf's, wrapped to half a period. `jitter_pp_ps` is the larger of the two
-peak-to-peak values, and `power_mw` is VDD's average power over the late-side window.
-`locked` is 1 only when lock is asserted and the retimed detector reports the window at
-every logic cycle of both windows, and the error stays within two fine steps peak to peak.
+inbuf, outbuf, both trees, refbuf, fbbuf with its dummy, the detector and the retime flops are
+transistors, and so are the divider's input gate and the TDC's four start and stop flops, as loads.
+The coarse line, the fine section with its tag and the divider are Verilog
+(`benches/cosim/loop_line.sv`) in the same d_cosim top as dll_ctrl (`benches/cosim/settle_top.sv`).
+The line reads cki and CKIN through adc_bridges and drives fout through a dac_bridge with 50 ps
+edges.
 
-The forced step from lock that the plan describes is made here as the second preset run,
-from the other side, started in parallel rather than after the first lock. Both runs
-force the codes through the register port and release them, so each settle trajectory
-after the release is a response to a forced code offset. The bench prints both
-trajectories. The run order halves the wall time of the bench.
+- Each cki edge is scheduled on its own (transport delay) with the delay of the codes at its
+  launch: the coarse code's line delay plus the fine code's added delay, rise and fall tables apart,
+  as the block runs measured them code by code. Edges in flight keep the codes they were launched
+  with.
+- The fine code of an edge is fine_next when handoff was high at its launch and fine_code otherwise,
+  which is what the tag FIFO gives.
+- The delay counts from the CKIN pin with the block runs' inbuf delay, because cki here carries only
+  the 64 fF broadcast wire estimate and not the 64 line entries. The bridges' 27 ps (adc 1 ps,
+  d_cosim 1 ps, half the dac edge) is taken off.
+- The dac's 50 ps ramp is faster than the fine section's own output edge, and outbuf is quicker
+  from it (76.3 against 88.7 ps at tt). The ramp run measures outbuf from the ramp at the corner,
+  and the difference to the block runs' fout_to_ckout is added to every edge (outbuf_extra_ps).
+- clk_logic is a Johnson count of falling ref edges, 60 ps late, as dsk_div4 makes it.
 
-At the slow and fast corners the bench fails at once, because the whole loop is run at
-the typical corner only so far, and the rows lock, phase_error and jitter_pp stay on the
-pending list. `signoff sim signoff/deskew.toml loop --corner ss -D loop_args=--slice=20`
-runs a 20-cycle slice of the seed deck at any corner and prints its CPU time.
+The start codes of the settling runs are the code pairs predicted, from the block figures, 4 fine
+steps late and 4 fine steps early of the detector's centre, on the shortest delay that leaves room
+on both sides. The bench prints both settled code pairs.
+
+### Transistor runs
+
+Each side's run is the whole IP on transistors, the deck of the whole loop, with the logic in
+d_cosim. It starts from the code pair that its settling run held two decisions of its own side
+before lock, two fine steps outside the window as the settling run saw it. At time 0 the logic is in
+reset. The
+codes are written through the register port with force set while RESET drains the line. RESET
+applies them after tag_reset, as it does for a force from a running state, and the force is
+released in that edge. When the sequencer enters TRACK, the bench sets the update counter
+(`controller.seq.timer_q`) to 0, so the first decision comes at the next logic edge, two logic
+cycles after the codes reached the line. The run ends 10.5 input cycles after the logic asserts
+lock, or four decisions after the preset if it never does.
+
+## Figures
+
+| Figure | Definition |
+|---|---|
+| locked | 1 when, on both sides, the first decision is the side's own and moves the code the right way, the mean error in lock lies towards the window from the error before the first decision, the logic asserts its own lock (in window, or two alternating decisions) and holds it for at least 10 input cycles, the error stays within two mean fine steps peak to peak, and every clk_logic period is four input cycles |
+| phase_error_ps | the larger magnitude of the two sides' mean error over their cycles in lock; the error is the CKIN pin's 50 % rise to the receive leaf's 50 % rise, wrapped to half a period |
+| jitter_pp_ps | the larger peak-to-peak error over the cycles in lock, deterministic only because the run has no noise sources |
+| power_mw | average power of VDD (dsk_core with the replica, without the receive tree and the logic) over the late side's cycles in lock |
+| model_error_pct | for each side, the RMS difference between the model's and the transistors' error at each input cycle from the release of the forced codes to the end of the run, as a percentage of the code offset (start code against end code, from the block delays); the larger of the two |
+
+The bench also prints the settled and start codes, each side's mean error, peak-to-peak error, cycles
+in lock, whether the loop rested or dithered in lock (rested_late, rested_early), the error before the
+first decision, the logic clock's count, and `cpu_<run>_s` for each run. Text lines name the run that
+gave phase_error_ps, jitter_pp_ps and power_mw.
+
+## Results
+
+Schematic, 600 MHz. Each column is one run of `signoff sim signoff/deskew.toml loop --corner C -j 3`
+(C is tt, ss or ff) on the working tree after commit 6ae9705, with the new fine section, tag FIFO and
+detector cells and the logic that forces through RESET. The tt run predates two changes of the
+bench: its transistor runs started from an operating point instead of uic, and its settling runs had
+no ramp correction (outbuf_extra_ps). The ss run predates the ramp correction.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| locked | 1 | 0 | 1 |
+| phase_error_ps | 14.5 (early run) | not given | 13.4 (early run) |
+| jitter_pp_ps | 0.32 (early run) | not given | 0.56 (late run) |
+| power_mw | 1.25 | not given | 1.58 |
+| model_error_pct | 25.8 | 52.4 | 42.6 |
+| settled codes, late and early | (3, 5), (2, 15) | (10, 10), (10, 9) | (9, 8), (9, 7) |
+| start codes, late and early | (3, 7), (2, 13) | (10, 12), (10, 7) | (9, 10), (9, 5) |
+| late run | 3 corrections from +28.8 ps, lock at (3, 4), rested at -3.3 ps | 4 corrections from +61.3 ps to (10, 8), no lock by the fourth decision | 2 corrections from +9.7 ps, lock at (9, 8), rested at -6.1 ps |
+| early run | 1 correction from -21.7 ps, lock at (2, 14), rested at -14.5 ps | in the window at the first decision, no correction, rested at -5.8 ps | 2 corrections from -28.7 ps, lock at (9, 7), rested at -13.4 ps |
+| time reversals of the shim, count and largest | 53, 9.6 ps | 79, 12.6 ps | 51, 11.6 ps |
+
+CPU seconds of each run (one thread each):
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| blocks (`measure()`, two at a time) | 159 | 182 | 165 |
+| ramp | not run | not run | 7 |
+| settle_late, settle_early | 184, 282 | 168, 263 | 239, 207 |
+| start_late, start_early | 1829, 1260 | 1225, 749 | 1164, 1214 |
+| model | 5 | 4 | 4 |
+| all | 3719 (62 minutes) | 2591 (43 minutes) | 3000 (50 minutes) |
+| wall time | 47 minutes | 27 minutes | 27 minutes |
+
+At tt both transistor runs made a first decision of their own side, moved the right way and
+locked, and both rested in lock. The larger error is the early side's -14.5 ps. The late side needed
+three corrections, one more than its settling run predicted, because the settling runs of this run
+placed the window about 15 ps early (see the notes on the loop).
+
+At ff, the first corner run with the ramp correction, both transistor runs locked at exactly the
+codes where their settling runs locked, after the two corrections that the start codes call for.
+`doc/plots/lock_transient.png` shows this run (made by `doc/plots/plot_loop.py` from its run folder,
+`build/signoff-loop-ff/spec/loop/ff`).
+
+At ss the bench gives locked = 0 and no phase, jitter or power figure. The settling runs placed the
+window about 30 ps early of where the transistors have it, so the early start code already sat in
+the window and made no correction, and the late one started 61 ps late and had not reached lock by
+the fourth decision, when the run ends. The outbuf ramp correction was added after this run and the
+ss run has not been repeated with it.
+
+model_error_pct is above the specification's 20 % at every corner. In both the model's first
+correction reaches the leaf three input cycles earlier than the transistors' does. At tt the model's
+late side takes four steps where the transistors take three, and at ss the model's errors lie about
+13 ps below the transistors' at the same codes, as the settling runs' do.
+
+The aim is 35 CPU minutes and 30 minutes of wall time a corner. The bench took 43 to 62 CPU
+minutes and 27 to 47 minutes of wall time, one corner at a time on a machine shared with other runs,
+so it misses the CPU aim at every corner. The transistor runs take about
+12 CPU seconds a nanosecond at the largest step of 1/100, and 80 to 125 ns each: reset, the drain and
+the force take the first six logic cycles, and each correction three more. They hold two thirds of
+the CPU time.
+
+`signoff sim signoff/deskew.toml loop --corner ss -D loop_args=--slice=20` runs a 20-cycle slice of
+the transistor deck at any corner and prints its CPU time. A 12-cycle slice of the old seed deck at
+ss (largest step 1/200, operating point first) took 391 CPU seconds before the two-run form was
+sized.
 
 ## Simulator settings
 
-- trap, with the largest step at 1/200 of the input period. A run of the open-loop path
-  with the largest step at 1/50 of a period put every leaf edge about 41 ps early against
-  1/200, so the step is kept small.
-- `set xtrtol=7`. ngspice lowers trtol to 1 for the whole circuit when XSPICE devices
-  are present; the override keeps the default time-step control of the block benches.
-- The Icarus shim of d_cosim prints "Error: time reversal" whenever ngspice steps back past
-  a time that the logic has already reached. The bench accepts such a step back of up to the
-  largest analog step (8.3 ps, against 1.1 ns from a CKIN edge to a code change) and fails on
-  anything larger; it prints how many there were and the largest.
-- KLU as the matrix solver (never for .noise, which it breaks).
-- Node names never equal a parameter name: a bench supply node named `vdd` became a node
-  literally named `{vdd}` inside the subcircuits, and the whole IP sat at 0 V.
+- trap, with the largest step at 1/100 of the input period in the two-run form and 1/200 in the
+  whole loop. Both decks take about 210 points a cycle at 1/200, so the step bound sets the CPU time.
+  On the open-loop path 1/100 moves leaf and fb by about 5 ps against 1/200 but their difference by
+  under 0.5 ps. The loop removes a path delay, so the closed-loop error moves by under 1 ps.
+- `set xtrtol=7`. ngspice lowers trtol to 1 for the whole circuit when XSPICE devices are present;
+  the override keeps the default time-step control of the block benches.
+- The Icarus shim of d_cosim prints "Error: time reversal" whenever ngspice steps back past a time
+  that the logic has already reached. The bench passes a step back of up to the largest analog step
+  and fails on anything larger; it prints how many there were and the largest.
+- A subcircuit defined twice voids a run, because ngspice keeps the first definition with only a
+  warning.
+- KLU as the matrix solver.
+- Node names never equal a parameter name: a bench supply node named `vdd` became a node literally
+  named `{vdd}` inside the subcircuits, and the whole IP sat at 0 V.
 
-## CPU time
+## Whole transistor loop
 
-All times are CPU seconds of one ngspice run with one thread, on the machine that runs CI.
+`make loop-full` runs the bench with `--full`: a seed run from reset through the TDC, an open-loop
+probe run and two preset runs from 4 fine steps outside the window, all on transistors with the
+largest step at 1/200 of a period. Its last run took 10,490 CPU seconds (2.9 hours) and 81 minutes
+of wall time, so it is not in CI. The target writes `build/loop_full.toml`, which includes
+`signoff/deskew.toml` with a patience of 4, because the bench's time-out fits the two-run form.
 
-| Run | Corner | CPU | Source |
-|---|---|---|---|
-| timing slice, 20 input cycles of the seed deck | ss | 718 s (36 s a cycle) | `signoff sim signoff/deskew.toml loop --corner ss` on commit 3a6e8d6, when the bench still ran the slice at ss |
-| seed, from reset to the loaded seed (35 cycles) | tt | about 11 minutes | the loop bench at tt on commit a4b0b93 |
-| probe, 23 cycles | tt | about 8 minutes | the same run |
-| each preset run, up to 160 cycles | tt | about 19 s a nanosecond, so 60 to 80 minutes | hand-run copy of the two preset decks of that run, rate read from their progress |
-| seed, probe, late and early preset runs | tt | 1340, 623, 4429 and 4097 s; 81 minutes of wall time on two cores | `signoff sim signoff/deskew.toml loop --corner tt` on the decks of commit 61784c7 |
-| the same four runs | tt | 1288, 573, 4432 and 4050 s; the whole `.ci/run` took 101 minutes on two cores | `.ci/run` on a clean clone of commit 6f70a94 |
-
-The whole loop at tt therefore takes over an hour of wall time even with its runs side by
-side, which is over the 30 minutes a corner that the plan aims at. A cycle costs about 36 s
-of CPU at ss against about 32 s at tt. The corners will need the plan's fallback: the settling run with
-a behavioural line fitted to the line bench, and a short transistor run started near lock.
-CI on 8 cores takes about 30 minutes for every bench but the loop, and the loop at tt
-starts about 15 minutes into the sign-off run, so a whole CI run takes between 90 and
-110 minutes.
-
-## First run at tt
-
-The preset decks of the loop bench at tt (commit a4b0b93, rerun by hand from that run's
-own seed and probe results) were still running when these notes were written. Up to
-145 ns both loops moved the way the detector asked, one fine step an update: from the
-late side the fine code went 6, 5, 4, 3 at coarse 4, and from the early side 9, 10, 11,
-12 at coarse 3, towards the lock near coarse 4 fine 2 that the probe run found. Lock itself,
-the phase error, the jitter and the power were not yet reached in that run; CI's loop
-bench at tt gives them.
-
-## Locked run at tt
-
-`signoff sim signoff/deskew.toml loop --corner tt` on the decks of commit 61784c7 (the
-bench's Python then still had the older log check; its figures were read again with
-`--again` under 61784c7 and came out the same, with 3 time reversals of at most 4.7 ps).
-Schematic, 600 MHz, 20 pF MIM on VDD behind 0.5 ohm.
-
-| Figure | Value |
-|---|---|
-| locked | 1 (both sides) |
-| phase_error_ps (larger magnitude) | 17.4 |
-| error from the late side, from the early side | -7.7 ps, -17.4 ps |
-| jitter_pp_ps (no noise sources) | 0.27 |
-| power_mw | 1.17 |
-| settle cycles from release, late and early | 64, 52 |
-| TDC seed | 18, 0.97 steps from the lock point one period further on |
-| probe coarse step, fine step | 112.7 ps, 10.2 ps |
-
-The error moved one fine step an update (every 3 logic cycles, 20 ns) the way the
-detector asked. The steps it took were uneven: from the late side 7.4, 13.9, 7.4 and
-14.9 ps, from the early side 6.8, 12.5 and 6.9 ps, so the fine section alternates short
-and long steps around its 10.2 ps mean. The detector called +7.1 ps late and -7.8 ps in
-window from one side, -24.2 ps early and -17.3 ps in window from the other, so its window
-lies between about -24 and +7 ps, centred about 10 ps early of the CKIN pin. That offset
-has not been split by source yet; the refbuf against fbbuf difference (9.4 ps at tt, an
-unmet project row) is one candidate. The plot doc/plots/lock_transient.png
-is made from this run folder by doc/plots/plot_loop.py.
-
+Its last run, `signoff sim signoff/deskew.toml loop --corner tt` on the decks of commit 61784c7
+(before the two-run form), locked from both sides: 17.4 ps of static error, 0.27 ps peak to peak
+and 1.17 mW, with 1340, 623, 4429 and 4097 CPU seconds for the seed, probe and preset runs. It has
+not been run on the present cells.

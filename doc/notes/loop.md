@@ -54,3 +54,72 @@ bench at tt (run folders under a scratch directory, not kept).
   two differ by about one period of delay (14.8 steps at 113 ps), so the seed points at
   the lock one period further on, which is as good a lock. The bench now compares the
   seed with the nearest lock point and prints how many periods apart they are.
+
+## Two-run form
+
+The whole transistor loop took about 74 CPU minutes for each preset run at tt and failed at once away
+from tt, so CI's loop bench now uses the two-run form (doc/loop.md). The failures below were met
+while building it.
+
+- The settling deck drives clk_logic from the Verilog divider and reads it back through an
+  adc_bridge, and both bridges used the digital node `d_clk_logic`. With two drivers on one node
+  the retime flops saw no clock, both detector outputs read high for the whole run and the logic
+  never decided. The d_cosim outputs now have digital nodes of their own (`q_` names).
+- Icarus buffers the logic's printout when ngspice writes to a file, so a run in progress showed
+  no MARK or CODE line until it ended. The bench's tops now flush after each line.
+- The settling deck of about 430 devices took 3.4 CPU seconds a cycle at tt with the largest step
+  at 1/200 of a period (`rusage`: 2580 time points for 12 cycles, 90 % of the time in device load).
+  The whole IP deck takes about 25 s a cycle. Both are bound by the largest step (about 210 points
+  a cycle), not by the error control.
+- We ran the open-loop probe deck at tt for 12 cycles with the largest step at 1/200 and 1/100 of a
+  period. 1/100 took 174 s against 349 s, put the leaf and fb edges 5.0 to 5.4 ps later and moved
+  ref by 0.4 ps at most. The path delay is inside the loop, which removes it, and leaf against fb
+  moved by under 0.5 ps, so the closed-loop error moves by under 1 ps. The two-run form uses 1/100.
+  The same deck with trtol=1 and 1/50 was slower than 1/100 and was stopped.
+- In the first tt run (development cells, behavioural line fitted to block runs of that tree) the
+  early side started at (3, 12), one fine step below the settled (3, 13). On transistors the
+  detector read that code inside the window at the first decision, so no correction was shown.
+  The settling runs place the window early of the transistors' (below), which moves the early
+  side's start code into the window. The transistor runs now start two decisions before the
+  behavioural lock (`START_STEPS = 2`), which costs one more decision (12 input cycles).
+- The same run included spice/dsk_handoff.sp and spice/dsk_pd.sp beside a leaf netlist that still
+  held the old xschem dsk_handoff and dsk_pd. ngspice kept the first definitions with only a
+  warning, so the deck silently ran the old cells. A redefined subcircuit now voids a run, and the
+  deck includes only the spice/ blocks that no other block includes and the leaf netlist does not
+  define.
+- The first signoff run at tt stopped in the block runs, whose TDC fit ended at its search limit
+  (12 steps a turn). The loop bench does not use the TDC figures, but it takes `measure()` whole and
+  fails with it. The fit has since been changed in model/, and the ss run passed it.
+- The first settling run at ss with the new detector (dsk_pd of the dsk_pd_* leaves) moved from
+  (10, 4) to (10, 2) on late decisions and then read early and late both high at every logic cycle
+  from 74 ns on. dll_ctrl takes both high as neither side and not the window, so it neither moved
+  nor locked, and the run would have gone on to its limit of 60 logic cycles. We stopped it. The
+  settling run now gives up 30 logic cycles after the release, and saves pd_early and pd_late. The
+  detector cells changed again before the next ss run, which did not show it.
+- In the first whole run of the two-run form at tt the settling runs locked with fb 15 to 16 ps
+  earlier of ref than the block figures predict for their codes, while the transistor runs came
+  within 0.7 to 3.8 ps of the prediction. So the late side, started two decisions before the
+  behavioural lock at (3, 7), needed three corrections on transistors and locked at (3, 4). outbuf
+  driven by a 50 ps ramp gave 76.3 ps at tt, against 88.7 ps from the fine section's own edge in
+  the block runs, which accounts for 12 ps. The bench now measures outbuf from the ramp at each
+  corner and adds the difference to every behavioural edge.
+- The same early settling run showed up to 10 ps of cycle-to-cycle error in its first 60 cycles,
+  and the late one did not. We have not traced it. A candidate is the inbuf delay that the
+  behavioural line takes for each edge from the adc_bridge crossings of CKIN and cki, since an
+  adc_bridge can report a crossing up to one time step late (up to 16.7 ps here).
+- The ss run of the two-run form (before the ramp correction) gave locked = 0. Its early start
+  code (10, 7), two decisions before the behavioural lock, read inside the window at the first
+  decision on transistors (-6.7 ps), so no correction was shown. Its late start code (10, 12) began
+  61 ps late, where the model puts it at 48 ps, and after four corrections of 13.5 ps it was still
+  late at (10, 8) when the run ended at its fourth decision. The settling runs' window therefore sat
+  about 30 ps early of the transistors' at ss. The ramp correction takes off what outbuf adds
+  (measured at 4.1 ps at ff), and the rest is the block figures against the transistor deck, which
+  the model shows as well. The ss run has not been repeated with the correction.
+- model_error_pct came out at 25.8 % (tt) and 52.4 % (ss). The model's first correction reaches the
+  leaf 6 input cycles after the release, the transistors' 9 cycles after it. In the transistor runs
+  the force is released in the edge that applies the codes, TRACK starts one logic cycle later, and
+  the counter preset makes the first decision at the next edge, two logic cycles after the release.
+  The model's update_preset appears to act one logic cycle earlier. We left the comparison as it is.
+- The ff run, the first with the ramp correction (outbuf_extra 4.1 ps at ff), started each side two
+  decisions before its behavioural lock, and on transistors each side made exactly two corrections
+  and locked at the settling run's codes, (9, 8) and (9, 7).
