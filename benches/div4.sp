@@ -22,7 +22,8 @@ xdiv ref logic vdd 0 dsk_div4
 xretime logic early late early_logic late_logic vdd 0 dsk_retime
 cwire logic 0 10f
 
-.tran 2p {first+28*period}
+* Started from zero rather than an operating point, which fails at ss, 1.14 V and -40 C.
+.tran 2p {first+28*period} uic
 
 * OUTPUT PERIODS AFTER START-UP
 .meas tran rise3 when v(logic)={vdd/2} rise=3

@@ -191,7 +191,7 @@ def probe_deck(folder, vdd):
         "xpd ref fb pd_early pd_late supply 0 dsk_pd",
         "xrefload ref ref_load supply 0 dsk_clock_inv",
         "xfbload fb fb_load supply 0 dsk_clock_inv",
-        "xtree ckout leaf supply_tree 0 dsk_tree",
+        "xtree ckout leaf supply_tree 0 dsk_rxtree",
         "",
     ] + transient(PROBE_CYCLES * period, PROBED, vdd, points=FULL_POINTS_PER_CYCLE, uic=False)
     (folder / "loop.sp").write_text("\n".join(lines) + "\n")
@@ -202,7 +202,7 @@ def loop_deck(folder, vvp, stop_time, vdd, full=False):
     lines = common(f"deskew DLL closed loop at {FREQUENCY / 1e6:g} MHz") + [
         "* IP AND RECEIVE TREE",
         "xcore " + " ".join(core_ports()) + " supply 0 dsk_core",
-        "xtree ckout leaf supply_tree 0 dsk_tree",
+        "xtree ckout leaf supply_tree 0 dsk_rxtree",
         "",
         "* LOGIC",
         *bridges(vdd, vvp),
@@ -239,7 +239,7 @@ def settle_deck(folder, vvp, stop_time, vdd):
         "xstop2 0 ref 0 stop2 stop2b supply 0 dsk_tdc_dff",
         "",
         "* RECEIVE TREE",
-        "xtree ckout leaf supply_tree 0 dsk_tree",
+        "xtree ckout leaf supply_tree 0 dsk_rxtree",
         "",
         "* LOGIC WITH THE LINE, FINE SECTION AND DIVIDER",
         *bridges(vdd, vvp),
@@ -266,7 +266,7 @@ def ramp_deck(folder, vdd):
         "cwfout fout 0 2f",
         "xoutbuf fout ckout supply 0 dsk_outbuf",
         "xreplica ckout replica_leaf supply 0 dsk_tree",
-        "xtree ckout leaf supply 0 dsk_tree",
+        "xtree ckout leaf supply 0 dsk_rxtree",
         "",
         ".option method=trap klu",
         ".control",
@@ -661,18 +661,25 @@ def trajectory_errors(waves, vdd, start, end):
 
 
 def model_error(model, transistor, offset):
-    """RMS difference of the two trajectories over the transistor run, as a percentage of the offset."""
+    """RMS difference of the two trajectories over the transistor run, as a percentage of the offset.
+
+    Both start at the release. The model has no leaf edge until the first edge launched with the
+    forced codes arrives, so its leading NaN values and the transistor values beside them are left out."""
     transistor = np.asarray(transistor, dtype=float)
     model = np.asarray(model, dtype=float)
     if transistor.size == 0:
         raise LoopError("an empty transistor trajectory")
     if model.size < transistor.size:
         raise LoopError(f"the model gave {model.size} cycles for a transistor run of {transistor.size}")
-    if not np.all(np.isfinite(model)):
-        raise LoopError("the model's trajectory holds a value that is not finite")
+    finite = np.isfinite(model[:transistor.size])
+    if not finite.any():
+        raise LoopError("the model's trajectory holds no finite value")
+    first = int(np.argmax(finite))
+    if not finite[first:].all() or np.isinf(model).any():
+        raise LoopError("the model's trajectory holds a value that is not finite after its first edge")
     if not offset > 0:
         raise LoopError(f"an offset of {offset:.3g} s")
-    difference = model[:transistor.size] - transistor
+    difference = model[first:transistor.size] - transistor[first:]
     return 100 * float(np.sqrt(np.mean(difference ** 2))) / offset
 
 

@@ -49,21 +49,23 @@ xstart2a fb2 vdd 0 dsk_clock_tdcpin
 xstart2b fb2 vdd 0 dsk_clock_tdcpin
 xdummy2 fb2 dummy2 vdd 0 dsk_clock_inv
 
-.tran 2p {9*period}
+* Started from zero rather than an operating point, which fails at ss, 1.14 V and -40 C.
+* Edges are counted from 0.15 ns, after the drivers' start-up and before the first clock edge.
+.tran 2p {9*period} uic
 
 * INPUT EDGES
-.meas tran sharp_rise trig v(sharp1) val={0.2*vdd} rise=2 targ v(sharp1) val={0.8*vdd} rise=2
-.meas tran slow_rise trig v(slow1) val={0.2*vdd} rise=2 targ v(slow1) val={0.8*vdd} rise=2
+.meas tran sharp_rise trig v(sharp1) val={0.2*vdd} td=0.15n rise=2 targ v(sharp1) val={0.8*vdd} td=0.15n rise=2
+.meas tran slow_rise trig v(slow1) val={0.2*vdd} td=0.15n rise=2 targ v(slow1) val={0.8*vdd} td=0.15n rise=2
 
 * RISING DELAYS
-.meas tran ref1_delay trig v(sharp1) val={vdd/2} rise=2 targ v(ref1) val={vdd/2} rise=2
-.meas tran fb1_delay trig v(slow1) val={vdd/2} rise=2 targ v(fb1) val={vdd/2} rise=2
-.meas tran ref2_delay trig v(slow2) val={vdd/2} rise=2 targ v(ref2) val={vdd/2} rise=2
-.meas tran fb2_delay trig v(sharp2) val={vdd/2} rise=2 targ v(fb2) val={vdd/2} rise=2
+.meas tran ref1_delay trig v(sharp1) val={vdd/2} td=0.15n rise=2 targ v(ref1) val={vdd/2} td=0.15n rise=2
+.meas tran fb1_delay trig v(slow1) val={vdd/2} td=0.15n rise=2 targ v(fb1) val={vdd/2} td=0.15n rise=2
+.meas tran ref2_delay trig v(slow2) val={vdd/2} td=0.15n rise=2 targ v(ref2) val={vdd/2} td=0.15n rise=2
+.meas tran fb2_delay trig v(sharp2) val={vdd/2} td=0.15n rise=2 targ v(fb2) val={vdd/2} td=0.15n rise=2
 
 * FALLING DELAYS
-.meas tran ref1_fall trig v(sharp1) val={vdd/2} fall=2 targ v(ref1) val={vdd/2} fall=2
-.meas tran fb1_fall trig v(slow1) val={vdd/2} fall=2 targ v(fb1) val={vdd/2} fall=2
+.meas tran ref1_fall trig v(sharp1) val={vdd/2} td=0.15n fall=2 targ v(ref1) val={vdd/2} td=0.15n fall=2
+.meas tran fb1_fall trig v(slow1) val={vdd/2} td=0.15n fall=2 targ v(fb1) val={vdd/2} td=0.15n fall=2
 
 * POWER OVER ONE LOGIC CYCLE
 .meas tran block_current avg i(vblocks) from={0.2n+4*period} to={0.2n+8*period}

@@ -11,7 +11,8 @@ stands on the pending list (``signoff/pending``).
 A second set of cases was found later by reading the plan and the
 specification (S1 to S5). They are entered below the first. The third set
 (R13 to R19) came from reading the first closed loop at tt as a designer
-would: its netlists, RTL, benches and lock waveforms.
+would: its netlists, RTL, benches and lock waveforms. B1 and B2 were found by
+the benches built for that set.
 
 .. list-table::
    :header-rows: 1
@@ -197,8 +198,13 @@ would: its netlists, RTL, benches and lock waveforms.
      - The replica leaf carried fbbuf's input and the receive leaf did not,
        which put the receive leaf about 5 ps early of CKIN.
      - 4 to 6 ps of static phase error
-     - A dummy equal to fbbuf's input loads the receive leaf.
-     - tree bench; loop bench (phase_error at every corner)
+     - The receive tree is placed as dsk_rxtree, which loads its leaf with
+       a copy of fbbuf. The tree bench then puts the receive leaf within
+       0.005 ps of the replica leaf at every corner, against 4.2 ps early
+       at tt without it. The rest of the static offset before the detector
+       is refbuf against fbbuf, 1.0 to 3.4 ps.
+     - tree bench (tree_offset_ps, buffer_offset_ps); loop bench
+       (phase_error at every corner)
    * - R17
      - UPDATE accepted U = 1, where a decision uses a detector sample taken
        before the last code change reached fb, and the loop limit-cycled
@@ -223,3 +229,25 @@ would: its netlists, RTL, benches and lock waveforms.
      - The row's figure is the error with the values the logic uses. The
        fitted error and constants are printed beside it.
      - tdc bench (row tdc_error at every corner)
+   * - B1
+     - At the first TDC reading after reset the first snapshot can read
+       zero while the second holds a valid count, when the feedback edge
+       comes just before a reference edge. The logic took any zero
+       snapshot as a missing feedback edge and raised cal_error.
+     - a false cal_error at start-up
+     - A missing feedback edge now needs both snapshots at zero, and a
+       first reading below the minimum start code takes the second.
+     - logic bench case ``first_snapshot_zero``; Icarus cases
+       ``firstzero`` and ``firstzero_range``
+   * - B2
+     - A ring turn is 17 line steps but the ring has only 16 phase codes,
+       so at each count change the decode jumps by two steps. Over a sweep
+       of the stop edge across every count change the error with the
+       register values (17, +3) reaches 1.26 steps at tt, 1.34 at ss and
+       1.14 at ff, and the offset fitted at ss (about 4.2) lies beyond the
+       register's +3.
+     - tdc_error missed at every corner
+     - Snapshot the gating NAND's tap latch as a ninth phase bit in both
+       snapshots, so that a turn has 18 codes, and count it in the
+       logic's decode. Not built yet; the row stands on the pending list.
+     - tdc bench (rows tdc_error and tdc_count_sweep at every corner)

@@ -12,7 +12,8 @@ def offset_response(params: dict, period_s: float, coarse: int, fine: int, cycle
     """Phase error at the receive leaf against the CKIN pin, one value a CKIN cycle, in seconds.
 
     The loop starts in TRACK at (coarse, fine): the codes are forced from reset through the register
-    port and released, as the loop bench does, and the first value is the CKIN edge of the release."""
+    port and released, as the loop bench does, and the first value is the CKIN edge of the release.
+    The first values are NaN until an edge launched with the forced codes reaches the leaf."""
     from model import sim
 
     base = Path(os.environ.get("SIGNOFF_DIR", Path(__file__).resolve().parent.parent / "build"))
@@ -25,6 +26,7 @@ def offset_response(params: dict, period_s: float, coarse: int, fine: int, cycle
     if "error" in result or result.get("errors") is None:
         raise sim.SimulationError(f"offset response failed: {result.get('error') or result.get('reason')}")
     errors = [float(value) for value in result["errors"]]
-    if len(errors) != cycles or any(value != value for value in errors):
+    first = next((index for index, value in enumerate(errors) if value == value), None)
+    if len(errors) != cycles or first is None or any(value != value for value in errors[first:]):
         raise sim.SimulationError(f"offset response gave {len(errors)} values for {cycles} cycles, or a gap")
     return errors

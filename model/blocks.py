@@ -126,7 +126,7 @@ def path_deck(vdd, runs):
         "",
         "* PATH AND BOTH TREES",
         f"xpath ckin {' '.join(selects + ['0'] * 32)} 0 tagreset cki ckout supply 0 dsk_path",
-        "xtree ckout leaf supply 0 dsk_tree",
+        "xtree ckout leaf supply 0 dsk_rxtree",
         "xreplica ckout replica_leaf supply 0 dsk_tree",
         "xfbbuf replica_leaf fb supply 0 dsk_refbuf",
         "xrefbuf ckin ref supply 0 dsk_refbuf",

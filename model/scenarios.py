@@ -82,7 +82,7 @@ async def offset_job(dut, job):
     """Phase error at the receive leaf, one value a CKIN cycle, from forced codes released into TRACK.
 
     The sequence is the loop bench's: force from reset, release once the tag FIFO has been reset, wait
-    for TRACK, preset the update counter, and count from that logic cycle."""
+    for TRACK and preset the update counter. The errors count from the release, as the bench's do."""
     harness = Harness(dut, make_loop(job), 1 / job["frequency"])
     await harness.reset()
     await harness.write(COARSE, job["coarse"])
@@ -91,6 +91,7 @@ async def offset_job(dut, job):
     if await harness.until(lambda outputs: outputs["tag_reset"], 8) is None:
         return {"errors": None, "reason": "no tag reset after the force"}
     await harness.write(CTRL, ENABLE)
+    first = 4 * harness.cycle
     seq = harness.dut.controller.seq
     for _ in range(4):
         if int(seq.state_q.value) == TRACK:
@@ -100,7 +101,6 @@ async def offset_job(dut, job):
         return {"errors": None, "reason": "the sequencer never reached TRACK after the release"}
     if job.get("update_preset") is not None:
         seq.timer_q.value = job["update_preset"]
-    first = 4 * harness.cycle
     await harness.run(math.ceil(job["cycles"] / 4) + 6)
     errors = [harness.loop.decide(index).error for index in range(first, first + job["cycles"])]
     return {"errors": errors, "coarse": coarse_code(harness.outputs["coarse_sel"]),

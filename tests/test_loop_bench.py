@@ -453,12 +453,22 @@ def test_model_error_known_answer():
     assert loop.model_error(list(transistor - 4e-12) + [0.0, 0.0], transistor, 10e-12) == pytest.approx(40.0)
 
 
+def test_model_error_leaves_out_the_cycles_before_the_first_model_edge():
+    transistor = np.array([50e-12, 20e-12, 20e-12, 10e-12])
+    model = [float("nan"), 23e-12, 17e-12, 13e-12]
+    assert loop.model_error(model, transistor, 10e-12) == pytest.approx(30.0)
+
+
 def test_model_error_refuses_bad_input():
     transistor = np.array([20e-12, 10e-12, 10e-12])
     with pytest.raises(loop.LoopError):
         loop.model_error([20e-12, 10e-12], transistor, 10e-12)
     with pytest.raises(loop.LoopError):
         loop.model_error([20e-12, float("nan"), 10e-12], transistor, 10e-12)
+    with pytest.raises(loop.LoopError):
+        loop.model_error([float("nan")] * 3, transistor, 10e-12)
+    with pytest.raises(loop.LoopError):
+        loop.model_error([float("nan"), float("inf"), 10e-12], transistor, 10e-12)
     with pytest.raises(loop.LoopError):
         loop.model_error(transistor, transistor, 0.0)
     with pytest.raises(loop.LoopError):

@@ -79,11 +79,14 @@ def test_offset_response_settles_from_four_fine_steps_off(tmp_path, monkeypatch)
     start = (coarse, fine - 4) if fine >= 4 else (coarse, fine + 4)
     errors = model.offset_response(CASE["blocks"], 1 / 600e6, *start, 80, update_preset=0)
     assert len(errors) == 80
+    # the line is drained at the release, so the first edges of the forced codes come a path delay later
+    arrived = [value for value in errors if value == value]
+    assert 70 <= len(arrived) < 80
     step = CASE["blocks"]["fine_rise_s"][16] / 16
     # four steps early leaves fb, and so the leaf, early: a negative error
-    assert (errors[0] < -2 * step) if fine >= 4 else (errors[0] > 2 * step)
+    assert (arrived[0] < -2 * step) if fine >= 4 else (arrived[0] > 2 * step)
     assert abs(errors[-1]) < CASE["blocks"]["window_s"] / 2 + abs(CASE["blocks"]["centre_s"]) + 25e-12
-    assert abs(errors[-1]) < abs(errors[0]) - 2 * step
+    assert abs(errors[-1]) < abs(arrived[0]) - 2 * step
 
 
 def test_lock_job_from_reset(tmp_path):

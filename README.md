@@ -88,8 +88,9 @@ model and Icarus Verilog (`ivlng`), xschem, the IHP SG13G2 kit under
 Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off; `SIGNOFF OPEN`
 means that every failure is on the pending list.
 
-Run the closed loop at the typical corner (builds everything first; four ngspice runs,
-two at a time, about an hour of wall time; prints the loop's figures):
+Run the closed loop at the typical corner in its two-run form (builds everything first;
+block runs, two behavioural settling runs and two transistor runs, three ngspice runs at a
+time, about 30 minutes of wall time; prints the loop's figures):
 
     make loop
 
@@ -98,17 +99,25 @@ then runs pytest):
 
     make test
 
-CI runs `.ci/run`, which builds everything, runs `make test` and then
-`signoff run signoff/deskew.toml` over every bench and corner.
+CI runs `.ci/run`, which installs what it needs, builds everything, runs `make test` and
+then `signoff run` on signoff/deskew.toml and signoff/fine.toml over every bench, corner
+and fault. It prints the pending list, the wall and CPU time of the sign-off and the
+ngspice CPU minutes of each bench.
+
+Longer runs stay outside CI and are recorded in doc/: `make loop-full` (the whole loop on
+transistors at tt), `make model-sweep` (the loop model over 21 frequencies at each corner)
+and `make crossings` (the shortest bench of each block at four crossings of process,
+supply, temperature and passives).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf cells (transistors) |
-| `spice/` | SPICE blocks above the leaves: line, path, tree, divider, TDC, core |
+| `cells/` | xschem leaf cells (transistors), drawn by `cells/draw.py` |
+| `spice/` | SPICE blocks above the leaves: line, fine section, tag FIFO, path, tree, detector, divider, TDC, core |
 | `rtl/` | control logic `dll_ctrl` in SystemVerilog |
+| `model/` | z-domain loop model in Python, with `dll_ctrl` under cocotb |
 | `benches/` | ngspice benches, their measurement code and the d_cosim wrappers |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design notes and plots |
-| `tests/` | pytest tests, test inputs in `tests/cases/` |
+| `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |

@@ -81,7 +81,7 @@ A loss is a fall of the lock flag, or a decision taken in TRACK on a leaf error 
 
 ## Logic bench
 
-`signoff sim signoff/deskew.toml logic --corner tt` runs twelve cocotb cases around the model, with the typical block figures typed in `tests/cases/model/blocks_tt.json` (the file names the model bench run that made them), and then the Icarus reset test `tests/logic/tb_reset.sv`, whose `unknown_outputs = N` line it relays. A missing line, a compile error or a case that makes no check fails the bench. A failing check is listed under its case and counted in failed_checks.
+`signoff sim signoff/deskew.toml logic --corner tt` runs thirteen cocotb cases around the model, with the typical block figures typed in `tests/cases/model/blocks_tt.json` (the file names the model bench run that made them), and then the Icarus reset test `tests/logic/tb_reset.sv`, whose `unknown_outputs = N` line it relays. A missing line, a compile error or a case that makes no check fails the bench. A failing check is listed under its case and counted in failed_checks.
 
 | Case | Checks |
 |---|---|
@@ -96,6 +96,7 @@ A loss is a fall of the lock flag, or a decision taken in TRACK on a leaf error 
 | registers | reset values, STATUS, live COARSE and FINE, both TDC readings, CTRL page, both K ratios, the UPDATE clamp (U of 0, 1 and 2 read 3, 5 reads 5), TDCCFG |
 | force_through_reset | forced 13 steps down from tracking: coarse_sel zero for 2 cycles with tag_reset, the forced codes with handoff low, then a hand-off after release |
 | update_clamp | U written as 1 reads 3, lock, and no limit cycle over 300 logic cycles |
+| first_snapshot_zero | at 125 C and 585 MHz the first reference edge comes within half a step of the ring start, so the first snapshot reads zero: no cal_error, lock from the second snapshot |
 
 ## Results
 
@@ -115,9 +116,9 @@ Runs on the schematic, each `signoff sim signoff/deskew.toml model --corner C -j
 | chain ratio at -40 C, at 125 C | 0.976, 1.080 | 0.935, 1 | 1, 1.146 |
 | CPU: ngspice, cocotb, whole bench (s) | 199, 28, 228 | 193, 28, 222 | 180, 33, 214 |
 
-Every row is met at every corner in these runs. The logic bench, with the tt figures of this run typed in, ran 12 cases with no failed check and unknown_outputs = 0, in about 3 CPU seconds (`signoff sim signoff/deskew.toml logic --corner tt`).
+Every row is met at every corner in these runs. The logic bench, with the tt figures of this run typed in, ran 13 cases with no failed check and unknown_outputs = 0, in 2.5 CPU seconds of cocotb (`signoff sim signoff/deskew.toml logic --corner tt` on commit 20acfaa).
 
-The model has found one way for start-up to fail. When the interval from the fb edge to the next ref edge, with the line at its minimum, falls just past the TDC's zero, the first snapshot reads count 0 and phase 0. The logic takes that for a missing feedback edge and raises cal_error, although the second snapshot of the same pass holds a valid reading one period later. Earlier runs of the same day hit it at tt at 125 C and 600 MHz, and at -40 C and 600 MHz, with cells that have since changed, and the frequency sweep below hits it at some frequencies at tt and ss. In the model the window is half a step wide. On the chip it may be wider, from the moment the snapshot flop sees the ring armed to the first stage change. The logic could take the second snapshot when only the first reads zero, and keep cal_error for two zero readings.
+The model found one way for start-up to fail. When the interval from the fb edge to the next ref edge, with the line at its minimum, falls just past the TDC's zero, the first snapshot reads count 0 and phase 0. The logic took that for a missing feedback edge and raised cal_error, although the second snapshot of the same pass holds a valid reading one period later. Earlier runs of the same day hit it at tt at 125 C and 600 MHz, and at -40 C and 600 MHz, with cells that have since changed, and the frequency sweep below hits it at some frequencies at tt and ss. In the model the window is half a step wide. On the chip it may be wider, from the moment the snapshot flop sees the ring armed to the first stage change. The logic now takes the second snapshot when only the first reads zero, and raises cal_error only when both read zero (case first_snapshot_zero).
 
 Delays change less with temperature than the plan assumed: the chain step moves by 11 % at tt, 7 % at ss and 15 % at ff between -40 and 125 C, against about 30 % in the plan, so a ramp moves the loop through at most three coarse codes at tt and ss and six at ff.
 
@@ -125,39 +126,41 @@ Delays change less with temperature than the plan assumed: the chain step moves 
 
 `make model-sweep` runs the model bench at tt, ss and ff with `--sweep`, which adds 19 frequencies between 300 and 600 MHz to the two of the rows: at each, lock from reset at the corner temperature and both ramps, each ramp after its own start-up at its first temperature. The tables go to `build/model_sweep/`. It is not part of CI. It took 287, 239 and 309 CPU seconds of ngspice and cocotb at tt, ss and ff, besides the block runs.
 
-We ran it on the working tree of 21 Dec 2026 between 07:00 and 07:23 UTC, after commit 6ae9705: `make model-sweep` for tt (it stopped after tt, because signoff exits non-zero on a missed row, which the target now allows), then the same `signoff sim ... -D model_args=--sweep=...` for ss and ff. The cells changed under the runs (the fine section and the detector were split into leaf cells before them, and the coarse stage was resized after them), so these tables belong to that state of the tree only.
+We ran `make model-sweep` once, on the working tree after commit 20acfaa (the cells of that commit, before the receive tree gained its fbbuf dummy in the model's block runs), from 08:50 to 09:40 UTC. The sweep adds 288.8 CPU seconds at ss and 280.6 at ff to the bench (the tt figure fell off the end of signoff's summary line, and its run folder was emptied by the next corner), besides the block runs.
 
-Each cell gives the input cycles to lock from reset (with the locked coarse and fine codes) and then the losses in the ramp from -40 C and in the ramp from 125 C. "cal_error" and "no start" mark start-ups that ended in cal_error, which the bench counts as one loss of the ramp.
+Each cell gives the input cycles to lock from reset (with the locked coarse and fine codes) and then the losses in the ramp from -40 C and in the ramp from 125 C.
 
 | MHz | tt lock | tt ramps | ss lock | ss ramps | ff lock | ff ramps |
 |---|---|---|---|---|---|---|
-| 300 | 76 (17/12) | 0, 0 | 100 (29/9) | 0, 0 | 76 (30/12) | 0, 0 |
-| 315 | 112 (16/6) | 0, 0 | 88 (27/10) | 0, 0 | 76 (28/12) | 0, 0 |
-| 330 | 88 (14/14) | 0, 0 | 76 (25/12) | 0, 0 | 88 (26/14) | 0, 0 |
-| 345 | 100 (13/13) | 0, 0 | 100 (24/5) | 0, 0 | 52 (24/16) | 0, 0 |
-| 360 | 76 (12/12) | 0, 0 | 100 (22/11) | 0, 0 | 100 (23/11) | 0, 0 |
-| 375 | 76 (11/12) | 0, 0 | 112 (21/7) | 0, 0 | 112 (22/6) | 0, 0 |
-| 390 | 88 (33/10) | 0, 0 | 52 (19/16) | 0, 0 | 88 (20/14) | 0, 0 |
-| 405 | 88 (31/14) | 0, 0 | 100 (18/14) | 0, 0 | 100 (19/12) | 0, 0 |
-| 420 | 124 (30/7) | 0, 0 | 100 (17/13) | 0, 0 | 100 (18/10) | 0, 0 |
-| 435 | 88 (28/14) | 0, 0 | cal_error | no start, no start | 88 (17/10) | 0, 0 |
-| 450 | 100 (27/10) | 0, 0 | 88 (15/14) | 0, 0 | 88 (16/10) | 0, 0 |
-| 465 | 112 (26/6) | 0, 0 | 100 (14/15) | 0, 0 | 88 (15/10) | 0, 0 |
-| 480 | 52 (24/16) | 0, 0 | 88 (14/5) | 0, 0 | 76 (14/12) | 0, 0 |
-| 495 | 88 (23/14) | 0, 0 | 64 (13/8) | 0, 0 | 88 (13/14) | 0, 0 |
-| 510 | 88 (22/14) | 0, 0 | 100 (12/11) | 0, 0 | 52 (12/16) | 0, 0 |
-| 525 | 88 (21/14) | 0, 0 | 100 (11/15) | 0, 0 | 88 (12/10) | 0, 0 |
-| 540 | 88 (20/14) | 0, 0 | 112 (11/7) | 0, 0 | 76 (11/12) | 0, 0 |
-| 555 | 52 (19/16) | 0, 0 | 76 (21/12) | 0, 0 | 112 (34/6) | 0, 0 |
-| 570 | 124 (19/6) | 0, no start | 88 (20/14) | 0, 0 | 88 (32/14) | 0, 0 |
-| 585 | cal_error | no start, 0 | 52 (19/16) | 0, 0 | 100 (31/13) | 0, 0 |
-| 600 | 76 (17/12) | no start, 0 | 124 (19/6) | 0, 0 | 76 (30/12) | 0, 0 |
+| 300 | 88 (19/8) | 0, 0 | 52 (32/16) | 0, 0 | 76 (30/12) | 0, 0 |
+| 315 | 88 (17/14) | 0, 0 | 88 (30/14) | 0, 0 | 88 (28/10) | 0, 0 |
+| 330 | 88 (16/10) | 0, 0 | 52 (28/16) | 0, 0 | 76 (26/12) | 0, 0 |
+| 345 | 76 (15/8) | 0, 0 | 88 (27/5) | 0, 0 | 88 (25/5) | 0, 0 |
+| 360 | 52 (13/16) | 0, 0 | 88 (25/10) | 0, 0 | 88 (23/10) | 0, 0 |
+| 375 | 52 (12/16) | 0, 0 | 52 (23/16) | 0, 0 | 88 (22/5) | 0, 0 |
+| 390 | 52 (11/16) | 0, 0 | 88 (22/10) | 0, 0 | 76 (20/12) | 0, 0 |
+| 405 | 76 (34/12) | 0, 0 | 64 (21/8) | 0, 0 | 88 (19/10) | 0, 0 |
+| 420 | 52 (32/16) | 0, 0 | 52 (19/16) | 0, 0 | 76 (18/8) | 0, 0 |
+| 435 | 76 (31/8) | 0, 0 | 64 (18/16) | 0, 0 | 76 (17/8) | 0, 0 |
+| 450 | 52 (29/16) | 0, 0 | 88 (17/14) | 0, 0 | 76 (16/8) | 0, 0 |
+| 465 | 88 (28/12) | 0, 0 | 52 (16/16) | 0, 0 | 88 (15/10) | 0, 0 |
+| 480 | 76 (27/8) | 0, 0 | 52 (15/16) | 0, 0 | 76 (14/12) | 0, 0 |
+| 495 | 52 (25/16) | 0, 0 | 112 (15/6) | 0, 0 | 76 (13/12) | 0, 0 |
+| 510 | 52 (24/16) | 0, 0 | 76 (14/8) | 0, 0 | 52 (12/16) | 0, 0 |
+| 525 | 88 (23/14) | 0, 0 | 88 (13/12) | 0, 0 | 76 (12/8) | 0, 0 |
+| 540 | 88 (22/14) | 0, 0 | 88 (12/14) | 0, 0 | 76 (11/12) | 0, 0 |
+| 555 | 52 (21/16) | 0, 0 | 112 (12/6) | 0, 0 | 88 (34/5) | 0, 0 |
+| 570 | 52 (20/16) | 0, 0 | 88 (23/10) | 0, 0 | 88 (32/14) | 0, 0 |
+| 585 | 76 (20/8) | 0, 0 | 88 (22/10) | 0, 0 | 76 (31/12) | 0, 0 |
+| 600 | 88 (19/8) | 0, 0 | 76 (21/12) | 0, 0 | 76 (30/12) | 0, 0 |
 
-Every start-up that locked did so within 124 input cycles, and no ramp lost lock or took a decision on a leaf error over 40 ps once the loop had locked. Seven of the 189 start-ups (four at tt, three at ss) ended in cal_error, all from the TDC's zero reading described above.
+Every one of the 63 start-ups locked, within 112 input cycles, and none of the 126 ramps lost lock. The earlier sweep, on the logic before a first snapshot at zero was read from the second, had seven start-ups that ended in cal_error (four at tt, three at ss).
 
 ## Circuit fault
 
 `tests/faults/tree_trunk_kilohm.patch` enters the last Metal3 segment of the clock tree as 3.667 kilohms. Both leaves get slow edges, and fbbuf, driven by the replica leaf, then lags refbuf, driven by the CKIN pin, so the loop holds the receive leaf early of the pin. We checked it by hand on a copy of the tree in `build/faultcheck/tree` (patch applied, `make cells`, then `signoff sim signoff/deskew.toml model --corner tt -j 1`, at 07:40 UTC). The tree delay went to 609 ps and the replica with fbbuf to 697 ps (about 350 and 395 ps without the slip), the worst leaf error of a decision in the ramps to 93 ps, and the ramps lost lock 10,281 and 20,561 times at 300 and 600 MHz, so ramp_300 and ramp_600 fail while the start-up rows still pass (88 cycles). The `[[fault]]` entry in `signoff/model.toml` expects spec:ramp_300 to fail.
+
+After the receive tree became dsk_rxtree in the block runs we ran the same check at all three corners on a copy of the working tree after commit 20acfaa (`signoff sim signoff/deskew.toml model --corner tt,ss,ff -j 3`). ramp_lock_losses_300mhz came out at 25322 at tt and 13598 at ss, and at ff the bench stopped because a leaf edge never crossed its 50 % level (`no rise crossing of 0.63`), which fails the row as well.
 
 ## Limits of the model
 

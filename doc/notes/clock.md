@@ -113,7 +113,7 @@ dsk_retime contains two static master-slave flops that share one pair of clock i
 | tree leaf_edge_ps / ckin_edge_ps | 59 / 78 | 79 / 107 | 44 / 56 | |
 | tree edge_diff_ps (worse of rise and fall) | 18.8 | 27.5 | 11.6 | tree_edge, at most 20 |
 | tree tree_power_mw at 600 MHz | 0.60 | 0.53 | 0.68 | |
-| refbuf mismatch_ps | 7.9 | 10.0 | 2.1 | refbuf_match, at most 8 |
+| refbuf mismatch_ps (started from zero, see the failures below) | 7.9 | 10.0 | 2.25 | refbuf_match, at most 8 |
 | refbuf sharp / slow input edge, ps | 38 / 126 | 50 / 132 | 29 / 123 | |
 | refbuf power_mw (refbuf, fbbuf, PD, retime, div4) | 0.26 | 0.24 | 0.31 | |
 | pd window_ps | 24.8 | 32.9 | 18.8 | pd_window, 9 to 34 |
@@ -129,7 +129,7 @@ The detector figures above come from `signoff sim signoff/deskew.toml pd --corne
 
 The tree and refbuf figures above come from `signoff sim signoff/deskew.toml tree --corner C -j 1` and the same for refbuf, on the schematic, with the stage, refbuf and tree of these notes. The tree bench now carries refbuf and its loads on the CKIN pin, as the core does, and takes 45, 36 and 41 CPU seconds at tt, ss and ff. The earlier bench left refbuf's 30 fF off the pin, so its CKIN edge was 54 ps at tt against 78 ps now, and tree_edge is now missed at ss (27.5 ps). Either the CKIN driver of the benches must meet the plan's 40 to 80 ps with the pin's real load, or the leaf edge must be slowed to match.
 
-refbuf_match is met at tt and ff and missed at ss (10.0 ps). The sharp input edge can't be made faster than about 38 ps at tt with a kit sg13g2_buf_8 into the 30 fF refbuf input, so the bench spans 38 to 127 ps rather than 30 to 120 ps.
+refbuf_match is met at tt and ff and missed at ss (10.0 ps), and at the crossings it reaches 25.1 ps at ss, 1.14 V and -40 C (see the crossings notes). The sharp input edge can't be made faster than about 38 ps at tt with a kit sg13g2_buf_8 into the 30 fF refbuf input, so the bench spans 38 to 127 ps rather than 30 to 120 ps.
 
 ### Mismatch
 
@@ -208,4 +208,5 @@ The dummy removes the tree term. The buffer term comes from the CKIN edge being 
 - **Divider at 1.5 GHz with a 2 um refbuf pmos (div4, ss).** The same failure as before: the ref low pulse was too short for the counter. The pmos is back at 3 um.
 - **Receive leaf early of CKIN (tree, tt).** The replica leaf carried fbbuf and the receive leaf did not, which put the receive leaf 4.2 ps early of the replica leaf. The receive tree is now dsk_rxtree, with a copy of fbbuf on its leaf.
 - **tree_edge with refbuf on the CKIN pin (tree, ss).** Once the bench carried refbuf and its loads on the pin, as the core does, the CKIN edge slowed from 54 to 78 ps at tt and from 75 to 107 ps at ss, and edge_diff_ps rose to 18.8 ps at tt and 27.5 ps at ss (row at most 20). A kit buf_16 in place of the buf_8 overshot the other way (CKIN edges of 44, 60 and 32 ps, edge_diff_ps 24.0, 31.8 and 20.8 ps at tt, ss and ff). The bench keeps the buf_8 and the real pin load, and the row is missed at ss. Not fixed.
+- **Operating point at slow and cold (refbuf and div4, ss at 1.14 V and -40 C).** Both decks stopped with `Transient op failed, timestep too small` after gmin and source stepping. They now start from zero (`uic`), and the refbuf bench counts edges from 0.15 ns, after the drivers have settled and before the first clock edge. At tt, ss and ff the figures moved by at most 0.15 ps (refbuf_match 7.9, 10.0 and 2.25 ps) and 0.1 % (div4 duty), in `signoff sim signoff/deskew.toml refbuf div4 --corner tt,ss,ff --samples 0 -j 3` on commit 20acfaa.
 - **refbuf bench CPU time (refbuf, all corners).** A run takes 95, 69 and 94 CPU seconds at tt, ss and ff against a budget of 60. The step ceiling is the 2 ps print step, over nine periods of two buffer pairs with their detectors and dividers. Not fixed.

@@ -25,16 +25,16 @@ We ran `make crossings` once, from 08:00 to 08:26 UTC, on the working tree at co
 | duty_corners | 45 to 55 | % | 50.61 | 48.48 | 49.87 | 49.76 |
 | jitter_handoff | at most 50 | ps | 17.27 | 10.08 | 18.2 | 7.624 |
 | tdc_error | at most 1 | coarse steps | **1.492** (missed) | **1.175** (missed) | **1.338** (missed) | **1.143** (missed) |
-| refbuf_match | at most 8 | ps | no figure | **13.78** (missed) | **9.984** (missed) | 2.241 |
+| refbuf_match | at most 8 | ps | **25.06** (missed, rerun) | **13.78** (missed) | **9.984** (missed) | 2.241 |
 | pd_window | 9 to 34 | ps | **34.59** (missed) | 22.78 | 32.91 | 18.84 |
 | pd_center | at most 3 | ps | 0.07031 | 0.2109 | 0.07031 | 0.07031 |
 | pd_exclusive | at most 0.25 |  | 6.323e-06 | 2.574e-05 | 1.823e-05 | 2.992e-05 |
 | pd_window_steps | at least 1.5 |  | 2.86 | 2.222 | 2.459 | 2.413 |
-| div4_works | at least 1 |  | no figure | 1 | 1 | 1 |
+| div4_works | at least 1 |  | 1 (rerun) | 1 | 1 | 1 |
 | tree_edge | at most 20 | ps | **27.67** (missed) | 15.1 | **27.54** (missed) | 11.64 |
 | tdc_count_sweep | at most 0 | readings | 0 | 0 | 0 | 0 |
 
-A figure for refbuf_match and div4_works at ss_cold is missing because the run gave none. Their other corners come from the figures signoff printed, since it leaves a row with a failed run out of its values file.
+In this run refbuf_match and div4_works gave no figure at ss_cold, because the operating point of both decks failed. Both benches now start from zero (`uic`) and count edges from 0.15 ns, and `signoff sim benches/crossings.toml refbuf div4 --corner ss_cold --samples 0` on commit 20acfaa with that change gave the two figures marked rerun. The same change moved their figures at tt, ss and ff by at most 0.15 ps and 0.1 % (refbuf_match 7.9, 10.0 and 2.25 ps, div4 duty 53.0, 54.4 and 52.2 %). The other corners of those two rows come from the figures signoff printed, since it leaves a row with a failed run out of its values file.
 
 The tdc bench gives the same figures at ss_bcs as at ss and at ff_wcs as at ff, because the TDC's wire estimates are plain capacitors and it holds no kit resistor or capacitor, so the passives swap does not reach it.
 
@@ -42,8 +42,8 @@ The tdc bench gives the same figures at ss_bcs as at ss and at ff_wcs as at ff, 
 
 | Block | Crossing | Row | Figure | Limit | What was seen |
 |---|---|---|---|---|---|
-| refbuf | ss_cold | refbuf_match | none | at most 8 ps | the operating point failed after gmin and source stepping (`Transient op failed, timestep too small`) |
-| div4 | ss_cold | div4_works | none | at least 1 | the same operating point failure |
+| refbuf | ss_cold | refbuf_match | 25.1 ps | at most 8 ps | the operating point failed after gmin and source stepping (`Transient op failed, timestep too small`); started from zero, the pair differs by 25.1 ps, with the slow input's 133 ps edge |
+| div4 | ss_cold | div4_works | 1 | at least 1 | the same operating point failure; started from zero, the divider counts |
 | refbuf | ff_hot_low | refbuf_match | 13.8 ps | at most 8 ps | fast transistors at the low supply and hot |
 | refbuf | ss_bcs | refbuf_match | 10.0 ps | at most 8 ps | slow transistors with fast passives |
 | pd | ss_cold | pd_window | 34.6 ps | 9 to 34 ps | the window opens 0.6 ps past its top at slow and cold |

@@ -123,3 +123,31 @@ while building it.
 - The ff run, the first with the ramp correction (outbuf_extra 4.1 ps at ff), started each side two
   decisions before its behavioural lock, and on transistors each side made exactly two corrections
   and locked at the settling run's codes, (9, 8) and (9, 7).
+- The ss run of the two-run form with the ramp correction, `signoff sim signoff/deskew.toml loop
+  --corner ss -j 3` on commit 20acfaa, locked from both sides: the late side from (10, 11) in three
+  corrections to (10, 8), one more than its settling run predicted, and the early side from (10, 6) in
+  one correction to (10, 7), one fewer. Its settling runs placed the window about one fine step (13 ps)
+  early of the transistors'.
+- model_error_pct compared trajectories that did not start at the same time. The bench's transistor
+  trajectory starts at the CKIN edge of the release, as the plan defines it, but the model's started at
+  the logic cycle in which TRACK was entered, one logic cycle (four input cycles) later, so the model's
+  corrections appeared three input cycles early. The model now counts from the release too. Until an
+  edge launched with the forced codes reaches the leaf it has no error to give, and the comparison
+  leaves those first cycles out. Read again from the same run folders (`--again`), model_error_pct
+  moved from 33.6 and 65.9 % to 26.1 and 85.4 % (late and early side) at ss, and from 42.6 and 22.6 %
+  to 41.6 and 5.8 % at ff (the ff folders came from a run of the same commit in which the bench set the
+  register file by hierarchy, a change that was then dropped because it did not move the release). Each
+  model correction now comes one input cycle after the transistors' one.
+- What is left of the disagreement at ss is a level. At every code the transistor leaf lies 12 to 13 ps
+  later than the block figures put it, so the model reaches the window one correction sooner, and on
+  the early side, whose offset is a single fine step, that difference is most of the offset. An open-loop
+  probe of the transistor deck at ss (codes (4, 0), (8, 0) and (8, 16), run by hand with the bench's
+  `probe_deck` on the cells of that run) put fb against ref 7 to 8 ps later than the block figures with
+  the largest step at 1/200 of a period, and 3 to 5 ps later again at 1/100. The first part is the block
+  runs (one CKIN pulse and an ideal supply, where the loop deck runs at 600 MHz through 0.5 ohm and the
+  decoupling cell), and the second the time step of the transistor runs. At ff the levels agree within
+  1 ps, and the late side's 41.6 % is one decision that the transistors took as late at +2 ps, which
+  the model's window edge takes as inside.
+- The receive tree of the loop decks and of the model's block runs was still the plain dsk_tree, while
+  the tree bench already placed dsk_rxtree with its copy of fbbuf on the leaf. All of them now place
+  dsk_rxtree.

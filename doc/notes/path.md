@@ -170,7 +170,7 @@ Hand-run decks of the same bench, schematic, on the path of the last commit with
 | ss | 61.0 | 49.1 | 50.5 |
 | ff | 55.7 | 49.4 | 49.9 |
 
-On the tree of these notes, `signoff sim signoff/deskew.toml duty --corner tt --samples 20 -j 1` gave 50.42% at tt and 48.14 to 53.01% over the 20 mismatch samples (sigma 1.65%), so row duty is met with 2% to spare at the top. The first cut spread over 48.1 to 58.9%. DUTYCORNERS
+On the tree of these notes, `signoff sim signoff/deskew.toml duty --corner tt --samples 20 -j 1` gave 50.42% at tt and 48.14 to 53.01% over the 20 mismatch samples (sigma 1.65%), so row duty is met with 2% to spare at the top. The first cut spread over 48.1 to 58.9%. `signoff sim signoff/deskew.toml duty --corner ss,ff --samples 0 -j 2` on commit 20acfaa (schematic) gave 49.87% at ss and 49.76% at ff, with 137 and 129 CPU seconds, so row duty_corners is met at every corner (50.42% at tt from the run above).
 
 Three things set the duty of the path:
 
