@@ -4,6 +4,7 @@ from collections import defaultdict
 from pathlib import Path
 
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
+CIRCUIT = re.compile(r"^Circuit: ", re.M)
 
 
 class ReportError(Exception):
@@ -11,12 +12,15 @@ class ReportError(Exception):
 
 
 def analysis_seconds(text, name):
+    """The analysis times of one log; a log of an ngspice run that gives none fails, rather than count as 0."""
     seconds = []
     for found in ANALYSIS.finditer(text):
         try:
             seconds.append(float(found.group(1)))
         except ValueError:
             raise ReportError(f"garbled analysis time in {name}: {found.group(0)!r}") from None
+    if CIRCUIT.search(text) and not seconds:
+        raise ReportError(f"no analysis time in the ngspice log {name}")
     return seconds
 
 

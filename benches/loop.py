@@ -275,6 +275,7 @@ def ramp_deck(folder, vdd):
         "set wr_vecnames",
         f"tran 1p {fall + 1e-9:.6g} 0 2p",
         "wrdata waves.txt v(fout) v(ckout)",
+        "rusage all",
         "quit",
         ".endc",
         ".end",

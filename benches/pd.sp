@@ -198,6 +198,7 @@ if found = 1
   let window_steps = window_ps/fine_step_max_ps
   echo "window_steps = $&window_steps"
 end
+rusage all
 .endc
 
 .end

@@ -20,8 +20,8 @@ FREQUENCY = 600e6
 EDGE = 60e-12
 STEP_MAX = "20p"           # the line bench's largest step; 60 ps stretched the line by 5 %
 PULSE_START = 0.4e-9       # latches settle from uic before the first edge
-PULSE_WIDTH = 0.45e-9
-PATH_TAIL = 0.4e-9         # run on after fb rises, for the fall at fout
+PULSE_WIDTH = 0.5 / FREQUENCY   # the high phase at 600 MHz; a shorter pulse let a slow tree fail where the loop would not
+PATH_TAIL = 0.8e-9         # run on after fb rises, for the fall at fout
 SHORT_ENTRY = 4            # entry point of the short runs that give the temperature scaling
 FINE_ENTRY = 2             # entry point of the fine section's own chain
 FINE_WARMUP = 2            # launches at fine 0 before the code steps
@@ -92,6 +92,7 @@ def control(stop, saved, data):
         "set wr_vecnames",
         f"tran 5p {stop:.6g} 0 {STEP_MAX} uic",
         f"wrdata {data} " + " ".join(f"v({name})" for name in saved),
+        "rusage all",
         "quit",
         ".endc",
         ".end",
@@ -156,13 +157,17 @@ def path_deck(vdd, runs):
             f"stop when v(fb) > {vdd / 2:.4g} when time > {PULSE_START + 0.5e-9:.6g}",
             f"tran 5p {path_stop(entry):.6g} 0 {STEP_MAX} uic",
             "delete all",
+            "* a receive leaf with slow edges can rise after fb",
+            f"stop when v(leaf) > {vdd / 2:.4g}",
+            "resume",
+            "delete all",
             f"let until = time[length(time) - 1] + {PATH_TAIL:.6g}",
             "stop when time > $&until",
             "resume",
             "delete all",
             f"wrdata {data} " + " ".join(f"v({name})" for name in PATH_NODES + CHAIN_NODES[:entry]),
         ]
-    return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
+    return "\n".join(lines + ["rusage all", "quit", ".endc", ".end"]) + "\n"
 
 
 def fine_schedule(vdd, settle):

@@ -41,6 +41,21 @@ def test_garbled_time_fails(tmp_path):
         bench_seconds(tmp_path)
 
 
+def test_ngspice_log_without_time_fails(tmp_path):
+    (tmp_path / "spec" / "pd" / "tt").mkdir(parents=True)
+    (tmp_path / "spec" / "pd" / "tt" / "run.log").write_text("Circuit: detector window\nwindow_ps = 24.8\n")
+    with pytest.raises(ReportError):
+        bench_seconds(tmp_path)
+
+
+def test_log_of_another_tool_counts_nothing(tmp_path):
+    write(tmp_path, "spec/line/tt/run.log", [60.0])
+    (tmp_path / "spec" / "logic" / "tt").mkdir(parents=True)
+    (tmp_path / "spec" / "logic" / "tt" / "command.log").write_text("cases_run = 13\n")
+    found = bench_seconds(tmp_path)
+    assert found["logic"] == 0.0 and found["line"] == pytest.approx(60.0)
+
+
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(ReportError):
         bench_seconds(tmp_path / "absent")
