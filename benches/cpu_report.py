@@ -25,7 +25,9 @@ def analysis_seconds(text, name):
 
 
 def bench_seconds(folder):
-    """ngspice's own CPU seconds of analysis, summed for each bench (and each fault) of one signoff run folder."""
+    """ngspice's own analysis seconds, summed for each bench (and each fault) of one signoff run folder.
+
+    ngspice times its analyses by the clock, so on a loaded machine they run above the CPU time."""
     folder = Path(folder)
     if not folder.is_dir():
         raise ReportError(f"no signoff run folder {folder}")
@@ -47,9 +49,9 @@ def main(folders):
     grand = 0.0
     for folder in folders:
         for bench, seconds in sorted(bench_seconds(folder).items()):
-            print(f"cpu_minutes {Path(folder).name} {bench} {seconds / 60:.1f}")
+            print(f"analysis_minutes {Path(folder).name} {bench} {seconds / 60:.1f}")
             grand += seconds
-    print(f"cpu_minutes_ngspice_sum {grand / 60:.1f}")
+    print(f"analysis_minutes_sum {grand / 60:.1f}")
 
 
 if __name__ == "__main__":

@@ -30,8 +30,8 @@ def test_prints_minutes(tmp_path, capsys):
     write(tmp_path, "spec/line/tt/run.log", [90.0])
     main([str(tmp_path)])
     out = capsys.readouterr().out
-    assert f"cpu_minutes {tmp_path.name} line 1.5" in out
-    assert "cpu_minutes_ngspice_sum 1.5" in out
+    assert f"analysis_minutes {tmp_path.name} line 1.5" in out
+    assert "analysis_minutes_sum 1.5" in out
 
 
 def test_garbled_time_fails(tmp_path):

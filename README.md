@@ -32,53 +32,74 @@ edge already in the line sees a mixed code.
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet). "CI" is the `signoff run`
-inside `.ci/run` on a clean clone of commit 3a6e8d6, whose loop bench was stopped by hand
-and whose other benches all finished; "loop" is the loop bench at tt run by
-`signoff sim signoff/deskew.toml loop --corner tt` on the decks of commit 61784c7.
-`.ci/run` on a clean clone of commit 6f70a94 then passed (exit 0, SIGNOFF OPEN with every
-miss on the pending list, 101 minutes on two cores): its worst figure of each row equals
-the one below, and its loop bench printed the loop figures below to the last digit.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 2b7401d, whose
+sign-off ended SIGNOFF OPEN for both configurations with every miss on the pending list
+(exit 0). All figures are from the schematic; no block is drawn yet. The model rows come
+from the loop model with block figures that the same run made at each corner, and the
+loop rows from the loop bench in its two-run form (a settling run with a behavioural line,
+then one transistor run from each side).
 
-| Row | Limit | tt | ss | ff | Run | State |
+| Row | Limit | tt | ss | ff | Source | State |
 |---|---|---|---|---|---|---|
-| range (ns) | >= 3.4 | 7.13 | 10.26 | 5.07 | CI, line | met |
-| fine_span (coarse steps) | >= 1.25 at ss | 1.45 | 1.31 | 1.50 | CI, line | met |
-| fine_cover (coarse steps) | >= 1.0 | 1.45 | 1.31 | 1.50 | CI, line | met |
-| jitter_handoff (ps pp) | <= 50 | 9.3 | 28.6 | 2.6 | CI, line | met |
-| duty_corners (%) | 45 to 55 | 54.0 | 61.0 | 55.7 | CI, duty | unmet at ss and ff |
-| duty, 20 samples at tt (%) | 45 to 55 | 48.1 to 58.9 | | | CI, duty | unmet, 7 of 20 outside |
-| tdc_error (coarse steps) | <= 1 | 0.86 | 0.88 | 0.92 | CI, tdc | met |
-| lock_tt | 1 | 1 | | | loop | met |
-| lock | 1 | 1 | not run | not run | loop | unmet: whole loop at tt only |
-| phase_error (ps) | <= 40 | 17.4 | not run | not run | loop | tt only |
-| jitter_pp (ps pp, no noise sources) | <= 50 | 0.27 | not run | not run | loop | tt only |
-| power (mW, VDD at 600 MHz) | <= 6 | 1.17 | | | loop | met |
-| random_jitter (ps rms) | <= 4 at ss | | | | | not built |
-| model rows, logic bench, flow | | | | | | not built |
+| range (ns) | >= 3.4 | 6.64 | 9.25 | 4.92 | line bench | met |
+| fine_span (coarse steps) | >= 1.25 at ss | | 1.43 | | line bench | met |
+| fine_cover (coarse steps) | >= 1.0 | 1.49 | 1.43 | 1.59 | line bench | met |
+| jitter_handoff (ps pp, worse direction) | <= 50 | 4.6 | 18.2 | 7.6 | line bench | met |
+| duty_corners (%) | 45 to 55 | 50.4 | 49.9 | 49.8 | duty bench | met |
+| duty, 20 mismatch samples at tt (%) | 45 to 55 | 48.05 to 52.93 | | | duty bench | met |
+| random_jitter (ps rms, estimate) | <= 4 at ss | | 3.75 | | noise bench | met |
+| random_jitter_stretch (ps rms) | <= 2 at ss | | 3.75 | | noise bench | stretch, missed |
+| tdc_error (coarse steps) | <= 1 | 1.26 | 1.34 | 1.14 | tdc bench | missed, pending |
+| lock_tt | 1 | 1 | | | loop bench | met |
+| lock | 1 | 1 | 1 | 1 | loop bench | met |
+| phase_error (ps) | <= 40 | 8.1 | 8.9 | 9.9 | loop bench | met |
+| jitter_pp (ps pp, no noise sources) | <= 50 | 0.78 | 0.69 | 0.42 | loop bench | met |
+| power (mW, VDD, logic excluded) | <= 6 at tt | 1.30 | | | loop bench | met |
+| model_agreement (%) | <= 20 | 75.8 | 87.1 | 6.1 | loop bench | missed, pending |
+| lock_time_300 (input cycles) | <= 200 | 88 | 52 | 76 | model | met |
+| lock_time_600 (input cycles) | <= 200 | 88 | 76 | 76 | model | met |
+| ramp_300, ramp_600 (losses) | 0 | 0, 0 | 0, 0 | 0, 0 | model | met |
+| logic_cases | >= 6 | 13 | | | logic bench | met |
+| logic_bench (failed checks) | 0 | 0 | | | logic bench | met |
+| logic_reset (unknown output bits) | 0 | 0 | | | logic bench | met |
+| route_violations, setup_slack, hold_slack | | | | | flow | not built, pending |
+| fine_dnl (fine steps) | <= 0.5 | 0.056 | 0.055 | 0.048 | fine bench | met on the schematic, pending until the layout |
 
-Project rows of our own, from the same CI run: tree_edge 4.8 / 9.5 / 6.0 ps (at most 20,
-met), div4_works at 1.5 GHz (met at every corner), detector window 21 ps and centre
-1 ps at tt (met), refbuf_match 9.4 ps at tt and 11.1 ps at ss (at most 8, unmet), and
-under 20 mismatch samples the detector centre reaches 6.5 ps (at most 4.5, unmet) and
-the narrowest window 13 ps (at least 13.5, unmet).
+power_mw is the average current of VDD times VDD over the late side's cycles in lock: the
+whole IP with the replica tree, without the receive tree (VDDT) and without the control
+logic, which has no power figure until its flow exists.
 
-In the loop bench's start-up run at tt the TDC seeded coarse code 18, one period of
-delay (14.8 steps) above the lock near coarse 4 fine 2 that the probe run found, so the
-seed points at the next lock point, about one step off.
+Rows of our own from the same run:
 
-In the loop run both preset runs locked: from 4 fine steps late (coarse 4, fine 6) in
-64 input cycles, resting 7.7 ps early of the CKIN pin, and from 4 fine steps early (coarse 3,
-fine 9) in 52 cycles, resting 17.4 ps early, so the detector's window sits about 10 ps early
-of zero. The transient has no noise sources, so its 0.27 ps of peak-to-peak error is only
-the deterministic ripple; random jitter waits for the noise bench. The four ngspice runs took
-1340, 623, 4429 and 4097 CPU seconds (seed, probe, late, early), about 80 minutes of wall time
-on two cores. The plot doc/plots/lock_transient.png (made by doc/plots/plot_loop.py from that
-run folder) shows the error after each release, with the 16-cycle measurement windows shaded.
+| Row | Limit | tt | ss | ff | State |
+|---|---|---|---|---|---|
+| refbuf_match (ps) | <= 8 | 7.9 | 10.0 | 2.3 | missed at ss, pending |
+| tree_edge (ps) | <= 20 | 18.8 | 27.5 | 11.6 | missed at ss, pending |
+| pd_window (ps) | 9 to 34 | 24.8 | 32.9 | 18.8 | met |
+| pd_center (ps) | <= 3 | 0.07 | 0.07 | 0.07 | met |
+| pd_center_mismatch, 20 samples at tt (ps) | <= 4.5 | 3.75 | | | met |
+| pd_window_mismatch, 20 samples at tt (ps) | >= 13.5 | 18.4 | | | met |
+| pd_window_steps (window over the largest fine step) | >= 1.5 | 2.49 | 2.46 | 2.41 | met |
+| pd_window_steps_mismatch | >= 1.5 | 1.78 | | | met |
+| pd_exclusive | <= 0.25 | 2e-6 | 2e-5 | 3e-5 | met |
+| div4_works at 1.5 GHz | 1 | 1 | 1 | 1 | met |
+| tdc_count_sweep (wrong readings) | 0 | 0 | 0 | 0 | met |
+| ramp_back_300, ramp_back_600 (losses, 125 to -40 C) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 
-Every figure names the run that made it and whether it comes from the model,
-the schematic or an extracted layout. Rows that are not met yet are listed in
-`signoff/pending` with their reason, and CI prints that list.
+Each side of the loop bench locked after one to three corrections, the first of them on
+its own side. The loop rested in lock at every corner, with
+the receive leaf 2.0 ps late and 8.1 ps early at tt, 4.0 ps late and 8.9 ps early at ss,
+and 2.1 and 9.9 ps early at ff. doc/loop.md has the runs, their codes and their CPU time.
+
+All three planted faults were caught: a fine load whose gate is shorted (fine_cover, line
+bench), a tree trunk segment entered in kilohms (ramp_300, model) and a U clamp removed
+from the register block (logic_bench).
+
+The sign-off took 55 minutes of wall time on 8 cores and 298 CPU minutes (the whole of
+`.ci/run` 57 minutes). That is within the hour but above the 240 CPU minutes aimed at,
+so a two-core machine would need about two and a half hours. The loop bench takes 51 to
+53 CPU minutes a corner, four fifths of it in its two transistor runs. Rows not met, and
+the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
@@ -102,7 +123,8 @@ then runs pytest):
 CI runs `.ci/run`, which installs what it needs, builds everything, runs `make test` and
 then `signoff run` on signoff/deskew.toml and signoff/fine.toml over every bench, corner
 and fault. It prints the pending list, the wall and CPU time of the sign-off and the
-ngspice CPU minutes of each bench.
+minutes of ngspice analysis of each bench (ngspice's own timer, which runs above the CPU time
+on a loaded machine).
 
 Longer runs stay outside CI and are recorded in doc/: `make loop-full` (the whole loop on
 transistors at tt), `make model-sweep` (the loop model over 21 frequencies at each corner)

@@ -81,43 +81,41 @@ steps.
 
 ## Performance
 
-Schematic figures (no block is drawn yet). "CI" is the `signoff run` inside `.ci/run` on
-a clean clone of commit 3a6e8d6, and "loop" the loop bench at tt
-(`signoff sim signoff/deskew.toml loop --corner tt`) on the decks of commit 61784c7. `.ci/run`
-on a clean clone of commit 6f70a94 gave the same worst figure of each row and the same
-loop figures.
+Schematic figures; no block is drawn yet. Every figure comes from the sign-off inside `.ci/run`
+on a clean clone of commit 2b7401d. "line", "duty" and the like name its benches, "model" the
+loop model with block figures of the same run, and "loop" the loop bench in its two-run form.
 
 | Parameter | Condition | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
-| Delay range above the minimum | sel63 against sel0 | 7.13 ns | 10.26 ns | 5.07 ns | >= 3.4 ns | CI, line |
-| Minimum delay, CKIN pin to CKOUT | sel0, fine 0 | 0.82 ns | 1.18 ns | 0.58 ns | | CI, line |
-| Coarse step | mid code | 112.7 ps | 163.1 ps | 82.7 ps | | CI, line |
-| Fine span | mid code | 1.45 steps | 1.31 steps | 1.50 steps | >= 1.25 at ss | CI, line |
-| Fine step | | 10.2 ps | 13.4 ps | 7.7 ps | | CI, line |
-| Output move at a hand-off | 600 MHz, K = 11 | 9.3 ps pp | 28.6 ps pp | 2.6 ps pp | <= 50 ps | CI, line |
-| Output duty cycle | 600 MHz, longest setting | 54.0 % | 61.0 % | 55.7 % | 45 to 55 % | CI, duty |
-| Output duty cycle, 20 mismatch samples | tt | 48.1 to 58.9 % | | | 45 to 55 % | CI, duty |
-| TDC error after the fit | 20 intervals over 3.33 ns | 0.86 steps | 0.88 steps | 0.92 steps | <= 1 step | CI, tdc |
-| TDC steps a turn, offset | fitted | 16.8, 3.3 | 16.6, 3.4 | 17.0, 3.1 | reset 17, +3 | CI, tdc |
-| Detector window | | 21 ps | 28 ps | 15 ps | | CI, pd |
-| Tree leaf edge against CKIN edge | 20 to 80 % | 4.8 ps | 9.5 ps | 6.0 ps | <= 20 ps | CI, tree |
-| refbuf against fbbuf | 38 to 127 ps input edges | 9.4 ps | 11.1 ps | 1.1 ps | <= 8 ps | CI, refbuf |
-| Closed loop at 600 MHz: locked | preset 4 fine steps off, each side | 1 | not run | not run | 1 | loop |
-| Static phase error, CKIN pin to leaf | larger of the two sides | 17.4 ps | not run | not run | <= 40 ps | loop |
-| Error peak to peak over 16 cycles | no noise sources | 0.27 ps | not run | not run | <= 50 ps | loop |
-| Supply power, VDD | 600 MHz, in lock | 1.17 mW | | | <= 6 mW | loop |
-| Settling from the preset | late side, early side | 64, 52 cycles | | | | loop |
+| Delay range above the minimum | sel63 against sel0 | 6.64 ns | 9.25 ns | 4.92 ns | >= 3.4 ns | line |
+| Fine span | sel0 | 1.49 steps | 1.43 steps | 1.59 steps | >= 1.25 steps at ss | line |
+| Output move at a hand-off | 600 MHz, K_up = K_down = 11, worse direction | 4.6 ps pp | 18.2 ps pp | 7.6 ps pp | <= 50 ps | line |
+| Fine DNL | codes 0 to 16 | 0.056 | 0.055 | 0.048 | <= 0.5 | fine |
+| Output duty cycle | 600 MHz, longest setting | 50.4 % | 49.9 % | 49.8 % | 45 to 55 % | duty |
+| Output duty cycle, 20 mismatch samples | tt | 48.05 to 52.93 % | | | 45 to 55 % | duty |
+| Random jitter of line, fine section and outbuf | longest setting, estimate | | 3.75 ps rms | | <= 4 ps rms | noise |
+| TDC error with the register values 17, +3 | every count change | 1.26 steps | 1.34 steps | 1.14 steps | <= 1 step | tdc |
+| Detector window | | 24.8 ps | 32.9 ps | 18.8 ps | | pd |
+| Detector window, narrowest of 20 mismatch samples | | 18.4 ps | | | | pd |
+| refbuf against fbbuf | 38 to 127 ps input edges | 7.9 ps | 10.0 ps | 2.3 ps | | refbuf |
+| Lock from reset | 300 MHz, 600 MHz, input cycles | 88, 88 | 52, 76 | 76, 76 | <= 200 | model |
+| Lock losses in a -40 to 125 C ramp in 1 ms | 300 and 600 MHz, both directions | 0 | 0 | 0 | 0 | model |
+| Closed loop locked | each side, from two decisions outside the window | 1 | 1 | 1 | 1 | loop |
+| Static phase error, CKIN pin to receive leaf | larger of the two sides | 8.1 ps | 8.9 ps | 9.9 ps | <= 40 ps | loop |
+| Error peak to peak in lock | no noise sources | 0.78 ps | 0.69 ps | 0.42 ps | <= 50 ps | loop |
+| Supply power, VDD | 600 MHz, in lock, logic excluded | 1.30 mW | 1.24 mW | 1.58 mW | <= 6 mW at tt | loop |
 
-The closed-loop figures at tt come from the loop bench, which CI runs on every landing;
-at ss and ff the whole loop is not run yet. From the late side the loop rests 7.7 ps early
-of the CKIN pin, from the early side 17.4 ps early: the detector's window of two fine steps
-sits about 10 ps early of zero, and the larger magnitude is the figure. The peak-to-peak
-error comes from a transient without noise sources; random jitter needs the noise bench,
-which is not built yet.
+The loop rests inside the detector's window, with the receive leaf between 4 ps late and
+10 ps early of the CKIN pin, because the window is two fine steps wide and sits a few
+picoseconds early. The peak-to-peak error comes from transients without noise sources; the
+random jitter is a separate estimate from .noise at the switching point of each gate and the
+edge slopes.
 
-The duty cycle at ss and ff and under mismatch, the refbuf match and the detector under
-mismatch miss their limits. These rows are listed as unmet in `signoff/pending`, with
-the cause that is known so far.
+The power figure covers the whole IP on VDD, replica tree included, and leaves out the receive
+tree (VDDT) and the control logic, which has no power estimate until its flow is run.
+
+The TDC error, refbuf against fbbuf at ss and the model's agreement with the transistors miss
+their limits. They are listed in `signoff/pending` with their causes.
 
 ## Integrating the receive tree
 

@@ -28,8 +28,8 @@ At each corner the bench makes these runs, never more than three ngspice runs at
 
 ### Settling runs
 
-inbuf, outbuf, both trees, refbuf, fbbuf with its dummy, the detector and the retime flops are
-transistors, and so are the divider's input gate and the TDC's four start and stop flops, as loads.
+inbuf, outbuf, the receive tree with its copy of fbbuf on the leaf (dsk_rxtree), the replica tree,
+refbuf, fbbuf with its dummy, the detector and the retime flops are transistors, and so are the divider's input gate and the TDC's four start and stop flops, as loads.
 The coarse line, the fine section with its tag and the divider are Verilog
 (`benches/cosim/loop_line.sv`) in the same d_cosim top as dll_ctrl (`benches/cosim/settle_top.sv`).
 The line reads cki and CKIN through adc_bridges and drives fout through a dac_bridge with 50 ps
@@ -83,69 +83,63 @@ gave phase_error_ps, jitter_pp_ps and power_mw.
 
 ## Results
 
-Schematic, 600 MHz. Each column is one run of `signoff sim signoff/deskew.toml loop --corner C -j 3`
-(C is tt, ss or ff) on the working tree after commit 6ae9705, with the new fine section, tag FIFO and
-detector cells and the logic that forces through RESET. The tt run predates two changes of the
-bench: its transistor runs started from an operating point instead of uic, and its settling runs had
-no ramp correction (outbuf_extra_ps). The ss run predates the ramp correction.
+Schematic, 600 MHz. Each column is the loop bench at that corner inside the sign-off of `.ci/run`
+on a clean clone of commit 2b7401d. The model error compares the model's and the transistors'
+errors from the release on, as described above.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| locked | 1 | 0 | 1 |
-| phase_error_ps | 14.5 (early run) | not given | 13.4 (early run) |
-| jitter_pp_ps | 0.32 (early run) | not given | 0.56 (late run) |
-| power_mw | 1.25 | not given | 1.58 |
-| model_error_pct | 25.8 | 52.4 | 42.6 |
-| settled codes, late and early | (3, 5), (2, 15) | (10, 10), (10, 9) | (9, 8), (9, 7) |
-| start codes, late and early | (3, 7), (2, 13) | (10, 12), (10, 7) | (9, 10), (9, 5) |
-| late run | 3 corrections from +28.8 ps, lock at (3, 4), rested at -3.3 ps | 4 corrections from +61.3 ps to (10, 8), no lock by the fourth decision | 2 corrections from +9.7 ps, lock at (9, 8), rested at -6.1 ps |
-| early run | 1 correction from -21.7 ps, lock at (2, 14), rested at -14.5 ps | in the window at the first decision, no correction, rested at -5.8 ps | 2 corrections from -28.7 ps, lock at (9, 7), rested at -13.4 ps |
-| time reversals of the shim, count and largest | 53, 9.6 ps | 79, 12.6 ps | 51, 11.6 ps |
+| locked | 1 | 1 | 1 |
+| phase_error_ps | 8.06 (early run) | 8.95 (early run) | 9.90 (early run) |
+| jitter_pp_ps | 0.78 (early run) | 0.69 (late run) | 0.42 (late run) |
+| power_mw | 1.30 | 1.24 | 1.58 |
+| model_error_pct, late and early side | 21.3, 75.8 | 24.9, 87.1 | 4.9, 6.1 |
+| fine step, window, centre (ps, block runs) | 9.75, 24, -1.3 | 12.97, 28, -3.7 | 7.54, 18, -2.2 |
+| outbuf_extra_ps | 11.6 | 20.7 | 4.0 |
+| settled codes, late and early | (3, 12), (3, 11) | (10, 9), (10, 8) | (9, 8), (9, 7) |
+| start codes, late and early | (3, 14), (3, 9) | (10, 11), (10, 6) | (9, 10), (9, 5) |
+| late run | from +30.7 ps, 3 corrections to (3, 11), rested at +2.0 ps | from +43.4 ps, 3 corrections to (10, 8), rested at +4.0 ps | from +13.5 ps, 2 corrections to (9, 8), rested at -2.1 ps |
+| early run | from -16.4 ps, 1 correction to (3, 10), rested at -8.1 ps | from -22.5 ps, 1 correction to (10, 7), rested at -8.9 ps | from -25.4 ps, 2 corrections to (9, 7), rested at -9.9 ps |
+| clk_logic period (input cycles, median) | 4.00 | 4.00 | 4.00 |
+| time reversals of the shim, count and largest | 35, 8.3 ps | 117, 13.2 ps | 48, 11.4 ps |
 
-CPU seconds of each run (one thread each):
+Every run held lock for 11 input cycles to its end, and rested in lock rather than dithered. The
+first decision of each run was of its own side and moved the code the right way.
+
+CPU seconds of each run (one thread each; the bench's own accounting):
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| blocks (`measure()`, two at a time) | 159 | 182 | 165 |
-| ramp | not run | not run | 7 |
-| settle_late, settle_early | 184, 282 | 168, 263 | 239, 207 |
-| start_late, start_early | 1829, 1260 | 1225, 749 | 1164, 1214 |
-| model | 5 | 4 | 4 |
-| all | 3719 (62 minutes) | 2591 (43 minutes) | 3000 (50 minutes) |
-| wall time | 47 minutes | 27 minutes | 27 minutes |
+| blocks (`measure()`, two at a time) | 142 | 149 | 136 |
+| ramp | 6 | 7 | 6 |
+| settle_late, settle_early | 211, 240 | 259, 258 | 256, 224 |
+| start_late, start_early | 1461, 1007 | 1385, 993 | 1268, 1289 |
+| model | 4 | 4 | 3 |
+| all | 3071 (51 minutes) | 3055 (51 minutes) | 3182 (53 minutes) |
 
-At tt both transistor runs made a first decision of their own side, moved the right way and
-locked, and both rested in lock. The larger error is the early side's -14.5 ps. The late side needed
-three corrections, one more than its settling run predicted, because the settling runs of this run
-placed the window about 15 ps early (see the notes on the loop).
+The three corners ran at once inside the sign-off, beside the other benches, on 8 cores.
 
-At ff, the first corner run with the ramp correction, both transistor runs locked at exactly the
-codes where their settling runs locked, after the two corrections that the start codes call for.
-`doc/plots/lock_transient.png` shows this run (made by `doc/plots/plot_loop.py` from its run folder,
-`build/signoff-loop-ff/spec/loop/ff`).
+At tt and ss the transistors rest a fine step later than the settling runs at the same codes, so
+the late side needs three corrections where its settling run predicts two, and the early side one.
+The model agrees with the transistors at ff (6.1 %) and not at tt and ss, for the same reason: the
+block figures put the leaf up to a fine step earlier than the transistor runs at the same code.
+On the early side the offset is then a single fine step, and one missing correction is most of it.
+The notes on the loop give the open-loop probe that splits this difference.
 
-At ss the bench gives locked = 0 and no phase, jitter or power figure. The settling runs placed the
-window about 30 ps early of where the transistors have it, so the early start code already sat in
-the window and made no correction, and the late one started 61 ps late and had not reached lock by
-the fourth decision, when the run ends. The outbuf ramp correction was added after this run and the
-ss run has not been repeated with it.
+The aim is 35 CPU minutes and 30 minutes of wall time a corner. The bench took 51 to 53 CPU
+minutes a corner and missed the aim. The transistor runs take about 12 CPU seconds a nanosecond at
+the largest step of 1/100 and 85 to 125 ns each: reset, the drain and the force take the first five
+logic cycles, each correction three more, and the run ends 10.5 input cycles after lock. They hold
+four fifths of the CPU time.
 
-model_error_pct is above the specification's 20 % at every corner. In both the model's first
-correction reaches the leaf three input cycles earlier than the transistors' does. At tt the model's
-late side takes four steps where the transistors take three, and at ss the model's errors lie about
-13 ps below the transistors' at the same codes, as the settling runs' do.
-
-The aim is 35 CPU minutes and 30 minutes of wall time a corner. The bench took 43 to 62 CPU
-minutes and 27 to 47 minutes of wall time, one corner at a time on a machine shared with other runs,
-so it misses the CPU aim at every corner. The transistor runs take about
-12 CPU seconds a nanosecond at the largest step of 1/100, and 80 to 125 ns each: reset, the drain and
-the force take the first six logic cycles, and each correction three more. They hold two thirds of
-the CPU time.
+Before this run, `signoff sim signoff/deskew.toml loop --corner C -j 3` on the same decks with the
+earlier block pulse gave at tt (commit de59317) phase_error 8.1 ps, jitter 0.55 ps, 1.30 mW and
+model_error 20.1 and 35.9 %, and at ss (commit 20acfaa, receive tree without its dummy) 15.7 ps,
+0.55 ps, 1.24 mW and 33.6 and 65.9 %. Without the dummy on the receive leaf (R16) the ss run's
+early side rested 15.7 ps early, against 8.9 ps with it.
 
 `signoff sim signoff/deskew.toml loop --corner ss -D loop_args=--slice=20` runs a 20-cycle slice of
-the transistor deck at any corner and prints its CPU time. A 12-cycle slice of the old seed deck at
-ss (largest step 1/200, operating point first) took 391 CPU seconds before the two-run form was
-sized.
+the transistor deck at any corner and prints its CPU time.
 
 ## Simulator settings
 
