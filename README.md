@@ -34,7 +34,9 @@ edge already in the line sees a mixed code.
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit 2b7401d, whose
 sign-off ended SIGNOFF OPEN for both configurations with every miss on the pending list
-(exit 0). All figures are from the schematic; no block is drawn yet. The model rows come
+(exit 0). `.ci/run` on a clean clone of commit 262f4be, which changed only documents and the
+labels of the run-time report, gave the same value for every row. All figures are from the
+schematic; no block is drawn yet. The model rows come
 from the loop model with block figures that the same run made at each corner, and the
 loop rows from the loop bench in its two-run form (a settling run with a behavioural line,
 then one transistor run from each side).
@@ -96,8 +98,10 @@ bench), a tree trunk segment entered in kilohms (ramp_300, model) and a U clamp 
 from the register block (logic_bench).
 
 The sign-off took 55 minutes of wall time on 8 cores and 298 CPU minutes (the whole of
-`.ci/run` 57 minutes). That is within the hour but above the 240 CPU minutes aimed at,
-so a two-core machine would need about two and a half hours. The loop bench takes 51 to
+`.ci/run` 57 minutes) for commit 2b7401d, and 62 minutes and 340 CPU minutes (63 minutes in
+all) for commit 262f4be, with the same work on the same machine. Both miss the 240 CPU minutes
+aimed at, and the second also the hour, so a two-core machine would need two and a half to
+three hours. The loop bench takes 51 to
 53 CPU minutes a corner, four fifths of it in its two transistor runs. Rows not met, and
 the parts not built yet, are listed in `signoff/pending`, which CI prints.
 

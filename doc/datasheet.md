@@ -82,7 +82,7 @@ steps.
 ## Performance
 
 Schematic figures; no block is drawn yet. Every figure comes from the sign-off inside `.ci/run`
-on a clean clone of commit 2b7401d. "line", "duty" and the like name its benches, "model" the
+on a clean clone of commit 2b7401d, and the same run of commit 262f4be gave the same values. "line", "duty" and the like name its benches, "model" the
 loop model with block figures of the same run, and "loop" the loop bench in its two-run form.
 
 | Parameter | Condition | tt | ss | ff | Limit | Source |

@@ -84,7 +84,8 @@ gave phase_error_ps, jitter_pp_ps and power_mw.
 ## Results
 
 Schematic, 600 MHz. Each column is the loop bench at that corner inside the sign-off of `.ci/run`
-on a clean clone of commit 2b7401d. The model error compares the model's and the transistors'
+on a clean clone of commit 2b7401d (the same run of commit 262f4be printed the same figures). The
+model error compares the model's and the transistors'
 errors from the release on, as described above.
 
 | Figure | tt | ss | ff |

@@ -151,3 +151,19 @@ while building it.
 - The receive tree of the loop decks and of the model's block runs was still the plain dsk_tree, while
   the tree bench already placed dsk_rxtree with its copy of fbbuf on the leaf. All of them now place
   dsk_rxtree.
+
+## model_agreement, attempts so far
+
+The row asks for 20 % at every corner. Each attempt below was judged by the loop bench.
+
+| Attempt | Change | tt (late, early) | ss (late, early) | ff (late, early) | Run |
+|---|---|---|---|---|---|
+| before | model counted from TRACK | 25.8 (larger side) | 33.6, 65.9 | 42.6, 22.6 | loop bench at each corner, working tree after 6ae9705 and commit 20acfaa |
+| 1 | model counted from the release, as the transistor runs are | 20.1, 35.9 | 26.1, 85.4 (read again) | 41.6, 5.8 (read again) | tt: commit de59317; ss and ff: `--again` on the runs above |
+| 2 | block path runs on a 600 MHz high phase (made for the circuit fault, see the model notes) | 21.3, 75.8 | 24.9, 87.1 | 4.9, 6.1 | CI of commit 2b7401d |
+
+Attempt 2 moved the settled early code at tt by one fine step, so the early side started one
+decision closer and made a single correction, which leaves an offset of one fine step as the
+figure's denominator. The cause that remains is the level difference in the notes above. The next
+attempt is to take the path delays of the model from a run at 600 MHz on the loop deck's supply,
+and to compare the two trajectories over more than one correction.
