@@ -676,7 +676,7 @@ def model_error(model, transistor, offset):
     if not finite.any():
         raise LoopError("the model's trajectory holds no finite value")
     first = int(np.argmax(finite))
-    if not finite[first:].all() or np.isinf(model).any():
+    if not finite[first:].all() or not np.isnan(model[:first]).all():
         raise LoopError("the model's trajectory holds a value that is not finite after its first edge")
     if not offset > 0:
         raise LoopError(f"an offset of {offset:.3g} s")
