@@ -126,7 +126,7 @@ Delays change less with temperature than the plan assumed: the chain step moves 
 
 `make model-sweep` runs the model bench at tt, ss and ff with `--sweep`, which adds 19 frequencies between 300 and 600 MHz to the two of the rows: at each, lock from reset at the corner temperature and both ramps, each ramp after its own start-up at its first temperature. The tables go to `build/model_sweep/`. It is not part of CI. It took 287, 239 and 309 CPU seconds of ngspice and cocotb at tt, ss and ff, besides the block runs.
 
-We ran `make model-sweep` once, on the working tree after commit 20acfaa (the cells of that commit, before the receive tree gained its fbbuf dummy in the model's block runs), from 08:50 to 09:40 UTC. The sweep adds 288.8 CPU seconds at ss and 280.6 at ff to the bench (the tt figure fell off the end of signoff's summary line, and its run folder was emptied by the next corner), besides the block runs.
+We ran `make model-sweep` once, on the schematic, on the working tree after commit 20acfaa (the cells of that commit, before the receive tree gained its fbbuf dummy in the model's block runs), from 08:50 to 09:40 UTC. The sweep adds 288.8 CPU seconds at ss and 280.6 at ff to the bench (the tt figure fell off the end of signoff's summary line, and its run folder was emptied by the next corner), besides the block runs.
 
 Each cell gives the input cycles to lock from reset (with the locked coarse and fine codes) and then the losses in the ramp from -40 C and in the ramp from 125 C.
 
@@ -160,7 +160,7 @@ Every one of the 63 start-ups locked, within 112 input cycles, and none of the 1
 
 `tests/faults/tree_trunk_kilohm.patch` enters the last Metal3 segment of the clock tree as 3.667 kilohms. Both leaves get slow edges, and fbbuf, driven by the replica leaf, then lags refbuf, driven by the CKIN pin, so the loop holds the receive leaf early of the pin. We checked it by hand on a copy of the tree in `build/faultcheck/tree` (patch applied, `make cells`, then `signoff sim signoff/deskew.toml model --corner tt -j 1`, at 07:40 UTC). The tree delay went to 609 ps and the replica with fbbuf to 697 ps (about 350 and 395 ps without the slip), the worst leaf error of a decision in the ramps to 93 ps, and the ramps lost lock 10,281 and 20,561 times at 300 and 600 MHz, so ramp_300 and ramp_600 fail while the start-up rows still pass (88 cycles). The `[[fault]]` entry in `signoff/model.toml` expects spec:ramp_300 to fail.
 
-After the receive tree became dsk_rxtree in the block runs we ran the same check at all three corners on a copy of the working tree after commit 20acfaa (`signoff sim signoff/deskew.toml model --corner tt,ss,ff -j 3`). ramp_lock_losses_300mhz came out at 25322 at tt and 13598 at ss, and at ff the bench stopped because a leaf edge never crossed its 50 % level (`no rise crossing of 0.63`), which fails the row as well.
+After the receive tree became dsk_rxtree in the block runs we ran the same check (schematic) at all three corners on a copy of the working tree after commit 20acfaa (`signoff sim signoff/deskew.toml model --corner tt,ss,ff -j 3`). ramp_lock_losses_300mhz came out at 25322 at tt and 13598 at ss, and at ff the bench stopped because a leaf edge never crossed its 50 % level (`no rise crossing of 0.63`), which fails the row as well.
 
 ## Limits of the model
 

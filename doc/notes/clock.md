@@ -208,5 +208,5 @@ The dummy removes the tree term. The buffer term comes from the CKIN edge being 
 - **Divider at 1.5 GHz with a 2 um refbuf pmos (div4, ss).** The same failure as before: the ref low pulse was too short for the counter. The pmos is back at 3 um.
 - **Receive leaf early of CKIN (tree, tt).** The replica leaf carried fbbuf and the receive leaf did not, which put the receive leaf 4.2 ps early of the replica leaf. The receive tree is now dsk_rxtree, with a copy of fbbuf on its leaf.
 - **tree_edge with refbuf on the CKIN pin (tree, ss).** Once the bench carried refbuf and its loads on the pin, as the core does, the CKIN edge slowed from 54 to 78 ps at tt and from 75 to 107 ps at ss, and edge_diff_ps rose to 18.8 ps at tt and 27.5 ps at ss (row at most 20). A kit buf_16 in place of the buf_8 overshot the other way (CKIN edges of 44, 60 and 32 ps, edge_diff_ps 24.0, 31.8 and 20.8 ps at tt, ss and ff). The bench keeps the buf_8 and the real pin load, and the row is missed at ss. Not fixed.
-- **Operating point at slow and cold (refbuf and div4, ss at 1.14 V and -40 C).** Both decks stopped with `Transient op failed, timestep too small` after gmin and source stepping. They now start from zero (`uic`), and the refbuf bench counts edges from 0.15 ns, after the drivers have settled and before the first clock edge. At tt, ss and ff the figures moved by at most 0.15 ps (refbuf_match 7.9, 10.0 and 2.25 ps) and 0.1 % (div4 duty), in `signoff sim signoff/deskew.toml refbuf div4 --corner tt,ss,ff --samples 0 -j 3` on commit 20acfaa.
+- **Operating point at slow and cold (refbuf and div4, ss at 1.14 V and -40 C).** Both decks stopped with `Transient op failed, timestep too small` after gmin and source stepping. They now start from zero (`uic`), and the refbuf bench counts edges from 0.15 ns, after the drivers have settled and before the first clock edge. At tt, ss and ff the figures moved by at most 0.15 ps (refbuf_match 7.9, 10.0 and 2.25 ps) and 0.1 % (div4 duty), in `signoff sim signoff/deskew.toml refbuf div4 --corner tt,ss,ff --samples 0 -j 3` on commit 20acfaa (schematic).
 - **refbuf bench CPU time (refbuf, all corners).** A run takes 95, 69 and 94 CPU seconds at tt, ss and ff against a budget of 60. The step ceiling is the 2 ps print step, over nine periods of two buffer pairs with their detectors and dividers. Not fixed.

@@ -34,7 +34,7 @@ We ran `make crossings` once, from 08:00 to 08:26 UTC, on the working tree at co
 | tree_edge | at most 20 | ps | **27.67** (missed) | 15.1 | **27.54** (missed) | 11.64 |
 | tdc_count_sweep | at most 0 | readings | 0 | 0 | 0 | 0 |
 
-In this run refbuf_match and div4_works gave no figure at ss_cold, because the operating point of both decks failed. Both benches now start from zero (`uic`) and count edges from 0.15 ns, and `signoff sim benches/crossings.toml refbuf div4 --corner ss_cold --samples 0` on commit 20acfaa with that change gave the two figures marked rerun. The same change moved their figures at tt, ss and ff by at most 0.15 ps and 0.1 % (refbuf_match 7.9, 10.0 and 2.25 ps, div4 duty 53.0, 54.4 and 52.2 %). The other corners of those two rows come from the figures signoff printed, since it leaves a row with a failed run out of its values file.
+In this run refbuf_match and div4_works gave no figure at ss_cold, because the operating point of both decks failed. Both benches now start from zero (`uic`) and count edges from 0.15 ns, and `signoff sim benches/crossings.toml refbuf div4 --corner ss_cold --samples 0` on commit 20acfaa with that change gave the two figures marked rerun (schematic). The same change moved their figures at tt, ss and ff by at most 0.15 ps and 0.1 % (refbuf_match 7.9, 10.0 and 2.25 ps, div4 duty 53.0, 54.4 and 52.2 %). The other corners of those two rows come from the figures signoff printed, since it leaves a row with a failed run out of its values file.
 
 The tdc bench gives the same figures at ss_bcs as at ss and at ff_wcs as at ff, because the TDC's wire estimates are plain capacitors and it holds no kit resistor or capacitor, so the passives swap does not reach it.
 

@@ -123,7 +123,7 @@ while building it.
 - The ff run, the first with the ramp correction (outbuf_extra 4.1 ps at ff), started each side two
   decisions before its behavioural lock, and on transistors each side made exactly two corrections
   and locked at the settling run's codes, (9, 8) and (9, 7).
-- The ss run of the two-run form with the ramp correction, `signoff sim signoff/deskew.toml loop
+- The ss run of the two-run form with the ramp correction (schematic), `signoff sim signoff/deskew.toml loop
   --corner ss -j 3` on commit 20acfaa, locked from both sides: the late side from (10, 11) in three
   corrections to (10, 8), one more than its settling run predicted, and the early side from (10, 6) in
   one correction to (10, 7), one fewer. Its settling runs placed the window about one fine step (13 ps)
@@ -141,7 +141,7 @@ while building it.
 - What is left of the disagreement at ss is a level. At every code the transistor leaf lies 12 to 13 ps
   later than the block figures put it, so the model reaches the window one correction sooner, and on
   the early side, whose offset is a single fine step, that difference is most of the offset. An open-loop
-  probe of the transistor deck at ss (codes (4, 0), (8, 0) and (8, 16), run by hand with the bench's
+  probe of the transistor deck at ss (schematic, codes (4, 0), (8, 0) and (8, 16), run by hand with the bench's
   `probe_deck` on the cells of that run) put fb against ref 7 to 8 ps later than the block figures with
   the largest step at 1/200 of a period, and 3 to 5 ps later again at 1/100. The first part is the block
   runs (one CKIN pulse and an ideal supply, where the loop deck runs at 600 MHz through 0.5 ohm and the
@@ -154,7 +154,7 @@ while building it.
 
 ## model_agreement, attempts so far
 
-The row asks for 20 % at every corner. Each attempt below was judged by the loop bench.
+The row asks for 20 % at every corner. Each attempt below was judged by the loop bench, on the schematic.
 
 | Attempt | Change | tt (late, early) | ss (late, early) | ff (late, early) | Run |
 |---|---|---|---|---|---|

@@ -16,5 +16,5 @@ Design failures met while building the block runs, the model and the logic bench
 - Detector window at ss: the fb and ref crossings, found between 20 ps time steps, scattered by up to 3 ps against the walk, so offsets of -5.9 and -7.1 ps read early and inside in the wrong order and the window was refused as not one interval. The window now uses the walk's own offsets, shifted by the median difference of the measured edges from them.
 - Detector window at ss, later cells: run at 1 GHz to save time, the detector read early over the whole walk from -22 to +22 ps, while at 600 MHz the same cells gave a window of 28 ps. The deck now runs at 600 MHz, the loop's own rate.
 - CPU a corner: with every run at its first settings the bench took 261 CPU seconds at tt. A coarser walk of the detector (2 ps), shorter TDC passes and an earlier first edge brought it to 228 s.
-- Circuit fault not taken as caught (first CI run of commit de59317): under tests/faults/tree_trunk_kilohm.patch the model bench stopped at ff with `no rise crossing of 0.63`, and signoff counts a row that has no figure at one corner as not moved by the fault, although ramp_300 read 25322 and 13598 events at tt and ss. The path runs drove one CKIN pulse 0.45 ns wide, about half the high phase at 600 MHz, and through the slipped kilohm the replica leaf reached only 0.77 V in it, so fb never rose. The pulse is now the high phase of a 600 MHz clock (0.83 ns), the run goes on after fb rises until the receive leaf has risen as well, and the tail after that is 0.8 ns, so the fall at fout still comes inside the run. With the fault, ramp_300 then read 25893 events at ff (`signoff sim signoff/deskew.toml model --corner ff` on a patched copy), and without it the three corners gave the same rows as before (lock in 88, 52 and 76 cycles at 300 MHz, no ramp losses).
+- Circuit fault not taken as caught (first CI run of commit de59317): under tests/faults/tree_trunk_kilohm.patch the model bench stopped at ff with `no rise crossing of 0.63`, and signoff counts a row that has no figure at one corner as not moved by the fault, although ramp_300 read 25322 and 13598 events at tt and ss. The path runs drove one CKIN pulse 0.45 ns wide, about half the high phase at 600 MHz, and through the slipped kilohm the replica leaf reached only 0.77 V in it, so fb never rose. The pulse is now the high phase of a 600 MHz clock (0.83 ns), the run goes on after fb rises until the receive leaf has risen as well, and the tail after that is 0.8 ns, so the fall at fout still comes inside the run. With the fault, ramp_300 then read 25893 events at ff on the schematic (`signoff sim signoff/deskew.toml model --corner ff` on a patched copy), and without it the three corners gave the same rows as before (lock in 88, 52 and 76 cycles at 300 MHz, no ramp losses).
 - CPU of the block runs was missing from the CI report, because their control blocks printed no analysis time. Every control block of the model, loop, detector and noise decks now ends with `rusage all`, and the report fails on an ngspice log without an analysis time.
