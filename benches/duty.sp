@@ -35,17 +35,34 @@ cload2 out2 0 10f
 vtagreset tagreset 0 pwl(0 {vdd} 1.575n {vdd} 1.625n 0)
 vsel63 sel63 0 pwl(0 0 1.575n 0 1.625n {vdd} 6.575n {vdd} 6.625n 0)
 
-.tran 5p 18.5n 0 20p uic
+* RUN TO THE THIRD OUTPUT RISE
+* The run stops two periods and a margin after the first output rise, so the corners and samples
+* whose line is shorter than the slow corner's do not run on to its 18.5 ns.
+.control
+let supply = @vsupply[dc]
+let half = supply/2
+let clock = @vclock[pulse]
+let period = clock[6]
+stop when v(ckout) > $&half
+tran 5p 18.5n 0 20p uic
+let until = time[length(time) - 1] + 2*period + 0.3n
+delete all
+stop when time > $&until
+resume
 
 * TWO OUTPUT CYCLES
-.meas tran high1 trig v(ckout) val={vdd/2} rise=1 targ v(ckout) val={vdd/2} fall=1
-.meas tran cycle1 trig v(ckout) val={vdd/2} rise=1 targ v(ckout) val={vdd/2} rise=2
-.meas tran high2 trig v(ckout) val={vdd/2} rise=2 targ v(ckout) val={vdd/2} fall=2
-.meas tran cycle2 trig v(ckout) val={vdd/2} rise=2 targ v(ckout) val={vdd/2} rise=3
-.meas tran inhigh trig v(ckin) val={vdd/2} rise=2 targ v(ckin) val={vdd/2} fall=2
+meas tran high1 trig v(ckout) val=$&half rise=1 targ v(ckout) val=$&half fall=1
+meas tran cycle1 trig v(ckout) val=$&half rise=1 targ v(ckout) val=$&half rise=2
+meas tran high2 trig v(ckout) val=$&half rise=2 targ v(ckout) val=$&half fall=2
+meas tran cycle2 trig v(ckout) val=$&half rise=2 targ v(ckout) val=$&half rise=3
+meas tran inhigh trig v(ckin) val=$&half rise=2 targ v(ckin) val=$&half fall=2
 
 * FIGURES
-.meas tran duty_pct param='100*(high1+high2)/(cycle1+cycle2)'
-.meas tran input_duty_pct param='100*inhigh/period'
+let duty_pct = 100*(high1 + high2)/(cycle1 + cycle2)
+let input_duty_pct = 100*inhigh/period
+echo "duty_pct = $&duty_pct"
+echo "input_duty_pct = $&input_duty_pct"
+rusage all
+.endc
 
 .end

@@ -50,18 +50,22 @@ task automatic finish_run;
     forever cycles(1);
 endtask
 
-// Force from reset: the codes are written while the sequencer drains the line. RESET applies the
-// forced codes at the edge after the tag_reset cycle and goes to FORCE, so the force is released
-// in that same edge, and TRACK starts one cycle later from the forced codes.
+// Force from reset. A run from uic starts with the line empty, so it joins RESET at its tag-reset
+// step: the synchroniser's release, the three register writes and the first drain cycle are set by
+// hierarchy at the reset release, which saves three logic cycles of transistor run. RESET then
+// resets the tag pointers and applies the forced codes at the next edge and goes to FORCE, so the
+// force is released in that same edge, and TRACK starts one cycle later from the forced codes.
 task automatic start_forced(input int coarse, input int fine);
     int waited;
     rst_n = 1'b0;
     #1000;
     rst_n = 1'b1;
+    controller.reset_sync.stages = 2'b11;
+    controller.regs.force_coarse = coarse[5:0];
+    controller.regs.fine_written = fine[4:0];
+    controller.regs.force_codes  = 1'b1;
+    controller.seq.step_q = 4'(controller.seq.DRAIN_CYCLES - 1);
     mark("reset_released");
-    write(COARSE, coarse);
-    write(FINE, fine);
-    write(CTRL, FORCE);
     waited = 0;
     while (!tag_reset && waited < 8) begin
         cycles(1);

@@ -58,10 +58,12 @@ on both sides. The bench prints both settled code pairs.
 Each side's run is the whole IP on transistors, the deck of the whole loop, with the logic in
 d_cosim. It starts from the code pair that its settling run held two decisions of its own side
 before lock, two fine steps outside the window as the settling run saw it. At time 0 the logic is in
-reset. The
-codes are written through the register port with force set while RESET drains the line. RESET
-applies them after tag_reset, as it does for a force from a running state, and the force is
-released in that edge. When the sequencer enters TRACK, the bench sets the update counter
+reset. The run starts from uic with the line empty, so the logic joins RESET at its tag-reset step:
+at the reset release the bench sets the synchroniser's flops, the COARSE, FINE and force registers
+and RESET's step counter by hierarchy, in place of the two synchroniser cycles, the three register
+writes and the first drain cycle. RESET then pulses tag_reset and applies the codes, as it does for
+a force from a running state, and the force is released in that edge, 13 ns after time 0 where the
+writes through the port took 33 ns. The settling runs start the same way. When the sequencer enters TRACK, the bench sets the update counter
 (`controller.seq.timer_q`) to 0, so the first decision comes at the next logic edge, two logic
 cycles after the codes reached the line. The run ends 10.5 input cycles after the logic asserts
 lock, or four decisions after the preset if it never does.
