@@ -61,12 +61,12 @@ def bus(name, width, first=0):
 def core_ports():
     return (["ckin"] + bus("sel", 64) + bus("fine", 16) + bus("next", 16)
             + ["handoff", "tagreset", "arm", "clk_logic", "early", "late"]
-            + bus("cnt1_", 4) + bus("cnt2_", 4) + bus("ph1_", 8, 1) + bus("ph2_", 8, 1) + ["ckout"])
+            + bus("cnt1_", 4) + bus("cnt2_", 4) + bus("ph1_", 9) + bus("ph2_", 9) + ["ckout"])
 
 
 def logic_inputs():
     return (["clk_logic", "early", "late"] + bus("cnt1_", 4) + bus("cnt2_", 4)
-            + bus("ph1_", 8, 1) + bus("ph2_", 8, 1))
+            + bus("ph1_", 9) + bus("ph2_", 9))
 
 
 def logic_outputs():

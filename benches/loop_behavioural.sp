@@ -35,7 +35,7 @@ abridge_in [ckin_a rst_a one_a zero_a] [cki rst_n one zero] bridge_in
 
 * CONTROL LOGIC
 * The first node of each list is the top bit of the vector.
-adut [zero zero zero zero zero zero zero zero zero zero zero zero phase2_7 phase2_6 phase2_5 phase2_4 phase2_3 phase2_2 phase2_1 phase2_0 phase1_7 phase1_6 phase1_5 phase1_4 phase1_3 phase1_2 phase1_1 phase1_0 count2_3 count2_2 count2_1 count2_0 count1_3 count1_2 count1_1 count1_0 pd_late pd_early rst_n clk_logic]
+adut [zero zero zero zero zero zero zero zero zero zero zero zero phase2_8 phase2_7 phase2_6 phase2_5 phase2_4 phase2_3 phase2_2 phase2_1 phase2_0 phase1_8 phase1_7 phase1_6 phase1_5 phase1_4 phase1_3 phase1_2 phase1_1 phase1_0 count2_3 count2_2 count2_1 count2_0 count1_3 count1_2 count1_1 count1_0 pd_late pd_early rst_n clk_logic]
 + [spare_109 spare_108 spare_107 spare_106 spare_105 spare_104 spare_103 spare_102 cal_error lost lock tdc_arm tag_reset handoff fine_next_15 fine_next_14 fine_next_13 fine_next_12 fine_next_11 fine_next_10 fine_next_9 fine_next_8 fine_next_7 fine_next_6 fine_next_5 fine_next_4 fine_next_3 fine_next_2 fine_next_1 fine_next_0 fine_code_15 fine_code_14 fine_code_13 fine_code_12 fine_code_11 fine_code_10 fine_code_9 fine_code_8 fine_code_7 fine_code_6 fine_code_5 fine_code_4 fine_code_3 fine_code_2 fine_code_1 fine_code_0 sel_63 sel_62 sel_61 sel_60 sel_59 sel_58 sel_57 sel_56 sel_55 sel_54 sel_53 sel_52 sel_51 sel_50 sel_49 sel_48 sel_47 sel_46 sel_45 sel_44 sel_43 sel_42 sel_41 sel_40 sel_39 sel_38 sel_37 sel_36 sel_35 sel_34 sel_33 sel_32 sel_31 sel_30 sel_29 sel_28 sel_27 sel_26 sel_25 sel_24 sel_23 sel_22 sel_21 sel_20 sel_19 sel_18 sel_17 sel_16 sel_15 sel_14 sel_13 sel_12 sel_11 sel_10 sel_9 sel_8 sel_7 sel_6 sel_5 sel_4 sel_3 sel_2 sel_1 sel_0] dut
 .model dut d_cosim simulation="ivlng" sim_args=["build/rtl/dll_ctrl_cosim.vvp"] delay=1p
 
@@ -374,26 +374,28 @@ asnap1_count_0 count_0 stop_1 null null count1_0 null flop
 asnap1_count_1 count_1 stop_1 null null count1_1 null flop
 asnap1_count_2 count_2 stop_1 null null count1_2 null flop
 asnap1_count_3 count_3 stop_1 null null count1_3 null flop
-asnap1_phase_0 ring_1 stop_1 null null phase1_0 null flop_one
-asnap1_phase_1 ring_2 stop_1 null null phase1_1 null flop_one
-asnap1_phase_2 ring_3 stop_1 null null phase1_2 null flop_one
-asnap1_phase_3 ring_4 stop_1 null null phase1_3 null flop_one
-asnap1_phase_4 ring_5 stop_1 null null phase1_4 null flop_one
-asnap1_phase_5 ring_6 stop_1 null null phase1_5 null flop_one
-asnap1_phase_6 ring_7 stop_1 null null phase1_6 null flop_one
-asnap1_phase_7 ring_8 stop_1 null null phase1_7 null flop_one
+asnap1_phase_0 ring_0 stop_1 null null phase1_0 null flop_one
+asnap1_phase_1 ring_1 stop_1 null null phase1_1 null flop_one
+asnap1_phase_2 ring_2 stop_1 null null phase1_2 null flop_one
+asnap1_phase_3 ring_3 stop_1 null null phase1_3 null flop_one
+asnap1_phase_4 ring_4 stop_1 null null phase1_4 null flop_one
+asnap1_phase_5 ring_5 stop_1 null null phase1_5 null flop_one
+asnap1_phase_6 ring_6 stop_1 null null phase1_6 null flop_one
+asnap1_phase_7 ring_7 stop_1 null null phase1_7 null flop_one
+asnap1_phase_8 ring_8 stop_1 null null phase1_8 null flop_one
 asnap2_count_0 count_0 stop_2 null null count2_0 null flop
 asnap2_count_1 count_1 stop_2 null null count2_1 null flop
 asnap2_count_2 count_2 stop_2 null null count2_2 null flop
 asnap2_count_3 count_3 stop_2 null null count2_3 null flop
-asnap2_phase_0 ring_1 stop_2 null null phase2_0 null flop_one
-asnap2_phase_1 ring_2 stop_2 null null phase2_1 null flop_one
-asnap2_phase_2 ring_3 stop_2 null null phase2_2 null flop_one
-asnap2_phase_3 ring_4 stop_2 null null phase2_3 null flop_one
-asnap2_phase_4 ring_5 stop_2 null null phase2_4 null flop_one
-asnap2_phase_5 ring_6 stop_2 null null phase2_5 null flop_one
-asnap2_phase_6 ring_7 stop_2 null null phase2_6 null flop_one
-asnap2_phase_7 ring_8 stop_2 null null phase2_7 null flop_one
+asnap2_phase_0 ring_0 stop_2 null null phase2_0 null flop_one
+asnap2_phase_1 ring_1 stop_2 null null phase2_1 null flop_one
+asnap2_phase_2 ring_2 stop_2 null null phase2_2 null flop_one
+asnap2_phase_3 ring_3 stop_2 null null phase2_3 null flop_one
+asnap2_phase_4 ring_4 stop_2 null null phase2_4 null flop_one
+asnap2_phase_5 ring_5 stop_2 null null phase2_5 null flop_one
+asnap2_phase_6 ring_6 stop_2 null null phase2_6 null flop_one
+asnap2_phase_7 ring_7 stop_2 null null phase2_7 null flop_one
+asnap2_phase_8 ring_8 stop_2 null null phase2_8 null flop_one
 
 * PROBES
 aprobe [cki fb lock cal_error tdc_arm clk_logic] [ref_a fb_a lock_a error_a arm_a clk_a] probe

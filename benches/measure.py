@@ -223,13 +223,16 @@ def logic_bits(values, vdd):
     return bits
 
 
-def tdc_steps(count, phase_bits, steps_per_turn=17, offset=0):
-    number = _number(count, "TDC count")
-    if number != int(number) or number < 0:
-        raise MeasureError(f"TDC count must be a whole number, got {count!r}")
+# Steps after the ring start of each of the 18 codes of a turn, as dll_tdc_decode holds them.
+TDC_PHASE_STEPS = (0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 9, 10, 11, 12, 13, 14, 15, 16)
+
+
+def tdc_code(phase_bits):
+    """Ring code 0..17 of ph_0..ph_8: the falling wave over the gating stage and stages 1..8, then the
+    rising one. A bubble or a bit other than 0 or 1 raises."""
     bits = list(phase_bits)
-    if len(bits) != 8 or any(bit not in (0, 1) for bit in bits):
-        raise MeasureError(f"TDC phase must be 8 bits of 0 or 1, got {bits}")
+    if len(bits) != 9 or any(bit not in (0, 1) for bit in bits):
+        raise MeasureError(f"TDC phase must be 9 bits of 0 or 1, got {bits}")
 
     # A thermometer code changes value at most once, so a bubble is a misread snapshot.
     changes = sum(first != second for first, second in zip(bits, bits[1:]))
@@ -238,10 +241,15 @@ def tdc_steps(count, phase_bits, steps_per_turn=17, offset=0):
 
     zeros = bits.count(0)
     if bits[0] == 0:
-        phase = zeros
-    else:
-        phase = 0 if zeros == 0 else 16 - zeros
-    return steps_per_turn * int(number) + phase + offset
+        return zeros
+    return 0 if zeros == 0 else 18 - zeros
+
+
+def tdc_steps(count, phase_bits, steps_per_turn=17, offset=0):
+    number = _number(count, "TDC count")
+    if number != int(number) or number < 0:
+        raise MeasureError(f"TDC count must be a whole number, got {count!r}")
+    return steps_per_turn * int(number) + TDC_PHASE_STEPS[tdc_code(phase_bits)] + offset
 
 
 # REPORT

@@ -9,11 +9,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, edge_times, logic_bits, print_figure, read_wrdata, tdc_steps
+from measure import MeasureError, edge_times, logic_bits, print_figure, read_wrdata, tdc_code
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 REGISTERS = ROOT / "rtl" / "dll_regs.sv"
+DECODE = ROOT / "rtl" / "dll_tdc_decode.sv"
+CODES = 18                        # ring codes a turn
 PERIOD = 1 / 300e6
 FAST_PERIOD = 1 / 600e6
 PARTS = 2                         # decks run side by side
@@ -46,7 +48,7 @@ CHAIN = 8
 STEP_MAX = "20p"
 
 CNT = [[f"cnt{reading}_{bit}" for bit in range(4)] for reading in (1, 2)]
-PH = [[f"ph{reading}_{stage}" for stage in range(1, 9)] for reading in (1, 2)]
+PH = [[f"ph{reading}_{stage}" for stage in range(9)] for reading in (1, 2)]
 PROBES = ["start", "stop", "xdut.run", "xdut.g1", "xdut.g2", "xdut.tap8", "xdut.xph2_8.x"]
 
 
@@ -68,6 +70,16 @@ def register_defaults(text):
     if not 1 <= values["tdc_turn"] <= 31 or not -4 <= values["tdc_offset"] <= 3:
         raise MeasureError(f"TDCCFG reset values out of range: {values}")
     return values["tdc_turn"], values["tdc_offset"]
+
+
+def phase_table(text):
+    """Steps of each ring code, read from the case table of the decode."""
+    found = re.findall(r"^\s*5'd(\d+)\s*:\s*phase_steps\s*=\s*5'd(\d+)\s*;", text, re.MULTILINE)
+    codes = [int(code) for code, _ in found]
+    if sorted(codes) != list(range(CODES)):
+        raise MeasureError(f"expected one phase_steps entry for each code 0 to {CODES - 1} in the decode, found {codes}")
+    table = dict((int(code), int(steps)) for code, steps in found)
+    return tuple(table[code] for code in range(CODES))
 
 
 # STIMULUS
@@ -264,10 +276,10 @@ def snapshots(waves, cycles, vdd):
 
 
 def decode(levels, vdd):
-    """Count and phase of one snapshot. An undecided bit or a phase that is no thermometer code raises."""
+    """Count and ring code of one snapshot. An undecided bit or a phase that is no thermometer code raises."""
     bits = logic_bits(levels, vdd)
     count = sum(bit << index for index, bit in enumerate(bits[:4]))
-    return count, int(tdc_steps(count, bits[4:], steps_per_turn=0))
+    return count, tdc_code(bits[4:])
 
 
 def ring_edges(waves, began, end, vdd):
@@ -290,9 +302,9 @@ def ring_edges(waves, began, end, vdd):
             raise MeasureError(f"tap 8 edge {index} at {time:.6g} s is a {kind}, the ring lost its order")
         turns = index // 2
         if kind == "fall":
-            before, after = (turns, 7), (turns, 8)
+            before, after = (turns, CODES // 2 - 1), (turns, CODES // 2)
         else:
-            before, after = (turns, 15), (turns + 1, 0)
+            before, after = (turns, CODES - 1), (turns + 1, 0)
 
         # An edge just before the second snapshot closes may never reach the latch's inner node.
         try:
@@ -395,7 +407,7 @@ def classify(reading, group, edges, vdd):
     return "wrong"
 
 
-def change_error(entries, turn, offset):
+def change_error(entries, turn, offset, table):
     """Worst decode error that a stop edge between the closest readings on either side of a swept edge can
     give, taking each side's decoded value at the other side's interval."""
     sides = {}
@@ -409,8 +421,8 @@ def change_error(entries, turn, offset):
         before = max(found["before"], key=lambda entry: entry["target"])
         after = min(found["after"], key=lambda entry: entry["target"])
         for near, far in ((before, after), (after, before)):
-            count, phase = near["value"]
-            error = abs(decode_errors([count], [phase], [far["target"]], turn, offset)[0])
+            count, code = near["value"]
+            error = abs(decode_errors([count], [table[code]], [far["target"]], turn, offset)[0])
             worst = error if worst is None else max(worst, error)
     if worst is None:
         raise MeasureError("no swept edge was read on both sides")
@@ -503,6 +515,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     turn, offset = register_defaults(REGISTERS.read_text())
+    table = phase_table(DECODE.read_text())
 
     # LOCATE THE RING EDGES
     # One pass whose first stop edge comes too soon to be taken, so the snapshots take the next two,
@@ -566,27 +579,28 @@ def main():
         for entry in found[2:]:
             value = entry["value"] or ("-", "-")
             print(f"reading {entry['reading']} interval {entry['interval'] * 1e12:.1f} ps, "
-                  f"{entry['target']:.3f} steps: count {value[0]} phase {value[1]} "
+                  f"{entry['target']:.3f} steps: count {value[0]} code {value[1]} "
                   f"snapshot delay {entry['snapshot_delay'] * 1e12:.1f} ps")
         return
 
     decoded = [entry for entry in found if entry["value"] is not None]
     counts = [entry["value"][0] for entry in decoded]
-    phases = [entry["value"][1] for entry in decoded]
+    phases = [table[entry["value"][1]] for entry in decoded]
     targets = [entry["target"] for entry in decoded]
     errors = decode_errors(counts, phases, targets, turn, offset)
     fitted_turn, fitted_offset, fitted_errors = fit_turn(counts, phases, targets)
-    bound = change_error([entry for entry in found if entry["group"] is not None], turn, offset)
+    bound = change_error([entry for entry in found if entry["group"] is not None], turn, offset, table)
 
-    with open(folder / "readings.txt", "w") as table:
-        table.write("reading interval_ns count phase target_steps error_steps fitted_error_steps "
-                    "snapshot_delay_ps edge verdict\n")
+    with open(folder / "readings.txt", "w") as listing:
+        listing.write("reading interval_ns count code phase target_steps error_steps fitted_error_steps "
+                      "snapshot_delay_ps edge verdict\n")
         errors_by_entry = dict(zip(map(id, decoded), zip(errors, fitted_errors)))
         for entry in found:
             value = entry["value"] or ("-", "-")
+            phase = "-" if entry["value"] is None else table[entry["value"][1]]
             error, fitted = errors_by_entry.get(id(entry), (float("nan"), float("nan")))
             edge = "-" if entry["group"] is None else f"{edges[entry['group'][1]]['time'] * 1e9:.4f}"
-            table.write(f"{entry['reading']} {entry['interval'] * 1e9:.4f} {value[0]} {value[1]} "
+            listing.write(f"{entry['reading']} {entry['interval'] * 1e9:.4f} {value[0]} {value[1]} {phase} "
                         f"{entry['target']:.3f} {error:+.3f} {fitted:+.3f} "
                         f"{entry['snapshot_delay'] * 1e12:.1f} {edge} {entry['verdict']}\n")
 

@@ -31,7 +31,7 @@ PD_PERIOD = 1 / 600e6      # the loop rate; at 1 GHz the detector stopped resolv
 TDC_INTERVALS = (0.6e-9, 2.4e-9)  # stop edge after the start edge that starts the ring
 TDC_SPACING = 0.9e-9       # second stop edge after the first
 TDC_COUNTS = [[f"cnt{reading}_{bit}" for bit in range(4)] for reading in (1, 2)]
-TDC_PHASES = [[f"ph{reading}_{stage}" for stage in range(1, 9)] for reading in (1, 2)]
+TDC_PHASES = [[f"ph{reading}_{stage}" for stage in range(9)] for reading in (1, 2)]
 
 PATH_NODES = ["ckin", "cki", "xpath.ckd", "xpath.fout", "ckout", "leaf", "fb", "ref"]
 RISE_ONLY = ("ckin", "ckout", "leaf", "fb", "ref")   # the run ends before these fall

@@ -11,8 +11,8 @@ module model_top #(
     logic        pd_late = 1'b0;
     logic [3:0]  tdc_count1 = 4'd0;
     logic [3:0]  tdc_count2 = 4'd0;
-    logic [7:0]  tdc_phase1 = 8'hFF;
-    logic [7:0]  tdc_phase2 = 8'hFF;
+    logic [8:0]  tdc_phase1 = 9'h1FF;
+    logic [8:0]  tdc_phase2 = 9'h1FF;
     logic [2:0]  reg_addr = 3'd0;
     logic [7:0]  reg_wdata = 8'd0;
     logic        reg_write = 1'b0;

@@ -1,8 +1,13 @@
 import bisect
 import math
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
+
+sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
+from measure import TDC_PHASE_STEPS  # noqa: E402
 
 CODE_DELAY = 0.7e-9        # logic outputs settle this long after the CKIN pin edge that clocks them
 SETUP = 0.1e-9             # select and fine latches close this long before the edge they pass
@@ -130,26 +135,32 @@ def fine_count(code):
 
 # TDC
 
+TDC_CODES = len(TDC_PHASE_STEPS)
+IDLE_PHASE = 0x1FF             # every tap high
+
+
 def tdc_reading(interval, step, turn, offset):
     """Count and phase bits of one snapshot of the cyclic TDC, from its fitted turn and offset.
 
-    Within half a step of the zero the snapshot reads count 0 and phase 0, which the logic takes
+    Within half a step of the zero the snapshot reads count 0 and code 0, which the logic takes
     for a missing feedback edge."""
     raw = max(interval / step - offset, 0.0)
     count = int(raw // turn)
-    phase = min(int(round(raw - count * turn)), 15)
+    steps = int(round(raw - count * turn))
+    code = next((code for code, value in enumerate(TDC_PHASE_STEPS) if value >= steps), TDC_CODES - 1)
     if count > 15:
-        count, phase = 15, 15
-    return count, phase_bits(phase)
+        count, code = 15, TDC_CODES - 1
+    return count, phase_bits(code)
 
 
-def phase_bits(phase):
-    """Stage states for a phase of 0..15: a falling wave over stages 1..8, then a rising one."""
-    if phase == 0:
-        return 0xFF
-    if phase <= 8:
-        return (0xFF << phase) & 0xFF
-    return (1 << (phase - 8)) - 1
+def phase_bits(code):
+    """ph_0..ph_8 for a ring code of 0..17: a falling wave over the gating stage and stages 1..8, then
+    a rising one."""
+    if code == 0:
+        return IDLE_PHASE
+    if code <= 9:
+        return (IDLE_PHASE << code) & IDLE_PHASE
+    return (1 << (code - 9)) - 1
 
 
 # THE LOOP, ONE SAMPLE A CKIN CYCLE
@@ -354,14 +365,14 @@ class Loop:
             if len(fbs) == 2:
                 break
         if len(fbs) < 2:
-            return (0, 0xFF), (0, 0xFF), None
+            return (0, IDLE_PHASE), (0, IDLE_PHASE), None
         start = fbs[1]
         delays = self.delays(start)
         # A stop edge that comes before the decode's zero finds the ring not yet running and is missed.
         begin = start + self.offset * delays.step
         refs = [edge + delays.ref for edge in self.edges if edge + delays.ref > begin][:2]
         if len(refs) < 2:
-            return (0, 0xFF), (0, 0xFF), None
+            return (0, IDLE_PHASE), (0, IDLE_PHASE), None
         first = tdc_reading(refs[0] - start, delays.step, self.turn, self.offset)
         second = tdc_reading(refs[1] - start, delays.step, self.turn, self.offset)
         return first, second, refs[1]

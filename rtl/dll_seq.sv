@@ -30,8 +30,8 @@ module dll_seq #(
     input  logic        pd_late,
     input  logic [3:0]  tdc_count1,
     input  logic [3:0]  tdc_count2,
-    input  logic [7:0]  tdc_phase1,
-    input  logic [7:0]  tdc_phase2,
+    input  logic [8:0]  tdc_phase1,
+    input  logic [8:0]  tdc_phase2,
 
     // LINE
     output logic        tdc_arm,

@@ -10,8 +10,8 @@
 + sel62 sel63 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12
 + fine13 fine14 fine15 next0 next1 next2 next3 next4 next5 next6 next7 next8 next9 next10 next11
 + next12 next13 next14 next15 handoff tagreset arm clk_logic early late cnt1_0 cnt1_1 cnt1_2 cnt1_3
-+ cnt2_0 cnt2_1 cnt2_2 cnt2_3 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph1_8 ph2_1 ph2_2 ph2_3
-+ ph2_4 ph2_5 ph2_6 ph2_7 ph2_8 ckout VCORE VSS
++ cnt2_0 cnt2_1 cnt2_2 cnt2_3 ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph1_8 ph2_0 ph2_1
++ ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 ph2_8 ckout VCORE VSS
 
 * REFERENCE AND DELAY PATH
 xrefbuf ckin ref VCORE VSS dsk_refbuf
@@ -35,6 +35,6 @@ xdivider ref clk_logic VCORE VSS dsk_div4
 xfbdummy fb fb_dummy VCORE VSS dsk_clock_inv
 
 * START-UP TDC
-xtdc arm fb ref cnt1_0 cnt1_1 cnt1_2 cnt1_3 cnt2_0 cnt2_1 cnt2_2 cnt2_3 ph1_1 ph1_2 ph1_3 ph1_4
-+ ph1_5 ph1_6 ph1_7 ph1_8 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 ph2_8 VCORE VSS dsk_tdc
+xtdc arm fb ref cnt1_0 cnt1_1 cnt1_2 cnt1_3 cnt2_0 cnt2_1 cnt2_2 cnt2_3 ph1_0 ph1_1 ph1_2 ph1_3
++ ph1_4 ph1_5 ph1_6 ph1_7 ph1_8 ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 ph2_8 VCORE VSS dsk_tdc
 .ends

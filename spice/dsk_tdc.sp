@@ -2,8 +2,8 @@
 
 .subckt dsk_tdc arm start stop
 + cnt1_0 cnt1_1 cnt1_2 cnt1_3 cnt2_0 cnt2_1 cnt2_2 cnt2_3
-+ ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph1_8
-+ ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 ph2_8
++ ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph1_8
++ ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 ph2_8
 + VDD VSS
 
 * START AND STOP SEQUENCE
@@ -13,7 +13,13 @@ xarm    arm   start arm armed  armedb VDD VSS dsk_tdc_dff
 xgo     armed start arm go     gob    VDD VSS dsk_tdc_dff
 xfirst  go    stop  arm first  g1     VDD VSS dsk_tdc_dff
 xsecond first stop  arm second g2     VDD VSS dsk_tdc_dff
-xrun    go g2 run VDD VSS dsk_tdc_and
+xrun    go g2 run_and VDD VSS dsk_tdc_and
+
+* RUN DELAY
+* Two inverters hold back the ring start by about a third of a line step. Without them the code
+* edges sat on whole steps of the decode at tt, so a reading could be a whole step off.
+xrundelay1 run_and run_b VDD VSS dsk_tdc_inv
+xrundelay2 run_b   run   VDD VSS dsk_tdc_inv
 
 * RING
 xgate run ch8 ch0 VDD VSS dsk_tdc_gate
@@ -69,6 +75,7 @@ xhalf2 halfk1  arm half2 halfk2 VDD VSS dsk_tdc_tff
 xhalf3 halfk2  arm half3 halfk3 VDD VSS dsk_tdc_tff
 
 * FIRST SNAPSHOT
+xph1_0 turnclk g1 ph1_0 VDD VSS dsk_freeze
 xph1_1 tap1 g1 ph1_1 VDD VSS dsk_freeze
 xph1_2 tap2 g1 ph1_2 VDD VSS dsk_freeze
 xph1_3 tap3 g1 ph1_3 VDD VSS dsk_freeze
@@ -89,6 +96,7 @@ xpick1 turn1_0 turn1_1 turn1_2 turn1_3 half1_0 half1_1 half1_2 half1_3 ph1_8
 + cnt1_0 cnt1_1 cnt1_2 cnt1_3 VDD VSS dsk_tdc_pick
 
 * SECOND SNAPSHOT
+xph2_0 turnclk g2 ph2_0 VDD VSS dsk_freeze
 xph2_1 tap1 g2 ph2_1 VDD VSS dsk_freeze
 xph2_2 tap2 g2 ph2_2 VDD VSS dsk_freeze
 xph2_3 tap3 g2 ph2_3 VDD VSS dsk_freeze

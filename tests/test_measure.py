@@ -256,34 +256,42 @@ def test_logic_bits():
 
 
 @pytest.mark.parametrize("count, bits, steps", [
-    (2, [0, 0, 0, 1, 1, 1, 1, 1], 37),
-    (2, [1, 1, 1, 0, 0, 0, 0, 0], 45),
-    (2, [1, 1, 1, 1, 1, 1, 1, 1], 34),
-    (2, [0, 0, 0, 0, 0, 0, 0, 0], 42),
-    (0, [1, 0, 0, 0, 0, 0, 0, 0], 9),
+    (2, [0, 0, 0, 1, 1, 1, 1, 1, 1], 37),      # code 3, falling wave
+    (2, [1, 1, 1, 0, 0, 0, 0, 0, 0], 45),      # code 12, rising wave
+    (2, [1, 1, 1, 1, 1, 1, 1, 1, 1], 34),      # code 0
+    (2, [0, 1, 1, 1, 1, 1, 1, 1, 1], 35),      # code 1, the gating stage alone
+    (2, [0, 0, 0, 0, 0, 0, 0, 0, 0], 43),      # code 9
+    (2, [1, 0, 0, 0, 0, 0, 0, 0, 0], 43),      # code 10 shares the value of code 9
+    (0, [1, 1, 1, 1, 1, 1, 1, 1, 0], 16),      # code 17
 ])
 def test_tdc_steps(count, bits, steps):
     assert measure.tdc_steps(count, bits) == steps
 
 
+def test_tdc_code_order():
+    falling = [[0] * k + [1] * (9 - k) for k in range(10)]
+    rising = [[1] * k + [0] * (9 - k) for k in range(1, 9)]
+    assert [measure.tdc_code(bits) for bits in falling + rising] == list(range(18))
+
+
 def test_tdc_steps_settings_and_range():
-    assert measure.tdc_steps(3, [0, 1, 1, 1, 1, 1, 1, 1], steps_per_turn=16, offset=-2) == 47
+    assert measure.tdc_steps(3, [0, 0, 1, 1, 1, 1, 1, 1, 1], steps_per_turn=16, offset=-2) == 48
     phases = set()
-    for k in range(1, 9):
-        phases.add(measure.tdc_steps(0, [0] * k + [1] * (8 - k)))
-        phases.add(measure.tdc_steps(0, [1] * k + [0] * (8 - k)))
-    assert phases == set(range(16))
+    for k in range(1, 10):
+        phases.add(measure.tdc_steps(0, [0] * k + [1] * (9 - k)))
+        phases.add(measure.tdc_steps(0, [1] * k + [0] * (9 - k)))
+    assert phases == set(range(17))
 
 
 @pytest.mark.parametrize("count, bits", [
-    (1, [0, 1, 0, 1, 1, 1, 1, 1]),
-    (1, [1, 1, 0, 0, 1, 0, 0, 0]),
-    (1, [0, 0, 1, 1, 1, 0, 0, 0]),
-    (1, [1, 1, 1, 0, 0, 0, 1, 1]),
-    (1, [0, 0, 0, 1, 1, 1, 1]),
-    (1, [0, 0, 0, 2, 1, 1, 1, 1]),
-    (1.5, [0, 0, 0, 1, 1, 1, 1, 1]),
-    (-1, [0, 0, 0, 1, 1, 1, 1, 1]),
+    (1, [0, 0, 1, 0, 1, 1, 1, 1, 1]),
+    (1, [1, 1, 1, 0, 0, 1, 0, 0, 0]),
+    (1, [0, 0, 0, 1, 1, 1, 0, 0, 0]),
+    (1, [1, 1, 1, 1, 0, 0, 0, 1, 1]),
+    (1, [0, 0, 0, 1, 1, 1, 1, 1]),
+    (1, [0, 0, 0, 2, 1, 1, 1, 1, 1]),
+    (1.5, [0, 0, 0, 1, 1, 1, 1, 1, 1]),
+    (-1, [0, 0, 0, 1, 1, 1, 1, 1, 1]),
 ])
 def test_tdc_steps_bad_reading(count, bits):
     with pytest.raises(MeasureError):

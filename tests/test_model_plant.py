@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import plant
-from measure import tdc_steps
+from measure import tdc_code, tdc_steps
 
 PERIOD = 1 / 600e6
 
@@ -43,18 +43,19 @@ def test_codes_decode_and_refuse_garbled_buses():
         plant.fine_count(0x0101)
 
 
-@pytest.mark.parametrize("phase", range(16))
-def test_phase_bits_decode_as_the_logic_does(phase):
-    bits = plant.phase_bits(phase)
-    assert tdc_steps(0, [(bits >> stage) & 1 for stage in range(8)], steps_per_turn=0) == phase
+@pytest.mark.parametrize("code", range(18))
+def test_phase_bits_decode_as_the_logic_does(code):
+    bits = plant.phase_bits(code)
+    assert tdc_code([(bits >> stage) & 1 for stage in range(9)]) == code
 
 
 def test_tdc_reading_counts_turns_and_phase():
     step = 100e-12
-    count, bits = plant.tdc_reading((3.0 + 17.0 * 2 + 5.0) * step, step, 17.0, 3.0)
+    count, bits = plant.tdc_reading((3.0 + 17.0 * 2 + 12.0) * step, step, 17.0, 3.0)
     assert count == 2
-    assert tdc_steps(count, [(bits >> stage) & 1 for stage in range(8)], 17, 3) == 3 + 34 + 5
-    assert plant.tdc_reading(3.2 * step, step, 17.0, 3.0) == (0, 0xFF)
+    assert bits == 0b000001111           # code 13, four taps high on the rising wave
+    assert tdc_steps(count, [(bits >> stage) & 1 for stage in range(9)], 17, 3) == 3 + 34 + 12
+    assert plant.tdc_reading(3.2 * step, step, 17.0, 3.0) == (0, plant.IDLE_PHASE)
 
 
 # TEMPERATURE

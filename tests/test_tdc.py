@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import measure
 import tdc
 from measure import MeasureError
 
@@ -36,6 +37,33 @@ def test_register_defaults_of_the_register_block():
 def test_register_defaults_refuse_garbled_text(text):
     with pytest.raises(MeasureError):
         tdc.register_defaults(text)
+
+
+# PHASE TABLE
+
+def test_phase_table_matches_the_logic():
+    table = tdc.phase_table(tdc.DECODE.read_text())
+    assert table == measure.TDC_PHASE_STEPS
+    assert len(table) == tdc.CODES
+
+
+def table_text(entries):
+    return "".join(f"            5'd{code}: phase_steps = 5'd{steps};\n" for code, steps in entries)
+
+
+def test_phase_table_known_answer():
+    entries = [(code, 2 * code) for code in range(18)]
+    assert tdc.phase_table(table_text(entries[::-1])) == tuple(range(0, 36, 2))
+
+
+@pytest.mark.parametrize("entries", [
+    [(code, code) for code in range(17)],
+    [(code, code) for code in range(18)] + [(5, 4)],
+    [(code, code) for code in range(1, 19)],
+])
+def test_phase_table_refuses_garbled_text(entries):
+    with pytest.raises(MeasureError):
+        tdc.phase_table(table_text(entries))
 
 
 # DECODE WITH FIXED CONSTANTS
@@ -122,37 +150,57 @@ def levels(count, phase_bits):
     return [VDD * ((count >> bit) & 1) for bit in range(4)] + [VDD * bit for bit in phase_bits]
 
 
-PHASE_0 = [1, 1, 1, 1, 1, 1, 1, 1]
-PHASE_7 = [0, 0, 0, 0, 0, 0, 0, 1]
-PHASE_8 = [0, 0, 0, 0, 0, 0, 0, 0]
-PHASE_15 = [1, 1, 1, 1, 1, 1, 1, 0]
-EDGES = [{"before": (0, 7), "after": (0, 8)}, {"before": (0, 15), "after": (1, 0)}]
+CODE_0 = [1, 1, 1, 1, 1, 1, 1, 1, 1]
+CODE_8 = [0, 0, 0, 0, 0, 0, 0, 0, 1]
+CODE_9 = [0, 0, 0, 0, 0, 0, 0, 0, 0]
+CODE_17 = [1, 1, 1, 1, 1, 1, 1, 1, 0]
+EDGES = [{"before": (0, 8), "after": (0, 9)}, {"before": (0, 17), "after": (1, 0)}]
 
 
-def test_decode_count_and_phase():
-    assert tdc.decode(levels(5, PHASE_15), VDD) == (5, 15)
-    assert tdc.decode(levels(2, [0, 0, 0, 1, 1, 1, 1, 1]), VDD) == (2, 3)
+def test_decode_count_and_code():
+    assert tdc.decode(levels(5, CODE_17), VDD) == (5, 17)
+    assert tdc.decode(levels(2, [0, 0, 0, 1, 1, 1, 1, 1, 1]), VDD) == (2, 3)
+    assert tdc.decode(levels(1, [1, 1, 1, 1, 1, 0, 0, 0, 0]), VDD) == (1, 14)
+    assert tdc.decode(levels(0, [0, 1, 1, 1, 1, 1, 1, 1, 1]), VDD) == (0, 1)
+
+
+def test_decode_known_answer_in_steps():
+    # count 2 and code 5 with the register values: 17 x 2 + 5 + 3
+    count, code = tdc.decode(levels(2, [0, 0, 0, 0, 0, 1, 1, 1, 1]), VDD)
+    table = tdc.phase_table(tdc.DECODE.read_text())
+    assert tdc.decode_errors([count], [table[code]], [42.0], 17, 3) == pytest.approx([0.0])
+
+
+@pytest.mark.parametrize("bits", [
+    [0, 0, 0, 0, 1, 0, 1, 1, 1],     # two neighbours swapped
+    [1, 0, 1, 1, 1, 1, 1, 1, 1],     # gating stage bit on the wrong side
+    [0, 0, 0, 1, 1, 1, 1, 1],        # eight bits
+])
+def test_decode_refuses_garbled_phase(bits):
+    with pytest.raises(MeasureError):
+        tdc.decode(levels(1, bits), VDD)
 
 
 @pytest.mark.parametrize("count, bits, group, verdict", [
-    (0, PHASE_15, (1, 1), "before"),
-    (1, PHASE_0, (1, 1), "after"),
-    (0, PHASE_0, (1, 1), "wrong"),          # old count with the new phase, 17 steps low
-    (1, PHASE_15, (2, 1), "wrong"),         # new count with the old phase, 17 steps high
-    (3, PHASE_0, (1, 1), "wrong"),          # bits of both counters mixed
-    (0, PHASE_7, (2, 0), "before"),
-    (0, PHASE_8, (2, 0), "after"),
-    (1, PHASE_8, (2, 0), "wrong"),
-    (0, [1, 1, 0, 1, 1, 1, 1, 0], (1, 1), "wrong"),
-    (2, [0, 0, 0, 1, 1, 1, 1, 1], None, "plain"),
+    (0, CODE_17, (1, 1), "before"),
+    (1, CODE_0, (1, 1), "after"),
+    (0, CODE_0, (1, 1), "wrong"),           # old count with the new phase, 17 steps low
+    (1, CODE_17, (2, 1), "wrong"),          # new count with the old phase, 17 steps high
+    (3, CODE_0, (1, 1), "wrong"),           # bits of both counters mixed
+    (0, CODE_8, (2, 0), "before"),
+    (0, CODE_9, (2, 0), "after"),
+    (1, CODE_9, (2, 0), "wrong"),
+    (1, [0, 1, 1, 1, 1, 1, 1, 1, 1], (1, 1), "wrong"),   # one code past the change
+    (0, [1, 1, 1, 0, 1, 1, 1, 1, 0], (1, 1), "wrong"),
+    (2, [0, 0, 0, 1, 1, 1, 1, 1, 1], None, "plain"),
 ])
 def test_classify(count, bits, group, verdict):
     assert tdc.classify({"levels": levels(count, bits)}, group, EDGES, VDD) == verdict
 
 
 def test_classify_undecided_bit_is_wrong():
-    reading = {"levels": levels(1, PHASE_0)}
-    reading["levels"][11] = 0.55
+    reading = {"levels": levels(1, CODE_0)}
+    reading["levels"][12] = 0.55
     assert tdc.classify(reading, (1, 1), EDGES, VDD) == "wrong"
     assert tdc.classify(reading, None, EDGES, VDD) == "wrong"
 
@@ -178,8 +226,8 @@ def test_ring_edges_order_and_readings():
     edges = tdc.ring_edges(ring_waves([1e-9, 2e-9, 3e-9, 4.5e-9]), 0.1e-9, 4.0e-9, VDD)
     assert [edge["kind"] for edge in edges] == ["fall", "rise", "fall"]
     assert [edge["time"] for edge in edges] == pytest.approx([0.9e-9, 1.9e-9, 2.9e-9], abs=2e-13)
-    assert [(edge["before"], edge["after"]) for edge in edges] == [((0, 7), (0, 8)), ((0, 15), (1, 0)),
-                                                                     ((1, 7), (1, 8))]
+    assert [(edge["before"], edge["after"]) for edge in edges] == [((0, 8), (0, 9)), ((0, 17), (1, 0)),
+                                                                     ((1, 8), (1, 9))]
     assert [edge["inner"] for edge in edges] == pytest.approx([60e-12, 40e-12, 60e-12], abs=2e-13)
 
 
@@ -340,26 +388,35 @@ def test_schedule_refuses_stop_edges_too_close():
 
 # ERROR AT A COUNT CHANGE
 
+TABLE = tuple(range(10)) + tuple(range(9, 17))
+
+
 def change_entries():
-    return [{"group": (1, 1), "verdict": "before", "value": (0, 15), "target": 18.95},
-            {"group": (1, 1), "verdict": "before", "value": (0, 15), "target": 19.009},
+    return [{"group": (1, 1), "verdict": "before", "value": (0, 17), "target": 18.95},
+            {"group": (1, 1), "verdict": "before", "value": (0, 17), "target": 19.009},
             {"group": (1, 1), "verdict": "after", "value": (1, 0), "target": 19.071},
             {"group": (1, 1), "verdict": "after", "value": (1, 0), "target": 19.2},
-            {"group": (2, 0), "verdict": "before", "value": (0, 7), "target": 10.6},
-            {"group": (2, 0), "verdict": "after", "value": (0, 8), "target": 10.8}]
+            {"group": (2, 0), "verdict": "before", "value": (0, 8), "target": 11.4},
+            {"group": (2, 0), "verdict": "after", "value": (0, 9), "target": 11.6}]
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_change_error_takes_each_side_at_the_other(order):
-    # 17 x 0 + 15 + 3 = 18 against 19.071 is the worst; the switch at phase 8 gives at most 0.8.
-    assert tdc.change_error(change_entries()[::order], 17, 3) == pytest.approx(1.071)
+    # 17 x 1 + 0 + 3 = 20 against 19.009 is the worst; the switch after code 8 gives at most 0.6.
+    assert tdc.change_error(change_entries()[::order], 17, 3, TABLE) == pytest.approx(0.991)
+
+
+def test_change_error_reads_the_table():
+    # With code 0 one step lower the count change gives at most 0.071, so the switch's 0.6 is the worst.
+    table = (-1,) + TABLE[1:]
+    assert tdc.change_error(change_entries(), 17, 3, table) == pytest.approx(0.6)
 
 
 def test_change_error_skips_an_edge_read_on_one_side():
-    entries = change_entries()[4:] + [{"group": (1, 2), "verdict": "before", "value": (1, 7), "target": 40.0}]
-    assert tdc.change_error(entries, 17, 3) == pytest.approx(0.8)
+    entries = change_entries()[4:] + [{"group": (1, 2), "verdict": "before", "value": (1, 8), "target": 40.0}]
+    assert tdc.change_error(entries, 17, 3, TABLE) == pytest.approx(0.6)
 
 
 def test_change_error_refuses_when_no_edge_has_both_sides():
     with pytest.raises(MeasureError):
-        tdc.change_error(change_entries()[:2], 17, 3)
+        tdc.change_error(change_entries()[:2], 17, 3, TABLE)

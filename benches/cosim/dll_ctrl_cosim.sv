@@ -2,10 +2,10 @@
 `timescale 1ps/1ps
 
 // The ivlng bridge carries at most 32 bits a port, so each vector is split into words.
-// Its first node drives the top bit of the first port, so the instance lists din[39] to din[0]
-// and dout[109] to dout[0] exactly as it would for single 40-bit and 110-bit ports.
+// Its first node drives the top bit of the first port, so the instance lists din[41] to din[0]
+// and dout[109] to dout[0] exactly as it would for single 42-bit and 110-bit ports.
 module dll_ctrl_cosim (
-    input  logic [39:32]  din_hi,
+    input  logic [41:32]  din_hi,
     input  logic [31:0]   din_lo,
     output logic [109:96] dout_3,
     output logic [95:64]  dout_2,
@@ -13,7 +13,7 @@ module dll_ctrl_cosim (
     output logic [31:0]   dout_0
 );
 
-    logic [39:0]  din;
+    logic [41:0]  din;
     logic [109:0] dout;
 
     assign din = {din_hi, din_lo};
@@ -31,11 +31,11 @@ module dll_ctrl_cosim (
         .pd_late    (din[3]),
         .tdc_count1 (din[7:4]),
         .tdc_count2 (din[11:8]),
-        .tdc_phase1 (din[19:12]),
-        .tdc_phase2 (din[27:20]),
-        .reg_addr   (din[30:28]),
-        .reg_wdata  (din[38:31]),
-        .reg_write  (din[39]),
+        .tdc_phase1 (din[20:12]),
+        .tdc_phase2 (din[29:21]),
+        .reg_addr   (din[32:30]),
+        .reg_wdata  (din[40:33]),
+        .reg_write  (din[41]),
         .tdc_arm, .coarse_sel, .fine_code, .fine_next, .handoff, .tag_reset,
         .lock, .lost, .cal_error, .reg_rdata
     );

@@ -12,7 +12,7 @@ module loop_top #(
     parameter int UPDATE = 3,              // logic cycles between decisions (register default)
     parameter int LOCK_HOLD = 17500        // ps a START run goes on in lock
 ) (
-    input  logic [26:0]  din,
+    input  logic [28:0]  din,
     output logic [103:96] dout_3,          // ivlng carries at most 32 bits a port
     output logic [95:64]  dout_2,
     output logic [63:32]  dout_1,
@@ -22,14 +22,14 @@ module loop_top #(
     // INPUTS
     logic       clk_logic, pd_early, pd_late;
     logic [3:0] tdc_count1, tdc_count2;
-    logic [7:0] tdc_phase1, tdc_phase2;
+    logic [8:0] tdc_phase1, tdc_phase2;
     assign clk_logic  = din[0];
     assign pd_early   = din[1];
     assign pd_late    = din[2];
     assign tdc_count1 = din[6:3];
     assign tdc_count2 = din[10:7];
-    assign tdc_phase1 = din[18:11];
-    assign tdc_phase2 = din[26:19];
+    assign tdc_phase1 = din[19:11];
+    assign tdc_phase2 = din[28:20];
 
     // CONTROLLER
     logic        rst_n;

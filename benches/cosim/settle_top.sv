@@ -33,7 +33,7 @@ module settle_top #(
     // The TDC is not in this deck: the run starts from forced codes and never arms it.
     dll_ctrl controller (
         .clk_logic, .rst_n, .pd_early, .pd_late,
-        .tdc_count1(4'd0), .tdc_count2(4'd0), .tdc_phase1(8'd0), .tdc_phase2(8'd0),
+        .tdc_count1(4'd0), .tdc_count2(4'd0), .tdc_phase1(9'd0), .tdc_phase2(9'd0),
         .tdc_arm, .coarse_sel, .fine_code, .fine_next, .handoff, .tag_reset,
         .lock, .lost, .cal_error,
         .reg_addr, .reg_wdata, .reg_write, .reg_rdata

@@ -8,7 +8,7 @@ import cocotb
 import numpy as np
 
 from model.harness import Harness
-from model.plant import Loop, Scaling, coarse_code, fine_count
+from model.plant import IDLE_PHASE, Loop, Scaling, coarse_code, fine_count
 
 CTRL, STATUS, COARSE, FINE, UPDATE, KRATIO, TDC, TDCCFG = range(8)
 ENABLE, RESTART, FORCE, PAGE = 0x01, 0x02, 0x08, 0x10
@@ -354,7 +354,7 @@ async def first_snapshot_zero(dut, data, case):
     case.result = cycles
     first = (int(dut.tdc_count1.value), int(dut.tdc_phase1.value))
     second = (int(dut.tdc_count2.value), int(dut.tdc_phase2.value))
-    case.check(first == (0, 0xFF) and second != (0, 0xFF),
+    case.check(first == (0, IDLE_PHASE) and second != (0, IDLE_PHASE),
                f"snapshots read {first} and {second}, not a zero first and a valid second")
     case.check(not harness.outputs["cal_error"], "cal_error with a valid second snapshot")
     await hold(harness, case, 100, "in the 100 logic cycles after lock")

@@ -7,7 +7,7 @@ module tb_loop;
     logic        rst_n = 1'b0;
     logic        pd_early = 1'b0, pd_late = 1'b0;
     logic [3:0]  tdc_count1 = 4'd0, tdc_count2 = 4'd0;
-    logic [7:0]  tdc_phase1 = 8'hFF, tdc_phase2 = 8'hFF;
+    logic [8:0]  tdc_phase1 = 9'h1FF, tdc_phase2 = 9'h1FF;
     logic [2:0]  reg_addr = 3'd0;
     logic [7:0]  reg_wdata = 8'd0;
     logic        reg_write = 1'b0;
@@ -61,18 +61,16 @@ module tb_loop;
         return wrap(d_fixed + line_delay());
     endfunction
 
-    task automatic encode(input int steps, output logic [3:0] count, output logic [7:0] phase);
-        int turns, rest;
+    // codes 9 and 10 decode to the same step, so the code skips 10
+    task automatic encode(input int steps, output logic [3:0] count, output logic [8:0] phase);
+        int turns, rest, code;
         turns = steps / 17;
         rest = steps % 17;
-        if (rest == 16) begin
-            turns++;
-            rest = 0;
-        end
+        code = (rest <= 9) ? rest : rest + 1;
         count = turns[3:0];
-        if (rest == 0)     phase = 8'hFF;
-        else if (rest <= 8) phase = 8'hFF << rest;
-        else               phase = (8'd1 << (rest - 8)) - 8'd1;
+        if (code == 0)      phase = 9'h1FF;
+        else if (code <= 9) phase = 9'h1FF << code;
+        else                phase = (9'd1 << (code - 9)) - 9'd1;
     endtask
 
     real history [0:7];
@@ -107,20 +105,20 @@ module tb_loop;
             if (interval_steps1 < 1) interval_steps1 = (tdc_mode == 3) ? 0 : 1;
             tdc_count1 <= 4'd0;
             tdc_count2 <= 4'd0;
-            tdc_phase1 <= 8'hFF;
-            tdc_phase2 <= 8'hFF;
+            tdc_phase1 <= 9'h1FF;
+            tdc_phase2 <= 9'h1FF;
             tdc_wait = 1;
         end else if (tdc_wait == 0) begin
             logic [3:0] c1, c2;
-            logic [7:0] p1, p2;
+            logic [8:0] p1, p2;
             encode(interval_steps1, c1, p1);
             encode(interval_steps2, c2, p2);
             if (tdc_mode == 1) begin
-                c1 = 4'd0; c2 = 4'd0; p1 = 8'hFF; p2 = 8'hFF;
+                c1 = 4'd0; c2 = 4'd0; p1 = 9'h1FF; p2 = 9'h1FF;
             end else if (tdc_mode == 2) begin
-                c1 = 4'd4; c2 = 4'd5; p1 = 8'hFF; p2 = 8'hFF;
+                c1 = 4'd4; c2 = 4'd5; p1 = 9'h1FF; p2 = 9'h1FF;
             end else if (tdc_mode == 4) begin
-                c1 = 4'd0; c2 = 4'd4; p1 = 8'hFF; p2 = 8'hFF;
+                c1 = 4'd0; c2 = 4'd4; p1 = 9'h1FF; p2 = 9'h1FF;
             end
             tdc_count1 <= c1;
             tdc_count2 <= c2;
