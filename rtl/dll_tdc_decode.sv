@@ -30,7 +30,8 @@ module dll_tdc_decode (
                                     5'd18 - {1'b0, zeros};
 
     // STEPS OF EACH CODE
-    // The gating stage's two edges take about one line step together, so codes 9 and 10 share a value.
+    // Code 9 lasts under half a step, because turnclk rises soon after stage 8 falls, so it shares
+    // the value of code 10. Code 0 lasts about a step, because turnclk falls slowly.
     always_comb begin
         case (code)
             5'd0:  phase_steps = 5'd0;

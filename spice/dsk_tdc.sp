@@ -16,8 +16,8 @@ xsecond first stop  arm second g2     VDD VSS dsk_tdc_dff
 xrun    go g2 run_and VDD VSS dsk_tdc_and
 
 * RUN DELAY
-* Two inverters hold back the ring start by about a third of a line step. Without them the code
-* edges sat on whole steps of the decode at tt, so a reading could be a whole step off.
+* Two inverters hold back the ring start by about half a line step. Without them the code edges
+* sat on whole steps of the decode at tt, so a reading could be a whole step off.
 xrundelay1 run_and run_b VDD VSS dsk_tdc_inv
 xrundelay2 run_b   run   VDD VSS dsk_tdc_inv
 
