@@ -698,8 +698,8 @@ CELL dsk_tdc_gate
 PORTS run:I ring:I y:O VDD:B VSS:B
 MPR p y ring VDD VDD w=0.6u l=0.13u ng=1 | gate area of the chain gate, short L so both gate edges take one step
 MPN p y run VDD VDD w=0.6u l=0.13u ng=1 | run pull-up, equal to MPR
-MNR n y ring nr VSS w=0.8u l=0.13u ng=1 | ring input on the top device; wider than MPR so the falling edge brings a turn to 17.0 steps
-MNN n nr run VSS VSS w=0.8u l=0.13u ng=1 | run at the bottom, equal to MNR
+MNR n y ring nr VSS w=0.6u l=0.13u ng=1 | ring input on the top device as in the chain gate, area of the chain gate
+MNN n nr run VSS VSS w=0.6u l=0.13u ng=1 | run at the bottom, equal to MNR
 
 CELL dsk_tdc_inv
 PORTS a:I y:O VDD:B VSS:B
