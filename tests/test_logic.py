@@ -78,7 +78,7 @@ def verdict(output, case):
 @pytest.fixture(scope="module")
 def images(tmp_path_factory):
     out_dir = tmp_path_factory.mktemp("logic")
-    return {top: compile_bench(top, out_dir) for top in ("tb_reset", "tb_loop")}
+    return {top: compile_bench(top, out_dir) for top in ("tb_reset", "tb_loop", "tb_decode")}
 
 
 def test_reset_outputs_known(images):
@@ -86,6 +86,13 @@ def test_reset_outputs_known(images):
     assert code == 0, output
     verdict(output, "reset")
     assert unknown_outputs(output) == 0, output
+
+
+def test_tdc_decode_known_answers(images):
+    code, output = run_bench(images["tb_decode"])
+    assert code == 0, output
+    verdict(output, "decode")
+    assert "PASS decode: 72 checks" in output, output
 
 
 def test_unknown_outputs_parse():
