@@ -601,8 +601,8 @@ def main():
             error, fitted = errors_by_entry.get(id(entry), (float("nan"), float("nan")))
             edge = "-" if entry["group"] is None else f"{edges[entry['group'][1]]['time'] * 1e9:.4f}"
             listing.write(f"{entry['reading']} {entry['interval'] * 1e9:.4f} {value[0]} {value[1]} {phase} "
-                        f"{entry['target']:.3f} {error:+.3f} {fitted:+.3f} "
-                        f"{entry['snapshot_delay'] * 1e12:.1f} {edge} {entry['verdict']}\n")
+                          f"{entry['target']:.3f} {error:+.3f} {fitted:+.3f} "
+                          f"{entry['snapshot_delay'] * 1e12:.1f} {edge} {entry['verdict']}\n")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice used {usage.ru_utime + usage.ru_stime:.0f} s of CPU")

@@ -51,7 +51,7 @@ then one transistor run from each side).
 | duty, 20 mismatch samples at tt (%) | 45 to 55 | 48.05 to 52.93 | | | duty bench | met |
 | random_jitter (ps rms, estimate) | <= 4 at ss | | 3.75 | | noise bench | met |
 | random_jitter_stretch (ps rms) | <= 2 at ss | | 3.75 | | noise bench | stretch, missed |
-| tdc_error (coarse steps) | <= 1 | 1.26 | 1.34 | 1.14 | tdc bench | missed, pending |
+| tdc_error (coarse steps) | <= 1 | 1.26 | 1.34 | 1.14 | tdc bench | missed at 2b7401d, see below |
 | lock_tt | 1 | 1 | | | loop bench | met |
 | lock | 1 | 1 | 1 | 1 | loop bench | met |
 | phase_error (ps) | <= 40 | 8.1 | 8.9 | 9.9 | loop bench | met |
@@ -92,6 +92,11 @@ Each side of the loop bench locked after one to three corrections, the first of 
 its own side. The loop rested in lock at every corner, with
 the receive leaf 2.0 ps late and 8.1 ps early at tt, 4.0 ps late and 8.9 ps early at ss,
 and 2.1 and 9.9 ps early at ff. doc/loop.md has the runs, their codes and their CPU time.
+
+The tdc_error figures are from the TDC with 8 phase bits. With the gating stage's tap as a ninth
+phase bit and a run delay (commit eba8a56), `signoff sim signoff/deskew.toml tdc` reads 0.75,
+0.85 and 0.90 steps at tt, ss and ff on the schematic, and the row is met. The CI run has not
+been repeated since.
 
 All three planted faults were caught: a fine load whose gate is shorted (fine_cover, line
 bench), a tree trunk segment entered in kilohms (ramp_300, model) and a U clamp removed

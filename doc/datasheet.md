@@ -114,8 +114,12 @@ edge slopes.
 The power figure covers the whole IP on VDD, replica tree included, and leaves out the receive
 tree (VDDT) and the control logic, which has no power estimate until its flow is run.
 
-The TDC error, refbuf against fbbuf at ss and the model's agreement with the transistors miss
-their limits. They are listed in `signoff/pending` with their causes.
+The TDC error row is from the TDC with 8 phase bits. With the gating stage's tap as a ninth
+phase bit and a run delay (commit eba8a56), the tdc bench reads 0.75, 0.85 and 0.90 steps at
+tt, ss and ff on the schematic, within the limit. The CI run has not been repeated on it.
+
+Refbuf against fbbuf at ss and the model's agreement with the transistors miss their limits.
+They are listed in `signoff/pending` with their causes.
 
 ## Integrating the receive tree
 

@@ -38,9 +38,9 @@ The logic sees the detector through the retime flops. Logic clock edge k belongs
 The TDC is modelled from its fitted steps a turn P and offset o, in line steps s (the mean coarse step at the temperature). The ring starts on the second fb edge after tdc_arm rises. A stop (ref) edge that comes less than o steps after that start finds the ring not yet running and is missed. For the first and second ref edges after it:
 
     x     = (t_ref - t_start) / s - o
-    count = floor(x / P),   phase = min(round(x - P count), 15)
+    count = floor(x / P),   n = round(x - P count)
 
-and the phase goes to the logic as the eight stage states (a falling wave over stages 1 to 8, then a rising one). The logic decodes the reading with its own register values (17 and 3), so a fitted turn or offset that differs from those moves the seed as it would on the chip.
+and the reading is the first ring code whose value in the logic's phase table is at least n (code 17 past the table's end). It goes to the logic as the nine tap states ph_0..ph_8, a falling wave over the gating NAND and stages 1 to 8, then a rising one. The logic decodes the reading with its own register values (17 and 3), so a fitted turn or offset that differs from those moves the seed as it would on the chip.
 
 ## Parameters
 

@@ -53,4 +53,6 @@ The tdc bench gives the same figures at ss_bcs as at ss and at ff_wcs as at ff, 
 
 The tdc bench read no mixed or wrong count at any crossing (row tdc_count_sweep). Its CPU was 114, 121, 106 and 164 s of ngspice at ss_cold, ff_hot_low, ss_bcs and ff_wcs.
 
+The tdc figures above are from the TDC with 8 phase bits. The ninth bit, its decode and the run delay came later, and the crossings have not been run on them.
+
 The line, duty, fine span and hand-off rows hold at every crossing, as do the detector's centre, exclusivity and window against the fine step.

@@ -20,7 +20,7 @@ Every output is a flop (or a direct copy of one), so no decode glitch reaches th
 | rst_n | in | 1 | asynchronous assertion, release synchronised inside |
 | pd_early, pd_late | in | 1 each | retimed PD; early means the line must add delay, both low means inside the window |
 | tdc_count1, tdc_count2 | in | 4 each | counter snapshots |
-| tdc_phase1, tdc_phase2 | in | 8 each | ph_1..ph_8 as bits 0..7 |
+| tdc_phase1, tdc_phase2 | in | 9 each | ph_0..ph_8 as bits 0..8, ph_0 the gating NAND's tap |
 | tdc_arm | out | 1 | high for the 4 logic cycles of a TDC pass |
 | coarse_sel | out | 64 | one-hot entry point, bit 0 the shortest path, all zero while draining |
 | fine_code, fine_next | out | 16 each | thermometer codes, equal outside a hand-off |
@@ -47,9 +47,9 @@ A decision is taken U cycles after the last code change, so the PD has seen the 
 
 The update counter is `dll_ctrl.seq.timer_q` (4 bits, `dut.seq.timer_q` from a testbench that names its instance `dut`). It counts logic cycles down to the next decision and is loaded with U - 1 at every decision and every code change. A decision is taken in the cycle it reads 0, unless hold is set or a hand-off is in progress. Testbenches may preset it with a hierarchical assignment or a `force` and `release`.
 
-The TDC decode is as planned: z zeros among the phase bits, phase z while ph_1 is low, otherwise 16 - z (0 when z is 0), and steps = P x count + phase + offset. The first reading is kept unless it is under the minimum start code, in which case the second is taken. We take the second only when it is at most 63. Otherwise the first is kept, because at 300 MHz and ff a first reading of 9 to 11 steps gives a second of 64 to 66, and halting there would turn a usable start into cal_error.
+The TDC decode takes z zeros among the nine phase bits to a ring code, z while ph_0 is low, otherwise 18 - z (0 when z is 0), looks up the code's steps in a case table (code 0 to 9 read 0 to 9, code 10 to 17 read 9 to 16), and gives steps = P x count + phase + offset. The TDC notes give the code widths behind the table. The first reading is kept unless it is under the minimum start code, in which case the second is taken. We take the second only when it is at most 63. Otherwise the first is kept, because at 300 MHz and ff a first reading of 9 to 11 steps gives a second of 64 to 66, and halting there would turn a usable start into cal_error.
 
-A snapshot of count 0 and phase 0 reads zero. Only two zero snapshots mean a missing feedback edge. A zero first snapshot with a valid second means the first reference edge came less than a step after the ring start, and the second reading is then taken whatever the minimum start code, with the same limit of 63. Halting there would again turn a usable start into cal_error. With the typical figures typed in for the logic bench, the model's TDC pass at coarse 0 and fine 0 reads a zero first snapshot at 125 C from 576 to 595 MHz, and nowhere between 300 and 600 MHz at -40 C or 25 C (a 1 MHz scan of `Loop.tdc_pass` run by hand, not part of a bench).
+A snapshot of count 0 and code 0 (every tap high) reads zero. Only two zero snapshots mean a missing feedback edge. A zero first snapshot with a valid second means the first reference edge came less than a step after the ring start, and the second reading is then taken whatever the minimum start code, with the same limit of 63. Halting there would again turn a usable start into cal_error. With the typical figures typed in for the logic bench, the model's TDC pass at coarse 0 and fine 0 reads a zero first snapshot at 125 C from 576 to 595 MHz, and nowhere between 300 and 600 MHz at -40 C or 25 C (a 1 MHz scan of `Loop.tdc_pass` run by hand, not part of a bench).
 
 cal_error is raised when both snapshots read zero, for a kept reading over 63, for early at coarse 63 in COARSE, and when the search ends at fine 16 still early with coarse 63 (or at fine 0 still late with coarse 0). A search that ends at fine 0 or 16 otherwise goes to TRACK, where the hand-off carries on.
 
@@ -115,17 +115,17 @@ The register flops are reset by the raw rst_n, not by the synchronised one. A ho
 |---|---|---|
 | din | 0, 1, 2, 3 | clk_logic, rst_n, pd_early, pd_late |
 | din | 7:4, 11:8 | tdc_count1, tdc_count2 |
-| din | 19:12, 27:20 | tdc_phase1, tdc_phase2 |
-| din | 30:28, 38:31, 39 | reg_addr, reg_wdata, reg_write |
+| din | 20:12, 29:21 | tdc_phase1, tdc_phase2 |
+| din | 32:30, 40:33, 41 | reg_addr, reg_wdata, reg_write |
 | dout | 63:0 | coarse_sel |
 | dout | 79:64, 95:80 | fine_code, fine_next |
 | dout | 96, 97, 98 | handoff, tag_reset, tdc_arm |
 | dout | 99, 100, 101 | lock, lost, cal_error |
 | dout | 109:102 | reg_rdata |
 
-We checked the node order with a small deck (two inputs, four outputs, `eprint` on the digital nodes). The first node of the instance's input list drives the top bit of the input vector, and the first node of the output list is the top bit of the output vector. An instance therefore lists din[39] first and din[0] last, and dout[109] first and dout[0] last.
+We checked the node order with a small deck (two inputs, four outputs, `eprint` on the digital nodes). The first node of the instance's input list drives the top bit of the input vector, and the first node of the output list is the top bit of the output vector. An instance therefore lists din[41] first and din[0] last, and dout[109] first and dout[0] last.
 
-The ivlng bridge of the installed ngspice keeps one 32-bit word for each port. With a single 40-bit input and 110-bit output port the run hung, and a split version of the same test ran. The wrapper therefore splits the vectors into ports of at most 32 bits (din_hi, din_lo, dout_3 to dout_0) in descending order. Because d_cosim numbers the nodes across the ports in declaration order, the instance node lists are exactly those of single 40-bit and 110-bit vectors.
+The ivlng bridge of the installed ngspice keeps one 32-bit word for each port. With a single 40-bit input and 110-bit output port (before the ninth phase bit) the run hung, and a split version of the same test ran. The wrapper therefore splits the vectors into ports of at most 32 bits (din_hi, din_lo, dout_3 to dout_0) in descending order. Because d_cosim numbers the nodes across the ports in declaration order, the instance node lists are exactly those of single 42-bit and 110-bit vectors.
 
 Two defaults of 1 ns must be overridden:
 - d_cosim has its own output `delay` parameter (default 1 ns), so the model line must set `delay=1p` for the wrapper's 50 ps to be the clock-to-output delay.
@@ -135,7 +135,7 @@ The wrapper is built with `iverilog -g2012 -o build/rtl/dll_ctrl_cosim.vvp -s dl
 
 ## Behavioural loop deck
 
-`benches/loop_behavioural.sp` closes the loop around the d_cosim logic with XSPICE digital models: a 64-stage entry-point line with select latches on cki low, a 16-bit fine section with latches on ckd low (driven by fine_next), a fixed delay for the buffers, tree, replica and feedback buffer, a window PD of two flops with retime flops on clk_logic, a divide-by-4, and a TDC ring of 8 stages and a gating gate of half a step (17 steps a turn) with a ripple counter and snapshot flops. The plant is a 100 ps step, 100/11 ps fine step, window of one fine step either side, and 1.35 ns at code zero. It is a design aid and no figure from it is signed. The deck prints the lock time in input cycles counted from the release of rst_n.
+`benches/loop_behavioural.sp` closes the loop around the d_cosim logic with XSPICE digital models: a 64-stage entry-point line with select latches on cki low, a 16-bit fine section with latches on ckd low (driven by fine_next), a fixed delay for the buffers, tree, replica and feedback buffer, a window PD of two flops with retime flops on clk_logic, a divide-by-4, and a TDC ring of 8 stages and a gating gate of half a step (17 steps a turn) with a ripple counter and snapshot flops on the gate and the 8 stages. The plant is a 100 ps step, 100/11 ps fine step, window of one fine step either side, and 1.35 ns at code zero. It is a design aid and no figure from it is signed. The deck prints the lock time in input cycles counted from the release of rst_n.
 
 | fin | lock (input cycles from reset) | last edge difference | cal_error |
 |---|---|---|---|

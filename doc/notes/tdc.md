@@ -1,6 +1,6 @@
 # Start-up TDC (dsk_tdc)
 
-The TDC measures the time from a feedback edge (start, fb) to the next reference edges (stop, ref) in coarse line steps, so the logic can load it as the first coarse code. A gated ring of 8 `dsk_stage` cells, closed through a NAND (`dsk_tdc_gate`), runs from the start edge. Two 4-bit ripple counters count its turns, and two sets of `dsk_freeze` latches snapshot the counters and the 8 stage outputs at the first and at the second stop edge. The ring then stops, so every output is static when the logic reads it.
+The TDC measures the time from a feedback edge (start, fb) to the next reference edges (stop, ref) in coarse line steps, so the logic can load it as the first coarse code. A gated ring of 8 `dsk_stage` cells, closed through a NAND (`dsk_tdc_gate`), runs from the start edge. Two 4-bit ripple counters count its turns, and two sets of `dsk_freeze` latches snapshot the counters, the gating NAND's tap and the 8 stage taps at the first and at the second stop edge. The ring then stops, so every output is static when the logic reads it.
 
 ## Ports
 
@@ -10,35 +10,48 @@ The TDC measures the time from a feedback edge (start, fb) to the next reference
 | start | in | fb, rising edge, two flop clock inputs (about 2 fF) |
 | stop | in | ref, rising edge, two flop clock inputs (about 2 fF) |
 | cnt1_0..cnt1_3, cnt2_0..cnt2_3 | out | turn count at the first and second stop edge, bit 0 first |
-| ph1_1..ph1_8, ph2_1..ph2_8 | out | stage 1 to 8 outputs at the first and second stop edge |
+| ph1_0..ph1_8, ph2_0..ph2_8 | out | gating NAND tap (ph_0, net turnclk) and stage 1 to 8 taps at the first and second stop edge |
 | VDD, VSS | | |
 
 ## Operation
 
-While arm is low the ring is idle with every stage output high. After arm rises, the first start edge is sampled into `xarm` and the second one starts the ring (`xgo`, then the run AND into the gating NAND). Waiting for the second start edge gives the flop that samples the asynchronous arm a whole period to settle. The first and second stop edges after `go` rises close the first and second snapshot latches (`xfirst`, `xsecond`), and the second also drops run. A pass therefore takes at most two start periods and two stop periods after arm rises. The outputs settle about 0.5 ns after the second stop edge at tt, and up to 0.6 ns after it at ss when that edge closes ph_8 just as it turns. They stay frozen until arm falls.
+While arm is low the ring is idle with every stage output high. After arm rises, the first start edge is sampled into `xarm` and the second one starts the ring (`xgo`, then the run AND and two delay inverters into the gating NAND). Waiting for the second start edge gives the flop that samples the asynchronous arm a whole period to settle. The first and second stop edges after `go` rises close the first and second snapshot latches (`xfirst`, `xsecond`), and the second also drops run. A pass therefore takes at most two start periods and two stop periods after arm rises. The outputs settle about 0.5 ns after the second stop edge at tt, and up to 0.6 ns after it at ss when that edge closes ph_8 just as it turns. They stay frozen until arm falls.
 
 A stop edge less than about 0.2 ns after the start edge (tt) comes before `go` and is not taken, so the reading then runs to the next stop edge, one period later. The sequence flop sampling `go` on that edge can be held metastable for a stop edge within a few picoseconds of the boundary, which delays the snapshot. We have not measured how often that happens.
 
-The logic decodes each snapshot as follows (z is the number of zeros among ph_1..ph_8):
+## Decode
 
-- phase = z if ph_1 is low, else 0 if z is 0, else 16 - z
-- steps = P x count + phase + offset
+A turn of the ring passes through 18 tap states. The falling wave runs from the gating NAND (ph_0) through stages 1 to 8, and the rising wave follows in the same order. The logic (`dll_tdc_decode`) numbers them with z, the number of zeros among ph_0..ph_8:
 
-One turn is 16 stage steps and the two gating NAND edges. The gating NAND has the input gate area of a chain gate, so stage 8 sees a line stage's load, but a short channel, so its two edges together take about one step and a turn stays near 17 steps.
+- code = z if ph_0 is low, else 0 if z is 0, else 18 - z
+- steps = P x count + phase(code) + offset
+
+| Code | Taps | phase(code) | Width at tt (steps) |
+|---|---|---|---|
+| 0 | all high | 0 | 1.06 |
+| 1 | ph_0 low | 1 | 0.90 |
+| 2 to 8 | ph_0..ph_(code-1) low | code | 0.92 to 1.00 |
+| 9 | all low | 9 | 0.44 |
+| 10 | ph_0 high | 9 | 0.87 |
+| 11 to 17 | ph_0..ph_(code-10) high | code - 1 | 0.91 to 1.01 |
+
+The widths are the intervals between tap edges in a hand-run deck of the ring (the bench's locating pass with every tap probed, cells of commit eba8a56, in steps of the bench's step chain). They are much the same at ss and ff, except that code 0 is 1.18 steps and code 9 0.36 steps at ss. A turn is 17.11 steps at tt, 17.12 at ss and 17.05 at ff. Codes 9 and 10 together span about 1.3 steps, so they share a value. The two NAND edges take about 1.1 steps at the ring nodes, split about evenly. The tap latches are slower by about 30 ps on a falling output than on a rising one, and the NAND's tap latch is slower than a stage tap by about 18 ps because it also drives the counter clocks. Code 0 runs from a rising tap (tap 8) to a falling one (turnclk) and so lasts about a step, while code 9 runs from a falling tap to a rising one and lasts less than half a step.
+
+The code edges of the snapshot, in steps of the interval, must fall about midway between whole steps, because the decode gives whole steps. The run delay (`xrundelay1`, `xrundelay2`, two `dsk_tdc_inv`) holds back the ring start by about half a step for that, and with it the reset values P = 17 and offset = +3 fit (see "Code edges" below).
 
 ## Counters and the snapshot hazard
 
-A counter snapshotted while it ripples reads a wrong count, and a stop edge just after a turn ends would read phase 0 with the old count (17 steps low) or a mix of bits. We avoid it with two counters half a turn apart, both read through their own latches:
+A counter snapshotted while it ripples reads a wrong count, and a stop edge just after a turn ends would read code 0 with the old count (17 steps low) or a mix of bits. We avoid it with two counters half a turn apart, both read through their own latches:
 
 - The turn counter clocks as the gating NAND falls, half a step after stage 8 rises. It also counts the start edge, so it clears to all ones (its bits are the flops' qb).
 - The half-turn counter clocks as the gating NAND rises, half a step after stage 8 falls, and clears to zero.
-- `dsk_tdc_pick` passes the half-turn count when the latched ph_8 is high (phases 0 to 7) and the turn count otherwise (phases 8 to 15). Both counters give the same value at the two switch points, and each is read only from about 8 steps after its own clock edge, so neither is read while it ripples.
+- `dsk_tdc_pick` passes the half-turn count when the latched ph_8 is high (codes 0 to 8) and the turn count otherwise (codes 9 to 17). Both counters give the same value at the two switch points, and each is read only from about 8 steps after its own clock edge, so neither is read while it ripples.
 
 The select uses the latched ph_8, the same bit the decode uses, so count and phase agree once the latches settle.
 
 ## Loads and matching
 
-Each ring node carries one `dsk_freeze` with g tied high, which is the tap load, and 1 fF of wire estimate, as on the line's chain nodes. Both snapshot latches of a stage hang on that tap latch's output, so the second snapshot adds no load to the ring. The ring taps are transparent latches where the line uses `dsk_path_tap` (the data gates alone), and the ring stage is about 1.2% slower than the line stage at tt (114.5 ps against 113.1 ps, from a hand-run deck with 20 ps steps). The fitted P takes up most of that.
+Each ring node carries one `dsk_freeze` with g tied high, which is the tap load, and 1 fF of wire estimate, as on the line's chain nodes. Both snapshot latches of a stage hang on that tap latch's output, so the second snapshot adds no load to the ring. The NAND's tap latch (`xt0`) also drives the counter clock inverter and the half-turn counter's first flop. Its two snapshot latches add about 9 ps to both edges of turnclk at tt (134 ps against 124 ps for the fall from ch0, 102 ps against 93 ps for the rise, from a hand-run deck with those latches' inputs tied high). That is under a tenth of a step, against the 8 steps in which each counter settles before it is read, and every swept reading at every corner read the right count. The ring taps are transparent latches where the line uses `dsk_path_tap` (the data gates alone), and the ring stage is about 1.2% slower than the line stage at tt (114.5 ps against 113.1 ps, from a hand-run deck with 20 ps steps). The fitted P takes up most of that.
 
 ## Bench
 
@@ -46,9 +59,9 @@ The tdc bench (`benches/tdc.py`) drives start and stop through kit buffers (sg13
 
 The first step is a locating pass beside the step chain. The locating pass puts its first stop edge 0.05 ns after the start edge, too soon to be taken, so the snapshots take the next two stop edges, one and one and a half 300 MHz periods later. It gives two readings, the two snapshot delays and the time of every tap 8 edge after the start edge. The step chain measures the line step on 8 stages loaded like the line (`dsk_path_tap` and 1 fF a node).
 
-The second step sweeps the stop edge across every tap 8 edge that a snapshot meets in service within the first period: from 0.45 ns to one period after the start edge for the first snapshot, and from half a period to one period for the second. A rising tap 8 edge is a count change (phase 15 to 0) and a falling one is the switch between the two counters (phase 7 to 8), because the latched ph_8 picks the counter. Two stop edges 0.2 coarse steps apart straddle the expected aperture of the ph_8 snapshot latch. Where both read the same side, the bench adds one stop edge past them, for up to four rounds, and fails if the edge is still not crossed. Each pass carries one stop edge of each snapshot where the spacing allows.
+The second step sweeps the stop edge across every tap 8 edge that a snapshot meets in service within the first period: from 0.45 ns to one period after the start edge for the first snapshot, and from half a period to one period for the second. A rising tap 8 edge is a count change (code 17 to 0) and a falling one is the switch between the two counters (code 8 to 9), because the latched ph_8 picks the counter. Two stop edges 0.2 coarse steps apart straddle the expected aperture of the ph_8 snapshot latch. Where both read the same side, the bench adds one stop edge past them, for up to four rounds, and fails if the edge is still not crossed. Each pass carries one stop edge of each snapshot where the spacing allows.
 
-Every reading is decoded with the TDCCFG reset values, which the bench reads from the register block (P = 17, offset = +3). The target is the interval between the edges that the TDC actually used (the start edge before run rose and the stop edge before the snapshot closed), in line steps. The outputs are read 0.75 ns after the last stop edge of a pass. For hand runs, `--passes 2.10,2.65 ...` runs the given pairs of stop edges (ns after the start edge) in place of the sweep and prints each reading, with the signoff variables of a run folder set by hand.
+Every reading is decoded with the TDCCFG reset values, which the bench reads from the register block (P = 17, offset = +3), and with the phase table, which it reads from the case table of `dll_tdc_decode`. The target is the interval between the edges that the TDC actually used (the start edge before run rose and the stop edge before the snapshot closed), in line steps. The outputs are read 0.75 ns after the last stop edge of a pass. For hand runs, `--passes 2.10,2.65 ...` runs the given pairs of stop edges (ns after the start edge) in place of the sweep and prints each reading, with the signoff variables of a run folder set by hand.
 
 | Figure | Meaning |
 |---|---|
@@ -61,27 +74,37 @@ Every reading is decoded with the TDCCFG reset values, which the bench reads fro
 
 ## Results
 
-Figures are from the schematic, by `signoff sim signoff/deskew.toml tdc --corner CORNER -j 1 --out build/signoff-tdc-final-CORNER` on the working tree at commit 6ae9705 with the open changes of every block between 07:40 and 07:46 UTC (the coarse stage as resized at 07:23). CPU is the user and system time of the whole command, of which ngspice took all but 2 s.
+Figures are from the schematic, by `signoff sim signoff/deskew.toml tdc --corner CORNER -j 2 --out build/signoff-tdc-CORNER` at commit eba8a56, one corner at a time. CPU is the ngspice time that the bench prints. The loop bench and the crossings have not been run on this version of the TDC.
 
 | Corner | error_steps | sampled_error_steps | change_error_steps | bad_readings | swept_edges | readings | fitted_error_steps | fitted_steps_per_turn | fitted_offset_steps | step_ps | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.256 | 1.074 | 1.256 | 0 | 5 | 14 | 0.918 | 16.80 | 3.36 | 105.5 | 173 |
-| ss | 1.338 | 1.138 | 1.338 | 0 | 3 | 10 | 0.864 | 15.99 | 4.18 | 146.8 | 135 |
-| ff | 1.143 | 0.943 | 1.143 | 0 | 6 | 18 | 0.933 | 16.72 | 3.29 | 78.4 | 206 |
+| tt | 0.754 | 0.554 | 0.754 | 0 | 5 | 14 | 0.510 | 16.89 | 3.04 | 105.5 | 202 |
+| ss | 0.850 | 0.650 | 0.850 | 0 | 4 | 14 | 0.415 | 16.74 | 3.24 | 146.8 | 195 |
+| ff | 0.903 | 0.703 | 0.903 | 0 | 6 | 18 | 0.543 | 17.03 | 2.84 | 78.4 | 251 |
 
-Every swept reading was the value just before or just after its edge, on both snapshots and at every count change and counter switch of the first period, so the two counters hold up at every corner. The row tdc_count_sweep is met.
+The row tdc_error is met at every corner. The worst figure at each corner is change_error_steps, which takes the reading on one side of a swept edge at the interval of the closest reading on the other side. At tt it is code 17 before the count change from 0 to 1, 0.75 steps low at the interval of the first code 0 reading. At ss it is code 8 before the counter switch of count 0, 0.85 steps low at the first code 9 reading, and at ff code 9 after that switch, 0.90 steps high at the last code 8 reading.
 
-The row tdc_error is missed at every corner. Most of it is the decode (see below), which no choice of constants mends. The rest is the coarse stage's resize, after which the register values no longer sit in the middle of the readings: the fitted offset is 3.36 at tt and about 4.2 at ss, above the largest offset TDCCFG holds (+3), and at ss phases 7 and 15 read up to 1.14 steps low just before their edges. With P and offset fitted to the same readings the sampled error is 0.86 to 0.93 steps, but the jump at a count change stays.
+Every swept reading was the value just before or just after its edge, on both snapshots and at every count change and counter switch of the first period, so the row tdc_count_sweep is met as well.
 
-## Error at a count change
+The logic and the model follow the 9-bit phases. `signoff sim signoff/deskew.toml logic --out build/signoff-logic` ran 13 cases with no failed check and no unknown output, and `signoff sim signoff/deskew.toml model --corner tt -j 2 --out build/signoff-model-tt` fitted 17.07 steps a turn and an offset of 2.96 steps from its own TDC deck and locked in 76 input cycles at 300 and at 600 MHz, with no loss of lock in either ramp (the logic bench at commit eba8a56, the model bench at commit f14747c, which added only a test).
 
-With P = 17 the decoded value steps by two at every count change: phase 15 of count k decodes to 17k + 18, and phase 0 of count k + 1 to 17k + 20. A turn is 17 steps, but the 8 phase bits give only 16 codes. Whatever the offset, a stop edge just before or just after the change is then at least one step off, so the limit of one step can be met only with no margin at all, and any drift of the change from 17k + 19 goes straight into the error. Trimming P or the offset moves the change but does not remove the jump.
+The same decks took 188 s of ngspice CPU at ff and 215 s at ss in an earlier run (commit b75055b), so their CPU time varies by about a third from run to run on the shared machine. The 251 s at ff is over the 4 CPU minutes aimed at.
 
-A finer sweep at tt (stop edges 0.06 steps apart, before the coarse stage was resized) read phase 15 of count 0 at 19.009 steps and phase 0 of count 1 at 19.071 steps, so the worst error there lies between 1.009 and 1.071. At ff the change from count 1 to 2 sits between 36.10 and 36.13 steps (runs of 07:28 and 07:42 on the same stage), because a ring turn is about 17.1 line steps (the ring stage carries a latch where the line has `dsk_path_tap`), and a reading at 36.10 steps was 1.10 steps low.
+With P and the offset fitted to the same readings the error is 0.42 to 0.54 steps. Most of the difference is the spread of the code edges across the corners, which a whole-step offset cannot follow (see "Code edges"). The fitted P comes out under 17 at tt and ss because the fit sees at most three counts and only the readings near the edges, while the ring deck gives 17.05 to 17.12 steps a turn.
 
-The 20-interval bench reported 0.93 at tt and ss and 0.96 at ff with the register values, because none of its intervals fell within a few picoseconds of a count change.
+## Code edges
 
-The fix needs a seventeenth code. The gating NAND's tap latch (`xt0`, output `turnclk`) could be snapshot like the eight stage taps, with two more `dsk_freeze` latches and two more ports (ph1_0, ph2_0), so that each turn has 18 codes and no code spans much more than one step. The logic's decode (`dll_tdc_decode`) would then count the NAND state. That changes the TDC's ports and the logic, so it is left to the owners of the core and the logic.
+With the 8 stage taps alone, a turn had 16 codes for about 17 steps, so the decoded value stepped by two at every count change. A stop edge just before or just after the change was then at least one step off whatever the constants, and the bench read 1.26 steps at tt, 1.34 at ss and 1.14 at ff. The gating NAND's tap gives the 18 codes above, and no code is wider than 1.18 steps (code 0 at ss).
+
+A decode in whole steps is off by half a code width plus the distance of the code's centre from a whole step. Three things set how far the centres sit from whole steps:
+
+- The start and stop paths. The first 18-code decode, with no run delay, put the falling wave's code edges within 0.05 steps of whole steps at tt, so a reading could be a whole step off (1.18 steps at tt and 1.39 at ff with the register values, against 0.50 and 0.55 with a fitted offset of 2.53 and 2.35). The run delay moves every code edge by about 0.5 steps at each corner.
+- The corner. The start path (sequence flop, run AND, delay inverters, NAND and tap latch) and the snapshot latch's aperture follow the line step only roughly, so the code edges move against whole steps with the corner. The edge after code 8 of count 0 lies at 11.43 steps at tt, 11.74 at ss and 11.20 at ff (bench readings, cells of commit b75055b), and the whole-step offset cannot follow that spread of half a step. The run delay centres it.
+- The turn. With a turn of 17.1 steps against P = 17, each count reads about 0.1 steps lower.
+
+The bench reads the codes next to the tap 8 edges and a few others. A hand estimate over every code, from the code widths above placed at the bench's swept edges, gives a worst error of 0.74 steps at tt for count 0, 0.85 for count 1 and 0.96 for count 2, 0.97 at ss for count 0 and 1.10 for count 1, and 0.80 at ff (counts 0 to 4). At ss the worst codes of count 1 are code 0 and codes 1 to 8, which read up to 1.10 steps low and which the bench does not read. In service the second reading is taken only when the first is under the minimum start code (12), so at ss and 300 MHz a reading stays within count 1. The estimate is not a signed figure, and the open item stands in the pending list.
+
+A wider NMOS in the gating NAND (0.8 um against 0.6 um, commit 5bc6fd2) brought the turn to 17.02 steps at tt and ss and 16.95 at ff, narrowed code 0 to 1.03 steps at ss and took the estimate at ss to 0.96 steps for count 1. But it also moved every code edge 0.07 steps earlier, and the bench read 0.74 steps at tt, 0.81 at ss and 1.04 at ff (the code 9 reading after the switch at 28.16 steps, decoded 1.04 steps high at the reading before it). We went back to 0.6 um. Closing the ss and ff spread needs a start path whose delay follows the line step more closely, or a stop path with the same kind of gates.
 
 ## Coverage and cost
 
@@ -91,7 +114,7 @@ The sweep's two stop edges per edge lie 0.2 steps apart (21 ps at tt, 29 ps at s
 
 ## Size and power
 
-With arm low and start and stop at 600 MHz, the TDC draws 12.5 uW at tt (a hand-run deck, 8.3 ns average of its own supply current). The TDC holds 994 MOSFETs: 176 in the ring stages, 4 in the gating NAND, 410 in 41 freeze latches (9 taps and 32 snapshot latches), 208 in 8 toggle flops, 104 in 4 sequence flops, 84 in the two count selects and 8 in the run AND and counter clock inverter.
+With arm low and start and stop at 600 MHz, the TDC drew 12.5 uW at tt (a hand-run deck, 8.3 ns average of its own supply current), before the ninth phase bit and the run delay were added. That deck has not been run again. The TDC holds 1120 MOSFETs, counted from the leaf netlists: 192 in the ring stages, 4 in the gating NAND, 516 in 43 freeze latches (9 taps and 34 snapshot latches), 208 in 8 toggle flops, 104 in 4 sequence flops, 84 in the two count selects, 6 in the run AND and 6 in the counter clock inverter and the two run delay inverters.
 
 ## Design notes
 
@@ -101,8 +124,10 @@ With arm low and start and stop at 600 MHz, the TDC draws 12.5 uW at tt (a hand-
 - Bench supply (tdc bench, tt): feeding VDD through 0.5 ohm with no decoupling made the run stop with a time step too small at node vdd. The TDC's reading does not depend on supply noise, so the bench feeds VDD directly.
 - Overlapping start pulses in the bench gave a non-monotonic PWL source. Pulse widths now follow the edge spacing.
 - Row judged with fitted constants (review finding R19): the bench fitted P and the offset at each corner and reported the error with them, while the logic decodes with the TDCCFG reset values. The row's figure is now the error with the values read from the register block, and the fitted error is printed beside it as fitted_error_steps.
-- Error at a count change missed by the interval grid (tdc bench, tt, ss, ff): none of the 20 intervals fell near a count change, where the decoded value jumps by two steps, so the bench reported 0.93 to 0.96 steps. The sweep reads both sides of every change, and change_error_steps bounds the error between them. The cause and the fix are under "Error at a count change".
+- Error at a count change missed by the interval grid (tdc bench, tt, ss, ff): none of the 20 intervals fell near a count change, where the decoded value jumps by two steps, so the bench reported 0.93 to 0.96 steps. The sweep reads both sides of every change, and change_error_steps bounds the error between them. The cause and the fix are under "Code edges".
 - Reading taken too early (tdc bench, ss): with the stop edge just at the ph_8 snapshot latch's aperture, ph2_8 settled 0.6 ns after the stop edge (0.3 ns after the gate closed), and the bench read it 0.5 ns after, so three readings came out undecided. The logic reads the TDC four logic cycles after arming it, so only the bench changed. It now reads 0.8 ns after the last stop edge.
 - Sweep beside the aperture (tdc bench, tt and ss): stop edges placed where the gate falls as tap 8 crosses half the supply all read the old value, because the latch takes the new level only 0.8 to 1.0 steps later. Placing them midway between the latch's inner node and output crossing still missed by up to 36 ps at ss. The sweep now starts from the inner node's crossing plus a lead for each kind of edge and adds stop edges until it has read both sides.
 - Bench cost (tdc bench, tt): the 20-interval bench took 445 s of CPU at tt. About 20 s of each TDC deck went into the operating point, where the default solver took about 2,000 iterations with gmin stepping and KLU takes a few hundred. The decks now use KLU, the spare stop edge and the full-period waits are gone, and the passes carry sweep stop edges only, which keeps the bench within 4 CPU minutes a corner.
+- Code edges on whole steps (tdc bench, tt, ss, ff): the first 18-code decode read 1.18 steps at tt, 0.91 at ss and 1.39 at ff with the register values, although a fitted offset (2.53, 2.71 and 2.35) gave 0.41 to 0.55 steps. The code edges of the falling wave sat within 0.05 steps of whole steps at tt, so a reading near either edge of a code was almost a step off. Two inverters in the run path now hold back the ring start by about half a step, which brought the bench to 0.75, 0.85 and 0.90 steps (commit b75055b).
+- Turn longer than P (hand-run ring deck and estimate, ss): with the run delay in, a turn is 17.12 steps at ss and code 0 is 1.18 steps wide, and the estimate over every code gives 1.10 steps at count 1, away from the edges the bench reads. A 0.8 um NMOS in the gating NAND fixed ss in the estimate but took the bench to 1.04 steps at ff, so it was taken out again (see "Code edges"). The item is open.
 - Arm low too short in the bench (tdc bench, ss): shortening arm's low time between passes to 0.2 ns left `xfirst` and `xsecond` set at ss, so run never rose in the next pass and the bench stopped with no run edge. The bench holds arm low for 0.4 ns. The logic holds arm low for at least a logic cycle, so the TDC itself is not affected.
