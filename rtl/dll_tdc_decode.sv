@@ -30,8 +30,8 @@ module dll_tdc_decode (
                                     5'd18 - {1'b0, zeros};
 
     // STEPS OF EACH CODE
-    // Code 9 lasts under half a step, because turnclk rises soon after stage 8 falls, so it shares
-    // the value of code 10. Code 0 lasts about a step, because turnclk falls slowly.
+    // The tap latches are slower on a falling output, so turnclk rises soon after tap 8 falls and code 9
+    // lasts under half a step. It shares the value of code 10. Code 0 lasts about a step.
     always_comb begin
         case (code)
             5'd0:  phase_steps = 5'd0;
