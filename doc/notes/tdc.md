@@ -102,7 +102,21 @@ A decode in whole steps is off by half a code width plus the distance of the cod
 - The corner. The start path (sequence flop, run AND, delay inverters, NAND and tap latch) and the snapshot latch's aperture follow the line step only roughly, so the code edges move against whole steps with the corner. The edge after code 8 of count 0 lies at 11.43 steps at tt, 11.74 at ss and 11.20 at ff (bench readings, cells of commit b75055b), and the whole-step offset cannot follow that spread of half a step. The run delay centres it.
 - The turn. With a turn of 17.1 steps against P = 17, each count reads about 0.1 steps lower.
 
-The bench reads the codes next to the tap 8 edges and a few others. A hand estimate over every code, from the code widths above placed at the bench's swept edges, gives a worst error of 0.74 steps at tt for count 0, 0.85 for count 1 and 0.96 for count 2, 0.97 at ss for count 0 and 1.10 for count 1, and 0.80 at ff (counts 0 to 4). At ss the worst codes of count 1 are code 0 and codes 1 to 8, which read up to 1.10 steps low and which the bench does not read. In service the second reading is taken only when the first is under the minimum start code (12), so at ss and 300 MHz a reading stays within count 1. The estimate is not a signed figure, and the open item stands in the pending list.
+The bench reads the codes next to the tap 8 edges and a few others. A hand estimate over every code, from the code widths above placed at the bench's swept edges, gives a worst error of 0.74 steps at tt for count 0, 0.85 for count 1 and 0.96 for count 2, 0.97 at ss for count 0 and 1.10 for count 1, and 0.80 at ff (counts 0 to 4). At ss the worst codes of count 1 are code 0 and codes 1 to 8, which the bench does not read. In service the second reading is taken only when the first is under the minimum start code (12), so at ss and 300 MHz a reading stays within count 1.
+
+We checked the estimate at ss with hand-run passes (`benches/tdc.py --passes`, commit 85b8221):
+
+| Interval (steps) | Count | Code | Error (steps) |
+|---|---|---|---|
+| 12.898, 12.973 | 0 | 11 | +0.10, +0.03 |
+| 13.899, 13.966 | 0 | 12 | +0.10, +0.03 |
+| 16.303, 16.378 | 0 | 14 | -0.30, -0.38 |
+| 20.702, 20.852, 20.927 | 1 | 0 | -0.70, -0.85, -0.93 |
+| 20.975 | 1 | 1 | +0.03 |
+| 21.853, 21.948 | 1 | 2 | +0.15, +0.05 |
+| 24.257 to 24.654 | 1 | 4 | -0.26 to -0.65 |
+
+The code edges lie at least 0.07 to 0.11 steps earlier than the estimate puts them, so it overstates the error by about that much. The worst reading is the far end of code 0 of count 1, which lies 0.93 to 0.98 steps low (its edge to code 1 falls between 20.927 and 20.975 steps). That is within the limit, by less than the bench's figure of 0.85 steps at ss shows, and it stays in the pending list as an open item.
 
 A wider NMOS in the gating NAND (0.8 um against 0.6 um, commit 5bc6fd2) brought the turn to 17.02 steps at tt and ss and 16.95 at ff, narrowed code 0 to 1.03 steps at ss and took the estimate at ss to 0.96 steps for count 1. But it also moved every code edge 0.07 steps earlier, and the bench read 0.74 steps at tt, 0.81 at ss and 1.04 at ff (the code 9 reading after the switch at 28.16 steps, decoded 1.04 steps high at the reading before it). We went back to 0.6 um. Closing the ss and ff spread needs a start path whose delay follows the line step more closely, or a stop path with the same kind of gates.
 
@@ -129,5 +143,5 @@ With arm low and start and stop at 600 MHz, the TDC drew 12.5 uW at tt (a hand-r
 - Sweep beside the aperture (tdc bench, tt and ss): stop edges placed where the gate falls as tap 8 crosses half the supply all read the old value, because the latch takes the new level only 0.8 to 1.0 steps later. Placing them midway between the latch's inner node and output crossing still missed by up to 36 ps at ss. The sweep now starts from the inner node's crossing plus a lead for each kind of edge and adds stop edges until it has read both sides.
 - Bench cost (tdc bench, tt): the 20-interval bench took 445 s of CPU at tt. About 20 s of each TDC deck went into the operating point, where the default solver took about 2,000 iterations with gmin stepping and KLU takes a few hundred. The decks now use KLU, the spare stop edge and the full-period waits are gone, and the passes carry sweep stop edges only, which keeps the bench within 4 CPU minutes a corner.
 - Code edges on whole steps (tdc bench, tt, ss, ff): the first 18-code decode read 1.18 steps at tt, 0.91 at ss and 1.39 at ff with the register values, although a fitted offset (2.53, 2.71 and 2.35) gave 0.41 to 0.55 steps. The code edges of the falling wave sat within 0.05 steps of whole steps at tt, so a reading near either edge of a code was almost a step off. Two inverters in the run path now hold back the ring start by about half a step, which brought the bench to 0.75, 0.85 and 0.90 steps (commit b75055b).
-- Turn longer than P (hand-run ring deck and estimate, ss): with the run delay in, a turn is 17.12 steps at ss and code 0 is 1.18 steps wide, and the estimate over every code gives 1.10 steps at count 1, away from the edges the bench reads. A 0.8 um NMOS in the gating NAND fixed ss in the estimate but took the bench to 1.04 steps at ff, so it was taken out again (see "Code edges"). The item is open.
+- Turn longer than P (hand-run ring deck, estimate and hand-run passes, ss): with the run delay in, a turn is 17.12 steps at ss and code 0 is 1.18 steps wide, and the estimate over every code gives 1.10 steps at count 1, away from the edges the bench reads. A 0.8 um NMOS in the gating NAND fixed ss in the estimate but took the bench to 1.04 steps at ff, so it was taken out again (see "Code edges"). Hand-run passes then put the worst reading at ss at 0.93 to 0.98 steps, at the far end of code 0 of count 1. The margin there is open.
 - Arm low too short in the bench (tdc bench, ss): shortening arm's low time between passes to 0.2 ns left `xfirst` and `xsecond` set at ss, so run never rose in the next pass and the bench stopped with no run edge. The bench holds arm low for 0.4 ns. The logic holds arm low for at least a logic cycle, so the TDC itself is not affected.
