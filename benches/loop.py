@@ -12,14 +12,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import (MeasureError, average_power, edge_rate, edge_times, peak_to_peak, phase_errors,
                      print_figure, read_wrdata, static_phase_error)
+from model.blocks import POINTS_PER_CYCLE, supplies  # the block runs share the step and supplies
 
 ROOT = Path(__file__).resolve().parent.parent
 COSIM = ROOT / "benches" / "cosim"
 STDCELLS = "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FREQUENCY = 600e6
-POINTS_PER_CYCLE = 100   # largest step of the two-run form; the whole loop keeps 200
 FULL_POINTS_PER_CYCLE = 200
 FIRST_EDGE = 0.2e-9      # first CKIN rising edge at the source
 JOBS = 3                 # ngspice runs at once
@@ -99,11 +100,7 @@ def common(title):
         *spice_blocks(),
         "",
         "* SUPPLIES",
-        "vsupply supply_source 0 {vdd}",
-        "rsupply supply_source supply 0.5",
-        "xdecap supply 0 dsk_decap",
-        "vtree supply_tree 0 {vdd}",
-        "vbench supply_bench 0 {vdd}",
+        *supplies(),
         "",
         "* CKIN THROUGH A KIT BUFFER",
         f"vclock clock 0 pulse(0 {{vdd}} {FIRST_EDGE:.4g} 60p 60p {period / 2 - 60e-12:.6g} {period:.6g})",

@@ -18,11 +18,14 @@ STAGES = 64
 FINE_CODES = 17
 FREQUENCY = 600e6
 EDGE = 60e-12
-STEP_MAX = "20p"           # the line bench's largest step; 60 ps stretched the line by 5 %
+POINTS_PER_CYCLE = 100     # largest step of the loop bench's transistor runs, a period over this
+STEP_MAX = 1 / (FREQUENCY * POINTS_PER_CYCLE)
 PULSE_START = 0.4e-9       # latches settle from uic before the first edge
 PULSE_WIDTH = 0.5 / FREQUENCY   # the high phase at 600 MHz; a shorter pulse let a slow tree fail where the loop would not
+PATH_WARMUP = 2            # launches before the measured one; a lone edge from uic ran 6 ps fast at ss
+SUPPLY_OHMS = 0.5          # source resistance of the IP's supply in the loop deck, with dsk_decap behind it
 PATH_TAIL = 0.8e-9         # run on after fb rises, for the fall at fout
-SHORT_ENTRY = 4            # entry point of the short runs that give the temperature scaling
+SHORT_ENTRY = 4            # entry point of the direct run and of the short runs for the temperature scaling
 FINE_ENTRY = 2             # entry point of the fine section's own chain
 FINE_WARMUP = 2            # launches at fine 0 before the code steps
 PD_STEP = 2e-12            # fb walks through ref by this much a cycle
@@ -84,13 +87,24 @@ def preamble(title, temp, blocks=()):
     return lines + [".option klu", ""]
 
 
+def supplies():
+    """The IP's supply as the loop deck has it, with ideal ones for the bench's drivers and the receive tree."""
+    return [
+        "vsupply supply_source 0 {vdd}",
+        f"rsupply supply_source supply {SUPPLY_OHMS:g}",
+        "xdecap supply 0 dsk_decap",
+        "vtree supply_tree 0 {vdd}",
+        "vbench supply_bench 0 {vdd}",
+    ]
+
+
 def control(stop, saved, data):
     return [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 5p {stop:.6g} 0 {STEP_MAX} uic",
+        f"tran 5p {stop:.6g} 0 {STEP_MAX:.4g} uic",
         f"wrdata {data} " + " ".join(f"v({name})" for name in saved),
         "rusage all",
         "quit",
@@ -103,14 +117,14 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
 
 
-def single_pulse(vdd):
-    start, width = PULSE_START, PULSE_WIDTH
-    return pwl([(0, 0), (start, 0), (start + EDGE, vdd), (start + width, vdd),
-                (start + width + EDGE, 0)])
+def path_clock(vdd):
+    """CKIN at 600 MHz from PULSE_START on; the launch after PATH_WARMUP others is measured."""
+    return (f"pulse(0 {vdd:.4g} {PULSE_START:.6g} {EDGE:.3g} {EDGE:.3g} {PULSE_WIDTH - EDGE:.6g} "
+            f"{1 / FREQUENCY:.6g})")
 
 
 def path_deck(vdd, runs):
-    """Path, trees and detector inputs on one CKIN pulse, the line entered at one stage a run.
+    """Path, trees and detector inputs on a running CKIN, the line entered at one stage a run.
 
     runs holds (temperature, entry, data file); the first runs at the temperature of the header, or at
     its own, and the others at theirs, set between runs in one ngspice process to parse the deck once."""
@@ -119,15 +133,15 @@ def path_deck(vdd, runs):
     selects = [f"sel{stage}" if stage in entries else "0" for stage in range(STAGES)]
     lines = preamble(f"deskew DLL path delays, entries {' '.join(map(str, entries))}", first_temp,
                      ["dsk_path", "dsk_tree", "dsk_div4", "dsk_pd", "dsk_handoff", "dsk_line"]) + [
-        "vsupply supply 0 {vdd}",
-        f"vclock clock 0 {single_pulse(vdd)}",
-        "xdriver ckin clock supply 0 sg13g2_buf_8",
+        *supplies(),
+        f"vclock clock 0 {path_clock(vdd)}",
+        "xdriver ckin clock supply_bench 0 sg13g2_buf_8",
         *[f"vsel{entry} sel{entry} 0 " + ("{vdd}" if entry == first_entry else "0") for entry in entries],
         f"vtagreset tagreset 0 {pwl([(0, vdd), (PULSE_START / 2, vdd), (PULSE_START / 2 + EDGE, 0)])}",
         "",
         "* PATH AND BOTH TREES",
         f"xpath ckin {' '.join(selects + ['0'] * 32)} 0 tagreset cki ckout supply 0 dsk_path",
-        "xtree ckout leaf supply 0 dsk_rxtree",
+        "xtree ckout leaf supply_tree 0 dsk_rxtree",
         "xreplica ckout replica_leaf supply 0 dsk_tree",
         "xfbbuf replica_leaf fb supply 0 dsk_refbuf",
         "xrefbuf ckin ref supply 0 dsk_refbuf",
@@ -155,8 +169,14 @@ def path_deck(vdd, runs):
             lines.append(f"option temp={temp:g}")
         lines += [
             f"stop when v(fb) > {vdd / 2:.4g} when time > {PULSE_START + 0.5e-9:.6g}",
-            f"tran 5p {path_stop(entry):.6g} 0 {STEP_MAX} uic",
+            f"tran 5p {path_stop(entry):.6g} 0 {STEP_MAX:.4g} uic",
             "delete all",
+        ]
+        # fb rises once a launch, so the run counts its rises up to the measured launch
+        for _ in range(PATH_WARMUP):
+            lines += [f"stop when v(fb) < {vdd / 2:.4g}", "resume", "delete all",
+                      f"stop when v(fb) > {vdd / 2:.4g}", "resume", "delete all"]
+        lines += [
             "* a receive leaf with slow edges can rise after fb",
             f"stop when v(leaf) > {vdd / 2:.4g}",
             "resume",
@@ -200,9 +220,9 @@ def fine_deck(vdd, temp, settle, stop, data):
                   f"cw{stage} {node_out} 0 1f"]
     codes = " ".join(f"fine{bit}" for bit in range(16))
     return "\n".join(preamble("deskew DLL fine section, one code a launch", temp, ["dsk_fine"]) + [
-        "vsupply supply 0 {vdd}",
+        *supplies(),
         f"vclock clock 0 {clock}",
-        "xdriver ckin clock supply 0 sg13g2_buf_8",
+        "xdriver ckin clock supply_bench 0 sg13g2_buf_8",
         *[f"vfine{bit} fine{bit} 0 {level}" for bit, level in enumerate(bits)],
         "",
         "* INPUT BUFFER AND CHAIN",
@@ -231,12 +251,12 @@ def pd_deck(vdd, temp, stop, data):
     """fb walks through ref one step a cycle, both through their buffers, loaded as in dsk_core."""
     start = -PD_SPAN
     return "\n".join(preamble("deskew DLL detector window", temp, ["dsk_div4", "dsk_pd"]) + [
-        "vsupply supply 0 {vdd}",
+        *supplies(),
         f"vref pulse_ref 0 pulse(0 {vdd:.4g} 0.5n {EDGE:.3g} {EDGE:.3g} {PD_PERIOD / 2 - EDGE:.6g} {PD_PERIOD:.6g})",
         f"vfb pulse_fb 0 pulse(0 {vdd:.4g} {0.5e-9 + start:.6g} {EDGE:.3g} {EDGE:.3g} "
         f"{(PD_PERIOD + PD_STEP) / 2 - EDGE:.6g} {PD_PERIOD + PD_STEP:.6g})",
-        "xdriver_ref ckin pulse_ref supply 0 sg13g2_buf_8",
-        "xdriver_fb leaf pulse_fb supply 0 sg13g2_buf_8",
+        "xdriver_ref ckin pulse_ref supply_bench 0 sg13g2_buf_8",
+        "xdriver_fb leaf pulse_fb supply_bench 0 sg13g2_buf_8",
         "xrefbuf ckin ref supply 0 dsk_refbuf",
         "xfbbuf leaf fb supply 0 dsk_refbuf",
         "xdivider ref clk_logic supply 0 dsk_div4",
@@ -278,12 +298,12 @@ def tdc_deck(vdd, temp, data):
 
     outputs = TDC_COUNTS[0] + TDC_COUNTS[1] + TDC_PHASES[0] + TDC_PHASES[1]
     text = "\n".join(preamble("deskew DLL TDC readings", temp, ["dsk_tdc"]) + [
-        "vsupply supply 0 {vdd}",
+        *supplies(),
         f"vstart start_source 0 {train(starts, 0.3e-9)}",
         f"vstop stop_source 0 {train(stops, 0.25e-9)}",
         f"varm arm 0 {pwl(arm_levels(arms, vdd))}",
-        "xstart start start_source supply 0 sg13g2_buf_8",
-        "xstop stop stop_source supply 0 sg13g2_buf_8",
+        "xstart start start_source supply_bench 0 sg13g2_buf_8",
+        "xstop stop stop_source supply_bench 0 sg13g2_buf_8",
         "xdut arm start stop " + " ".join(outputs) + " supply 0 dsk_tdc",
         "* logic input pins and wire estimate",
         *[f"cload_{name} {name} 0 3f" for name in outputs],
@@ -362,26 +382,34 @@ def check_temperature(text, temps, where):
 
 # MEASUREMENTS
 
-def single_edges(waves, node, vdd, after, edges=("rise", "fall")):
-    """The one crossing of each kind of a node after a time, as (rise, fall)."""
+def launch_edges(waves, node, vdd, after, edges=("rise", "fall")):
+    """The crossings of each kind of a node that belong to the measured launch, as (rise, fall).
+
+    A node passes one edge of each kind a period, so the measured launch's is the one after
+    PATH_WARMUP others; any other spacing is a glitch or a lost edge."""
+    period = 1 / FREQUENCY
     found = []
     for edge in edges:
         times = edge_times(waves["time"], waves[f"v({node})"], vdd, edge)
         times = times[times > after]
-        if times.size != 1:
-            raise MeasureError(f"{node}: {times.size} {edge} edges after {after:.4g} s, expected one")
-        found.append(float(times[0]))
+        if times.size <= PATH_WARMUP:
+            raise MeasureError(f"{node}: {times.size} {edge} edges after {after:.4g} s, "
+                               f"expected {PATH_WARMUP + 1} or more")
+        spacing = np.diff(times[:PATH_WARMUP + 2])
+        if np.any(np.abs(spacing - period) > period / 4):
+            raise MeasureError(f"{node}: {edge} edges after {after:.4g} s are not one a period")
+        found.append(float(times[PATH_WARMUP]))
     return tuple(found)
 
 
 def path_delays(waves, vdd, entry):
-    """Per-code line delays up to the entry stage, and the fixed delays, from one pulse."""
+    """Per-code line delays up to the entry stage, and the fixed delays, from the measured launch."""
     start = PULSE_START - EDGE
-    edges = {node: single_edges(waves, node, vdd, start, ("rise",) if node in RISE_ONLY else ("rise", "fall"))
+    edges = {node: launch_edges(waves, node, vdd, start, ("rise",) if node in RISE_ONLY else ("rise", "fall"))
              for node in PATH_NODES}
     chain = {0: edges["xpath.ckd"]}
     for stage in range(1, entry + 1):
-        chain[stage] = single_edges(waves, f"xpath.xline.c{stage}", vdd, start)
+        chain[stage] = launch_edges(waves, f"xpath.xline.c{stage}", vdd, start)
 
     result = {}
     for index, name in enumerate(("rise", "fall")):
@@ -560,8 +588,8 @@ def mean_step(delays):
 # ENTRY POINTS
 
 def path_stop(entry):
-    """A bound for the run; it ends PATH_TAIL after fb rises."""
-    return PULSE_START + PULSE_WIDTH + 2e-9 + (entry + 1) * 0.3e-9
+    """A bound for the run; it ends PATH_TAIL after the measured launch's fb rises."""
+    return PULSE_START + PATH_WARMUP / FREQUENCY + PULSE_WIDTH + 2e-9 + (entry + 1) * 0.3e-9
 
 
 def run_path(folder, vdd, runs):
@@ -609,18 +637,19 @@ def measure_with_scaling(folder, vdd, temp, others, jobs=1):
     """measure() at one temperature, plus short path runs at others for the temperature ratios.
 
     The short runs share the ngspice process of the long one. Returns the blocks and, for every other
-    temperature, the ratios of its delays to the same delays at the first."""
+    temperature, the ratios of its delays to the same delays of the short run at the first."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     environment()
-    runs = [(temp, STAGES - 1)] + [(float(other), SHORT_ENTRY) for other in others]
+    runs = [(temp, STAGES - 1), (temp, SHORT_ENTRY)] + [(float(other), SHORT_ENTRY) for other in others]
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as pool:
         path = pool.submit(run_path, folder, vdd, runs)
         rest = pool.submit(lambda: (run_fine(folder, vdd, temp), run_detector(folder, vdd, temp),
                                     run_tdc(folder, vdd, temp)))
         paths = path.result()
         fine, window, readings = rest.result()
-    result = dict(paths[0])
+    long, direct, *shorts = paths
+    result = entered_directly(long, direct, SHORT_ENTRY)
     result.update(fine)
     result.update(window)
     result.update(fit_turn(readings, mean_step(result["line_rise_s"])))
@@ -629,13 +658,27 @@ def measure_with_scaling(folder, vdd, temp, others, jobs=1):
     check(result)
     (folder / "blocks.json").write_text(json.dumps(result, indent=1) + "\n")
     scaling = {}
-    for other, short in zip(others, paths[1:]):
-        scaling[float(other)] = temperature_ratios(result, short)
+    for other, short in zip(others, shorts):
+        scaling[float(other)] = temperature_ratios(direct, short)
     return result, scaling
 
 
+def entered_directly(long, direct, entry):
+    """The long run's line moved onto the run entered at `entry` itself, with that run's fixed delays.
+
+    The loop enters the line at the stage of the code it holds, where the long run reaches that stage
+    on its chain input. Entered at its own stage, a code came out 4 to 6 ps slower at tt and ss, by
+    about the same amount from code 3 to 24, so every code from 1 on is moved by the difference at
+    `entry`. Code 0 has no chain stage after its entry gate and keeps its own estimate."""
+    result = dict(direct)
+    for name in ("line_rise_s", "line_fall_s"):
+        shift = direct[name][entry] - long[name][entry]
+        result[name] = [long[name][0]] + [delay + shift for delay in long[name][1:]]
+    return result
+
+
 def temperature_ratios(corner, short):
-    """Ratios of a short run's delays to the same delays of the corner's long run."""
+    """Ratios of a short run's delays to the same delays of the short run at the corner."""
     last = len(short["line_rise_s"]) - 1
     found = {key: short[key] / corner[key]
              for key in ("pin_to_cki_s", "fout_to_ckout_s", "tree_s", "replica_s", "ref_s")}

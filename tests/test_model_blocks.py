@@ -28,37 +28,37 @@ def wave(time, edges):
 
 # PATH
 
-def path_waves(entry, swap=False):
-    """One pulse through a line entered at `entry`: entry gate 100 ps, chain stages 50 ps, the stage
-    into ckd 80 ps, fine 0 30 ps; falling edges 2 ps a stage slower than rising ones."""
+def path_waves(entry, swap=False, first_late=0.0):
+    """A running CKIN through a line entered at `entry`: entry gate 100 ps, chain stages 50 ps, the
+    stage into ckd 80 ps, fine 0 30 ps; falling edges 2 ps a stage slower than rising ones. The
+    launches before the measured one come `first_late` later at every node after the pin."""
     time = np.arange(0, 12e-9, 1e-12)
     width = blocks.PULSE_WIDTH
-    pin = blocks.PULSE_START + 30e-12
-    cki = pin + 200e-12
-    rise, fall = {}, {}
-    rise[entry], fall[entry] = cki + 100e-12, cki + width + 100e-12
-    for stage in range(entry - 1, -1, -1):
-        step = 80e-12 if stage == 0 else 50e-12
-        rise[stage] = rise[stage + 1] + step
-        fall[stage] = fall[stage + 1] + step + 2e-12
-    if swap:
-        rise[3], rise[4] = rise[4], rise[3]
-    fout = (rise[0] + 30e-12, fall[0] + 30e-12)
-    ckout = fout[0] + 90e-12
-    waves = {
-        "time": time,
-        "v(ckin)": wave(time, [(pin, 1), (pin + width, 0)]),
-        "v(cki)": wave(time, [(cki, 1), (cki + width, 0)]),
-        "v(xpath.ckd)": wave(time, [(rise[0], 1), (fall[0], 0)]),
-        "v(xpath.fout)": wave(time, [(fout[0], 1), (fout[1], 0)]),
-        "v(ckout)": wave(time, [(ckout, 1)]),
-        "v(leaf)": wave(time, [(ckout + 350e-12, 1)]),
-        "v(fb)": wave(time, [(ckout + 400e-12, 1)]),
-        "v(ref)": wave(time, [(pin + 40e-12, 1)]),
-    }
-    for stage in range(1, entry + 1):
-        waves[f"v(xpath.xline.c{stage})"] = wave(time, [(rise[stage], 1), (fall[stage], 0)])
-    return waves
+    period = 1 / blocks.FREQUENCY
+    names = ["ckin", "cki", "xpath.ckd", "xpath.fout", "ckout", "leaf", "fb", "ref"]
+    names += [f"xpath.xline.c{stage}" for stage in range(1, entry + 1)]
+    edges = {name: [] for name in names}
+    for launch in range(blocks.PATH_WARMUP + 1):
+        pin = blocks.PULSE_START + 30e-12 + launch * period
+        late = first_late if launch < blocks.PATH_WARMUP else 0.0
+        cki = pin + 200e-12 + late
+        rise, fall = {}, {}
+        rise[entry], fall[entry] = cki + 100e-12, cki + width + 100e-12
+        for stage in range(entry - 1, -1, -1):
+            step = 80e-12 if stage == 0 else 50e-12
+            rise[stage] = rise[stage + 1] + step
+            fall[stage] = fall[stage + 1] + step + 2e-12
+        if swap:
+            rise[3], rise[4] = rise[4], rise[3]
+        fout = (rise[0] + 30e-12, fall[0] + 30e-12)
+        ckout = fout[0] + 90e-12
+        times = {"ckin": (pin, pin + width), "cki": (cki, cki + width), "xpath.ckd": (rise[0], fall[0]),
+                 "xpath.fout": fout, "ckout": (ckout, ckout + width), "leaf": (ckout + 350e-12, ckout + 350e-12 + width),
+                 "fb": (ckout + 400e-12, ckout + 400e-12 + width), "ref": (pin + 40e-12 + late, pin + 40e-12 + late + width)}
+        times.update({f"xpath.xline.c{stage}": (rise[stage], fall[stage]) for stage in range(1, entry + 1)})
+        for name, (up, down) in times.items():
+            edges[name] += [(up, 1), (down, 0)]
+    return {"time": time, **{f"v({name})": wave(time, found) for name, found in edges.items()}}
 
 
 def test_path_delays_known_line():
@@ -87,6 +87,33 @@ def test_path_delays_refuse_a_missing_edge():
     waves["v(xpath.fout)"] = np.zeros_like(waves["time"])
     with pytest.raises(MeasureError):
         blocks.path_delays(waves, VDD, 8)
+
+
+def test_path_delays_take_the_measured_launch():
+    found = blocks.path_delays(path_waves(8, first_late=7e-12), VDD, 8)
+    assert found["line_rise_s"][5] == pytest.approx(100e-12 + 4 * 50e-12 + 80e-12 + 30e-12, abs=0.3e-12)
+    assert found["pin_to_cki_s"] == pytest.approx(200e-12, abs=0.3e-12)
+    assert found["ref_s"] == pytest.approx(40e-12, abs=0.3e-12)
+
+
+def test_path_delays_refuse_a_glitch():
+    waves = path_waves(8)
+    glitch = (waves["time"] > blocks.PULSE_START + 0.05e-9) & (waves["time"] < blocks.PULSE_START + 0.1e-9)
+    waves["v(ckout)"][glitch] = VDD
+    with pytest.raises(MeasureError, match="one a period"):
+        blocks.path_delays(waves, VDD, 8)
+
+
+def test_entered_directly_moves_the_line_onto_the_direct_run():
+    long = {"line_rise_s": [200e-12 + 50e-12 * code for code in range(64)],
+            "line_fall_s": [210e-12 + 52e-12 * code for code in range(64)], "tree_s": 350e-12}
+    direct = {"line_rise_s": [0.0] * 4 + [455e-12], "line_fall_s": [0.0] * 4 + [416e-12], "tree_s": 352e-12}
+    found = blocks.entered_directly(long, direct, 4)
+    assert found["line_rise_s"][0] == long["line_rise_s"][0]
+    assert found["line_rise_s"][4] == pytest.approx(455e-12)
+    assert np.diff(found["line_rise_s"][1:]) == pytest.approx([50e-12] * 62)
+    assert found["line_fall_s"][63] == pytest.approx(210e-12 + 52e-12 * 63 - 2e-12)
+    assert found["tree_s"] == 352e-12
 
 
 # FINE SECTION
