@@ -126,8 +126,8 @@ def path_clock(vdd):
 def path_deck(vdd, runs):
     """Path, trees and detector inputs on a running CKIN, the line entered at one stage a run.
 
-    runs holds (temperature, entry, data file); the first runs at the temperature of the header, or at
-    its own, and the others at theirs, set between runs in one ngspice process to parse the deck once."""
+    runs holds (temperature, entry, data file); None is the temperature of the header, and the runs go in
+    order in one ngspice process to parse the deck once, with the temperature set where it changes."""
     entries = sorted({entry for _, entry, _ in runs})
     first_temp, first_entry, _ = runs[0]
     selects = [f"sel{stage}" if stage in entries else "0" for stage in range(STAGES)]
@@ -166,7 +166,10 @@ def path_deck(vdd, runs):
             if entry != active:
                 lines += [f"alter vsel{active} dc=0", f"alter vsel{entry} dc={vdd:.4g}"]
                 active = entry
-            lines.append(f"option temp={temp:g}")
+            if temp != runs[number - 1][0]:
+                if temp is None:
+                    raise BlockError("a run at the header's temperature must come before the others")
+                lines.append(f"option temp={temp:g}")
         lines += [
             f"stop when v(fb) > {vdd / 2:.4g} when time > {PULSE_START + 0.5e-9:.6g}",
             f"tran 5p {path_stop(entry):.6g} 0 {STEP_MAX:.4g} uic",

@@ -116,6 +116,18 @@ def test_entered_directly_moves_the_line_onto_the_direct_run():
     assert found["tree_s"] == 352e-12
 
 
+def test_path_deck_sets_the_temperature_where_it_changes(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    runs = [(None, 63, "long.txt"), (None, 4, "direct.txt"), (-40.0, 4, "cold.txt"), (125.0, 4, "hot.txt")]
+    deck = blocks.path_deck(VDD, runs)
+    assert [line for line in deck.splitlines() if line.startswith("option temp")] == \
+        ["option temp=-40", "option temp=125"]
+    assert deck.count("\ntran ") == 4
+    with pytest.raises(blocks.BlockError):
+        blocks.path_deck(VDD, [(-40.0, 4, "cold.txt"), (None, 63, "long.txt")])
+
+
 # FINE SECTION
 
 def fine_waves(settle, rise_steps, fall_steps):
