@@ -46,18 +46,20 @@ and the phase goes to the logic as the eight stage states (a falling wave over s
 
 | Parameter | Symbol | Block run |
 |---|---|---|
-| line_rise_s (64) | L_meas(c) | path deck: one CKIN pulse with the line entered at stage 63; every chain node's edge gives the code it stands for |
-| ckd_to_fout_s | fine 0 delay | same run |
-| pin_to_cki_s, fout_to_ckout_s | d_cki, d_out | same run |
-| tree_s, replica_s, ref_s | d_tree, d_replica, d_ref | same run (receive tree, replica tree with fbbuf, refbuf) |
+| line_rise_s (64) | L_meas(c) | path deck: the third CKIN edge at 600 MHz with the line entered at stage 63, where every chain node's edge gives the code it stands for, moved onto a run entered at stage 4 |
+| ckd_to_fout_s | fine 0 delay | the run entered at stage 4 |
+| pin_to_cki_s, fout_to_ckout_s | d_cki, d_out | the run entered at stage 4 |
+| tree_s, replica_s, ref_s | d_tree, d_replica, d_ref | the run entered at stage 4 (receive tree, replica tree with fbbuf, refbuf) |
 | fine_rise_s (17) | F_meas(f) | fine deck: the fine section behind three line stages, one code a launch at 600 MHz |
 | window_s, centre_s | window, centre | detector deck: fb walks through ref 2 ps a cycle at 600 MHz, from -26 to +26 ps |
 | tdc_turn, tdc_offset | P, o | TDC deck: two passes, four snapshots, fitted in line steps |
-| ratios at -40 and 125 C | r | path deck entered at stage 4, in the same ngspice process as the corner run |
+| ratios at -40 and 125 C | r | path deck entered at stage 4, against the same run at the corner, in one ngspice process |
 
 Falling-edge delays (line_fall_s, fine_fall_s) are measured and returned but not used, because the detector and the leaf error act on rising edges.
 
-Every deck is a plain ngspice deck that includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, the kit's standard cells and the spice/ blocks, drives CKIN from a pulse source through `sg13g2_buf_8`, and loads each block with its next stage: both trees on ckout, fbbuf, the detector, the divider and the TDC's input pins on ref and fb. The runs start from uic with tagreset asserted, use trap with a 20 ps largest step, and check the analysis temperature in the log. A run at another temperature sets it with a second `.temp` card or with `option temp` between runs, since `.option temp` does not override the header.
+The path deck runs CKIN at 600 MHz and measures the launch after two others, because a lone edge from uic came out about 6 ps fast at ss. The loop enters the line at the stage of the code it holds, while the long run reaches each code's stage on its chain input, and entered at its own stage the line came out 4 to 6 ps slower at tt and ss (at tt by 4.2 to 4.8 ps at codes 3, 12 and 24). The long run therefore gives the differences between codes, and every code from 1 on is moved by the difference at stage 4 to the run entered there, which also gives the fixed delays. Code 0 keeps its own estimate, since no chain stage follows its entry gate.
+
+Every deck is a plain ngspice deck that includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, the kit's standard cells and the spice/ blocks, drives CKIN from a pulse source through `sg13g2_buf_8`, and loads each block with its next stage: both trees on ckout, fbbuf, the detector, the divider and the TDC's input pins on ref and fb. The IP's blocks sit on the loop deck's supply (0.5 ohm from the source and dsk_decap), while the CKIN driver and the receive tree have ideal supplies of their own, as in the loop deck. The runs start from uic with tagreset asserted, use trap with the largest step of the loop bench's transistor runs (1/100 of a 600 MHz period, from the one constant both use), and check the analysis temperature in the log. A run at another temperature sets it with a second `.temp` card or with `option temp` between runs, since `.option temp` does not override the header.
 
 The fine deck keeps only the tag FIFO's read clock buffer (`dsk_tag_clock`) as the load on ckd and ties the tag low, because fine and next carry the same code. Its code changes are timed from a first short run of the same deck, to land in the middle of the low phase of ckd before the launch they are meant for.
 

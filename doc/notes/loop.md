@@ -154,16 +154,100 @@ while building it.
 
 ## model_agreement, attempts so far
 
-The row asks for 20 % at every corner. Each attempt below was judged by the loop bench, on the schematic.
+The row asks for 20 % at every corner. Attempts 1 and 2 were judged by the loop bench and attempt 3 by reading the loop bench's runs again with new block figures, all on the schematic.
 
 | Attempt | Change | tt (late, early) | ss (late, early) | ff (late, early) | Run |
 |---|---|---|---|---|---|
 | before | model counted from TRACK | 25.8 (larger side) | 33.6, 65.9 | 42.6, 22.6 | loop bench at each corner, working tree after 6ae9705 and commit 20acfaa |
 | 1 | model counted from the release, as the transistor runs are | 20.1, 35.9 | 26.1, 85.4 (read again) | 41.6, 5.8 (read again) | tt: commit de59317; ss and ff: `--again` on the runs above |
 | 2 | block path runs on a 600 MHz high phase (made for the circuit fault, see the model notes) | 21.3, 75.8 | 24.9, 87.1 | 4.9, 6.1 | CI of commit 2b7401d |
+| 3 | block runs under the transistor runs' conditions: the bench's largest step, its supply network, a running 600 MHz CKIN, and the line moved onto a run entered at stage 4 | 8.3, 20.5 | 8.3, 18.3 | 7.6, 9.4 | `measure()` of commit 9a6f0b3 at each corner on the cells of the CI run of 262f4be, its blocks.json put into a copy of that run's loop folder, and `benches/loop.py --again` on the copy against the same transistor runs |
 
 Attempt 2 moved the settled early code at tt by one fine step, so the early side started one
 decision closer and made a single correction, which leaves an offset of one fine step as the
-figure's denominator. The cause that remains is the level difference in the notes above. The next
-attempt is to take the path delays of the model from a run at 600 MHz on the loop deck's supply,
-and to compare the two trajectories over more than one correction.
+figure's denominator.
+
+### Bias code by code
+
+We took the leaf against CKIN and fb against ref of every cycle in the transistor runs of the CI run
+of 262f4be (schematic), grouped by the code that launched the edge, and subtracted the delay that the
+block figures of the same run give for that code (pin_to_cki, line, fine, fout_to_ckout and tree or
+replica, less ref). Cycles within reach of a code change were left out. Within a code the values
+spread by under 1 ps, except at ff (up to 3 ps). The last two columns use the block figures of
+attempt 3 against the same cycles.
+
+| Corner | Side | Code | Cycles | Leaf (ps) | fb against ref (ps) | Leaf, attempt 3 | fb against ref, attempt 3 |
+|---|---|---|---|---|---|---|---|
+| tt | late | (3, 14) | 6 | 7.2 | 9.2 | 1.0 | 3.1 |
+| tt | late | (3, 13) | 9 | 7.0 | 6.9 | 1.3 | 1.3 |
+| tt | late | (3, 12) | 9 | 8.7 | 7.2 | 2.4 | 1.0 |
+| tt | late | (3, 11) | 15 | 6.5 | 7.0 | 0.8 | 1.4 |
+| tt | early | (3, 9) | 6 | 7.4 | 6.6 | 1.7 | 0.9 |
+| tt | early | (3, 10) | 15 | 6.3 | 8.8 | 0.1 | 2.7 |
+| ss | late | (10, 11) | 4 | 13.9 | 8.8 | 0.6 | -2.2 |
+| ss | late | (10, 10) | 6 | 13.2 | 9.9 | 0.0 | -1.0 |
+| ss | late | (10, 9) | 6 | 12.6 | 11.1 | -0.4 | 0.3 |
+| ss | late | (10, 8) | 10 | 13.1 | 9.8 | 0.0 | -1.1 |
+| ss | early | (10, 6) | 4 | 12.5 | 9.0 | -0.6 | -1.8 |
+| ss | early | (10, 7) | 10 | 13.0 | 9.2 | 0.0 | -1.5 |
+| ff | late | (9, 10) | 6 | -0.7 | -2.4 | -0.9 | -1.8 |
+| ff | late | (9, 9) | 9 | -0.2 | -0.3 | -0.9 | -0.2 |
+| ff | late | (9, 8) | 15 | -0.5 | -0.1 | -1.0 | 0.2 |
+| ff | early | (9, 5) | 6 | -0.7 | -1.5 | -1.2 | -1.1 |
+| ff | early | (9, 6) | 9 | -0.2 | -0.9 | -1.1 | -0.9 |
+| ff | early | (9, 7) | 15 | -1.1 | -2.3 | -1.6 | -1.9 |
+
+A positive value is a transistor edge later than the block figures put it. The bias does not follow
+the fine code, so it sits in the path, not in the fine steps.
+
+### Bias by cause
+
+We split it with hand runs of model/blocks.py's path deck of commit 26ecaf8, edited for each condition,
+on the cells of the same CI run (schematic), one entry each at the coarse code the loop holds and fine 0.
+The rows of the step, the supply, the clock and the three together give the change against the run
+entered at its own stage.
+
+| Run (leaf against CKIN, fb against ref) | tt, entry 3 | ss, entry 10 |
+|---|---|---|
+| block figures at that code (line entered at stage 63) | 1553.0, 1554.5 ps | 3218.0, 3220.4 ps |
+| entered at its own stage, otherwise as the block runs | +6.3, +8.5 | +5.9, +5.3 |
+| largest step 16.67 ps instead of 20 ps | -2.6, -3.6 | -1.2, -5.2 |
+| 0.5 ohm and dsk_decap on the IP's supply | +0.4, +1.8 | +0.5, +1.3 |
+| running 600 MHz CKIN, the fifth edge measured | +2.0, -1.8 | +6.1, +5.4 |
+| all three together | +1.5, -1.4 | +4.7, +4.6 |
+| all four against the block figures | +7.8, +7.1 | +10.6, +9.9 |
+| transistor runs, over the codes held | +6.3 to +8.7, +6.6 to +9.2 | +12.5 to +13.9, +8.8 to +11.1 |
+
+- The largest part at tt is the entry. The loop enters the line at the held code's stage, and the
+  block run reaches that stage on its chain input. At tt the line entered at stages 3, 12 and 24 came
+  out 4.2, 4.7 and 4.8 ps slower than the block figures for those codes.
+- At ss the running clock adds as much again. A lone edge from uic is fast, and one edge before the
+  measured one is enough: with all three conditions and 1, 2 and 4 edges before it, the line read
+  2260.1, 2260.3 and 2260.1 ps.
+- The time step moves the path 1 to 5 ps earlier between 20 and 16.67 ps. The 3 to 5 ps later at 1/100
+  than at 1/200 in the earlier open-loop probe is a different comparison.
+- The supply network adds under 2 ps.
+- With the block runs of attempt 3 the bias is at most 3.1 ps at tt and ss. At ff it was under 2.4 ps and
+  stays under 2 ps.
+
+Attempt 3 takes all four into model/blocks.py, and the time step comes from the constant that the loop
+bench uses. The path run drives 600 MHz, measures the third edge, and adds a run entered at stage 4, whose
+difference from the long run moves every code from 1 on. The four conditions raise the block runs from
+191 to 311 CPU seconds at tt (the old and the new code run by hand, one after the other, on the shared
+development machine), almost all in the path run (87 to 209 s), and their wall time from 105 to 210 s,
+because the path run is the longest of them. ss and ff took 335 and 286 CPU seconds. One edge before the
+measured one instead of two saved 36 CPU seconds at tt but left the leaf 0.3 ps earlier and the figure
+at 8.6 and 21.7 %, so the bench keeps two. In the model bench the path process also holds the short
+runs at -40 and 125 C, and its block runs took 408 CPU seconds at tt by hand (path 327 s). Its
+temperature ratios now compare runs entered at stage 4 with each other. The ratio of ref_s at -40 C
+came out 1.027, where the CI run of 262f4be gave 0.976, because ref's 37 ps is read between time
+steps and a ps of scatter is 3 % of it.
+
+With the levels in agreement, what is left is timing. At tt and ss every model correction reaches
+the leaf one input cycle after the transistors' one, and at ff the transistor leaf already moves by
+about 2 ps in the cycle before. On the tt early side, whose offset is one fine step (9.9 ps), that one
+cycle differs by the whole step and holds about four fifths of the mean square, so the figure is
+20.5 % where the other 28 cycles alone would give about 9 %. model_agreement is still missed at tt
+and stays pending. Three attempts are now recorded. The settling runs were not
+repeated, so the start codes and the three corrections on the late side are still those of the CI run,
+and the model bench, which takes the same block runs, has not been run with them.
