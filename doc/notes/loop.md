@@ -248,6 +248,19 @@ the leaf one input cycle after the transistors' one, and at ff the transistor le
 about 2 ps in the cycle before. On the tt early side, whose offset is one fine step (9.9 ps), that one
 cycle differs by the whole step and holds about four fifths of the mean square, so the figure is
 20.5 % where the other 28 cycles alone would give about 9 %. model_agreement is still missed at tt
-and stays pending. Three attempts are now recorded. The settling runs were not
+and stays pending.
+
+The lag comes from when the codes reach the line. The model lets the outputs of logic edge k settle
+0.7 ns after CKIN edge 4k (CODE_DELAY in the plant), a figure for the synthesized logic. In the tt
+early transistor run clk_logic rose 1.077 ns after the CKIN rise of edge 4k - 1, so 0.59 ns before
+edge 4k, and the d_cosim and dac bridges pass the codes about 27 ps later. The launch at edge 4k,
+whose fine latch closes 0.69 ns after its pin at code 3, therefore takes the new code on transistors
+and misses it in the model by 13 ps. As a check only, we set CODE_DELAY by hand to the loop deck's
+-0.563 ns and computed the tt figures again on the copy of attempt 3, with the bench's own
+model_trajectory and model_error: the model's corrections came on the transistors' cycles and the
+figures were 5.1 and 8.8 %. The edit was not kept, because the model
+bench needs the figure of the synthesized logic. A next attempt can give offset_response the loop
+deck's own code timing, measured from the divider that the block path run already carries.
+ Three attempts are now recorded. The settling runs were not
 repeated, so the start codes and the three corrections on the late side are still those of the CI run,
 and the model bench, which takes the same block runs, has not been run with them.
