@@ -258,9 +258,10 @@ whose fine latch closes 0.69 ns after its pin at code 3, therefore takes the new
 and misses it in the model by 13 ps. As a check only, we set CODE_DELAY by hand to the loop deck's
 -0.563 ns and computed the tt figures again on the copy of attempt 3, with the bench's own
 model_trajectory and model_error: the model's corrections came on the transistors' cycles and the
-figures were 5.1 and 8.8 %. The edit was not kept, because the model
-bench needs the figure of the synthesized logic. A next attempt can give offset_response the loop
-deck's own code timing, measured from the divider that the block path run already carries.
- Three attempts are now recorded. The settling runs were not
-repeated, so the start codes and the three corrections on the late side are still those of the CI run,
-and the model bench, which takes the same block runs, has not been run with them.
+figures were 5.1 and 8.8 %. The edit was not kept, because the model bench needs the figure of the
+synthesized logic. A next attempt can give offset_response the loop deck's own code timing, measured
+from the divider that the block path run already carries.
+
+Three attempts are now recorded. The settling runs were not repeated, so the start codes and the
+three corrections on the late side are still those of the CI run, and the model bench, which takes
+the same block runs, has not been run with them.
