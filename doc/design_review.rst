@@ -247,7 +247,10 @@ the benches built for that set.
        1.14 at ff, and the offset fitted at ss (about 4.2) lies beyond the
        register's +3.
      - tdc_error missed at every corner
-     - Snapshot the gating NAND's tap latch as a ninth phase bit in both
-       snapshots, so that a turn has 18 codes, and count it in the
-       logic's decode. Not built yet; the row stands on the pending list.
-     - tdc bench (rows tdc_error and tdc_count_sweep at every corner)
+     - The gating NAND's tap latch is snapshot as a ninth phase bit in
+       both snapshots (ph1_0, ph2_0), so that a turn has 18 codes, and the
+       logic's decode maps each code to its steps. Two inverters in the
+       run path start the ring half a step late, so the code edges fall
+       between whole steps.
+     - tdc bench (rows tdc_error and tdc_count_sweep at every corner);
+       Icarus known-answer test of the decode table
