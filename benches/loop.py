@@ -885,10 +885,22 @@ def settled(run, side):
     return (int(locked.group(1)), int(locked.group(2))), start
 
 
+def code_settle(blocks, period=1 / FREQUENCY):
+    """When the transistor run's codes reach the line, against CKIN edge 4k of their logic clock edge k.
+
+    clk_logic rises logic_clock_s after CKIN edge 4k - 1, so before edge 4k, and the RTL's outputs pass
+    the bridges BRIDGE after it. The model takes this in place of the synthesized logic's figure."""
+    value = blocks.get("logic_clock_s") if isinstance(blocks, dict) else None
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or not 0 < value < 2 * period:
+        raise LoopError(f"block figure logic_clock_s is missing or not a delay within two periods: {value!r}")
+    return value + BRIDGE - period
+
+
 def model_trajectory(blocks, start, cycles):
     sys.path.insert(0, str(ROOT))
     from model import offset_response
-    return offset_response(blocks, 1 / FREQUENCY, start[0], start[1], cycles, update_preset=0)
+    return offset_response(blocks, 1 / FREQUENCY, start[0], start[1], cycles, update_preset=0,
+                           code_settle=code_settle(blocks))
 
 
 def two_runs(folder, vdd, temp, again=False):

@@ -188,7 +188,7 @@ def path_deck(vdd, runs):
             "stop when time > $&until",
             "resume",
             "delete all",
-            f"wrdata {data} " + " ".join(f"v({name})" for name in PATH_NODES + CHAIN_NODES[:entry]),
+            f"wrdata {data} " + " ".join(f"v({name})" for name in PATH_NODES + CHAIN_NODES[:entry] + ["clk_logic"]),
         ]
     return "\n".join(lines + ["rusage all", "quit", ".endc", ".end"]) + "\n"
 
@@ -443,6 +443,28 @@ def path_delays(waves, vdd, entry):
     return result
 
 
+def logic_clock(waves, vdd):
+    """clk_logic's last rise against the CKIN rise whose ref fall clocked it through the divider."""
+    period = 1 / FREQUENCY
+    time = waves["time"]
+    ckin = edge_times(time, waves["v(ckin)"], vdd, "rise")
+    ref_rises = edge_times(time, waves["v(ref)"], vdd, "rise")
+    ref_falls = edge_times(time, waves["v(ref)"], vdd, "fall")
+    clock = edge_times(time, waves["v(clk_logic)"], vdd, "rise")
+    clock = clock[clock > PULSE_START + PATH_WARMUP * period]
+    if clock.size == 0:
+        raise MeasureError(f"clk_logic does not rise after {PULSE_START + PATH_WARMUP * period:.4g} s")
+    rise = float(clock[-1])
+    falls = ref_falls[ref_falls < rise]
+    if falls.size == 0 or rise - falls[-1] > period / 2:
+        raise MeasureError(f"no ref fall within half a period before the clk_logic rise at {rise:.4g} s")
+    rises = ref_rises[ref_rises < falls[-1]]
+    pins = ckin[ckin < rises[-1]] if rises.size else rises
+    if pins.size == 0:
+        raise MeasureError(f"no CKIN and ref rise before the ref fall at {falls[-1]:.4g} s")
+    return rise - float(pins[-1])
+
+
 def fine_settle(waves, vdd):
     """Time from the CKIN pin to ckd of the short chain, from its first launch."""
     ckin = edge_times(waves["time"], waves["v(ckin)"], vdd, "rise")
@@ -601,8 +623,12 @@ def run_path(folder, vdd, runs):
     run_deck(folder, "path", path_deck(vdd, files), [temp for temp, _ in runs])
     found = []
     for _, entry, data in files:
-        nodes = PATH_NODES + CHAIN_NODES[:entry]
-        found.append(path_delays(read_wrdata(folder / data, [f"v({node})" for node in nodes]), vdd, entry))
+        nodes = PATH_NODES + CHAIN_NODES[:entry] + ["clk_logic"]
+        waves = read_wrdata(folder / data, [f"v({node})" for node in nodes])
+        found.append(path_delays(waves, vdd, entry))
+        # only the long run lasts long enough for the divider to leave its uic state
+        if entry == STAGES - 1:
+            found[-1]["logic_clock_s"] = logic_clock(waves, vdd)
     return found
 
 
@@ -653,6 +679,7 @@ def measure_with_scaling(folder, vdd, temp, others, jobs=1):
         fine, window, readings = rest.result()
     long, direct, *shorts = paths
     result = entered_directly(long, direct, SHORT_ENTRY)
+    result["logic_clock_s"] = long["logic_clock_s"]
     result.update(fine)
     result.update(window)
     result.update(fit_turn(readings, mean_step(result["line_rise_s"])))
@@ -696,6 +723,7 @@ def temperature_ratios(corner, short):
 
 KEYS = {"line_rise_s": STAGES, "line_fall_s": STAGES, "fine_rise_s": FINE_CODES, "fine_fall_s": FINE_CODES,
         "ckd_to_fout_s": None, "pin_to_cki_s": None, "fout_to_ckout_s": None, "tree_s": None, "replica_s": None, "ref_s": None,
+        "logic_clock_s": None,
         "window_s": None, "centre_s": None, "tdc_turn": None, "tdc_offset": None, "vdd": None, "temp": None}
 
 

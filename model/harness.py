@@ -64,7 +64,8 @@ class Harness:
         outputs = self.outputs
         self.loop.logic_outputs(4 * self.cycle, outputs["coarse_sel"], outputs["fine_code"], outputs["fine_next"],
                                 outputs["handoff"])
-        self.loop.final_until = self.time() + 4 * self.period
+        # a logic clock ahead of its CKIN edge brings the next codes before edge 4k + 4
+        self.loop.final_until = self.time() + 4 * self.period + min(self.loop.code_settle, 0.0)
 
         early, late = self.loop.retimed(self.cycle)
         self.drive_detector(early, late)

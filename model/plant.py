@@ -9,7 +9,7 @@ import numpy as np
 sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
 from measure import TDC_PHASE_STEPS  # noqa: E402
 
-CODE_DELAY = 0.7e-9        # logic outputs settle this long after the CKIN pin edge that clocks them
+CODE_DELAY = 0.7e-9        # synthesized logic outputs settle this long after the CKIN pin edge that clocks them
 SETUP = 0.1e-9             # select and fine latches close this long before the edge they pass
 LEAF_LIMIT = 40e-12        # the specification's static phase error
 SCALED = ("pin_to_cki_s", "entry", "chain", "fout_to_ckout_s", "tree_s", "replica_s", "ref_s")
@@ -192,8 +192,9 @@ class Loop:
     CKIN edges are placed by the caller, four to a logic cycle. The caller reports the logic's outputs
     after each logic clock edge, and reads back the retimed detector decision and the TDC readings."""
 
-    def __init__(self, blocks, scaling=None, temperature=None):
+    def __init__(self, blocks, scaling=None, temperature=None, code_settle=CODE_DELAY):
         self.blocks = blocks
+        self.code_settle = code_settle
         self.scaling = scaling or Scaling(blocks["temp"])
         self.temperature = temperature or (lambda time: blocks["temp"])
         self.turn = blocks["tdc_turn"]
@@ -222,7 +223,7 @@ class Loop:
 
     def logic_outputs(self, edge, select, fine_code, fine_next, handoff):
         """Outputs after the logic clock edge that follows CKIN edge `edge`."""
-        settled = self.edges[edge] + CODE_DELAY
+        settled = self.edges[edge] + self.code_settle
         if settled <= self.code_times[-1]:
             raise PlantError("logic outputs must come in order")
         codes = Codes(settled, coarse_code(select), fine_count(fine_code), fine_count(fine_next), bool(handoff))
@@ -356,7 +357,7 @@ class Loop:
         """Readings of a pass armed by the logic clock edge after CKIN edge `arm_edge`, and when they are frozen.
 
         The ring starts on the second fb edge after arm rises and is read at the next two ref edges."""
-        armed = self.edges[arm_edge] + CODE_DELAY
+        armed = self.edges[arm_edge] + self.code_settle
         fbs = []
         for index in range(max(0, arm_edge - 12), len(self.edges)):
             launch = self.launch(index)

@@ -253,6 +253,18 @@ def test_check_blocks_accepts_and_refuses():
         loop.check_blocks([1, 2])
 
 
+def test_code_settle_from_the_logic_clock_and_bridges():
+    # clk_logic 1.077 ns after CKIN edge 4k - 1 puts the codes at the line 0.563 ns before edge 4k
+    found = loop.code_settle({**linear_blocks(), "logic_clock_s": 1.077e-9})
+    assert found == pytest.approx(1.077e-9 + loop.BRIDGE - PERIOD, abs=1e-15)
+    assert found == pytest.approx(-0.5627e-9, abs=0.1e-12)
+    for value in (None, float("nan"), -0.2e-9, 2.5 * PERIOD):
+        with pytest.raises(loop.LoopError, match="logic_clock_s"):
+            loop.code_settle({**linear_blocks(), "logic_clock_s": value})
+    with pytest.raises(loop.LoopError, match="logic_clock_s"):
+        loop.code_settle(linear_blocks())
+
+
 def test_delay_table_femtoseconds_rise_before_fall():
     lines = loop.delay_table(linear_blocks(), 12.5e-12).splitlines()
     assert len(lines) == 1 + 64 + 17

@@ -33,7 +33,7 @@ L_meas(c) is the measured delay from cki to fout at coarse code c and fine 0, so
 
 The phase error that the specification judges is e(m) = t_leaf(n*) - t(m), wrapped to half a period.
 
-The logic sees the detector through the retime flops. Logic clock edge k belongs to CKIN edge 4k, its retime flops take the decision on ref edge 4k - 1, and the logic acts on it at edge k + 1. The logic's outputs after edge k settle at t(4k) + 0.7 ns, the middle of the 0.3 to 1.0 ns that the plan gives. A launch takes the coarse code and the hand-off tag that have settled 0.1 ns before its cki edge, and the fine code (fine_next when its tag is set) that has settled 0.1 ns before its ckd edge, which is how the select latches (open while cki is low) and the fine latches (open while ckd is low) behave. An edge already in the line therefore sees a fine change, as in the circuit.
+The logic sees the detector through the retime flops. Logic clock edge k belongs to CKIN edge 4k, its retime flops take the decision on ref edge 4k - 1, and the logic acts on it at edge k + 1. The logic's outputs after edge k settle at t(4k) + 0.7 ns, the middle of the 0.3 to 1.0 ns that the plan gives. The loop bench's comparison takes the timing of its own deck instead, where the RTL runs without delays behind the transistor divider: the outputs reach the line at t(4k - 1) + d_logic + 27 ps, d_logic being clk_logic's rise after the CKIN rise whose ref fall clocks it and 27 ps the bench's bridge delay. A launch takes the coarse code and the hand-off tag that have settled 0.1 ns before its cki edge, and the fine code (fine_next when its tag is set) that has settled 0.1 ns before its ckd edge, which is how the select latches (open while cki is low) and the fine latches (open while ckd is low) behave. An edge already in the line therefore sees a fine change, as in the circuit.
 
 The TDC is modelled from its fitted steps a turn P and offset o, in line steps s (the mean coarse step at the temperature). The ring starts on the second fb edge after tdc_arm rises. A stop (ref) edge that comes less than o steps after that start finds the ring not yet running and is missed. For the first and second ref edges after it:
 
@@ -50,6 +50,7 @@ and the reading is the first ring code whose value in the logic's phase table is
 | ckd_to_fout_s | fine 0 delay | the run entered at stage 4 |
 | pin_to_cki_s, fout_to_ckout_s | d_cki, d_out | the run entered at stage 4 |
 | tree_s, replica_s, ref_s | d_tree, d_replica, d_ref | the run entered at stage 4 (receive tree, replica tree with fbbuf, refbuf) |
+| logic_clock_s | d_logic | the run entered at stage 63: the last clk_logic rise against the CKIN rise whose ref fall clocked it, through refbuf and dsk_div4 |
 | fine_rise_s (17) | F_meas(f) | fine deck: the fine section behind three line stages, one code a launch at 600 MHz |
 | window_s, centre_s | window, centre | detector deck: fb walks through ref 2 ps a cycle at 600 MHz, from -26 to +26 ps |
 | tdc_turn, tdc_offset | P, o | TDC deck: two passes, four snapshots, fitted in line steps |
