@@ -154,7 +154,7 @@ while building it.
 
 ## model_agreement, attempts so far
 
-The row asks for 20 % at every corner. Attempts 1 and 2 were judged by the loop bench and attempt 3 by reading the loop bench's runs again with new block figures, all on the schematic.
+The row asks for 20 % at every corner. Attempts 1 and 2 were judged by the loop bench and attempts 3 and 4 by reading the loop bench's runs again with new block figures, all on the schematic.
 
 | Attempt | Change | tt (late, early) | ss (late, early) | ff (late, early) | Run |
 |---|---|---|---|---|---|
@@ -162,6 +162,7 @@ The row asks for 20 % at every corner. Attempts 1 and 2 were judged by the loop 
 | 1 | model counted from the release, as the transistor runs are | 20.1, 35.9 | 26.1, 85.4 (read again) | 41.6, 5.8 (read again) | tt: commit de59317; ss and ff: `--again` on the runs above |
 | 2 | block path runs on a 600 MHz high phase (made for the circuit fault, see the model notes) | 21.3, 75.8 | 24.9, 87.1 | 4.9, 6.1 | CI of commit 2b7401d |
 | 3 | block runs under the transistor runs' conditions: the bench's largest step, its supply network, a running 600 MHz CKIN, and the line moved onto a run entered at stage 4 | 8.3, 20.5 | 8.3, 18.3 | 7.6, 9.4 | `measure()` of commit 9a6f0b3 at each corner on the cells of the CI run of 262f4be, its blocks.json put into a copy of that run's loop folder, and `benches/loop.py --again` on the copy against the same transistor runs |
+| 4 | the model's code timing in the comparison from the path run's logic clock, in place of the synthesized logic's 0.7 ns | 5.1, 8.8 | 0.9, 3.2 | 7.6, 9.3 | path deck of commit bdd6e32 (the run entered at stage 63 alone) at each corner on the cells of the CI run of 262f4be, its logic_clock_s added to the blocks.json of attempt 3 in a copy of that run's loop folder, and `benches/loop.py --again` of commit bdd6e32 on the copy against the same transistor runs |
 
 Attempt 2 moved the settled early code at tt by one fine step, so the early side started one
 decision closer and made a single correction, which leaves an offset of one fine step as the
@@ -259,9 +260,34 @@ and misses it in the model by 13 ps. As a check only, we set CODE_DELAY by hand 
 -0.563 ns and computed the tt figures again on the copy of attempt 3, with the bench's own
 model_trajectory and model_error: the model's corrections came on the transistors' cycles and the
 figures were 5.1 and 8.8 %. The edit was not kept, because the model bench needs the figure of the
-synthesized logic. A next attempt can give offset_response the loop deck's own code timing, measured
-from the divider that the block path run already carries.
+synthesized logic.
 
-Three attempts are now recorded. The settling runs were not repeated, so the start codes and the
-three corrections on the late side are still those of the CI run, and the model bench, which takes
-the same block runs, has not been run with them.
+### Code timing of the comparison
+
+Attempt 4 gives the model the loop deck's own code timing in the loop bench's comparison. The path
+deck of the block runs already carries the transistor divider on ref, so it now saves clk_logic as
+well, and its run entered at stage 63 gives logic_clock_s, the last clk_logic rise after the CKIN
+rise whose ref fall clocked it. The bench hands offset_response logic_clock_s plus its bridge delay
+of 27 ps, less a period, as the settle time of the codes against CKIN edge 4k. The model bench keeps
+the 0.7 ns of the synthesized logic. Its path run now measures logic_clock_s as well, and with commit
+bdd6e32 it met all six of its rows at tt (schematic, `signoff sim` of the model bench alone on the
+cells of the working tree), with lock in 76 cycles at 300 and 600 MHz and no losses in the ramps.
+
+| Corner | logic_clock_s, path run (ns) | clk_logic in the transistor runs (ns) | Codes at the line against CKIN edge 4k (ns) |
+|---|---|---|---|
+| tt | 1.066 | 1.076 | -0.574 |
+| ss | 1.161 | 1.172 | -0.479 |
+| ff | 1.003 | 1.010 | -0.637 |
+
+The path runs are those of attempt 4 in the table above (schematic), 109, 153 and 130 CPU seconds at
+tt, ss and ff. The transistor column is the median over the clk_logic rises after 5 ns in both start
+runs of the CI run of 262f4be, which spread by under 2 ps. The path run reads 7 to 11 ps earlier than
+the loop deck, and we have not traced why. With the transistor runs' 1.0755 ns in place of the path
+run's figure, both tt figures came out the same to the digit.
+
+With this timing every step of more than 4 ps in the model's trajectory comes on the same input cycle
+as a step in the transistors' one, at every corner and on both sides, and model_agreement reads 5.1
+and 8.8 % at tt, 0.9 and 3.2 % at ss, and 7.6 and 9.3 % at ff (late and early). ff hardly moves, because there the transistor leaf already moves by about 2 ps in the cycle
+before a correction, which the code timing does not explain. The row is met at all three corners in
+this re-read. The settling runs were not repeated, so the start codes and the corrections on the late
+side are still those of the CI run, and the next CI run must confirm the figures.
