@@ -32,11 +32,9 @@ edge already in the line sees a mixed code.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 2b7401d, whose
+Every figure below comes from one run: `.ci/run` on a clean clone of commit ed62a14, whose
 sign-off ended SIGNOFF OPEN for both configurations with every miss on the pending list
-(exit 0). `.ci/run` on a clean clone of commit 262f4be, which changed only documents and the
-labels of the run-time report, gave the same value for every row. All figures are from the
-schematic; no block is drawn yet. The model rows come
+(exit 0). All figures are from the schematic; no block is drawn yet. The model rows come
 from the loop model with block figures that the same run made at each corner, and the
 loop rows from the loop bench in its two-run form (a settling run with a behavioural line,
 then one transistor run from each side).
@@ -51,15 +49,15 @@ then one transistor run from each side).
 | duty, 20 mismatch samples at tt (%) | 45 to 55 | 48.05 to 52.93 | | | duty bench | met |
 | random_jitter (ps rms, estimate) | <= 4 at ss | | 3.75 | | noise bench | met |
 | random_jitter_stretch (ps rms) | <= 2 at ss | | 3.75 | | noise bench | stretch, missed |
-| tdc_error (coarse steps) | <= 1 | 1.26 | 1.34 | 1.14 | tdc bench | missed at 2b7401d, see below |
+| tdc_error (coarse steps) | <= 1 | 0.75 | 0.85 | 0.90 | tdc bench | met |
 | lock_tt | 1 | 1 | | | loop bench | met |
 | lock | 1 | 1 | 1 | 1 | loop bench | met |
-| phase_error (ps) | <= 40 | 8.1 | 8.9 | 9.9 | loop bench | met |
-| jitter_pp (ps pp, no noise sources) | <= 50 | 0.78 | 0.69 | 0.42 | loop bench | met |
+| phase_error (ps) | <= 40 | 8.1 | 9.0 | 9.9 | loop bench | met |
+| jitter_pp (ps pp, no noise sources) | <= 50 | 0.78 | 1.04 | 2.23 | loop bench | met |
 | power (mW, VDD, logic excluded) | <= 6 at tt | 1.30 | | | loop bench | met |
-| model_agreement (%) | <= 20 | 75.8 | 87.1 | 6.1 | loop bench | missed, pending |
-| lock_time_300 (input cycles) | <= 200 | 88 | 52 | 76 | model | met |
-| lock_time_600 (input cycles) | <= 200 | 88 | 76 | 76 | model | met |
+| model_agreement (%) | <= 20 | 36.2 | 2.0 | 58.1 | loop bench | missed, pending |
+| lock_time_300 (input cycles) | <= 200 | 76 | 52 | 76 | model | met |
+| lock_time_600 (input cycles) | <= 200 | 76 | 76 | 76 | model | met |
 | ramp_300, ramp_600 (losses) | 0 | 0, 0 | 0, 0 | 0, 0 | model | met |
 | logic_cases | >= 6 | 13 | | | logic bench | met |
 | logic_bench (failed checks) | 0 | 0 | | | logic bench | met |
@@ -89,26 +87,22 @@ Rows of our own from the same run:
 | ramp_back_300, ramp_back_600 (losses, 125 to -40 C) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 
 Each side of the loop bench locked after one to three corrections, the first of them on
-its own side. The loop rested in lock at every corner, with
-the receive leaf 2.0 ps late and 8.1 ps early at tt, 4.0 ps late and 8.9 ps early at ss,
-and 2.1 and 9.9 ps early at ff. doc/loop.md has the runs, their codes and their CPU time.
+its own side. The loop rested in lock at every corner, with the receive leaf 1.9 ps and
+8.1 ps early at tt, 3.9 ps late and 9.0 ps early at ss, and 6.0 ps late and 9.9 ps early at
+ff. The model's error lies within about 2 ps of the transistors' at every code the runs held;
+model_agreement misses at tt and ff by one decision at a window edge on each late side.
+doc/loop.md has the runs, their codes and their CPU time.
 
-The tdc_error figures are from the TDC with 8 phase bits. With the gating stage's tap as a ninth
-phase bit and a run delay (commit eba8a56), `signoff sim signoff/deskew.toml tdc` reads 0.75,
-0.85 and 0.90 steps at tt, ss and ff on the schematic, and the row is met. The CI run has not
-been repeated since.
-
-All three planted faults were caught: a fine load whose gate is shorted (fine_cover, line
-bench), a tree trunk segment entered in kilohms (ramp_300, model) and a U clamp removed
+All three planted faults were caught: a fine load whose gate is shorted (fine_span, line
+bench at ss), a tree trunk segment entered in kilohms (ramp_300, model) and a U clamp removed
 from the register block (logic_bench).
 
-The sign-off took 55 minutes of wall time on 8 cores and 298 CPU minutes (the whole of
-`.ci/run` 57 minutes) for commit 2b7401d, and 62 minutes and 340 CPU minutes (63 minutes in
-all) for commit 262f4be, with the same work on the same machine. Both miss the 240 CPU minutes
-aimed at, and the second also the hour, so a two-core machine would need two and a half to
-three hours. The loop bench takes 51 to
-53 CPU minutes a corner, four fifths of it in its two transistor runs. Rows not met, and
-the parts not built yet, are listed in `signoff/pending`, which CI prints.
+The sign-off took 51 minutes of wall time on 8 cores and 293 CPU minutes (the whole of
+`.ci/run` 53 minutes). That is within the hour but misses the 240 CPU minutes aimed at, so a
+two-core machine would need about two and a half hours. The loop bench takes 43 to 51 CPU
+minutes a corner, three quarters of it in its two transistor runs; doc/notes/ci.md has the
+analysis. Rows not met, and the parts not built yet, are listed in `signoff/pending`, which CI
+prints.
 
 ## Getting started
 

@@ -82,7 +82,7 @@ steps.
 ## Performance
 
 Schematic figures; no block is drawn yet. Every figure comes from the sign-off inside `.ci/run`
-on a clean clone of commit 2b7401d, and the same run of commit 262f4be gave the same values. "line", "duty" and the like name its benches, "model" the
+on a clean clone of commit ed62a14. "line", "duty" and the like name its benches, "model" the
 loop model with block figures of the same run, and "loop" the loop bench in its two-run form.
 
 | Parameter | Condition | tt | ss | ff | Limit | Source |
@@ -94,18 +94,18 @@ loop model with block figures of the same run, and "loop" the loop bench in its 
 | Output duty cycle | 600 MHz, longest setting | 50.4 % | 49.9 % | 49.8 % | 45 to 55 % | duty |
 | Output duty cycle, 20 mismatch samples | tt | 48.05 to 52.93 % | | | 45 to 55 % | duty |
 | Random jitter of line, fine section and outbuf | longest setting, estimate | | 3.75 ps rms | | <= 4 ps rms | noise |
-| TDC error with the register values 17, +3 | every count change | 1.26 steps | 1.34 steps | 1.14 steps | <= 1 step | tdc |
+| TDC error with the register values 17, +3 | every count change | 0.75 steps | 0.85 steps | 0.90 steps | <= 1 step | tdc |
 | Detector window | | 24.8 ps | 32.9 ps | 18.8 ps | | pd |
 | Detector window, narrowest of 20 mismatch samples | | 18.4 ps | | | | pd |
 | refbuf against fbbuf | 38 to 127 ps input edges | 7.9 ps | 10.0 ps | 2.3 ps | | refbuf |
-| Lock from reset | 300 MHz, 600 MHz, input cycles | 88, 88 | 52, 76 | 76, 76 | <= 200 | model |
+| Lock from reset | 300 MHz, 600 MHz, input cycles | 76, 76 | 52, 76 | 76, 76 | <= 200 | model |
 | Lock losses in a -40 to 125 C ramp in 1 ms | 300 and 600 MHz, both directions | 0 | 0 | 0 | 0 | model |
-| Closed loop locked | each side, from two decisions outside the window | 1 | 1 | 1 | 1 | loop |
-| Static phase error, CKIN pin to receive leaf | larger of the two sides | 8.1 ps | 8.9 ps | 9.9 ps | <= 40 ps | loop |
-| Error peak to peak in lock | no noise sources | 0.78 ps | 0.69 ps | 0.42 ps | <= 50 ps | loop |
-| Supply power, VDD | 600 MHz, in lock, logic excluded | 1.30 mW | 1.24 mW | 1.58 mW | <= 6 mW at tt | loop |
+| Closed loop locked | each side, from one or two decisions outside the window | 1 | 1 | 1 | 1 | loop |
+| Static phase error, CKIN pin to receive leaf | larger of the two sides | 8.1 ps | 9.0 ps | 9.9 ps | <= 40 ps | loop |
+| Error peak to peak in lock | no noise sources | 0.78 ps | 1.04 ps | 2.23 ps | <= 50 ps | loop |
+| Supply power, VDD | 600 MHz, in lock, logic excluded | 1.30 mW | 1.24 mW | 1.60 mW | <= 6 mW at tt | loop |
 
-The loop rests inside the detector's window, with the receive leaf between 4 ps late and
+The loop rests inside the detector's window, with the receive leaf between 6 ps late and
 10 ps early of the CKIN pin, because the window is two fine steps wide and sits a few
 picoseconds early. The peak-to-peak error comes from transients without noise sources; the
 random jitter is a separate estimate from .noise at the switching point of each gate and the
@@ -114,12 +114,11 @@ edge slopes.
 The power figure covers the whole IP on VDD, replica tree included, and leaves out the receive
 tree (VDDT) and the control logic, which has no power estimate until its flow is run.
 
-The TDC error row is from the TDC with 8 phase bits. With the gating stage's tap as a ninth
-phase bit and a run delay (commit eba8a56), the tdc bench reads 0.75, 0.85 and 0.90 steps at
-tt, ss and ff on the schematic, within the limit. The CI run has not been repeated on it.
+The TDC reads nine phase bits a snapshot, the gating stage's tap among them, so a ring turn
+has 18 codes.
 
-Refbuf against fbbuf at ss and the model's agreement with the transistors miss their limits.
-They are listed in `signoff/pending` with their causes.
+Refbuf against fbbuf at ss and the model's agreement with the transistors at tt and ff miss
+their limits. They are listed in `signoff/pending` with their causes.
 
 ## Integrating the receive tree
 

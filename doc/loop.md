@@ -86,54 +86,61 @@ gave phase_error_ps, jitter_pp_ps and power_mw.
 ## Results
 
 Schematic, 600 MHz. Each column is the loop bench at that corner inside the sign-off of `.ci/run`
-on a clean clone of commit 2b7401d (the same run of commit 262f4be printed the same figures). The
-model error compares the model's and the transistors'
+on a clean clone of commit ed62a14. The model error compares the model's and the transistors'
 errors from the release on, as described above.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
-| phase_error_ps | 8.06 (early run) | 8.95 (early run) | 9.90 (early run) |
-| jitter_pp_ps | 0.78 (early run) | 0.69 (late run) | 0.42 (late run) |
-| power_mw | 1.30 | 1.24 | 1.58 |
-| model_error_pct, late and early side | 21.3, 75.8 | 24.9, 87.1 | 4.9, 6.1 |
-| fine step, window, centre (ps, block runs) | 9.75, 24, -1.3 | 12.97, 28, -3.7 | 7.54, 18, -2.2 |
-| outbuf_extra_ps | 11.6 | 20.7 | 4.0 |
-| settled codes, late and early | (3, 12), (3, 11) | (10, 9), (10, 8) | (9, 8), (9, 7) |
-| start codes, late and early | (3, 14), (3, 9) | (10, 11), (10, 6) | (9, 10), (9, 5) |
-| late run | from +30.7 ps, 3 corrections to (3, 11), rested at +2.0 ps | from +43.4 ps, 3 corrections to (10, 8), rested at +4.0 ps | from +13.5 ps, 2 corrections to (9, 8), rested at -2.1 ps |
-| early run | from -16.4 ps, 1 correction to (3, 10), rested at -8.1 ps | from -22.5 ps, 1 correction to (10, 7), rested at -8.9 ps | from -25.4 ps, 2 corrections to (9, 7), rested at -9.9 ps |
+| phase_error_ps | 8.07 (early run) | 9.04 (early run) | 9.89 (early run) |
+| jitter_pp_ps | 0.78 (early run) | 1.04 (late run) | 2.23 (late run) |
+| power_mw | 1.30 | 1.24 | 1.60 |
+| model_error_pct, late and early side | 36.2, 3.7 | 1.2, 2.0 | 58.1, 9.2 |
+| fine step, window, centre (ps, block runs) | 9.74, 24, -1.3 | 12.98, 30, -2.7 | 7.61, 18, -2.1 |
+| outbuf_extra_ps | 11.6 | 20.8 | 4.9 |
+| settled codes, late and early | (4, 0), (3, 9) | (10, 8), (10, 7) | (9, 8), (9, 7) |
+| start codes, late and early | (4, 2), (3, 7) | (10, 10), (10, 5) | (9, 10), (9, 5) |
+| late run | from +18.3 ps, 2 corrections to (4, 0), rested at -1.9 ps | from +30.0 ps, 2 corrections to (10, 8), rested at +3.9 ps | from +13.5 ps, 1 correction to (9, 9), rested at +6.0 ps |
+| early run | from -36.2 ps, 3 corrections to (3, 10), rested at -8.1 ps | from -35.9 ps, 2 corrections to (10, 7), rested at -9.0 ps | from -25.3 ps, 2 corrections to (9, 7), rested at -9.9 ps |
 | clk_logic period (input cycles, median) | 4.00 | 4.00 | 4.00 |
-| time reversals of the shim, count and largest | 35, 8.3 ps | 117, 13.2 ps | 48, 11.4 ps |
+| time reversals of the shim, count and largest | 37, 10.2 ps | 150, 12.9 ps | 31, 11.0 ps |
 
 Every run held lock for 11 input cycles to its end, and rested in lock rather than dithered. The
 first decision of each run was of its own side and moved the code the right way.
+
+The block runs now agree with the transistor runs in level: at every code that a run held, the
+model's error lies within about 2 ps of the transistors'. model_agreement is still missed at tt and
+ff, each time on the late side and by one decision at the window's edge. At tt the transistors
+read (4, 1) as late at +9.3 ps and moved on to (4, 0), while the model puts (4, 1) at +8.2 ps, inside
+the late edge of +10.7 ps that the detector's block run gives (window 24 ps, centre -1.3 ps). At
+ff the transistors rested at (9, 9) at +6.0 ps, while the model puts (9, 9) at +7.0 ps, past its late
+edge of +6.9 ps, and makes one more correction. With an offset of one or two fine steps, one such
+decision is 35 to 60 % of the figure. The attempts are in the loop notes.
 
 CPU seconds of each run (one thread each; the bench's own accounting):
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| blocks (`measure()`, two at a time) | 142 | 149 | 136 |
-| ramp | 6 | 7 | 6 |
-| settle_late, settle_early | 211, 240 | 259, 258 | 256, 224 |
-| start_late, start_early | 1461, 1007 | 1385, 993 | 1268, 1289 |
-| model | 4 | 4 | 3 |
-| all | 3071 (51 minutes) | 3055 (51 minutes) | 3182 (53 minutes) |
+| blocks (`measure()`, two at a time) | 272 | 269 | 249 |
+| ramp | 6 | 6 | 6 |
+| settle_late, settle_early | 207, 142 | 238, 243 | 231, 200 |
+| start_late, start_early | 1093, 1355 | 1030, 1048 | 871, 1215 |
+| model | 5 | 5 | 5 |
+| all | 3079 (51 minutes) | 2839 (47 minutes) | 2578 (43 minutes) |
 
 The three corners ran at once inside the sign-off, beside the other benches, on 8 cores.
 
-At tt and ss the transistors rest a fine step later than the settling runs at the same codes, so
-the late side needs three corrections where its settling run predicts two, and the early side one.
-The model agrees with the transistors at ff (6.1 %) and not at tt and ss, for the same reason: the
-block figures put the leaf up to a fine step earlier than the transistor runs at the same code.
-On the early side the offset is then a single fine step, and one missing correction is most of it.
-The notes on the loop give the open-loop probe that splits this difference.
+With the block runs made at 600 MHz on the loop deck's supply and step, the settling runs and
+the transistors agree on the late side at every corner (two, two and one corrections, as the settling
+runs predict). On the early side at tt the transistors still needed three corrections where the
+settling run predicts two, because they hold (3, 9) early at -16.4 ps where the settling run placed
+its lock.
 
-The aim is 35 CPU minutes and 30 minutes of wall time a corner. The bench took 51 to 53 CPU
-minutes a corner and missed the aim. The transistor runs take about 12 CPU seconds a nanosecond at
-the largest step of 1/100 and 85 to 125 ns each: reset, the drain and the force take the first five
-logic cycles, each correction three more, and the run ends 10.5 input cycles after lock. They hold
-four fifths of the CPU time.
+The aim is 35 CPU minutes and 30 minutes of wall time a corner. The bench took 43 to 51 CPU minutes
+a corner and missed the aim. The transistor runs take 12 to 14 CPU seconds a nanosecond at the
+largest step of 1/100 and 64 to 104 ns each: the reset release and RESET's last step take the first
+two logic cycles, TRACK one more, each correction three, and the run ends 10.5 input cycles after
+lock. They hold three quarters of the CPU time.
 
 Before this run, `signoff sim signoff/deskew.toml loop --corner C -j 3` on the same decks with the
 earlier block pulse gave at tt (commit de59317) phase_error 8.1 ps, jitter 0.55 ps, 1.30 mW and

@@ -10,12 +10,53 @@ the analysis minutes are ngspice's own timer summed over every bench and fault.
 | de59317 | 1 | 46 min | 47 min | not read (see below) | 226 (pd, model and noise missing) | deskew FAIL (faults), fine OPEN |
 | 2b7401d | 0 | 55 min | 57 min | 298.2 | 328.1 | deskew OPEN, fine OPEN, faults 3 of 3 |
 | 262f4be | 0 | 62 min | 63 min | 339.7 | 369.8 | deskew OPEN, fine OPEN, faults 3 of 3 |
+| ed62a14 | 0 | 51 min | 53 min | 293.1 | 326.7 | deskew OPEN, fine OPEN, faults 3 of 3 |
 
-The two green runs gave the same value for every row, so the spread of their run times is the
-machine's own. Both miss the aim of 240 CPU minutes, and the second also the hour. Of the
-analysis minutes of 262f4be, the loop bench took 196, duty 51, pd 26, the fine-load fault 20,
-line 20, model 16, tdc 14 and the tree-trunk fault 10. The miss stands in `signoff/pending` as
-ci_time.
+The runs of 2b7401d and 262f4be gave the same value for every row, so the spread of their run
+times is the machine's own. Both miss the aim of 240 CPU minutes, and the second also the hour. Of
+the analysis minutes of 262f4be, the loop bench took 196, duty 51, pd 26, the fine-load fault 20,
+line 20, model 16, tdc 14 and the tree-trunk fault 10.
+
+The run of ed62a14 is within the hour (51 minutes for the sign-off, 53 for the whole of `.ci/run`)
+and still misses the CPU aim at 293 minutes. Its analysis minutes were loop 165, duty 40, pd 28,
+model 22, line 19, the tree-trunk fault 17, tdc 14, the fine-load fault 5, div4 4, refbuf 4, fine 4,
+tree 3 and noise 2. The miss stands in `signoff/pending` as ci_time.
+
+## What sets the CPU time
+
+Nearly all of it is PSP device evaluation: the matrix load takes 90 % of every large deck's
+analysis time, about 12 to 15 us a transistor and Newton iteration, at about four iterations a time
+point. The loop's transistor deck holds about 3,650 transistors (994 of them in the TDC, idle with arm
+low during tracking) and costs 12 to 14 CPU seconds a nanosecond at its largest step of 1/100 of a
+period, which also sets most of its time points (about 70 a nanosecond). Six transistor runs of 64
+to 104 ns then come to about 110 CPU minutes, the floor of the two-run form at three corners with
+this deck. The rest of the loop bench and the other benches add about 180, of which the duty bench's 23 runs of the whole path
+take 40.
+
+Attempts:
+
+1. The two-run form in place of the whole transistor loop at each corner (before these runs): the
+   loop bench went from over 100 minutes a corner to 51 to 53 CPU minutes, and CI from 101 minutes
+   to 55 to 62.
+2. Shorter runs, in the run of ed62a14: the transistor and settling runs join RESET at its
+   tag-reset step, which cuts 20 ns from each of the twelve runs; the duty bench stops two periods
+   after the first output rise (tt runs end at 14.0 ns in place of 18.5 ns, duty unchanged to the last
+   digit); and the fine-load fault is caught at fine_span, which the slow corner alone judges, so it
+   reruns one line bench in place of three (5 analysis minutes in place of 20). Against these, the
+   block runs of the model and the loop now run CKIN at 600 MHz with warm-up edges (attempt 3 of
+   model_agreement), which doubled their cost (about 270 CPU seconds a corner in the loop bench,
+   and 420 in the model bench, which the tree-trunk fault reruns at every corner). The sum fell from
+   298 and 340 to 293 CPU minutes.
+3. Cheaper time steps, tried on the early transistor run of the CI run of 262f4be at tt by hand
+   (`ngspice -b` on copies of its deck, eight runs on the machine): a largest step of 20 ps in place
+   of 16.67 ps took 12.6 in place of 13.9 CPU seconds a nanosecond and 33 ps took 10.2, but at 20 ps
+   code (3, 9) already read inside the window where at 16.67 ps the transistors read it early and
+   corrected to (3, 10), so the step moves the loop's result and was not taken. reltol=2e-3 gave the
+   same CPU time a nanosecond as the default. Neither is kept.
+
+Not tried: leaving the idle TDC out of the transistor runs (about a quarter fewer devices), because
+those runs would then no longer be the IP on transistors, and fewer mismatch samples for the rows of
+our own, which would ease those rows.
 
 ## Failures met
 

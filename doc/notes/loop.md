@@ -163,10 +163,22 @@ The row asks for 20 % at every corner. Attempts 1 and 2 were judged by the loop 
 | 2 | block path runs on a 600 MHz high phase (made for the circuit fault, see the model notes) | 21.3, 75.8 | 24.9, 87.1 | 4.9, 6.1 | CI of commit 2b7401d |
 | 3 | block runs under the transistor runs' conditions: the bench's largest step, its supply network, a running 600 MHz CKIN, and the line moved onto a run entered at stage 4 | 8.3, 20.5 | 8.3, 18.3 | 7.6, 9.4 | `measure()` of commit 9a6f0b3 at each corner on the cells of the CI run of 262f4be, its blocks.json put into a copy of that run's loop folder, and `benches/loop.py --again` on the copy against the same transistor runs |
 | 4 | the model's code timing in the comparison from the path run's logic clock, in place of the synthesized logic's 0.7 ns | 5.1, 8.8 | 0.9, 3.2 | 7.6, 9.3 | path deck of commit bdd6e32 (the run entered at stage 63 alone) at each corner on the cells of the CI run of 262f4be, its logic_clock_s added to the blocks.json of attempt 3 in a copy of that run's loop folder, and `benches/loop.py --again` of commit bdd6e32 on the copy against the same transistor runs |
+| 5 | attempts 3 and 4 together in the whole bench, so the settling runs and start codes follow the new block figures | 36.2, 3.7 | 1.2, 2.0 | 58.1, 9.2 | CI of commit ed62a14 |
 
 Attempt 2 moved the settled early code at tt by one fine step, so the early side started one
 decision closer and made a single correction, which leaves an offset of one fine step as the
 figure's denominator.
+
+Attempt 5 is the first run of the whole bench with the new block figures. The levels agree: at every
+code a run held, the model's error lies within about 2 ps of the transistors'. The two misses are one
+decision each at a window edge. At tt the transistors read (4, 1) as late at +9.3 ps and went on to
+(4, 0), where the model holds (4, 1) at +8.2 ps inside its late edge of +10.7 ps. At ff the model puts
+(9, 9) at +7.0 ps, just past its late edge of +6.9 ps, and corrects once more, where the transistors
+rested at +6.0 ps. The detector's block run resolves the window edges to 2 ps, and the late sides
+started one and two fine steps out, so one decision is 35 to 60 % of the figure. A larger start offset
+would make the figure less sensitive to one decision but lengthen every transistor run by three
+logic cycles a step, against a CI time that is already missed. The row stays on the pending list with
+five attempts recorded.
 
 ### Bias code by code
 
