@@ -98,8 +98,9 @@ bench at ss), a tree trunk segment entered in kilohms (ramp_300, model) and a U 
 from the register block (logic_bench).
 
 The sign-off took 51 minutes of wall time on 8 cores and 293 CPU minutes (the whole of
-`.ci/run` 53 minutes). That is within the hour but misses the 240 CPU minutes aimed at, so a
-two-core machine would need about two and a half hours. The loop bench takes 43 to 51 CPU
+`.ci/run` 53 minutes). A second run of the same work (commit 6c34c72, documents only) gave the
+same figures in 56 minutes and 317 CPU minutes. Both are within the hour but miss the 240 CPU
+minutes aimed at, so a two-core machine would need about two and a half hours. The loop bench takes 43 to 51 CPU
 minutes a corner, three quarters of it in its two transistor runs; doc/notes/ci.md has the
 analysis. Rows not met, and the parts not built yet, are listed in `signoff/pending`, which CI
 prints.

@@ -11,6 +11,7 @@ the analysis minutes are ngspice's own timer summed over every bench and fault.
 | 2b7401d | 0 | 55 min | 57 min | 298.2 | 328.1 | deskew OPEN, fine OPEN, faults 3 of 3 |
 | 262f4be | 0 | 62 min | 63 min | 339.7 | 369.8 | deskew OPEN, fine OPEN, faults 3 of 3 |
 | ed62a14 | 0 | 51 min | 53 min | 293.1 | 326.7 | deskew OPEN, fine OPEN, faults 3 of 3 |
+| 6c34c72 | 0 | 56 min | 57 min | 317.4 | 355.4 | deskew OPEN, fine OPEN, faults 3 of 3 |
 
 The runs of 2b7401d and 262f4be gave the same value for every row, so the spread of their run
 times is the machine's own. Both miss the aim of 240 CPU minutes, and the second also the hour. Of
@@ -20,7 +21,9 @@ line 20, model 16, tdc 14 and the tree-trunk fault 10.
 The run of ed62a14 is within the hour (51 minutes for the sign-off, 53 for the whole of `.ci/run`)
 and still misses the CPU aim at 293 minutes. Its analysis minutes were loop 165, duty 40, pd 28,
 model 22, line 19, the tree-trunk fault 17, tdc 14, the fine-load fault 5, div4 4, refbuf 4, fine 4,
-tree 3 and noise 2. The miss stands in `signoff/pending` as ci_time.
+tree 3 and noise 2. The run of 6c34c72, which changed only documents and the pending list's
+reasons, gave the same value for every row in 56 minutes and 317 CPU minutes, so the machine's
+spread between identical runs is again about 8 %. The miss stands in `signoff/pending` as ci_time.
 
 ## What sets the CPU time
 
