@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -223,8 +224,23 @@ def logic_bits(values, vdd):
     return bits
 
 
-# Steps after the ring start of each of the 18 codes of a turn, as dll_tdc_decode holds them.
-TDC_PHASE_STEPS = (0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 9, 10, 11, 12, 13, 14, 15, 16)
+TDC_DECODE = Path(__file__).resolve().parent.parent / "rtl" / "dll_tdc_decode.sv"
+TDC_CODES = 18                    # ring codes a turn
+
+
+def phase_table(text):
+    """Steps of each ring code, read from the case table of the decode."""
+    found = re.findall(r"^\s*5'd(\d+)\s*:\s*phase_steps\s*=\s*5'd(\d+)\s*;", text, re.MULTILINE)
+    codes = [int(code) for code, _ in found]
+    if sorted(codes) != list(range(TDC_CODES)):
+        raise MeasureError(f"expected one phase_steps entry for each code 0 to {TDC_CODES - 1} in the decode, "
+                           f"found {codes}")
+    table = dict((int(code), int(steps)) for code, steps in found)
+    return tuple(table[code] for code in range(TDC_CODES))
+
+
+# Steps after the ring start of each code, taken from the logic so that benches and model decode as it does
+TDC_PHASE_STEPS = phase_table(TDC_DECODE.read_text())
 
 
 def tdc_code(phase_bits):

@@ -9,13 +9,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, edge_times, logic_bits, print_figure, read_wrdata, tdc_code
+from measure import (TDC_CODES, TDC_PHASE_STEPS, MeasureError, edge_times, logic_bits, print_figure,
+                     read_wrdata, tdc_code)
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 REGISTERS = ROOT / "rtl" / "dll_regs.sv"
-DECODE = ROOT / "rtl" / "dll_tdc_decode.sv"
-CODES = 18                        # ring codes a turn
+CODES = TDC_CODES
 PERIOD = 1 / 300e6
 FAST_PERIOD = 1 / 600e6
 PARTS = 2                         # decks run side by side
@@ -70,16 +70,6 @@ def register_defaults(text):
     if not 1 <= values["tdc_turn"] <= 31 or not -4 <= values["tdc_offset"] <= 3:
         raise MeasureError(f"TDCCFG reset values out of range: {values}")
     return values["tdc_turn"], values["tdc_offset"]
-
-
-def phase_table(text):
-    """Steps of each ring code, read from the case table of the decode."""
-    found = re.findall(r"^\s*5'd(\d+)\s*:\s*phase_steps\s*=\s*5'd(\d+)\s*;", text, re.MULTILINE)
-    codes = [int(code) for code, _ in found]
-    if sorted(codes) != list(range(CODES)):
-        raise MeasureError(f"expected one phase_steps entry for each code 0 to {CODES - 1} in the decode, found {codes}")
-    table = dict((int(code), int(steps)) for code, steps in found)
-    return tuple(table[code] for code in range(CODES))
 
 
 # STIMULUS
@@ -515,7 +505,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     turn, offset = register_defaults(REGISTERS.read_text())
-    table = phase_table(DECODE.read_text())
+    table = TDC_PHASE_STEPS
 
     # LOCATE THE RING EDGES
     # One pass whose first stop edge comes too soon to be taken, so the snapshots take the next two,

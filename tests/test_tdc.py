@@ -41,10 +41,10 @@ def test_register_defaults_refuse_garbled_text(text):
 
 # PHASE TABLE
 
-def test_phase_table_matches_the_logic():
-    table = tdc.phase_table(tdc.DECODE.read_text())
-    assert table == measure.TDC_PHASE_STEPS
-    assert len(table) == tdc.CODES
+def test_phase_table_of_the_logic():
+    # codes 9 and 10 share a value, the short code after tap 8 falls
+    assert measure.TDC_PHASE_STEPS == (0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 9, 10, 11, 12, 13, 14, 15, 16)
+    assert len(measure.TDC_PHASE_STEPS) == tdc.CODES
 
 
 def table_text(entries):
@@ -53,7 +53,7 @@ def table_text(entries):
 
 def test_phase_table_known_answer():
     entries = [(code, 2 * code) for code in range(18)]
-    assert tdc.phase_table(table_text(entries[::-1])) == tuple(range(0, 36, 2))
+    assert measure.phase_table(table_text(entries[::-1])) == tuple(range(0, 36, 2))
 
 
 @pytest.mark.parametrize("entries", [
@@ -63,7 +63,7 @@ def test_phase_table_known_answer():
 ])
 def test_phase_table_refuses_garbled_text(entries):
     with pytest.raises(MeasureError):
-        tdc.phase_table(table_text(entries))
+        measure.phase_table(table_text(entries))
 
 
 # DECODE WITH FIXED CONSTANTS
@@ -167,7 +167,7 @@ def test_decode_count_and_code():
 def test_decode_known_answer_in_steps():
     # count 2 and code 5 with the register values: 17 x 2 + 5 + 3
     count, code = tdc.decode(levels(2, [0, 0, 0, 0, 0, 1, 1, 1, 1]), VDD)
-    table = tdc.phase_table(tdc.DECODE.read_text())
+    table = measure.TDC_PHASE_STEPS
     assert tdc.decode_errors([count], [table[code]], [42.0], 17, 3) == pytest.approx([0.0])
 
 

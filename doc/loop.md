@@ -130,8 +130,8 @@ CPU seconds of each run (one thread each; the bench's own accounting):
 
 The three corners ran at once inside the sign-off, beside the other benches, on 8 cores.
 
-With the block runs made at 600 MHz on the loop deck's supply and step, the settling runs and
-the transistors agree on the late side at every corner (two, two and one corrections, as the settling
+In the same run (CI of ed62a14, schematic), with the block runs made at 600 MHz on the loop deck's
+supply and step, the settling runs and the transistors agree on the late side at every corner (two, two and one corrections, as the settling
 runs predict). On the early side at tt the transistors still needed three corrections where the
 settling run predicts two, because they hold (3, 9) early at -16.4 ps where the settling run placed
 its lock.

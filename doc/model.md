@@ -58,7 +58,7 @@ and the reading is the first ring code whose value in the logic's phase table is
 
 Falling-edge delays (line_fall_s, fine_fall_s) are measured and returned but not used, because the detector and the leaf error act on rising edges.
 
-The path deck runs CKIN at 600 MHz and measures the launch after two others, because a lone edge from uic came out about 6 ps fast at ss. The loop enters the line at the stage of the code it holds, while the long run reaches each code's stage on its chain input, and entered at its own stage the line came out 4 to 6 ps slower at tt and ss (at tt by 4.2 to 4.8 ps at codes 3, 12 and 24). The long run therefore gives the differences between codes, and every code from 1 on is moved by the difference at stage 4 to the run entered there, which also gives the fixed delays. Code 0 keeps its own estimate, since no chain stage follows its entry gate.
+The path deck runs CKIN at 600 MHz and measures the launch after two others, because a lone edge from uic came out about 6 ps fast at ss (hand runs of the path deck on the schematic, attempt 3 in the loop notes). The loop enters the line at the stage of the code it holds, while the long run reaches each code's stage on its chain input, and entered at its own stage the line came out 4 to 6 ps slower at tt and ss (at tt by 4.2 to 4.8 ps at codes 3, 12 and 24). The long run therefore gives the differences between codes, and every code from 1 on is moved by the difference at stage 4 to the run entered there, which also gives the fixed delays. Code 0 keeps its own estimate, since no chain stage follows its entry gate.
 
 Every deck is a plain ngspice deck that includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, the kit's standard cells and the spice/ blocks, drives CKIN from a pulse source through `sg13g2_buf_8`, and loads each block with its next stage: both trees on ckout, fbbuf, the detector, the divider and the TDC's input pins on ref and fb. The IP's blocks sit on the loop deck's supply (0.5 ohm from the source and dsk_decap), while the CKIN driver and the receive tree have ideal supplies of their own, as in the loop deck. The runs start from uic with tagreset asserted, use trap with the largest step of the loop bench's transistor runs (1/100 of a 600 MHz period, from the one constant both use), and check the analysis temperature in the log. A run at another temperature sets it with a second `.temp` card or with `option temp` between runs, since `.option temp` does not override the header.
 

@@ -185,11 +185,13 @@ A duty run takes about 140 CPU seconds at tt against a budget of 30. Nearly all 
 - three launches in place of one every cycle, and a shorter run: about 190 s down to 125 to 145 s, duty within 0.03%, which the bench keeps;
 - a 50 ps step ceiling in place of 20 ps: 95 s, but the duty moved by 0.2%;
 - reltol 3e-3: 130 s against 138 s, with the duty moved by 0.04%;
-- a stop two periods and 0.3 ns after the first output rise, in place of a fixed 18.5 ns that the ss line needs: the run ends at 14.0 ns at tt, 17.1 ns at ss and 12.0 ns at ff, and the duty came out the same to the last printed digit at tt (sample 1, 52.9252%), ss (49.8692%) and ff (49.7564%). A hand run of the tt deck took 119 s of analysis on a machine with eight busy cores, and `signoff sim signoff/deskew.toml duty --corner ss,ff --samples 0 -j 2` on the working tree after commit 26ecaf8 took 88 and 79 s (ss, ff) against 146 and 179 s in the CI run of 262f4be. The bench keeps it.
+- a stop two periods and 0.3 ns after the first output rise, in place of a fixed 18.5 ns that the ss line needs: the run ends at 14.0 ns at tt, 17.1 ns at ss and 12.0 ns at ff, and the duty came out the same to the last printed digit at tt (sample 1, 52.9252%), ss (49.8692%) and ff (49.7564%). A hand run of the tt deck (schematic) took 119 s of analysis on a machine with eight busy cores, and `signoff sim signoff/deskew.toml duty --corner ss,ff --samples 0 -j 2` on the working tree after commit 26ecaf8 took 88 and 79 s (ss, ff) against 146 and 179 s in the CI run of 262f4be. The bench keeps it.
 
 The budget is not met.
 
 ## Failures met
+
+- duty bench, first cut of the stop after the third output rise (hand run and signoff sim at tt): the control block's `stop when v(ckout) > half` named a vector, which ngspice took for a node and refused at every time point, so the run went on to 18.5 ns. The conditions now read `$&half` and `$&until`.
 
 - dsk_freeze, hand-run freeze deck at ss: a weak keeper (0.15/1 um) fought the two series data devices, and q took about 500 ps to follow d. The hold loops of dsk_freeze and of the select latch are now clocked inverters, after which q follows within the 300 ps checked.
 - dsk_fine, line bench at tt: two transistors shared a name (the chain inverter F1 and the code switch of bit 1), and ngspice stopped with "device already exists". The code switches are now named FS and NS.
