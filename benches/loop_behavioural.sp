@@ -27,7 +27,7 @@ abridge_in [ckin_a rst_a one_a zero_a] [cki rst_n one zero] bridge_in
 .model pd_early_buf d_buffer rise_delay={delta-hw} fall_delay={delta-hw}
 .model pd_late_buf d_buffer rise_delay={delta+hw} fall_delay={delta+hw}
 .model half_nand d_nand rise_delay={step/2} fall_delay={step/2}
-.model half_buf d_buffer rise_delay={step/2} fall_delay={step/2}
+.model run_buf d_buffer rise_delay={3*step} fall_delay={3*step}
 .model latch d_dlatch data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0
 .model flop d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0
 .model flop_one d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=1
@@ -354,10 +354,11 @@ aretime_late late_raw clk_logic null null pd_late null flop
 
 * TDC
 * The ring starts on the first fb edge after arming. Snapshots are taken at the next two cki edges.
-* Run reaches the gate half a step late, as through the TDC's run delay.
+* Run reaches the gate three steps late, as through the TDC's start path, so that the logic's
+* reset offset of +3 steps fits this ring as it fits the transistor one.
 ainv_arm tdc_arm arm_low fast_inv
 arun tdc_arm fb null arm_low run_flop null flop
-arun_delay run_flop run half_buf
+arun_delay run_flop run run_buf
 aring_gate [run ring_8] ring_0 half_nand
 aring_1 ring_0 ring_1 step_buf
 aring_2 ring_1 ring_2 step_buf

@@ -135,14 +135,14 @@ The wrapper is built with `iverilog -g2012 -o build/rtl/dll_ctrl_cosim.vvp -s dl
 
 ## Behavioural loop deck
 
-`benches/loop_behavioural.sp` closes the loop around the d_cosim logic with XSPICE digital models: a 64-stage entry-point line with select latches on cki low, a 16-bit fine section with latches on ckd low (driven by fine_next), a fixed delay for the buffers, tree, replica and feedback buffer, a window PD of two flops with retime flops on clk_logic, a divide-by-4, and a TDC ring of 8 stages and a gating gate of half a step (17 steps a turn), started half a step late as through the TDC's run delay, with a ripple counter and snapshot flops on the gate and the 8 stages. The plant is a 100 ps step, 100/11 ps fine step, window of one fine step either side, and 1.35 ns at code zero. It is a design aid and no figure from it is signed. The deck prints the lock time in input cycles counted from the release of rst_n.
+`benches/loop_behavioural.sp` closes the loop around the d_cosim logic with XSPICE digital models: a 64-stage entry-point line with select latches on cki low, a 16-bit fine section with latches on ckd low (driven by fine_next), a fixed delay for the buffers, tree, replica and feedback buffer, a window PD of two flops with retime flops on clk_logic, a divide-by-4, and a TDC ring of 8 stages and a gating gate of half a step (17 steps a turn), with run reaching the gate three steps after fb as through the TDC's start path, with a ripple counter and snapshot flops on the gate and the 8 stages. The plant is a 100 ps step, 100/11 ps fine step, window of one fine step either side, and 1.35 ns at code zero. It is a design aid and no figure from it is signed. The deck prints the lock time in input cycles counted from the release of rst_n.
 
 | fin | lock (input cycles from reset) | last edge difference | cal_error |
 |---|---|---|---|
 | 600 MHz | 52 | -8.5 ps | 0 |
 | 300 MHz | 54 | -1.5 ps | 0 |
 
-The table is from an earlier version of the logic. With the ninth phase bit, `make loop-behavioural` locks at 600 MHz after 344 input cycles (last edge difference 4.2 ps) and does not lock within the run at 300 MHz (95.1 ps at the end), so the target fails. The deck and logic of commit 26ecaf8, before the ninth bit, give the same two results. We have not looked into the 300 MHz run.
+The table was first made with a TDC offset of 0. The present logic (offset +3) and deck give the same figures, now that run reaches the deck's ring three steps after fb. With run half a step after fb the deck locked at 600 MHz only after 344 input cycles and not within the run at 300 MHz (see the loop notes).
 
 ## Tests
 

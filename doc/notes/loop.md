@@ -303,3 +303,35 @@ and 8.8 % at tt, 0.9 and 3.2 % at ss, and 7.6 and 9.3 % at ff (late and early). 
 before a correction, which the code timing does not explain. The row is met at all three corners in
 this re-read. The settling runs were not repeated, so the start codes and the corrections on the late
 side are still those of the CI run, and the next CI run must confirm the figures.
+
+## Behavioural loop
+
+`make loop-behavioural` locked at 600 MHz only after 344 input cycles (lock from reset allows 200)
+and not at all at 300 MHz, where the run ended at 700 ns with fb 95.1 ps late. The cause was the
+deck's TDC, not the logic.
+
+- The TDC offset's reset value went from 0 to +3 steps with the first-cut blocks (commit df62ad3),
+  fitted on the transistor TDC, whose start path holds the ring for about three line steps. In the
+  deck, run reached the gating gate half a step after fb, so every reading came out about 2.5 steps
+  high. The deck and logic of commit 22365f1 (offset 0) lock at 300 MHz after 54 input cycles,
+  and those of df62ad3 do not lock.
+- At 300 MHz fb came 1.383 ns after ref at code 0, an interval of 19.5 steps to the next ref. The
+  first snapshot read count 1 and code 2, 22 steps with the offset, and the logic loaded (21, 16),
+  about 300 ps late. The fine search spans only 16 fine steps and ended at (21, 0), still late, when
+  TRACK was entered at 361 ns. TRACK then moved one fine step a decision, 40 ns apart at 300 MHz,
+  and had reached (20, 5) when the run ended.
+- With the stop time raised to 1.5 us the same deck locked at (19, 6) after 346 input cycles. On the
+  way it raised lost at 708 ns, although lock had never been asserted, and locked 10 decisions after
+  that, where 16 would have restarted it. From the end of the fine search TRACK therefore has 24
+  decisions of one fine step, and we estimate that a reading more than about three steps high would
+  restart each time on the same seed. A reading within a step of the interval stays far from that,
+  so rtl/ is unchanged.
+- The deck's run delay is now three steps, which puts the ring's first code edge 3.5 steps after fb,
+  so a reading with the +3 offset rounds the interval as on transistors. At 600 MHz the first ref
+  came 0.28 ns after fb, before run, and was not taken, as on the transistor TDC. Both runs read 19,
+  loaded (18, 16) and locked at the first COARSE decision, after 54 input cycles at 300 MHz (-1.5 ps)
+  and 52 at 600 MHz (-8.5 ps), the deck's figures from before the offset. Hand runs of the deck at
+  400 and 500 MHz locked after 76 and 78 input cycles.
+- The deck's gating gate still switches in half a step both ways, so codes 0 and 9 last half a step
+  each (about 1.06 and 0.44 steps on transistors) and readings on the rising wave (codes 10 to 17)
+  can come out up to a step low. Both runs above read code 17.
