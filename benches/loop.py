@@ -32,7 +32,6 @@ SETTLE_CYCLES = 180      # upper bounds, the logic ends each run earlier
 START_CYCLES = 90
 BRIDGE = 27e-12          # adc delay 1 ps, d_cosim delay 1 ps, half of the dac's 50 ps edge
 RAMP_START = 1e-9
-DIVIDER_DELAY = 60e-12   # ref fall to clk_logic in dsk_div4 (inverter and TSPC flop)
 MIN_LOCK_CYCLES = 10
 MAX_JITTER_STEPS = 2
 
@@ -856,11 +855,23 @@ def measure_blocks(folder, vdd, temp):
     return check_blocks(blocks), (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
+def divider_setting(blocks, period=1 / FREQUENCY):
+    """The settling runs' divider delay, so that their clk_logic crosses where the transistors' does.
+
+    dsk_div4 puts clk_logic divider_s after a ref fall. The behavioural divider reads ref through an
+    adc bridge and drives clk_logic out through d_cosim and a dac bridge, which add BRIDGE."""
+    value = blocks.get("divider_s") if isinstance(blocks, dict) else None
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or not BRIDGE < value < period / 2:
+        raise LoopError(f"block figure divider_s is missing or not a delay between the bridges' "
+                        f"{BRIDGE * 1e12:g} ps and half a period: {value!r}")
+    return value - BRIDGE
+
+
 def settle_run(folder, side, code, blocks, vdd, outbuf_extra):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "line_delays.txt").write_text(delay_table(blocks, outbuf_extra))
     vvp = compile_logic(folder, "settle_top", {"PRESET_COARSE": code[0], "PRESET_FINE": code[1],
-                                               "DIVIDER_DELAY": round(DIVIDER_DELAY * 1e12)})
+                                               "DIVIDER_DELAY": round(divider_setting(blocks) * 1e12)})
     return Run(folder, lambda where: settle_deck(where, vvp, SETTLE_CYCLES / FREQUENCY, vdd), SETTLE_SAVED)
 
 
@@ -917,6 +928,7 @@ def two_runs(folder, vdd, temp, again=False):
     print_figure("fine_step_ps", step * 1e12)
     print_figure("window_ps", blocks["window_s"] * 1e12)
     print_figure("centre_ps", blocks["centre_s"] * 1e12)
+    print_figure("settle_divider_ps", divider_setting(blocks) * 1e12)
 
     # OUTBUF FROM THE DAC'S RAMP
     if again:

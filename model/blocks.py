@@ -443,8 +443,8 @@ def path_delays(waves, vdd, entry):
     return result
 
 
-def logic_clock(waves, vdd):
-    """clk_logic's last rise against the CKIN rise whose ref fall clocked it through the divider."""
+def clock_edges(waves, vdd):
+    """clk_logic's last rise, the ref fall that clocked it through the divider, and that ref edge's CKIN rise."""
     period = 1 / FREQUENCY
     time = waves["time"]
     ckin = edge_times(time, waves["v(ckin)"], vdd, "rise")
@@ -462,7 +462,19 @@ def logic_clock(waves, vdd):
     pins = ckin[ckin < rises[-1]] if rises.size else rises
     if pins.size == 0:
         raise MeasureError(f"no CKIN and ref rise before the ref fall at {falls[-1]:.4g} s")
-    return rise - float(pins[-1])
+    return rise, float(falls[-1]), float(pins[-1])
+
+
+def logic_clock(waves, vdd):
+    """clk_logic's last rise against the CKIN rise whose ref fall clocked it through the divider."""
+    rise, _, pin = clock_edges(waves, vdd)
+    return rise - pin
+
+
+def divider_delay(waves, vdd):
+    """clk_logic's last rise against the ref fall that clocked it: the divider's own delay."""
+    rise, fall, _ = clock_edges(waves, vdd)
+    return rise - fall
 
 
 def fine_settle(waves, vdd):
@@ -629,6 +641,7 @@ def run_path(folder, vdd, runs):
         # only the long run lasts long enough for the divider to leave its uic state
         if entry == STAGES - 1:
             found[-1]["logic_clock_s"] = logic_clock(waves, vdd)
+            found[-1]["divider_s"] = divider_delay(waves, vdd)
     return found
 
 
@@ -680,6 +693,7 @@ def measure_with_scaling(folder, vdd, temp, others, jobs=1):
     long, direct, *shorts = paths
     result = entered_directly(long, direct, SHORT_ENTRY)
     result["logic_clock_s"] = long["logic_clock_s"]
+    result["divider_s"] = long["divider_s"]
     result.update(fine)
     result.update(window)
     result.update(fit_turn(readings, mean_step(result["line_rise_s"])))
@@ -723,7 +737,7 @@ def temperature_ratios(corner, short):
 
 KEYS = {"line_rise_s": STAGES, "line_fall_s": STAGES, "fine_rise_s": FINE_CODES, "fine_fall_s": FINE_CODES,
         "ckd_to_fout_s": None, "pin_to_cki_s": None, "fout_to_ckout_s": None, "tree_s": None, "replica_s": None, "ref_s": None,
-        "logic_clock_s": None,
+        "logic_clock_s": None, "divider_s": None,
         "window_s": None, "centre_s": None, "tdc_turn": None, "tdc_offset": None, "vdd": None, "temp": None}
 
 

@@ -265,6 +265,18 @@ def test_code_settle_from_the_logic_clock_and_bridges():
         loop.code_settle(linear_blocks())
 
 
+def test_divider_setting_less_the_bridges():
+    # dsk_div4's 196 ps less the 27 ps of the adc, d_cosim and the dac's half edge
+    found = loop.divider_setting({**linear_blocks(), "divider_s": 196e-12})
+    assert found == pytest.approx(196e-12 - loop.BRIDGE, abs=1e-16)
+    assert found == pytest.approx(169e-12, abs=0.01e-12)
+    for value in (None, float("nan"), -50e-12, 20e-12, 0.6 * PERIOD):
+        with pytest.raises(loop.LoopError, match="divider_s"):
+            loop.divider_setting({**linear_blocks(), "divider_s": value})
+    with pytest.raises(loop.LoopError, match="divider_s"):
+        loop.divider_setting(linear_blocks())
+
+
 def test_delay_table_femtoseconds_rise_before_fall():
     lines = loop.delay_table(linear_blocks(), 12.5e-12).splitlines()
     assert len(lines) == 1 + 64 + 17

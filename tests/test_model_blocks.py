@@ -139,6 +139,16 @@ def test_logic_clock_refuses_a_divider_that_never_rises():
         blocks.logic_clock(divider_waves(clock_rises=False), VDD)
 
 
+def test_divider_delay_from_the_ref_fall_before_it():
+    # 200 ps from the ref fall: a rise taken in place of the fall would read a half period more
+    found = blocks.divider_delay(divider_waves(), VDD)
+    assert found == pytest.approx(200e-12, abs=0.3e-12)
+    with pytest.raises(MeasureError):
+        blocks.divider_delay(divider_waves(clock_rises=False), VDD)
+    with pytest.raises(KeyError):
+        blocks.divider_delay({key: value for key, value in divider_waves().items() if key != "v(ref)"}, VDD)
+
+
 def test_path_deck_sets_the_temperature_where_it_changes(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")

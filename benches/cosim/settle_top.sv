@@ -4,7 +4,7 @@
 module settle_top #(
     parameter int PRESET_COARSE = 0,
     parameter int PRESET_FINE = 0,
-    parameter int DIVIDER_DELAY = 60,      // ps
+    parameter int DIVIDER_DELAY = 60,      // ps, ref fall to clk_logic less the bridges; set from the block run
     parameter int SETTLE_LIMIT = 30,       // logic cycles allowed to reach lock (ten decisions)
     parameter int HOLD = 4                 // logic cycles held in lock (16 input cycles)
 ) (

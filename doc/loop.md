@@ -47,7 +47,9 @@ edges.
 - The dac's 50 ps ramp is faster than the fine section's own output edge, and outbuf is quicker
   from it (76.3 against 88.7 ps at tt). The ramp run measures outbuf from the ramp at the corner,
   and the difference to the block runs' fout_to_ckout is added to every edge (outbuf_extra_ps).
-- clk_logic is a Johnson count of falling ref edges, 60 ps late, as dsk_div4 makes it.
+- clk_logic is a Johnson count of falling ref edges. Its delay from the ref fall is the block
+  runs' divider_s (dsk_div4 on transistors at the corner) less the bridges' 27 ps, so that the
+  analog clk_logic that clocks the retime flops crosses where the transistors' does (settle_divider_ps).
 
 The start codes of the settling runs are the code pairs predicted, from the block figures, 4 fine
 steps late and 4 fine steps early of the detector's centre, on the shortest delay that leaves room

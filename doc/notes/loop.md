@@ -151,6 +151,15 @@ while building it.
 - The receive tree of the loop decks and of the model's block runs was still the plain dsk_tree, while
   the tree bench already placed dsk_rxtree with its copy of fbbuf on the leaf. All of them now place
   dsk_rxtree.
+- The settling runs' behavioural divider put clk_logic a fixed 60 ps after a ref fall, an estimate
+  from the divider's inverter and TSPC flop. The block runs now measure dsk_div4 itself from the ref
+  fall to the clk_logic rise (divider_s), and the settling runs take that less the bridges' 27 ps:
+  101, 153 and 67 ps at tt, ss and ff (settle_divider_ps). At tt the early settling run then locked at
+  (3, 10) in place of (3, 9), the code at which the transistor runs had rested, so the early start
+  code moved from (3, 7) to (3, 8) and the transistors needed two corrections in place of three
+  (522 CPU seconds in place of 762). At ss and ff the settled codes did not move, and every figure of
+  the loop bench came out as in the CI run of ed62a14. Runs: `signoff sim signoff/deskew.toml loop
+  --corner C` at tt, ss and ff on the working tree after c0b5773 (schematic).
 
 ## model_agreement, attempts so far
 
