@@ -69,14 +69,16 @@ the benches built for that set.
      - blocks model_agreement
      - The step is a fine code forced 3 steps off through the register port
        and released.
-     - loop bench (forced offset and settle trajectory); the model comparison
-       is to come
+     - loop bench (transistor runs from forced codes on each side, with the
+       model's trajectory beside them: row model_agreement at every corner,
+       missed at tt and ff and on the pending list)
    * - R6
      - The lock budget summed to 200 to 216 input cycles at ff.
      - margin on lock_time_300
      - One TDC pass snapshots two reference edges, and U defaults to 3 logic
        cycles, giving 144 cycles.
-     - model rows lock_time_300 and lock_time_600 (to come)
+     - model bench (rows lock_time_300 and lock_time_600 at every corner,
+       TDC included)
    * - R7
      - The duty budget left out the systematic term, which with mismatch
        gave 4.6 % at tt and 6 % at ss.
@@ -122,9 +124,10 @@ the benches built for that set.
      - Two counters, one clocked as the gating NAND falls and one as it
        rises. The latched state of stage 8 picks the counter whose last
        edge is about 8 steps old.
-     - hand-run sweep at tt in 1 to 2 ps steps across one count change (no
-       mixed count); the same sweep at ss and ff and across the switch
-       between the counters is still to come
+     - tdc bench (row tdc_count_sweep at every corner: every count change
+       and every switch between the counters that a snapshot meets in the
+       first period, both snapshots); the second period is not swept and is
+       on the pending list
    * - S2
      - A healthy fine search that ends at code 16 was reported as a
        calibration failure, about one start-up in eleven.

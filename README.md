@@ -32,7 +32,7 @@ edge already in the line sees a mixed code.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit ed62a14, whose
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 26b2380, whose
 sign-off ended SIGNOFF OPEN for both configurations with every miss on the pending list
 (exit 0). All figures are from the schematic; no block is drawn yet. The model rows come
 from the loop model with block figures that the same run made at each corner, and the
@@ -53,7 +53,7 @@ then one transistor run from each side).
 | lock_tt | 1 | 1 | | | loop bench | met |
 | lock | 1 | 1 | 1 | 1 | loop bench | met |
 | phase_error (ps) | <= 40 | 8.1 | 9.0 | 9.9 | loop bench | met |
-| jitter_pp (ps pp, no noise sources) | <= 50 | 0.78 | 1.04 | 2.23 | loop bench | met |
+| jitter_pp (ps pp, no noise sources) | <= 50 | 0.64 | 1.04 | 2.23 | loop bench | met |
 | power (mW, VDD, logic excluded) | <= 6 at tt | 1.30 | | | loop bench | met |
 | model_agreement (%) | <= 20 | 36.2 | 2.0 | 58.1 | loop bench | missed, pending |
 | lock_time_300 (input cycles) | <= 200 | 76 | 52 | 76 | model | met |
@@ -86,7 +86,7 @@ Rows of our own from the same run:
 | tdc_count_sweep (wrong readings) | 0 | 0 | 0 | 0 | met |
 | ramp_back_300, ramp_back_600 (losses, 125 to -40 C) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 
-Each side of the loop bench locked after one to three corrections, the first of them on
+Each side of the loop bench locked after one or two corrections, the first of them on
 its own side. The loop rested in lock at every corner, with the receive leaf 1.9 ps and
 8.1 ps early at tt, 3.9 ps late and 9.0 ps early at ss, and 6.0 ps late and 9.9 ps early at
 ff. The model's error lies within about 2 ps of the transistors' at every code the runs held;
@@ -97,13 +97,12 @@ All three planted faults were caught: a fine load whose gate is shorted (fine_sp
 bench at ss), a tree trunk segment entered in kilohms (ramp_300, model) and a U clamp removed
 from the register block (logic_bench).
 
-The sign-off took 51 minutes of wall time on 8 cores and 293 CPU minutes (the whole of
-`.ci/run` 53 minutes). A second run of the same work (commit 6c34c72, documents only) gave the
-same figures in 56 minutes and 317 CPU minutes. Both are within the hour but miss the 240 CPU
-minutes aimed at, so a two-core machine would need about two and a half hours. The loop bench takes 43 to 51 CPU
-minutes a corner, three quarters of it in its two transistor runs; doc/notes/ci.md has the
-analysis. Rows not met, and the parts not built yet, are listed in `signoff/pending`, which CI
-prints.
+The sign-off took 25 minutes of wall time on 8 cores and 145 CPU minutes (the whole of
+`.ci/run` 30 minutes), within the hour and the 240 CPU minutes aimed at. The loop bench takes
+about 25 CPU minutes a corner, four fifths of it in its two transistor runs. The host sets much
+of this: on the machine of the earlier runs the same work took 293 and 317 CPU minutes, and the
+loop bench 1.8 times its time here (doc/notes/ci.md). Rows not met, and the parts not built yet,
+are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
@@ -115,7 +114,7 @@ means that every failure is on the pending list.
 
 Run the closed loop at the typical corner in its two-run form (builds everything first;
 block runs, two behavioural settling runs and two transistor runs, three ngspice runs at a
-time, about 30 minutes of wall time; prints the loop's figures):
+time, 11 to 16 minutes of wall time on the machine of the last CI run; prints the loop's figures):
 
     make loop
 

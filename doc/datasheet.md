@@ -82,7 +82,7 @@ steps.
 ## Performance
 
 Schematic figures; no block is drawn yet. Every figure comes from the sign-off inside `.ci/run`
-on a clean clone of commit ed62a14. "line", "duty" and the like name its benches, "model" the
+on a clean clone of commit 26b2380. "line", "duty" and the like name its benches, "model" the
 loop model with block figures of the same run, and "loop" the loop bench in its two-run form.
 
 | Parameter | Condition | tt | ss | ff | Limit | Source |
@@ -102,7 +102,7 @@ loop model with block figures of the same run, and "loop" the loop bench in its 
 | Lock losses in a -40 to 125 C ramp in 1 ms | 300 and 600 MHz, both directions | 0 | 0 | 0 | 0 | model |
 | Closed loop locked | each side, from one or two decisions outside the window | 1 | 1 | 1 | 1 | loop |
 | Static phase error, CKIN pin to receive leaf | larger of the two sides | 8.1 ps | 9.0 ps | 9.9 ps | <= 40 ps | loop |
-| Error peak to peak in lock | no noise sources | 0.78 ps | 1.04 ps | 2.23 ps | <= 50 ps | loop |
+| Error peak to peak in lock | no noise sources | 0.64 ps | 1.04 ps | 2.23 ps | <= 50 ps | loop |
 | Supply power, VDD | 600 MHz, in lock, logic excluded | 1.30 mW | 1.24 mW | 1.60 mW | <= 6 mW at tt | loop |
 
 The loop rests inside the detector's window, with the receive leaf between 6 ps late and

@@ -88,24 +88,25 @@ gave phase_error_ps, jitter_pp_ps and power_mw.
 ## Results
 
 Schematic, 600 MHz. Each column is the loop bench at that corner inside the sign-off of `.ci/run`
-on a clean clone of commit ed62a14. The model error compares the model's and the transistors'
+on a clean clone of commit 26b2380. The model error compares the model's and the transistors'
 errors from the release on, as described above.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
-| phase_error_ps | 8.07 (early run) | 9.04 (early run) | 9.89 (early run) |
-| jitter_pp_ps | 0.78 (early run) | 1.04 (late run) | 2.23 (late run) |
+| phase_error_ps | 8.10 (early run) | 9.04 (early run) | 9.89 (early run) |
+| jitter_pp_ps | 0.64 (late run) | 1.04 (late run) | 2.23 (late run) |
 | power_mw | 1.30 | 1.24 | 1.60 |
-| model_error_pct, late and early side | 36.2, 3.7 | 1.2, 2.0 | 58.1, 9.2 |
+| model_error_pct, late and early side | 36.2, 5.5 | 1.2, 2.0 | 58.1, 9.2 |
 | fine step, window, centre (ps, block runs) | 9.74, 24, -1.3 | 12.98, 30, -2.7 | 7.61, 18, -2.1 |
+| settle_divider_ps (block runs' divider less the bridges) | 101 | 153 | 67 |
 | outbuf_extra_ps | 11.6 | 20.8 | 4.9 |
-| settled codes, late and early | (4, 0), (3, 9) | (10, 8), (10, 7) | (9, 8), (9, 7) |
-| start codes, late and early | (4, 2), (3, 7) | (10, 10), (10, 5) | (9, 10), (9, 5) |
+| settled codes, late and early | (4, 0), (3, 10) | (10, 8), (10, 7) | (9, 8), (9, 7) |
+| start codes, late and early | (4, 2), (3, 8) | (10, 10), (10, 5) | (9, 10), (9, 5) |
 | late run | from +18.3 ps, 2 corrections to (4, 0), rested at -1.9 ps | from +30.0 ps, 2 corrections to (10, 8), rested at +3.9 ps | from +13.5 ps, 1 correction to (9, 9), rested at +6.0 ps |
-| early run | from -36.2 ps, 3 corrections to (3, 10), rested at -8.1 ps | from -35.9 ps, 2 corrections to (10, 7), rested at -9.0 ps | from -25.3 ps, 2 corrections to (9, 7), rested at -9.9 ps |
+| early run | from -26.4 ps, 2 corrections to (3, 10), rested at -8.1 ps | from -35.9 ps, 2 corrections to (10, 7), rested at -9.0 ps | from -25.3 ps, 2 corrections to (9, 7), rested at -9.9 ps |
 | clk_logic period (input cycles, median) | 4.00 | 4.00 | 4.00 |
-| time reversals of the shim, count and largest | 37, 10.2 ps | 150, 12.9 ps | 31, 11.0 ps |
+| time reversals of the shim, count and largest | 34, 9.8 ps | 233, 12.3 ps | 4, 10.6 ps |
 
 Every run held lock for 11 input cycles to its end, and rested in lock rather than dithered. The
 first decision of each run was of its own side and moved the code the right way.
@@ -123,26 +124,28 @@ CPU seconds of each run (one thread each; the bench's own accounting):
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| blocks (`measure()`, two at a time) | 272 | 269 | 249 |
-| ramp | 6 | 6 | 6 |
-| settle_late, settle_early | 207, 142 | 238, 243 | 231, 200 |
-| start_late, start_early | 1093, 1355 | 1030, 1048 | 871, 1215 |
-| model | 5 | 5 | 5 |
-| all | 3079 (51 minutes) | 2839 (47 minutes) | 2578 (43 minutes) |
+| blocks (`measure()`, two at a time) | 141 | 149 | 140 |
+| ramp | 3 | 3 | 3 |
+| settle_late, settle_early | 83, 68 | 85, 88 | 86, 75 |
+| start_late, start_early | 615, 613 | 578, 582 | 496, 686 |
+| model | 2 | 2 | 2 |
+| all | 1524 (25 minutes) | 1485 (25 minutes) | 1488 (25 minutes) |
 
-The three corners ran at once inside the sign-off, beside the other benches, on 8 cores.
+The three corners ran at once inside the sign-off, beside the other benches, on 8 cores. The CI
+run of ed62a14 charged the same runs 1.8 times these figures on a slower host (3079, 2839 and 2578
+CPU seconds); the CI notes compare the two hosts.
 
-In the same run (CI of ed62a14, schematic), with the block runs made at 600 MHz on the loop deck's
-supply and step, the settling runs and the transistors agree on the late side at every corner (two, two and one corrections, as the settling
-runs predict). On the early side at tt the transistors still needed three corrections where the
-settling run predicts two, because they hold (3, 9) early at -16.4 ps where the settling run placed
-its lock.
+In the same run (CI of 26b2380, schematic), with the block runs made at 600 MHz on the loop deck's
+supply and step and the settling runs' divider taken from them, five of the six transistor runs made
+the two corrections that their settling runs predict and rested at the settling runs' codes. The
+late side at ff rested at (9, 9) after one correction, where its settling run went on to (9, 8).
 
-The aim is 35 CPU minutes and 30 minutes of wall time a corner. The bench took 43 to 51 CPU minutes
-a corner and missed the aim. The transistor runs take 12 to 14 CPU seconds a nanosecond at the
-largest step of 1/100 and 64 to 104 ns each: the reset release and RESET's last step take the first
-two logic cycles, TRACK one more, each correction three, and the run ends 10.5 input cycles after
-lock. They hold three quarters of the CPU time.
+The aim is 35 CPU minutes and 30 minutes of wall time a corner. The bench took about 25 CPU minutes
+a corner in this run and met the aim, and 43 to 51 on the slower host of the ed62a14 run. The
+transistor runs take about 7 to 8 CPU seconds a nanosecond here at the largest step of 1/100 and 64
+to 84 ns each: the reset release and RESET's last step take the first two logic cycles, TRACK one
+more, each correction three, and the run ends 10.5 input cycles after lock. They hold four fifths of
+the CPU time.
 
 Before this run, `signoff sim signoff/deskew.toml loop --corner C -j 3` on the same decks with the
 earlier block pulse gave at tt (commit de59317) phase_error 8.1 ps, jitter 0.55 ps, 1.30 mW and

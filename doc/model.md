@@ -52,7 +52,7 @@ and the reading is the first ring code whose value in the logic's phase table is
 | tree_s, replica_s, ref_s | d_tree, d_replica, d_ref | the run entered at stage 4 (receive tree, replica tree with fbbuf, refbuf) |
 | logic_clock_s | d_logic | the run entered at stage 63: the last clk_logic rise against the CKIN rise whose ref fall clocked it, through refbuf and dsk_div4 |
 | fine_rise_s (17) | F_meas(f) | fine deck: the fine section behind three line stages, one code a launch at 600 MHz |
-| window_s, centre_s | window, centre | detector deck: fb walks through ref 2 ps a cycle at 600 MHz, from -26 to +26 ps |
+| window_s, centre_s | window, centre | detector deck: fb walks through ref 0.5 ps a cycle at 600 MHz, from -26 to +26 ps |
 | tdc_turn, tdc_offset | P, o | TDC deck: two passes, four snapshots, fitted in line steps |
 | ratios at -40 and 125 C | r | path deck entered at stage 4, against the same run at the corner, in one ngspice process |
 

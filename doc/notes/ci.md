@@ -12,6 +12,7 @@ the analysis minutes are ngspice's own timer summed over every bench and fault.
 | 262f4be | 0 | 62 min | 63 min | 339.7 | 369.8 | deskew OPEN, fine OPEN, faults 3 of 3 |
 | ed62a14 | 0 | 51 min | 53 min | 293.1 | 326.7 | deskew OPEN, fine OPEN, faults 3 of 3 |
 | 6c34c72 | 0 | 56 min | 57 min | 317.4 | 355.4 | deskew OPEN, fine OPEN, faults 3 of 3 |
+| 26b2380 | 0 | 25 min | 30 min | 144.8 | 156.6 | deskew OPEN, fine OPEN, faults 3 of 3 |
 
 The runs of 2b7401d and 262f4be gave the same value for every row, so the spread of their run
 times is the machine's own. Both miss the aim of 240 CPU minutes, and the second also the hour. Of
@@ -23,7 +24,33 @@ and still misses the CPU aim at 293 minutes. Its analysis minutes were loop 165,
 model 22, line 19, the tree-trunk fault 17, tdc 14, the fine-load fault 5, div4 4, refbuf 4, fine 4,
 tree 3 and noise 2. The run of 6c34c72, which changed only documents and the pending list's
 reasons, gave the same value for every row in 56 minutes and 317 CPU minutes, so the machine's
-spread between identical runs is again about 8 %. The miss stands in `signoff/pending` as ci_time.
+spread between identical runs is again about 8 %. The miss stood in `signoff/pending` as ci_time until
+the run of 26b2380.
+
+The run of 26b2380 took 25 minutes for the sign-off, 30 for the whole of `.ci/run`, and 144.8 CPU
+minutes. Its analysis minutes were loop 82, duty 19, model 12, pd 9, line 9, the tree-trunk fault 9,
+tdc 7, the fine-load fault 3, refbuf 2, div4 2, fine 1, noise 1 and tree 1. Every row gave the value
+of the run of ed62a14 except the loop at tt, where the settling runs' divider now comes from the
+block run (phase_error 8.10 in place of 8.07 ps, jitter_pp 0.64 in place of 0.78 ps, one correction
+fewer on the early side). That change saves about 4 CPU minutes. The rest of the halving is the
+host: the machine of this run is about twice as fast as that of the earlier runs, for the same decks.
+
+- The loop bench at tt alone (`signoff sim signoff/deskew.toml loop --corner tt`, commit c0b5773,
+  the decks of ed62a14, nothing else running) took 1683 CPU seconds and 16 minutes on this host, with
+  the same figures as in CI. The CI run of ed62a14 charged the same bench 3079 CPU seconds, and the
+  block runs, settling runs and transistor runs all took 1.8 times their time here.
+- Load does not explain it. A 16 ns piece of the transistor deck (from the `--slice=20` deck at tt)
+  took 121 CPU seconds alone, 121 to 132 with eight copies at once on the 8 cores, 145 to 149 with
+  twelve, and 126 on average with sixteen.
+- The CPU time of the sign-off therefore follows the host by up to a factor of two. On the host of
+  the earlier runs the same work took 293 and 317 CPU minutes, over the aim of 240, and a two-core
+  machine of that speed would need about two and a half hours. On this host it takes about 145, and
+  a two-core machine about 75 minutes for the sign-off.
+
+We also tried saving only the written vectors in the transistor deck (`.save`), since ngspice keeps
+every node otherwise and a 100 ns run grows to 1.2 GB. A 60 ns piece took 412 against 416 CPU
+seconds and 317 against 743 MB, so it was not kept: the time is in device evaluation, not in storing
+the results.
 
 ## What sets the CPU time
 
