@@ -131,12 +131,12 @@ def cosim(inputs, outputs):
 
 
 def transient(stop_time, saved, vdd, stop_when=None, points=POINTS_PER_CYCLE, uic=True):
-    """Transient control; the two-run form starts from uic, the whole loop from an operating point.
+    """Transient control; every closed-loop deck starts from uic, the open-loop probe from an operating point.
 
     With the tag and detector cells of the dsk_pd_* and dsk_tag_* leaves, the operating point of the
-    whole IP needs source stepping and takes minutes. From uic every node starts at 0 V, the supply
-    comes up through 0.5 ohm in tens of picoseconds, and the logic holds reset and an empty line for
-    the first logic cycles anyway."""
+    whole IP needs source stepping and takes minutes, and with the present cells it fails. From uic
+    every node starts at 0 V, the supply comes up through 0.5 ohm in tens of picoseconds, and the
+    logic holds reset and an empty line for the first logic cycles anyway."""
     period = 1 / FREQUENCY
     start = " uic" if uic else ""
     return [
@@ -205,7 +205,7 @@ def loop_deck(folder, vvp, stop_time, vdd, full=False):
         *cosim(logic_inputs(), logic_outputs()),
         "",
     ] + transient(stop_time, SAVED, vdd, stop_when="done",
-                  points=FULL_POINTS_PER_CYCLE if full else POINTS_PER_CYCLE, uic=not full)
+                  points=FULL_POINTS_PER_CYCLE if full else POINTS_PER_CYCLE)
     (folder / "loop.sp").write_text("\n".join(lines) + "\n")
 
 
