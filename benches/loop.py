@@ -820,8 +820,12 @@ def report_full(vdd, seed_run, probe_run, runs):
     for name, run in zip(("late", "early"), runs):
         print_figure(f"settle_cycles_from_{name}",
                      (one_mark(run.marks, "settled") - one_mark(run.marks, "released")) * FREQUENCY)
-    print_figure("leaf_edge_ps", float(np.mean(edge_rate(runs[0].waves["time"], runs[0].waves["leaf"], vdd))) * 1e12)
-    print_figure("ckin_edge_ps", float(np.mean(edge_rate(runs[0].waves["time"], runs[0].waves["ckin"], vdd))) * 1e12)
+    # edges over the measurement window, since from uic the driver's output can twitch at t = 0
+    time = runs[0].waves["time"]
+    inside = (time >= windows[0][0]) & (time <= windows[0][1])
+    for name in ("leaf", "ckin"):
+        rate = edge_rate(time[inside], runs[0].waves[name][inside], vdd)
+        print_figure(f"{name}_edge_ps", float(np.mean(rate)) * 1e12)
     for name, run in (("seed", seed_run), ("probe", probe_run), ("late", runs[0]), ("early", runs[1])):
         if run.cpu is not None:
             print_figure(f"cpu_{name}_s", run.cpu)

@@ -71,7 +71,7 @@ the benches built for that set.
        and released.
      - loop bench (transistor runs from forced codes on each side, with the
        model's trajectory beside them: row model_agreement at every corner,
-       missed at tt and ff and on the pending list)
+       missed at tt and on the pending list)
    * - R6
      - The lock budget summed to 200 to 216 input cycles at ff.
      - margin on lock_time_300

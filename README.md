@@ -32,7 +32,7 @@ edge already in the line sees a mixed code.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 26b2380, whose
+Every figure below comes from one run: `.ci/run` on a clean clone of commit c09023f, whose
 sign-off ended SIGNOFF OPEN for both configurations with every miss on the pending list
 (exit 0). All figures are from the schematic; no block is drawn yet. The model rows come
 from the loop model with block figures that the same run made at each corner, and the
@@ -55,7 +55,7 @@ then one transistor run from each side).
 | phase_error (ps) | <= 40 | 8.1 | 9.0 | 9.9 | loop bench | met |
 | jitter_pp (ps pp, no noise sources) | <= 50 | 0.64 | 1.04 | 2.23 | loop bench | met |
 | power (mW, VDD, logic excluded) | <= 6 at tt | 1.30 | | | loop bench | met |
-| model_agreement (%) | <= 20 | 36.2 | 2.0 | 58.1 | loop bench | missed, pending |
+| model_agreement (%) | <= 20 | 36.2 | 2.0 | 16.4 | loop bench | missed at tt, pending |
 | lock_time_300 (input cycles) | <= 200 | 76 | 52 | 76 | model | met |
 | lock_time_600 (input cycles) | <= 200 | 76 | 76 | 76 | model | met |
 | ramp_300, ramp_600 (losses) | 0 | 0, 0 | 0, 0 | 0, 0 | model | met |
@@ -90,15 +90,17 @@ Each side of the loop bench locked after one or two corrections, the first of th
 its own side. The loop rested in lock at every corner, with the receive leaf 1.9 ps and
 8.1 ps early at tt, 3.9 ps late and 9.0 ps early at ss, and 6.0 ps late and 9.9 ps early at
 ff. The model's error lies within about 2 ps of the transistors' at every code the runs held;
-model_agreement misses at tt and ff by one decision at a window edge on each late side.
+model_agreement misses at tt by one decision at a window edge on the late side.
 doc/loop.md has the runs, their codes and their CPU time.
 
 All three planted faults were caught: a fine load whose gate is shorted (fine_span, line
 bench at ss), a tree trunk segment entered in kilohms (ramp_300, model) and a U clamp removed
 from the register block (logic_bench).
 
-The sign-off took 25 minutes of wall time on 8 cores and 145 CPU minutes (the whole of
-`.ci/run` 30 minutes), within the hour and the 240 CPU minutes aimed at. The loop bench takes
+The sign-off took 27 minutes of wall time on 8 cores and 148 CPU minutes (the whole of
+`.ci/run` 28 minutes, with `make loop-full` running beside it on three more ngspice processes),
+within the hour and the 240 CPU minutes aimed at. The run of 26b2380 before it, alone on the
+machine, took 25 minutes and 145 CPU minutes. The loop bench takes
 about 25 CPU minutes a corner, four fifths of it in its two transistor runs. The host sets much
 of this: on the machine of the earlier runs the same work took 293 and 317 CPU minutes, and the
 loop bench 1.8 times its time here (doc/notes/ci.md). Rows not met, and the parts not built yet,

@@ -82,7 +82,7 @@ steps.
 ## Performance
 
 Schematic figures; no block is drawn yet. Every figure comes from the sign-off inside `.ci/run`
-on a clean clone of commit 26b2380. "line", "duty" and the like name its benches, "model" the
+on a clean clone of commit c09023f. "line", "duty" and the like name its benches, "model" the
 loop model with block figures of the same run, and "loop" the loop bench in its two-run form.
 
 | Parameter | Condition | tt | ss | ff | Limit | Source |
@@ -117,8 +117,8 @@ tree (VDDT) and the control logic, which has no power estimate until its flow is
 The TDC reads nine phase bits a snapshot, the gating stage's tap among them, so a ring turn
 has 18 codes.
 
-Refbuf against fbbuf at ss and the model's agreement with the transistors at tt and ff miss
-their limits. They are listed in `signoff/pending` with their causes.
+Refbuf against fbbuf at ss and the model's agreement with the transistors at tt miss their
+limits. They are listed in `signoff/pending` with their causes.
 
 ## Integrating the receive tree
 

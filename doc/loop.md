@@ -88,7 +88,7 @@ gave phase_error_ps, jitter_pp_ps and power_mw.
 ## Results
 
 Schematic, 600 MHz. Each column is the loop bench at that corner inside the sign-off of `.ci/run`
-on a clean clone of commit 26b2380. The model error compares the model's and the transistors'
+on a clean clone of commit c09023f. The model error compares the model's and the transistors'
 errors from the release on, as described above.
 
 | Figure | tt | ss | ff |
@@ -97,8 +97,8 @@ errors from the release on, as described above.
 | phase_error_ps | 8.10 (early run) | 9.04 (early run) | 9.89 (early run) |
 | jitter_pp_ps | 0.64 (late run) | 1.04 (late run) | 2.23 (late run) |
 | power_mw | 1.30 | 1.24 | 1.60 |
-| model_error_pct, late and early side | 36.2, 5.5 | 1.2, 2.0 | 58.1, 9.2 |
-| fine step, window, centre (ps, block runs) | 9.74, 24, -1.3 | 12.98, 30, -2.7 | 7.61, 18, -2.1 |
+| model_error_pct, late and early side | 36.2, 5.5 | 1.2, 2.0 | 16.4, 9.2 |
+| fine step, window, centre (ps, block runs) | 9.74, 24, -2.0 | 12.98, 30, -3.2 | 7.61, 17.5, -1.6 |
 | settle_divider_ps (block runs' divider less the bridges) | 101 | 153 | 67 |
 | outbuf_extra_ps | 11.6 | 20.8 | 4.9 |
 | settled codes, late and early | (4, 0), (3, 10) | (10, 8), (10, 7) | (9, 8), (9, 7) |
@@ -111,31 +111,31 @@ errors from the release on, as described above.
 Every run held lock for 11 input cycles to its end, and rested in lock rather than dithered. The
 first decision of each run was of its own side and moved the code the right way.
 
-The block runs now agree with the transistor runs in level: at every code that a run held, the
-model's error lies within about 2 ps of the transistors'. model_agreement is still missed at tt and
-ff, each time on the late side and by one decision at the window's edge. At tt the transistors
+The block runs agree with the transistor runs in level: at every code that a run held, the model's
+error lies within about 2 ps of the transistors'. With the detector's window walked in 0.5 ps steps
+the model rests at (9, 9) at ff as the transistors do, and model_agreement is met at ss and ff.
+It is still missed at tt, on the late side and by one decision at the window's edge: the transistors
 read (4, 1) as late at +9.3 ps and moved on to (4, 0), while the model puts (4, 1) at +8.2 ps, inside
-the late edge of +10.7 ps that the detector's block run gives (window 24 ps, centre -1.3 ps). At
-ff the transistors rested at (9, 9) at +6.0 ps, while the model puts (9, 9) at +7.0 ps, past its late
-edge of +6.9 ps, and makes one more correction. With an offset of one or two fine steps, one such
-decision is 35 to 60 % of the figure. The attempts are in the loop notes.
+the late edge of +10.0 ps that the detector's block run gives (window 24 ps, centre -2.0 ps). With an
+offset of two fine steps, that decision is 36 % of the figure. The attempts are in the loop notes.
 
 CPU seconds of each run (one thread each; the bench's own accounting):
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| blocks (`measure()`, two at a time) | 141 | 149 | 140 |
+| blocks (`measure()`, two at a time) | 166 | 177 | 163 |
 | ramp | 3 | 3 | 3 |
-| settle_late, settle_early | 83, 68 | 85, 88 | 86, 75 |
-| start_late, start_early | 615, 613 | 578, 582 | 496, 686 |
+| settle_late, settle_early | 91, 76 | 94, 96 | 92, 82 |
+| start_late, start_early | 575, 573 | 546, 543 | 456, 638 |
 | model | 2 | 2 | 2 |
-| all | 1524 (25 minutes) | 1485 (25 minutes) | 1488 (25 minutes) |
+| all | 1485 (25 minutes) | 1460 (24 minutes) | 1436 (24 minutes) |
 
-The three corners ran at once inside the sign-off, beside the other benches, on 8 cores. The CI
+The three corners ran at once inside the sign-off, beside the other benches and `make loop-full`,
+on 8 cores. The CI
 run of ed62a14 charged the same runs 1.8 times these figures on a slower host (3079, 2839 and 2578
 CPU seconds); the CI notes compare the two hosts.
 
-In the same run (CI of 26b2380, schematic), with the block runs made at 600 MHz on the loop deck's
+In the same run (CI of c09023f, schematic), with the block runs made at 600 MHz on the loop deck's
 supply and step and the settling runs' divider taken from them, five of the six transistor runs made
 the two corrections that their settling runs predict and rested at the settling runs' codes. The
 late side at ff rested at (9, 9) after one correction, where its settling run went on to (9, 8).
@@ -177,11 +177,37 @@ the transistor deck at any corner and prints its CPU time.
 
 `make loop-full` runs the bench with `--full`: a seed run from reset through the TDC, an open-loop
 probe run and two preset runs from 4 fine steps outside the window, all on transistors with the
-largest step at 1/200 of a period. Its last run took 10,490 CPU seconds (2.9 hours) and 81 minutes
-of wall time, so it is not in CI. The target writes `build/loop_full.toml`, which includes
-`signoff/deskew.toml` with a patience of 4, because the bench's time-out fits the two-run form.
+largest step at 1/200 of a period. The last run before the two-run form, on the decks of commit 61784c7, took 10,490 CPU seconds
+(2.9 hours) and 81 minutes of wall time, so the target is not in CI. The target writes
+`build/loop_full.toml`, which includes `signoff/deskew.toml` with a patience of 4, because the
+bench's time-out fits the two-run form.
 
-Its last run, `signoff sim signoff/deskew.toml loop --corner tt` on the decks of commit 61784c7
-(before the two-run form), locked from both sides: 17.4 ps of static error, 0.27 ps peak to peak
-and 1.17 mW, with 1340, 623, 4429 and 4097 CPU seconds for the seed, probe and preset runs. It has
-not been run on the present cells.
+The run on the present cells, `make loop-full` on commit c09023f (schematic, tt), locked from both
+sides:
+
+| Figure | Value |
+|---|---|
+| TDC seed from reset | coarse 20, 0.07 steps from the preset runs' lock code one period on, cal_error low |
+| preset codes, late and early | (3, 15) and (3, 7) |
+| late side | 4 corrections in 64 input cycles from +37.0 ps, rested at (3, 11) at -1.4 ps |
+| early side | 3 corrections in 52 input cycles from -40.7 ps, rested at (3, 10) at -11.1 ps |
+| phase_error_ps, jitter_pp_ps | 11.1 (early side), 0.92 |
+| power_mw | 1.28 |
+| coarse step, fine step (probe run) | 104.8 ps, 9.86 ps |
+| CPU seconds of ngspice: seed, probe, preset_late, preset_early | 590, 287, 2209, 2015 |
+
+It took 42 minutes of wall time and 77 CPU minutes, most of it beside the CI run of c09023f. The
+early side rests 3 ps further out than in the two-run form at tt (8.1 ps at (3, 10)), which is
+about what the whole loop's step of 1/200 of a period moves the path against the two-run form's
+1/100.
+
+Two failures came first, on the same cells:
+
+- The seed run stopped after 10 minutes in the operating point of the whole IP ("timestep too
+  small" after 4943 iterations, with 3 million fill-in entries in the matrix against 66 thousand
+  in the transient). The whole-loop decks now start from uic as the two-run decks do. The
+  open-loop probe still starts from its operating point, which converges.
+- From uic the CKIN driver's output twitches at t = 0, and the bench's edge-rate figure for CKIN
+  took it as an edge that does not finish, so the bench stopped after printing its figures. The
+  edge rates are now taken over the late run's measurement window. The figures above come from
+  the same runs read again (`--full --again`).

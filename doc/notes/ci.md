@@ -13,6 +13,7 @@ the analysis minutes are ngspice's own timer summed over every bench and fault.
 | ed62a14 | 0 | 51 min | 53 min | 293.1 | 326.7 | deskew OPEN, fine OPEN, faults 3 of 3 |
 | 6c34c72 | 0 | 56 min | 57 min | 317.4 | 355.4 | deskew OPEN, fine OPEN, faults 3 of 3 |
 | 26b2380 | 0 | 25 min | 30 min | 144.8 | 156.6 | deskew OPEN, fine OPEN, faults 3 of 3 |
+| c09023f | 0 | 27 min | 28 min | 148.1 | 183.3 | deskew OPEN, fine OPEN, faults 3 of 3 |
 
 The runs of 2b7401d and 262f4be gave the same value for every row, so the spread of their run
 times is the machine's own. Both miss the aim of 240 CPU minutes, and the second also the hour. Of
@@ -51,6 +52,13 @@ We also tried saving only the written vectors in the transistor deck (`.save`), 
 every node otherwise and a 100 ns run grows to 1.2 GB. A 60 ns piece took 412 against 416 CPU
 seconds and 317 against 743 MB, so it was not kept: the time is in device evaluation, not in storing
 the results.
+
+The run of c09023f (the detector's block run in 0.5 ps steps, and the whole-loop decks from uic)
+shared the machine with `make loop-full`, whose three ngspice runs went on beside the sign-off for
+all but its last minute. Its analysis minutes were loop 87, duty 26, model 18, pd 12, line 12, the
+tree-trunk fault 10, tdc 8, refbuf 3, the fine-load fault 3, div4 2, fine 1, noise 1 and tree 1,
+higher than those of 26b2380 because the clock ran on while the processes waited. Every row gave
+the value of the run of 26b2380 except model_agreement at ff (16.4 in place of 58.1 %).
 
 ## What sets the CPU time
 

@@ -173,7 +173,7 @@ The row asks for 20 % at every corner. Attempts 1 and 2 were judged by the loop 
 | 3 | block runs under the transistor runs' conditions: the bench's largest step, its supply network, a running 600 MHz CKIN, and the line moved onto a run entered at stage 4 | 8.3, 20.5 | 8.3, 18.3 | 7.6, 9.4 | `measure()` of commit 9a6f0b3 at each corner on the cells of the CI run of 262f4be, its blocks.json put into a copy of that run's loop folder, and `benches/loop.py --again` on the copy against the same transistor runs |
 | 4 | the model's code timing in the comparison from the path run's logic clock, in place of the synthesized logic's 0.7 ns | 5.1, 8.8 | 0.9, 3.2 | 7.6, 9.3 | path deck of commit bdd6e32 (the run entered at stage 63 alone) at each corner on the cells of the CI run of 262f4be, its logic_clock_s added to the blocks.json of attempt 3 in a copy of that run's loop folder, and `benches/loop.py --again` of commit bdd6e32 on the copy against the same transistor runs |
 | 5 | attempts 3 and 4 together in the whole bench, so the settling runs and start codes follow the new block figures | 36.2, 3.7 | 1.2, 2.0 | 58.1, 9.2 | CI of commit ed62a14 |
-| 6 | the detector's block run walks fb through ref in 0.5 ps steps in place of 2 ps, so its window edges are known to 0.25 ps | 36.2, 5.5 | 1.2, 2.0 | 16.4, 9.2 | `signoff sim signoff/deskew.toml loop --corner C` at each corner on the working tree after 26b2380 (schematic); the transistor runs started from the codes of the CI run of 26b2380 and gave its figures |
+| 6 | the detector's block run walks fb through ref in 0.5 ps steps in place of 2 ps, so its window edges are known to 0.25 ps | 36.2, 5.5 | 1.2, 2.0 | 16.4, 9.2 | `signoff sim signoff/deskew.toml loop --corner C` at each corner on the working tree after 26b2380 (schematic); the transistor runs started from the codes of the CI run of 26b2380 and gave its figures; the same figures in the CI run of c09023f |
 
 Attempt 2 moved the settled early code at tt by one fine step, so the early side started one
 decision closer and made a single correction, which leaves an offset of one fine step as the
@@ -200,7 +200,7 @@ which the model places (4, 1) early of the transistors, together with the detect
 loop deck lying below +9.3 ps where the block run puts it at +10.0 ps. The walk takes 30 CPU seconds
 in place of 8 and runs beside the path run, which takes longer. A start further out than two fine
 steps would make the figure less sensitive to one decision, but the transistor runs start one or
-two fine steps outside the window. The row stays on the pending list at tt.
+two fine steps outside the window. The row stays on the pending list at tt with six attempts.
 
 ### Bias code by code
 
