@@ -14,6 +14,7 @@ the analysis minutes are ngspice's own timer summed over every bench and fault.
 | 6c34c72 | 0 | 56 min | 57 min | 317.4 | 355.4 | deskew OPEN, fine OPEN, faults 3 of 3 |
 | 26b2380 | 0 | 25 min | 30 min | 144.8 | 156.6 | deskew OPEN, fine OPEN, faults 3 of 3 |
 | c09023f | 0 | 27 min | 28 min | 148.1 | 183.3 | deskew OPEN, fine OPEN, faults 3 of 3 |
+| b8094dd | 0 | 26 min | 27 min | 156.3 | 175.0 | deskew OPEN, fine OPEN, faults 3 of 3 |
 
 The runs of 2b7401d and 262f4be gave the same value for every row, so the spread of their run
 times is the machine's own. Both miss the aim of 240 CPU minutes, and the second also the hour. Of
@@ -59,6 +60,12 @@ all but its last minute. Its analysis minutes were loop 87, duty 26, model 18, p
 tree-trunk fault 10, tdc 8, refbuf 3, the fine-load fault 3, div4 2, fine 1, noise 1 and tree 1,
 higher than those of 26b2380 because the clock ran on while the processes waited. Every row gave
 the value of the run of 26b2380 except model_agreement at ff (16.4 in place of 58.1 %).
+
+The run of b8094dd (the whole-loop record, and the CKIN edge rate of `--full` over the measurement
+window, a path that CI does not run) gave every row the value of the run of c09023f, alone on the
+machine, in 26 minutes and 156.3 CPU minutes. Its analysis minutes were loop 88, duty 22, model 17,
+pd 11, line 10, the tree-trunk fault 9, tdc 7, refbuf 3, the fine-load fault 3, div4 2, tree 1,
+fine 1 and noise 1. Between 26b2380 and b8094dd the same host gave 145 to 156 CPU minutes.
 
 ## What sets the CPU time
 
