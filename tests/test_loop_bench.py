@@ -266,10 +266,10 @@ def test_code_settle_from_the_logic_clock_and_bridges():
 
 
 def test_divider_setting_less_the_bridges():
-    # dsk_div4's 196 ps less the 27 ps of the adc, d_cosim and the dac's half edge
-    found = loop.divider_setting({**linear_blocks(), "divider_s": 196e-12})
-    assert found == pytest.approx(196e-12 - loop.BRIDGE, abs=1e-16)
-    assert found == pytest.approx(169e-12, abs=0.01e-12)
+    # 128 ps, about dsk_div4 at tt, less the 27 ps of the adc, d_cosim and the dac's half edge
+    found = loop.divider_setting({**linear_blocks(), "divider_s": 128e-12})
+    assert found == pytest.approx(128e-12 - loop.BRIDGE, abs=1e-16)
+    assert found == pytest.approx(101e-12, abs=0.01e-12)
     for value in (None, float("nan"), -50e-12, 20e-12, 0.6 * PERIOD):
         with pytest.raises(loop.LoopError, match="divider_s"):
             loop.divider_setting({**linear_blocks(), "divider_s": value})

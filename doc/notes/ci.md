@@ -41,7 +41,7 @@ host: the machine of this run is about twice as fast as that of the earlier runs
   the decks of ed62a14, nothing else running) took 1683 CPU seconds and 16 minutes on this host, with
   the same figures as in CI. The CI run of ed62a14 charged the same bench 3079 CPU seconds, and the
   block runs, settling runs and transistor runs all took 1.8 times their time here.
-- Load does not explain it. A 16 ns piece of the transistor deck (from the `--slice=20` deck at tt)
+- Load does not explain it. A 16 ns piece of the transistor deck (the `--slice=20` deck of c0b5773 at tt, run by hand with `ngspice -b`)
   took 121 CPU seconds alone, 121 to 132 with eight copies at once on the 8 cores, 145 to 149 with
   twelve, and 126 on average with sixteen.
 - The CPU time of the sign-off therefore follows the host by up to a factor of two. On the host of
@@ -50,7 +50,7 @@ host: the machine of this run is about twice as fast as that of the earlier runs
   a two-core machine about 75 minutes for the sign-off.
 
 We also tried saving only the written vectors in the transistor deck (`.save`), since ngspice keeps
-every node otherwise and a 100 ns run grows to 1.2 GB. A 60 ns piece took 412 against 416 CPU
+every node otherwise and a 100 ns run grows to 1.2 GB. A 60 ns piece of the same deck, two runs side by side, took 412 against 416 CPU
 seconds and 317 against 743 MB, so it was not kept: the time is in device evaluation, not in storing
 the results.
 

@@ -190,7 +190,7 @@ would make the figure less sensitive to one decision but lengthen every transist
 logic cycles a step, against a CI time that is already missed. The row stays on the pending list with
 five attempts recorded.
 
-Attempt 6 resolves the window's edges more finely. With 0.5 ps steps the detector's block run puts
+Attempt 6 resolves the window's edges more finely. With 0.5 ps steps the detector's block run (schematic, in the loop bench runs of the table) puts
 the window at 24, 30 and 17.5 ps with its centre at -2.0, -3.2 and -1.6 ps (tt, ss, ff), where 2 ps
 steps gave 24, 30 and 18 ps around -1.3, -2.7 and -2.1 ps. The late edge at ff moves from +6.9 to
 +7.1 ps, so the model now rests at (9, 9) at +7.0 ps as the transistors do, and ff is met at 16.4 %.
@@ -352,7 +352,8 @@ deck's TDC, not the logic.
   so a reading with the +3 offset rounds the interval as on transistors. At 600 MHz the first ref
   came 0.28 ns after fb, before run, and was not taken, as on the transistor TDC. Both runs read 19,
   loaded (18, 16) and locked at the first COARSE decision, after 54 input cycles at 300 MHz (-1.5 ps)
-  and 52 at 600 MHz (-8.5 ps), the deck's figures from before the offset. Hand runs of the deck at
+  and 52 at 600 MHz (-8.5 ps) in `make loop-behavioural` on commit 07ec5ad (behavioural deck), the
+  deck's figures from before the offset. Hand runs of the deck at
   400 and 500 MHz locked after 76 and 78 input cycles.
 - The deck's gating gate still switches in half a step both ways, so codes 0 and 9 last half a step
   each (about 1.06 and 0.44 steps on transistors) and readings on the rising wave (codes 10 to 17)
