@@ -15,6 +15,7 @@ the analysis minutes are ngspice's own timer summed over every bench and fault.
 | 26b2380 | 0 | 25 min | 30 min | 144.8 | 156.6 | deskew OPEN, fine OPEN, faults 3 of 3 |
 | c09023f | 0 | 27 min | 28 min | 148.1 | 183.3 | deskew OPEN, fine OPEN, faults 3 of 3 |
 | b8094dd | 0 | 26 min | 27 min | 156.3 | 175.0 | deskew OPEN, fine OPEN, faults 3 of 3 |
+| 9c0aa15 | 0 | 24 min | 25 min | 140.5 | 155.7 | deskew OPEN, fine OPEN, faults 3 of 3 |
 
 The runs of 2b7401d and 262f4be gave the same value for every row, so the spread of their run
 times is the machine's own. Both miss the aim of 240 CPU minutes, and the second also the hour. Of
@@ -65,7 +66,15 @@ The run of b8094dd (the whole-loop record, and the CKIN edge rate of `--full` ov
 window, a path that CI does not run) gave every row the value of the run of c09023f, alone on the
 machine, in 26 minutes and 156.3 CPU minutes. Its analysis minutes were loop 88, duty 22, model 17,
 pd 11, line 10, the tree-trunk fault 9, tdc 7, refbuf 3, the fine-load fault 3, div4 2, tree 1,
-fine 1 and noise 1. Between 26b2380 and b8094dd the same host gave 145 to 156 CPU minutes.
+fine 1 and noise 1.
+
+The run of 9c0aa15 (a test comment, a constant's comment and document labels after b8094dd), alone
+on the machine, gave every row the value of the run of c09023f in 24 minutes for the sign-off, 25 for
+the whole of `.ci/run`, and 140.5 CPU minutes. Its analysis minutes were loop 80, duty 18, model 15,
+pd 10, the tree-trunk fault 9, line 9, tdc 6, the fine-load fault 3, refbuf 2, div4 2, fine 1, tree 1
+and noise 1. The line bench took 168, 155 and 190 s of analysis at tt, ss and ff, and a duty run 42
+to 67 s, so both still miss their own budgets (bench_cpu). Between 26b2380 and 9c0aa15 the same host
+gave 140 to 156 CPU minutes, within the hour and the aim of 240.
 
 ## What sets the CPU time
 
