@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import (MeasureError, average_power, edge_rate, edge_times, peak_to_peak, phase_errors,
                      print_figure, read_wrdata, static_phase_error)
 from model.blocks import POINTS_PER_CYCLE, supplies  # the block runs share the step and supplies
+from model.timing import TimingError, clock_to_output
 
 ROOT = Path(__file__).resolve().parent.parent
 COSIM = ROOT / "benches" / "cosim"
@@ -31,6 +32,7 @@ START_STEPS = 2          # decisions before lock that each transistor run starts
 SETTLE_CYCLES = 180      # upper bounds, the logic ends each run earlier
 START_CYCLES = 90
 BRIDGE = 27e-12          # adc delay 1 ps, d_cosim delay 1 ps, half of the dac's 50 ps edge
+CODE_OUTPUT = None       # the logic's clock-to-output at the line's latches at this corner, from --code-output
 RAMP_START = 1e-9
 MIN_LOCK_CYCLES = 10
 MAX_JITTER_STEPS = 2
@@ -291,9 +293,35 @@ def ramp_delays(waves, vdd):
     return tuple(found)
 
 
+def configure_code_output(text):
+    """Takes this corner's clock-to-output of the logic's codes from the configuration's figure."""
+    global CODE_OUTPUT
+    try:
+        CODE_OUTPUT = clock_to_output(text, os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_PROCESS"))
+    except TimingError as error:
+        raise LoopError(str(error)) from None
+
+
+def code_output():
+    if CODE_OUTPUT is None:
+        raise LoopError("the logic's clock-to-output is not configured")
+    return CODE_OUTPUT
+
+
+def output_delay(top):
+    """Delay of the logic's code outputs in the top, in ps, so that they reach the latches
+    code_output() after clk_logic. The transistor decks' dac bridges add BRIDGE of it; in the
+    settling runs the behavioural line reads the codes and cki both through an adc bridge."""
+    delay = code_output() - (BRIDGE if top == "loop_top" else 0.0)
+    if delay <= 0:
+        raise LoopError(f"a clock-to-output of {code_output() * 1e12:.0f} ps is shorter than the bridges")
+    return round(delay * 1e12)
+
+
 def compile_logic(folder, top, parameters):
     folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / f"{top}.vvp"
+    parameters = {**parameters, "OUTPUT_DELAY": output_delay(top)}
     flags = [f"-P{top}.{key}={value}" for key, value in parameters.items()]
     sources = [COSIM / f"{top}.sv"] + ([COSIM / "loop_line.sv"] if top == "settle_top" else [])
     sources += sorted((ROOT / "rtl").glob("*.sv"))
@@ -862,7 +890,7 @@ def measure_blocks(folder, vdd, temp):
 def divider_setting(blocks, period=1 / FREQUENCY):
     """The settling runs' divider delay, so that their clk_logic crosses where the transistors' does.
 
-    dsk_div4 puts clk_logic divider_s after a ref fall. The behavioural divider reads ref through an
+    dsk_div4 puts clk_logic divider_s after a ref rise. The behavioural divider reads ref through an
     adc bridge and drives clk_logic out through d_cosim and a dac bridge, which add BRIDGE."""
     value = blocks.get("divider_s") if isinstance(blocks, dict) else None
     if not isinstance(value, (int, float)) or not math.isfinite(value) or not BRIDGE < value < period / 2:
@@ -903,12 +931,12 @@ def settled(run, side):
 def code_settle(blocks, period=1 / FREQUENCY):
     """When the transistor run's codes reach the line, against CKIN edge 4k of their logic clock edge k.
 
-    clk_logic rises logic_clock_s after CKIN edge 4k - 1, so before edge 4k, and the RTL's outputs pass
-    the bridges BRIDGE after it. The model takes this in place of the synthesized logic's figure."""
+    clk_logic rises logic_clock_s after CKIN edge 4k, and the codes follow code_output() after it, as
+    the chip's would. The model takes the same figure."""
     value = blocks.get("logic_clock_s") if isinstance(blocks, dict) else None
-    if not isinstance(value, (int, float)) or not math.isfinite(value) or not 0 < value < 2 * period:
-        raise LoopError(f"block figure logic_clock_s is missing or not a delay within two periods: {value!r}")
-    return value + BRIDGE - period
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or not 0 < value < period:
+        raise LoopError(f"block figure logic_clock_s is missing or not a delay within a period: {value!r}")
+    return value + code_output()
 
 
 def model_trajectory(blocks, start, cycles):
@@ -1051,7 +1079,10 @@ def main():
     parser.add_argument("--full", action="store_true", help="the whole loop on transistors (make loop-full)")
     parser.add_argument("--again", action="store_true",
                         help="read the run folders of an earlier run again and print its figures, without ngspice")
+    parser.add_argument("--code-output", required=True, metavar="NS",
+                        help="the logic's clock-to-output at the line's latches by corner, as ff=0.30,tt=0.55,ss=1.00")
     arguments = parser.parse_args()
+    configure_code_output(arguments.code_output)
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 # The package model must come ahead of this script's own folder, which holds model.py.
 sys.path.insert(0, str(ROOT))
-from model import blocks, sim  # noqa: E402
+from model import blocks, sim, timing  # noqa: E402
 from measure import MeasureError, print_figure  # noqa: E402
 
 COLD, HOT = -40.0, 125.0
@@ -91,6 +91,21 @@ def block_figures(parameters, ratios):
         print_figure(f"chain_ratio_{label}", values["chain"])
 
 
+def timing_figures(parameters, span):
+    """Margins of the codes at the select latches at both ends of the range, and of the retime flops."""
+    for frequency in FREQUENCIES:
+        setup_side, hold_side = timing.code_margins(parameters["logic_clock_s"], parameters["pin_to_cki_s"], span,
+                                                    parameters["select_setup_s"], parameters["select_hold_s"],
+                                                    1 / frequency)
+        name = f"{frequency / 1e6:g}mhz"
+        print_figure(f"code_setup_side_{name}_ps", setup_side * 1e12)
+        print_figure(f"code_hold_side_{name}_ps", hold_side * 1e12)
+        print_figure(f"code_margin_{name}_ps", min(setup_side, hold_side) * 1e12)
+    for name in ("select_setup", "select_hold", "fine_setup", "fine_hold", "logic_clock", "code_output"):
+        print_figure(f"{name}_ps", parameters[f"{name}_s"] * 1e12)
+    print_figure("retime_margin_ps", (parameters["detector_output_s"] - parameters["retime_clock_s"]) * 1e12)
+
+
 def sweep(folder, parameters, ratios, table):
     frequencies = [float(value) for value in np.linspace(FREQUENCIES[0], FREQUENCIES[1], SWEEP_POINTS)]
     results, cpu = sim.run(folder / "sweep", "model.scenarios", jobs_for(frequencies, parameters, ratios,
@@ -119,7 +134,12 @@ def sweep(folder, parameters, ratios, table):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--sweep", metavar="TABLE", help="sweep the frequency range and write a table here")
+    parser.add_argument("--code-output", required=True, metavar="NS",
+                        help="the logic's clock-to-output at the line's latches by corner, as ff=0.30,tt=0.55,ss=1.00")
     arguments = parser.parse_args()
+    code_output = timing.clock_to_output(arguments.code_output, os.environ["SIGNOFF_CORNER"],
+                                         os.environ.get("SIGNOFF_PROCESS"))
+    span = timing.output_span(arguments.code_output)
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -128,7 +148,9 @@ def main():
 
     parameters, ratios = blocks.measure_with_scaling(folder / "blocks", vdd, None, others, jobs=2)
     (folder / "ratios.json").write_text(json.dumps({str(key): value for key, value in ratios.items()}, indent=1))
+    parameters["code_output_s"] = code_output
     block_figures(parameters, ratios)
+    timing_figures(parameters, span)
 
     if arguments.sweep:
         sweep(folder, parameters, ratios, arguments.sweep)
@@ -148,6 +170,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError, blocks.BlockError, sim.SimulationError, KeyError, OSError) as error:
+    except (BenchError, MeasureError, blocks.BlockError, sim.SimulationError, timing.TimingError, KeyError,
+            OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.append(str(ROOT / "benches"))
-from measure import MeasureError, edge_times, logic_bits, read_wrdata, tdc_steps  # noqa: E402
+from measure import MeasureError, crossings, edge_times, logic_bits, read_wrdata, tdc_steps  # noqa: E402
 
 STDCELLS = "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -33,6 +33,15 @@ PD_SPAN = 26e-12
 PD_PERIOD = 1 / 600e6      # the loop rate; at 1 GHz the detector stopped resolving at ss
 TDC_INTERVALS = (0.6e-9, 2.4e-9)  # stop edge after the start edge that starts the ring
 TDC_SPACING = 0.9e-9       # second stop edge after the first
+SELECT_GUESS = 0.25e-9     # cki rise after the CKIN source edge, roughly; the select sweep reaches SELECT_SPAN either side
+SELECT_SPAN = 0.45e-9
+SELECT_PASSES = 2          # passes a data direction, the second shifting the 64 offsets by half their spacing
+FINE_SPAN = 0.35e-9        # the fine sweep's reach either side of its centre
+FINE_CENTRE = 0.1e-9       # after the ckd rise; the fine latches close well after ckd rises
+FINE_PASSES = 8
+LATCH_WARMUP = 2           # cycles before the first data change
+DATA_EDGE = 50e-12         # the logic's outputs through the loop deck's dac bridges
+CLEAN = 0.1                # a latch output within this share of the supply of a rail holds that level
 TDC_COUNTS = [[f"cnt{reading}_{bit}" for bit in range(4)] for reading in (1, 2)]
 TDC_PHASES = [[f"ph{reading}_{stage}" for stage in range(9)] for reading in (1, 2)]
 
@@ -208,10 +217,11 @@ def fine_schedule(vdd, settle):
     return launches, changes, bits
 
 
-def fine_deck(vdd, temp, settle, stop, data):
+def fine_deck(vdd, temp, settle, stop, data, bits=None, saved=("ckin", "ckd", "fout")):
     """The fine section behind a short chain of line stages, loaded as in dsk_path."""
     period = 1 / FREQUENCY
-    launches, _, bits = fine_schedule(vdd, settle)
+    if bits is None:
+        _, _, bits = fine_schedule(vdd, settle)
     clock = f"pulse(0 {vdd:.4g} {PULSE_START:.6g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g})"
     chain = []
     for stage in range(FINE_ENTRY, -1, -1):
@@ -247,7 +257,54 @@ def fine_deck(vdd, temp, settle, stop, data):
         "xload1 ckout tree1 supply 0 dsk_tbuf2",
         "xload2 ckout tree2 supply 0 dsk_tbuf2",
         "",
-    ] + control(stop, ["ckin", "ckd", "fout"], data)) + "\n"
+    ] + control(stop, list(saved), data)) + "\n"
+
+
+def latch_schedule(count, guess, span, passes, vdd):
+    """Data changes of `count` latches, one a latch each cycle, rising and falling in turn.
+
+    In each cycle latch i changes guess - span + i x spacing after the CKIN edge, and every second
+    cycle shifts the offsets by a 1/passes share of the spacing. Returns the changes as
+    (latch, time, new level) and each latch's data source."""
+    period = 1 / FREQUENCY
+    spacing = 2 * span / count
+    changes = []
+    for number in range(2 * passes):
+        pin = PULSE_START + (LATCH_WARMUP + number) * period
+        shift = (number // 2) * spacing / passes
+        for latch in range(count):
+            changes.append((latch, pin + guess - span + latch * spacing + shift, 1 - number % 2))
+    sources = []
+    for latch in range(count):
+        points = [(0.0, 0.0)]
+        for index, when, level in changes:
+            if index == latch:
+                points += [(when - DATA_EDGE / 2, (1 - level) * vdd), (when + DATA_EDGE / 2, level * vdd)]
+        sources.append(pwl(points))
+    return changes, sources
+
+
+def latch_stop(passes):
+    return PULSE_START + (LATCH_WARMUP + 2 * passes + 1) / FREQUENCY
+
+
+def select_latch_deck(vdd, temp, data):
+    """dsk_path with every stage's select changing at its own offset from the cki rise."""
+    _, sources = latch_schedule(STAGES, SELECT_GUESS, SELECT_SPAN, SELECT_PASSES, vdd)
+    selects = " ".join(f"sel{stage}" for stage in range(STAGES))
+    saved = ["ckin", "cki"] + [f"xpath.xline.x{stage}.selq" for stage in range(STAGES)]
+    return "\n".join(preamble("deskew DLL select latch sweep", temp, ["dsk_path"]) + [
+        *supplies(),
+        f"vclock clock 0 {path_clock(vdd)}",
+        "xdriver ckin clock supply_bench 0 sg13g2_buf_8",
+        f"vtagreset tagreset 0 {pwl([(0, vdd), (PULSE_START / 2, vdd), (PULSE_START / 2 + EDGE, 0)])}",
+        *[f"vsel{stage} sel{stage} 0 {source}" for stage, source in enumerate(sources)],
+        "",
+        "* PATH",
+        "* Many stages are entered at once, which leaves ckd meaningless but loads cki as in service.",
+        f"xpath ckin {selects} {' '.join(['0'] * 32)} 0 tagreset cki ckout supply 0 dsk_path",
+        "",
+    ] + control(latch_stop(SELECT_PASSES), saved, data)) + "\n"
 
 
 def pd_deck(vdd, temp, stop, data):
@@ -269,8 +326,9 @@ def pd_deck(vdd, temp, stop, data):
         "xstart2 fb supply 0 dsk_clock_tdcpin",
         "xfbdummy fb fb_dummy supply 0 dsk_clock_inv",
         "xpd ref fb early late supply 0 dsk_pd",
+        "xretime clk_logic early late early_logic late_logic supply 0 dsk_retime",
         "",
-    ] + control(stop, ["ref", "fb", "early", "late"], data)) + "\n"
+    ] + control(stop, ["ref", "fb", "early", "late", "clk_logic"], data)) + "\n"
 
 
 def tdc_schedule():
@@ -444,37 +502,35 @@ def path_delays(waves, vdd, entry):
 
 
 def clock_edges(waves, vdd):
-    """clk_logic's last rise, the ref fall that clocked it through the divider, and that ref edge's CKIN rise."""
+    """clk_logic's last rise, the ref rise that clocked it through the divider, and that ref edge's CKIN rise."""
     period = 1 / FREQUENCY
     time = waves["time"]
     ckin = edge_times(time, waves["v(ckin)"], vdd, "rise")
     ref_rises = edge_times(time, waves["v(ref)"], vdd, "rise")
-    ref_falls = edge_times(time, waves["v(ref)"], vdd, "fall")
     clock = edge_times(time, waves["v(clk_logic)"], vdd, "rise")
     clock = clock[clock > PULSE_START + PATH_WARMUP * period]
     if clock.size == 0:
         raise MeasureError(f"clk_logic does not rise after {PULSE_START + PATH_WARMUP * period:.4g} s")
     rise = float(clock[-1])
-    falls = ref_falls[ref_falls < rise]
-    if falls.size == 0 or rise - falls[-1] > period / 2:
-        raise MeasureError(f"no ref fall within half a period before the clk_logic rise at {rise:.4g} s")
-    rises = ref_rises[ref_rises < falls[-1]]
-    pins = ckin[ckin < rises[-1]] if rises.size else rises
-    if pins.size == 0:
-        raise MeasureError(f"no CKIN and ref rise before the ref fall at {falls[-1]:.4g} s")
-    return rise, float(falls[-1]), float(pins[-1])
+    rises = ref_rises[ref_rises < rise]
+    if rises.size == 0 or rise - rises[-1] > period / 2:
+        raise MeasureError(f"no ref rise within half a period before the clk_logic rise at {rise:.4g} s")
+    pins = ckin[ckin < rises[-1]]
+    if pins.size == 0 or rises[-1] - pins[-1] > period / 2:
+        raise MeasureError(f"no CKIN rise within half a period before the ref rise at {rises[-1]:.4g} s")
+    return rise, float(rises[-1]), float(pins[-1])
 
 
 def logic_clock(waves, vdd):
-    """clk_logic's last rise against the CKIN rise whose ref fall clocked it through the divider."""
+    """clk_logic's last rise against the CKIN rise whose ref rise clocked it through the divider."""
     rise, _, pin = clock_edges(waves, vdd)
     return rise - pin
 
 
 def divider_delay(waves, vdd):
-    """clk_logic's last rise against the ref fall that clocked it: the divider's own delay."""
-    rise, fall, _ = clock_edges(waves, vdd)
-    return rise - fall
+    """clk_logic's last rise against the ref rise that clocked it: the divider's own delay."""
+    rise, clocked, _ = clock_edges(waves, vdd)
+    return rise - clocked
 
 
 def fine_settle(waves, vdd):
@@ -488,6 +544,20 @@ def fine_settle(waves, vdd):
     if later.size == 0:
         raise MeasureError("no ckd edge after the first CKIN edge")
     return float(later[0] - ckin[0])
+
+
+def steady_settle(waves, vdd):
+    """Median time from a CKIN rise to the ckd rise after it, over every launch but the first."""
+    ckin = edge_times(waves["time"], waves["v(ckin)"], vdd, "rise")
+    ckd = edge_times(waves["time"], waves["v(ckd)"], vdd, "rise")
+    delays = []
+    for pin in ckin[ckin > PULSE_START - EDGE][1:]:
+        later = ckd[ckd > pin]
+        if later.size:
+            delays.append(later[0] - pin)
+    if len(delays) < 2:
+        raise MeasureError(f"{len(delays)} ckd rises after CKIN rises, at least 2 needed")
+    return float(np.median(delays))
 
 
 def fine_delays(waves, vdd, settle):
@@ -559,6 +629,104 @@ def detector_window(waves, vdd):
     if not all(early for offset, early, _ in rows if offset < low):
         raise MeasureError("early fb offsets read other than early")
     return {"window_s": high - low + PD_STEP, "centre_s": (low + high) / 2}
+
+
+def retime_timing(waves, vdd):
+    """When the detector's outputs change and when clk_logic rises, each after the ref rise before it.
+
+    The retime flops take the decision of the ref edge before the one that clocks the divider, so
+    clk_logic must rise before the earliest output change. Everything before the second ref rise is
+    left out, since the run starts from uic, and clk_logic's first four periods with it."""
+    period = 1 / FREQUENCY
+    time = waves["time"]
+    refs = edge_times(time, waves["v(ref)"], vdd, "rise")
+    if refs.size < 3:
+        raise MeasureError(f"{refs.size} ref rises in the detector run, at least 3 needed")
+    start = refs[1]
+
+    def after_ref(times, what):
+        delays = []
+        for when in times[times > start]:
+            before = refs[refs < when]
+            if when - before[-1] > period:
+                raise MeasureError(f"{what} at {when:.4g} s comes over a period after a ref rise")
+            delays.append(float(when - before[-1]))
+        if not delays:
+            raise MeasureError(f"no {what} after a ref rise")
+        return delays
+
+    changes = []
+    for name in ("early", "late"):
+        for edge in ("rise", "fall"):
+            try:
+                changes += list(edge_times(time, waves[f"v({name})"], vdd, edge))
+            except MeasureError:
+                continue
+    clock = edge_times(time, waves["v(clk_logic)"], vdd, "rise")
+    return {"detector_output_s": min(after_ref(np.array(changes), "detector output change")),
+            "retime_clock_s": max(after_ref(clock[clock > start + 4 * period], "clk_logic rise"))}
+
+
+def latch_samples(waves, vdd, clock, nodes, changes, inverted=False):
+    """(offset, new level, verdict) of every data change against the closing clock rise nearest to it.
+
+    The offset is the data's 50% point less the clock's. The verdict reads the latch output while the
+    latch holds, from the clock's 50% rise until it falls below 1 - CLEAN of the supply, where the
+    latch begins to open: "new" or "old" when the output stays within CLEAN of that level's rail
+    throughout, else None. An inverting latch's output rails are swapped."""
+    period = 1 / FREQUENCY
+    time = waves["time"]
+    rises = edge_times(time, waves[f"v({clock})"], vdd, "rise")
+    falls = crossings(time, waves[f"v({clock})"], (1 - CLEAN) * vdd, "fall")
+    found = []
+    for latch, when, level in changes:
+        output = waves.get(f"v({nodes[latch]})")
+        if output is None:
+            raise MeasureError(f"no waveform of the latch output {nodes[latch]}")
+        close = rises[np.argmin(np.abs(rises - when))]
+        if abs(close - when) > period / 3:
+            raise MeasureError(f"no {clock} rise within a third of a period of the data change at {when:.4g} s")
+        opens = falls[falls > close]
+        if opens.size == 0 or opens[0] - close > period:
+            raise MeasureError(f"no {clock} fall after its rise at {close:.4g} s")
+        inside = (time > close) & (time < opens[0])
+        held = np.concatenate(([np.interp(close, time, output)], output[inside],
+                               [np.interp(opens[0], time, output)]))
+        new = (level ^ int(inverted)) * vdd
+        verdict = None
+        if np.all(np.abs(held - new) <= CLEAN * vdd):
+            verdict = "new"
+        elif np.all(np.abs(held - (vdd - new)) <= CLEAN * vdd):
+            verdict = "old"
+        found.append((when - close, level, verdict))
+    return found
+
+
+def latch_window(samples):
+    """Setup and hold of a latch, the worse of rising and falling data, from latch_samples().
+
+    Setup is how long before the closing edge the last cleanly new sample changed, before the first
+    that is not; hold is how long after it the first cleanly old sample changed, after the last that
+    is not. The sweep must start cleanly new and end cleanly old in both directions."""
+    setups, holds = [], []
+    for level in (1, 0):
+        rows = sorted((offset, verdict) for offset, new, verdict in samples if new == level)
+        name = "rising" if level else "falling"
+        if len(rows) < 4:
+            raise MeasureError(f"{len(rows)} {name} data changes in the latch sweep, at least 4 needed")
+        if rows[0][1] != "new" or rows[-1][1] != "old":
+            raise MeasureError(f"the {name} latch sweep does not run from cleanly new to cleanly old")
+        first_other = next(index for index, (_, verdict) in enumerate(rows) if verdict != "new")
+        last_other = max(index for index, (_, verdict) in enumerate(rows) if verdict != "old")
+        if any(verdict == "old" for _, verdict in rows[:first_other + 1]) or \
+                any(verdict == "new" for _, verdict in rows[last_other:]):
+            raise MeasureError(f"the {name} latch sweep reads old before new")
+        setups.append(-float(rows[first_other - 1][0]))
+        holds.append(float(rows[last_other + 1][0]))
+    setup, hold = max(setups), max(holds)
+    if setup + hold <= 0:
+        raise MeasureError(f"a latch window of {(setup + hold) * 1e12:.3g} ps")
+    return setup, hold
 
 
 def tdc_readings(waves, passes, vdd):
@@ -656,11 +824,35 @@ def run_fine(folder, vdd, temp):
     return fine_delays(read_wrdata(folder / "fine.txt", ["v(ckin)", "v(ckd)", "v(fout)"]), vdd, settle)
 
 
+def run_select_latch(folder, vdd, temp):
+    """Setup and hold of dsk_stage's select latch against the cki rise."""
+    run_deck(folder, "select_latch", select_latch_deck(vdd, temp, "select_latch.txt"), temp)
+    nodes = [f"xpath.xline.x{stage}.selq" for stage in range(STAGES)]
+    waves = read_wrdata(folder / "select_latch.txt", [f"v({name})" for name in ["ckin", "cki"] + nodes])
+    changes, _ = latch_schedule(STAGES, SELECT_GUESS, SELECT_SPAN, SELECT_PASSES, vdd)
+    setup, hold = latch_window(latch_samples(waves, vdd, "cki", nodes, changes))
+    return {"select_setup_s": setup, "select_hold_s": hold}
+
+
+def run_fine_latch(folder, vdd, temp):
+    """Setup and hold of the fine code latch against the ckd rise, after run_fine."""
+    settle = steady_settle(read_wrdata(folder / "fine.txt", ["v(ckin)", "v(ckd)"]), vdd)
+    changes, bits = latch_schedule(16, settle + FINE_CENTRE, FINE_SPAN, FINE_PASSES, vdd)
+    nodes = [f"xfine.sb{bit}" for bit in range(16)]
+    deck = fine_deck(vdd, temp, settle, latch_stop(FINE_PASSES), "fine_latch.txt", bits, ["ckin", "ckd"] + nodes)
+    run_deck(folder, "fine_latch", deck, temp)
+    waves = read_wrdata(folder / "fine_latch.txt", [f"v({name})" for name in ["ckin", "ckd"] + nodes])
+    # sb is the inverse of the latched bit
+    setup, hold = latch_window(latch_samples(waves, vdd, "ckd", nodes, changes, inverted=True))
+    return {"fine_setup_s": setup, "fine_hold_s": hold}
+
+
 def run_detector(folder, vdd, temp):
     cycles = int(round(2 * PD_SPAN / PD_STEP)) + 2
     stop = 0.5e-9 + (cycles + 0.5) * PD_PERIOD
     run_deck(folder, "pd", pd_deck(vdd, temp, stop, "pd.txt"), temp)
-    return detector_window(read_wrdata(folder / "pd.txt", ["v(ref)", "v(fb)", "v(early)", "v(late)"]), vdd)
+    waves = read_wrdata(folder / "pd.txt", ["v(ref)", "v(fb)", "v(early)", "v(late)", "v(clk_logic)"])
+    return {**detector_window(waves, vdd), **retime_timing(waves, vdd)}
 
 
 def run_tdc(folder, vdd, temp):
@@ -686,16 +878,19 @@ def measure_with_scaling(folder, vdd, temp, others, jobs=1):
     runs = [(temp, STAGES - 1), (temp, SHORT_ENTRY)] + [(float(other), SHORT_ENTRY) for other in others]
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as pool:
         path = pool.submit(run_path, folder, vdd, runs)
-        rest = pool.submit(lambda: (run_fine(folder, vdd, temp), run_detector(folder, vdd, temp),
+        rest = pool.submit(lambda: (run_fine(folder, vdd, temp), run_fine_latch(folder, vdd, temp),
+                                    run_detector(folder, vdd, temp), run_select_latch(folder, vdd, temp),
                                     run_tdc(folder, vdd, temp)))
         paths = path.result()
-        fine, window, readings = rest.result()
+        fine, fine_latch, window, select_latch, readings = rest.result()
     long, direct, *shorts = paths
     result = entered_directly(long, direct, SHORT_ENTRY)
     result["logic_clock_s"] = long["logic_clock_s"]
     result["divider_s"] = long["divider_s"]
     result.update(fine)
+    result.update(fine_latch)
     result.update(window)
+    result.update(select_latch)
     result.update(fit_turn(readings, mean_step(result["line_rise_s"])))
     result["vdd"] = float(vdd)
     result["temp"] = RUN_TEMPS[str(folder / "path")][0]
@@ -737,7 +932,8 @@ def temperature_ratios(corner, short):
 
 KEYS = {"line_rise_s": STAGES, "line_fall_s": STAGES, "fine_rise_s": FINE_CODES, "fine_fall_s": FINE_CODES,
         "ckd_to_fout_s": None, "pin_to_cki_s": None, "fout_to_ckout_s": None, "tree_s": None, "replica_s": None, "ref_s": None,
-        "logic_clock_s": None, "divider_s": None,
+        "logic_clock_s": None, "divider_s": None, "select_setup_s": None, "select_hold_s": None,
+        "fine_setup_s": None, "fine_hold_s": None, "detector_output_s": None, "retime_clock_s": None,
         "window_s": None, "centre_s": None, "tdc_turn": None, "tdc_offset": None, "vdd": None, "temp": None}
 
 

@@ -9,8 +9,6 @@ import numpy as np
 sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
 from measure import TDC_PHASE_STEPS  # noqa: E402
 
-CODE_DELAY = 0.7e-9        # synthesized logic outputs settle this long after the CKIN pin edge that clocks them
-SETUP = 0.1e-9             # select and fine latches close this long before the edge they pass
 LEAF_LIMIT = 40e-12        # the specification's static phase error
 SCALED = ("pin_to_cki_s", "entry", "chain", "fout_to_ckout_s", "tree_s", "replica_s", "ref_s")
 
@@ -190,11 +188,30 @@ class Loop:
     """The analog side of the loop: line, fine section, buffers, trees, detector and TDC.
 
     CKIN edges are placed by the caller, four to a logic cycle. The caller reports the logic's outputs
-    after each logic clock edge, and reads back the retimed detector decision and the TDC readings."""
+    after each logic clock edge, and reads back the retimed detector decision and the TDC readings.
+    code_settle is when the outputs of logic clock edge k reach the latches, after CKIN edge 4k. By
+    default it is the divider's logic_clock_s plus the logic's clock-to-output, code_output_s."""
 
-    def __init__(self, blocks, scaling=None, temperature=None, code_settle=CODE_DELAY):
+    def __init__(self, blocks, scaling=None, temperature=None, code_settle=None):
+        names = ["select_setup_s", "fine_setup_s", "detector_output_s", "retime_clock_s"]
+        if code_settle is None:
+            names += ["logic_clock_s", "code_output_s"]
+        for name in names:
+            value = blocks.get(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise PlantError(f"block figure {name} is missing or not a finite number")
+        if code_settle is None:
+            code_settle = blocks["logic_clock_s"] + blocks["code_output_s"]
+        if isinstance(code_settle, bool) or not isinstance(code_settle, (int, float)) or not math.isfinite(code_settle):
+            raise PlantError(f"code settle time {code_settle!r} is not a finite number")
+        # retimed() takes the decision of the ref edge before the one that clocks the divider
+        if blocks["retime_clock_s"] >= blocks["detector_output_s"]:
+            raise PlantError("clk_logic rises after the detector's outputs change, so the retime flops "
+                             "would take the decision of their own ref edge")
         self.blocks = blocks
         self.code_settle = code_settle
+        self.select_setup = blocks["select_setup_s"]
+        self.fine_setup = blocks["fine_setup_s"]
         self.scaling = scaling or Scaling(blocks["temp"])
         self.temperature = temperature or (lambda time: blocks["temp"])
         self.turn = blocks["tdc_turn"]
@@ -249,14 +266,14 @@ class Loop:
             return self.launches[index]
         pin = self.edges[index]
         delays = self.delays(pin)
-        codes = self.codes_at(pin + delays.cki - SETUP)
+        codes = self.codes_at(pin + delays.cki - self.select_setup)
         if codes.coarse < 0:
             if pin < self.final_until:
                 self.launches[index] = None
             return None
         launch = Launch(index, pin, codes.coarse, codes.handoff)
         ckd = pin + delays.cki + delays.ckd[launch.coarse]
-        later = self.codes_at(ckd - SETUP)
+        later = self.codes_at(ckd - self.fine_setup)
         launch.fine = later.fine_next if launch.tag else later.fine
         fout = pin + delays.cki + delays.line[launch.coarse] + delays.fine[launch.fine]
         launch.fb = fout + delays.out + delays.replica
@@ -303,7 +320,10 @@ class Loop:
         return self.edges[index] - self.edges[index - 1]
 
     def retimed(self, logic_edge):
-        """pd_early and pd_late as the retime flops hold them after logic clock edge `logic_edge`."""
+        """pd_early and pd_late as the retime flops hold them after logic clock edge `logic_edge`.
+
+        The edge is clocked by the ref rise of CKIN edge 4k and comes before the detector's outputs
+        change on it, so it takes the decision of edge 4k - 1."""
         index = 4 * logic_edge - 1
         if index < 0:
             return False, False

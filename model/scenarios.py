@@ -6,7 +6,7 @@ import traceback
 import cocotb
 
 from model.harness import Harness
-from model.plant import CODE_DELAY, Loop, Profile, Scaling, coarse_code, fine_count
+from model.plant import Loop, Profile, Scaling, coarse_code, fine_count
 
 CTRL, STATUS, COARSE, FINE, UPDATE = 0, 1, 2, 3, 4
 ENABLE, FORCE = 0x01, 0x09
@@ -19,7 +19,7 @@ COAST_LIMIT = 4000
 def make_loop(job, profile=None):
     scaling = Scaling(job["blocks"]["temp"], {float(temp): ratios for temp, ratios in job.get("ratios", {}).items()})
     temperature = profile or Profile([(0.0, job.get("temp", job["blocks"]["temp"]))])
-    return Loop(job["blocks"], scaling, temperature, job.get("code_settle", CODE_DELAY))
+    return Loop(job["blocks"], scaling, temperature, job.get("code_settle"))
 
 
 async def lock_from_reset(harness):

@@ -253,20 +253,43 @@ def test_check_blocks_accepts_and_refuses():
         loop.check_blocks([1, 2])
 
 
-def test_code_settle_from_the_logic_clock_and_bridges():
-    # clk_logic 1.077 ns after CKIN edge 4k - 1 puts the codes at the line 0.563 ns before edge 4k
-    found = loop.code_settle({**linear_blocks(), "logic_clock_s": 1.077e-9})
-    assert found == pytest.approx(1.077e-9 + loop.BRIDGE - PERIOD, abs=1e-15)
-    assert found == pytest.approx(-0.5627e-9, abs=0.1e-12)
-    for value in (None, float("nan"), -0.2e-9, 2.5 * PERIOD):
+def test_code_settle_from_the_logic_clock_and_the_configured_output(monkeypatch):
+    monkeypatch.setattr(loop, "CODE_OUTPUT", None)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    loop.configure_code_output("ff=0.30,tt=0.55,ss=1.00")
+    # clk_logic 0.24 ns after CKIN edge 4k, and the slow corner's 1.0 ns to the latches
+    found = loop.code_settle({**linear_blocks(), "logic_clock_s": 0.24e-9})
+    assert found == pytest.approx(1.24e-9, abs=0.01e-12)
+    for value in (None, float("nan"), -0.2e-9, 1.2 * PERIOD):
         with pytest.raises(loop.LoopError, match="logic_clock_s"):
             loop.code_settle({**linear_blocks(), "logic_clock_s": value})
     with pytest.raises(loop.LoopError, match="logic_clock_s"):
         loop.code_settle(linear_blocks())
 
 
+def test_code_output_needs_a_configured_corner(monkeypatch):
+    monkeypatch.setattr(loop, "CODE_OUTPUT", None)
+    with pytest.raises(loop.LoopError, match="not configured"):
+        loop.code_settle({**linear_blocks(), "logic_clock_s": 0.24e-9})
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "sf")
+    for text in ("ff=0.30,tt=0.55,ss=1.00", "ff=0.3;tt=0.5", "", "tt=0.55ns"):
+        with pytest.raises(loop.LoopError):
+            loop.configure_code_output(text)
+
+
+def test_output_delay_less_the_bridges_in_the_transistor_decks(monkeypatch):
+    monkeypatch.setattr(loop, "CODE_OUTPUT", 1.0e-9)
+    assert loop.output_delay("loop_top") == 1000 - round(loop.BRIDGE * 1e12)
+    assert loop.output_delay("settle_top") == 1000
+    monkeypatch.setattr(loop, "CODE_OUTPUT", 20e-12)
+    with pytest.raises(loop.LoopError, match="bridges"):
+        loop.output_delay("loop_top")
+
+
 def test_divider_setting_less_the_bridges():
-    # 128 ps, about dsk_div4 at tt, less the 27 ps of the adc, d_cosim and the dac's half edge
+    # 128 ps of dsk_div4 after a ref rise, less the 27 ps of the adc, d_cosim and the dac's half edge
     found = loop.divider_setting({**linear_blocks(), "divider_s": 128e-12})
     assert found == pytest.approx(128e-12 - loop.BRIDGE, abs=1e-16)
     assert found == pytest.approx(101e-12, abs=0.01e-12)

@@ -117,13 +117,13 @@ def test_entered_directly_moves_the_line_onto_the_direct_run():
 
 
 def divider_waves(clock_rises=True):
-    """CKIN at 600 MHz, ref 40 ps behind it, clk_logic rising 200 ps after every fourth ref fall."""
+    """CKIN at 600 MHz, ref 40 ps behind it, clk_logic rising 200 ps after every fourth ref rise."""
     time = np.arange(0, 12e-9, 1e-12)
     period, width = 1 / blocks.FREQUENCY, blocks.PULSE_WIDTH
     pins = [blocks.PULSE_START + 30e-12 + cycle * period for cycle in range(6)]
     ckin = [edge for pin in pins for edge in ((pin, 1), (pin + width, 0))]
     ref = [(when + 40e-12, level) for when, level in ckin]
-    clock = [(pins[index] + 40e-12 + width + 200e-12, 1) for index in (0, 4)]
+    clock = [(pins[index] + 40e-12 + 200e-12, 1) for index in (0, 4)]
     clock += [(when + 2 * period, 0) for when, _ in clock]
     return {"time": time, "v(ckin)": wave(time, ckin), "v(ref)": wave(time, ref),
             "v(clk_logic)": wave(time, clock if clock_rises else [])}
@@ -131,7 +131,7 @@ def divider_waves(clock_rises=True):
 
 def test_logic_clock_from_the_ckin_rise_before_it():
     found = blocks.logic_clock(divider_waves(), VDD)
-    assert found == pytest.approx(40e-12 + blocks.PULSE_WIDTH + 200e-12, abs=0.3e-12)
+    assert found == pytest.approx(40e-12 + 200e-12, abs=0.3e-12)
 
 
 def test_logic_clock_refuses_a_divider_that_never_rises():
@@ -139,8 +139,8 @@ def test_logic_clock_refuses_a_divider_that_never_rises():
         blocks.logic_clock(divider_waves(clock_rises=False), VDD)
 
 
-def test_divider_delay_from_the_ref_fall_before_it():
-    # 200 ps from the ref fall: a rise taken in place of the fall would read a half period more
+def test_divider_delay_from_the_ref_rise_before_it():
+    # 200 ps from the ref rise: a fall taken in place of the rise would read a half period less
     found = blocks.divider_delay(divider_waves(), VDD)
     assert found == pytest.approx(200e-12, abs=0.3e-12)
     with pytest.raises(MeasureError):

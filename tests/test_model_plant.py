@@ -19,7 +19,9 @@ def parameters(temp=25.0):
             "fine_fall_s": [10e-12 * code for code in range(17)], "ckd_to_fout_s": 200e-12,
             "pin_to_cki_s": 200e-12, "fout_to_ckout_s": 100e-12, "tree_s": 350e-12, "replica_s": 400e-12,
             "ref_s": 50e-12, "window_s": 20e-12, "centre_s": 0.0, "tdc_turn": 17.0, "tdc_offset": 3.0,
-            "vdd": 1.2, "temp": temp}
+            "vdd": 1.2, "temp": temp, "select_setup_s": 60e-12, "fine_setup_s": 40e-12,
+            "detector_output_s": 360e-12, "retime_clock_s": 200e-12, "logic_clock_s": 240e-12,
+            "code_output_s": 550e-12}
 
 
 def loop_with(coarse, fine, temperature=None, ratios=None, cycles=80):
@@ -127,6 +129,56 @@ def test_missing_fb_reads_late():
     loop.launches.clear()
     decision = loop.decide(60)
     assert decision.late and not decision.early and math.isnan(decision.error)
+
+
+def switched(settle, change=40):
+    """A plant whose codes move from (10, 4) to (11, 6) at logic edge `change`, reaching the latches
+    settle after CKIN edge `change`."""
+    loop = plant.Loop(parameters(), plant.Scaling(25.0), code_settle=settle)
+    loop.edges = [index * PERIOD for index in range(320)]
+    loop.logic_outputs(0, 1 << 10, (1 << 4) - 1, (1 << 4) - 1, 0)
+    loop.logic_outputs(change, 1 << 11, (1 << 6) - 1, (1 << 6) - 1, 0)
+    loop.final_until = loop.edges[-1]
+    return loop
+
+
+def test_select_latch_closes_its_setup_before_the_cki_rise():
+    # CKIN edge 44's cki rises 200 ps after it, so codes from edge 40 must settle by 4 periods + 140 ps
+    assert switched(4 * PERIOD + 139e-12).launch(44).coarse == 11
+    late = switched(4 * PERIOD + 141e-12)
+    assert late.launch(44).coarse == 10 and late.launch(45).coarse == 11
+
+
+def test_fine_latch_closes_its_setup_before_the_ckd_rise():
+    # ckd of coarse 10 rises 200 + 1300 ps after its CKIN edge; the fine code needs 40 ps before that
+    ckd = 200e-12 + 1300e-12
+    early = switched(4 * PERIOD + ckd - 41e-12, change=40)
+    assert (early.launch(44).coarse, early.launch(44).fine) == (10, 6)
+    late = switched(4 * PERIOD + ckd - 39e-12, change=40)
+    assert (late.launch(44).coarse, late.launch(44).fine) == (10, 4)
+
+
+def test_code_settle_defaults_to_the_logic_clock_and_the_output_delay():
+    assert plant.Loop(parameters()).code_settle == pytest.approx(790e-12)
+    assert plant.Loop(parameters(), code_settle=-0.5e-9).code_settle == pytest.approx(-0.5e-9)
+
+
+@pytest.mark.parametrize("name", ["select_setup_s", "fine_setup_s", "detector_output_s", "retime_clock_s",
+                                  "logic_clock_s", "code_output_s"])
+def test_loop_refuses_a_missing_timing_figure(name):
+    blocks = parameters()
+    del blocks[name]
+    with pytest.raises(plant.PlantError, match=name):
+        plant.Loop(blocks)
+    blocks[name] = float("nan")
+    with pytest.raises(plant.PlantError, match=name):
+        plant.Loop(blocks)
+
+
+def test_loop_refuses_a_retime_clock_after_the_detector_output():
+    blocks = {**parameters(), "retime_clock_s": 370e-12}
+    with pytest.raises(plant.PlantError, match="retime"):
+        plant.Loop(blocks)
 
 
 def test_tag_takes_the_next_code():

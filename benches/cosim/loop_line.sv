@@ -89,9 +89,9 @@ module loop_line (
 endmodule
 
 
-// The Johnson counter of dsk_div4 steps on falling edges of ref.
+// The Johnson counter of dsk_div4 steps on rising edges of ref.
 module loop_divider #(
-    parameter int DELAY = 60               // ps, inverter and TSPC flop
+    parameter int DELAY = 60               // ps, two inverters and a TSPC flop
 ) (
     input  logic ref_clock,
     output logic clk_logic
@@ -99,7 +99,7 @@ module loop_divider #(
 
     logic [1:0] count = 2'b00;
 
-    always @(negedge ref_clock) count <= #(DELAY) {count[0], ~count[1]};
+    always @(posedge ref_clock) count <= #(DELAY) {count[0], ~count[1]};
 
     assign clk_logic = count[1];
 

@@ -10,7 +10,8 @@ module loop_top #(
     parameter int WINDOW = 4,              // logic cycles measured (16 input cycles)
     parameter int DECISIONS = 4,           // decisions a START run waits for lock
     parameter int UPDATE = 3,              // logic cycles between decisions (register default)
-    parameter int LOCK_HOLD = 17500        // ps a START run goes on in lock
+    parameter int LOCK_HOLD = 17500,       // ps a START run goes on in lock
+    parameter int OUTPUT_DELAY = 500       // ps from clk_logic to the dac bridges; set from the configuration
 ) (
     input  logic [28:0]  din,
     output logic [103:96] dout_3,          // ivlng carries at most 32 bits a port
@@ -49,9 +50,13 @@ module loop_top #(
     );
 
     // OUTPUTS
+    // Every output change reaches the bridges OUTPUT_DELAY later, each one on its own (transport
+    // delay), as the synthesised logic's would. They start low rather than unknown, which the dac
+    // bridges would drive at half the supply.
     logic window, done;
-    logic [103:0] dout;
-    assign {dout_3, dout_2, dout_1, dout_0} = dout;
+    logic [103:0] dout, delayed = '0;
+    always @(dout) delayed <= #(OUTPUT_DELAY) dout;
+    assign {dout_3, dout_2, dout_1, dout_0} = delayed;
     always_comb begin
         dout[63:0]   = coarse_sel;
         dout[79:64]  = fine_code;

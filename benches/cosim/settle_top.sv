@@ -4,7 +4,8 @@
 module settle_top #(
     parameter int PRESET_COARSE = 0,
     parameter int PRESET_FINE = 0,
-    parameter int DIVIDER_DELAY = 60,      // ps, ref fall to clk_logic less the bridges; set from the block run
+    parameter int DIVIDER_DELAY = 60,      // ps, ref rise to clk_logic less the bridges; set from the block run
+    parameter int OUTPUT_DELAY = 500,      // ps from clk_logic to the line's latches; set from the configuration
     parameter int SETTLE_LIMIT = 30,       // logic cycles allowed to reach lock (ten decisions)
     parameter int HOLD = 4                 // logic cycles held in lock (16 input cycles)
 ) (
@@ -39,10 +40,21 @@ module settle_top #(
         .reg_addr, .reg_wdata, .reg_write, .reg_rdata
     );
 
+    // CODES AT THE LINE
+    // The line reads the codes OUTPUT_DELAY after the logic sets them (transport delay).
+    logic [63:0] coarse_line = '0;
+    logic [15:0] fine_line = '0, next_line = '0;
+    logic        handoff_line = 1'b0;
+    always @(coarse_sel) coarse_line <= #(OUTPUT_DELAY) coarse_sel;
+    always @(fine_code) fine_line <= #(OUTPUT_DELAY) fine_code;
+    always @(fine_next) next_line <= #(OUTPUT_DELAY) fine_next;
+    always @(handoff) handoff_line <= #(OUTPUT_DELAY) handoff;
+
     // LINE AND DIVIDER
     logic fout, clk_drive;
 
-    loop_line line (.ckin, .cki, .coarse_sel, .fine_code, .fine_next, .handoff, .fout);
+    loop_line line (.ckin, .cki, .coarse_sel(coarse_line), .fine_code(fine_line), .fine_next(next_line),
+                    .handoff(handoff_line), .fout);
 
     loop_divider #(.DELAY(DIVIDER_DELAY)) divider (.ref_clock, .clk_logic(clk_drive));
 

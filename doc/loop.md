@@ -47,9 +47,12 @@ edges.
 - The dac's 50 ps ramp is faster than the fine section's own output edge, and outbuf is quicker
   from it (76.3 against 88.7 ps at tt). The ramp run measures outbuf from the ramp at the corner,
   and the difference to the block runs' fout_to_ckout is added to every edge (outbuf_extra_ps).
-- clk_logic is a Johnson count of falling ref edges. Its delay from the ref fall is the block
+- clk_logic is a Johnson count of rising ref edges. Its delay from the ref rise is the block
   runs' divider_s (dsk_div4 on transistors at the corner) less the bridges' 27 ps, so that the
   analog clk_logic that clocks the retime flops crosses where the transistors' does (settle_divider_ps).
+- The line reads the logic's codes the corner's clock-to-output (code_output_ns in the deskew
+  configuration) after clk_logic. In the transistor runs the logic's outputs are delayed by that
+  figure less the bridges' 27 ps, so the codes reach the latches when the chip's would.
 
 The start codes of the settling runs are the code pairs predicted, from the block figures, 4 fine
 steps late and 4 fine steps early of the detector's centre, on the shortest delay that leaves room

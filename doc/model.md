@@ -33,7 +33,7 @@ L_meas(c) is the measured delay from cki to fout at coarse code c and fine 0, so
 
 The phase error that the specification judges is e(m) = t_leaf(n*) - t(m), wrapped to half a period.
 
-The logic sees the detector through the retime flops. Logic clock edge k belongs to CKIN edge 4k, its retime flops take the decision on ref edge 4k - 1, and the logic acts on it at edge k + 1. The logic's outputs after edge k settle at t(4k) + 0.7 ns, the middle of the 0.3 to 1.0 ns that the plan gives. The loop bench's comparison takes the timing of its own deck instead, where the RTL runs without delays behind the transistor divider: the outputs reach the line at t(4k - 1) + d_logic + 27 ps, d_logic being clk_logic's rise after the CKIN rise whose ref fall clocks it and 27 ps the bench's bridge delay. A launch takes the coarse code and the hand-off tag that have settled 0.1 ns before its cki edge, and the fine code (fine_next when its tag is set) that has settled 0.1 ns before its ckd edge, which is how the select latches (open while cki is low) and the fine latches (open while ckd is low) behave. An edge already in the line therefore sees a fine change, as in the circuit.
+The logic sees the detector through the retime flops. Logic clock edge k belongs to CKIN edge 4k: dsk_div4 steps on the ref rise of that edge, so clk_logic rises d_logic after t(4k). The retime flops take the decision on ref edge 4k - 1, because clk_logic rises before the detector's outputs change on ref edge 4k (the plant refuses block figures where it does not), and the logic acts on it at edge k + 1. The logic's outputs after edge k settle at the latches at t(4k) + d_logic + d_code, where d_code is the logic's clock-to-output at the corner from the configuration (code_output_ns in the deskew configuration). The loop bench's transistor and settling runs delay the logic's outputs by the same figure, so both see the codes when the chip would. A launch takes the coarse code and the hand-off tag that have settled one select-latch setup time before its cki edge, and the fine code (fine_next when its tag is set) that has settled one fine-latch setup time before its ckd edge, which is how the select latches (open while cki is low) and the fine latches (open while ckd is low) behave. An edge already in the line therefore sees a fine change, as in the circuit.
 
 The TDC is modelled from its fitted steps a turn P and offset o, in line steps s (the mean coarse step at the temperature). The ring starts on the second fb edge after tdc_arm rises. A stop (ref) edge that comes less than o steps after that start finds the ring not yet running and is missed. For the first and second ref edges after it:
 
@@ -50,7 +50,10 @@ and the reading is the first ring code whose value in the logic's phase table is
 | ckd_to_fout_s | fine 0 delay | the run entered at stage 4 |
 | pin_to_cki_s, fout_to_ckout_s | d_cki, d_out | the run entered at stage 4 |
 | tree_s, replica_s, ref_s | d_tree, d_replica, d_ref | the run entered at stage 4 (receive tree, replica tree with fbbuf, refbuf) |
-| logic_clock_s | d_logic | the run entered at stage 63: the last clk_logic rise against the CKIN rise whose ref fall clocked it, through refbuf and dsk_div4 |
+| logic_clock_s, divider_s | d_logic | the run entered at stage 63: the last clk_logic rise against the CKIN rise whose ref rise clocked it through refbuf and dsk_div4, and against that ref rise |
+| select_setup_s, select_hold_s | | select latch deck: dsk_path with all 64 selects changing at their own offsets from the cki rise, two passes each way |
+| fine_setup_s, fine_hold_s | | fine latch deck: the fine deck with the 16 code bits changing at their own offsets from the ckd rise, eight passes each way |
+| detector_output_s, retime_clock_s | | detector deck, which carries dsk_retime: the earliest change of early or late after its ref rise, and clk_logic's rise after the ref rise before it |
 | fine_rise_s (17) | F_meas(f) | fine deck: the fine section behind three line stages, one code a launch at 600 MHz |
 | window_s, centre_s | window, centre | detector deck: fb walks through ref 0.5 ps a cycle at 600 MHz, from -26 to +26 ps |
 | tdc_turn, tdc_offset | P, o | TDC deck: two passes, four snapshots, fitted in line steps |
@@ -61,6 +64,8 @@ Falling-edge delays (line_fall_s, fine_fall_s) are measured and returned but not
 The path deck runs CKIN at 600 MHz and measures the launch after two others, because a lone edge from uic came out about 6 ps fast at ss (hand runs of the path deck on the schematic, attempt 3 in the loop notes). The loop enters the line at the stage of the code it holds, while the long run reaches each code's stage on its chain input, and entered at its own stage the line came out 4 to 6 ps slower at tt and ss (at tt by 4.2 to 4.8 ps at codes 3, 12 and 24). The long run therefore gives the differences between codes, and every code from 1 on is moved by the difference at stage 4 to the run entered there, which also gives the fixed delays. Code 0 keeps its own estimate, since no chain stage follows its entry gate.
 
 Every deck is a plain ngspice deck that includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, the kit's standard cells and the spice/ blocks, drives CKIN from a pulse source through `sg13g2_buf_8`, and loads each block with its next stage: both trees on ckout, fbbuf, the detector, the divider and the TDC's input pins on ref and fb. The IP's blocks sit on the loop deck's supply (0.5 ohm from the source and dsk_decap), while the CKIN driver and the receive tree have ideal supplies of their own, as in the loop deck. The runs start from uic with tagreset asserted, use trap with the largest step of the loop bench's transistor runs (1/100 of a 600 MHz period, from the one constant both use), and check the analysis temperature in the log. A run at another temperature sets it with a second `.temp` card or with `option temp` between runs, since `.option temp` does not override the header.
+
+The latch decks change each latch's data once a cycle, rising and falling in turn, with a 50 ps edge as the loop deck's dac bridges give. A sample is cleanly new (or old) when the latch output stays within a tenth of the supply of that level's rail from the closing edge to the next falling edge of the same clock, and otherwise counts as neither. The setup time is how long before the closing edge the last cleanly new sample changed, the hold time how long after it the first cleanly old one changed, the worse of both data directions each. The select latches sit in a whole dsk_path, so cki carries its real load. Many stages are then entered at once, which leaves the line's output meaningless but does not touch the latches.
 
 The fine deck keeps only the tag FIFO's read clock buffer (`dsk_tag_clock`) as the load on ckd and ties the tag low, because fine and next carry the same code. Its code changes are timed from a first short run of the same deck, to land in the middle of the low phase of ckd before the launch they are meant for.
 
