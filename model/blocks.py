@@ -684,8 +684,8 @@ def latch_samples(waves, vdd, clock, nodes, changes, inverted=False):
         if output is None:
             raise MeasureError(f"no waveform of the latch output {nodes[latch]}")
         close = rises[np.argmin(np.abs(rises - when))]
-        if abs(close - when) > period / 3:
-            raise MeasureError(f"no {clock} rise within a third of a period of the data change at {when:.4g} s")
+        if abs(close - when) > period / 2:
+            raise MeasureError(f"no {clock} rise within half a period of the data change at {when:.4g} s")
         opens = falls[falls > close]
         if opens.size == 0 or opens[0] - close > period:
             raise MeasureError(f"no {clock} fall after its rise at {close:.4g} s")

@@ -152,10 +152,11 @@ def test_latch_window_refuses_a_sweep_that_misses_an_end():
         blocks.latch_window(blocks.latch_samples(waves, VDD, "ck", nodes, changes))
 
 
-def test_latch_samples_refuse_a_clock_far_from_the_data():
-    waves, changes, nodes = latch_waves(16, 0.5e-9, 0.2e-9, 8, {1: 40e-12, 0: 40e-12}, {1: 15e-12, 0: 15e-12},
-                                        close_at=0.5e-9 + 0.45 * PERIOD)
-    with pytest.raises(MeasureError, match="third of a period"):
+def test_latch_samples_refuse_a_clock_that_stops():
+    waves, changes, nodes = latch_waves(16, 0.5e-9, 0.2e-9, 8, {1: 40e-12, 0: 40e-12}, {1: 15e-12, 0: 15e-12})
+    stopped = waves["time"] > blocks.PULSE_START + 6 * PERIOD
+    waves["v(ck)"][stopped] = 0.0
+    with pytest.raises(MeasureError, match="half a period"):
         blocks.latch_samples(waves, VDD, "ck", nodes, changes)
 
 

@@ -15,7 +15,7 @@ These notes cover dsk_refbuf, dsk_tree, dsk_pd, dsk_retime and dsk_div4. Every f
 | dsk_pd_arbiter | leaf | a b qa qb VDD VSS | 12 |
 | dsk_pd_flop | leaf | d ck ckb q VDD VSS | 18 |
 | dsk_retime | leaf | clk early_in late_in early late VDD VSS | 40 |
-| dsk_div4 | SPICE | in out VDD VSS | 24 |
+| dsk_div4 | SPICE | in out VDD VSS | 26 |
 | dsk_tspc | leaf | clk d q qb VDD VSS | 11 |
 | dsk_ckpin | leaf | ck VDD VSS | 2 |
 | dsk_clock_inv | leaf | a y VDD VSS | 2 |
@@ -101,9 +101,36 @@ Time steps are set by trtol=1 under a 10 ps ceiling. On the first-cut detector a
 
 ## Divider and retiming
 
-dsk_div4 inverts its input once and clocks two TSPC flops wired as a two-bit Johnson counter (first.d = second.qb, second.d = first.q). All four states are in the cycle, so the counter starts by itself. Because of the input inverter, clk_logic rises about 200 ps after a ref falling edge (1035 ps after the ref rising edge at 600 MHz tt). The retime flops sample there, roughly 0.8 ns after the detector outputs settle and 0.9 ns before they next change. That is less than one full input period after the detector, so the plan's rule of one period is not kept as written.
+dsk_div4 passes its input through two dsk_clock_inv and clocks two TSPC flops wired as a two-bit Johnson counter (first.d = second.qb, second.d = first.q). All four states are in the cycle, so the counter starts by itself. The counter steps on rising ref edges, and clk_logic rises about 156 ps after a ref rise at tt (divider_s), 192 ps after the CKIN pin edge (logic_clock_s). The first inverter is the only gate on ref, so fbbuf's dummy inverter still matches it.
 
 dsk_retime contains two static master-slave flops that share one pair of clock inverters.
+
+### Phase of clk_logic
+
+The select latch of every coarse stage closes at every cki rise, and a select change inside its setup and hold window can cut or add a pulse. The logic's codes reach the latches 0.3 ns (ff) to 1.0 ns (ss) after clk_logic, the figure code_output_ns of the deskew configuration, which stands in for the flow's timing until that exists. The phase of clk_logic was chosen so that this whole span, at every corner, lies between two cki rises with the latch's measured setup and hold to spare, at 300 and at 600 MHz.
+
+- With the counter on falling ref edges, clk_logic rose 1.12 ns after the CKIN edge at 600 MHz and tt, and cki 0.25 ns after it. The codes then arrived 1.18 to 1.88 ns after a cki rise, across the next one at 1.67 ns. The setup-side margin was -440 ps (hand-run deck of the core's clock path at tt, with the select latch figures of the tt run below).
+- On rising ref edges through two inverters, clk_logic rises 50 to 70 ps before cki, so the codes arrive 0.25 to 0.95 ns after a cki rise at tt. That leaves about a third of a period on the hold side and more on the setup side at 600 MHz, and over two periods' worth of setup side at 300 MHz.
+- A later rising phase, clocking the retime flops after the detector's output has changed, was not taken. The retime flops would then sample about 0.2 ns after the detector settles instead of one input period after its ref edge, and the setup side of the codes would shrink by the same amount.
+
+With the chosen phase the retime flops take the decision of the ref edge before the one that clocks the divider, one input period and about 160 ps after that edge, so the plan's rule of sampling at least one input period after the detector is kept. The detector's outputs change at the earliest 344 ps after a ref rise at tt, so clk_logic must rise before that, and the row retime_margin holds that difference. The model's plant refuses block figures where clk_logic comes later, because it would then take the wrong decision.
+
+The select latch is slow to pass new data. Its output inverter is small and drives the 2 um pMOS of the entry NAND, so a select must change about 230 ps before the cki rise at tt to be clean over the whole high phase. Its hold time is negative (-88 ps at tt), because a change that late does not get through before the latch closes. The fine latch still passes a change that comes 110 ps after the ckd rise at tt (hold time 145 ps). Its window gate drives ld and the pass gates of all 16 latches through a 0.3 um nMOS, which is the likely cause, but this was not examined further. By then the rising edge should have passed the loaded nodes, so the late close would move the falling edge only; no run has checked that. The fine latches are placed against ckd, whose phase follows the coarse code, so no clk_logic phase can keep a fine code change off a ckd rise. A change there sets one edge's load between the old and the new code, which the plant takes as the new code when it has settled one fine setup time before ckd.
+
+At the fast corner the hand-run deck also showed the falling-edge counter stepping 173 ps after the CKIN edge, on its clock's falling edge, the same phase as the new counter. The model bench's path run would now fail (no ref rise within half a period before clk_logic) if the counter stepped on the wrong edge at a corner.
+
+| Figure (ps) | tt | ss | ff |
+|---|---|---|---|
+| logic_clock_s, CKIN to clk_logic | TT_LC | SS_LC | FF_LC |
+| pin_to_cki_s, CKIN to cki | TT_PC | SS_PC | FF_PC |
+| select latch setup / hold | TT_SEL | SS_SEL | FF_SEL |
+| fine latch setup / hold | TT_FIN | SS_FIN | FF_FIN |
+| code setup side / hold side at 600 MHz | TT_600 | SS_600 | FF_600 |
+| code_margin_600 | TT_M600 | SS_M600 | FF_M600 |
+| code_margin_300 | TT_M300 | SS_M300 | FF_M300 |
+| retime_margin | TT_RT | SS_RT | FF_RT |
+
+The figures come from `signoff sim signoff/deskew.toml model --corner C --out /tmp/timing-runs/model-C` on commit COMMIT (schematic). Both code margin rows take the arrival from the fastest to the slowest configured clock-to-output at every corner, and the smaller of the setup and hold sides is the row's figure.
 
 ## Results
 
@@ -182,6 +209,7 @@ The dummy removes the tree term. The buffer term comes from the CKIN edge being 
 
 ## Failures met and their fixes
 
+- **Codes across the cki rise (model, every corner).** With the counter on falling ref edges, the logic's codes arrived from 1.18 to 1.88 ns after a cki rise at 600 MHz and tt, across the next rise, so a select could change inside the latch's setup window. The counter now steps on rising ref edges through two inverters (see Phase of clk_logic), and rows code_margin_300, code_margin_600 and retime_margin hold the placement.
 - **Single-finger wide devices (tree, tt).** The leaf edge was 63 ps with a 25 um single-finger pmos. Splitting wide devices into 2 um fingers brought it to 49 ps.
 - **Two-flop detector with an internal clock inverter (pd, tt).** Each flop's clock passed two inverters before its input gate closed, so the window came out at -14 ps and early and late were asserted together. Moving the same inverters into the data paths gave a window wider than 70 ps instead.
 - **Transmission-gate flop setup (pd, tt).** The master gate's nmos turns off early in the clock edge when the data node is half way, which put 35 to 45 ps of setup time into each side of the window. We replaced the sampling flops by NAND arbiters, which have no setup time, and kept the flops only to hold the result.
