@@ -85,6 +85,8 @@ A 1 ms ramp is 150,000 logic cycles at 600 MHz. While the codes stand still and 
 | reset at -40 C, lock, 64 logic cycles, then -40 to 125 C in 1 ms | ramp_lock_losses_300mhz, ramp_lock_losses_600mhz |
 | reset at 125 C, lock, then 125 to -40 C in 1 ms | ramp_back_losses_300mhz, ramp_back_losses_600mhz (project rows ramp_back_300, ramp_back_600) |
 
+From the block runs alone, before the jobs, it also prints the margins of the codes at the select latches at 300 and 600 MHz (code_margin_300mhz_ps, code_margin_600mhz_ps, with both sides beside them) and the margin of clk_logic before the detector's next output change (retime_margin_ps). The project rows code_margin_300, code_margin_600 and retime_margin hold them at zero or above, and the clock notes give the placement that they check.
+
 A loss is a fall of the lock flag, or a decision taken in TRACK on a leaf error over 40 ps. A run that never locks before its ramp counts as one loss, and a start-up that never locks gives the 4000 cycles it ran, so both fail their rows rather than giving no figure. At most two ngspice processes run at once.
 
 ## Logic bench

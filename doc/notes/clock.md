@@ -110,27 +110,29 @@ dsk_retime contains two static master-slave flops that share one pair of clock i
 The select latch of every coarse stage closes at every cki rise, and a select change inside its setup and hold window can cut or add a pulse. The logic's codes reach the latches 0.3 ns (ff) to 1.0 ns (ss) after clk_logic, the figure code_output_ns of the deskew configuration, which stands in for the flow's timing until that exists. The phase of clk_logic was chosen so that this whole span, at every corner, lies between two cki rises with the latch's measured setup and hold to spare, at 300 and at 600 MHz.
 
 - With the counter on falling ref edges, clk_logic rose 1.12 ns after the CKIN edge at 600 MHz and tt, and cki 0.25 ns after it. The codes then arrived 1.18 to 1.88 ns after a cki rise, across the next one at 1.67 ns. The setup-side margin was -440 ps (hand-run deck of the core's clock path at tt, with the select latch figures of the tt run below).
-- On rising ref edges through two inverters, clk_logic rises 50 to 70 ps before cki, so the codes arrive 0.25 to 0.95 ns after a cki rise at tt. That leaves about a third of a period on the hold side and more on the setup side at 600 MHz, and over two periods' worth of setup side at 300 MHz.
+- On rising ref edges through two inverters, clk_logic rises 36 ps (ff) to 80 ps (ss) before cki, so at tt the codes arrive 0.25 to 0.95 ns after a cki rise. That leaves 0.3 to 0.5 ns on either side at 600 MHz at every corner, and over 2 ns on the setup side at 300 MHz (table below).
 - A later rising phase, clocking the retime flops after the detector's output has changed, was not taken. The retime flops would then sample about 0.2 ns after the detector settles instead of one input period after its ref edge, and the setup side of the codes would shrink by the same amount.
 
-With the chosen phase the retime flops take the decision of the ref edge before the one that clocks the divider, one input period and about 160 ps after that edge, so the plan's rule of sampling at least one input period after the detector is kept. The detector's outputs change at the earliest 344 ps after a ref rise at tt, so clk_logic must rise before that, and the row retime_margin holds that difference. The model's plant refuses block figures where clk_logic comes later, because it would then take the wrong decision.
+With the chosen phase the retime flops take the decision of the ref edge before the one that clocks the divider, one input period and 120 to 230 ps after that edge (ff to ss), so the plan's rule of sampling at least one input period after the detector is kept. The detector's outputs change at the earliest 245 to 496 ps after a ref rise, so clk_logic must rise before that, and the row retime_margin holds that difference. The model's plant refuses block figures where clk_logic comes later, because it would then take the wrong decision.
 
-The select latch is slow to pass new data. Its output inverter is small and drives the 2 um pMOS of the entry NAND, so a select must change about 230 ps before the cki rise at tt to be clean over the whole high phase. Its hold time is negative (-88 ps at tt), because a change that late does not get through before the latch closes. The fine latch still passes a change that comes 110 ps after the ckd rise at tt (hold time 145 ps). Its window gate drives ld and the pass gates of all 16 latches through a 0.3 um nMOS, which is the likely cause, but this was not examined further. By then the rising edge should have passed the loaded nodes, so the late close would move the falling edge only; no run has checked that. The fine latches are placed against ckd, whose phase follows the coarse code, so no clk_logic phase can keep a fine code change off a ckd rise. A change there sets one edge's load between the old and the new code, which the plant takes as the new code when it has settled one fine setup time before ckd.
+The select latch is slow to pass new data. Its output inverter is small and drives the 2 um pMOS of the entry NAND, so a select must change about 230 ps before the cki rise at tt to be clean over the whole high phase. Its hold time is negative (-85 ps at tt), because a change that late does not get through before the latch closes. The fine latch still passes a change that comes 110 ps after the ckd rise at tt (hand run of the fine latch deck, hold time 145 ps). Its window gate drives ld and the pass gates of all 16 latches through a 0.3 um nMOS, which is the likely cause, but this was not examined further. By then the rising edge should have passed the loaded nodes, so the late close would move the falling edge only; no run has checked that. The fine latches are placed against ckd, whose phase follows the coarse code, so no clk_logic phase can keep a fine code change off a ckd rise. A change there sets one edge's load between the old and the new code, which the plant takes as the new code when it has settled one fine setup time before ckd.
 
 At the fast corner the hand-run deck also showed the falling-edge counter stepping 173 ps after the CKIN edge, on its clock's falling edge, the same phase as the new counter. The model bench's path run would now fail (no ref rise within half a period before clk_logic) if the counter stepped on the wrong edge at a corner.
 
+The loop bench delays the logic's outputs in its transistor and settling runs by the same figure. A slice of the transistor loop deck at tt (`signoff sim signoff/deskew.toml loop --corner tt -D loop_args=--slice=20` on commit 90c259e, 248 CPU seconds) ran without a time reversal. A copy of its deck that also saved sel8, fine7 and cki, run by hand for 30 ns, put the forced codes at half the supply 558 ps after clk_logic, 515 ps after a cki rise and 1152 ps before the next one.
+
 | Figure (ps) | tt | ss | ff |
 |---|---|---|---|
-| logic_clock_s, CKIN to clk_logic | TT_LC | SS_LC | FF_LC |
-| pin_to_cki_s, CKIN to cki | TT_PC | SS_PC | FF_PC |
-| select latch setup / hold | TT_SEL | SS_SEL | FF_SEL |
-| fine latch setup / hold | TT_FIN | SS_FIN | FF_FIN |
-| code setup side / hold side at 600 MHz | TT_600 | SS_600 | FF_600 |
-| code_margin_600 | TT_M600 | SS_M600 | FF_M600 |
-| code_margin_300 | TT_M300 | SS_M300 | FF_M300 |
-| retime_margin | TT_RT | SS_RT | FF_RT |
+| logic_clock_s, CKIN to clk_logic | 192 | 272 | 142 |
+| pin_to_cki_s, CKIN to cki | 245 | 352 | 178 |
+| select latch setup / hold | 232 / -85 | 341 / -130 | 173 / -58 |
+| fine latch setup / hold | 183 / 145 | 254 / 215 | 138 / 97 |
+| code setup side / hold side at 600 MHz | 487 / 333 | 406 / 350 | 529 / 323 |
+| code_margin_600 | 333 | 350 | 323 |
+| code_margin_300 | 333 | 350 | 323 |
+| retime_margin | 178 | 265 | 123 |
 
-The figures come from `signoff sim signoff/deskew.toml model --corner C --out /tmp/timing-runs/model-C` on commit COMMIT (schematic). Both code margin rows take the arrival from the fastest to the slowest configured clock-to-output at every corner, and the smaller of the setup and hold sides is the row's figure.
+The figures come from `signoff sim signoff/deskew.toml model --corner C` on commit 90c259e (schematic), one run a corner. The same runs gave lock_time_300 of 76, 52 and 76 input cycles and lock_time_600 of 76 at tt, ss and ff, and no losses in any ramp. Both code margin rows take the arrival from the fastest to the slowest configured clock-to-output at every corner, and the smaller of the setup and hold sides is the row's figure.
 
 ## Results
 
@@ -150,11 +152,11 @@ The figures come from `signoff sim signoff/deskew.toml model --corner C --out /t
 | pd window_steps | 2.49 | 2.46 | 2.41 | pd_window_steps, at least 1.5 |
 | pd CPU seconds a run | 48 | 48 | 48 | |
 | div4 div_ok at 1.5 GHz | 1 | 1 | 1 | div4_works, at least 1 |
-| div4 duty_pct at 1.5 GHz | 53.1 | 54.4 | 52.3 | |
+| div4 duty_pct at 1.5 GHz | 52.9 | 53.9 | 52.2 | |
 
 The detector figures above come from `signoff sim signoff/deskew.toml pd --corner tt,ss,ff --samples 0 -j 1 --out build/signoff-pd` on the schematic, with refbuf's second stage at 1.5 um pMOS and 0.5 um nMOS. Each edge is found within 0.14 ps. The fine figures are those of the fine section in the tree at the time of the run. The window at ss is 1.1 ps inside its limit and grows as the ref and fb edges slow down. The window narrows less than the fine step does at ff (19 ps against two steps of 7.8 ps) because the arbiters add a few picoseconds that do not scale.
 
-The tree and refbuf figures above come from `signoff sim signoff/deskew.toml tree --corner C -j 1` and the same for refbuf, on the schematic, with the stage, refbuf and tree of these notes. The tree bench now carries refbuf and its loads on the CKIN pin, as the core does, and takes 45, 36 and 41 CPU seconds at tt, ss and ff. The earlier bench left refbuf's 30 fF off the pin, so its CKIN edge was 54 ps at tt against 78 ps now, and tree_edge is now missed at ss (27.5 ps). Either the CKIN driver of the benches must meet the plan's 40 to 80 ps with the pin's real load, or the leaf edge must be slowed to match.
+The div4 figures come from `signoff sim signoff/deskew.toml div4 --corner C` on commit 90c259e (schematic), with the counter on rising ref edges. The tree and refbuf figures above come from `signoff sim signoff/deskew.toml tree --corner C -j 1` and the same for refbuf, on the schematic, with the stage, refbuf and tree of these notes. The tree bench now carries refbuf and its loads on the CKIN pin, as the core does, and takes 45, 36 and 41 CPU seconds at tt, ss and ff. The earlier bench left refbuf's 30 fF off the pin, so its CKIN edge was 54 ps at tt against 78 ps now, and tree_edge is now missed at ss (27.5 ps). Either the CKIN driver of the benches must meet the plan's 40 to 80 ps with the pin's real load, or the leaf edge must be slowed to match.
 
 refbuf_match is met at tt and ff and missed at ss (10.0 ps), and at the crossings it reaches 25.1 ps at ss, 1.14 V and -40 C (see the crossings notes). The sharp input edge can't be made faster than about 38 ps at tt with a kit sg13g2_buf_8 into the 30 fF refbuf input, so the bench spans 38 to 127 ps rather than 30 to 120 ps.
 
