@@ -547,6 +547,26 @@ def test_behavioural_line_delay_from_the_pin_and_lock(tmp_path):
     assert loop.end_line(done.stdout)[3] == 1
 
 
+def test_loop_top_delays_every_output_change(tmp_path):
+    sources = [Path(loop.ROOT) / "tests" / "cases" / "loop" / "output_delay_tb.sv", loop.COSIM / "loop_top.sv",
+               *sorted((Path(loop.ROOT) / "rtl").glob("*.sv"))]
+    subprocess.run(["iverilog", "-g2012", "-I", str(loop.COSIM), "-o", str(tmp_path / "tb.vvp"), "-s",
+                    "output_delay_tb", *map(str, sources)], check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    raw = [(int(time), value) for time, value in re.findall(r"^RAW (\d+) (\w+)", done.stdout, re.M)]
+    out = [(int(time), value) for time, value in re.findall(r"^OUT (\d+) (\w+)", done.stdout, re.M)]
+    # the last value at each time leaves exactly 700 ps later; the outputs start low, not unknown
+    settled = dict(raw)
+    expected, level = [], "0" * 26
+    for time, value in sorted(settled.items()):
+        if value != level and time + 700 <= out[-1][0]:
+            expected.append((time + 700, value))
+        level = value
+    assert len(expected) > 3
+    assert out == expected
+    assert all("x" not in value.lower() for _, value in out)
+
+
 def test_behavioural_line_refuses_a_short_table(tmp_path):
     table = "\n".join(loop.delay_table(linear_blocks()).splitlines()[:70]) + "\n"
     done = run_plant(tmp_path, table)

@@ -156,7 +156,7 @@ The figures come from `signoff sim signoff/deskew.toml model --corner C` on comm
 
 The detector figures above come from `signoff sim signoff/deskew.toml pd --corner tt,ss,ff --samples 0 -j 1 --out build/signoff-pd` on the schematic, with refbuf's second stage at 1.5 um pMOS and 0.5 um nMOS. Each edge is found within 0.14 ps. The fine figures are those of the fine section in the tree at the time of the run. The window at ss is 1.1 ps inside its limit and grows as the ref and fb edges slow down. The window narrows less than the fine step does at ff (19 ps against two steps of 7.8 ps) because the arbiters add a few picoseconds that do not scale.
 
-The div4 figures come from `signoff sim signoff/deskew.toml div4 --corner C` on commit 90c259e (schematic), with the counter on rising ref edges. The tree and refbuf figures above come from `signoff sim signoff/deskew.toml tree --corner C -j 1` and the same for refbuf, on the schematic, with the stage, refbuf and tree of these notes. The tree bench now carries refbuf and its loads on the CKIN pin, as the core does, and takes 45, 36 and 41 CPU seconds at tt, ss and ff. The earlier bench left refbuf's 30 fF off the pin, so its CKIN edge was 54 ps at tt against 78 ps now, and tree_edge is now missed at ss (27.5 ps). Either the CKIN driver of the benches must meet the plan's 40 to 80 ps with the pin's real load, or the leaf edge must be slowed to match.
+The div4 figures come from `signoff sim signoff/deskew.toml div4 --corner C` on commit 90c259e (schematic), with the counter on rising ref edges. At the four crossings the same divider kept div_ok at 1, with duty_pct 53.9 (ss_cold), 52.8 (ff_hot_low), 53.9 (ss_bcs) and 52.2 (ff_wcs), in `signoff sim benches/crossings.toml div4 --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 2` on the same commit. The tree and refbuf figures above come from `signoff sim signoff/deskew.toml tree --corner C -j 1` and the same for refbuf, on the schematic, with the stage, refbuf and tree of these notes. The tree bench now carries refbuf and its loads on the CKIN pin, as the core does, and takes 45, 36 and 41 CPU seconds at tt, ss and ff. The earlier bench left refbuf's 30 fF off the pin, so its CKIN edge was 54 ps at tt against 78 ps now, and tree_edge is now missed at ss (27.5 ps). Either the CKIN driver of the benches must meet the plan's 40 to 80 ps with the pin's real load, or the leaf edge must be slowed to match.
 
 refbuf_match is met at tt and ff and missed at ss (10.0 ps), and at the crossings it reaches 25.1 ps at ss, 1.14 V and -40 C (see the crossings notes). The sharp input edge can't be made faster than about 38 ps at tt with a kit sg13g2_buf_8 into the 30 fF refbuf input, so the bench spans 38 to 127 ps rather than 30 to 120 ps.
 
