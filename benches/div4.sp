@@ -1,6 +1,7 @@
 Divide-by-4 logic clock at 1.5 GHz input
 .include ../spice/dsk_div4.sp
 .include ../spice/dsk_pd.sp
+.include ../spice/dsk_retime.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period=666.7p

@@ -1,6 +1,7 @@
 Reference and feedback buffer delay match for sharp and slow input edges
 .include ../spice/dsk_div4.sp
 .include ../spice/dsk_pd.sp
+.include ../spice/dsk_retime.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period=1.6667n

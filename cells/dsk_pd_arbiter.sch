@@ -193,5 +193,6 @@ C {lab_pin.sym} 1060 110 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {NAND pair, equal sides; a on the top device, so the first rising input pulls its side low} -100 -240 0 0 0.2 0.2 {}
 T {2 um devices: twice the width of the first cut halves their share of the window offset} -100 240 0 0 0.2 0.2 {}
 T {equal output load on both sides} 260 -160 0 0 0.2 0.2 {}
+T {equal to the qa inverter} 960 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 160 0 0 0 {name=l13 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 860 0 0 0 {name=l14 sig_type=std_logic lab=ob}

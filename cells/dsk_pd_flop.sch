@@ -291,7 +291,9 @@ C {lab_pin.sym} 880 400 0 1 {name=l32 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 860 290 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 510 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {master gate, open while ck is low} -100 -180 0 0 0.2 0.2 {}
+T {master inverter, p 2x n} 140 160 0 0 0.2 0.2 {}
 T {slave gate, open while ck is high} 300 -180 0 0 0.2 0.2 {}
+T {slave inverter, p 2x n} 560 220 0 0 0.2 0.2 {}
 T {q drives the retime flop and the wire to it} 560 -180 0 0 0.2 0.2 {}
 T {minimum keepers and feedback gates, overridden by the 0.8 um data gates} -100 560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 160 0 0 0 {name=l35 sig_type=std_logic lab=m1}

@@ -223,6 +223,8 @@ C {lab_pin.sym} 1160 110 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 -110 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1360 110 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {write select, high while ck is low and the pointer is at this slot; pmos 2x n in a stack of three} -100 -340 0 0 0.2 0.2 {}
-T {minimum gate, written within the low phase} 440 -180 0 0 0.2 0.2 {}
+T {enable inverse, minimum} 440 -180 0 0 0.2 0.2 {}
+T {write gate, minimum,
+written in the low phase} 840 -300 0 0 0.2 0.2 {}
 T {storage inverter, minimum} 1020 -180 0 0 0.2 0.2 {}
 T {weak keeper, 1 um long, overridden by the write gate} 1260 -260 0 0 0.2 0.2 {}

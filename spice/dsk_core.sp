@@ -1,4 +1,5 @@
 .include dsk_pd.sp
+.include dsk_retime.sp
 
 * DLL CORE ON ITS OWN SUPPLY
 * The supply port is VCORE, not VDD. On an instance line of about 100 nodes ngspice turns a node named

@@ -1,0 +1,86 @@
+import re
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = {path.stem for path in (ROOT / "cells").glob("*.sch")}
+
+
+def spice_blocks():
+    """Subcircuit name to the names it instantiates, for every block of spice/."""
+    blocks = {}
+    for path in sorted((ROOT / "spice").glob("*.sp")):
+        text = re.sub(r"\n\+", " ", path.read_text())
+        current = None
+        for line in text.splitlines():
+            words = line.split("$")[0].split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                current = blocks.setdefault(words[1], set())
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is not None and words[0][0] in "xX":
+                current.add(words[-1])
+    return blocks
+
+
+def leaves_under(name, blocks):
+    if name in LEAVES:
+        return {name}
+    found = set()
+    for child in blocks.get(name, ()):
+        found |= leaves_under(child, blocks)
+    return found
+
+
+def listed_cells(config):
+    names = set(config.get("library", {}).get("cells", []))
+    names |= {cell["name"] for cell in config.get("cell", []) if "schematic" not in cell}
+    for bench in config.get("bench", []):
+        cells = bench.get("cell", [])
+        names |= {cells} if isinstance(cells, str) else set(cells)
+    return names
+
+
+def configurations():
+    return {path.name: tomllib.loads(path.read_text()) for path in sorted((ROOT / "signoff").glob("*.toml"))}
+
+
+# LEAVES AND BLOCKS
+
+def test_no_name_is_both_a_leaf_and_a_spice_block():
+    assert LEAVES & set(spice_blocks()) == set()
+
+
+def test_every_instance_in_a_block_is_defined():
+    blocks = spice_blocks()
+    known = LEAVES | set(blocks)
+    missing = {(name, child) for name, children in blocks.items() for child in children if child not in known}
+    assert missing == set()
+
+
+def test_retime_is_two_flops_behind_one_clock_pair():
+    blocks = spice_blocks()
+    assert blocks["dsk_retime"] == {"dsk_clock_inv", "dsk_retime_flop"}
+    text = (ROOT / "spice" / "dsk_retime.sp").read_text()
+    assert len(re.findall(r"^x\S+ .* dsk_retime_flop$", text, re.M)) == 2
+    assert len(re.findall(r"^x\S+ .* dsk_clock_inv\b", text, re.M)) == 2
+
+
+# CELL LISTS
+
+def test_listed_cells_are_leaves():
+    for name, config in configurations().items():
+        assert listed_cells(config) - LEAVES == set(), name
+
+
+def test_every_leaf_is_listed():
+    listed = set().union(*(listed_cells(config) for config in configurations().values()))
+    assert LEAVES - listed == set()
+
+
+def test_loop_bench_lists_every_leaf_of_the_core():
+    blocks = spice_blocks()
+    loop = next(bench for bench in configurations()["loop.toml"]["bench"] if bench["name"] == "loop")
+    assert leaves_under("dsk_core", blocks) - set(loop["cell"]) == set()

@@ -141,8 +141,8 @@ supply, temperature and passives).
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf cells (transistors), drawn by `cells/draw.py` |
-| `spice/` | SPICE blocks above the leaves: line, fine section, tag FIFO, path, tree, detector, divider, TDC, core |
+| `cells/` | xschem leaf cells (transistors), the source of every leaf, with the reason for each size beside the device |
+| `spice/` | SPICE blocks above the leaves: line, fine section, tag FIFO, path, tree, detector, retime flops, divider, TDC, core |
 | `rtl/` | control logic `dll_ctrl` in SystemVerilog |
 | `model/` | z-domain loop model in Python, with `dll_ctrl` under cocotb |
 | `benches/` | ngspice benches, their measurement code and the d_cosim wrappers |

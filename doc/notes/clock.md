@@ -14,7 +14,8 @@ These notes cover dsk_refbuf, dsk_tree, dsk_pd, dsk_retime and dsk_div4. Every f
 | dsk_pd_path | leaf | a y off VDD VSS | 3 |
 | dsk_pd_arbiter | leaf | a b qa qb VDD VSS | 12 |
 | dsk_pd_flop | leaf | d ck ckb q VDD VSS | 18 |
-| dsk_retime | leaf | clk early_in late_in early late VDD VSS | 40 |
+| dsk_retime | SPICE | clk early_in late_in early late VDD VSS | 40 |
+| dsk_retime_flop | leaf | d ck ckb q VDD VSS | 18 |
 | dsk_div4 | SPICE | in out VDD VSS | 24 |
 | dsk_tspc | leaf | clk d q qb VDD VSS | 11 |
 | dsk_ckpin | leaf | ck VDD VSS | 2 |
@@ -103,7 +104,7 @@ Time steps are set by trtol=1 under a 10 ps ceiling. On the first-cut detector a
 
 dsk_div4 inverts its input once and clocks two TSPC flops wired as a two-bit Johnson counter (first.d = second.qb, second.d = first.q). All four states are in the cycle, so the counter starts by itself. Because of the input inverter, clk_logic rises about 200 ps after a ref falling edge (1035 ps after the ref rising edge at 600 MHz tt). The retime flops sample there, roughly 0.8 ns after the detector outputs settle and 0.9 ns before they next change. That is less than one full input period after the detector, so the plan's rule of one period is not kept as written.
 
-dsk_retime contains two static master-slave flops that share one pair of clock inverters.
+dsk_retime is a SPICE block (spice/dsk_retime.sp) with two dsk_retime_flop leaves, static master-slave flops, and one pair of dsk_clock_inv clock inverters that both flops share. The flop is drawn like dsk_pd_flop, with smaller data gates (0.4 um against 0.8 um) and a smaller output driver (1 and 0.4 um against 1.25 and 0.5 um).
 
 ## Results
 

@@ -85,6 +85,6 @@ The last chain NAND (stage 0) drives ckd, which carries the fine section's first
 
 ## Redrawn leaf cells
 
-The eighteen leaves of the clock tree, the divider, the TDC, the retiming flops, the freeze latch, the tap and the decoupling cell are drawn with wires by cells/draw.py from its device table, which keeps every size and the reason for it. Transistors that drive the same nets form a column with the pMOS devices under VDD and the nMOS devices above VSS, columns follow the signal from the inputs, and a maze router joins every pin with straight wires that meet only at their ends. Every inner net keeps its name through one label. The script refuses a drawing in which a wire end, pin or port of one net lies on a wire of another.
+The eighteen leaves of the clock tree, the divider, the TDC, the retiming flops, the freeze latch, the tap and the decoupling cell were redrawn with wires at this stage. Transistors that drive the same nets form a column with the pMOS devices under VDD and the nMOS devices above VSS, the columns follow the signal from the inputs, and every inner net keeps its name through one label. The reason for each size stands in a text beside the device. A comparison of the netlists before and after the redraw found the same devices, sizes, connections and port order in all eighteen, with the device lines identical to the old ones.
 
-After the redraw `make cells` rebuilt the netlists, and `python3 cells/draw.py --check build/noise-oldcells build/cells` found the same devices, sizes, connections and port order in all eighteen, with the device lines identical to the old ones.
+These schematics are the source of the leaves, as every other leaf is, and are edited in xschem. The retiming flops have since become one dsk_retime_flop leaf used twice (see the notes on clock distribution, phase detector and divider).
