@@ -106,6 +106,8 @@ dsk_div4 inverts its input once and clocks two TSPC flops wired as a two-bit Joh
 
 dsk_retime is a SPICE block (spice/dsk_retime.sp) with two dsk_retime_flop leaves, static master-slave flops, and one pair of dsk_clock_inv clock inverters that both flops share. The flop is drawn like dsk_pd_flop, with smaller data gates (0.4 um against 0.8 um) and a smaller output driver (1 and 0.4 um against 1.25 and 0.5 um).
 
+The split changed no device. netgen's LVS of the flat dsk_retime netlist of 43a9669 against the new block flattened with its leaves (kit setup file, transistors read as M cards) matched 40 devices and 21 nets with no property error. `signoff sim signoff/deskew.toml BENCH --corner tt -j 1` for refbuf, div4 and pd, on the schematic, printed the same figures on 43a9669 and on the working tree of f0d5e71, every digit alike: refbuf mismatch_ps 7.9184, div4 duty_pct 53.028, pd window_ps 24.75 and all 20 mismatch samples.
+
 ## Results
 
 | Bench and figure | tt | ss | ff | Row |
