@@ -4,106 +4,81 @@ K {}
 V {}
 S {}
 E {}
-N -140 0 20 0 {lab=VDD}
-N 20 0 20 40 {lab=VDD}
-N 20 0 30 0 {lab=VDD}
-N 20 70 30 70 {lab=VDD}
-N 30 0 30 70 {lab=VDD}
-N 30 0 280 0 {lab=VDD}
-N 280 0 280 40 {lab=VDD}
-N 280 0 290 0 {lab=VDD}
-N 280 70 290 70 {lab=VDD}
-N 280 190 290 190 {lab=VDD}
-N 290 0 290 70 {lab=VDD}
-N 290 0 540 0 {lab=VDD}
-N 290 70 290 190 {lab=VDD}
-N 540 0 540 40 {lab=VDD}
-N 540 0 550 0 {lab=VDD}
-N 540 70 550 70 {lab=VDD}
-N 540 190 550 190 {lab=VDD}
-N 550 0 550 70 {lab=VDD}
-N 550 0 800 0 {lab=VDD}
-N 550 70 550 190 {lab=VDD}
-N 800 0 800 40 {lab=VDD}
-N 800 0 810 0 {lab=VDD}
-N 800 70 810 70 {lab=VDD}
-N 810 0 810 70 {lab=VDD}
-N 810 0 860 0 {lab=VDD}
-N -140 500 20 500 {lab=VSS}
-N 20 430 30 430 {lab=VSS}
-N 20 460 20 500 {lab=VSS}
-N 20 500 30 500 {lab=VSS}
-N 30 430 30 500 {lab=VSS}
-N 30 500 280 500 {lab=VSS}
-N 280 310 290 310 {lab=VSS}
-N 280 430 290 430 {lab=VSS}
-N 280 460 280 500 {lab=VSS}
-N 280 500 290 500 {lab=VSS}
-N 290 310 290 430 {lab=VSS}
-N 290 430 290 500 {lab=VSS}
-N 290 500 540 500 {lab=VSS}
-N 540 310 550 310 {lab=VSS}
-N 540 430 550 430 {lab=VSS}
-N 540 460 540 500 {lab=VSS}
-N 540 500 550 500 {lab=VSS}
-N 550 310 550 430 {lab=VSS}
-N 550 430 550 500 {lab=VSS}
-N 550 500 800 500 {lab=VSS}
-N 800 430 810 430 {lab=VSS}
-N 800 460 800 500 {lab=VSS}
-N 800 500 810 500 {lab=VSS}
-N 810 430 810 500 {lab=VSS}
-N 810 500 860 500 {lab=VSS}
-N -200 210 220 210 {lab=d}
-N 220 70 220 210 {lab=d}
-N 220 70 240 70 {lab=d}
-N 220 210 220 430 {lab=d}
-N 220 430 240 430 {lab=d}
-N 280 340 280 400 {lab=dn}
-N 280 100 280 160 {lab=dp}
-N -200 250 -30 250 {lab=g}
-N -30 70 -30 250 {lab=g}
-N -30 70 -20 70 {lab=g}
-N -30 250 -30 310 {lab=g}
-N -30 310 -30 430 {lab=g}
-N -30 310 230 310 {lab=g}
-N -30 430 -20 430 {lab=g}
-N 230 270 230 310 {lab=g}
-N 230 270 310 270 {lab=g}
-N 230 310 240 310 {lab=g}
-N 310 190 310 270 {lab=g}
-N 310 190 500 190 {lab=g}
-N 20 100 20 190 {lab=gb}
-N 20 190 20 400 {lab=gb}
-N 20 190 230 190 {lab=gb}
-N 230 190 230 230 {lab=gb}
-N 230 190 240 190 {lab=gb}
-N 230 230 300 230 {lab=gb}
-N 300 230 300 310 {lab=gb}
-N 300 310 500 310 {lab=gb}
-N 540 340 540 400 {lab=kn}
-N 540 100 540 160 {lab=kp}
-N 490 70 490 110 {lab=q}
-N 490 70 500 70 {lab=q}
-N 490 110 490 430 {lab=q}
-N 490 110 800 110 {lab=q}
-N 490 430 500 430 {lab=q}
-N 800 100 800 110 {lab=q}
-N 800 110 800 250 {lab=q}
-N 800 250 800 400 {lab=q}
-N 800 250 1140 250 {lab=q}
-N 280 220 280 240 {lab=x}
-N 280 240 280 280 {lab=x}
-N 280 240 540 240 {lab=x}
-N 540 220 540 240 {lab=x}
-N 540 220 560 220 {lab=x}
-N 540 240 540 280 {lab=x}
-N 560 70 560 220 {lab=x}
-N 560 70 750 70 {lab=x}
-N 750 70 750 430 {lab=x}
-N 750 70 760 70 {lab=x}
-N 750 430 760 430 {lab=x}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 70 0 0 {name=MPG
+T {local gate inverse,
+minimum} -60 -300 0 0 0.16 0.16 {}
+T {MPD, MND: data gates, minimum
+for a small d load, on the
+rail side} 240 -310 0 0 0.16 0.16 {}
+T {MPC, MNC: gate switch,
+minimum} 240 240 0 0 0.16 0.16 {}
+T {MPK1, MNK1: hold loop,
+minimum} 540 -300 0 0 0.16 0.16 {}
+T {MPK2, MNK2: hold loop clocked,
+so no fight with the data
+gate at ss} 540 240 0 0 0.16 0.16 {}
+T {output drive for the
+reading logic} 840 -300 0 0 0.16 0.16 {}
+N -100 -200 20 -200 {lab=VDD}
+N 20 -200 320 -200 {lab=VDD}
+N 320 -200 620 -200 {lab=VDD}
+N 620 -200 920 -200 {lab=VDD}
+N -100 200 20 200 {lab=VSS}
+N 20 200 320 200 {lab=VSS}
+N 320 200 620 200 {lab=VSS}
+N 620 200 920 200 {lab=VSS}
+N 20 -200 20 -170 {lab=VDD}
+N 20 170 20 200 {lab=VSS}
+N -140 0 -20 0 {lab=g}
+N -20 -140 -20 0 {lab=g}
+N -20 0 -20 140 {lab=g}
+N 20 -110 20 0 {lab=gb}
+N 20 0 20 110 {lab=gb}
+N 20 0 100 0 {lab=gb}
+N 20 -140 60 -140 {lab=VDD}
+N 20 140 60 140 {lab=VSS}
+N 320 -200 320 -170 {lab=VDD}
+N 320 -110 320 -100 {lab=dp}
+N 320 -100 320 -90 {lab=dp}
+N 320 -30 320 0 {lab=x}
+N 320 0 320 30 {lab=x}
+N 320 90 320 100 {lab=dn}
+N 320 100 320 110 {lab=dn}
+N 320 170 320 200 {lab=VSS}
+N 320 -140 360 -140 {lab=VDD}
+N 320 -60 360 -60 {lab=VDD}
+N 320 60 360 60 {lab=VSS}
+N 320 140 360 140 {lab=VSS}
+N 320 0 620 0 {lab=x}
+N 620 -200 620 -170 {lab=VDD}
+N 620 -110 620 -100 {lab=kp}
+N 620 -100 620 -90 {lab=kp}
+N 620 -30 620 0 {lab=x}
+N 620 0 620 30 {lab=x}
+N 620 90 620 100 {lab=kn}
+N 620 100 620 110 {lab=kn}
+N 620 170 620 200 {lab=VSS}
+N 620 -140 660 -140 {lab=VDD}
+N 620 -60 660 -60 {lab=VDD}
+N 620 60 660 60 {lab=VSS}
+N 620 140 660 140 {lab=VSS}
+N 620 0 820 0 {lab=x}
+N 820 -140 820 0 {lab=x}
+N 820 0 820 140 {lab=x}
+N 820 -140 880 -140 {lab=x}
+N 820 140 880 140 {lab=x}
+N 920 -200 920 -170 {lab=VDD}
+N 920 170 920 200 {lab=VSS}
+N 920 -110 920 0 {lab=q}
+N 920 0 920 110 {lab=q}
+N 920 0 1040 0 {lab=q}
+N 920 -140 960 -140 {lab=VDD}
+N 920 140 960 140 {lab=VSS}
+C {ipin.sym} -140 -360 0 0 {name=p1 lab=d}
+C {ipin.sym} -140 0 0 0 {name=p2 lab=g}
+C {opin.sym} 1040 0 0 0 {name=p3 lab=q}
+C {iopin.sym} -100 -200 0 1 {name=p4 lab=VDD}
+C {iopin.sym} -100 200 0 1 {name=p5 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -140 0 0 {name=MPG
 l=0.13u
 w=0.15u
 ng=1
@@ -111,9 +86,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {MPG: local gate inverse,
-minimum} 40 74 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 430 0 0 {name=MNG
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=MNG
 l=0.13u
 w=0.15u
 ng=1
@@ -121,9 +94,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {MNG: local gate inverse,
-minimum} 40 434 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 70 0 0 {name=MPD
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -140 0 0 {name=MPD
 l=0.13u
 w=0.15u
 ng=1
@@ -131,10 +102,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {MPD: data gate minimum for
-a small d load, on the
-rail side} 300 74 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 190 0 0 {name=MPC
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=MPC
 l=0.13u
 w=0.15u
 ng=1
@@ -142,8 +110,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {MPC: gate switch, minimum} 300 194 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 310 0 0 {name=MNC
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=MNC
 l=0.13u
 w=0.15u
 ng=1
@@ -151,8 +118,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {MNC: gate switch, minimum} 300 314 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 430 0 0 {name=MND
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 140 0 0 {name=MND
 l=0.13u
 w=0.15u
 ng=1
@@ -160,10 +126,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {MND: data gate minimum for
-a small d load, on the
-rail side} 300 434 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 70 0 0 {name=MPQ
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -140 0 0 {name=MPQ
 l=0.13u
 w=0.3u
 ng=1
@@ -171,9 +134,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {MPQ: output drive for the
-reading logic} 820 74 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 430 0 0 {name=MNQ
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 140 0 0 {name=MNQ
 l=0.13u
 w=0.15u
 ng=1
@@ -181,9 +142,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {MNQ: output drive for the
-reading logic} 820 434 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 70 0 0 {name=MPK1
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -140 0 0 {name=MPK1
 l=0.13u
 w=0.15u
 ng=1
@@ -191,8 +150,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {MPK1: hold loop, minimum} 560 74 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 190 0 0 {name=MPK2
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=MPK2
 l=0.13u
 w=0.15u
 ng=1
@@ -200,10 +158,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {MPK2: hold loop clocked,
-so no fight with the data
-gate at ss} 560 194 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 310 0 0 {name=MNK2
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=MNK2
 l=0.13u
 w=0.15u
 ng=1
@@ -211,10 +166,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {MNK2: hold loop clocked,
-so no fight with the data
-gate at ss} 560 314 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 430 0 0 {name=MNK1
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 140 0 0 {name=MNK1
 l=0.13u
 w=0.15u
 ng=1
@@ -222,15 +174,29 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {MNK1: hold loop, minimum} 560 434 0 0 0.16 0.16 {}
-C {lab_pin.sym} 280 340 0 0 {name=l1 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 280 100 0 0 {name=l2 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 20 100 0 0 {name=l3 sig_type=std_logic lab=gb}
-C {lab_pin.sym} 540 340 0 0 {name=l4 sig_type=std_logic lab=kn}
-C {lab_pin.sym} 540 100 0 0 {name=l5 sig_type=std_logic lab=kp}
-C {lab_pin.sym} 280 220 0 0 {name=l6 sig_type=std_logic lab=x}
-C {ipin.sym} -200 210 0 0 {name=p1 lab=d}
-C {ipin.sym} -200 250 0 0 {name=p2 lab=g}
-C {opin.sym} 1140 250 0 0 {name=p3 lab=q}
-C {iopin.sym} -140 0 0 1 {name=p4 lab=VDD}
-C {iopin.sym} -140 500 0 1 {name=p5 lab=VSS}
+C {lab_pin.sym} 100 0 0 1 {name=l1 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 280 -140 0 0 {name=l2 sig_type=std_logic lab=d}
+C {lab_pin.sym} 280 -60 0 0 {name=l3 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 280 60 0 0 {name=l4 sig_type=std_logic lab=g}
+C {lab_pin.sym} 280 140 0 0 {name=l5 sig_type=std_logic lab=d}
+C {lab_pin.sym} 320 -100 0 1 {name=l6 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 320 100 0 1 {name=l7 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 580 -140 0 0 {name=l8 sig_type=std_logic lab=q}
+C {lab_pin.sym} 580 -60 0 0 {name=l9 sig_type=std_logic lab=g}
+C {lab_pin.sym} 580 60 0 0 {name=l10 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 580 140 0 0 {name=l11 sig_type=std_logic lab=q}
+C {lab_pin.sym} 620 -100 0 1 {name=l12 sig_type=std_logic lab=kp}
+C {lab_pin.sym} 620 100 0 1 {name=l13 sig_type=std_logic lab=kn}
+C {lab_pin.sym} 820 0 0 0 {name=l14 sig_type=std_logic lab=x}
+C {lab_pin.sym} 60 -140 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 60 140 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 360 -140 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 360 -60 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 360 60 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 360 140 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 -140 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 660 -60 0 1 {name=l22 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 660 60 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 140 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 960 -140 0 1 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 960 140 0 1 {name=l26 sig_type=std_logic lab=VSS}
