@@ -47,6 +47,8 @@ def count(results):
         state = "passed" if not case["failures"] else "MISS"
         extra = f", {case['result']} input cycles to lock" if case.get("result") is not None else ""
         print(f"case {case['name']}: {state}, {case['checks']} checks, {len(case['failures'])} failed{extra}")
+        for note in case.get("notes", []):
+            print(f"  {case['name']}: {note}")
         for failure in case["failures"]:
             print(f"  {case['name']}: {failure}")
     return len(cases), failed

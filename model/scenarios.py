@@ -9,7 +9,7 @@ from model.harness import Harness
 from model.plant import CODE_DELAY, Loop, Profile, Scaling, coarse_code, fine_count
 
 CTRL, STATUS, COARSE, FINE, UPDATE = 0, 1, 2, 3, 4
-ENABLE, FORCE = 0x01, 0x09
+ENABLE, FORCE, K_CORRECT = 0x01, 0x09, 0x20
 TRACK = 4
 LOCK_LIMIT = 1000          # logic cycles allowed for lock from reset
 RAMP_SETTLE = 64           # logic cycles in lock before a ramp starts
@@ -53,6 +53,8 @@ async def ramp_job(dut, job):
     if cycles is None:
         return {"lock_cycles": None, "losses": None, "reason": "no lock before the ramp"}
     await harness.run(RAMP_SETTLE)
+    if not int(dut.controller.regs.k_correct.value):
+        raise RuntimeError("K correction is off at the start of the ramp")
 
     start = harness.time() + period
     profile.times = [start, start + job["duration"]]
@@ -87,10 +89,11 @@ async def offset_job(dut, job):
     await harness.reset()
     await harness.write(COARSE, job["coarse"])
     await harness.write(FINE, job["fine"])
-    await harness.write(CTRL, FORCE)
+    # CTRL carries K_CORRECT on every write, because a write of the bare bits would clear it.
+    await harness.write(CTRL, FORCE | K_CORRECT)
     if await harness.until(lambda outputs: outputs["tag_reset"], 8) is None:
         return {"errors": None, "reason": "no tag reset after the force"}
-    await harness.write(CTRL, ENABLE)
+    await harness.write(CTRL, ENABLE | K_CORRECT)
     first = 4 * harness.cycle
     seq = harness.dut.controller.seq
     for _ in range(4):

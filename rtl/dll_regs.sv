@@ -69,7 +69,7 @@ module dll_regs (
             hold            <= 1'b0;
             force_codes     <= 1'b0;
             page            <= 1'b0;
-            k_correct       <= 1'b0;
+            k_correct       <= 1'b1;                        // no one K serves 10.1 to 11.2 fine steps a coarse step
             force_coarse    <= 6'd0;
             fine_written    <= 5'd0;
             update_interval <= 4'd3;

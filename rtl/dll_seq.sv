@@ -369,7 +369,9 @@ module dll_seq #(
 
                     // K correction
                     // After a hand-off one more decision the same way is expected. None means
-                    // K was one short, and a second one means K was one too many.
+                    // K was one short, and a second one means K was one too many. A hand-off
+                    // met in a slew (a phase step) is not judged, because the loop then goes on
+                    // the same way whatever K is.
                     if (watch_q != DIR_NONE) begin
                         watch_n = DIR_NONE;
                         seen_n  = 1'b0;
@@ -427,7 +429,7 @@ module dll_seq #(
                                 request        = 1'b1;
                                 request_coarse = coarse_q + 6'd1;
                                 request_fine   = FINE_MAX - k_up_used;
-                                watch_n        = DIR_EARLY;
+                                watch_n        = (run_n == 5'd1) ? DIR_EARLY : DIR_NONE;
                                 seen_n         = 1'b0;
                             end
                         end else begin
@@ -438,7 +440,7 @@ module dll_seq #(
                                 request        = 1'b1;
                                 request_coarse = coarse_q - 6'd1;
                                 request_fine   = k_down_used;
-                                watch_n        = DIR_LATE;
+                                watch_n        = (run_n == 5'd1) ? DIR_LATE : DIR_NONE;
                                 seen_n         = 1'b0;
                             end
                         end

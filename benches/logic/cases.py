@@ -11,10 +11,13 @@ from model.harness import Harness
 from model.plant import IDLE_PHASE, Loop, Scaling, coarse_code, fine_count
 
 CTRL, STATUS, COARSE, FINE, UPDATE, KRATIO, TDC, TDCCFG = range(8)
-ENABLE, RESTART, FORCE, PAGE = 0x01, 0x02, 0x08, 0x10
+ENABLE, RESTART, FORCE, PAGE, K_CORRECT = 0x01, 0x02, 0x08, 0x10, 0x20
+RUN = ENABLE | K_CORRECT   # CTRL as it reads after reset
 ST_RESET, ST_TDC, ST_COARSE, ST_FINE, ST_TRACK, ST_FORCE, ST_HALT = range(7)
 LOCK_LIMIT = 200           # input cycles, the specification's start-up limit
 DRAIN_CYCLES = 2
+FF_FINE_COVER = 1.59       # fine span in coarse steps at ff, line bench
+FF_SLEW = 0.3e-12          # period change a logic cycle, a fifth of a fine step a decision
 
 
 class Case:
@@ -22,6 +25,7 @@ class Case:
         self.name = name
         self.checks = 0
         self.failures = []
+        self.notes = []
 
     def check(self, condition, message):
         self.checks += 1
@@ -75,7 +79,7 @@ async def hold(harness, case, cycles, what):
 async def force(harness, coarse, fine):
     await harness.write(COARSE, coarse)
     await harness.write(FINE, fine)
-    await harness.write(CTRL, ENABLE | FORCE)
+    await harness.write(CTRL, RUN | FORCE)
 
 
 def fb_jumps(harness, first_edge, last_edge):
@@ -143,11 +147,11 @@ async def restart_high(dut, data, case):
     await start(harness, case)
     await force(harness, 51, 8)
     await harness.until(lambda outputs: codes(outputs) == (51, 8), 12)
-    await harness.write(CTRL, ENABLE)
+    await harness.write(CTRL, RUN)
     await harness.run(40)
     high = codes(harness.outputs)[0]
     case.check(high >= 45, f"the loop left the high code for {high} before the restart")
-    await harness.write(CTRL, ENABLE | RESTART)
+    await harness.write(CTRL, RUN | RESTART)
     drained, tagged, armed = 0, False, False
     for _ in range(20):
         outputs = await harness.step()
@@ -193,7 +197,7 @@ async def handoffs(dut, data, case):
         await force(harness, *forced)
         await harness.until(lambda outputs: codes(outputs) == forced and not outputs["handoff"], 16)
         await harness.run(4)
-        await harness.write(CTRL, ENABLE)
+        await harness.write(CTRL, RUN)
         first_edge = 4 * harness.cycle
         seen = False
         for _ in range(200):
@@ -246,7 +250,7 @@ async def registers(dut, data, case):
     await start(harness, case)
     await harness.run(20)
 
-    expected = {CTRL: 0x01, UPDATE: 0x83, KRATIO: 11, TDCCFG: 0x71}
+    expected = {CTRL: 0x21, UPDATE: 0x83, KRATIO: 11, TDCCFG: 0x71}
     for address, value in expected.items():
         found = await harness.read(address)
         case.check(found == value, f"register {address} reads {found:#04x} after reset, not {value:#04x}")
@@ -260,18 +264,18 @@ async def registers(dut, data, case):
     case.check(0 < reading < 64, f"TDC reads {reading}")
 
     # page 1: second reading, minimum start code, K for down hand-offs
-    await harness.write(CTRL, ENABLE | PAGE)
-    case.check(await harness.read(CTRL) == ENABLE | PAGE, "CTRL does not read back the page bit")
+    await harness.write(CTRL, RUN | PAGE)
+    case.check(await harness.read(CTRL) == RUN | PAGE, "CTRL does not read back the page bit")
     case.check(await harness.read(TDCCFG) == 0x0C, "TDCCFG page 1 does not read the minimum start code 12")
     case.check(await harness.read(TDC) > reading, "the second TDC reading is not above the first")
     case.check(await harness.read(KRATIO) == 11, "K_down does not read 11 after reset")
     await harness.write(KRATIO, 12)
-    await harness.write(CTRL, ENABLE)
+    await harness.write(CTRL, RUN)
     await harness.write(KRATIO, 10)
     case.check(await harness.read(KRATIO) == 10, "K_up does not read back 10")
-    await harness.write(CTRL, ENABLE | PAGE)
+    await harness.write(CTRL, RUN | PAGE)
     case.check(await harness.read(KRATIO) == 12, "K_down does not read back 12")
-    await harness.write(CTRL, ENABLE)
+    await harness.write(CTRL, RUN)
 
     # U below 3 is clamped at the write
     for written, read in ((0x85, 0x85), (0x81, 0x83), (0x80, 0x83), (0x82, 0x83), (0x83, 0x83)):
@@ -309,7 +313,7 @@ async def force_through_reset(dut, data, case):
     case.check(drained >= DRAIN_CYCLES, f"coarse_sel all zero for {drained} cycles before the forced codes")
     case.check(tagged, "no tag reset while the line was drained")
     case.check(arrived is not None and clean, "the forced codes did not arrive with handoff low")
-    await harness.write(CTRL, ENABLE)
+    await harness.write(CTRL, RUN)
     seen = False
     for _ in range(160):
         before = coarse_code(harness.outputs["coarse_sel"])
@@ -360,8 +364,62 @@ async def first_snapshot_zero(dut, data, case):
     await hold(harness, case, 100, "in the 100 logic cycles after lock")
 
 
+def ff_ratio(data):
+    """The tt blocks with the fine section scaled to ff's 16 / 1.59 = 10.1 fine steps a coarse step."""
+    line = np.asarray(data["blocks"]["line_rise_s"])
+    coarse_step = float(np.mean(np.diff(line[8:56])))
+    fine = np.asarray(data["blocks"]["fine_rise_s"])
+    scale = FF_FINE_COVER * coarse_step / fine[-1]
+    return [float(value) for value in fine * scale]
+
+
+async def sweep_handoffs(harness, direction, change, limit):
+    """Slews the period by `change` a logic cycle until `limit` hand-offs that way; their residues.
+
+    A residue is the move of the edge at the hand-off in fine steps, positive the way the detector
+    asked for. A hand-off that fits the line moves it by a fraction of a step."""
+    found = []
+    step = fine_step(harness)
+    for _ in range(2000):
+        harness.set_period(harness.period + change)
+        before = harness.outputs
+        outputs = await harness.step()
+        if outputs["handoff"] and not before["handoff"]:
+            moved = (harness.loop.code_delay(outputs["coarse_sel"], outputs["fine_next"])
+                     - harness.loop.code_delay(before["coarse_sel"], before["fine_code"]))
+            found.append({"fine": fine_count(outputs["fine_next"]), "residue": direction * moved / step})
+            if len(found) == limit:
+                break
+    return found
+
+
+async def k_correction_ff(dut, data, case):
+    """At ff's ratio the reset K of 11 is one step too many: the first hand-off each way moves the
+    edge about 0.9 fine step the wrong way, and once corrected the residue is a tenth of a step."""
+    harness = harness_for(dut, data, 600e6, fine_rise_s=ff_ratio(data))
+    await start(harness, case)
+    await harness.run(24)
+    falls = len(harness.lock_falls)
+    for name, direction, change, first_fine, last_fine in (("up", 1, FF_SLEW, 5, 6), ("down", -1, -FF_SLEW, 11, 10)):
+        found = await sweep_handoffs(harness, direction, change, 3)
+        if not case.check(len(found) == 3, f"{len(found)} {name} hand-offs in the slew, not 3"):
+            return
+        first, last = found[0], found[-1]
+        case.notes.append(f"{name} hand-offs moved the edge " + ", ".join(f"{item['residue']:+.2f}" for item in found)
+              + " fine steps, to fine " + ", ".join(str(item["fine"]) for item in found))
+        case.check(first["fine"] == first_fine and last["fine"] == last_fine,
+                   f"{name} hand-offs to fine {first['fine']} then {last['fine']}, not {first_fine} then {last_fine}")
+        case.check(-1.3 < first["residue"] < -0.5,
+                   f"first {name} hand-off moved the edge {first['residue']:+.2f} fine steps, not about -0.9")
+        case.check(abs(last["residue"]) < 0.4,
+                   f"last {name} hand-off moved the edge {last['residue']:+.2f} fine steps, not within 0.4")
+        case.check(abs(last["residue"]) < abs(first["residue"]),
+                   f"the {name} residue grew from {first['residue']:+.2f} to {last['residue']:+.2f} fine steps")
+    case.check(len(harness.lock_falls) == falls and not harness.outputs["lost"], "lock dropped during the slews")
+
+
 CASES = [startup_600, startup_300, calibration_fails, retune, restart_high, search_to_16, handoffs, dither,
-         reset_running, registers, force_through_reset, update_clamp, first_snapshot_zero]
+         reset_running, registers, force_through_reset, update_clamp, first_snapshot_zero, k_correction_ff]
 
 
 @cocotb.test()
@@ -384,6 +442,7 @@ async def logic_cases(dut):
             case.failures.append(f"stopped: {type(error).__name__}: {error}")
             dut._log.info(traceback.format_exc())
         dut.reg_write.value = 0
-        results.append({"name": case.name, "checks": case.checks, "failures": case.failures, "result": case.result})
+        results.append({"name": case.name, "checks": case.checks, "failures": case.failures, "result": case.result,
+                        "notes": case.notes})
     with open(os.environ["MODEL_RESULTS"], "w") as target:
         json.dump([{"cases": results}], target, indent=1)

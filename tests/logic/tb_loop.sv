@@ -419,9 +419,11 @@ module tb_loop;
             end
 
             3: begin  // drift
+                // K correction off, so every hand-off uses the K written
                 fine_step = 100.0 / 12.0;
                 half_window = fine_step;
                 cold_start(60);
+                write_register(3'd0, 8'h01);
                 drift = 0.6;
                 hold_lock(700, "while the path slows");
                 drift = -0.6;
@@ -662,6 +664,7 @@ module tb_loop;
             end
 
             14: begin  // kratio
+                // the CTRL writes below clear K correction, so the hand-offs use K as written
                 reset_and_release();
                 write_register(3'd5, 8'd10);
                 write_register(3'd0, 8'h11);
@@ -686,11 +689,10 @@ module tb_loop;
             end
 
             15: begin  // kcorrect
-                // 12 fine steps to a coarse step, both K written as 11, correction on
+                // 12 fine steps to a coarse step, both K at their reset value of 11, correction on from reset
                 fine_step = 100.0 / 12.0;
                 half_window = fine_step;
                 reset_and_release();
-                write_register(3'd0, 8'h21);
                 k_learnt = 1'b1;
                 expect_lock(80, "with K correction on");
                 read_register(3'd0, data);

@@ -83,7 +83,7 @@ module tb_reset;
         run(60, "after release");
 
         // register defaults
-        read_register(3'd0, 8'h01, "CTRL");
+        read_register(3'd0, 8'h21, "CTRL");
         read_register(3'd4, 8'h83, "UPDATE");
         read_register(3'd5, 8'h0B, "KRATIO page 0");
         read_register(3'd7, 8'h71, "TDCCFG page 0");

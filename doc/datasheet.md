@@ -63,7 +63,7 @@ first two cycles after release are kept.
 | 0 | CTRL | [2] hold | 0 | stops decisions, codes held |
 | 0 | CTRL | [3] force | 0 | applies COARSE and FINE after a drain; when cleared the loop tracks from them without calibrating |
 | 0 | CTRL | [4] page | 0 | selects K_up or K_down at 5, the reading at 6 and the half of 7 |
-| 0 | CTRL | [5] K correction | 0 | adjusts K_up and K_down by up to 3 after each hand-off made in lock |
+| 0 | CTRL | [5] K correction | 1 | adjusts K_up and K_down by up to 3 after each hand-off made in lock |
 | 1 | STATUS | [0] lock, [1] lost, [2] cal_error, [3] hand-off, [6:4] state | | read only |
 | 2 | COARSE | [5:0] | 0 | write sets the forced code, read gives the live code |
 | 3 | FINE | [4:0] | 0 | write sets the forced code (over 16 taken as 16), read gives the live code |
@@ -74,6 +74,10 @@ first two cycles after release are kept.
 | 6 | TDC, page 0 and 1 | [7:0] | 0 | first and second reading, read only |
 | 7 | TDCCFG, page 0 | [4:0] steps a turn, [7:5] offset | 0x71 (17, +3) | TDC decode |
 | 7 | TDCCFG, page 1 | [5:0] minimum start code | 0x0C | a first reading below it takes the second |
+
+Every write of CTRL sets K correction from bit 5, so a host that only enables or
+releases the loop should write 0x21 rather than 0x01 to keep it. Clearing the bit also
+clears what was learnt.
 
 A U below 3 is refused because a decision would then use a detector sample taken before
 the last code change reached the feedback edge, and the loop would cycle over two or three
