@@ -37,7 +37,7 @@ def run(folder, module, jobs, name="jobs", paths=()):
     result_file = folder / f"{name}_results.json"
     job_file.write_text(json.dumps(jobs))
     result_file.unlink(missing_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = cpu_seconds()
     try:
         runner.test(hdl_toplevel="model_top", test_module=module, build_dir=folder / "sim_build",
                     test_dir=folder, results_xml=str(folder / f"{name}.xml"), log_file=folder / f"{name}.log",
@@ -46,11 +46,21 @@ def run(folder, module, jobs, name="jobs", paths=()):
         raise SimulationError(f"the cocotb run in {folder} stopped ({stopped}); see {name}.log") from None
     finally:
         sys.path[:] = saved
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = cpu_seconds() - before
     if not result_file.exists():
         raise SimulationError(f"the cocotb run in {folder} wrote no results (see {name}.log)")
     results = json.loads(result_file.read_text())
     if len(results) != len(jobs):
         raise SimulationError(f"{len(results)} results for {len(jobs)} jobs in {folder}")
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    if not cpu > 0:
+        raise SimulationError(f"the cocotb run in {folder} was charged {cpu} s of CPU")
     return results, cpu
+
+
+def cpu_seconds():
+    """User and system CPU of this process and of its children that have ended.
+
+    cocotb runs inside the simulator, a child that the runner waits for, so its time shows only
+    among the children's."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)

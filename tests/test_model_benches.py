@@ -69,6 +69,24 @@ def test_reset_test_line():
     assert logic_bench.UNKNOWN.findall("unknown_outputs = \n") == []
 
 
+# CPU OF A COCOTB RUN
+
+BURN = [ROOT / "tests" / "cases" / "cocotb"]
+
+
+def test_cocotb_cpu_counts_the_simulator(tmp_path):
+    short = sim.run(tmp_path / "short", "cpu_burn", [{"seconds": 0.5}], paths=BURN)[1]
+    long = sim.run(tmp_path / "long", "cpu_burn", [{"seconds": 2.0}], paths=BURN)[1]
+    assert 0.5 <= short < 2.0
+    assert 2.0 <= long < 4.0
+    assert 1.3 < long - short < 1.8
+
+
+def test_cocotb_run_without_results_fails(tmp_path):
+    with pytest.raises(sim.SimulationError, match="no results"):
+        sim.run(tmp_path, "cpu_burn", [{"seconds": 0.1, "write": False}], paths=BURN)
+
+
 # THE MODEL WITH THE LOGIC IN ICARUS
 
 def test_offset_response_settles_from_four_fine_steps_off(tmp_path, monkeypatch):
