@@ -5,6 +5,13 @@ Delay path range, steps, fine span, hand-offs in both directions and power at 60
 .param period=1.6667n
 .param tupdate=2.1n
 
+* HAND-OFF RATIOS
+* k_up and k_down are the logic's KRATIO values after reset, and a test holds them to the RTL.
+* The hand-offs start from fine 11, so the deck takes K_up up to 11 and K_down - K_up up to 5.
+.param k_up=11 k_down=11
+.param mid=11 after_up={mid-k_up} after_down={mid-k_up+k_down}
+.func level(index, count) {(index < count) ? vdd : 0}
+
 * SUPPLY
 vsupply vsource 0 {vdd}
 rsupply vsource supply 0.5
@@ -36,12 +43,12 @@ cload2 out2 0 10f
 *   launch 7         sel0, fine 16
 *   launches 8-10    sel32, fine 11
 *   launches 11-14   up hand-off, sel33 with next = 11 - K_up under the tag
-*   launches 15-18   sel33, fine 0
-*   launches 19-22   down hand-off, sel32 with next = 0 + K_down under the tag
-*   launch 23        sel32, fine 11
-*   launch 24        sel33, fine 11
-*   launch 25        sel63, fine 11
-* K_up = K_down = 11, the KRATIO defaults. Launches 4 and 6 are left out with tagreset asserted, so each
+*   launches 15-18   sel33, fine 11 - K_up
+*   launches 19-22   down hand-off, sel32 with next = 11 - K_up + K_down under the tag
+*   launch 23        sel32, fine 11 - K_up + K_down
+*   launch 24        sel33, the same fine code
+*   launch 25        sel63, the same fine code
+* Launches 4 and 6 are left out with tagreset asserted, so each
 * jump of the fine code at sel0 gets a whole window even at ss. Every hand-off holds handoff for four
 * launches, the flight time at sel33 at ss, and next then stays put for four more launches, because
 * edges still in the line under the tag read next when they reach the fine section.
@@ -53,38 +60,38 @@ vsel0 sel0 0 pwl(0 0 {tupdate+1*period} 0 {tupdate+1*period+50p} {vdd} {tupdate+
 vsel32 sel32 0 pwl(0 0 {tupdate+6*period} 0 {tupdate+6*period+50p} {vdd} {tupdate+9*period} {vdd} {tupdate+9*period+50p} 0 {tupdate+17*period} 0 {tupdate+17*period+50p} {vdd} {tupdate+22*period} {vdd} {tupdate+22*period+50p} 0)
 vsel33 sel33 0 pwl(0 0 {tupdate+9*period} 0 {tupdate+9*period+50p} {vdd} {tupdate+17*period} {vdd} {tupdate+17*period+50p} 0 {tupdate+22*period} 0 {tupdate+22*period+50p} {vdd} {tupdate+23*period} {vdd} {tupdate+23*period+50p} 0)
 vsel63 sel63 0 pwl(0 0 {tupdate+23*period} 0 {tupdate+23*period+50p} {vdd})
-vfine0 fine0 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {vdd} {tupdate+13*period} {vdd} {tupdate+13*period+50p} 0 {tupdate+21*period} 0 {tupdate+21*period+50p} {vdd})
-vfine1 fine1 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {vdd} {tupdate+13*period} {vdd} {tupdate+13*period+50p} 0 {tupdate+21*period} 0 {tupdate+21*period+50p} {vdd})
-vfine2 fine2 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {vdd} {tupdate+13*period} {vdd} {tupdate+13*period+50p} 0 {tupdate+21*period} 0 {tupdate+21*period+50p} {vdd})
-vfine3 fine3 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {vdd} {tupdate+13*period} {vdd} {tupdate+13*period+50p} 0 {tupdate+21*period} 0 {tupdate+21*period+50p} {vdd})
-vfine4 fine4 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {vdd} {tupdate+13*period} {vdd} {tupdate+13*period+50p} 0 {tupdate+21*period} 0 {tupdate+21*period+50p} {vdd})
-vfine5 fine5 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {vdd} {tupdate+13*period} {vdd} {tupdate+13*period+50p} 0 {tupdate+21*period} 0 {tupdate+21*period+50p} {vdd})
-vfine6 fine6 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {vdd} {tupdate+13*period} {vdd} {tupdate+13*period+50p} 0 {tupdate+21*period} 0 {tupdate+21*period+50p} {vdd})
-vfine7 fine7 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {vdd} {tupdate+13*period} {vdd} {tupdate+13*period+50p} 0 {tupdate+21*period} 0 {tupdate+21*period+50p} {vdd})
-vfine8 fine8 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {vdd} {tupdate+13*period} {vdd} {tupdate+13*period+50p} 0 {tupdate+21*period} 0 {tupdate+21*period+50p} {vdd})
-vfine9 fine9 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {vdd} {tupdate+13*period} {vdd} {tupdate+13*period+50p} 0 {tupdate+21*period} 0 {tupdate+21*period+50p} {vdd})
-vfine10 fine10 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {vdd} {tupdate+13*period} {vdd} {tupdate+13*period+50p} 0 {tupdate+21*period} 0 {tupdate+21*period+50p} {vdd})
-vfine11 fine11 0 pwl(0 0 {tupdate+4*period} 0 {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} 0)
-vfine12 fine12 0 pwl(0 0 {tupdate+4*period} 0 {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} 0)
-vfine13 fine13 0 pwl(0 0 {tupdate+4*period} 0 {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} 0)
-vfine14 fine14 0 pwl(0 0 {tupdate+4*period} 0 {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} 0)
-vfine15 fine15 0 pwl(0 0 {tupdate+4*period} 0 {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} 0)
-vnext0 next0 0 pwl(0 0 {tupdate+17*period} 0 {tupdate+17*period+50p} {vdd})
-vnext1 next1 0 pwl(0 0 {tupdate+17*period} 0 {tupdate+17*period+50p} {vdd})
-vnext2 next2 0 pwl(0 0 {tupdate+17*period} 0 {tupdate+17*period+50p} {vdd})
-vnext3 next3 0 pwl(0 0 {tupdate+17*period} 0 {tupdate+17*period+50p} {vdd})
-vnext4 next4 0 pwl(0 0 {tupdate+17*period} 0 {tupdate+17*period+50p} {vdd})
-vnext5 next5 0 pwl(0 0 {tupdate+17*period} 0 {tupdate+17*period+50p} {vdd})
-vnext6 next6 0 pwl(0 0 {tupdate+17*period} 0 {tupdate+17*period+50p} {vdd})
-vnext7 next7 0 pwl(0 0 {tupdate+17*period} 0 {tupdate+17*period+50p} {vdd})
-vnext8 next8 0 pwl(0 0 {tupdate+17*period} 0 {tupdate+17*period+50p} {vdd})
-vnext9 next9 0 pwl(0 0 {tupdate+17*period} 0 {tupdate+17*period+50p} {vdd})
-vnext10 next10 0 pwl(0 0 {tupdate+17*period} 0 {tupdate+17*period+50p} {vdd})
-vnext11 next11 0 pwl(0 0)
-vnext12 next12 0 pwl(0 0)
-vnext13 next13 0 pwl(0 0)
-vnext14 next14 0 pwl(0 0)
-vnext15 next15 0 pwl(0 0)
+vfine0 fine0 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {level(0,mid)} {tupdate+4*period} {level(0,mid)} {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} {level(0,mid)} {tupdate+13*period} {level(0,mid)} {tupdate+13*period+50p} {level(0,after_up)} {tupdate+21*period} {level(0,after_up)} {tupdate+21*period+50p} {level(0,after_down)})
+vfine1 fine1 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {level(1,mid)} {tupdate+4*period} {level(1,mid)} {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} {level(1,mid)} {tupdate+13*period} {level(1,mid)} {tupdate+13*period+50p} {level(1,after_up)} {tupdate+21*period} {level(1,after_up)} {tupdate+21*period+50p} {level(1,after_down)})
+vfine2 fine2 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {level(2,mid)} {tupdate+4*period} {level(2,mid)} {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} {level(2,mid)} {tupdate+13*period} {level(2,mid)} {tupdate+13*period+50p} {level(2,after_up)} {tupdate+21*period} {level(2,after_up)} {tupdate+21*period+50p} {level(2,after_down)})
+vfine3 fine3 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {level(3,mid)} {tupdate+4*period} {level(3,mid)} {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} {level(3,mid)} {tupdate+13*period} {level(3,mid)} {tupdate+13*period+50p} {level(3,after_up)} {tupdate+21*period} {level(3,after_up)} {tupdate+21*period+50p} {level(3,after_down)})
+vfine4 fine4 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {level(4,mid)} {tupdate+4*period} {level(4,mid)} {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} {level(4,mid)} {tupdate+13*period} {level(4,mid)} {tupdate+13*period+50p} {level(4,after_up)} {tupdate+21*period} {level(4,after_up)} {tupdate+21*period+50p} {level(4,after_down)})
+vfine5 fine5 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {level(5,mid)} {tupdate+4*period} {level(5,mid)} {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} {level(5,mid)} {tupdate+13*period} {level(5,mid)} {tupdate+13*period+50p} {level(5,after_up)} {tupdate+21*period} {level(5,after_up)} {tupdate+21*period+50p} {level(5,after_down)})
+vfine6 fine6 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {level(6,mid)} {tupdate+4*period} {level(6,mid)} {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} {level(6,mid)} {tupdate+13*period} {level(6,mid)} {tupdate+13*period+50p} {level(6,after_up)} {tupdate+21*period} {level(6,after_up)} {tupdate+21*period+50p} {level(6,after_down)})
+vfine7 fine7 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {level(7,mid)} {tupdate+4*period} {level(7,mid)} {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} {level(7,mid)} {tupdate+13*period} {level(7,mid)} {tupdate+13*period+50p} {level(7,after_up)} {tupdate+21*period} {level(7,after_up)} {tupdate+21*period+50p} {level(7,after_down)})
+vfine8 fine8 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {level(8,mid)} {tupdate+4*period} {level(8,mid)} {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} {level(8,mid)} {tupdate+13*period} {level(8,mid)} {tupdate+13*period+50p} {level(8,after_up)} {tupdate+21*period} {level(8,after_up)} {tupdate+21*period+50p} {level(8,after_down)})
+vfine9 fine9 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {level(9,mid)} {tupdate+4*period} {level(9,mid)} {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} {level(9,mid)} {tupdate+13*period} {level(9,mid)} {tupdate+13*period+50p} {level(9,after_up)} {tupdate+21*period} {level(9,after_up)} {tupdate+21*period+50p} {level(9,after_down)})
+vfine10 fine10 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {level(10,mid)} {tupdate+4*period} {level(10,mid)} {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} {level(10,mid)} {tupdate+13*period} {level(10,mid)} {tupdate+13*period+50p} {level(10,after_up)} {tupdate+21*period} {level(10,after_up)} {tupdate+21*period+50p} {level(10,after_down)})
+vfine11 fine11 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {level(11,mid)} {tupdate+4*period} {level(11,mid)} {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} {level(11,mid)} {tupdate+13*period} {level(11,mid)} {tupdate+13*period+50p} {level(11,after_up)} {tupdate+21*period} {level(11,after_up)} {tupdate+21*period+50p} {level(11,after_down)})
+vfine12 fine12 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {level(12,mid)} {tupdate+4*period} {level(12,mid)} {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} {level(12,mid)} {tupdate+13*period} {level(12,mid)} {tupdate+13*period+50p} {level(12,after_up)} {tupdate+21*period} {level(12,after_up)} {tupdate+21*period+50p} {level(12,after_down)})
+vfine13 fine13 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {level(13,mid)} {tupdate+4*period} {level(13,mid)} {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} {level(13,mid)} {tupdate+13*period} {level(13,mid)} {tupdate+13*period+50p} {level(13,after_up)} {tupdate+21*period} {level(13,after_up)} {tupdate+21*period+50p} {level(13,after_down)})
+vfine14 fine14 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {level(14,mid)} {tupdate+4*period} {level(14,mid)} {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} {level(14,mid)} {tupdate+13*period} {level(14,mid)} {tupdate+13*period+50p} {level(14,after_up)} {tupdate+21*period} {level(14,after_up)} {tupdate+21*period+50p} {level(14,after_down)})
+vfine15 fine15 0 pwl(0 0 {tupdate+2*period} 0 {tupdate+2*period+50p} {level(15,mid)} {tupdate+4*period} {level(15,mid)} {tupdate+4*period+50p} {vdd} {tupdate+6*period} {vdd} {tupdate+6*period+50p} {level(15,mid)} {tupdate+13*period} {level(15,mid)} {tupdate+13*period+50p} {level(15,after_up)} {tupdate+21*period} {level(15,after_up)} {tupdate+21*period+50p} {level(15,after_down)})
+vnext0 next0 0 pwl(0 {level(0,after_up)} {tupdate+17*period} {level(0,after_up)} {tupdate+17*period+50p} {level(0,after_down)})
+vnext1 next1 0 pwl(0 {level(1,after_up)} {tupdate+17*period} {level(1,after_up)} {tupdate+17*period+50p} {level(1,after_down)})
+vnext2 next2 0 pwl(0 {level(2,after_up)} {tupdate+17*period} {level(2,after_up)} {tupdate+17*period+50p} {level(2,after_down)})
+vnext3 next3 0 pwl(0 {level(3,after_up)} {tupdate+17*period} {level(3,after_up)} {tupdate+17*period+50p} {level(3,after_down)})
+vnext4 next4 0 pwl(0 {level(4,after_up)} {tupdate+17*period} {level(4,after_up)} {tupdate+17*period+50p} {level(4,after_down)})
+vnext5 next5 0 pwl(0 {level(5,after_up)} {tupdate+17*period} {level(5,after_up)} {tupdate+17*period+50p} {level(5,after_down)})
+vnext6 next6 0 pwl(0 {level(6,after_up)} {tupdate+17*period} {level(6,after_up)} {tupdate+17*period+50p} {level(6,after_down)})
+vnext7 next7 0 pwl(0 {level(7,after_up)} {tupdate+17*period} {level(7,after_up)} {tupdate+17*period+50p} {level(7,after_down)})
+vnext8 next8 0 pwl(0 {level(8,after_up)} {tupdate+17*period} {level(8,after_up)} {tupdate+17*period+50p} {level(8,after_down)})
+vnext9 next9 0 pwl(0 {level(9,after_up)} {tupdate+17*period} {level(9,after_up)} {tupdate+17*period+50p} {level(9,after_down)})
+vnext10 next10 0 pwl(0 {level(10,after_up)} {tupdate+17*period} {level(10,after_up)} {tupdate+17*period+50p} {level(10,after_down)})
+vnext11 next11 0 pwl(0 {level(11,after_up)} {tupdate+17*period} {level(11,after_up)} {tupdate+17*period+50p} {level(11,after_down)})
+vnext12 next12 0 pwl(0 {level(12,after_up)} {tupdate+17*period} {level(12,after_up)} {tupdate+17*period+50p} {level(12,after_down)})
+vnext13 next13 0 pwl(0 {level(13,after_up)} {tupdate+17*period} {level(13,after_up)} {tupdate+17*period+50p} {level(13,after_down)})
+vnext14 next14 0 pwl(0 {level(14,after_up)} {tupdate+17*period} {level(14,after_up)} {tupdate+17*period+50p} {level(14,after_down)})
+vnext15 next15 0 pwl(0 {level(15,after_up)} {tupdate+17*period} {level(15,after_up)} {tupdate+17*period+50p} {level(15,after_down)})
 
 * The last edge takes up to seven input cycles at sel63 at ss.
 .tran 5p {24*period+13n} 0 20p uic

@@ -28,9 +28,17 @@ def reset_test(folder):
         raise BenchError(f"iverilog failed on the reset test:\n{compiled.stderr}")
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
     (folder / "tb_reset.log").write_text(ran.stdout + ran.stderr)
-    found = UNKNOWN.findall(ran.stdout)
-    if ran.returncode or len(found) != 1:
-        raise BenchError(f"the reset test gave {len(found)} unknown_outputs lines and exit code {ran.returncode}")
+    return unknown_count(ran.stdout, ran.returncode)
+
+
+def unknown_count(output, code=0):
+    """The reset test's count of unknown output bits; any FAIL line or a missing count fails the bench."""
+    failed = [line for line in output.splitlines() if line.startswith("FAIL")]
+    if failed:
+        raise BenchError("the reset test failed:\n" + "\n".join(failed))
+    found = UNKNOWN.findall(output)
+    if code or len(found) != 1:
+        raise BenchError(f"the reset test gave {len(found)} unknown_outputs lines and exit code {code}")
     return int(found[0])
 
 

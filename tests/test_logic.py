@@ -1,11 +1,14 @@
+import importlib.util
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCHES = ROOT / "tests" / "logic"
 
@@ -29,6 +32,10 @@ LOOP_CASES = [
     "firstzero",
     "firstzero_range",
 ]
+
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+logic_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic_bench)
 
 UNKNOWN_LINE = re.compile(r"unknown_outputs = (\d+)")
 
@@ -86,6 +93,37 @@ def test_reset_outputs_known(images):
     assert code == 0, output
     verdict(output, "reset")
     assert unknown_outputs(output) == 0, output
+
+
+def test_reset_counts_unknown_bits_while_reset_is_held(tmp_path):
+    # rdata left unknown under reset: its 8 bits count although every read after release is right
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    for path in RTL:
+        text = path.read_text()
+        if path.name == "dll_regs.sv":
+            assert text.count("rdata <= 8'd0;") == 1
+            text = text.replace("rdata <= 8'd0;", "rdata <= 8'bx;")
+        (rtl / path.name).write_text(text)
+    image = tmp_path / "tb_reset.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "tb_reset", str(BENCHES / "tb_reset.sv"),
+                             *sorted(str(path) for path in rtl.glob("*.sv"))], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    code, output = run_bench(image)
+    assert unknown_outputs(output) == 8
+    with pytest.raises(logic_bench.BenchError, match="FAIL reset"):
+        logic_bench.unknown_count(output, code)
+
+
+def test_reset_bench_fails_on_any_fail_line():
+    assert logic_bench.unknown_count("PASS reset: 9 checks\nunknown_outputs = 0\n") == 0
+    for text in ("FAIL reset: CTRL reads 01, expected 21\nunknown_outputs = 0\n",
+                 "PASS reset: 9 checks\n",
+                 "unknown_outputs = 0\nunknown_outputs = 0\n"):
+        with pytest.raises(logic_bench.BenchError):
+            logic_bench.unknown_count(text)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.unknown_count("PASS reset: 9 checks\nunknown_outputs = 0\n", 1)
 
 
 def test_tdc_decode_known_answers(images):

@@ -1,9 +1,4 @@
-"""Writes doc/plots/lock_transient.png from the run folder of one loop bench run.
-
-The PNG is generated: rerun this script on a new loop run to renew it.
-Usage: build/venv/bin/python doc/plots/plot_loop.py RUN_FOLDER [LABEL]
-RUN_FOLDER holds settle_* and start_* (two-run form) or preset_* (make loop-full).
-"""
+import argparse
 import sys
 from pathlib import Path
 
@@ -15,6 +10,9 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 from measure import edge_times, phase_errors  # noqa: E402
+from run_label import LabelError, add_arguments, footer, sign  # noqa: E402
+
+OUTPUT = ROOT / "doc" / "plots" / "lock_transient.png"
 
 COLOURS = {"late": "tab:red", "early": "tab:blue"}
 
@@ -33,7 +31,7 @@ def errors(folder, saved, vdd, origin_mark):
             found, origin)
 
 
-def two_run(folder, vdd, label):
+def two_run(folder, vdd, source):
     period = 1 / loop.FREQUENCY
     figure, (settle_axes, start_axes) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=110)
     for side, colour in COLOURS.items():
@@ -59,12 +57,11 @@ def two_run(folder, vdd, label):
         axes.set_ylabel("CKIN pin to leaf error (ps)")
         axes.legend(fontsize=8)
         axes.grid(alpha=0.3)
-    figure.suptitle(f"Lock from both sides, 600 MHz, schematic ({label})", fontsize=9)
-    figure.tight_layout()
+    figure.suptitle(f"Lock from both sides, 600 MHz, {source}", fontsize=9)
     return figure
 
 
-def full_loop(folder, vdd, label):
+def full_loop(folder, vdd, source):
     period = 1 / loop.FREQUENCY
     figure, axes = plt.subplots(figsize=(7, 3.6), dpi=110)
     for side, colour in COLOURS.items():
@@ -75,19 +72,32 @@ def full_loop(folder, vdd, label):
     axes.axhline(0, color="black", linewidth=0.6)
     axes.set_xlabel("input cycles after the forced codes are released")
     axes.set_ylabel("CKIN pin to leaf error (ps)")
-    axes.set_title(f"Lock from a forced offset, 600 MHz, schematic ({label})", fontsize=9)
+    axes.set_title(f"Lock from a forced offset, 600 MHz, {source}", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
-    figure.tight_layout()
     return figure
 
 
-def main():
-    folder = Path(sys.argv[1])
-    label = sys.argv[2] if len(sys.argv) > 2 else folder.name
-    vdd = float(sys.argv[3]) if len(sys.argv) > 3 else 1.2
-    figure = two_run(folder, vdd, label) if (folder / "start_late").is_dir() else full_loop(folder, vdd, label)
-    figure.savefig(ROOT / "doc" / "plots" / "lock_transient.png")
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draws lock_transient.png from one loop run folder, which "
+                                     "holds settle_* and start_* (loop bench) or preset_* (make loop-full).")
+    parser.add_argument("folder", type=Path)
+    add_arguments(parser)
+    parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--output", type=Path, default=OUTPUT)
+    arguments = parser.parse_args(argv)
+
+    two_runs = (arguments.folder / "start_late").is_dir()
+    try:
+        text = footer("loop bench" if two_runs else "make loop-full", arguments)
+    except LabelError as error:
+        parser.error(str(error))
+    draw = two_run if two_runs else full_loop
+    figure = draw(arguments.folder, arguments.vdd, arguments.source)
+    sign(figure, text, "plot_loop.py")
+    figure.savefig(arguments.output)
+    print(f"wrote {arguments.output}")
+    return figure
 
 
 if __name__ == "__main__":

@@ -1,16 +1,12 @@
-"""Writes doc/plots/jitter_by_source.png from the run folder of one noise bench run.
-
-The PNG is generated: rerun this script on a new noise run to renew it.
-Usage: build/venv/bin/python doc/plots/plot_noise.py RUN_FOLDER LABEL
-RUN_FOLDER holds jitter.csv and summary.csv, LABEL names the run in the title.
-"""
+import argparse
 import csv
-import sys
 from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+
+from run_label import LabelError, add_arguments, footer, sign
 
 ROOT = Path(__file__).resolve().parents[2]
 OUTPUT = ROOT / "doc" / "plots" / "jitter_by_source.png"
@@ -25,12 +21,19 @@ def read_rows(path):
     return rows
 
 
-def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_noise.py RUN_FOLDER LABEL")
-    folder, label = Path(sys.argv[1]), sys.argv[2]
-    kinds = read_rows(folder / "jitter.csv")
-    summary = read_rows(folder / "summary.csv")[0]
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draws jitter_by_source.png from one noise bench run folder, "
+                                     "which holds jitter.csv and summary.csv.")
+    parser.add_argument("folder", type=Path)
+    add_arguments(parser)
+    parser.add_argument("--output", type=Path, default=OUTPUT)
+    arguments = parser.parse_args(argv)
+    try:
+        text = footer("noise bench", arguments)
+    except LabelError as error:
+        parser.error(str(error))
+    kinds = read_rows(arguments.folder / "jitter.csv")
+    summary = read_rows(arguments.folder / "summary.csv")[0]
 
     # Powers add, so every bar is drawn in ps squared and split by source.
     figure, axes = plt.subplots(figsize=(7, 4), dpi=90)
@@ -45,12 +48,13 @@ def main():
     axes.set_xlabel("jitter squared of all gates of the kind (ps$^2$)")
     axes.legend(fontsize=8, loc="lower right")
     total = float(summary["rj_rms_ps"])
-    axes.set_title(f"Random jitter by source, {total:.2f} ps rms on the {summary['edge']} edge, ss\n"
-                   f"estimate from the schematic (.noise at switching points)\nrun: {label}", fontsize=8)
+    axes.set_title(f"Random jitter by source, {total:.2f} ps rms on the {summary['edge']} edge, "
+                   f"{arguments.corner}\nestimate from the {arguments.source} (.noise at switching points)", fontsize=8)
     axes.tick_params(labelsize=8)
-    figure.tight_layout()
-    figure.savefig(OUTPUT)
-    print(f"wrote {OUTPUT}")
+    sign(figure, text, "plot_noise.py")
+    figure.savefig(arguments.output)
+    print(f"wrote {arguments.output}")
+    return figure
 
 
 if __name__ == "__main__":

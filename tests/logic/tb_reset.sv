@@ -21,8 +21,7 @@ module tb_reset;
 
     int errors = 0;
     int checks = 0;
-    bit released = 1'b0;
-    logic [109:0] unknown_bits = '0;     // output bits seen x or z after release
+    logic [109:0] unknown_bits = '0;     // output bits seen x or z, reset held or released
 
     function automatic int ones(input logic [109:0] bits);
         ones = 0;
@@ -35,7 +34,7 @@ module tb_reset;
                    fine_next, fine_code, coarse_sel};
         for (int i = 0; i < 110; i++) unknown[i] = (outputs[i] === 1'bx) || (outputs[i] === 1'bz);
         checks++;
-        if (released) unknown_bits |= unknown;
+        unknown_bits |= unknown;
         if (unknown != 0) begin
             errors++;
             if (errors <= 5) $display("FAIL reset: unknown output bit %s (%b)", when, outputs);
@@ -79,7 +78,6 @@ module tb_reset;
 
         // released, with the TDC idle and the PD quiet
         rst_n = 1'b1;
-        released = 1'b1;
         run(60, "after release");
 
         // register defaults

@@ -1,0 +1,70 @@
+import argparse
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc" / "plots"))
+import plot_loop  # noqa: E402
+import plot_noise  # noqa: E402
+import run_label  # noqa: E402
+
+
+def label(**changes):
+    values = {"corner": "tt", "source": "schematic", "commit": "abc1234"}
+    values.update(changes)
+    return argparse.Namespace(**values)
+
+
+def noise_folder(folder):
+    (folder / "jitter.csv").write_text("kind,count,thermal_ps,flicker_ps,shot_ps\n"
+                                       "chain stage,64,1.0,2.5,0.1\nfine inverter,2,0.8,1.2,0.05\n")
+    (folder / "summary.csv").write_text("rj_rms_ps,edge\n3.75,rising\n")
+    return folder
+
+
+def test_footer_names_run_corner_source_and_commit():
+    assert (run_label.footer("loop bench", label())
+            == "loop bench, tt, schematic, run of commit abc1234")
+    assert run_label.footer("noise bench", label(corner="ss", source="extracted layout", commit="0" * 40)).endswith(
+        "ss, extracted layout, run of commit " + "0" * 40)
+
+
+def test_footer_refuses_a_garbled_label():
+    for changes in ({"commit": "abc12"}, {"commit": "main"}, {"commit": ""}, {"corner": " "},
+                    {"source": "guess"}):
+        with pytest.raises(run_label.LabelError):
+            run_label.footer("loop bench", label(**changes))
+    with pytest.raises(run_label.LabelError):
+        run_label.footer("", label())
+
+
+def test_noise_plot_carries_its_footer(tmp_path):
+    output = tmp_path / "jitter.png"
+    figure = plot_noise.main([str(noise_folder(tmp_path)), "--corner", "ss", "--source", "schematic",
+                              "--commit", "9c0aa15", "--output", str(output)])
+    assert output.stat().st_size > 0
+    texts = [text.get_text() for text in figure.texts]
+    assert any(text.startswith("noise bench, ss, schematic, run of commit 9c0aa15") for text in texts), texts
+
+
+@pytest.mark.parametrize("script", [plot_loop, plot_noise])
+@pytest.mark.parametrize("dropped", ["--corner", "--source", "--commit"])
+def test_plots_without_a_label_fail(tmp_path, script, dropped):
+    given = {"--corner": "tt", "--source": "schematic", "--commit": "9c0aa15"}
+    del given[dropped]
+    argv = [str(noise_folder(tmp_path)), "--output", str(tmp_path / "out.png")]
+    for option, value in given.items():
+        argv += [option, value]
+    with pytest.raises(SystemExit):
+        script.main(argv)
+    assert not (tmp_path / "out.png").exists()
+
+
+@pytest.mark.parametrize("script", [plot_loop, plot_noise])
+def test_plots_with_a_garbled_commit_fail(tmp_path, script):
+    with pytest.raises(SystemExit):
+        script.main([str(noise_folder(tmp_path)), "--corner", "tt", "--source", "schematic", "--commit", "HEAD",
+                     "--output", str(tmp_path / "out.png")])
+    assert not (tmp_path / "out.png").exists()
