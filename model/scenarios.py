@@ -77,7 +77,9 @@ async def ramp_job(dut, job):
             "coarse_changes": len({code.coarse for code in codes if code.time >= start}),
             "coasted_cycles": coasted, "coasts": harness.coasts, "cycles": harness.cycle,
             "end_coarse": coarse_code(harness.outputs["coarse_sel"]),
-            "end_fine": fine_count(harness.outputs["fine_code"])}
+            "end_fine": fine_count(harness.outputs["fine_code"]),
+            "end_k_up": int(dut.controller.seq.k_up_used.value),
+            "end_k_down": int(dut.controller.seq.k_down_used.value)}
 
 
 async def offset_job(dut, job):

@@ -3,6 +3,7 @@ import json
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -112,3 +113,18 @@ def test_lock_job_from_reset(tmp_path):
     results, _ = sim.run(tmp_path, "model.scenarios", [job])
     assert results[0]["lock_cycles"] is not None and results[0]["lock_cycles"] <= 200
     assert results[0]["cal_error"] == 0
+
+
+def test_ramp_runs_with_the_k_correction_on(tmp_path):
+    # Fine section scaled to ff's 10.1 fine steps a coarse step, where the reset K of 11 is one too many.
+    # The ramp from -40 C makes down hand-offs, whose residue of about a step the correction sees.
+    blocks = dict(CASE["blocks"])
+    step = float(np.mean(np.diff(np.asarray(blocks["line_rise_s"])[8:56])))
+    fine = np.asarray(blocks["fine_rise_s"])
+    blocks["fine_rise_s"] = [float(value) for value in fine * (1.59 * step / fine[-1])]
+    job = {"kind": "ramp", "name": "ramp", "frequency": 600e6, "blocks": blocks, "ratios": CASE["ratios"],
+           "from": -40.0, "to": 125.0, "duration": 20e-6}
+    result = sim.run(tmp_path, "model.scenarios", [job])[0][0]
+    assert "error" not in result, result
+    assert result["losses"] == 0 and result["coarse_changes"] >= 2
+    assert (result["end_k_up"], result["end_k_down"]) == (11, 10)

@@ -82,6 +82,8 @@ A 1 ms ramp is 150,000 logic cycles at 600 MHz. While the codes stand still and 
 
 A loss is a fall of the lock flag, or a decision taken in TRACK on a leaf error over 40 ps. A run that never locks before its ramp counts as one loss, and a start-up that never locks gives the 4000 cycles it ran, so both fail their rows rather than giving no figure. At most two ngspice processes run at once.
 
+The ramps run with the K correction on, as the logic comes out of reset, since no job writes CTRL before them. A ramp job stops with an error if the bit is clear when the ramp starts. The offset job writes CTRL with bit 5 set, so its force and release leave the correction on.
+
 ## Logic bench
 
 `signoff sim signoff/deskew.toml logic --corner tt` runs thirteen cocotb cases around the model, with the typical block figures typed in `tests/cases/model/blocks_tt.json` (the file names the model bench run that made them), and then the Icarus reset test `tests/logic/tb_reset.sv`, whose `unknown_outputs = N` line it relays. A missing line, a compile error or a case that makes no check fails the bench. A failing check is listed under its case and counted in failed_checks.
@@ -100,6 +102,7 @@ A loss is a fall of the lock flag, or a decision taken in TRACK on a leaf error 
 | force_through_reset | forced 13 steps down from tracking: coarse_sel zero for 2 cycles with tag_reset, the forced codes with handoff low, then a hand-off after release |
 | update_clamp | U written as 1 reads 3, lock, and no limit cycle over 300 logic cycles |
 | first_snapshot_zero | at 125 C and 585 MHz the first reference edge comes within half a step of the ring start, so the first snapshot reads zero: no cal_error, lock from the second snapshot |
+| k_correction_ff | fine section scaled to ff's 10.1 fine steps a coarse step, period slewed both ways: the first hand-off each way uses the reset K of 11 and moves the edge 0.5 to 1.3 fine steps the wrong way, the third uses the corrected K and moves it less than 0.4 step |
 
 ## Results
 

@@ -59,7 +59,11 @@ FINE keeps a candidate range, starting at 0..16. The trial is the middle of the 
 
 In TRACK, early gives fine + 1 and late gives fine - 1. At fine 16 and still early, coarse + 1 with fine 16 - K_up, and at fine 0 and still late, coarse - 1 with fine K_down. The two ratios are separate because the up hand-off removes the upper fine bits and the down hand-off adds the lower ones, and their steps need not add up to the same coarse step. Both are read from KRATIO at each hand-off (page 0 K_up, page 1 K_down, 11 at reset).
 
-The K correction is switched on by CTRL bit 5 and is off at reset. With it on, each hand-off made while locked is judged by the decisions that follow it. One more decision in the hand-off's own direction is what a correct K gives, because the loop was just outside the window when it handed off. If the next decision is in the window or the other way, that direction's K is raised by one, and if the next two are both the hand-off's direction it is lowered by one. The correction is held to -3 to +3 on top of the written K, and the result to 1 to 16. It is cleared by RESET, by a force and by switching the correction off. The learnt offsets are `dll_ctrl.seq.up_adjust_q` and `dll_ctrl.seq.down_adjust_q`, and KRATIO always reads back the written value. On the testbench plant with 12 fine steps to a coarse step and both K written as 11, the correction gives 12 after one hand-off each way. With a ratio of 13.5 it settles between 13 and 14.
+The K correction is on at reset (CTRL bit 5 reads 1). No one K serves every corner, since the line bench gives 10.1 fine steps a coarse step at ff (16 / 1.59) and 11.2 at ss, so with the correction off every up hand-off at ff moves the edge about 0.9 fine step the wrong way and costs one more decision. Every write of CTRL sets the bit from wdata[5], so a host that enables or releases the loop writes 0x21, and a write of 0x01 switches the correction off and clears what it learnt.
+
+Each hand-off made while locked is judged by the decisions that follow it. One more decision in the hand-off's own direction is what a correct K gives, because the loop was just outside the window when it handed off. If the next decision is in the window or the other way, that direction's K is raised by one, and if the next two are both the hand-off's direction it is lowered by one. Only a hand-off whose own decision was the first of its direction is judged. A hand-off met in a slew, after a phase step or during a relock, is followed by more decisions the same way whatever K is, and would teach a wrong K.
+
+The correction sees a K error only through a decision more or fewer, so it resolves about one fine step. A residue of less than a step against the hand-off's direction is seen only when the loop drifts fast enough to add the rest before the second decision. At ff's ratio the down hand-off moves the edge about 1.1 steps the wrong way and is corrected in the 1 ms ramps, while the up hand-off moves it about 0.8 step and keeps K_up at 11 in a ramp that slow. The correction is held to -3 to +3 on top of the written K, and the result to 1 to 16. It is cleared by RESET, by a force and by switching the correction off. The learnt offsets are `dll_ctrl.seq.up_adjust_q` and `dll_ctrl.seq.down_adjust_q`, and KRATIO always reads back the written value. On the testbench plant with 12 fine steps to a coarse step and both K written as 11, the correction gives 12 after one hand-off each way. With a ratio of 13.5 it settles between 13 and 14.
 
 A change of both codes uses the tag protocol. coarse_sel and fine_next take the new codes with handoff high in one clock, the codes are held for 2 cycles, then fine_code takes fine_next and handoff falls in one clock. No decision, force or restart is acted on during those 2 cycles. A change of one code alone is made directly, because an edge in flight then sees only one code change and no mixed pair. The COARSE load, the last COARSE step into FINE and every hand-off in TRACK use the protocol. Codes set at the end of a drain (the forced codes) are applied together with handoff low, because no edge is in the line.
 
@@ -88,7 +92,7 @@ Edges in flight when the entry point drops by many stages can merge, because the
 | 0 | CTRL | [2] hold | 0 | stops decisions in COARSE, FINE and TRACK, codes held |
 | 0 | CTRL | [3] force | 0 | applies COARSE and FINE after a RESET drain |
 | 0 | CTRL | [4] page | 0 | selects K_up or K_down at 5, the reading at 6 and the half of 7 |
-| 0 | CTRL | [5] K correction | 0 | adjusts K_up and K_down after each hand-off while locked |
+| 0 | CTRL | [5] K correction | 1 | adjusts K_up and K_down after each hand-off while locked |
 | 1 | STATUS | [0] lock, [1] lost, [2] cal_error, [3] hand-off in progress, [6:4] state | | read only |
 | 2 | COARSE | [5:0] | 0 | write sets the forced code, read gives the live code |
 | 3 | FINE | [4:0] | 0 | write sets the forced code (over 16 taken as 16), read gives the live code |
@@ -148,7 +152,7 @@ The table was first made with a TDC offset of 0. The present logic (offset +3) a
 
 `build/venv/bin/python -m pytest -q tests/test_logic.py` compiles `tests/logic/tb_reset.sv` and `tests/logic/tb_loop.sv` with `rtl/*.sv` (iverilog -g2012) and runs each case in vvp. A case passes only on its own PASS line with no FAIL line and no simulator error, so a compile error, a crash, a time-out or an unknown case name fails.
 
-The reset testbench samples all 110 output bits at every falling clk_logic edge: 3 in reset, 60 after release, then through the register reads, a force, a restart, enable low and high, and right after a second asynchronous reset. Any x or z bit fails it. Its last line is `unknown_outputs = N`, where N is the number of output bits found x or z at any sample after release, printed also when N is 0. The pytest wrapper fails when that line is missing, repeated or garbled, or when N is over 0.
+The reset testbench samples all 110 output bits at every falling clk_logic edge: 3 in reset, 60 after release, then through the register reads, a force, a restart, enable low and high, and right after a second asynchronous reset. Any x or z bit fails it. Its last line is `unknown_outputs = N`, where N is the number of output bits found x or z at any sample, with reset held or released, printed also when N is 0. The pytest wrapper fails when that line is missing, repeated or garbled, or when N is over 0, and so does the logic bench, which also fails on any FAIL line of the test. A copy of the RTL whose rdata is left unknown under reset gives N = 8 and fails the bench.
 
 The loop testbench holds a behavioural plant: delay = dmin + coarse x step + fine x fstep (the fine code is fine_next while handoff is high, as the tag does), a PD with a window and an offset, a PD latency of 2 or 3 logic cycles, and a TDC snapshot made from the interval between the feedback edge at the line minimum and the next two reference edges, with a 17-step turn. A monitor runs in every case and fails on: an unknown output bit, coarse_sel not one-hot, a fine code not a thermometer, fine_next differing from fine_code outside a hand-off, any code change during a hand-off, a hand-off shorter than 2 cycles or ending on a wrong code, both codes changed without a hand-off, an edge moving by more than 2.5 fine steps in one update while locked, tag_reset without a drained line, tdc_arm with the line off its minimum, a phase error over the case's limit while locked, a coarse drop of more than one step without a drain, a line opened after fewer than 2 drained cycles or without tag_reset, and a TRACK hand-off whose fine code is not 16 - K_up (up) or K_down (down) for the K the case wrote (skipped with the K correction on).
 
@@ -158,7 +162,7 @@ The loop testbench holds a behavioural plant: delay = dmin + coarse x step + fin
 | cold600 | cold start at 600 MHz locks within 200 input cycles and holds lock |
 | cold300 | 300 MHz, ss-like steps (170 ps), PD latency of 3 cycles |
 | cold300ff | 300 MHz, ff-like steps (60 ps), first reading 10 with a second over 63, first kept |
-| drift | slow drift both ways forces at least 2 hand-offs each way without loss of lock, with 12 fine steps to a coarse step against K of 11 |
+| drift | slow drift both ways forces at least 2 hand-offs each way without loss of lock, with 12 fine steps to a coarse step against K of 11 and the correction switched off |
 | retune | 600 to 580 MHz raises lost and relocks without a restart |
 | restart | a 1 ns jump from coarse 51 at 300 MHz raises lost, restarts through RESET and TDC, and relocks at a low code |
 | nofb | both snapshots zero (no feedback edge) raise cal_error, codes and tdc_arm stay put, restart through CTRL relocks |
@@ -169,14 +173,25 @@ The loop testbench holds a behavioural plant: delay = dmin + coarse x step + fin
 | force_during_cal | COARSE and FINE writes during TDC leave the calibration alone, force during COARSE takes over within 7 cycles (hand-off, drain, codes), release locks |
 | force_drop | locked at coarse 19, force 13 steps down at fine 0: drain, one tag reset, STATUS state 0 then 5, forced codes with handoff low, COARSE read back, then a down hand-off to coarse 5 with fine K_down after release, and a relock |
 | update_clamp | U written as 1 reads 3 and tracks a drift with decisions 3 cycles apart, every U from 0 to 15 reads back max(U, 3) |
-| kratio | K_up 10 and K_down 12 written on the two pages and read back, at least 2 hand-offs each way with its own K |
-| kcorrect | 12 fine steps to a coarse step, both K written as 11, correction on: the last up hand-off goes to fine 4 and the last down to fine 12 |
+| kratio | K_up 10 and K_down 12 written on the two pages and read back, at least 2 hand-offs each way with its own K (the CTRL writes switch the correction off) |
+| kcorrect | 12 fine steps to a coarse step, both K at their reset value of 11, correction on from reset: the last up hand-off goes to fine 4 and the last down to fine 12 |
 | firstzero | the first snapshot reads zero and the second is measured (20 steps): no cal_error, COARSE loads the second reading - 1, lock within 60 logic cycles of the load |
 | firstzero_range | a zero first snapshot and a second of 71 steps raise cal_error with the codes held, TDC page 1 reads 71 |
 
-All 21 tests passed (20 s of CPU). The lock times from reset are 92 input cycles at 600 MHz, 116 at 300 MHz with ss steps and 56 at 300 MHz with ff steps. After the 13-step forced drop the loop runs into loss of lock, restarts and relocks at coarse 19 after 360 input cycles. Run against the previous version of `rtl/`, the new cases fail where they should: force_drop on the 13-step drop with edges in flight, update_clamp on U read back as 1 and decisions 1 cycle apart, kratio on the second page and on every up hand-off. Against the version before a zero first snapshot was accepted, firstzero fails with cal_error after the TDC pass, while firstzero_range and nofb pass on both versions.
+On commit 549f6a2 all 24 tests of `tests/test_logic.py` passed. The lock times from reset are 104 input cycles at 600 MHz, 116 at 300 MHz with ss steps and 56 at 300 MHz with ff steps. After the 13-step forced drop the loop runs into loss of lock, restarts and relocks at coarse 19 after 360 input cycles. Run against the previous version of `rtl/`, the new cases fail where they should: force_drop on the 13-step drop with edges in flight, update_clamp on U read back as 1 and decisions 1 cycle apart, kratio on the second page and on every up hand-off. Against the version before a zero first snapshot was accepted, firstzero fails with cal_error after the TDC pass, while firstzero_range and nofb pass on both versions.
 
 The cocotb logic bench (`benches/logic/cases.py`) holds the same start-up in `first_snapshot_zero`. It runs the loop model at 585 MHz with the typical figures scaled to 125 C, where the first snapshot reads zero and the second reads count 0 and phase 0x7F (18 steps). It checks that the snapshots are as stated, that lock comes within 200 input cycles without cal_error, and that lock holds for 100 logic cycles. With the previous `rtl/` the case ends in cal_error after 32 input cycles, and with the current one it locks after 76.
+
+The case `k_correction_ff` runs the loop model at 600 MHz with the tt figures of `tests/cases/model/blocks_tt.json` and the fine section scaled to ff's 10.1 fine steps a coarse step. After lock the period is slewed by 0.3 ps a logic cycle, about a fifth of a fine step a decision, until three up hand-offs have been made, and then back until three down hand-offs. The residue of a hand-off is the move of the edge at the hand-off, in fine steps and positive the way the detector asked for. The case checks that the first hand-off each way uses the reset K (fine 5 up, fine 11 down) and moves the edge 0.5 to 1.3 steps the wrong way, and that the last one uses the corrected K (fine 6, fine 10) and moves it less than 0.4 step.
+
+| Hand-off | Fine code after, 1st to 3rd | Residue, 1st to 3rd (fine steps) |
+|---|---|---|
+| up | 5, 6, 6 | -0.77, +0.25, +0.30 |
+| down | 11, 10, 10 | -1.10, -0.13, -0.15 |
+
+These come from `signoff sim signoff/deskew.toml logic --out /tmp/logic-runs/logic` on commit 549f6a2 (model with typed-in tt figures). The run had 14 cases, 0 failed checks, unknown_outputs = 0 and cpu_cocotb_s = 1.14. With CTRL written as 0x01 after lock, the same case fails 5 checks and every hand-off moves the edge -0.70 to -1.17 steps. The planted fault `tests/faults/logic_update_clamp.patch`, applied to a copy of the worktree, still gives failed_checks = 1 (case registers, UPDATE written 0x82 reads 0x82).
+
+cpu_cocotb_s is the user and system CPU of the bench's own process and of its ended children over the cocotb run. cocotb runs inside vvp, which the runner starts and waits for, so nearly all of it is the simulator's. A test burns 0.5 s and 2 s of CPU inside the simulator and checks the difference of the two figures.
 
 Synthesis was checked with `yosys -p "read_slang rtl/*.sv; synth -top dll_ctrl"` (TMPDIR=/tmp), which gives 2234 cells, 241 flops and no latch. `iverilog -g2012 -Wall` gives no warning.
 
@@ -195,3 +210,5 @@ Synthesis was checked with `yosys -p "read_slang rtl/*.sv; synth -top dll_ctrl"`
 - The saturating step of the K correction was first a function with part-selects called inside `always_comb`, which Icarus again flagged as not fully supported. The steps are now continuous assignments. Its first form also added in 3 bits, so +3 + 1 wrapped to -4. This was seen in reading the code, before simulation.
 - In the behavioural deck the TDC read zero and raised cal_error, because the XSPICE flops had the default 1 ns output delay, which moved the ring start and the snapshots by 1 ns. Every XSPICE model now sets rise_delay and fall_delay. The d_cosim output delay defaults to 1 ns as well and is set to 1 ps.
 - The model's frequency sweep ended 7 of 189 start-ups in cal_error (4 at tt, 3 at ss). The first reference edge came less than a step after the ring start, so the first snapshot read zero, and the sequencer took that for a missing feedback edge although the second snapshot held a valid reading. A missing edge now needs both snapshots at zero, and a zero first snapshot alone takes the second, which must still be at most 63.
+- K correction was off from reset while K_up = K_down = 11, so at ff (10.1 fine steps a coarse step) every up hand-off moved the edge about 0.9 fine step the wrong way. It is now on from reset.
+- With the correction on from reset, the Icarus case restart failed: after a 1 ns phase jump the loop slewed through an up hand-off while still locked, the decisions after it went on the same way, and K_up was lowered to 10 on a plant of 11 fine steps a coarse step. A hand-off is now judged only when its own decision was the first of its direction.
