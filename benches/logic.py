@@ -32,7 +32,7 @@ def reset_test(folder):
 
 
 def unknown_count(output, code=0):
-    """The reset test's count of unknown output bits; any FAIL line or a missing count fails the bench."""
+    """The reset test's count of unknown output bits. Any FAIL line or a missing count fails the bench."""
     failed = [line for line in output.splitlines() if line.startswith("FAIL")]
     if failed:
         raise BenchError("the reset test failed:\n" + "\n".join(failed))

@@ -99,7 +99,11 @@ module dll_seq #(
     logic       away_q, away_n;           // lock lost and window not yet regained
     logic       again_q, again_n;         // restart waiting for a hand-off to finish
     logic [1:0] watch_q, watch_n;         // direction of the hand-off being judged
-    logic       seen_q, seen_n;           // one decision in that direction since
+    logic [1:0] after_q, after_n;         // decisions that way right after it
+    logic       settled_q, settled_n;     // an in-window decision since
+    logic [11:0] gap_q, gap_n;            // decisions since the last one out of the window
+    logic [11:0] pace_q, pace_n;          // that count at the hand-off
+    logic [1:0] last_q, last_n;           // direction of the last decision out of the window
     logic signed [2:0] up_adjust_q, up_adjust_n;
     logic signed [2:0] down_adjust_q, down_adjust_n;
     logic [7:0] reading1_q, reading1_n;
@@ -140,6 +144,27 @@ module dll_seq #(
     assign k_down_sum  = $signed({2'b00, k_down}) + down_adjust_q;
     assign k_up_used   = (k_up_sum < 7'sd1) ? 5'd1 : ((k_up_sum > 7'sd16) ? FINE_MAX : k_up_sum[4:0]);
     assign k_down_used = (k_down_sum < 7'sd1) ? 5'd1 : ((k_down_sum > 7'sd16) ? FINE_MAX : k_down_sum[4:0]);
+
+    // HAND-OFF VERDICT
+    // Under a steady drift the decisions from one exit of the window to the next are one fine step
+    // of drift. Counted from a hand-off to the next exit that is not one of the n steps the same way
+    // right after it, and divided by the count before it, they give n + r, where r is the edge's
+    // move at the hand-off in fine steps, positive the way the detector asked. K is raised for r
+    // over half a step and lowered for r under minus half a step.
+    localparam logic [11:0] GAP_MAX = 12'hFFF;
+
+    logic [11:0] gap_next;
+    logic [14:0] gap_twice, pace_low, pace_high;
+    logic        same_way, other_way;
+
+    assign gap_next  = (gap_q == GAP_MAX) ? GAP_MAX : gap_q + 12'd1;
+    assign gap_twice = {2'b00, gap_next, 1'b0};
+    assign pace_high = (after_q == 2'd0) ? {3'b000, pace_q} :
+                       (after_q == 2'd1) ? {3'b000, pace_q} + {2'b00, pace_q, 1'b0} :
+                                           {3'b000, pace_q} + {1'b0, pace_q, 2'b00};
+    assign pace_low  = (after_q == 2'd1) ? {3'b000, pace_q} : {3'b000, pace_q} + {2'b00, pace_q, 1'b0};
+    assign same_way  = (watch_q == DIR_EARLY && early) || (watch_q == DIR_LATE && late);
+    assign other_way = (watch_q == DIR_EARLY && late) || (watch_q == DIR_LATE && early);
 
     // TDC DECODE
     logic               no_edge1, no_edge2;
@@ -212,7 +237,11 @@ module dll_seq #(
         away_n     = away_q;
         again_n    = again_q || restart;
         watch_n    = watch_q;
-        seen_n     = seen_q;
+        after_n    = after_q;
+        settled_n  = settled_q;
+        gap_n      = gap_q;
+        pace_n     = pace_q;
+        last_n     = last_q;
         up_adjust_n   = up_adjust_q;
         down_adjust_n = down_adjust_q;
         k_short       = 1'b0;
@@ -368,21 +397,30 @@ module dll_seq #(
                     timer_n = interval_m1;
 
                     // K correction
-                    // After a hand-off one more decision the same way is expected. None means
-                    // K was one short, and a second one means K was one too many. A hand-off
-                    // met in a slew (a phase step) is not judged, because the loop then goes on
-                    // the same way whatever K is.
+                    // A hand-off met in a slew (a phase step) is not judged, because the loop then
+                    // goes on the same way whatever K is. Nor is one whose drift is too slow to count.
+                    gap_n = (early || late) ? 12'd0 : gap_next;
+                    if (early || late) last_n = early ? DIR_EARLY : DIR_LATE;
+                    if (watch_q != DIR_NONE && !settled_q && same_way) gap_n = gap_next;
                     if (watch_q != DIR_NONE) begin
-                        watch_n = DIR_NONE;
-                        seen_n  = 1'b0;
-                        if ((watch_q == DIR_EARLY && early) || (watch_q == DIR_LATE && late)) begin
-                            if (seen_q) k_long = 1'b1;
-                            else begin
-                                watch_n = watch_q;
-                                seen_n  = 1'b1;
+                        if (gap_next == GAP_MAX) begin
+                            watch_n = DIR_NONE;
+                        end else if (!settled_q) begin
+                            if (same_way) begin
+                                if (after_q == 2'd2) watch_n = DIR_NONE;
+                                else                 after_n = after_q + 2'd1;
+                            end else if (other_way) begin
+                                k_short = 1'b1;
+                                watch_n = DIR_NONE;
+                            end else begin
+                                settled_n = 1'b1;
                             end
-                        end else if (!seen_q) begin
-                            k_short = 1'b1;
+                        end else if (same_way) begin
+                            k_short = gap_twice > pace_high;
+                            k_long  = after_q != 2'd0 && gap_twice < pace_low;
+                            watch_n = DIR_NONE;
+                        end else if (other_way) begin
+                            watch_n = DIR_NONE;
                         end
                     end
                     if (watch_q == DIR_EARLY && k_short) up_adjust_n   = up_plus;
@@ -429,8 +467,11 @@ module dll_seq #(
                                 request        = 1'b1;
                                 request_coarse = coarse_q + 6'd1;
                                 request_fine   = FINE_MAX - k_up_used;
-                                watch_n        = (run_n == 5'd1) ? DIR_EARLY : DIR_NONE;
-                                seen_n         = 1'b0;
+                                watch_n        = (run_n == 5'd1 && last_q == DIR_EARLY && gap_next != GAP_MAX)
+                                                 ? DIR_EARLY : DIR_NONE;
+                                after_n        = 2'd0;
+                                settled_n      = 1'b0;
+                                pace_n         = gap_next;
                             end
                         end else begin
                             if (fine_q != 5'd0) begin
@@ -440,8 +481,11 @@ module dll_seq #(
                                 request        = 1'b1;
                                 request_coarse = coarse_q - 6'd1;
                                 request_fine   = k_down_used;
-                                watch_n        = (run_n == 5'd1) ? DIR_LATE : DIR_NONE;
-                                seen_n         = 1'b0;
+                                watch_n        = (run_n == 5'd1 && last_q == DIR_LATE && gap_next != GAP_MAX)
+                                                 ? DIR_LATE : DIR_NONE;
+                                after_n        = 2'd0;
+                                settled_n      = 1'b0;
+                                pace_n         = gap_next;
                             end
                         end
                     end
@@ -495,9 +539,11 @@ module dll_seq #(
         end
 
         if (go_reset || !k_correct || !lock_q) begin
-            watch_n = DIR_NONE;
-            seen_n  = 1'b0;
+            watch_n   = DIR_NONE;
+            after_n   = 2'd0;
+            settled_n = 1'b0;
         end
+        if (go_reset) last_n = DIR_NONE;
         if (go_reset || !k_correct) begin
             up_adjust_n   = 3'sd0;
             down_adjust_n = 3'sd0;
@@ -529,7 +575,11 @@ module dll_seq #(
             away_q     <= 1'b0;
             again_q    <= 1'b0;
             watch_q    <= DIR_NONE;
-            seen_q     <= 1'b0;
+            after_q    <= 2'd0;
+            settled_q  <= 1'b0;
+            gap_q      <= 12'd0;
+            pace_q     <= 12'd0;
+            last_q     <= DIR_NONE;
             up_adjust_q   <= 3'sd0;
             down_adjust_q <= 3'sd0;
             reading1_q <= 8'd0;
@@ -561,7 +611,11 @@ module dll_seq #(
             away_q     <= away_n;
             again_q    <= again_n;
             watch_q    <= watch_n;
-            seen_q     <= seen_n;
+            after_q    <= after_n;
+            settled_q  <= settled_n;
+            gap_q      <= gap_n;
+            pace_q     <= pace_n;
+            last_q     <= last_n;
             up_adjust_q   <= up_adjust_n;
             down_adjust_q <= down_adjust_n;
             reading1_q <= reading1_n;

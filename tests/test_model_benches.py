@@ -115,16 +115,19 @@ def test_lock_job_from_reset(tmp_path):
     assert results[0]["cal_error"] == 0
 
 
-def test_ramp_runs_with_the_k_correction_on(tmp_path):
+def test_ramps_run_with_the_k_correction_on(tmp_path):
     # Fine section scaled to ff's 10.1 fine steps a coarse step, where the reset K of 11 is one too many.
-    # The ramp from -40 C makes down hand-offs, whose residue of about a step the correction sees.
+    # The ramp from 125 C makes up hand-offs and the ramp from -40 C down hand-offs.
     blocks = dict(CASE["blocks"])
     step = float(np.mean(np.diff(np.asarray(blocks["line_rise_s"])[8:56])))
     fine = np.asarray(blocks["fine_rise_s"])
     blocks["fine_rise_s"] = [float(value) for value in fine * (1.59 * step / fine[-1])]
-    job = {"kind": "ramp", "name": "ramp", "frequency": 600e6, "blocks": blocks, "ratios": CASE["ratios"],
-           "from": -40.0, "to": 125.0, "duration": 20e-6}
-    result = sim.run(tmp_path, "model.scenarios", [job])[0][0]
-    assert "error" not in result, result
-    assert result["losses"] == 0 and result["coarse_changes"] >= 2
-    assert (result["end_k_up"], result["end_k_down"]) == (11, 10)
+    jobs = [{"kind": "ramp", "name": name, "frequency": 600e6, "blocks": blocks, "ratios": CASE["ratios"],
+             "from": first, "to": last, "duration": 20e-6}
+            for name, first, last in (("cooling", 125.0, -40.0), ("heating", -40.0, 125.0))]
+    cooling, heating = sim.run(tmp_path, "model.scenarios", jobs)[0]
+    for result in (cooling, heating):
+        assert "error" not in result, result
+        assert result["losses"] == 0 and result["coarse_changes"] >= 2
+    assert (cooling["end_k_up"], cooling["end_k_down"]) == (10, 11)
+    assert (heating["end_k_up"], heating["end_k_down"]) == (11, 10)

@@ -17,7 +17,7 @@ ST_RESET, ST_TDC, ST_COARSE, ST_FINE, ST_TRACK, ST_FORCE, ST_HALT = range(7)
 LOCK_LIMIT = 200           # input cycles, the specification's start-up limit
 DRAIN_CYCLES = 2
 FF_FINE_COVER = 1.59       # fine span in coarse steps at ff, line bench
-FF_SLEW = 0.3e-12          # period change a logic cycle, a fifth of a fine step a decision
+FF_SLEWS = (0.3e-12, 0.08e-12)   # period change a logic cycle, a sixth and a twentieth of a fine step a decision
 
 
 class Case:
@@ -374,13 +374,13 @@ def ff_ratio(data):
 
 
 async def sweep_handoffs(harness, direction, change, limit):
-    """Slews the period by `change` a logic cycle until `limit` hand-offs that way; their residues.
+    """Slews the period by `change` a logic cycle until `limit` hand-offs are made, and returns their residues.
 
     A residue is the move of the edge at the hand-off in fine steps, positive the way the detector
     asked for. A hand-off that fits the line moves it by a fraction of a step."""
     found = []
     step = fine_step(harness)
-    for _ in range(2000):
+    for _ in range(3000):
         harness.set_period(harness.period + change)
         before = harness.outputs
         outputs = await harness.step()
@@ -394,28 +394,31 @@ async def sweep_handoffs(harness, direction, change, limit):
 
 
 async def k_correction_ff(dut, data, case):
-    """At ff's ratio the reset K of 11 is one step too many: the first hand-off each way moves the
-    edge about 0.9 fine step the wrong way, and once corrected the residue is a tenth of a step."""
-    harness = harness_for(dut, data, 600e6, fine_rise_s=ff_ratio(data))
-    await start(harness, case)
-    await harness.run(24)
-    falls = len(harness.lock_falls)
-    for name, direction, change, first_fine, last_fine in (("up", 1, FF_SLEW, 5, 6), ("down", -1, -FF_SLEW, 11, 10)):
-        found = await sweep_handoffs(harness, direction, change, 3)
-        if not case.check(len(found) == 3, f"{len(found)} {name} hand-offs in the slew, not 3"):
-            return
-        first, last = found[0], found[-1]
-        case.notes.append(f"{name} hand-offs moved the edge " + ", ".join(f"{item['residue']:+.2f}" for item in found)
-              + " fine steps, to fine " + ", ".join(str(item["fine"]) for item in found))
-        case.check(first["fine"] == first_fine and last["fine"] == last_fine,
-                   f"{name} hand-offs to fine {first['fine']} then {last['fine']}, not {first_fine} then {last_fine}")
-        case.check(-1.3 < first["residue"] < -0.5,
-                   f"first {name} hand-off moved the edge {first['residue']:+.2f} fine steps, not about -0.9")
-        case.check(abs(last["residue"]) < 0.4,
-                   f"last {name} hand-off moved the edge {last['residue']:+.2f} fine steps, not within 0.4")
-        case.check(abs(last["residue"]) < abs(first["residue"]),
-                   f"the {name} residue grew from {first['residue']:+.2f} to {last['residue']:+.2f} fine steps")
-    case.check(len(harness.lock_falls) == falls and not harness.outputs["lost"], "lock dropped during the slews")
+    """At ff's ratio the reset K of 11 is one step too many. The first hand-off each way moves the edge
+    about a fine step the wrong way, and once K is corrected the residue is a fraction of a step."""
+    for slew in FF_SLEWS:
+        harness = harness_for(dut, data, 600e6, fine_rise_s=ff_ratio(data))
+        await start(harness, case)
+        await harness.run(24)
+        falls = len(harness.lock_falls)
+        for name, direction, first_fine, last_fine in (("up", 1, 5, 6), ("down", -1, 11, 10)):
+            found = await sweep_handoffs(harness, direction, direction * slew, 3)
+            where = f"{name} hand-offs at {slew * 1e12:g} ps a cycle"
+            if not case.check(len(found) == 3, f"{len(found)} {where}, not 3"):
+                return
+            first, last = found[0], found[-1]
+            case.notes.append(f"{where} moved the edge " + ", ".join(f"{item['residue']:+.2f}" for item in found)
+                              + " fine steps, to fine " + ", ".join(str(item["fine"]) for item in found))
+            case.check(first["fine"] == first_fine and last["fine"] == last_fine,
+                       f"{where} to fine {first['fine']} then {last['fine']}, not {first_fine} then {last_fine}")
+            case.check(-1.3 < first["residue"] < -0.5,
+                       f"first of the {where} moved the edge {first['residue']:+.2f} fine steps, not about -0.9")
+            case.check(abs(last["residue"]) < 0.4,
+                       f"last of the {where} moved the edge {last['residue']:+.2f} fine steps, not within 0.4")
+            case.check(abs(last["residue"]) < abs(first["residue"]),
+                       f"the residue of the {where} grew from {first['residue']:+.2f} to {last['residue']:+.2f}")
+        case.check(len(harness.lock_falls) == falls and not harness.outputs["lost"],
+                   f"lock dropped during the slews at {slew * 1e12:g} ps a cycle")
 
 
 CASES = [startup_600, startup_300, calibration_fails, retune, restart_high, search_to_16, handoffs, dither,
