@@ -31,6 +31,7 @@ LOOP_CASES = [
     "kcorrect",
     "firstzero",
     "firstzero_range",
+    "kslow",
 ]
 
 spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")

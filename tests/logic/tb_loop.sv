@@ -336,6 +336,25 @@ module tb_loop;
         if (lock_falls != falls || !lock) fail({"lock dropped ", what});
     endtask
 
+    // Drift one way and back, then check where the last hand-off each way left the fine code.
+    task automatic learn_ratio(input real rate, input int slow_cycles, input int fast_cycles,
+                               input int up_expected, input int down_expected);
+        drift = rate;
+        hold_lock(slow_cycles, "while the path slows");
+        drift = -rate;
+        hold_lock(fast_cycles, "while the path speeds up");
+        drift = 0.0;
+        if (handoffs_down < 3 || handoffs_up < 3)
+            fail($sformatf("hand-offs down %0d up %0d, expected at least 3 each", handoffs_down, handoffs_up));
+        if (up_fine != up_expected)
+            fail($sformatf("last up hand-off to fine %0d, expected %0d", up_fine, up_expected));
+        if (down_fine != down_expected)
+            fail($sformatf("last down hand-off to fine %0d, expected %0d", down_fine, down_expected));
+        if (lost_rises != 0) fail("lost raised during a slow drift");
+        $display("INFO %s: %0d hand-offs down, %0d up, worst phase error %0.1f ps",
+                 name, handoffs_down, handoffs_up, worst_phase);
+    endtask
+
     task automatic expect_no_error();
         if (cal_error) fail("cal_error raised");
     endtask
@@ -368,9 +387,9 @@ module tb_loop;
     endtask
 
     // CASES
-    string cases [18] = '{"cold600", "cold300", "cold300ff", "drift", "retune", "restart", "nofb", "range",
+    string cases [19] = '{"cold600", "cold300", "cold300ff", "drift", "retune", "restart", "nofb", "range",
                           "dither", "fine16", "force", "force_during_cal", "force_drop", "update_clamp",
-                          "kratio", "kcorrect", "firstzero", "firstzero_range"};
+                          "kratio", "kcorrect", "firstzero", "firstzero_range", "kslow"};
     int which;
 
     initial begin
@@ -697,19 +716,7 @@ module tb_loop;
                 expect_lock(80, "with K correction on");
                 read_register(3'd0, data);
                 if (data != 8'h21) fail($sformatf("CTRL reads %h, expected 21", data));
-                drift = 0.6;
-                hold_lock(700, "while the path slows");
-                drift = -0.6;
-                hold_lock(1400, "while the path speeds up");
-                drift = 0.0;
-                if (handoffs_down < 3 || handoffs_up < 3)
-                    fail($sformatf("hand-offs down %0d up %0d, expected at least 3 each",
-                                   handoffs_down, handoffs_up));
-                if (up_fine != 4) fail($sformatf("last up hand-off to fine %0d, expected 4", up_fine));
-                if (down_fine != 12) fail($sformatf("last down hand-off to fine %0d, expected 12", down_fine));
-                if (lost_rises != 0) fail("lost raised during a slow drift");
-                $display("INFO %s: %0d hand-offs down, %0d up, worst phase error %0.1f ps",
-                         name, handoffs_down, handoffs_up, worst_phase);
+                learn_ratio(0.6, 700, 1400, 4, 12);
             end
 
             16: begin  // firstzero
@@ -742,6 +749,16 @@ module tb_loop;
                 write_register(3'd0, 8'h11);
                 read_register(3'd6, data);
                 if (data != 8'd71) fail($sformatf("TDC page 1 reads %0d, expected 71", data));
+            end
+
+            18: begin  // kslow
+                // ff's 10.1 fine steps to a coarse step, K at 11 from reset, a drift of a thirtieth of a step a decision
+                fine_step = 100.0 / 10.1;
+                half_window = fine_step;
+                reset_and_release();
+                k_learnt = 1'b1;
+                expect_lock(80, "with K correction on");
+                learn_ratio(0.1, 4000, 8000, 6, 10);
             end
 
             default: fail("unknown case");

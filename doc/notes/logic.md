@@ -61,9 +61,11 @@ In TRACK, early gives fine + 1 and late gives fine - 1. At fine 16 and still ear
 
 The K correction is on at reset (CTRL bit 5 reads 1). No one K serves every corner, since the line bench gives 10.1 fine steps a coarse step at ff (16 / 1.59) and 11.2 at ss, so with the correction off every up hand-off at ff moves the edge about 0.9 fine step the wrong way and costs one more decision. Every write of CTRL sets the bit from wdata[5], so a host that enables or releases the loop writes 0x21, and a write of 0x01 switches the correction off and clears what it learnt.
 
-Each hand-off made while locked is judged by the decisions that follow it. One more decision in the hand-off's own direction is what a correct K gives, because the loop was just outside the window when it handed off. If the next decision is in the window or the other way, that direction's K is raised by one, and if the next two are both the hand-off's direction it is lowered by one. Only a hand-off whose own decision was the first of its direction is judged. A hand-off met in a slew, after a phase step or during a relock, is followed by more decisions the same way whatever K is, and would teach a wrong K.
+Each hand-off made while locked is judged against the drift that brought the loop to it. Under a steady drift the loop leaves the window, steps back by one fine step, and leaves it again a number of decisions G later, where G is one fine step of drift. A hand-off that misses by r fine steps (positive the way the detector asked) is followed by n decisions the same way, and the decisions T from the hand-off to the next exit that is not one of those n give T / G = n + r. K is raised by one when 2T > (2n + 1) G and lowered by one when n > 0 and 2T < (2n - 1) G, so it stays put while the hand-off misses by less than half a step. A decision the other way right after the hand-off also raises K.
 
-The correction sees a K error only through a decision more or fewer, so it resolves about one fine step. A residue of less than a step against the hand-off's direction is seen only when the loop drifts fast enough to add the rest before the second decision. At ff's ratio the down hand-off moves the edge about 1.1 steps the wrong way and is corrected in the 1 ms ramps, while the up hand-off moves it about 0.8 step and keeps K_up at 11 in a ramp that slow. The correction is held to -3 to +3 on top of the written K, and the result to 1 to 16. It is cleared by RESET, by a force and by switching the correction off. The learnt offsets are `dll_ctrl.seq.up_adjust_q` and `dll_ctrl.seq.down_adjust_q`, and KRATIO always reads back the written value. On the testbench plant with 12 fine steps to a coarse step and both K written as 11, the correction gives 12 after one hand-off each way. With a ratio of 13.5 it settles between 13 and 14.
+The counts are kept in `gap_q` (decisions since the last exit, 12 bits) and `pace_q` (that count at the hand-off). A hand-off is judged only when its own decision was the first of its direction and the exit before it went the same way, and not at all when the count saturates (a drift slower than one fine step in 4095 decisions), when the drift turns, or when three decisions the same way follow the hand-off. A hand-off met in a slew, after a phase step or during a relock, is followed by more decisions the same way whatever K is, and would teach a wrong K. Note that the hand-off's own interval is two logic cycles longer than the others, so a fast drift reads r about two thirds of a decision's drift low.
+
+The correction is held to -3 to +3 on top of the written K, and the result to 1 to 16. It is cleared by RESET, by a force and by switching the correction off. The learnt offsets are `dll_ctrl.seq.up_adjust_q` and `dll_ctrl.seq.down_adjust_q`, and KRATIO always reads back the written value. On the Icarus testbench plant with 12 fine steps to a coarse step and both K at 11, the last hand-offs of case kcorrect use a K of 12 both ways.
 
 A change of both codes uses the tag protocol. coarse_sel and fine_next take the new codes with handoff high in one clock, the codes are held for 2 cycles, then fine_code takes fine_next and handoff falls in one clock. No decision, force or restart is acted on during those 2 cycles. A change of one code alone is made directly, because an edge in flight then sees only one code change and no mixed pair. The COARSE load, the last COARSE step into FINE and every hand-off in TRACK use the protocol. Codes set at the end of a drain (the forced codes) are applied together with handoff low, because no edge is in the line.
 
@@ -175,25 +177,26 @@ The loop testbench holds a behavioural plant: delay = dmin + coarse x step + fin
 | update_clamp | U written as 1 reads 3 and tracks a drift with decisions 3 cycles apart, every U from 0 to 15 reads back max(U, 3) |
 | kratio | K_up 10 and K_down 12 written on the two pages and read back, at least 2 hand-offs each way with its own K (the CTRL writes switch the correction off) |
 | kcorrect | 12 fine steps to a coarse step, both K at their reset value of 11, correction on from reset: the last up hand-off goes to fine 4 and the last down to fine 12 |
+| kslow | ff's 10.1 fine steps to a coarse step, both K at 11, a drift of about a thirtieth of a fine step a decision: the last up hand-off goes to fine 6 and the last down to fine 10 (the rule of one more decision the same way, of commit a7ddd95, leaves the down hand-off at fine 11) |
 | firstzero | the first snapshot reads zero and the second is measured (20 steps): no cal_error, COARSE loads the second reading - 1, lock within 60 logic cycles of the load |
 | firstzero_range | a zero first snapshot and a second of 71 steps raise cal_error with the codes held, TDC page 1 reads 71 |
 
-On commit 549f6a2 all 24 tests of `tests/test_logic.py` passed. The lock times from reset are 104 input cycles at 600 MHz, 116 at 300 MHz with ss steps and 56 at 300 MHz with ff steps. After the 13-step forced drop the loop runs into loss of lock, restarts and relocks at coarse 19 after 360 input cycles. Run against the previous version of `rtl/`, the new cases fail where they should: force_drop on the 13-step drop with edges in flight, update_clamp on U read back as 1 and decisions 1 cycle apart, kratio on the second page and on every up hand-off. Against the version before a zero first snapshot was accepted, firstzero fails with cal_error after the TDC pass, while firstzero_range and nofb pass on both versions.
+All 25 tests of `tests/test_logic.py` pass on this branch. The lock times from reset are 104 input cycles at 600 MHz, 116 at 300 MHz with ss steps and 56 at 300 MHz with ff steps. After the 13-step forced drop the loop runs into loss of lock, restarts and relocks at coarse 19 after 360 input cycles. Run against the previous version of `rtl/`, the new cases fail where they should: force_drop on the 13-step drop with edges in flight, update_clamp on U read back as 1 and decisions 1 cycle apart, kratio on the second page and on every up hand-off. Against the version before a zero first snapshot was accepted, firstzero fails with cal_error after the TDC pass, while firstzero_range and nofb pass on both versions.
 
 The cocotb logic bench (`benches/logic/cases.py`) holds the same start-up in `first_snapshot_zero`. It runs the loop model at 585 MHz with the typical figures scaled to 125 C, where the first snapshot reads zero and the second reads count 0 and phase 0x7F (18 steps). It checks that the snapshots are as stated, that lock comes within 200 input cycles without cal_error, and that lock holds for 100 logic cycles. With the previous `rtl/` the case ends in cal_error after 32 input cycles, and with the current one it locks after 76.
 
-The case `k_correction_ff` runs the loop model at 600 MHz with the tt figures of `tests/cases/model/blocks_tt.json` and the fine section scaled to ff's 10.1 fine steps a coarse step. After lock the period is slewed by 0.3 ps a logic cycle, about a fifth of a fine step a decision, until three up hand-offs have been made, and then back until three down hand-offs. The residue of a hand-off is the move of the edge at the hand-off, in fine steps and positive the way the detector asked for. The case checks that the first hand-off each way uses the reset K (fine 5 up, fine 11 down) and moves the edge 0.5 to 1.3 steps the wrong way, and that the last one uses the corrected K (fine 6, fine 10) and moves it less than 0.4 step.
+The case `k_correction_ff` runs the loop model at 600 MHz with the tt figures of `tests/cases/model/blocks_tt.json` and the fine section scaled to ff's 10.1 fine steps a coarse step. After lock the period is slewed by 0.3 ps a logic cycle (about a sixth of a fine step a decision) until three up hand-offs have been made, and then back until three down hand-offs. The case then starts again from reset at 0.08 ps a logic cycle (about a twentieth of a step a decision). The residue of a hand-off is the move of the edge at the hand-off, in fine steps and positive the way the detector asked for. The case checks that the first hand-off each way uses the reset K (fine 5 up, fine 11 down) and moves the edge 0.5 to 1.3 steps the wrong way, and that the last one uses the corrected K (fine 6, fine 10) and moves it less than 0.4 step.
 
 | Hand-off | Fine code after, 1st to 3rd | Residue, 1st to 3rd (fine steps) |
 |---|---|---|
 | up | 5, 6, 6 | -0.77, +0.25, +0.30 |
 | down | 11, 10, 10 | -1.10, -0.13, -0.15 |
 
-These come from `signoff sim signoff/deskew.toml logic --out /tmp/logic-runs/logic` on commit 549f6a2 (model with typed-in tt figures). The run had 14 cases, 0 failed checks, unknown_outputs = 0 and cpu_cocotb_s = 1.14. With CTRL written as 0x01 after lock, the same case fails 5 checks and every hand-off moves the edge -0.70 to -1.17 steps. The planted fault `tests/faults/logic_update_clamp.patch`, applied to a copy of the worktree, still gives failed_checks = 1 (case registers, UPDATE written 0x82 reads 0x82).
+Both slews give these figures. They come from `signoff sim signoff/deskew.toml logic --out /tmp/logic-runs/logic` on commit 025d355 (model with typed-in tt figures), which ran 14 cases with 0 failed checks, unknown_outputs = 0 and cpu_cocotb_s = 2.17. Run by hand on the same figures, slews of 0.15 ps a cycle give the same codes, and 0.6 ps a cycle (a third of a step a decision) corrects nothing, because three decisions the same way follow each hand-off. With CTRL written as 0x01 after lock the case fails, and every hand-off moves the edge -0.70 to -1.17 steps. With the earlier rule of one more decision the same way (commit a7ddd95), the up hand-offs at 0.08 ps a cycle stay at fine 5 (residues -0.77, -0.75, -0.70). The planted fault `tests/faults/logic_update_clamp.patch`, applied to a copy of commit 025d355, still gives failed_checks = 1 (case registers, UPDATE written 0x82 reads 0x82).
 
 cpu_cocotb_s is the user and system CPU of the bench's own process and of its ended children over the cocotb run. cocotb runs inside vvp, which the runner starts and waits for, so nearly all of it is the simulator's. A test burns 0.5 s and 2 s of CPU inside the simulator and checks the difference of the two figures.
 
-Synthesis was checked with `yosys -p "read_slang rtl/*.sv; synth -top dll_ctrl"` (TMPDIR=/tmp), which gives 2234 cells, 241 flops and no latch. `iverilog -g2012 -Wall` gives no warning.
+Synthesis was checked with `yosys -p "read_slang rtl/*.sv; synth -top dll_ctrl"` (TMPDIR=/tmp), which gives 2756 cells, 269 flops and no latch on commit 025d355. `iverilog -g2012 -Wall` gives no warning.
 
 ## Design failures met
 
@@ -212,3 +215,4 @@ Synthesis was checked with `yosys -p "read_slang rtl/*.sv; synth -top dll_ctrl"`
 - The model's frequency sweep ended 7 of 189 start-ups in cal_error (4 at tt, 3 at ss). The first reference edge came less than a step after the ring start, so the first snapshot read zero, and the sequencer took that for a missing feedback edge although the second snapshot held a valid reading. A missing edge now needs both snapshots at zero, and a zero first snapshot alone takes the second, which must still be at most 63.
 - K correction was off from reset while K_up = K_down = 11, so at ff (10.1 fine steps a coarse step) every up hand-off moved the edge about 0.9 fine step the wrong way. It is now on from reset.
 - With the correction on from reset, the Icarus case restart failed: after a 1 ns phase jump the loop slewed through an up hand-off while still locked, the decisions after it went on the same way, and K_up was lowered to 10 on a plant of 11 fine steps a coarse step. A hand-off is now judged only when its own decision was the first of its direction.
+- Under a slow drift the rule of one more decision the same way settled on a K that leaves the edge up to a step the wrong way, because a miss of less than a step still gives exactly one more decision. At ff's ratio the model's 1 ms ramps kept K_up at 11 (the up hand-off moves the edge 0.8 step the wrong way), and by the same count (worked by hand, not run) at ss's 11.2 it would raise K to 12 for a miss of 0.2 step the right way. A hand-off is now judged by the decisions to the next exit of the window against the gap before it.
