@@ -128,6 +128,23 @@ The model found one way for start-up to fail. When the interval from the fb edge
 
 Delays change less with temperature than the plan assumed: the chain step moves by 11 % at tt, 7 % at ss and 15 % at ff between -40 and 125 C, against about 30 % in the plan, so a ramp moves the loop through at most three coarse codes at tt and ss and six at ff.
 
+### K correction from reset
+
+We ran the model bench again with the K correction on from reset and the hand-off verdict of the logic notes: `signoff sim signoff/deskew.toml model --corner C --out /tmp/logic-runs/model3-C` on commit 025d355 (schematic, block runs of that commit). Every row is met. The K in use at the end of each ramp comes from the ramp job's results (end_k_up, end_k_down). The ramps at 300 MHz give the same codes and K, and worst errors within 0.2 ps of those at 600 MHz.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_cycles_300mhz, _600mhz | 76, 76 | 52, 76 | 76, 76 |
+| ramp_lock_losses_300mhz, _600mhz | 0, 0 | 0, 0 | 0, 0 |
+| ramp_back_losses_300mhz, _600mhz | 0, 0 | 0, 0 | 0, 0 |
+| fine steps a coarse step (16 / fine span) | 10.8 | 11.3 | 10.2 |
+| worst leaf error at 600 MHz, ramp from -40 C and from 125 C (ps) | 13.0, 15.6 | 12.7, 23.0 | 14.6, 15.5 |
+| K_up, K_down at the end of the ramp from -40 C | 11, 11 | 11, 11 | 11, 10 |
+| K_up, K_down at the end of the ramp from 125 C | 11, 11 | 11, 11 | 10, 11 |
+| CPU of ngspice, cocotb (s) | 229, 13.1 | 196, 11.6 | 214, 12.8 |
+
+At ff the ramp from -40 C makes down hand-offs and the one from 125 C up hand-offs, and each direction's K falls to 10. The worst error of the ramp from -40 C at ff was 17.0 ps with the correction on and the earlier verdict (commit a7ddd95, K left at 11), and is 14.6 ps now. At tt and ss every hand-off misses by less than half a step and K stays at 11.
+
 ## Frequency sweep
 
 `make model-sweep` runs the model bench at tt, ss and ff with `--sweep`, which adds 19 frequencies between 300 and 600 MHz to the two of the rows: at each, lock from reset at the corner temperature and both ramps, each ramp after its own start-up at its first temperature. The tables go to `build/model_sweep/`. It is not part of CI. It took 287, 239 and 309 CPU seconds of ngspice and cocotb at tt, ss and ff, besides the block runs.
