@@ -128,7 +128,7 @@ Outside a hand-off the fine code acts on every edge that reaches the fine sectio
 | 24 | sel33 | 11 | coarse step |
 | 25 | sel63 | 11 | range |
 
-Launches 4 and 6 are left out with tagreset asserted, which gives each jump of the fine code at sel0 a whole window. handoff is held for four launches, the flight time at sel33 at ss, and next then stays put for four more, because edges launched under the tag read next when they reach the fine section. The up window is launches 9 to 16 and the down window 17 to 23, and handoff_jitter_pp_ps is the larger peak-to-peak delay of the two. K_up and K_down are the deck parameters k_up and k_down, which must equal the logic's KRATIO reset values (tests/test_line_deck.py compares them with rtl/dll_regs.sv), and every fine and next source takes its levels from them. The up hand-off here removes bits 0 to 10 rather than 5 to 15 as in service, which saves a move of the fine code and the four launches it would flush. The fine bench covers the difference (see Hand-off ratio).
+Launches 4 and 6 are left out with tagreset asserted, which gives each jump of the fine code at sel0 a whole window. handoff is held for four launches, the flight time at sel33 at ss, and next then stays put for four more, because edges launched under the tag read next when they reach the fine section. The up window is launches 9 to 16 and the down window 17 to 23, and handoff_jitter_pp_ps is the larger peak-to-peak delay of the two. K_up and K_down are the deck parameters k_up and k_down, which must equal the logic's KRATIO reset values (tests/test_line_deck.py compares them with rtl/dll_regs.sv), and every fine and next source takes its levels from them. With both at 11 the sources give the codes of the table above, and `signoff sim signoff/deskew.toml line --corner C` on commit 549f6a2 (schematic) gave handoff_jitter_pp_ps of 4.58, 18.20 and 7.63 ps at tt, ss and ff, the figures below. The up hand-off here removes bits 0 to 10 rather than 5 to 15 as in service, which saves a move of the fine code and the four launches it would flush. The fine bench covers the difference (see Hand-off ratio).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
