@@ -3,6 +3,7 @@ import json
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,6 +70,24 @@ def test_reset_test_line():
     assert logic_bench.UNKNOWN.findall("unknown_outputs = \n") == []
 
 
+# CPU OF A COCOTB RUN
+
+BURN = [ROOT / "tests" / "cases" / "cocotb"]
+
+
+def test_cocotb_cpu_counts_the_simulator(tmp_path):
+    short = sim.run(tmp_path / "short", "cpu_burn", [{"seconds": 0.5}], paths=BURN)[1]
+    long = sim.run(tmp_path / "long", "cpu_burn", [{"seconds": 2.0}], paths=BURN)[1]
+    assert 0.5 <= short < 2.0
+    assert 2.0 <= long < 4.0
+    assert 1.3 < long - short < 1.8
+
+
+def test_cocotb_run_without_results_fails(tmp_path):
+    with pytest.raises(sim.SimulationError, match="no results"):
+        sim.run(tmp_path, "cpu_burn", [{"seconds": 0.1, "write": False}], paths=BURN)
+
+
 # THE MODEL WITH THE LOGIC IN ICARUS
 
 def test_offset_response_settles_from_four_fine_steps_off(tmp_path, monkeypatch):
@@ -94,3 +113,21 @@ def test_lock_job_from_reset(tmp_path):
     results, _ = sim.run(tmp_path, "model.scenarios", [job])
     assert results[0]["lock_cycles"] is not None and results[0]["lock_cycles"] <= 200
     assert results[0]["cal_error"] == 0
+
+
+def test_ramps_run_with_the_k_correction_on(tmp_path):
+    # Fine section scaled to ff's 10.1 fine steps a coarse step, where the reset K of 11 is one too many.
+    # The ramp from 125 C makes up hand-offs and the ramp from -40 C down hand-offs.
+    blocks = dict(CASE["blocks"])
+    step = float(np.mean(np.diff(np.asarray(blocks["line_rise_s"])[8:56])))
+    fine = np.asarray(blocks["fine_rise_s"])
+    blocks["fine_rise_s"] = [float(value) for value in fine * (1.59 * step / fine[-1])]
+    jobs = [{"kind": "ramp", "name": name, "frequency": 600e6, "blocks": blocks, "ratios": CASE["ratios"],
+             "from": first, "to": last, "duration": 20e-6}
+            for name, first, last in (("cooling", 125.0, -40.0), ("heating", -40.0, 125.0))]
+    cooling, heating = sim.run(tmp_path, "model.scenarios", jobs)[0]
+    for result in (cooling, heating):
+        assert "error" not in result, result
+        assert result["losses"] == 0 and result["coarse_changes"] >= 2
+    assert (cooling["end_k_up"], cooling["end_k_down"]) == (10, 11)
+    assert (heating["end_k_up"], heating["end_k_down"]) == (11, 10)
