@@ -28,9 +28,17 @@ def reset_test(folder):
         raise BenchError(f"iverilog failed on the reset test:\n{compiled.stderr}")
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
     (folder / "tb_reset.log").write_text(ran.stdout + ran.stderr)
-    found = UNKNOWN.findall(ran.stdout)
-    if ran.returncode or len(found) != 1:
-        raise BenchError(f"the reset test gave {len(found)} unknown_outputs lines and exit code {ran.returncode}")
+    return unknown_count(ran.stdout, ran.returncode)
+
+
+def unknown_count(output, code=0):
+    """The reset test's count of unknown output bits. Any FAIL line or a missing count fails the bench."""
+    failed = [line for line in output.splitlines() if line.startswith("FAIL")]
+    if failed:
+        raise BenchError("the reset test failed:\n" + "\n".join(failed))
+    found = UNKNOWN.findall(output)
+    if code or len(found) != 1:
+        raise BenchError(f"the reset test gave {len(found)} unknown_outputs lines and exit code {code}")
     return int(found[0])
 
 
@@ -47,6 +55,8 @@ def count(results):
         state = "passed" if not case["failures"] else "MISS"
         extra = f", {case['result']} input cycles to lock" if case.get("result") is not None else ""
         print(f"case {case['name']}: {state}, {case['checks']} checks, {len(case['failures'])} failed{extra}")
+        for note in case.get("notes", []):
+            print(f"  {case['name']}: {note}")
         for failure in case["failures"]:
             print(f"  {case['name']}: {failure}")
     return len(cases), failed

@@ -310,7 +310,7 @@ def select_latch_deck(vdd, temp, data):
 def pd_deck(vdd, temp, stop, data):
     """fb walks through ref one step a cycle, both through their buffers, loaded as in dsk_core."""
     start = -PD_SPAN
-    return "\n".join(preamble("deskew DLL detector window", temp, ["dsk_div4", "dsk_pd"]) + [
+    return "\n".join(preamble("deskew DLL detector window", temp, ["dsk_div4", "dsk_pd", "dsk_retime"]) + [
         *supplies(),
         f"vref pulse_ref 0 pulse(0 {vdd:.4g} 0.5n {EDGE:.3g} {EDGE:.3g} {PD_PERIOD / 2 - EDGE:.6g} {PD_PERIOD:.6g})",
         f"vfb pulse_fb 0 pulse(0 {vdd:.4g} {0.5e-9 + start:.6g} {EDGE:.3g} {EDGE:.3g} "

@@ -89,6 +89,8 @@ From the block runs alone, before the jobs, it also prints the margins of the co
 
 A loss is a fall of the lock flag, or a decision taken in TRACK on a leaf error over 40 ps. A run that never locks before its ramp counts as one loss, and a start-up that never locks gives the 4000 cycles it ran, so both fail their rows rather than giving no figure. At most two ngspice processes run at once.
 
+The ramps run with the K correction on, as the logic comes out of reset, since no job writes CTRL before them. A ramp job stops with an error if the bit is clear when the ramp starts. The offset job writes CTRL with bit 5 set, so its force and release leave the correction on.
+
 ## Logic bench
 
 `signoff sim signoff/deskew.toml logic --corner tt` runs thirteen cocotb cases around the model, with the typical block figures typed in `tests/cases/model/blocks_tt.json` (the file names the model bench run that made them), and then the Icarus reset test `tests/logic/tb_reset.sv`, whose `unknown_outputs = N` line it relays. A missing line, a compile error or a case that makes no check fails the bench. A failing check is listed under its case and counted in failed_checks.
@@ -107,6 +109,7 @@ A loss is a fall of the lock flag, or a decision taken in TRACK on a leaf error 
 | force_through_reset | forced 13 steps down from tracking: coarse_sel zero for 2 cycles with tag_reset, the forced codes with handoff low, then a hand-off after release |
 | update_clamp | U written as 1 reads 3, lock, and no limit cycle over 300 logic cycles |
 | first_snapshot_zero | at 125 C and 585 MHz the first reference edge comes within half a step of the ring start, so the first snapshot reads zero: no cal_error, lock from the second snapshot |
+| k_correction_ff | fine section scaled to ff's 10.1 fine steps a coarse step, period slewed both ways: the first hand-off each way uses the reset K of 11 and moves the edge 0.5 to 1.3 fine steps the wrong way, the third uses the corrected K and moves it less than 0.4 step |
 
 ## Results
 
@@ -131,6 +134,23 @@ Every row is met at every corner in these runs. The logic bench, with the tt fig
 The model found one way for start-up to fail. When the interval from the fb edge to the next ref edge, with the line at its minimum, falls just past the TDC's zero, the first snapshot reads count 0 and phase 0. The logic took that for a missing feedback edge and raised cal_error, although the second snapshot of the same pass holds a valid reading one period later. Earlier runs of the same day hit it at tt at 125 C and 600 MHz, and at -40 C and 600 MHz, with cells that have since changed, and the frequency sweep below hits it at some frequencies at tt and ss. In the model the window is half a step wide. On the chip it may be wider, from the moment the snapshot flop sees the ring armed to the first stage change. The logic now takes the second snapshot when only the first reads zero, and raises cal_error only when both read zero (case first_snapshot_zero).
 
 Delays change less with temperature than the plan assumed: the chain step moves by 11 % at tt, 7 % at ss and 15 % at ff between -40 and 125 C, against about 30 % in the plan, so a ramp moves the loop through at most three coarse codes at tt and ss and six at ff.
+
+### K correction from reset
+
+We ran the model bench again with the K correction on from reset and the hand-off verdict of the logic notes: `signoff sim signoff/deskew.toml model --corner C --out /tmp/logic-runs/model3-C` on commit 025d355 (schematic, block runs of that commit). Every row is met. The K in use at the end of each ramp comes from the ramp job's results (end_k_up, end_k_down). The ramps at 300 MHz give the same codes and K, and worst errors within 0.2 ps of those at 600 MHz.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_cycles_300mhz, _600mhz | 76, 76 | 52, 76 | 76, 76 |
+| ramp_lock_losses_300mhz, _600mhz | 0, 0 | 0, 0 | 0, 0 |
+| ramp_back_losses_300mhz, _600mhz | 0, 0 | 0, 0 | 0, 0 |
+| fine steps a coarse step (16 / fine span) | 10.8 | 11.3 | 10.2 |
+| worst leaf error at 600 MHz, ramp from -40 C and from 125 C (ps) | 13.0, 15.6 | 12.7, 23.0 | 14.6, 15.5 |
+| K_up, K_down at the end of the ramp from -40 C | 11, 11 | 11, 11 | 11, 10 |
+| K_up, K_down at the end of the ramp from 125 C | 11, 11 | 11, 11 | 10, 11 |
+| CPU of ngspice, cocotb (s) | 229, 13.1 | 196, 11.6 | 214, 12.8 |
+
+At ff the ramp from -40 C makes down hand-offs and the one from 125 C up hand-offs, and each direction's K falls to 10. The worst error of the ramp from -40 C at ff was 17.0 ps with the correction on and the earlier verdict (commit a7ddd95, K left at 11), and is 14.6 ps now. At tt and ss every hand-off misses by less than half a step and K stays at 11.
 
 ## Frequency sweep
 
