@@ -32,7 +32,6 @@ START_STEPS = 2          # decisions before lock that each transistor run starts
 SETTLE_CYCLES = 180      # upper bounds, the logic ends each run earlier
 START_CYCLES = 90
 BRIDGE = 27e-12          # adc delay 1 ps, d_cosim delay 1 ps, half of the dac's 50 ps edge
-CODE_OUTPUT = None       # the logic's clock-to-output at the line's latches at this corner, from --code-output
 RAMP_START = 1e-9
 MIN_LOCK_CYCLES = 10
 MAX_JITTER_STEPS = 2
@@ -48,6 +47,7 @@ PRESET_CYCLES = 220      # release at 71 ns, SETTLE_LIMIT and the window fit ins
 SAVED = ["ckin", "leaf", "xcore.ref", "xcore.fb", "clk_logic", "lock", "window", "done", "i(vsupply)"]
 SETTLE_SAVED = ["ckin", "leaf", "ref", "fb", "pd_early", "pd_late", "clk_logic", "lock", "window", "done"]
 PROBED = ["ckin", "leaf", "ref", "fb"]
+CODE_OUTPUT = None       # the logic's clock-to-output at the line's latches at this corner, from --code-output
 
 
 class LoopError(Exception):

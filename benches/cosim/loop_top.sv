@@ -3,6 +3,7 @@
 
 module loop_top #(
     parameter int MODE = 0,                // SEED, PRESET or START below
+    parameter int OUTPUT_DELAY = 500,      // ps from clk_logic to the dac bridges; set from the configuration
     parameter int PRESET_COARSE = 0,
     parameter int PRESET_FINE = 0,
     parameter int PRESET_HOLD = 2,         // logic cycles a preset is forced
@@ -10,8 +11,7 @@ module loop_top #(
     parameter int WINDOW = 4,              // logic cycles measured (16 input cycles)
     parameter int DECISIONS = 4,           // decisions a START run waits for lock
     parameter int UPDATE = 3,              // logic cycles between decisions (register default)
-    parameter int LOCK_HOLD = 17500,       // ps a START run goes on in lock
-    parameter int OUTPUT_DELAY = 500       // ps from clk_logic to the dac bridges; set from the configuration
+    parameter int LOCK_HOLD = 17500        // ps a START run goes on in lock
 ) (
     input  logic [28:0]  din,
     output logic [103:96] dout_3,          // ivlng carries at most 32 bits a port

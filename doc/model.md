@@ -65,7 +65,7 @@ The path deck runs CKIN at 600 MHz and measures the launch after two others, bec
 
 Every deck is a plain ngspice deck that includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, the kit's standard cells and the spice/ blocks, drives CKIN from a pulse source through `sg13g2_buf_8`, and loads each block with its next stage: both trees on ckout, fbbuf, the detector, the divider and the TDC's input pins on ref and fb. The IP's blocks sit on the loop deck's supply (0.5 ohm from the source and dsk_decap), while the CKIN driver and the receive tree have ideal supplies of their own, as in the loop deck. The runs start from uic with tagreset asserted, use trap with the largest step of the loop bench's transistor runs (1/100 of a 600 MHz period, from the one constant both use), and check the analysis temperature in the log. A run at another temperature sets it with a second `.temp` card or with `option temp` between runs, since `.option temp` does not override the header.
 
-The latch decks change each latch's data once a cycle, rising and falling in turn, with a 50 ps edge as the loop deck's dac bridges give. A sample is cleanly new (or old) when the latch output stays within a tenth of the supply of that level's rail from the closing edge to the next falling edge of the same clock, and otherwise counts as neither. The setup time is how long before the closing edge the last cleanly new sample changed, the hold time how long after it the first cleanly old one changed, the worse of both data directions each. The select latches sit in a whole dsk_path, so cki carries its real load. Many stages are then entered at once, which leaves the line's output meaningless but does not touch the latches.
+The latch decks change each latch's data once a cycle, rising and falling in turn, with a 50 ps edge as the loop deck's dac bridges give. A sample is cleanly new (or old) when the latch output stays within a tenth of the supply of that level's rail from the closing edge until the clock has fallen by a tenth of the supply, where the latch starts to open, and otherwise counts as neither. The setup time is how long before the closing edge the last cleanly new sample changed, the hold time how long after it the first cleanly old one changed, the worse of both data directions each. The select latches sit in a whole dsk_path, so cki carries its real load. Many stages are then entered at once, which leaves the line's output meaningless but does not touch the latches.
 
 The fine deck keeps only the tag FIFO's read clock buffer (`dsk_tag_clock`) as the load on ckd and ties the tag low, because fine and next carry the same code. Its code changes are timed from a first short run of the same deck, to land in the middle of the low phase of ckd before the launch they are meant for.
 

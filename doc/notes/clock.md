@@ -135,7 +135,7 @@ The loop bench delays the logic's outputs in its transistor and settling runs by
 | code_margin_300 | 333 | 350 | 323 |
 | retime_margin | 178 | 265 | 123 |
 
-The figures come from `signoff sim signoff/deskew.toml model --corner C` on commit 90c259e (schematic), one run a corner. The same runs gave lock_time_300 of 76, 52 and 76 input cycles and lock_time_600 of 76 at tt, ss and ff, and no losses in any ramp. Both code margin rows take the arrival from the fastest to the slowest configured clock-to-output at every corner, and the smaller of the setup and hold sides is the row's figure.
+The figures come from `signoff sim signoff/deskew.toml model --corner C` on commit b16c099 (schematic), one run a corner, and runs on 90c259e gave every figure of the table alike. The runs on b16c099 gave lock_time_300 of 76, 52 and 76 input cycles and lock_time_600 of 76 at tt, ss and ff, and no losses in any ramp. Each took 381 to 414 CPU seconds of ngspice, of which the select latch deck took 143 to 154. Both code margin rows take the arrival from the fastest to the slowest configured clock-to-output at every corner, and the smaller of the setup and hold sides is the row's figure.
 
 ## Results
 
