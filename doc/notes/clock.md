@@ -124,6 +124,8 @@ At the fast corner the hand-run deck also showed the falling-edge counter steppi
 
 The loop bench delays the logic's outputs in its transistor and settling runs by the same figure. A slice of the transistor loop deck at tt (`signoff sim signoff/deskew.toml loop --corner tt -D loop_args=--slice=20` on commit 90c259e, 248 CPU seconds) ran without a time reversal. A copy of its deck that also saved sel8, fine7 and cki, run by hand for 30 ns, put the forced codes at half the supply 558 ps after clk_logic, 515 ps after a cki rise and 1152 ps before the next one.
 
+The whole loop bench at tt (`signoff sim signoff/deskew.toml loop --corner tt`, started on commit b16c099, whose transistor runs compiled loop_top with the parameter order of 4496365 and no other change) settled from both sides and gave locked 1, phase_error 8.1 ps, jitter_pp 0.87 ps and power 1.28 mW. model_agreement came out at 37.4 %, missed as on main (36.2 % in the CI run of c09023f) and pending. The settling runs' time reversals stayed under 12.9 ps, within one analog step.
+
 | Figure (ps) | tt | ss | ff |
 |---|---|---|---|
 | logic_clock_s, CKIN to clk_logic | 192 | 272 | 142 |
