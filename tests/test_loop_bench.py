@@ -253,20 +253,43 @@ def test_check_blocks_accepts_and_refuses():
         loop.check_blocks([1, 2])
 
 
-def test_code_settle_from_the_logic_clock_and_bridges():
-    # clk_logic 1.077 ns after CKIN edge 4k - 1 puts the codes at the line 0.563 ns before edge 4k
-    found = loop.code_settle({**linear_blocks(), "logic_clock_s": 1.077e-9})
-    assert found == pytest.approx(1.077e-9 + loop.BRIDGE - PERIOD, abs=1e-15)
-    assert found == pytest.approx(-0.5627e-9, abs=0.1e-12)
-    for value in (None, float("nan"), -0.2e-9, 2.5 * PERIOD):
+def test_code_settle_from_the_logic_clock_and_the_configured_output(monkeypatch):
+    monkeypatch.setattr(loop, "CODE_OUTPUT", None)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    loop.configure_code_output("ff=0.30,tt=0.55,ss=1.00")
+    # clk_logic 0.24 ns after CKIN edge 4k, and the slow corner's 1.0 ns to the latches
+    found = loop.code_settle({**linear_blocks(), "logic_clock_s": 0.24e-9})
+    assert found == pytest.approx(1.24e-9, abs=0.01e-12)
+    for value in (None, float("nan"), -0.2e-9, 1.2 * PERIOD):
         with pytest.raises(loop.LoopError, match="logic_clock_s"):
             loop.code_settle({**linear_blocks(), "logic_clock_s": value})
     with pytest.raises(loop.LoopError, match="logic_clock_s"):
         loop.code_settle(linear_blocks())
 
 
+def test_code_output_needs_a_configured_corner(monkeypatch):
+    monkeypatch.setattr(loop, "CODE_OUTPUT", None)
+    with pytest.raises(loop.LoopError, match="not configured"):
+        loop.code_settle({**linear_blocks(), "logic_clock_s": 0.24e-9})
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "sf")
+    for text in ("ff=0.30,tt=0.55,ss=1.00", "ff=0.3;tt=0.5", "", "tt=0.55ns"):
+        with pytest.raises(loop.LoopError):
+            loop.configure_code_output(text)
+
+
+def test_output_delay_less_the_bridges_in_the_transistor_decks(monkeypatch):
+    monkeypatch.setattr(loop, "CODE_OUTPUT", 1.0e-9)
+    assert loop.output_delay("loop_top") == 1000 - round(loop.BRIDGE * 1e12)
+    assert loop.output_delay("settle_top") == 1000
+    monkeypatch.setattr(loop, "CODE_OUTPUT", 20e-12)
+    with pytest.raises(loop.LoopError, match="bridges"):
+        loop.output_delay("loop_top")
+
+
 def test_divider_setting_less_the_bridges():
-    # 128 ps, about dsk_div4 at tt, less the 27 ps of the adc, d_cosim and the dac's half edge
+    # 128 ps of dsk_div4 after a ref rise, less the 27 ps of the adc, d_cosim and the dac's half edge
     found = loop.divider_setting({**linear_blocks(), "divider_s": 128e-12})
     assert found == pytest.approx(128e-12 - loop.BRIDGE, abs=1e-16)
     assert found == pytest.approx(101e-12, abs=0.01e-12)
@@ -522,6 +545,26 @@ def test_behavioural_line_delay_from_the_pin_and_lock(tmp_path):
     assert delay == pytest.approx(90 + 12 + 600 + 5 * 112.7 + 40.8 - loop.BRIDGE * 1e12, abs=1.5)
     assert "LOCKED" in done.stdout and "TIMEOUT" not in done.stdout
     assert loop.end_line(done.stdout)[3] == 1
+
+
+def test_loop_top_delays_every_output_change(tmp_path):
+    sources = [Path(loop.ROOT) / "tests" / "cases" / "loop" / "output_delay_tb.sv", loop.COSIM / "loop_top.sv",
+               *sorted((Path(loop.ROOT) / "rtl").glob("*.sv"))]
+    subprocess.run(["iverilog", "-g2012", "-I", str(loop.COSIM), "-o", str(tmp_path / "tb.vvp"), "-s",
+                    "output_delay_tb", *map(str, sources)], check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    raw = [(int(time), value) for time, value in re.findall(r"^RAW (\d+) (\w+)", done.stdout, re.M)]
+    out = [(int(time), value) for time, value in re.findall(r"^OUT (\d+) (\w+)", done.stdout, re.M)]
+    # the last value at each time leaves exactly 700 ps later; the outputs start low, not unknown
+    settled = dict(raw)
+    expected, level = [], "0" * 26
+    for time, value in sorted(settled.items()):
+        if value != level and time + 700 <= out[-1][0]:
+            expected.append((time + 700, value))
+        level = value
+    assert len(expected) > 3
+    assert out == expected
+    assert all("x" not in value.lower() for _, value in out)
 
 
 def test_behavioural_line_refuses_a_short_table(tmp_path):

@@ -3,6 +3,7 @@
 
 module loop_top #(
     parameter int MODE = 0,                // SEED, PRESET or START below
+    parameter int OUTPUT_DELAY = 500,      // ps from clk_logic to the dac bridges; set from the configuration
     parameter int PRESET_COARSE = 0,
     parameter int PRESET_FINE = 0,
     parameter int PRESET_HOLD = 2,         // logic cycles a preset is forced
@@ -49,9 +50,13 @@ module loop_top #(
     );
 
     // OUTPUTS
+    // Every output change reaches the bridges OUTPUT_DELAY later, each one on its own (transport
+    // delay), as the synthesised logic's would. They start low rather than unknown, which the dac
+    // bridges would drive at half the supply.
     logic window, done;
-    logic [103:0] dout;
-    assign {dout_3, dout_2, dout_1, dout_0} = dout;
+    logic [103:0] dout, delayed = '0;
+    always @(dout) delayed <= #(OUTPUT_DELAY) dout;
+    assign {dout_3, dout_2, dout_1, dout_0} = delayed;
     always_comb begin
         dout[63:0]   = coarse_sel;
         dout[79:64]  = fine_code;
