@@ -1,3 +1,5 @@
+.include dsk_tdc_pick.sp
+
 * Cyclic start-up TDC: gated ring of coarse stages, turn counters, snapshot latches
 
 .subckt dsk_tdc arm start stop

@@ -25,6 +25,11 @@ def spice_blocks():
     return blocks
 
 
+def instance_count(block, cell):
+    text = (ROOT / "spice" / f"{block}.sp").read_text()
+    return len(re.findall(rf"^x\S+ .* {cell}\b", text, re.M))
+
+
 def leaves_under(name, blocks):
     if name in LEAVES:
         return {name}
@@ -61,11 +66,15 @@ def test_every_instance_in_a_block_is_defined():
 
 
 def test_retime_is_two_flops_behind_one_clock_pair():
-    blocks = spice_blocks()
-    assert blocks["dsk_retime"] == {"dsk_clock_inv", "dsk_retime_flop"}
-    text = (ROOT / "spice" / "dsk_retime.sp").read_text()
-    assert len(re.findall(r"^x\S+ .* dsk_retime_flop$", text, re.M)) == 2
-    assert len(re.findall(r"^x\S+ .* dsk_clock_inv\b", text, re.M)) == 2
+    assert spice_blocks()["dsk_retime"] == {"dsk_clock_inv", "dsk_retime_flop"}
+    assert instance_count("dsk_retime", "dsk_retime_flop") == 2
+    assert instance_count("dsk_retime", "dsk_clock_inv") == 2
+
+
+def test_tdc_pick_is_four_bits_behind_one_select_inverter():
+    assert spice_blocks()["dsk_tdc_pick"] == {"dsk_tdc_inv", "dsk_tdc_pick_bit"}
+    assert instance_count("dsk_tdc_pick", "dsk_tdc_pick_bit") == 4
+    assert instance_count("dsk_tdc_pick", "dsk_tdc_inv") == 1
 
 
 # CELL LISTS
