@@ -142,7 +142,7 @@ supply, temperature and passives).
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells (transistors), the source of every leaf, with the reason for each size beside the device |
-| `spice/` | SPICE blocks above the leaves: line, fine section, tag FIFO, path, tree, detector, retime flops, divider, TDC, core |
+| `spice/` | SPICE blocks above the leaves: line, fine section, tag FIFO, path, tree, detector, retime flops, divider, TDC and its count select, core |
 | `rtl/` | control logic `dll_ctrl` in SystemVerilog |
 | `model/` | z-domain loop model in Python, with `dll_ctrl` under cocotb |
 | `benches/` | ngspice benches, their measurement code and the d_cosim wrappers |

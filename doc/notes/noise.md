@@ -87,4 +87,4 @@ The last chain NAND (stage 0) drives ckd, which carries the fine section's first
 
 The eighteen leaves of the clock tree, the divider, the TDC, the retiming flops, the freeze latch, the tap and the decoupling cell were redrawn with wires at this stage. Transistors that drive the same nets form a column with the pMOS devices under VDD and the nMOS devices above VSS, the columns follow the signal from the inputs, and every inner net keeps its name through one label. The reason for each size stands in a text beside the device. A comparison of the netlists before and after the redraw found the same devices, sizes, connections and port order in all eighteen, with the device lines identical to the old ones.
 
-These schematics are the source of the leaves, as every other leaf is, and are edited in xschem. The retiming flops have since become one dsk_retime_flop leaf used twice (see the notes on clock distribution, phase detector and divider). dsk_freeze was later redrawn by hand, and its netlist from `make cells` is line for line that of 43a9669.
+These schematics are the source of the leaves, as every other leaf is, and are edited in xschem. The retiming flops have since become one dsk_retime_flop leaf used twice (see the notes on clock distribution, phase detector and divider), and the TDC's count select one dsk_tdc_pick_bit leaf used four times (see the notes on the start-up TDC). dsk_freeze was later redrawn by hand, and its netlist from `make cells` is line for line that of 43a9669.

@@ -49,6 +49,10 @@ A counter snapshotted while it ripples reads a wrong count, and a stop edge just
 
 The select uses the latched ph_8, the same bit the decode uses, so count and phase agree once the latches settle.
 
+dsk_tdc_pick is a SPICE block (spice/dsk_tdc_pick.sp) that places the leaf dsk_tdc_pick_bit once for each count bit. The bit is a static AND-OR-invert of its turn bit (a) with the inverted select and its half-turn bit (b) with the select, followed by an inverter that drives the logic pin. One dsk_tdc_inv makes the inverted select (selb) for all four bits. Every device is small because the select and both counts are static long before the logic reads them.
+
+The split from one flat leaf into four bits changed no device. netgen's LVS of the flat dsk_tdc_pick netlist of 69885da against the new block flattened with its leaves (kit setup file) matched 42 devices and 32 nets uniquely with no property error. netgen reads an inline `$` comment as more nodes, so the comment was stripped from the block's copy for that run. `signoff sim signoff/deskew.toml tdc --corner tt` on the schematic printed the same figures on 69885da and on 64144c0, every digit alike (error_steps 0.75374, bad_readings 0, step_ps 105.51, snapshot_delay_ps 209.93), and the data files of all four decks were the same byte for byte.
+
 ## Loads and matching
 
 Each ring node carries one `dsk_freeze` with g tied high, which is the tap load, and 1 fF of wire estimate, as on the line's chain nodes. Both snapshot latches of a stage hang on that tap latch's output, so the second snapshot adds no load to the ring. The NAND's tap latch (`xt0`) also drives the counter clock inverter and the half-turn counter's first flop. Its two snapshot latches add about 9 ps to both edges of turnclk at tt (134 ps against 124 ps for the fall from ch0, 102 ps against 93 ps for the rise, from a hand-run deck with those latches' inputs tied high). That is under a tenth of a step, against the 8 steps in which each counter settles before it is read, and every swept reading at every corner read the right count. The ring taps are transparent latches where the line uses `dsk_path_tap` (the data gates alone), and the ring stage is about 1.2% slower than the line stage at tt (114.5 ps against 113.1 ps, from a hand-run deck with 20 ps steps). The fitted P takes up most of that.
