@@ -27,9 +27,10 @@ JOBS = 3                 # ngspice runs at once
 
 # two-run form
 SETTLE_OFFSET = 4        # fine steps each settling run starts from the predicted centre
-START_STEPS = 2          # decisions before lock that each transistor run starts from
+START_OFFSET = 3         # mean fine steps outside the window edge that each transistor run starts from
 SETTLE_CYCLES = 180      # upper bounds, the logic ends each run earlier
-START_CYCLES = 90
+START_CYCLES = 120
+LOCK_DECISIONS = 1       # decisions each transistor run takes in lock
 BRIDGE = 27e-12          # adc delay 1 ps, d_cosim delay 1 ps, half of the dac's 50 ps edge
 RAMP_START = 1e-9
 MIN_LOCK_CYCLES = 10
@@ -404,19 +405,31 @@ def marks(text):
 
 
 CODE_FIELDS = ("coarse", "fine", "next", "lock", "early", "late", "handoff", "cal_error")
+DECIDE_FIELDS = ("coarse", "fine", "early", "late", "lock")
+
+
+def logic_lines(text, tag, names):
+    """(time, fields) of every line of the logic that starts with the tag; each must hold exactly the names."""
+    rows = []
+    for line in re.findall(rf"^{tag}\b.*$", text, re.M):
+        found = re.fullmatch(rf"{tag} (\d+)((?: \w+=-?\d+)+)", line.strip())
+        fields = dict(re.findall(r"(\w+)=(-?\d+)", found.group(2))) if found else {}
+        if not found or set(fields) != set(names):
+            raise LoopError(f"garbled {tag} line from the logic: {line!r}")
+        rows.append((int(found.group(1)) * 1e-12, {key: int(value) for key, value in fields.items()}))
+    return rows
 
 
 def codes(text):
-    rows = []
-    for line in re.findall(r"^CODE\b.*$", text, re.M):
-        found = re.fullmatch(r"CODE (\d+)((?: \w+=-?\d+)+)", line.strip())
-        fields = dict(re.findall(r"(\w+)=(-?\d+)", found.group(2))) if found else {}
-        if not found or set(fields) != set(CODE_FIELDS):
-            raise LoopError(f"garbled code line from the logic: {line!r}")
-        rows.append((int(found.group(1)) * 1e-12, {key: int(value) for key, value in fields.items()}))
+    rows = logic_lines(text, "CODE", CODE_FIELDS)
     if not rows:
         raise LoopError("no code lines from the logic")
     return rows
+
+
+def decided(text):
+    """Decisions of TRACK, with the detector sample that each decision used."""
+    return logic_lines(text, "DECIDE", DECIDE_FIELDS)
 
 
 def end_line(text):
@@ -509,35 +522,86 @@ def path_delay(blocks, coarse, fine):
             + blocks["fout_to_ckout_s"] + blocks["replica_s"] - blocks["ref_s"])
 
 
-def settle_presets(blocks, period, steps):
+def period_count(blocks, code, period=1 / FREQUENCY):
+    """Whole periods of delay from ref to fb at the lock point nearest the code pair."""
+    return round((path_delay(blocks, *code) - blocks["centre_s"]) / period)
+
+
+def predicted_error(blocks, code, periods, period=1 / FREQUENCY):
+    """fb against ref at the detector for a code pair, on the given number of periods."""
+    return path_delay(blocks, *code) - periods * period
+
+
+def settle_presets(blocks, period, steps, reset):
     """Code pairs whose fb edge is predicted the given number of fine steps late and early of the
-    detector's centre, on the shortest delay that holds both; returns (late, early), each (coarse, fine)."""
+    detector's centre, on the period count of the model's reset code; returns (late, early)."""
     offset = steps * fine_step(blocks)
     table = [(path_delay(blocks, coarse, fine), coarse, fine) for coarse in range(64) for fine in range(17)]
     shortest, longest = min(entry[0] for entry in table), max(entry[0] for entry in table)
-    periods = math.ceil((shortest + offset - blocks["centre_s"]) / period)
-    if periods * period + blocks["centre_s"] + offset > longest:
-        raise LoopError("the line cannot reach a lock point with room on both sides")
+    centre = period_count(blocks, reset, period) * period + blocks["centre_s"]
+    if centre - offset < shortest or centre + offset > longest:
+        raise LoopError(f"the line cannot reach {steps} fine steps either side of the lock point of "
+                        f"the reset code {tuple(reset)}")
 
     def nearest(target):
         return min(table, key=lambda entry: (round(abs(entry[0] - target) * 1e15), abs(entry[2] - 8)))[1:]
 
-    centre = periods * period + blocks["centre_s"]
     return nearest(centre + offset), nearest(centre - offset)
 
 
-def start_code(rows, released, side, steps=START_STEPS):
-    """The code that a transistor run starts from: the code in force at the steps-th last decision
-    of the side's own sense (late or early) before the logic first asserted lock."""
-    lock_time = next((time for time, row in rows if time > released and row["lock"]), None)
-    if lock_time is None:
-        raise LoopError("the settling run never showed lock in its code lines")
-    chosen = [before for time, before, _, early, late in decisions(rows, released)
-              if time < lock_time and (late if side == "late" else early) and not (early and late)]
-    if len(chosen) < steps:
-        raise LoopError(f"the settling run from the {side} side made {len(chosen)} decisions its own way, "
-                        f"{steps} needed")
-    return chosen[-steps]
+def forced_start(blocks, settled_code, side, period=1 / FREQUENCY, steps=START_OFFSET):
+    """The code that a transistor run is forced to, its predicted error and its offset outside the window.
+
+    The code is the one whose predicted error lies nearest the window edge of its side plus the given
+    number of mean fine steps, on the settled code's period count. A code on the settled coarse code is
+    taken when it lies within half a step of that target, since the loop then returns by fine steps alone."""
+    if side not in ("late", "early"):
+        raise LoopError(f"no side named {side!r}")
+    sense = 1 if side == "late" else -1
+    step = fine_step(blocks)
+    periods = period_count(blocks, settled_code, period)
+    edge = blocks["centre_s"] + sense * blocks["window_s"] / 2
+    target = edge + sense * steps * step
+
+    def distance(code):
+        return abs(predicted_error(blocks, code, periods, period) - target)
+
+    coarse = settled_code[0]
+    chosen = min(((coarse, fine) for fine in range(17)), key=distance)
+    if distance(chosen) > step / 2:
+        nearby = [(other, fine) for other in (coarse - 1, coarse + 1) if 0 <= other < 64 for fine in range(17)]
+        chosen = min([chosen, *nearby], key=distance)
+    if distance(chosen) > step:
+        raise LoopError(f"no code lies within a fine step of {steps} steps outside the {side} window edge "
+                        f"near {tuple(settled_code)}")
+    error = predicted_error(blocks, chosen, periods, period)
+    return chosen, error, sense * (error - edge)
+
+
+def reset_code(result):
+    """The code pair and lock cycles of the model's start-up from reset; a start-up without lock fails."""
+    if not isinstance(result, dict) or "error" in result:
+        found = result.get("error") if isinstance(result, dict) else result
+        raise LoopError(f"the model's start-up from reset failed: {found!r}")
+    if result.get("lock_cycles") is None:
+        raise LoopError(f"the model's start-up from reset did not lock (cal_error {result.get('cal_error')})")
+    coarse, fine = result.get("coarse"), result.get("fine")
+    if not isinstance(coarse, int) or not isinstance(fine, int) or not 0 <= coarse < 64 or not 0 <= fine <= 16:
+        raise LoopError(f"the model's start-up from reset gave the code ({coarse!r}, {fine!r})")
+    return (coarse, fine), result["lock_cycles"]
+
+
+def model_reset(folder, blocks):
+    """The model bench's start-up from reset at 600 MHz, with this corner's block figures."""
+    sys.path.insert(0, str(ROOT))
+    from model import sim
+    job = {"kind": "lock", "name": "lock_600mhz", "frequency": FREQUENCY, "blocks": blocks,
+           "temp": blocks["temp"]}
+    try:
+        results, cpu = sim.run(folder, "model.scenarios", [job])
+    except Exception as error:   # the model's SimulationError, or a crash in cocotb
+        raise LoopError(f"the model's start-up from reset did not run: {type(error).__name__}: {error}") from error
+    return (*reset_code(results[0]), cpu)
 
 
 # TRANSISTOR RUN MEASUREMENTS
@@ -593,32 +657,72 @@ def start_result(run, blocks, side, start, vdd):
     dropped = [time for time in run.marks.get("lock_dropped", []) if lock_time is not None and time > lock_time]
     period = 1 / FREQUENCY
     counts = logic_clock_counts(run.waves, vdd, released, done)
+    choices = decided(run.text)
+    in_lock = [(time, row) for time, row in choices if lock_time is not None and time > lock_time]
     result = {
         "side": side, "start": tuple(start), "first_decision": "late" if late else "early" if early else "window",
         "corrected_to": after, "right_sign": right_sign, "end_code": (end_coarse, end_fine),
-        "logic_clock_counts": counts, "lock_time": lock_time,
-        "held": lock_time is not None and not dropped and end_lock == 1,
+        "logic_clock_counts": counts, "lock_time": lock_time, "lock_decisions": in_lock,
+        "held": (lock_time is not None and not dropped and end_lock == 1 and len(in_lock) >= LOCK_DECISIONS
+                 and all(row["lock"] for _, row in in_lock)),
     }
 
     before_errors = errors_between(run.waves, vdd, first_time - 2 * period, first_time)
     result["error_before"] = float(np.mean(before_errors))
     if lock_time is None:
-        result.update(errors=None, cycles_in_lock=0, rested=False)
+        result.update(errors=None, cycles_in_lock=0, state="no lock", samples=[])
         return result
     errors = errors_between(run.waves, vdd, lock_time, done)
     result["errors"] = errors
     result["cycles_in_lock"] = int(errors.size)
-    result["rested"] = not [move for move in moves if move[0] >= lock_time]
+    result["samples"] = [(time, effective(row), row["early"], row["late"]) for time, row in rows if time > lock_time]
+    result["state"] = rest_state(rows, choices, lock_time)
     result["error_moved"] = float(np.mean(errors)) - result["error_before"]
     return result
 
 
+def sense(row):
+    if row["early"] and row["late"]:
+        return "both"
+    return "early" if row["early"] else "late" if row["late"] else "window"
+
+
+def rest_state(rows, choices, lock_time):
+    """How the loop sat in lock: 'rested', 'dithered' or 'unsettled'.
+
+    It rested when every detector sample after lock is in the window. It dithered when some decision
+    from the one that asserted lock on was out of the window and each such decision after that one
+    went against the decision just before it."""
+    after = [row for time, row in rows if time > lock_time]
+    if not after:
+        raise LoopError("no code line after the logic asserted lock")
+    if all(sense(row) == "window" for row in after):
+        return "rested"
+    senses = [sense(row) for time, row in choices if time >= lock_time]
+    if not senses:
+        raise LoopError("no decision from the one that asserted lock on")
+    outside = any(found in ("early", "late") for found in senses)
+    alternating = all(found == "window" or {before, found} == {"early", "late"}
+                      for before, found in zip(senses, senses[1:]))
+    return "dithered" if outside and alternating and "both" not in senses else "unsettled"
+
+
+def lock_lines(result):
+    """Each detector sample after lock, with the decisions marked, as printed by the bench."""
+    decision_times = {time for time, _ in result["lock_decisions"]}
+    return [f"{result['side']} run in lock: t {time * 1e9:.3f} ns, code {code}, early {early}, late {late}"
+            + (", decision" if time in decision_times else "")
+            for time, code, early, late in result["samples"]]
+
+
 def locked_figure(results, step):
-    """1 when every side corrected the right way, reached the logic's own lock after it, held it for the
-    cycles needed, kept its error within two fine steps peak to peak, and counted four input cycles a
-    logic cycle."""
+    """1 when every side corrected the right way, reached the logic's own lock after it, held it through
+    its decisions in lock and for the cycles needed, rested or dithered, kept its error within two fine
+    steps peak to peak, and counted four input cycles a logic cycle."""
     for result in results:
         if not result["right_sign"] or not result["held"] or result["errors"] is None:
+            return 0
+        if result["state"] not in ("rested", "dithered"):
             return 0
         if result["cycles_in_lock"] < MIN_LOCK_CYCLES:
             return 0
@@ -685,7 +789,8 @@ def model_error(model, transistor, offset):
 def timing_slice(folder, vdd, cycles):
     """A slice of the transistor run's deck, from reset with a mid code forced."""
     vvp = compile_logic(folder / "slice", "loop_top", {"MODE": 2, "PRESET_COARSE": 8, "PRESET_FINE": 8})
-    run = Run(folder / "slice", lambda where: loop_deck(where, vvp, cycles / FREQUENCY, vdd), SAVED)
+    run = Run(folder / "slice", lambda where: loop_deck(where, vvp, cycles / FREQUENCY, vdd, full=True), SAVED,
+              points=FULL_POINTS_PER_CYCLE)
     code = run.wait()
     if code != 0 or not (folder / "slice" / "waves.txt").exists():
         raise LoopError("the timing slice did not finish")
@@ -880,14 +985,14 @@ def settle_run(folder, side, code, blocks, vdd, outbuf_extra):
 
 
 def start_run(folder, code, vdd):
-    hold = round((MIN_LOCK_CYCLES + 0.5) / FREQUENCY * 1e12)
     vvp = compile_logic(folder, "loop_top", {"MODE": 2, "PRESET_COARSE": code[0], "PRESET_FINE": code[1],
-                                             "LOCK_HOLD": hold})
-    return Run(folder, lambda where: loop_deck(where, vvp, START_CYCLES / FREQUENCY, vdd), SAVED)
+                                             "LOCK_DECISIONS": LOCK_DECISIONS})
+    return Run(folder, lambda where: loop_deck(where, vvp, START_CYCLES / FREQUENCY, vdd, full=True), SAVED,
+               points=FULL_POINTS_PER_CYCLE)
 
 
 def settled(run, side):
-    """The settled codes of a settling run and the code its transistor run starts from."""
+    """The settled code pair of a settling run."""
     if "settled" not in run.marks:
         raise LoopError(f"the settling run from the {side} side never reached lock")
     if "lock_dropped" in run.marks and run.marks["lock_dropped"][-1] > one_mark(run.marks, "settled"):
@@ -895,9 +1000,7 @@ def settled(run, side):
     locked = re.search(r"^LOCKED \d+ coarse=(\d+) fine=(\d+)", run.text, re.M)
     if not locked:
         raise LoopError(f"the settling run from the {side} side printed no locked codes")
-    released = one_mark(run.marks, "released")
-    start = start_code(codes(run.text), released, side)
-    return (int(locked.group(1)), int(locked.group(2))), start
+    return int(locked.group(1)), int(locked.group(2))
 
 
 def code_settle(blocks, period=1 / FREQUENCY):
@@ -944,8 +1047,14 @@ def two_runs(folder, vdd, temp, again=False):
     outbuf_extra = blocks["fout_to_ckout_s"] - ramp_rise
     print_figure("outbuf_extra_ps", outbuf_extra * 1e12)
 
+    # MODEL START-UP FROM RESET
+    reset, reset_cycles, cpu["model_reset"] = model_reset(folder / "model_reset", blocks)
+    print_figure("model_reset_coarse", reset[0])
+    print_figure("model_reset_fine", reset[1])
+    print_figure("model_reset_lock_cycles", reset_cycles)
+
     # SETTLING RUNS, BEHAVIOURAL LINE
-    presets = dict(zip(sides, settle_presets(blocks, period, SETTLE_OFFSET)))
+    presets = dict(zip(sides, settle_presets(blocks, period, SETTLE_OFFSET, reset)))
     for side in sides:
         print_figure(f"settle_{side}_preset_coarse", presets[side][0])
         print_figure(f"settle_{side}_preset_fine", presets[side][1])
@@ -954,13 +1063,16 @@ def two_runs(folder, vdd, temp, again=False):
     else:
         settles = finish_all([settle_run(folder / f"settle_{side}", side, presets[side], blocks, vdd, outbuf_extra)
                               for side in sides])
-    starts = {}
+    starts, offsets, settled_codes = {}, {}, {}
     for side, run in zip(sides, settles):
-        code, starts[side] = settled(run, side)
+        code = settled_codes[side] = settled(run, side)
+        starts[side], error, offsets[side] = forced_start(blocks, code, side, period)
         print_figure(f"settled_{side}_coarse", code[0])
         print_figure(f"settled_{side}_fine", code[1])
         print_figure(f"start_{side}_coarse", starts[side][0])
         print_figure(f"start_{side}_fine", starts[side][1])
+        print_figure(f"start_{side}_error_ps", error * 1e12)
+        print_figure(f"start_{side}_offset_ps", offsets[side] * 1e12)
         print_figure(f"settle_{side}_cycles",
                      (one_mark(run.marks, "settled") - one_mark(run.marks, "released")) * FREQUENCY)
         if run.cpu is not None:
@@ -1016,13 +1128,20 @@ def two_runs(folder, vdd, temp, again=False):
             print_figure(f"phase_error_{name}_ps", float(np.mean(result["errors"])) * 1e12)
             print_figure(f"jitter_pp_{name}_ps", peak_to_peak(result["errors"]) * 1e12)
         print_figure(f"cycles_in_lock_{name}", result["cycles_in_lock"])
+        print_figure(f"decisions_in_lock_{name}", len(result["lock_decisions"]))
         print_figure(f"right_sign_{name}", int(result["right_sign"]))
-        print_figure(f"rested_{name}", int(result["rested"]))
+        print_figure(f"rested_{name}", int(result["state"] == "rested"))
+        print_figure(f"dithered_{name}", int(result["state"] == "dithered"))
         print_figure(f"error_before_{name}_ps", result["error_before"] * 1e12)
         print_figure(f"logic_clock_count_{name}", float(np.median(result["logic_clock_counts"])))
         print(f"{name} run: start {result['start']}, first decision {result['first_decision']}, "
               f"corrected to {result['corrected_to']}, lock {'held' if result['held'] else 'not held'}, "
-              f"{'rested' if result['rested'] else 'dithered'}, end code {result['end_code']}")
+              f"{result['state']}, end code {result['end_code']}")
+        for line in lock_lines(result):
+            print(line)
+    print(f"codes: model reset {reset}, settled late {settled_codes['late']} and early {settled_codes['early']}, "
+          f"start late {starts['late']} and early {starts['early']}, end late {results[0]['end_code']} and "
+          f"early {results[1]['end_code']}")
     print_reversals([*settles, *runs])
 
     # MODEL AGREEMENT
@@ -1030,13 +1149,10 @@ def two_runs(folder, vdd, temp, again=False):
         print(f"model_error_pct not given: the model did not run ({model['error']})")
     else:
         worst = 0.0
-        for side, run, result in zip(sides, runs, results):
+        for side, run in zip(sides, runs):
             released = one_mark(run.marks, "released")
             transistor = trajectory_errors(run.waves, vdd, released, one_mark(run.marks, "done"))
-            offset = abs(path_delay(blocks, *result["start"]) - path_delay(blocks, *result["end_code"]))
-            if offset == 0:
-                offset = step
-            figure = model_error(model[side], transistor, offset)
+            figure = model_error(model[side], transistor, offsets[side])
             print_figure(f"model_error_{side}_pct", figure)
             worst = max(worst, figure)
         print_figure("model_error_pct", worst)

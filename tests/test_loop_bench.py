@@ -114,6 +114,10 @@ def window_run(leaf_offsets, lines):
     return FakeRun({"time": time, "ckin": ckin, "leaf": leaf}, "\n".join(lines))
 
 
+def decide_line(time_ps, code, early=0, late=0, lock=0):
+    return f"DECIDE {time_ps} coarse={code[0]} fine={code[1]} early={early} late={late} lock={lock}"
+
+
 def code_line(time_ps, lock=1, early=0, late=0, coarse=12, fine=7, following=None, handoff=0):
     following = fine if following is None else following
     return (f"CODE {time_ps} coarse={coarse} fine={fine} next={following} lock={lock} early={early} late={late} "
@@ -292,21 +296,28 @@ def test_fine_step_is_the_mean_step():
 
 def test_settle_presets_either_side_of_the_centre():
     blocks = linear_blocks(centre=3e-12)
-    late, early = loop.settle_presets(blocks, PERIOD, 4)
-    late_error = loop.wrap(loop.path_delay(blocks, *late))
-    early_error = loop.wrap(loop.path_delay(blocks, *early))
-    assert late_error - 3e-12 == pytest.approx(40e-12, abs=5e-12)
-    assert early_error - 3e-12 == pytest.approx(-40e-12, abs=5e-12)
-    assert loop.path_delay(blocks, *late) > loop.path_delay(blocks, *early)
-    # the shortest lock point: one period of delay from ref to fb
-    assert loop.path_delay(blocks, *early) < PERIOD
+    # (19, 4) lies near the lock point of two periods of delay, (4, 6) near that of one
+    for reset, periods in (((19, 4), 2), ((4, 6), 1)):
+        assert loop.period_count(blocks, reset) == periods
+        late, early = loop.settle_presets(blocks, PERIOD, 4, reset)
+        late_error = loop.path_delay(blocks, *late) - periods * PERIOD
+        early_error = loop.path_delay(blocks, *early) - periods * PERIOD
+        assert late_error - 3e-12 == pytest.approx(40e-12, abs=5e-12)
+        assert early_error - 3e-12 == pytest.approx(-40e-12, abs=5e-12)
+        assert abs(late[0] - reset[0]) <= 1 and abs(early[0] - reset[0]) <= 1
 
 
 def test_settle_presets_refuse_a_line_too_short():
     blocks = linear_blocks(coarse_step=1e-12, step=0.1e-12)
     blocks["line_rise_s"] = [10e-12 + 1e-12 * code for code in range(64)]
     with pytest.raises(loop.LoopError):
-        loop.settle_presets(blocks, PERIOD, 4)
+        loop.settle_presets(blocks, PERIOD, 4, (8, 8))
+    # the reset code rests 6.7 ps early of the first lock point, and the early preset lies below the line
+    blocks = linear_blocks()
+    blocks["line_rise_s"] = [1100e-12 + 112e-12 * code for code in range(64)]
+    assert loop.predicted_error(blocks, (0, 0), 1) == pytest.approx(-6.7e-12, abs=0.1e-12)
+    with pytest.raises(loop.LoopError):
+        loop.settle_presets(blocks, PERIOD, 4, (0, 0))
 
 
 # SETTLED CODES
@@ -320,30 +331,50 @@ def settle_rows(moves, lock_after):
     return loop.codes("\n".join(lines))
 
 
-def test_start_code_one_update_before_lock_from_each_side():
-    late_side = [((5, 9), 0, 1), ((5, 8), 0, 1), ((5, 7), 0, 1), ((5, 6), 0, 0), ((5, 6), 0, 0)]
-    rows = settle_rows(late_side, 3)
-    assert loop.start_code(rows, 0, "late", 1) == (5, 7)
-    assert loop.start_code(rows, 0, "late", 2) == (5, 8)
-    early_side = [((5, 1), 1, 0), ((5, 2), 1, 0), ((5, 3), 1, 0), ((5, 4), 0, 0), ((5, 4), 0, 0)]
-    rows = settle_rows(early_side, 3)
-    assert loop.start_code(rows, 0, "early", 1) == (5, 3)
+def test_forced_start_three_steps_outside_each_edge():
+    # window +-10 ps about a centre of 1 ps, so the edges lie at +11 and -9 ps, and steps of 10 ps
+    # (19, 4) rests 5.3 ps early, two periods of delay from ref to fb
+    blocks = linear_blocks(step=10e-12, centre=1e-12)
+    settled = (19, 4)
+    periods = loop.period_count(blocks, settled)
+    assert periods == 2
+    code, error, offset = loop.forced_start(blocks, settled, "late")
+    assert code[0] == 19 and code[1] > settled[1]
+    assert error == pytest.approx(loop.path_delay(blocks, *code) - periods * PERIOD)
+    assert error == pytest.approx(11e-12 + 30e-12, abs=5e-12)
+    assert offset == pytest.approx(error - 11e-12)
+    assert offset == pytest.approx(30e-12, abs=5e-12)
+    code, error, offset = loop.forced_start(blocks, settled, "early")
+    assert code[1] < settled[1]
+    assert error == pytest.approx(-9e-12 - 30e-12, abs=5e-12)
+    assert offset == pytest.approx(-9e-12 - error)
+    assert offset == pytest.approx(30e-12, abs=5e-12)
+
+
+def test_forced_start_crosses_to_the_next_coarse_code():
+    # (18, 16) rests 2.7 ps late, and with the centre at -40 ps (19, 0) rests 5.3 ps early
+    code, _, offset = loop.forced_start(linear_blocks(step=10e-12, centre=1e-12), (18, 16), "late")
+    assert code == (19, 9)
+    assert offset == pytest.approx(30e-12, abs=5e-12)
+    code, _, offset = loop.forced_start(linear_blocks(step=10e-12, centre=-40e-12), (19, 0), "early")
+    assert code == (18, 8)
+    assert offset == pytest.approx(30e-12, abs=5e-12)
+
+
+def test_forced_start_refuses_a_bad_side_or_an_unreachable_code():
     with pytest.raises(loop.LoopError):
-        loop.start_code(rows, 0, "late", 1)
-
-
-def test_start_code_in_a_dither_keeps_the_side():
-    # from the late side the loop passes the window, is sent back once, and locks on the alternation
-    moves = [((5, 9), 0, 1), ((5, 8), 0, 1), ((5, 7), 1, 0), ((5, 8), 0, 0), ((5, 8), 0, 0)]
-    assert loop.start_code(settle_rows(moves, 3), 0, "late", 1) == (5, 8)
-
-
-def test_start_code_needs_lock_and_decisions():
-    moves = [((5, 9), 0, 1), ((5, 8), 0, 1)]
+        loop.forced_start(linear_blocks(), (20, 4), "centre")
     with pytest.raises(loop.LoopError):
-        loop.start_code(settle_rows(moves, 9), 0, "late", 1)
-    with pytest.raises(loop.LoopError):
-        loop.start_code(settle_rows(moves + [((5, 7), 0, 0)], 1), 0, "late", 3)
+        loop.forced_start(linear_blocks(), (0, 0), "early")
+
+
+def test_reset_code_from_the_model():
+    assert loop.reset_code({"lock_cycles": 76, "coarse": 20, "fine": 3, "cal_error": 0}) == ((20, 3), 76)
+    for result in ({"lock_cycles": None, "coarse": 20, "fine": 3, "cal_error": 0},
+                   {"error": "RuntimeError: boom"}, {"lock_cycles": 76, "coarse": -1, "fine": 3},
+                   {"lock_cycles": 76, "coarse": 20, "fine": 17}, {"lock_cycles": 76, "coarse": 20}, None):
+        with pytest.raises(loop.LoopError):
+            loop.reset_code(result)
 
 
 def test_decisions_follow_the_tag_under_a_hand_off():
@@ -363,8 +394,10 @@ def test_end_line_parse_and_refusals():
 
 # TRANSISTOR RUNS
 
-def start_run(side="late", first=(0, 1), offsets=None, divide=4, lock=True, dropped=False):
-    """A transistor run: forced at (5, 8), the first decision at 30 ns, lock at 50 ns, done at 72 ns."""
+def start_run(side="late", first=(0, 1), offsets=None, divide=4, lock=True, dropped=False, after=None):
+    """A transistor run: forced at (5, 8), decisions at 30, 43.5 and 57 ns, lock at 43.5 ns, done at 72 ns.
+
+    after gives the detector samples (early, late) of the four logic edges after lock."""
     early, late = first
     moved = 7 if late else 9
     cycles = 46
@@ -376,15 +409,18 @@ def start_run(side="late", first=(0, 1), offsets=None, divide=4, lock=True, drop
     _, leaf = clock([edge + offset for edge, offset in zip(ckin_edges, offsets)], stop)
     _, logic = clock([1.1e-9 + index * divide * PERIOD for index in range(cycles // divide + 1)], stop)
     current = -np.full_like(time, 1e-3)
+    after = after or [(0, 0)] * 5
     lines = ["MARK 1000 reset_released", "MARK 12000 released", "MARK 20000 counter_preset"]
     for index in range(9):
         edge = 30000 + index * 4500
         code = (5, 8) if edge <= 30000 else (5, moved)
-        row_early, row_late = (early, late) if edge == 30000 else (0, 0)
-        lines.append(code_line(edge, lock=int(lock and edge > 50000), early=row_early, late=row_late,
+        row_early, row_late = (early, late) if edge == 30000 else after[index - 4] if index > 3 else (0, 0)
+        lines.append(code_line(edge, lock=int(lock and edge > 43500), early=row_early, late=row_late,
                                coarse=code[0], fine=code[1]))
+        if index % 3 == 0:
+            lines.append(decide_line(edge, code, row_early, row_late, int(lock and edge > 43500)))
     if lock:
-        lines.append("MARK 50000 lock_asserted")
+        lines.append("MARK 43500 lock_asserted")
     if dropped:
         lines.append("MARK 60000 lock_dropped")
     lines += ["MARK 72000 done", f"END 72100 coarse=5 fine={moved} lock={int(lock and not dropped)}"]
@@ -398,12 +434,77 @@ def test_start_result_from_the_late_side():
     result = loop.start_result(start_run(), linear_blocks(), "late", (5, 8), VDD)
     assert result["first_decision"] == "late"
     assert result["corrected_to"] == (5, 7)
-    assert result["right_sign"] and result["held"] and result["rested"]
+    assert result["right_sign"] and result["held"] and result["state"] == "rested"
+    assert [time for time, _ in result["lock_decisions"]] == [pytest.approx(57e-9)]
+    assert len(result["samples"]) == 5
+    assert loop.lock_lines(result)[2] == "late run in lock: t 57.000 ns, code (5, 7), early 0, late 0, decision"
     assert result["cycles_in_lock"] >= 10
     assert np.mean(result["errors"]) == pytest.approx(2e-12, abs=0.5e-12)
     assert result["error_before"] == pytest.approx(12e-12, abs=0.5e-12)
     assert np.all(np.abs(result["logic_clock_counts"] - 4) < 0.01)
     assert loop.locked_figure([result], 10e-12) == 1
+
+
+def test_start_result_dithered_or_unsettled_in_lock():
+    # lock asserted in the window, then a late decision in lock that follows no early one
+    late = [(0, 0), (0, 0), (0, 1), (0, 0), (0, 0)]
+    result = loop.start_result(start_run(after=late), linear_blocks(), "late", (5, 8), VDD)
+    assert result["held"] and result["state"] == "unsettled"
+    assert loop.locked_figure([result], 10e-12) == 0
+    # a sample outside the window between decisions is no rest either
+    result = loop.start_result(start_run(after=[(0, 0), (1, 0), (0, 0), (0, 0), (0, 0)]), linear_blocks(),
+                               "late", (5, 8), VDD)
+    assert result["state"] == "unsettled"
+
+
+def test_start_result_needs_a_decision_in_lock():
+    run = start_run()
+    run.text = "\n".join(line for line in run.text.splitlines() if not line.startswith("DECIDE 57000"))
+    result = loop.start_result(run, linear_blocks(), "late", (5, 8), VDD)
+    assert result["lock_decisions"] == [] and not result["held"]
+    assert loop.locked_figure([result], 10e-12) == 0
+
+
+def rest_rows(senses):
+    """Code and decision lines of a run in lock: one decision a logic edge from 10 ns, lock at the first."""
+    flags = {"window": (0, 0), "early": (1, 0), "late": (0, 1), "both": (1, 1)}
+    lines = []
+    for index, found in enumerate(senses):
+        early, late = flags[found]
+        lines.append(code_line(10000 + 6667 * index, lock=int(index > 0), early=early, late=late))
+        lines.append(decide_line(10000 + 6667 * index, (12, 7), early, late, int(index > 0)))
+    text = "\n".join(lines)
+    return loop.codes(text), loop.decided(text)
+
+
+def test_rest_state_rested_dithered_unsettled_in_both_orders():
+    assert loop.rest_state(*rest_rows(["window", "window", "window"]), 10e-9) == "rested"
+    # lock from a dither, in both orders, and a dither that goes on
+    assert loop.rest_state(*rest_rows(["late", "early"]), 10e-9) == "dithered"
+    assert loop.rest_state(*rest_rows(["early", "late"]), 10e-9) == "dithered"
+    assert loop.rest_state(*rest_rows(["early", "late", "early"]), 10e-9) == "dithered"
+    assert loop.rest_state(*rest_rows(["late", "window", "window"]), 10e-9) == "rested"
+    for senses in (["late", "late"], ["early", "early"], ["window", "late"], ["window", "early"],
+                   ["late", "early", "early"], ["early", "both"]):
+        assert loop.rest_state(*rest_rows(senses), 10e-9) == "unsettled", senses
+
+
+def test_rest_state_needs_lines_after_lock():
+    with pytest.raises(loop.LoopError):
+        loop.rest_state(*rest_rows(["window"]), 10e-9)
+    rows, _ = rest_rows(["late", "early"])
+    with pytest.raises(loop.LoopError):
+        loop.rest_state(rows, [], 10e-9)
+
+
+def test_decided_parse_and_refusals():
+    text = "x\n" + decide_line(5000, (20, 3), 0, 1, 1) + "\nCODE 1"
+    assert loop.decided(text) == [(pytest.approx(5e-9), {"coarse": 20, "fine": 3, "early": 0, "late": 1, "lock": 1})]
+    assert loop.decided("CODE 1\n") == []
+    for line in ("DECIDE 5000 coarse=20 fine=3 early=0 late=1", "DECIDE 5000 coarse=20 fine=3 early=0 late=x lock=1",
+                 "DECIDE garbled"):
+        with pytest.raises(loop.LoopError):
+            loop.decided(line)
 
 
 def test_start_result_wrong_sign_fails_lock():
@@ -475,6 +576,19 @@ def test_model_error_known_answer():
     transistor = np.array([20e-12, 20e-12, 10e-12, 10e-12])
     assert loop.model_error(transistor + 2e-12, transistor, 10e-12) == pytest.approx(20.0)
     assert loop.model_error(list(transistor - 4e-12) + [0.0, 0.0], transistor, 10e-12) == pytest.approx(40.0)
+
+
+def test_model_error_divided_by_the_forced_offset():
+    # the same trajectories give half the figure from a start three steps out as from one and a half
+    blocks = linear_blocks(step=10e-12, centre=1e-12)
+    _, _, offset = loop.forced_start(blocks, (19, 4), "late")
+    _, _, shorter = loop.forced_start(blocks, (19, 4), "late", steps=1.5)
+    transistor = np.array([40e-12, 40e-12, 30e-12, 20e-12])
+    figure = loop.model_error(transistor + 3e-12, transistor, offset)
+    assert figure == pytest.approx(100 * 3e-12 / offset)
+    assert figure == pytest.approx(10.0, abs=2.0)
+    assert shorter == pytest.approx(15e-12, abs=5e-12)
+    assert loop.model_error(transistor + 3e-12, transistor, shorter) == pytest.approx(100 * 3e-12 / shorter)
 
 
 def test_model_error_leaves_out_the_cycles_before_the_first_model_edge():

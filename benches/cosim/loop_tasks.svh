@@ -21,6 +21,14 @@ always @(posedge clk_logic)
         $fflush;
     end
 
+// every decision of TRACK, read by hierarchy because dll_ctrl has no port for it
+always @(posedge clk_logic)
+    if (rst_n && controller.seq.state_q == 3'd4 && controller.seq.decide) begin
+        $display("DECIDE %0d coarse=%0d fine=%0d early=%0d late=%0d lock=%0d",
+                 $time, coarse_index(coarse_sel), fine_count(fine_code), pd_early, pd_late, lock);
+        $fflush;
+    end
+
 always @(lock)
     if (rst_n && !$isunknown(lock)) mark(lock ? "lock_asserted" : "lock_dropped");
 

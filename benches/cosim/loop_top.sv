@@ -8,9 +8,9 @@ module loop_top #(
     parameter int PRESET_HOLD = 2,         // logic cycles a preset is forced
     parameter int SETTLE_LIMIT = 40,       // logic cycles allowed to reach the window
     parameter int WINDOW = 4,              // logic cycles measured (16 input cycles)
-    parameter int DECISIONS = 4,           // decisions a START run waits for lock
-    parameter int UPDATE = 3,              // logic cycles between decisions (register default)
-    parameter int LOCK_HOLD = 17500        // ps a START run goes on in lock
+    parameter int DECISIONS = 7,           // decisions a START run waits for lock
+    parameter int LOCK_DECISIONS = 1,      // decisions a START run takes in lock
+    parameter int UPDATE = 3               // logic cycles between decisions (register default)
 ) (
     input  logic [28:0]  din,
     output logic [103:96] dout_3,          // ivlng carries at most 32 bits a port
@@ -156,7 +156,9 @@ module loop_top #(
                     cycles(1);
                     waited++;
                 end
-                if (lock) #(LOCK_HOLD);
+                // Two logic cycles past the last decision, so that its code line is printed and the
+                // leaf shows a code that it moved.
+                if (lock) cycles(UPDATE * LOCK_DECISIONS + 2);
                 $display("END %0d coarse=%0d fine=%0d lock=%0d", $time, coarse_index(coarse_sel),
                          fine_count(fine_code), lock);
             end
