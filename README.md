@@ -115,9 +115,9 @@ Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off; `SIGNOFF OPEN`
 means that every failure is on the pending list.
 
 Run the closed loop at the typical corner in its two-run form (builds everything first;
-block runs, two behavioural settling runs and two transistor runs, three ngspice runs at a
-time, 11 to 16 minutes of wall time at tt on commits c0b5773 and 26b2380 on the machine of the last CI
-run; prints the loop's figures):
+block runs, the model's start-up from reset, two behavioural settling runs and two transistor
+runs, three ngspice runs at a time, 32 minutes of wall time at tt on commit 19491fd beside other
+hand runs; prints the loop's figures):
 
     make loop
 

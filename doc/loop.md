@@ -22,8 +22,9 @@ At each corner the bench makes these runs, never more than three ngspice runs at
 |---|---|---|
 | blocks | `measure()` of `model/blocks.py` at this corner: line delay at each coarse code, fine delay at each fine code, inbuf, outbuf, both trees, refbuf, detector window and TDC | its own decks |
 | ramp | outbuf with both trees, driven by a 50 ps ramp as the dac_bridge drives it | 2.4 ns |
-| settle_late, settle_early | settling runs from 4 fine steps late and 4 early, side by side | 16 input cycles after the logic asserts lock |
-| start_late, start_early | transistor runs from two decisions before the settling runs' lock, side by side | 10.5 input cycles after the logic asserts lock |
+| model_reset | the model bench's start-up from reset at 600 MHz (the scenario of lock_cycles_600mhz), with this corner's block figures | lock, then 64 logic cycles |
+| settle_late, settle_early | settling runs from 4 fine steps late and 4 early of the lock point of the model's reset code, side by side | 16 input cycles after the logic asserts lock |
+| start_late, start_early | transistor runs from 3 mean fine steps outside the window edge of their side, side by side | two logic cycles after the first decision in lock |
 | model | `offset_response()` of `model/` from each start code, beside the transistor runs | |
 
 ### Settling runs
@@ -51,15 +52,30 @@ edges.
   runs' divider_s (dsk_div4 on transistors at the corner) less the bridges' 27 ps, so that the
   analog clk_logic that clocks the retime flops crosses where the transistors' does (settle_divider_ps).
 
-The start codes of the settling runs are the code pairs predicted, from the block figures, 4 fine
-steps late and 4 fine steps early of the detector's centre, on the shortest delay that leaves room
-on both sides. The bench prints both settled code pairs.
+The loop is judged where the chip runs after reset. From reset the TDC seeds the coarse code, and
+with min_start = 12 the logic takes the second snapshot, so the loop locks one period of delay
+further on than the shortest lock point (coarse 19 or 20 at tt, where the shortest is coarse 3 or
+4). The bench therefore runs the model's start-up from reset first, with the TDC, min_start and the
+second snapshot as the logic has them, and prints its code pair (model_reset_coarse,
+model_reset_fine). A start-up that does not lock fails the bench. The settling runs start from the
+code pairs predicted, from the block figures, 4 fine steps late and 4 fine steps early of the
+detector's centre on the same number of periods of delay as that reset code. The bench prints both
+settled code pairs and a line with every code of the corner: the model's reset code, the settled,
+start and end codes of each side.
 
 ### Transistor runs
 
 Each side's run is the whole IP on transistors, the deck of the whole loop, with the logic in
-d_cosim. It starts from the code pair that its settling run held two decisions of its own side
-before lock, two fine steps outside the window as the settling run saw it. At time 0 the logic is in
+d_cosim and the largest step at 1/200 of a period. It starts from a code chosen from its settling
+run's settled code and the block delays. The predicted error of a code is its ref-to-fb delay less
+the settled code's whole periods, and the window's edges lie at the centre plus and minus half the
+window, both from the block runs. The late run starts from the code whose predicted error lies
+nearest to the late edge plus 3 mean fine steps, and the early run from the mirror of it. A code
+on the settled coarse code is taken when it lies within half a fine step of that target, so that
+the loop returns by fine steps alone; otherwise the neighbouring coarse codes are searched too. The
+forced offset of a side is the distance of its start code's predicted error outside the window edge,
+about 3 fine steps, and the bench prints it with the start code and its predicted error
+(start_late_offset_ps, start_late_error_ps). At time 0 the logic is in
 reset. The run starts from uic with the line empty, so the logic joins RESET at its tag-reset step:
 at the reset release the bench sets the synchroniser's flops, the COARSE, FINE and force registers
 and RESET's step counter by hierarchy, in place of the two synchroniser cycles, the three register
@@ -67,29 +83,119 @@ writes and the first drain cycle. RESET then pulses tag_reset and applies the co
 a force from a running state, and the force is released in that edge, 13 ns after time 0 where the
 writes through the port took 33 ns. The settling runs start the same way. When the sequencer enters TRACK, the bench sets the update counter
 (`controller.seq.timer_q`) to 0, so the first decision comes at the next logic edge, two logic
-cycles after the codes reached the line. The run ends 10.5 input cycles after the logic asserts
-lock, or four decisions after the preset if it never does.
+cycles after the codes reached the line.
+
+Once the logic asserts lock, the run goes on through one more decision (UPDATE logic cycles) and
+two logic cycles past it, so that the code line of that decision is printed and the leaf shows a
+code that it moved. A run that has no lock after seven decisions ends there. ngspice stops at the
+done mark, and at 120 input cycles at the latest. The logic prints every decision of TRACK
+(`DECIDE` lines, read by hierarchy), and the bench prints each detector sample after lock with its
+time, code, early and late, marking the decisions among them.
 
 ## Figures
 
 | Figure | Definition |
 |---|---|
-| locked | 1 when, on both sides, the first decision is the side's own and moves the code the right way, the mean error in lock lies towards the window from the error before the first decision, the logic asserts its own lock (in window, or two alternating decisions) and holds it for at least 10 input cycles, the error stays within two mean fine steps peak to peak, and every clk_logic period is four input cycles |
+| locked | 1 when, on both sides, the first decision is the side's own and moves the code the right way, the mean error in lock lies towards the window from the error before the first decision, the logic asserts its own lock (in window, or two alternating decisions) and holds it through at least one decision after that and for at least 10 input cycles, the loop rested or dithered in lock, the error stays within two mean fine steps peak to peak, and every clk_logic period is four input cycles |
 | phase_error_ps | the larger magnitude of the two sides' mean error over their cycles in lock; the error is the CKIN pin's 50 % rise to the receive leaf's 50 % rise, wrapped to half a period |
-| jitter_pp_ps | the larger peak-to-peak error over the cycles in lock, deterministic only because the run has no noise sources |
+| jitter_pp_ps | the larger peak-to-peak error over every input cycle after lock, deterministic only because the run has no noise sources |
 | power_mw | average power of VDD (dsk_core with the replica, without the receive tree and the logic) over the late side's cycles in lock |
-| model_error_pct | for each side, the RMS difference between the model's and the transistors' error at each input cycle from the release of the forced codes to the end of the run, as a percentage of the code offset (start code against end code, from the block delays); the larger of the two |
+| model_error_pct | for each side, the RMS difference between the model's and the transistors' error at each input cycle from the release of the forced codes to the end of the run, as a percentage of that side's forced offset; the larger of the two |
 
-The bench also prints the settled and start codes, each side's mean error, peak-to-peak error, cycles
-in lock, whether the loop rested or dithered in lock (rested_late, rested_early), the error before the
-first decision, the logic clock's count, and `cpu_<run>_s` for each run. Text lines name the run that
-gave phase_error_ps, jitter_pp_ps and power_mw.
+A side rested in lock when every retimed detector sample after the logic asserted lock is in the
+window (early and late low on every code line after it). It dithered when a decision from the one
+that asserted lock on was outside the window and every such decision after that one went against
+the decision just before it. Any other pattern, such as a decision in lock that follows an
+in-window one or a sample outside the window with no decision, leaves the side unsettled, and
+locked is 0.
+
+The bench also prints the model's reset code and its lock cycles, the settled and start codes with
+each start code's predicted error and forced offset, each side's mean error, peak-to-peak error,
+cycles and decisions in lock, rested or dithered (rested_late, dithered_late and the same for the
+early side), the error before the first decision, the logic clock's count, and `cpu_<run>_s` for
+each run. Text lines name the run that gave phase_error_ps, jitter_pp_ps and power_mw.
 
 ## Results
 
-Schematic, 600 MHz. Each column is the loop bench at that corner inside the sign-off of `.ci/run`
-on a clean clone of commit c09023f. The model error compares the model's and the transistors'
-errors from the release on, as described above.
+Schematic, 600 MHz, tt: `signoff sim signoff/deskew.toml loop --corner tt --out /tmp/loop-runs/tt2`
+on commit 19491fd, alone beside the other engineers' hand runs on 8 cores. It took 32 minutes of
+wall time. The CI figures of every corner will come from the next CI run.
+
+| Figure | tt |
+|---|---|
+| locked | 1 |
+| phase_error_ps | 11.01 (early run) |
+| jitter_pp_ps | 0.48 (late run) |
+| power_mw | 1.54 |
+| model_error_pct, late and early side | 23.0, 2.2 |
+| fine step, window, centre (ps, block runs) | 9.79, 23.5, -1.8 |
+| model's reset code, lock cycles | (19, 10), 100 |
+| settle presets, late and early | (19, 14), (19, 6) |
+| settled codes, late and early | (19, 11), (19, 9) |
+| start codes, late and early | (19, 14), (19, 6) |
+| predicted start error and forced offset (ps), late | +37.9, 27.9 |
+| predicted start error and forced offset (ps), early | -39.3, 25.7 |
+| late run | from +37.5 ps at the leaf, 4 corrections to (19, 10), lock at 106.4 ns, rested at -1.3 ps |
+| early run | from -40.6 ps at the leaf, 3 corrections to (19, 9), lock at 86.4 ns, rested at -11.0 ps |
+| cycles and decisions in lock, each side | 20, 1 |
+| clk_logic period (input cycles, median) | 4.00 |
+| time reversals of the shim | 0 |
+
+The first decision of each run was of its own side and moved the code the right way. Every retimed
+detector sample after lock was in the window on both sides, including the decision in lock, which
+came 20 ns after the one that asserted lock.
+
+| Side | Decision in lock | Code | early | late |
+|---|---|---|---|---|
+| late | 126.382 ns | (19, 10) | 0 | 0 |
+| early | 106.382 ns | (19, 9) | 0 | 0 |
+
+The model's leaf error lies within 1.1 ps of the transistors' at every input cycle in which both
+runs held the same code (2.0 ps in the first cycle after the release), and the block figures give
+the transistors' fb error against ref to within 0.7 ps at every code the late run held. model_agreement is missed on the late side by one decision at the
+window's late edge: the transistors put (19, 11) at +9.0 to +9.4 ps from fb to ref, the block
+figures predict +9.3 ps, and the detector's block run gives a late edge of +10.0 ps (window
+23.5 ps about -1.8 ps). The transistors read that code late and moved on to (19, 10), while the
+model rests at (19, 11). The leaf then differs by one fine step for the rest of the run, which is
+23 % of a forced offset of 27.9 ps. The early side, which rests away from an edge, agrees to 2.2 %.
+
+CPU seconds of each run at tt (one thread each, the bench's own accounting):
+
+| Run | CPU s |
+|---|---|
+| blocks (`measure()`, two at a time) | 243 |
+| ramp | 3 |
+| model_reset | 1 |
+| settle_late, settle_early | 103, 102 |
+| start_late, start_early | 1655, 1403 |
+| model | 2 |
+| all | 3512 (59 minutes) |
+
+## CPU time
+
+A 20-input-cycle slice of the transistor deck at 200 points a cycle,
+`signoff sim signoff/deskew.toml loop --corner tt -D loop_args=--slice=20` on the decks of commit
+ff14583, took 337 CPU seconds for 33.3 ns, 10.1 CPU s a simulated ns. From it we estimated each
+transistor run at 120 to 150 ns: the reset release and RESET's last step take
+the first two logic cycles, TRACK one more, each correction three, and the run ends two logic
+cycles after its decision in lock, which comes three logic cycles after the one that asserted lock.
+That is 1200 to 1500 CPU s a side. The bound of 120 input cycles (200 ns, about 2000 CPU s at the
+slice's rate) lets a run reach lock on its seventh decision and still take its decision in lock.
+
+The run above took 11.7 and 11.8 CPU s a ns at coarse 19 on a loaded machine, for 140 ns (late)
+and 120 ns (early), and the bench about 59 CPU minutes at tt against 25 in the earlier form. At
+three corners that is about 100 CPU minutes more than in the last CI run, which took 148 of the
+240 aimed at, so CI will run over the CPU aim unless the host is faster. The block runs at a
+period over 200 also add to the model bench.
+
+### Earlier form
+
+The table below is the bench in its earlier form, inside the sign-off of `.ci/run` on a clean
+clone of commit c09023f. Its settling runs started at the shortest delay, so the loop rested at
+coarse 3 to 10 rather than one period on, each transistor run started two decisions before the
+settling run's lock and ended 10.5 input cycles after lock with no decision in lock, the block runs
+and transistor runs took a period over 100 as their largest step, and model_error_pct was divided
+by the code offset from start to end.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -119,7 +225,7 @@ read (4, 1) as late at +9.3 ps and moved on to (4, 0), while the model puts (4, 
 the late edge of +10.0 ps that the detector's block run gives (window 24 ps, centre -2.0 ps). With an
 offset of two fine steps, that decision is 36 % of the figure. The attempts are in the loop notes.
 
-CPU seconds of each run (one thread each; the bench's own accounting):
+CPU seconds of each run in that form:
 
 | Run | tt | ss | ff |
 |---|---|---|---|
@@ -130,38 +236,16 @@ CPU seconds of each run (one thread each; the bench's own accounting):
 | model | 2 | 2 | 2 |
 | all | 1485 (25 minutes) | 1460 (24 minutes) | 1436 (24 minutes) |
 
-The three corners ran at once inside the sign-off, beside the other benches and `make loop-full`,
-on 8 cores. The CI
-run of ed62a14 charged the same runs 1.8 times these figures on a slower host (3079, 2839 and 2578
-CPU seconds); the CI notes compare the two hosts.
-
-In the same run (CI of c09023f, schematic), with the block runs made at 600 MHz on the loop deck's
-supply and step and the settling runs' divider taken from them, five of the six transistor runs made
-the two corrections that their settling runs predict and rested at the settling runs' codes. The
-late side at ff rested at (9, 9) after one correction, where its settling run went on to (9, 8).
-
-The aim is 35 CPU minutes and 30 minutes of wall time a corner. The bench took about 25 CPU minutes
-a corner in this run and met the aim, and 43 to 51 on the slower host of the ed62a14 run. The
-transistor runs take about 7 to 8 CPU seconds a nanosecond here at the largest step of 1/100 and 64
-to 84 ns each: the reset release and RESET's last step take the first two logic cycles, TRACK one
-more, each correction three, and the run ends 10.5 input cycles after lock. They hold four fifths of
-the CPU time.
-
-Before this run, `signoff sim signoff/deskew.toml loop --corner C -j 3` on the same decks with the
-earlier block pulse gave at tt (commit de59317) phase_error 8.1 ps, jitter 0.55 ps, 1.30 mW and
-model_error 20.1 and 35.9 %, and at ss (commit 20acfaa, receive tree without its dummy) 15.7 ps,
-0.55 ps, 1.24 mW and 33.6 and 65.9 %. Without the dummy on the receive leaf (R16) the ss run's
-early side rested 15.7 ps early, against 8.9 ps with it.
-
 `signoff sim signoff/deskew.toml loop --corner ss -D loop_args=--slice=20` runs a 20-cycle slice of
 the transistor deck at any corner and prints its CPU time.
 
 ## Simulator settings
 
-- trap, with the largest step at 1/100 of the input period in the two-run form and 1/200 in the
-  whole loop. Both decks take about 210 points a cycle at 1/200, so the step bound sets the CPU time.
-  On the open-loop path 1/100 moves leaf and fb by about 5 ps against 1/200 but their difference by
-  under 0.5 ps. The loop removes a path delay, so the closed-loop error moves by under 1 ps.
+- trap, with the largest step at 1/200 of the input period in every run of the bench, the block
+  runs included, and in the whole loop. The decks take about 210 points a cycle at 1/200, so the
+  step bound sets the CPU time. At 1/100 the line's path deck gives about 0.5 ps more a stage
+  (10.3 ps at coarse 19 at tt), so block runs at 1/100 put the model about 11 ps late of transistor
+  runs at 1/200 at the reset operating point (loop notes).
 - `set xtrtol=7`. ngspice lowers trtol to 1 for the whole circuit when XSPICE devices are present;
   the override keeps the default time-step control of the block benches.
 - The Icarus shim of d_cosim prints "Error: time reversal" whenever ngspice steps back past a time

@@ -174,6 +174,8 @@ The row asks for 20 % at every corner. Attempts 1 and 2 were judged by the loop 
 | 4 | the model's code timing in the comparison from the path run's logic clock, in place of the synthesized logic's 0.7 ns | 5.1, 8.8 | 0.9, 3.2 | 7.6, 9.3 | path deck of commit bdd6e32 (the run entered at stage 63 alone) at each corner on the cells of the CI run of 262f4be, its logic_clock_s added to the blocks.json of attempt 3 in a copy of that run's loop folder, and `benches/loop.py --again` of commit bdd6e32 on the copy against the same transistor runs |
 | 5 | attempts 3 and 4 together in the whole bench, so the settling runs and start codes follow the new block figures | 36.2, 3.7 | 1.2, 2.0 | 58.1, 9.2 | CI of commit ed62a14 |
 | 6 | the detector's block run walks fb through ref in 0.5 ps steps in place of 2 ps, so its window edges are known to 0.25 ps | 36.2, 5.5 | 1.2, 2.0 | 16.4, 9.2 | `signoff sim signoff/deskew.toml loop --corner C` at each corner on the working tree after 26b2380 (schematic); the transistor runs started from the codes of the CI run of 26b2380 and gave its figures; the same figures in the CI run of c09023f |
+| 7 | the bench at the model's reset operating point, each side forced 3 fine steps outside the window and the figure divided by that offset, the transistor runs at a period over 200 and through a decision in lock, the block runs still at a period over 100 | 30.9, 27.3 | | | `signoff sim signoff/deskew.toml loop --corner tt` on commit ff14583 |
+| 8 | block runs and settling runs at the transistor runs' step of a period over 200 | 23.0, 2.2 | | | `signoff sim signoff/deskew.toml loop --corner tt` on commit 19491fd |
 
 Attempt 2 moved the settled early code at tt by one fine step, so the early side started one
 decision closer and made a single correction, which leaves an offset of one fine step as the
@@ -201,6 +203,19 @@ loop deck lying below +9.3 ps where the block run puts it at +10.0 ps. The walk 
 in place of 8 and runs beside the path run, which takes longer. A start further out than two fine
 steps would make the figure less sensitive to one decision, but the transistor runs start one or
 two fine steps outside the window. The row stays on the pending list at tt with six attempts.
+
+Attempt 7 moved the bench to coarse 19 at tt, where the block runs' step of a period over 100 put
+the model 11 ps late of the transistors (see the operating point from reset below). With attempt 8
+the model's leaf error lies within 1.1 ps of the transistors' at every input cycle in which both held
+the same code, and the early side is met at 2.2 %. The late side misses at 23.0 % by one decision at
+the window's late edge, as in attempt 6 one period of delay lower: the transistors put (19, 11) at
++9.0 to +9.4 ps from fb to ref, the block figures predict +9.3 ps, and the detector's block run gives
+a late edge of +10.0 ps (window 23.5 ps about -1.8 ps). The loop deck's detector read that code late
+and the loop moved on to (19, 10), where the model rests at (19, 11), so the leaf differs by one fine
+step for the last 30 cycles of the run. A forced offset of 3 fine steps (27.9 ps) no longer turns that
+decision into 36 % but still into 23 %. The detector's late edge in the loop deck therefore lies at
+least 0.6 ps below the block run's at both operating points, which we have not traced. The row stays
+on the pending list at tt with eight attempts.
 
 ### Bias code by code
 
@@ -358,3 +373,26 @@ deck's TDC, not the logic.
 - The deck's gating gate still switches in half a step both ways, so codes 0 and 9 last half a step
   each (about 1.06 and 0.44 steps on transistors) and readings on the rising wave (codes 10 to 17)
   can come out up to a step low. Both runs above read code 17.
+
+## Operating point from reset
+
+The loop bench now settles around the code that the model's start-up from reset locks to, forces
+each side 3 fine steps outside the window and runs each transistor run through a decision in lock
+(doc/loop.md). Its first run at tt, `signoff sim signoff/deskew.toml loop --corner tt` on commit
+ff14583 (schematic), put the model's reset code at (19, 8). Both sides locked and rested, at
+(19, 10) from (19, 13) and at (19, 9) from (19, 4), with phase_error 11.0 ps, jitter_pp 0.45 ps and
+1.54 mW. model_error_pct came out at 30.9 % (late) and 27.3 % (early).
+
+- The model's leaf error lay 10.6 to 12.5 ps late of the transistors' at every input cycle up to
+  the last correction, on both sides. The late side locked one decision before the model, at
+  (19, 10), and the early side one after it, because the transistors read (19, 8) early. The block runs were made with the largest step at 1/100 of
+  a period, the transistor runs now at 1/200. We ran the block runs' path deck at tt again at
+  1/200 (model/blocks.py `run_path` by hand in a scratch folder, on the netlists of that run). The
+  line came out 0.5 ps a stage shorter: 3.5 ps at coarse 4, 10.3 ps at coarse 19 and 31.3 ps at
+  coarse 63. With inbuf (+1.8 ps), refbuf (+2.2 ps), the receive tree (-2.8 ps) and the replica
+  (-1.3 ps), the leaf moves by -11.4 ps at coarse 19, which is the offset seen. At coarse 3 and 4,
+  where the bench used to settle, the same step moves leaf and fb by about 5 ps, as the open-loop
+  probe runs above showed.
+- The block runs (`POINTS_PER_CYCLE` of model/blocks.py) now take the transistor runs' step of a
+  period over 200, and with them the settling runs. This roughly doubles the CPU time of the block
+  runs of the loop and model benches and of the settling runs.
