@@ -117,59 +117,67 @@ each run. Text lines name the run that gave phase_error_ps, jitter_pp_ps and pow
 
 ## Results
 
-Schematic, 600 MHz, tt: `signoff sim signoff/deskew.toml loop --corner tt --out /tmp/loop-runs/tt2`
-on commit 19491fd, alone beside the other engineers' hand runs on 8 cores. It took 32 minutes of
-wall time. The CI figures of every corner will come from the next CI run.
+Schematic, 600 MHz. Each column is `signoff sim signoff/deskew.toml loop --corner C --out
+/tmp/loop-runs/...` on commit 19491fd, run beside hand runs of other benches on the same 8 cores
+(tt first, then ss). They took 32 and 27 minutes of wall time. The CI figures of every corner will
+come from the next CI run.
 
-| Figure | tt |
-|---|---|
-| locked | 1 |
-| phase_error_ps | 11.01 (early run) |
-| jitter_pp_ps | 0.48 (late run) |
-| power_mw | 1.54 |
-| model_error_pct, late and early side | 23.0, 2.2 |
-| fine step, window, centre (ps, block runs) | 9.79, 23.5, -1.8 |
-| model's reset code, lock cycles | (19, 10), 100 |
-| settle presets, late and early | (19, 14), (19, 6) |
-| settled codes, late and early | (19, 11), (19, 9) |
-| start codes, late and early | (19, 14), (19, 6) |
-| predicted start error and forced offset (ps), late | +37.9, 27.9 |
-| predicted start error and forced offset (ps), early | -39.3, 25.7 |
-| late run | from +37.5 ps at the leaf, 4 corrections to (19, 10), lock at 106.4 ns, rested at -1.3 ps |
-| early run | from -40.6 ps at the leaf, 3 corrections to (19, 9), lock at 86.4 ns, rested at -11.0 ps |
-| cycles and decisions in lock, each side | 20, 1 |
-| clk_logic period (input cycles, median) | 4.00 |
-| time reversals of the shim | 0 |
+| Figure | tt | ss |
+|---|---|---|
+| locked | 1 | 1 |
+| phase_error_ps | 11.01 (early run) | 19.07 (early run) |
+| jitter_pp_ps | 0.48 (late run) | 0.66 (early run) |
+| power_mw | 1.54 | 1.39 |
+| model_error_pct, late and early side | 23.0, 2.2 | 3.2, 1.7 |
+| fine step, window, centre (ps, block runs) | 9.79, 23.5, -1.8 | 13.01, 31.5, -2.9 |
+| settle_divider_ps, outbuf_extra_ps | 101, 11.5 | 152, 20.5 |
+| model's reset code, lock cycles | (19, 10), 100 | (21, 12), 76 |
+| settle presets, late and early | (19, 14), (19, 6) | (22, 5), (21, 8) |
+| settled codes, late and early | (19, 11), (19, 9) | (22, 1), (21, 11) |
+| start codes, late and early | (19, 14), (19, 6) | (22, 5), (21, 8) |
+| predicted start error and forced offset (ps), late | +37.9, 27.9 | +50.8, 38.0 |
+| predicted start error and forced offset (ps), early | -39.3, 25.7 | -56.3, 37.6 |
+| late run | from +37.5 ps at the leaf, 4 corrections to (19, 10), lock at 106.4 ns, rested at -1.3 ps | from +49.3 ps, 3 corrections to (22, 2), lock at 86.5 ns, rested at +8.5 ps |
+| early run | from -40.6 ps at the leaf, 3 corrections to (19, 9), lock at 86.4 ns, rested at -11.0 ps | from -57.6 ps, 3 corrections to (21, 11), lock at 86.5 ns, rested at -19.1 ps |
+| cycles and decisions in lock, each side | 20, 1 | 20, 1 |
+| clk_logic period (input cycles, median) | 4.00 | 4.00 |
+| time reversals of the shim, count and largest | 0 | 39, 3.8 ps |
 
 The first decision of each run was of its own side and moved the code the right way. Every retimed
-detector sample after lock was in the window on both sides, including the decision in lock, which
+detector sample after lock was in the window on every side, including the decision in lock, which
 came 20 ns after the one that asserted lock.
 
-| Side | Decision in lock | Code | early | late |
-|---|---|---|---|---|
-| late | 126.382 ns | (19, 10) | 0 | 0 |
-| early | 106.382 ns | (19, 9) | 0 | 0 |
+| Corner | Side | Decision in lock | Code | early | late |
+|---|---|---|---|---|---|
+| tt | late | 126.382 ns | (19, 10) | 0 | 0 |
+| tt | early | 106.382 ns | (19, 9) | 0 | 0 |
+| ss | late | 106.490 ns | (22, 2) | 0 | 0 |
+| ss | early | 106.490 ns | (21, 11) | 0 | 0 |
 
-The model's leaf error lies within 1.1 ps of the transistors' at every input cycle in which both
-runs held the same code (2.0 ps in the first cycle after the release), and the block figures give
-the transistors' fb error against ref to within 0.7 ps at every code the late run held. model_agreement is missed on the late side by one decision at the
-window's late edge: the transistors put (19, 11) at +9.0 to +9.4 ps from fb to ref, the block
-figures predict +9.3 ps, and the detector's block run gives a late edge of +10.0 ps (window
-23.5 ps about -1.8 ps). The transistors read that code late and moved on to (19, 10), while the
-model rests at (19, 11). The leaf then differs by one fine step for the rest of the run, which is
-23 % of a forced offset of 27.9 ps. The early side, which rests away from an edge, agrees to 2.2 %.
+At tt the model's leaf error lies within 1.1 ps of the transistors' at every input cycle in which
+both runs held the same code (2.0 ps in the first cycle after the release), and the block figures
+give the transistors' fb error against ref to within 0.7 ps at every code the late run held.
+model_agreement is met at ss and missed at tt on the late side, by one decision at the window's
+late edge: the transistors put (19, 11) at +9.0 to +9.4 ps from fb to ref, the block figures
+predict +9.3 ps, and the detector's block run gives a late edge of +10.0 ps (window 23.5 ps about
+-1.8 ps). The transistors read that code late and moved on to (19, 10), while the model rests at
+(19, 11). The leaf then differs by one fine step for the rest of the run, which is 23 % of a forced
+offset of 27.9 ps. The early side, which rests away from an edge, agrees to 2.2 %.
 
-CPU seconds of each run at tt (one thread each, the bench's own accounting):
+At ss the early side rests 19.1 ps early of CKIN at (21, 11), against 9.0 ps at (10, 7) in the
+earlier form one period of delay lower.
 
-| Run | CPU s |
-|---|---|
-| blocks (`measure()`, two at a time) | 243 |
-| ramp | 3 |
-| model_reset | 1 |
-| settle_late, settle_early | 103, 102 |
-| start_late, start_early | 1655, 1403 |
-| model | 2 |
-| all | 3512 (59 minutes) |
+CPU seconds of each run (one thread each, the bench's own accounting):
+
+| Run | tt | ss |
+|---|---|---|
+| blocks (`measure()`, two at a time) | 243 | 267 |
+| ramp | 3 | 3 |
+| model_reset | 1 | 1 |
+| settle_late, settle_early | 103, 102 | 115, 99 |
+| start_late, start_early | 1655, 1403 | 1316, 1323 |
+| model | 2 | 2 |
+| all | 3512 (59 minutes) | 3126 (52 minutes) |
 
 ## CPU time
 
@@ -182,10 +190,11 @@ cycles after its decision in lock, which comes three logic cycles after the one 
 That is 1200 to 1500 CPU s a side. The bound of 120 input cycles (200 ns, about 2000 CPU s at the
 slice's rate) lets a run reach lock on its seventh decision and still take its decision in lock.
 
-The run above took 11.7 and 11.8 CPU s a ns at coarse 19 on a loaded machine, for 140 ns (late)
-and 120 ns (early), and the bench about 59 CPU minutes at tt against 25 in the earlier form. At
-three corners that is about 100 CPU minutes more than in the last CI run, which took 148 of the
-240 aimed at, so CI will run over the CPU aim unless the host is faster. The block runs at a
+The tt run took 11.8 and 11.7 CPU s a ns at coarse 19 on a loaded machine, for 140 ns (late) and
+120 ns (early), and the ss run 11.0 CPU s a ns for 120 ns on each side. The bench took 59 CPU
+minutes at tt and 52 at ss, against 25 and 24 in the earlier form. At three corners that is about
+90 CPU minutes more than in the last CI run, which took 148 of the 240 aimed at, so CI will run
+over the CPU aim unless the host is faster. The block runs at a
 period over 200 also add to the model bench.
 
 ### Earlier form
