@@ -119,29 +119,29 @@ each run. Text lines name the run that gave phase_error_ps, jitter_pp_ps and pow
 
 Schematic, 600 MHz. Each column is `signoff sim signoff/deskew.toml loop --corner C --out
 /tmp/loop-runs/...` on commit 19491fd, run beside hand runs of other benches on the same 8 cores
-(tt first, then ss). They took 32 and 27 minutes of wall time. The CI figures of every corner will
+(tt, then ss, then ff). They took 32, 27 and 31 minutes of wall time. The CI figures of every corner will
 come from the next CI run.
 
-| Figure | tt | ss |
-|---|---|---|
-| locked | 1 | 1 |
-| phase_error_ps | 11.01 (early run) | 19.07 (early run) |
-| jitter_pp_ps | 0.48 (late run) | 0.66 (early run) |
-| power_mw | 1.54 | 1.39 |
-| model_error_pct, late and early side | 23.0, 2.2 | 3.2, 1.7 |
-| fine step, window, centre (ps, block runs) | 9.79, 23.5, -1.8 | 13.01, 31.5, -2.9 |
-| settle_divider_ps, outbuf_extra_ps | 101, 11.5 | 152, 20.5 |
-| model's reset code, lock cycles | (19, 10), 100 | (21, 12), 76 |
-| settle presets, late and early | (19, 14), (19, 6) | (22, 5), (21, 8) |
-| settled codes, late and early | (19, 11), (19, 9) | (22, 1), (21, 11) |
-| start codes, late and early | (19, 14), (19, 6) | (22, 5), (21, 8) |
-| predicted start error and forced offset (ps), late | +37.9, 27.9 | +50.8, 38.0 |
-| predicted start error and forced offset (ps), early | -39.3, 25.7 | -56.3, 37.6 |
-| late run | from +37.5 ps at the leaf, 4 corrections to (19, 10), lock at 106.4 ns, rested at -1.3 ps | from +49.3 ps, 3 corrections to (22, 2), lock at 86.5 ns, rested at +8.5 ps |
-| early run | from -40.6 ps at the leaf, 3 corrections to (19, 9), lock at 86.4 ns, rested at -11.0 ps | from -57.6 ps, 3 corrections to (21, 11), lock at 86.5 ns, rested at -19.1 ps |
-| cycles and decisions in lock, each side | 20, 1 | 20, 1 |
-| clk_logic period (input cycles, median) | 4.00 | 4.00 |
-| time reversals of the shim, count and largest | 0 | 39, 3.8 ps |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| phase_error_ps | 11.01 (early run) | 19.07 (early run) | 11.77 (early run) |
+| jitter_pp_ps | 0.48 (late run) | 0.66 (early run) | 0.31 (late run) |
+| power_mw | 1.54 | 1.39 | 1.97 |
+| model_error_pct, late and early side | 23.0, 2.2 | 3.2, 1.7 | 4.5, 4.9 |
+| fine step, window, centre (ps, block runs) | 9.79, 23.5, -1.8 | 13.01, 31.5, -2.9 | 7.68, 18.5, -2.1 |
+| settle_divider_ps, outbuf_extra_ps | 101, 11.5 | 152, 20.5 | 66, 4.3 |
+| model's reset code, lock cycles | (19, 10), 100 | (21, 12), 76 | (31, 5), 88 |
+| settle presets, late and early | (19, 14), (19, 6) | (22, 5), (21, 8) | (31, 9), (31, 1) |
+| settled codes, late and early | (19, 11), (19, 9) | (22, 1), (21, 11) | (31, 5), (31, 4) |
+| start codes, late and early | (19, 14), (19, 6) | (22, 5), (21, 8) | (31, 9), (31, 1) |
+| predicted start error and forced offset (ps), late | +37.9, 27.9 | +50.8, 38.0 | +29.3, 22.2 |
+| predicted start error and forced offset (ps), early | -39.3, 25.7 | -56.3, 37.6 | -33.1, 21.7 |
+| late run | from +37.5 ps at the leaf, 4 corrections to (19, 10), lock at 106.4 ns, rested at -1.3 ps | from +49.3 ps, 3 corrections to (22, 2), lock at 86.5 ns, rested at +8.5 ps | from +27.3 ps, 3 corrections to (31, 6), lock at 86.3 ns, rested at +4.2 ps |
+| early run | from -40.6 ps at the leaf, 3 corrections to (19, 9), lock at 86.4 ns, rested at -11.0 ps | from -57.6 ps, 3 corrections to (21, 11), lock at 86.5 ns, rested at -19.1 ps | from -34.5 ps, 3 corrections to (31, 4), lock at 86.3 ns, rested at -11.8 ps |
+| cycles and decisions in lock, each side | 20, 1 | 20, 1 | 20, 1 |
+| clk_logic period (input cycles, median) | 4.00 | 4.00 | 4.00 |
+| time reversals of the shim, count and largest | 0 | 39, 3.8 ps | 3, 1.9 ps |
 
 The first decision of each run was of its own side and moved the code the right way. Every retimed
 detector sample after lock was in the window on every side, including the decision in lock, which
@@ -153,11 +153,13 @@ came 20 ns after the one that asserted lock.
 | tt | early | 106.382 ns | (19, 9) | 0 | 0 |
 | ss | late | 106.490 ns | (22, 2) | 0 | 0 |
 | ss | early | 106.490 ns | (21, 11) | 0 | 0 |
+| ff | late | 106.298 ns | (31, 6) | 0 | 0 |
+| ff | early | 106.298 ns | (31, 4) | 0 | 0 |
 
 At tt the model's leaf error lies within 1.1 ps of the transistors' at every input cycle in which
 both runs held the same code (2.0 ps in the first cycle after the release), and the block figures
 give the transistors' fb error against ref to within 0.7 ps at every code the late run held.
-model_agreement is met at ss and missed at tt on the late side, by one decision at the window's
+model_agreement is met at ss and ff and missed at tt on the late side, by one decision at the window's
 late edge: the transistors put (19, 11) at +9.0 to +9.4 ps from fb to ref, the block figures
 predict +9.3 ps, and the detector's block run gives a late edge of +10.0 ps (window 23.5 ps about
 -1.8 ps). The transistors read that code late and moved on to (19, 10), while the model rests at
@@ -169,15 +171,15 @@ earlier form one period of delay lower.
 
 CPU seconds of each run (one thread each, the bench's own accounting):
 
-| Run | tt | ss |
-|---|---|---|
-| blocks (`measure()`, two at a time) | 243 | 267 |
-| ramp | 3 | 3 |
-| model_reset | 1 | 1 |
-| settle_late, settle_early | 103, 102 | 115, 99 |
-| start_late, start_early | 1655, 1403 | 1316, 1323 |
-| model | 2 | 2 |
-| all | 3512 (59 minutes) | 3126 (52 minutes) |
+| Run | tt | ss | ff |
+|---|---|---|---|
+| blocks (`measure()`, two at a time) | 243 | 267 | 248 |
+| ramp | 3 | 3 | 3 |
+| model_reset | 1 | 1 | 1 |
+| settle_late, settle_early | 103, 102 | 115, 99 | 129, 110 |
+| start_late, start_early | 1655, 1403 | 1316, 1323 | 1455, 1459 |
+| model | 2 | 2 | 2 |
+| all | 3512 (59 minutes) | 3126 (52 minutes) | 3407 (57 minutes) |
 
 ## CPU time
 
@@ -191,9 +193,9 @@ That is 1200 to 1500 CPU s a side. The bound of 120 input cycles (200 ns, about 
 slice's rate) lets a run reach lock on its seventh decision and still take its decision in lock.
 
 The tt run took 11.8 and 11.7 CPU s a ns at coarse 19 on a loaded machine, for 140 ns (late) and
-120 ns (early), and the ss run 11.0 CPU s a ns for 120 ns on each side. The bench took 59 CPU
-minutes at tt and 52 at ss, against 25 and 24 in the earlier form. At three corners that is about
-90 CPU minutes more than in the last CI run, which took 148 of the 240 aimed at, so CI will run
+120 ns (early), the ss run 11.0 and the ff run 12.2 CPU s a ns for 120 ns on each side. The bench
+took 59, 52 and 57 CPU minutes at tt, ss and ff, against 25, 24 and 24 in the earlier form. At three
+corners that is about 95 CPU minutes more than in the last CI run, which took 148 of the 240 aimed at, so CI will run
 over the CPU aim unless the host is faster. The block runs at a
 period over 200 also add to the model bench.
 

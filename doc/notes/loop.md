@@ -175,7 +175,7 @@ The row asks for 20 % at every corner. Attempts 1 and 2 were judged by the loop 
 | 5 | attempts 3 and 4 together in the whole bench, so the settling runs and start codes follow the new block figures | 36.2, 3.7 | 1.2, 2.0 | 58.1, 9.2 | CI of commit ed62a14 |
 | 6 | the detector's block run walks fb through ref in 0.5 ps steps in place of 2 ps, so its window edges are known to 0.25 ps | 36.2, 5.5 | 1.2, 2.0 | 16.4, 9.2 | `signoff sim signoff/deskew.toml loop --corner C` at each corner on the working tree after 26b2380 (schematic); the transistor runs started from the codes of the CI run of 26b2380 and gave its figures; the same figures in the CI run of c09023f |
 | 7 | the bench at the model's reset operating point, each side forced 3 fine steps outside the window and the figure divided by that offset, the transistor runs at a period over 200 and through a decision in lock, the block runs still at a period over 100 | 30.9, 27.3 | | | `signoff sim signoff/deskew.toml loop --corner tt` on commit ff14583 |
-| 8 | block runs and settling runs at the transistor runs' step of a period over 200 | 23.0, 2.2 | 3.2, 1.7 | | `signoff sim signoff/deskew.toml loop --corner C` on commit 19491fd at tt and ss |
+| 8 | block runs and settling runs at the transistor runs' step of a period over 200 | 23.0, 2.2 | 3.2, 1.7 | 4.5, 4.9 | `signoff sim signoff/deskew.toml loop --corner C` on commit 19491fd at each corner |
 
 Attempt 2 moved the settled early code at tt by one fine step, so the early side started one
 decision closer and made a single correction, which leaves an offset of one fine step as the
@@ -212,7 +212,7 @@ the window's late edge, as in attempt 6 one period of delay lower: the transisto
 +9.0 to +9.4 ps from fb to ref, the block figures predict +9.3 ps, and the detector's block run gives
 a late edge of +10.0 ps (window 23.5 ps about -1.8 ps). The loop deck's detector read that code late
 and the loop moved on to (19, 10), where the model rests at (19, 11), so the leaf differs by one fine
-step for the last 30 cycles of the run. At ss both sides are met. A forced offset of 3 fine steps (27.9 ps) no longer turns that
+step for the last 30 cycles of the run. At ss and ff both sides are met. A forced offset of 3 fine steps (27.9 ps) no longer turns that
 decision into 36 % but still into 23 %. The detector's late edge in the loop deck therefore lies at
 least 0.6 ps below the block run's at both operating points, which we have not traced. The row stays
 on the pending list at tt with eight attempts.
