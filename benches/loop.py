@@ -624,7 +624,7 @@ def model_reset(folder, blocks):
     sys.path.insert(0, str(ROOT))
     from model import sim
     job = {"kind": "lock", "name": "lock_600mhz", "frequency": FREQUENCY, "blocks": blocks,
-           "temp": blocks["temp"]}
+           "temp": blocks["temp"], "code_settle": code_settle(blocks)}
     try:
         results, cpu = sim.run(folder, "model.scenarios", [job])
     except Exception as error:   # the model's SimulationError, or a crash in cocotb

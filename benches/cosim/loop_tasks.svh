@@ -1,6 +1,6 @@
 // CODE READ-BACK
 localparam logic [2:0] CTRL = 3'd0, COARSE = 3'd2, FINE = 3'd3;
-localparam logic [7:0] ENABLE = 8'h01, FORCE = 8'h09;
+localparam logic [7:0] ENABLE = 8'h21, FORCE = 8'h29;   // K correction kept on, as after reset
 
 function automatic int coarse_index(input logic [63:0] sel);
     coarse_index = -1;
