@@ -32,24 +32,35 @@ EDGE = 50e-12
 STOP_WIDTH = 0.25e-9
 OUTPUT_LOAD = "3f"                # logic input pin and wire estimate
 
-# COUNT SWEEP
-# The ph_8 snapshot latch takes the new level only when its gate falls well after its inner node
-# has crossed, because the keeper follows the slow output: about 0.4 to 0.8 coarse steps later on
-# a rising tap 8 edge and 0.2 to 0.4 on a falling one over tt, ss and ff. The sweep starts on both
-# sides of the usual value and widens where it has not crossed the change.
-LATCH_LEAD = {"rise": 0.55, "fall": 0.29}
+# CODE SWEEP
+# A snapshot latch takes the new level only when its gate falls well after its inner node has
+# crossed, because the keeper follows the slow output: about 0.4 to 0.8 coarse steps later on a
+# rising tap edge over tt, ss and ff. On a falling one the ph_8 latch, whose output also drives
+# the count select, needs 0.2 to 0.4 and the others about 0.1 (0.0 to 0.2 at tt). The sweep
+# starts on both sides of the usual value and widens where it has not crossed the change.
+LATCH_LEAD = {("rise", False): 0.55, ("fall", False): 0.1, ("rise", True): 0.55, ("fall", True): 0.29}
 SWEEP_STEP = 0.2                  # between stop edges of one sweep, in coarse steps
-SWEEP_ROUNDS = 4
+SWEEP_ROUNDS = 6
+REFINE_GAP = 0.06                 # narrowest split, in coarse steps
+
+# Stop edges that each snapshot takes in service, after the ring's start edge. The first is the
+# first ref edge clear of the start race, the second one period later at 600 to 300 MHz.
+RANGES = {1: (FIRST_TAKEN, PERIOD), 2: (FAST_PERIOD, 2 * PERIOD)}
+LOCATE_TAIL = 0.3e-9              # second locating stop edge past the end of the second range
 
 # STEP CHAIN
 CHAIN = 8
-# Both decks take the same largest time step, because a step of 100 ps stretched
-# every gate delay by about 8% and the stretch differed between ring and chain.
-STEP_MAX = "20p"
+# Both decks take the same time step control. With the default trtol of 7 a step of 100 ps stretched
+# every gate delay by about 8%, and 20 ps still left the coarse step 0.7% short of a run with
+# trtol = 1, which agrees with itself at 40 and 100 ps within 0.03% of the step.
+STEP_MAX = "40p"
+TRUNCATION = ".option trtol=1"
 
 CNT = [[f"cnt{reading}_{bit}" for bit in range(4)] for reading in (1, 2)]
 PH = [[f"ph{reading}_{stage}" for stage in range(9)] for reading in (1, 2)]
-PROBES = ["start", "stop", "xdut.run", "xdut.g1", "xdut.g2", "xdut.tap8", "xdut.xph2_8.x"]
+TAPS = ["turnclk"] + [f"tap{stage}" for stage in range(1, 9)]     # sources of ph_0..ph_8
+PROBES = ["start", "stop", "xdut.run", "xdut.g1", "xdut.g2"]
+LOCATE_PROBES = PROBES + [f"xdut.{tap}" for tap in TAPS] + [f"xdut.xph2_{bit}.x" for bit in range(len(TAPS))]
 
 
 class BenchError(Exception):
@@ -124,7 +135,7 @@ def schedule(passes):
     return cycles, [(start, START_GAP / 2) for start in starts], list(zip(stops, widths)), end
 
 
-def tdc_deck(passes, vdd, data):
+def tdc_deck(passes, vdd, data, probes=PROBES):
     cycles, starts, stops, end = schedule(passes)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     arm = level_train([cycle["window"] for cycle in cycles], vdd, end)
@@ -139,6 +150,7 @@ def tdc_deck(passes, vdd, data):
         "* KLU finds the operating point in a few hundred iterations where the default solver takes",
         "* about two thousand (17 s of CPU a deck at tt). The transient takes the same steps.",
         ".option klu",
+        TRUNCATION,
         "",
         "vsupply vdd 0 {vdd}",
         "",
@@ -157,7 +169,7 @@ def tdc_deck(passes, vdd, data):
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran {STEP_MAX} {end:.6e} 0 {STEP_MAX}",
-        f"wrdata {data} " + " ".join(f"v({name})" for name in PROBES + outputs),
+        f"wrdata {data} " + " ".join(f"v({name})" for name in probes + outputs),
         "rusage all",
         "quit",
         ".endc",
@@ -174,6 +186,7 @@ def step_deck(vdd, data):
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {pdk}{STDCELLS}",
         "",
+        TRUNCATION,
         "vsupply vdd 0 {vdd}",
         f"vin source 0 pulse(0 {vdd:.4g} 0.3n {EDGE:.3g} {EDGE:.3g} 3n 6n)",
         "xdriver c0 source vdd 0 sg13g2_buf_8",
@@ -256,8 +269,11 @@ def snapshots(waves, cycles, vdd):
     found = []
     for cycle in cycles:
         began = last_before(start, first_inside(run, cycle["window"], "run"), "start")
+        order = [first_inside(closes[reading], cycle["window"], f"snapshot {reading + 1}") for reading in (0, 1)]
+        if order[1] <= order[0]:
+            raise MeasureError(f"the second snapshot closed before the first at {order[1]:.6g} s")
         for reading in (0, 1):
-            close = first_inside(closes[reading], cycle["window"], f"snapshot {reading + 1}")
+            close = order[reading]
             used = last_before(stop, close, "stop")
             levels = [sample(waves, f"v({name})", cycle["read"]) for name in CNT[reading] + PH[reading]]
             found.append({"reading": reading + 1, "began": began, "close": close, "levels": levels,
@@ -273,62 +289,66 @@ def decode(levels, vdd):
 
 
 def ring_edges(waves, began, end, vdd):
-    """Tap 8 edges after the ring's start edge, with the readings just before and just after each."""
+    """Tap edges after the ring's start edge in ring order, with the readings just before and just after each."""
     t = waves["time"]
-    tap = waves["v(xdut.tap8)"]
+    missing = [tap for tap in TAPS if f"v(xdut.{tap})" not in waves or f"v(xdut.xph2_{TAPS.index(tap)}.x)" not in waves]
+    if missing:
+        raise MeasureError(f"no waves of {', '.join(missing)} or of their snapshot latches")
     edges = []
-    for kind in ("fall", "rise"):
-        try:
-            edges += [(time, kind) for time in edge_times(t, tap, vdd, kind)]
-        except MeasureError:
-            pass
-    edges = sorted((time, kind) for time, kind in edges if began < time < end)
+    for bit, tap in enumerate(TAPS):
+        for kind in ("fall", "rise"):
+            try:
+                times = edge_times(t, waves[f"v(xdut.{tap})"], vdd, kind)
+            except MeasureError:
+                continue
+            edges += [(time, bit, kind) for time in times if began < time < end]
+    edges.sort()
     if not edges:
-        raise MeasureError("the ring's tap 8 never switched")
+        raise MeasureError("the ring's taps never switched")
 
     found = []
-    for index, (time, kind) in enumerate(edges):
-        if kind != ("fall" if index % 2 == 0 else "rise"):
-            raise MeasureError(f"tap 8 edge {index} at {time:.6g} s is a {kind}, the ring lost its order")
-        turns = index // 2
-        if kind == "fall":
-            before, after = (turns, CODES // 2 - 1), (turns, CODES // 2)
-        else:
-            before, after = (turns, CODES - 1), (turns + 1, 0)
+    for index, (time, bit, kind) in enumerate(edges):
+        expected = (index % len(TAPS), "fall" if (index // len(TAPS)) % 2 == 0 else "rise")
+        if (bit, kind) != expected:
+            raise MeasureError(f"ring edge {index} at {time:.6g} s is a {kind} of ph_{bit} where a {expected[1]} "
+                               f"of ph_{expected[0]} was due, the ring lost its order")
+        before = (index // CODES, index % CODES)
+        after = ((index + 1) // CODES, (index + 1) % CODES)
 
         # An edge just before the second snapshot closes may never reach the latch's inner node.
         try:
-            inner = edge_times(t, waves["v(xdut.xph2_8.x)"], vdd, "rise" if kind == "fall" else "fall")
+            inner = edge_times(t, waves[f"v(xdut.xph2_{bit}.x)"], vdd, "rise" if kind == "fall" else "fall")
         except MeasureError:
             inner = np.array([])
         inner = inner[(inner > time) & (inner < end)]
-        found.append({"time": time - began, "kind": kind, "before": before, "after": after,
+        found.append({"time": time - began, "bit": bit, "kind": kind, "before": before, "after": after,
                       "inner": float(inner[0]) - time if inner.size else None})
     return found
 
 
 def sweep_groups(edges, delays, step):
-    """(snapshot, edge index) of each tap 8 edge that a snapshot meets in the first period."""
-    ranges = {1: (FIRST_TAKEN, PERIOD), 2: (FAST_PERIOD, PERIOD)}
+    """(snapshot, edge index) of each tap edge that a snapshot meets over its range in service."""
     groups = []
     for snapshot in (1, 2):
-        low, high = ranges[snapshot]
+        low, high = RANGES[snapshot]
+        delay = delays[snapshot - 1]
         for index, edge in enumerate(edges):
-            if edge["time"] > PERIOD + step:
+            if not low - 2 * step <= edge["time"] - delay <= high + step:
                 continue
             if edge["inner"] is None:
-                raise MeasureError(f"the second snapshot latch did not follow the tap 8 {edge['kind']} "
+                raise MeasureError(f"the second snapshot latch did not follow the ph_{edge['bit']} {edge['kind']} "
                                    f"{edge['time'] * 1e9:.4f} ns after the start edge")
-            if low <= stop_time(edge, delays[snapshot - 1], step, aperture(edge, step)) <= high:
+            if low <= stop_time(edge, delay, step, aperture(edge, step)) <= high:
                 groups.append((snapshot, index))
-    if not any(group[0] == 1 for group in groups) or not any(group[0] == 2 for group in groups):
-        raise MeasureError("no tap 8 edge inside the range of a snapshot, so nothing to sweep")
+    for snapshot in (1, 2):
+        if not any(group[0] == snapshot for group in groups):
+            raise MeasureError(f"no tap edge inside the range of snapshot {snapshot}, so nothing to sweep")
     return groups
 
 
 def aperture(edge, step):
     """Expected gate fall of the ph_8 snapshot latch that just takes the new level, in steps after the edge."""
-    return edge["inner"] / step + LATCH_LEAD[edge["kind"]]
+    return edge["inner"] / step + LATCH_LEAD[edge["kind"], edge["bit"] == len(TAPS) - 1]
 
 
 def stop_time(edge, delay, step, point):
@@ -337,11 +357,12 @@ def stop_time(edge, delay, step, point):
 
 
 def sweep_passes(targets, fill):
-    """Passes that carry every target, each second stop edge paired with a first one that leaves room."""
-    firsts = sorted(((stop, group) for group, stops in targets.items() if group[0] == 1 for stop in stops),
-                    key=lambda item: -item[0])
-    seconds = sorted(((stop, group) for group, stops in targets.items() if group[0] == 2 for stop in stops),
-                     key=lambda item: -item[0])
+    """Passes that carry every target, each second stop edge paired with a first one that leaves room.
+    A target is (stop edge, sweep point) under its group."""
+    firsts = sorted(((stop, point, group) for group, items in targets.items() if group[0] == 1
+                     for stop, point in items), key=lambda item: -item[0])
+    seconds = sorted(((stop, point, group) for group, items in targets.items() if group[0] == 2
+                      for stop, point in items), key=lambda item: -item[0])
     fill = sorted(fill, reverse=True)
     passes = []
     for second in seconds:
@@ -354,20 +375,46 @@ def sweep_passes(targets, fill):
             value = spare[0] if spare else max(FIRST_TAKEN, second[0] - MIN_SPACING)
             if spare:
                 fill.remove(value)
-            first = (value, None)
-        passes.append({"stops": [first[0], second[0]], "groups": [first[1], second[1]]})
+            first = (value, None, None)
+        passes.append({"stops": [first[0], second[0]], "points": [first[1], second[1]],
+                       "groups": [first[2], second[2]]})
     for first in firsts:
-        passes.append({"stops": [first[0], first[0] + MIN_SPACING], "groups": [first[1], None]})
+        passes.append({"stops": [first[0], first[0] + MIN_SPACING], "points": [first[1], None],
+                       "groups": [first[2], None]})
     return passes
 
 
-def widen(points, verdicts):
-    """Sweep point past the side that a sweep has not reached yet, or none once it crossed its edge."""
-    if "wrong" in verdicts or ("before" in verdicts and "after" in verdicts):
+def next_points(history, split):
+    """Sweep points of a group's next round from its (point, verdict) history: past the side not
+    reached yet, midway between the closest readings on either side if the group is to be split,
+    or none."""
+    verdicts = [verdict for _, verdict in history]
+    if "wrong" in verdicts:
         return []
-    if "after" in verdicts:
+    points = [point for point, _ in history]
+    if "after" not in verdicts:
+        return [max(points) + SWEEP_STEP]
+    if "before" not in verdicts:
         return [min(points) - SWEEP_STEP]
-    return [max(points) + SWEEP_STEP]
+    last_before = max(point for point, verdict in history if verdict == "before")
+    first_after = min(point for point, verdict in history if verdict == "after")
+    if split and first_after - last_before > REFINE_GAP:
+        return [(last_before + first_after) / 2]
+    return []
+
+
+def worth_splitting(bounds, sampled):
+    """Groups whose edge bound could set the figure: above the worst sampled error and within one
+    sweep step of the largest bound."""
+    if not bounds:
+        return set()
+    top = max(bounds.values())
+    return {group for group, bound in bounds.items() if bound > sampled and bound >= top - SWEEP_STEP}
+
+
+def crossed(history):
+    verdicts = [verdict for _, verdict in history]
+    return "wrong" in verdicts or ("before" in verdicts and "after" in verdicts)
 
 
 def split(passes, parts):
@@ -397,26 +444,71 @@ def classify(reading, group, edges, vdd):
     return "wrong"
 
 
-def change_error(entries, turn, offset, table):
-    """Worst decode error that a stop edge between the closest readings on either side of a swept edge can
-    give, taking each side's decoded value at the other side's interval."""
+def edge_bounds(entries, turn, offset, table):
+    """Worst decode error at each swept edge that a stop edge between the closest readings on either
+    side can give, taking each side's decoded value at the other side's interval."""
     sides = {}
     for entry in entries:
         if entry["verdict"] in ("before", "after"):
             sides.setdefault(entry["group"], {}).setdefault(entry["verdict"], []).append(entry)
-    worst = None
+    bounds = {}
     for group, found in sides.items():
         if "before" not in found or "after" not in found:
             continue
         before = max(found["before"], key=lambda entry: entry["target"])
         after = min(found["after"], key=lambda entry: entry["target"])
+        worst = 0.0
         for near, far in ((before, after), (after, before)):
             count, code = near["value"]
-            error = abs(decode_errors([count], [table[code]], [far["target"]], turn, offset)[0])
-            worst = error if worst is None else max(worst, error)
-    if worst is None:
+            worst = max(worst, abs(decode_errors([count], [table[code]], [far["target"]], turn, offset)[0]))
+        bounds[group] = float(worst)
+    return bounds
+
+
+def change_error(entries, turn, offset, table):
+    bounds = edge_bounds(entries, turn, offset, table)
+    if not bounds:
         raise MeasureError("no swept edge was read on both sides")
+    return max(bounds.values())
+
+
+def range_error(entries, step, turn, offset, table):
+    """Decode error at both ends of each snapshot's range, from the reading of the code that holds
+    the end: the before side of the first swept edge and the after side of the last one."""
+    worst = 0.0
+    for snapshot, (low, high) in RANGES.items():
+        swept = [entry for entry in entries if entry["group"] is not None and entry["group"][0] == snapshot
+                 and entry["verdict"] in ("before", "after")]
+        if not swept:
+            raise MeasureError(f"snapshot {snapshot} has no swept reading")
+        first_edge = min(entry["group"][1] for entry in swept)
+        last_edge = max(entry["group"][1] for entry in swept)
+        ends = [(first_edge, "before", low), (last_edge, "after", high)]
+        for edge, side, end in ends:
+            near = [entry for entry in swept if entry["group"][1] == edge and entry["verdict"] == side]
+            if not near:
+                raise MeasureError(f"snapshot {snapshot} has no {side} reading at the end of its range")
+            count, code = near[0]["value"]
+            worst = max(worst, abs(decode_errors([count], [table[code]], [end / step], turn, offset)[0]))
     return float(worst)
+
+
+def estimate(edges, delays, step, turn, offset, table):
+    """Decode error at both ends of every code in each snapshot's range, from the located tap edges and
+    the usual latch lead, without reading: (snapshot, count, code, interval at its start, error at its
+    start, error at its end), the interval in steps."""
+    rows = []
+    for snapshot, (low, high) in RANGES.items():
+        delay = delays[snapshot - 1]
+        changes = [(stop_time(edge, delay, step, aperture(edge, step)) / step, edge)
+                   for edge in edges if edge["inner"] is not None]
+        changes = [item for item in changes if low / step <= item[0] <= high / step]
+        bounds = [low / step] + [place for place, _ in changes] + [high / step]
+        values = [changes[0][1]["before"]] + [edge["after"] for _, edge in changes]
+        for (count, code), begin, end in zip(values, bounds, bounds[1:]):
+            value = turn * count + table[code] + offset
+            rows.append((snapshot, count, code, begin, value - begin, value - end))
+    return rows
 
 
 def coarse_step(waves, vdd, stages):
@@ -473,7 +565,7 @@ def decode_errors(counts, phases, targets, steps_per_turn, offset):
 # MAIN
 
 def run_passes(folder, passes, vdd, name):
-    """Snapshots of the given passes, run in decks side by side, each tagged with its sweep group."""
+    """Snapshots of the given passes, run in decks side by side, each tagged with its sweep group and point."""
     decks, schedules = [], []
     for index, part in enumerate(split(passes, PARTS)):
         text, cycles = tdc_deck([item["stops"] for item in part], vdd, f"{name}_{index}.txt")
@@ -487,12 +579,13 @@ def run_passes(folder, passes, vdd, name):
             for reading in (0, 1):
                 entry = items[2 * pass_index + reading]
                 entry["group"] = item["groups"][reading]
+                entry["point"] = item.get("points", [None, None])[reading]
                 found.append(entry)
     return found
 
 
-def read_waves(folder, name):
-    names = [f"v({probe})" for probe in PROBES] + [f"v({bit})" for bits in CNT + PH for bit in bits]
+def read_waves(folder, name, probes=PROBES):
+    names = [f"v({probe})" for probe in probes] + [f"v({bit})" for bits in CNT + PH for bit in bits]
     return read_wrdata(folder / f"{name}.txt", names)
 
 
@@ -500,6 +593,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--passes", nargs="*",
                         help="pairs of stop edges after the start edge in ns (first,second), in place of the sweep")
+    parser.add_argument("--estimate", action="store_true",
+                        help="print the error of every code from the locating pass alone, in place of the sweep")
     arguments = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -509,17 +604,27 @@ def main():
 
     # LOCATE THE RING EDGES
     # One pass whose first stop edge comes too soon to be taken, so the snapshots take the next two,
-    # one and one and a half periods later.
-    locate = [[NEAR_ZERO, NEAR_ZERO + PERIOD, NEAR_ZERO + 1.5 * PERIOD]]
-    text, locate_cycles = tdc_deck(locate, vdd, "locate.txt")
+    # one period later and just past the end of the second snapshot's range.
+    locate = [[NEAR_ZERO, NEAR_ZERO + PERIOD, RANGES[2][1] + LOCATE_TAIL]]
+    text, locate_cycles = tdc_deck(locate, vdd, "locate.txt", LOCATE_PROBES)
     run_decks(folder, [("locate", text), ("step", step_deck(vdd, "step.txt"))])
     step = coarse_step(read_wrdata(folder / "step.txt", ["v(c2)", f"v(c{CHAIN - 2})"]), vdd, CHAIN - 4)
-    waves = read_waves(folder, "locate")
+    waves = read_waves(folder, "locate", LOCATE_PROBES)
     located = snapshots(waves, locate_cycles, vdd)
     edges = ring_edges(waves, located[0]["began"], located[1]["close"], vdd)
     delays = [item["snapshot_delay"] for item in located]
 
     found = [dict(item, group=None) for item in located]
+
+    if arguments.estimate:
+        rows = estimate(edges, delays, step, turn, offset, table)
+        for snapshot, count, code, begin, first, last in rows:
+            print(f"snapshot {snapshot} count {count} code {code:2d} from {begin:7.3f} steps: "
+                  f"error {first:+.3f} to {last:+.3f}")
+        turns = [later["time"] - earlier["time"] for earlier, later in zip(edges, edges[CODES:])]
+        print(f"turn {np.mean(turns) / step:.3f} steps, step {step * 1e12:.1f} ps")
+        print_figure("estimated_error_steps", max(max(abs(row[4]), abs(row[5])) for row in rows))
+        return
 
     # HAND-PICKED PASSES
     if arguments.passes:
@@ -530,34 +635,42 @@ def main():
         found += run_passes(folder, [{"stops": pair, "groups": [None, None]} for pair in pairs], vdd, "hand")
 
     # SWEEP
+    # Every tap edge inside a snapshot's range is read on both sides, so every code is read near
+    # both of its ends. Edges whose bound comes near the limit are split further.
     else:
         groups = sweep_groups(edges, delays, step)
         points = {group: [aperture(edges[group[1]], step) + SWEEP_STEP * side for side in (-0.5, 0.5)]
                   for group in groups}
-        swept = {group: [] for group in groups}
-        verdicts = {group: [] for group in groups}
+        history = {group: [] for group in groups}
         fill = list(np.linspace(FIRST_TAKEN, PERIOD - NEAR_ZERO, 8))
         for round_index in range(SWEEP_ROUNDS):
-            targets = {group: [stop_time(edges[group[1]], delays[group[0] - 1], step, point)
+            targets = {group: [(stop_time(edges[group[1]], delays[group[0] - 1], step, point), point)
                                for point in points[group]] for group in groups if points[group]}
             if not targets:
                 break
             entries = run_passes(folder, sweep_passes(targets, fill), vdd, f"sweep{round_index}")
             for entry in entries:
                 entry["verdict"] = classify(entry, entry["group"], edges, vdd)
+                entry["value"] = None if entry["verdict"] == "wrong" else decode(entry["levels"], vdd)
+                entry["target"] = entry["interval"] / step
                 if entry["group"] is not None:
-                    verdicts[entry["group"]].append(entry["verdict"])
+                    history[entry["group"]].append((entry["point"], entry["verdict"]))
             found += entries
-            for group in groups:
-                swept[group] += points[group]
-                points[group] = widen(swept[group], verdicts[group])
+            read = [entry for entry in found if entry.get("value") is not None]
+            sampled = float(np.max(np.abs(decode_errors([entry["value"][0] for entry in read],
+                                                        [table[entry["value"][1]] for entry in read],
+                                                        [entry["target"] for entry in read], turn, offset))))
+            bounds = edge_bounds([entry for entry in found if entry["group"] is not None], turn, offset, table)
+            split = worth_splitting(bounds, sampled)
+            points = {group: next_points(history[group], group in split) for group in groups}
 
         # A sweep that did not cross its edge has tested nothing there.
         for group in groups:
-            if widen(swept[group], verdicts[group]):
+            if not crossed(history[group]):
                 edge = edges[group[1]]
-                raise MeasureError(f"the sweep of snapshot {group[0]} across the tap 8 {edge['kind']} at "
-                                   f"{edge['time'] * 1e9:.4f} ns read only {sorted(set(verdicts[group]))} "
+                raise MeasureError(f"the sweep of snapshot {group[0]} across the ph_{edge['bit']} {edge['kind']} at "
+                                   f"{edge['time'] * 1e9:.4f} ns read only "
+                                   f"{sorted(set(verdict for _, verdict in history[group]))} "
                                    f"after {SWEEP_ROUNDS} rounds")
 
     for entry in found:
@@ -579,28 +692,38 @@ def main():
     targets = [entry["target"] for entry in decoded]
     errors = decode_errors(counts, phases, targets, turn, offset)
     fitted_turn, fitted_offset, fitted_errors = fit_turn(counts, phases, targets)
-    bound = change_error([entry for entry in found if entry["group"] is not None], turn, offset, table)
+    swept = [entry for entry in found if entry["group"] is not None]
+    bound = change_error(swept, turn, offset, table)
+    ends = range_error(swept, step, turn, offset, table)
 
     with open(folder / "readings.txt", "w") as listing:
         listing.write("reading interval_ns count code phase target_steps error_steps fitted_error_steps "
-                      "snapshot_delay_ps edge verdict\n")
+                      "snapshot_delay_ps edge_ns edge_bit edge_kind verdict\n")
         errors_by_entry = dict(zip(map(id, decoded), zip(errors, fitted_errors)))
         for entry in found:
             value = entry["value"] or ("-", "-")
             phase = "-" if entry["value"] is None else table[entry["value"][1]]
             error, fitted = errors_by_entry.get(id(entry), (float("nan"), float("nan")))
-            edge = "-" if entry["group"] is None else f"{edges[entry['group'][1]]['time'] * 1e9:.4f}"
+            edge = ("-", "-", "-")
+            if entry["group"] is not None:
+                swept_edge = edges[entry["group"][1]]
+                edge = (f"{swept_edge['time'] * 1e9:.4f}", swept_edge["bit"], swept_edge["kind"])
             listing.write(f"{entry['reading']} {entry['interval'] * 1e9:.4f} {value[0]} {value[1]} {phase} "
                           f"{entry['target']:.3f} {error:+.3f} {fitted:+.3f} "
-                          f"{entry['snapshot_delay'] * 1e12:.1f} {edge} {entry['verdict']}\n")
+                          f"{entry['snapshot_delay'] * 1e12:.1f} {edge[0]} {edge[1]} {edge[2]} {entry['verdict']}\n")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice used {usage.ru_utime + usage.ru_stime:.0f} s of CPU")
-    print_figure("error_steps", max(float(np.max(np.abs(errors))), bound))
+    print_figure("error_steps", max(float(np.max(np.abs(errors))), bound, ends))
     print_figure("sampled_error_steps", float(np.max(np.abs(errors))))
     print_figure("change_error_steps", bound)
+    print_figure("range_end_error_steps", ends)
     print_figure("bad_readings", sum(entry["verdict"] == "wrong" for entry in found))
-    print_figure("swept_edges", len(verdicts))
+    for snapshot in (1, 2):
+        mine = [edges[index] for number, index in groups if number == snapshot]
+        print_figure(f"swept_edges_{snapshot}", len(mine))
+        print_figure(f"codes_read_{snapshot}", len({entry["value"] for entry in swept
+                                                    if entry["group"][0] == snapshot and entry["value"]}))
+        print_figure(f"highest_count_{snapshot}", max(edge["after"][0] for edge in mine))
     print_figure("readings", len(found))
     print_figure("register_steps_per_turn", turn)
     print_figure("register_offset_steps", offset)
@@ -609,7 +732,7 @@ def main():
     print_figure("fitted_offset_steps", fitted_offset)
     print_figure("step_ps", step * 1e12)
     print_figure("snapshot_delay_ps", max(entry["snapshot_delay"] for entry in found) * 1e12)
-
+    print_figure("ngspice_cpu_s", usage.ru_utime + usage.ru_stime)
 
 if __name__ == "__main__":
     try:

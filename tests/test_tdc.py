@@ -215,39 +215,80 @@ def square(t, edges, start_high):
     return level
 
 
-def ring_waves(tap_edges, start_high=True):
-    t = np.linspace(0, 5e-9, 50001)
-    inner = np.array(tap_edges) + np.array([60e-12, 40e-12] * 4)[:len(tap_edges)]
-    return {"time": t, "v(xdut.tap8)": square(t, tap_edges, start_high),
-            "v(xdut.xph2_8.x)": square(t, inner, not start_high)}
+def ring_waves(edge_times, taps=None, span=5e-9):
+    """Tap waves of a ring whose edge i switches tap i mod 9, and the snapshot latches' inner nodes."""
+    taps = taps or tdc.TAPS
+    t = np.linspace(0, span, int(round(span / 1e-13)) + 1)
+    waves = {"time": t}
+    for bit, tap in enumerate(taps):
+        mine = np.array(edge_times[bit::len(taps)])
+        inner = mine + np.where(np.arange(mine.size) % 2 == 0, 60e-12, 40e-12)
+        waves[f"v(xdut.{tap})"] = square(t, mine, True)
+        waves[f"v(xdut.xph2_{bit}.x)"] = square(t, inner, False)
+    return waves
+
+
+RING = [0.5e-9 + 0.1e-9 * index for index in range(40)]
 
 
 def test_ring_edges_order_and_readings():
-    edges = tdc.ring_edges(ring_waves([1e-9, 2e-9, 3e-9, 4.5e-9]), 0.1e-9, 4.0e-9, VDD)
-    assert [edge["kind"] for edge in edges] == ["fall", "rise", "fall"]
-    assert [edge["time"] for edge in edges] == pytest.approx([0.9e-9, 1.9e-9, 2.9e-9], abs=2e-13)
-    assert [(edge["before"], edge["after"]) for edge in edges] == [((0, 8), (0, 9)), ((0, 17), (1, 0)),
-                                                                     ((1, 8), (1, 9))]
-    assert [edge["inner"] for edge in edges] == pytest.approx([60e-12, 40e-12, 60e-12], abs=2e-13)
+    edges = tdc.ring_edges(ring_waves(RING), 0.4e-9, 4.35e-9, VDD)
+    assert len(edges) == 39
+    assert [edge["time"] for edge in edges[:3]] == pytest.approx([0.1e-9, 0.2e-9, 0.3e-9], abs=2e-13)
+    assert [(edge["bit"], edge["kind"]) for edge in (edges[0], edges[8], edges[9], edges[17], edges[18])] == \
+        [(0, "fall"), (8, "fall"), (0, "rise"), (8, "rise"), (0, "fall")]
+    # ph_8 falling is the switch to code 9, ph_8 rising the count change
+    assert (edges[8]["before"], edges[8]["after"]) == ((0, 8), (0, 9))
+    assert (edges[17]["before"], edges[17]["after"]) == ((0, 17), (1, 0))
+    assert (edges[35]["before"], edges[35]["after"]) == ((1, 17), (2, 0))
+    assert (edges[38]["before"], edges[38]["after"]) == ((2, 2), (2, 3))
+    assert [edge["inner"] for edge in edges[:2]] == pytest.approx([60e-12, 60e-12], abs=2e-13)
+    assert edges[9]["inner"] == pytest.approx(40e-12, abs=2e-13)
 
 
-def test_sweep_refuses_a_latch_that_does_not_follow():
-    waves = ring_waves([1e-9, 2e-9, 3e-9])
-    waves["v(xdut.xph2_8.x)"] = np.zeros_like(waves["time"])
-    edges = tdc.ring_edges(waves, 0.1e-9, 4.0e-9, VDD)
-    assert [edge["inner"] for edge in edges] == [None, None, None]
-    with pytest.raises(MeasureError, match="did not follow"):
-        tdc.sweep_groups(edges, DELAYS, STEP)
+def test_ring_edges_leave_an_edge_the_latch_has_not_followed():
+    edges = tdc.ring_edges(ring_waves(RING), 0.4e-9, 4.33e-9, VDD)
+    assert edges[-1]["inner"] is None
+    assert edges[-2]["inner"] is not None
 
 
-def test_ring_edges_refuse_a_ring_out_of_order():
+def test_ring_edges_refuse_swapped_taps():
+    taps = list(tdc.TAPS)
+    taps[3], taps[4] = taps[4], taps[3]
     with pytest.raises(MeasureError, match="order"):
-        tdc.ring_edges(ring_waves([1e-9, 2e-9], start_high=False), 0.1e-9, 4e-9, VDD)
+        tdc.ring_edges(ring_waves(RING, taps), 0.4e-9, 4.35e-9, VDD)
+
+
+def test_ring_edges_refuse_an_inverted_tap():
+    waves = ring_waves(RING)
+    waves["v(xdut.tap5)"] = VDD - waves["v(xdut.tap5)"]
+    with pytest.raises(MeasureError, match="order"):
+        tdc.ring_edges(waves, 0.4e-9, 4.35e-9, VDD)
+
+
+def test_ring_edges_refuse_a_missing_tap():
+    waves = ring_waves(RING)
+    del waves["v(xdut.tap2)"]
+    with pytest.raises(MeasureError, match="tap2"):
+        tdc.ring_edges(waves, 0.4e-9, 4.35e-9, VDD)
 
 
 def test_ring_edges_refuse_a_still_ring():
-    with pytest.raises(MeasureError):
-        tdc.ring_edges(ring_waves([]), 0.1e-9, 4e-9, VDD)
+    waves = ring_waves(RING)
+    for tap in tdc.TAPS:
+        waves[f"v(xdut.{tap})"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(MeasureError, match="never switched"):
+        tdc.ring_edges(waves, 0.4e-9, 4.35e-9, VDD)
+
+
+def test_sweep_refuses_a_latch_that_does_not_follow():
+    waves = ring_waves(RING)
+    for bit in range(len(tdc.TAPS)):
+        waves[f"v(xdut.xph2_{bit}.x)"] = np.zeros_like(waves["time"])
+    edges = tdc.ring_edges(waves, 0.4e-9, 4.35e-9, VDD)
+    assert all(edge["inner"] is None for edge in edges)
+    with pytest.raises(MeasureError, match="did not follow"):
+        tdc.sweep_groups(edges, DELAYS, STEP)
 
 
 # SWEEP PLAN
@@ -257,19 +298,31 @@ DELAYS = [0.2e-9, 0.25e-9]
 
 
 def plan_edges():
-    return [{"time": time, "kind": "fall" if index % 2 == 0 else "rise", "inner": 50e-12}
-            for index, time in enumerate([1.0e-9, 1.9e-9, 2.8e-9, 3.7e-9])]
+    return [{"time": time, "bit": 8, "kind": "fall" if index % 2 == 0 else "rise", "inner": 50e-12}
+            for index, time in enumerate([1.0e-9, 1.9e-9, 2.8e-9, 3.7e-9, 6.0e-9, 7.0e-9])]
 
 
 def test_aperture_leads_the_inner_node_by_kind():
-    assert tdc.aperture({"kind": "rise", "inner": 40e-12}, STEP) == pytest.approx(0.4 + tdc.LATCH_LEAD["rise"])
-    assert tdc.aperture({"kind": "fall", "inner": 60e-12}, 2 * STEP) == pytest.approx(0.3 + tdc.LATCH_LEAD["fall"])
+    assert tdc.aperture({"kind": "rise", "bit": 3, "inner": 40e-12}, STEP) == \
+        pytest.approx(0.4 + tdc.LATCH_LEAD["rise", False])
+    assert tdc.aperture({"kind": "fall", "bit": 3, "inner": 60e-12}, 2 * STEP) == \
+        pytest.approx(0.3 + tdc.LATCH_LEAD["fall", False])
+    # the ph_8 latch also drives the count select and takes a falling edge later
+    assert tdc.aperture({"kind": "fall", "bit": 8, "inner": 60e-12}, 2 * STEP) == \
+        pytest.approx(0.3 + tdc.LATCH_LEAD["fall", True])
+    assert tdc.LATCH_LEAD["fall", True] > tdc.LATCH_LEAD["fall", False]
 
 
 def test_sweep_groups_follow_each_snapshot_range():
     groups = tdc.sweep_groups(plan_edges(), DELAYS, STEP)
-    # The first snapshot meets the first three edges, the second only those after half a period.
-    assert groups == [(1, 0), (1, 1), (1, 2), (2, 1), (2, 2)]
+    # The first snapshot meets the edges of its first period, the second those from half a period
+    # to two periods.
+    assert groups == [(1, 0), (1, 1), (1, 2), (2, 1), (2, 2), (2, 3), (2, 4)]
+
+
+def test_sweep_groups_take_the_snapshot_delay_of_each_snapshot():
+    groups = tdc.sweep_groups(plan_edges(), [0.2e-9, 1.5e-9], STEP)
+    assert groups == [(1, 0), (1, 1), (1, 2), (2, 3), (2, 4), (2, 5)]
 
 
 def test_stop_time_closes_the_snapshot_after_the_edge():
@@ -278,14 +331,17 @@ def test_stop_time_closes_the_snapshot_after_the_edge():
     assert tdc.stop_time(edge, 0.2e-9, 2 * STEP, 0.9) == pytest.approx(1.98e-9)
 
 
-def test_sweep_groups_refuse_when_nothing_is_in_range():
-    with pytest.raises(MeasureError):
-        tdc.sweep_groups([{"time": 6e-9, "kind": "fall", "inner": 50e-12}], DELAYS, STEP)
+def test_sweep_groups_refuse_when_a_snapshot_has_nothing_in_range():
+    with pytest.raises(MeasureError, match="snapshot 1"):
+        tdc.sweep_groups([{"time": 6e-9, "bit": 8, "kind": "fall", "inner": 50e-12}], DELAYS, STEP)
+    with pytest.raises(MeasureError, match="snapshot 2"):
+        tdc.sweep_groups([{"time": 1e-9, "bit": 8, "kind": "fall", "inner": 50e-12}], DELAYS, STEP)
 
 
 def plan_targets():
     edges = plan_edges()
-    return {group: [tdc.stop_time(edges[group[1]], DELAYS[group[0] - 1], STEP, point) for point in (0.8, 0.9, 1.0)]
+    return {group: [(tdc.stop_time(edges[group[1]], DELAYS[group[0] - 1], STEP, point), point)
+                    for point in (0.8, 0.9, 1.0)]
             for group in tdc.sweep_groups(edges, DELAYS, STEP)}
 
 
@@ -294,11 +350,11 @@ def test_sweep_passes_carry_every_target_once():
     passes = tdc.sweep_passes(targets, [0.45e-9, 1e-9])
     carried = {}
     for item in passes:
-        for stop, group in zip(item["stops"], item["groups"]):
+        for stop, point, group in zip(item["stops"], item["points"], item["groups"]):
             if group is not None:
-                carried.setdefault(group, []).append(stop)
-    assert {group: sorted(stops) for group, stops in carried.items()} == \
-        {group: pytest.approx(sorted(stops)) for group, stops in targets.items()}
+                carried.setdefault(group, []).append((stop, point))
+    assert {group: sorted(items) for group, items in carried.items()} == \
+        {group: pytest.approx(sorted(items)) for group, items in targets.items()}
 
 
 def test_sweep_passes_are_runnable():
@@ -310,14 +366,46 @@ def test_sweep_passes_are_runnable():
     tdc.schedule([item["stops"] for item in passes])
 
 
-@pytest.mark.parametrize("verdicts, expected", [
-    (["before", "after"], []),
-    (["wrong", "before"], []),
-    (["after", "after"], [0.82 - tdc.SWEEP_STEP]),
-    (["before", "before"], [0.92 + tdc.SWEEP_STEP]),
+def test_sweep_passes_pair_first_snapshot_targets_into_second_snapshot_passes():
+    # Every first snapshot target lies at least half a nanosecond before some second one, so no pass
+    # is spent on a first snapshot alone.
+    targets = plan_targets()
+    passes = tdc.sweep_passes(targets, [])
+    seconds = sum(len(items) for group, items in targets.items() if group[0] == 2)
+    assert len(passes) == seconds
+
+
+@pytest.mark.parametrize("history, split, expected", [
+    ([(0.8, "before"), (1.0, "after")], False, []),
+    ([(0.8, "before"), (1.0, "after")], True, [0.9]),
+    ([(0.8, "before"), (0.9, "before"), (0.95, "after"), (1.0, "after")], True, []),
+    ([(0.8, "wrong"), (1.0, "before")], True, []),
+    ([(0.8, "after"), (1.0, "after")], False, [0.8 - tdc.SWEEP_STEP]),
+    ([(0.8, "before"), (1.0, "before")], True, [1.0 + tdc.SWEEP_STEP]),
 ])
-def test_widen_moves_past_the_side_not_reached(verdicts, expected):
-    assert tdc.widen([0.82, 0.92], verdicts) == pytest.approx(expected)
+def test_next_points(history, split, expected):
+    assert tdc.next_points(history, split) == pytest.approx(expected)
+
+
+def test_next_points_split_between_the_closest_readings_in_either_order():
+    history = [(1.2, "after"), (0.6, "before"), (1.0, "after"), (0.8, "before")]
+    assert tdc.next_points(history, True) == pytest.approx([0.9])
+    assert tdc.next_points(history[::-1], True) == pytest.approx([0.9])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worth_splitting_takes_the_bounds_that_can_set_the_figure(order):
+    items = [((1, 0), 0.62), ((1, 1), 0.97), ((2, 5), 0.85), ((2, 6), 0.75), ((2, 7), 0.79)][::order]
+    assert tdc.worth_splitting(dict(items), 0.7) == {(1, 1), (2, 5), (2, 7)}
+    assert tdc.worth_splitting(dict(items), 0.9) == {(1, 1)}
+    assert tdc.worth_splitting({}, 0.5) == set()
+
+
+def test_crossed():
+    assert tdc.crossed([(0.8, "before"), (1.0, "after")])
+    assert tdc.crossed([(0.8, "wrong")])
+    assert not tdc.crossed([(0.8, "before"), (1.0, "before")])
+    assert not tdc.crossed([])
 
 
 def test_split_keeps_every_pass_and_balances():
@@ -420,3 +508,91 @@ def test_change_error_skips_an_edge_read_on_one_side():
 def test_change_error_refuses_when_no_edge_has_both_sides():
     with pytest.raises(MeasureError):
         tdc.change_error(change_entries()[:2], 17, 3, TABLE)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_edge_bounds_worst_of_each_edge_in_both_orders(order):
+    bounds = tdc.edge_bounds(change_entries()[::order], 17, 3, TABLE)
+    assert bounds == pytest.approx({(1, 1): 0.991, (2, 0): 0.6})
+
+
+# ENDS OF THE RANGES
+
+def range_entries():
+    return [{"group": (1, 2), "verdict": "before", "value": (0, 2)},
+            {"group": (1, 2), "verdict": "after", "value": (0, 3)},
+            {"group": (1, 9), "verdict": "after", "value": (1, 14)},
+            {"group": (2, 4), "verdict": "before", "value": (0, 15)},
+            {"group": (2, 20), "verdict": "before", "value": (3, 12)},
+            {"group": (2, 20), "verdict": "after", "value": (3, 13)}]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_range_error_known_answer_in_both_orders(order):
+    # 100 ps steps: the first snapshot's range is 4.5 to 33.3 steps, the second's 16.7 to 66.7.
+    # Code 2 of count 0 gives 5 at 4.5 (+0.5), code 14 of count 1 gives 33 (-0.33), code 15 of
+    # count 0 gives 17 at 16.7 (+0.33) and code 13 of count 3 gives 66 at 66.7 (-0.67).
+    assert tdc.range_error(range_entries()[::order], 100e-12, 17, 3, TABLE) == pytest.approx(2 / 3, abs=1e-3)
+
+
+def test_range_error_takes_the_step():
+    # With 50 ps steps the first snapshot's range starts at 9 steps, 4 steps past code 2's value.
+    assert tdc.range_error(range_entries(), 50e-12, 17, 3, TABLE) == pytest.approx(
+        abs(TABLE[13] + 3 * 17 + 3 - tdc.RANGES[2][1] / 50e-12))
+
+
+def test_range_error_refuses_a_missing_side_or_snapshot():
+    with pytest.raises(MeasureError, match="before"):
+        tdc.range_error([entry for entry in range_entries() if entry["group"] != (2, 4)] +
+                        [{"group": (2, 4), "verdict": "after", "value": (1, 0)}], 100e-12, 17, 3, TABLE)
+    with pytest.raises(MeasureError, match="snapshot 2"):
+        tdc.range_error(range_entries()[:3], 100e-12, 17, 3, TABLE)
+
+
+# ESTIMATE FROM THE LOCATED EDGES
+
+def test_estimate_known_answer():
+    # Edges every 100 ps from 0.15 ns after the start, each read 0.5 steps after its tap edge, so
+    # edge i changes the code at 2 + i steps.
+    waves = ring_waves([0.5e-9 + 0.1e-9 * index for index in range(75)], span=8e-9)
+    edges = tdc.ring_edges(waves, 0.35e-9, 7.95e-9, VDD)
+    for edge in edges:
+        edge["inner"] = (0.5 - tdc.LATCH_LEAD[edge["kind"], edge["bit"] == 8]) * STEP
+    rows = tdc.estimate(edges, [0.0, 0.0], STEP, 17, 3, TABLE)
+    first = [row for row in rows if row[0] == 1]
+    # The range starts at 4.5 steps inside code 3, which decodes as 6.
+    assert first[0] == pytest.approx((1, 0, 3, 4.5, 1.5, 1.0), abs=2e-3)
+    assert first[1] == pytest.approx((1, 0, 4, 5.0, 2.0, 1.0), abs=2e-3)
+    # Code 5 of count 1 starts at edge 22 and decodes as 17 + 5 + 3.
+    assert [row for row in first if row[1:3] == (1, 5)][0] == pytest.approx((1, 1, 5, 24.0, 1.0, 0.0), abs=2e-3)
+    second = [row for row in rows if row[0] == 2]
+    assert second[0][3] == pytest.approx(tdc.RANGES[2][0] / STEP)
+    assert second[-1][1:3] == (3, 11)
+    assert [row[3] for row in second] == sorted(row[3] for row in second)
+
+
+# SNAPSHOT ORDER
+
+def pass_waves(close_first, close_second):
+    t = np.linspace(0, 4e-9, 40001)
+    waves = {"time": t, "v(start)": square(t, [0.3e-9, 0.5e-9, 0.8e-9, 1.0e-9], False),
+             "v(stop)": square(t, [1.4e-9, 1.5e-9, 2.0e-9, 2.1e-9], False),
+             "v(xdut.run)": square(t, [0.85e-9], False),
+             "v(xdut.g1)": square(t, [close_first], True), "v(xdut.g2)": square(t, [close_second], True)}
+    for name in tdc.CNT[0] + tdc.CNT[1] + tdc.PH[0] + tdc.PH[1]:
+        waves[f"v({name})"] = np.full_like(t, VDD)
+    return waves
+
+
+def test_snapshots_known_answer():
+    cycles = [{"window": (0.1e-9, 3.0e-9), "read": 2.8e-9}]
+    found = tdc.snapshots(pass_waves(1.6e-9, 2.2e-9), cycles, VDD)
+    assert [item["reading"] for item in found] == [1, 2]
+    assert [item["interval"] for item in found] == pytest.approx([0.6e-9, 1.2e-9], abs=2e-13)
+    assert [item["snapshot_delay"] for item in found] == pytest.approx([0.2e-9, 0.2e-9], abs=2e-13)
+
+
+def test_snapshots_refuse_swapped_snapshots():
+    cycles = [{"window": (0.1e-9, 3.0e-9), "read": 2.8e-9}]
+    with pytest.raises(MeasureError, match="second snapshot closed before"):
+        tdc.snapshots(pass_waves(2.2e-9, 1.6e-9), cycles, VDD)
