@@ -26,7 +26,9 @@ FIRST_TAKEN = 0.45e-9             # clear of the start-to-stop race at every cor
 MIN_SPACING = 0.5e-9              # between the two stop edges of one pass
 ARM_LEAD = 0.2e-9                 # arm rise to the start edge that samples it
 START_GAP = 0.5e-9                # that edge to the start edge that starts the ring
-READ_DELAY = 0.75e-9              # last stop edge to the reading, 0.6 ns needed at ss
+# A snapshot latch closed right at its aperture can take over 0.75 ns to settle at ss, and the
+# logic reads the outputs four logic cycles after arming, so the bench reads well after that.
+READ_DELAY = 1.5e-9               # last stop edge to the reading
 ARM_LOW = 0.4e-9                  # 0.2 ns left the sequence flops set at ss
 EDGE = 50e-12
 STOP_WIDTH = 0.25e-9
@@ -41,6 +43,7 @@ OUTPUT_LOAD = "3f"                # logic input pin and wire estimate
 LATCH_LEAD = {("rise", False): 0.55, ("fall", False): 0.1, ("rise", True): 0.55, ("fall", True): 0.29}
 SWEEP_STEP = 0.2                  # between stop edges of one sweep, in coarse steps
 SWEEP_ROUNDS = 6
+NEIGHBOURS = 2                    # codes past an edge that a stop edge may still land on, such as code 9
 REFINE_GAP = 0.06                 # narrowest split, in coarse steps
 
 # Stop edges that each snapshot takes in service, after the ring's start edge. The first is the
@@ -429,7 +432,8 @@ def split(passes, parts):
 
 
 def classify(reading, group, edges, vdd):
-    """'before', 'after', 'plain' for a reading outside the sweep, or 'wrong'."""
+    """'before' or 'after' for a swept reading on that side of its edge, up to NEIGHBOURS codes away,
+    'plain' for a reading outside the sweep, or 'wrong'."""
     try:
         value = decode(reading["levels"], vdd)
     except MeasureError:
@@ -437,9 +441,12 @@ def classify(reading, group, edges, vdd):
     if group is None:
         return "plain"
     edge = edges[group[1]]
-    if value == edge["before"]:
+    place = CODES * value[0] + value[1]
+    before = CODES * edge["before"][0] + edge["before"][1]
+    after = CODES * edge["after"][0] + edge["after"][1]
+    if before - NEIGHBOURS <= place <= before:
         return "before"
-    if value == edge["after"]:
+    if after <= place <= after + NEIGHBOURS:
         return "after"
     return "wrong"
 

@@ -190,7 +190,13 @@ def test_decode_refuses_garbled_phase(bits):
     (0, CODE_8, (2, 0), "before"),
     (0, CODE_9, (2, 0), "after"),
     (1, CODE_9, (2, 0), "wrong"),
-    (1, [0, 1, 1, 1, 1, 1, 1, 1, 1], (1, 1), "wrong"),   # one code past the change
+    (1, [0, 1, 1, 1, 1, 1, 1, 1, 1], (1, 1), "after"),    # one code past the change
+    (1, [0, 0, 1, 1, 1, 1, 1, 1, 1], (1, 1), "after"),    # two codes past
+    (1, [0, 0, 0, 1, 1, 1, 1, 1, 1], (1, 1), "wrong"),    # three codes past
+    (0, [1, 1, 1, 1, 1, 1, 1, 0, 0], (1, 1), "before"),   # one code before
+    (0, [1, 1, 1, 1, 1, 1, 0, 0, 0], (1, 1), "before"),   # two codes before
+    (0, [1, 1, 1, 1, 1, 0, 0, 0, 0], (1, 1), "wrong"),    # three codes before
+    (0, CODE_17, (2, 0), "wrong"),          # a turn from the switch of count 0
     (0, [1, 1, 1, 0, 1, 1, 1, 1, 0], (1, 1), "wrong"),
     (2, [0, 0, 0, 1, 1, 1, 1, 1, 1], None, "plain"),
 ])
