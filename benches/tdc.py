@@ -36,10 +36,10 @@ OUTPUT_LOAD = "3f"                # logic input pin and wire estimate
 
 # CODE SWEEP
 # A snapshot latch takes the new level only when its gate falls well after its inner node has
-# crossed, because the keeper follows the slow output: about 0.4 to 0.8 coarse steps later on a
-# rising tap edge over tt, ss and ff. On a falling one the ph_8 latch, whose output also drives
-# the count select, needs 0.2 to 0.4 and the others about 0.1 (0.0 to 0.2 at tt). The sweep
-# starts on both sides of the usual value and widens where it has not crossed the change.
+# crossed, because the keeper follows the slow output. The ph_8 latch, whose output also drives
+# the count select, needs about 0.4 to 0.8 coarse steps on a rising tap edge and 0.2 to 0.4 on a
+# falling one over tt, ss and ff. The other phase latches need less, 0.0 to 0.2 on a falling edge
+# at tt. The sweep starts on both sides of these leads and widens where it has not crossed the change.
 LATCH_LEAD = {("rise", False): 0.55, ("fall", False): 0.1, ("rise", True): 0.55, ("fall", True): 0.29}
 SWEEP_STEP = 0.2                  # between stop edges of one sweep, in coarse steps
 SWEEP_ROUNDS = 6

@@ -26,16 +26,16 @@ A turn of the ring passes through 18 tap states. The falling wave runs from the 
 - code = z if ph_0 is low, else 0 if z is 0, else 18 - z
 - steps = P x count + phase(code) + offset
 
-| Code | Taps | phase(code) | Width at tt (steps) |
+| Code | Taps | phase(code) | Width at ss (steps) |
 |---|---|---|---|
-| 0 | all high | 0 | 1.06 |
-| 1 | ph_0 low | 1 | 0.90 |
-| 2 to 8 | ph_0..ph_(code-1) low | code | 0.92 to 1.00 |
-| 9 | all low | 9 | 0.44 |
-| 10 | ph_0 high | 9 | 0.87 |
-| 11 to 17 | ph_0..ph_(code-10) high | code - 1 | 0.91 to 1.01 |
+| 0 | all high | 0 | 1.14 to 1.32 |
+| 1 | ph_0 low | 1 | 0.64 to 0.85 |
+| 2 to 8 | ph_0..ph_(code-1) low | code | 0.97 to 1.14 |
+| 9 | all low | 9 | 0.14 to 0.31 |
+| 10 | ph_0 high | 9 | 0.75 to 0.80 |
+| 11 to 17 | ph_0..ph_(code-10) high | code - 1 | 0.84 to 1.15 |
 
-The widths are the intervals between tap edges in a hand-run deck of the ring (the bench's locating pass with every tap probed, cells of commit eba8a56, in steps of the bench's step chain). They are much the same at ss and ff, except that code 0 is 1.18 steps and code 9 0.36 steps at ss. A turn is 17.11 steps at tt, 17.12 at ss and 17.05 at ff. Codes 9 and 10 together span about 1.3 steps, so they share a value. The two NAND edges take about 1.1 steps at the ring nodes, split about evenly. The tap latches are slower by about 30 ps on a falling output than on a rising one, and the NAND's tap latch is slower than a stage tap by about 18 ps because it also drives the counter clocks. Code 0 runs from a rising tap (tap 8) to a falling one (turnclk) and so lasts about a step, while code 9 runs from a falling tap to a rising one and lasts less than half a step.
+The widths are the distances between the code edges that the tdc bench found at ss (run of commit 22e0c6f under "Results"), each edge taken midway between the closest readings on either side, over every count in range. They are the widths as a snapshot sees them, so the latches' apertures are part of them. Codes 3 to 7 last 0.97 to 1.03 steps. Codes 9 and 10 together span about 1 step, so they share a value. Code 0 ends when the ph_0 latch takes turnclk's fall, and turnclk's tap latch also drives the counter clocks, so code 0 is wide and code 1 narrow. Code 8 ends at a ph_8 edge, whose latch also drives the count select, and is wide, while code 9 after it lasts a quarter of a step.
 
 The code edges of the snapshot, in steps of the interval, must fall about midway between whole steps, because the decode gives whole steps. The run delay (`xrundelay1`, `xrundelay2`, two `dsk_tdc_inv`) holds back the ring start by about half a step for that, and with it the reset values P = 17 and offset = +3 fit (see "Code edges" below).
 
@@ -57,74 +57,66 @@ Each ring node carries one `dsk_freeze` with g tied high, which is the tap load,
 
 The tdc bench (`benches/tdc.py`) drives start and stop through kit buffers (sg13g2_buf_8) and runs in two steps, with at most two ngspice runs at a time.
 
-The first step is a locating pass beside the step chain. The locating pass puts its first stop edge 0.05 ns after the start edge, too soon to be taken, so the snapshots take the next two stop edges, one and one and a half 300 MHz periods later. It gives two readings, the two snapshot delays and the time of every tap 8 edge after the start edge. The step chain measures the line step on 8 stages loaded like the line (`dsk_path_tap` and 1 fF a node).
+The first step is a locating pass beside the step chain. Its first stop edge comes 0.05 ns after the start edge, too soon to be taken, so the snapshots take the next two stop edges, one 300 MHz period later and 0.3 ns past two periods. It gives two readings, the two snapshot delays and the time of every edge of the nine taps (turnclk and tap1 to tap8) after the start edge, with the time at which the inner node of that tap's second snapshot latch follows. The step chain measures the line step on 8 stages loaded like the line (`dsk_path_tap` and 1 fF a node).
 
-The second step sweeps the stop edge across every tap 8 edge that a snapshot meets in service within the first period: from 0.45 ns to one period after the start edge for the first snapshot, and from half a period to one period for the second. A rising tap 8 edge is a count change (code 17 to 0) and a falling one is the switch between the two counters (code 8 to 9), because the latched ph_8 picks the counter. Two stop edges 0.2 coarse steps apart straddle the expected aperture of the ph_8 snapshot latch. Where both read the same side, the bench adds one stop edge past them, for up to four rounds, and fails if the edge is still not crossed. Each pass carries one stop edge of each snapshot where the spacing allows.
+The second step sweeps the stop edge across every tap edge that a snapshot meets in service:
 
-Every reading is decoded with the TDCCFG reset values, which the bench reads from the register block (P = 17, offset = +3), and with the phase table, which it reads from the case table of `dll_tdc_decode`. The target is the interval between the edges that the TDC actually used (the start edge before run rose and the stop edge before the snapshot closed), in line steps. The outputs are read 0.75 ns after the last stop edge of a pass. For hand runs, `--passes 2.10,2.65 ...` runs the given pairs of stop edges (ns after the start edge) in place of the sweep and prints each reading, with the signoff variables of a run folder set by hand.
+- The first snapshot from 0.45 ns to one 300 MHz period after the start edge.
+- The second snapshot from one 600 MHz period to two 300 MHz periods, where the counters reach count 2 at ss, 3 at tt and 4 at ff.
+
+Each tap edge ends one code and starts the next, so a reading on either side of every edge in a range reads each code of each count near both of its ends. The stop edge that just catches a change is predicted from the tap edge, the inner node and a latch lead in coarse steps (`LATCH_LEAD`). The lead is larger for a rising tap edge, and on a falling one the ph_8 latch needs more than the others because its output also drives the count select. Two stop edges 0.2 steps apart straddle the prediction. Where both read the same side, the next round adds a stop edge 0.2 steps further out. Where the bound of an edge (see below) could set the figure, the next round splits the gap between its closest readings, down to 0.06 steps. The bench runs up to six rounds and fails if an edge in range is still not read on both sides.
+
+A pass carries one stop edge of each snapshot, at least 0.5 ns apart. The second snapshot's stop edges set the run time, so each is paired with the latest first snapshot stop edge that leaves room, and all passes of a round are split over two decks of about equal length. Both decks of a round and the locating and step decks use trtol = 1 and a largest step of 40 ps.
+
+Every reading is decoded with the TDCCFG reset values, which the bench reads from the register block (P = 17, offset = +3), and with the phase table, which it reads from the case table of `dll_tdc_decode`. The target is the interval between the edges that the TDC actually used (the start edge before run rose and the stop edge before the snapshot closed), in line steps. The outputs are read 1.5 ns after the last stop edge of a pass. For hand runs, `--passes 2.10,2.65 ...` runs the given pairs of stop edges (ns after the start edge) in place of the sweep and prints each reading, and `--estimate` prints the error of every code from the locating pass and the latch leads alone. Both need the signoff variables of a run folder set by hand.
 
 | Figure | Meaning |
 |---|---|
-| error_steps | row tdc_error: the larger of sampled_error_steps and change_error_steps |
+| error_steps | row tdc_error: the largest of sampled_error_steps, change_error_steps and range_end_error_steps |
 | sampled_error_steps | worst decode error over all readings |
 | change_error_steps | worst error that a stop edge between the closest readings on either side of a swept edge can give, taking each side's decoded value at the other side's interval |
-| bad_readings | row tdc_count_sweep: readings with an undecided bit or a phase that is no thermometer code, and swept readings that are neither the value before nor the value after their edge |
-| swept_edges | pairs of snapshot and tap 8 edge that were swept |
+| range_end_error_steps | error at both ends of each snapshot's range, taking the code read next to the first and last swept edge at the end's interval |
+| bad_readings | row tdc_count_sweep: readings with an undecided bit or a phase that is no thermometer code, and swept readings that lie more than two codes from their edge or on the wrong count |
+| swept_edges_1, swept_edges_2 | tap edges swept for each snapshot |
+| codes_read_1, codes_read_2 | distinct count and code pairs read by the sweep of each snapshot |
+| highest_count_1, highest_count_2 | highest count inside each snapshot's range |
 | fitted_error_steps, fitted_steps_per_turn, fitted_offset_steps | P and offset fitted to the same readings for the least worst error, for comparison only |
+| ngspice_cpu_s | CPU time of the bench's ngspice runs |
 
 ## Results
 
-Figures are from the schematic, by `signoff sim signoff/deskew.toml tdc --corner CORNER -j 2 --out build/signoff-tdc-CORNER` at commit eba8a56, one corner at a time. CPU is the ngspice time that the bench prints. The loop bench and the crossings have not been run on this version of the TDC.
+Figures are from the schematic, by `signoff sim signoff/deskew.toml tdc --corner CORNER --out /tmp/tdc-runs/CORNER`, one corner at a time. The ss and ff runs are of commit 22e0c6f. The tt run is of the bench of commit 7bee585, run on a working tree that held the same files, and it read 0.75 ns after the last stop edge where 22e0c6f reads 1.5 ns after it. Every reading of that run was decided at 0.75 ns and was the code just before or just after its edge, so we expect the same readings from 22e0c6f, but the run has not been repeated on it. CPU is the ngspice time that the bench prints.
 
-| Corner | error_steps | sampled_error_steps | change_error_steps | bad_readings | swept_edges | readings | fitted_error_steps | fitted_steps_per_turn | fitted_offset_steps | step_ps | CPU s |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.754 | 0.554 | 0.754 | 0 | 5 | 14 | 0.510 | 16.89 | 3.04 | 105.5 | 202 |
-| ss | 0.850 | 0.650 | 0.850 | 0 | 4 | 14 | 0.415 | 16.74 | 3.24 | 146.8 | 195 |
-| ff | 0.903 | 0.703 | 0.903 | 0 | 6 | 18 | 0.543 | 17.03 | 2.84 | 78.4 | 251 |
+| Corner | error_steps | sampled | change | range ends | bad_readings | edges swept (1st, 2nd) | highest count (1st, 2nd) | readings | fitted error | fitted P | fitted offset | step_ps | CPU s | Wall min |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.869 | 0.817 | 0.869 | 0.688 | 0 | 29, 50 | 1, 3 | 276 | 0.634 | 17.08 | 3.03 | 106.2 | 1996 | 17.3 |
+| ss | 0.986 | 0.937 | 0.986 | 0.386 | 0 | 20, 36 | 1, 2 | 202 | 0.619 | 17.05 | 3.21 | 148.9 | 1195 | 10.3 |
+| ff | 0.937 | 0.885 | 0.937 | 0.700 | 0 | 39, 67 | 2, 4 | 340 | 0.717 | 17.10 | 2.76 | 78.2 | 3141 | 27.0 |
 
-The row tdc_error is met at every corner. The worst figure at each corner is change_error_steps, which takes the reading on one side of a swept edge at the interval of the closest reading on the other side. At tt it is code 17 before the count change from 0 to 1, 0.75 steps low at the interval of the first code 0 reading. At ss it is code 8 before the counter switch of count 0, 0.85 steps low at the first code 9 reading, and at ff code 9 after that switch, 0.90 steps high at the last code 8 reading.
+The row tdc_error is met at every corner, with little margin at ss. The worst figure at each corner is change_error_steps, the bound at one swept edge, which lies at most the spacing of its two closest readings above the worst reading there. At ss it is the far end of code 0 of count 2 in the second snapshot, read 0.94 steps low at 37.94 steps, with its bound at 0.99. At ff the first snapshot reads codes 4 to 6 of count 0 up to 0.89 steps high near their start, and the second snapshot reads count 4 up to 0.88 steps low, the spread that a turn of 17.1 steps against P = 17 leaves over four counts. The listing of the tt run was not kept.
 
-Every swept reading was the value just before or just after its edge, on both snapshots and at every count change and counter switch of the first period, so the row tdc_count_sweep is met as well.
+Every reading was decided, and every swept reading was the value on its side of its edge, on both snapshots and at every code of every count in range, so the row tdc_count_sweep is met as well.
 
-The logic and the model follow the 9-bit phases. `signoff sim signoff/deskew.toml logic --out build/signoff-logic` ran 13 cases with no failed check and no unknown output, and `signoff sim signoff/deskew.toml model --corner tt -j 2 --out build/signoff-model-tt` fitted 17.07 steps a turn and an offset of 2.96 steps from its own TDC deck and locked in 76 input cycles at 300 and at 600 MHz, with no loss of lock in either ramp (the logic bench at commit eba8a56, the model bench at commit f14747c, which added only a test).
-
-The same decks took 188 s of ngspice CPU at ff and 215 s at ss in an earlier run (commit b75055b), so their CPU time varies by about a third from run to run on the shared machine. The 251 s at ff is over the 4 CPU minutes aimed at.
-
-With P and the offset fitted to the same readings the error is 0.42 to 0.54 steps. Most of the difference is the spread of the code edges across the corners, which a whole-step offset cannot follow (see "Code edges"). The fitted P comes out under 17 at tt and ss because the fit sees at most three counts and only the readings near the edges, while the ring deck gives 17.05 to 17.12 steps a turn.
+With P and the offset fitted to the same readings the error is 0.62 to 0.72 steps. The fit takes up the turn (17.05 to 17.10 steps) and centres the offset, but it cannot narrow the codes that the ph_0 and ph_8 latches stretch (see "Code edges").
 
 ## Code edges
 
-With the 8 stage taps alone, a turn had 16 codes for about 17 steps, so the decoded value stepped by two at every count change. A stop edge just before or just after the change was then at least one step off whatever the constants, and the bench read 1.26 steps at tt, 1.34 at ss and 1.14 at ff. The gating NAND's tap gives the 18 codes above, and no code is wider than 1.18 steps (code 0 at ss).
+With the 8 stage taps alone, a turn had 16 codes for about 17 steps, so the decoded value stepped by two at every count change. A stop edge just before or just after the change was then at least one step off whatever the constants, and the bench read 1.26 steps at tt, 1.34 at ss and 1.14 at ff. The gating NAND's tap gives the 18 codes above.
 
-A decode in whole steps is off by half a code width plus the distance of the code's centre from a whole step. Three things set how far the centres sit from whole steps:
+A decode in whole steps is off by half a code width plus the distance of the code's centre from a whole step. Four things set how far the centres sit from whole steps:
 
 - The start and stop paths. The first 18-code decode, with no run delay, put the falling wave's code edges within 0.05 steps of whole steps at tt, so a reading could be a whole step off (1.18 steps at tt and 1.39 at ff with the register values, against 0.50 and 0.55 with a fitted offset of 2.53 and 2.35). The run delay moves every code edge by about 0.5 steps at each corner.
 - The corner. The start path (sequence flop, run AND, delay inverters, NAND and tap latch) and the snapshot latch's aperture follow the line step only roughly, so the code edges move against whole steps with the corner. The edge after code 8 of count 0 lies at 11.43 steps at tt, 11.74 at ss and 11.20 at ff (bench readings, cells of commit b75055b), and the whole-step offset cannot follow that spread of half a step. The run delay centres it.
-- The turn. With a turn of 17.1 steps against P = 17, each count reads about 0.1 steps lower.
+- The turn. The tap edges of the locating pass (hand runs with trtol = 1 and 40 ps) give a turn of 17.08 steps at ss, 17.09 at ff and 17.12 at tt (17.20 at ss, 1.14 V, -40 C) against P = 17, so each count reads about 0.1 steps lower than the one before, and the second snapshot's range reaches count 4 at ff.
+- The ph_0 and ph_8 snapshot latches. They take a new level later than the stage latches, because turnclk's tap latch also drives the counter clocks and the ph_8 latch's output also drives the count select. The codes that end at their edges (0, 8 and 17) come out wider than a step and the codes after them (1, 9 and 0) narrower, as the widths at ss in the decode table show.
 
-The bench reads the codes next to the tap 8 edges and a few others. A hand estimate over every code, from the code widths above placed at the bench's swept edges, gives a worst error of 0.74 steps at tt for count 0, 0.85 for count 1 and 0.96 for count 2, 0.97 at ss for count 0 and 1.10 for count 1, and 0.80 at ff (counts 0 to 4). At ss the worst codes of count 1 are code 0 and codes 1 to 8, which the bench does not read. In service the second reading is taken only when the first is under the minimum start code (12), so at ss and 300 MHz a reading stays within count 1.
-
-We checked the estimate at ss with hand-run passes (`benches/tdc.py --passes`, commit 85b8221):
-
-| Interval (steps) | Count | Code | Error (steps) |
-|---|---|---|---|
-| 12.898, 12.973 | 0 | 11 | +0.10, +0.03 |
-| 13.899, 13.966 | 0 | 12 | +0.10, +0.03 |
-| 16.303, 16.378 | 0 | 14 | -0.30, -0.38 |
-| 20.702, 20.852, 20.927 | 1 | 0 | -0.70, -0.85, -0.93 |
-| 20.975 | 1 | 1 | +0.03 |
-| 21.853, 21.948 | 1 | 2 | +0.15, +0.05 |
-| 24.257 to 24.654 | 1 | 4 | -0.26 to -0.65 |
-
-The code edges lie at least 0.07 to 0.11 steps earlier than the estimate puts them, so it overstates the error by about that much. The worst reading is the far end of code 0 of count 1, which lies 0.93 to 0.98 steps low (its edge to code 1 falls between 20.927 and 20.975 steps). That is within the limit, by less than the bench's figure of 0.85 steps at ss shows, and it stays in the pending list as an open item.
-
-A wider NMOS in the gating NAND (0.8 um against 0.6 um, commit 5bc6fd2) brought the turn to 17.02 steps at tt and ss and 16.95 at ff, narrowed code 0 to 1.03 steps at ss and took the estimate at ss to 0.96 steps for count 1. But it also moved every code edge 0.07 steps earlier, and the bench read 0.74 steps at tt, 0.81 at ss and 1.04 at ff (the code 9 reading after the switch at 28.16 steps, decoded 1.04 steps high at the reading before it). We went back to 0.6 um. Closing the ss and ff spread needs a start path whose delay follows the line step more closely, or a stop path with the same kind of gates.
+Three changes would narrow that spread, and none of them is made yet: a gating NAND that follows the chain gate, so that a turn is 17.0 steps at every corner (see the design notes), counter clocks that do not load the ph_0 tap latch, and a count select that loads the ph_8 latch no more than a phase output loads the others.
 
 ## Coverage and cost
 
-The second snapshot also meets tap 8 edges after the first period (up to two periods at 300 MHz), where the counters hold counts 2 to 4. Those edges are not swept, because each stop edge there costs the ring's whole run, about 25 s of CPU at tt, which the budget of 4 CPU minutes a corner does not hold. The counts there differ only in which counter bits ripple, and each counter is read at least 8 steps after its own clock edge. The locating pass reads once there, 1.5 periods after the start edge, so the decode error at a higher count is still measured.
+The sweep reads every code of both snapshots over their ranges at each corner. Each code edge needs its own pass, because a snapshot closes once a pass, and the ring has to run from the start edge up to the second snapshot's stop edge. The second snapshot's range sets the cost: at tt it holds about 50 tap edges, so round 0 runs about 100 passes of up to 7 ns each, about 600 ns of transient over two decks. With trtol = 1 the decks take about 80 time points a nanosecond and 4.5 iterations a point, so the bench took 20 to 52 CPU minutes a corner and 10 to 27 minutes of wall time (table above), well over the 4 CPU minutes aimed at. The bench's time-out is 40 minutes. The default trtol with a 20 ps largest step took about a quarter less (540 s against 680 s for the same round 0 deck at tt), at the cost of a step 0.7% short.
 
-The sweep's two stop edges per edge lie 0.2 steps apart (21 ps at tt, 29 ps at ss, 16 ps at ff), a step that the budget allowed. change_error_steps bounds the error at each swept edge from that spacing, so at those edges error_steps can only overstate the worst error, by at most 0.2 steps. A finer sweep would tighten it.
+The two stop edges of an edge lie 0.2 steps apart (21 ps at tt, 30 ps at ss, 16 ps at ff) unless the edge was split. change_error_steps bounds the error at each swept edge from that spacing, so error_steps can only overstate the worst error, by at most the spacing at the edge that sets it.
 
 ## Size and power
 
@@ -145,3 +137,8 @@ With arm low and start and stop at 600 MHz, the TDC drew 12.5 uW at tt (a hand-r
 - Code edges on whole steps (tdc bench, tt, ss, ff): the first 18-code decode read 1.18 steps at tt, 0.91 at ss and 1.39 at ff with the register values, although a fitted offset (2.53, 2.71 and 2.35) gave 0.41 to 0.55 steps. The code edges of the falling wave sat within 0.05 steps of whole steps at tt, so a reading near either edge of a code was almost a step off. Two inverters in the run path now hold back the ring start by about half a step, which brought the bench to 0.75, 0.85 and 0.90 steps (commit b75055b).
 - Turn longer than P (hand-run ring deck, estimate and hand-run passes, ss): with the run delay in, a turn is 17.12 steps at ss and code 0 is 1.18 steps wide, and the estimate over every code gives 1.10 steps at count 1, away from the edges the bench reads. A 0.8 um NMOS in the gating NAND fixed ss in the estimate but took the bench to 1.04 steps at ff, so it was taken out again (see "Code edges"). Hand-run passes then put the worst reading at ss at 0.93 to 0.98 steps, at the far end of code 0 of count 1. The margin there is open.
 - Arm low too short in the bench (tdc bench, ss): shortening arm's low time between passes to 0.2 ns left `xfirst` and `xsecond` set at ss, so run never rose in the next pass and the bench stopped with no run edge. The bench holds arm low for 0.4 ns. The logic holds arm low for at least a logic cycle, so the TDC itself is not affected.
+- Latch leads (tdc bench, tt): with one lead for every falling tap edge (0.29 steps, the ph_8 latch's), every falling edge of ph_0 to ph_7 read the new code at both first stop edges. Hand-run passes at tt put the falling lead of ph_3 between 0.0 and 0.2 steps, so the bench takes 0.1 for those latches. A lead that misses costs one more round, as the rising edges of ph_0 to ph_7 did at tt.
+- Step control (hand-run locating and step decks, tt): the coarse step came out 105.5 ps with the default trtol and a 20 ps largest step, 108.0 ps at 40 ps, and 106.24 and 106.21 ps with trtol = 1 at 40 and 100 ps. The decode errors of single codes moved by up to 0.04 steps between the first setting and the last two. Both decks now use trtol = 1 and 40 ps, which cost about a quarter more time points than the default at 20 ps.
+- Undecided readings at the aperture (tdc bench at ss on commit 7bee585, stopped after its first round): with every code edge swept, four readings of that round had a bit between 0.3 and 0.7 of the supply 0.75 ns after the last stop edge, a ph_4 or ph_8 latch closed right at its aperture and, behind ph2_8, two count bits of the select. The logic reads the TDC four logic cycles after arming it, so the bench now reads 1.5 ns after the last stop edge.
+- Stop edge past a narrow code (tdc bench, ss): code 9 lasts 0.14 to 0.31 steps at ss, so a stop edge placed 0.1 steps past the tap 8 fall can land in code 10, which the bench counted as a bad reading although the TDC read a true ring state. No reading of the runs above landed past its neighbour code. A reading up to two codes past its edge on the expected side now counts as that side, and a reading of the wrong count is still bad.
+- Gating NAND as a copy of the chain gate (estimates from the locating pass, tdc bench at tt): at ss, 1.14 V, -40 C a turn is 17.20 steps, so count 2 of the second snapshot reads 0.4 steps lower than count 0, and the estimate gave 1.46 steps there, as the tdc bench did at that crossing (see the crossings notes). With the four devices of `dsk_tdc_gate` at the chain gate's 1 um and 0.15 um, a turn came to 16.99 to 17.04 steps at tt, ss, ff, ss at -40 C and ff at 1.14 V and 125 C, and the estimate at ss and -40 C to 1.06 steps. But the tdc bench at tt (the bench of 7bee585 on a tree with the gate change and a 100 ps largest step, not committed) read 0.975 steps against 0.869 with the present gate. Code 0 narrowed to 0.78 steps while code 17, which the ph_8 latch stretches, stayed at 1.17, and code 17 of count 2 read 0.92 steps low. We kept the present gate. Loading the ph_8 latch no more than the other phase latches (a buffered select in `dsk_tdc_pick`) would let the copy's turn pay off.
