@@ -764,6 +764,30 @@ def locked_figure(results, step):
     return 1
 
 
+def detector_errors(waves, vdd, t0, t1):
+    """fb against ref at the detector for each ref edge between two times."""
+    ref = edge_times(waves["time"], waves["ref"], vdd)
+    ref = ref[(ref >= t0) & (ref < t1)]
+    if ref.size == 0:
+        raise MeasureError(f"no ref edge between {t0:.4g} and {t1:.4g} s")
+    return phase_errors(ref, edge_times(waves["time"], waves["fb"], vdd), 1 / FREQUENCY)
+
+
+def rest_bound(blocks, leaf_errors, detector_errors):
+    """Where the receive leaf can rest against the CKIN pin, and the path offset that places it.
+
+    The loop holds fb within the detector's window around its centre. The leaf sits the path offset
+    (the mean leaf error less the mean detector error, refbuf against fbbuf and tree against replica)
+    from that, so the window's two edges plus the offset bound the resting error."""
+    leaf = np.asarray(leaf_errors, dtype=float)
+    detector = np.asarray(detector_errors, dtype=float)
+    if leaf.size == 0 or detector.size == 0 or not (np.isfinite(leaf).all() and np.isfinite(detector).all()):
+        raise LoopError("the resting bound needs finite leaf and detector errors")
+    offset = float(np.mean(leaf) - np.mean(detector))
+    half = blocks["window_s"] / 2
+    return blocks["centre_s"] - half + offset, blocks["centre_s"] + half + offset, offset
+
+
 def worst_error(results):
     """The side whose mean error in lock has the larger magnitude, and that magnitude."""
     if not results or any(result["errors"] is None for result in results):
@@ -1150,6 +1174,14 @@ def two_runs(folder, vdd, temp, again=False):
         print_figure("power_mw", average_power(runs[0].waves["time"], runs[0].waves["i(vsupply)"], vdd,
                                                *window) * 1e3)
         print(f"power_mw from the late transistor run ({folder / 'start_late'}), VDD over its cycles in lock")
+        bounds = []
+        for result, run in zip(results, runs):
+            span = (result["lock_time"], one_mark(run.marks, "done"))
+            low, high, offset = rest_bound(blocks, result["errors"], detector_errors(run.waves, vdd, *span))
+            print_figure(f"path_offset_{result['side']}_ps", offset * 1e12)
+            bounds.append((low, high))
+        print_figure("rest_bound_low_ps", min(low for low, _ in bounds) * 1e12)
+        print_figure("rest_bound_high_ps", max(high for _, high in bounds) * 1e12)
     for result in results:
         name = result["side"]
         if result["errors"] is not None:

@@ -713,3 +713,36 @@ def test_ramp_delays_rise_and_fall():
     assert fall == pytest.approx(95e-12, abs=1e-12)
     with pytest.raises(MeasureError):
         loop.ramp_delays({"time": time, "fout": fout, "ckout": np.zeros_like(time)}, VDD)
+
+
+# RESTING BOUND
+
+def test_rest_bound_window_moved_by_the_path_offset():
+    blocks = {"window_s": 24e-12, "centre_s": -2e-12}
+    leaf = np.array([-5e-12, -3e-12])            # mean -4 ps
+    detector = np.array([-2e-12, -4e-12])        # mean -3 ps, so the leaf sits 1 ps early of fb's view
+    low, high, offset = loop.rest_bound(blocks, leaf, detector)
+    assert offset == pytest.approx(-1e-12)
+    assert low == pytest.approx(-15e-12)
+    assert high == pytest.approx(9e-12)
+    # the offset's sign follows the leaf, not the detector
+    low, high, offset = loop.rest_bound(blocks, detector, leaf)
+    assert offset == pytest.approx(1e-12)
+    assert (low, high) == (pytest.approx(-13e-12), pytest.approx(11e-12))
+
+
+def test_rest_bound_refuses_missing_or_garbled_errors():
+    blocks = {"window_s": 24e-12, "centre_s": -2e-12}
+    with pytest.raises(loop.LoopError):
+        loop.rest_bound(blocks, np.array([]), np.array([1e-12]))
+    with pytest.raises(loop.LoopError):
+        loop.rest_bound(blocks, np.array([np.nan]), np.array([1e-12]))
+
+
+def test_detector_errors_fb_against_ref():
+    time, ref = clock([1e-9, 1e-9 + PERIOD], 5e-9)
+    _, fb = clock([1e-9 + 7e-12, 1e-9 + PERIOD + 7e-12], 5e-9)
+    errors = loop.detector_errors({"time": time, "ref": ref, "fb": fb}, VDD, 0, 5e-9)
+    assert errors == pytest.approx([7e-12, 7e-12], abs=0.3e-12)
+    with pytest.raises(MeasureError):
+        loop.detector_errors({"time": time, "ref": ref, "fb": fb}, VDD, 4e-9, 5e-9)
