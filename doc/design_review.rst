@@ -12,7 +12,9 @@ A second set of cases was found later by reading the plan and the
 specification (S1 to S5). They are entered below the first. The third set
 (R13 to R19) came from reading the first closed loop at tt as a designer
 would: its netlists, RTL, benches and lock waveforms. B1 and B2 were found by
-the benches built for that set.
+the benches built for that set. The fourth set (R20 to R28) came from reading
+the loop at tt, ss and ff in its two-run form, with the model, the logic bench
+and the transistor runs' logs and waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +234,102 @@ the benches built for that set.
      - The row's figure is the error with the values the logic uses. The
        fitted error and constants are printed beside it.
      - tdc bench (row tdc_error at every corner)
+   * - R20
+     - The transistor runs ended 10.5 input cycles after the decision that
+       asserted lock, before any decision in lock, so "held lock" could not
+       fail and "rested" only said how lock was first asserted. The runs took
+       100 points a cycle where a jitter figure needs 200.
+     - voids rested and jitter_pp
+     - Each transistor run goes on through one decision after the one that
+       asserts lock, at 200 points a cycle. Rested needs every retimed
+       detector sample after lock in the window; two alternating decisions
+       count as dithered and must stay within two fine steps peak to peak.
+       jitter_pp covers every cycle after lock.
+     - loop bench at tt, ss and ff (rows lock, jitter_pp; each decision in
+       lock printed with its samples); ``test_rest_state_*``,
+       ``test_start_result_needs_a_decision_in_lock``
+   * - R21
+     - model_error_pct was divided by the transistors' own correction (start
+       code against end code, one or two fine steps), so one decision in
+       disagreement made 26 to 52 % of the figure.
+     - makes model_agreement a test of one decision
+     - Each side is forced 3 mean fine steps outside the window edge, and the
+       RMS difference from the release is divided by that forced offset, in
+       ps from the block delays.
+     - loop bench (row model_agreement at every corner, start_*_offset_ps);
+       ``test_forced_start_*``, ``test_model_error_divided_by_the_forced_offset``
+   * - R22
+     - The settling runs started at the shortest delay, so the loop was judged
+       at coarse 3 to 10, 16 to 21 stages short of the code the chip locks to
+       from reset (coarse 20 at tt in the whole transistor loop).
+     - phase error, power, jitter and model agreement taken off the service
+       point
+     - The loop bench runs the model's start-up from reset with the corner's
+       block figures and places the settling runs on that period count.
+     - loop bench (model_reset_coarse and model_reset_fine printed beside the
+       run codes); ``test_settle_presets_*``, ``test_reset_code_from_the_model``
+   * - R23
+     - K correction was off from reset with K_up = K_down = 11, while ff has
+       about 10.1 fine steps a coarse step and ss 11.2. Every up hand-off at ff
+       moved the edge about 0.9 fine step the wrong way.
+     - costs a decision at each hand-off
+     - K correction is on from reset. A hand-off is judged by the decisions up
+       to the next exit from the window against the gap before it, so K moves
+       when the edge misses by more than half a fine step either way.
+     - logic bench case ``k_correction_ff`` (residue falls in both
+       directions); Icarus cases ``kcorrect`` and ``kslow``; line bench both
+       ways with k_up and k_down held to the RTL's reset values
+       (``tests/test_line_deck.py``); model ramps with the correction on
+   * - R24
+     - The codes reached the select latches 0.3 to 1.0 ns after clk_logic,
+       which rose 0.85 ns before the closing cki rise, and the loop deck and
+       the model each used a code timing of their own.
+     - risks a select change at the latch's closing edge
+     - One clock-to-output figure (``code_output_ns`` in the configuration)
+       serves the model and the loop decks until the flow's timing replaces
+       it. The latches' setup and hold come from block runs. dsk_div4 steps
+       on the rising ref edge, which puts the codes 0.32 to 0.35 ns clear of
+       both cki rises at 300 and 600 MHz.
+     - model bench rows code_margin_300, code_margin_600 and retime_margin
+       at every corner; ``tests/test_code_timing.py``; div4_works; the
+       flow's output constraint (S5, to come)
+   * - R25
+     - The datasheet gave the two runs' resting points as the resting error,
+       a sample and not a bound.
+     - documentation
+     - The loop bench prints the bound at each corner from the window, its
+       centre and the path offset measured in each transistor run, and the
+       datasheet gives it with the runs' resting points beside it.
+     - loop bench (rest_bound_low_ps, rest_bound_high_ps);
+       ``test_rest_bound_*``
+   * - R26
+     - The tdc bench read only the codes next to the tap 8 edges, in the first
+       period, so its figure was not the worst case (0.93 to 0.98 steps by
+       hand at ss against the row's 0.85).
+     - overstates tdc_error's margin
+     - The tdc bench locates every tap edge over both ranges and reads both
+       sides of every code edge of both snapshots, first and second period.
+     - tdc bench (rows tdc_error and tdc_count_sweep at every corner);
+       ``tests/test_tdc.py``
+   * - R27
+     - A script with a wire router wrote 18 of the leaves from a device table,
+       and dsk_retime held two copies of one flop flat.
+     - not the field's way
+     - The script is gone and the schematics are the source. dsk_retime is
+       two dsk_retime_flop leaves and dsk_tdc_pick four dsk_tdc_pick_bit
+       leaves, each under a SPICE block.
+     - ``make cells``; ``tests/test_cells.py``; netgen LVS of the old flat
+       cells against the new blocks (unique match) and unchanged refbuf,
+       div4, pd and tdc figures at tt
+   * - R28
+     - The crossings notes stood on cells from before the TDC's ninth phase
+       bit.
+     - unknown margin at the crossings
+     - The crossings were rerun on the present cells and recorded. tdc_error
+       misses at ss, 1.14 V, -40 C and at ff, 1.14 V, 125 C, and refbuf_match,
+       pd_window and tree_edge miss as before.
+     - ``make crossings``, recorded in the crossings notes; pending row
+       crossings
    * - B1
      - At the first TDC reading after reset the first snapshot can read
        zero while the second holds a valid count, when the feedback edge
