@@ -34,9 +34,19 @@ In tracking, one decision is taken every U logic cycles (U = 3 by default, and n
 less). The fine code moves by one step towards the window, and nothing moves inside it.
 At either end of the fine range the logic hands off into the coarse line: an up hand-off
 (coarse + 1) removes K_up fine steps and a down hand-off (coarse - 1) adds K_down, 11 each
-by default. A one-bit tag, written with each edge that enters the line and read when that
-edge leaves it, makes the new fine code act on exactly the first edge launched with the
-new coarse code.
+by default. K correction is on from reset: after a hand-off made in lock, the logic counts
+the decisions up to the next exit from the window and moves K_up or K_down by one when the
+edge missed by more than half a fine step, because the fine steps in a coarse step range from
+about 10.1 at ff to 11.2 at ss. A one-bit tag, written with each edge that enters the line and
+read when that edge leaves it, makes the new fine code act on exactly the first edge launched
+with the new coarse code.
+
+The logic clock is CKIN/4 from a Johnson counter stepped on the rising edge of the buffered
+pin, so it rises a few tens of picoseconds before the cki edge that follows. The codes must
+reach the line's select and fine latches after the logic's clock-to-output, between two cki
+rises with the latches' setup and hold to spare. The design assumes a clock-to-output of
+0.30 ns at ff, 0.55 ns at tt and 1.00 ns at ss (clock tree, flop and wires, at the line's
+latches), until the logic's own flow gives it.
 
 Lock is asserted on an in-window decision or on two alternating out-of-window
 decisions. A run of same-direction decisions as long as the loss count (8 by default)

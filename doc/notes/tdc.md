@@ -120,6 +120,8 @@ Three changes would narrow that spread, and none of them is made yet: a gating N
 
 The sweep reads every code of both snapshots over their ranges at each corner. Each code edge needs its own pass, because a snapshot closes once a pass, and the ring has to run from the start edge up to the second snapshot's stop edge. The second snapshot's range sets the cost: at tt it holds about 50 tap edges, so round 0 runs about 100 passes of up to 7 ns each, about 600 ns of transient over two decks. With trtol = 1 the decks take about 80 time points a nanosecond and 4.5 iterations a point, so the bench took 20 to 52 CPU minutes a corner and 10 to 27 minutes of wall time (table above), well over the 4 CPU minutes aimed at. The bench's time-out is 40 minutes. The default trtol with a 20 ps largest step took about a quarter less (540 s against 680 s for the same round 0 deck at tt), at the cost of a step 0.7% short.
 
+We also tried a single round, one stop edge on each side of every edge located by the locating pass (0.4 steps before and 0.2 after it, 0.4 after on the falling edges of ph_0 to ph_7, which held every edge of the full runs at ss and ff) and the error taken at the located edges. At ss and ff it gave 0.987 and 0.935 steps against the full sweep's 0.986 and 0.937, with no bad reading, and took 848 and 2438 CPU seconds. It was not kept, because round 0 holds most of the cost whatever the rounds after it, so it saved about a fifth at ff while it confirmed each edge only to within its 0.6 to 0.8-step bracket. The next step is to start each pass from a ring state saved shortly before its stop edge, which has not been tried.
+
 The two stop edges of an edge lie 0.2 steps apart (21 ps at tt, 30 ps at ss, 16 ps at ff) unless the edge was split. change_error_steps bounds the error at each swept edge from that spacing, so error_steps can only overstate the worst error, by at most the spacing at the edge that sets it.
 
 ## Size and power
