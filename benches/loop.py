@@ -29,6 +29,7 @@ JOBS = 3                 # ngspice runs at once
 # two-run form
 SETTLE_OFFSET = 4        # fine steps each settling run starts from the predicted centre
 START_OFFSET = 3         # mean fine steps outside the window edge that each transistor run starts from
+COUNTER_PRESET = 1       # logic cycles from TRACK to the first decision, as loop_top and settle_top default
 SETTLE_CYCLES = 180      # upper bounds, the logic ends each run earlier
 START_CYCLES = 120
 LOCK_DECISIONS = 1       # decisions each transistor run takes in lock
@@ -1032,13 +1033,14 @@ def settle_run(folder, side, code, blocks, vdd, outbuf_extra):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "line_delays.txt").write_text(delay_table(blocks, outbuf_extra))
     vvp = compile_logic(folder, "settle_top", {"PRESET_COARSE": code[0], "PRESET_FINE": code[1],
-                                               "DIVIDER_DELAY": round(divider_setting(blocks) * 1e12)})
+                                               "DIVIDER_DELAY": round(divider_setting(blocks) * 1e12),
+                                               "COUNTER_PRESET": COUNTER_PRESET})
     return Run(folder, lambda where: settle_deck(where, vvp, SETTLE_CYCLES / FREQUENCY, vdd), SETTLE_SAVED)
 
 
 def start_run(folder, code, vdd):
     vvp = compile_logic(folder, "loop_top", {"MODE": 2, "PRESET_COARSE": code[0], "PRESET_FINE": code[1],
-                                             "LOCK_DECISIONS": LOCK_DECISIONS})
+                                             "LOCK_DECISIONS": LOCK_DECISIONS, "COUNTER_PRESET": COUNTER_PRESET})
     return Run(folder, lambda where: loop_deck(where, vvp, START_CYCLES / FREQUENCY, vdd, full=True), SAVED,
                points=FULL_POINTS_PER_CYCLE)
 
@@ -1069,7 +1071,7 @@ def code_settle(blocks, period=1 / FREQUENCY):
 def model_trajectory(blocks, start, cycles):
     sys.path.insert(0, str(ROOT))
     from model import offset_response
-    return offset_response(blocks, 1 / FREQUENCY, start[0], start[1], cycles, update_preset=0,
+    return offset_response(blocks, 1 / FREQUENCY, start[0], start[1], cycles, update_preset=COUNTER_PRESET,
                            code_settle=code_settle(blocks))
 
 

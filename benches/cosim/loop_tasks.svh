@@ -87,8 +87,11 @@ task automatic start_forced(input int coarse, input int fine);
     mark("released");
 endtask
 
-// The update counter is preset once TRACK is entered, so that the first decision comes at the next
-// edge. The detector has seen the forced codes by then, because they were applied two cycles earlier.
+// The update counter is preset once TRACK is entered, so that the first decision comes COUNTER_PRESET
+// edges later. At 1 its sample is retimed at the edge after TRACK is entered, from a ref edge whose fb
+// edge was launched after the forced codes reached the line at every corner. At 0 the retimed sample at
+// ss came from a ref edge before the codes arrived, through the logic's 1 ns clock-to-output and a
+// 5 ns path, so the first decision read the empty line's late.
 task automatic preset_counter;
     int waited;
     waited = 0;
@@ -97,7 +100,7 @@ task automatic preset_counter;
         waited++;
     end
     if (controller.seq.state_q == 3'd4) begin
-        controller.seq.timer_q = 4'd0;
+        controller.seq.timer_q = 4'(COUNTER_PRESET);
         mark("counter_preset");
     end else begin
         mark("no_track");

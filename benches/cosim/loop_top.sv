@@ -6,6 +6,7 @@ module loop_top #(
     parameter int OUTPUT_DELAY = 500,      // ps from clk_logic to the dac bridges; set from the configuration
     parameter int PRESET_COARSE = 0,
     parameter int PRESET_FINE = 0,
+    parameter int COUNTER_PRESET = 1,      // logic cycles to the first decision once TRACK is entered
     parameter int PRESET_HOLD = 2,         // logic cycles a preset is forced
     parameter int SETTLE_LIMIT = 40,       // logic cycles allowed to reach the window
     parameter int WINDOW = 4,              // logic cycles measured (16 input cycles)

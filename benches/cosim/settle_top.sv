@@ -4,9 +4,10 @@
 module settle_top #(
     parameter int PRESET_COARSE = 0,
     parameter int PRESET_FINE = 0,
+    parameter int COUNTER_PRESET = 1,      // logic cycles to the first decision once TRACK is entered
     parameter int DIVIDER_DELAY = 60,      // ps, ref rise to clk_logic less the bridges; set from the block run
     parameter int OUTPUT_DELAY = 500,      // ps from clk_logic to the line's latches; set from the configuration
-    parameter int SETTLE_LIMIT = 30,       // logic cycles allowed to reach lock (ten decisions)
+    parameter int SETTLE_LIMIT = 31,       // logic cycles allowed to reach lock (ten decisions and the preset)
     parameter int HOLD = 4                 // logic cycles held in lock (16 input cycles)
 ) (
     input  logic [5:0] din,

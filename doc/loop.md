@@ -85,8 +85,12 @@ and RESET's step counter by hierarchy, in place of the two synchroniser cycles, 
 writes and the first drain cycle. RESET then pulses tag_reset and applies the codes, as it does for
 a force from a running state, and the force is released in that edge, 13 ns after time 0 where the
 writes through the port took 33 ns. The settling runs start the same way. When the sequencer enters TRACK, the bench sets the update counter
-(`controller.seq.timer_q`) to 0, so the first decision comes at the next logic edge, two logic
-cycles after the codes reached the line.
+(`controller.seq.timer_q`) to 1, so the first decision comes two logic edges later. Its retimed
+sample then comes from a ref edge whose fb edge was launched with the forced codes at every corner.
+With the counter at 0 the first decision at ss read the drained line's late: the codes reach the
+latches 1 ns after clk_logic there and the path is about 5 ns, so the sample retimed one logic cycle
+after TRACK was entered came from an fb edge launched before the codes arrived. The model's offset
+response takes the same preset.
 
 Once the logic asserts lock, the run goes on through one more decision (UPDATE logic cycles) and
 two logic cycles past it, so that the code line of that decision is printed and the leaf shows a
