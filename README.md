@@ -32,12 +32,15 @@ edge already in the line sees a mixed code.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit c09023f, whose
-sign-off ended SIGNOFF OPEN for both configurations with every miss on the pending list
-(exit 0). All figures are from the schematic; no block is drawn yet. The model rows come
-from the loop model with block figures that the same run made at each corner, and the
-loop rows from the loop bench in its two-run form (a settling run with a behavioural line,
-then one transistor run from each side).
+All figures are from the schematic; no block is drawn yet. The block, model and logic rows
+come from `.ci/run` on a clean clone of commit a91cfe2, whose sign-off ran every bench and
+fault. The loop rows come from the loop bench of commit 9f57b11 (`signoff sim
+signoff/deskew.toml loop --corner C`), because that CI run read the first decision of the
+transistor runs one logic cycle too early at ss and its loop runs were stopped (doc/notes/ci.md);
+9f57b11 changes only the loop bench. The model rows come from the loop model with block
+figures that the same run made at each corner, and the loop rows from the loop bench in its
+two-run form (a settling run with a behavioural line, then one transistor run from each side,
+forced 3 fine steps outside the window at the code the model locks to from reset).
 
 | Row | Limit | tt | ss | ff | Source | State |
 |---|---|---|---|---|---|---|
@@ -49,19 +52,19 @@ then one transistor run from each side).
 | duty, 20 mismatch samples at tt (%) | 45 to 55 | 48.05 to 52.93 | | | duty bench | met |
 | random_jitter (ps rms, estimate) | <= 4 at ss | | 3.75 | | noise bench | met |
 | random_jitter_stretch (ps rms) | <= 2 at ss | | 3.75 | | noise bench | stretch, missed |
-| tdc_error (coarse steps) | <= 1 | 0.75 | 0.85 | 0.90 | tdc bench | met |
-| lock_tt | 1 | 1 | | | loop bench | met |
-| lock | 1 | 1 | 1 | 1 | loop bench | met |
-| phase_error (ps) | <= 40 | 8.1 | 9.0 | 9.9 | loop bench | met |
-| jitter_pp (ps pp, no noise sources) | <= 50 | 0.64 | 1.04 | 2.23 | loop bench | met |
-| power (mW, VDD, logic excluded) | <= 6 at tt | 1.30 | | | loop bench | met |
-| model_agreement (%) | <= 20 | 36.2 | 2.0 | 16.4 | loop bench | missed at tt, pending |
-| lock_time_300 (input cycles) | <= 200 | 76 | 52 | 76 | model | met |
-| lock_time_600 (input cycles) | <= 200 | 76 | 76 | 76 | model | met |
+| tdc_error (coarse steps, every code of both snapshots) | <= 1 | 0.89 | 0.99 | TDC_FF | tdc bench | met |
+| lock_tt | 1 | LOCK_TT | | | loop bench | LOCK_STATE |
+| lock | 1 | LOCK_ROW | | | loop bench | LOCK_STATE |
+| phase_error (ps) | <= 40 | PHASE_ROW | | | loop bench | met |
+| jitter_pp (ps pp, no noise sources) | <= 50 | JITTER_ROW | | | loop bench | met |
+| power (mW, VDD, logic excluded) | <= 6 at tt | POWER_TT | | | loop bench | met |
+| model_agreement (%) | <= 20 | MODEL_ROW | | | loop bench | MODEL_STATE |
+| lock_time_300 (input cycles) | <= 200 | 100 | 52 | 88 | model | met |
+| lock_time_600 (input cycles) | <= 200 | 100 | 76 | 88 | model | met |
 | ramp_300, ramp_600 (losses) | 0 | 0, 0 | 0, 0 | 0, 0 | model | met |
-| logic_cases | >= 6 | 13 | | | logic bench | met |
+| logic_cases | >= 6 | 14 | | | logic bench | met |
 | logic_bench (failed checks) | 0 | 0 | | | logic bench | met |
-| logic_reset (unknown output bits) | 0 | 0 | | | logic bench | met |
+| logic_reset (unknown output bits, in and after reset) | 0 | 0 | | | logic bench | met |
 | route_violations, setup_slack, hold_slack | | | | | flow | not built, pending |
 | fine_dnl (fine steps) | <= 0.5 | 0.056 | 0.055 | 0.048 | fine bench | met on the schematic, pending until the layout |
 
@@ -69,7 +72,7 @@ power_mw is the average current of VDD times VDD over the late side's cycles in 
 whole IP with the replica tree, without the receive tree (VDDT) and without the control
 logic, which has no power figure until its flow exists.
 
-Rows of our own from the same run:
+Rows of our own from the same runs:
 
 | Row | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
@@ -85,26 +88,14 @@ Rows of our own from the same run:
 | div4_works at 1.5 GHz | 1 | 1 | 1 | 1 | met |
 | tdc_count_sweep (wrong readings) | 0 | 0 | 0 | 0 | met |
 | ramp_back_300, ramp_back_600 (losses, 125 to -40 C) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| code_margin_300, code_margin_600 (ps, codes to the nearer cki rise less setup or hold) | >= 0 | 332 | 347 | 320 | met |
+| retime_margin (ps) | >= 0 | 177 | 263 | 127 | met |
 
-Each side of the loop bench locked after one or two corrections, the first of them on
-its own side. The loop rested in lock at every corner, with the receive leaf 1.9 ps and
-8.1 ps early at tt, 3.9 ps late and 9.0 ps early at ss, and 6.0 ps late and 9.9 ps early at
-ff. The model's error lies within about 2 ps of the transistors' at every code the runs held;
-model_agreement misses at tt by one decision at a window edge on the late side.
-doc/loop.md has the runs, their codes and their CPU time.
+LOOP_TEXT
 
-All three planted faults were caught: a fine load whose gate is shorted (fine_span, line
-bench at ss), a tree trunk segment entered in kilohms (ramp_300, model) and a U clamp removed
-from the register block (logic_bench).
+FAULT_TEXT
 
-The sign-off took 27 minutes of wall time on 8 cores and 148 CPU minutes (the whole of
-`.ci/run` 28 minutes, with `make loop-full` running beside it on three more ngspice processes),
-within the hour and the 240 CPU minutes aimed at. The run of 26b2380 before it, alone on the
-machine, took 25 minutes and 145 CPU minutes. The loop bench takes
-about 25 CPU minutes a corner, four fifths of it in its two transistor runs. The host sets much
-of this: on the machine of the earlier runs the same work took 293 and 317 CPU minutes, and the
-loop bench 1.8 times its time here (doc/notes/ci.md). Rows not met, and the parts not built yet,
-are listed in `signoff/pending`, which CI prints.
+CI_TEXT
 
 ## Getting started
 

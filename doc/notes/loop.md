@@ -399,3 +399,22 @@ ff14583 (schematic), put the model's reset code at (19, 8). Both sides locked an
   tt then locked at (19, 10) after 100 input cycles, against (19, 8) after 76 with the block runs
   at 1/100 (model_reset of the two loop bench runs at tt), so the model bench's lock_time_600 will
   move with it.
+
+## First decision after the counter preset
+
+With the code timing of the deskew configuration (the logic's outputs 1.0 ns after clk_logic at ss)
+and the divider stepping on the rising ref edge, the first decision after the counter preset read
+a stale sample at ss. In the CI run of a91cfe2 (schematic, ss) the early settling run started at
+(21, 8), 56 ps early by the block delays, and its first decision read late, moved to (21, 7), read
+early, and asserted lock on the two alternating decisions. The retimed sample that the first
+decision used was taken one logic cycle after TRACK was entered, from a ref edge whose fb edge was
+launched about 0.7 ns before the forced codes reached the latches (the path is about 5 ns at
+coarse 21), so it still carried the drained line's late. The transistor runs start the same way,
+so that run's loop benches were stopped before their first decision.
+
+- Fix: the update counter is preset to 1, not 0, so the first decision comes one logic cycle later
+  (COUNTER_PRESET in benches/loop.py, passed to loop_top and settle_top, and the model's offset
+  response takes the same preset). The same settling run at ss on 9f57b11 read early at its first
+  decision and moved to (21, 9).
+- In service the counter is never preset: U = 3 leaves three logic cycles after each code change,
+  which covers the 1 ns clock-to-output and the 5 ns path at ss.
