@@ -663,10 +663,15 @@ def start_result(run, blocks, side, start, vdd):
     rows = codes(run.text)
     _, end_coarse, end_fine, end_lock = end_line(run.text)
 
-    first = [(time, row) for time, row in rows if time > preset]
+    # the first decision comes COUNTER_PRESET logic cycles after the preset
+    choices = decided(run.text)
+    first = [time for time, _ in choices if time > preset]
     if not first:
-        raise LoopError(f"the {side} run has no logic cycle after the counter preset")
-    first_time, row = first[0]
+        raise LoopError(f"the {side} run has no decision after the counter preset")
+    first_time = first[0]
+    row = next((row for time, row in rows if time == first_time), None)
+    if row is None:
+        raise LoopError(f"the {side} run printed no code line with its first decision at {first_time:.4g} s")
     if effective(row) != tuple(start):
         raise LoopError(f"the {side} run decided first at {effective(row)}, not at its start code {tuple(start)}")
     early, late = row["early"], row["late"]
@@ -686,7 +691,6 @@ def start_result(run, blocks, side, start, vdd):
     dropped = [time for time in run.marks.get("lock_dropped", []) if lock_time is not None and time > lock_time]
     period = 1 / FREQUENCY
     counts = logic_clock_counts(run.waves, vdd, released, done)
-    choices = decided(run.text)
     in_lock = [(time, row) for time, row in choices if lock_time is not None and time > lock_time]
     result = {
         "side": side, "start": tuple(start), "first_decision": "late" if late else "early" if early else "window",

@@ -746,3 +746,18 @@ def test_detector_errors_fb_against_ref():
     assert errors == pytest.approx([7e-12, 7e-12], abs=0.3e-12)
     with pytest.raises(MeasureError):
         loop.detector_errors({"time": time, "ref": ref, "fb": fb}, VDD, 4e-9, 5e-9)
+
+
+def test_start_result_takes_the_first_decision_after_the_preset():
+    # one logic cycle with no decision after the preset, as COUNTER_PRESET = 1 gives
+    run = start_run()
+    lines = run.text.splitlines()
+    lines.insert(lines.index("MARK 20000 counter_preset") + 1,
+                 code_line(25500, lock=0, early=0, late=1, coarse=5, fine=8))
+    run.text = "\n".join(lines)
+    result = loop.start_result(run, linear_blocks(), "late", (5, 8), VDD)
+    assert result["corrected_to"] == (5, 7) and result["right_sign"]
+    # no decision after the preset at all
+    run.text = "\n".join(line for line in lines if not line.startswith("DECIDE"))
+    with pytest.raises(loop.LoopError):
+        loop.start_result(run, linear_blocks(), "late", (5, 8), VDD)

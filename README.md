@@ -52,7 +52,7 @@ forced 3 fine steps outside the window at the code the model locks to from reset
 | duty, 20 mismatch samples at tt (%) | 45 to 55 | 48.05 to 52.93 | | | duty bench | met |
 | random_jitter (ps rms, estimate) | <= 4 at ss | | 3.75 | | noise bench | met |
 | random_jitter_stretch (ps rms) | <= 2 at ss | | 3.75 | | noise bench | stretch, missed |
-| tdc_error (coarse steps, every code of both snapshots) | <= 1 | 0.89 | 0.99 | TDC_FF | tdc bench | met |
+| tdc_error (coarse steps, every code of both snapshots) | <= 1 | 0.89 | 0.99 | 0.94 | tdc bench | met |
 | lock_tt | 1 | LOCK_TT | | | loop bench | LOCK_STATE |
 | lock | 1 | LOCK_ROW | | | loop bench | LOCK_STATE |
 | phase_error (ps) | <= 40 | PHASE_ROW | | | loop bench | met |
@@ -76,7 +76,7 @@ Rows of our own from the same runs:
 
 | Row | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
-| refbuf_match (ps) | <= 8 | 7.9 | 10.0 | 2.3 | missed at ss, pending |
+| refbuf_match (ps) | <= 8 | 7.7 | 9.7 | 2.1 | missed at ss, pending |
 | tree_edge (ps) | <= 20 | 18.8 | 27.5 | 11.6 | missed at ss, pending |
 | pd_window (ps) | 9 to 34 | 24.8 | 32.9 | 18.8 | met |
 | pd_center (ps) | <= 3 | 0.07 | 0.07 | 0.07 | met |
