@@ -35,9 +35,10 @@ edge already in the line sees a mixed code.
 All figures are from the schematic; no block is drawn yet. The block, model and logic rows
 come from `.ci/run` on a clean clone of commit a91cfe2, whose sign-off ran every bench and
 fault. The loop rows come from the loop bench of commit 9f57b11 (`signoff sim
-signoff/deskew.toml loop --corner C`), because that CI run read the first decision of the
-transistor runs one logic cycle too early at ss and its loop runs were stopped (doc/notes/ci.md);
-9f57b11 changes only the loop bench. The model rows come from the loop model with block
+signoff/deskew.toml loop --corner C`, read again with `--again` under 0713f82, whose parser
+takes a run's first decision from the logic's decision lines). The CI run's loop benches were
+stopped, because its first decision after the counter preset used a stale sample at ss
+(doc/notes/loop.md). 9f57b11 and 0713f82 change only the loop bench. The model rows come from the loop model with block
 figures that the same run made at each corner, and the loop rows from the loop bench in its
 two-run form (a settling run with a behavioural line, then one transistor run from each side,
 forced 3 fine steps outside the window at the code the model locks to from reset).
@@ -53,12 +54,12 @@ forced 3 fine steps outside the window at the code the model locks to from reset
 | random_jitter (ps rms, estimate) | <= 4 at ss | | 3.75 | | noise bench | met |
 | random_jitter_stretch (ps rms) | <= 2 at ss | | 3.75 | | noise bench | stretch, missed |
 | tdc_error (coarse steps, every code of both snapshots) | <= 1 | 0.89 | 0.99 | 0.94 | tdc bench | met |
-| lock_tt | 1 | LOCK_TT | | | loop bench | LOCK_STATE |
-| lock | 1 | LOCK_ROW | | | loop bench | LOCK_STATE |
-| phase_error (ps) | <= 40 | PHASE_ROW | | | loop bench | met |
-| jitter_pp (ps pp, no noise sources) | <= 50 | JITTER_ROW | | | loop bench | met |
-| power (mW, VDD, logic excluded) | <= 6 at tt | POWER_TT | | | loop bench | met |
-| model_agreement (%) | <= 20 | MODEL_ROW | | | loop bench | MODEL_STATE |
+| lock_tt | 1 | 1 | | | loop bench | met |
+| lock | 1 | 1 | 1 | 1 | loop bench | met |
+| phase_error (ps) | <= 40 | 11.0 | 8.5 | 12.2 | loop bench | met |
+| jitter_pp (ps pp, no noise sources) | <= 50 | 0.47 | 0.65 | 0.40 | loop bench | met |
+| power (mW, VDD, logic excluded) | <= 6 at tt | 1.55 | | | loop bench | met |
+| model_agreement (%) | <= 20 | 8.0 | 9.0 | 9.6 | loop bench | met |
 | lock_time_300 (input cycles) | <= 200 | 100 | 52 | 88 | model | met |
 | lock_time_600 (input cycles) | <= 200 | 100 | 76 | 88 | model | met |
 | ramp_300, ramp_600 (losses) | 0 | 0, 0 | 0, 0 | 0, 0 | model | met |
@@ -91,11 +92,26 @@ Rows of our own from the same runs:
 | code_margin_300, code_margin_600 (ps, codes to the nearer cki rise less setup or hold) | >= 0 | 332 | 347 | 320 | met |
 | retime_margin (ps) | >= 0 | 177 | 263 | 127 | met |
 
-LOOP_TEXT
+Each transistor run started 3 fine steps outside the window on its side (21 to 39 ps of
+forced offset), made its first decision the right way, locked after three or four corrections,
+and rested in the window through the decision after lock at every corner. The receive leaf
+rested 8.4 ps late and 11.0 ps early at tt, 8.5 ps late and 6.0 ps early at ss, and 4.2 ps late
+and 12.2 ps early at ff. From the window, its centre and the path offset, the leaf can rest
+anywhere from -13.7 to +10.4 ps at tt, -17.9 to +13.2 ps at ss and -13.1 to +7.0 ps at ff.
+The loop ran at the code the model locks to from reset: coarse 19 at tt, 21 and 22 at ss, and
+30 and 31 at ff. doc/loop.md has the runs, their codes and their CPU time.
 
-FAULT_TEXT
+All three planted faults were caught in the CI run of a91cfe2: a fine load whose gate is
+shorted (fine_span, line bench at ss), a tree trunk segment entered in kilohms (ramp_300, model)
+and a U clamp removed from the register block (logic_bench).
 
-CI_TEXT
+The CI run of a91cfe2 took 55 minutes for the sign-off and 275 CPU minutes with its six
+transistor loop runs stopped after about 5 CPU minutes each. The whole sign-off with them is
+estimated at about 70 minutes of wall time and about 370 CPU minutes on 8 cores, over the hour
+and the 240 CPU minutes aimed at: the transistor runs now take 22 to 26 CPU minutes each at 200
+points a cycle, and the tdc bench, which reads every code of both snapshots, 111 CPU minutes over
+its three corners (doc/notes/ci.md). Both stand on the pending list (ci_time, bench_cpu), which
+CI prints with the rows not met and the parts not built yet.
 
 ## Getting started
 

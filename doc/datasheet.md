@@ -95,9 +95,11 @@ steps.
 
 ## Performance
 
-Schematic figures; no block is drawn yet. Every figure comes from the sign-off inside `.ci/run`
-on a clean clone of commit c09023f. "line", "duty" and the like name its benches, "model" the
-loop model with block figures of the same run, and "loop" the loop bench in its two-run form.
+Schematic figures; no block is drawn yet. The block, model and logic figures come from the
+sign-off inside `.ci/run` on a clean clone of commit a91cfe2. The loop figures come from the loop
+bench of commit 9f57b11 at each corner (`signoff sim`, read again under 0713f82), in its two-run
+form at the code the model locks to from reset. "line", "duty" and the like name the benches,
+"model" the loop model with block figures of the same run.
 
 | Parameter | Condition | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -108,22 +110,26 @@ loop model with block figures of the same run, and "loop" the loop bench in its 
 | Output duty cycle | 600 MHz, longest setting | 50.4 % | 49.9 % | 49.8 % | 45 to 55 % | duty |
 | Output duty cycle, 20 mismatch samples | tt | 48.05 to 52.93 % | | | 45 to 55 % | duty |
 | Random jitter of line, fine section and outbuf | longest setting, estimate | | 3.75 ps rms | | <= 4 ps rms | noise |
-| TDC error with the register values 17, +3 | every count change | 0.75 steps | 0.85 steps | 0.90 steps | <= 1 step | tdc |
+| TDC error with the register values 17, +3 | every code of both snapshots | 0.89 steps | 0.99 steps | 0.94 steps | <= 1 step | tdc |
 | Detector window | | 24.8 ps | 32.9 ps | 18.8 ps | | pd |
 | Detector window, narrowest of 20 mismatch samples | | 18.4 ps | | | | pd |
-| refbuf against fbbuf | 38 to 127 ps input edges | 7.9 ps | 10.0 ps | 2.3 ps | | refbuf |
-| Lock from reset | 300 MHz, 600 MHz, input cycles | 76, 76 | 52, 76 | 76, 76 | <= 200 | model |
+| refbuf against fbbuf | 38 to 127 ps input edges | 7.7 ps | 9.7 ps | 2.1 ps | | refbuf |
+| Code arrival margin at the line's latches | 300 and 600 MHz | 332 ps | 347 ps | 320 ps | >= 0 | model |
+| Lock from reset | 300 MHz, 600 MHz, input cycles | 100, 100 | 52, 76 | 88, 88 | <= 200 | model |
 | Lock losses in a -40 to 125 C ramp in 1 ms | 300 and 600 MHz, both directions | 0 | 0 | 0 | 0 | model |
-| Closed loop locked | each side, from one or two decisions outside the window | 1 | 1 | 1 | 1 | loop |
-| Static phase error, CKIN pin to receive leaf | larger of the two sides | 8.1 ps | 9.0 ps | 9.9 ps | <= 40 ps | loop |
-| Error peak to peak in lock | no noise sources | 0.64 ps | 1.04 ps | 2.23 ps | <= 50 ps | loop |
-| Supply power, VDD | 600 MHz, in lock, logic excluded | 1.30 mW | 1.24 mW | 1.60 mW | <= 6 mW at tt | loop |
+| Closed loop locked | each side, from 3 fine steps outside the window | 1 | 1 | 1 | 1 | loop |
+| Static phase error, CKIN pin to receive leaf | larger of the two sides | 11.0 ps | 8.5 ps | 12.2 ps | <= 40 ps | loop |
+| Resting error, bound | window and centre moved by the path offset | -13.7 to +10.4 ps | -17.9 to +13.2 ps | -13.1 to +7.0 ps | | loop |
+| Resting error, the two runs | late and early side | +8.4, -11.0 ps | +8.5, -6.0 ps | +4.2, -12.2 ps | | loop |
+| Error peak to peak in lock | no noise sources | 0.47 ps | 0.65 ps | 0.40 ps | <= 50 ps | loop |
+| Supply power, VDD | 600 MHz, in lock, logic excluded | 1.55 mW | 1.40 mW | 1.98 mW | <= 6 mW at tt | loop |
 
-The loop rests inside the detector's window, with the receive leaf between 6 ps late and
-10 ps early of the CKIN pin, because the window is two fine steps wide and sits a few
-picoseconds early. The peak-to-peak error comes from transients without noise sources; the
-random jitter is a separate estimate from .noise at the switching point of each gate and the
-edge slopes.
+The loop rests where fb first enters the detector's window, so the receive leaf can rest anywhere
+between the window's two edges, moved by the path offset between the leaf and the detector's view
+(refbuf against fbbuf and the receive tree against the replica, -0.8 to -0.9 ps at tt in the runs).
+The bound above is that range at each corner; the two runs' resting points lie inside it. The
+peak-to-peak error comes from transients without noise sources; the random jitter is a separate
+estimate from .noise at the switching point of each gate and the edge slopes.
 
 The power figure covers the whole IP on VDD, replica tree included, and leaves out the receive
 tree (VDDT) and the control logic, which has no power estimate until its flow is run.
@@ -131,8 +137,7 @@ tree (VDDT) and the control logic, which has no power estimate until its flow is
 The TDC reads nine phase bits a snapshot, the gating stage's tap among them, so a ring turn
 has 18 codes.
 
-Refbuf against fbbuf at ss and the model's agreement with the transistors at tt miss their
-limits. They are listed in `signoff/pending` with their causes.
+Refbuf against fbbuf at ss misses its limit. It is listed in `signoff/pending` with its cause.
 
 ## Integrating the receive tree
 

@@ -124,10 +124,44 @@ each run. Text lines name the run that gave phase_error_ps, jitter_pp_ps and pow
 
 ## Results
 
+Schematic, 600 MHz. Each column is `signoff sim signoff/deskew.toml loop --corner C` on commit
+9f57b11 (the code timing of the deskew configuration, the divider on the rising ref edge, and the
+first decision one logic cycle after the counter preset), the three corners at once beside the
+rest of the CI run of a91cfe2, read again with `--again` under 0713f82, whose parser takes a run's first
+decision from its DECIDE lines. The CI run of a91cfe2 stopped its loop benches (loop notes).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| phase_error_ps | 11.04 (early run) | 8.47 (late run) | 12.17 (early run) |
+| jitter_pp_ps | 0.47 (early run) | 0.65 (late run) | 0.40 (early run) |
+| power_mw | 1.55 | 1.40 | 1.98 |
+| model_error_pct, late and early side | 8.0, 7.9 | 9.0, 7.2 | 9.6, 7.4 |
+| resting bound (ps) | -13.7 to +10.4 | -17.9 to +13.2 | -13.1 to +7.0 |
+| fine step, window, centre (ps, block runs) | 9.79, 24, -0.8 | 13.01, 31, -1.4 | 7.68, 19.5, -1.0 |
+| settle_divider_ps, outbuf_extra_ps | 128, 11.5 | 190, 20.5 | 85, 4.3 |
+| model's reset code, lock cycles | (19, 10), 100 | (21, 12), 76 | (31, 5), 88 |
+| settled codes, late and early | (19, 11), (19, 9) | (22, 1), (21, 11) | (31, 5), (30, 14) |
+| start codes, late and early | (19, 14), (19, 6) | (22, 5), (21, 8) | (31, 9), (30, 11) |
+| predicted start error and forced offset (ps), late | +38.1, 26.9 | +51.1, 37.0 | +29.4, 20.7 |
+| predicted start error and forced offset (ps), early | -39.1, 26.3 | -56.0, 39.1 | -32.5, 21.8 |
+| late run | from +37.5 ps at the leaf, 3 corrections to (19, 11), rested at +8.4 ps | from +48.9 ps, 3 corrections to (22, 2), rested at +8.5 ps | from +27.3 ps, 3 corrections to (31, 6), rested at +4.2 ps |
+| early run | from -40.6 ps at the leaf, 3 corrections to (19, 9), rested at -11.0 ps | from -58.0 ps, 4 corrections to (21, 12), rested at -6.0 ps | from -34.0 ps, 3 corrections to (30, 14), rested at -12.2 ps |
+| decision in lock, each side | 108.8 ns, 108.8 ns | 108.9 ns, 128.9 ns | 108.8 ns, 108.8 ns |
+| time reversals of the shim, count and largest | 8, 5.0 ps | 19, 3.3 ps | 8, 3.1 ps |
+| CPU s: blocks, settling runs, start_late, start_early | 461, 255, 1481, 1512 | 484, 237, 1329, 1555 | 469, 233, 1460, 1440 |
+
+The first decision of each run was of its own side and moved the code the right way, and every
+retimed detector sample after lock was in the window on every side, the decision in lock included.
+model_agreement is met at every corner. The corner runs took about 35 minutes of wall time each,
+three at once.
+
+### Earlier runs on 19491fd
+
 Schematic, 600 MHz. Each column is `signoff sim signoff/deskew.toml loop --corner C --out
 /tmp/loop-runs/...` on commit 19491fd, run beside hand runs of other benches on the same 8 cores
-(tt, then ss, then ff). They took 32, 27 and 31 minutes of wall time. The CI figures of every corner will
-come from the next CI run.
+(tt, then ss, then ff), before the code timing of the deskew configuration. They took 32, 27 and
+31 minutes of wall time.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

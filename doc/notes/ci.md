@@ -16,6 +16,7 @@ the analysis minutes are ngspice's own timer summed over every bench and fault.
 | c09023f | 0 | 27 min | 28 min | 148.1 | 183.3 | deskew OPEN, fine OPEN, faults 3 of 3 |
 | b8094dd | 0 | 26 min | 27 min | 156.3 | 175.0 | deskew OPEN, fine OPEN, faults 3 of 3 |
 | 9c0aa15 | 0 | 24 min | 25 min | 140.5 | 155.7 | deskew OPEN, fine OPEN, faults 3 of 3 |
+| a91cfe2 | 1 | 55 min | 57 min | 275.3 (loop runs stopped) | not read (stopped runs) | deskew FAIL (loop benches stopped), fine OPEN, faults 3 of 3 |
 
 The runs of 2b7401d and 262f4be gave the same value for every row, so the spread of their run
 times is the machine's own. Both miss the aim of 240 CPU minutes, and the second also the hour. Of
@@ -75,6 +76,31 @@ pd 10, the tree-trunk fault 9, line 9, tdc 6, the fine-load fault 3, refbuf 2, d
 and noise 1. The line bench took 168, 155 and 190 s of analysis at tt, ss and ff, and a duty run 42
 to 67 s, so both still miss their own budgets (bench_cpu). Between 26b2380 and 9c0aa15 the same host
 gave 140 to 156 CPU minutes, within the hour and the aim of 240.
+
+The run of a91cfe2 is the first with the loop bench at the chip's own operating point, forced 3
+fine steps outside the window and run through a decision in lock at 200 points a cycle, and with
+the tdc bench reading every code of both snapshots. Its six transistor loop runs were stopped after
+about 5 CPU minutes each, because the settling run at ss showed that the first decision after the
+counter preset read a stale sample there (loop notes), so the deskew sign-off failed on the loop
+rows and the CPU report on the stopped logs. Every other bench and the three faults ran whole, with
+every other row as in the README. The sign-off took 55 minutes and 275.3 CPU minutes. The analysis
+minutes were tdc 169, loop 62 (stopped), model 48, duty 25, pd 16, line 13, refbuf 3, tree 2, div4 2
+and noise 1, with the faults' reruns inside them.
+
+The loop benches of the fix (9f57b11), run one corner each with `signoff sim`, three at once beside
+the last 30 minutes of that CI run, took 1330 to 1555 CPU seconds a transistor run, 460 to 480
+a corner in block runs and about 240 in settling runs, about 55 CPU minutes a corner and 37 minutes
+of wall time. With them in place of the stopped runs, the sign-off comes to about 370 CPU minutes,
+and its wall time to about 70 minutes, set by the three loop benches beside the tdc bench. Both are
+over the aims, and stand on the pending list as ci_time. What sets them:
+
+- The transistor runs: 200 points a cycle (jitter needs them) against 100 before, and about 140 ns
+  a run (release, four or five decisions 20 ns apart, one decision in lock and two logic cycles)
+  against 64 to 104 ns. At about 11 CPU seconds a nanosecond that is 150 CPU minutes for six runs.
+- The tdc bench: 111 CPU minutes, because each code edge needs a pass of its own and the ring runs
+  to every stop edge of the second snapshot (TDC notes).
+- The block runs of the model and loop benches at 200 points with the latch sweeps: about 8 CPU
+  minutes each, nine times over with the tree-trunk fault's reruns.
 
 ## What sets the CPU time
 
