@@ -140,6 +140,10 @@ our own, which would ease those rows.
 
 ## Failures met
 
+- tdc bench near its time-out (run of a91cfe2). Reading every code took the tdc bench 38 minutes of
+  wall time at ff beside the other benches, against a time-out of 40, and a run with the loop
+  benches going whole would load the machine longer. The time-out is now 90 minutes; the bench's
+  cost stands on the pending list (bench_cpu, ci_time).
 - Sign-off CPU time not read (run of de59317). When a sign-off command fails, `/usr/bin/time`
   writes "Command exited with non-zero status 1" above its figures, and `.ci/run` read that
   line as the figures. It now reads the last line and fails when that holds no numbers.

@@ -418,3 +418,8 @@ so that run's loop benches were stopped before their first decision.
   decision and moved to (21, 9).
 - In service the counter is never preset: U = 3 leaves three logic cycles after each code change,
   which covers the 1 ns clock-to-output and the 5 ns path at ss.
+- The bench's own parser then failed the same runs at tt (loop bench of 9f57b11, tt): it took the
+  first logic cycle after the counter preset as the first decision, found no code move there and
+  gave right_sign 0 on both sides, so locked read 0 although both sides locked and rested. The
+  first decision is now the first DECIDE line after the preset (0713f82); the runs of 9f57b11 read
+  again with `--again` give locked 1 at every corner.
