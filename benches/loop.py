@@ -1008,13 +1008,16 @@ def print_reversals(runs):
 
 # TWO-RUN FORM
 
-def measure_blocks(folder, vdd, temp):
-    """Block figures at this corner from model/blocks.py, with the CPU time of its runs."""
+def measure_blocks(folder, vdd):
+    """Block figures at this corner from model/blocks.py, with the CPU time of its runs.
+
+    The decks run at the header's temperature, the corner's, as the model bench's do, so that the two
+    benches write the same decks and one takes the other's runs."""
     sys.path.insert(0, str(ROOT))
     from model.blocks import measure
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        blocks = measure(folder, vdd, temp, jobs=JOBS)
+        blocks = measure(folder, vdd, None, jobs=JOBS)
     except Exception as error:   # the model's own BlockError and MeasureError, or a crash in it
         raise LoopError(f"the block runs failed: {type(error).__name__}: {error}") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -1079,7 +1082,7 @@ def model_trajectory(blocks, start, cycles):
                            code_settle=code_settle(blocks))
 
 
-def two_runs(folder, vdd, temp, again=False):
+def two_runs(folder, vdd, again=False):
     period = 1 / FREQUENCY
     sides = ("late", "early")
     cpu = {}
@@ -1088,7 +1091,7 @@ def two_runs(folder, vdd, temp, again=False):
     if again:
         blocks = check_blocks(json.loads((folder / "blocks" / "blocks.json").read_text()))
     else:
-        blocks, cpu["blocks"] = measure_blocks(folder / "blocks", vdd, temp)
+        blocks, cpu["blocks"] = measure_blocks(folder / "blocks", vdd)
     step = fine_step(blocks)
     print_figure("fine_step_ps", step * 1e12)
     print_figure("window_ps", blocks["window_s"] * 1e12)
@@ -1240,7 +1243,6 @@ def main():
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else None
 
     if arguments.slice:
         timing_slice(folder, vdd, arguments.slice)
@@ -1252,7 +1254,7 @@ def main():
     elif arguments.full:
         full_loop(folder, vdd)
     else:
-        two_runs(folder, vdd, temp, again=arguments.again)
+        two_runs(folder, vdd, again=arguments.again)
 
 
 if __name__ == "__main__":

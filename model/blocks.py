@@ -1,6 +1,9 @@
+import fcntl
+import hashlib
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -407,13 +410,29 @@ def log_error(text):
 
 
 def run_deck(folder, name, text, temp):
+    """Runs a deck in folder, or takes the outputs of a run of the same deck (see DONE RUNS)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
+    key = deck_key(folder, text)
+    store = own_store(folder)
+    with key_lock(store, key):
+        done = find_done(folder, key)
+        if done is not None:
+            log_text = take_done(done, folder, name, text)
+            CPU_SECONDS[str(folder / name)] = 0.0
+        else:
+            log_text = simulate(folder, name)
+            keep_done(store, key, folder, name, text)
+    RUN_TEMPS[str(folder / name)] = check_temperature(log_text, temp, folder / f"{name}.log")
+    return log_text
+
+
+def simulate(folder, name):
     with open(folder / f"{name}.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT, env=spice_environment(folder))
         _, wait_status, usage = os.wait4(process.pid, 0)
-        process.returncode = status = os.waitstatus_to_exitcode(wait_status)
+        status = os.waitstatus_to_exitcode(wait_status)
     CPU_SECONDS[str(folder / name)] = usage.ru_utime + usage.ru_stime
     log_text = (folder / f"{name}.log").read_text(errors="replace")
     found = log_error(log_text)
@@ -421,7 +440,140 @@ def run_deck(folder, name, text, temp):
         raise BlockError(f"ngspice failed in {folder / name}.sp: {found!r}")
     if status != 0:
         raise BlockError(f"ngspice exited with {status} in {folder / name}.sp")
-    RUN_TEMPS[str(folder / name)] = check_temperature(log_text, temp, folder / f"{name}.log")
+    return log_text
+
+
+# DONE RUNS
+# The model bench and the loop bench run the same block decks at a corner, and a fault that changes
+# one block changes only the decks that include it. A deck whose text, with every included file
+# read in and comment lines left out, is that of a deck already run in the same signoff run is not
+# run again: its output files and ngspice log are copied from that run. The runs are kept in
+# "block-runs" beside "spec" in the signoff run folder, which signoff empties before each run; a
+# fault's run, which lies inside the folder of the run that started it, also reads those of that run.
+
+STORE = "block-runs"
+
+
+def expanded(text, base, seen=()):
+    """The deck's lines that ngspice reads, with each .include replaced by its file's lines."""
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() in (".include", ".inc") and len(words) >= 2:
+            path = (base / words[1].strip("'\"")).resolve()
+            if path in seen:
+                raise BlockError(f"{path} includes itself")
+            try:
+                inner = path.read_text(errors="replace")
+            except OSError as error:
+                raise BlockError(f"cannot read the included file {path}: {error}") from None
+            lines += expanded(inner, path.parent, seen + (path,))
+        else:
+            lines.append(line)
+    return lines
+
+
+def deck_key(folder, text):
+    """A name for what ngspice would simulate: the expanded deck and the ngspice set-up beside it."""
+    digest = hashlib.sha256()
+    for line in expanded(text, folder) + spice_setup(folder):
+        digest.update(line.encode() + b"\n")
+    return digest.hexdigest()[:32]
+
+
+def spice_setup(folder):
+    """The init file's lines, but for its search path, which holds the project's root: the decks name
+    every file by its whole path, and expanded() has read them all."""
+    init = Path(spice_environment(folder)["SPICE_USERINIT_DIR"]) / ".spiceinit"
+    try:
+        lines = init.read_text(errors="replace").splitlines()
+    except OSError:
+        return ["SPICEINIT missing"]
+    return ["SPICEINIT"] + [line for line in lines if not line.strip().startswith("setcs sourcepath")]
+
+
+def run_top(folder):
+    """The signoff run folder that holds a block folder SIGNOFF_DIR/blocks (SIGNOFF_DIR is RUN/spec/BENCH/CORNER)."""
+    folder = Path(folder).resolve()
+    for parent in folder.parents:
+        if parent.name == "spec":
+            return parent.parent
+    return None
+
+
+def own_store(folder):
+    top = run_top(folder)
+    store = (top / STORE) if top is not None else (Path(folder).resolve() / STORE)
+    store.mkdir(parents=True, exist_ok=True)
+    return store
+
+
+class key_lock:
+    """One process at a time runs or waits for a deck of one key in a store."""
+
+    def __init__(self, store, key):
+        self.path = store / f"{key}.lock"
+
+    def __enter__(self):
+        self.file = open(self.path, "w")
+        fcntl.flock(self.file, fcntl.LOCK_EX)
+        return self
+
+    def __exit__(self, *exc):
+        fcntl.flock(self.file, fcntl.LOCK_UN)
+        self.file.close()
+        return False
+
+
+def find_done(folder, key):
+    """The kept run of this key: in this signoff run's store first, then in those of the runs around it."""
+    top = run_top(folder)
+    if top is None:
+        places = [Path(folder).resolve() / STORE]
+    else:
+        places = [top / STORE] + [parent / STORE for parent in top.parents]
+    for store in places:
+        entry = store / key
+        if (entry / "done.json").is_file():
+            return entry
+    return None
+
+
+def outputs(text):
+    return re.findall(r"^\s*wrdata\s+(\S+)", text, re.M | re.I)
+
+
+def keep_done(store, key, folder, name, text):
+    entry = store / key
+    if entry.exists():
+        return
+    staging = store / f"{key}.part"
+    shutil.rmtree(staging, ignore_errors=True)
+    staging.mkdir()
+    for data in outputs(text):
+        shutil.copyfile(folder / data, staging / data)
+    shutil.copyfile(folder / f"{name}.log", staging / "ngspice.log")
+    (staging / "done.json").write_text(json.dumps({"run": str(folder / name), "outputs": outputs(text)}) + "\n")
+    os.rename(staging, entry)
+
+
+def take_done(entry, folder, name, text):
+    """Copies a kept run's outputs into folder; its log goes to NAME.copied-log with a line on where it ran."""
+    done = json.loads((entry / "done.json").read_text())
+    if sorted(done["outputs"]) != sorted(outputs(text)):
+        raise BlockError(f"the kept run {entry} wrote {done['outputs']}, the deck {name}.sp writes {outputs(text)}")
+    for data in done["outputs"]:
+        shutil.copyfile(entry / data, folder / data)
+    log_text = (entry / "ngspice.log").read_text(errors="replace")
+    note = (f"# ngspice did not run this deck here: the same deck ran as {done['run']}.sp in this signoff "
+            f"run, and its outputs and this log were copied from there (key {entry.name}).\n")
+    (folder / f"{name}.copied-log").write_text(note + log_text)
+    found = log_error(log_text)
+    if found:
+        raise BlockError(f"the kept run {entry} failed: {found!r}")
     return log_text
 
 
@@ -797,10 +949,10 @@ def path_stop(entry):
     return PULSE_START + PATH_WARMUP / FREQUENCY + PULSE_WIDTH + 2e-9 + (entry + 1) * 0.3e-9
 
 
-def run_path(folder, vdd, runs):
+def run_path(folder, vdd, runs, name="path"):
     """Path delays of each (temperature, entry) run, in the order given."""
     files = [(temp, entry, f"path_{entry}_{'corner' if temp is None else f'{temp:g}'}.txt") for temp, entry in runs]
-    run_deck(folder, "path", path_deck(vdd, files), [temp for temp, _ in runs])
+    run_deck(folder, name, path_deck(vdd, files), [temp for temp, _ in runs])
     found = []
     for _, entry, data in files:
         nodes = PATH_NODES + CHAIN_NODES[:entry] + ["clk_logic"]
@@ -870,20 +1022,26 @@ def measure(folder: Path, vdd: float, temp: float | None = None, jobs: int = 1) 
 def measure_with_scaling(folder, vdd, temp, others, jobs=1):
     """measure() at one temperature, plus short path runs at others for the temperature ratios.
 
-    The short runs share the ngspice process of the long one. Returns the blocks and, for every other
-    temperature, the ratios of its delays to the same delays of the short run at the first."""
+    The runs at the other temperatures share an ngspice process, and the two at this one another, which
+    is the deck that measure() runs: the loop bench and the model bench then run the same deck at a
+    corner, and one of them takes the other's run (see DONE RUNS). Returns the blocks and, for every
+    other temperature, the ratios of its delays to the same delays of the short run at the first."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     environment()
-    runs = [(temp, STAGES - 1), (temp, SHORT_ENTRY)] + [(float(other), SHORT_ENTRY) for other in others]
+    runs = [(temp, STAGES - 1), (temp, SHORT_ENTRY)]
+    scaling_runs = [(float(other), SHORT_ENTRY) for other in others]
+    # The short decks go first: when another run has done them (the loop bench's, or the spec run
+    # around a fault's), the two path decks then run side by side.
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as pool:
-        path = pool.submit(run_path, folder, vdd, runs)
         rest = pool.submit(lambda: (run_fine(folder, vdd, temp), run_fine_latch(folder, vdd, temp),
                                     run_detector(folder, vdd, temp), run_select_latch(folder, vdd, temp),
                                     run_tdc(folder, vdd, temp)))
-        paths = path.result()
+        path = pool.submit(run_path, folder, vdd, runs)
+        scaling = pool.submit(run_path, folder, vdd, scaling_runs, "path_scaling") if scaling_runs else None
+        long, direct = path.result()
+        shorts = scaling.result() if scaling else []
         fine, fine_latch, window, select_latch, readings = rest.result()
-    long, direct, *shorts = paths
     result = entered_directly(long, direct, SHORT_ENTRY)
     result["logic_clock_s"] = long["logic_clock_s"]
     result["divider_s"] = long["divider_s"]

@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -319,3 +320,104 @@ def test_measure_needs_the_signoff_pair(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(blocks.BlockError, match="SIGNOFF_HEADER"):
         blocks.measure(tmp_path, 1.2)
+
+
+# DONE RUNS
+
+def deck_files(top, bench, header_text="* tt\n.temp 25\n"):
+    """A signoff-like run folder top/spec/BENCH/tt with its header and the block folder."""
+    corner = top / "spec" / bench / "tt"
+    (corner / "blocks").mkdir(parents=True)
+    (corner / "header.spice").write_text(header_text)
+    return corner / "blocks", corner / "header.spice"
+
+
+def block_deck(header, comment="* title"):
+    return f"{comment}\n.include {header}\nvsupply vdd 0 1.2\n.control\nwrdata out.txt v(vdd)\n.endc\n.end\n"
+
+
+@pytest.fixture
+def init_folder(tmp_path, monkeypatch):
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set num_threads=1\nsetcs sourcepath = ( $sourcepath '/some/root' )\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    return init
+
+
+def fake_simulate(calls):
+    def simulate(folder, name):
+        calls.append(folder)
+        (folder / "out.txt").write_text(f"written in {folder}\n")
+        log = "Doing analysis at TEMP = 25.000000 and TNOM = 27\nTotal analysis time (seconds) = 1.5\n"
+        (folder / f"{name}.log").write_text(log)
+        blocks.CPU_SECONDS[str(folder / name)] = 1.5
+        return log
+    return simulate
+
+
+def test_deck_key_reads_included_files_and_skips_comments(tmp_path, init_folder):
+    model, model_header = deck_files(tmp_path, "model")
+    loop, loop_header = deck_files(tmp_path, "loop")
+    key = blocks.deck_key(model, block_deck(model_header))
+    assert blocks.deck_key(loop, block_deck(loop_header, "* another title")) == key
+    loop_header.write_text("* tt\n.temp 125\n")
+    assert blocks.deck_key(loop, block_deck(loop_header)) != key
+    # the search path holds the project's root, which a fault's copy moves
+    (init_folder / ".spiceinit").write_text("set num_threads=1\nsetcs sourcepath = ( $sourcepath '/other' )\n")
+    assert blocks.deck_key(model, block_deck(model_header)) == key
+    (init_folder / ".spiceinit").write_text("set num_threads=4\n")
+    assert blocks.deck_key(model, block_deck(model_header)) != key
+    with pytest.raises(blocks.BlockError, match="cannot read"):
+        blocks.deck_key(model, block_deck(tmp_path / "missing.spice"))
+
+
+def test_run_deck_takes_a_done_run_of_the_same_deck(tmp_path, init_folder, monkeypatch):
+    calls = []
+    monkeypatch.setattr(blocks, "simulate", fake_simulate(calls))
+    model, model_header = deck_files(tmp_path, "model")
+    loop, loop_header = deck_files(tmp_path, "loop")
+    blocks.run_deck(model, "pd", block_deck(model_header), None)
+    log = blocks.run_deck(loop, "pd", block_deck(loop_header), None)
+    assert calls == [model]
+    assert (loop / "out.txt").read_text() == f"written in {model}\n"
+    assert not (loop / "pd.log").exists()   # the CPU report counts each ngspice log once
+    assert (loop / "pd.copied-log").read_text().startswith("# ngspice did not run this deck here")
+    assert blocks.CPU_SECONDS[str(loop / "pd")] == 0.0
+    assert "TEMP = 25" in log
+    # another deck runs
+    loop_header.write_text("* tt\n.temp 25\n.param other=1\n")
+    blocks.run_deck(loop, "pd", block_deck(loop_header), None)
+    assert calls == [model, loop]
+
+
+def test_a_fault_run_reads_the_done_runs_of_the_run_around_it(tmp_path, init_folder, monkeypatch):
+    calls = []
+    monkeypatch.setattr(blocks, "simulate", fake_simulate(calls))
+    model, model_header = deck_files(tmp_path / "main", "model")
+    blocks.run_deck(model, "pd", block_deck(model_header), None)
+    fault, fault_header = deck_files(tmp_path / "main" / "faults" / "one" / "run", "model")
+    blocks.run_deck(fault, "pd", block_deck(fault_header), None)
+    assert calls == [model]
+    # a run beside it, not around it, is not read
+    other, other_header = deck_files(tmp_path / "beside", "model")
+    blocks.run_deck(other, "pd", block_deck(other_header), None)
+    assert calls == [model, other]
+
+
+def test_a_done_run_with_other_outputs_or_a_failed_log_is_refused(tmp_path, init_folder, monkeypatch):
+    calls = []
+    monkeypatch.setattr(blocks, "simulate", fake_simulate(calls))
+    model, model_header = deck_files(tmp_path, "model")
+    blocks.run_deck(model, "pd", block_deck(model_header), None)
+    key = blocks.deck_key(model, block_deck(model_header))
+    entry = tmp_path / "block-runs" / key
+    done = json.loads((entry / "done.json").read_text())
+    (entry / "done.json").write_text(json.dumps({**done, "outputs": ["other.txt"]}))
+    loop, loop_header = deck_files(tmp_path, "loop")
+    with pytest.raises(blocks.BlockError, match="wrote"):
+        blocks.run_deck(loop, "pd", block_deck(loop_header), None)
+    (entry / "done.json").write_text(json.dumps(done))
+    (entry / "ngspice.log").write_text("Error on line 3 :\n")
+    with pytest.raises(blocks.BlockError, match="failed"):
+        blocks.run_deck(loop, "pd", block_deck(loop_header), None)

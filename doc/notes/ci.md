@@ -134,9 +134,36 @@ Attempts:
    corrected to (3, 10), so the step moves the loop's result and was not taken. reltol=2e-3 gave the
    same CPU time a nanosecond as the default. Neither is kept.
 
+4. Block runs done once (model notes, "The block runs at the corner are the same decks"): the loop
+   bench takes the model bench's seven block runs at each corner (about 470 CPU seconds a corner at
+   tt in the loop runs of 9f57b11), and the tree-trunk fault reruns only the two path decks of the
+   model bench at each corner, taking the fine, latch, detector and TDC decks from the spec run
+   (about 320 of its 590 CPU seconds a corner in the CI run of a91cfe2). The path deck's runs at
+   -40 and 125 C went to a deck of their own for it, so a fault's two path decks run side by side.
+   Together this is about 40 CPU minutes, and about 6 minutes of the fault stage's wall time, which
+   the fault runs with two jobs.
+
 Not tried: leaving the idle TDC out of the transistor runs (about a quarter fewer devices), because
 those runs would then no longer be the IP on transistors, and fewer mismatch samples for the rows of
 our own, which would ease those rows.
+
+## Why 240 CPU minutes is out of reach
+
+Two parts of the sign-off are set by what it must show, not by how the benches are written:
+
+- The six transistor loop runs: each runs from the counter preset with its side forced 3 fine steps
+  outside the window, through three or four decisions 20 ns apart (the update count's floor of 3
+  logic cycles) to the decision that asserts lock, one decision in lock and two logic cycles of
+  samples after it, at 200 points a cycle. At about 12 CPU seconds a nanosecond of the whole IP on
+  transistors that is 22 to 26 CPU minutes a run, about 145 for six (loop runs of 9f57b11).
+- The tdc bench: every code of both snapshots needs a reading near each of its two ends, and each
+  reading needs a pass in which the ring runs from its start edge to the stop edge; a pass carries
+  one reading of each snapshot, the second snapshot's range reaches two 300 MHz periods, and the
+  refinement rounds add a fifth. That is about 111 CPU minutes over three corners (CI run of
+  a91cfe2); a single-round sweep saved about a fifth and was not kept (TDC notes).
+
+These two come to about 256 CPU minutes before any other bench, over the aim of 240 on this host,
+so the aim stays on the pending list as ci_time with the figures of the last whole run.
 
 ## Failures met
 
