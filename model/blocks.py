@@ -1033,15 +1033,16 @@ def measure_with_scaling(folder, vdd, temp, others, jobs=1):
     scaling_runs = [(float(other), SHORT_ENTRY) for other in others]
     # The short decks go first: when another run has done them (the loop bench's, or the spec run
     # around a fault's), the two path decks then run side by side.
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 3))) as pool:
         rest = pool.submit(lambda: (run_fine(folder, vdd, temp), run_fine_latch(folder, vdd, temp),
-                                    run_detector(folder, vdd, temp), run_select_latch(folder, vdd, temp),
-                                    run_tdc(folder, vdd, temp)))
+                                    run_detector(folder, vdd, temp), run_tdc(folder, vdd, temp)))
+        select = pool.submit(run_select_latch, folder, vdd, temp)
         path = pool.submit(run_path, folder, vdd, runs)
         scaling = pool.submit(run_path, folder, vdd, scaling_runs, "path_scaling") if scaling_runs else None
         long, direct = path.result()
         shorts = scaling.result() if scaling else []
-        fine, fine_latch, window, select_latch, readings = rest.result()
+        fine, fine_latch, window, readings = rest.result()
+        select_latch = select.result()
     result = entered_directly(long, direct, SHORT_ENTRY)
     result["logic_clock_s"] = long["logic_clock_s"]
     result["divider_s"] = long["divider_s"]

@@ -20,7 +20,7 @@ At each corner the bench makes these runs, never more than three ngspice runs at
 
 | Run | What it is | Ends |
 |---|---|---|
-| blocks | `measure()` of `model/blocks.py` at this corner: line delay at each coarse code, fine delay at each fine code, inbuf, outbuf, both trees, refbuf, detector window and TDC | its own decks |
+| blocks | `measure()` of `model/blocks.py` at this corner: line delay at each coarse code, fine delay at each fine code, inbuf, outbuf, both trees, refbuf, detector window and TDC, three decks at a time; in a signoff run they are the model bench's decks at the corner, run once for both benches (model notes) | its own decks |
 | ramp | outbuf with both trees, driven by a 50 ps ramp as the dac_bridge drives it | 2.4 ns |
 | model_reset | the model bench's start-up from reset at 600 MHz (the scenario of lock_cycles_600mhz), with this corner's block figures | lock, then 64 logic cycles |
 | settle_late, settle_early | settling runs from 4 fine steps late and 4 early of the lock point of the model's reset code, side by side | 16 input cycles after the logic asserts lock |

@@ -87,7 +87,7 @@ A 1 ms ramp is 150,000 logic cycles at 600 MHz. While the codes stand still and 
 
 From the block runs alone, before the jobs, it also prints the margins of the codes at the select latches at 300 and 600 MHz (code_margin_300mhz_ps, code_margin_600mhz_ps, with both sides beside them) and the margin of clk_logic before the detector's next output change (retime_margin_ps). The project rows code_margin_300, code_margin_600 and retime_margin hold them at zero or above, and the clock notes give the placement that they check.
 
-A loss is a fall of the lock flag, or a decision taken in TRACK on a leaf error over 40 ps. A run that never locks before its ramp counts as one loss, and a start-up that never locks gives the 4000 cycles it ran, so both fail their rows rather than giving no figure. At most two ngspice processes run at once.
+A loss is a fall of the lock flag, or a decision taken in TRACK on a leaf error over 40 ps. A run that never locks before its ramp counts as one loss, and a start-up that never locks gives the 4000 cycles it ran, so both fail their rows rather than giving no figure. At most two ngspice processes run at once in the model bench; the loop bench runs the same block decks three at a time.
 
 The block runs at the corner are the same decks in the model bench and the loop bench (the loop bench runs them at the header's temperature too), and a fault changes only the decks that include its block. A deck is therefore run once in a signoff run: model/blocks.py names each deck by a hash of its text with every included file read in and comment lines left out, together with ngspice's init file but for its search path, and keeps each finished run (its output files and log) in `block-runs` in the signoff run folder, beside `spec`, which signoff empties before each run. A bench that writes a deck already kept, or kept by the run around a fault's run, copies that run's outputs, writes its log to NAME.copied-log under a line that says where it ran, and counts no ngspice CPU for it; the CPU report reads only `.log` files, so each run counts once. One process at a time runs or waits for a deck of one name (a file lock). To give the loop bench the model bench's deck, the temperature runs of the path deck at -40 and 125 C moved to a deck of their own (path_scaling), which moved chain_ratio_cold at tt by 1.2e-7 (0.960900159 against 0.960900282 in the CI run of a91cfe2) and left every other figure of the model bench at tt alike to its last printed digit (`signoff sim signoff/deskew.toml model --corner tt`, this change, schematic). The loop bench at tt, run by `signoff sim` in a folder inside the one that held that run's `block-runs` (sim empties its own folder first), took all seven block runs from it and wrote a blocks.json identical to that of its run on 9f57b11.
 
