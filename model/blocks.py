@@ -450,6 +450,7 @@ def simulate(folder, name):
 # run again: its output files and ngspice log are copied from that run. The runs are kept in
 # "block-runs" beside "spec" in the signoff run folder, which signoff empties before each run; a
 # fault's run, which lies inside the folder of the run that started it, also reads those of that run.
+# A kept log is named ngspice-log, not .log, so that the CPU report counts the run once.
 
 STORE = "block-runs"
 
@@ -555,7 +556,7 @@ def keep_done(store, key, folder, name, text):
     staging.mkdir()
     for data in outputs(text):
         shutil.copyfile(folder / data, staging / data)
-    shutil.copyfile(folder / f"{name}.log", staging / "ngspice.log")
+    shutil.copyfile(folder / f"{name}.log", staging / "ngspice-log")
     (staging / "done.json").write_text(json.dumps({"run": str(folder / name), "outputs": outputs(text)}) + "\n")
     os.rename(staging, entry)
 
@@ -567,7 +568,7 @@ def take_done(entry, folder, name, text):
         raise BlockError(f"the kept run {entry} wrote {done['outputs']}, the deck {name}.sp writes {outputs(text)}")
     for data in done["outputs"]:
         shutil.copyfile(entry / data, folder / data)
-    log_text = (entry / "ngspice.log").read_text(errors="replace")
+    log_text = (entry / "ngspice-log").read_text(errors="replace")
     note = (f"# ngspice did not run this deck here: the same deck ran as {done['run']}.sp in this signoff "
             f"run, and its outputs and this log were copied from there (key {entry.name}).\n")
     (folder / f"{name}.copied-log").write_text(note + log_text)

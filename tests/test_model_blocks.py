@@ -380,6 +380,7 @@ def test_run_deck_takes_a_done_run_of_the_same_deck(tmp_path, init_folder, monke
     blocks.run_deck(model, "pd", block_deck(model_header), None)
     log = blocks.run_deck(loop, "pd", block_deck(loop_header), None)
     assert calls == [model]
+    assert not list((tmp_path / "block-runs").rglob("*.log"))   # nor a kept copy
     assert (loop / "out.txt").read_text() == f"written in {model}\n"
     assert not (loop / "pd.log").exists()   # the CPU report counts each ngspice log once
     assert (loop / "pd.copied-log").read_text().startswith("# ngspice did not run this deck here")
@@ -418,6 +419,6 @@ def test_a_done_run_with_other_outputs_or_a_failed_log_is_refused(tmp_path, init
     with pytest.raises(blocks.BlockError, match="wrote"):
         blocks.run_deck(loop, "pd", block_deck(loop_header), None)
     (entry / "done.json").write_text(json.dumps(done))
-    (entry / "ngspice.log").write_text("Error on line 3 :\n")
+    (entry / "ngspice-log").write_text("Error on line 3 :\n")
     with pytest.raises(blocks.BlockError, match="failed"):
         blocks.run_deck(loop, "pd", block_deck(loop_header), None)

@@ -32,13 +32,11 @@ edge already in the line sees a mixed code.
 
 ## Results
 
-All figures are from the schematic; no block is drawn yet. The block, model and logic rows
-come from `.ci/run` on a clean clone of commit a91cfe2, whose sign-off ran every bench and
-fault. The loop rows come from the loop bench of commit 9f57b11 (`signoff sim
-signoff/deskew.toml loop --corner C`, read again with `--again` under 0713f82, whose parser
-takes a run's first decision from the logic's decision lines). The CI run's loop benches were
-stopped, because its first decision after the counter preset used a stale sample at ss
-(doc/notes/loop.md). 9f57b11 and 0713f82 change only the loop bench. The model rows come from the loop model with block
+All figures are from the schematic; no block is drawn yet. Every row comes from `.ci/run` on a
+clean clone of commit 94512b5, whose sign-off ran every bench and fault at every corner. Its loop
+rows are those of the loop bench of 9f57b11 (`signoff sim signoff/deskew.toml loop --corner C`,
+read again under 0713f82) to the last digit, and the block, model and logic rows those of the CI
+run of a91cfe2 but for the temperature ratios of the model, which moved by less than 1e-6 (model notes). The model rows come from the loop model with block
 figures that the same run made at each corner, and the loop rows from the loop bench in its
 two-run form (a settling run with a behavioural line, then one transistor run from each side,
 forced 3 fine steps outside the window at the code the model locks to from reset).
@@ -101,17 +99,16 @@ anywhere from -13.7 to +10.4 ps at tt, -17.9 to +13.2 ps at ss and -13.1 to +7.0
 The loop ran at the code the model locks to from reset: coarse 19 at tt, 21 and 22 at ss, and
 30 and 31 at ff. doc/loop.md has the runs, their codes and their CPU time.
 
-All three planted faults were caught in the CI run of a91cfe2: a fine load whose gate is
+All three planted faults were caught in the CI run of 94512b5: a fine load whose gate is
 shorted (fine_span, line bench at ss), a tree trunk segment entered in kilohms (ramp_300, model)
 and a U clamp removed from the register block (logic_bench).
 
-The CI run of a91cfe2 took 55 minutes for the sign-off and 275 CPU minutes with its six
-transistor loop runs stopped after about 5 CPU minutes each. The whole sign-off with them is
-estimated at about 70 minutes of wall time and about 370 CPU minutes on 8 cores, over the hour
-and the 240 CPU minutes aimed at: the transistor runs now take 22 to 26 CPU minutes each at 200
-points a cycle, and the tdc bench, which reads every code of both snapshots, 111 CPU minutes over
-its three corners (doc/notes/ci.md). Both stand on the pending list (ci_time, bench_cpu), which
-CI prints with the rows not met and the parts not built yet.
+The CI run of 94512b5 took 46 minutes in all on 8 cores, 45 for the sign-off, and 315.5 CPU
+minutes, within the hour and over the 240 CPU minutes aimed at. The six transistor loop runs take
+22 to 26 CPU minutes each at 200 points a cycle, and the tdc bench, which reads every code of both
+snapshots, about 111 CPU minutes over its three corners, so these two alone come to about 256
+(doc/notes/ci.md). The miss stands on the pending list (ci_time, bench_cpu), which CI prints with
+the rows not met and the parts not built yet.
 
 ## Getting started
 

@@ -96,9 +96,10 @@ steps.
 ## Performance
 
 Schematic figures; no block is drawn yet. The block, model and logic figures come from the
-sign-off inside `.ci/run` on a clean clone of commit a91cfe2. The loop figures come from the loop
+sign-off inside `.ci/run` on a clean clone of commit a91cfe2, and the loop figures from the loop
 bench of commit 9f57b11 at each corner (`signoff sim`, read again under 0713f82), in its two-run
-form at the code the model locks to from reset. "line", "duty" and the like name the benches,
+form at the code the model locks to from reset. The CI run of 94512b5 gave every one of these
+figures again, the loop figures to the last digit. "line", "duty" and the like name the benches,
 "model" the loop model with block figures of the same run.
 
 | Parameter | Condition | tt | ss | ff | Limit | Source |

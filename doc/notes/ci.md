@@ -17,6 +17,7 @@ the analysis minutes are ngspice's own timer summed over every bench and fault.
 | b8094dd | 0 | 26 min | 27 min | 156.3 | 175.0 | deskew OPEN, fine OPEN, faults 3 of 3 |
 | 9c0aa15 | 0 | 24 min | 25 min | 140.5 | 155.7 | deskew OPEN, fine OPEN, faults 3 of 3 |
 | a91cfe2 | 1 | 55 min | 57 min | 275.3 (loop runs stopped) | not read (stopped runs) | deskew FAIL (loop benches stopped), fine OPEN, faults 3 of 3 |
+| 94512b5 | 0 | 45 min | 46 min | 315.5 | 433.4 (475.6 printed, see below) | deskew OPEN, fine OPEN, faults 3 of 3 |
 
 The runs of 2b7401d and 262f4be gave the same value for every row, so the spread of their run
 times is the machine's own. Both miss the aim of 240 CPU minutes, and the second also the hour. Of
@@ -102,6 +103,17 @@ over the aims, and stand on the pending list as ci_time. What sets them:
 - The block runs of the model and loop benches at 200 points with the latch sweeps: about 8 CPU
   minutes each, nine times over with the tree-trunk fault's reruns.
 
+The run of 94512b5 is the first whole run with the loop bench at the chip's own operating point
+and the tdc bench reading every code, and the first with the block runs done once (attempt 4
+below). It took 46 minutes for the whole of `.ci/run` (2757 s), 45 for the sign-off and 315.5 CPU
+minutes, on 8 cores with Magic layout runs and small fine-bench runs beside it for
+its first 20 minutes. Every row gave the value of the loop benches of 9f57b11 and of the CI run of
+a91cfe2. The faults took 293 s in place of 727. Its analysis minutes were loop 212, tdc 142, duty 20,
+the tree-trunk fault 20, pd 12, line 10, model 8, the fine-load fault 3, refbuf 3, div4 2, tree 1,
+noise 1 and fine 1. The report also printed 42.2 minutes under block-runs, and a sum of 475.6: the
+kept copy of each block run's log was named ngspice.log, so the report counted those runs twice.
+The kept log is now named ngspice-log (a test holds it), and the sum without the copies is 433.4.
+
 ## What sets the CPU time
 
 Nearly all of it is PSP device evaluation: the matrix load takes 90 % of every large deck's
@@ -163,7 +175,7 @@ Two parts of the sign-off are set by what it must show, not by how the benches a
   a91cfe2); a single-round sweep saved about a fifth and was not kept (TDC notes).
 
 These two come to about 256 CPU minutes before any other bench, over the aim of 240 on this host,
-so the aim stays on the pending list as ci_time with the figures of the last whole run.
+so the aim stays on the pending list as ci_time with the figures of the CI run of 94512b5.
 
 ## Failures met
 
