@@ -445,8 +445,9 @@ def simulate(folder, name):
 
 # DONE RUNS
 # The model bench and the loop bench run the same block decks at a corner, and a fault that changes
-# one block changes only the decks that include it. A deck whose text, with every included file
-# read in and comment lines left out, is that of a deck already run in the same signoff run is not
+# one block changes only the decks that include it. A deck whose text, with every .include file
+# read in (kit libraries under .lib by path and section) and comment lines left out, is that of a
+# deck already run in the same signoff run is not
 # run again: its output files and ngspice log are copied from that run. The runs are kept in
 # "block-runs" beside "spec" in the signoff run folder, which signoff empties before each run; a
 # fault's run, which lies inside the folder of the run that started it, also reads those of that run.
@@ -535,7 +536,10 @@ def find_done(folder, key):
     if top is None:
         places = [Path(folder).resolve() / STORE]
     else:
-        places = [top / STORE] + [parent / STORE for parent in top.parents]
+        places = [top / STORE]
+        # a fault's run lies in RUN/faults/NAME/run
+        if len(top.parents) > 2 and top.parents[1].name == "faults":
+            places.append(top.parents[2] / STORE)
     for store in places:
         entry = store / key
         if (entry / "done.json").is_file():

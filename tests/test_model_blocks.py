@@ -400,10 +400,12 @@ def test_a_fault_run_reads_the_done_runs_of_the_run_around_it(tmp_path, init_fol
     fault, fault_header = deck_files(tmp_path / "main" / "faults" / "one" / "run", "model")
     blocks.run_deck(fault, "pd", block_deck(fault_header), None)
     assert calls == [model]
-    # a run beside it, not around it, is not read
+    # a run beside it, or one that merely lies inside another's folder, is not read
     other, other_header = deck_files(tmp_path / "beside", "model")
     blocks.run_deck(other, "pd", block_deck(other_header), None)
-    assert calls == [model, other]
+    inner, inner_header = deck_files(tmp_path / "main" / "kept" / "run", "model")
+    blocks.run_deck(inner, "pd", block_deck(inner_header), None)
+    assert calls == [model, other, inner]
 
 
 def test_a_done_run_with_other_outputs_or_a_failed_log_is_refused(tmp_path, init_folder, monkeypatch):

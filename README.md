@@ -104,10 +104,10 @@ shorted (fine_span, line bench at ss), a tree trunk segment entered in kilohms (
 and a U clamp removed from the register block (logic_bench).
 
 The CI run of 94512b5 took 46 minutes in all on 8 cores, 45 for the sign-off, and 315.5 CPU
-minutes, within the hour and over the 240 CPU minutes aimed at. The six transistor loop runs take
-22 to 26 CPU minutes each at 200 points a cycle, and the tdc bench, which reads every code of both
-snapshots, about 111 CPU minutes over its three corners, so these two alone come to about 256
-(doc/notes/ci.md). The miss stands on the pending list (ci_time, bench_cpu), which CI prints with
+minutes, within the hour and over the 240 CPU minutes aimed at. Its six transistor loop runs took
+19.4 to 22.5 CPU minutes each at 200 points a cycle, the tdc bench, which reads every code of both
+snapshots, 94.4 over its three corners, and the loop's block and settling runs 30.2, so these alone
+come to 252 (doc/notes/ci.md). The miss stands on the pending list (ci_time, bench_cpu), which CI prints with
 the rows not met and the parts not built yet.
 
 ## Getting started

@@ -89,7 +89,7 @@ From the block runs alone, before the jobs, it also prints the margins of the co
 
 A loss is a fall of the lock flag, or a decision taken in TRACK on a leaf error over 40 ps. A run that never locks before its ramp counts as one loss, and a start-up that never locks gives the 4000 cycles it ran, so both fail their rows rather than giving no figure. At most two ngspice processes run at once in the model bench; the loop bench runs the same block decks three at a time.
 
-The block runs at the corner are the same decks in the model bench and the loop bench (the loop bench runs them at the header's temperature too), and a fault changes only the decks that include its block. A deck is therefore run once in a signoff run: model/blocks.py names each deck by a hash of its text with every included file read in and comment lines left out, together with ngspice's init file but for its search path, and keeps each finished run (its output files and log) in `block-runs` in the signoff run folder, beside `spec`, which signoff empties before each run. A bench that writes a deck already kept, or kept by the run around a fault's run, copies that run's outputs, writes its log to NAME.copied-log under a line that says where it ran, and counts no ngspice CPU for it; the CPU report reads only `.log` files, so each run counts once. One process at a time runs or waits for a deck of one name (a file lock). To give the loop bench the model bench's deck, the temperature runs of the path deck at -40 and 125 C moved to a deck of their own (path_scaling), which moved chain_ratio_cold at tt by 1.2e-7 (0.960900159 against 0.960900282 in the CI run of a91cfe2) and left every other figure of the model bench at tt alike to its last printed digit (`signoff sim signoff/deskew.toml model --corner tt` on commit 04a6eda's tree, schematic). At ff (same command on 4808683) chain_ratio_hot moved by 3.5e-7 and the ramps' worst errors by at most 1.3 fs, with every lock time, code, count and loss alike. The loop bench at tt, run by `signoff sim` in a folder inside the one that held that run's `block-runs` (sim empties its own folder first), took all seven block runs from it and wrote a blocks.json identical to that of its run on 9f57b11.
+The block runs at the corner are the same decks in the model bench and the loop bench (the loop bench runs them at the header's temperature too), and a fault changes only the decks that include its block. A deck is therefore run once in a signoff run: model/blocks.py names each deck by a hash of its text with every .include file read in (kit libraries under .lib by path and section) and comment lines left out, together with ngspice's init file but for its search path, and keeps each finished run (its output files and log) in `block-runs` in the signoff run folder, beside `spec`, which signoff empties before each run. A bench that writes a deck already kept, or kept by the run around a fault's run, copies that run's outputs, writes its log to NAME.copied-log under a line that says where it ran, and counts no ngspice CPU for it; the CPU report reads only `.log` files, so each run counts once. One process at a time runs or waits for a deck of one name (a file lock). To give the loop bench the model bench's deck, the temperature runs of the path deck at -40 and 125 C moved to a deck of their own (path_scaling), which moved chain_ratio_cold at tt by 1.2e-7 (0.960900159 against 0.960900282 in the CI run of a91cfe2) and left every other figure of the model bench at tt alike to its last printed digit (`signoff sim signoff/deskew.toml model --corner tt` on commit 04a6eda's tree, schematic). At ff (same command on 4808683) chain_ratio_hot moved by 3.5e-7 and the ramps' worst errors by at most 1.3 fs, with every lock time, code, count and loss alike. The loop bench at tt, run by `signoff sim` on 04a6eda in a folder inside the one that held that run's `block-runs` (sim empties its own folder first, and that code read the store of every folder around a run), took all seven block runs from it and wrote a blocks.json identical to that of its run on 9f57b11. A store is now read only from the signoff run itself and, for a fault's run (RUN/faults/NAME/run), from RUN.
 
 The ramps run with the K correction on, as the logic comes out of reset, since no job writes CTRL before them. A ramp job stops with an error if the bit is clear when the ramp starts. The offset job writes CTRL with bit 5 set, so its force and release leave the correction on.
 

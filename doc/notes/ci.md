@@ -110,9 +110,8 @@ minutes, on 8 cores with Magic layout runs and small fine-bench runs beside it f
 its first 20 minutes. Every row gave the value of the loop benches of 9f57b11 and of the CI run of
 a91cfe2. The faults took 293 s in place of 727. Its analysis minutes were loop 212, tdc 142, duty 20,
 the tree-trunk fault 20, pd 12, line 10, model 8, the fine-load fault 3, refbuf 3, div4 2, tree 1,
-noise 1 and fine 1. The report also printed 42.2 minutes under block-runs, and a sum of 475.6: the
-kept copy of each block run's log was named ngspice.log, so the report counted those runs twice.
-The kept log is now named ngspice-log (a test holds it), and the sum without the copies is 433.4.
+noise 1 and fine 1. The report also printed 42.2 minutes under block-runs, and a sum of 475.6, because it
+counted the block runs twice (see below). The sum without the copies is 433.4.
 
 ## What sets the CPU time
 
@@ -153,7 +152,9 @@ Attempts:
    (about 320 of its 590 CPU seconds a corner in the CI run of a91cfe2). The path deck's runs at
    -40 and 125 C went to a deck of their own for it, so a fault's two path decks run side by side.
    Together this is about 40 CPU minutes, and about 6 minutes of the fault stage's wall time, which
-   the fault runs with two jobs.
+   the fault runs with two jobs. In the CI run of 94512b5 the loop bench ran the block decks first
+   at each corner and the model bench took them: the model bench's analysis minutes fell from 48 in
+   the run of a91cfe2 to 8, and the fault stage from 727 to 293 s.
 
 Not tried: leaving the idle TDC out of the transistor runs (about a quarter fewer devices), because
 those runs would then no longer be the IP on transistors, and fewer mismatch samples for the rows of
@@ -161,24 +162,30 @@ our own, which would ease those rows.
 
 ## Why 240 CPU minutes is out of reach
 
-Two parts of the sign-off are set by what it must show, not by how the benches are written:
+Two parts of the sign-off are set by what it must show, not by how the benches are written. The
+figures are the benches' own CPU counts in the CI run of 94512b5:
 
 - The six transistor loop runs: each runs from the counter preset with its side forced 3 fine steps
   outside the window, through three or four decisions 20 ns apart (the update count's floor of 3
   logic cycles) to the decision that asserts lock, one decision in lock and two logic cycles of
-  samples after it, at 200 points a cycle. At about 12 CPU seconds a nanosecond of the whole IP on
-  transistors that is 22 to 26 CPU minutes a run, about 145 for six (loop runs of 9f57b11).
+  samples after it, at 200 points a cycle. At 10 to 12 CPU seconds a nanosecond of the whole IP on
+  transistors that is 19.4 to 22.5 CPU minutes a run, 127.5 for six.
 - The tdc bench: every code of both snapshots needs a reading near each of its two ends, and each
   reading needs a pass in which the ring runs from its start edge to the stop edge; a pass carries
   one reading of each snapshot, the second snapshot's range reaches two 300 MHz periods, and the
-  refinement rounds add a fifth. That is about 111 CPU minutes over three corners (CI run of
-  a91cfe2); a single-round sweep saved about a fifth and was not kept (TDC notes).
+  refinement rounds add a fifth. That took 30.8, 17.8 and 45.8 CPU minutes at tt, ss and ff, 94.4
+  in all; a single-round sweep saved about a fifth and was not kept (TDC notes).
 
-These two come to about 256 CPU minutes before any other bench, over the aim of 240 on this host,
-so the aim stays on the pending list as ci_time with the figures of the CI run of 94512b5.
+These two come to 222 CPU minutes. The loop bench's block and settling runs, which the transistor
+runs need, add 30.2, so the loop and tdc benches alone take 252 against the aim of 240 before any
+other bench or fault. The aim stays on the pending list as ci_time.
 
 ## Failures met
 
+- Block runs counted twice in the analysis minutes (run of 94512b5). The kept copy of each block
+  run's log was named ngspice.log, so the report read it beside the bench's own log and printed
+  42.2 minutes more under block-runs. The kept log is now named ngspice-log, and a test holds that
+  the store has no .log file. The sign-off's CPU minutes come from /usr/bin/time and were right.
 - tdc bench near its time-out (run of a91cfe2). Reading every code took the tdc bench 38 minutes of
   wall time at ff beside the other benches, against a time-out of 40, and a run with the loop
   benches going whole would load the machine longer. The time-out is now 90 minutes; the bench's
