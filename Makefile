@@ -11,9 +11,9 @@ RTL := $(wildcard rtl/*.sv)
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all cells rtl venv test loop loop-full loop-behavioural signoff clean model-sweep crossings
+.PHONY: all cells rtl layout venv test loop loop-full loop-behavioural signoff clean model-sweep crossings
 
-all: cells rtl venv
+all: cells rtl layout venv
 
 # XSCHEM LEAVES
 cells: $(CELL_NETLISTS)
@@ -23,6 +23,19 @@ $(BUILD)/cells/%.spice: cells/%.sch
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# FINE SECTION LAYOUT
+# Magic exits 0 on many errors, so its log is read as well.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: $(BUILD)/layout/dsk_fine.gds
+
+$(BUILD)/layout/dsk_fine.gds: layout/dsk_fine.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) $(abspath $(@D)) \
+	  > dsk_fine.log 2>&1 || { cat dsk_fine.log; rm -f dsk_fine.gds; exit 1; }
+	@if grep -i 'error' $(@D)/dsk_fine.log; then rm -f $@; exit 1; fi
+	@grep '^DRC_COUNT' $(@D)/dsk_fine.log
+	@test -s $@
 
 # LOGIC
 rtl: $(BUILD)/rtl/dll_ctrl.vvp $(BUILD)/rtl/dll_ctrl_cosim.vvp

@@ -14,23 +14,55 @@ xdriver ckin pulse supply 0 sg13g2_buf_8
 
 * LINE END
 * The last line stage, selected, with its tap load, and the read clock inverter of the tag FIFO on ckd
-* (the same size as dsk_fine_taginv).
-xin ckin cki ckib supply 0 dsk_inbuf
-xstage cki ckib supply 0 ckd supply 0 dsk_stage
-xtap ckd supply 0 dsk_path_tap
-xfiforead ckd fiforead supply 0 dsk_fine_taginv
+* (the same size as dsk_fine_taginv). These neighbours are written out as kit devices, since only the
+* fine section is drawn.
+xin_mp1 ckib ckin supply supply sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+xin_mn1 ckib ckin 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 m=1
+xin_mp2 cki ckib supply supply sg13_lv_pmos w=8u l=0.13u ng=4 m=1
+xin_mn2 cki ckib 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 m=1
+
+xstage_mpk1 stage_kp stage_selq supply supply sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+xstage_mpk2 stage_selx ckib stage_kp supply sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+xstage_mnk2 stage_selx cki stage_kn 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xstage_mnk1 stage_kn stage_selq 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xstage_mpl1 stage_lp1 supply supply supply sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+xstage_mpl2 stage_selx cki stage_lp1 supply sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+xstage_mnl2 stage_selx ckib stage_ln1 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xstage_mnl1 stage_ln1 supply 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xstage_mpi stage_selq stage_selx supply supply sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+xstage_mni stage_selq stage_selx 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xstage_mpe1 stage_e cki supply supply sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+xstage_mpe2 stage_e stage_selq supply supply sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xstage_mne1 stage_e cki stage_ne 0 sg13_lv_nmos w=0.35u l=0.13u ng=1 m=1
+xstage_mne2 stage_ne stage_selq 0 0 sg13_lv_nmos w=0.35u l=0.13u ng=1 m=1
+xstage_mpa1 stage_a 0 supply supply sg13_lv_pmos w=1u l=0.15u ng=1 m=1
+xstage_mpa2 stage_a supply supply supply sg13_lv_pmos w=1u l=0.15u ng=1 m=1
+xstage_mna1 stage_a 0 stage_na 0 sg13_lv_nmos w=1u l=0.15u ng=1 m=1
+xstage_mna2 stage_na supply 0 0 sg13_lv_nmos w=1u l=0.15u ng=1 m=1
+xstage_mpx supply stage_a supply supply sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+xstage_mnx 0 stage_a 0 0 sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
+xstage_mpb1 ckd stage_a supply supply sg13_lv_pmos w=1u l=0.15u ng=1 m=1
+xstage_mpb2 ckd stage_e supply supply sg13_lv_pmos w=1u l=0.15u ng=1 m=1
+xstage_mnb1 ckd stage_a stage_nb 0 sg13_lv_nmos w=1u l=0.15u ng=1 m=1
+xstage_mnb2 stage_nb stage_e 0 0 sg13_lv_nmos w=1u l=0.15u ng=1 m=1
+
+xtap_mp supply ckd supply supply sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+xtap_mn 0 ckd 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xfiforead_mp fiforead ckd supply supply sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+xfiforead_mn fiforead ckd 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 cwcki cki 0 64f
 cwckib ckib 0 64f
 cwstage ckd 0 1f
-cwckd ckd 0 4f
 
 * FINE SECTION AND OUTPUT BUFFER
 * The tag stays low, so the latches take the fine code.
 xfine ckd 0 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + fout supply 0 dsk_fine
-cwfout fout 0 2f
-xout fout ckout supply 0 dsk_outbuf
+xout_mp1 out_mid fout supply supply sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+xout_mn1 out_mid fout 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+xout_mp2 ckout out_mid supply supply sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+xout_mn2 ckout out_mid 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 m=1
 
 * TREE INPUTS
 xload1p out1 ckout supply supply sg13_lv_pmos w=2u l=0.13u ng=1 m=1

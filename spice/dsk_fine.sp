@@ -48,13 +48,4 @@ xload14 sb14 n1 n2 VSS dsk_fine_load
 xlatch15 fine15 next15 ldf ldfb ldn ldnb sb15 VDD VSS dsk_fine_latch
 xload15 sb15 n1 n2 VSS dsk_fine_load
 
-* WIRE ESTIMATES
-* n1 and n2 run 25 um along the load cells, the window outputs 40 um along the latches, at 0.2 fF/um.
-cwn1 n1 VSS 5f
-cwn2 n2 VSS 5f
-cwn3 n3 VSS 1f
-cwldf ldf VSS 8f
-cwldfb ldfb VSS 8f
-cwldn ldn VSS 8f
-cwldnb ldnb VSS 8f
 .ends

@@ -1,0 +1,466 @@
+# Run by make: magic -dnull -noconsole -rcfile <kit magicrc> dsk_fine.tcl <output folder>
+
+# DEVICE SIZES (um)
+set w_chain_p 0.8
+set w_chain_n 0.4
+set w_tag_p 0.3
+set w_tag_n 0.15
+set w_nor_p 1.8
+set w_nor_n 0.3
+set w_ldb_p 1.2
+set w_ldb_n 0.6
+set w_pass 0.15
+set w_keep 0.15
+set l_keep 1.0
+set w_outp 0.3        ;# XMPS, room is left for 0.6
+set w_outn 0.6        ;# XMNS, room is left for 1.2
+set w_load 0.225
+set l_load 0.45
+set l_min 0.13
+
+# FLOORPLAN (um)
+set pitch 4.2         ;# one code bit: pass gates, output and keeper inverters, load above
+set bits 16
+set x_bits 15.9
+set y_p 0.70          ;# bottom of every PMOS row
+set y_n 3.12          ;# bottom of every NMOS row
+set y_well 2.81
+set y_vss 4.80        ;# VSS rail on Metal2, over the substrate taps
+set y_n2 5.36
+set y_n1 6.28
+
+set out_dir [lindex $argv end]
+set deferred {}
+
+# PRIMITIVES
+proc on_grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    global deferred
+    set box [list [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]]
+    if {$layer in {ndc pdc nsc psc pc via1}} {
+        lappend deferred $layer $box
+        return
+    }
+    box values {*}[lmap v $box {expr {$v}}]um
+    paint $layer
+}
+
+proc paint_box {layer box} {
+    lassign $box x1 y1 x2 y2
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Contacts and vias go down last, so no later paint can cut them.
+proc flush_contacts {} {
+    global deferred
+    foreach {layer box} $deferred { paint_box $layer $box }
+    set deferred {}
+}
+
+proc m1 {x1 y1 x2 y2} { rect m1 $x1 $y1 $x2 $y2 }
+proc m2 {x1 y1 x2 y2} { rect m2 $x1 $y1 $x2 $y2 }
+
+# diffusion contact with Metal1 end caps along y
+proc dcont {type cx cy} {
+    rect $type [expr {$cx - 0.08}] [expr {$cy - 0.08}] [expr {$cx + 0.08}] [expr {$cy + 0.08}]
+    m1 [expr {$cx - 0.08}] [expr {$cy - 0.13}] [expr {$cx + 0.08}] [expr {$cy + 0.13}]
+}
+
+# via1 on a vertical Metal1 strap and a horizontal Metal2 line
+proc via {cx cy} {
+    rect via1 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
+    m1 [expr {$cx - 0.105}] [expr {$cy - 0.145}] [expr {$cx + 0.105}] [expr {$cy + 0.145}]
+    m2 [expr {$cx - 0.145}] [expr {$cy - 0.1}] [expr {$cx + 0.145}] [expr {$cy + 0.1}]
+}
+
+# poly pad with its contact. Magic cannot stack via1 on a poly contact, so a via sits beside it,
+# via_dx along the Metal2 line.
+proc pad {cx cy {via_dx 0}} {
+    rect poly [expr {$cx - 0.15}] [expr {$cy - 0.15}] [expr {$cx + 0.15}] [expr {$cy + 0.15}]
+    rect pc [expr {$cx - 0.08}] [expr {$cy - 0.08}] [expr {$cx + 0.08}] [expr {$cy + 0.08}]
+    m1 [expr {$cx - 0.15}] [expr {$cy - 0.15}] [expr {$cx + 0.15}] [expr {$cy + 0.15}]
+    if {$via_dx != 0} {
+        set vx [expr {$cx + $via_dx}]
+        m1 [expr {min($cx, $vx) - 0.15}] [expr {$cy - 0.15}] [expr {max($cx, $vx) + 0.15}] [expr {$cy + 0.15}]
+        via $vx $cy
+    }
+}
+
+# MOS STRIP
+# A row of gates along x on one diffusion, bottom aligned at y0. Items: c (contacted region,
+# optionally {c gap_left gap_right}) and {g length width}. A region that is wider than a gate keeps
+# its contact 0.14 from that gate, so the step in the diffusion stays 0.07 from the poly.
+# Returns the contact centres along x and the gate spans.
+proc strip {diff cont x0 y0 items {centre 0}} {
+    set n [llength $items]
+    set heights {}
+    for {set i 0} {$i < $n} {incr i} {
+        set item [lindex $items $i]
+        if {[lindex $item 0] eq "c"} {
+            set h 0.3
+            foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+                if {$j >= 0 && $j < $n && [lindex $items $j 0] eq "g"} {
+                    set h [expr {max($h, [lindex $items $j 2])}]
+                }
+            }
+            lappend heights $h
+        } else {
+            lappend heights [lindex $item 2]
+        }
+    }
+    set tallest [tcl::mathfunc::max {*}$heights]
+    set x $x0
+    set contacts {}
+    set gates {}
+    for {set i 0} {$i < $n} {incr i} {
+        set item [lindex $items $i]
+        set h [lindex $heights $i]
+        if {[lindex $item 0] eq "g"} {
+            set length [lindex $item 1]
+            lappend gates [list $x [expr {$x + $length}]]
+            set y1 [expr {$centre ? $y0 + [on_grid [expr {($tallest - $h) / 2}]] : $y0}]
+            rect $diff $x $y1 [expr {$x + $length}] [expr {$y1 + $h}]
+            set x [expr {$x + $length}]
+            continue
+        }
+        set gap_left 0.07
+        set gap_right 0.07
+        if {$i > 0} {
+            set gap_left [expr {[lindex $heights [expr {$i - 1}]] == $h ? 0.11 : 0.14}]
+        }
+        if {$i < $n - 1} {
+            set gap_right [expr {[lindex $heights [expr {$i + 1}]] == $h ? 0.11 : 0.14}]
+        }
+        if {[llength $item] == 3} {
+            set gap_left [expr {max($gap_left, [lindex $item 1])}]
+            set gap_right [expr {max($gap_right, [lindex $item 2])}]
+        }
+        set cx [expr {$x + $gap_left + 0.08}]
+        set x_end [expr {$cx + 0.08 + $gap_right}]
+        # narrow neck to each gate, wide around the contact
+        set left [expr {min([lindex $heights [expr {max($i - 1, 0)}]], $h)}]
+        set right [expr {min([lindex $heights [expr {min($i + 1, $n - 1)}]], $h)}]
+        set y1 [expr {$centre ? $y0 + [on_grid [expr {($tallest - $left) / 2}]] : $y0}]
+        rect $diff $x $y1 [expr {$cx + 0.15}] [expr {$y1 + $left}]
+        set y1 [expr {$centre ? $y0 + [on_grid [expr {($tallest - $right) / 2}]] : $y0}]
+        rect $diff [expr {$cx - 0.15}] $y1 $x_end [expr {$y1 + $right}]
+        set y1 [expr {$centre ? $y0 + [on_grid [expr {($tallest - $h) / 2}]] : $y0}]
+        rect $diff [expr {$cx - 0.15}] $y1 [expr {$cx + 0.15}] [expr {$y1 + $h}]
+        set top [expr {$y1 + $h - 0.15}]
+        for {set y [expr {$y1 + 0.15}]} {$y <= $top + 1e-6} {set y [expr {$y + 0.34}]} {
+            rect $cont [expr {$cx - 0.08}] [expr {$y - 0.08}] [expr {$cx + 0.08}] [expr {$y + 0.08}]
+            set y_last $y
+        }
+        m1 [expr {$cx - 0.08}] [expr {$y1 + 0.02}] [expr {$cx + 0.08}] [expr {$y_last + 0.13}]
+        lappend contacts $cx
+        set x $x_end
+    }
+    return [list $contacts $gates]
+}
+
+# gate poly from y1 to y2 over a gate span
+proc gate_poly {span y1 y2} {
+    lassign $span x1 x2
+    rect poly $x1 $y1 $x2 $y2
+}
+
+# SUBSTRATE TAPS
+# a ptap piece under the VSS rail, its contacts strapped on Metal1 and tied up to the rail
+proc ptap {x1 x2 {vias 1}} {
+    global y_vss
+    rect ptap $x1 [expr {$y_vss - 0.15}] $x2 [expr {$y_vss + 0.15}]
+    set count [expr {int(($x2 - $x1 - 0.30) / 0.5) + 1}]
+    set first [expr {$x1 + 0.15}]
+    for {set k 0} {$k < $count} {incr k} {
+        set cx [expr {$first + $k * 0.5}]
+        rect psc [expr {$cx - 0.08}] [expr {$y_vss - 0.08}] [expr {$cx + 0.08}] [expr {$y_vss + 0.08}]
+        if {$vias && $k % 2 == 1 && $cx + 0.42 < $x2} { via [expr {$cx + 0.25}] $y_vss }
+        set last $cx
+    }
+    m1 [expr {$first - 0.13}] [expr {$y_vss - 0.08}] [expr {$last + 0.13}] [expr {$y_vss + 0.08}]
+}
+
+# INVERTER SLICE
+# PMOS and NMOS share one vertical gate. The input pad is pulled left over the supply column, which
+# is free in the middle band, so the output strap can run straight up.
+proc inverter {x0 wp wn pad_y {via_dx 0}} {
+    global y_p y_n l_min
+    set p [strip pdiff pdc $x0 $y_p [list {c 0 0.14} [list g $l_min $wp] {c 0.2 0}]]
+    set n [strip ndiff ndc $x0 $y_n [list {c 0 0.14} [list g $l_min $wn] {c 0.2 0}]]
+    set span [lindex $p 1 0]
+    gate_poly $span [expr {$y_p - 0.18}] [expr {$y_n + $wn + 0.18}]
+    set gate_right [lindex $span 1]
+    pad [expr {$gate_right - 0.15}] $pad_y $via_dx
+    set supply [lindex $p 0 0]
+    set output [lindex $p 0 1]
+    m1 [expr {$output - 0.08}] [expr {$y_p + 0.02}] [expr {$output + 0.08}] [expr {$y_n + 0.28}]
+    vdd_strap $supply
+    vss_strap $supply
+    return [list $supply $output [expr {$gate_right - 0.15}]]
+}
+
+proc vdd_strap {cx} {
+    global y_p
+    m1 [expr {$cx - 0.08}] 0.2 [expr {$cx + 0.08}] [expr {$y_p + 0.28}]
+}
+
+proc vss_strap {cx} {
+    global y_n y_vss
+    m1 [expr {$cx - 0.08}] [expr {$y_n + 0.02}] [expr {$cx + 0.08}] $y_vss
+    via $cx $y_vss
+}
+
+# WINDOW GATE
+# NOR of ckd and the select, then an inverter. The PMOS stack (1.8 um) runs its gates along x, so
+# it fits below the well edge in one finger.
+proc window_gate {x0 ld_y ldb_y} {
+    global y_p y_n y_vss w_nor_p w_nor_n w_ldb_p w_ldb_n l_min
+    set x1 $x0
+    set x2 [expr {$x0 + $w_nor_p}]
+    rect pdiff $x1 $y_p $x2 [expr {$y_p + 1.17}]
+    set y_sel [expr {$y_p + 0.34}]
+    set y_ckd [expr {$y_p + 0.70}]
+    rect poly [expr {$x1 - 0.6}] $y_sel [expr {$x2 + 0.18}] [expr {$y_sel + $l_min}]
+    rect poly [expr {$x1 - 0.18}] $y_ckd [expr {$x2 + 0.6}] [expr {$y_ckd + $l_min}]
+    pad [expr {$x1 - 0.45}] [expr {$y_sel + 0.065}]
+    pad [expr {$x2 + 0.45}] [expr {$y_ckd + 0.065}]
+    for {set cx [expr {$x1 + 0.15}]} {$cx < $x2 - 0.15 + 1e-6} {set cx [expr {$cx + 0.34}]} {
+        rect pdc [expr {$cx - 0.08}] [expr {$y_p + 0.07}] [expr {$cx + 0.08}] [expr {$y_p + 0.23}]
+        rect pdc [expr {$cx - 0.08}] [expr {$y_p + 0.94}] [expr {$cx + 0.08}] [expr {$y_p + 1.10}]
+        set last $cx
+    }
+    m1 [expr {$x1 + 0.02}] [expr {$y_p + 0.07}] [expr {$last + 0.13}] [expr {$y_p + 0.23}]
+    m1 [expr {$x1 + 0.02}] [expr {$y_p + 0.94}] [expr {$last + 0.13}] [expr {$y_p + 1.10}]
+    m1 [expr {$x1 + 0.02}] 0.2 [expr {$last + 0.13}] [expr {$y_p + 0.23}]
+
+    # NMOS pair, select on the left, ckd on the right, output between them
+    set n [strip ndiff ndc [expr {$x0 + 0.2}] $y_n [list c [list g $l_min $w_nor_n] {c 0.2 0.2} [list g $l_min $w_nor_n] c]]
+    lassign [lindex $n 0] vss_left ld vss_right
+    lassign [lindex $n 1] g_sel g_ckd
+    set y_pads 2.38
+    gate_poly $g_sel [expr {$y_pads - 0.15}] [expr {$y_n + $w_nor_n + 0.18}]
+    gate_poly $g_ckd [expr {$y_pads - 0.15}] [expr {$y_n + $w_nor_n + 0.18}]
+    pad [expr {[lindex $g_sel 1] - 0.15}] $y_pads
+    pad [expr {[lindex $g_ckd 0] + 0.15}] $y_pads
+    vss_strap $vss_left
+    vss_strap $vss_right
+
+    # select and ckd from the PMOS pads up to the NMOS pads
+    set x_sel [expr {$x1 - 0.45}]
+    set x_ckd [expr {$x2 + 0.45}]
+    m1 [expr {$x_sel - 0.08}] [expr {$y_sel - 0.05}] [expr {$x_sel + 0.08}] 3.05
+    m1 [expr {$x_sel - 0.08}] [expr {$y_pads - 0.08}] [expr {[lindex $g_sel 1] - 0.15}] [expr {$y_pads + 0.08}]
+    m1 [expr {$x_ckd - 0.08}] [expr {$y_ckd}] [expr {$x_ckd + 0.08}] [expr {$y_pads + 0.15}]
+    m1 [expr {[lindex $g_ckd 0] + 0.15}] [expr {$y_pads - 0.08}] [expr {$x_ckd + 0.08}] [expr {$y_pads + 0.08}]
+
+    # NOR output from the PMOS drain row up to the NMOS drain and on to the ld line
+    m1 [expr {$ld - 0.08}] [expr {$y_p + 0.94}] [expr {$ld + 0.08}] [expr {$y_n + 0.28}]
+    m1 [expr {$ld - 0.08}] [expr {$y_n}] [expr {$ld + 0.08}] [expr {$ld_y + 0.1}]
+    via $ld $ld_y
+
+    # output inverter, its input pad on the ld jog at 2.80
+    set inv [inverter [expr {$x0 + 2.55}] $w_ldb_p $w_ldb_n 2.80]
+    lassign $inv supply ldb pad_x
+    m1 $ld 2.72 $pad_x 2.88
+
+    # ldb steps right off its drain column to reach its line clear of the contacts
+    set x_via [expr {$ldb + 0.4}]
+    m1 [expr {$ldb - 0.08}] [expr {$ldb_y - 0.08}] $x_via [expr {$ldb_y + 0.08}]
+    via $x_via $ldb_y
+    return [list $x_sel $x_ckd $ld $x_via]
+}
+
+# CODE BIT
+# Pass gates on the left with their four window lines, then the output inverter and its keeper on
+# one diffusion each. The pass gates take their gates from outside the pair of rows, so fine, s and
+# next run straight between PMOS and NMOS.
+proc code_bit {xb k} {
+    global y_p y_n y_vss l_min w_pass w_keep l_keep w_outp w_outn
+    set pass_items [list c [list g $l_min $w_pass] c [list g $l_min $w_pass] c]
+    set p [strip pdiff pdc $xb 1.48 $pass_items]
+    set n [strip ndiff ndc $xb $y_n $pass_items]
+    lassign [lindex $p 0] fine s next
+    lassign [lindex $p 1] g_f g_n
+    gate_poly $g_f 1.0 1.81
+    gate_poly $g_n 0.59 1.81
+    gate_poly $g_f [expr {$y_n - 0.18}] 3.9
+    gate_poly $g_n [expr {$y_n - 0.18}] 4.31
+    pad [expr {[lindex $g_f 0] + 0.065}] 1.15 -0.2
+    pad [expr {[lindex $g_n 0] + 0.065}] 0.74 0.2
+    pad [expr {[lindex $g_f 0] + 0.065}] 3.75 -0.2
+    pad [expr {[lindex $g_n 0] + 0.065}] 4.16 0.2
+    foreach cx [list $fine $s $next] {
+        m1 [expr {$cx - 0.08}] 1.5 [expr {$cx + 0.08}] [expr {$y_n + 0.28}]
+    }
+    label_at fine$k $fine 2.2 m1
+    label_at next$k $next 2.2 m1
+
+    # keeper and output inverter
+    set a [expr {$xb + 1.65}]
+    set inv_items [list c [list g $l_keep $w_keep] {c 0 0.14} [list g $l_min $w_outp] c]
+    set p [strip pdiff pdc $a $y_p $inv_items]
+    set inv_items [list c [list g $l_keep $w_keep] {c 0 0.14} [list g $l_min $w_outn] c]
+    set n [strip ndiff ndc $a $y_n $inv_items]
+    lassign [lindex $p 0] s_keep supply sb
+    lassign [lindex $p 1] g_keep g_out
+    gate_poly $g_keep [expr {$y_p - 0.18}] [expr {$y_n + $w_keep + 0.18}]
+    gate_poly $g_out [expr {$y_p - 0.18}] [expr {$y_n + $w_outn + 0.18}]
+    vdd_strap $supply
+    vss_strap $supply
+    m1 [expr {$s_keep - 0.08}] [expr {$y_p + 0.02}] [expr {$s_keep + 0.08}] [expr {$y_n + 0.28}]
+
+    # keeper gate to sb, output gate to s over Metal2
+    set x_pc [expr {[lindex $g_keep 1] - 0.17}]
+    rect pc [expr {$x_pc - 0.08}] 1.67 [expr {$x_pc + 0.08}] 1.83
+    m1 [expr {$x_pc - 0.13}] 1.67 [expr {$sb + 0.08}] 1.83
+    rect poly [expr {[lindex $g_out 1] - 0.39}] 2.3 [expr {[lindex $g_out 1]}] 2.6
+    pad [expr {[lindex $g_out 1] - 0.24}] 2.45 -0.2
+    via $s 2.45
+    via $s_keep 2.45
+    m2 [expr {$s - 0.145}] 2.35 [expr {[lindex $g_out 1] - 0.09}] 2.55
+
+    # sb runs up past the VSS rail to the middle contact of its load
+    m1 [expr {$sb - 0.08}] [expr {$y_p + 0.02}] [expr {$sb + 0.08}] 5.9
+    code_load [expr {$sb - 1.04}] 0
+    ptap [expr {$xb + 0.1}] [expr {$xb + 2.95}]
+}
+
+# CODE LOAD
+# Gate A on n1 and gate B on n2 are mirror images about the strip's centre line: A reaches up to the
+# n1 line and B down to the n2 line through equal poly and equal pads. All three diffusion regions
+# are sb, so the load adds no drain of its own beyond three minimum contacted regions.
+proc code_load {xl dummy} {
+    global l_load w_load y_n1 y_n2 y_vss
+    set items [list c [list g $l_load $w_load] c [list g $l_load $w_load] c]
+    set y0 5.67
+    set strip [strip ndiff ndc $xl $y0 $items 1]
+    lassign [lindex $strip 0] c0 c1 c2
+    lassign [lindex $strip 1] g_a g_b
+    gate_poly $g_a [expr {$y0 - 0.18}] [expr {$y_n1 + 0.15}]
+    gate_poly $g_b [expr {$y_n2 - 0.15}] [expr {$y0 + 0.3 + 0.18}]
+    set x_a [expr {([lindex $g_a 0] + [lindex $g_a 1]) / 2}]
+    set x_b [expr {([lindex $g_b 0] + [lindex $g_b 1]) / 2}]
+    m1 [expr {$c0 - 0.08}] 5.74 [expr {$c2 + 0.08}] 5.9
+    if {!$dummy} {
+        pad $x_a $y_n1 -0.2
+        pad $x_b $y_n2 0.2
+        return
+    }
+    # end dummy: both gates and the diffusion on VSS
+    pad $x_a $y_n1
+    pad $x_b $y_n2
+    m1 [expr {$x_a - 0.08}] 5.74 [expr {$x_a + 0.08}] [expr {$y_n1}]
+    m1 [expr {$x_b - 0.08}] [expr {$y_n2}] [expr {$x_b + 0.08}] 5.9
+    m1 [expr {$c1 - 0.08}] $y_vss [expr {$c1 + 0.08}] 5.9
+    via $c1 $y_vss
+}
+
+proc label_at {name x y layer} {
+    box values [on_grid [expr {$x - 0.05}]]um [on_grid [expr {$y - 0.05}]]um [on_grid [expr {$x + 0.05}]]um [on_grid [expr {$y + 0.05}]]um
+    label $name c $layer
+    port make
+}
+
+# CELL
+proc build {} {
+global out_dir w_tag_p w_tag_n w_chain_p w_chain_n y_n1 y_n2 y_vss y_well bits pitch x_bits
+drc off
+cd $out_dir
+# start from an empty cell, never from an earlier run's .mag
+file delete -force dsk_fine.mag dsk_fine.gds
+load dsk_fine -silent
+snap internal
+
+# WINDOWS AND TAG INVERTER
+# The window lines leave on Metal2 at fixed heights and run over the chain to every code bit:
+# ldnb 0.74, ldfb 1.15, ldf 3.75, ldn 4.16. ckd, tagb and tag cross on Metal2 at 1.95, 2.36, 2.80.
+set tag [inverter 0.6 $w_tag_p $w_tag_n 2.80 -0.2]
+lassign $tag tag_supply tagb tag_pad
+via $tagb 2.36
+label_at tag [expr {$tag_pad - 0.2}] 2.80 m2
+
+set window_f [window_gate 2.3 3.75 1.15]
+set window_n [window_gate 7.0 4.16 0.74]
+lassign $window_f sel_f ckd_f ld_f ldb_f
+lassign $window_n sel_n ckd_n ld_n ldb_n
+via $sel_f 2.80
+m2 [expr {$tag_pad - 0.2}] 2.70 $sel_f 2.90
+via $sel_n 2.36
+m2 $tagb 2.26 $sel_n 2.46
+via $ckd_f 1.95
+via $ckd_n 1.95
+label_at ckd $ckd_f 1.95 m2
+
+# DELAY CHAIN
+# Four equal inverters, ckd in on Metal2 at the first pad. n1 and n2 rise straight to their own
+# Metal2 lines above the loads and nothing else is routed beside them.
+set chain_x {11.3 12.45 13.6 14.75}
+set chain_pad_y {1.95 2.40 2.40 2.40}
+set outputs {}
+foreach x $chain_x y $chain_pad_y k {0 1 2 3} {
+    lassign [inverter $x $w_chain_p $w_chain_n $y [expr {$k == 0 ? -0.2 : 0}]] supply output pad_x
+    if {$k > 0} {
+        m1 [lindex $outputs end] [expr {$y - 0.08}] $pad_x [expr {$y + 0.08}]
+    } else {
+        set first_pad [expr {$pad_x - 0.2}]
+    }
+    lappend outputs $output
+}
+lassign $outputs n1 n2 n3 out
+m2 $ckd_f 1.85 $first_pad 2.05
+m1 [expr {$n1 - 0.08}] 3.3 [expr {$n1 + 0.08}] $y_n1
+via $n1 $y_n1
+m1 [expr {$n2 - 0.08}] 3.3 [expr {$n2 + 0.08}] $y_n2
+via $n2 $y_n2
+label_at out $out 2.9 m1
+
+ptap 0.3 11.65 0
+ptap 13.65 15.6 0
+
+# CODE BITS
+# Equal slices at a fixed pitch, so every load sees the same wiring. The end slots carry dummy loads
+# on VSS, so bit 0 and bit 15 have the same neighbours as the rest.
+for {set k 0} {$k < $bits} {incr k} {
+    code_bit [expr {$x_bits + $k * $pitch}] $k
+}
+set x_load [expr {$x_bits + 1.65 + 2.13 - 1.04}]
+code_load [expr {$x_load - $pitch}] 1
+code_load [expr {$x_load + $bits * $pitch}] 1
+
+# LINES AND RAILS
+set x_end [expr {$x_bits + $bits * $pitch}]
+set x_far [expr {$x_load + $bits * $pitch + 2.5}]
+m2 $ldb_n 0.64 [expr {$x_end - 1.0}] 0.84
+m2 $ldb_f 1.05 [expr {$x_end - 1.0}] 1.25
+m2 $ld_f 3.65 [expr {$x_end - 1.0}] 3.85
+m2 $ld_n 4.06 [expr {$x_end - 1.0}] 4.26
+m2 [expr {$n2 - 0.145}] [expr {$y_n2 - 0.1}] $x_far [expr {$y_n2 + 0.1}]
+m2 [expr {$n1 - 0.145}] [expr {$y_n1 - 0.1}] $x_far [expr {$y_n1 + 0.1}]
+m2 0 [expr {$y_vss - 0.19}] $x_far [expr {$y_vss + 0.19}]
+m1 0 0 [expr {$x_end + 0.2}] 0.4
+rect ntap 0.3 0.05 [expr {$x_end - 0.1}] 0.35
+for {set cx 0.45} {$cx < $x_end - 0.3} {set cx [expr {$cx + 0.5}]} {
+    rect nsc [expr {$cx - 0.08}] 0.12 [expr {$cx + 0.08}] 0.28
+}
+rect nwell 0 -0.25 [expr {$x_end + 0.2}] $y_well
+label_at VDD 0.3 0.2 m1
+label_at VSS 0.3 $y_vss m2
+
+flush_contacts
+select top cell
+drc on
+drc check
+drc catchup
+set errors [drc list count total]
+puts "DRC_COUNT $errors"
+save dsk_fine
+gds write dsk_fine.gds
+}
+
+if {[catch build]} {
+    puts stderr "ERROR: $::errorInfo"
+    exit 1
+}
+quit -noprompt
