@@ -26,8 +26,11 @@ set y_p 0.70          ;# bottom of every PMOS row
 set y_n 3.12          ;# bottom of every NMOS row
 set y_well 2.81
 set y_vss 4.80        ;# VSS rail on Metal2, over the substrate taps
-set y_n2 5.36
-set y_n1 6.28
+# The loads sit 0.87 um above the VSS rail. At the minimum space the rail added 12 fF to n2 and
+# almost nothing to n1, so the two chain nodes would no longer carry equal wiring.
+set y_load 6.27        ;# bottom of the load strips
+set y_n2 [expr {$y_load - 0.31}]
+set y_n1 [expr {$y_load + 0.61}]
 
 set out_dir [lindex $argv end]
 set deferred {}
@@ -277,7 +280,7 @@ proc window_gate {x0 ld_y ldb_y} {
 # one diffusion each. The pass gates take their gates from outside the pair of rows, so fine, s and
 # next run straight between PMOS and NMOS.
 proc code_bit {xb k} {
-    global y_p y_n y_vss l_min w_pass w_keep l_keep w_outp w_outn
+    global y_p y_n y_vss y_load l_min w_pass w_keep l_keep w_outp w_outn
     set pass_items [list c [list g $l_min $w_pass] c [list g $l_min $w_pass] c]
     set p [strip pdiff pdc $xb 1.48 $pass_items]
     set n [strip ndiff ndc $xb $y_n $pass_items]
@@ -322,7 +325,7 @@ proc code_bit {xb k} {
     m2 [expr {$s - 0.145}] 2.35 [expr {[lindex $g_out 1] - 0.09}] 2.55
 
     # sb runs up past the VSS rail to the middle contact of its load
-    m1 [expr {$sb - 0.08}] [expr {$y_p + 0.02}] [expr {$sb + 0.08}] 5.9
+    m1 [expr {$sb - 0.08}] [expr {$y_p + 0.02}] [expr {$sb + 0.08}] [expr {$y_load + 0.23}]
     code_load [expr {$sb - 1.04}] 0
     ptap [expr {$xb + 0.1}] [expr {$xb + 2.95}]
 }
@@ -332,9 +335,9 @@ proc code_bit {xb k} {
 # n1 line and B down to the n2 line through equal poly and equal pads. All three diffusion regions
 # are sb, so the load adds no drain of its own beyond three minimum contacted regions.
 proc code_load {xl dummy} {
-    global l_load w_load y_n1 y_n2 y_vss
+    global l_load w_load y_n1 y_n2 y_vss y_load
     set items [list c [list g $l_load $w_load] c [list g $l_load $w_load] c]
-    set y0 5.67
+    set y0 $y_load
     set strip [strip ndiff ndc $xl $y0 $items 1]
     lassign [lindex $strip 0] c0 c1 c2
     lassign [lindex $strip 1] g_a g_b
@@ -342,7 +345,9 @@ proc code_load {xl dummy} {
     gate_poly $g_b [expr {$y_n2 - 0.15}] [expr {$y0 + 0.3 + 0.18}]
     set x_a [expr {([lindex $g_a 0] + [lindex $g_a 1]) / 2}]
     set x_b [expr {([lindex $g_b 0] + [lindex $g_b 1]) / 2}]
-    m1 [expr {$c0 - 0.08}] 5.74 [expr {$c2 + 0.08}] 5.9
+    set bar_bottom [expr {$y0 + 0.07}]
+    set bar_top [expr {$y0 + 0.23}]
+    m1 [expr {$c0 - 0.08}] $bar_bottom [expr {$c2 + 0.08}] $bar_top
     if {!$dummy} {
         pad $x_a $y_n1 -0.2
         pad $x_b $y_n2 0.2
@@ -351,9 +356,9 @@ proc code_load {xl dummy} {
     # end dummy: both gates and the diffusion on VSS
     pad $x_a $y_n1
     pad $x_b $y_n2
-    m1 [expr {$x_a - 0.08}] 5.74 [expr {$x_a + 0.08}] [expr {$y_n1}]
-    m1 [expr {$x_b - 0.08}] [expr {$y_n2}] [expr {$x_b + 0.08}] 5.9
-    m1 [expr {$c1 - 0.08}] $y_vss [expr {$c1 + 0.08}] 5.9
+    m1 [expr {$x_a - 0.08}] $bar_bottom [expr {$x_a + 0.08}] [expr {$y_n1}]
+    m1 [expr {$x_b - 0.08}] [expr {$y_n2}] [expr {$x_b + 0.08}] $bar_top
+    m1 [expr {$c1 - 0.08}] $y_vss [expr {$c1 + 0.08}] $bar_top
     via $c1 $y_vss
 }
 
@@ -365,7 +370,7 @@ proc label_at {name x y layer} {
 
 # CELL
 proc build {} {
-global out_dir w_tag_p w_tag_n w_chain_p w_chain_n y_n1 y_n2 y_vss y_well bits pitch x_bits
+global out_dir y_load w_tag_p w_tag_n w_chain_p w_chain_n y_n1 y_n2 y_vss y_well bits pitch x_bits
 drc off
 cd $out_dir
 # start from an empty cell, never from an earlier run's .mag
