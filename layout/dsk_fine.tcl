@@ -41,7 +41,7 @@ proc on_grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 proc rect {layer x1 y1 x2 y2} {
     global deferred
     set box [list [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]]
-    if {$layer in {ndc pdc nsc psc pc via1}} {
+    if {$layer in {ndc pdc nsc psc pc via1 via2}} {
         lappend deferred $layer $box
         return
     }
@@ -76,6 +76,20 @@ proc via {cx cy} {
     rect via1 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
     m1 [expr {$cx - 0.105}] [expr {$cy - 0.145}] [expr {$cx + 0.105}] [expr {$cy + 0.145}]
     m2 [expr {$cx - 0.145}] [expr {$cy - 0.1}] [expr {$cx + 0.145}] [expr {$cy + 0.1}]
+}
+
+# via1 with both pads along x, for a spot that has no room for end caps in y
+proc via_x {cx cy} {
+    rect via1 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
+    m1 [expr {$cx - 0.145}] [expr {$cy - 0.105}] [expr {$cx + 0.145}] [expr {$cy + 0.105}]
+    m2 [expr {$cx - 0.145}] [expr {$cy - 0.1}] [expr {$cx + 0.145}] [expr {$cy + 0.1}]
+}
+
+# via2 from a horizontal Metal2 pad to a vertical Metal3 line
+proc via2 {cx cy} {
+    rect via2 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
+    m2 [expr {$cx - 0.145}] [expr {$cy - 0.1}] [expr {$cx + 0.145}] [expr {$cy + 0.1}]
+    rect m3 [expr {$cx - 0.1}] [expr {$cy - 0.145}] [expr {$cx + 0.1}] [expr {$cy + 0.145}]
 }
 
 # poly pad with its contact. Magic cannot stack via1 on a poly contact, so a via sits beside it,
@@ -324,8 +338,24 @@ proc code_bit {xb k} {
     via $s_keep 2.45
     m2 [expr {$s - 0.145}] 2.35 [expr {[lindex $g_out 1] - 0.09}] 2.55
 
-    # sb runs up past the VSS rail to the middle contact of its load
-    m1 [expr {$sb - 0.08}] [expr {$y_p + 0.02}] [expr {$sb + 0.08}] [expr {$y_load + 0.23}]
+    # sb to its load on Metal3
+    # Magic books the Metal1 of sb as junction on one load device, since that device has sb on both
+    # sides. The long run is therefore kept off Metal1 and sb has only short Metal1 pieces.
+    set x_sb3 [expr {$sb + 0.4}]
+    m1 [expr {$sb - 0.08}] [expr {$y_p + 0.02}] [expr {$sb + 0.08}] 1.83
+    via $sb 1.75
+    m2 [expr {$sb - 0.205}] 1.65 $x_sb3 1.85
+    via2 $x_sb3 1.75
+    m1 [expr {$sb - 0.08}] 2.9 [expr {$sb + 0.08}] [expr {$y_n + 0.1}]
+    via $sb 3.0
+    m2 [expr {$sb - 0.205}] 2.9 $x_sb3 3.1
+    via2 $x_sb3 3.0
+    set y_bar [expr {$y_load + 0.15}]
+    m1 [expr {$sb - 0.545}] [expr {$y_load + 0.02}] [expr {$sb + 0.08}] [expr {$y_load + 0.28}]
+    via_x [expr {$sb - 0.4}] $y_bar
+    m2 [expr {$sb - 0.545}] [expr {$y_bar - 0.1}] [expr {$x_sb3 + 0.145}] [expr {$y_bar + 0.1}]
+    via2 $x_sb3 $y_bar
+    rect m3 [expr {$x_sb3 - 0.1}] 1.605 [expr {$x_sb3 + 0.1}] [expr {$y_bar + 0.145}]
     code_load [expr {$sb - 1.04}] 0
     ptap [expr {$xb + 0.1}] [expr {$xb + 2.95}]
 }
