@@ -18,6 +18,8 @@ LAYERS = {
     (8, 0): (0x1f77b4, 5),   # Metal1
     (19, 0): (0xe377c2, 0),  # Via1
     (10, 0): (0xff9f1c, 5),  # Metal2
+    (29, 0): (0x7f7f7f, 0),  # Via2
+    (30, 0): (0x9467bd, 5),  # Metal3
 }
 
 
@@ -25,7 +27,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--layout", type=Path, default=LAYOUT)
     parser.add_argument("--output", type=Path, default=OUTPUT)
-    parser.add_argument("--window", type=float, nargs=4, default=(-0.5, -0.5, 25.0, 6.8),
+    parser.add_argument("--window", type=float, nargs=4, default=(-0.5, -0.5, 25.0, 7.3),
                         metavar=("X1", "Y1", "X2", "Y2"), help="area drawn, in um")
     parser.add_argument("--width", type=int, default=1400, help="image width in pixels")
     arguments = parser.parse_args(argv)

@@ -30,14 +30,14 @@ Failures met while drawing dsk_fine, each with its cause and fix. The figures co
 - In the first extraction n2 carried 25.8 fF of wiring against 14.2 fF on n1. 17.0 fF of it was to VSS, because the n2 line ran 0.27 um from the VSS rail along the whole array.
 - Fix: the loads and both lines moved up by 0.6 um. n2 now carries 16.6 fF (7.9 to VSS) and n1 14.2 fF. fine_dnl went from 0.057 to 0.062 at tt, both far inside the 0.5 limit.
 
-## Open: sb junction in the extraction
+## sb junction in the extraction
 
-- The extracted netlist puts 1.88 um2 and 23.1 um of junction on each sb node, against 0.64 um2 of drawn diffusion.
+- The extracted netlist put 1.88 um2 and 23.1 um of junction on each sb node, against 0.64 um2 of drawn diffusion.
 - Cause: Magic gives one of the two load devices of each bit, whose source and drain are both sb, the node's Metal1 area and perimeter as its source junction (1.41 um2, 17.9 um). Moving the loads up lengthened the sb strap by 0.6 um, and that device's source area grew by 0.096 um2, exactly the added Metal1.
-- Not fixed. Routing sb on Metal3 would remove most of the strap from Metal1, but no place was found for the via stacks between the NMOS row and the ldf line. The line bench, which checks the sb settling in a hand-off, has not been run on this extraction.
+- Fix, in part: sb now runs to its load on Metal3, with via stacks beside the keeper line, below the ldf line and on the load strip. The junction fell to 1.33 um2 and 16.2 um, and each chain node gained about 2 fF where the Metal3 crosses it. The remaining excess is the Metal1 left on sb (drain columns, keeper line, the load's bar). The line bench, which checks the sb settling in a hand-off, has not been run on this extraction.
 
 ## Open: shorter fine step on the extraction
 
-- On the extracted netlist the fine step is 8.45 ps at tt, 9.93 ps at ss and 6.85 ps at ff, against 9.89, 13.26 and 7.78 ps on the schematic. The delay at code 0 grows by 234 ps at tt.
-- Cause: not analysed yet. The wiring on n1 and n2 (14 and 17 fF against the 5 fF estimates) slows the chain, and the step shrinks with it.
+- On the extracted netlist the fine step is 8.43 ps at tt, 10.03 ps at ss and 6.83 ps at ff, against 9.89, 13.26 and 7.78 ps on the schematic. The delay at code 0 grows by 250 ps at tt.
+- Cause: not analysed yet. The wiring on n1 and n2 (16 and 18 fF against the 5 fF estimates) slows the chain, and the step shrinks with it.
 - Not fixed. The coverage of a coarse step by 16 fine steps must be checked in the line bench on this extraction.
