@@ -1,5 +1,3 @@
-# Run by make: magic -dnull -noconsole -rcfile <kit magicrc> dsk_fine.tcl <output folder>
-
 # DEVICE SIZES (um)
 set w_chain_p 0.8
 set w_chain_n 0.4
@@ -400,98 +398,100 @@ proc label_at {name x y layer} {
 
 # CELL
 proc build {} {
-global out_dir y_load w_tag_p w_tag_n w_chain_p w_chain_n y_n1 y_n2 y_vss y_well bits pitch x_bits
-drc off
-cd $out_dir
-# start from an empty cell, never from an earlier run's .mag
-file delete -force dsk_fine.mag dsk_fine.gds
-load dsk_fine -silent
-snap internal
+    global out_dir y_load w_tag_p w_tag_n w_chain_p w_chain_n y_n1 y_n2 y_vss y_well bits pitch x_bits
+    drc off
+    cd $out_dir
+    # start from an empty cell, never from an earlier run's .mag
+    file delete -force dsk_fine.mag dsk_fine.gds
+    load dsk_fine -silent
+    snap internal
 
-# WINDOWS AND TAG INVERTER
-# The window lines leave on Metal2 at fixed heights and run over the chain to every code bit:
-# ldnb 0.74, ldfb 1.15, ldf 3.75, ldn 4.16. ckd, tagb and tag cross on Metal2 at 1.95, 2.36, 2.80.
-set tag [inverter 0.6 $w_tag_p $w_tag_n 2.80 -0.2]
-lassign $tag tag_supply tagb tag_pad
-via $tagb 2.36
-label_at tag [expr {$tag_pad - 0.2}] 2.80 m2
+    # WINDOWS AND TAG INVERTER
+    # The window lines leave on Metal2 at fixed heights and run over the chain to every code bit:
+    # ldnb 0.74, ldfb 1.15, ldf 3.75, ldn 4.16. ckd, tagb and tag cross on Metal2 at 1.95, 2.36, 2.80.
+    set tag [inverter 0.6 $w_tag_p $w_tag_n 2.80 -0.2]
+    lassign $tag tag_supply tagb tag_pad
+    via $tagb 2.36
+    label_at tag [expr {$tag_pad - 0.2}] 2.80 m2
 
-set window_f [window_gate 2.3 3.75 1.15]
-set window_n [window_gate 7.0 4.16 0.74]
-lassign $window_f sel_f ckd_f ld_f ldb_f
-lassign $window_n sel_n ckd_n ld_n ldb_n
-via $sel_f 2.80
-m2 [expr {$tag_pad - 0.2}] 2.70 $sel_f 2.90
-via $sel_n 2.36
-m2 $tagb 2.26 $sel_n 2.46
-via $ckd_f 1.95
-via $ckd_n 1.95
-label_at ckd $ckd_f 1.95 m2
+    set window_f [window_gate 2.3 3.75 1.15]
+    set window_n [window_gate 7.0 4.16 0.74]
+    lassign $window_f sel_f ckd_f ld_f ldb_f
+    lassign $window_n sel_n ckd_n ld_n ldb_n
+    via $sel_f 2.80
+    m2 [expr {$tag_pad - 0.2}] 2.70 $sel_f 2.90
+    via $sel_n 2.36
+    m2 $tagb 2.26 $sel_n 2.46
+    via $ckd_f 1.95
+    via $ckd_n 1.95
+    label_at ckd $ckd_f 1.95 m2
 
-# DELAY CHAIN
-# Four equal inverters, ckd in on Metal2 at the first pad. n1 and n2 rise straight to their own
-# Metal2 lines above the loads and nothing else is routed beside them.
-set chain_x {11.3 12.45 13.6 14.75}
-set chain_pad_y {1.95 2.40 2.40 2.40}
-set outputs {}
-foreach x $chain_x y $chain_pad_y k {0 1 2 3} {
-    lassign [inverter $x $w_chain_p $w_chain_n $y [expr {$k == 0 ? -0.2 : 0}]] supply output pad_x
-    if {$k > 0} {
-        m1 [lindex $outputs end] [expr {$y - 0.08}] $pad_x [expr {$y + 0.08}]
-    } else {
-        set first_pad [expr {$pad_x - 0.2}]
+    # DELAY CHAIN
+    # Four equal inverters, ckd in on Metal2 at the first pad. n1 and n2 rise straight to their own
+    # Metal2 lines above the loads. Other wires only cross them, none runs alongside.
+    set chain_x {11.3 12.45 13.6 14.75}
+    set chain_pad_y {1.95 2.40 2.40 2.40}
+    set outputs {}
+    foreach x $chain_x y $chain_pad_y k {0 1 2 3} {
+        lassign [inverter $x $w_chain_p $w_chain_n $y [expr {$k == 0 ? -0.2 : 0}]] supply output pad_x
+        if {$k > 0} {
+            m1 [lindex $outputs end] [expr {$y - 0.08}] $pad_x [expr {$y + 0.08}]
+        } else {
+            set first_pad [expr {$pad_x - 0.2}]
+        }
+        lappend outputs $output
     }
-    lappend outputs $output
-}
-lassign $outputs n1 n2 n3 out
-m2 $ckd_f 1.85 $first_pad 2.05
-m1 [expr {$n1 - 0.08}] 3.3 [expr {$n1 + 0.08}] $y_n1
-via $n1 $y_n1
-m1 [expr {$n2 - 0.08}] 3.3 [expr {$n2 + 0.08}] $y_n2
-via $n2 $y_n2
-label_at out $out 2.9 m1
+    lassign $outputs n1 n2 n3 out
+    m2 $ckd_f 1.85 $first_pad 2.05
+    m1 [expr {$n1 - 0.08}] 3.3 [expr {$n1 + 0.08}] $y_n1
+    via $n1 $y_n1
+    m1 [expr {$n2 - 0.08}] 3.3 [expr {$n2 + 0.08}] $y_n2
+    via $n2 $y_n2
+    label_at out $out 2.9 m1
 
-ptap 0.3 11.65 0
-ptap 13.65 15.6 0
+    ptap 0.3 11.65 0
+    ptap 13.65 15.6 0
 
-# CODE BITS
-# Equal slices at a fixed pitch, so every load sees the same wiring. The end slots carry dummy loads
-# on VSS, so bit 0 and bit 15 have the same neighbours as the rest.
-for {set k 0} {$k < $bits} {incr k} {
-    code_bit [expr {$x_bits + $k * $pitch}] $k
-}
-set x_load [expr {$x_bits + 1.65 + 2.13 - 1.04}]
-code_load [expr {$x_load - $pitch}] 1
-code_load [expr {$x_load + $bits * $pitch}] 1
+    # CODE BITS
+    # Equal slices at a fixed pitch, so every load sees the same wiring. The end slots carry dummy loads
+    # on VSS, so bit 0 and bit 15 have the same neighbours as the rest.
+    for {set k 0} {$k < $bits} {incr k} {
+        code_bit [expr {$x_bits + $k * $pitch}] $k
+    }
+    set x_load [expr {$x_bits + 1.65 + 2.13 - 1.04}]
+    code_load [expr {$x_load - $pitch}] 1
+    code_load [expr {$x_load + $bits * $pitch}] 1
 
-# LINES AND RAILS
-set x_end [expr {$x_bits + $bits * $pitch}]
-set x_far [expr {$x_load + $bits * $pitch + 2.5}]
-m2 $ldb_n 0.64 [expr {$x_end - 1.0}] 0.84
-m2 $ldb_f 1.05 [expr {$x_end - 1.0}] 1.25
-m2 $ld_f 3.65 [expr {$x_end - 1.0}] 3.85
-m2 $ld_n 4.06 [expr {$x_end - 1.0}] 4.26
-m2 [expr {$n2 - 0.145}] [expr {$y_n2 - 0.1}] $x_far [expr {$y_n2 + 0.1}]
-m2 [expr {$n1 - 0.145}] [expr {$y_n1 - 0.1}] $x_far [expr {$y_n1 + 0.1}]
-m2 0 [expr {$y_vss - 0.19}] $x_far [expr {$y_vss + 0.19}]
-m1 0 0 [expr {$x_end + 0.2}] 0.4
-rect ntap 0.3 0.05 [expr {$x_end - 0.1}] 0.35
-for {set cx 0.45} {$cx < $x_end - 0.3} {set cx [expr {$cx + 0.5}]} {
-    rect nsc [expr {$cx - 0.08}] 0.12 [expr {$cx + 0.08}] 0.28
-}
-rect nwell 0 -0.25 [expr {$x_end + 0.2}] $y_well
-label_at VDD 0.3 0.2 m1
-label_at VSS 0.3 $y_vss m2
+    # LINES AND RAILS
+    # VDD on Metal1 under the PMOS rows, VSS on Metal2 over the tap row, so the chain's n1 and n2
+    # straps pass under VSS on Metal1. n1 and n2 run on past both dummy loads.
+    set x_end [expr {$x_bits + $bits * $pitch}]
+    set x_far [expr {$x_load + $bits * $pitch + 2.5}]
+    m2 $ldb_n 0.64 [expr {$x_end - 1.0}] 0.84
+    m2 $ldb_f 1.05 [expr {$x_end - 1.0}] 1.25
+    m2 $ld_f 3.65 [expr {$x_end - 1.0}] 3.85
+    m2 $ld_n 4.06 [expr {$x_end - 1.0}] 4.26
+    m2 [expr {$n2 - 0.145}] [expr {$y_n2 - 0.1}] $x_far [expr {$y_n2 + 0.1}]
+    m2 [expr {$n1 - 0.145}] [expr {$y_n1 - 0.1}] $x_far [expr {$y_n1 + 0.1}]
+    m2 0 [expr {$y_vss - 0.19}] $x_far [expr {$y_vss + 0.19}]
+    m1 0 0 [expr {$x_end + 0.2}] 0.4
+    rect ntap 0.3 0.05 [expr {$x_end - 0.1}] 0.35
+    for {set cx 0.45} {$cx < $x_end - 0.3} {set cx [expr {$cx + 0.5}]} {
+        rect nsc [expr {$cx - 0.08}] 0.12 [expr {$cx + 0.08}] 0.28
+    }
+    rect nwell 0 -0.25 [expr {$x_end + 0.2}] $y_well
+    label_at VDD 0.3 0.2 m1
+    label_at VSS 0.3 $y_vss m2
 
-flush_contacts
-select top cell
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-puts "DRC_COUNT $errors"
-save dsk_fine
-gds write dsk_fine.gds
+    flush_contacts
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    puts "DRC_COUNT $errors"
+    save dsk_fine
+    gds write dsk_fine.gds
 }
 
 if {[catch build]} {
