@@ -24,7 +24,7 @@ Every port is labelled on metal in the top cell: VDD on Metal1, VSS on Metal2, c
 
 ## Checks
 
-`signoff run signoff/fine.toml` at commit 1878de0 passed every check: zero DRC errors in the kit's KLayout deck, LVS matched uniquely (the two dummy loads have every terminal on VSS), fine_dnl met at tt, ss and ff on the extracted netlist, and the layout fault caught. Magic's own DRC, which the script runs before writing the GDS, also reports zero.
+`signoff run signoff/fine.toml` at commit 1878de0 passed every check, and again with the same figures at fc0e5e5 (comments only): zero DRC errors in the kit's KLayout deck, LVS matched uniquely (the two dummy loads have every terminal on VSS), fine_dnl met at tt, ss and ff on the extracted netlist, and the layout fault caught. Magic's own DRC, which the script runs before writing the GDS, also reports zero.
 
 The fault (`tests/faults/fine_layout_short_load.patch`) draws the load of code bit 9 with 0.40 um gates in place of 0.45 um. LVS reports both gates of xload9 as 0.40 um against 0.45 um, so the fault fails `lvs:dsk_fine`.
 
