@@ -1,5 +1,6 @@
 Delay path output duty cycle at 600 MHz, longest setting
 .include ../spice/dsk_path.sp
+.include ../spice/dsk_fine.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period=1.6667n

@@ -1,5 +1,6 @@
 Delay path range, steps, fine span, hand-offs in both directions and power at 600 MHz
 .include ../spice/dsk_path.sp
+.include ../spice/dsk_fine.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period=1.6667n

@@ -14,7 +14,7 @@ from measure import MeasureError, crossings, print_figure, read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 RAILS = ("VDD", "VSS")
-BLOCKS = ("dsk_path.sp", "dsk_tree.sp")
+BLOCKS = ("dsk_path.sp", "dsk_fine.sp", "dsk_tree.sp")
 KIT_MODELS = r"sg13_(lv|hv)_(n|p)mos|cap_\w+|r(ppd|sil|high)|sg13g2_\w+"
 FIRST_FREQUENCY = 10e3
 LAST_FREQUENCY = 100e9

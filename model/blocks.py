@@ -71,9 +71,12 @@ def environment():
                          "from a signoff sim run folder)") from None
 
 
-def block_files(names):
-    """The spice/ files that define the named blocks, leaving out those that another of them includes."""
-    files = [ROOT / "spice" / f"{name}.sp" for name in names]
+def block_files(names, netlist=""):
+    """The spice/ files that define the named blocks, leaving out those that another of them includes.
+
+    A block that the signoff netlist defines (a drawn block, extracted) is taken from there."""
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.M | re.I))
+    files = [ROOT / "spice" / f"{name}.sp" for name in names if name not in defined]
     files = [path for path in files if path.exists()]
     included = set()
     for path in files:
@@ -91,7 +94,7 @@ def preamble(title, temp, blocks=()):
         f".include {header}",
         f".include {netlist}",
         f".include {pdk}{STDCELLS}",
-        *[f".include {path}" for path in block_files(blocks)],
+        *[f".include {path}" for path in block_files(blocks, netlist.read_text(errors="replace"))],
     ]
     # A second .temp card overrides the header's; .option temp does not.
     if temp is not None:
@@ -144,7 +147,7 @@ def path_deck(vdd, runs):
     first_temp, first_entry, _ = runs[0]
     selects = [f"sel{stage}" if stage in entries else "0" for stage in range(STAGES)]
     lines = preamble(f"deskew DLL path delays, entries {' '.join(map(str, entries))}", first_temp,
-                     ["dsk_path", "dsk_tree", "dsk_div4", "dsk_pd", "dsk_handoff", "dsk_line"]) + [
+                     ["dsk_path", "dsk_fine", "dsk_tree", "dsk_div4", "dsk_pd", "dsk_handoff", "dsk_line"]) + [
         *supplies(),
         f"vclock clock 0 {path_clock(vdd)}",
         "xdriver ckin clock supply_bench 0 sg13g2_buf_8",
@@ -296,7 +299,7 @@ def select_latch_deck(vdd, temp, data):
     _, sources = latch_schedule(STAGES, SELECT_GUESS, SELECT_SPAN, SELECT_PASSES, vdd)
     selects = " ".join(f"sel{stage}" for stage in range(STAGES))
     saved = ["ckin", "cki"] + [f"xpath.xline.x{stage}.selq" for stage in range(STAGES)]
-    return "\n".join(preamble("deskew DLL select latch sweep", temp, ["dsk_path"]) + [
+    return "\n".join(preamble("deskew DLL select latch sweep", temp, ["dsk_path", "dsk_fine"]) + [
         *supplies(),
         f"vclock clock 0 {path_clock(vdd)}",
         "xdriver ckin clock supply_bench 0 sg13g2_buf_8",

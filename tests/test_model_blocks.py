@@ -424,3 +424,18 @@ def test_a_done_run_with_other_outputs_or_a_failed_log_is_refused(tmp_path, init
     (entry / "ngspice-log").write_text("Error on line 3 :\n")
     with pytest.raises(blocks.BlockError, match="failed"):
         blocks.run_deck(loop, "pd", block_deck(loop_header), None)
+
+
+# BLOCK FILES
+
+def test_block_files_take_a_drawn_block_from_the_netlist():
+    names = ["dsk_path", "dsk_fine", "dsk_line"]
+    schematic = [path.name for path in blocks.block_files(names)]
+    assert schematic == ["dsk_path.sp", "dsk_fine.sp"]
+    extracted = [path.name for path in blocks.block_files(names, "* extracted\n.SUBCKT dsk_fine ckd tag\n.ends\n")]
+    assert extracted == ["dsk_path.sp"]
+
+
+def test_block_files_keep_a_block_the_netlist_only_names():
+    netlist = "xfine ckd tag dsk_fine\n.subckt dsk_fine_inv in out VDD VSS\n.ends\n"
+    assert [path.name for path in blocks.block_files(["dsk_fine"], netlist)] == ["dsk_fine.sp"]
