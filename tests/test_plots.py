@@ -68,3 +68,52 @@ def test_plots_with_a_garbled_commit_fail(tmp_path, script):
         script.main([str(noise_folder(tmp_path)), "--corner", "tt", "--source", "schematic", "--commit", "HEAD",
                      "--output", str(tmp_path / "out.png")])
     assert not (tmp_path / "out.png").exists()
+
+
+# FINE STEPS
+
+def fine_log(path, delays):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["Circuit: fine", "dnl_lsb             =  5.0e-02"]
+    lines += [f"d{code:<18} =  {value:.6e} targ=  1e-09 trig=  0" for code, value in delays.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_fine_steps_known_delays(tmp_path):
+    import plot_fine_steps
+    delays = {code: 1.0e-9 + code * 10e-12 for code in range(17)}
+    delays[3] = delays[2]                       # one step missing, the next one double
+    fine_log(tmp_path / "run.log", delays)
+    added = plot_fine_steps.read_delays(tmp_path / "run.log")
+    assert added[0] == 0
+    assert added[16] == pytest.approx(160.0)
+    assert added[3] - added[2] == pytest.approx(0.0, abs=1e-9)
+    assert added[4] - added[3] == pytest.approx(20.0)
+
+
+def test_fine_steps_refuse_a_missing_code_or_log(tmp_path):
+    import plot_fine_steps
+    delays = {code: 1.0e-9 + code * 10e-12 for code in range(17)}
+    del delays[7]
+    fine_log(tmp_path / "run.log", delays)
+    with pytest.raises(plot_fine_steps.StepsError, match=r"\[7\]"):
+        plot_fine_steps.read_delays(tmp_path / "run.log")
+    with pytest.raises(plot_fine_steps.StepsError):
+        plot_fine_steps.read_delays(tmp_path / "absent.log")
+    with pytest.raises(plot_fine_steps.StepsError):
+        plot_fine_steps.read_runs(tmp_path)
+
+
+def test_fine_steps_plot_from_two_runs(tmp_path):
+    import plot_fine_steps
+    for source, step in (("schematic", 10e-12), ("extracted", 9e-12)):
+        for corner in ("tt", "ss", "ff"):
+            fine_log(tmp_path / source / "spec" / "fine" / corner / "run.log",
+                     {code: 1.0e-9 + code * step for code in range(17)})
+    output = tmp_path / "steps.png"
+    plot_fine_steps.main(["--schematic", str(tmp_path / "schematic"), "--extracted", str(tmp_path / "extracted"),
+                          "--commit", "abc1234", "--output", str(output)])
+    assert output.stat().st_size > 1000
+    with pytest.raises(SystemExit):
+        plot_fine_steps.main(["--schematic", str(tmp_path / "schematic"), "--extracted",
+                              str(tmp_path / "extracted"), "--commit", "main", "--output", str(output)])
