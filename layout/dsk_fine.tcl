@@ -12,7 +12,7 @@ set w_keep 0.15
 set l_keep 1.0
 set w_outp 0.3        ;# XMPS, room is left for 0.6
 set w_outn 0.6        ;# XMNS, room is left for 1.2
-set w_load 0.225
+set w_load 0.28
 set l_load 0.45
 set l_min 0.13
 
@@ -24,9 +24,9 @@ set y_p 0.70          ;# bottom of every PMOS row
 set y_n 3.12          ;# bottom of every NMOS row
 set y_well 2.81
 set y_vss 4.80        ;# VSS rail on Metal2, over the substrate taps
-# The loads sit 0.87 um above the VSS rail. At the minimum space the rail added 12 fF to n2 and
-# almost nothing to n1, so the two chain nodes would no longer carry equal wiring.
-set y_load 6.27        ;# bottom of the load strips
+# The n2 line keeps 1.27 um from the VSS rail. At the minimum space the rail added 12 fF to n2 and
+# almost nothing to n1, and at 0.87 um still 1.5 fF, so n1 and n2 would not carry equal wiring.
+set y_load 6.67        ;# bottom of the load strips
 set y_n2 [expr {$y_load - 0.31}]
 set y_n1 [expr {$y_load + 0.61}]
 
@@ -39,7 +39,7 @@ proc on_grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 proc rect {layer x1 y1 x2 y2} {
     global deferred
     set box [list [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]]
-    if {$layer in {ndc pdc nsc psc pc via1 via2}} {
+    if {$layer in {ndc pdc nsc psc pc via1 via2 via3}} {
         lappend deferred $layer $box
         return
     }
@@ -62,6 +62,7 @@ proc flush_contacts {} {
 
 proc m1 {x1 y1 x2 y2} { rect m1 $x1 $y1 $x2 $y2 }
 proc m2 {x1 y1 x2 y2} { rect m2 $x1 $y1 $x2 $y2 }
+proc m4 {x1 y1 x2 y2} { rect m4 $x1 $y1 $x2 $y2 }
 
 # diffusion contact with Metal1 end caps along y
 proc dcont {type cx cy} {
@@ -88,6 +89,16 @@ proc via2 {cx cy} {
     rect via2 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
     m2 [expr {$cx - 0.145}] [expr {$cy - 0.1}] [expr {$cx + 0.145}] [expr {$cy + 0.1}]
     rect m3 [expr {$cx - 0.1}] [expr {$cy - 0.145}] [expr {$cx + 0.1}] [expr {$cy + 0.145}]
+}
+
+# via2 and via3 stacked on a Metal2 pad, up to a horizontal Metal4 line. The Metal2 and Metal3
+# pads are stretched along x to their minimum area (0.144 um2).
+proc up_to_m4 {cx cy} {
+    rect via2 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
+    rect via3 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
+    foreach layer {m2 m3 m4} {
+        rect $layer [expr {$cx - 0.38}] [expr {$cy - 0.1}] [expr {$cx + 0.38}] [expr {$cy + 0.1}]
+    }
 }
 
 # poly pad with its contact. Magic cannot stack via1 on a poly contact, so a via sits beside it,
@@ -306,6 +317,9 @@ proc code_bit {xb k} {
     pad [expr {[lindex $g_n 0] + 0.065}] 0.74 0.2
     pad [expr {[lindex $g_f 0] + 0.065}] 3.75 -0.2
     pad [expr {[lindex $g_n 0] + 0.065}] 4.16 0.2
+    set x_ldn [expr {[lindex $g_n 0] + 0.265}]
+    up_to_m4 $x_ldn 0.74
+    up_to_m4 $x_ldn 4.16
     foreach cx [list $fine $s $next] {
         m1 [expr {$cx - 0.08}] 1.5 [expr {$cx + 0.08}] [expr {$y_n + 0.28}]
     }
@@ -418,6 +432,8 @@ proc build {} {
     set window_n [window_gate 7.0 4.16 0.74]
     lassign $window_f sel_f ckd_f ld_f ldb_f
     lassign $window_n sel_n ckd_n ld_n ldb_n
+    up_to_m4 $ld_n 4.16
+    up_to_m4 $ldb_n 0.74
     via $sel_f 2.80
     m2 [expr {$tag_pad - 0.2}] 2.70 $sel_f 2.90
     via $sel_n 2.36
@@ -467,12 +483,15 @@ proc build {} {
     # straps pass under VSS on Metal1. n1 and n2 run on past both dummy loads.
     set x_end [expr {$x_bits + $bits * $pitch}]
     set x_far [expr {$x_load + $bits * $pitch + 2.5}]
-    m2 $ldb_n 0.64 [expr {$x_end - 1.0}] 0.84
-    m2 $ldb_f 1.05 [expr {$x_end - 1.0}] 1.25
-    m2 $ld_f 3.65 [expr {$x_end - 1.0}] 3.85
-    m2 $ld_n 4.06 [expr {$x_end - 1.0}] 4.26
-    m2 [expr {$n2 - 0.145}] [expr {$y_n2 - 0.1}] $x_far [expr {$y_n2 + 0.1}]
-    m2 [expr {$n1 - 0.145}] [expr {$y_n1 - 0.1}] $x_far [expr {$y_n1 + 0.1}]
+    set x_f_end [expr {$x_end - $pitch + 0.38}]
+    set x_n_end [expr {$x_end - $pitch + 1.35}]
+    m4 [expr {$ldb_n - 0.145}] 0.64 $x_n_end 0.84
+    m2 $ldb_f 1.05 $x_f_end 1.25
+    m2 $ld_f 3.65 $x_f_end 3.85
+    m4 [expr {$ld_n - 0.145}] 4.06 $x_n_end 4.26
+    set x_chain_end [expr {$x_load + $bits * $pitch + 2.15}]
+    m2 [expr {$n2 - 0.145}] [expr {$y_n2 - 0.1}] $x_chain_end [expr {$y_n2 + 0.1}]
+    m2 [expr {$n1 - 0.145}] [expr {$y_n1 - 0.1}] $x_chain_end [expr {$y_n1 + 0.1}]
     m2 0 [expr {$y_vss - 0.19}] $x_far [expr {$y_vss + 0.19}]
     m1 0 0 [expr {$x_end + 0.2}] 0.4
     rect ntap 0.3 0.05 [expr {$x_end - 0.1}] 0.35
