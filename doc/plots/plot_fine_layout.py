@@ -20,6 +20,8 @@ LAYERS = {
     (10, 0): (0xff9f1c, 5),  # Metal2
     (29, 0): (0x7f7f7f, 0),  # Via2
     (30, 0): (0x9467bd, 5),  # Metal3
+    (49, 0): (0x404040, 0),  # Via3
+    (50, 0): (0x17becf, 5),  # Metal4
 }
 
 
@@ -27,7 +29,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--layout", type=Path, default=LAYOUT)
     parser.add_argument("--output", type=Path, default=OUTPUT)
-    parser.add_argument("--window", type=float, nargs=4, default=(-0.5, -0.5, 25.0, 7.3),
+    parser.add_argument("--window", type=float, nargs=4, default=(-0.5, -0.5, 25.0, 7.7),
                         metavar=("X1", "Y1", "X2", "Y2"), help="area drawn, in um")
     parser.add_argument("--width", type=int, default=1400, help="image width in pixels")
     arguments = parser.parse_args(argv)

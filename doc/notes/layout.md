@@ -29,15 +29,23 @@ Failures met while drawing dsk_fine, each with its cause and fix. The figures co
 
 - In the first extraction n2 carried 25.8 fF of wiring against 14.2 fF on n1. 17.0 fF of it was to VSS, because the n2 line ran 0.27 um from the VSS rail along the whole array.
 - Fix: the loads and both lines moved up by 0.6 um. n2 now carries 16.6 fF (7.9 to VSS) and n1 14.2 fF. fine_dnl went from 0.057 to 0.062 at tt, both far inside the 0.5 limit.
+- The loads later moved up another 0.4 um, which brought n2 from 18.1 to 17.1 fF against 16.3 fF on n1.
 
 ## sb junction in the extraction
 
 - The extracted netlist put 1.88 um2 and 23.1 um of junction on each sb node, against 0.64 um2 of drawn diffusion.
 - Cause: Magic gives one of the two load devices of each bit, whose source and drain are both sb, the node's Metal1 area and perimeter as its source junction (1.41 um2, 17.9 um). Moving the loads up lengthened the sb strap by 0.6 um, and that device's source area grew by 0.096 um2, exactly the added Metal1.
-- Fix, in part: sb now runs to its load on Metal3, with via stacks beside the keeper line, below the ldf line and on the load strip. The junction fell to 1.33 um2 and 16.2 um, and each chain node gained about 2 fF where the Metal3 crosses it. The remaining excess is the Metal1 left on sb (drain columns, keeper line, the load's bar). The line bench, which checks the sb settling in a hand-off, has not been run on this extraction.
+- Fix, in part: sb now runs to its load on Metal3, with via stacks beside the keeper line, below the ldf line and on the load strip. The junction fell to 1.33 um2 and 16.2 um, and each chain node gained about 2 fF where the Metal3 crosses it. The remaining excess is the Metal1 left on sb (drain columns, keeper line, the load's bar). The line bench, which checks the sb settling in a hand-off, now runs on this extraction.
 
-## Open: shorter fine step on the extraction
+## Fine step lost on the extraction
 
-- On the extracted netlist the fine step is 8.43 ps at tt, 10.03 ps at ss and 6.83 ps at ff, against 9.89, 13.26 and 7.78 ps on the schematic. The delay at code 0 grows by 250 ps at tt.
-- Cause: not analysed yet. The wiring on n1 and n2 (16 and 18 fF against the 5 fF estimates) slows the chain, and the step shrinks with it.
-- Not fixed. The coverage of a coarse step by 16 fine steps must be checked in the line bench on this extraction.
+- On the extraction of 6919057 the line bench gave 12.5 fine steps a coarse step at tt and 14.0 at ss, against 10.75 on the schematic, and fine_span missed its row at ss (1.14 against at least 1.25). The logic expects about 11 steps a coarse step (K = 11, corrected by -3 to +3).
+- Cause: the loads were sized on the schematic with 5 fF estimated on n1 and n2, and the drawn cell carries 16 to 18 fF there plus the sb junction that Magic books on one load device. With the same loads the extracted fine step was 12 to 24% below the schematic one (most at ss), while the coarse step of the line did not change.
+- Fix: the loads went from 0.225/0.45 um to 0.28/0.45 um, which fits the existing strip. On the extraction the line bench now gives 10.3 steps a coarse step at tt, 11.8 at ss and 9.6 at ff, and fine_span at ss is 1.356. fine_dnl stays below 0.08 at every corner.
+- The ss to ff spread of 1.23 leaves little room. With 0.28 um both margins are small (9.63 steps against 9.5 at ff, 1.356 coarse steps against 1.35 at ss). Only 0.28 um was run on the extraction.
+
+## Window lines side by side
+
+- ldf and ldn ran 0.21 um apart on Metal2 along the whole array, and so did ldfb and ldnb. Each pair coupled about 17 fF, and every window net carried 26 to 34 fF against the 8 fF estimate.
+- Fix: ldn and ldnb moved to Metal4, with a Via2 and Via3 stack on every pass-gate pad, and every window line now ends at its last pad. The coupling fell to 3.6 fF and the window nets to 15 to 17 fF.
+- The first build failed Magic's DRC with 102 minimum-area errors (M2.d, M3.d) on the 0.29 um pads of the stacks. The Metal2 and Metal3 pads are now 0.76 um long along the line.
