@@ -44,7 +44,7 @@ The figures below are capacitance-only extraction (parasitics = "c"). signoff gi
 | ldnb | 14.7 | 5.0 to VDD, 3.6 to ldfb, 2.9 to VSS | 26.3 | 8 |
 | sb0 to sb15 | 2.4 to 2.7 | 0.56 to VDD, 0.48 to VSS, 0.33 to n1, 0.34 to n2 | 2.4 to 2.6 | |
 
-Moving ldn and ldnb to Metal4 cut the coupling between the two window lines of each polarity from 17.5 and 16.8 fF to 3.6 fF, and their ends now stop at the last bit's pad. n1 and n2 are set by the length of the array. Their largest parts are the fringe to the substrate and the loads below them and the coupling to each other, so the lift of the loads only removed the extra 1 fF that the VSS rail put on n2.
+Moving ldn and ldnb to Metal4 cut the coupling between the two window lines of each polarity from 17.5 and 16.8 fF to 3.6 fF, and their ends now stop at the last bit's pad. n1 and n2 are set by the length of the array. Their largest parts are the fringe to the substrate and the loads below them and the coupling to each other, so the lift of the loads only removed the extra 1 fF that the VSS rail put on n2. Where the window lines cross the chain, the extraction gives at most 0.1 fF between any window net and n1, n2, n3 or out, so those crossings were left on Metal2 for ldf and ldfb.
 
 The drawn diffusion on each sb node is small, but the extracted netlist still books the node's Metal1 as the source junction of one load device (0.86 um2 and 11.0 um at 1a0e3b0). The line bench simulates that junction.
 
@@ -80,7 +80,7 @@ jitter_handoff still misses its row at ss (at most 50 ps). It comes from the ear
 
 ## Not done
 
-- n1 and n2 were not moved off Metal2. A Metal4 line would need a via stack at every load pad, and the stack at the n2 pad collides with the Metal3 of sb.
+- n1 and n2 stay on Metal2. A trial with both lines on Metal4 (stacks 0.8 um beside each load pad, clear of the Metal3 of sb) passed DRC and LVS but gave more wiring (17.4 and 18.3 fF, with 5.7 fF between n1 and n2) and a fine step of 9.72 ps at tt in the fine bench, so it was not kept.
 - The line bench was run once at each corner on this layout. The duty, pd, model and loop benches were not run on it.
 - Mismatch was not simulated, and no resistance was extracted.
 - The ports end inside the cell. No LEF was written.

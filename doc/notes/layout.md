@@ -49,3 +49,9 @@ Failures met while drawing dsk_fine, each with its cause and fix. The figures co
 - ldf and ldn ran 0.21 um apart on Metal2 along the whole array, and so did ldfb and ldnb. Each pair coupled about 17 fF, and every window net carried 26 to 34 fF against the 8 fF estimate.
 - Fix: ldn and ldnb moved to Metal4, with a Via2 and Via3 stack on every pass-gate pad, and every window line now ends at its last pad. The coupling fell to 3.6 fF and the window nets to 15 to 17 fF.
 - The first build failed Magic's DRC with 102 minimum-area errors (M2.d, M3.d) on the 0.29 um pads of the stacks. The Metal2 and Metal3 pads are now 0.76 um long along the line.
+
+## n1 and n2 on Metal4
+
+- A trial moved both chain lines to Metal4, with the via stacks 0.8 um beside each load pad so the n2 stack clears the Metal3 of sb.
+- It gave more wiring, not less: n1 17.4 fF and n2 18.3 fF, with the coupling between them up from 3.9 to 5.7 fF, and the fine step at tt fell from 10.08 to 9.72 ps.
+- Not kept. Both lines stay on Metal2.
