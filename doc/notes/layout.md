@@ -43,6 +43,7 @@ Failures met while drawing dsk_fine, each with its cause and fix. The figures co
 - Cause: the loads were sized on the schematic with 5 fF estimated on n1 and n2, and the drawn cell carries 16 to 18 fF there plus the sb junction that Magic books on one load device. With the same loads the extracted fine step was 12 to 24% below the schematic one (most at ss), while the coarse step of the line did not change.
 - Fix: the loads went from 0.225/0.45 um to 0.28/0.45 um, which fits the existing strip. On the extraction the line bench now gives 10.3 steps a coarse step at tt, 11.8 at ss and 9.6 at ff, and fine_span at ss is 1.356. fine_dnl stays below 0.08 at every corner.
 - The ss to ff spread of 1.23 leaves little room. With 0.28 um both margins are small (9.63 steps against 9.5 at ff, 1.356 coarse steps against 1.35 at ss). Only 0.28 um was run on the extraction.
+- A long narrow load of the same area (0.2/0.63 um) was probed in the fine bench on its extraction, from a layout that was not DRC clean. It gave more step (13.6 against 12.1 ps at ss) but the same ratio between ss and ff (1.47), so the gate's aspect does not widen that window.
 
 ## Window lines side by side
 
