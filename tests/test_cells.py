@@ -79,9 +79,16 @@ def test_tdc_pick_is_four_bits_behind_one_select_inverter():
 
 # CELL LISTS
 
-def test_listed_cells_are_leaves():
+def drawn_blocks():
+    """Blocks above the leaves that a configuration lists as a cell of its own, with their SPICE schematic."""
+    return {cell["name"] for config in configurations().values() for cell in config.get("cell", [])
+            if cell.get("schematic", "").startswith("spice/")}
+
+
+def test_listed_cells_are_leaves_or_drawn_blocks():
+    assert drawn_blocks() == {"dsk_fine"}
     for name, config in configurations().items():
-        assert listed_cells(config) - LEAVES == set(), name
+        assert listed_cells(config) - LEAVES - drawn_blocks() == set(), name
 
 
 def test_every_leaf_is_listed():

@@ -150,9 +150,10 @@ def test_divider_delay_from_the_ref_rise_before_it():
         blocks.divider_delay({key: value for key, value in divider_waves().items() if key != "v(ref)"}, VDD)
 
 
-def test_path_deck_sets_the_temperature_where_it_changes(monkeypatch):
+def test_path_deck_sets_the_temperature_where_it_changes(monkeypatch, tmp_path):
+    (tmp_path / "cells.spice").write_text("* cells\n")
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     runs = [(None, 63, "long.txt"), (None, 4, "direct.txt"), (-40.0, 4, "cold.txt"), (125.0, 4, "hot.txt")]
     deck = blocks.path_deck(VDD, runs)
     assert [line for line in deck.splitlines() if line.startswith("option temp")] == \
