@@ -47,16 +47,16 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {code switch, minimum} -60 170 0 0 0.2 0.2 {}
+T {code switch, minimum to keep ld light} -60 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 0 0 0 {name=MPF
 l=0.13u
-w=0.15u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {code switch, minimum} 180 170 0 0 0.2 0.2 {}
+T {opens late with ldb but passes a rising write quickly} 180 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MNN
 l=0.13u
 w=0.15u
@@ -65,16 +65,16 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {code switch, minimum} 420 170 0 0 0.2 0.2 {}
+T {code switch, minimum to keep ld light} 420 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MPN
 l=0.13u
-w=0.15u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {code switch, minimum} 660 170 0 0 0.2 0.2 {}
+T {opens late with ldb but passes a rising write quickly} 660 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -140 0 1 {name=MPK
 l=1u
 w=0.15u
@@ -95,7 +95,7 @@ T {weak keeper, long so the code switch overrides it} 700 -240 0 0 0.2 0.2 {}
 T {weak keeper, long so the code switch overrides it} 700 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -140 0 0 {name=MPS
 l=0.13u
-w=0.3u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -104,13 +104,13 @@ spiceprefix=X
 T {half of MNS, only lifts the channels off} 1060 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNS
 l=0.13u
-w=0.6u
+w=1.8u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {holds both load channels at VSS against edge coupling} 1060 20 0 0 0.2 0.2 {}
+T {holds both load channels at VSS and pulls sb down well before ckd rises at ss} 1060 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 0 0 1 {name=l1 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 260 0 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 0 0 1 {name=l3 sig_type=std_logic lab=VSS}

@@ -29,7 +29,7 @@ N 100 80 100 0 {lab=sel}
 N 100 0 140 0 {lab=sel}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP1
 l=0.13u
-w=1.8u
+w=3.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -38,7 +38,7 @@ spiceprefix=X
 T {wide, the window must open early in a short low phase at ss} 60 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP2
 l=0.13u
-w=1.8u
+w=3.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -65,22 +65,22 @@ spiceprefix=X
 T {equal to MN1} 120 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MPB
 l=0.13u
-w=1.2u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {drives 16 switch gates and 40 um of wire} 360 -140 0 0 0.2 0.2 {}
+T {closes the pMOS switches, no wider to keep ld light} 360 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNB
 l=0.13u
-w=0.6u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {drives 16 switch gates and 40 um of wire} 360 40 0 0 0.2 0.2 {}
+T {opens 16 pMOS switches and 40 um of wire soon after ld} 360 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -200 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -100 0 1 {name=l3 sig_type=std_logic lab=VDD}
