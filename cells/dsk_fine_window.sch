@@ -47,16 +47,16 @@ spiceprefix=X
 T {equal to MP1, ckd next to the output so the stack node is charged} 60 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {closes the window soon after ckd rises} -100 120 0 0 0.2 0.2 {}
+T {closes the window soon after ckd rises, against the wider inverter and stack} -100 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 0 0 0 {name=MN2
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
