@@ -3,15 +3,16 @@ set w_chain_p 0.8
 set w_chain_n 0.4
 set w_tag_p 0.3
 set w_tag_n 0.15
-set w_nor_p 1.8
-set w_nor_n 0.3
-set w_ldb_p 1.2
-set w_ldb_n 0.6
-set w_pass 0.15
+set w_nor_p 3.6
+set w_nor_n 0.6
+set w_ldb_p 1.2       ;# XMPB, each of two fingers
+set w_ldb_n 1.2       ;# XMNB, each of two fingers
+set w_pass_p 0.6
+set w_pass_n 0.15
 set w_keep 0.15
 set l_keep 1.0
-set w_outp 0.3        ;# XMPS, room is left for 0.6
-set w_outn 0.6        ;# XMNS, room is left for 1.2
+set w_outp 0.9        ;# XMPS
+set w_outn 1.8        ;# XMNS, reaches past the tap row, which stops short of it
 set w_load 0.28
 set l_load 0.45
 set l_min 0.13
@@ -19,7 +20,9 @@ set l_min 0.13
 # FLOORPLAN (um)
 set pitch 4.2         ;# one code bit: pass gates, output and keeper inverters, load above
 set bits 16
-set x_bits 15.9
+set x_window_n 9.8
+set x_chain 16.9
+set x_bits 21.5
 set y_p 0.70          ;# bottom of every PMOS row
 set y_n 3.12          ;# bottom of every NMOS row
 set y_well 2.81
@@ -227,6 +230,30 @@ proc inverter {x0 wp wn pad_y {via_dx 0}} {
     return [list $supply $output [expr {$gate_right - 0.15}]]
 }
 
+# INVERTER PAIR
+# Two fingers with the supply in the middle and an output on either side, joined on Metal1 in the
+# middle band. The input pad sits left of the pair and its poly runs under the left output to both gates.
+proc inverter_pair {x0 wp wn pad_y pad_x} {
+    global y_p y_n l_min
+    set items [list c [list g $l_min $wp] c [list g $l_min $wp] c]
+    set p [strip pdiff pdc $x0 $y_p $items]
+    set items [list c [list g $l_min $wn] c [list g $l_min $wn] c]
+    set n [strip ndiff ndc $x0 $y_n $items]
+    lassign [lindex $p 0] left supply right
+    lassign [lindex $p 1] g_left g_right
+    gate_poly $g_left [expr {$y_p - 0.18}] [expr {$y_n + $wn + 0.18}]
+    gate_poly $g_right [expr {$y_p - 0.18}] [expr {$y_n + $wn + 0.18}]
+    pad $pad_x $pad_y
+    rect poly $pad_x [expr {$pad_y - 0.1}] [lindex $g_right 1] [expr {$pad_y + 0.1}]
+    foreach cx [list $left $right] {
+        m1 [expr {$cx - 0.08}] [expr {$y_p + 0.02}] [expr {$cx + 0.08}] [expr {$y_n + 0.28}]
+    }
+    m1 [expr {$left - 0.08}] 2.22 [expr {$right + 0.08}] 2.38
+    vdd_strap $supply
+    vss_strap $supply
+    return [list $supply $right $pad_x]
+}
+
 proc vdd_strap {cx} {
     global y_p
     m1 [expr {$cx - 0.08}] 0.2 [expr {$cx + 0.08}] [expr {$y_p + 0.28}]
@@ -239,7 +266,7 @@ proc vss_strap {cx} {
 }
 
 # WINDOW GATE
-# NOR of ckd and the select, then an inverter. The PMOS stack (1.8 um) runs its gates along x, so
+# NOR of ckd and the select, then an inverter. The PMOS stack (3.6 um) runs its gates along x, so
 # it fits below the well edge in one finger.
 proc window_gate {x0 ld_y ldb_y} {
     global y_p y_n y_vss w_nor_p w_nor_n w_ldb_p w_ldb_n l_min
@@ -287,7 +314,7 @@ proc window_gate {x0 ld_y ldb_y} {
     via $ld $ld_y
 
     # output inverter, its input pad on the ld jog at 2.80
-    set inv [inverter [expr {$x0 + 2.55}] $w_ldb_p $w_ldb_n 2.80]
+    set inv [inverter_pair [expr {$x_ckd + 0.67}] $w_ldb_p $w_ldb_n 2.80 [expr {$x_ckd + 0.41}]]
     lassign $inv supply ldb pad_x
     m1 $ld 2.72 $pad_x 2.88
 
@@ -303,14 +330,18 @@ proc window_gate {x0 ld_y ldb_y} {
 # one diffusion each. The pass gates take their gates from outside the pair of rows, so fine, s and
 # next run straight between PMOS and NMOS.
 proc code_bit {xb k} {
-    global y_p y_n y_vss y_load l_min w_pass w_keep l_keep w_outp w_outn
-    set pass_items [list c [list g $l_min $w_pass] c [list g $l_min $w_pass] c]
+    global y_p y_n y_vss y_load l_min w_pass_p w_pass_n w_keep l_keep w_outp w_outn
+    # the narrow NMOS sets the contact spacing, the PMOS keeps it so their gates line up
+    set pass_items [list {c 0 0.14} [list g $l_min $w_pass_p] {c 0.14 0.14} [list g $l_min $w_pass_p] {c 0.14 0}]
     set p [strip pdiff pdc $xb 1.48 $pass_items]
+    lset pass_items 1 2 $w_pass_n
+    lset pass_items 3 2 $w_pass_n
     set n [strip ndiff ndc $xb $y_n $pass_items]
     lassign [lindex $p 0] fine s next
     lassign [lindex $p 1] g_f g_n
-    gate_poly $g_f 1.0 1.81
-    gate_poly $g_n 0.59 1.81
+    set pass_top [expr {1.48 + $w_pass_p + 0.18}]
+    gate_poly $g_f 1.0 $pass_top
+    gate_poly $g_n 0.59 $pass_top
     gate_poly $g_f [expr {$y_n - 0.18}] 3.9
     gate_poly $g_n [expr {$y_n - 0.18}] 4.31
     pad [expr {[lindex $g_f 0] + 0.065}] 1.15 -0.2
@@ -369,7 +400,7 @@ proc code_bit {xb k} {
     via2 $x_sb3 $y_bar
     rect m3 [expr {$x_sb3 - 0.1}] 1.605 [expr {$x_sb3 + 0.1}] [expr {$y_bar + 0.145}]
     code_load [expr {$sb - 1.04}] 0
-    ptap [expr {$xb + 0.1}] [expr {$xb + 2.95}]
+    ptap [expr {$xb + 0.1}] [expr {$xb + 2.88}]
 }
 
 # CODE LOAD
@@ -413,6 +444,7 @@ proc label_at {name x y layer} {
 # CELL
 proc build {} {
     global out_dir y_load w_tag_p w_tag_n w_chain_p w_chain_n y_n1 y_n2 y_vss y_well bits pitch x_bits
+    global x_window_n x_chain
     drc off
     cd $out_dir
     # start from an empty cell, never from an earlier run's .mag
@@ -429,7 +461,7 @@ proc build {} {
     label_at tag [expr {$tag_pad - 0.2}] 2.80 m2
 
     set window_f [window_gate 2.3 3.75 1.15]
-    set window_n [window_gate 7.0 4.16 0.74]
+    set window_n [window_gate $x_window_n 4.16 0.74]
     lassign $window_f sel_f ckd_f ld_f ldb_f
     lassign $window_n sel_n ckd_n ld_n ldb_n
     up_to_m4 $ld_n 4.16
@@ -445,7 +477,7 @@ proc build {} {
     # DELAY CHAIN
     # Four equal inverters, ckd in on Metal2 at the first pad. n1 and n2 rise straight to their own
     # Metal2 lines above the loads. Other wires only cross them, none runs alongside.
-    set chain_x {11.3 12.45 13.6 14.75}
+    set chain_x [lmap k {0 1 2 3} {expr {$x_chain + $k * 1.15}}]
     set chain_pad_y {1.95 2.40 2.40 2.40}
     set outputs {}
     foreach x $chain_x y $chain_pad_y k {0 1 2 3} {
@@ -465,8 +497,8 @@ proc build {} {
     via $n2 $y_n2
     label_at out $out 2.9 m1
 
-    ptap 0.3 11.65 0
-    ptap 13.65 15.6 0
+    ptap 0.3 [expr {$x_chain + 0.35}] 0
+    ptap [expr {$x_chain + 2.35}] [expr {$x_bits - 0.3}] 0
 
     # CODE BITS
     # Equal slices at a fixed pitch, so every load sees the same wiring. The end slots carry dummy loads
