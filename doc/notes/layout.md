@@ -56,3 +56,29 @@ Failures met while drawing dsk_fine, each with its cause and fix. The figures co
 - A trial moved both chain lines to Metal4, with the via stacks 0.8 um beside each load pad so the n2 stack clears the Metal3 of sb.
 - It gave more wiring, not less: n1 17.4 fF and n2 18.3 fF, with the coupling between them up from 3.9 to 5.7 fF, and the fine step at tt fell from 10.08 to 9.72 ps.
 - Not kept. Both lines stay on Metal2.
+
+## Pass gates out of line after the latch resize
+
+- The first build at the new latch sizes gave 80 Magic DRC errors (Gat.c, Gat.f, Gat.d, Cnt.f), all on the pass gates of every bit.
+- Cause: the strip proc spaces a contact 0.11 um from a gate of its own height and 0.14 um from a narrower one. The 0.6 um pass PMOS got the short spacing and the 0.15 um pass NMOS kept the long one, so the shared gate poly ran off the NMOS gates.
+- Fix: the pass PMOS asks for the 0.14 um spacing explicitly, so both rows line up.
+
+## Room for the wider latch and window
+
+- XMNS at 1.8 um no longer fits between the NMOS row and the tap row. It is drawn as one finger that reaches into the tap row, and each bit's tap piece stops 0.21 um short of it. The bit pitch stays at 4.2 um, so n1 and n2 keep their wiring.
+- sb now has 0.92 um2 of drawn drain against about 0.31 um2 before. Two fingers with sb in the middle would roughly halve that but need about 0.47 um more pitch. Not tried.
+- The window's output inverter (2.4 um each side) is two fingers of 1.2 um. A single finger would cross the well edge. With the supply in the middle, the output on the right keeps the old step to its line, and the two outputs are joined on Metal1 between the rows.
+- The window gates grew from 4.7 to 7.5 um each, so the chain and the bits moved 5.6 um to the right. The window lines and ckd grew by 1 to 1.8 fF.
+
+## Down hand-off edge still early at ss
+
+- With the latch and window at their new sizes, the line bench on the extraction gives jitter_handoff 74.7 ps at ss (173 ps before), 10.8 ps at tt and 16.9 ps at ff. The row allows 50 ps.
+- The code is no longer late. sb0 to sb10 reach VSS 160 ps before the ckd rise that launches e19.
+- Cause: the low phase of ckd before e19 is 712 ps, and the eleven loads that switch on in it draw their gate charge from n1. At the rise n1 is 0.10 V below, and n2 0.07 V above, their levels before the next launches at the same code, so e19 leaves the fine section 60 ps early.
+- Open. The latch and window sizes are fixed. A faster recovery of n1 and n2 (the chain inverters) or a longer low phase before a down hand-off would address it, and neither was tried.
+
+## Duty cycle lost on the extraction at ss
+
+- The duty bench (sel63, fine 16) on the extraction of b88e95a gives 43.20 % at ss against 45 to 55 %, and 15 of its 20 mismatch samples at ss and 1 of 20 at tt fall outside. With the fine section from its schematic the same run gives 49.54 % at ss, and the extraction of 1a0e3b0 gave 45.52 %.
+- Cause, in part: the first output pulse is 74 ps shorter than the second at ss, so the loaded chain does not settle from one edge to the next at code 16. The drawn wiring and the 0.28 um loads cost about 4 %, and the redraw at the new latch and window sizes another 2.3 %.
+- Open. Only the chain inverters or the loads can win it back, and neither was changed here.
