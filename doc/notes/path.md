@@ -41,8 +41,8 @@ The fine section (dsk_fine in spice/dsk_fine.sp) is a chain of four equal invert
 |---|---|---|---|
 | dsk_fine_inv (x4) | chain inverter | 0.8/0.13 p, 0.4/0.13 n | sets the step with the loads; rise and fall match |
 | dsk_fine_load (x16) | two gate loads, on n1 and n2 | 0.225/0.45 each | sets the span (below) |
-| dsk_fine_latch (x16) | fine and next transmission gates, sb inverter, keeper | 0.15/0.13 switches; 0.3 p, 0.6 n inverter; 0.15/1 keeper | the 0.6 um nMOS holds both channels at VSS while edges couple into them |
-| dsk_fine_window (x2) | NOR of ckd and the tag select, output inverter | 1.8/0.13 p stack with ckd next to the output, 0.3/0.13 n; 1.2/0.6 inverter | opens the latches early enough in a shortened low phase at ss (below) |
+| dsk_fine_latch (x16) | fine and next transmission gates, sb inverter, keeper | 0.15/0.13 n and 0.6/0.13 p switches; 0.9 p, 1.8 n inverter; 0.15/1 keeper | the code is written and sb settled 300 ps before ckd rises at ss with 5 fF of junction on sb (see Fine code latch timing) |
+| dsk_fine_window (x2) | NOR of ckd and the tag select, output inverter | 3.6/0.13 p stack with ckd next to the output, 0.3/0.13 n; 2.4/2.4 inverter | opens the latches early enough in a shortened low phase at ss (below) |
 | dsk_fine_taginv | tag inverter | 0.3/0.13 p, 0.15/0.13 n | one window gate |
 
 Wire estimates at 0.2 fF/um: 5 fF on n1 and n2 (25 um along the load cells), 8 fF on each window output (40 um along the latches) and 1 fF on n3.
@@ -58,6 +58,7 @@ Each latch loads fine or next, chosen by the tag, while ckd is low. The window g
 - The low phase of ckd is 0.83 ns at 600 MHz in steady state, but after a step down of the coarse code the next edge comes one stage early, and the line's falling edges come out later than its rising ones, so the low phase was 0.56 ns after a down-shift at ss.
 - With the first window sizes (0.9/0.13 um p stack with ckd at the supply side, 0.15 um pull-downs, 0.6/0.3 um inverter) the window opened 200 to 260 ps after ckd fell, and sb moved 450 ps later. The first edge of a down hand-off at ss then saw about a third of its new loads and came 103 ps early.
 - The window is now 1.8 um wide with ckd next to the output, so its stack node is already charged when ckd falls, and its pull-downs are 0.3 um so that it closes soon after ckd rises. On the fine bench at ss the window opens 141 ps after ckd falls and sb moves 315 ps later, 183 ps sooner than before. A 0.3 um pMOS switch in the latch gained only 17 ps more and was left out.
+- With 5 fF of layout junction on every sb these sizes left sb settled only 107 ps before ckd rose at ss. The pMOS switches, the sb inverter and the window gate were widened (see the note Fine code latch timing), and the sizes in the table above are the new ones.
 
 Note that the window opens only when ckd falls, whenever the code arrives, so a code change never takes effect sooner than that. On the fine bench at ss the first edge after a one-bit change now gets its whole step (14.3 ps against 14.2 ps for the next step), where the first window sizes gave it 95%.
 

@@ -1,0 +1,92 @@
+# Fine code latch timing
+
+Each of the 16 code bits of dsk_fine is held in dsk_fine_latch. While its window is open (ckd low), a transmission gate writes fine or next onto the storage node s, and the inverter XMPS/XMNS drives sb, which carries the channels of the bit's two gate loads. A long keeper (0.15/1 um) holds s while the window is closed. The windows come from dsk_fine_window, a NOR of ckd and the tag select with an inverter for the pMOS switches. The code must be written and sb settled before the next ckd rise, because that edge crosses n1 and n2 with whatever load sb gives it. The shortest low phase follows a step down of the coarse code, which is the down hand-off of the line bench (first edge of launches 19 to 22, sel32, next 11 written over fine 0).
+
+## Cause
+
+An extracted layout of dsk_fine put about 2.5 um2 and 19.8 um of junction on every sb node, and the line bench at tt then gave handoff_jitter_pp_ps of 53.6 ps (limit 50). The first edge of the down hand-off came 53 ps early, because sb settled only about 106 ps before ckd rose.
+
+We repeated this on the schematic of commit ea1081d at tt, ss and ff, with and without 5 fF on every sb standing for those junctions. The extra capacitors were added only to scratch copies of the line deck, with the node voltages written out. Times are taken at VDD/2 on ckd and on the window (ldn), and sb counts as settled once the last changing bit stays within 10% of VDD of its new rail.
+
+| Corner | sb load | ckd fall to window open (ps) | window open to sb settled (ps) | sb settled to ckd rise (ps) |
+|---|---|---|---|---|
+| tt | schematic | 96 | 262 | 368 |
+| tt | + 5 fF | 96 | 302 | 328 |
+| ss | schematic | 137 | 380 | 166 |
+| ss | + 5 fF | 137 | 440 | 107 |
+| ff | schematic | 68 | 186 | 506 |
+| ff | + 5 fF | 68 | 226 | 466 |
+
+The down hand-off writes a 1 into s. At ss with 5 fF the 440 ps split as follows:
+
+- The pMOS switch opens only when ldnb falls, 128 ps after ldn, because the 0.6 um inverter of the window drives 16 switch gates and 8 fF of wire. Until then the 0.15 um nMOS switch alone lifts s, on a slow gate ramp and against the keeper's nMOS, and s reaches only 0.3 V.
+- The 0.15 um pMOS switch then takes s to VDD/2 217 ps after the window opened and to 90% after 431 ps.
+- With s still only partly up, the 0.6 um nMOS of the sb inverter needs 209 ps from s at VDD/2 to sb settled. Besides the 5 fF, sb carries the keeper gates (0.30 um2, more than the 0.20 um2 of the two gate loads) and the load channel.
+
+The window gate (ckd fall to ldnb) and the pMOS switch therefore set most of the time, and the extra load adds about 60 ps on sb. The up hand-off writes a 0 through the nMOS switch, which opens first, and it kept 334 ps at ss with 5 fF.
+
+## Fix
+
+We tried sizes in scratch copies of the ss deck with 5 fF on sb. The margin is sb settled to the ckd rise in the down hand-off, and the jitter is handoff_jitter_pp_ps of that deck.
+
+| Change from the old sizes | Margin (ps) | Jitter (ps) |
+|---|---|---|
+| none | 107 | 31.7 |
+| switches 0.3 n, 0.45 p | 127 | 31.3 |
+| the same, window inverter 1.2 n, 2.4 p | 166 | 18.9 |
+| sb inverter 1.2 n, 0.6 p only | 126 | 29.6 |
+| switches 0.3 n, 0.45 p, window inverter 1.2 n, 2.4 p, sb pMOS 0.6, keeper l = 0.5 um | 146 | 22.1 |
+| pMOS switches 0.6, sb inverter 1.2 n, 0.6 p, NOR 2.7 p, window inverter 1.8 n, 3.6 p | 278 | 5.7 |
+| the same with window inverter 2.4 n | 298 | 5.0 |
+| pMOS switches 0.6, sb inverter 1.8 n, 0.9 p, NOR 3.6 p, window inverter 2.4 n, 2.4 p | 329 | 8.0 |
+
+Wider nMOS switches load ld and slow the window, and a shorter keeper lightens sb but fights the write harder, so neither was kept. The last row is the new design, except that its window closed about 80 ps later after ckd rose at ss (314 ps from the ckd rise to ldn at VDD/2, against 233 ps before). A code change just after the ckd rise then pulled s down by 0.26 V through the nMOS switch that was still half on, so the window pull-downs were doubled as well.
+
+| Cell | Device | Old W/L (um) | New W/L (um) | Reason |
+|---|---|---|---|---|
+| dsk_fine_latch | XMPF, XMPN | 0.15/0.13 | 0.6/0.13 | a rising write waits on this switch |
+| dsk_fine_latch | XMNF, XMNN | 0.15/0.13 | 0.15/0.13 | kept at minimum, so that ld stays light |
+| dsk_fine_latch | XMNS | 0.6/0.13 | 1.8/0.13 | pulls sb down in time and holds the load channels at VSS |
+| dsk_fine_latch | XMPS | 0.3/0.13 | 0.9/0.13 | half of XMNS |
+| dsk_fine_latch | XMPK, XMNK | 0.15/1 | 0.15/1 | unchanged |
+| dsk_fine_window | XMP1, XMP2 | 1.8/0.13 | 3.6/0.13 | opens the window early in the short low phase |
+| dsk_fine_window | XMN1, XMN2 | 0.3/0.13 | 0.6/0.13 | closes the window soon after ckd rises |
+| dsk_fine_window | XMNB | 0.6/0.13 | 2.4/0.13 | opens the 16 pMOS switches soon after ld |
+| dsk_fine_window | XMPB | 1.2/0.13 | 2.4/0.13 | no wider, to keep ld light |
+
+The loads (dsk_fine_load) and the chain were not changed. The windows add 3.6 um of pMOS and 0.6 um of nMOS gate to ckd, which moves min_delay_ns from 0.875 to 0.915 ns at tt.
+
+## Results
+
+The figures below are from the schematic of commit 196f4e1. The line rows come from `signoff sim signoff/deskew.toml line --corner C -j 1` (without extra load), the duty rows from `signoff sim signoff/deskew.toml duty --corner C -j 3` and fine_dnl from `signoff sim signoff/fine.toml fine --corner tt --schematic -j 1`. The old line figures are the same command on commit ea1081d.
+
+| Row | Figure | tt old | tt new | ss old | ss new | ff old | ff new |
+|---|---|---|---|---|---|---|---|
+| range | range_ns | 6.642 | 6.642 | 9.250 | 9.250 | 4.924 | 4.922 |
+| fine_span, fine_cover | fine_span_steps | 1.488 | 1.511 | 1.427 | 1.473 | 1.593 | 1.616 |
+| jitter_handoff | handoff_jitter_pp_ps | 4.58 | 8.21 | 18.20 | 4.75 | 7.63 | 12.28 |
+| duty_corners | duty_pct | 50.42 | 49.56 | 49.87 | 48.97 | 49.76 | 49.22 |
+| duty | duty_pct, 20 samples | 48.14 to 53.01 | 47.29 to 52.20 | not run | 45.29 to 53.13 | not run | 47.64 to 51.15 |
+
+The old duty figures are those of the path notes (Duty cycle), from earlier commits. Every row is met, but the duty fell by 0.5 to 0.9% at every corner, and the lowest sample at ss (45.29%) is 0.29% from the limit. We have not found which of the new sizes moves it.
+
+fine_dnl at tt is 0.087 fine steps (limit 0.5), against 0.056 before. The steps now fall steadily from 11.0 ps at the first code to 9.55 ps at the last.
+
+The down hand-off no longer sets handoff_jitter_pp_ps. At tt and ff the figure is now the step across the hand-off itself (handoff_up_ps -7.4 and -11.2 ps, handoff_down_ps 6.7 and 9.3 ps), because the fine step grew against the coarse step (fine_per_coarse 10.59 at tt and 9.90 at ff, against K = 11). This is within the limit and is a question for the hand-off ratio, not for the latch.
+
+The timing of the worst hand-off edge, taken as in the first table from scratch copies of the decks of the runs above:
+
+| Corner | sb load | ckd fall to window open (ps) | window open to sb settled (ps) | sb settled to ckd rise (ps) |
+|---|---|---|---|---|
+| tt | schematic | 84 | 160 | 488 |
+| tt | + 5 fF | 84 | 180 | 468 |
+| ss | schematic | 154 | 208 | 333 |
+| ss | + 5 fF | 154 | 228 | 313 |
+| ff | schematic | 60 | 123 | 581 |
+| ff | + 5 fF | 60 | 123 | 581 |
+
+The window now opens later at ss (154 against 137 ps, under its heavier load), but s reaches VDD/2 132 ps after it opens (217 before) and sb settles 96 ps after that (209 before). The up hand-off keeps at least 461 ps at ss with 5 fF.
+
+With 5 fF on every sb the scratch line deck at ss gave handoff_jitter_pp_ps of 5.48 ps (31.7 ps with the old sizes), at tt 8.23 ps (4.49 ps) and at ff 12.47 ps. While the windows were closed no latch changed state at any corner, and s stayed within 32 mV of its rail from 200 ps after each window closed.
+
+Not run: the extracted layout with the new sizes (it must be redrawn), and the model, loop, noise and tdc benches, which all contain the fine section.
