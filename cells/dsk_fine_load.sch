@@ -19,16 +19,16 @@ N -100 0 -20 0 {lab=a}
 N 200 0 280 0 {lab=b}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MA
 l=0.45u
-w=0.28u
+w=0.50u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {half a code load, gate area sets the fine step, width fits 10 to 12 steps a coarse step on the extraction} -60 100 0 0 0.2 0.2 {}
+T {half a code load, gate area sets the fine step, width scaled with the doubled x1 and x2 for 10 to 11.5 steps a coarse step on the extraction} -60 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MB
 l=0.45u
-w=0.28u
+w=0.50u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -13,7 +13,7 @@ set w_keep 0.15
 set l_keep 1.0
 set w_outp 0.9        ;# XMPS
 set w_outn 1.8        ;# XMNS, reaches past the tap row, which stops short of it
-set w_load 0.28
+set w_load 0.50
 set l_load 0.45
 set l_min 0.13
 
@@ -22,7 +22,7 @@ set pitch 4.2         ;# one code bit: pass gates, output and keeper inverters, 
 set bits 16
 set x_window_n 9.8
 set x_chain 16.9
-set x_bits 21.5
+set x_bits 23.3
 set y_p 0.70          ;# bottom of every PMOS row
 set y_n 3.12          ;# bottom of every NMOS row
 set y_well 2.81
@@ -31,7 +31,7 @@ set y_vss 4.80        ;# VSS rail on Metal2, over the substrate taps
 # almost nothing to n1, and at 0.87 um still 1.5 fF, so n1 and n2 would not carry equal wiring.
 set y_load 6.67        ;# bottom of the load strips
 set y_n2 [expr {$y_load - 0.31}]
-set y_n1 [expr {$y_load + 0.61}]
+set y_n1 [expr {$y_load + max($w_load, 0.3) + 0.31}]
 
 set out_dir [lindex $argv end]
 set deferred {}
@@ -233,7 +233,7 @@ proc inverter {x0 wp wn pad_y {via_dx 0}} {
 # INVERTER PAIR
 # Two fingers with the supply in the middle and an output on either side, joined on Metal1 in the
 # middle band. The input pad sits left of the pair and its poly runs under the left output to both gates.
-proc inverter_pair {x0 wp wn pad_y pad_x} {
+proc inverter_pair {x0 wp wn pad_y pad_x {join_y 2.30} {via_dx 0}} {
     global y_p y_n l_min
     set items [list c [list g $l_min $wp] c [list g $l_min $wp] c]
     set p [strip pdiff pdc $x0 $y_p $items]
@@ -243,12 +243,12 @@ proc inverter_pair {x0 wp wn pad_y pad_x} {
     lassign [lindex $p 1] g_left g_right
     gate_poly $g_left [expr {$y_p - 0.18}] [expr {$y_n + $wn + 0.18}]
     gate_poly $g_right [expr {$y_p - 0.18}] [expr {$y_n + $wn + 0.18}]
-    pad $pad_x $pad_y
+    pad $pad_x $pad_y $via_dx
     rect poly $pad_x [expr {$pad_y - 0.1}] [lindex $g_right 1] [expr {$pad_y + 0.1}]
     foreach cx [list $left $right] {
         m1 [expr {$cx - 0.08}] [expr {$y_p + 0.02}] [expr {$cx + 0.08}] [expr {$y_n + 0.28}]
     }
-    m1 [expr {$left - 0.08}] 2.22 [expr {$right + 0.08}] 2.38
+    m1 [expr {$left - 0.08}] [expr {$join_y - 0.08}] [expr {$right + 0.08}] [expr {$join_y + 0.08}]
     vdd_strap $supply
     vss_strap $supply
     return [list $supply $right $pad_x]
@@ -415,7 +415,7 @@ proc code_load {xl dummy} {
     lassign [lindex $strip 0] c0 c1 c2
     lassign [lindex $strip 1] g_a g_b
     gate_poly $g_a [expr {$y0 - 0.18}] [expr {$y_n1 + 0.15}]
-    gate_poly $g_b [expr {$y_n2 - 0.15}] [expr {$y0 + 0.3 + 0.18}]
+    gate_poly $g_b [expr {$y_n2 - 0.15}] [expr {$y0 + max($w_load, 0.3) + 0.18}]
     set x_a [expr {([lindex $g_a 0] + [lindex $g_a 1]) / 2}]
     set x_b [expr {([lindex $g_b 0] + [lindex $g_b 1]) / 2}]
     set bar_bottom [expr {$y0 + 0.07}]
@@ -475,21 +475,22 @@ proc build {} {
     label_at ckd $ckd_f 1.95 m2
 
     # DELAY CHAIN
-    # Four equal inverters, ckd in on Metal2 at the first pad. n1 and n2 rise straight to their own
-    # Metal2 lines above the loads. Other wires only cross them, none runs alongside.
-    set chain_x [lmap k {0 1 2 3} {expr {$x_chain + $k * 1.15}}]
-    set chain_pad_y {1.95 2.40 2.40 2.40}
-    set outputs {}
-    foreach x $chain_x y $chain_pad_y k {0 1 2 3} {
-        lassign [inverter $x $w_chain_p $w_chain_n $y [expr {$k == 0 ? -0.2 : 0}]] supply output pad_x
-        if {$k > 0} {
-            m1 [lindex $outputs end] [expr {$y - 0.08}] $pad_x [expr {$y + 0.08}]
-        } else {
-            set first_pad [expr {$pad_x - 0.2}]
-        }
-        lappend outputs $output
-    }
-    lassign $outputs n1 n2 n3 out
+    # x1 and x2 are two fingers each, their input pads left of the pair, and x3 and x4 one finger.
+    # ckd comes in on Metal2 at the first pad. n1 and n2 rise straight to their own Metal2 lines
+    # above the loads. Other wires only cross them, none runs alongside.
+    set x_first [expr {$x_chain + 0.61}]
+    set x_second [expr {$x_first + 1.9}]
+    set first [inverter_pair $x_first $w_chain_p $w_chain_n 1.95 [expr {$x_first - 0.26}] 2.30 -0.2]
+    set second [inverter_pair $x_second $w_chain_p $w_chain_n 2.80 [expr {$x_second - 0.26}] 2.30]
+    set n1 [lindex $first 1]
+    set n2 [lindex $second 1]
+    set first_pad [expr {$x_first - 0.46}]
+    m1 $n1 2.72 [expr {$x_second - 0.26}] 2.88
+    set x_third [expr {$x_second + 1.54}]
+    lassign [inverter $x_third $w_chain_p $w_chain_n 2.40] supply n3 pad_x
+    m1 $n2 2.32 $pad_x 2.48
+    lassign [inverter [expr {$x_third + 1.15}] $w_chain_p $w_chain_n 2.40] supply out pad_x
+    m1 $n3 2.32 $pad_x 2.48
     m2 $ckd_f 1.85 $first_pad 2.05
     m1 [expr {$n1 - 0.08}] 3.3 [expr {$n1 + 0.08}] $y_n1
     via $n1 $y_n1
@@ -497,8 +498,9 @@ proc build {} {
     via $n2 $y_n2
     label_at out $out 2.9 m1
 
-    ptap 0.3 [expr {$x_chain + 0.35}] 0
-    ptap [expr {$x_chain + 2.35}] [expr {$x_bits - 0.3}] 0
+    ptap 0.3 [expr {$x_chain + 1.2}] 0
+    ptap [expr {$x_chain + 2.3}] [expr {$x_chain + 3.3}] 0
+    ptap [expr {$x_chain + 4.25}] [expr {$x_bits - 0.3}] 0
 
     # CODE BITS
     # Equal slices at a fixed pitch, so every load sees the same wiring. The end slots carry dummy loads

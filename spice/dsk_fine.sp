@@ -2,8 +2,12 @@
 + next0 next1 next2 next3 next4 next5 next6 next7 next8 next9 next10 next11 next12 next13 next14 next15 out VDD VSS
 
 * CHAIN
-x1 ckd n1 VDD VSS dsk_fine_inv
-x2 n1 n2 VDD VSS dsk_fine_inv
+* x1 and x2 are two inverters each. They drive the code loads and must restore n1 and n2 within
+* the short low phase before a down hand-off, when the loads that switch on draw their charge from n1.
+x1a ckd n1 VDD VSS dsk_fine_inv
+x1b ckd n1 VDD VSS dsk_fine_inv
+x2a n1 n2 VDD VSS dsk_fine_inv
+x2b n1 n2 VDD VSS dsk_fine_inv
 x3 n2 n3 VDD VSS dsk_fine_inv
 x4 n3 out VDD VSS dsk_fine_inv
 
