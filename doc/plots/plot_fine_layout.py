@@ -29,7 +29,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--layout", type=Path, default=LAYOUT)
     parser.add_argument("--output", type=Path, default=OUTPUT)
-    parser.add_argument("--window", type=float, nargs=4, default=(-0.5, -0.5, 31.0, 7.7),
+    parser.add_argument("--window", type=float, nargs=4, default=(-0.5, -0.5, 33.0, 8.0),
                         metavar=("X1", "Y1", "X2", "Y2"), help="area drawn, in um")
     parser.add_argument("--width", type=int, default=1400, help="image width in pixels")
     arguments = parser.parse_args(argv)

@@ -70,15 +70,23 @@ Failures met while drawing dsk_fine, each with its cause and fix. The figures co
 - The window's output inverter (2.4 um each side) is two fingers of 1.2 um. A single finger would cross the well edge. With the supply in the middle, the output on the right keeps the old step to its line, and the two outputs are joined on Metal1 between the rows.
 - The window gates grew from 4.7 to 7.5 um each, so the chain and the bits moved 5.6 um to the right. The window lines and ckd grew by 1 to 1.8 fF.
 
-## Down hand-off edge still early at ss
+## Down hand-off edge early at ss
 
-- With the latch and window at their new sizes, the line bench on the extraction gives jitter_handoff 74.7 ps at ss (173 ps before), 10.8 ps at tt and 16.9 ps at ff. The row allows 50 ps.
-- The code is no longer late. sb0 to sb10 reach VSS 160 ps before the ckd rise that launches e19.
-- Cause: the low phase of ckd before e19 is 712 ps, and the eleven loads that switch on in it draw their gate charge from n1. At the rise n1 is 0.10 V below, and n2 0.07 V above, their levels before the next launches at the same code, so e19 leaves the fine section 60 ps early.
-- Open. The latch and window sizes are fixed. A faster recovery of n1 and n2 (the chain inverters) or a longer low phase before a down hand-off would address it, and neither was tried.
+- With the latch and window at their new sizes, the line bench on the extraction of b88e95a gave jitter_handoff 74.7 ps at ss (173 ps before), 10.8 ps at tt and 16.9 ps at ff. The row allows 50 ps.
+- The code was no longer late. sb0 to sb10 reached VSS 160 ps before the ckd rise that launches e19.
+- Cause: the low phase of ckd before e19 is 712 ps, and the eleven loads that switch on in it draw their gate charge from n1. At the rise n1 was 0.10 V below, and n2 0.07 V above, their levels before the next launches at the same code, so e19 left the fine section 60 ps early. The recovery of n1 runs through the 0.8 um PMOS of x1 against about 50 fF.
+- Fix: x1 and x2 are now two dsk_fine_inv each, drawn as two-finger pairs, and the loads went from 0.28/0.45 um to 0.50/0.45 um to keep the fine step. The sizes were first tried in copies of the extracted line decks of b88e95a, with the chain devices doubled and the load widths edited. At ss, 0.56 um gave 10.30 steps a coarse step and 0.50 um gave 11.24, and three times the drive with 0.80 um loads gave 10.24. All three kept jitter_handoff between 20 and 24 ps. 0.50 um gave 10.94 at tt and 10.36 at ff.
+- On the extraction of f8d42f0 (`signoff sim signoff/deskew.toml line --corner C --out build/sim-chain-line-C`) jitter_handoff is 4.6, 16.6 and 8.5 ps at tt, ss and ff, fine_per_coarse 11.02, 11.12 and 10.32, and fine_span at ss 1.439.
+
+## Tap piece beside the pair's supply strap
+
+- The first build with x1 and x2 as pairs gave three Magic DRC errors (M1.b) between the end of the tap piece under n1 and n2 and the VSS strap of x2's supply.
+- Cause: the tap strap ended 0.085 um short of the via pad on that strap. Both are VSS, but Magic checks the space between shapes, not nets.
+- Fix: the tap piece moved 0.1 um to the right, so its Metal1 joins the via pad.
 
 ## Duty cycle lost on the extraction at ss
 
-- The duty bench (sel63, fine 16) on the extraction of b88e95a gives 43.20 % at ss against 45 to 55 %, and 15 of its 20 mismatch samples at ss and 1 of 20 at tt fall outside. With the fine section from its schematic the same run gives 49.54 % at ss, and the extraction of 1a0e3b0 gave 45.52 %.
-- Cause, in part: the first output pulse is 74 ps shorter than the second at ss, so the loaded chain does not settle from one edge to the next at code 16. The drawn wiring and the 0.28 um loads cost about 4 %, and the redraw at the new latch and window sizes another 2.3 %.
-- Open. Only the chain inverters or the loads can win it back, and neither was changed here.
+- The duty bench (sel63, fine 16) on the extraction of b88e95a gave 43.20 % at ss against 45 to 55 %, and 15 of its 20 mismatch samples at ss and 1 of 20 at tt fell outside. With the fine section from its schematic the same run gave 49.54 % at ss, and the extraction of 1a0e3b0 gave 45.52 %.
+- Cause: the first output pulse was 74 ps shorter than the second at ss, so the loaded chain did not settle from one edge to the next at code 16. It is the same slow recovery of n1 and n2.
+- Fix: the stronger x1 and x2 above. On the extraction of f8d42f0 (`signoff sim signoff/deskew.toml duty --corner C -j 2 --out build/sim-chain-duty-C`) the nominal duty is 48.84 % at ss and 49.58 % at tt, and the two output pulses at ss differ by less than 8 ps.
+- Open: 3 of the 20 samples at ss (6, 19 and 20) stay below 45 %, at 44.18 to 44.62 %. In sample 6 the duty at the input of dsk_fine is already 45.83 %, and the fine section takes another 1.7 %, mostly in x3. More drive on x2 alone made it worse (42.83 %), and two x3 in parallel gave only 44.40 %.
