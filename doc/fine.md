@@ -80,7 +80,7 @@ The line bench was run on the extracted netlist of dsk_fine with `signoff sim si
 
 Every row of the line bench is met at every corner. fine_per_coarse now lies between 10.32 and 11.12, so the spread over the corners fell from 1.80 to 0.80 steps, and the logic's K = 11 with its correction of -3 to +3 covers it. The coarse step measured at ss fell from 165 to 147 ps, although the line itself did not change. We did not trace that change.
 
-jitter_handoff at ss fell from 74.7 to 16.6 ps. At b88e95a the first edge after a down hand-off left early, since the eleven loads that switch on in the short low phase draw their gate charge from n1 and the single x1 had not restored n1 by the next ckd rise. x1 and x2 now have twice the drive, and the wider loads keep the fine step. The notes on the layout give the probe of that failure.
+jitter_handoff at ss fell from 74.7 to 16.6 ps. At b88e95a the first edge after a down hand-off left early, since the eleven loads that switch on in the short low phase draw their gate charge from n1 and the single x1 had not restored n1 by the next ckd rise. x1 and x2 now have twice the drive, and the wider loads keep the fine step. The fine section layout notes give the probe of that failure (Down hand-off edge early at ss).
 
 ### Duty bench
 

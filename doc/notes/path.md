@@ -35,19 +35,19 @@ Under 8 mismatch samples at tt the difference averaged over six stages moved by 
 
 ## Fine section
 
-The fine section (dsk_fine in spice/dsk_fine.sp) is a chain of four equal inverters from ckd to the input of outbuf, with the 16 code loads on the first two nodes (n1, n2). Every code bit has a latch and a load cell. The load cell puts one nMOS gate on n1 and an equal one on n2, and ties both sources and drains to the latch output sb. With the bit on, sb is at VSS and a channel forms under the gate whenever the node is above threshold. With the bit off, sb is at VDD and no channel can form, so only the overlap and junction capacitance remain. Every bit therefore adds the same load to both nodes, and every code step sees the same pair of nodes. Each edge direction crosses one loaded fall and one loaded rise.
+The fine section (dsk_fine in spice/dsk_fine.sp) is a chain of four inverter stages from ckd to the input of outbuf, with the 16 code loads on the first two nodes (n1, n2). The first two stages (x1, x2) are two dsk_fine_inv each, so n1 and n2 recover within the short low phase before a down hand-off. Every code bit has a latch and a load cell. The load cell puts one nMOS gate on n1 and an equal one on n2, and ties both sources and drains to the latch output sb. With the bit on, sb is at VSS and a channel forms under the gate whenever the node is above threshold. With the bit off, sb is at VDD and no channel can form, so only the overlap and junction capacitance remain. Every bit therefore adds the same load to both nodes, and every code step sees the same pair of nodes. Each edge direction crosses one loaded fall and one loaded rise.
 
 | Cell | Contents | Size (W/L, um) | Reason |
 |---|---|---|---|
-| dsk_fine_inv (x4) | chain inverter | 0.8/0.13 p, 0.4/0.13 n | sets the step with the loads; rise and fall match |
-| dsk_fine_load (x16) | two gate loads, on n1 and n2 | 0.28/0.45 each | sets the span (below) |
+| dsk_fine_inv (x6) | chain inverter, two each for x1 and x2 | 0.8/0.13 p, 0.4/0.13 n | sets the step with the loads; rise and fall match |
+| dsk_fine_load (x16) | two gate loads, on n1 and n2 | 0.50/0.45 each | sets the span (below) |
 | dsk_fine_latch (x16) | fine and next transmission gates, sb inverter, keeper | 0.15/0.13 switches; 0.3 p, 0.6 n inverter; 0.15/1 keeper | the 0.6 um nMOS holds both channels at VSS while edges couple into them |
 | dsk_fine_window (x2) | NOR of ckd and the tag select, output inverter | 1.8/0.13 p stack with ckd next to the output, 0.3/0.13 n; 1.2/0.6 inverter | opens the latches early enough in a shortened low phase at ss (below) |
 | dsk_fine_taginv | tag inverter | 0.3/0.13 p, 0.15/0.13 n | one window gate |
 
 Wire estimates at 0.2 fF/um: 5 fF on n1 and n2 (25 um along the load cells), 8 fF on each window output (40 um along the latches) and 1 fF on n3.
 
-The span in coarse steps is smallest at ss and largest at ff, because the gate loads scale less with the corner than the NAND chain of the line does. The load size sets the middle of that spread. With 0.225/0.45 um and 8 fF on n1 and n2 the fine bench gave 12.7 ps a step at ss, 1.25 coarse steps on the line of the last commit, and 0.25/0.45 um with 5 fF gave 1.68 at ff, so we settled on 5 fF and 0.235/0.45 um. When the stage of the line was resized, its step fell by 4 to 9%, the span reached 1.62 at ff, and the loads went to 0.225/0.45 um. A short wide gate (0.45/0.225 um) gave about a quarter less step for the same area and a wider spread between ss and ff. On the extracted layout the step fell by 13 to 17% and the span missed its row at ss, so the loads went to 0.28/0.45 um, which puts the span between 1.36 (ss) and 1.67 (ff) on the extraction (see Fine section layout, Results).
+The span in coarse steps is smallest at ss and largest at ff, because the gate loads scale less with the corner than the NAND chain of the line does. The load size sets the middle of that spread. With 0.225/0.45 um and 8 fF on n1 and n2 the fine bench gave 12.7 ps a step at ss, 1.25 coarse steps on the line of the last commit, and 0.25/0.45 um with 5 fF gave 1.68 at ff, so we settled on 5 fF and 0.235/0.45 um. When the stage of the line was resized, its step fell by 4 to 9%, the span reached 1.62 at ff, and the loads went to 0.225/0.45 um. A short wide gate (0.45/0.225 um) gave about a quarter less step for the same area and a wider spread between ss and ff. On the extracted layout the step fell by 13 to 17% and the span missed its row at ss, so the loads went to 0.28/0.45 um. With x1 and x2 doubled the loads went to 0.50/0.45 um, which puts the span between 1.44 (ss) and 1.55 (ff) on the extraction (see Fine section layout, Results).
 
 The old section put even bits on n1 and odd bits on n2, and a load on n1 weighs more. In the fine bench below it gave steps alternating between 14.8 and 7.8 ps at tt (20.1 and 10.3 ps at ss), a DNL of 0.46 (tt) and 0.48 (ss).
 
