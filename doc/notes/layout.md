@@ -90,3 +90,4 @@ Failures met while drawing dsk_fine, each with its cause and fix. The figures co
 - Cause: the first output pulse was 74 ps shorter than the second at ss, so the loaded chain did not settle from one edge to the next at code 16. It is the same slow recovery of n1 and n2.
 - Fix: the stronger x1 and x2 above. On the extraction of f8d42f0 (`signoff sim signoff/deskew.toml duty --corner C -j 2 --out build/sim-chain-duty-C`) the nominal duty is 48.84 % at ss and 49.58 % at tt, and the two output pulses at ss differ by less than 8 ps.
 - Open: 3 of the 20 samples at ss (6, 19 and 20) stay below 45 %, at 44.18 to 44.62 %. In sample 6 the duty at the input of dsk_fine is already 45.83 %, and the fine section takes another 1.7 %, mostly in x3. More drive on x2 alone made it worse (42.83 %), and two x3 in parallel gave only 44.40 %.
+- A copy of the same deck with x1 at three inverters' width (x2 and the loads unchanged) gave 46.25 % in sample 6 and 46.50 % in sample 20. In the ss and ff line decks that variant cut the fine step to 13.6 and 13.0 steps a coarse step and fine_span to 1.18 and 1.23, so it needs wider loads again. It was not drawn.
