@@ -979,7 +979,8 @@ def run_fine(folder, vdd, temp):
     run_deck(folder, "fine_probe", fine_deck(vdd, temp, 0.4e-9, probe_stop, "fine_probe.txt"), temp)
     settle = fine_settle(read_wrdata(folder / "fine_probe.txt", ["v(ckin)", "v(ckd)"]), vdd)
     launches, _, _ = fine_schedule(vdd, settle)
-    stop = launches[-1] + period / 2 + settle + 0.8e-9
+    # The last fall at code 16 must reach fout inside the run: fine_delays allows it half a period after ckd.
+    stop = launches[-1] + period + settle + 0.2e-9
     run_deck(folder, "fine", fine_deck(vdd, temp, settle, stop, "fine.txt"), temp)
     return fine_delays(read_wrdata(folder / "fine.txt", ["v(ckin)", "v(ckd)", "v(fout)"]), vdd, settle)
 

@@ -32,40 +32,55 @@ edge already in the line sees a mixed code.
 
 ## Results
 
-All figures are from the schematic; no block is drawn yet. Every row comes from `.ci/run` on a
-clean clone of commit 94512b5, whose sign-off ran every bench and fault at every corner. Its loop
-rows are those of the loop bench of 9f57b11 (`signoff sim signoff/deskew.toml loop --corner C`,
-read again under 0713f82) to the last digit, and the block, model and logic rows those of the CI
-run of a91cfe2 but for the temperature ratios of the model, which moved by less than 1e-6 (model notes). The model rows come from the loop model with block
-figures that the same run made at each corner, and the loop rows from the loop bench in its
-two-run form (a settling run with a behavioural line, then one transistor run from each side,
-forced 3 fine steps outside the window at the code the model locks to from reset).
+The fine section (dsk_fine) is drawn in Magic and every deskew bench that holds it (line, duty, pd,
+model and loop) simulates its extracted netlist (capacitance only); every other block is simulated
+from its schematic, and the noise bench reads the fine section's schematic. The figures come from
+`.ci/run` on a clean clone of commit bc5172b, except the ss figures of the model and loop benches,
+whose block run at ss stopped before the last falling edge of the fine section reached its output
+(fixed in the next commit, see the model notes). Those come from `signoff sim signoff/deskew.toml
+model --corner ss` and `... loop --corner ss` on that commit, which differs from bc5172b only in
+the stop time of that block run, a fault's patch and its place. The loop rows come from the loop
+bench in its two-run form (a settling run with a behavioural line, then one transistor run from
+each side, forced 3 fine steps outside the window at the code the model locks to from reset).
 
 | Row | Limit | tt | ss | ff | Source | State |
 |---|---|---|---|---|---|---|
-| range (ns) | >= 3.4 | 6.64 | 9.25 | 4.92 | line bench | met |
-| fine_span (coarse steps) | >= 1.25 at ss | | 1.43 | | line bench | met |
-| fine_cover (coarse steps) | >= 1.0 | 1.49 | 1.43 | 1.59 | line bench | met |
-| jitter_handoff (ps pp, worse direction) | <= 50 | 4.6 | 18.2 | 7.6 | line bench | met |
-| duty_corners (%) | 45 to 55 | 50.4 | 49.9 | 49.8 | duty bench | met |
-| duty, 20 mismatch samples at tt (%) | 45 to 55 | 48.05 to 52.93 | | | duty bench | met |
-| random_jitter (ps rms, estimate) | <= 4 at ss | | 3.75 | | noise bench | met |
-| random_jitter_stretch (ps rms) | <= 2 at ss | | 3.75 | | noise bench | stretch, missed |
-| tdc_error (coarse steps, every code of both snapshots) | <= 1 | 0.89 | 0.99 | 0.94 | tdc bench | met |
-| lock_tt | 1 | 1 | | | loop bench | met |
-| lock | 1 | 1 | 1 | 1 | loop bench | met |
-| phase_error (ps) | <= 40 | 11.0 | 8.5 | 12.2 | loop bench | met |
-| jitter_pp (ps pp, no noise sources) | <= 50 | 0.47 | 0.65 | 0.40 | loop bench | met |
-| power (mW, VDD, logic excluded) | <= 6 at tt | 1.55 | | | loop bench | met |
-| model_agreement (%) | <= 20 | 8.0 | 9.0 | 9.6 | loop bench | met |
-| lock_time_300 (input cycles) | <= 200 | 100 | 52 | 88 | model | met |
-| lock_time_600 (input cycles) | <= 200 | 100 | 76 | 88 | model | met |
-| ramp_300, ramp_600 (losses) | 0 | 0, 0 | 0, 0 | 0, 0 | model | met |
+| range (ns) | >= 3.4 | 6.64 | 9.25 | 4.92 | line bench, extracted fine | met |
+| fine_span (coarse steps) | >= 1.25 at ss | | 1.44 | | line bench, extracted fine | met |
+| fine_cover (coarse steps) | >= 1.0 | 1.45 | 1.44 | 1.55 | line bench, extracted fine | met |
+| jitter_handoff (ps pp, worse direction) | <= 50 | 4.6 | 16.6 | 8.5 | line bench, extracted fine | met |
+| duty_corners (%) | 45 to 55 | 49.6 | 48.8 | 49.3 | duty bench, extracted fine | met |
+| duty, 20 mismatch samples at tt (%) | 45 to 55 | 46.60 to 52.52 | | | duty bench, extracted fine | met |
+| random_jitter (ps rms, estimate) | <= 4 at ss | | 3.57 | | noise bench, schematic | met |
+| random_jitter_stretch (ps rms) | <= 2 at ss | | 3.57 | | noise bench, schematic | stretch, missed |
+| tdc_error (coarse steps, every code of both snapshots) | <= 1 | 0.89 | 0.99 | 0.94 | tdc bench, schematic | met |
+| lock_tt | 1 | 1 | | | loop bench, extracted fine | met |
+| lock | 1 | 1 | 1 | 1 | loop bench, extracted fine | met |
+| phase_error (ps) | <= 40 | 7.4 | 13.4 | 4.5 | loop bench, extracted fine | met |
+| jitter_pp (ps pp, no noise sources) | <= 50 | 0.47 | 0.65 | 0.32 | loop bench, extracted fine | met |
+| power (mW, VDD, logic excluded) | <= 6 at tt | 1.60 | | | loop bench, extracted fine | met |
+| model_agreement (%) | <= 20 | 8.6 | 9.9 | 20.3 | loop bench, extracted fine | missed at ff, pending |
+| lock_time_300 (input cycles) | <= 200 | 76 | 76 | 64 | model, extracted fine | met |
+| lock_time_600 (input cycles) | <= 200 | 76 | 52 | 64 | model, extracted fine | met |
+| ramp_300, ramp_600 (losses) | 0 | 0, 0 | 0, 0 | 0, 0 | model, extracted fine | met |
 | logic_cases | >= 6 | 14 | | | logic bench | met |
 | logic_bench (failed checks) | 0 | 0 | | | logic bench | met |
 | logic_reset (unknown output bits, in and after reset) | 0 | 0 | | | logic bench | met |
 | route_violations, setup_slack, hold_slack | | | | | flow | not built, pending |
-| fine_dnl (fine steps) | <= 0.5 | 0.056 | 0.055 | 0.048 | fine bench | met on the schematic, pending until the layout |
+| fine_dnl (fine steps) | <= 0.5 | 0.091 | 0.221 | 0.082 | fine bench, extracted | met |
+
+The fine section's own configuration (signoff/fine.toml) ends SIGNOFF PASS in the same CI run:
+zero DRC errors, LVS matched, fine_dnl met on the extraction at every corner and the layout fault
+caught. On the schematic the same bench gives fine_dnl 0.122, 0.109 and 0.126 and a fine step of
+10.84, 14.62 and 8.42 ps (tt, ss, ff, `signoff sim signoff/fine.toml fine --schematic` on
+bc5172b), against 9.66, 12.88 and 7.53 ps extracted (doc/plots/fine_steps.png, doc/fine.md).
+
+Rows that moved with the extraction, against the schematic figures of the CI run of 94512b5 (fine
+section at its earlier sizes, before it was drawn): jitter_handoff 4.6, 18.2 and 7.6 ps; fine_cover
+1.49, 1.43 and 1.59; duty 50.4, 49.9 and 49.8 %; phase_error 11.0, 8.5 and 12.2 ps; model_agreement
+8.0, 9.0 and 9.6 %; lock_time 100, 52 and 88 cycles; random_jitter 3.75 ps. The fine section was
+resized for its drawn wiring (doc/notes/layout.md, doc/notes/fine_latch.md), so these pairs
+compare two designs as well as two netlists.
 
 power_mw is the average current of VDD times VDD over the late side's cycles in lock: the
 whole IP with the replica tree, without the receive tree (VDDT) and without the control
@@ -81,8 +96,8 @@ Rows of our own from the same runs:
 | pd_center (ps) | <= 3 | 0.07 | 0.07 | 0.07 | met |
 | pd_center_mismatch, 20 samples at tt (ps) | <= 4.5 | 3.75 | | | met |
 | pd_window_mismatch, 20 samples at tt (ps) | >= 13.5 | 18.4 | | | met |
-| pd_window_steps (window over the largest fine step) | >= 1.5 | 2.49 | 2.46 | 2.41 | met |
-| pd_window_steps_mismatch | >= 1.5 | 1.78 | | | met |
+| pd_window_steps (window over the largest fine step) | >= 1.5 | 2.48 | 2.48 | 2.50 | met |
+| pd_window_steps_mismatch | >= 1.5 | 1.83 | | | met |
 | pd_exclusive | <= 0.25 | 2e-6 | 2e-5 | 3e-5 | met |
 | div4_works at 1.5 GHz | 1 | 1 | 1 | 1 | met |
 | tdc_count_sweep (wrong readings) | 0 | 0 | 0 | 0 | met |
@@ -90,25 +105,22 @@ Rows of our own from the same runs:
 | code_margin_300, code_margin_600 (ps, codes to the nearer cki rise less setup or hold) | >= 0 | 332 | 347 | 320 | met |
 | retime_margin (ps) | >= 0 | 177 | 263 | 127 | met |
 
-Each transistor run started 3 fine steps outside the window on its side (21 to 39 ps of
-forced offset), made its first decision the right way, locked after three or four corrections,
-and rested in the window through the decision after lock at every corner. The receive leaf
-rested 8.4 ps late and 11.0 ps early at tt, 8.5 ps late and 6.0 ps early at ss, and 4.2 ps late
-and 12.2 ps early at ff. From the window, its centre and the path offset, the leaf can rest
-anywhere from -13.7 to +10.4 ps at tt, -17.9 to +13.2 ps at ss and -13.1 to +7.0 ps at ff.
-The loop ran at the code the model locks to from reset: coarse 19 at tt, 21 and 22 at ss, and
-30 and 31 at ff. doc/loop.md has the runs, their codes and their CPU time.
+Each transistor run started 3 fine steps outside the window on its side and locked. On the
+extracted fine section the receive leaf rested 0.4 ps and 7.4 ps early (late and early run) at tt,
+and 3.2 ps late and 4.5 ps early at ff, in the CI run of bc5172b; at ss (`signoff sim`, next commit) it rested 5.7 ps late and 13.4 ps early, at coarse 20. The loop ran at the
+code the model locks to from reset: coarse 18 at tt and 30 at ff. doc/loop.md has the earlier runs on
+the schematic fine section, their codes and their CPU time.
 
-All three planted faults were caught in the CI run of 94512b5: a fine load whose gate is
-shorted (fine_span, line bench at ss), a tree trunk segment entered in kilohms (ramp_300, model)
-and a U clamp removed from the register block (logic_bench).
+The planted faults of the deskew configuration, a tree trunk segment entered in kilohms (ramp_300,
+model) and a U clamp removed from the register block (logic_bench), are rerun by every sign-off; in the
+CI run of bc5172b the first could not be judged, because ramp_300 at ss had no value. The fine section's
+configuration catches its two faults by LVS: a load drawn with short gates, and the load cell's
+schematic left at the symbol's default gate length (`signoff run signoff/fine.toml` on the commit after
+bc5172b, SIGNOFF PASS).
 
-The CI run of 94512b5 took 46 minutes in all on 8 cores, 45 for the sign-off, and 315.5 CPU
-minutes, within the hour and over the 240 CPU minutes aimed at. Its six transistor loop runs took
-19.4 to 22.5 CPU minutes each at 200 points a cycle, the tdc bench, which reads every code of both
-snapshots, 94.4 over its three corners, and the loop's block and settling runs 30.2, so these alone
-come to 252 (doc/notes/ci.md). The miss stands on the pending list (ci_time, bench_cpu), which CI prints with
-the rows not met and the parts not built yet.
+The CI run of bc5172b took 54 minutes in all on 8 cores, 53 for the sign-off, and 326.5 CPU minutes,
+within the hour and over the 240 CPU minutes aimed at (doc/notes/ci.md). The miss stands on the pending
+list (ci_time, bench_cpu), which CI prints with the rows not met and the parts not built yet.
 
 ## Getting started
 

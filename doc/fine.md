@@ -112,3 +112,12 @@ In sample 6 the duty at the input of the fine section is already 45.83 %, so mos
 - The line and duty benches were run once at each corner on this layout. The pd, model, loop and noise benches were not run on it, and the fine bench was not run on the schematic at the new sizes.
 - Mismatch was simulated only in the duty bench. No resistance was extracted.
 - The ports end inside the cell. No LEF was written.
+
+## Delay against code
+
+![Delay against fine code](plots/fine_steps.png)
+
+doc/plots/fine_steps.png was drawn by `doc/plots/plot_fine_steps.py` from `signoff sim
+signoff/fine.toml fine --schematic` on bc5172b and from the fine section's sign-off in the CI run of
+bc5172b (extracted): fine steps of 10.84, 14.62 and 8.42 ps on the schematic against 9.66, 12.88 and
+7.53 ps extracted (tt, ss, ff), fine_dnl 0.122, 0.109 and 0.126 against 0.091, 0.221 and 0.082.

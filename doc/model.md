@@ -200,3 +200,15 @@ After the receive tree became dsk_rxtree in the block runs we ran the same check
 - The 0.7 ns settling of the logic's outputs and the 0.1 ns latch setup are assumed from the plan, not measured.
 - The temperature ratios of the fine section and the detector window are taken as the chain's, because both are gate loads on inverter nodes.
 - The TDC takes its missed-edge threshold at the decode's zero, which is optimistic if the ring starts later than the snapshot flops arm.
+
+## Extracted fine section
+
+Once the fine section was drawn, the model bench takes it from the signoff netlist, so the fine deck
+and every deck that holds dsk_path simulate its extraction (capacitance only); `block_files` leaves out
+spice/dsk_fine.sp when the netlist defines the cell. At ss the extracted section at code 16 needs about
+0.74 ns from ckd to fout, and the fine deck, which stopped 0.8 ns after the last ckd fall, ended before
+the last fout fall (CI run of bc5172b: no value at ss). It now runs a whole period and 0.2 ns past the
+last launch's ckd rise. With it, `signoff sim signoff/deskew.toml model --corner ss` gave lock from
+reset in 76 and 52 cycles (300 and 600 MHz), no loss in either ramp, a code margin of 347 ps and a
+retime margin of 263 ps. The tt and ff figures are those of the CI run of bc5172b (README).
+

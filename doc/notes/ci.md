@@ -18,6 +18,7 @@ the analysis minutes are ngspice's own timer summed over every bench and fault.
 | 9c0aa15 | 0 | 24 min | 25 min | 140.5 | 155.7 | deskew OPEN, fine OPEN, faults 3 of 3 |
 | a91cfe2 | 1 | 55 min | 57 min | 275.3 (loop runs stopped) | not read (stopped runs) | deskew FAIL (loop benches stopped), fine OPEN, faults 3 of 3 |
 | 94512b5 | 0 | 45 min | 46 min | 315.5 | 433.4 (475.6 printed, see below) | deskew OPEN, fine OPEN, faults 3 of 3 |
+| bc5172b | 1 | 53 min | 54 min | 326.5 | 395.9 (model and loop at ss stopped early) | deskew FAIL (model and loop block run at ss, a fault patch that no longer applied, model_agreement missed at ff), fine PASS, faults 1 of 3 and 1 of 1 |
 
 The runs of 2b7401d and 262f4be gave the same value for every row, so the spread of their run
 times is the machine's own. Both miss the aim of 240 CPU minutes, and the second also the hour. Of
@@ -202,3 +203,14 @@ other bench or fault. The aim stays on the pending list as ci_time.
   prints them as analysis minutes, and the CPU figure is the sign-off's own.
 - The circuit fault of the model was not taken as caught in the run of de59317; cause and fix
   are in the model notes.
+
+The CI run of bc5172b was the first with the drawn fine section in the deskew benches. It failed on
+three counts. The fine deck of the model's block runs stopped 0.8 ns after the last ckd fall, and at
+ss the extracted fine section at code 16 needs about 0.74 ns from ckd to fout plus the edge, so the
+model and loop benches at ss found no last fout fall; the deck now runs a whole period past that fall.
+The fault that shortens the load cell's gates no longer applied to the resized cell, and once rebased it
+could not reach the line bench, which simulates the drawn load; it now stands in the fine section's
+configuration, caught by LVS. model_agreement missed at ff (20.3 % on the early run, against 20) and
+stands on the pending list. `.ci/run` was not run again after these changes; the model and loop
+benches at ss were rerun alone with `signoff sim` (README).
+
