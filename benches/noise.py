@@ -82,7 +82,7 @@ def read_subcircuits(text):
 
 def read_library(netlist, blocks):
     """Subcircuits of the cell netlist and of the SPICE blocks, following their includes."""
-    library = read_subcircuits(Path(netlist).read_text())
+    library = read_subcircuits(Path(netlist).read_text(errors="replace"))
     pending, seen = [Path(block) for block in blocks], set()
     while pending:
         path = pending.pop(0).resolve()
@@ -90,10 +90,59 @@ def read_library(netlist, blocks):
             continue
         seen.add(path)
         text = path.read_text()
-        library.update(read_subcircuits(text))
+        found = read_subcircuits(text)
+        twice = sorted(set(found) & set(library))
+        if twice:
+            raise BenchError(f"{path.name} defines {' '.join(twice)} again")
+        library.update(found)
         for found in re.finditer(r"^\.include\s+(\S+)", text, re.MULTILINE | re.IGNORECASE):
             pending.append(path.parent / found.group(1).strip("'\""))
     return library
+
+
+def spice_blocks(netlist_text):
+    """The bench's SPICE blocks, less those that the cell netlist defines (a drawn block, extracted)."""
+    defined = {name.lower() for name in read_subcircuits(netlist_text)}
+    return [ROOT / "spice" / name for name in BLOCKS if Path(name).stem.lower() not in defined]
+
+
+def without_subcircuit(text, name):
+    """A netlist with one subcircuit taken out, so that a SPICE block can stand in for it."""
+    kept, inside, count = [], False, 0
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            inside, count = True, count + 1
+        elif inside and keyword == ".ends":
+            inside = False
+        elif not inside:
+            kept.append(line)
+    if count != 1 or inside:
+        raise BenchError(f"the cell netlist holds {count} subcircuits {name}" + (", one not ended" if inside else ""))
+    return "\n".join(kept) + "\n"
+
+
+def netlist_view(name, netlist, blocks):
+    """One way of simulating the path: a cell netlist, the SPICE blocks beside it, and what they define."""
+    library = read_library(netlist, blocks)
+    cells = {cell: flatten(library, cell) for cell in ("dsk_inbuf", "dsk_stage", "dsk_fine", "dsk_outbuf")}
+    for cell in ("dsk_handoff", "dsk_path_tap", "dsk_path", "dsk_tree", "dsk_line"):
+        if cell not in library:
+            raise BenchError(f"no subcircuit {cell}: the bench's cell list or the SPICE blocks lack it")
+        cells[cell] = library[cell]
+    return {"name": name, "netlist": Path(netlist), "blocks": list(blocks), "library": library, "cells": cells}
+
+
+def fine_views(folder, netlist):
+    """The fine section as the cell netlist gives it (its extraction once drawn) and its schematic."""
+    text = Path(netlist).read_text(errors="replace")
+    if "dsk_fine" not in read_subcircuits(text):
+        raise BenchError("the cell netlist has no dsk_fine: the bench's cell list lacks it")
+    schematic = folder / "cells_schematic_fine.spice"
+    schematic.write_text(without_subcircuit(text, "dsk_fine"))
+    return (netlist_view("netlist", netlist, spice_blocks(text)),
+            netlist_view("schematic", schematic, spice_blocks(schematic.read_text())))
 
 
 def split_element(words):
@@ -141,8 +190,13 @@ def flatten(library, name):
             if model and re.fullmatch(r"sg13_(lv|hv)_(n|p)mos", model.lower()):
                 if len(mapped) != 4:
                     raise BenchError(f"{cell['name']}: transistor line not understood: {line}")
+                sizes = dict(param.lower().split("=", 1) for param in params)
+                if "w" not in sizes or "l" not in sizes:
+                    raise BenchError(f"{cell['name']}: transistor without w and l: {line}")
                 flat["devices"].append({"name": element, "drain": mapped[0], "gate": mapped[1],
-                                        "source": mapped[2], "bulk": mapped[3]})
+                                        "source": mapped[2], "bulk": mapped[3], "model": model.lower(),
+                                        "w": parse_value(sizes["w"]), "l": parse_value(sizes["l"]),
+                                        "m": parse_value(sizes.get("m", "1"))})
 
     expand(top, {port: port for port in top["ports"]}, "", [])
     return flat
@@ -258,6 +312,54 @@ def wire_load(library, name, net):
         raise BenchError(f"no subcircuit {name}")
     return sum(parse_value(entry.split()[3]) for entry in cell["lines"]
                if entry.lower().startswith("c") and entry.split()[1] == net and entry.split()[2] == "VSS")
+
+
+# FINE SECTION ON BOTH NETLISTS
+
+def device_key(device):
+    return (device["model"], device["gate"], tuple(sorted((device["drain"], device["source"]))), device["bulk"],
+            round(device["w"] * 1e9), round(device["l"] * 1e9), device["m"])
+
+
+def match_sources(schematic, drawn, output):
+    """Pairs every transistor of the schematic's gate driving output with one of the drawn cell, by model,
+    nets and size, since the extraction names its devices otherwise."""
+    free = list(driver(drawn, output))
+    pairs = []
+    for device in driver(schematic, output):
+        match = next((other for other in free if device_key(other) == device_key(device)), None)
+        if match is None:
+            model, gate, channel, _, width, length, _ = device_key(device)
+            raise BenchError(f"the netlist's {drawn['name']} has no transistor for {device['name']} of the "
+                             f"schematic ({model}, gate {gate}, {' to '.join(channel)}, w {width} nm, l {length} nm)")
+        free.remove(match)
+        pairs.append((device["name"], match["name"]))
+    if free:
+        raise BenchError(f"the netlist's {drawn['name']} drives {output} with "
+                         f"{' '.join(device['name'] for device in free)}, which the schematic lacks")
+    return pairs
+
+
+def same_gates(kinds, schematic_kinds, schematic_fine, drawn_fine):
+    """Checks that both netlists give the same gates, and finds every fine section transistor of the schematic
+    in the netlist's dsk_fine."""
+    def outline(found):
+        return [(kind["name"], kind["cell"], kind["input"], kind["output"], kind["count"]) for kind in found]
+
+    if outline(kinds) != outline(schematic_kinds):
+        raise BenchError(f"the gates differ between the netlist and the schematic: {outline(kinds)} against "
+                         f"{outline(schematic_kinds)}")
+    return {kind["name"]: match_sources(schematic_fine, drawn_fine, kind["output"])
+            for kind in kinds if kind["cell"] == "dsk_fine"}
+
+
+def holds_fine(kind, place):
+    return kind["cell"] == "dsk_fine" or any(line.split()[-1] == "dsk_fine" for line in place["loads"])
+
+
+def net_capacitance(cell, net):
+    return sum(parse_value(entry.split()[3]) for entry in cell["lines"]
+               if entry[0].lower() == "c" and net in entry.split()[1:3])
 
 
 # NOISE DECKS
@@ -411,23 +513,23 @@ def context(kind, cells, line, library):
     return {"copy": copy, "group": group, "dut": dut_line, "loads": loads, "node": node}
 
 
-def deck_head(title, kind, place):
+def deck_head(title, kind, place, view):
     return [
         f"* {title} of {kind['name']}",
         f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        *[f".include {ROOT / 'spice' / name}" for name in BLOCKS],
+        f".include {view['netlist']}",
+        *[f".include {block}" for block in view["blocks"]],
         place["copy"],
         "",
         "vsupply supply 0 {vdd}",
     ]
 
 
-def bias_deck(kind, place, vdd):
+def bias_deck(kind, place, vdd, view):
     # Every load is a gate or a capacitor, so the switching point is found without them, where it is cheap.
     # The noise deck takes it as it is, because .noise finds its own operating point.
     node = place["node"]
-    return "\n".join(deck_head("switching point", kind, place) + [
+    return "\n".join(deck_head("switching point", kind, place, view) + [
         "vprobe probe 0 dc 0",
         place["dut"],
         "",
@@ -449,9 +551,9 @@ def bias_deck(kind, place, vdd):
     ]) + "\n"
 
 
-def noise_deck(kind, place, switching):
+def noise_deck(kind, place, switching, view):
     node = place["node"]
-    return "\n".join(deck_head("noise at the switching point", kind, place) + [
+    return "\n".join(deck_head("noise at the switching point", kind, place, view) + [
         f"vprobe probe 0 dc {switching:.7g} ac 1",
         place["dut"],
         *place["loads"],
@@ -534,7 +636,7 @@ def path_nodes(cells, line, path, line_cell, entry_stage):
     return nodes, first["sel"]
 
 
-def path_deck(path, nodes, select, vdd):
+def path_deck(path, nodes, select, vdd, view, data):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     fixed = {"ckin": "ckin", "cki": "cki", "ckout": "ckout", "handoff": "0", "tagreset": "supply",
              "VDD": "supply", "VSS": "0", select: "supply"}
@@ -552,9 +654,9 @@ def path_deck(path, nodes, select, vdd):
     return "\n".join([
         "* slope transient of the delay path, fine code 16",
         f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {view['netlist']}",
         f".include {pdk}{STDCELLS}",
-        *[f".include {ROOT / 'spice' / name}" for name in BLOCKS],
+        *[f".include {block}" for block in view["blocks"]],
         "",
         "vsupply supply 0 {vdd}",
         f"vclock clock 0 pulse(0 {{vdd}} 0.1n {EDGE:.3g} {EDGE:.3g} {PULSE_WIDTH:.3g} 1)",
@@ -575,7 +677,7 @@ def path_deck(path, nodes, select, vdd):
         "delete all",
         f"stop when v(ckout) < {0.1 * vdd:.4g}",
         "resume",
-        "wrdata path.txt " + " ".join(f"v({node})" for node in saved),
+        f"wrdata {data} " + " ".join(f"v({node})" for node in saved),
         "rusage all",
         "quit",
         ".endc",
@@ -693,38 +795,28 @@ def run(folder, name, text):
     return output
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--entry", type=int, default=SHORT_ENTRY,
-                        help="entry stage of the slope transient, counted from the line's output")
-    arguments = parser.parse_args()
-
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    (folder / "cpu.csv").unlink(missing_ok=True)
-    library = read_library(os.environ["SIGNOFF_NETLIST"], [ROOT / "spice" / name for name in BLOCKS])
-    cells = {name: flatten(library, name) for name in ("dsk_inbuf", "dsk_stage", "dsk_fine", "dsk_outbuf")}
-    for name in ("dsk_handoff", "dsk_path_tap", "dsk_path", "dsk_tree"):
-        if name not in library:
-            raise BenchError(f"no subcircuit {name}: the bench's cell list or the SPICE blocks lack it")
-        cells[name] = library[name]
-    line = read_line(library)
-    path = library["dsk_path"]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+def measure_view(view, kinds, vdd, folder, entry, measured=None):
+    """Noise of every gate kind and the slopes of one transient, on one netlist view. Gate kinds whose
+    decks hold no dsk_fine take their noise from measured, which comes from the other view."""
+    cells, library, line = view["cells"], view["library"], read_line(view["library"])
+    prefix = "" if measured is None else f"{view['name']}_"
 
     # NOISE AT THE SWITCHING POINTS
-    kinds = gate_kinds(cells, line)
     for kind in kinds:
         place = context(kind, cells, line, library)
-        kind["switching"] = read_switching(run(folder, f"bias_{kind['name']}", bias_deck(kind, place, vdd)),
-                                           place["node"])
-        log = run(folder, f"noise_{kind['name']}", noise_deck(kind, place, kind["switching"]))
+        if measured is not None and not holds_fine(kind, place):
+            kind.update({key: measured[kind["name"]][key] for key in ("switching", "sigma", "total")})
+            continue
+        kind["switching"] = read_switching(run(folder, f"{prefix}bias_{kind['name']}",
+                                               bias_deck(kind, place, vdd, view)), place["node"])
+        log = run(folder, f"{prefix}noise_{kind['name']}", noise_deck(kind, place, kind["switching"], view))
         kind.update(read_noise_log(log, "xdut", place["group"]))
 
     # EDGE SLOPES
-    nodes, select = path_nodes(cells, line, path, library["dsk_line"], arguments.entry)
-    run(folder, "path", path_deck(path, nodes, select, vdd))
-    waves = read_wrdata(folder / "path.txt", ["v(xpath.tag)"] + [f"v({node})" for _, node in nodes])
+    path = cells["dsk_path"]
+    nodes, select = path_nodes(cells, line, path, cells["dsk_line"], entry)
+    run(folder, f"{prefix}path", path_deck(path, nodes, select, vdd, view, f"{prefix}path.txt"))
+    waves = read_wrdata(folder / f"{prefix}path.txt", ["v(xpath.tag)"] + [f"v({node})" for _, node in nodes])
     if np.max(waves["v(xpath.tag)"]) > 0.3 * vdd:
         raise MeasureError("the tag rose during the slope transient, so the fine code was not the one set")
     bias = {kind["name"]: kind["switching"] for kind in kinds}
@@ -734,8 +826,11 @@ def main():
     final = slopes[nodes[-1][0]][-1]
     if final[0] <= 0:
         raise MeasureError("ckout fell first, so the path inverts")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return path_jitter(kinds, slopes)
 
+
+def path_jitter(kinds, slopes):
+    """Jitter of the whole path for each output edge, from the mean slope of every gate kind."""
     # The short transient sees each chain kind at a few stages. Their mean slope stands for every stage of the
     # longest setting, since the stages and their loads are alike.
     results = {}
@@ -749,37 +844,94 @@ def main():
             gates.append((kind["name"], kind["count"], kind["sigma"], slope))
         results[edge] = jitter(gates)
     worst = max(results, key=lambda edge: results[edge][0])
-    total, by_kind, by_category = results[worst]
+    return {"edge": worst, "results": results}
 
-    slope_used = f"slope_{worst}"
-    with open(folder / "jitter.csv", "w") as table:
+
+def write_tables(folder, suffix, kinds, found):
+    worst = found["edge"]
+    total, by_kind, by_category = found["results"][worst]
+    with open(folder / f"jitter{suffix}.csv", "w") as table:
         table.write("kind,count,switching_v," + ",".join(f"{category}_mv" for category in CATEGORIES)
                     + ",slope_rise_v_per_ns,slope_fall_v_per_ns,"
                     + ",".join(f"{category}_ps" for category in CATEGORIES) + ",jitter_ps\n")
         for kind in kinds:
-            parts = [np.sqrt(kind["count"]) * kind["sigma"][category] / kind[slope_used] * 1e12
+            parts = [np.sqrt(kind["count"]) * kind["sigma"][category] / kind[f"slope_{worst}"] * 1e12
                      for category in CATEGORIES]
             table.write(f"{kind['name']},{kind['count']},{kind['switching']:.4f},"
                         + ",".join(f"{kind['sigma'][category] * 1e3:.5f}" for category in CATEGORIES)
                         + f",{kind['slope_rise'] * 1e-9:.4f},{kind['slope_fall'] * 1e-9:.4f},"
                         + ",".join(f"{part:.5f}" for part in parts)
                         + f",{by_kind[kind['name']] * 1e12:.5f}\n")
-    with open(folder / "summary.csv", "w") as table:
+    with open(folder / f"summary{suffix}.csv", "w") as table:
         table.write("edge,rj_rms_ps," + ",".join(f"{category}_ps" for category in CATEGORIES) + "\n")
         table.write(f"{worst},{total * 1e12:.5f},"
                     + ",".join(f"{by_category[category] * 1e12:.5f}" for category in CATEGORIES) + "\n")
 
-    print(f"Estimate from the schematic: .noise at each gate's switching point, integrated from "
-          f"{FIRST_FREQUENCY:.0e} to {LAST_FREQUENCY:.0e} Hz, over the edge slope, summed in quadrature "
-          f"over {sum(kind['count'] for kind in kinds)} gates. ngspice has no periodic noise analysis.")
-    print(f"Worse output edge: {worst}")
-    print_figure("rj_rms_ps", total * 1e12)
-    print_figure("rj_rise_ps", results["rise"][0] * 1e12)
-    print_figure("rj_fall_ps", results["fall"][0] * 1e12)
+
+def print_figures(kinds, found, compared=None):
+    """The path's figures, each followed by the same figure with the schematic fine section when it was run."""
+    views = [("", found)] + ([("_schematic", compared)] if compared else [])
+
+    def both(stem, pick):
+        for suffix, view in views:
+            print_figure(f"{stem}{suffix}_ps", pick(view) * 1e12)
+
+    both("rj_rms", lambda view: view["results"][view["edge"]][0])
+    both("rj_rise", lambda view: view["results"]["rise"][0])
+    both("rj_fall", lambda view: view["results"]["fall"][0])
     for category in CATEGORIES:
-        print_figure(f"rj_{category}_ps", by_category[category] * 1e12)
+        both(f"rj_{category}", lambda view: view["results"][view["edge"]][2][category])
     for kind in kinds:
-        print_figure(f"rj_{kind['name']}_ps", by_kind[kind["name"]] * 1e12)
+        both(f"rj_{kind['name']}", lambda view: view["results"][view["edge"]][1][kind["name"]])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--entry", type=int, default=SHORT_ENTRY,
+                        help="entry stage of the slope transient, counted from the line's output")
+    parser.add_argument("--compare", default="",
+                        help="corners, as ss,tt, at which the schematic fine section is run beside the netlist's")
+    arguments = parser.parse_args()
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    compare = corner in [name.strip() for name in arguments.compare.split(",") if name.strip()]
+    for name in ("cpu.csv", "jitter_schematic.csv", "summary_schematic.csv"):
+        (folder / name).unlink(missing_ok=True)
+    drawn, schematic = fine_views(folder, os.environ["SIGNOFF_NETLIST"])
+    kinds = gate_kinds(drawn["cells"], read_line(drawn["library"]))
+    schematic_kinds = gate_kinds(schematic["cells"], read_line(schematic["library"]))
+    pairs = same_gates(kinds, schematic_kinds, schematic["cells"]["dsk_fine"], drawn["cells"]["dsk_fine"])
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    found = measure_view(drawn, kinds, vdd, folder, arguments.entry)
+    write_tables(folder, "", kinds, found)
+    compared = None
+    if compare:
+        measured = {kind["name"]: kind for kind in kinds}
+        compared = measure_view(schematic, schematic_kinds, vdd, folder, arguments.entry, measured)
+        write_tables(folder, "_schematic", schematic_kinds, compared)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    fine = drawn["cells"]["dsk_fine"]
+    print(f"Estimate: .noise at each gate's switching point, integrated from {FIRST_FREQUENCY:.0e} to "
+          f"{LAST_FREQUENCY:.0e} Hz, over the edge slope, summed in quadrature over "
+          f"{sum(kind['count'] for kind in kinds)} gates. ngspice has no periodic noise analysis.")
+    print(f"dsk_fine from the cell netlist: {len(fine['devices'])} transistors, "
+          f"{sum(1 for entry in fine['lines'] if entry[0].lower() == 'c')} capacitors. Every other block from "
+          "its schematic.")
+    for kind, matched in pairs.items():
+        print(f"{kind} on the cell netlist: " + ", ".join(f"{mine} as {theirs}" for theirs, mine in matched))
+    if compare:
+        print("The _schematic figures rerun the gates whose decks hold dsk_fine, and the slope transient, "
+              "with spice/dsk_fine.sp.")
+    else:
+        print(f"The schematic fine section is not run at {corner}.")
+    print(f"Worse output edge: {found['edge']}" + (f", {compared['edge']} with the schematic" if compare else ""))
+    print_figures(kinds, found, compared)
+    print_figure("fine_n1_wire_ff", net_capacitance(fine, "n1") * 1e15)
+    print_figure("fine_n2_wire_ff", net_capacitance(fine, "n2") * 1e15)
     print_figure("gates", sum(kind["count"] for kind in kinds))
     print_figure("cpu_s", after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
 
