@@ -188,3 +188,177 @@ def test_flatten_refuses_an_unknown_subcircuit():
     library = noise.read_subcircuits(HIERARCHY.replace("x2 mid out VDD VSS inv", "x2 mid out VDD VSS inv_lost"))
     with pytest.raises(noise.BenchError, match="inv_lost"):
         noise.flatten(library, "pair")
+
+
+# FINE SECTION ON BOTH NETLISTS
+
+FINE_SCHEMATIC = """
+.subckt fine_inv in out VDD VSS
+XMP out in VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+XMN out in VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+.ends
+.subckt dsk_fine ckd out VDD VSS
+x1a ckd n1 VDD VSS fine_inv
+x1b ckd n1 VDD VSS fine_inv
+x2 n1 out VDD VSS fine_inv
+XMA sb n1 sb VSS sg13_lv_nmos w=0.5u l=0.45u ng=1 m=1
+.ends
+"""
+
+# Drawn pairs as an extraction gives them: other names, drain and source swapped, wiring on the nets.
+FINE_EXTRACTED = """
+* dsk_fine, extracted
+.subckt dsk_fine ckd out VDD VSS
+X0 VSS ckd n1 VSS sg13_lv_nmos ad=76f pd=0.78u as=0.136p ps=1.48u w=0.4u l=0.13u pre_layout=0
+X1 n1 ckd VSS VSS sg13_lv_nmos ad=0.136p pd=1.48u as=76f ps=0.78u w=0.4u l=0.13u pre_layout=0
+X2 VDD ckd n1 VDD sg13_lv_pmos ad=0.152p pd=1.18u as=0.272p ps=2.28u w=0.8u l=0.13u pre_layout=0
+X3 n1 ckd VDD VDD sg13_lv_pmos ad=0.272p pd=2.28u as=0.152p ps=1.18u w=0.8u l=0.13u pre_layout=0
+X4 out n1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u pre_layout=0
+X5 VSS n1 out VSS sg13_lv_nmos w=0.4u l=0.13u pre_layout=0
+X6 sb n1 sb VSS sg13_lv_nmos w=0.5u l=0.45u pre_layout=0
+Cw0 n1 VSS 9.0e-15
+Cw1 out n1 3.0e-15
+Cw2 VSS n1 2.0f
+Cw3 out VSS 4.0e-15
+.ends dsk_fine
+"""
+
+
+def fine_cells(extracted=FINE_EXTRACTED):
+    schematic = noise.flatten(noise.read_subcircuits(FINE_SCHEMATIC), "dsk_fine")
+    drawn = noise.flatten(noise.read_subcircuits(FINE_SCHEMATIC + extracted), "dsk_fine")
+    return schematic, drawn
+
+
+def test_drawn_pairs_are_found_by_nets_and_size():
+    schematic, drawn = fine_cells()
+    assert sorted(noise.match_sources(schematic, drawn, "n1")) == [
+        ("Xx1a_MN", "X0"), ("Xx1a_MP", "X2"), ("Xx1b_MN", "X1"), ("Xx1b_MP", "X3")]
+    assert sorted(noise.match_sources(schematic, drawn, "out")) == [("Xx2_MN", "X5"), ("Xx2_MP", "X4")]
+
+
+@pytest.mark.parametrize("change, named", [
+    (("X3 n1 ckd VDD VDD sg13_lv_pmos", "X3 n1 ckd nx VDD sg13_lv_pmos"), "Xx1b_MP"),
+    (("X1 n1 ckd VSS VSS sg13_lv_nmos ad=0.136p pd=1.48u as=76f ps=0.78u w=0.4u", "X1 n1 ckd VSS VSS sg13_lv_nmos "
+      "ad=0.136p pd=1.48u as=76f ps=0.78u w=0.8u"), "Xx1b_MN"),
+    (("X0 VSS ckd n1 VSS sg13_lv_nmos", "X0 VSS ckd n1 VSS sg13_lv_pmos"), "Xx1[ab]_MN"),
+    (("X5 VSS n1 out VSS", "X5 VSS n1 VSS VSS"), "Xx2_MN"),
+])
+def test_a_missing_or_changed_transistor_fails(change, named):
+    schematic, drawn = fine_cells(FINE_EXTRACTED.replace(*change))
+    output = "out" if named.startswith("Xx2") else "n1"
+    with pytest.raises(noise.BenchError, match=named):
+        noise.match_sources(schematic, drawn, output)
+
+
+def test_an_extra_transistor_on_the_output_fails():
+    extra = FINE_EXTRACTED.replace("Cw0", "X7 n1 ckd VDD VDD sg13_lv_pmos w=0.8u l=0.13u\nCw0")
+    schematic, drawn = fine_cells(extra)
+    with pytest.raises(noise.BenchError, match="X7"):
+        noise.match_sources(schematic, drawn, "n1")
+
+
+def test_a_transistor_without_size_fails():
+    with pytest.raises(noise.BenchError, match="w and l"):
+        fine_cells(FINE_EXTRACTED.replace(" w=0.8u l=0.13u pre_layout=0\nX5", " pre_layout=0\nX5"))
+
+
+def test_wiring_on_a_net_counts_every_capacitor_once():
+    _, drawn = fine_cells()
+    assert noise.net_capacitance(drawn, "n1") == pytest.approx(14e-15, rel=1e-9)
+    assert noise.net_capacitance(drawn, "out") == pytest.approx(7e-15, rel=1e-9)
+    schematic, _ = fine_cells()
+    assert noise.net_capacitance(schematic, "n1") == 0
+    _, garbled = fine_cells(FINE_EXTRACTED.replace("9.0e-15", "{cw}"))
+    with pytest.raises(noise.BenchError):
+        noise.net_capacitance(garbled, "n1")
+
+
+def test_gates_must_agree_between_the_netlists():
+    schematic, drawn = fine_cells()
+    kinds = [{"name": "fine1", "cell": "dsk_fine", "input": "ckd", "output": "n1", "count": 1},
+             {"name": "fine2", "cell": "dsk_fine", "input": "n1", "output": "out", "count": 1}]
+    pairs = noise.same_gates(kinds, [dict(kind) for kind in kinds], schematic, drawn)
+    assert sorted(pairs) == ["fine1", "fine2"] and len(pairs["fine1"]) == 4
+    with pytest.raises(noise.BenchError, match="gates differ"):
+        noise.same_gates(kinds, kinds[:1], schematic, drawn)
+    with pytest.raises(noise.BenchError, match="gates differ"):
+        noise.same_gates(kinds, [kinds[0], dict(kinds[1], output="n2")], schematic, drawn)
+
+
+def test_only_decks_that_hold_the_fine_section_are_rerun():
+    last = {"cell": "dsk_stage"}
+    assert noise.holds_fine(last, {"loads": ["cwckd ckd 0 1f", "xfine ckd 0 supply fout supply 0 dsk_fine"]})
+    assert not noise.holds_fine(last, {"loads": ["xload0 chain 0 supply dsk_stage", "xtree ckout leaf dsk_tree"]})
+    assert noise.holds_fine({"cell": "dsk_fine"}, {"loads": []})
+
+
+# NETLIST VIEWS
+
+def test_subcircuit_is_taken_out_of_the_netlist():
+    text = "* cells\n.subckt dsk_fine a b\n+ c\nX0 a b c c sg13_lv_nmos w=1u l=1u\n.ends dsk_fine\n" \
+           ".subckt other a\nR1 a 0 1k\n.ends\n"
+    kept = noise.without_subcircuit(text, "dsk_fine")
+    assert kept == "* cells\n.subckt other a\nR1 a 0 1k\n.ends\n"
+    assert noise.read_subcircuits(kept).keys() == {"other"}
+
+
+@pytest.mark.parametrize("text", ["* no cells\n", ".subckt dsk_fine a\n.ends\n.subckt dsk_fine a\n.ends\n",
+                                  ".subckt dsk_fine a\nX0 a a a a sg13_lv_nmos w=1u l=1u\n"])
+def test_subcircuit_missing_twice_or_open_fails(text):
+    with pytest.raises(noise.BenchError, match="dsk_fine"):
+        noise.without_subcircuit(text, "dsk_fine")
+
+
+def test_a_drawn_block_is_not_taken_from_spice():
+    names = [path.name for path in noise.spice_blocks(".subckt dsk_fine ckd out VDD VSS\n.ends\n")]
+    assert names == ["dsk_path.sp", "dsk_tree.sp"]
+    assert [path.name for path in noise.spice_blocks("")] == ["dsk_path.sp", "dsk_fine.sp", "dsk_tree.sp"]
+
+
+def test_a_block_that_defines_a_netlist_cell_again_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dsk_fine ckd out VDD VSS\n.ends\n")
+    block = tmp_path / "block.sp"
+    block.write_text(".subckt dsk_fine ckd out VDD VSS\n.ends\n")
+    with pytest.raises(noise.BenchError, match="dsk_fine again"):
+        noise.read_library(netlist, [block])
+
+
+# BOTH EDGES AND BOTH NETLISTS
+
+def two_kinds():
+    return [{"name": "chain", "count": 4, "sigma": {"thermal": 2e-3, "flicker": 0.0, "shot": 0.0}},
+            {"name": "fine1", "count": 1, "sigma": {"thermal": 0.0, "flicker": 3e-3, "shot": 0.0}}]
+
+
+@pytest.mark.parametrize("rise, fall, worst", [(10e9, 5e9, "fall"), (5e9, 10e9, "rise")])
+def test_path_takes_the_worse_edge(rise, fall, worst):
+    slopes = {"chain": [(rise, -fall)], "fine1": [(rise, -fall), (rise, -fall)]}
+    found = noise.path_jitter(two_kinds(), slopes)
+    assert found["edge"] == worst
+    assert found["results"][worst][0] == pytest.approx(1e-12, rel=1e-9)
+    assert found["results"]["rise" if worst == "fall" else "fall"][0] == pytest.approx(0.5e-12, rel=1e-9)
+
+
+def test_path_refuses_a_kind_without_a_node():
+    with pytest.raises(MeasureError, match="fine1"):
+        noise.path_jitter(two_kinds(), {"chain": [(10e9, -10e9)]})
+
+
+def test_each_term_is_printed_beside_the_schematic_one(capsys):
+    kinds = two_kinds()
+    drawn = noise.path_jitter(kinds, {"chain": [(10e9, -10e9)], "fine1": [(5e9, -5e9)]})
+    schematic = noise.path_jitter(kinds, {"chain": [(10e9, -10e9)], "fine1": [(10e9, -10e9)]})
+    noise.print_figures(kinds, drawn, schematic)
+    printed = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    names = [name for name, _ in printed]
+    values = {name: float(value) for name, value in printed}
+    assert names.index("rj_fine1_schematic_ps") == names.index("rj_fine1_ps") + 1
+    assert values["rj_fine1_ps"] == pytest.approx(0.6, rel=1e-9)
+    assert values["rj_fine1_schematic_ps"] == pytest.approx(0.3, rel=1e-9)
+    assert values["rj_chain_ps"] == values["rj_chain_schematic_ps"] == pytest.approx(0.4, rel=1e-9)
+    assert values["rj_rms_ps"] == pytest.approx(np.hypot(0.4, 0.6), rel=1e-9)
+    assert values["rj_rms_schematic_ps"] == pytest.approx(0.5, rel=1e-9)
+    noise.print_figures(kinds, drawn)
+    assert "schematic" not in capsys.readouterr().out

@@ -49,6 +49,26 @@ def test_noise_plot_carries_its_footer(tmp_path):
     assert any(text.startswith("noise bench, ss, schematic, run of commit 9c0aa15") for text in texts), texts
 
 
+def test_noise_plot_beside_the_schematic(tmp_path):
+    noise_folder(tmp_path)
+    (tmp_path / "summary_schematic.csv").write_text("rj_rms_ps,edge\n3.57,fall\n")
+    argv = [str(tmp_path), "--corner", "ss", "--source", "extracted layout", "--commit", "9c0aa15",
+            "--beside-schematic", "--output", str(tmp_path / "both.png")]
+    with pytest.raises(SystemExit, match="jitter_schematic.csv"):
+        plot_noise.main(argv)
+    (tmp_path / "jitter_schematic.csv").write_text("kind,count,thermal_ps,flicker_ps,shot_ps\n"
+                                                  "fine inverter,2,0.6,1.0,0.05\nchain stage,64,1.0,2.5,0.1\n")
+    with pytest.raises(SystemExit, match="other gate kinds"):
+        plot_noise.main(argv)
+    (tmp_path / "jitter_schematic.csv").write_text("kind,count,thermal_ps,flicker_ps,shot_ps\n"
+                                                  "chain stage,64,1.0,2.5,0.1\nfine inverter,2,0.6,1.0,0.05\n")
+    figure = plot_noise.main(argv)
+    bars = [patch.get_width() for patch in figure.axes[0].patches]
+    assert len(bars) == 12
+    assert bars[1] == pytest.approx(0.8 ** 2) and bars[7] == pytest.approx(0.6 ** 2)
+    assert "3.57 ps rms on the fall edge with the schematic fine section" in figure.axes[0].get_title()
+
+
 @pytest.mark.parametrize("script", [plot_loop, plot_noise])
 @pytest.mark.parametrize("dropped", ["--corner", "--source", "--commit"])
 def test_plots_without_a_label_fail(tmp_path, script, dropped):
