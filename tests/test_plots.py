@@ -67,6 +67,7 @@ def test_noise_plot_beside_the_schematic(tmp_path):
     assert len(bars) == 12
     assert bars[1] == pytest.approx(0.8 ** 2) and bars[7] == pytest.approx(0.6 ** 2)
     assert "3.57 ps rms on the fall edge with the schematic fine section" in figure.axes[0].get_title()
+    assert "3.75 ps rms on the rising edge\n" in figure.axes[0].get_title()
 
 
 @pytest.mark.parametrize("script", [plot_loop, plot_noise])

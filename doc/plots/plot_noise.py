@@ -63,11 +63,11 @@ def main(argv=None):
     axes.invert_yaxis()
     axes.set_xlabel("jitter squared of all gates of the kind (ps$^2$)")
     axes.legend(fontsize=7, loc="lower right")
-    totals = ", ".join(f"{float(summary['rj_rms_ps']):.2f} ps rms on the {summary['edge']} edge"
-                       + (f" with the {label}" if label else "") for label, _, summary in tables)
-    axes.set_title(f"Random jitter by source, {totals}, {arguments.corner}\n"
-                   f"estimate from .noise at switching points, dsk_fine from the {arguments.source}, "
-                   "every other block from its schematic", fontsize=8)
+    totals = "\n".join(f"{float(summary['rj_rms_ps']):.2f} ps rms on the {summary['edge']} edge"
+                        + (f" with the {label} (hatched)" if label else "") for label, _, summary in tables)
+    axes.set_title(f"Random jitter by source at {arguments.corner}, estimate from .noise at switching points\n"
+                   f"dsk_fine from the {arguments.source}, every other block from its schematic\n{totals}",
+                   fontsize=8)
     axes.tick_params(labelsize=8)
     sign(figure, text, "plot_noise.py")
     figure.savefig(arguments.output)

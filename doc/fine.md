@@ -109,7 +109,7 @@ In sample 6 the duty at the input of the fine section is already 45.83 %, so mos
 ## Not done
 
 - n1 and n2 stay on Metal2. A trial with both lines on Metal4 (stacks 0.8 um beside each load pad, clear of the Metal3 of sb) passed DRC and LVS but gave more wiring (17.4 and 18.3 fF, with 5.7 fF between n1 and n2) and a fine step of 9.72 ps at tt in the fine bench, so it was not kept.
-- The line and duty benches were run once at each corner on this layout. The pd, model, loop and noise benches were not run on it, and the fine bench was not run on the schematic at the new sizes.
+- The line and duty benches were run once at each corner on this layout. The pd, model and loop benches were not run on it, and the fine bench was not run on the schematic at the new sizes. The noise bench simulates this extraction since commit 835f566 (see the random jitter notes).
 - Mismatch was simulated only in the duty bench. No resistance was extracted.
 - The ports end inside the cell. No LEF was written.
 

@@ -2,11 +2,11 @@
 
 ## Method
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter of the delay path is an estimate. We take every kind of gate that an edge crosses on the longest setting (entry at the far stage, fine code 16), hold it at its switching point and read its output noise with .noise. The rms noise voltage over the edge slope at the same node gives the jitter of that gate, and the path's figure is the sum in quadrature over all gates. The figure comes from the schematic, at the slow corner (ss, 1.14 V, 125 C).
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter of the delay path is an estimate. We take every kind of gate that an edge crosses on the longest setting (entry at the far stage, fine code 16), hold it at its switching point and read its output noise with .noise. The rms noise voltage over the edge slope at the same node gives the jitter of that gate, and the path's figure is the sum in quadrature over all gates. The row is judged at the slow corner (ss, 1.14 V, 125 C). The fine section is simulated from its extracted layout (capacitance only), as in every other deskew bench, and every other block from its schematic.
 
 The bench (benches/noise.py, bench `noise` in signoff/noise.toml) does this in three steps:
 
-- It reads the cells and the SPICE blocks at run time, flattens dsk_inbuf, dsk_stage, dsk_fine and dsk_outbuf, and traces the gates from input to output through the transistors. No size is typed into the bench, so a resized stage or fine section is measured as it stands.
+- It reads the cells and the SPICE blocks at run time, flattens dsk_inbuf, dsk_stage, dsk_fine and dsk_outbuf, and traces the gates from input to output through the transistors. No size is typed into the bench, so a resized stage or fine section is measured as it stands. dsk_fine is in the bench's cell list, so it comes from $SIGNOFF_NETLIST, which holds its extraction, and spice/dsk_fine.sp is then left out of the decks. The bench fails when the cell netlist has no dsk_fine, or when a SPICE block defines a subcircuit of the cell netlist again.
 - For each gate kind it makes a copy of the cell in which only that gate takes its switching input from a bench source (probe). A DC sweep without loads finds the level at which output equals input, which is cheap because every load is a gate or a capacitor, and an operating point at that level checks it. The noise deck then adds the real loads (the next stages with their tap and wire estimate, the 64 stage clock inputs on cki and ckib, the fine section and tag FIFO on ckd, both trees on ckout) and integrates the output noise from 10 kHz to 100 GHz. Only the sources of the gate's own transistors are summed, split into thermal (channel, induced gate and resistor noise), flicker and shot noise.
 - A short transient of the same dsk_path, with the entry four stages from the line's output and both trees on ckout, gives the slope at every path node from a pulse of half the 600 MHz period. The slope is taken over 5% of VDD either side of the gate's switching point. The mean slope of the interior chain nodes stands for every stage of the longest setting, since the stages and their loads are alike.
 
@@ -25,38 +25,62 @@ Both output edges are estimated, and rj_rms_ps is the worse of the two. The benc
 
 We expect the estimate to be pessimistic. A gate held at its switching point integrates its noise over its own output bandwidth (output conductance over node capacitance, a few hundred MHz), while a real edge passes the switching point in tens of picoseconds. An impulse-sensitivity run (small charge kicks in one transient) would be the cross-check, and it has not been run.
 
+### Fine section on the extraction
+
+The extraction is flat and names its transistors X0 to X193, with drain and source in either order. The bench finds every transistor of a fine gate on the extraction by topology, as it does on the schematic, and then pairs each one with a transistor of the schematic's gate by model, gate net, channel nets, bulk, width, length and m. It fails, naming the device, when a schematic transistor has no partner or when the extraction drives the gate's output with a transistor that the schematic lacks, and it also fails when the two netlists give other gate kinds or counts. The pairs are printed in the run log (fine1 is X127, X16, X140 and X30 for x1a and x1b at the layout of f8d42f0). A noise deck then fails as before when a paired transistor prints no noise.
+
+At the corners listed in `noise_compare` (ss in signoff/noise.toml) the bench also runs the schematic fine section. It writes the cell netlist without dsk_fine into the run folder, adds spice/dsk_fine.sp, reruns the gates whose decks hold dsk_fine (chain_last, whose load is the fine section, and fine1 to fine4) and the slope transient, and takes the noise of every other gate from the first pass. Each term is printed beside its schematic twin (rj_fine1_ps and rj_fine1_schematic_ps), and jitter_schematic.csv and summary_schematic.csv sit beside jitter.csv and summary.csv. The bench also prints the wiring on n1 and n2 of the netlist's dsk_fine (fine_n1_wire_ff and fine_n2_wire_ff), which is zero on the schematic.
+
 ## Results
 
-Run: `signoff sim signoff/deskew.toml noise --corner ss -j 1 --out build/signoff-noise` at 07:12 UTC, on the working tree at commit 6ae9705 with the open changes of every block (the resized coarse stage with chain NANDs of 1.0/0.15 um, the fine section built of its dsk_fine_* leaves), schematic. The bench took 131 CPU seconds in ngspice.
+Run: `signoff sim signoff/deskew.toml noise --corner ss -j 1 --out build/sim-noise-ss` on commit 7de0194. dsk_fine comes from its extraction (capacitance only, the layout of f8d42f0), and the bench read 14.16 fF of wiring on n1 and 17.06 fF on n2 from it. Every other block comes from its schematic. The schematic column is the second pass of the same run, with spice/dsk_fine.sp in place of the extraction. The bench took 107 CPU seconds, 69 for the extracted pass and 38 for the schematic fine section. signoff's row line reads "met on the schematic" for this run, while the run log lists dsk_fine with its 194 transistors and 695 capacitors.
 
-| Figure | ps rms |
-|---|---|
-| rj_rms_ps, the worse edge (falling ckout) | 3.75 |
-| rj_rise_ps | 3.73 |
-| rj_fall_ps | 3.75 |
-| rj_thermal_ps | 2.76 |
-| rj_flicker_ps | 2.54 |
-| rj_shot_ps | 0.008 |
+| Figure | Extracted dsk_fine (ps rms) | Schematic dsk_fine (ps rms) |
+|---|---|---|
+| rj_rms_ps, the worse edge (falling ckout) | 3.634 | 3.572 |
+| rj_rise_ps | 3.624 | 3.568 |
+| rj_fall_ps | 3.634 | 3.572 |
+| rj_thermal_ps | 2.712 | 2.692 |
+| rj_flicker_ps | 2.419 | 2.349 |
+| rj_shot_ps | 0.008 | 0.008 |
 
-The row random_jitter (at most 4 ps at ss) is met in this estimate, and the stretch row (2 ps) is not. The same bench on the same tree gives 2.32 ps at tt (139 CPU seconds) and 1.54 ps at ff (118 CPU seconds), where no row applies.
+The row random_jitter (at most 4 ps at ss) is met on the extraction with 0.37 ps to spare, and the stretch row (2 ps) is not. The schematic pass reproduces the bench's figure before the change, 3.5723 ps on commit aedc6fe (`signoff sim signoff/deskew.toml noise --corner ss -j 1 --out build/sim-noise-base`), so the two passes differ in the fine section alone.
 
-| Gate kind | Gates | Switching point (V) | Thermal (mV rms) | Flicker (mV rms) | Slope for the falling ckout edge (V/ns) | Jitter (ps rms) |
-|---|---|---|---|---|---|---|
-| inbuf1 | 1 | 0.584 | 1.42 | 1.35 | 4.1 | 0.48 |
-| inbuf2 | 1 | 0.584 | 0.79 | 0.86 | 4.8 | 0.25 |
-| entry | 1 | 0.551 | 2.58 | 4.03 | 5.3 | 0.90 |
-| entry_out | 1 | 0.537 | 2.76 | 2.90 | 11.4 | 0.35 |
-| chain_a | 63 | 0.541 | 2.81 | 2.20 | 12.1 | 2.33 |
-| chain_b | 62 | 0.541 | 2.80 | 2.20 | 13.3 | 2.10 |
-| chain_last | 1 | 0.541 | 2.57 | 2.23 | 8.2 | 0.41 |
-| fine1 | 1 | 0.592 | 1.76 | 2.66 | 3.2 | 1.00 |
-| fine2 | 1 | 0.592 | 1.68 | 2.66 | 2.6 | 1.19 |
-| fine3 | 1 | 0.592 | 3.83 | 2.84 | 9.6 | 0.50 |
-| fine4 | 1 | 0.592 | 3.17 | 2.77 | 12.7 | 0.33 |
-| outbuf1 | 1 | 0.589 | 1.63 | 2.14 | 12.0 | 0.23 |
-| outbuf2 | 1 | 0.584 | 2.38 | 1.27 | 19.7 | 0.14 |
+In the table below a value in parentheses is the schematic's, given where it differs in the printed digits. The noise voltages are those of one gate, and the jitter column holds all gates of the kind.
 
-The noise voltages are those of one gate, and the jitter column holds all gates of the kind. The chain still sets most of the figure (3.1 ps of the 3.75 ps), followed by the two loaded fine inverters and the entry gate, whose node e carries the drain of the 2 um select pMOS. doc/plots/jitter_by_source.png shows the same split. It is made from a copy of that run folder by `build/venv/bin/python doc/plots/plot_noise.py RUN_FOLDER LABEL`. Every run folder of the bench holds jitter.csv, summary.csv and the CPU time of each deck in cpu.csv.
+| Gate kind | Gates | Thermal (mV rms) | Flicker (mV rms) | Slope for the falling ckout edge (V/ns) | Jitter (ps rms) |
+|---|---|---|---|---|---|
+| inbuf1 | 1 | 1.42 | 1.35 | 4.11 | 0.477 |
+| inbuf2 | 1 | 0.79 | 0.86 | 4.75 | 0.246 |
+| entry | 1 | 2.58 | 4.03 | 5.29 | 0.905 |
+| entry_out | 1 | 2.76 | 2.90 | 11.36 | 0.353 |
+| chain_a | 63 | 2.81 | 2.20 | 12.15 | 2.331 |
+| chain_b | 62 | 2.80 | 2.20 | 13.34 | 2.100 |
+| chain_last | 1 | 1.96 (1.97) | 2.17 | 5.07 (5.27) | 0.576 (0.555) |
+| fine1 | 1 | 1.06 (1.32) | 1.81 (1.89) | 2.87 (3.29) | 0.733 (0.703) |
+| fine2 | 1 | 1.23 (1.37) | 1.89 (1.92) | 2.51 (3.21) | 0.900 (0.735) |
+| fine3 | 1 | 4.24 (4.35) | 2.86 | 9.96 (12.57) | 0.513 (0.414) |
+| fine4 | 1 | 3.07 (3.17) | 2.76 (2.77) | 12.00 (13.18) | 0.344 (0.319) |
+| outbuf1 | 1 | 1.63 | 2.14 | 11.91 (12.00) | 0.226 (0.225) |
+| outbuf2 | 1 | 2.38 | 1.27 | 19.71 (19.76) | 0.137 (0.136) |
+
+The wiring on n1 and n2 lowers the noise voltage there, because the larger node capacitance narrows the noise bandwidth of x1 and x2, but it slows the edges more. n2 falls at 2.51 V/ns against 3.21 on the schematic, and n3, which x3 drives from that slower edge, at 9.96 against 12.57 V/ns. x2 and x3 therefore add about a fifth more than on the schematic (0.90 against 0.73 ps and 0.51 against 0.41 ps), and the path grows by 0.06 ps. The design review (finding R30) had estimated about 3.7 ps by scaling the x1 and x2 terms with node capacitance. The drawn cell also carries 5.2 fF of wiring on ckd, which slows the last chain NAND's edge and adds 0.02 ps to chain_last. n3 carries only 0.9 fF, so its slower edge comes from the edge on n2.
+
+The same bench at tt and ff, with the schematic pass asked for at that corner, ran on commit 835f566, whose bench and netlists are those of 7de0194 (`signoff sim signoff/deskew.toml noise --corner C -j 1 -D noise_compare=C --out build/sim-noise-C`). No row applies there.
+
+| Figure (ps rms) | tt, extracted | tt, schematic | ff, extracted | ff, schematic |
+|---|---|---|---|---|
+| rj_rms_ps | 2.240 | 2.208 | 1.493 | 1.478 |
+| rj_chain_last_ps | 0.346 | 0.337 | 0.241 | 0.237 |
+| rj_fine1_ps | 0.459 | 0.444 | 0.284 | 0.280 |
+| rj_fine2_ps | 0.532 | 0.443 | 0.337 | 0.284 |
+| rj_fine3_ps | 0.305 | 0.251 | 0.191 | 0.171 |
+| rj_fine4_ps | 0.208 | 0.195 | 0.131 | 0.122 |
+| rj_outbuf1_ps | 0.146 | 0.144 | 0.094 | 0.098 |
+
+CI runs the bench at tt, ss and ff, and the schematic pass only at ss, where the row applies (`noise_compare` in signoff/noise.toml). The extracted pass took 57 CPU seconds at tt and at ff, and the schematic pass 36 and 38 s there. Before this change the bench took 57 s at ss on the schematic.
+
+doc/plots/jitter_by_source.png shows the split of the ss run, the extracted terms solid and the schematic ones hatched below them. It was drawn by `build/venv/bin/python doc/plots/plot_noise.py build/sim-noise-ss/spec/noise/ss --corner ss --source "extracted layout" --commit 7de0194 --beside-schematic`. Every run folder of the bench holds jitter.csv, summary.csv and the CPU time of each deck in cpu.csv, and at the corners of the schematic pass also jitter_schematic.csv and summary_schematic.csv.
 
 ## Design failures
 
