@@ -362,3 +362,11 @@ def test_each_term_is_printed_beside_the_schematic_one(capsys):
     assert values["rj_rms_schematic_ps"] == pytest.approx(0.5, rel=1e-9)
     noise.print_figures(kinds, drawn)
     assert "schematic" not in capsys.readouterr().out
+
+
+def test_a_cell_netlist_without_the_fine_section_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dsk_stage cki ckib sel chin chout VDD VSS\n.ends\n")
+    with pytest.raises(noise.BenchError, match="no dsk_fine"):
+        noise.fine_views(tmp_path, netlist)
+    assert not (tmp_path / "cells_schematic_fine.spice").exists()

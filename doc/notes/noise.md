@@ -78,7 +78,7 @@ The same bench at tt and ff, with the schematic pass asked for at that corner, r
 | rj_fine4_ps | 0.208 | 0.195 | 0.131 | 0.122 |
 | rj_outbuf1_ps | 0.146 | 0.144 | 0.094 | 0.098 |
 
-CI runs the bench at tt, ss and ff, and the schematic pass only at ss, where the row applies (`noise_compare` in signoff/noise.toml). The extracted pass took 57 CPU seconds at tt and at ff, and the schematic pass 36 and 38 s there. Before this change the bench took 57 s at ss on the schematic.
+CI runs the bench at tt, ss and ff, and the schematic pass only at ss, where the row applies (`noise_compare` in signoff/noise.toml). The extracted pass took 57 CPU seconds at tt and at ff, and the schematic pass 36 and 38 s there. Before this change the bench took 57 s at ss on the schematic. The ss run, with both passes, stays within the 2 minutes a run that "Deskew DLL: architecture and budgets" (section Benches and run time) gives the noise bench, and the change adds about 38 CPU seconds to a CI run.
 
 doc/plots/jitter_by_source.png shows the split of the ss run, the extracted terms solid and the schematic ones hatched below them. It was drawn by `build/venv/bin/python doc/plots/plot_noise.py build/sim-noise-ss/spec/noise/ss --corner ss --source "extracted layout" --commit 7de0194 --beside-schematic`. Every run folder of the bench holds jitter.csv, summary.csv and the CPU time of each deck in cpu.csv, and at the corners of the schematic pass also jitter_schematic.csv and summary_schematic.csv.
 
