@@ -89,6 +89,9 @@ def block_figures(parameters, ratios):
     for temp, values in sorted(ratios.items()):
         label = "cold" if temp < parameters["temp"] else "hot"
         print_figure(f"chain_ratio_{label}", values["chain"])
+        print_figure(f"fine_ratio_{label}", values["fine"])
+        print_figure(f"window_ratio_{label}", values["window"])
+        print_figure(f"centre_shift_{label}_ps", values["centre_shift_s"] * 1e12)
 
 
 def timing_figures(parameters, span):
@@ -103,7 +106,14 @@ def timing_figures(parameters, span):
         print_figure(f"code_margin_{name}_ps", min(setup_side, hold_side) * 1e12)
     for name in ("select_setup", "select_hold", "fine_setup", "fine_hold", "logic_clock", "code_output"):
         print_figure(f"{name}_ps", parameters[f"{name}_s"] * 1e12)
-    print_figure("retime_margin_ps", (parameters["detector_output_s"] - parameters["retime_clock_s"]) * 1e12)
+    for name in ("detector_output", "retime_clock", "retime_setup", "retime_hold"):
+        print_figure(f"{name}_ps", parameters[f"{name}_s"] * 1e12)
+    print_figure("retime_margin_ps", retime_margin(parameters) * 1e12)
+
+
+def retime_margin(parameters):
+    """How long the detector's outputs stay put after the retime flops' hold time has passed."""
+    return parameters["detector_output_s"] - parameters["retime_clock_s"] - parameters["retime_hold_s"]
 
 
 def sweep(folder, parameters, ratios, table):
@@ -146,7 +156,7 @@ def main():
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     others = [temp for temp in (COLD, HOT) if abs(temp - corner_temp) > 1e-9]
 
-    parameters, ratios = blocks.measure_with_scaling(folder / "blocks", vdd, None, others, jobs=2)
+    parameters, ratios = blocks.measure_with_scaling(folder / "blocks", vdd, None, others, jobs=2, retime_hold=True)
     (folder / "ratios.json").write_text(json.dumps({str(key): value for key, value in ratios.items()}, indent=1))
     parameters["code_output_s"] = code_output
     block_figures(parameters, ratios)

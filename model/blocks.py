@@ -34,6 +34,7 @@ FINE_WARMUP = 2            # launches at fine 0 before the code steps
 PD_STEP = 0.5e-12          # fb walks through ref by this much a cycle; 2 ps left the window's edges 1 ps unsure
 PD_SPAN = 26e-12
 PD_PERIOD = 1 / 600e6      # the loop rate; at 1 GHz the detector stopped resolving at ss
+PD_MARGIN = 5e-12          # the temperature runs walk this far past the corner's window edges
 TDC_INTERVALS = (0.6e-9, 2.4e-9)  # stop edge after the start edge that starts the ring
 TDC_SPACING = 0.9e-9       # second stop edge after the first
 SELECT_GUESS = 0.25e-9     # cki rise after the CKIN source edge, roughly; the select sweep reaches SELECT_SPAN either side
@@ -45,9 +46,14 @@ FINE_PASSES = 8
 LATCH_WARMUP = 2           # cycles before the first data change
 DATA_EDGE = 50e-12         # the logic's outputs through the loop deck's dac bridges
 CLEAN = 0.1                # a latch output within this share of the supply of a rail holds that level
+SCALING_CODES = (FINE_CODES - 1,)   # the temperature runs of the fine section launch fine 0, then fine 16
+HOLD_FIRST = -40e-12       # retime data changes from here to HOLD_LAST after the clk_logic rise
+HOLD_LAST = 80e-12
+HOLD_STEP = 10e-12         # per flop and data direction; the two flops sit half a step apart
 TDC_COUNTS = [[f"cnt{reading}_{bit}" for bit in range(4)] for reading in (1, 2)]
 TDC_PHASES = [[f"ph{reading}_{stage}" for stage in range(9)] for reading in (1, 2)]
 
+PD_SAVED = ["ref", "fb", "early", "late", "clk_logic"]
 PATH_NODES = ["ckin", "cki", "xpath.ckd", "xpath.fout", "ckout", "leaf", "fb", "ref"]
 RISE_ONLY = ("ckin", "ckout", "leaf", "fb", "ref")   # the run ends before these fall
 CHAIN_NODES = [f"xpath.xline.c{stage}" for stage in range(1, STAGES)]
@@ -126,6 +132,19 @@ def control(stop, saved, data):
         ".endc",
         ".end",
     ]
+
+
+def temperature_control(runs, stop, saved):
+    """One transient a (temperature, data file), in order, the first at the preamble's temperature."""
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for number, (temp, data) in enumerate(runs):
+        if number:
+            if temp is None:
+                raise BlockError("a run at the header's temperature must come first")
+            lines += ["destroy all", f"option temp={temp:g}"]
+        lines += [f"tran 5p {stop:.6g} 0 {STEP_MAX:.4g} uic",
+                  f"wrdata {data} " + " ".join(f"v({name})" for name in saved)]
+    return lines + ["rusage all", "quit", ".endc", ".end"]
 
 
 def pwl(points):
@@ -208,23 +227,44 @@ def path_deck(vdd, runs):
     return "\n".join(lines + ["rusage all", "quit", ".endc", ".end"]) + "\n"
 
 
-def fine_schedule(vdd, settle):
-    """Launch times and the fine code's bit levels: code 0 for the first launches, then 1 to 16.
+def fine_schedule(vdd, settle, codes=tuple(range(1, FINE_CODES))):
+    """Launch times and the fine code's bit levels: code 0 for the first launches, then the given codes.
 
     Each code lands in the low phase of ckd before its launch, well after the fall of the previous
     launch has left the loaded nodes, because the latches open as ckd falls."""
     period = 1 / FREQUENCY
-    launches = [PULSE_START + index * period for index in range(FINE_WARMUP + FINE_CODES - 1)]
-    changes = [launches[FINE_WARMUP + code - 1] + settle - 0.225 * period for code in range(1, FINE_CODES)]
+    if list(codes) != sorted(set(codes)) or not 0 < codes[0] or codes[-1] >= FINE_CODES:
+        raise BlockError(f"fine codes {codes} do not rise from 1 to at most {FINE_CODES - 1}")
+    launches = [PULSE_START + index * period for index in range(FINE_WARMUP + len(codes))]
+    changes = [launches[FINE_WARMUP + number] + settle - 0.225 * period for number in range(len(codes))]
     bits = []
     for bit in range(16):
-        change = changes[bit]
-        bits.append(pwl([(0, 0), (change, 0), (change + 50e-12, vdd)]))
+        change = next(when for code, when in zip(codes, changes) if code > bit) if bit < codes[-1] else None
+        points = [(0, 0)] if change is None else [(0, 0), (change, 0), (change + 50e-12, vdd)]
+        bits.append(pwl(points))
     return launches, changes, bits
 
 
 def fine_deck(vdd, temp, settle, stop, data, bits=None, saved=("ckin", "ckd", "fout")):
     """The fine section behind a short chain of line stages, loaded as in dsk_path."""
+    return "\n".join(fine_netlist(vdd, temp, settle, bits) + control(stop, list(saved), data)) + "\n"
+
+
+def fine_scaling_deck(vdd, settle, runs):
+    """Fine 0, then fine 16, at the corner and at other temperatures in one process; runs holds (temp, data)."""
+    _, _, bits = fine_schedule(vdd, settle, SCALING_CODES)
+    stop = fine_stop(settle, SCALING_CODES)
+    return "\n".join(fine_netlist(vdd, None, settle, bits)
+                     + temperature_control(runs, stop, ["ckin", "ckd", "fout"])) + "\n"
+
+
+def fine_stop(settle, codes=tuple(range(1, FINE_CODES))):
+    """The last fall at the last code must reach fout inside the run: fine_delays allows it half a period after ckd."""
+    launches, _, _ = fine_schedule(1.0, settle, codes)
+    return launches[-1] + 1 / FREQUENCY + settle + 0.2e-9
+
+
+def fine_netlist(vdd, temp, settle, bits=None):
     period = 1 / FREQUENCY
     if bits is None:
         _, _, bits = fine_schedule(vdd, settle)
@@ -238,7 +278,7 @@ def fine_deck(vdd, temp, settle, stop, data, bits=None, saved=("ckin", "ckd", "f
                   f"xtap{stage} {node_out} supply 0 dsk_path_tap",
                   f"cw{stage} {node_out} 0 1f"]
     codes = " ".join(f"fine{bit}" for bit in range(16))
-    return "\n".join(preamble("deskew DLL fine section, one code a launch", temp, ["dsk_fine"]) + [
+    return preamble("deskew DLL fine section, one code a launch", temp, ["dsk_fine"]) + [
         *supplies(),
         f"vclock clock 0 {clock}",
         "xdriver ckin clock supply_bench 0 sg13g2_buf_8",
@@ -263,7 +303,7 @@ def fine_deck(vdd, temp, settle, stop, data, bits=None, saved=("ckin", "ckd", "f
         "xload1 ckout tree1 supply 0 dsk_tbuf2",
         "xload2 ckout tree2 supply 0 dsk_tbuf2",
         "",
-    ] + control(stop, list(saved), data)) + "\n"
+    ]
 
 
 def latch_schedule(count, guess, span, passes, vdd):
@@ -315,12 +355,21 @@ def select_latch_deck(vdd, temp, data):
 
 def pd_deck(vdd, temp, stop, data):
     """fb walks through ref one step a cycle, both through their buffers, loaded as in dsk_core."""
-    start = -PD_SPAN
-    return "\n".join(preamble("deskew DLL detector window", temp, ["dsk_div4", "dsk_pd", "dsk_retime"]) + [
+    return "\n".join(pd_netlist(vdd, temp) + control(stop, PD_SAVED, data)) + "\n"
+
+
+def pd_scaling_deck(vdd, runs, start, stop):
+    """The detector deck at other temperatures in one process; runs holds (temp, data)."""
+    return "\n".join(pd_netlist(vdd, runs[0][0], start=start) + temperature_control(runs, stop, PD_SAVED)) + "\n"
+
+
+def pd_netlist(vdd, temp, retime_inputs="early late", walk=True, start=-PD_SPAN):
+    fb_source = (f"pulse(0 {vdd:.4g} {0.5e-9 + start:.6g} {EDGE:.3g} {EDGE:.3g} "
+                 f"{(PD_PERIOD + PD_STEP) / 2 - EDGE:.6g} {PD_PERIOD + PD_STEP:.6g})") if walk else "0"
+    return preamble("deskew DLL detector window", temp, ["dsk_div4", "dsk_pd", "dsk_retime"]) + [
         *supplies(),
         f"vref pulse_ref 0 pulse(0 {vdd:.4g} 0.5n {EDGE:.3g} {EDGE:.3g} {PD_PERIOD / 2 - EDGE:.6g} {PD_PERIOD:.6g})",
-        f"vfb pulse_fb 0 pulse(0 {vdd:.4g} {0.5e-9 + start:.6g} {EDGE:.3g} {EDGE:.3g} "
-        f"{(PD_PERIOD + PD_STEP) / 2 - EDGE:.6g} {PD_PERIOD + PD_STEP:.6g})",
+        f"vfb pulse_fb 0 {fb_source}",
         "xdriver_ref ckin pulse_ref supply_bench 0 sg13g2_buf_8",
         "xdriver_fb leaf pulse_fb supply_bench 0 sg13g2_buf_8",
         "xrefbuf ckin ref supply 0 dsk_refbuf",
@@ -332,9 +381,42 @@ def pd_deck(vdd, temp, stop, data):
         "xstart2 fb supply 0 dsk_clock_tdcpin",
         "xfbdummy fb fb_dummy supply 0 dsk_clock_inv",
         "xpd ref fb early late supply 0 dsk_pd",
-        "xretime clk_logic early late early_logic late_logic supply 0 dsk_retime",
+        f"xretime clk_logic {retime_inputs} early_logic late_logic supply 0 dsk_retime",
         "",
-    ] + control(stop, ["ref", "fb", "early", "late", "clk_logic"], data)) + "\n"
+    ]
+
+
+def hold_schedule(first_rise, vdd):
+    """Data changes of both retime flops, one a flop each clk_logic cycle, rising and falling in turn.
+
+    Offsets run from HOLD_FIRST to HOLD_LAST after the clk_logic rise, each offset once rising and once
+    falling, with the late flop half a step after the early one. Returns the changes as
+    (flop, time, new level) and each flop's data source."""
+    clock_period = 4 * PD_PERIOD
+    offsets = np.arange(HOLD_FIRST, HOLD_LAST + HOLD_STEP / 2, HOLD_STEP)
+    changes = []
+    for number in range(2 * offsets.size):
+        rise = first_rise + number * clock_period
+        for flop in (0, 1):
+            changes.append((flop, float(rise + offsets[number // 2] + flop * HOLD_STEP / 2), 1 - number % 2))
+    sources = []
+    for flop in (0, 1):
+        points = [(0.0, 0.0)]
+        for index, when, level in changes:
+            if index == flop:
+                points += [(when - DATA_EDGE / 2, (1 - level) * vdd), (when + DATA_EDGE / 2, level * vdd)]
+        sources.append(pwl(points))
+    return changes, sources, first_rise + (2 * offsets.size + 0.5) * clock_period
+
+
+def retime_hold_deck(vdd, temp, first_rise, data):
+    """dsk_retime clocked by clk_logic as in the detector deck, with its data from sources; fb stands low."""
+    _, sources, stop = hold_schedule(first_rise, vdd)
+    return "\n".join(pd_netlist(vdd, temp, "early_data late_data", walk=False) + [
+        f"vearly early_data 0 {sources[0]}",
+        f"vlate late_data 0 {sources[1]}",
+        "",
+    ] + control(stop, ["clk_logic", "early_data", "late_data", "early_logic", "late_logic"], data)) + "\n"
 
 
 def tdc_schedule():
@@ -720,10 +802,10 @@ def steady_settle(waves, vdd):
     return float(np.median(delays))
 
 
-def fine_delays(waves, vdd, settle):
-    """Added delay of each fine code, rising and falling, against fine 0."""
+def fine_delays(waves, vdd, settle, codes=tuple(range(1, FINE_CODES))):
+    """Added delay of fine 0 and each code of the schedule, rising and falling, against fine 0."""
     period = 1 / FREQUENCY
-    launches, _, _ = fine_schedule(vdd, settle)
+    launches, _, _ = fine_schedule(vdd, settle, codes)
     result = {}
     for edge, shift in (("rise", 0.0), ("fall", period / 2)):
         ckd = edge_times(waves["time"], waves["v(ckd)"], vdd, edge)
@@ -739,15 +821,15 @@ def fine_delays(waves, vdd, settle):
                 raise MeasureError(f"no fout {edge} edge after ckd at {near[0]:.4g} s")
             delays.append(float(later[0] - near[0]))
         added = [delay - delays[0] for delay in delays]
-        if len(added) != FINE_CODES:
-            raise MeasureError(f"{len(added)} fine codes measured, expected {FINE_CODES}")
+        if len(added) != len(codes) + 1:
+            raise MeasureError(f"{len(added)} fine codes measured, expected {len(codes) + 1}")
         if added[-1] <= 0 or min(np.diff(added)) < -0.5 * added[-1] / 16:
             raise MeasureError(f"fine {edge} delays are not rising with the code: {added}")
         result[f"fine_{edge}_s"] = added
     return result
 
 
-def detector_window(waves, vdd):
+def detector_window(waves, vdd, start=-PD_SPAN):
     """Full width and centre of the offsets of fb against ref that leave both outputs low.
 
     The walk's own offsets are used, shifted by the median difference of the measured fb and ref
@@ -763,7 +845,7 @@ def detector_window(waves, vdd):
         near = fb[np.abs(fb - first) < PD_PERIOD / 2]
         if cycle == 0 or near.size != 1:
             continue
-        commanded = -PD_SPAN + cycle * PD_STEP
+        commanded = start + cycle * PD_STEP
         shifts.append(float(near[0] - first) - commanded)
         sample = second - 0.05 * PD_PERIOD
         early = float(np.interp(sample, waves["time"], waves["v(early)"])) > vdd / 2
@@ -852,13 +934,47 @@ def latch_samples(waves, vdd, clock, nodes, changes, inverted=False):
         inside = (time > close) & (time < opens[0])
         held = np.concatenate(([np.interp(close, time, output)], output[inside],
                                [np.interp(opens[0], time, output)]))
-        new = (level ^ int(inverted)) * vdd
-        verdict = None
-        if np.all(np.abs(held - new) <= CLEAN * vdd):
-            verdict = "new"
-        elif np.all(np.abs(held - (vdd - new)) <= CLEAN * vdd):
-            verdict = "old"
-        found.append((when - close, level, verdict))
+        found.append((when - close, level, verdict(held, (level ^ int(inverted)) * vdd, vdd)))
+    return found
+
+
+def verdict(held, new, vdd):
+    """"new" or "old" when every held sample lies within CLEAN of that level's rail, else None."""
+    if np.all(np.abs(held - new) <= CLEAN * vdd):
+        return "new"
+    if np.all(np.abs(held - (vdd - new)) <= CLEAN * vdd):
+        return "old"
+    return None
+
+
+def flop_samples(waves, vdd, clock, nodes, changes):
+    """(offset, new level, verdict) of every data change of a rising-edge flop against the clock rise nearest to it.
+
+    The offset is the data's 50% point less the clock's. The verdict reads the flop output from the
+    clock's next fall to its next rise, where the slave holds what the edge took."""
+    time = waves["time"]
+    rises = edge_times(time, waves[f"v({clock})"], vdd, "rise")
+    falls = edge_times(time, waves[f"v({clock})"], vdd, "fall")
+    reach = max(abs(HOLD_FIRST), abs(HOLD_LAST)) + HOLD_STEP
+    found = []
+    for flop, when, level in changes:
+        output = waves.get(f"v({nodes[flop]})")
+        if output is None:
+            raise MeasureError(f"no waveform of the flop output {nodes[flop]}")
+        if rises.size == 0:
+            raise MeasureError(f"no {clock} rise")
+        close = rises[np.argmin(np.abs(rises - when))]
+        if abs(close - when) > reach:
+            raise MeasureError(f"no {clock} rise within {reach * 1e12:.0f} ps of the data change at {when:.4g} s")
+        after = falls[falls > close]
+        following = rises[rises > close]
+        if after.size == 0 or following.size == 0 or after[0] > following[0]:
+            raise MeasureError(f"no whole {clock} cycle after its rise at {close:.4g} s")
+        inside = (time > after[0]) & (time < following[0])
+        held = output[inside]
+        if held.size == 0:
+            raise MeasureError(f"no {nodes[flop]} sample while the flop holds after {close:.4g} s")
+        found.append((when - close, level, verdict(held, level * vdd, vdd)))
     return found
 
 
@@ -878,8 +994,8 @@ def latch_window(samples):
             raise MeasureError(f"the {name} latch sweep does not run from cleanly new to cleanly old")
         first_other = next(index for index, (_, verdict) in enumerate(rows) if verdict != "new")
         last_other = max(index for index, (_, verdict) in enumerate(rows) if verdict != "old")
-        if any(verdict == "old" for _, verdict in rows[:first_other + 1]) or \
-                any(verdict == "new" for _, verdict in rows[last_other:]):
+        first_old = next(index for index, (_, verdict) in enumerate(rows) if verdict == "old")
+        if any(verdict == "new" for _, verdict in rows[first_old:]):
             raise MeasureError(f"the {name} latch sweep reads old before new")
         setups.append(-float(rows[first_other - 1][0]))
         holds.append(float(rows[last_other + 1][0]))
@@ -985,6 +1101,18 @@ def run_fine(folder, vdd, temp):
     return fine_delays(read_wrdata(folder / "fine.txt", ["v(ckin)", "v(ckd)", "v(fout)"]), vdd, settle)
 
 
+def run_fine_scaling(folder, vdd, others):
+    """The added delay of fine 16 at the corner and at each other temperature, after run_fine."""
+    settle = steady_settle(read_wrdata(folder / "fine.txt", ["v(ckin)", "v(ckd)"]), vdd)
+    runs = [(None, "fine_scaling_corner.txt")] + [(float(other), f"fine_scaling_{other:g}.txt") for other in others]
+    run_deck(folder, "fine_scaling", fine_scaling_deck(vdd, settle, runs), [temp for temp, _ in runs])
+    found = {}
+    for temp, data in runs:
+        waves = read_wrdata(folder / data, ["v(ckin)", "v(ckd)", "v(fout)"])
+        found[temp] = fine_delays(waves, vdd, settle, SCALING_CODES)["fine_rise_s"][-1]
+    return found
+
+
 def run_select_latch(folder, vdd, temp):
     """Setup and hold of dsk_stage's select latch against the cki rise."""
     run_deck(folder, "select_latch", select_latch_deck(vdd, temp, "select_latch.txt"), temp)
@@ -1009,11 +1137,49 @@ def run_fine_latch(folder, vdd, temp):
 
 
 def run_detector(folder, vdd, temp):
-    cycles = int(round(2 * PD_SPAN / PD_STEP)) + 2
-    stop = 0.5e-9 + (cycles + 0.5) * PD_PERIOD
-    run_deck(folder, "pd", pd_deck(vdd, temp, stop, "pd.txt"), temp)
-    waves = read_wrdata(folder / "pd.txt", ["v(ref)", "v(fb)", "v(early)", "v(late)", "v(clk_logic)"])
+    run_deck(folder, "pd", pd_deck(vdd, temp, detector_stop(), "pd.txt"), temp)
+    waves = read_wrdata(folder / "pd.txt", [f"v({name})" for name in PD_SAVED])
     return {**detector_window(waves, vdd), **retime_timing(waves, vdd)}
+
+
+def run_retime_hold(folder, vdd, temp):
+    """Setup and hold of the retime flops against the clk_logic rise, after run_detector.
+
+    The data changes are placed on the clk_logic rises of the detector run, whose deck starts the
+    divider the same way; flop_samples() fails if a change lands far from a rise."""
+    waves = read_wrdata(folder / "pd.txt", [f"v({name})" for name in PD_SAVED])
+    start = edge_times(waves["time"], waves["v(ref)"], vdd, "rise")
+    if start.size < 2:
+        raise MeasureError("fewer than two ref rises in the detector run")
+    clock = edge_times(waves["time"], waves["v(clk_logic)"], vdd, "rise")
+    clock = clock[clock > start[1] + 4 * PD_PERIOD]
+    if clock.size == 0:
+        raise MeasureError("no clk_logic rise in the detector run to place the retime data on")
+    run_deck(folder, "retime_hold", retime_hold_deck(vdd, temp, float(clock[0]), "retime_hold.txt"), temp)
+    nodes = ["early_logic", "late_logic"]
+    waves = read_wrdata(folder / "retime_hold.txt", [f"v({name})" for name in ["clk_logic"] + nodes])
+    changes, _, _ = hold_schedule(float(clock[0]), vdd)
+    setup, hold = latch_window(flop_samples(waves, vdd, "clk_logic", nodes, changes))
+    return {"retime_setup_s": setup, "retime_hold_s": hold}
+
+
+def detector_stop(start=-PD_SPAN, end=PD_SPAN):
+    return 0.5e-9 + (int(round((end - start) / PD_STEP)) + 2.5) * PD_PERIOD
+
+
+def run_detector_scaling(folder, vdd, others, corner):
+    """Window and centre of the detector at each other temperature, in one process.
+
+    The walk covers the corner's window and PD_MARGIN either side of it, about two thirds of the
+    corner's walk."""
+    low = corner["centre_s"] - corner["window_s"] / 2 - PD_MARGIN
+    high = corner["centre_s"] + corner["window_s"] / 2 + PD_MARGIN
+    start, end = PD_STEP * np.floor(low / PD_STEP), PD_STEP * np.ceil(high / PD_STEP)
+    runs = [(float(other), f"pd_{other:g}.txt") for other in others]
+    run_deck(folder, "pd_scaling", pd_scaling_deck(vdd, runs, start, detector_stop(start, end)),
+             [temp for temp, _ in runs])
+    return {temp: detector_window(read_wrdata(folder / data, [f"v({name})" for name in PD_SAVED]), vdd, start)
+            for temp, data in runs}
 
 
 def run_tdc(folder, vdd, temp):
@@ -1028,13 +1194,14 @@ def measure(folder: Path, vdd: float, temp: float | None = None, jobs: int = 1) 
     return measure_with_scaling(folder, vdd, temp, [], jobs)[0]
 
 
-def measure_with_scaling(folder, vdd, temp, others, jobs=1):
-    """measure() at one temperature, plus short path runs at others for the temperature ratios.
+def measure_with_scaling(folder, vdd, temp, others, jobs=1, retime_hold=False):
+    """measure() at one temperature, plus short runs at others for the temperature ratios.
 
-    The runs at the other temperatures share an ngspice process, and the two at this one another, which
-    is the deck that measure() runs: the loop bench and the model bench then run the same deck at a
-    corner, and one of them takes the other's run (see DONE RUNS). Returns the blocks and, for every
-    other temperature, the ratios of its delays to the same delays of the short run at the first."""
+    The path runs at the other temperatures share an ngspice process, and the two at this one another,
+    which is the deck that measure() runs: the loop bench and the model bench then run the same deck at
+    a corner, and one of them takes the other's run (see DONE RUNS). The fine section and the detector
+    have temperature runs of their own. Returns the blocks, with the retime flops' setup and hold when
+    asked, and for every other temperature the ratios of section_ratios() and temperature_ratios()."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     environment()
@@ -1063,10 +1230,19 @@ def measure_with_scaling(folder, vdd, temp, others, jobs=1):
     result["vdd"] = float(vdd)
     result["temp"] = RUN_TEMPS[str(folder / "path")][0]
     check(result)
+
+    # FINE SECTION, DETECTOR AND RETIME FLOPS
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 3))) as pool:
+        fine_runs = pool.submit(run_fine_scaling, folder, vdd, others) if others else None
+        windows = pool.submit(run_detector_scaling, folder, vdd, others, window) if others else None
+        hold = pool.submit(run_retime_hold, folder, vdd, temp) if retime_hold else None
+        if hold:
+            result.update(hold.result())
+        scaling = {}
+        for other, short in zip(others, shorts):
+            scaling[float(other)] = {**temperature_ratios(direct, short),
+                                     **section_ratios(fine_runs.result(), windows.result(), window, float(other))}
     (folder / "blocks.json").write_text(json.dumps(result, indent=1) + "\n")
-    scaling = {}
-    for other, short in zip(others, shorts):
-        scaling[float(other)] = temperature_ratios(direct, short)
     return result, scaling
 
 
@@ -1095,6 +1271,26 @@ def temperature_ratios(corner, short):
     for key, value in found.items():
         if not (np.isfinite(value) and 0.5 < value < 2):
             raise MeasureError(f"temperature ratio of {key} is {value:.4g}")
+    return found
+
+
+def section_ratios(fine_runs, windows, corner, other):
+    """The fine section's and the detector window's ratios at another temperature, and the centre's shift.
+
+    fine_runs holds fine 16's added delay by temperature (None for the corner), windows the detector
+    window by temperature. The centre lies within a few ps of zero and can change sign, so it moves
+    by a shift in seconds rather than by a ratio."""
+    try:
+        found = {"fine": fine_runs[other] / fine_runs[None],
+                 "window": windows[other]["window_s"] / corner["window_s"],
+                 "centre_shift_s": windows[other]["centre_s"] - corner["centre_s"]}
+    except KeyError as missing:
+        raise MeasureError(f"no fine or detector run for {missing.args[0]} at {other:g} C") from None
+    for key in ("fine", "window"):
+        if not (np.isfinite(found[key]) and 0.5 < found[key] < 2):
+            raise MeasureError(f"temperature ratio of {key} is {found[key]:.4g}")
+    if not (np.isfinite(found["centre_shift_s"]) and abs(found["centre_shift_s"]) < corner["window_s"] / 2):
+        raise MeasureError(f"the detector centre moves by {found['centre_shift_s'] * 1e12:.4g} ps at {other:g} C")
     return found
 
 

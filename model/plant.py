@@ -10,7 +10,8 @@ sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
 from measure import TDC_PHASE_STEPS  # noqa: E402
 
 LEAF_LIMIT = 40e-12        # the specification's static phase error
-SCALED = ("pin_to_cki_s", "entry", "chain", "fout_to_ckout_s", "tree_s", "replica_s", "ref_s")
+SCALED = ("pin_to_cki_s", "entry", "chain", "fout_to_ckout_s", "tree_s", "replica_s", "ref_s", "fine", "window")
+SHIFTED = ("centre_shift_s",)
 
 
 class PlantError(Exception):
@@ -20,21 +21,30 @@ class PlantError(Exception):
 # TEMPERATURE
 
 class Scaling:
-    """Each delay at a temperature, as a ratio to the corner run, linear between the block runs."""
+    """Each delay at a temperature, as a ratio to the corner run, linear between the block runs.
+
+    The detector's centre moves by a shift in seconds instead, since it lies close to zero."""
 
     def __init__(self, corner_temp, runs=None):
-        """runs maps a temperature to the ratios of its short block run to the corner's."""
+        """runs maps a temperature to the ratios and shifts of its short block runs against the corner's."""
         self.corner_temp = float(corner_temp)
         self.points = {name: [(self.corner_temp, 1.0)] for name in SCALED}
+        self.points.update({name: [(self.corner_temp, 0.0)] for name in SHIFTED})
         for temp, ratios in (runs or {}).items():
             if abs(float(temp) - self.corner_temp) < 1e-9:
                 continue
-            for name in SCALED:
-                if name not in ratios or not ratios[name] > 0:
+            for name in SCALED + SHIFTED:
+                value = ratios.get(name)
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                     raise PlantError(f"no ratio for {name} at {temp} C")
-                self.points[name].append((float(temp), float(ratios[name])))
-        for name in SCALED:
+                if name in SCALED and not value > 0:
+                    raise PlantError(f"the ratio for {name} at {temp} C is {value}")
+                self.points[name].append((float(temp), float(value)))
+        for name in SCALED + SHIFTED:
             self.points[name].sort()
+
+    def shift(self, name, temp):
+        return self.ratio(name, temp)
 
     def ratio(self, name, temp):
         points = self.points[name]
@@ -94,13 +104,13 @@ def delays_at(blocks, scaling, temp):
         cki=blocks["pin_to_cki_s"] * scaling.ratio("pin_to_cki_s", temp),
         line=line,
         ckd=line - blocks["ckd_to_fout_s"] * entry,
-        fine=np.asarray(blocks["fine_rise_s"]) * chain,
+        fine=np.asarray(blocks["fine_rise_s"]) * scaling.ratio("fine", temp),
         out=blocks["fout_to_ckout_s"] * scaling.ratio("fout_to_ckout_s", temp),
         tree=blocks["tree_s"] * scaling.ratio("tree_s", temp),
         replica=blocks["replica_s"] * scaling.ratio("replica_s", temp),
         ref=blocks["ref_s"] * scaling.ratio("ref_s", temp),
-        window=blocks["window_s"] * chain,
-        centre=blocks["centre_s"] * chain,
+        window=blocks["window_s"] * scaling.ratio("window", temp),
+        centre=blocks["centre_s"] + scaling.shift("centre_shift_s", temp),
         step=float(np.mean(np.diff(middle))) * chain,
     )
 
@@ -350,7 +360,7 @@ class Loop:
             chain = scaling.ratio("chain", temp)
             return (blocks["pin_to_cki_s"] * scaling.ratio("pin_to_cki_s", temp)
                     + first * scaling.ratio("entry", temp) + (line[codes.coarse] - first) * chain
-                    + blocks["fine_rise_s"][codes.fine] * chain
+                    + blocks["fine_rise_s"][codes.fine] * scaling.ratio("fine", temp)
                     + blocks["fout_to_ckout_s"] * scaling.ratio("fout_to_ckout_s", temp))
 
         temps = self.temperature(pins)
@@ -363,9 +373,9 @@ class Loop:
         fout = launched + delay_to_fout(launch_temps)
         fb = fout + blocks["replica_s"] * scaling.ratio("replica_s", launch_temps)
         leaf = fout + blocks["tree_s"] * scaling.ratio("tree_s", launch_temps)
-        detector = scaling.ratio("chain", temps)
-        low = (blocks["centre_s"] - blocks["window_s"] / 2) * detector
-        high = (blocks["centre_s"] + blocks["window_s"] / 2) * detector
+        centre = blocks["centre_s"] + scaling.shift("centre_shift_s", temps)
+        half = blocks["window_s"] / 2 * scaling.ratio("window", temps)
+        low, high = centre - half, centre + half
         offset = fb - ref
         error = leaf - pins
         error = error - period * np.ceil(error / period - 0.5)

@@ -24,6 +24,11 @@ def parameters(temp=25.0):
             "code_output_s": 550e-12}
 
 
+def uniform(ratio, shift=0.0):
+    """Every delay at one ratio, and the detector's centre moved by a shift."""
+    return {**dict.fromkeys(plant.SCALED, ratio), **dict.fromkeys(plant.SHIFTED, shift)}
+
+
 def loop_with(coarse, fine, temperature=None, ratios=None, cycles=80):
     blocks = parameters()
     loop = plant.Loop(blocks, plant.Scaling(25.0, ratios), temperature)
@@ -63,8 +68,7 @@ def test_tdc_reading_counts_turns_and_phase():
 # TEMPERATURE
 
 def test_scaling_is_linear_between_runs_and_refuses_outside():
-    scaling = plant.Scaling(25.0, {-40.0: dict.fromkeys(plant.SCALED, 0.9),
-                                   125.0: dict.fromkeys(plant.SCALED, 1.2)})
+    scaling = plant.Scaling(25.0, {-40.0: uniform(0.9), 125.0: uniform(1.2)})
     assert scaling.ratio("chain", 25.0) == 1.0
     assert scaling.ratio("chain", -7.5) == pytest.approx(0.95)
     assert scaling.ratio("chain", 75.0) == pytest.approx(1.1)
@@ -110,7 +114,7 @@ def test_leaf_error_is_wrapped_to_half_a_period():
 
 
 def test_steady_decisions_agree_with_decide_through_a_ramp():
-    ratios = {-40.0: dict.fromkeys(plant.SCALED, 0.8), 125.0: dict.fromkeys(plant.SCALED, 1.2)}
+    ratios = {-40.0: uniform(0.8, -2e-12), 125.0: uniform(1.2, 3e-12)}
     profile = plant.Profile([(0.0, -40.0), (60 * 4 * PERIOD, 125.0)])
     loop = loop_with(5, 2, profile, ratios, cycles=80)
     steady = loop.steady_decisions(4, 70)
