@@ -245,3 +245,85 @@ def test_retime_timing_leaves_out_the_start_from_uic():
     waves["v(late)"][start] = VDD * (waves["time"][start] > 0.05e-9)
     found = blocks.retime_timing(waves, VDD)
     assert found["detector_output_s"] == pytest.approx(357e-12, abs=0.5e-12)
+
+
+# RETIME FLOP SWEEP
+
+def flop_waves(setup, hold, first_rise=20e-9, clock_shift=0.0):
+    """Both retime flops on a clk_logic of a quarter of the detector's rate. A flop takes the new level
+    when its data changes before -setup of that direction, keeps the old one after +hold, and sits at
+    half the supply in between; its output moves 100 ps after the clock rise."""
+    changes, _, stop = blocks.hold_schedule(first_rise, VDD)
+    clock_period = 4 * blocks.PD_PERIOD
+    time = np.arange(0, stop + clock_period, 1e-12)
+    rises = first_rise + clock_shift + clock_period * np.arange(-2, int((stop - first_rise) / clock_period) + 2)
+    clock = [edge for rise in rises for edge in ((rise, 1), (rise + clock_period / 2, 0))]
+    waves = {"time": time, "v(clk_logic)": ramp_wave(time, clock)}
+    for flop, node in enumerate(("early_logic", "late_logic")):
+        edges, level = [], 0
+        for rise in rises:
+            near = [(when, new) for index, when, new in changes if index == flop and abs(when - rise) < 1e-9]
+            if near:
+                when, new = near[0]
+                offset = when - rise
+                level = new if offset < -setup[new] else 1 - new if offset > hold[new] else 0.5
+            edges.append((rise + 100e-12, level))
+        waves[f"v({node})"] = ramp_wave(time, edges)
+    return waves, changes
+
+
+def flop_window(waves, changes):
+    return blocks.latch_window(blocks.flop_samples(waves, VDD, "clk_logic", ["early_logic", "late_logic"], changes))
+
+
+def test_flop_window_known_setup_and_hold():
+    setup, hold = flop_window(*flop_waves({1: -30e-12, 0: 12e-12}, {1: 45e-12, 0: -2e-12}))
+    resolution = blocks.HOLD_STEP / 2
+    assert 12e-12 <= setup <= 12e-12 + resolution + 1e-15
+    assert 45e-12 <= hold <= 45e-12 + resolution + 1e-15
+
+
+@pytest.mark.parametrize("rising,falling", [((20e-12, 45e-12), (-10e-12, 5e-12)),
+                                            ((-10e-12, 5e-12), (20e-12, 45e-12))])
+def test_flop_window_takes_the_worse_direction_in_both_orders(rising, falling):
+    setup, hold = flop_window(*flop_waves({1: rising[0], 0: falling[0]}, {1: rising[1], 0: falling[1]}))
+    assert setup == pytest.approx(20e-12 + blocks.HOLD_STEP / 4, abs=blocks.HOLD_STEP / 4 + 1e-15)
+    assert hold == pytest.approx(45e-12 + blocks.HOLD_STEP / 4, abs=blocks.HOLD_STEP / 4 + 1e-15)
+
+
+def test_flop_samples_refuse_a_clock_off_the_schedule_or_a_missing_output():
+    waves, changes = flop_waves({1: 10e-12, 0: 10e-12}, {1: 20e-12, 0: 20e-12}, clock_shift=blocks.PD_PERIOD)
+    with pytest.raises(MeasureError, match="clk_logic rise within"):
+        flop_window(waves, changes)
+    waves, changes = flop_waves({1: 10e-12, 0: 10e-12}, {1: 20e-12, 0: 20e-12})
+    del waves["v(late_logic)"]
+    with pytest.raises(MeasureError, match="late_logic"):
+        flop_window(waves, changes)
+
+
+def test_flop_window_refuses_a_sweep_that_never_reads_old():
+    waves, changes = flop_waves({1: 10e-12, 0: 10e-12}, {1: 200e-12, 0: 20e-12})
+    with pytest.raises(MeasureError, match="rising latch sweep"):
+        flop_window(waves, changes)
+
+
+def test_latch_window_takes_a_clean_step_and_refuses_old_before_new():
+    step = [(offset * 1e-12, level, "new" if offset < 0 else "old") for level in (0, 1) for offset in range(-20, 25, 5)]
+    assert blocks.latch_window(step) == pytest.approx((5e-12, 0.0))
+    crossed = [(offset, level, "old" if offset == -10e-12 and level else verdict) for offset, level, verdict in step]
+    with pytest.raises(MeasureError, match="old before new"):
+        blocks.latch_window(crossed)
+
+
+def test_hold_schedule_sweeps_each_flop_both_ways():
+    changes, sources, stop = blocks.hold_schedule(10e-9, VDD)
+    offsets = np.arange(blocks.HOLD_FIRST, blocks.HOLD_LAST + 1e-15, blocks.HOLD_STEP)
+    clock_period = 4 * blocks.PD_PERIOD
+    for flop in (0, 1):
+        for level in (0, 1):
+            found = sorted((when - 10e-9) % clock_period for index, when, new in changes
+                           if index == flop and new == level)
+            found = [value - clock_period if value > clock_period / 2 else value for value in found]
+            assert sorted(found) == pytest.approx(offsets + flop * blocks.HOLD_STEP / 2, abs=1e-15)
+    assert len(sources) == 2
+    assert stop > max(when for _, when, _ in changes) + clock_period / 2

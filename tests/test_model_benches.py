@@ -43,6 +43,29 @@ def test_figures_of_failed_runs_fail_their_rows():
     assert model_bench.ramp_figure({"name": "ramp", "losses": None, "reason": "no lock"}) == 1
 
 
+def test_retime_margin_takes_the_hold_off():
+    parameters = {"detector_output_s": 450e-12, "retime_clock_s": 180e-12, "retime_hold_s": 45e-12}
+    assert model_bench.retime_margin(parameters) == pytest.approx(225e-12)
+    assert model_bench.retime_margin({**parameters, "retime_hold_s": -5e-12}) == pytest.approx(275e-12)
+    del parameters["retime_hold_s"]
+    with pytest.raises(KeyError):
+        model_bench.retime_margin(parameters)
+
+
+def test_block_figures_print_each_section_ratio(capsys):
+    parameters = {**CASE["blocks"], "temp": 25.0}
+    ratios = {-40.0: {"chain": 0.97, "fine": 0.95, "window": 0.9, "centre_shift_s": -1.5e-12},
+              125.0: {"chain": 1.08, "fine": 1.1, "window": 1.2, "centre_shift_s": 2e-12}}
+    model_bench.block_figures(parameters, ratios)
+    printed = capsys.readouterr().out
+    for line in ("fine_ratio_cold = 0.95", "window_ratio_hot = 1.2", "centre_shift_cold_ps = -1.5",
+                 "centre_shift_hot_ps = 2", "chain_ratio_hot = 1.08"):
+        assert line + "\n" in printed
+    del ratios[125.0]["fine"]
+    with pytest.raises(KeyError):
+        model_bench.block_figures(parameters, ratios)
+
+
 def test_a_job_that_crashed_stops_the_bench():
     with pytest.raises(model_bench.BenchError, match="lock_300mhz"):
         model_bench.results_by_name([{"name": "lock_300mhz", "error": "PlantError: garbled"}])

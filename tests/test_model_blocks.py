@@ -165,17 +165,21 @@ def test_path_deck_sets_the_temperature_where_it_changes(monkeypatch, tmp_path):
 
 # FINE SECTION
 
-def fine_waves(settle, rise_steps, fall_steps):
+def fine_waves(settle, rise_steps, fall_steps, codes=tuple(range(1, blocks.FINE_CODES)), first_short=0.0):
+    """ckd and fout of the fine deck; the first launch after a code change comes first_short early."""
     period = 1 / blocks.FREQUENCY
-    launches, _, _ = blocks.fine_schedule(VDD, settle)
+    launches, _, _ = blocks.fine_schedule(VDD, settle, codes)
     time = np.arange(0, launches[-1] + 3e-9, 1e-12)
     base = 120e-12
     ckd, fout = [], []
+    previous = 0
     for index, launch in enumerate(launches):
-        code = max(0, index - blocks.FINE_WARMUP + 1)
+        code = ([0] + list(codes))[max(0, index - blocks.FINE_WARMUP + 1)]
         rise, fall = launch + settle, launch + settle + period / 2
+        short = first_short if code != previous else 0.0
+        previous = code
         ckd += [(rise, 1), (fall, 0)]
-        fout += [(rise + base + sum(rise_steps[:code]), 1), (fall + base + sum(fall_steps[:code]), 0)]
+        fout += [(rise + base + sum(rise_steps[:code]) - short, 1), (fall + base + sum(fall_steps[:code]) - short, 0)]
     return {"time": time, "v(ckin)": wave(time, [(launch, 1) for launch in launches]),
             "v(ckd)": wave(time, ckd), "v(fout)": wave(time, fout)}
 
@@ -216,16 +220,88 @@ def test_fine_schedule_lands_in_the_low_phase():
         assert rise - period / 2 + 0.3e-9 < change < rise - 0.3e-9
 
 
+def test_fine_schedule_of_the_temperature_runs_sets_every_bit_at_once():
+    settle = 0.4e-9
+    launches, changes, bits = blocks.fine_schedule(VDD, settle, blocks.SCALING_CODES)
+    assert len(launches) == blocks.FINE_WARMUP + 2
+    assert len(set(bits)) == 1 and f"{changes[0]:.6e} 0" in bits[0] and f"{changes[1]:.6e}" not in bits[0]
+    _, full_changes, full_bits = blocks.fine_schedule(VDD, settle)
+    assert f"{full_changes[0]:.6e} 0" in full_bits[0] and f"{full_changes[15]:.6e} 0" in full_bits[15]
+    for codes in ((3, 2), (0, 16), (4, 17)):
+        with pytest.raises(blocks.BlockError):
+            blocks.fine_schedule(VDD, settle, codes)
+
+
+def test_fine_delays_of_the_temperature_runs_give_fine_16():
+    rise_steps = [14e-12, 8e-12] * 8
+    waves = fine_waves(0.4e-9, rise_steps, [11e-12] * 16, blocks.SCALING_CODES)
+    found = blocks.fine_delays(waves, VDD, 0.4e-9, blocks.SCALING_CODES)
+    assert found["fine_rise_s"] == pytest.approx([0.0, 176e-12, 176e-12], abs=0.3e-12)
+    assert found["fine_fall_s"] == pytest.approx([0.0, 176e-12, 176e-12], abs=0.3e-12)
+    short = fine_waves(0.4e-9, rise_steps, [11e-12] * 16, blocks.SCALING_CODES, first_short=11e-12)
+    assert blocks.fine_delays(short, VDD, 0.4e-9, blocks.SCALING_CODES)["fine_rise_s"] == \
+        pytest.approx([0.0, 165e-12, 176e-12], abs=0.3e-12)
+    # the full schedule finds too few launches in the same run
+    with pytest.raises(MeasureError):
+        blocks.fine_delays(waves, VDD, 0.4e-9)
+
+
+def test_temperature_control_runs_in_order(monkeypatch, tmp_path):
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    deck = blocks.fine_scaling_deck(VDD, 0.4e-9, [(None, "corner.txt"), (-40.0, "cold.txt"), (125.0, "hot.txt")])
+    lines = [line for line in deck.splitlines() if line.startswith(("option temp", "tran", "wrdata"))]
+    assert [line.split()[0] + " " + line.split()[1] for line in lines] == [
+        "tran 5p", "wrdata corner.txt", "option temp=-40", "tran 5p", "wrdata cold.txt",
+        "option temp=125", "tran 5p", "wrdata hot.txt"]
+    assert ".temp" not in deck
+    deck = blocks.pd_scaling_deck(VDD, [(-40.0, "cold.txt")], -20e-12, blocks.detector_stop(-20e-12, 10e-12))
+    assert ".temp -40" in deck and "option temp" not in deck
+    with pytest.raises(blocks.BlockError):
+        blocks.fine_scaling_deck(VDD, 0.4e-9, [(-40.0, "cold.txt"), (None, "corner.txt")])
+
+
+# TEMPERATURE RATIOS OF THE FINE SECTION AND THE DETECTOR
+
+CORNER_WINDOW = {"window_s": 24e-12, "centre_s": -1.5e-12}
+
+
+def test_section_ratios_known_answer():
+    fine_runs = {None: 160e-12, -40.0: 150e-12, 125.0: 176e-12}
+    windows = {-40.0: {"window_s": 22e-12, "centre_s": -2.5e-12}, 125.0: {"window_s": 27e-12, "centre_s": 0.5e-12}}
+    cold = blocks.section_ratios(fine_runs, windows, CORNER_WINDOW, -40.0)
+    assert cold == pytest.approx({"fine": 0.9375, "window": 22 / 24, "centre_shift_s": -1e-12})
+    hot = blocks.section_ratios(fine_runs, windows, CORNER_WINDOW, 125.0)
+    assert hot == pytest.approx({"fine": 1.1, "window": 1.125, "centre_shift_s": 2e-12})
+
+
+def test_section_ratios_refuse_a_missing_or_garbled_run():
+    windows = {-40.0: {"window_s": 22e-12, "centre_s": -2.5e-12}}
+    with pytest.raises(MeasureError, match="-40"):
+        blocks.section_ratios({-40.0: 150e-12}, windows, CORNER_WINDOW, -40.0)
+    with pytest.raises(MeasureError, match="125"):
+        blocks.section_ratios({None: 160e-12, 125.0: 170e-12}, windows, CORNER_WINDOW, 125.0)
+    with pytest.raises(MeasureError, match="fine"):
+        blocks.section_ratios({None: 160e-12, -40.0: -150e-12}, windows, CORNER_WINDOW, -40.0)
+    with pytest.raises(MeasureError, match="window"):
+        blocks.section_ratios({None: 160e-12, -40.0: 150e-12}, {-40.0: {"window_s": float("nan"), "centre_s": 0.0}},
+                              CORNER_WINDOW, -40.0)
+    with pytest.raises(MeasureError, match="centre"):
+        blocks.section_ratios({None: 160e-12, -40.0: 150e-12}, {-40.0: {"window_s": 24e-12, "centre_s": 14e-12}},
+                              CORNER_WINDOW, -40.0)
+
+
 # DETECTOR
 
-def detector_waves(low, high, swap=False, shift=2e-12, scatter=0.0):
+def detector_waves(low, high, swap=False, shift=2e-12, scatter=0.0, start=-blocks.PD_SPAN, end=blocks.PD_SPAN):
     """fb walks through ref as the deck makes it; inside [low, high] both outputs stay low.
 
     The measured fb edges sit `shift` later than the walk, as a buffer difference would put them,
     with an alternating scatter like that of crossings found between time steps."""
     period = blocks.PD_PERIOD
-    cycles = int(round(2 * blocks.PD_SPAN / blocks.PD_STEP)) + 2
-    offsets = -blocks.PD_SPAN + np.arange(cycles) * blocks.PD_STEP
+    cycles = int(round((end - start) / blocks.PD_STEP)) + 2
+    offsets = start + np.arange(cycles) * blocks.PD_STEP
     refs = 0.5e-9 + np.arange(cycles + 1) * period
     time = np.arange(0, refs[-1] + period, 0.25e-12)
     early, late, fbs = [], [], []
@@ -248,6 +324,15 @@ def test_detector_window_and_centre(low, high):
     step = blocks.PD_STEP
     assert found["window_s"] == pytest.approx(high - low, abs=step + 0.1e-12)
     assert found["centre_s"] == pytest.approx((low + high) / 2, abs=step / 2 + 0.1e-12)
+
+
+def test_detector_window_of_a_shorter_walk():
+    waves = detector_waves(-12e-12, 9e-12, start=-18e-12, end=15e-12)
+    found = blocks.detector_window(waves, VDD, -18e-12)
+    assert found["window_s"] == pytest.approx(21e-12, abs=blocks.PD_STEP + 0.1e-12)
+    assert found["centre_s"] == pytest.approx(-1.5e-12, abs=blocks.PD_STEP / 2 + 0.1e-12)
+    with pytest.raises(MeasureError, match="both sides"):
+        blocks.detector_window(detector_waves(-16e-12, 9e-12, start=-14e-12, end=15e-12), VDD, -14e-12)
 
 
 def test_detector_refuses_swapped_outputs():

@@ -78,6 +78,53 @@ def test_scaling_is_linear_between_runs_and_refuses_outside():
         plant.Scaling(25.0).ratio("chain", -40.0)
 
 
+def test_scaling_shifts_the_centre_linearly():
+    scaling = plant.Scaling(25.0, {-40.0: uniform(0.9, -2.6e-12), 125.0: uniform(1.2, 4e-12)})
+    assert scaling.shift("centre_shift_s", 25.0) == 0.0
+    assert scaling.shift("centre_shift_s", -7.5) == pytest.approx(-1.3e-12)
+    assert scaling.shift("centre_shift_s", 75.0) == pytest.approx(2e-12)
+    assert scaling.shift("centre_shift_s", np.array([-40.0, 125.0])) == pytest.approx([-2.6e-12, 4e-12])
+
+
+@pytest.mark.parametrize("name,value", [("fine", None), ("window", 0.0), ("fine", -1.1), ("window", "1.1"),
+                                        ("centre_shift_s", None), ("centre_shift_s", float("nan")),
+                                        ("fine", True)])
+def test_scaling_refuses_a_missing_or_garbled_section_ratio(name, value):
+    ratios = uniform(0.9)
+    if value is None:
+        del ratios[name]
+    else:
+        ratios[name] = value
+    with pytest.raises(plant.PlantError, match=name):
+        plant.Scaling(25.0, {-40.0: ratios})
+
+
+def test_fine_window_and_centre_scale_apart_from_the_chain():
+    ratios = {**uniform(1.0), "chain": 1.1, "fine": 0.9, "window": 1.25, "centre_shift_s": -2e-12}
+    delays = plant.delays_at(parameters(), plant.Scaling(25.0, {125.0: ratios}), 125.0)
+    assert delays.fine[16] == pytest.approx(160e-12 * 0.9)
+    assert delays.line[5] - delays.line[4] == pytest.approx(100e-12 * 1.1)
+    assert delays.window == pytest.approx(25e-12)
+    assert delays.centre == pytest.approx(-2e-12)
+    # swapped, the chain's ratio must not reach the fine section
+    swapped = {**ratios, "chain": 0.9, "fine": 1.1}
+    delays = plant.delays_at(parameters(), plant.Scaling(25.0, {125.0: swapped}), 125.0)
+    assert delays.fine[16] == pytest.approx(160e-12 * 1.1)
+    assert delays.line[5] - delays.line[4] == pytest.approx(100e-12 * 0.9)
+
+
+def test_decision_reads_the_window_at_its_own_temperature():
+    # at (5, 3) fb comes 13.3 ps late of the centre: outside the 20 ps corner window, inside 1.5 of it
+    ratios = {**uniform(1.0), "window": 1.5}
+    hot = loop_with(5, 3, lambda time: 125.0, {125.0: ratios}).decide(60)
+    corner = loop_with(5, 3, lambda time: 25.0, {125.0: ratios}).decide(60)
+    assert hot.offset == pytest.approx(corner.offset) and corner.offset == pytest.approx(13.33e-12, abs=0.01e-12)
+    assert corner.late and not hot.late and not hot.early
+    # the centre moved 3 ps early puts the same edge 16.3 ps late, outside the wider window as well
+    shifted = loop_with(5, 3, lambda time: 125.0, {125.0: {**ratios, "centre_shift_s": -3e-12}}).decide(60)
+    assert shifted.late and not shifted.early
+
+
 def test_profile_ramps_and_holds():
     profile = plant.Profile([(1e-6, -40.0), (2e-6, 125.0)])
     assert profile(0.0) == -40.0
@@ -114,7 +161,8 @@ def test_leaf_error_is_wrapped_to_half_a_period():
 
 
 def test_steady_decisions_agree_with_decide_through_a_ramp():
-    ratios = {-40.0: uniform(0.8, -2e-12), 125.0: uniform(1.2, 3e-12)}
+    ratios = {-40.0: {**uniform(0.8, -2e-12), "fine": 0.85, "window": 0.7},
+              125.0: {**uniform(1.2, 3e-12), "fine": 1.1, "window": 1.3}}
     profile = plant.Profile([(0.0, -40.0), (60 * 4 * PERIOD, 125.0)])
     loop = loop_with(5, 2, profile, ratios, cycles=80)
     steady = loop.steady_decisions(4, 70)

@@ -13,13 +13,13 @@ The loop model is a sampled model of the analog side of the DLL, one sample a CK
 
 ## Equations
 
-CKIN pin edge n comes at t(n), with t(n+1) = t(n) + T. The temperature theta(t) is a function of time (constant, or a ramp). Every delay d is taken at the temperature of the edge it belongs to, as d x r(theta), where r is linear in theta between the ratios measured at -40 C, 1 at the corner and the ratio at 125 C.
+CKIN pin edge n comes at t(n), with t(n+1) = t(n) + T. The temperature theta(t) is a function of time (constant, or a ramp). Every delay d is taken at the temperature of the edge it belongs to, as d x r(theta), where r is linear in theta between the ratios measured at -40 C, 1 at the corner and the ratio at 125 C. The line's entry gate, its chain, the fine section and the detector window each have a ratio of their own. The detector's centre moves by a shift s(theta) in seconds instead, linear in the same way with 0 at the corner, because it lies within a few ps of zero and a ratio of it would be meaningless.
 
 For the edge launched at CKIN edge n with coarse code c and fine code f:
 
     t_fout(n) = t(n) + d_cki + L(c) + F(f)
     L(c)      = L_meas(c0) r_entry + (L_meas(c) - L_meas(c0)) r_chain,   c0 = min(c, 1)
-    F(f)      = F_meas(f) r_chain
+    F(f)      = F_meas(f) r_fine
     t_fb(n)   = t_fout(n) + d_out + d_replica
     t_leaf(n) = t_fout(n) + d_out + d_tree
     t_ref(m)  = t(m) + d_ref
@@ -27,8 +27,8 @@ For the edge launched at CKIN edge n with coarse code c and fine code f:
 L_meas(c) is the measured delay from cki to fout at coarse code c and fine 0, so the line has its own delay at every code and no mean step. The detector takes, at each ref edge m, the fb edge nearest to it:
 
     o(m) = t_fb(n*) - t_ref(m)
-    early  if o(m) < (centre - window/2) r_chain
-    late   if o(m) > (centre + window/2) r_chain
+    early  if o(m) < centre + s_centre - (window/2) r_window
+    late   if o(m) > centre + s_centre + (window/2) r_window
     late   when no fb edge lies within half a period (drained line)
 
 The phase error that the specification judges is e(m) = t_leaf(n*) - t(m), wrapped to half a period.
@@ -54,10 +54,13 @@ and the reading is the first ring code whose value in the logic's phase table is
 | select_setup_s, select_hold_s | | select latch deck: dsk_path with all 64 selects changing at their own offsets from the cki rise, two passes each way |
 | fine_setup_s, fine_hold_s | | fine latch deck: the fine deck with the 16 code bits changing at their own offsets from the ckd rise, eight passes each way |
 | detector_output_s, retime_clock_s | | detector deck, which carries dsk_retime: the earliest change of early or late after its ref rise, and clk_logic's rise after the ref rise before it |
+| retime_setup_s, retime_hold_s | | retime deck (model bench only): the detector deck with the fb walk held low and both retime flops fed from sources that change once a clk_logic cycle, 40 ps before to 80 ps after its rise |
 | fine_rise_s (17) | F_meas(f) | fine deck: the fine section behind three line stages, one code a launch at 600 MHz |
 | window_s, centre_s | window, centre | detector deck: fb walks through ref 0.5 ps a cycle at 600 MHz, from -26 to +26 ps |
 | tdc_turn, tdc_offset | P, o | TDC deck: two passes, four snapshots, fitted in line steps |
-| ratios at -40 and 125 C | r | path deck entered at stage 4 at -40 and 125 C (one ngspice process, path_scaling), against the run entered at stage 4 at the corner |
+| ratios at -40 and 125 C | r_entry, r_chain and the fixed delays | path deck entered at stage 4 at -40 and 125 C (one ngspice process, path_scaling), against the run entered at stage 4 at the corner |
+| fine ratios at -40 and 125 C | r_fine | fine deck launching fine 0 and then fine 16 with all 16 bits set at once, at the corner, -40 and 125 C (one ngspice process, fine_scaling): fine 16's added delay against that at the corner |
+| window ratios and centre shifts at -40 and 125 C | r_window, s_centre | detector deck at -40 and 125 C (one ngspice process, pd_scaling), with the walk cut to the corner's window and 5 ps either side: its window against the corner's, and its centre less the corner's |
 
 Falling-edge delays (line_fall_s, fine_fall_s) are measured and returned but not used, because the detector and the leaf error act on rising edges.
 
@@ -68,6 +71,10 @@ Every deck is a plain ngspice deck that includes `$SIGNOFF_HEADER`, `$SIGNOFF_NE
 The latch decks change each latch's data once a cycle, rising and falling in turn, with a 50 ps edge as the loop deck's dac bridges give. A sample is cleanly new (or old) when the latch output stays within a tenth of the supply of that level's rail from the closing edge until the clock has fallen by a tenth of the supply, where the latch starts to open, and otherwise counts as neither. The setup time is how long before the closing edge the last cleanly new sample changed, the hold time how long after it the first cleanly old one changed, the worse of both data directions each. The select latches sit in a whole dsk_path, so cki carries its real load. Many stages are then entered at once, which leaves the line's output meaningless but does not touch the latches.
 
 The fine deck keeps only the tag FIFO's read clock buffer (`dsk_tag_clock`) as the load on ckd and ties the tag low, because fine and next carry the same code. Its code changes are timed from a first short run of the same deck, to land in the middle of the low phase of ckd before the launch they are meant for.
+
+The retime deck places its data changes on the clk_logic rises of the corner's detector run, because both decks start the divider from uic in the same way. It fails if a change lands more than 90 ps from a rise. Each flop takes every offset once rising and once falling, with the late flop 5 ps after the early one, so each data direction is resolved to 5 ps. A flop's sample is read from the next clk_logic fall to the rise after it, while the slave holds, by the same tenth-of-the-supply rule as the latches, and its setup and hold follow as theirs do. The hold time is the first cleanly old offset, so it can read up to 5 ps high. The data edges are the 50 ps ramps of the latch decks, not the detector's own outputs.
+
+The temperature runs of the fine section time their code change from the corner's fine run. The change then still lands in the low phase of ckd, since ckd moves by a few tens of ps over temperature. All 16 bits change together before one launch, so these runs give fine 16 alone. They run at the corner as well, and the ratio is taken against that run rather than against the stepped fine deck.
 
 ## Running the logic
 

@@ -18,3 +18,4 @@ Design failures met while building the block runs, the model and the logic bench
 - CPU a corner: with every run at its first settings the bench took 261 CPU seconds at tt. A coarser walk of the detector (2 ps), shorter TDC passes and an earlier first edge brought it to 228 s.
 - Circuit fault not taken as caught (first CI run of commit de59317): under tests/faults/tree_trunk_kilohm.patch the model bench stopped at ff with `no rise crossing of 0.63`, and signoff counts a row that has no figure at one corner as not moved by the fault, although ramp_300 read 25322 and 13598 events at tt and ss. The path runs drove one CKIN pulse 0.45 ns wide, about half the high phase at 600 MHz, and through the slipped kilohm the replica leaf reached only 0.77 V in it, so fb never rose. The pulse is now the high phase of a 600 MHz clock (0.83 ns), the run goes on after fb rises until the receive leaf has risen as well, and the tail after that is 0.8 ns, so the fall at fout still comes inside the run. With the fault, ramp_300 then read 25893 events at ff on the schematic (`signoff sim signoff/deskew.toml model --corner ff` on a patched copy), and without it the three corners gave the same rows as before (lock in 88, 52 and 76 cycles at 300 MHz, no ramp losses).
 - CPU of the block runs was missing from the CI report, because their control blocks printed no analysis time. Every control block of the model, loop, detector and noise decks now ends with `rusage all`, and the report fails on an ngspice log without an analysis time.
+- Retime flop sweep at ss, first hand run (`run_retime_hold` on the detector run of a `signoff sim` folder at ss, schematic): offsets from -100 to +150 ps in 10 ps steps took 134 CPU seconds, about as much as the rest of the corner's new runs together, and `latch_window` refused it with "the rising latch sweep reads old before new". The flops switched from new to old between two samples with no unsettled sample between them, and the check counted that first old sample as coming before a new one. The check now refuses only a new sample above the first old one. The flops switched at -5 ps (falling data) and +40 to +45 ps (rising data), so the sweep now runs from -40 to +80 ps.
