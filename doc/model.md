@@ -84,7 +84,7 @@ A 1 ms ramp is 150,000 logic cycles at 600 MHz. While the codes stand still and 
 
 ## Model bench
 
-`signoff sim signoff/deskew.toml model --corner C` measures the blocks at the corner and at whichever of -40 and 125 C is not the corner, then runs six jobs in one Icarus process:
+`signoff sim signoff/deskew.toml model --corner C` measures the blocks at the corner, the path, the fine section and the detector at whichever of -40 and 125 C is not the corner, and the retime flops at the corner, then runs six jobs in one Icarus process:
 
 | Job | Figure |
 |---|---|
@@ -92,7 +92,7 @@ A 1 ms ramp is 150,000 logic cycles at 600 MHz. While the codes stand still and 
 | reset at -40 C, lock, 64 logic cycles, then -40 to 125 C in 1 ms | ramp_lock_losses_300mhz, ramp_lock_losses_600mhz |
 | reset at 125 C, lock, then 125 to -40 C in 1 ms | ramp_back_losses_300mhz, ramp_back_losses_600mhz (project rows ramp_back_300, ramp_back_600) |
 
-From the block runs alone, before the jobs, it also prints the margins of the codes at the select latches at 300 and 600 MHz (code_margin_300mhz_ps, code_margin_600mhz_ps, with both sides beside them) and the margin of clk_logic before the detector's next output change (retime_margin_ps). The project rows code_margin_300, code_margin_600 and retime_margin hold them at zero or above, and the clock notes give the placement that they check.
+From the block runs alone, before the jobs, it also prints the margins of the codes at the select latches at 300 and 600 MHz (code_margin_300mhz_ps, code_margin_600mhz_ps, with both sides beside them) and the margin of the retime flops' hold time before the detector's next output change (retime_margin_ps). That margin is the earliest output change after a ref rise, less clk_logic's rise after its ref rise and less the flops' hold time (detector_output_ps, retime_clock_ps and retime_hold_ps, printed beside it). The project rows code_margin_300, code_margin_600 and retime_margin hold them at zero or above, and the clock notes give the placement that they check.
 
 A loss is a fall of the lock flag, or a decision taken in TRACK on a leaf error over 40 ps. A run that never locks before its ramp counts as one loss, and a start-up that never locks gives the 4000 cycles it ran, so both fail their rows rather than giving no figure. At most two ngspice processes run at once in the model bench; the loop bench runs the same block decks three at a time.
 
@@ -205,7 +205,8 @@ After the receive tree became dsk_rxtree in the block runs we ran the same check
 
 - Supply noise, device noise and mismatch are absent; the model is deterministic.
 - The 0.7 ns settling of the logic's outputs and the 0.1 ns latch setup are assumed from the plan, not measured.
-- The temperature ratios of the fine section and the detector window are taken as the chain's, because both are gate loads on inverter nodes.
+- The fine section's ratio comes from fine 16 alone, so every fine code scales alike.
+- The first edge after all 16 fine bits change at once is faster than the edges after it, by 11 ps at ss and 17 ps at ss and -40 C (see Temperature runs of the fine section and the detector). The model takes every edge at the settled delay, although a hand-off changes up to 11 bits at once.
 - The TDC takes its missed-edge threshold at the decode's zero, which is optimistic if the ring starts later than the snapshot flops arm.
 
 ## Extracted fine section
@@ -219,3 +220,45 @@ last launch's ckd rise. With it, `signoff sim signoff/deskew.toml model --corner
 reset in 76 and 52 cycles (300 and 600 MHz), no loss in either ramp, a code margin of 347 ps and a
 retime margin of 263 ps. The tt and ff figures are those of the CI run of bc5172b (README).
 
+
+## Temperature runs of the fine section and the detector
+
+Until commit aedc6fe the model scaled the fine step, the detector window and its centre with the chain's ratio, and no block run gave them at -40 or 125 C. The model bench now runs the fine section and the detector at the other temperature of the corner (both at tt) and gives each its own ratio, with the centre moved by a shift (see Parameters). It also measures the retime flops at the corner, and retime_margin now subtracts their hold time.
+
+We ran `signoff sim signoff/deskew.toml model --corner C --out build/sim-temp-C` at ss, ff and tt, in that order, on commit 103e744. The fine section is the extraction that the bench takes from the signoff netlist, and every other block is the schematic. Every row of the model configuration is met at every corner.
+
+| Figure | tt (25 C) | ss (125 C) | ff (-40 C) |
+|---|---|---|---|
+| chain ratio at -40 C, at 125 C | 0.9609, 1.0648 | 0.9225, 1 | 1, 1.1393 |
+| fine ratio at -40 C, at 125 C | 0.9674, 1.0900 | 0.9136, 1 | 1, 1.1708 |
+| window ratio at -40 C, at 125 C | 1.021, 1.000 | 1.065, 1 | 1, 1.000 |
+| centre shift at -40 C, at 125 C (ps) | +0.22, +0.04 | -0.10, 0 | 0, +0.01 |
+| window, centre at the corner (ps) | 24, -0.82 | 31, -1.36 | 19.5, -1.02 |
+| fine steps a coarse step at -40 C, corner, 125 C | 10.72, 10.79, 10.54 | 11.52, 11.41 at 125 C | 10.22 at -40 C, 9.94 |
+| lock_cycles_300mhz, _600mhz | 76, 76 | 76, 52 | 64, 64 |
+| ramp_lock_losses_300mhz, _600mhz | 0, 0 | 0, 0 | 0, 0 |
+| ramp_back_losses_300mhz, _600mhz | 0, 0 | 0, 0 | 0, 0 |
+| worst leaf error, ramp from -40 C and from 125 C, 600 MHz (ps) | 15.0, 14.2 | 19.8, 22.0 | 15.8, 18.1 |
+| retime flop setup, hold (ps) | 10.4, 29.9 | 5.4, 44.9 | 5.9, 19.5 |
+| detector_output, retime_clock (ps) | 342.6, 165.2 | 492.8, 230.0 | 247.0, 120.0 |
+| retime_margin (ps) | 147.5 | 217.9 | 107.4 |
+| code_margin_300, _600 (ps) | 332.0, 332.0 | 346.8, 346.8 | 319.6, 319.6 |
+
+The fine steps a coarse step are 16 over the fine span in mean coarse steps (codes 8 to 56), taken at the other temperature through the two ratios. Between -40 and 125 C they now move by 1.7 % at tt, 1.0 % at ss and 2.7 % at ff, where the chain's ratio alone held them fixed. The line bench gives 11.54 at ss, 1.14 V, -40 C and 11.12 at ss, 1.14 V, 125 C, a move of 3.8 %. Its -40 C figure agrees with the model's 11.52, and its 125 C figure lies 0.3 step below the model's 11.41. We have not found the cause. The line bench reads the steps at the codes of its hand-offs and the model uses the mean coarse step, which may account for part of it.
+
+The retime flops' hold time is measured (retime deck, Parameters), not bounded. It takes 20 to 45 ps off retime_margin, which stays above 100 ps at every corner. At ss the margin was 262.8 ps in the run of aedc6fe below, and the 44.9 ps hold brings it to 217.9 ps.
+
+Against the run of aedc6fe at ss (`signoff sim signoff/deskew.toml model --corner ss --out build/sim-base-ss`), the lock times, locked codes and losses are unchanged. The worst leaf error of the ramp from -40 C at 600 MHz rose from 12.9 to 19.8 ps, and that of the ramp from 125 C from 20.9 to 22.0 ps, both well inside the 40 ps that counts a loss.
+
+The new runs cost the following ngspice CPU seconds, on a machine shared with other runs, so the figures carry the spread of that load.
+
+| Deck | tt | ss | ff |
+|---|---|---|---|
+| fine_scaling (3 runs at tt, 2 elsewhere, about 8 ns each) | 18.2 | 10.1 | 9.7 |
+| pd_scaling (2 runs at tt, 1 elsewhere) | 95.1 | 64.0 | 42.9 |
+| retime_hold (about 180 ns) | 67.6 | 72.4 | 65.1 |
+| all three | 180.9 | 146.5 | 117.7 |
+| whole bench, ngspice | 791.3 | 702.9 | 673.3 |
+| wall time of the bench | 7 min 44 s | 8 min 20 s | 8 min 7 s |
+
+The run of aedc6fe at ss took 519.7 CPU seconds of ngspice and 6 min 47 s. The bench stays well within its 25 minutes at each corner.

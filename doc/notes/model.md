@@ -19,3 +19,4 @@ Design failures met while building the block runs, the model and the logic bench
 - Circuit fault not taken as caught (first CI run of commit de59317): under tests/faults/tree_trunk_kilohm.patch the model bench stopped at ff with `no rise crossing of 0.63`, and signoff counts a row that has no figure at one corner as not moved by the fault, although ramp_300 read 25322 and 13598 events at tt and ss. The path runs drove one CKIN pulse 0.45 ns wide, about half the high phase at 600 MHz, and through the slipped kilohm the replica leaf reached only 0.77 V in it, so fb never rose. The pulse is now the high phase of a 600 MHz clock (0.83 ns), the run goes on after fb rises until the receive leaf has risen as well, and the tail after that is 0.8 ns, so the fall at fout still comes inside the run. With the fault, ramp_300 then read 25893 events at ff on the schematic (`signoff sim signoff/deskew.toml model --corner ff` on a patched copy), and without it the three corners gave the same rows as before (lock in 88, 52 and 76 cycles at 300 MHz, no ramp losses).
 - CPU of the block runs was missing from the CI report, because their control blocks printed no analysis time. Every control block of the model, loop, detector and noise decks now ends with `rusage all`, and the report fails on an ngspice log without an analysis time.
 - Retime flop sweep at ss, first hand run (`run_retime_hold` on the detector run of a `signoff sim` folder at ss, schematic): offsets from -100 to +150 ps in 10 ps steps took 134 CPU seconds, about as much as the rest of the corner's new runs together, and `latch_window` refused it with "the rising latch sweep reads old before new". The flops switched from new to old between two samples with no unsettled sample between them, and the check counted that first old sample as coming before a new one. The check now refuses only a new sample above the first old one. The flops switched at -5 ps (falling data) and +40 to +45 ps (rising data), so the sweep now runs from -40 to +80 ps.
+- Fine section temperature runs at ss, first signoff run (`signoff sim signoff/deskew.toml model --corner ss` on 9c6bcbd, extracted fine section): with fine 16 measured at the first launch after all 16 bits were set, the corner run gave 194.3 ps against 205.3 ps from the stepped fine deck, and the fine ratio at -40 C came out 0.876. A hand run of the same deck held at fine 16 gave ckd to fout delays of 741.0 ps at that first launch and 752.1 ps at every launch after it (546.7 ps at fine 0), and 708.7 then 726.1 ps at -40 C. The first edge after a change of every bit at once is fast, while one bit at a time (the stepped deck) reaches the settled figure within 0.1 ps. The temperature runs now launch fine 16 twice and measure the second launch, which gave a ratio of 0.914 on 103e744.
