@@ -59,7 +59,7 @@ and the reading is the first ring code whose value in the logic's phase table is
 | window_s, centre_s | window, centre | detector deck: fb walks through ref 0.5 ps a cycle at 600 MHz, from -26 to +26 ps |
 | tdc_turn, tdc_offset | P, o | TDC deck: two passes, four snapshots, fitted in line steps |
 | ratios at -40 and 125 C | r_entry, r_chain and the fixed delays | path deck entered at stage 4 at -40 and 125 C (one ngspice process, path_scaling), against the run entered at stage 4 at the corner |
-| fine ratios at -40 and 125 C | r_fine | fine deck launching fine 0 and then fine 16 with all 16 bits set at once, at the corner, -40 and 125 C (one ngspice process, fine_scaling): fine 16's added delay against that at the corner |
+| fine ratios at -40 and 125 C | r_fine | fine deck launching fine 0 and then fine 16 twice, at the corner, -40 and 125 C (one ngspice process, fine_scaling): the second fine 16 launch's added delay against that at the corner |
 | window ratios and centre shifts at -40 and 125 C | r_window, s_centre | detector deck at -40 and 125 C (one ngspice process, pd_scaling), with the walk cut to the corner's window and 5 ps either side: its window against the corner's, and its centre less the corner's |
 
 Falling-edge delays (line_fall_s, fine_fall_s) are measured and returned but not used, because the detector and the leaf error act on rising edges.
@@ -74,7 +74,7 @@ The fine deck keeps only the tag FIFO's read clock buffer (`dsk_tag_clock`) as t
 
 The retime deck places its data changes on the clk_logic rises of the corner's detector run, because both decks start the divider from uic in the same way. It fails if a change lands more than 90 ps from a rise. Each flop takes every offset once rising and once falling, with the late flop 5 ps after the early one, so each data direction is resolved to 5 ps. A flop's sample is read from the next clk_logic fall to the rise after it, while the slave holds, by the same tenth-of-the-supply rule as the latches, and its setup and hold follow as theirs do. The hold time is the first cleanly old offset, so it can read up to 5 ps high. The data edges are the 50 ps ramps of the latch decks, not the detector's own outputs.
 
-The temperature runs of the fine section time their code change from the corner's fine run. The change then still lands in the low phase of ckd, since ckd moves by a few tens of ps over temperature. All 16 bits change together before one launch, so these runs give fine 16 alone. They run at the corner as well, and the ratio is taken against that run rather than against the stepped fine deck.
+The temperature runs of the fine section time their code change from the corner's fine run. The change then still lands in the low phase of ckd, since ckd moves by a few tens of ps over temperature. All 16 bits change together, so these runs give fine 16 alone. They read it at the second launch after the change, because the first came out 11 ps short at ss (loop model notes). They run at the corner as well, and the ratio is taken against that run rather than against the stepped fine deck, although the two agree within 0.13 ps at every corner (155.4, 205.4 and 120.9 ps at tt, ss and ff).
 
 ## Running the logic
 
@@ -206,7 +206,7 @@ After the receive tree became dsk_rxtree in the block runs we ran the same check
 - Supply noise, device noise and mismatch are absent; the model is deterministic.
 - The 0.7 ns settling of the logic's outputs and the 0.1 ns latch setup are assumed from the plan, not measured.
 - The fine section's ratio comes from fine 16 alone, so every fine code scales alike.
-- The first edge after all 16 fine bits change at once is faster than the edges after it, by 11 ps at ss and 17 ps at ss and -40 C (see Temperature runs of the fine section and the detector). The model takes every edge at the settled delay, although a hand-off changes up to 11 bits at once.
+- The first edge after all 16 fine bits change at once is faster than the edges after it, by 2.9 ps at tt, 11.0 ps at ss, 17.4 ps at ss and -40 C and 0.4 ps at ff (fine section temperature runs of 103e744, and the hand run in the loop model notes). The model takes every edge at the settled delay, although a hand-off changes up to 11 bits at once.
 - The TDC takes its missed-edge threshold at the decode's zero, which is optimistic if the ring starts later than the snapshot flops arm.
 
 ## Extracted fine section
@@ -244,7 +244,7 @@ We ran `signoff sim signoff/deskew.toml model --corner C --out build/sim-temp-C`
 | retime_margin (ps) | 147.5 | 217.9 | 107.4 |
 | code_margin_300, _600 (ps) | 332.0, 332.0 | 346.8, 346.8 | 319.6, 319.6 |
 
-The fine steps a coarse step are 16 over the fine span in mean coarse steps (codes 8 to 56), taken at the other temperature through the two ratios. Between -40 and 125 C they now move by 1.7 % at tt, 1.0 % at ss and 2.7 % at ff, where the chain's ratio alone held them fixed. The line bench gives 11.54 at ss, 1.14 V, -40 C and 11.12 at ss, 1.14 V, 125 C, a move of 3.8 %. Its -40 C figure agrees with the model's 11.52, and its 125 C figure lies 0.3 step below the model's 11.41. We have not found the cause. The line bench reads the steps at the codes of its hand-offs and the model uses the mean coarse step, which may account for part of it.
+The fine steps a coarse step are 16 over the fine span in mean coarse steps (codes 8 to 56), taken at the other temperature through the two ratios. Between -40 and 125 C they now move by 1.7 % at tt, 1.0 % at ss and 2.7 % at ff, where the chain's ratio alone held them fixed. The line bench gives 11.54 at ss, 1.14 V, -40 C and 11.12 at ss, 1.14 V, 125 C, a move of 3.8 %. Its -40 C figure agrees with the model's 11.52, and its 125 C figure lies 0.3 step below the model's 11.41. We have not found the cause. The line bench takes one coarse step (its launches 23 and 24) and the fine span between two launches at one coarse code, while the model uses the mean coarse step of codes 8 to 56 and the settled fine 16. We have not checked whether the line bench's fine 16 launch is the first one after its code change.
 
 The retime flops' hold time is measured (retime deck, Parameters), not bounded. It takes 20 to 45 ps off retime_margin, which stays above 100 ps at every corner. At ss the margin was 262.8 ps in the run of aedc6fe below, and the 44.9 ps hold brings it to 217.9 ps.
 

@@ -116,7 +116,7 @@ The select latch of every coarse stage closes at every cki rise, and a select ch
 - On rising ref edges through two inverters, clk_logic rises 36 ps (ff) to 80 ps (ss) before cki, so at tt the codes arrive 0.25 to 0.95 ns after a cki rise. That leaves 0.3 to 0.5 ns on either side at 600 MHz at every corner, and over 2 ns on the setup side at 300 MHz (table below).
 - A later rising phase, clocking the retime flops after the detector's output has changed, was not taken. The retime flops would then sample about 0.2 ns after the detector settles instead of one input period after its ref edge, and the setup side of the codes would shrink by the same amount.
 
-With the chosen phase the retime flops take the decision of the ref edge before the one that clocks the divider, one input period and 120 to 230 ps after that edge (ff to ss), so the plan's rule of sampling at least one input period after the detector is kept. The detector's outputs change at the earliest 245 to 496 ps after a ref rise, so clk_logic must rise before that, with the retime flops' hold time to spare. The row retime_margin holds that difference less the hold time, which the model bench measures in a block run of its own at the corner (loop model document, Parameters). The model's plant refuses block figures where clk_logic comes later, because it would then take the wrong decision.
+With the chosen phase the retime flops take the decision of the ref edge before the one that clocks the divider, one input period and 120 to 230 ps after that edge (ff to ss), so the plan's rule of sampling at least one input period after the detector is kept. The detector's outputs change at the earliest 245 to 496 ps after a ref rise, so clk_logic must rise before that, with the retime flops' hold time to spare. The row retime_margin holds that difference less the hold time, which the model bench measures in a block run of its own at the corner (Loop model, Parameters). The model's plant refuses block figures where clk_logic comes later, because it would then take the wrong decision.
 
 The select latch is slow to pass new data. Its output inverter is small and drives the 2 um pMOS of the entry NAND, so a select must change about 230 ps before the cki rise at tt to be clean over the whole high phase. Its hold time is negative (-85 ps at tt), because a change that late does not get through before the latch closes. The fine latch still passes a change that comes 110 ps after the ckd rise at tt (hand run of the fine latch deck, hold time 145 ps). Its window gate drives ld and the pass gates of all 16 latches through a 0.3 um nMOS, which is the likely cause, but this was not examined further. By then the rising edge should have passed the loaded nodes, so the late close would move the falling edge only; no run has checked that. The fine latches are placed against ckd, whose phase follows the coarse code, so no clk_logic phase can keep a fine code change off a ckd rise. A change there sets one edge's load between the old and the new code, which the plant takes as the new code when it has settled one fine setup time before ckd.
 
