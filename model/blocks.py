@@ -253,7 +253,7 @@ def fine_deck(vdd, temp, settle, stop, data, bits=None, saved=("ckin", "ckd", "f
 
 
 def fine_scaling_deck(vdd, settle, runs):
-    """Fine 0, then fine 16, at the corner and at other temperatures in one process; runs holds (temp, data)."""
+    """Fine 0, then fine 16 twice, at the corner and at other temperatures in one process; runs holds (temp, data)."""
     _, _, bits = fine_schedule(vdd, settle, SCALING_CODES)
     stop = fine_stop(settle, SCALING_CODES)
     return "\n".join(fine_netlist(vdd, None, settle, bits)
@@ -1172,8 +1172,7 @@ def detector_stop(start=-PD_SPAN, end=PD_SPAN):
 def run_detector_scaling(folder, vdd, others, corner):
     """Window and centre of the detector at each other temperature, in one process.
 
-    The walk covers the corner's window and PD_MARGIN either side of it, about two thirds of the
-    corner's walk."""
+    The walk covers the corner's window and PD_MARGIN either side of it, 60 to 80 % of the corner's walk."""
     low = corner["centre_s"] - corner["window_s"] / 2 - PD_MARGIN
     high = corner["centre_s"] + corner["window_s"] / 2 + PD_MARGIN
     start, end = PD_STEP * np.floor(low / PD_STEP), PD_STEP * np.ceil(high / PD_STEP)
