@@ -13,13 +13,13 @@ The loop model is a sampled model of the analog side of the DLL, one sample a CK
 
 ## Equations
 
-CKIN pin edge n comes at t(n), with t(n+1) = t(n) + T. The temperature theta(t) is a function of time (constant, or a ramp). Every delay d is taken at the temperature of the edge it belongs to, as d x r(theta), where r is linear in theta between the ratios measured at -40 C, 1 at the corner and the ratio at 125 C.
+CKIN pin edge n comes at t(n), with t(n+1) = t(n) + T. The temperature theta(t) is a function of time (constant, or a ramp). Every delay d is taken at the temperature of the edge it belongs to, as d x r(theta), where r is linear in theta between the ratios measured at -40 C, 1 at the corner and the ratio at 125 C. The line's entry gate, its chain, the fine section and the detector window each have a ratio of their own. The detector's centre moves by a shift s(theta) in seconds instead, linear in the same way with 0 at the corner, because it lies within a few ps of zero and a ratio of it would be meaningless.
 
 For the edge launched at CKIN edge n with coarse code c and fine code f:
 
     t_fout(n) = t(n) + d_cki + L(c) + F(f)
     L(c)      = L_meas(c0) r_entry + (L_meas(c) - L_meas(c0)) r_chain,   c0 = min(c, 1)
-    F(f)      = F_meas(f) r_chain
+    F(f)      = F_meas(f) r_fine
     t_fb(n)   = t_fout(n) + d_out + d_replica
     t_leaf(n) = t_fout(n) + d_out + d_tree
     t_ref(m)  = t(m) + d_ref
@@ -27,8 +27,8 @@ For the edge launched at CKIN edge n with coarse code c and fine code f:
 L_meas(c) is the measured delay from cki to fout at coarse code c and fine 0, so the line has its own delay at every code and no mean step. The detector takes, at each ref edge m, the fb edge nearest to it:
 
     o(m) = t_fb(n*) - t_ref(m)
-    early  if o(m) < (centre - window/2) r_chain
-    late   if o(m) > (centre + window/2) r_chain
+    early  if o(m) < centre + s_centre - (window/2) r_window
+    late   if o(m) > centre + s_centre + (window/2) r_window
     late   when no fb edge lies within half a period (drained line)
 
 The phase error that the specification judges is e(m) = t_leaf(n*) - t(m), wrapped to half a period.
@@ -54,10 +54,13 @@ and the reading is the first ring code whose value in the logic's phase table is
 | select_setup_s, select_hold_s | | select latch deck: dsk_path with all 64 selects changing at their own offsets from the cki rise, two passes each way |
 | fine_setup_s, fine_hold_s | | fine latch deck: the fine deck with the 16 code bits changing at their own offsets from the ckd rise, eight passes each way |
 | detector_output_s, retime_clock_s | | detector deck, which carries dsk_retime: the earliest change of early or late after its ref rise, and clk_logic's rise after the ref rise before it |
+| retime_setup_s, retime_hold_s | | retime deck (model bench only): the detector deck with the fb walk held low and both retime flops fed from sources that change once a clk_logic cycle, 40 ps before to 80 ps after its rise |
 | fine_rise_s (17) | F_meas(f) | fine deck: the fine section behind three line stages, one code a launch at 600 MHz |
 | window_s, centre_s | window, centre | detector deck: fb walks through ref 0.5 ps a cycle at 600 MHz, from -26 to +26 ps |
 | tdc_turn, tdc_offset | P, o | TDC deck: two passes, four snapshots, fitted in line steps |
-| ratios at -40 and 125 C | r | path deck entered at stage 4 at -40 and 125 C (one ngspice process, path_scaling), against the run entered at stage 4 at the corner |
+| ratios at -40 and 125 C | r_entry, r_chain and the fixed delays | path deck entered at stage 4 at -40 and 125 C (one ngspice process, path_scaling), against the run entered at stage 4 at the corner |
+| fine ratios at -40 and 125 C | r_fine | fine deck launching fine 0 and then fine 16 twice, at the corner, -40 and 125 C (one ngspice process, fine_scaling): the second fine 16 launch's added delay against that at the corner |
+| window ratios and centre shifts at -40 and 125 C | r_window, s_centre | detector deck at -40 and 125 C (one ngspice process, pd_scaling), with the walk cut to the corner's window and 5 ps either side: its window against the corner's, and its centre less the corner's |
 
 Falling-edge delays (line_fall_s, fine_fall_s) are measured and returned but not used, because the detector and the leaf error act on rising edges.
 
@@ -69,6 +72,10 @@ The latch decks change each latch's data once a cycle, rising and falling in tur
 
 The fine deck keeps only the tag FIFO's read clock buffer (`dsk_tag_clock`) as the load on ckd and ties the tag low, because fine and next carry the same code. Its code changes are timed from a first short run of the same deck, to land in the middle of the low phase of ckd before the launch they are meant for.
 
+The retime deck places its data changes on the clk_logic rises of the corner's detector run, because both decks start the divider from uic in the same way. It fails if a change lands more than 90 ps from a rise. Each flop takes every offset once rising and once falling, with the late flop 5 ps after the early one, so each data direction is resolved to 5 ps. A flop's sample is read from the next clk_logic fall to the rise after it, while the slave holds, by the same tenth-of-the-supply rule as the latches, and its setup and hold follow as theirs do. The hold time is the first cleanly old offset, so it can read up to 5 ps high. The data edges are the 50 ps ramps of the latch decks, not the detector's own outputs.
+
+The temperature runs of the fine section time their code change from the corner's fine run. The change then still lands in the low phase of ckd, since ckd moves by a few tens of ps over temperature. All 16 bits change together, so these runs give fine 16 alone. They read it at the second launch after the change, because the first came out 11 ps short at ss (loop model notes). They run at the corner as well, and the ratio is taken against that run rather than against the stepped fine deck, although the two agree within 0.13 ps at every corner (155.4, 205.4 and 120.9 ps at tt, ss and ff).
+
 ## Running the logic
 
 `model/model_top.sv` holds `dll_ctrl` with a free-running logic clock. The logic counts cycles and knows no absolute time, so the model keeps its own CKIN time line and places four CKIN edges in each logic cycle. At each falling clock edge the harness reads what the rising edge set, hands it to the plant, and drives pd_early, pd_late and the TDC snapshots for the next rising edge. A coarse_sel that is not one-hot, a fine code that is not a thermometer code, or an output that is x or z stops the job.
@@ -77,7 +84,7 @@ A 1 ms ramp is 150,000 logic cycles at 600 MHz. While the codes stand still and 
 
 ## Model bench
 
-`signoff sim signoff/deskew.toml model --corner C` measures the blocks at the corner and at whichever of -40 and 125 C is not the corner, then runs six jobs in one Icarus process:
+`signoff sim signoff/deskew.toml model --corner C` measures the blocks at the corner, the path, the fine section and the detector at whichever of -40 and 125 C is not the corner, and the retime flops at the corner, then runs six jobs in one Icarus process:
 
 | Job | Figure |
 |---|---|
@@ -85,7 +92,7 @@ A 1 ms ramp is 150,000 logic cycles at 600 MHz. While the codes stand still and 
 | reset at -40 C, lock, 64 logic cycles, then -40 to 125 C in 1 ms | ramp_lock_losses_300mhz, ramp_lock_losses_600mhz |
 | reset at 125 C, lock, then 125 to -40 C in 1 ms | ramp_back_losses_300mhz, ramp_back_losses_600mhz (project rows ramp_back_300, ramp_back_600) |
 
-From the block runs alone, before the jobs, it also prints the margins of the codes at the select latches at 300 and 600 MHz (code_margin_300mhz_ps, code_margin_600mhz_ps, with both sides beside them) and the margin of clk_logic before the detector's next output change (retime_margin_ps). The project rows code_margin_300, code_margin_600 and retime_margin hold them at zero or above, and the clock notes give the placement that they check.
+From the block runs alone, before the jobs, it also prints the margins of the codes at the select latches at 300 and 600 MHz (code_margin_300mhz_ps, code_margin_600mhz_ps, with both sides beside them) and the margin of the retime flops' hold time before the detector's next output change (retime_margin_ps). That margin is the earliest output change after a ref rise, less clk_logic's rise after its ref rise and less the flops' hold time (detector_output_ps, retime_clock_ps and retime_hold_ps, printed beside it). The project rows code_margin_300, code_margin_600 and retime_margin hold them at zero or above, and the clock notes give the placement that they check.
 
 A loss is a fall of the lock flag, or a decision taken in TRACK on a leaf error over 40 ps. A run that never locks before its ramp counts as one loss, and a start-up that never locks gives the 4000 cycles it ran, so both fail their rows rather than giving no figure. At most two ngspice processes run at once in the model bench; the loop bench runs the same block decks three at a time.
 
@@ -198,7 +205,8 @@ After the receive tree became dsk_rxtree in the block runs we ran the same check
 
 - Supply noise, device noise and mismatch are absent; the model is deterministic.
 - The 0.7 ns settling of the logic's outputs and the 0.1 ns latch setup are assumed from the plan, not measured.
-- The temperature ratios of the fine section and the detector window are taken as the chain's, because both are gate loads on inverter nodes.
+- The fine section's ratio comes from fine 16 alone, so every fine code scales alike.
+- The first edge after all 16 fine bits change at once is faster than the edges after it, by 2.9 ps at tt, 11.0 ps at ss, 17.4 ps at ss and -40 C and 0.4 ps at ff (fine section temperature runs of 103e744, and the hand run in the loop model notes). The model takes every edge at the settled delay, although a hand-off changes up to 11 bits at once.
 - The TDC takes its missed-edge threshold at the decode's zero, which is optimistic if the ring starts later than the snapshot flops arm.
 
 ## Extracted fine section
@@ -212,3 +220,45 @@ last launch's ckd rise. With it, `signoff sim signoff/deskew.toml model --corner
 reset in 76 and 52 cycles (300 and 600 MHz), no loss in either ramp, a code margin of 347 ps and a
 retime margin of 263 ps. The tt and ff figures are those of the CI run of bc5172b (README).
 
+
+## Temperature runs of the fine section and the detector
+
+Until commit aedc6fe the model scaled the fine step, the detector window and its centre with the chain's ratio, and no block run gave them at -40 or 125 C. The model bench now runs the fine section and the detector at the other temperature of the corner (both at tt) and gives each its own ratio, with the centre moved by a shift (see Parameters). It also measures the retime flops at the corner, and retime_margin now subtracts their hold time.
+
+We ran `signoff sim signoff/deskew.toml model --corner C --out build/sim-temp-C` at ss, ff and tt, in that order, on commit 103e744. The fine section is the extraction that the bench takes from the signoff netlist, and every other block is the schematic. Every row of the model configuration is met at every corner.
+
+| Figure | tt (25 C) | ss (125 C) | ff (-40 C) |
+|---|---|---|---|
+| chain ratio at -40 C, at 125 C | 0.9609, 1.0648 | 0.9225, 1 | 1, 1.1393 |
+| fine ratio at -40 C, at 125 C | 0.9674, 1.0900 | 0.9136, 1 | 1, 1.1708 |
+| window ratio at -40 C, at 125 C | 1.021, 1.000 | 1.065, 1 | 1, 1.000 |
+| centre shift at -40 C, at 125 C (ps) | +0.22, +0.04 | -0.10, 0 | 0, +0.01 |
+| window, centre at the corner (ps) | 24, -0.82 | 31, -1.36 | 19.5, -1.02 |
+| fine steps a coarse step at -40 C, corner, 125 C | 10.72, 10.79, 10.54 | 11.52, 11.41 at 125 C | 10.22 at -40 C, 9.94 |
+| lock_cycles_300mhz, _600mhz | 76, 76 | 76, 52 | 64, 64 |
+| ramp_lock_losses_300mhz, _600mhz | 0, 0 | 0, 0 | 0, 0 |
+| ramp_back_losses_300mhz, _600mhz | 0, 0 | 0, 0 | 0, 0 |
+| worst leaf error, ramp from -40 C and from 125 C, 600 MHz (ps) | 15.0, 14.2 | 19.8, 22.0 | 15.8, 18.1 |
+| retime flop setup, hold (ps) | 10.4, 29.9 | 5.4, 44.9 | 5.9, 19.5 |
+| detector_output, retime_clock (ps) | 342.6, 165.2 | 492.8, 230.0 | 247.0, 120.0 |
+| retime_margin (ps) | 147.5 | 217.9 | 107.4 |
+| code_margin_300, _600 (ps) | 332.0, 332.0 | 346.8, 346.8 | 319.6, 319.6 |
+
+The fine steps a coarse step are 16 over the fine span in mean coarse steps (codes 8 to 56), taken at the other temperature through the two ratios. Between -40 and 125 C they now move by 1.7 % at tt, 1.0 % at ss and 2.7 % at ff, where the chain's ratio alone held them fixed. The line bench gives 11.54 at ss, 1.14 V, -40 C and 11.12 at ss, 1.14 V, 125 C, a move of 3.8 %. Its -40 C figure agrees with the model's 11.52, and its 125 C figure lies 0.3 step below the model's 11.41. We have not found the cause. The line bench takes one coarse step (its launches 23 and 24) and the fine span between two launches at one coarse code, while the model uses the mean coarse step of codes 8 to 56 and the settled fine 16. We have not checked whether the line bench's fine 16 launch is the first one after its code change.
+
+The retime flops' hold time is measured (retime deck, Parameters), not bounded. It takes 20 to 45 ps off retime_margin, which stays above 100 ps at every corner. At ss the margin was 262.8 ps in the run of aedc6fe below, and the 44.9 ps hold brings it to 217.9 ps.
+
+Against the run of aedc6fe at ss (`signoff sim signoff/deskew.toml model --corner ss --out build/sim-base-ss`), the lock times, locked codes and losses are unchanged. The worst leaf error of the ramp from -40 C at 600 MHz rose from 12.9 to 19.8 ps, and that of the ramp from 125 C from 20.9 to 22.0 ps, both well inside the 40 ps that counts a loss.
+
+The new runs cost the following ngspice CPU seconds, on a machine shared with other runs, so the figures carry the spread of that load.
+
+| Deck | tt | ss | ff |
+|---|---|---|---|
+| fine_scaling (3 runs at tt, 2 elsewhere, about 8 ns each) | 18.2 | 10.1 | 9.7 |
+| pd_scaling (2 runs at tt, 1 elsewhere) | 95.1 | 64.0 | 42.9 |
+| retime_hold (about 180 ns) | 67.6 | 72.4 | 65.1 |
+| all three | 180.9 | 146.5 | 117.7 |
+| whole bench, ngspice | 791.3 | 702.9 | 673.3 |
+| wall time of the bench | 7 min 44 s | 8 min 20 s | 8 min 7 s |
+
+The run of aedc6fe at ss took 519.7 CPU seconds of ngspice and 6 min 47 s. The bench stays well within its 25 minutes at each corner.
