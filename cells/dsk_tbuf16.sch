@@ -63,25 +63,26 @@ T {MP1: p 2.5x n for equal
 edges} 40 74 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 190 0 0 {name=MN2
 l=0.13u
-w=6u
-ng=3
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {MN2: 3/4 of the first cut,
-slows the leaf edge toward
-the CKIN pin's} 300 194 0 0 0.16 0.16 {}
+T {MN2: drives the 50 um
+trunk and 32 clock pins,
+sets the falling leaf edge} 300 194 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 70 0 0 {name=MP2
 l=0.13u
-w=15u
-ng=8
+w=14u
+ng=7
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {MP2: p 2.5x n, 3/4 of
-the first cut} 300 74 0 0 0.16 0.16 {}
+T {MP2: 1.75x n, so the leaf
+rises as slowly as the CKIN
+pin under refbuf's load} 300 74 0 0 0.16 0.16 {}
 C {lab_pin.sym} 20 100 0 0 {name=l1 sig_type=std_logic lab=mid}
 C {ipin.sym} -200 130 0 0 {name=p1 lab=in}
 C {opin.sym} 620 130 0 0 {name=p2 lab=out}
