@@ -40,8 +40,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 240 0 0 {name=MN1
 l=0.13u
-w=35u
-ng=18
+w=25u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -56,7 +56,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 240 0 0 {name=MN2
 l=0.13u
-w=0.8u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
