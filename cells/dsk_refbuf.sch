@@ -40,8 +40,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 240 0 0 {name=MN1
 l=0.13u
-w=25u
-ng=12
+w=20u
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
