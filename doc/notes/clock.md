@@ -26,7 +26,7 @@ These notes cover dsk_refbuf, dsk_tree, dsk_pd, dsk_retime and dsk_div4. Every f
 
 refbuf is an inverter pair. The first stage has a 20 um nmos in ten fingers against a 3 um pmos, so its trip point sits low and a slow rising edge switches it close to its own 50% point. The second stage is small (0.5 um nmos, 1.5 um pmos), which keeps the middle node light and puts its trip point high, so the slow falling edge of the middle node is caught early. Only rising edges were matched, because the detector compares rising edges. Falling delays differ by about 45 ps between a 38 ps and a 127 ps input, which the detector never sees.
 
-The delay difference for a slow input comes from the first stage, which follows a slow ramp while its nmos is only partly on. Scaling that stage up at the same ratio does not help, because its own drain capacitance grows with it, and a narrower pmos (a lower trip point) stops the divider at 1.5 GHz at ss. The attempts are listed under the failures below.
+The delay difference for a slow input has two parts. The first stage follows a slow ramp while its nmos is only partly on, and the second stage then sees a slower falling mid. Besides that, the slow input is a 1200 ohm source, and the gate-drain capacitance of the 20 um nmos holds it on a plateau while mid falls. In a hand-run copy of the ss deck the two stages add 3.4 and 6.2 ps, and with a 300 ohm source at a 143 ps edge the difference falls from 9.7 to 5.3 ps, so the source impedance accounts for nearly half of it. Scaling the first stage up at the same ratio does not help, because its own drain capacitance grows with it. A lower trip point moves ff about eight times as far as ss, so the row can't be met at ss without failing it at ff. The attempts are listed under the failures below.
 
 fbbuf is a second instance. Its load is made equal to refbuf's as follows:
 
@@ -44,7 +44,9 @@ Each tree buffer is an inverter pair, so the leaf is in phase with the input aft
 | dsk_tbuf2 | 1.0 / 2.0 | 5 / 12.5 | 400 um trunk |
 | dsk_tbuf4 | 2 / 5 | 4 / 10 | 200 um trunk |
 | dsk_tbuf8 | 3 / 7.5 | 6 / 15 | 100 um trunk |
-| dsk_tbuf16 | 4 / 10 | 8 / 20 | 50 um trunk, 32 clock pins |
+| dsk_tbuf16 | 4 / 10 | 8 / 14 | 50 um trunk, 32 clock pins |
+
+The leaf edge follows the CKIN pin's edge, so that refbuf and fbbuf see the same input. The pin rises more slowly than it falls (107 against 81 ps at ss), because refbuf's 20 um nmos loads it through its gate-drain capacitance on the rising edge. The output pmos of dsk_tbuf16 is therefore 14 um rather than 2.5 times the nmos, which slows the rising leaf edge alone and leaves the falling edge with the pin's.
 
 The replica tree and the receive tree are the same dsk_tree, but the replica leaf also drives fbbuf, about 30 fF. We therefore place the receive tree as dsk_rxtree, which adds a dsk_refbuf on the leaf with its output left open. Its input equals fbbuf's, Miller charge included, so both leaves carry the same load. The dummy belongs to the receive tree and not to dsk_tree, since the replica would otherwise carry it as well. With the dummy the tree bench puts the receive leaf 0.004 ps from the replica leaf at tt, against 4.2 ps early without it, and the receive tree's power at tt rises from 0.54 to 0.60 mW.
 
@@ -143,27 +145,27 @@ The figures come from `signoff sim signoff/deskew.toml model --corner C` on comm
 
 | Bench and figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| tree insertion_ps (receive tree, dummy included) | 345 | 482 | 255 | 300 to 400 at tt |
-| tree leaf_edge_ps / ckin_edge_ps | 59 / 78 | 79 / 107 | 44 / 56 | |
-| tree edge_diff_ps (worse of rise and fall) | 18.8 | 27.5 | 11.6 | tree_edge, at most 20 |
-| tree tree_power_mw at 600 MHz | 0.60 | 0.53 | 0.68 | |
-| refbuf mismatch_ps (started from zero, see the failures below) | 7.9 | 10.0 | 2.25 | refbuf_match, at most 8 |
+| tree insertion_ps (receive tree, dummy included) | 350 | 488 | 259 | 300 to 400 at tt |
+| tree leaf_edge_ps / ckin_edge_ps, rising | 78 / 78 | 104 / 107 | 57 / 56 | |
+| tree leaf_fall_ps / ckin_fall_ps | 56 / 56 | 77 / 81 | 45 / 43 | |
+| tree edge_diff_ps (worse of rise and fall) | 0.69 | 3.46 | 2.35 | tree_edge, at most 20 |
+| tree tree_power_mw at 600 MHz | 0.59 | 0.52 | 0.67 | |
+| refbuf mismatch_ps (started from zero, see the failures below) | 7.72 | 9.73 | 2.10 | refbuf_match, at most 8 |
 | refbuf sharp / slow input edge, ps | 38 / 126 | 50 / 132 | 29 / 123 | |
-| refbuf power_mw (refbuf, fbbuf, PD, retime, div4) | 0.26 | 0.24 | 0.31 | |
+| refbuf power_mw (refbuf, fbbuf, PD, retime, div4) | 0.26 | 0.23 | 0.31 | |
 | pd window_ps | 24.8 | 32.9 | 18.8 | pd_window, 9 to 34 |
 | pd center_offset_ps | 0.07 | 0.07 | 0.07 | pd_center, at most 3 |
 | pd both_high | 2e-6 | 2e-5 | 3e-5 | pd_exclusive, at most 0.25 |
-| pd fine_step_max_ps (largest rising step of dsk_fine) | 9.9 | 13.4 | 7.8 | |
-| pd window_steps | 2.49 | 2.46 | 2.41 | pd_window_steps, at least 1.5 |
-| pd CPU seconds a run | 48 | 48 | 48 | |
+| pd fine_step_max_ps (largest rising step of dsk_fine) | 9.99 | 13.28 | 7.53 | |
+| pd window_steps | 2.48 | 2.48 | 2.50 | pd_window_steps, at least 1.5 |
 | div4 div_ok at 1.5 GHz | 1 | 1 | 1 | div4_works, at least 1 |
 | div4 duty_pct at 1.5 GHz | 52.9 | 53.9 | 52.2 | |
 
-The detector figures above come from `signoff sim signoff/deskew.toml pd --corner tt,ss,ff --samples 0 -j 1 --out build/signoff-pd` on the schematic, with refbuf's second stage at 1.5 um pMOS and 0.5 um nMOS. Each edge is found within 0.14 ps. The fine figures are those of the fine section in the tree at the time of the run. The window at ss is 1.1 ps inside its limit and grows as the ref and fb edges slow down. The window narrows less than the fine step does at ff (19 ps against two steps of 7.8 ps) because the arbiters add a few picoseconds that do not scale.
+Every figure above comes from one run on the schematic of commit b77863f, `signoff sim signoff/deskew.toml refbuf tree pd div4 --corner tt,ss,ff --samples 0 -j 1 --out build/sim-clock-final`, with the stage, refbuf and tree of these notes. ngspice took 15 to 35 s of elapsed time a deck in that run. Each detector edge is found within 0.14 ps. The fine figures are those of the fine section in the tree at the time of the run. The window at ss is 1.1 ps inside its limit and grows as the ref and fb edges slow down. The window narrows less than the fine step does at ff (19 ps against two steps of 7.5 ps) because the arbiters add a few picoseconds that do not scale.
 
-The div4 figures come from `signoff sim signoff/deskew.toml div4 --corner C` on commit 90c259e (schematic), with the counter on rising ref edges. At the four crossings the same divider kept div_ok at 1, with duty_pct 53.9 (ss_cold), 52.8 (ff_hot_low), 53.9 (ss_bcs) and 52.2 (ff_wcs), in `signoff sim benches/crossings.toml div4 --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 2` on the same commit. The tree and refbuf figures above come from `signoff sim signoff/deskew.toml tree --corner C -j 1` and the same for refbuf, on the schematic, with the stage, refbuf and tree of these notes. The tree bench now carries refbuf and its loads on the CKIN pin, as the core does, and takes 45, 36 and 41 CPU seconds at tt, ss and ff. The earlier bench left refbuf's 30 fF off the pin, so its CKIN edge was 54 ps at tt against 78 ps now, and tree_edge is now missed at ss (27.5 ps). Either the CKIN driver of the benches must meet the plan's 40 to 80 ps with the pin's real load, or the leaf edge must be slowed to match.
+The divider counts on rising ref edges. At the four crossings the same divider kept div_ok at 1, with duty_pct 53.9 (ss_cold), 52.8 (ff_hot_low), 53.9 (ss_bcs) and 52.2 (ff_wcs), in `signoff sim benches/crossings.toml div4 --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 2` on commit 90c259e. The divider, detector and refbuf benches hold no tree, so the tree change leaves them alone. refbuf's figure at ss is the same in a run on commit aedc6fe, before the change (`signoff sim signoff/deskew.toml refbuf --corner ss --out build/sim-clock-refbuf-ss`, 9.7343 ps). The tree bench carries refbuf and its loads on the CKIN pin, as the core does. With the 14 um output pmos in dsk_tbuf16 the replica leaf rises within 3 ps of the pin at every corner, and tree_edge is met (3.46 ps at ss, against 27.5 ps with the 20 um pmos). The insertion delay grew by about 5 ps at tt.
 
-refbuf_match is met at tt and ff and missed at ss (10.0 ps), and at the crossings it reaches 25.1 ps at ss, 1.14 V and -40 C (see the crossings notes). The sharp input edge can't be made faster than about 38 ps at tt with a kit sg13g2_buf_8 into the 30 fF refbuf input, so the bench spans 38 to 127 ps rather than 30 to 120 ps.
+refbuf_match is met at tt and ff and missed at ss (9.73 ps), and at the crossings it reaches 24.7 ps at ss, 1.14 V and -40 C (see the crossings notes). The sharp input edge can't be made faster than about 38 ps at tt with a kit sg13g2_buf_8 into the 30 fF refbuf input, so the bench spans 38 to 127 ps rather than 30 to 120 ps.
 
 ### Mismatch
 
@@ -207,12 +209,13 @@ The tree bench instantiates both trees, refbuf on the CKIN pin and fbbuf on the 
 | Source | tt | ss | ff | Figure |
 |---|---|---|---|---|
 | receive tree against replica, without the dummy | -4.2 | | | tree_offset_ps, hand run of the tt deck with dsk_tree |
-| receive tree against replica, with the dummy | 0.004 | 0.005 | 0.004 | tree_offset_ps |
-| refbuf against fbbuf on the CKIN and leaf edges | 2.3 | 3.4 | 1.0 | buffer_offset_ps |
-| sum before the detector | 2.3 | 3.4 | 1.0 | static_offset_ps |
+| receive tree against replica, with the dummy | 0.005 | 0.006 | 0.004 | tree_offset_ps |
+| refbuf against fbbuf on the CKIN and leaf edges, 20 um leaf pmos | 2.3 | 3.2 | 1.0 | buffer_offset_ps |
+| refbuf against fbbuf on the CKIN and leaf edges, 14 um leaf pmos | 0.27 | 0.64 | -0.06 | buffer_offset_ps |
+| sum before the detector, 14 um leaf pmos | 0.28 | 0.64 | -0.05 | static_offset_ps |
 | detector centre, its own bench | 0.07 | 0.07 | 0.07 | pd center_offset_ps (magnitude) |
 
-The dummy removes the tree term. The buffer term comes from the CKIN edge being 19 to 28 ps slower than the leaf edge, and it shrinks with tree_edge. These two benches and the detector's do not explain all of the window offset of about 10 ps early that the loop showed at tt, so part of it must come from conditions of the loop that no block bench has (edge shapes at lock, supply, the detector's sampling clock). The loop bench at tt with dsk_rxtree would tell.
+The dummy removes the tree term. The buffer term came from the CKIN edge being 19 to 28 ps slower than the leaf edge, and it fell below 0.7 ps once the leaf edge was slowed to match (rows with the 14 um pmos come from the run of b77863f in Results, and the 20 um row at ss from the run of aedc6fe). These two benches and the detector's do not explain all of the window offset of about 10 ps early that the loop showed at tt, so part of it must come from conditions of the loop that no block bench has (edge shapes at lock, supply, the detector's sampling clock). The loop bench at tt with dsk_rxtree would tell.
 
 ## Failures met and their fixes
 
@@ -240,8 +243,18 @@ The dummy removes the tree term. The buffer term comes from the CKIN edge being 
   - a lower trip point, pmos of 2 or 1.5 um: 8.3 and 7.9 ps at tt (hand-run deck), and with the small second stage 7.4 ps at tt and 9.6 ps at ss, but the divider stopped at 1.5 GHz at ss (div4 bench, rise6 not found);
   - a small second stage (0.5/1.5 um) with the 3 um pmos kept: 7.9 ps at tt, 10.0 ps at ss, 2.1 ps at ff (refbuf bench), which is the cell now.
   The row stays missed at ss. A slow input keeps the first stage's nmos only partly on, so the middle node follows the input ramp, and only a lower trip point moves that, which the divider's falling edge does not allow.
+- **refbuf_match at ss, attempts 4 to 7 (refbuf).** We then tried:
+  - the first-stage nmos at 35 um and the second-stage nmos at 0.8 um (commit ce5a92a, `signoff sim signoff/deskew.toml refbuf --corner ss,tt,ff -j 1 --out build/sim-clock-refbuf-a4`): 0.46 ps at ss, but 12.5 ps at tt and 28.4 ps at ff with the sign reversed, the slow input now early. The heavier input also slowed the bench's edges to 69 and 188 ps at ss.
+  - the first-stage nmos at 25 um (commit 8998dcf, the same command at ss and ff with `--out build/sim-clock-refbuf-a5`): 7.79 ps at ss and 13.7 ps at ff, reversed. From 20 to 25 um ss gains 0.4 ps a micron and ff loses 3.2 ps, so no width meets both.
+  - a cascode nmos (30 um, gate on VDD) between the first-stage nmos and mid, to take mid's swing off the input's gate-drain capacitance: 21.8 ps at ss, with a falling delay of 242 ps against 134 ps.
+  - a lighter input, either a balanced first stage (4/10 um, 1/2.5 um after it) or a chain of four inverters (4/3, 0.6/3, 3/1.5 and 0.8/2.5 um n/p): 22.2 and 14.4 ps at ss, although the lighter load made the bench's own edges faster.
+  The last two ran as hand-run copies of the ss deck that signoff wrote for aedc6fe, with the refbuf subcircuit replaced. The cell is back at 20/3 and 0.5/1.5 um (commit b77863f), whose 9.73 ps at ss is the best figure that holds tt and ff. The row stays missed at ss. Nearly half of the difference there comes from the 1200 ohm source against the first stage's gate-drain capacitance (see Reference buffer). A trip point set by the nmos follows its threshold against the supply, so it moves ff far more than ss, and ss at 1.14 V and -40 C reaches 24.7 ps.
 - **Divider at 1.5 GHz with a 2 um refbuf pmos (div4, ss).** The same failure as before: the ref low pulse was too short for the counter. The pmos is back at 3 um.
 - **Receive leaf early of CKIN (tree, tt).** The replica leaf carried fbbuf and the receive leaf did not, which put the receive leaf 4.2 ps early of the replica leaf. The receive tree is now dsk_rxtree, with a copy of fbbuf on its leaf.
-- **tree_edge with refbuf on the CKIN pin (tree, ss).** Once the bench carried refbuf and its loads on the pin, as the core does, the CKIN edge slowed from 54 to 78 ps at tt and from 75 to 107 ps at ss, and edge_diff_ps rose to 18.8 ps at tt and 27.5 ps at ss (row at most 20). A kit buf_16 in place of the buf_8 overshot the other way (CKIN edges of 44, 60 and 32 ps, edge_diff_ps 24.0, 31.8 and 20.8 ps at tt, ss and ff). The bench keeps the buf_8 and the real pin load, and the row is missed at ss. Not fixed.
+- **tree_edge with refbuf on the CKIN pin (tree, ss, three attempts).** Once the bench carried refbuf and its loads on the pin, as the core does, the CKIN edge slowed from 54 to 78 ps at tt and from 75 to 107 ps at ss, and edge_diff_ps rose to 18.8 ps at tt and 27.5 ps at ss (row at most 20). Only the rising edge missed. The pin fell in 81 ps at ss against a leaf edge of 79 ps, because refbuf's gate-drain capacitance slows the pin's rising edge alone. We tried:
+  - a kit buf_16 in place of the bench's buf_8, which overshot the other way (CKIN edges of 44, 60 and 32 ps, edge_diff_ps 24.0, 31.8 and 20.8 ps at tt, ss and ff). The bench keeps the buf_8 and the real pin load.
+  - dsk_tbuf16's second stage at 6/15 um against 8/20 um (commit 7498673): 20.8 ps at ss, since the falling leaf edge then lagged the pin's by 21 ps (`signoff sim signoff/deskew.toml tree --corner ss --out build/sim-clock-tree-ss-a2`).
+  - the output pmos alone at 14 um (commit 1e728b3): 3.46 ps at ss in the same command with `--out build/sim-clock-tree-ss-a3`, and 0.69 and 2.35 ps at tt and ff in the run of b77863f. A 12 um pmos overshot to 11.2 ps at ss in a hand-run copy of the ss deck.
+  The 14 um pmos is the cell now, and the row is met.
 - **Operating point at slow and cold (refbuf and div4, ss at 1.14 V and -40 C).** Both decks stopped with `Transient op failed, timestep too small` after gmin and source stepping. They now start from zero (`uic`), and the refbuf bench counts edges from 0.15 ns, after the drivers have settled and before the first clock edge. At tt, ss and ff the figures moved by at most 0.15 ps (refbuf_match 7.9, 10.0 and 2.25 ps) and 0.1 % (div4 duty), in `signoff sim signoff/deskew.toml refbuf div4 --corner tt,ss,ff --samples 0 -j 3` on commit 20acfaa (schematic).
 - **refbuf bench CPU time (refbuf, all corners).** A run takes 95, 69 and 94 CPU seconds at tt, ss and ff against a budget of 60. The step ceiling is the 2 ps print step, over nine periods of two buffer pairs with their detectors and dividers. Not fixed.

@@ -44,9 +44,20 @@ The TDC misses tdc_error at ss_cold by almost half a step. It reads 1.46 steps t
 
 The line, duty, fine span and hand-off rows hold at every crossing, as do the detector's centre, exclusivity and window against the fine step, and the divider counts at every crossing.
 
+### Tree and refbuf after the leaf change
+
+The output pmos of dsk_tbuf16 went from 20 to 14 um (see the clock notes), so we ran the tree and refbuf benches again at the four crossings, `signoff sim benches/crossings.toml tree refbuf --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 1 --out build/sim-clock-crossings` on commit b77863f (schematic). The other benches of the table do not hold the tree and were not rerun.
+
+| Row | Limit | Unit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| refbuf_match | at most 8 | ps | **24.73** (missed) | **13.65** (missed) | **9.734** (missed) | 2.103 |
+| tree_edge | at most 20 | ps | 10.52 | 2.115 | 3.46 | 2.351 |
+
+tree_edge now holds at every crossing. Its worst case is the falling edge at ss_cold, where the leaf falls in 61 ps against the pin's 72 ps. The benches hold no kit resistor or capacitor, so ss_bcs and ff_wcs give the figures of ss and ff digit for digit. refbuf's figures lie within 0.33 ps of those in the table above.
+
 ## Cases for the owners
 
-The figures of refbuf, pd and tree are within 0.1 ps of those of the run on commit 6ae9705, so the causes seen then still hold and were not looked into again.
+The figures of refbuf and pd are within 0.1 ps of those of the run on commit 6ae9705, so the causes seen then still hold and were not looked into again. tree_edge was met at every crossing after the leaf change (above), so the tree has no case left.
 
 | Block | Crossing | Row | Figure | Limit | Cause seen in the run of 6ae9705 |
 |---|---|---|---|---|---|
@@ -54,7 +65,5 @@ The figures of refbuf, pd and tree are within 0.1 ps of those of the run on comm
 | refbuf | ff_hot_low | refbuf_match | 13.8 ps | at most 8 ps | fast transistors at the low supply and hot |
 | refbuf | ss_bcs | refbuf_match | 10.0 ps | at most 8 ps | slow transistors with fast passives |
 | pd | ss_cold | pd_window | 34.6 ps | 9 to 34 ps | the window opens 0.6 ps past its top at slow and cold |
-| tree | ss_cold | tree_edge | 27.7 ps | at most 20 ps | the replica leaf edge (70 ps) is faster than the CKIN pin's edge (98 ps) |
-| tree | ss_bcs | tree_edge | 27.5 ps | at most 20 ps | the same, 79 ps against 107 ps |
 | tdc | ss_cold | tdc_error | 1.46 steps | at most 1 step | a turn of 17.21 steps against P = 17, count 2 of the second snapshot 1.41 steps low |
 | tdc | ff_hot_low | tdc_error | 1.03 steps | at most 1 step | code edges early against whole steps, code 3 read 0.97 steps high, fitted offset 2.66 |
