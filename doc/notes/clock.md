@@ -165,6 +165,18 @@ Every figure above comes from one run on the schematic of commit b77863f, `signo
 
 The divider counts on rising ref edges. At the four crossings the same divider kept div_ok at 1, with duty_pct 53.9 (ss_cold), 52.8 (ff_hot_low), 53.9 (ss_bcs) and 52.2 (ff_wcs), in `signoff sim benches/crossings.toml div4 --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 2` on commit 90c259e. The divider, detector and refbuf benches hold no tree, so the tree change leaves them alone. refbuf's figure at ss is the same in a run on commit aedc6fe, before the change (`signoff sim signoff/deskew.toml refbuf --corner ss --out build/sim-clock-refbuf-ss`, 9.7343 ps). The tree bench carries refbuf and its loads on the CKIN pin, as the core does. With the 14 um output pmos in dsk_tbuf16 the replica leaf rises within 3 ps of the pin at every corner, and tree_edge is met (3.46 ps at ss, against 27.5 ps with the 20 um pmos). The insertion delay grew by about 5 ps at tt.
 
+The model bench holds the tree as well. On commit b77863f (`signoff sim signoff/deskew.toml model --corner ff,tt -j 1 --out build/sim-clock-model`, and `--corner ss --out build/sim-clock-model-ss`, schematic) every model row was met:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_time_300, input cycles | 76 | 76 | 64 |
+| lock_time_600, input cycles | 76 | 88 | 64 |
+| lock losses in the ramps, both directions | 0 | 0 | 0 |
+| code_margin_300 and code_margin_600, ps | 332 | 347 | 320 |
+| retime_margin, ps | 177 | 263 | 127 |
+
+At ss and 600 MHz the same command on the working tree with dsk_tbuf16 of aedc6fe gave 52 cycles (`--out build/sim-clock-model-ss-old`). With the new leaf the loop settles at fine code 14 rather than 16, with coarse 20 in both, which takes three more tracking updates. The loop bench was not run.
+
 refbuf_match is met at tt and ff and missed at ss (9.73 ps), and at the crossings it reaches 24.7 ps at ss, 1.14 V and -40 C (see the crossings notes). The sharp input edge can't be made faster than about 38 ps at tt with a kit sg13g2_buf_8 into the 30 fF refbuf input, so the bench spans 38 to 127 ps rather than 30 to 120 ps.
 
 ### Mismatch
@@ -243,12 +255,13 @@ The dummy removes the tree term. The buffer term came from the CKIN edge being 1
   - a lower trip point, pmos of 2 or 1.5 um: 8.3 and 7.9 ps at tt (hand-run deck), and with the small second stage 7.4 ps at tt and 9.6 ps at ss, but the divider stopped at 1.5 GHz at ss (div4 bench, rise6 not found);
   - a small second stage (0.5/1.5 um) with the 3 um pmos kept: 7.9 ps at tt, 10.0 ps at ss, 2.1 ps at ff (refbuf bench), which is the cell now.
   The row stays missed at ss. A slow input keeps the first stage's nmos only partly on, so the middle node follows the input ramp, and only a lower trip point moves that, which the divider's falling edge does not allow.
-- **refbuf_match at ss, attempts 4 to 7 (refbuf).** We then tried:
+- **refbuf_match at ss, attempts 4 to 8 (refbuf).** We then tried:
   - the first-stage nmos at 35 um and the second-stage nmos at 0.8 um (commit ce5a92a, `signoff sim signoff/deskew.toml refbuf --corner ss,tt,ff -j 1 --out build/sim-clock-refbuf-a4`): 0.46 ps at ss, but 12.5 ps at tt and 28.4 ps at ff with the sign reversed, the slow input now early. The heavier input also slowed the bench's edges to 69 and 188 ps at ss.
   - the first-stage nmos at 25 um (commit 8998dcf, the same command at ss and ff with `--out build/sim-clock-refbuf-a5`): 7.79 ps at ss and 13.7 ps at ff, reversed. From 20 to 25 um ss gains 0.4 ps a micron and ff loses 3.2 ps, so no width meets both.
   - a cascode nmos (30 um, gate on VDD) between the first-stage nmos and mid, to take mid's swing off the input's gate-drain capacitance: 21.8 ps at ss, with a falling delay of 242 ps against 134 ps.
   - a lighter input, either a balanced first stage (4/10 um, 1/2.5 um after it) or a chain of four inverters (4/3, 0.6/3, 3/1.5 and 0.8/2.5 um n/p): 22.2 and 14.4 ps at ss, although the lighter load made the bench's own edges faster.
-  The last two ran as hand-run copies of the ss deck that signoff wrote for aedc6fe, with the refbuf subcircuit replaced. The cell is back at 20/3 and 0.5/1.5 um (commit b77863f), whose 9.73 ps at ss is the best figure that holds tt and ff. The row stays missed at ss. Nearly half of the difference there comes from the 1200 ohm source against the first stage's gate-drain capacitance (see Reference buffer). A trip point set by the nmos follows its threshold against the supply, so it moves ff far more than ss, and ss at 1.14 V and -40 C reaches 24.7 ps.
+  - a neutralising capacitor, 6 or 10 fF from a small inverter on mid (0.5/1 or 1/2 um) back to the input, to return the charge that the gate-drain capacitance takes from the slow source: 10.2 and 10.9 ps at ss. The inverter rises only in the second half of mid's fall, after the plateau, and its gate slows mid.
+  The last three ran as hand-run copies of the ss deck that signoff wrote for aedc6fe, with the refbuf subcircuit replaced and an ideal capacitor for the neutralising one. The cell is back at 20/3 and 0.5/1.5 um (commit b77863f), whose 9.73 ps at ss is the best figure that holds tt and ff. The row stays missed at ss. Nearly half of the difference there comes from the 1200 ohm source against the first stage's gate-drain capacitance (see Reference buffer). A trip point set by the nmos follows its threshold against the supply, so it moves ff far more than ss, and ss at 1.14 V and -40 C reaches 24.7 ps.
 - **Divider at 1.5 GHz with a 2 um refbuf pmos (div4, ss).** The same failure as before: the ref low pulse was too short for the counter. The pmos is back at 3 um.
 - **Receive leaf early of CKIN (tree, tt).** The replica leaf carried fbbuf and the receive leaf did not, which put the receive leaf 4.2 ps early of the replica leaf. The receive tree is now dsk_rxtree, with a copy of fbbuf on its leaf.
 - **tree_edge with refbuf on the CKIN pin (tree, ss, three attempts).** Once the bench carried refbuf and its loads on the pin, as the core does, the CKIN edge slowed from 54 to 78 ps at tt and from 75 to 107 ps at ss, and edge_diff_ps rose to 18.8 ps at tt and 27.5 ps at ss (row at most 20). Only the rising edge missed. The pin fell in 81 ps at ss against a leaf edge of 79 ps, because refbuf's gate-drain capacitance slows the pin's rising edge alone. We tried:
