@@ -175,7 +175,7 @@ The model bench holds the tree as well. On commit b77863f (`signoff sim signoff/
 | code_margin_300 and code_margin_600, ps | 332 | 347 | 320 |
 | retime_margin, ps | 177 | 263 | 127 |
 
-At ss and 600 MHz the same command on the working tree with dsk_tbuf16 of aedc6fe gave 52 cycles (`--out build/sim-clock-model-ss-old`). With the new leaf the loop settles at fine code 14 rather than 16, with coarse 20 in both, which takes three more tracking updates. The loop bench was not run.
+At ss and 600 MHz the same command on the working tree with dsk_tbuf16 of aedc6fe gave 52 cycles (`--out build/sim-clock-model-ss-old`). With the new leaf the loop settles at fine code 14 rather than 16, with coarse 20 in both, and takes 36 more input cycles to get there. The noise bench, whose output buffer drives both trees, gave random_jitter 3.57 ps at ss as before (`signoff sim signoff/deskew.toml noise --corner ss -j 1 --out build/sim-clock-noise-ss`). The loop bench was not run.
 
 refbuf_match is met at tt and ff and missed at ss (9.73 ps), and at the crossings it reaches 24.7 ps at ss, 1.14 V and -40 C (see the crossings notes). The sharp input edge can't be made faster than about 38 ps at tt with a kit sg13g2_buf_8 into the 30 fF refbuf input, so the bench spans 38 to 127 ps rather than 30 to 120 ps.
 
