@@ -165,7 +165,7 @@ Every figure above comes from one run on the schematic of commit b77863f, `signo
 
 The divider counts on rising ref edges. At the four crossings the same divider kept div_ok at 1, with duty_pct 53.9 (ss_cold), 52.8 (ff_hot_low), 53.9 (ss_bcs) and 52.2 (ff_wcs), in `signoff sim benches/crossings.toml div4 --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 2` on commit 90c259e. The divider, detector and refbuf benches hold no tree, so the tree change leaves them alone. refbuf's figure at ss is the same in a run on commit aedc6fe, before the change (`signoff sim signoff/deskew.toml refbuf --corner ss --out build/sim-clock-refbuf-ss`, 9.7343 ps). The tree bench carries refbuf and its loads on the CKIN pin, as the core does. With the 14 um output pmos in dsk_tbuf16 the replica leaf rises within 3 ps of the pin at every corner, and tree_edge is met (3.46 ps at ss, against 27.5 ps with the 20 um pmos). The insertion delay grew by about 5 ps at tt.
 
-The model bench holds the tree as well. On commit b77863f (`signoff sim signoff/deskew.toml model --corner ff,tt -j 1 --out build/sim-clock-model`, and `--corner ss --out build/sim-clock-model-ss`, schematic) every model row was met:
+The model bench holds the tree as well. On the cells of commit b77863f (`signoff sim signoff/deskew.toml model --corner ff,tt -j 1 --out build/sim-clock-model`, and `--corner ss --out build/sim-clock-model-ss`, schematic) every model row was met:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
