@@ -58,7 +58,19 @@ meas tran high2 trig v(ckout) val=$&half rise=2 targ v(ckout) val=$&half fall=2
 meas tran cycle2 trig v(ckout) val=$&half rise=2 targ v(ckout) val=$&half rise=3
 meas tran inhigh trig v(ckin) val=$&half rise=2 targ v(ckin) val=$&half fall=2
 
+* FINE SECTION INPUT AND OUTPUT
+meas tran ckdhigh1 trig v(xpath.ckd) val=$&half rise=1 targ v(xpath.ckd) val=$&half fall=1
+meas tran ckdhigh2 trig v(xpath.ckd) val=$&half rise=2 targ v(xpath.ckd) val=$&half fall=2
+meas tran ckdcycles trig v(xpath.ckd) val=$&half rise=1 targ v(xpath.ckd) val=$&half rise=3
+meas tran fouthigh1 trig v(xpath.fout) val=$&half rise=1 targ v(xpath.fout) val=$&half fall=1
+meas tran fouthigh2 trig v(xpath.fout) val=$&half rise=2 targ v(xpath.fout) val=$&half fall=2
+meas tran foutcycles trig v(xpath.fout) val=$&half rise=1 targ v(xpath.fout) val=$&half rise=3
+
 * FIGURES
+let ckd_duty_pct = 100*(ckdhigh1 + ckdhigh2)/ckdcycles
+let fout_duty_pct = 100*(fouthigh1 + fouthigh2)/foutcycles
+echo "ckd_duty_pct = $&ckd_duty_pct"
+echo "fout_duty_pct = $&fout_duty_pct"
 let duty_pct = 100*(high1 + high2)/(cycle1 + cycle2)
 let input_duty_pct = 100*inhigh/period
 echo "duty_pct = $&duty_pct"

@@ -32,7 +32,7 @@ C {iopin.sym} -60 0 0 1 {name=p3 lab=VDD}
 C {iopin.sym} -60 300 0 1 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 60 0 0 {name=MP1
 l=0.13u
-w=1.2u
+w=1.08u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -40,7 +40,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 240 0 0 {name=MN1
 l=0.13u
-w=0.6u
+w=0.72u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -62,7 +62,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {MP1, MN1: small input,
-a light load on the fine section} -40 -80 0 0 0.2 0.2 {}
+T {MP1, MN1: 1.8 um in all, a light load on the fine section,
+skewed towards MN1 to lift the output duty by 1.2 % at ss} -40 -80 0 0 0.2 0.2 {}
 T {MP2, MN2: taper of about 3.3,
 drives the tree and replica inputs} 200 -80 0 0 0.2 0.2 {}
