@@ -91,3 +91,4 @@ Failures met while drawing dsk_fine, each with its cause and fix. The figures co
 - Fix: the stronger x1 and x2 above. On the extraction of f8d42f0 (`signoff sim signoff/deskew.toml duty --corner C -j 2 --out build/sim-chain-duty-C`) the nominal duty is 48.84 % at ss and 49.58 % at tt, and the two output pulses at ss differ by less than 8 ps.
 - Open: 3 of the 20 samples at ss (6, 19 and 20) stay below 45 %, at 44.18 to 44.62 %. In sample 6 the duty at the input of dsk_fine is already 45.83 %, and the fine section takes another 1.7 %, mostly in x3. More drive on x2 alone made it worse (42.83 %), and two x3 in parallel gave only 44.40 %.
 - A copy of the same deck with x1 at three inverters' width (x2 and the loads unchanged) gave 46.25 % in sample 6 and 46.50 % in sample 20. In the ss and ff line decks that variant cut the fine step to 13.6 and 13.0 steps a coarse step and fine_span to 1.18 and 1.23, so it needs wider loads again. It was not drawn.
+- Row duty_mismatch_ss now runs the 20 samples at ss. A skew in outbuf's input stage meets it on f6f1d88 (45.40 to 54.75 %), but the spread that the fine section adds is unchanged (sigma 1.33 % of its own). The analysis and the attempts are in the delay path notes (Duty cycle, Mismatch at ss).

@@ -190,6 +190,49 @@ A duty run takes about 140 CPU seconds at tt against a budget of 30. Nearly all 
 
 The budget is not met.
 
+### Mismatch at ss
+
+Row duty runs its 20 mismatch samples at tt only, and the path loses most duty at ss. Row duty_mismatch_ss (signoff/path.toml) runs the same 20 samples at ss against the same 45 to 55 %. The duty bench also prints the duty at ckd and at fout (ckd_duty_pct, fout_duty_pct) over the same two cycles, so each sample shows what the line and the fine section take.
+
+`signoff sim signoff/deskew.toml duty --corner ss --samples 20 -j 2` (extracted fine section) on aedc6fe, with the two bench figures of f6f1d88 added, gave the row's figure from 44.18 to 53.57 % (sigma 2.75 %), with samples 6, 19 and 20 below 45 %. The nominal was 48.84 % at ss. Per sample:
+
+| Figure at ss | Nominal | Lowest | Highest | Sigma |
+|---|---|---|---|---|
+| ckd_duty_pct | 49.48 | 45.10 | 52.74 | 1.98 |
+| fout_duty_pct less ckd_duty_pct | -0.53 | -3.32 | 1.64 | 1.33 |
+| duty_pct less fout_duty_pct (outbuf) | -0.11 | -0.45 | 0.48 | 0.22 |
+| duty_pct | 48.84 | 44.18 | 53.57 | 2.75 |
+
+The fine section spreads the duty about two thirds as much as the 64 stages in front of it. Its worst samples are 19 (-3.32 %) and 17 (-2.60 %), while sample 6 is low mostly because of the line (45.85 % at ckd). Hand-run copies of the sample decks with the duty printed at n1, n2 and n3 put the spread on the loaded nodes. In sample 19 the duty at n2 was 2.7 % below ckd, and in sample 10 it was 1.5 % above, while x3 and x4 moved it by less than 0.7 %. The drive of x1 and x2 against the code loads therefore sets the spread, since at fine 16 each of n1 and n2 is slow enough that a few percent of current mismatch in their 0.13 um devices moves each edge by several ps. outbuf spreads the duty little.
+
+We made these attempts, each on the extracted fine section:
+
+| Attempt | Run | duty_pct at ss, 20 samples | Sigma | Nominal at ss |
+|---|---|---|---|---|
+| None (aedc6fe) | signoff sim, as above | 44.18 to 53.57 % | 2.75 % | 48.84 % |
+| outbuf MP1 and MN1 at 1.08 and 0.72 um, kept (f6f1d88) | `signoff sim signoff/deskew.toml duty --corner ss --samples 20 -j 2` | 45.40 to 54.75 % | 2.75 % | 50.02 % |
+| x1, x2 and x3 at twice W and twice L, not drawn | hand-run copies of the sample decks of aedc6fe | see below | | 52.55 % |
+
+- outbuf. The input stage decides the output duty at ss with a large gain, because its output node carries the 6 um second stage. On the nominal ss deck 0.9/0.9 um gave 51.63 %, 0.6/1.2 um 54.86 %, 1.2/0.75 um 49.77 % and 1.08/0.72 um 50.02 %. The last keeps the 1.8 um of gate on fout, so the fine section sees the same load, and it moves every sample up by 1.06 to 1.31 % while leaving the spread as it was. The row is met, with 0.40 % to spare at the bottom (sample 6) and 0.25 % at the top (sample 1). At tt `signoff sim signoff/deskew.toml duty --corner tt --samples 20 -j 2` on f6f1d88 gave 50.37 % nominal and 47.47 to 53.29 % over the 20 samples (sigma 1.65 %), against 49.6 % and 46.60 to 52.52 % in the CI run of bc5172b.
+- Bigger chain devices. A spread this size only shrinks with more area in x1 and x2. In copies of the extracted decks of aedc6fe with x1, x2 and x3 at twice W and twice L (the drawn junction areas left as they were), the duty that the fine section takes, less its nominal, went from -1.02 to -0.43 % in sample 6, from -2.07 to -0.41 % in sample 17 and from -2.79 to -1.29 % in sample 19. The nominal moved up by 3.7 %, and at start-up ckout crossed half the supply before the first launch, so these decks ran a fixed 18.5 ns and measured from 4 ns on. The change needs a new drawing of x1 to x3, a check of the fine step, fine_span and jitter_handoff on the extraction, and a new balance of the output duty. It was not drawn.
+- Earlier probes on one sample are in the fine section layout notes (Duty cycle lost on the extraction at ss).
+
+The skew changes no other row by much. On f6f1d88, with the extracted fine section:
+
+| Row | tt | ss | ff | Before (CI run of bc5172b) | Run |
+|---|---|---|---|---|---|
+| duty_corners (%) | 50.37 | 50.02 | 49.77 | 49.6, 48.8, 49.3 | `signoff sim signoff/deskew.toml duty --corner C --samples 20 -j 2` at tt and ss, `--samples 0` at ff |
+| duty, 20 samples (%) | 47.47 to 53.29 | 45.40 to 54.75 | | 46.60 to 52.52 at tt | as above |
+| range (ns) | 6.64 | 9.25 | 4.92 | 6.64, 9.25, 4.92 | `signoff sim signoff/deskew.toml line --corner tt,ss,ff -j 2` |
+| fine_span, fine_cover (coarse steps) | 1.477 | 1.439 | 1.567 | 1.45, 1.44, 1.55 | as above |
+| jitter_handoff (ps) | 4.8 | 17.0 | 7.8 | 4.6, 16.6, 8.5 | as above |
+| pd_window (ps) | 24.75 | 32.91 | 18.84 | 24.8, 32.9, 18.8 | `signoff sim signoff/deskew.toml pd --corner tt,ss,ff --samples 0 -j 1` |
+| random_jitter (ps, estimate) | | 3.57 | | 3.57 | `signoff sim signoff/deskew.toml noise --corner ss -j 1` (fine section from its schematic) |
+
+The systematic duty now sits within 0.4 % of 50 % at every corner. The TDC holds no outbuf, so its ratio is unchanged, and the tdc bench was not run. The model and loop benches were not rerun either, and they measure outbuf's delay from their own block runs.
+
+Note that the kept skew uses the whole window. With the spread as it stands the 20 samples cover 9.35 % of the 10 % allowed, so a further drop of the fine section's mismatch is the way to real margin.
+
 ## Failures met
 
 - duty bench, first cut of the stop after the third output rise (hand run and signoff sim at tt): the control block's `stop when v(ckout) > half` named a vector, which ngspice took for a node and refused at every time point, so the run went on to 18.5 ns. The conditions now read `$&half` and `$&until`.
