@@ -203,19 +203,20 @@ Row duty runs its 20 mismatch samples at tt only, and the path loses most duty a
 | duty_pct less fout_duty_pct (outbuf) | -0.11 | -0.45 | 0.48 | 0.22 |
 | duty_pct | 48.84 | 44.18 | 53.57 | 2.75 |
 
-The fine section spreads the duty about two thirds as much as the 64 stages in front of it. Its worst samples are 19 (-3.32 %) and 17 (-2.60 %), while sample 6 is low mostly because of the line (45.85 % at ckd). Hand-run copies of the sample decks with the duty printed at n1, n2 and n3 put the spread on the loaded nodes. In sample 19 the duty at n2 was 2.7 % below ckd, and in sample 10 it was 1.5 % above, while x3 and x4 moved it by less than 0.7 %. The drive of x1 and x2 against the code loads therefore sets the spread, since at fine 16 each of n1 and n2 is slow enough that a few percent of current mismatch in their 0.13 um devices moves each edge by several ps. outbuf spreads the duty little.
+The fine section spreads the duty about two thirds as much as the 64 stages in front of it. Its worst samples are 19 (-3.32 %) and 17 (-2.60 %), while sample 6 is low mostly because of the line (45.85 % at ckd). Hand-run copies of the sample decks with the duty printed at n1, n2 and n3 put the spread on the loaded nodes. In sample 19 the duty at n2 was 2.7 % below ckd, and in sample 10 it was 1.5 % above, while x3 and x4 moved it by less than 0.7 %. We read this as the drive of x1 and x2 against the code loads. At fine 16 n1 and n2 are slow, so a few percent of current mismatch in their 0.13 um devices moves an edge by several ps. outbuf spreads the duty little.
 
 We made these attempts, each on the extracted fine section:
 
 | Attempt | Run | duty_pct at ss, 20 samples | Sigma | Nominal at ss |
 |---|---|---|---|---|
-| None (aedc6fe) | signoff sim, as above | 44.18 to 53.57 % | 2.75 % | 48.84 % |
+| Before (aedc6fe) | signoff sim, as above | 44.18 to 53.57 % | 2.75 % | 48.84 % |
 | outbuf MP1 and MN1 at 1.08 and 0.72 um, kept (f6f1d88) | `signoff sim signoff/deskew.toml duty --corner ss --samples 20 -j 2` | 45.40 to 54.75 % | 2.75 % | 50.02 % |
-| x1, x2 and x3 at twice W and twice L, not drawn | hand-run copies of the sample decks of aedc6fe | see below | | 52.55 % |
+| x1, x2 and x3 at twice W and twice L, not drawn | `ngspice -b` on edited copies of the 21 decks of the run on aedc6fe | 47.95 to 56.12 % | 2.33 % | 52.55 % |
 
-- outbuf. The input stage decides the output duty at ss with a large gain, because its output node carries the 6 um second stage. On the nominal ss deck 0.9/0.9 um gave 51.63 %, 0.6/1.2 um 54.86 %, 1.2/0.75 um 49.77 % and 1.08/0.72 um 50.02 %. The last keeps the 1.8 um of gate on fout, so the fine section sees the same load, and it moves every sample up by 1.06 to 1.31 % while leaving the spread as it was. The row is met, with 0.40 % to spare at the bottom (sample 6) and 0.25 % at the top (sample 1). At tt `signoff sim signoff/deskew.toml duty --corner tt --samples 20 -j 2` on f6f1d88 gave 50.37 % nominal and 47.47 to 53.29 % over the 20 samples (sigma 1.65 %), against 49.6 % and 46.60 to 52.52 % in the CI run of bc5172b.
-- Bigger chain devices. A spread this size only shrinks with more area in x1 and x2. In copies of the extracted decks of aedc6fe with x1, x2 and x3 at twice W and twice L (the drawn junction areas left as they were), the duty that the fine section takes, less its nominal, went from -1.02 to -0.43 % in sample 6, from -2.07 to -0.41 % in sample 17 and from -2.79 to -1.29 % in sample 19. The nominal moved up by 3.7 %, and at start-up ckout crossed half the supply before the first launch, so these decks ran a fixed 18.5 ns and measured from 4 ns on. The change needs a new drawing of x1 to x3, a check of the fine step, fine_span and jitter_handoff on the extraction, and a new balance of the output duty. It was not drawn.
+- outbuf. At ss the output duty moves by about 10 % for each um of width taken from MP1 and given to MN1. On copies of the nominal ss deck 0.9/0.9 um gave 51.63 %, 0.6/1.2 um 54.86 %, 1.2/0.75 um 49.77 % and 1.08/0.72 um 50.02 %. The last keeps the 1.8 um of gate on fout, so the fine section sees the same load, and it moves every sample up by 1.06 to 1.31 % while leaving the spread as it was. The row is met, with 0.40 % to spare at the bottom (sample 6) and 0.25 % at the top (sample 1). At tt `signoff sim signoff/deskew.toml duty --corner tt --samples 20 -j 2` on f6f1d88 gave 50.37 % nominal and 47.47 to 53.29 % over the 20 samples (sigma 1.65 %), against 49.6 % and 46.60 to 52.52 % in the CI run of bc5172b.
+- Bigger chain devices. More gate area in x1 and x2 lowers the fine section's spread. We copied the 21 decks of the 20-sample run on aedc6fe above, set x1, x2 and x3 of the extracted netlist to twice W and twice L (the drawn junction areas left as they were) and ran them with ngspice. The duty that the fine section takes then spread with a sigma of 0.60 % against 1.33 %, and the whole 20 samples spanned 8.17 % against 9.39 %. In sample 19 the fine section took 1.29 % less than its nominal, against 2.79 % before. The nominal moved up by 3.7 %. At start-up ckout crossed half the supply before the first launch, so these decks ran a fixed 18.5 ns and measured from 4 ns on. The change needs a new drawing of x1 to x3, a check of the fine step, fine_span and jitter_handoff on the extraction, and a new balance of the output duty. It was not drawn.
 - Earlier probes on one sample are in the fine section layout notes (Duty cycle lost on the extraction at ss).
+- The stage was left as it is. Every block and the TDC use it, and the line gives only part of the spread.
 
 The skew changes no other row by much. On f6f1d88, with the extracted fine section:
 
@@ -231,7 +232,7 @@ The skew changes no other row by much. On f6f1d88, with the extracted fine secti
 
 The systematic duty now sits within 0.4 % of 50 % at every corner. The TDC holds no outbuf, so its ratio is unchanged, and the tdc bench was not run. The model and loop benches were not rerun either, and they measure outbuf's delay from their own block runs.
 
-Note that the kept skew uses the whole window. With the spread as it stands the 20 samples cover 9.35 % of the 10 % allowed, so a further drop of the fine section's mismatch is the way to real margin.
+The kept skew leaves little margin. The 20 samples at ss span 9.35 % of the 10 % window, so real margin needs a smaller spread from the fine section.
 
 ## Failures met
 
