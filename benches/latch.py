@@ -12,9 +12,9 @@ from model.blocks import latch_samples, latch_window  # noqa: E402
 PERIOD = 1 / 600e6
 LOW, HIGH = 0.2, 0.8          # a full edge runs from below LOW to above HIGH of the supply, or back
 SETTLED = 0.5e-12             # the last two cycles of a reference run agree within this
-START = 2                     # the sweep is judged from this ckd rise on, after the runs' warm-up
+START = 3                     # ckd rises are counted from 0, and the sweep is judged from this one on
 SPACING = 10e-12              # largest step of a sweep in one direction, as read at the latch input
-CASES = {"track": "fine8", "handoff": "nextlow"}
+CASES = {"track": "fine8", "handoff": "next0"}
 
 
 # EDGES
@@ -130,29 +130,34 @@ def sweep_edges(waves, vdd, old, new):
     inside = t >= begin
     _, _, runts = edges(t[inside], waves["v(fout)"][inside], vdd)
 
-    worst, extra, missing = 0.0, 0, 0
+    figures = {"runts": runts, "extra": 0, "missing": 0, "edges": 0}
     for name, inputs, outputs in (("rise", rises, out_rises), ("fall", falls, out_falls)):
         judged = inputs[(inputs >= begin) & (inputs + PERIOD < end)]
-        delays, more, lost = pair(judged, outputs[outputs >= begin], judged[-1] + PERIOD)
-        extra, missing = extra + more, missing + lost
+        delays, extra, missing = pair(judged, outputs[outputs >= begin], judged[-1] + PERIOD)
+        figures["extra"] += extra
+        figures["missing"] += missing
+        figures["edges"] += judged.size
         found = delays[np.isfinite(delays)]
-        if found.size:
-            worst = max(worst, float(excursion(found, old[name], new[name]).max()))
-    return {"excursion": worst, "runts": runts, "extra": extra, "missing": missing,
-            "edges": int(2 * rises[(rises >= begin) & (rises + PERIOD < end)].size)}
+        figures[name] = float(excursion(found, old[name], new[name]).max()) if found.size else 0.0
+    figures["excursion"] = max(figures["rise"], figures["fall"])
+    return figures
 
 
 def code_changes(waves, code, vdd):
-    """(time, new level) of every change of a code line at half the supply, from the START-th ckd rise on."""
+    """(time, new level) of every change of a code line at half the supply, from half a period before the
+    START-th ckd rise to a period before the end of the record."""
     t = waves["time"]
     rises, _ = clock_edges(t, waves["v(ckd)"], vdd)
+    if rises.size <= START:
+        raise MeasureError(f"{rises.size} ckd rises, the sweep starts at rise {START}")
+    begin, end = rises[START] - PERIOD / 2, t[-1] - PERIOD
     found = []
     for level, edge in ((1, "rise"), (0, "fall")):
         try:
             times = crossings(t, waves[f"v({code})"], vdd / 2, edge)
         except MeasureError:
             continue
-        found += [(float(when), level) for when in times if when > rises[min(START, rises.size - 1)] - PERIOD / 2]
+        found += [(float(when), level) for when in times if begin < when < end]
     if not found:
         raise MeasureError(f"{code} never changes")
     return sorted(found)
@@ -215,7 +220,8 @@ def report(folder, vdd):
         for name in ("rise", "fall"):
             print_figure(f"{case}_{name}_old_ps", old[name] * 1e12)
             print_figure(f"{case}_{name}_new_ps", new[name] * 1e12)
-        print_figure(f"{case}_excursion_ps", figures["excursion"] * 1e12)
+        print_figure(f"{case}_rise_excursion_ps", figures["rise"] * 1e12)
+        print_figure(f"{case}_fall_excursion_ps", figures["fall"] * 1e12)
         print_figure(f"{case}_runts", figures["runts"])
         print_figure(f"{case}_extra_edges", figures["extra"])
         print_figure(f"{case}_missing_edges", figures["missing"])

@@ -71,8 +71,8 @@ xtaphigh pointerb 0 0 rbus supply 0 dsk_tag_tap
 xtagout rbus tag supply 0 dsk_tag_inv
 
 * FINE SECTION AND OUTPUT BUFFER
-xfine ckd tag finelow finelow finelow finelow finelow finelowmid finelowmid finelowmid fine8 finehigh finehigh 0 0 0 0 0
-+ nextlow nextlow nextlow nextlow nextlow nextlowmid nextlowmid nextlowmid next8 nexthigh nexthigh 0 0 0 0 0
+xfine ckd tag fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 0 0 0 0 0
++ next0 next1 next2 next3 next4 next5 next6 next7 next8 next9 next10 0 0 0 0 0
 + fout supply 0 dsk_fine
 xout fout ckout supply 0 dsk_outbuf
 * wire estimates of dsk_path
@@ -89,23 +89,36 @@ xload2n out2 ckout 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 cload2 out2 0 10f
 
 * CODES
-* The logic's flops are stood in for by kit buffers, one for each group of bits that always move together.
+* Each moving bit has a kit buffer of its own, as from the logic's flops. Bits that always move
+* together share a source.
 vfinelow drive_finelow 0 pulse({lowfirst} {lowsecond} {tfine} 50p 50p {fineheld} {cycle})
-xfinelow04 finelow drive_finelow supply 0 sg13g2_buf_1
-vfinelowmid drive_finelowmid 0 pulse({lowfirst} {lowsecond} {tfine} 50p 50p {fineheld} {cycle})
-xfinelowmid57 finelowmid drive_finelowmid supply 0 sg13g2_buf_1
 vfinemid drive_finemid 0 pulse({midfirst} {midsecond} {tfine} 50p 50p {fineheld} {cycle})
-xfinemid8 fine8 drive_finemid supply 0 sg13g2_buf_1
 vfinehigh drive_finehigh 0 pulse({highfirst} {highsecond} {tfine} 50p 50p {fineheld} {cycle})
-xfinehigh910 finehigh drive_finehigh supply 0 sg13g2_buf_1
+xdrive_fine0 fine0 drive_finelow supply 0 sg13g2_buf_1
+xdrive_fine1 fine1 drive_finelow supply 0 sg13g2_buf_1
+xdrive_fine2 fine2 drive_finelow supply 0 sg13g2_buf_1
+xdrive_fine3 fine3 drive_finelow supply 0 sg13g2_buf_1
+xdrive_fine4 fine4 drive_finelow supply 0 sg13g2_buf_1
+xdrive_fine5 fine5 drive_finelow supply 0 sg13g2_buf_1
+xdrive_fine6 fine6 drive_finelow supply 0 sg13g2_buf_1
+xdrive_fine7 fine7 drive_finelow supply 0 sg13g2_buf_1
+xdrive_fine8 fine8 drive_finemid supply 0 sg13g2_buf_1
+xdrive_fine9 fine9 drive_finehigh supply 0 sg13g2_buf_1
+xdrive_fine10 fine10 drive_finehigh supply 0 sg13g2_buf_1
 vnextlow drive_nextlow 0 pulse({lowfirst} {lowsecond} {tcode} 50p 50p {nextheld} {cycle})
-xnextlow04 nextlow drive_nextlow supply 0 sg13g2_buf_1
-vnextlowmid drive_nextlowmid 0 pulse({lowfirst} {lowsecond} {tcode} 50p 50p {nextheld} {cycle})
-xnextlowmid57 nextlowmid drive_nextlowmid supply 0 sg13g2_buf_1
 vnextmid drive_nextmid 0 pulse({midfirst} {midsecond} {tcode} 50p 50p {nextheld} {cycle})
-xnextmid8 next8 drive_nextmid supply 0 sg13g2_buf_1
 vnexthigh drive_nexthigh 0 pulse({highfirst} {highsecond} {tcode} 50p 50p {nextheld} {cycle})
-xnexthigh910 nexthigh drive_nexthigh supply 0 sg13g2_buf_1
+xdrive_next0 next0 drive_nextlow supply 0 sg13g2_buf_1
+xdrive_next1 next1 drive_nextlow supply 0 sg13g2_buf_1
+xdrive_next2 next2 drive_nextlow supply 0 sg13g2_buf_1
+xdrive_next3 next3 drive_nextlow supply 0 sg13g2_buf_1
+xdrive_next4 next4 drive_nextlow supply 0 sg13g2_buf_1
+xdrive_next5 next5 drive_nextlow supply 0 sg13g2_buf_1
+xdrive_next6 next6 drive_nextlow supply 0 sg13g2_buf_1
+xdrive_next7 next7 drive_nextlow supply 0 sg13g2_buf_1
+xdrive_next8 next8 drive_nextmid supply 0 sg13g2_buf_1
+xdrive_next9 next9 drive_nexthigh supply 0 sg13g2_buf_1
+xdrive_next10 next10 drive_nexthigh supply 0 sg13g2_buf_1
 
 .control
 set num_threads=1
@@ -113,7 +126,7 @@ set wr_singlescale
 set wr_vecnames
 let half = @vsupply[dc]/2
 let period = 1.6667e-9
-let first = -450e-12
+let first = -420e-12
 let spacing = 8e-12
 let points = 84
 
@@ -169,7 +182,7 @@ while case < 2
   else
     let tstop = 0.4e-9 + (3 + 6*points + 2.6)*period
     tran 5p $&tstop 0 20p uic
-    wrdata latch_handoff_sweep.txt v(ckd) v(fout) v(tag) v(nextlow) v(finelow)
+    wrdata latch_handoff_sweep.txt v(ckd) v(fout) v(tag) v(next0) v(fine0)
   end
   setplot const
   destroy all

@@ -105,6 +105,7 @@ def test_sweep_known_answer_on_the_falling_edge():
     falls = [450 * PS] * 5 + [460 * PS] + [455 * PS] * 6
     figures = latch.sweep_edges(run([465 * PS], falls), VDD, OLD, NEW)
     assert figures["excursion"] == pytest.approx(3 * PS, abs=0.02 * PS)
+    assert figures["fall"] == pytest.approx(3 * PS, abs=0.02 * PS) and figures["rise"] == 0
     assert figures["runts"] == figures["extra"] == figures["missing"] == 0
     # with the settled rise and fall swapped the falls at 450 ps lie 10 ps below their interval
     swapped = latch.sweep_edges(run([465 * PS], falls), VDD, {"rise": 447 * PS, "fall": 460 * PS},
