@@ -161,10 +161,21 @@ The fix the design review asks for retimes the codes to ckd ahead of the latches
 
 The first tagged rise is given against the settled rise of its code. At tt a write that starts 390 ps after the fall keeps the fall within 1.4 ps, at the cost of 5.4 ps on the next rise. At ss no time does both, because the falling edge still moves n1 and n2 when a write must start to settle before the short low phase ends. A retime stage alone therefore does not meet the row at ss, and we did not build one.
 
+A second trial at ss added a faster write to the same scratch deck. The pass pMOS (XMPF, XMPN) went from 0.6 to 1.2 um and the sb inverter (XMNS, XMPS) from 1.8 and 0.9 to 3.6 and 1.8 um, edited in the extracted netlist with its junctions left as drawn.
+
+| Code at the latch inputs after the ckd fall, ss (ps) | Fall excursion (ps) | First tagged rise (ps) |
+|---|---|---|
+| 110 | 32.4 | -11.7 |
+| 369 | 14.6 | -37.8 |
+| 470 | 4.2 | -99.7 |
+| 570 | 4.6 | -135.6 |
+
+The falling edge still moves by more than 2 ps for writes up to 570 ps after the ckd fall, while the rise after the shortened low phase needs the write done far sooner. At ss the 11 bits of a down hand-off therefore cannot be written between the two edges with this latch and load, whether the write is retimed, made faster or both. The row stays missed, with the best figure of the design as it stands (29.8 ps at ss).
+
 Options not tried yet:
 
-- a faster write (wider switches and sb inverter, or a lighter sb), so that a late write still settles before the next rise at ss
-- opening the windows from the fall of n2 rather than of ckd, which changes the drawn cell
+- writing the hand-off code over more than one low phase, so that fewer loads switch under one edge
+- a load or latch arrangement in which sb moves while the load gates hold the channel off, which changes the drawn cell
 
 ### Not run
 
