@@ -163,7 +163,7 @@ The first tagged rise is given against the settled rise of its code. At tt a wri
 
 A second trial at ss added a faster write to the same scratch deck. The pass pMOS (XMPF, XMPN) went from 0.6 to 1.2 um and the sb inverter (XMNS, XMPS) from 1.8 and 0.9 to 3.6 and 1.8 um, edited in the extracted netlist with its junctions left as drawn.
 
-| Code at the latch inputs after the ckd fall, ss (ps) | Fall excursion (ps) | First tagged rise (ps) |
+| Code at the latch inputs after the ckd fall, ss, both directions within 11 ps (ps) | Fall excursion (ps) | First tagged rise (ps) |
 |---|---|---|
 | 110 | 32.4 | -11.7 |
 | 369 | 14.6 | -37.8 |
@@ -174,7 +174,7 @@ The falling edge still moves by more than 2 ps for writes up to 570 ps after the
 
 Options not tried yet:
 
-- writing the hand-off code over more than one low phase, so that fewer loads switch under one edge
+- a lighter sb, so that a late write settles sooner (the extraction books about 1 um2 of Metal1 on sb as junction, see the fine section notes)
 - a load or latch arrangement in which sb moves while the load gates hold the channel off, which changes the drawn cell
 
 ### Not run
