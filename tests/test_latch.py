@@ -176,3 +176,11 @@ def test_covers_needs_both_ends_and_no_gap():
         latch.covers(found, 200 * PS, 310 * PS)
     with pytest.raises(MeasureError):
         latch.covers(np.delete(found, 30), 200 * PS, 250 * PS)
+
+
+def test_report_fails_without_its_runs(tmp_path):
+    with pytest.raises(MeasureError):
+        latch.report(tmp_path, VDD)
+    (tmp_path / "latch_track_old.txt").write_text((CASES / "reference.txt").read_text())
+    with pytest.raises(MeasureError):
+        latch.report(tmp_path, VDD)

@@ -150,7 +150,7 @@ A first version of the bench, run at tt and ss from the working tree before d4ab
 
 ### Retiming study
 
-The fix the design review asks for retimes the codes to ckd ahead of the latches. In a hand-off such a stage must put the tag's choice on both inputs, or the window change at the ckd fall still writes the new code. We tried what the stage would have to deliver in scratch copies of the hand-off deck (3 up and 3 down hand-offs a run, kept out of the tree), where both inputs carry the tag's code and change at a fixed time after the ckd fall.
+The fix the design review asks for retimes the codes to ckd ahead of the latches. In a hand-off such a stage must put the tag's choice on both inputs, or the window change at the ckd fall still writes the new code. We tried what the stage would have to deliver in scratch copies of the hand-off deck of the tt and ss runs above (extracted fine section, 3 up and 3 down hand-offs a run, kept out of the tree). In them both inputs carry the tag's code and change at a fixed time after the ckd fall.
 
 | Code at the latch inputs after the ckd fall, tt and ss (ps) | Fall excursion at tt (ps) | First tagged rise at tt (ps) | Fall excursion at ss (ps) | First tagged rise at ss (ps) |
 |---|---|---|---|---|
@@ -161,7 +161,7 @@ The fix the design review asks for retimes the codes to ckd ahead of the latches
 
 The first tagged rise is given against the settled rise of its code. At tt a write that starts 390 ps after the fall keeps the fall within 1.4 ps, at the cost of 5.4 ps on the next rise. At ss no time does both, because the falling edge still moves n1 and n2 when a write must start to settle before the short low phase ends. A retime stage alone therefore does not meet the row at ss, and we did not build one.
 
-A second trial at ss added a faster write to the same scratch deck. The pass pMOS (XMPF, XMPN) went from 0.6 to 1.2 um and the sb inverter (XMNS, XMPS) from 1.8 and 0.9 to 3.6 and 1.8 um, edited in the extracted netlist with its junctions left as drawn.
+A second trial at ss added a faster write to the same scratch deck. The pass pMOS (XMPF, XMPN) went from 0.6 to 1.2 um and the sb inverter (XMNS, XMPS) from 1.8 and 0.9 to 3.6 and 1.8 um, edited in the extracted netlist with its junctions and wiring unchanged.
 
 | Code at the latch inputs after the ckd fall, ss, both directions within 11 ps (ps) | Fall excursion (ps) | First tagged rise (ps) |
 |---|---|---|
