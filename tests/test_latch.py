@@ -5,6 +5,7 @@ import pytest
 
 import latch
 from measure import MeasureError, read_wrdata
+from test_line_deck import deck_ratios, reset_ratios
 
 CASES = Path(__file__).resolve().parent / "cases" / "latch"
 VDD = 1.2
@@ -184,3 +185,9 @@ def test_report_fails_without_its_runs(tmp_path):
     (tmp_path / "latch_track_old.txt").write_text((CASES / "reference.txt").read_text())
     with pytest.raises(MeasureError):
         latch.report(tmp_path, VDD)
+
+
+def test_latch_deck_hands_off_with_the_reset_ratios():
+    root = CASES.parent.parent.parent
+    deck = deck_ratios((root / "benches" / "latch.sp").read_text())
+    assert deck == reset_ratios((root / "rtl" / "dll_regs.sv").read_text())
