@@ -122,29 +122,29 @@ The figures come from `signoff sim signoff/deskew.toml latch --corner C --out bu
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Latch setup of bit 8 (ps) | 203 | 291 | FF_SETUP |
-| Latch hold of bit 8 (ps) | 184 | 264 | FF_HOLD |
-| Code changes at the latch inputs, from the ckd rise (ps) | -341 to 327 | -325 to 347 | FF_SPAN |
-| Tracking, settled rise at code 8 and 9 (ps) | 460.3, 470.1 | 655.2, 667.7 | FF_TRISE |
-| Tracking, settled fall at code 8 and 9 (ps) | 446.7, 457.2 | 639.0, 652.9 | FF_TFALL |
-| Tracking, rising and falling excursion (ps) | 0.27, 0.78 | 0.36, 0.77 | FF_TEXC |
-| Hand-off, settled rise at code 11 and 0 (ps) | 493.6, 379.7 | 699.1, 547.3 | FF_HRISE |
-| Hand-off, settled fall at code 11 and 0 (ps) | 480.0, 357.6 | 682.5, 522.8 | FF_HFALL |
-| Hand-off, rising and falling excursion (ps) | 1.73, 16.46 | 2.19, 29.82 | FF_HEXC |
-| excursion_ps, row latch_excursion | 16.46 | 29.82 | FF_EXC |
-| bad_edges, row latch_edges | 0 | 0 | FF_BAD |
-| Output edges judged | 1686 | 1686 | FF_EDGES |
-| ngspice run time (s, on a loaded machine) | 858 | 823 | FF_TIME |
+| Latch setup of bit 8 (ps) | 203 | 291 | 153 |
+| Latch hold of bit 8 (ps) | 184 | 264 | 134 |
+| Code changes at the latch inputs, from the ckd rise (ps) | -341 to 327 | -325 to 347 | -353 to 320 |
+| Tracking, settled rise at code 8 and 9 (ps) | 460.3, 470.1 | 655.2, 667.7 | 327.9, 334.8 |
+| Tracking, settled fall at code 8 and 9 (ps) | 446.7, 457.2 | 639.0, 652.9 | 318.6, 326.4 |
+| Tracking, rising and falling excursion (ps) | 0.27, 0.78 | 0.36, 0.77 | 1.62, 0.83 |
+| Hand-off, settled rise at code 11 and 0 (ps) | 493.6, 379.7 | 699.1, 547.3 | 353.4, 266.0 |
+| Hand-off, settled fall at code 11 and 0 (ps) | 480.0, 357.6 | 682.5, 522.8 | 343.6, 251.8 |
+| Hand-off, rising and falling excursion (ps) | 1.73, 16.46 | 2.19, 29.82 | 2.24, 11.85 |
+| excursion_ps, row latch_excursion | 16.46 | 29.82 | 11.85 |
+| bad_edges, row latch_edges | 0 | 0 | 0 |
+| Output edges judged | 1686 | 1686 | 1686 |
+| ngspice run time (s, on a loaded machine) | 858 | 823 | 811 |
 
-The tracking step meets its rows at every corner. A change inside the window gives an edge between the two delays, as intended. The edges furthest outside lie far from any change (a fall 500 ps before the next change at tt), so the 0.8 ps is the resolution of the run at its largest step of 20 ps, not the latch.
+The tracking step stays within 2 ps at every corner. A change inside the window gives an edge between the two delays, as intended. At tt and ss the edges furthest outside lie far from any change (a fall 500 ps before the next change at tt), so their 0.8 ps is the resolution of the run at its largest step of 20 ps rather than the latch. At ff the worst edge (1.62 ps faster than code 8) is the rise after a change that came 320 ps after the previous rise and was written when the window opened, the effect described below for the hand-off, with one bit in place of 11.
 
-The hand-off misses latch_excursion at every corner, on one falling edge of every down hand-off. No runt, extra or missing edge was found.
+The hand-off misses latch_excursion at every corner, on one falling edge of every down hand-off. Its rising excursion also passes 2 ps at ss (2.19 ps, the rise at which fine changes under the tag) and at ff (2.24 ps, the rises after an up hand-off, which come up to 2.2 ps faster than the settled rise at code 0, a cause we have not traced). No runt, extra or missing edge was found.
 
 ### Down hand-off fall
 
-The edge is the fall of the last launch at the old coarse code. At that ckd fall the tag turns the latches from fine to next, and on the schematic the window opened 84 to 154 ps later (tt and ss, last table of Results above). The 11 new bits are written while n1 and n2 still move for this falling edge, and sb, which carries the load channels, falls with them. The edge leaves 16.5 ps early at tt and 29.8 ps early at ss against the settled fall at code 0, the faster of the two codes. It does not depend on the code timing, because next has settled ahead of that fall at every step of the sweep. The opening fall of the up hand-off, where 11 bits switch off, leaves 15.7 ps early at ss as well, but that lies inside the interval, since its old code is the slower one.
+The edge is the fall of the last launch at the old coarse code. At that ckd fall the tag turns the latches from fine to next, and on the schematic the window opened 84 to 154 ps later (tt and ss, last table of Results above). The 11 new bits are written while n1 and n2 still move for this falling edge, and sb, which carries the load channels, falls with them. The edge leaves 16.5 ps early at tt, 29.8 ps at ss and 11.8 ps at ff against the settled fall at code 0, the faster of the two codes. It does not depend on the code timing, because next has settled ahead of that fall at every step of the sweep. The opening fall of the up hand-off, where 11 bits switch off, leaves 15.7 ps early at ss as well, but that lies inside the interval, since its old code is the slower one.
 
-The line bench measures rising edges only, so it has not shown this. The rising edge that follows, the first tagged one, came 12.9 ps early at ss (686.2 against 699.1 ps), close to the line bench's jitter_handoff there. The worst rising excursion of the hand-off (2.19 ps at ss) is the rise at which fine changes under the tag, coupled through the closed switches of 11 bits.
+The line bench measures rising edges only, so it has not shown this. The rising edge that follows, the first tagged one, came 12.9 ps early at ss (686.2 against 699.1 ps), close to the line bench's jitter_handoff there. At ss the worst rising excursion of the hand-off is the rise at which fine changes under the tag, 10 ps ahead of it, coupled through the closed switches of 11 bits.
 
 A first version of the bench, run at tt and ss from the working tree before d4ab2f9 with 10 ps steps, shared one sg13g2_buf_1 among up to five bits. The shared buffer slowed the write, and the first tagged rise of a down hand-off came 56 ps early at ss while the fall above came 10.7 ps early. The shared buffer belongs to the bench and not to the design, so every moving bit now has its own.
 
@@ -170,7 +170,7 @@ A second trial at ss added a faster write to the same scratch deck. The pass pMO
 | 470 | 4.2 | -99.7 |
 | 570 | 4.6 | -135.6 |
 
-The falling edge still moves by more than 2 ps for writes up to 570 ps after the ckd fall, while the rise after the shortened low phase needs the write done far sooner. At ss the 11 bits of a down hand-off therefore cannot be written between the two edges with this latch and load, whether the write is retimed, made faster or both. The row stays missed, with the best figure of the design as it stands (29.8 ps at ss).
+The falling edge still moves by more than 2 ps for writes up to 570 ps after the ckd fall, while the rise after the shortened low phase needs the write done far sooner. At ss the 11 bits of a down hand-off therefore cannot be written between the two edges with this latch and load, whether the write is retimed, made faster or both. The row stays missed, with the figures of the design as it stands (16.5, 29.8 and 11.8 ps at tt, ss and ff).
 
 Options not tried yet:
 
