@@ -124,7 +124,7 @@ The figures come from `signoff sim signoff/deskew.toml latch --corner C --out bu
 |---|---|---|---|
 | Latch setup of bit 8 (ps) | 203 | 291 | 153 |
 | Latch hold of bit 8 (ps) | 184 | 264 | 134 |
-| Code changes at the latch inputs, from the ckd rise (ps) | -341 to 327 | -325 to 347 | -353 to 320 |
+| Code changes at the latch inputs, from the ckd rise (ps) | -341 to 327 | -325 to 347 | -353 to 317 |
 | Tracking, settled rise at code 8 and 9 (ps) | 460.3, 470.1 | 655.2, 667.7 | 327.9, 334.8 |
 | Tracking, settled fall at code 8 and 9 (ps) | 446.7, 457.2 | 639.0, 652.9 | 318.6, 326.4 |
 | Tracking, rising and falling excursion (ps) | 0.27, 0.78 | 0.36, 0.77 | 1.62, 0.83 |
@@ -177,7 +177,10 @@ Options not tried yet:
 - a lighter sb, so that a late write settles sooner (the extraction books about 1 um2 of Metal1 on sb as junction, see the fine section notes)
 - a load or latch arrangement in which sb moves while the load gates hold the channel off, which changes the drawn cell
 
+Each corner takes about 14 minutes of ngspice on a loaded machine, most of it in the hand-off sweep, which CI adds to its sign-off at three corners.
+
 ### Not run
 
 - The sweep at 300 MHz, with mismatch, or at the crossings.
+- The scratch trials at ff.
 - The line, model and loop benches, since the design did not change.
