@@ -142,7 +142,16 @@ The hand-off misses latch_excursion at every corner, on one falling edge of ever
 
 ### Down hand-off fall
 
-The edge is the fall of the last launch at the old coarse code. At that ckd fall the tag turns the latches from fine to next, and on the schematic the window opened 84 to 154 ps later (tt and ss, last table of Results above). We take it that the 11 new bits are written while n1 and n2 still move for this falling edge, and that sb, which carries the load channels, pulls them along. The runs did not write out n1, n2 or sb, but the retiming study below moves the write later and the edge with it. The edge leaves 16.5 ps early at tt, 29.8 ps at ss and 11.8 ps at ff against the settled fall at code 0, the faster of the two codes. It does not depend on the code timing, because next has settled ahead of that fall at every step of the sweep. The opening fall of the up hand-off, where 11 bits switch off, leaves 15.7 ps early at ss as well, but that lies inside the interval, since its old code is the slower one.
+The edge is the fall of the last launch at the old coarse code. At that ckd fall the tag turns the latches from fine to next, and on the schematic the window opened 84 to 154 ps later (tt and ss, last table of Results above). The 11 new bits are written while n2 is still falling for this edge, and sb, which carries the load channels, pulls it along. A scratch rerun of the ss deck with two steps of the hand-off sweep and n1, n2, ldn and sb0 written out shows the overlap. Times are from the ckd fall at half the supply.
+
+| Fall at ss | ldn opens (ps) | n2 at half supply (ps) | sb0 at half supply (ps) | fout fall delay (ps) |
+|---|---|---|---|---|
+| down hand-off, loads switch on | 149 | 362 | 399 | 493.0 |
+| settled at code 0 | | 375 | | 522.4 |
+| up hand-off, loads switch off | 148 | 527 | 473 | 666.8 |
+| settled at code 11 | | 516 | | 682.1 |
+
+n2 itself crosses half the supply only 13 ps early in the down hand-off, but sb drags the slow tail of n2 down, and x3 switches 29 ps early. The edge leaves 16.5 ps early at tt, 29.8 ps at ss and 11.8 ps at ff against the settled fall at code 0, the faster of the two codes. It does not depend on the code timing, because next has settled ahead of that fall at every step of the sweep. The opening fall of the up hand-off, where 11 bits switch off, leaves 15.7 ps early at ss as well, but that lies inside the interval, since its old code is the slower one.
 
 The line bench measures rising edges only, so it has not shown this. The rising edge that follows, the first tagged one, came 12.9 ps early at ss (686.2 against 699.1 ps), close to the line bench's jitter_handoff there. At ss the worst rising excursion of the hand-off is the rise at which fine changes under the tag, 10 ps ahead of it, coupled through the closed switches of 11 bits.
 
