@@ -151,7 +151,7 @@ The edge is the fall of the last launch at the old coarse code. At that ckd fall
 | up hand-off, loads switch off | 148 | 527 | 473 | 666.8 |
 | settled at code 11 | | 516 | | 682.1 |
 
-n2 itself crosses half the supply only 13 ps early in the down hand-off, but sb drags the slow tail of n2 down, and x3 switches 29 ps early. The edge leaves 16.5 ps early at tt, 29.8 ps at ss and 11.8 ps at ff against the settled fall at code 0, the faster of the two codes. It does not depend on the code timing, because next has settled ahead of that fall at every step of the sweep. The opening fall of the up hand-off, where 11 bits switch off, leaves 15.7 ps early at ss as well, but that lies inside the interval, since its old code is the slower one.
+n2 itself crosses half the supply only 13 ps early in the down hand-off, but sb drags the slow tail of n2 down, and fout falls 29 ps early. The edge leaves 16.5 ps early at tt, 29.8 ps at ss and 11.8 ps at ff against the settled fall at code 0, the faster of the two codes. It does not depend on the code timing, because next has settled ahead of that fall at every step of the sweep. The opening fall of the up hand-off, where 11 bits switch off, leaves 15.7 ps early at ss as well, but that lies inside the interval, since its old code is the slower one.
 
 The line bench measures rising edges only, so it has not shown this. The rising edge that follows, the first tagged one, came 12.9 ps early at ss (686.2 against 699.1 ps), close to the line bench's jitter_handoff there. At ss the worst rising excursion of the hand-off is the rise at which fine changes under the tag, 10 ps ahead of it, coupled through the closed switches of 11 bits.
 
