@@ -147,9 +147,9 @@ The edge is the fall of the last launch at the old coarse code. At that ckd fall
 | Fall at ss | ldn opens (ps) | n2 at half supply (ps) | sb0 at half supply (ps) | fout fall delay (ps) |
 |---|---|---|---|---|
 | down hand-off, loads switch on | 149 | 362 | 399 | 493.0 |
-| settled at code 0 | | 375 | | 522.4 |
+| untagged fall at code 0, same run | | 375 | | 522.4 |
 | up hand-off, loads switch off | 148 | 527 | 473 | 666.8 |
-| settled at code 11 | | 516 | | 682.1 |
+| untagged fall at code 11, same run | | 516 | | 682.1 |
 
 n2 itself crosses half the supply only 13 ps early in the down hand-off, but sb drags the slow tail of n2 down, and fout falls 29 ps early. The edge leaves 16.5 ps early at tt, 29.8 ps at ss and 11.8 ps at ff against the settled fall at code 0, the faster of the two codes. It does not depend on the code timing, because next has settled ahead of that fall at every step of the sweep. The opening fall of the up hand-off, where 11 bits switch off, leaves 15.7 ps early at ss as well, but that lies inside the interval, since its old code is the slower one.
 
