@@ -90,3 +90,106 @@ The window now opens later at ss (154 against 137 ps, under its heavier load), b
 With 5 fF on every sb the scratch line deck at ss gave handoff_jitter_pp_ps of 5.48 ps (31.7 ps with the old sizes), at tt 8.23 ps (4.49 ps) and at ff 12.47 ps. While the windows were closed no latch changed state at any corner, and s stayed within 32 mV of its rail from 200 ps after each window closed.
 
 Not run: the extracted layout with the new sizes (it must be redrawn), and the model, loop, noise and tdc benches, which all contain the fine section.
+
+## Codes changing across the ckd rise
+
+The logic writes fine and next at a fixed time after clk_logic, while the phase of ckd follows the coarse code. A code change can therefore land anywhere in a ckd cycle, inside the latch window too. The latch bench (benches/latch.sp, with its figures from benches/latch.py) moves the change across the ckd rise and holds every output edge of the fine section against the settled delays of the old and the new code.
+
+### Bench
+
+- ckd comes from the last two line stages (dsk_stage with their taps), entered from a copy of the input clock through dsk_inbuf. A hand-off moves the select between the two stages, so the first tagged edge arrives with the real coarse step and the shortened or lengthened low phase.
+- The tag comes from the read side of the tag FIFO, which is dsk_tag_clock on ckd, one dsk_tag_flop as the read pointer, two dsk_tag_tap whose slots hold 0 and 1, and dsk_tag_inv. The pointer flop is loaded at the ckd rise ahead of each tagged edge, as in the FIFO.
+- Every code bit that moves has its own sg13g2_buf_1. Bits 11 to 15 stay at 0.
+- fout drives dsk_outbuf and two tree inputs, with the wire estimates of dsk_path on ckd, the tag and fout.
+- dsk_fine is the extracted netlist (capacitance only), because the deskew configuration gives it its layout key. Every other block is simulated from its schematic.
+
+Each case first runs twice with its codes held, once with the old and once with the new codes, for the settled delays. The sweep is then one transient per case.
+
+| Case | What changes | Changes apart |
+|---|---|---|
+| Tracking | fine and next bit 8 together, code 8 to 9 and back, tag low, coarse 1 | 2 cycles |
+| Hand-off | up hand-off (next bits 0 to 10 and the tag, code 11 to 0, coarse 0 to 1, fine two cycles later), then the mirror down hand-off (code 0 to 11, coarse 1 to 0) | 3 cycles |
+
+Each change comes 8 ps later against its ckd rise than the previous change in the same direction, for 84 steps. At the latch inputs this spans about 330 ps either side of the rise. The bench fails unless the changes of each direction reach past both ends of the latch window of bit 8 with no gap over 10 ps. The window is taken as in the model bench, from sb staying within 10 % of its rail while the latch holds.
+
+The logic changes its codes at most once in four cycles and holds the tag for eight launches, so the bench packs the changes closer than the logic can. One change never reaches the edges of the next. As in the line bench, the up hand-off clears bits 0 to 10 rather than 5 to 15.
+
+Every output edge from the fourth ckd rise on is paired with its ckd edge. An edge runs from below 20 % to above 80 % of the supply and is timed at its last crossing of half the supply. Its excursion is how far its delay lies outside the interval between the old and the new settled delay of the same direction. A runt is a visit to the band between 20 and 80 % that returns to the same side, and a missing or extra edge is a ckd edge with no output edge or with more than one before the next ckd edge of that direction.
+
+### Results
+
+The figures come from `signoff sim signoff/deskew.toml latch --corner C --out build/sim-latch-C` on commit 27248c3, with the extracted fine section. The rows are latch_excursion (at most 2 ps) and latch_edges (at most 0).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Latch setup of bit 8 (ps) | 203 | 291 | 153 |
+| Latch hold of bit 8 (ps) | 184 | 264 | 134 |
+| Code changes at the latch inputs, from the ckd rise (ps) | -341 to 327 | -325 to 347 | -353 to 317 |
+| Tracking, settled rise at code 8 and 9 (ps) | 460.3, 470.1 | 655.2, 667.7 | 327.9, 334.8 |
+| Tracking, settled fall at code 8 and 9 (ps) | 446.7, 457.2 | 639.0, 652.9 | 318.6, 326.4 |
+| Tracking, rising and falling excursion (ps) | 0.27, 0.78 | 0.36, 0.77 | 1.62, 0.83 |
+| Hand-off, settled rise at code 11 and 0 (ps) | 493.6, 379.7 | 699.1, 547.3 | 353.4, 266.0 |
+| Hand-off, settled fall at code 11 and 0 (ps) | 480.0, 357.6 | 682.5, 522.8 | 343.6, 251.8 |
+| Hand-off, rising and falling excursion (ps) | 1.73, 16.46 | 2.19, 29.82 | 2.24, 11.85 |
+| excursion_ps, row latch_excursion | 16.46 | 29.82 | 11.85 |
+| bad_edges, row latch_edges | 0 | 0 | 0 |
+| Output edges judged | 1686 | 1686 | 1686 |
+| ngspice run time (s, on a loaded machine) | 858 | 823 | 811 |
+
+The tracking step stays within 2 ps at every corner. A change inside the window gives an edge between the two delays, as intended. At tt and ss the edges furthest outside lie far from any change (a fall 500 ps before the next change at tt), so their 0.8 ps is the resolution of the run at its largest step of 20 ps rather than the latch. At ff the worst edge (1.62 ps faster than code 8) is the rise after a change that came 320 ps after the previous rise and was written when the window opened, the effect described below for the hand-off, with one bit in place of 11.
+
+The hand-off misses latch_excursion at every corner, on one falling edge of every down hand-off. Its rising excursion also passes 2 ps at ss (2.19 ps, the rise at which fine changes under the tag) and at ff (2.24 ps, the rises after an up hand-off, which come up to 2.2 ps faster than the settled rise at code 0, a cause we have not traced). No runt, extra or missing edge was found.
+
+### Down hand-off fall
+
+The edge is the fall of the last launch at the old coarse code. At that ckd fall the tag turns the latches from fine to next, and on the schematic the window opened 84 to 154 ps later (tt and ss, last table of Results above). The 11 new bits are written while n2 is still falling for this edge, and sb, which carries the load channels, pulls it along. A scratch rerun of the ss deck with two steps of the hand-off sweep and n1, n2, ldn and sb0 written out shows the overlap. Times are from the ckd fall at half the supply.
+
+| Fall at ss | ldn opens (ps) | n2 at half supply (ps) | sb0 at half supply (ps) | fout fall delay (ps) |
+|---|---|---|---|---|
+| down hand-off, loads switch on | 149 | 362 | 399 | 493.0 |
+| untagged fall at code 0, same run | | 375 | | 522.4 |
+| up hand-off, loads switch off | 148 | 527 | 473 | 666.8 |
+| untagged fall at code 11, same run | | 516 | | 682.1 |
+
+n2 itself crosses half the supply only 13 ps early in the down hand-off, but sb drags the slow tail of n2 down, and fout falls 29 ps early. The edge leaves 16.5 ps early at tt, 29.8 ps at ss and 11.8 ps at ff against the settled fall at code 0, the faster of the two codes. It does not depend on the code timing, because next has settled ahead of that fall at every step of the sweep. The opening fall of the up hand-off, where 11 bits switch off, leaves 15.7 ps early at ss as well, but that lies inside the interval, since its old code is the slower one.
+
+The line bench measures rising edges only, so it has not shown this. The rising edge that follows, the first tagged one, came 12.9 ps early at ss (686.2 against 699.1 ps), close to the line bench's jitter_handoff there. At ss the worst rising excursion of the hand-off is the rise at which fine changes under the tag, 10 ps ahead of it, coupled through the closed switches of 11 bits.
+
+A first version of the bench, run at tt and ss from the working tree before d4ab2f9 with 10 ps steps, shared one sg13g2_buf_1 among up to five bits. The shared buffer slowed the write, and the first tagged rise of a down hand-off came 56 ps early at ss while the fall above came 10.7 ps early. The shared buffer belongs to the bench and not to the design, so every moving bit now has its own.
+
+### Retiming study
+
+The fix the design review asks for retimes the codes to ckd ahead of the latches. In a hand-off such a stage must put the tag's choice on both inputs, or the window change at the ckd fall still writes the new code. We tried what the stage would have to deliver in scratch copies of the hand-off deck of the tt and ss runs above (extracted fine section, 3 up and 3 down hand-offs a run, kept out of the tree). In them both inputs carry the tag's code and change at a fixed time after the ckd fall.
+
+| Code at the latch inputs after the ckd fall, tt and ss (ps) | Fall excursion at tt (ps) | First tagged rise at tt (ps) | Fall excursion at ss (ps) | First tagged rise at ss (ps) |
+|---|---|---|---|---|
+| 88, 110 | 17.0 | 0.3 | 30.6 | -11.9 |
+| 189, 211 | 12.9 | 0.2 | 30.0 | -12.8 |
+| 292, 315 | 11.4 | -0.7 | 14.5 | -24.2 |
+| 391, 415 | 1.4 | -5.4 | 15.6 | -72.1 |
+
+The first tagged rise is given against the settled rise of its code. At tt a write that starts 390 ps after the fall keeps the fall within 1.4 ps, at the cost of 5.4 ps on the next rise. At ss no time does both, because the falling edge still moves n1 and n2 when a write must start to settle before the short low phase ends. A retime stage alone therefore does not meet the row at ss, and we did not build one.
+
+A second trial at ss added a faster write to the same scratch deck. The pass pMOS (XMPF, XMPN) went from 0.6 to 1.2 um and the sb inverter (XMNS, XMPS) from 1.8 and 0.9 to 3.6 and 1.8 um, edited in the extracted netlist with its junctions and wiring unchanged.
+
+| Code at the latch inputs after the ckd fall, ss, both directions within 11 ps (ps) | Fall excursion (ps) | First tagged rise (ps) |
+|---|---|---|
+| 110 | 32.4 | -11.7 |
+| 369 | 14.6 | -37.8 |
+| 470 | 4.2 | -99.7 |
+| 570 | 4.6 | -135.6 |
+
+The falling edge still moves by more than 2 ps for writes up to 570 ps after the ckd fall, while the rise after the shortened low phase needs the write done far sooner. At ss the 11 bits of a down hand-off therefore cannot be written between the two edges with this latch and load, whether the write is retimed, made faster or both. The row stays missed, with the figures of the design as it stands (16.5, 29.8 and 11.8 ps at tt, ss and ff).
+
+Options not tried yet:
+
+- a lighter sb, so that a late write settles sooner (the extraction books about 1 um2 of Metal1 on sb as junction, see the fine section notes)
+- a load or latch arrangement in which sb moves while the load gates hold the channel off, which changes the drawn cell
+
+Each corner takes about 14 minutes of ngspice on a loaded machine, most of it in the hand-off sweep, which CI adds to its sign-off at three corners.
+
+### Not run
+
+- The sweep at 300 MHz, with mismatch, or at the crossings.
+- The scratch trials at ff.
+- The line, model and loop benches, since the design did not change.
