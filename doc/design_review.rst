@@ -42,7 +42,8 @@ and the transistor runs' logs and waveforms.
      - blocks phase_error
      - Trunks shorten towards the leaf, CKIN is driven through a kit buffer,
        refbuf's first stage is large and lightly loaded, and phase error is
-       printed as a magnitude.
+       printed as a magnitude. The last tree buffer's output pMOS is 14 um,
+       so the leaf rises with the CKIN pin's edge under refbuf's load.
      - refbuf bench (project row, 8 ps), tree bench (leaf edge against
        CKIN edge), loop bench (phase_error_ps as a magnitude, both edges
        printed)
@@ -327,7 +328,57 @@ and the transistor runs' logs and waveforms.
      - unknown margin at the crossings
      - The crossings were rerun on the present cells and recorded. tdc_error
        misses at ss, 1.14 V, -40 C and at ff, 1.14 V, 125 C, and refbuf_match,
-       pd_window and tree_edge miss as before.
+       pd_window and tree_edge miss as before (tree_edge holds at every
+       crossing since the leaf change of R2).
+     - ``make crossings``, recorded in the crossings notes; pending row
+       crossings
+   * - R29
+     - The duty row's 20 mismatch samples ran at tt only. At ss on the
+       extracted fine section they gave 44.18 to 53.57 % (sigma 2.75 %),
+       3 of 20 below 45 %, with the nominal 1.2 % low. The line gives a
+       sigma of 1.98 % at the fine section's input and the fine section
+       adds 1.33 % of its own on n1 and n2.
+     - duty missed at ss under mismatch
+     - outbuf's input stage is skewed towards its nMOS (1.08/0.72 um), which
+       puts the nominal within 0.4 % of 50 % at every corner and the 20
+       samples at ss at 45.40 to 54.75 %. x1 to x3 at twice W and L halve
+       the fine section's spread in hand-run decks and are not drawn.
+     - duty bench (row duty_mismatch_ss, 20 samples at ss; ckd_duty_pct
+       and fout_duty_pct printed)
+   * - R30
+     - random_jitter was estimated on the fine section's schematic, which
+       has no wiring, while the extraction carries 14.2 fF on n1 and
+       17.1 fF on n2.
+     - the one binding deskew row not judged on the drawn block
+     - The noise bench takes dsk_fine from the cell netlist (its
+       extraction), pairs every transistor of x1a/x1b, x2a/x2b, x3 and x4
+       with the schematic's by nets and size, and at ss also runs the
+       schematic fine section and prints each term beside it. On the
+       extraction rj_rms_ps is 3.63 ps at ss against 3.57 on the schematic.
+     - noise bench (row random_jitter at ss, rj_*_schematic_ps);
+       ``tests/test_noise.py``
+@R31@
+   * - R32
+     - The model scaled the fine step, the detector window and its centre
+       with the chain's temperature ratio, and no block run gave them at -40
+       or 125 C. The line bench gives 11.54 fine steps a coarse step at ss,
+       1.14 V, -40 C against 11.12 at 125 C, a shift the model held at zero.
+     - the binding ramp rows rested on figures no run gave
+     - The model bench runs the extracted fine section and the detector at
+       -40 and 125 C. The fine step and the window get ratios of their own
+       and the centre a shift in ps, since it lies within 1.4 ps of zero.
+     - model bench at tt, ss and ff (rows ramp_300, ramp_600, ramp_back_300,
+       ramp_back_600, lock_time_300, lock_time_600);
+       ``tests/test_model_plant.py``, ``tests/test_model_blocks.py``
+   * - R33
+     - The crossings stood on the schematic fine section of 43a9669, two
+       designs back.
+     - unknown margin at the crossings
+     - The crossings were rerun with the extracted fine section. Every line,
+       duty and hand-off row and tree_edge hold at the four crossings.
+       refbuf_match, pd_window at ss, 1.14 V, -40 C and tdc_error at the
+       two supply and temperature crossings still miss and are listed with
+       their figures.
      - ``make crossings``, recorded in the crossings notes; pending row
        crossings
    * - B1

@@ -156,9 +156,11 @@ built as the replica (dsk_tree) is modelled:
 | 1 | 1.0 / 2.0 | 5 / 12.5 | 400 um |
 | 2 | 2 / 5 | 4 / 10 | 200 um |
 | 3 | 3 / 7.5 | 6 / 15 | 100 um |
-| 4 | 4 / 10 | 8 / 20 | 50 um, to the leaf |
+| 4 | 4 / 10 | 8 / 14 | 50 um, to the leaf |
 
 - Every trunk is Metal3, 0.4 um wide (about 0.22 ohm/um and 0.2 fF/um).
+- The last buffer's output pMOS is 14 um rather than 2.5 times its nMOS, so the leaf rises as slowly
+  as the CKIN pin under refbuf's load. The receive tree must use the same cell (dsk_tbuf16).
 - The leaf carries 32 flop clock pins, each the clock inverter of a kit dfrbp flop (0.74 um nMOS,
   1.12 um pMOS).
 - The receive leaf also carries a dummy equal to fbbuf's input (a copy of dsk_refbuf with its output

@@ -15,55 +15,44 @@ The sign-off corners move supply, temperature and passives together with the tra
 
 ## Results
 
-We ran the crossings again on the present cells, after the TDC bench came to read every code. `make crossings` runs two signoff steps and the table script, and we ran them one at a time:
+We ran the crossings again on the drawn fine section, after the output buffer's skew and the tree's leaf change. The line, duty and pd benches at the crossings simulate the extracted dsk_fine (capacitance only), since `benches/crossings.toml` includes the deskew configuration with its layout key. Every other block is from its schematic. `make crossings` runs two signoff steps and the table script, and we ran them one at a time:
 
-- The blocks at all four crossings, `signoff sim benches/crossings.toml line duty pd refbuf tree div4 --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 2 --out build/crossings/blocks`, from 01:17 to 01:29 UTC on commit 43a9669, in 11.5 minutes on two cores. Between that commit and 22e0c6f only the TDC bench, its tests and its time-out changed.
-- The tdc bench at ss_cold and ff_hot_low, `signoff sim benches/crossings.toml tdc --corner ss_cold,ff_hot_low -j 1 --out build/crossings/tdc`, from 03:08 to 03:43 UTC on commit 22e0c6f.
+- The tdc bench at ss_cold and ff_hot_low, `signoff sim benches/crossings.toml tdc --corner ss_cold,ff_hot_low -j 1 --out build/crossings/tdc`, from 23:08 to 23:53 UTC on commit aedc6fe, with 1587 and 2314 s of ngspice CPU on a loaded machine. The TDC's cells (dsk_stage, dsk_freeze, dsk_path_tap and the dsk_tdc leaves) are the same on 7d0dda2.
+- The blocks at all four crossings, `signoff sim benches/crossings.toml line duty pd refbuf tree div4 --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings/blocks`, from 00:39 to 00:52 UTC on commit 7d0dda2.
 - The table, `build/venv/bin/python benches/crossings.py benches/crossings.toml line,duty,tdc,pd,refbuf,tree,div4 build/crossings/blocks build/crossings/tdc`.
 
-The tdc bench now takes 20 to 52 CPU minutes a corner (see the TDC notes), so we left ss_bcs and ff_wcs out of its step. The TDC deck holds no kit resistor, capacitor or bipolar device, so those two crossings differ from the ss and ff sign-off corners only in models that the deck does not use. Their tdc figures below are those of the ss and ff runs of commit 22e0c6f in the TDC notes, where the table script gave no figure. Figures are from the schematic. A bold figure misses its row.
+The tdc bench takes 20 to 52 CPU minutes a corner (see the TDC notes), so we left ss_bcs and ff_wcs out of its step. The TDC deck holds no kit resistor, capacitor or bipolar device, so those two crossings differ from the ss and ff sign-off corners only in models that the deck does not use. Their tdc figures below are those of the ss and ff runs of commit 22e0c6f in the TDC notes, where the table script gave no figure. A bold figure misses its row.
 
 | Row | Limit | Unit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
-| range | at least 3.4 | ns | 8.535 | 6.504 | 9.25 | 4.924 |
-| fine_span | at least 1.25 | coarse steps | 1.406 | 1.565 | 1.427 | 1.594 |
-| fine_cover | at least 1 | coarse steps | 1.406 | 1.565 | 1.427 | 1.594 |
-| duty_corners | 45 to 55 | % | 50.61 | 48.48 | 49.87 | 49.76 |
-| jitter_handoff | at most 50 | ps | 17.27 | 10.08 | 18.2 | 7.624 |
+| range | at least 3.4 | ns | 8.536 | 6.502 | 9.249 | 4.924 |
+| fine_span | at least 1.25 | coarse steps | 1.395 | 1.554 | 1.439 | 1.567 |
+| fine_cover | at least 1 | coarse steps | 1.395 | 1.554 | 1.439 | 1.567 |
+| duty_corners | 45 to 55 | % | 50.88 | 49.05 | 50.02 | 49.77 |
+| jitter_handoff | at most 50 | ps | 9.441 | 9.351 | 17.05 | 7.751 |
 | tdc_error | at most 1 | coarse steps | **1.458** (missed) | **1.026** (missed) | 0.9862 (ss run) | 0.9366 (ff run) |
-| refbuf_match | at most 8 | ps | **25.06** (missed) | **13.8** (missed) | **10** (missed) | 2.253 |
+| refbuf_match | at most 8 | ps | **24.73** (missed) | **13.65** (missed) | **9.734** (missed) | 2.103 |
 | pd_window | 9 to 34 | ps | **34.59** (missed) | 22.78 | 32.91 | 18.84 |
 | pd_center | at most 3 | ps | 0.07031 | 0.2109 | 0.07031 | 0.07031 |
-| pd_exclusive | at most 0.25 |  | 6.323e-06 | 2.574e-05 | 1.823e-05 | 2.992e-05 |
-| pd_window_steps | at least 1.5 |  | 2.86 | 2.222 | 2.459 | 2.413 |
+| pd_exclusive | at most 0.25 |  | 6.588e-06 | 2.574e-05 | 1.84e-05 | 2.91e-05 |
+| pd_window_steps | at least 1.5 |  | 2.844 | 2.303 | 2.478 | 2.501 |
 | div4_works | at least 1 |  | 1 | 1 | 1 | 1 |
-| tree_edge | at most 20 | ps | **27.67** (missed) | 15.1 | **27.54** (missed) | 11.64 |
+| tree_edge | at most 20 | ps | 10.52 | 2.115 | 3.46 | 2.351 |
 | tdc_count_sweep | at most 0 | readings | 0 | 0 | 0 (ss run) | 0 (ff run) |
 
-The TDC misses tdc_error at ss_cold by almost half a step. It reads 1.46 steps there, with codes 10 and 11 of count 2 in the second snapshot 1.41 steps low. A turn is 17.21 steps there in the fit, so each count reads 0.2 steps lower than the one before, and the code edges sit later against whole steps than at ss. With P and the offset fitted to the same readings (17.21 and 3.24) the error is 0.75 steps, so the turn and the offset, not the code widths, miss. At ff_hot_low it reads 1.03 steps and misses too, although a turn is 17.02 steps there. There the code edges sit early against whole steps, and codes 3 of counts 0 and 2 read up to 0.97 steps high at their start. The offset fitted there is 2.66 steps against the register's +3, and with it the error is 0.68 steps. It read no undecided or mixed reading at either crossing (row tdc_count_sweep). The tdc step took 34.6 minutes of wall time, with 1508 and 2543 s of ngspice CPU at ss_cold and ff_hot_low. The mend at ss_cold is a turn that stays at 17 steps at every corner, and at ff_hot_low a start path whose delay follows the line step with supply and temperature. The gating NAND as a copy of the chain gate gave 16.99 steps at ss_cold in an estimate from the locating pass, but it cost margin at tt, as the TDC notes describe, so it is not in.
+The line, duty, fine span and hand-off rows hold at every crossing on the extraction, as do the detector's centre, exclusivity and window against the fine step, and the divider counts at every crossing. Against the schematic fine section of 43a9669, fine_span at ss_cold fell from 1.406 to 1.395 and jitter_handoff there from 17.3 to 9.4 ps. tree_edge now holds at every crossing. Its worst case is the falling edge at ss_cold, where the leaf falls in 61 ps against the pin's 72 ps.
 
-The line, duty, fine span and hand-off rows hold at every crossing, as do the detector's centre, exclusivity and window against the fine step, and the divider counts at every crossing.
-
-### Tree and refbuf after the leaf change
-
-The output pmos of dsk_tbuf16 went from 20 to 14 um (see the clock notes), so we ran the tree and refbuf benches again at the four crossings, `signoff sim benches/crossings.toml tree refbuf --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 1 --out build/sim-clock-crossings` on commit b77863f (schematic). The other benches of the table do not hold the tree and were not rerun.
-
-| Row | Limit | Unit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
-|---|---|---|---|---|---|---|
-| refbuf_match | at most 8 | ps | **24.73** (missed) | **13.65** (missed) | **9.734** (missed) | 2.103 |
-| tree_edge | at most 20 | ps | 10.52 | 2.115 | 3.46 | 2.351 |
-
-tree_edge now holds at every crossing. Its worst case is the falling edge at ss_cold, where the leaf falls in 61 ps against the pin's 72 ps. The benches hold no kit resistor or capacitor, so ss_bcs and ff_wcs give the figures of ss and ff digit for digit. refbuf's figures lie within 0.33 ps of those in the table above.
+The TDC reads the same figures as in the run on 22e0c6f, since its cells did not change. It misses tdc_error at ss_cold by almost half a step. It reads 1.46 steps there, with codes 10 and 11 of count 2 in the second snapshot 1.41 steps low. A turn is 17.21 steps there in the fit, so each count reads 0.2 steps lower than the one before, and the code edges sit later against whole steps than at ss. With P and the offset fitted to the same readings (17.21 and 3.24) the error is 0.75 steps, so the turn and the offset, not the code widths, miss. At ff_hot_low it reads 1.03 steps and misses too, although a turn is 17.02 steps there. There the code edges sit early against whole steps, and codes 3 of counts 0 and 2 read up to 0.97 steps high at their start. The offset fitted there is 2.66 steps against the register's +3, and with it the error is 0.68 steps. It read no undecided or mixed reading at either crossing (row tdc_count_sweep). The mend at ss_cold is a turn that stays at 17 steps at every corner, and at ff_hot_low a start path whose delay follows the line step with supply and temperature. The gating NAND as a copy of the chain gate gave 16.99 steps at ss_cold in an estimate from the locating pass, but it cost margin at tt, as the TDC notes describe, so it is not in. That is the one attempt on the crossings' tdc_error so far, and the row stays listed with its figure.
 
 ## Cases for the owners
 
-The figures of refbuf and pd are within 0.1 ps of those of the run on commit 6ae9705, so the causes seen then still hold and were not looked into again. tree_edge was met at every crossing after the leaf change (above), so the tree has no case left.
+The figures of refbuf and pd are within 0.4 ps of those of the run on commit 6ae9705, so the causes seen then still hold. refbuf has eight recorded attempts in the clock notes, none of which holds tt, ss and ff together. tree_edge is met at every crossing after the leaf change, so the tree has no case left.
 
 | Block | Crossing | Row | Figure | Limit | Cause seen in the run of 6ae9705 |
 |---|---|---|---|---|---|
-| refbuf | ss_cold | refbuf_match | 25.1 ps | at most 8 ps | the slow input's 133 ps edge |
-| refbuf | ff_hot_low | refbuf_match | 13.8 ps | at most 8 ps | fast transistors at the low supply and hot |
-| refbuf | ss_bcs | refbuf_match | 10.0 ps | at most 8 ps | slow transistors with fast passives |
+| refbuf | ss_cold | refbuf_match | 24.7 ps | at most 8 ps | the slow input's 133 ps edge |
+| refbuf | ff_hot_low | refbuf_match | 13.7 ps | at most 8 ps | fast transistors at the low supply and hot |
+| refbuf | ss_bcs | refbuf_match | 9.7 ps | at most 8 ps | slow transistors with fast passives |
 | pd | ss_cold | pd_window | 34.6 ps | 9 to 34 ps | the window opens 0.6 ps past its top at slow and cold |
 | tdc | ss_cold | tdc_error | 1.46 steps | at most 1 step | a turn of 17.21 steps against P = 17, count 2 of the second snapshot 1.41 steps low |
 | tdc | ff_hot_low | tdc_error | 1.03 steps | at most 1 step | code edges early against whole steps, code 3 read 0.97 steps high, fitted offset 2.66 |
