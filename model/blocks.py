@@ -750,11 +750,13 @@ def fine_delays(waves, vdd, settle):
 def detector_window(waves, vdd):
     """Full width and centre of the offsets of fb against ref that leave both outputs low.
 
-    The walk's own offsets are used, shifted by the median difference of the measured fb and ref
-    edges from them: crossings found between 20 ps time steps scatter by a few ps, while the
-    buffers' difference is one number. The decision on a ref edge is read just before the next
-    one, so it is settled. A positive centre means fb may come that much after ref and still read
-    inside the window."""
+    Each cycle's offset is its measured fb edge less its ref edge, the measure that the path
+    figures and the loop bench use. At the transistor runs' time step the fb edge moves away from
+    the walk by up to 1.3 ps as it passes the step grid, and the detector decides on the edge that
+    was simulated, so the walk's own offsets would misplace an edge by as much. Each window edge
+    lies halfway between the nearest offsets on its two sides. The decision on a ref edge is read
+    just before the next one, so it is settled. A positive centre means fb may come that much
+    after ref and still read inside the window."""
     ref = edge_times(waves["time"], waves["v(ref)"], vdd, "rise")
     fb = edge_times(waves["time"], waves["v(fb)"], vdd, "rise")
     rows, shifts = [], []
@@ -763,32 +765,30 @@ def detector_window(waves, vdd):
         near = fb[np.abs(fb - first) < PD_PERIOD / 2]
         if cycle == 0 or near.size != 1:
             continue
-        commanded = -PD_SPAN + cycle * PD_STEP
-        shifts.append(float(near[0] - first) - commanded)
+        offset = float(near[0] - first)
+        shifts.append(offset - (-PD_SPAN + cycle * PD_STEP))
         sample = second - 0.05 * PD_PERIOD
         early = float(np.interp(sample, waves["time"], waves["v(early)"])) > vdd / 2
         late = float(np.interp(sample, waves["time"], waves["v(late)"])) > vdd / 2
-        rows.append((commanded, early, late))
+        rows.append((offset, early, late))
     if len(rows) < 10:
         raise MeasureError(f"only {len(rows)} detector decisions found")
-    shift = float(np.median(shifts))
-    if max(abs(value - shift) for value in shifts) > 10e-12:
+    if max(shifts) - min(shifts) > 10e-12:
         raise MeasureError("fb does not follow the walk through ref")
-    rows = [(offset + shift, early, late) for offset, early, late in rows]
-    inside = [offset for offset, early, late in rows if not early and not late]
-    if not inside:
-        raise MeasureError("no offset left both detector outputs low")
     if any(early and late for _, early, late in rows):
         raise MeasureError("both detector outputs high at once")
-    low, high = min(inside), max(inside)
-    if not any(early for offset, early, _ in rows if offset < low) or not any(
-            late for offset, _, late in rows if offset > high):
+    inside = [offset for offset, early, late in rows if not early and not late]
+    before = [offset for offset, early, _ in rows if early]
+    after = [offset for offset, _, late in rows if late]
+    if not inside:
+        raise MeasureError("no offset left both detector outputs low")
+    if not before or not after:
         raise MeasureError("the walk did not reach both sides of the window")
-    if any(early or late for offset, early, late in rows if low <= offset <= high):
-        raise MeasureError("the window is not one interval of offsets")
-    if not all(early for offset, early, _ in rows if offset < low):
-        raise MeasureError("early fb offsets read other than early")
-    return {"window_s": high - low + PD_STEP, "centre_s": (low + high) / 2}
+    if max(before) >= min(inside) or min(after) <= max(inside):
+        raise MeasureError("the window is not one interval of offsets, or early and late are swapped")
+    low = (max(before) + min(inside)) / 2
+    high = (max(inside) + min(after)) / 2
+    return {"window_s": high - low, "centre_s": (low + high) / 2}
 
 
 def retime_timing(waves, vdd):

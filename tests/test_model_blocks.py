@@ -218,25 +218,30 @@ def test_fine_schedule_lands_in_the_low_phase():
 
 # DETECTOR
 
-def detector_waves(low, high, swap=False, shift=2e-12, scatter=0.0):
-    """fb walks through ref as the deck makes it; inside [low, high] both outputs stay low.
+def detector_waves(low, high, swap=False, shift=2e-12, scatter=(0.0,), overlap=False):
+    """fb walks through ref as the deck makes it; both outputs stay low while fb's edge lies in [low, high].
 
-    The measured fb edges sit `shift` later than the walk, as a buffer difference would put them,
-    with an alternating scatter like that of crossings found between time steps."""
+    The fb edges sit `shift` later than the walk, as a buffer difference would put them, and each
+    cycle's edge departs from the walk by the next value of `scatter` in turn, as the step grid
+    moves it; the detector decides on the edge itself. With `overlap` one edge just inside the low
+    end reads early."""
     period = blocks.PD_PERIOD
     cycles = int(round(2 * blocks.PD_SPAN / blocks.PD_STEP)) + 2
     offsets = -blocks.PD_SPAN + np.arange(cycles) * blocks.PD_STEP
     refs = 0.5e-9 + np.arange(cycles + 1) * period
     time = np.arange(0, refs[-1] + period, 0.25e-12)
     early, late, fbs = [], [], []
+    flagged = False
     for index, (ref, offset) in enumerate(zip(refs, offsets)):
-        seen = offset + shift
+        seen = offset + shift + scatter[index % len(scatter)]
         is_early, is_late = seen < low - 1e-15, seen > high + 1e-15
+        if overlap and not flagged and low + 0.2e-12 < seen < high:
+            is_early = flagged = True
         if swap:
             is_early, is_late = is_late, is_early
         early.append((ref + 250e-12, int(is_early)))
         late.append((ref + 250e-12, int(is_late)))
-        fbs += [(ref + seen + scatter * (1, -1, 0)[index % 3], 1), (ref + seen + period / 2, 0)]
+        fbs += [(ref + seen, 1), (ref + seen + period / 2, 0)]
     return {"time": time,
             "v(ref)": wave(time, [item for ref in refs for item in ((ref, 1), (ref + period / 2, 0))]),
             "v(fb)": wave(time, fbs), "v(early)": wave(time, early), "v(late)": wave(time, late)}
@@ -244,10 +249,25 @@ def detector_waves(low, high, swap=False, shift=2e-12, scatter=0.0):
 
 @pytest.mark.parametrize("low, high", [(-8e-12, 10e-12), (-12e-12, 4e-12)])
 def test_detector_window_and_centre(low, high):
-    found = blocks.detector_window(detector_waves(low, high, scatter=2e-12), VDD)
+    found = blocks.detector_window(detector_waves(low, high, scatter=(0.7e-12, -0.7e-12, 0.0)), VDD)
     step = blocks.PD_STEP
     assert found["window_s"] == pytest.approx(high - low, abs=step + 0.1e-12)
     assert found["centre_s"] == pytest.approx((low + high) / 2, abs=step / 2 + 0.1e-12)
+
+
+def test_detector_window_follows_the_fb_edges_off_the_walk():
+    # the edges near the low end come 1.2 ps after the walk, those near the high end 1.2 ps before it
+    scatter = [1.2e-12] * 3 + [-1.2e-12] * 3
+    found = blocks.detector_window(detector_waves(-9.6e-12, 8.7e-12, scatter=scatter), VDD)
+    assert found["window_s"] == pytest.approx(18.3e-12, abs=0.6e-12)
+    assert found["centre_s"] == pytest.approx(-0.45e-12, abs=0.3e-12)
+
+
+def test_detector_window_edges_in_both_orders():
+    narrow = blocks.detector_window(detector_waves(-4e-12, 6e-12), VDD)
+    wide = blocks.detector_window(detector_waves(-14e-12, 6e-12), VDD)
+    assert wide["window_s"] - narrow["window_s"] == pytest.approx(10e-12, abs=0.6e-12)
+    assert narrow["centre_s"] - wide["centre_s"] == pytest.approx(5e-12, abs=0.3e-12)
 
 
 def test_detector_refuses_swapped_outputs():
@@ -255,9 +275,21 @@ def test_detector_refuses_swapped_outputs():
         blocks.detector_window(detector_waves(-8e-12, 10e-12, swap=True), VDD)
 
 
+def test_detector_refuses_an_early_edge_inside_the_window():
+    with pytest.raises(MeasureError, match="one interval"):
+        blocks.detector_window(detector_waves(-8e-12, 10e-12, overlap=True), VDD)
+
+
 def test_detector_refuses_a_walk_that_stays_inside():
     with pytest.raises(MeasureError, match="both sides"):
         blocks.detector_window(detector_waves(-60e-12, 60e-12), VDD)
+
+
+def test_detector_refuses_missing_decisions():
+    waves = detector_waves(-8e-12, 10e-12)
+    waves["v(fb)"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        blocks.detector_window(waves, VDD)
 
 
 # TDC FIT
