@@ -812,10 +812,27 @@ def worst_jitter(results):
 
 # MODEL AGREEMENT
 
+def release_edge(waves, vdd, released, blocks, period=1 / FREQUENCY):
+    """The CKIN rise of the release, where the model's offset response starts.
+
+    The force is released in the logic edge before the mark, and that edge belongs to CKIN edge 4k,
+    which clk_logic follows by logic_clock_s. The divider steps on the ref rise, so that CKIN edge
+    comes before the mark, and the first CKIN edge after the mark is already edge 4k + 1."""
+    clock = edge_times(waves["time"], waves["clk_logic"], vdd)
+    clock = clock[clock <= released]
+    if clock.size == 0:
+        raise MeasureError(f"no clk_logic rise before the release at {released:.4g} s")
+    pins = edge_times(waves["time"], waves["ckin"], vdd)
+    wanted = clock[-1] - logic_clock(blocks, period)
+    nearest = pins[np.argmin(np.abs(pins - wanted))]
+    if abs(nearest - wanted) > period / 4:
+        raise MeasureError(f"no CKIN rise near {wanted:.4g} s, logic_clock_s before the release's clk_logic rise")
+    return float(nearest)
+
+
 def trajectory_errors(waves, vdd, start, end):
-    """Phase error at each CKIN cycle from the first CKIN edge after start to end, as the model gives it
-    from the edge of the release."""
-    return errors_between(waves, vdd, start, end)
+    """Phase error at each CKIN cycle from the CKIN edge at start to end, as the model gives it."""
+    return errors_between(waves, vdd, start - 1 / (4 * FREQUENCY), end)
 
 
 def model_error(model, transistor, offset):
@@ -1064,15 +1081,19 @@ def settled(run, side):
     return int(locked.group(1)), int(locked.group(2))
 
 
-def code_settle(blocks, period=1 / FREQUENCY):
-    """When the transistor run's codes reach the line, against CKIN edge 4k of their logic clock edge k.
-
-    clk_logic rises logic_clock_s after CKIN edge 4k, and the codes follow code_output() after it, as
-    the chip's would. The model takes the same figure."""
+def logic_clock(blocks, period=1 / FREQUENCY):
+    """clk_logic's rise after CKIN edge 4k of its logic clock edge k, from the block runs."""
     value = blocks.get("logic_clock_s") if isinstance(blocks, dict) else None
     if not isinstance(value, (int, float)) or not math.isfinite(value) or not 0 < value < period:
         raise LoopError(f"block figure logic_clock_s is missing or not a delay within a period: {value!r}")
-    return value + code_output()
+    return value
+
+
+def code_settle(blocks, period=1 / FREQUENCY):
+    """When the transistor run's codes reach the line, against CKIN edge 4k of their logic clock edge k.
+
+    The codes follow clk_logic by code_output(), as the chip's would. The model takes the same figure."""
+    return logic_clock(blocks, period) + code_output()
 
 
 def model_trajectory(blocks, start, cycles):
@@ -1219,8 +1240,8 @@ def two_runs(folder, vdd, again=False):
     else:
         worst = 0.0
         for side, run in zip(sides, runs):
-            released = one_mark(run.marks, "released")
-            transistor = trajectory_errors(run.waves, vdd, released, one_mark(run.marks, "done"))
+            start = release_edge(run.waves, vdd, one_mark(run.marks, "released"), blocks)
+            transistor = trajectory_errors(run.waves, vdd, start, one_mark(run.marks, "done"))
             figure = model_error(model[side], transistor, offsets[side])
             print_figure(f"model_error_{side}_pct", figure)
             worst = max(worst, figure)

@@ -595,6 +595,46 @@ def test_worst_error_and_jitter_both_orders():
 
 # MODEL AGREEMENT
 
+def release_waves(logic_clock=140e-12):
+    """CKIN from 1 ns, clk_logic rising logic_clock after every fourth CKIN edge, the leaf 5 ps late."""
+    pins = [1e-9 + index * PERIOD for index in range(16)]
+    time, ckin = clock(pins, 30e-9)
+    _, logic = clock([pins[index] + logic_clock for index in (4, 8, 12)], 30e-9)
+    _, leaf = clock([pin + 5e-12 for pin in pins], 30e-9)
+    return pins, {"time": time, "ckin": ckin, "clk_logic": logic, "leaf": leaf}
+
+
+def test_release_edge_is_the_ckin_edge_of_the_release():
+    pins, waves = release_waves()
+    blocks = {"logic_clock_s": 140e-12}
+    released = pins[8] + 240e-12
+    start = loop.release_edge(waves, VDD, released, blocks)
+    assert start == pytest.approx(pins[8], abs=1e-12)
+    # counted from the mark, the trajectory would begin one CKIN cycle later
+    errors = loop.trajectory_errors(waves, VDD, start, pins[12] + 1e-12)
+    assert errors.size == 5 and np.mean(errors) == pytest.approx(5e-12, abs=0.5e-12)
+    assert loop.errors_between(waves, VDD, released, pins[12] + 1e-12).size == 4
+
+
+def test_release_edge_follows_the_logic_clock():
+    pins, waves = release_waves(logic_clock=600e-12)
+    assert loop.release_edge(waves, VDD, pins[8] + 700e-12, {"logic_clock_s": 600e-12}) == pytest.approx(
+        pins[8], abs=1e-12)
+    pins, waves = release_waves(logic_clock=140e-12)
+    assert loop.release_edge(waves, VDD, pins[4] + 300e-12, {"logic_clock_s": 140e-12}) == pytest.approx(
+        pins[4], abs=1e-12)
+
+
+def test_release_edge_refuses_missing_or_garbled_timing():
+    pins, waves = release_waves()
+    with pytest.raises(MeasureError):
+        loop.release_edge(waves, VDD, pins[2], {"logic_clock_s": 140e-12})
+    with pytest.raises(MeasureError, match="no CKIN rise"):
+        loop.release_edge(waves, VDD, pins[8] + 240e-12, {"logic_clock_s": 800e-12})
+    with pytest.raises(loop.LoopError):
+        loop.release_edge(waves, VDD, pins[8] + 240e-12, {})
+
+
 def test_model_error_known_answer():
     transistor = np.array([20e-12, 20e-12, 10e-12, 10e-12])
     assert loop.model_error(transistor + 2e-12, transistor, 10e-12) == pytest.approx(20.0)
