@@ -107,7 +107,7 @@ time, code, early and late, marking the decisions among them.
 | phase_error_ps | the larger magnitude of the two sides' mean error over their cycles in lock; the error is the CKIN pin's 50 % rise to the receive leaf's 50 % rise, wrapped to half a period |
 | jitter_pp_ps | the larger peak-to-peak error over every input cycle after lock, deterministic only because the run has no noise sources |
 | power_mw | average power of VDD (dsk_core with the replica, without the receive tree and the logic) over the late side's cycles in lock |
-| model_error_pct | for each side, the RMS difference between the model's and the transistors' error at each input cycle from the release of the forced codes to the end of the run, as a percentage of that side's forced offset; the larger of the two |
+| model_error_pct | for each side, the RMS difference between the model's and the transistors' error at each input cycle from the CKIN edge of the release (the edge whose ref rise clocked the logic edge that released the forced codes) to the end of the run, as a percentage of that side's forced offset; the larger of the two |
 
 A side rested in lock when every retimed detector sample after the logic asserted lock is in the
 window (early and late low on every code line after it). It dithered when a decision from the one

@@ -55,11 +55,13 @@ and the reading is the first ring code whose value in the logic's phase table is
 | fine_setup_s, fine_hold_s | | fine latch deck: the fine deck with the 16 code bits changing at their own offsets from the ckd rise, eight passes each way |
 | detector_output_s, retime_clock_s | | detector deck, which carries dsk_retime: the earliest change of early or late after its ref rise, and clk_logic's rise after the ref rise before it |
 | fine_rise_s (17) | F_meas(f) | fine deck: the fine section behind three line stages, one code a launch at 600 MHz |
-| window_s, centre_s | window, centre | detector deck: fb walks through ref 0.5 ps a cycle at 600 MHz, from -26 to +26 ps |
+| window_s, centre_s | window, centre | detector deck: fb walks through ref 0.5 ps a cycle at 600 MHz, from -26 to +26 ps, and each edge lies halfway between the measured fb offsets on its two sides |
 | tdc_turn, tdc_offset | P, o | TDC deck: two passes, four snapshots, fitted in line steps |
 | ratios at -40 and 125 C | r | path deck entered at stage 4 at -40 and 125 C (one ngspice process, path_scaling), against the run entered at stage 4 at the corner |
 
 Falling-edge delays (line_fall_s, fine_fall_s) are measured and returned but not used, because the detector and the leaf error act on rising edges.
+
+The window is taken in the measure that the path figures use, the fb edge less the ref edge of each cycle, and not from the walk's own offsets. At the transistor runs' step the fb edge moves off the walk by up to 1.3 ps as it passes the step grid, and the detector decides on the edge that was simulated. At ff the walk's offsets put the early edge 1.2 ps too low, so the model took a code as inside the window that the transistor runs read as early (loop notes).
 
 The path deck runs CKIN at 600 MHz and measures the launch after two others, because a lone edge from uic came out about 6 ps fast at ss (hand runs of the path deck on the schematic, attempt 3 in the loop notes). The loop enters the line at the stage of the code it holds, while the long run reaches each code's stage on its chain input, and entered at its own stage the line came out 4 to 6 ps slower at tt and ss (at tt by 4.2 to 4.8 ps at codes 3, 12 and 24). The long run therefore gives the differences between codes, and every code from 1 on is moved by the difference at stage 4 to the run entered there, which also gives the fixed delays. Code 0 keeps its own estimate, since no chain stage follows its entry gate.
 

@@ -341,6 +341,110 @@ before a correction, which the code timing does not explain. The row is met at a
 this re-read. The settling runs were not repeated, so the start codes and the corrections on the late
 side are still those of the CI run, and the next CI run must confirm the figures.
 
+## model_agreement at ff with the extracted fine section
+
+The CI run of aedc6fe missed model_agreement at ff on the early side, 20.34 % against 20 (7.5 % on
+the late side). We ran the same bench at ff on that commit, `signoff sim signoff/deskew.toml loop
+--corner ff --out build/sim-agree-ff-base` (schematic, extracted fine section), and it gave the same
+figures to the digit. The early run started at (30, 4), read early at every code up to (30, 7) and
+rested at (30, 8), while the model rested at (30, 7). The leaf then differs by one fine step (7.5 ps)
+for the last 32 cycles of the run, against a forced offset of 22.2 ps.
+
+### Where the model read (30, 7)
+
+The transistor runs' fb against ref, from the ref edge that each decision used, agrees with the
+block figures at every code the runs held. A positive value is fb after ref.
+
+| Code | Model (ps) | Transistor runs (ps) | Transistor decision |
+|---|---|---|---|
+| (30, 4) | -33.0 | -35.2 to -36.9 | early |
+| (30, 5) | -25.2 | -25.9 to -26.0 | early |
+| (30, 6) | -17.6 | -19.0 to -19.2 | early |
+| (30, 7) | -9.9 | -9.8 to -9.9 | early |
+| (30, 8) | -2.5 | -2.2 to -2.4 | inside |
+| (30, 9) | +5.0 | +4.8 to +5.0 | inside |
+| (30, 10) | +12.4 | +12.4 to +12.5 | late |
+| (30, 13) | +34.6 | +32.3 to +34.6 | late |
+
+The detector's block run put the early edge at -10.8 ps (window 19.5 ps about -1.0 ps), so the
+model took (30, 7) as inside by 0.8 ps, where the loop deck's detector read it early three times.
+The level was right and the edge was wrong. We checked the other candidates first, with hand runs
+of model/blocks.py's decks, edited as listed, on the netlists of the same run (schematic, extracted
+fine section, ff):
+
+- Fine delays code by code. The fine deck with each code held for three launches, after four at
+  code 0, gave every code within 0.15 ps of the run of one code a launch, and code 0 within 0.01 ps.
+- The path at the code held. The path deck entered at stage 30 with fine 7 gave fb against ref at
+  -9.85 ps with six launches before the measured one, against -9.93 ps from the block figures. With
+  two launches before it the same deck gave -10.43 ps, because ref came out 1.0 ps slower. Entered
+  at stages 12, 20, 30, 40 and 52 with fine 0, it moved fb against ref by -1.0 to +0.6 ps against
+  the block figures. None of this moves (30, 7) past the edge.
+- The detector with fb through the replica tree on the IP's supply, in place of the bench driver,
+  moved the early edge by 0.1 ps and the late edge by 0.9 ps.
+- The code timing only decides in which cycle a correction reaches the leaf. Every model correction
+  came one cycle after the transistors' one, which is the comparison's own count (below).
+
+The cause is the detector walk at the transistor runs' step of 8.33 ps. The block run takes each
+cycle's offset from the walk (0.5 ps a cycle) and adds one median difference of the measured edges.
+The measured fb edge leaves the walk by up to 1.3 ps, in a pattern that repeats every 15 cycles or
+so as the fb edge slides across the step grid, and the detector decides on the simulated edge. Near
+the early edge at ff the edges came 0.5 to 1.2 ps later than the walk. With a largest step of 1 ps
+the departure is under 0.02 ps, and the edges lie where the measured offsets at 8.33 ps put them.
+
+| Corner | Edge | Walk's offsets, 8.33 ps (ps) | Measured offsets, 8.33 ps (ps) | Walk at a 1 ps step (ps) |
+|---|---|---|---|---|
+| ff | early | -10.77 | -9.61 | -9.80 |
+| ff | late | +8.73 | +8.65 | +8.70 |
+| tt | early | -12.82 | -12.78 | -12.85 |
+| tt | late | +11.18 | +11.15 | +11.16 |
+| ss | early | -16.86 | -16.87 | -16.89 |
+| ss | late | +14.14 | +14.03 | +14.63 |
+
+The 8.33 ps columns come from the detector deck of model/blocks.py at each corner, and the 1 ps
+column from the same deck walking 12 cycles across each edge with the largest step at 1 ps. All are
+hand runs on the netlists of the ff run above, and the tt and ss headers were written by hand from
+the corner's model sections, temperature and supply. A 1 ps edge lies halfway between the last offset on one
+side and the first on the other, 0.5 ps apart. At ss the late edge at 1 ps lies 0.5 ps above both
+8.33 ps figures, which is the step's effect on the circuit itself. The loop runs at 8.33 ps, so the
+model keeps that step.
+
+- Fix: detector_window takes each cycle's measured fb offset and puts each edge halfway between the
+  nearest offsets on its two sides (model/blocks.py). A walk whose early, inside and late offsets
+  overlap now fails. An edge moves by at most 0.11 ps at tt and ss and by 0.08 ps at the late edge
+  at ff.
+
+The same runs showed that every model correction reaches the leaf one input cycle after the
+transistors' one, at cycles 12, 24, 36 and 48 from the release, on both sides. The events are the
+same, and the count is not. The model's response starts at CKIN edge 4k of the logic edge that
+releases the force, and the bench took the transistors' trajectory from the first CKIN edge after
+the release mark. Since the divider steps on the rising ref edge, clk_logic rises 139 ps after edge
+4k at ff, so that first edge after the mark is edge 4k + 1. Both trajectories show the same launch
+as their first leaf edge with the forced codes, two and three cycles after their start.
+
+- Fix: the bench starts the transistors' trajectory at the CKIN edge that lies logic_clock_s before
+  the release's clk_logic rise (release_edge in benches/loop.py).
+
+### Attempts
+
+| Attempt | Change | ff (late, early) | Run | Source |
+|---|---|---|---|---|
+| before | window from the walk's offsets | 7.49, 20.34 | `signoff sim signoff/deskew.toml loop --corner ff --out build/sim-agree-ff-base` on aedc6fe | model against transistors |
+| 1 | window from each cycle's measured fb offset | 7.46, 7.47 | blocks.json of that run with the window of 4d37830's detector_window from the same pd.txt (18.26 ps about -0.48 ps), in a copy of the run folder, and `benches/loop.py --again` of 4d37830 on the copy | model against the same transistor runs |
+| 2 | attempt 1, and the transistors' trajectory from the CKIN edge of the release | 2.67, 3.51 | the same copy, `benches/loop.py --again` of d8a7e7f | model against the same transistor runs |
+
+In attempt 1 the settling presets, the settled codes and both start codes stayed as they were, so
+the transistor runs are those the bench would make, and the model rests at (30, 8) on the early side
+as the transistors do.
+
+The count alone, with the window of the walk's offsets, gives 2.68 and 19.29 %, so the early edge
+is what missed the row, and the count adds 4 to 5 % on each side.
+
+The settling runs put their fb 3.8 to 5.4 ps later than the block figures at every code they held
+(early run 3.8 ps at (30, 7), late run 4.4 to 5.4 ps), with a transistor detector and the
+behavioural line. We take it to be the adc bridge reading CKIN up to one step late, since the line
+times every edge from that reading, but we have not checked it. It moves the settled codes, not the
+comparison, since the start codes are placed from the block figures.
+
 ## Behavioural loop
 
 `make loop-behavioural` locked at 600 MHz only after 344 input cycles (lock from reset allows 200)
