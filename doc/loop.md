@@ -156,6 +156,35 @@ retimed detector sample after lock was in the window on every side, the decision
 model_agreement is met at every corner. The corner runs took about 35 minutes of wall time each,
 three at once.
 
+### ff with the extracted fine section
+
+Schematic with the extracted fine section, 600 MHz, ff. The first column is `signoff sim
+signoff/deskew.toml loop --corner ff --out build/sim-agree-ff-base` on commit aedc6fe, which repeats
+the CI run of that commit, and the second the same command with `--out build/sim-agree-ff-final` on
+commit d8a7e7f, where the detector's window comes from each cycle's measured fb offset and the
+transistors' trajectory starts at the CKIN edge of the release (loop notes). The decks of the two
+runs are the same, and so are every transistor figure and code.
+
+| Figure | aedc6fe | d8a7e7f |
+|---|---|---|
+| locked | 1 | 1 |
+| phase_error_ps | 4.50 (early run) | 4.50 (early run) |
+| jitter_pp_ps | 0.32 (late run) | 0.32 (late run) |
+| power_mw | 2.05 | 2.05 |
+| model_error_pct, late and early side | 7.49, 20.34 | 2.67, 3.51 |
+| window, centre (ps, block runs) | 19.5, -1.02 | 18.26, -0.48 |
+| resting bound (ps) | -13.0 to +7.0 | -11.8 to +6.9 |
+| model's reset code, lock cycles | (30, 8), 64 | (30, 8), 64 |
+| settled codes, late and early | (30, 8), (30, 7) | (30, 8), (30, 7) |
+| start codes, late and early | (30, 13), (30, 4) | (30, 13), (30, 4) |
+| forced offset (ps), late and early | 25.8, 22.2 | 25.9, 23.3 |
+| end codes, late and early | (30, 9), (30, 8) | (30, 9), (30, 8) |
+| CPU s: blocks, settling runs, start_late, start_early | 458, 209 and 128, 1790, 1811 | 536, 229 and 160, 1864, 1837 |
+
+model_agreement is met at ff. The model now rests at (30, 8) on the early side, as the transistors
+do. tt and ss were not rerun, and their figures stay those of the CI run of bc5172b (8.6 and 9.9 %)
+until the next CI run.
+
 ### Earlier runs on 19491fd
 
 Schematic, 600 MHz. Each column is `signoff sim signoff/deskew.toml loop --corner C --out

@@ -431,10 +431,12 @@ as their first leaf edge with the forced codes, two and three cycles after their
 | before | window from the walk's offsets | 7.49, 20.34 | `signoff sim signoff/deskew.toml loop --corner ff --out build/sim-agree-ff-base` on aedc6fe | model against transistors |
 | 1 | window from each cycle's measured fb offset | 7.46, 7.47 | blocks.json of that run with the window of 4d37830's detector_window from the same pd.txt (18.26 ps about -0.48 ps), in a copy of the run folder, and `benches/loop.py --again` of 4d37830 on the copy | model against the same transistor runs |
 | 2 | attempt 1, and the transistors' trajectory from the CKIN edge of the release | 2.67, 3.51 | the same copy, `benches/loop.py --again` of d8a7e7f | model against the same transistor runs |
+| 2, whole bench | the same | 2.67, 3.51 | `signoff sim signoff/deskew.toml loop --corner ff --out build/sim-agree-ff-final` on d8a7e7f | model against transistors |
 
 In attempt 1 the settling presets, the settled codes and both start codes stayed as they were, so
 the transistor runs are those the bench would make, and the model rests at (30, 8) on the early side
-as the transistors do.
+as the transistors do. The whole bench on d8a7e7f made the same runs and gave the same figures.
+model_agreement is met at ff. tt and ss were not rerun.
 
 The count alone, with the window of the walk's offsets, gives 2.68 and 19.29 %, so the early edge
 is what missed the row, and the count adds 4 to 5 % on each side.
