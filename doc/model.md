@@ -214,3 +214,17 @@ last launch's ckd rise. With it, `signoff sim signoff/deskew.toml model --corner
 reset in 76 and 52 cycles (300 and 600 MHz), no loss in either ramp, a code margin of 347 ps and a
 retime margin of 263 ps. The tt and ff figures are those of the CI run of bc5172b (README).
 
+
+### Window from measured offsets
+
+With the detector's window taken from each cycle's measured fb offset, `signoff sim
+signoff/deskew.toml model --corner C --out build/sim-agree-model-C` on commit f646253 (schematic,
+extracted fine section) met every row of the model bench at tt, ss and ff. Lock from reset and the
+code margins came out as in the runs above and in the CI run of bc5172b.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| window, centre (ps) | 23.94, -0.81 | 30.90, -1.42 | 18.26, -0.48 |
+| lock_cycles_300mhz, _600mhz | 76, 76 | 76, 52 | 64, 64 |
+| losses in the four ramps | 0 | 0 | 0 |
+| code margin, retime margin (ps) | 332, 177 | 347, 263 | 320, 127 |
