@@ -56,13 +56,15 @@ and the reading is the first ring code whose value in the logic's phase table is
 | detector_output_s, retime_clock_s | | detector deck, which carries dsk_retime: the earliest change of early or late after its ref rise, and clk_logic's rise after the ref rise before it |
 | retime_setup_s, retime_hold_s | | retime deck (model bench only): the detector deck with the fb walk held low and both retime flops fed from sources that change once a clk_logic cycle, 40 ps before to 80 ps after its rise |
 | fine_rise_s (17) | F_meas(f) | fine deck: the fine section behind three line stages, one code a launch at 600 MHz |
-| window_s, centre_s | window, centre | detector deck: fb walks through ref 0.5 ps a cycle at 600 MHz, from -26 to +26 ps |
+| window_s, centre_s | window, centre | detector deck: fb walks through ref 0.5 ps a cycle at 600 MHz, from -26 to +26 ps, and each edge lies halfway between the measured fb offsets on its two sides |
 | tdc_turn, tdc_offset | P, o | TDC deck: two passes, four snapshots, fitted in line steps |
 | ratios at -40 and 125 C | r_entry, r_chain and the fixed delays | path deck entered at stage 4 at -40 and 125 C (one ngspice process, path_scaling), against the run entered at stage 4 at the corner |
 | fine ratios at -40 and 125 C | r_fine | fine deck launching fine 0 and then fine 16 twice, at the corner, -40 and 125 C (one ngspice process, fine_scaling): the second fine 16 launch's added delay against that at the corner |
 | window ratios and centre shifts at -40 and 125 C | r_window, s_centre | detector deck at -40 and 125 C (one ngspice process, pd_scaling), with the walk cut to the corner's window and 5 ps either side: its window against the corner's, and its centre less the corner's |
 
 Falling-edge delays (line_fall_s, fine_fall_s) are measured and returned but not used, because the detector and the leaf error act on rising edges.
+
+The window is taken in the measure that the path figures use, the fb edge less the ref edge of each cycle, and not from the walk's own offsets. At the transistor runs' step the fb edge moves off the walk by up to 1.3 ps as it passes the step grid, and the detector decides on the edge that was simulated. At ff the walk's offsets put the early edge 1.2 ps too low, so the model took a code as inside the window that the transistor runs read as early (loop notes).
 
 The path deck runs CKIN at 600 MHz and measures the launch after two others, because a lone edge from uic came out about 6 ps fast at ss (hand runs of the path deck on the schematic, attempt 3 in the loop notes). The loop enters the line at the stage of the code it holds, while the long run reaches each code's stage on its chain input, and entered at its own stage the line came out 4 to 6 ps slower at tt and ss (at tt by 4.2 to 4.8 ps at codes 3, 12 and 24). The long run therefore gives the differences between codes, and every code from 1 on is moved by the difference at stage 4 to the run entered there, which also gives the fixed delays. Code 0 keeps its own estimate, since no chain stage follows its entry gate.
 
@@ -221,11 +223,25 @@ reset in 76 and 52 cycles (300 and 600 MHz), no loss in either ramp, a code marg
 retime margin of 263 ps. The tt and ff figures are those of the CI run of bc5172b (README).
 
 
+### Window from measured offsets
+
+With the detector's window taken from each cycle's measured fb offset, `signoff sim
+signoff/deskew.toml model --corner C --out build/sim-agree-model-C` on commit f646253 (schematic,
+extracted fine section) met every row of the model bench at tt, ss and ff. Lock from reset and the
+code margins came out as in the runs above and in the CI run of bc5172b.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| window, centre (ps) | 23.94, -0.81 | 30.90, -1.42 | 18.26, -0.48 |
+| lock_cycles_300mhz, _600mhz | 76, 76 | 76, 52 | 64, 64 |
+| losses in the four ramps | 0 | 0 | 0 |
+| code margin, retime margin (ps) | 332, 177 | 347, 263 | 320, 127 |
+
 ## Temperature runs of the fine section and the detector
 
 Until commit aedc6fe the model scaled the fine step, the detector window and its centre with the chain's ratio, and no block run gave them at -40 or 125 C. The model bench now runs the fine section and the detector at the other temperature of the corner (both at tt) and gives each its own ratio, with the centre moved by a shift (see Parameters). It also measures the retime flops at the corner, and retime_margin now subtracts their hold time.
 
-We ran `signoff sim signoff/deskew.toml model --corner C --out build/sim-temp-C` at ss, ff and tt, in that order, on commit 103e744. The fine section is the extraction that the bench takes from the signoff netlist, and every other block is the schematic. Every row of the model configuration is met at every corner.
+We ran `signoff sim signoff/deskew.toml model --corner C --out build/sim-temp-C` at ss, ff and tt, in that order, on commit 103e744. The fine section is the extraction that the bench takes from the signoff netlist, and every other block is the schematic. Every row of the model configuration is met at every corner. Those runs took the detector's window from the walk's own offsets, before the window came from the measured offsets above; the two meet in the next CI run.
 
 | Figure | tt (25 C) | ss (125 C) | ff (-40 C) |
 |---|---|---|---|
