@@ -188,8 +188,42 @@ Options not tried yet:
 
 Each corner takes about 14 minutes of ngspice on a loaded machine, most of it in the hand-off sweep, which CI adds to its sign-off at three corners.
 
+### Cancelling the write's charge
+
+The third trial goes at the cause instead of the timing. When sb falls, the gate-channel capacitance of its loads pulls n1 and n2 down, while the storage node s of the same latch rises. We put a capacitor from s to n2 in every one of the 16 latches, so that s puts back the charge that sb takes out of n2. A capacitor from s is the same for both codes, so it slows both settled delays alike and should leave the fine step in place.
+
+The trials ran in scratch copies of the decks of `signoff sim signoff/deskew.toml latch --corner C --out build/sim-latch3-C` on commit d433394, with the fine section extracted by that run from its layout. The runs were stopped once the decks were written. The copies keep only the hand-off case, with 4 steps 150 ps apart instead of 84 steps of 8 ps, and add the capacitors to the extracted netlist as ideal capacitors. Without them the copies give the down hand-off fall within 0.1 ps of the Results table (16.43, 29.79 and 11.77 ps at tt, ss and ff).
+
+The table gives the range over the 4 hand-offs of each run. The fall columns are excursions as the bench takes them, the first tagged rise is taken against the settled rise at code 11, and the next fall is the one after that rise, at which fine changes under the tag. The fine step is the settled delay at code 11 less that at code 0.
+
+| Corner | Capacitor per latch | Settled fall at code 0 and 11 (ps) | Down hand-off fall (ps) | First tagged rise (ps) | Next fall (ps) | Fine step over 11 codes, rise and fall (ps) |
+|---|---|---|---|---|---|---|
+| tt | none | 358.0, 480.4 | -16.4 | +0.3 | +1.0 | 113.8, 122.4 |
+| tt | 0.6 fF | 387.4, 506.9 | 0 | +0.4 | +0.5 to +1.2 | 112.0, 119.6 |
+| ss | none | 523.4, 683.0 | -29.8 | -12.7 to -12.8 | +1.7 to +3.4 | 151.8, 159.6 |
+| ss | 0.5 fF | 558.7, 710.9 | -4.2 to -4.3 | -17.5 to -17.7 | +2.7 to +4.4 | 147.9, 152.2 |
+| ss | 0.6 fF | 565.1, 715.6 | 0 | -18.6 to -18.8 | +3.0 to +4.6 | 147.3, 150.5 |
+| ss | 0.7 fF | 571.5, 720.1 | 0 | -19.8 to -20.0 | +3.7 to +4.8 | 146.6, 148.7 |
+| ss | 1 fF | 589.4, 731.6 | 0 | -24.5 to -24.8 | +5.7 to +6.5 | 144.9, 142.1 |
+| ff | none | 252.3, 343.9 | -11.8 | +0.4 | +1.0 | 87.4, 91.6 |
+| ff | 0.6 fF | 271.9, 362.1 | -0.9 to -1.1 | +0.5 | +1.0 | 86.1, 90.3 |
+
+At 0.6 fF the down hand-off fall comes 3.6 ps after the settled fall at code 0 at ss and exactly on it at tt, so the charge is cancelled to within a few ps at every corner. The fine step shrinks by 1 to 6 %. Every other edge of the short runs stays within 1.4 ps at tt and ff.
+
+We also tried at ss:
+
+- The same capacitor to n1 as well. With 0.5 fF on each node the fall still came 19.4 ps early, and with 1 fF on each the next fall came 7.6 to 9.8 ps late. n1 is already high when the bits are written, and its dip only slows n2, so n1 needs no cancel.
+- An nMOS of 0.5/0.45 um with its gate on s and its channel on n2, which adds to the step instead of to both codes. The fall lay inside, but the next fall came 12.8 to 14.6 ps late and the rising step grew to 205.8 ps against 163.8 ps for the falling one.
+- The capacitor driven by an inverter on sb (0.3 and 0.15 um), so that the fine inputs cannot reach n2 through s. 0.6 fF left the fall 6.3 ps early, and 0.8 fF put it inside with the next fall 3.7 to 4.2 ps late.
+
+At ss the row is then set by the next fall. In the first step of the run with 0.6 fF, the 11 fine bits rose about 580 ps after that ckd fall, while n2 was at 0.4 V, and fout bumped as they did. That fall came 1.7 to 3.4 ps late even without the capacitors, which the 29.8 ps edge had hidden, and 3.0 to 4.6 ps late with 0.6 fF. The driven capacitor gave much the same, so the coupling does not run mainly through s. We have not traced it further. The first tagged rise also comes 6 ps earlier than without the capacitors at ss. It stays inside the interval, so the row does not count it, but the line bench's jitter_handoff would.
+
+At 0.6 fF the capacitors add 24 to 29 ps at tt, 33 to 42 ps at ss and 16 to 20 ps at ff to the settled delays of both codes. This adds to min_delay_ns and takes from the time the short low phase leaves for the write. Neither was run with the line bench.
+
+The capacitor therefore removes the down hand-off fall at all three corners, and in the short runs it meets latch_excursion at tt and ff but not at ss, where the next fall stays 4.6 ps late. The candidate fix is 0.6 fF from s to n2 in each latch, drawn as coupling between the two wires and checked by extraction, together with a cure for the fine change under the tag at ss. Until both are found, the design and the layout stay as they are, and the row stays missed.
+
 ### Not run
 
 - The sweep at 300 MHz, with mismatch, or at the crossings.
-- The scratch trials at ff.
+- The retiming trials at ff.
 - The line, model and loop benches, since the design did not change.
