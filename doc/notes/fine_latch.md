@@ -214,13 +214,25 @@ We also tried at ss:
 
 - The same capacitor to n1 as well. With 0.5 fF on each node the fall still came 19.4 ps early, and with 1 fF on each the next fall came 7.6 to 9.8 ps late. n1 is already high when the bits are written, and its dip only slows n2, so n1 needs no cancel.
 - An nMOS of 0.5/0.45 um with its gate on s and its channel on n2, which adds to the step instead of to both codes. The fall lay inside, but the next fall came 12.8 to 14.6 ps late and the rising step grew to 205.8 ps against 163.8 ps for the falling one.
-- The capacitor driven by an inverter on sb (0.3 and 0.15 um), so that the fine inputs cannot reach n2 through s. 0.6 fF left the fall 6.3 ps early, and 0.8 fF put it inside with the next fall 3.7 to 4.2 ps late.
+- The capacitor driven by an inverter on sb (0.3 and 0.15 um), so that the fine inputs cannot reach n2 through s. With 0.6 fF the fall still came 6.3 ps early, and with 0.8 fF it lay inside while the next fall came 3.7 to 4.2 ps late.
 
 At ss the row is then set by the next fall. In the first step of the run with 0.6 fF, the 11 fine bits rose about 580 ps after that ckd fall, while n2 was at 0.4 V, and fout bumped as they did. That fall came 1.7 to 3.4 ps late even without the capacitors, which the 29.8 ps edge had hidden, and 3.0 to 4.6 ps late with 0.6 fF. The driven capacitor gave much the same, so the coupling does not run mainly through s. We have not traced it further. The first tagged rise also comes 6 ps earlier than without the capacitors at ss. It stays inside the interval, so the row does not count it, but the line bench's jitter_handoff would.
 
 At 0.6 fF the capacitors add 24 to 29 ps at tt, 33 to 42 ps at ss and 16 to 20 ps at ff to the settled delays of both codes. This adds to min_delay_ns and takes from the time the short low phase leaves for the write. Neither was run with the line bench.
 
-The capacitor therefore removes the down hand-off fall at all three corners, and in the short runs it meets latch_excursion at tt and ff but not at ss, where the next fall stays 4.6 ps late. The candidate fix is 0.6 fF from s to n2 in each latch, drawn as coupling between the two wires and checked by extraction, together with a cure for the fine change under the tag at ss. Until both are found, the design and the layout stay as they are, and the row stays missed.
+We then ran the whole decks of the same runs (both cases, 84 steps of 8 ps) with 0.6 fF, and read them with benches/latch.py as the bench does. The netlist is the extracted one with the ideal capacitors added.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Latch setup and hold of bit 8 (ps) | 211, 176 | 298, 264 | 152, 126 |
+| Tracking, rising and falling excursion (ps) | 0.63, 1.01 | 0.75, 2.00 | 1.05, 0.45 |
+| Hand-off, rising and falling excursion (ps) | 1.93, 1.38 | 2.37, 5.81 | 2.52, 1.02 |
+| excursion_ps, row latch_excursion | 1.93 | 5.81 | 2.52 |
+| bad_edges, row latch_edges | 0 | 0 | 0 |
+
+At tt and ff every fall stays within 1.4 ps. At ss every falling edge past 2 ps is the next fall of a hand-off (84 edges, 3.3 to 5.8 ps late), and the rises past 2 ps (2.05 to 2.37 ps) come one cycle later, in the last steps of the sweep. The tracking fall at ss reaches 2.00 ps, against 0.77 ps without the capacitors. At ff one rise at code 0 comes 2.52 ps faster than its settled rise, where the Results table has 2.24 ps for the rises after an up hand-off.
+
+The capacitor therefore removes the down hand-off fall at all three corners and meets latch_excursion at tt, narrowly. It misses the row at ff by the early rise (2.52 ps) and at ss by the next fall (5.81 ps). The candidate fix is 0.6 fF from s to n2 in each latch, drawn as coupling between the two wires and checked by extraction, together with cures for the fine change under the tag at ss and for the early rise at ff. Until both are found, the design and the layout stay as they are, and the row stays missed with the figures of the Results table.
 
 ### Not run
 
