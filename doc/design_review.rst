@@ -14,7 +14,8 @@ specification (S1 to S5). They are entered below the first. The third set
 would: its netlists, RTL, benches and lock waveforms. B1 and B2 were found by
 the benches built for that set. The fourth set (R20 to R28) came from reading
 the loop at tt, ss and ff in its two-run form, with the model, the logic bench
-and the transistor runs' logs and waveforms.
+and the transistor runs' logs and waveforms. The fifth set (R29 to R33) and B3 came from reading the
+fine section drawn, extracted and back in the loop at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -357,7 +358,24 @@ and the transistor runs' logs and waveforms.
        extraction rj_rms_ps is 3.63 ps at ss against 3.57 on the schematic.
      - noise bench (row random_jitter at ss, rj_*_schematic_ps);
        ``tests/test_noise.py``
-@R31@
+   * - R31
+     - The fine and next codes reach the fine latches at a phase of ckd
+       that moves with the coarse code, and no run showed an output edge
+       with the codes changing inside the latch window.
+     - an output edge outside the two codes' delays
+     - The latch bench moves the codes across the ckd rise in 8 ps steps
+       for a tracking step and both hand-offs, on the extracted fine
+       section. A tracking step keeps every edge within 1.6 ps and no runt,
+       extra or missing edge was found. In a down hand-off the fall of the
+       last launch at the old coarse code leaves 16.5, 29.8 and 11.8 ps
+       early (tt, ss, ff), because the tag writes next while n2 is still
+       falling, whatever the code timing. Retiming the codes, a faster write
+       and a charge-cancelling capacitor from s to n2 were tried (fine latch
+       notes); none meets the row at ss, and the row stays missed.
+       retime_margin now subtracts the retime flops' measured hold.
+     - latch bench (rows latch_excursion and latch_edges at every corner),
+       ``tests/test_latch.py``; pending row latch_excursion; model bench
+       (row retime_margin)
    * - R32
      - The model scaled the fine step, the detector window and its centre
        with the chain's temperature ratio, and no block run gave them at -40
@@ -406,3 +424,16 @@ and the transistor runs' logs and waveforms.
        between whole steps.
      - tdc bench (rows tdc_error and tdc_count_sweep at every corner);
        Icarus known-answer test of the decode table
+   * - B3
+     - At ff the detector's block run put the early window edge 1.2 ps low
+       (-10.8 against -9.6 ps), because it took each cycle's offset from the
+       walk, while at the transistor runs' 8.33 ps step the simulated fb edge
+       leaves the walk by up to 1.3 ps. The model held (30, 7) inside the
+       window where the transistor run read it early. The bench also began
+       the transistors' trajectory one CKIN edge after the model's.
+     - model_agreement missed at ff (20.34 %)
+     - The window is taken from each cycle's measured fb offset, and the
+       transistors' trajectory starts at the CKIN edge of the release.
+     - loop bench at every corner (row model_agreement, 3.51 % at ff in
+       the loop bench of d8a7e7f); ``tests/test_model_blocks.py``,
+       ``tests/test_loop_bench.py``
