@@ -434,6 +434,6 @@ fine section drawn, extracted and back in the loop at tt, ss and ff.
      - model_agreement missed at ff (20.34 %)
      - The window is taken from each cycle's measured fb offset, and the
        transistors' trajectory starts at the CKIN edge of the release.
-     - loop bench at every corner (row model_agreement, 3.51 % at ff in
-       the loop bench of d8a7e7f); ``tests/test_model_blocks.py``,
+     - loop bench at every corner (row model_agreement, 3.8, 2.7 and
+       2.0 % in the CI run of 8dc781e); ``tests/test_model_blocks.py``,
        ``tests/test_loop_bench.py``

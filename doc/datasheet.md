@@ -95,40 +95,40 @@ steps.
 
 ## Performance
 
-The fine section is drawn, and the line, duty, pd, model and loop benches simulate its extracted
-netlist (capacitance only); every other block is simulated from its schematic, and the random jitter
-estimate reads the fine section's schematic. The figures come from the sign-off inside `.ci/run` on a
-clean clone of commit bc5172b, but the model and loop figures at ss, which come from `signoff sim` on
-the next commit (README). "line", "duty" and the like name the benches, "model" the loop model with
-block figures of the same run. The resting error bound was taken on the schematic fine section
-(loop bench of 9f57b11).
+The fine section is drawn, and the line, duty, pd, latch, noise, model and loop benches simulate its
+extracted netlist (capacitance only). Every other block is simulated from its schematic. The figures
+come from the sign-off inside `.ci/run` on a clean clone of commit 8dc781e. "line", "duty" and the like
+name the benches, "model" the loop model with block figures of the same run.
 
 | Parameter | Condition | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
 | Delay range above the minimum | sel63 against sel0 | 6.64 ns | 9.25 ns | 4.92 ns | >= 3.4 ns | line |
-| Fine span | sel0 | 1.45 steps | 1.44 steps | 1.55 steps | >= 1.25 steps at ss | line |
-| Output move at a hand-off | 600 MHz, K_up = K_down = 11, worse direction | 4.6 ps pp | 16.6 ps pp | 8.5 ps pp | <= 50 ps | line |
+| Fine span | sel0 | 1.48 steps | 1.44 steps | 1.57 steps | >= 1.25 steps at ss | line |
+| Output move at a hand-off | 600 MHz, K_up = K_down = 11, worse direction | 4.8 ps pp | 17.1 ps pp | 7.8 ps pp | <= 50 ps | line |
 | Fine DNL | codes 0 to 16, extracted layout | 0.091 | 0.221 | 0.082 | <= 0.5 | fine |
-| Output duty cycle | 600 MHz, longest setting | 49.6 % | 48.8 % | 49.3 % | 45 to 55 % | duty |
-| Output duty cycle, 20 mismatch samples | tt | 46.60 to 52.52 % | | | 45 to 55 % | duty |
-| Random jitter of line, fine section and outbuf | longest setting, estimate | | 3.57 ps rms | | <= 4 ps rms | noise |
+| Output duty cycle | 600 MHz, longest setting | 50.4 % | 50.0 % | 49.8 % | 45 to 55 % | duty |
+| Output duty cycle, 20 mismatch samples | tt and ss | 47.47 to 53.29 % | 45.40 to 54.75 % | | 45 to 55 % | duty |
+| Random jitter of line, fine section and outbuf | longest setting, estimate | | 3.64 ps rms | | <= 4 ps rms | noise |
+| Output edge outside the two codes' delays | codes moved across the ckd rise, tracking step and hand-offs | 16.5 ps | 29.8 ps | 12.0 ps | <= 2 ps | latch |
 | TDC error with the register values 17, +3 | every code of both snapshots | 0.89 steps | 0.99 steps | 0.94 steps | <= 1 step | tdc |
 | Detector window | | 24.8 ps | 32.9 ps | 18.8 ps | | pd |
 | Detector window, narrowest of 20 mismatch samples | | 18.4 ps | | | | pd |
 | refbuf against fbbuf | 38 to 127 ps input edges | 7.7 ps | 9.7 ps | 2.1 ps | | refbuf |
 | Code arrival margin at the line's latches | 300 and 600 MHz | 332 ps | 347 ps | 320 ps | >= 0 | model |
+| Retime margin after the retime flops' hold | | 147 ps | 218 ps | 107 ps | >= 0 | model |
 | Lock from reset | 300 MHz, 600 MHz, input cycles | 76, 76 | 76, 52 | 64, 64 | <= 200 | model |
-| Lock losses in a -40 to 125 C ramp in 1 ms | 300 and 600 MHz, both directions | 0 | 0 | 0 | 0 | model |
+| Lock losses in a -40 to 125 C ramp in 1 ms | 300 and 600 MHz, both directions, fine section and detector at their own temperature ratios | 0 | 0 | 0 | 0 | model |
 | Closed loop locked | each side, from 3 fine steps outside the window | 1 | 1 | 1 | 1 | loop |
-| Static phase error, CKIN pin to receive leaf | larger of the two sides | 7.4 ps | 13.4 ps | 4.5 ps | <= 40 ps | loop |
-| Resting error, bound | window and centre moved by the path offset | -13.7 to +10.4 ps | -17.9 to +13.2 ps | -13.1 to +7.0 ps | | loop |
-| Resting error, the two runs | late and early side | -0.4, -7.4 ps | +5.7, -13.4 ps | +3.2, -4.5 ps | | loop |
-| Error peak to peak in lock | no noise sources | 0.47 ps | 0.65 ps | 0.32 ps | <= 50 ps | loop |
-| Supply power, VDD | 600 MHz, in lock, logic excluded | 1.60 mW | 1.45 mW | 2.05 mW | <= 6 mW at tt | loop |
+| Static phase error, CKIN pin to receive leaf | larger of the two sides | 11.1 ps | 20.4 ps | 7.4 ps | <= 40 ps | loop |
+| Resting error, bound | window and centre moved by the path offset | -15.4 to +8.5 ps | -20.7 to +10.4 ps | -11.8 to +6.6 ps | | loop |
+| Resting error, the two runs | late and early side | +5.7, -11.1 ps | -1.0, -20.4 ps | +0.1, -7.4 ps | | loop |
+| Error peak to peak in lock | no noise sources | 0.49 ps | 0.63 ps | 0.37 ps | <= 50 ps | loop |
+| Model against transistors | response to a forced 3-step offset | 3.8 % | 2.7 % | 2.0 % | <= 20 % | loop |
+| Supply power, VDD | 600 MHz, in lock, logic excluded | 1.60 mW | 1.44 mW | 2.03 mW | <= 6 mW at tt | loop |
 
 The loop rests where fb first enters the detector's window, so the receive leaf can rest anywhere
 between the window's two edges, moved by the path offset between the leaf and the detector's view
-(refbuf against fbbuf and the receive tree against the replica, -0.8 to -0.9 ps at tt in the runs).
+(refbuf against fbbuf and the receive tree against the replica, -2.6 ps at tt in the runs).
 The bound above is that range at each corner; the two runs' resting points lie inside it. The
 peak-to-peak error comes from transients without noise sources; the random jitter is a separate
 estimate from .noise at the switching point of each gate and the edge slopes.
@@ -139,10 +139,12 @@ tree (VDDT) and the control logic, which has no power estimate until its flow is
 The TDC reads nine phase bits a snapshot, the gating stage's tap among them, so a ring turn
 has 18 codes.
 
-Refbuf against fbbuf at ss misses its limit. It is listed in `signoff/pending` with its cause.
+Refbuf against fbbuf at ss misses its limit, and so does the output edge with codes moved across the
+ckd rise, on the fall of the last old-code launch in a down hand-off. Both are listed in
+`signoff/pending` with their causes and attempts.
 
 The fine section is drawn in one row of 95.7 by 7.9 um (754 um2) with 140.8 fF of wiring in its
-extraction (signoff run of the fine section's configuration in the CI run of bc5172b). Its ports are
+extraction (signoff run of the fine section's configuration in the CI run of 8dc781e). Its ports are
 labelled on metal inside the cell (doc/fine.md).
 
 ## Integrating the receive tree

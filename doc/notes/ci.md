@@ -19,6 +19,7 @@ the analysis minutes are ngspice's own timer summed over every bench and fault.
 | a91cfe2 | 1 | 55 min | 57 min | 275.3 (loop runs stopped) | not read (stopped runs) | deskew FAIL (loop benches stopped), fine OPEN, faults 3 of 3 |
 | 94512b5 | 0 | 45 min | 46 min | 315.5 | 433.4 (475.6 printed, see below) | deskew OPEN, fine OPEN, faults 3 of 3 |
 | bc5172b | 1 | 53 min | 54 min | 326.5 | 395.9 (model and loop at ss stopped early) | deskew FAIL (model and loop block run at ss, a fault patch that no longer applied, model_agreement missed at ff), fine PASS, faults 1 of 3 and 1 of 1 |
+| 8dc781e | 0 | 53 min | 55 min | 383.9 | 559.8 | deskew OPEN, fine PASS, faults 2 of 2 and 2 of 2 |
 
 The runs of 2b7401d and 262f4be gave the same value for every row, so the spread of their run
 times is the machine's own. Both miss the aim of 240 CPU minutes, and the second also the hour. Of
@@ -113,6 +114,14 @@ a91cfe2. The faults took 293 s in place of 727. Its analysis minutes were loop 2
 the tree-trunk fault 20, pd 12, line 10, model 8, the fine-load fault 3, refbuf 3, div4 2, tree 1,
 noise 1 and fine 1. The report also printed 42.2 minutes under block-runs, and a sum of 475.6, because it
 counted the block runs twice (see below). The sum without the copies is 433.4.
+
+The run of 8dc781e (clone in /tmp, HOME empty, from 01:22 to 02:17 UTC) added the latch bench at
+three corners, the duty samples at ss, the model's temperature runs of the fine section and the
+detector, and the noise bench on the extraction with its schematic pass at ss. Its analysis minutes
+were loop 269, tdc 162, duty 48, latch 27, model 17, the tree-trunk fault 12, pd 10, line 8, noise 2,
+refbuf 2, fine 2, div4 1 and tree 1. The sign-off took 53 minutes, within the hour, and 383.9 CPU
+minutes, further over the aim of 240. ngspice's timer runs above the CPU time on a loaded machine,
+since the sign-off ran up to 15 processes on 8 cores.
 
 ## What sets the CPU time
 
