@@ -335,14 +335,16 @@ fine section drawn, extracted and back in the loop at tt, ss and ff.
        crossings
    * - R29
      - The duty row's 20 mismatch samples ran at tt only. At ss on the
-       extracted fine section they gave 44.18 to 53.57 % (sigma 2.75 %),
+       extracted fine section (duty bench, 20 samples, on aedc6fe) they
+       gave 44.18 to 53.57 % (sigma 2.75 %),
        3 of 20 below 45 %, with the nominal 1.2 % low. The line gives a
        sigma of 1.98 % at the fine section's input and the fine section
        adds 1.33 % of its own on n1 and n2.
      - duty missed at ss under mismatch
      - outbuf's input stage is skewed towards its nMOS (1.08/0.72 um), which
        puts the nominal within 0.4 % of 50 % at every corner and the 20
-       samples at ss at 45.40 to 54.75 %. x1 to x3 at twice W and L halve
+       samples at ss at 45.40 to 54.75 % (CI run of 8dc781e, extracted
+       fine section). x1 to x3 at twice W and L halve
        the fine section's spread in hand-run decks and are not drawn.
      - duty bench (row duty_mismatch_ss, 20 samples at ss; ckd_duty_pct
        and fout_duty_pct printed)
@@ -354,8 +356,9 @@ fine section drawn, extracted and back in the loop at tt, ss and ff.
      - The noise bench takes dsk_fine from the cell netlist (its
        extraction), pairs every transistor of x1a/x1b, x2a/x2b, x3 and x4
        with the schematic's by nets and size, and at ss also runs the
-       schematic fine section and prints each term beside it. On the
-       extraction rj_rms_ps is 3.63 ps at ss against 3.57 on the schematic.
+       schematic fine section and prints each term beside it. In the CI
+       run of 8dc781e rj_rms_ps is 3.64 ps at ss on the extraction against
+       3.57 ps on the schematic (estimates).
      - noise bench (row random_jitter at ss, rj_*_schematic_ps);
        ``tests/test_noise.py``
    * - R31
@@ -367,8 +370,8 @@ fine section drawn, extracted and back in the loop at tt, ss and ff.
        for a tracking step and both hand-offs, on the extracted fine
        section. A tracking step keeps every edge within 1.6 ps and no runt,
        extra or missing edge was found. In a down hand-off the fall of the
-       last launch at the old coarse code leaves 16.5, 29.8 and 11.8 ps
-       early (tt, ss, ff), because the tag writes next while n2 is still
+       last launch at the old coarse code leaves 16.5, 29.8 and 12.0 ps
+       early (tt, ss, ff, CI run of 8dc781e, extracted), because the tag writes next while n2 is still
        falling, whatever the code timing. Retiming the codes, a faster write
        and a charge-cancelling capacitor from s to n2 were tried (fine latch
        notes); none meets the row at ss, and the row stays missed.
