@@ -11,7 +11,8 @@ RTL := $(wildcard rtl/*.sv)
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all cells rtl layout venv test loop loop-full loop-behavioural signoff clean model-sweep crossings
+.PHONY: all cells rtl layout venv test loop loop-full loop-behavioural signoff clean model-sweep crossings \
+  plots results-table
 
 all: cells rtl layout venv
 
@@ -107,6 +108,18 @@ crossings: all
 
 signoff: all
 	signoff run signoff/deskew.toml
+
+# PLOTS AND RESULTS OF A SIGNOFF RUN
+# The commit in each plot's footer is that of the clean clone holding RUN, unless COMMIT names it.
+RUN ?= $(BUILD)/signoff
+RUN_COMMIT = $(if $(COMMIT),--commit $(COMMIT))
+
+plots: venv
+	$(PYTHON) doc/plots/plot_delay_codes.py $(RUN) $(RUN_COMMIT)
+	$(PYTHON) doc/plots/plot_model_lock.py $(RUN) $(RUN_COMMIT)
+
+results-table: venv
+	$(PYTHON) doc/results_table.py $(RUN)
 
 clean:
 	rm -rf $(BUILD)
