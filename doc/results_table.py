@@ -159,8 +159,10 @@ def state(row, items, notes):
     if item is None:
         raise TableError(f"the report judges no row {row.name}")
     if item.get("status") == "pass":
-        if not measured:
-            raise TableError(f"row {row.name} is met in the report but has no figure in values.csv")
+        missing = [corner for corner in row.corners if not row.values.get(corner)]
+        if missing:
+            raise TableError(f"row {row.name} is met in the report but values.csv has no figure at "
+                             f"{', '.join(missing)}")
         return "met"
     if item.get("status") != "fail":
         raise TableError(f"row {row.name} has status {item.get('status')!r} in the report")

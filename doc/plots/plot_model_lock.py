@@ -76,10 +76,10 @@ def check_against_run(result, figures, name):
                             f"so the model or the logic differs from the run's commit")
 
 
-def trace(run, folder):
+def trace(run, folder, corners=tuple(CORNERS)):
     bench = model_bench()
     jobs, printed_by = [], {}
-    for corner in CORNERS:
+    for corner in corners:
         found, figures = corner_jobs(bench, run, corner)
         jobs += found
         printed_by[corner] = figures
@@ -108,7 +108,9 @@ def draw(traces, limit):
         error_axes, zoom_axes, coarse_axes, fine_axes = panels[:, column]
         end = 0
         for corner, colour in CORNERS.items():
-            result = traces[(corner, frequency)]
+            result = traces.get((corner, frequency))
+            if result is None:
+                continue
             cycles = result["cycles"]
             end = max(end, cycles[-1])
             errors = values(result["errors"], 1e12)

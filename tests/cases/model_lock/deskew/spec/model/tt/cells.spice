@@ -1,0 +1,2 @@
+* The cells of bench model
+* dsk_fine, extracted by Magic

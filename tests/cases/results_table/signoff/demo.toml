@@ -1,0 +1,2 @@
+include = ["signoff/demo.limits.toml", "signoff/own.toml"]
+name = "demo"

@@ -1,0 +1,2 @@
+include = "signoff/fine.limits.toml"
+name = "fine"
