@@ -13,22 +13,9 @@ from model.scenarios import lock_from_reset, make_loop
 TAIL = 4
 
 
-class Recorder(Harness):
-    """The model's harness, keeping the logic's lock flag after every step."""
-
-    def __init__(self, *arguments):
-        super().__init__(*arguments)
-        self.flags = []
-
-    async def step(self):
-        outputs = await super().step()
-        self.flags.append((self.cycle, outputs["lock"]))
-        return outputs
-
-
 async def lock_trace(dut, job):
     """The model bench's lock job, then every CKIN edge's leaf error and launched codes."""
-    harness = Recorder(dut, make_loop(job), 1 / job["frequency"])
+    harness = Harness(dut, make_loop(job), 1 / job["frequency"])
     cycles = await lock_from_reset(harness)
     if cycles is None:
         return {"lock_cycles": None, "cal_error": harness.outputs["cal_error"]}
@@ -36,7 +23,7 @@ async def lock_trace(dut, job):
     await harness.run(job.get("hold", 64))
 
     loop = harness.loop
-    edges = range(origin - 8, 4 * (harness.cycle - TAIL))
+    edges = range(max(0, origin - 8), 4 * (harness.cycle - TAIL))
     errors, coarse, fine = [], [], []
     for index in edges:
         errors.append(loop.decide(index).error)

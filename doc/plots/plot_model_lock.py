@@ -116,6 +116,9 @@ def draw(traces, limit):
             errors = values(result["errors"], 1e12)
             label = (f"{corner}, lock at {result['lock_cycles']}, coarse {result['end_coarse']} "
                      f"fine {result['end_fine']}")
+            falls = [cycle for cycle in result["lock_falls"] if cycle > result["lock_cycles"]]
+            if falls:
+                label += f", lock fell at {', '.join(map(str, falls))}"
             error_axes.plot(cycles, errors, ".-", color=colour, markersize=2, linewidth=0.7, label=label)
             zoom_axes.plot(cycles, errors, ".-", color=colour, markersize=2, linewidth=0.7)
             coarse_axes.step(cycles, values(result["coarse"]), where="post", color=colour, linewidth=1)

@@ -197,6 +197,18 @@ Each cell gives the input cycles to lock from reset (with the locked coarse and 
 
 Every one of the 63 start-ups locked, within 112 input cycles, and none of the 126 ramps lost lock. The earlier sweep, on the logic before a first snapshot at zero was read from the second, had seven start-ups that ended in cal_error (four at tt, three at ss).
 
+## Figures of a signoff run
+
+`make plots RUN=FOLDER` draws two figures from the model bench's runs in a signoff run folder (build/signoff by default). Each footer names the commit of the clean clone that holds the folder, or the one given as COMMIT=HASH. The figures below were drawn from the CI run of 8dc781e, whose model bench simulated the extracted fine section and every other block from its schematic.
+
+![Delay against code](plots/delay_codes.png)
+
+The left panel holds line_rise_s and line_fall_s of blocks.json for every coarse code at fine 0, the right one fine_rise_s and fine_fall_s for every fine code, measured behind a chain entered at coarse code 2. The fine deck gives a span of 1.48, 1.40 and 1.57 coarse steps at tt, ss and ff, against 1.48, 1.44 and 1.57 from the line bench of the same run.
+
+![Lock from reset](plots/model_lock.png)
+
+`doc/plots/plot_model_lock.py` makes the lock jobs with the model bench's own `jobs_for`, from blocks.json, ratios.json and the code_output_ps the bench printed, and runs each through `lock_from_reset` in the model's harness, then holds lock for 64 logic cycles as the bench's lock job does. The leaf error and the codes of every launched edge are read from the plant afterwards. The script stops when the cycles to lock or the locked codes differ from those the run printed, so a figure drawn on a tree whose model or logic has moved on is refused.
+
 ## Circuit fault
 
 `tests/faults/tree_trunk_kilohm.patch` enters the last Metal3 segment of the clock tree as 3.667 kilohms. Both leaves get slow edges, and fbbuf, driven by the replica leaf, then lags refbuf, driven by the CKIN pin, so the loop holds the receive leaf early of the pin. We checked it by hand on a copy of the tree in `build/faultcheck/tree` (patch applied, `make cells`, then `signoff sim signoff/deskew.toml model --corner tt -j 1`, at 07:40 UTC). The tree delay went to 609 ps and the replica with fbbuf to 697 ps (about 350 and 395 ps without the slip), the worst leaf error of a decision in the ramps to 93 ps, and the ramps lost lock 10,281 and 20,561 times at 300 and 600 MHz, so ramp_300 and ramp_600 fail while the start-up rows still pass (88 cycles). The `[[fault]]` entry in `signoff/model.toml` expects spec:ramp_300 to fail.
