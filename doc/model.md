@@ -199,7 +199,7 @@ Every one of the 63 start-ups locked, within 112 input cycles, and none of the 1
 
 ## Figures of a signoff run
 
-`make plots RUN=FOLDER` draws two figures from the model bench's runs in a signoff run folder (build/signoff by default). Each footer names the commit of the clean clone that holds the folder, or the one given as COMMIT=HASH. The figures below were drawn from the CI run of 8dc781e, whose model bench simulated the extracted fine section and every other block from its schematic.
+`make plots RUN=FOLDER` draws two figures from the model bench's runs in a signoff run folder (build/signoff by default). Each footer names the commit of the clean clone that holds the folder, or the one given as COMMIT=HASH. The figures below were drawn by `make plots RUN=FOLDER` on commit 5b15ba8 from the CI run of 8dc781e, whose model bench simulated the extracted fine section and every other block from its schematic.
 
 ![Delay against code](plots/delay_codes.png)
 
