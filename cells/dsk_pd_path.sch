@@ -27,7 +27,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 100 0 0 {name=MNL
 l=0.5u
-w=1.6u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -60,4 +60,4 @@ C {lab_pin.sym} 280 130 0 1 {name=l5 sig_type=std_logic lab=off}
 C {lab_pin.sym} -100 200 0 1 {name=l6 sig_type=std_logic lab=off}
 T {path inverter; the rising y edge carries the timing, so the pmos is wide and the nmos only resets} 80 -160 0 0 0.2 0.2 {}
 T {unit load: a gate on y whose channel forms only with off at VSS, the load kind of the fine section} 200 160 0 0 0.2 0.2 {}
-T {1.6 x 0.5 um sets the window to about 24 ps at tt, so the narrowest of 20 mismatch samples stays above 1.5 fine steps; long to keep the length spread small} 200 190 0 0 0.2 0.2 {}
+T {1.5 x 0.5 um keeps the window under 34 ps at ss, 1.14 V and -40 C, where 1.6 um gave 34.6 ps, and the narrowest of 20 mismatch samples above 1.5 fine steps; long to keep the length spread small} 200 190 0 0 0.2 0.2 {}
