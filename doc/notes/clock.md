@@ -54,7 +54,7 @@ Wide devices are split into fingers of about 2 um. A single 25 um finger made th
 
 ## Phase detector
 
-dsk_pd is a SPICE block (spice/dsk_pd.sp) over four leaves of its own and dsk_clock_inv. Each input (ref, fb) drives one dsk_pd_input inverter, whose output feeds two matched path inverters (dsk_pd_path). Every path inverter carries a unit load, an nMOS gate of 1.6 um by 0.5 um on its output whose source and drain are tied together to the path's off pin. With off at VSS the channel forms as the node rises and the gate loads it. With off at VDD no channel can form and only the overlap and depletion capacitance remain. This is the same kind of load as in the fine section, so the unit tracks a fine step over the corners. Two NAND arbiters (dsk_pd_arbiter) compare the paths:
+dsk_pd is a SPICE block (spice/dsk_pd.sp) over four leaves of its own and dsk_clock_inv. Each input (ref, fb) drives one dsk_pd_input inverter, whose output feeds two matched path inverters (dsk_pd_path). Every path inverter carries a unit load, an nMOS gate of 1.5 um by 0.5 um on its output whose source and drain are tied together to the path's off pin. With off at VSS the channel forms as the node rises and the gate loads it. With off at VDD no channel can form and only the overlap and depletion capacitance remain. This is the same kind of load as in the fine section, so the unit tracks a fine step over the corners. Two NAND arbiters (dsk_pd_arbiter) compare the paths:
 
 - The early arbiter sees ref unloaded against fb loaded. early is asserted when fb wins, so fb leads ref by more than one unit.
 - The late arbiter sees ref loaded against fb unloaded. late is asserted when ref wins, so fb lags ref by more than one unit.
@@ -80,7 +80,7 @@ Only rising edges of ref and fb carry the timing. On that edge the input nMOS pu
 | input pMOS | 2.5 | 0.5 | resets only, and leaves 2 um of gate on ref and fb against 3.5 um |
 | path pMOS | 1.25 | 2.5 | carries the rising path edge into the arbiter |
 | path nMOS | 0.5 | 0.5 | resets only |
-| unit load | 0.5 switch into a 0.8 x 0.5 gate | 1.6 x 0.5 gate, source and drain on off | sets the window (about 25 ps at tt), and removes the switch whose spread moved one sample's early edge by 2.5 to 3.5 ps at any width |
+| unit load | 0.5 switch into a 0.8 x 0.5 gate | 1.5 x 0.5 gate, source and drain on off | sets the window (about 24 ps at tt and 33 ps at ss, 1.14 V and -40 C), and removes the switch whose spread moved one sample's early edge by 2.5 to 3.5 ps at any width |
 | arbiter NAND devices | 1 | 2 | their share of each edge's spread fell from 1.3 to 0.8 ps rms |
 | output inverters, delay chain, flops | | unchanged | outside the timing of the decision |
 
@@ -163,6 +163,8 @@ The figures come from `signoff sim signoff/deskew.toml model --corner C` on comm
 
 Every figure above comes from one run on the schematic of commit b77863f, `signoff sim signoff/deskew.toml refbuf tree pd div4 --corner tt,ss,ff --samples 0 -j 1 --out build/sim-clock-final`, with the stage, refbuf and tree of these notes. ngspice took 15 to 35 s of elapsed time a deck in that run. Each detector edge is found within 0.14 ps. The fine figures are those of the fine section in the tree at the time of the run. The window at ss is 1.1 ps inside its limit and grows as the ref and fb edges slow down. The window narrows less than the fine step does at ff (19 ps against two steps of 7.5 ps) because the arbiters add a few picoseconds that do not scale.
 
+The pd rows of the table are those of the 1.6 um unit load. The 1.5 um load now in the cell gives a window of 23.8, 31.2 and 17.9 ps and window_steps of 2.38, 2.35 and 2.36 (see Window at slow and cold).
+
 The divider counts on rising ref edges. At the four crossings the same divider kept div_ok at 1, with duty_pct 53.9 (ss_cold), 52.8 (ff_hot_low), 53.9 (ss_bcs) and 52.2 (ff_wcs), in `signoff sim benches/crossings.toml div4 --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 2` on commit 90c259e. The divider, detector and refbuf benches hold no tree, so the tree change leaves them alone. refbuf's figure at ss is the same in a run on commit aedc6fe, before the change (`signoff sim signoff/deskew.toml refbuf --corner ss --out build/sim-clock-refbuf-ss`, 9.7343 ps). The tree bench carries refbuf and its loads on the CKIN pin, as the core does. With the 14 um output pmos in dsk_tbuf16 the replica leaf rises within 3 ps of the pin at every corner, and tree_edge is met (3.46 ps at ss, against 27.5 ps with the 20 um pmos). The insertion delay grew by about 5 ps at tt.
 
 The model bench holds the tree as well. On the cells of commit b77863f (`signoff sim signoff/deskew.toml model --corner ff,tt -j 1 --out build/sim-clock-model`, and `--corner ss --out build/sim-clock-model-ss`, schematic) every model row was met:
@@ -181,7 +183,7 @@ refbuf_match is met at tt and ff and missed at ss (9.73 ps), and at the crossing
 
 ### Mismatch
 
-`signoff sim signoff/deskew.toml pd --corner tt -j 1 --out build/signoff-pd-mm` runs the nominal deck and 20 mismatch samples at tt (schematic):
+`signoff sim signoff/deskew.toml pd --corner tt -j 1 --out build/signoff-pd-mm` runs the nominal deck and 20 mismatch samples at tt. With the 1.6 um unit load of run C below it gave (schematic):
 
 | Figure over 20 samples | Worst | Range | Row |
 |---|---|---|---|
@@ -212,7 +214,41 @@ Attempt 3 then went through signoff's 20 samples three times, each run after one
 | B | unit load 1.6 um; refbuf's second stage changed to 1.5 and 0.5 um meanwhile | 4.69 | 17.9 | 1.67 |
 | C | detector input 1.5 um nMOS and 0.5 um pMOS | 3.75 | 18.4 | 1.78 |
 
-Run A missed pd_window_steps_mismatch and run B missed pd_center_mismatch. The causes and fixes are in the failures below. Run C is the block as it stands.
+Run A missed pd_window_steps_mismatch and run B missed pd_center_mismatch. The causes and fixes are in the failures below. Run C held until the crossings, where the window at ss, 1.14 V and -40 C opened past 34 ps. The unit load is now 1.5 um (see Window at slow and cold).
+
+### Window at slow and cold
+
+The window is two unit delays plus a few picoseconds from the arbiters. A unit's delay grows as the path edges slow down, so the window is widest at ss, 1.14 V and -40 C, while its narrowest figure against the fine step comes from mismatch at tt. With the 1.6 um unit load the crossings run on 7d0dda2 gave 34.59 ps at ss_cold, 0.6 ps over pd_window, and the CI run of 8dc781e gave 18.4 ps (1.83 fine steps) in the narrowest of 20 mismatch samples at tt. Both ends move with the unit, so a smaller unit trades margin at the top for margin at the bottom.
+
+Attempt 1 made the unit load 1.5 x 0.5 um (commit 2936eb5). Its figures come from the schematic detector with the extracted fine section, in two runs on that commit:
+
+- `signoff sim benches/crossings.toml pd --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 1 --out build/sim-pd-cross1`
+- `signoff sim signoff/deskew.toml pd --corner tt,ss,ff --samples 0 -j 1 --out build/sim-pd-corners1`
+
+| Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_bcs | ff_wcs | Row |
+|---|---|---|---|---|---|---|---|---|
+| window_ps | 23.77 | 31.22 | 17.86 | 33.19 | 21.66 | 31.22 | 17.86 | pd_window, 9 to 34 |
+| window_ps with the 1.6 um load | 24.8 | 32.9 | 18.8 | 34.59 | 22.78 | 32.91 | 18.84 | |
+| center_offset_ps | 0.14 | 0.21 | 0.14 | 0.21 | 0.21 | 0.21 | 0.14 | pd_center, at most 3 |
+| both_high | 2.1e-6 | 4.2e-12 | 3.1e-5 | 1.7e-6 | 2.5e-5 | 4.2e-12 | 3.1e-5 | pd_exclusive, at most 0.25 |
+| fine_step_max_ps | 9.99 | 13.28 | 7.58 | 12.16 | 9.89 | 13.28 | 7.58 | |
+| window_steps | 2.38 | 2.35 | 2.36 | 2.73 | 2.19 | 2.35 | 2.36 | pd_window_steps, at least 1.5 |
+
+The 1.6 um row comes from the CI run of 8dc781e at the corners and from the crossings run of 7d0dda2. The ss and ss_bcs figures agree to the last digit, as do ff and ff_wcs, because each pair shares process, supply and temperature and the deck holds no kit resistor or capacitor. Taking 0.1 um off the unit load narrowed the window by 1.0 ps at tt and by 1.4 ps at ss_cold.
+
+Under mismatch the same commit gave, with 20 samples (`signoff sim signoff/deskew.toml pd --corner tt --samples 20 -j 1 --out build/sim-pd-mm1`, and `--corner ss` with `--out build/sim-pd-mm1-ss`):
+
+| Figure over 20 samples | tt | ss | Row, judged at tt |
+|---|---|---|---|
+| center_offset_ps, worst | 3.68 (sample 19) | **4.58** (sample 6) | pd_center_mismatch, at most 4.5 |
+| window_ps, range | 17.16 to 28.27 | 23.20 to 37.83 | pd_window_mismatch, at least 13.5 |
+| window_steps, narrowest | 1.71 | 1.76 | pd_window_steps_mismatch, at least 1.5 |
+
+Every row holds at tt. The narrowest window is again sample 19's, 1.2 ps below its 18.4 ps with the 1.6 um load. At ss, sample 6 puts the centre 4.58 ps off zero, over the 4.5 ps that the row allows at tt. A scratch copy of that sample's deck with the unit load back at 1.6 um gave the same 4.58 ps, with each edge 0.84 ps further out, so the unit load does not set that centre and the miss was there before. Its cause was not looked into. The widest window under mismatch at ss is 37.8 ps, which no row limits.
+
+The change is kept. Every pd row holds at tt, ss and ff, at the four crossings, and under mismatch at tt. Attempts 2 and 3 were not needed.
+
+The loop model takes the detector's window and centre from its own block runs. The model bench at tt on 2936eb5 (`signoff sim signoff/deskew.toml model --corner tt --out build/sim-pd-model`, extracted fine section) measured a window of 23.37 ps and a centre of -1.10 ps. It locked in 76 input cycles at 300 and 600 MHz, lost lock in none of the four ramps, and printed code_margin_300 and code_margin_600 of 332 ps and retime_margin of 147 ps, the figures of the CI run of 8dc781e at tt. The model bench at ss and ff and the loop bench were not run on this change.
 
 ## Static offset by source
 
@@ -270,4 +306,5 @@ The dummy removes the tree term. The buffer term came from the CKIN edge being 1
   - the output pmos alone at 14 um (commit 1e728b3): 3.46 ps at ss in the same command with `--out build/sim-clock-tree-ss-a3`, and 0.69 and 2.35 ps at tt and ff in the run of b77863f. A 12 um pmos overshot to 11.2 ps at ss in a hand-run copy of the ss deck.
   The 14 um pmos is the cell now, and the row is met.
 - **Operating point at slow and cold (refbuf and div4, ss at 1.14 V and -40 C).** Both decks stopped with `Transient op failed, timestep too small` after gmin and source stepping. They now start from zero (`uic`), and the refbuf bench counts edges from 0.15 ns, after the drivers have settled and before the first clock edge. At tt, ss and ff the figures moved by at most 0.15 ps (refbuf_match 7.9, 10.0 and 2.25 ps) and 0.1 % (div4 duty), in `signoff sim signoff/deskew.toml refbuf div4 --corner tt,ss,ff --samples 0 -j 3` on commit 20acfaa (schematic).
+- **Window at slow and cold (pd, ss at 1.14 V and -40 C).** With the 1.6 um unit load the window opened to 34.59 ps, 0.6 ps past pd_window, because the path edges are slowest there and each unit's delay grows with them. The unit load went to 1.5 um, which gives 33.19 ps there and still 1.71 fine steps in the narrowest mismatch sample at tt (attempt 1 in Window at slow and cold).
 - **refbuf bench CPU time (refbuf, all corners).** A run takes 95, 69 and 94 CPU seconds at tt, ss and ff against a budget of 60. The step ceiling is the 2 ps print step, over nine periods of two buffer pairs with their detectors and dividers. Not fixed.

@@ -32,27 +32,28 @@ The tdc bench takes 20 to 52 CPU minutes a corner (see the TDC notes), so we lef
 | jitter_handoff | at most 50 | ps | 9.441 | 9.351 | 17.05 | 7.751 |
 | tdc_error | at most 1 | coarse steps | **1.458** (missed) | **1.026** (missed) | 0.9862 (ss run) | 0.9366 (ff run) |
 | refbuf_match | at most 8 | ps | **24.73** (missed) | **13.65** (missed) | **9.734** (missed) | 2.103 |
-| pd_window | 9 to 34 | ps | **34.59** (missed) | 22.78 | 32.91 | 18.84 |
-| pd_center | at most 3 | ps | 0.07031 | 0.2109 | 0.07031 | 0.07031 |
-| pd_exclusive | at most 0.25 |  | 6.588e-06 | 2.574e-05 | 1.84e-05 | 2.91e-05 |
-| pd_window_steps | at least 1.5 |  | 2.844 | 2.303 | 2.478 | 2.501 |
+| pd_window | 9 to 34 | ps | 33.19 | 21.66 | 31.22 | 17.86 |
+| pd_center | at most 3 | ps | 0.2109 | 0.2109 | 0.2109 | 0.1406 |
+| pd_exclusive | at most 0.25 |  | 1.72e-06 | 2.516e-05 | 4.249e-12 | 3.145e-05 |
+| pd_window_steps | at least 1.5 |  | 2.729 | 2.189 | 2.351 | 2.355 |
 | div4_works | at least 1 |  | 1 | 1 | 1 | 1 |
 | tree_edge | at most 20 | ps | 10.52 | 2.115 | 3.46 | 2.351 |
 | tdc_count_sweep | at most 0 | readings | 0 | 0 | 0 (ss run) | 0 (ff run) |
 
-The line, duty, fine span and hand-off rows hold at every crossing on the extraction, as do the detector's centre, exclusivity and window against the fine step, and the divider counts at every crossing. Against the schematic fine section of 43a9669, fine_span at ss_cold fell from 1.406 to 1.395 and jitter_handoff there from 17.3 to 9.4 ps. tree_edge now holds at every crossing. Its worst case is the falling edge at ss_cold, where the leaf falls in 61 ps against the pin's 72 ps.
+The pd rows come from a later run with the detector's unit load at 1.5 um, `signoff sim benches/crossings.toml pd --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 1 --out build/sim-pd-cross1` on commit 2936eb5 (schematic detector, extracted fine section). With the 1.6 um load of 7d0dda2 the window at ss_cold was 34.59 ps and missed its row. It is now 33.19 ps, and every pd row holds at every crossing, with window_steps 2.19 at ff_hot_low as its lowest figure. The attempt and its figures at the sign-off corners and under mismatch are in the clock notes.
+
+The line, duty, fine span and hand-off rows hold at every crossing on the extraction, and the divider counts at every crossing. Against the schematic fine section of 43a9669, fine_span at ss_cold fell from 1.406 to 1.395 and jitter_handoff there from 17.3 to 9.4 ps. tree_edge now holds at every crossing. Its worst case is the falling edge at ss_cold, where the leaf falls in 61 ps against the pin's 72 ps.
 
 The TDC reads the same figures as in the run on 22e0c6f, since its cells did not change. It misses tdc_error at ss_cold by almost half a step. It reads 1.46 steps there, with codes 10 and 11 of count 2 in the second snapshot 1.41 steps low. A turn is 17.21 steps there in the fit, so each count reads 0.2 steps lower than the one before, and the code edges sit later against whole steps than at ss. With P and the offset fitted to the same readings (17.21 and 3.24) the error is 0.75 steps, so the turn and the offset, not the code widths, miss. At ff_hot_low it reads 1.03 steps and misses too, although a turn is 17.02 steps there. There the code edges sit early against whole steps, and codes 3 of counts 0 and 2 read up to 0.97 steps high at their start. The offset fitted there is 2.66 steps against the register's +3, and with it the error is 0.68 steps. It read no undecided or mixed reading at either crossing (row tdc_count_sweep). The mend at ss_cold is a turn that stays at 17 steps at every corner, and at ff_hot_low a start path whose delay follows the line step with supply and temperature. The gating NAND as a copy of the chain gate gave 16.99 steps at ss_cold in an estimate from the locating pass, but it cost margin at tt, as the TDC notes describe, so it is not in. That is the one attempt on the crossings' tdc_error so far, and the row stays listed with its figure.
 
 ## Cases for the owners
 
-The figures of refbuf and pd are within 0.4 ps of those of the run on commit 6ae9705, so the causes seen then still hold. refbuf has eight recorded attempts in the clock notes, none of which holds tt, ss and ff together. tree_edge is met at every crossing after the leaf change, so the tree has no case left.
+The refbuf figures are within 0.4 ps of those of the run on commit 6ae9705, so the causes seen then still hold. refbuf has eight recorded attempts in the clock notes, none of which holds tt, ss and ff together. tree_edge is met at every crossing after the leaf change, and pd_window after the detector's unit load went to 1.5 um, so the tree and the detector have no case left.
 
 | Block | Crossing | Row | Figure | Limit | Cause seen in the run of 6ae9705 |
 |---|---|---|---|---|---|
 | refbuf | ss_cold | refbuf_match | 24.7 ps | at most 8 ps | the slow input's 133 ps edge |
 | refbuf | ff_hot_low | refbuf_match | 13.7 ps | at most 8 ps | fast transistors at the low supply and hot |
 | refbuf | ss_bcs | refbuf_match | 9.7 ps | at most 8 ps | slow transistors with fast passives |
-| pd | ss_cold | pd_window | 34.6 ps | 9 to 34 ps | the window opens 0.6 ps past its top at slow and cold |
 | tdc | ss_cold | tdc_error | 1.46 steps | at most 1 step | a turn of 17.21 steps against P = 17, count 2 of the second snapshot 1.41 steps low |
 | tdc | ff_hot_low | tdc_error | 1.03 steps | at most 1 step | code edges early against whole steps, code 3 read 0.97 steps high, fitted offset 2.66 |
