@@ -236,15 +236,33 @@ Attempt 1 made the unit load 1.5 x 0.5 um (commit 2936eb5). Its figures come fro
 
 The 1.6 um row comes from the CI run of 8dc781e at the corners and from the crossings run of 7d0dda2. The ss and ss_bcs figures agree to the last digit, as do ff and ff_wcs, because each pair shares process, supply and temperature and the deck holds no kit resistor or capacitor. Taking 0.1 um off the unit load narrowed the window by 1.0 ps at tt and by 1.4 ps at ss_cold.
 
-Under mismatch the same commit gave, with 20 samples (`signoff sim signoff/deskew.toml pd --corner tt --samples 20 -j 1 --out build/sim-pd-mm1`, and `--corner ss` with `--out build/sim-pd-mm1-ss`):
+Under mismatch the same commit gave, with 20 samples:
 
-| Figure over 20 samples | tt | ss | Row, judged at tt |
-|---|---|---|---|
-| center_offset_ps, worst | 3.68 (sample 19) | **4.58** (sample 6) | pd_center_mismatch, at most 4.5 |
-| window_ps, range | 17.16 to 28.27 | 23.20 to 37.83 | pd_window_mismatch, at least 13.5 |
-| window_steps, narrowest | 1.71 | 1.76 | pd_window_steps_mismatch, at least 1.5 |
+| Figure over 20 samples | tt | ss | ss_cold | ff_hot_low | Row, judged at tt |
+|---|---|---|---|---|---|
+| center_offset_ps, worst | 3.68 (sample 19) | **4.58** (sample 6) | **4.89** (sample 6) | **4.77** (sample 2) | pd_center_mismatch, at most 4.5 |
+| window_ps, range | 17.16 to 28.27 | 23.20 to 37.83 | 25.88 to 40.36 | 14.91 to 25.59 | pd_window_mismatch, at least 13.5 |
+| window_steps, narrowest | 1.71 | 1.76 | 2.15 | 1.506 | pd_window_steps_mismatch, at least 1.5 |
 
-Every row holds at tt. The narrowest window is again sample 19's, 1.2 ps below its 18.4 ps with the 1.6 um load. At ss, sample 6 puts the centre 4.58 ps off zero, over the 4.5 ps that the row allows at tt. A scratch copy of that sample's deck with the unit load back at 1.6 um gave the same 4.58 ps, with each edge 0.84 ps further out, so the unit load does not set that centre and the miss was there before. Its cause was not looked into. The widest window under mismatch at ss is 37.8 ps, which no row limits.
+The runs were these, one after the other:
+
+- `signoff sim signoff/deskew.toml pd --corner tt --samples 20 -j 1 --out build/sim-pd-mm1`
+- `signoff sim signoff/deskew.toml pd --corner ss --samples 20 -j 1 --out build/sim-pd-mm1-ss`
+- `signoff sim benches/crossings.toml pd --corner ff_hot_low --samples 20 -j 1 --out build/sim-pd-mm1-ffhotlow`
+- `signoff sim benches/crossings.toml pd --corner ss_cold --samples 20 -j 1 --out build/sim-pd-mm1-sscold`
+
+Every row holds at tt, where the rows with samples are judged. The narrowest window is sample 19's at every corner, and at tt it is 1.2 ps below its 18.4 ps with the 1.6 um load. At the other corners the centre misses 4.5 ps in one sample each. A scratch copy of the deck of sample 6 at ss and of sample 2 at ff_hot_low, with the unit load back at 1.6 um and nothing else changed, gave 4.58 and 4.70 ps, so the unit load does not set those centres and the misses were there before. Their cause was not looked into. At ff_hot_low sample 19 keeps 1.506 fine steps, against 1.61 in the same scratch check with 1.6 um, so the margin at the bottom of the window under mismatch is now small there. The widest window under mismatch is 40.4 ps at ss_cold, which no row limits.
+
+The top of the window (ss_cold, nominal) and its bottom (sample 19 at ff_hot_low) leave little room between them. Their ratio is 2.23 with this cell, against 34 / (1.5 x 9.9 ps) = 2.29 allowed. In scratch copies of those two decks and of sample 19 at tt, with the 1.5 um unit load:
+
+| Scratch change | ss_cold window (ps) | ff_hot_low sample 19, window (ps) and steps | tt sample 19 steps | Ratio |
+|---|---|---|---|---|
+| none | 33.19 | 14.91, 1.51 | 1.71 | 2.23 |
+| arbiter NAND devices 3 um | 31.92 | 12.45, 1.27 | 1.52 | 2.56 |
+| path pMOS 3.5 um | 26.86 | 11.32, 1.16 | 1.33 | 2.37 |
+| path pMOS 2 um | 38.67 | 17.86, 1.80 | 2.09 | 2.17 |
+
+Only the weaker path pMOS lowers the ratio, and only by 3 %. None of these went into the cell.
 
 The change is kept. Every pd row holds at tt, ss and ff, at the four crossings, and under mismatch at tt. Attempts 2 and 3 were not needed.
 

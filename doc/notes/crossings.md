@@ -40,7 +40,7 @@ The tdc bench takes 20 to 52 CPU minutes a corner (see the TDC notes), so we lef
 | tree_edge | at most 20 | ps | 10.52 | 2.115 | 3.46 | 2.351 |
 | tdc_count_sweep | at most 0 | readings | 0 | 0 | 0 (ss run) | 0 (ff run) |
 
-The pd rows come from a later run with the detector's unit load at 1.5 um, `signoff sim benches/crossings.toml pd --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 1 --out build/sim-pd-cross1` on commit 2936eb5 (schematic detector, extracted fine section). With the 1.6 um load of 7d0dda2 the window at ss_cold was 34.59 ps and missed its row. It is now 33.19 ps, and every pd row holds at every crossing, with window_steps 2.19 at ff_hot_low as its lowest figure. The attempt and its figures at the sign-off corners and under mismatch are in the clock notes.
+The pd rows come from a later run with the detector's unit load at 1.5 um, `signoff sim benches/crossings.toml pd --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 1 --out build/sim-pd-cross1` on commit 2936eb5 (schematic detector, extracted fine section). With the 1.6 um load of 7d0dda2 the window at ss_cold was 34.59 ps and missed its row. It is now 33.19 ps, and every pd row holds at every crossing, with window_steps 2.19 at ff_hot_low as its lowest figure. The attempt, its figures at the sign-off corners and its mismatch runs at tt, ss, ss_cold and ff_hot_low are in the clock notes.
 
 The line, duty, fine span and hand-off rows hold at every crossing on the extraction, and the divider counts at every crossing. Against the schematic fine section of 43a9669, fine_span at ss_cold fell from 1.406 to 1.395 and jitter_handoff there from 17.3 to 9.4 ps. tree_edge now holds at every crossing. Its worst case is the falling edge at ss_cold, where the leaf falls in 61 ps against the pin's 72 ps.
 
