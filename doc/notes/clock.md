@@ -261,12 +261,23 @@ The top of the window (ss_cold, nominal) and its bottom (sample 19 at ff_hot_low
 | arbiter NAND devices 3 um | 31.92 | 12.45, 1.27 | 1.52 | 2.56 |
 | path pMOS 3.5 um | 26.86 | 11.32, 1.16 | 1.33 | 2.37 |
 | path pMOS 2 um | 38.67 | 17.86, 1.80 | 2.09 | 2.17 |
+| input nMOS 3 um, for sharper nr and nf edges | 31.92 | 13.92, 1.42 | 1.66 | 2.29 |
 
-Only the weaker path pMOS lowers the ratio, and only by 3 %. None of these went into the cell.
+Only the weaker path pMOS lowers the ratio, and only by 3 %. Sharper edges into the paths did not make the window track less, so the input edge rate is not the lever. None of these went into the cell.
 
 The change is kept. Every pd row holds at tt, ss and ff, at the four crossings, and under mismatch at tt. Attempts 2 and 3 were not needed.
 
-The loop model takes the detector's window and centre from its own block runs. The model bench at tt on 2936eb5 (`signoff sim signoff/deskew.toml model --corner tt --out build/sim-pd-model`, extracted fine section) measured a window of 23.37 ps and a centre of -1.10 ps. It locked in 76 input cycles at 300 and 600 MHz, lost lock in none of the four ramps, and printed code_margin_300 and code_margin_600 of 332 ps and retime_margin of 147 ps, the figures of the CI run of 8dc781e at tt. The model bench at ss and ff and the loop bench were not run on this change.
+The loop model takes the detector's window and centre from its own block runs. The model bench at tt on 2936eb5 (`signoff sim signoff/deskew.toml model --corner tt --out build/sim-pd-model`, extracted fine section) measured a window of 23.37 ps and a centre of -1.10 ps. Its rows at tt are those of the CI run of 8dc781e. At ss and ff the same bench (`signoff sim signoff/deskew.toml model --corner ss,ff -j 1 --out build/sim-pd-model-ssff`) measured windows of 29.89 and 16.86 ps and centres of -1.41 and -0.61 ps:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_time_300, input cycles | 76 | 76 | 64 |
+| lock_time_600, input cycles | 76 | 52 | 64 |
+| lock losses in the four ramps | 0 | 0 | 0 |
+| code_margin_300 and code_margin_600, ps | 332 | 347 | 320 |
+| retime_margin, ps | 147 | 216 | 107 |
+
+Only retime_margin at ss moved against the CI run of 8dc781e, by 2 ps (218 ps there). The loop bench was not run on this change.
 
 ## Static offset by source
 
