@@ -251,9 +251,9 @@ The runs were these, one after the other:
 - `signoff sim benches/crossings.toml pd --corner ff_hot_low --samples 20 -j 1 --out build/sim-pd-mm1-ffhotlow`
 - `signoff sim benches/crossings.toml pd --corner ss_cold --samples 20 -j 1 --out build/sim-pd-mm1-sscold`
 
-Every row holds at tt, where the rows with samples are judged. The narrowest window is sample 19's at every corner, and at tt it is 1.2 ps below its 18.4 ps with the 1.6 um load. At the other corners the centre misses 4.5 ps in one sample each. A scratch copy of the deck of sample 6 at ss and of sample 2 at ff_hot_low, with the unit load back at 1.6 um and nothing else changed, gave 4.58 and 4.70 ps, so the unit load does not set those centres and the misses were there before. Their cause was not looked into. At ff_hot_low sample 19 keeps 1.506 fine steps, against 1.61 in the same scratch check with 1.6 um, so the margin at the bottom of the window under mismatch is now small there. The widest window under mismatch is 40.4 ps at ss_cold, which no row limits.
+Every row holds at tt, where the rows with samples are judged. The narrowest window is sample 19's at every corner, and at tt it is 1.2 ps below its 18.4 ps with the 1.6 um load. At the other corners the centre misses 4.5 ps in one sample each. Scratch copies of the decks of sample 6 at ss and of sample 2 at ff_hot_low, run by hand with the unit load back at 1.6 um and nothing else changed, gave 4.58 and 4.70 ps, so the unit load does not set those centres and the misses were there before. Their cause was not looked into. At ff_hot_low sample 19 keeps 1.506 fine steps, against 1.61 in the same scratch check with 1.6 um, so the margin at the bottom of the window under mismatch is now small there. The widest window under mismatch is 40.4 ps at ss_cold, which no row limits.
 
-The top of the window (ss_cold, nominal) and its bottom (sample 19 at ff_hot_low) leave little room between them. Their ratio is 2.23 with this cell, against 34 / (1.5 x 9.9 ps) = 2.29 allowed. In scratch copies of those two decks and of sample 19 at tt, with the 1.5 um unit load:
+The top of the window (ss_cold, nominal) and its bottom (sample 19 at ff_hot_low) leave little room between them. Their ratio is 2.23 with this cell, against 34 / (1.5 x 9.9 ps) = 2.29 allowed. Scratch copies of those two decks and of sample 19 at tt gave the figures below. They are the decks that signoff wrote for the runs above on 2936eb5 (schematic detector, extracted fine section), each run by hand with `ngspice -b` after one size was changed in its cells.spice, with the unit load at 1.5 um.
 
 | Scratch change | ss_cold window (ps) | ff_hot_low sample 19, window (ps) and steps | tt sample 19 steps | Ratio |
 |---|---|---|---|---|
