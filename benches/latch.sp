@@ -8,7 +8,7 @@ Fine latch code changes across the ckd rise, a tracking step and both hand-offs 
 
 * RUN SETTINGS
 * The control section sets case, mode, tclose and shift for every run. Case 0 steps fine and next
-* together from code 8 to 9 and back two cycles later. Case 1 alternates an up hand-off (coarse 0 to 1,
+* together from code 8 to 9 and back one cycle later. Case 1 alternates an up hand-off (coarse 0 to 1,
 * code 11 to 11 - K_up) and a down hand-off (coarse 1 to 0, code 0 to K_down) three cycles apart, with
 * next and the tag first and fine two cycles later. Mode 1 holds the old codes and mode 2 the new ones.
 * Each change comes spacing later against its ckd rise than the one before in the same direction.
@@ -16,8 +16,8 @@ Fine latch code changes across the ckd rise, a tracking step and both hand-offs 
 .param k_up=11 k_down=11
 .param first=0 spacing=10p
 .param tcode={tclose+first}
-.param cycle={case == 0 ? 4*period+spacing : 6*period+spacing}
-.param nextheld={case == 0 ? 2*period+spacing/2-50p : 3*period+shift+spacing/2-50p}
+.param cycle={case == 0 ? 2*period+spacing : 6*period+spacing}
+.param nextheld={case == 0 ? period+spacing/2-50p : 3*period+shift+spacing/2-50p}
 .param fineheld={case == 0 ? nextheld : 3*period-shift+spacing/2-50p}
 .param tfine={case == 0 ? tcode : tcode+2*period+shift}
 
@@ -176,7 +176,7 @@ while case < 2
   alterparam shift = $shifttime
   reset
   if case = 0
-    let tstop = 0.4e-9 + (3 + 4*points + 2.6)*period
+    let tstop = 0.4e-9 + (3 + 2*points + 2.6)*period
     tran 5p $&tstop 0 20p uic
     wrdata latch_track_sweep.txt v(ckd) v(fout) v(tag) v(fine8) v(xfine.sb8)
   else
