@@ -13,7 +13,12 @@ PERIOD = 1 / 600e6
 LOW, HIGH = 0.2, 0.8          # a full edge runs from below LOW to above HIGH of the supply, or back
 SETTLED = 0.5e-12             # the last two cycles of a reference run agree within this
 START = 3                     # ckd rises are counted from 0, and the sweep is judged from this one on
-SPACING = 10e-12              # largest step of a sweep in one direction, as read at the latch input
+SPACING = 10e-12              # largest step in one direction across BAND, as read at the latch input
+COARSE = 20e-12               # largest step in one direction elsewhere in the latch window
+# The hand-off rise moves with the code time from about -60 to +30 ps at every corner (latch notes,
+# Bench cost), so that stretch keeps the fine step.
+BAND = (-70e-12, 35e-12)
+SEGMENTS = 3                  # runs of each sweep, one for each stretch of code times
 CASES = {"track": "fine8", "handoff": "next0"}
 
 
@@ -170,22 +175,40 @@ def offsets(waves, code, vdd):
     return np.array([when - rises[np.argmin(np.abs(rises - when))] for when, _ in changes])
 
 
-def window(waves, vdd):
-    """Setup and hold of bit 8's latch from the tracking sweep; raises unless the sweep spans them."""
-    changes = [(0, when, level) for when, level in code_changes(waves, "fine8", vdd)]
-    return latch_window(latch_samples(waves, vdd, "ckd", {0: "xfine.sb8"}, changes, inverted=True))
+def window(segments, vdd):
+    """Setup and hold of bit 8's latch from the runs of the tracking sweep; raises unless they span them."""
+    samples = []
+    for waves in segments:
+        changes = [(0, when, level) for when, level in code_changes(waves, "fine8", vdd)]
+        samples += latch_samples(waves, vdd, "ckd", {0: "xfine.sb8"}, changes, inverted=True)
+    return latch_window(samples)
 
 
 def covers(found, setup, hold):
-    """A sweep's offsets must reach past both ends of the latch window, with no gap over SPACING."""
+    """A sweep's offsets must reach past both ends of the latch window and of BAND, with no gap over
+    SPACING across BAND and none over COARSE elsewhere."""
     found = np.sort(np.asarray(found, dtype=float))
-    if found.size < 2 or found[0] > -setup or found[-1] < hold:
+    low, high = min(-setup, BAND[0]), max(hold, BAND[1])
+    if found.size < 2 or found[0] > low or found[-1] < high:
         raise MeasureError(f"code changes from {found[0] * 1e12:.4g} to {found[-1] * 1e12:.4g} ps leave part "
-                           f"of the window from {-setup * 1e12:.4g} to {hold * 1e12:.4g} ps out")
-    gap = float(np.diff(found).max())
-    if gap > SPACING:
-        raise MeasureError(f"code changes {gap * 1e12:.3g} ps apart")
+                           f"of {low * 1e12:.4g} to {high * 1e12:.4g} ps out")
+    gaps = np.diff(found)
+    if gaps.max() > COARSE:
+        raise MeasureError(f"code changes {gaps.max() * 1e12:.3g} ps apart")
+    across = (found[1:] > BAND[0]) & (found[:-1] < BAND[1])
+    if gaps[across].max() > SPACING:
+        raise MeasureError(f"code changes {gaps[across].max() * 1e12:.3g} ps apart inside the band")
     return found[0], found[-1]
+
+
+def combine(figures):
+    """Figures of a sweep from those of its runs: worst excursions, summed counts."""
+    if not figures:
+        raise MeasureError("a sweep without runs")
+    found = {name: sum(item[name] for item in figures) for name in ("runts", "extra", "missing", "edges")}
+    for name in ("rise", "fall", "excursion"):
+        found[name] = max(item[name] for item in figures)
+    return found
 
 
 
@@ -200,19 +223,22 @@ def report(folder, vdd):
         old = settled_delays(read_wrdata(folder / f"latch_{case}_old.txt", names), vdd)
         new = settled_delays(read_wrdata(folder / f"latch_{case}_new.txt", names), vdd)
         extra = ["v(xfine.sb8)"] if case == "track" else []
-        waves = read_wrdata(folder / f"latch_{case}_sweep.txt", names + [f"v({code})"] + extra)
+        segments = [read_wrdata(folder / f"latch_{case}_sweep{index}.txt", names + [f"v({code})"] + extra)
+                    for index in range(SEGMENTS)]
         if case == "track":
-            setup, hold = window(waves, vdd)
+            setup, hold = window(segments, vdd)
             print_figure("setup_ps", setup * 1e12)
             print_figure("hold_ps", hold * 1e12)
 
-        # Each direction is judged on its own spacing.
-        changes = code_changes(waves, code, vdd)
-        found = offsets(waves, code, vdd)
-        levels = np.array([level for _, level in changes])
+        # Each direction is judged on its own spacing, over all runs of the sweep.
+        found, levels = [], []
+        for waves in segments:
+            found += list(offsets(waves, code, vdd))
+            levels += [level for _, level in code_changes(waves, code, vdd)]
+        found, levels = np.array(found), np.array(levels)
         for level in (0, 1):
             covers(found[levels == level], setup, hold)
-        figures = sweep_edges(waves, vdd, old, new)
+        figures = combine([sweep_edges(waves, vdd, old, new) for waves in segments])
         print_figure(f"{case}_first_offset_ps", found.min() * 1e12)
         print_figure(f"{case}_last_offset_ps", found.max() * 1e12)
         print_figure(f"{case}_changes", found.size)

@@ -128,7 +128,13 @@ let half = @vsupply[dc]/2
 let period = 1.6667e-9
 let first = -420e-12
 let spacing = 8e-12
-let points = 84
+
+* Code times 8 ps apart across the band where the hand-off rise moves with them, and 16 ps apart
+* on either side, each stretch in a run of its own. On the full 8 ps grid these are the steps 0 to 28
+* (every other one), 30 to 50 and 52 to 84 (every other one).
+compose firsts values -420e-12 -180e-12 -4e-12
+compose spacings values 16e-12 8e-12 16e-12
+compose counts values 15 21 17
 
 * REFERENCES
 * Each case first runs with its old and with its new codes held, for the settled delays and the ckd
@@ -170,22 +176,33 @@ while case < 2
   end
 
   * SWEEP
-  alterparam case = $&case
-  alterparam mode = 0
-  alterparam tclose = $closetime
-  alterparam shift = $shifttime
-  reset
-  if case = 0
-    let tstop = 0.4e-9 + (3 + 2*points + 2.6)*period
-    tran 5p $&tstop 0 20p uic
-    wrdata latch_track_sweep.txt v(ckd) v(fout) v(tag) v(fine8) v(xfine.sb8)
-  else
-    let tstop = 0.4e-9 + (3 + 6*points + 2.6)*period
-    tran 5p $&tstop 0 20p uic
-    wrdata latch_handoff_sweep.txt v(ckd) v(fout) v(tag) v(next0) v(fine0)
+  let segment = 0
+  while segment < 3
+    let first = firsts[segment]
+    let spacing = spacings[segment]
+    let points = counts[segment]
+    alterparam case = $&case
+    alterparam mode = 0
+    alterparam tclose = $closetime
+    alterparam shift = $shifttime
+    alterparam first = $&first
+    alterparam spacing = $&spacing
+    reset
+    if case = 0
+      let tstop = 0.4e-9 + (3 + 2*points + 2.6)*period
+      tran 5p $&tstop 0 20p uic
+      set sweepfile = latch_track_sweep{$&segment}.txt
+      wrdata $sweepfile v(ckd) v(fout) v(tag) v(fine8) v(xfine.sb8)
+    else
+      let tstop = 0.4e-9 + (3 + 6*points + 2.6)*period
+      tran 5p $&tstop 0 20p uic
+      set sweepfile = latch_handoff_sweep{$&segment}.txt
+      wrdata $sweepfile v(ckd) v(fout) v(tag) v(next0) v(fine0)
+    end
+    setplot const
+    destroy all
+    let segment = segment + 1
   end
-  setplot const
-  destroy all
   let case = case + 1
 end
 rusage all

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -191,3 +192,48 @@ def test_latch_deck_hands_off_with_the_reset_ratios():
     root = CASES.parent.parent.parent
     deck = deck_ratios((root / "benches" / "latch.sp").read_text())
     assert deck == reset_ratios((root / "rtl" / "dll_regs.sv").read_text())
+
+
+def test_covers_takes_the_coarse_step_outside_the_band():
+    found = np.concatenate((np.arange(-300, -70, 16), np.arange(-70, 45, 8), np.arange(50, 320, 16))) * PS
+    assert latch.covers(found, 200 * PS, 250 * PS) == pytest.approx((-300 * PS, 306 * PS))
+    # a gap over the coarse limit outside the band
+    with pytest.raises(MeasureError, match="apart"):
+        latch.covers(np.delete(found, 3), 200 * PS, 250 * PS)
+    # the band must be reached even where the window is narrower
+    with pytest.raises(MeasureError, match="out"):
+        latch.covers(found[found < 20 * PS], 50 * PS, 10 * PS)
+
+
+def test_combine_takes_the_worst_and_sums_the_counts():
+    first = {"runts": 1, "extra": 0, "missing": 2, "edges": 10, "rise": 3 * PS, "fall": 1 * PS, "excursion": 3 * PS}
+    second = {"runts": 0, "extra": 4, "missing": 0, "edges": 7, "rise": 2 * PS, "fall": 5 * PS, "excursion": 5 * PS}
+    for order in ([first, second], [second, first]):
+        found = latch.combine(order)
+        assert (found["runts"], found["extra"], found["missing"], found["edges"]) == (1, 4, 2, 17)
+        assert (found["rise"], found["fall"], found["excursion"]) == (3 * PS, 5 * PS, 5 * PS)
+    with pytest.raises(MeasureError):
+        latch.combine([])
+
+
+def deck_segments(text):
+    found = {}
+    for name in ("firsts", "spacings", "counts"):
+        line = re.search(rf"^compose {name} values (.+)$", text, re.MULTILINE)
+        assert line, f"no {name} in the deck"
+        found[name] = [float(value) for value in line.group(1).split()]
+    return found
+
+
+def test_latch_deck_segments_join_on_the_grid():
+    root = CASES.parent.parent.parent
+    found = deck_segments((root / "benches" / "latch.sp").read_text())
+    assert len(found["firsts"]) == len(found["spacings"]) == len(found["counts"]) == latch.SEGMENTS
+    ends = []
+    for first, spacing, count in zip(found["firsts"], found["spacings"], found["counts"]):
+        assert spacing in (8e-12, 16e-12) and count == int(count) and count > 0
+        ends.append((first, first + (count - 1) * spacing, spacing))
+    for (_, last, spacing), (first, _, after) in zip(ends, ends[1:]):
+        assert first - last == pytest.approx(max(spacing, after), abs=1e-16)
+    # the fine stretch is the middle one
+    assert [spacing for *_, spacing in ends] == [16e-12, 8e-12, 16e-12]
