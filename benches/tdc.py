@@ -4,7 +4,6 @@ import re
 import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -52,14 +51,6 @@ REFINE_GAP = 0.06                 # narrowest split, in coarse steps
 RANGES = {1: (FIRST_TAKEN, PERIOD), 2: (FAST_PERIOD, 2 * PERIOD)}
 LOCATE_TAIL = 0.3e-9              # second locating stop edge past the end of the second range
 
-# RESUMED PASSES
-# Every pass runs the same ring from the same start edge up to its first stop edge, so the ring runs
-# once with its node voltages saved on a grid, and each pass resumes from the last save ahead of its
-# first stop edge.
-SAVE_GRID = 0.1e-9
-SAVE_LEAD = 0.1e-9                # save to first stop edge, at least
-SOURCE_NODES = {"vdd", "arm", "start_source", "stop_source", "save"}
-
 # STEP CHAIN
 CHAIN = 8
 # Both decks take the same time step control. With the default trtol of 7 a step of 100 ps stretched
@@ -72,7 +63,6 @@ CNT = [[f"cnt{reading}_{bit}" for bit in range(4)] for reading in (1, 2)]
 PH = [[f"ph{reading}_{stage}" for stage in range(9)] for reading in (1, 2)]
 TAPS = ["turnclk"] + [f"tap{stage}" for stage in range(1, 9)]     # sources of ph_0..ph_8
 PROBES = ["start", "stop", "xdut.run", "xdut.g1", "xdut.g2"]
-OUTPUTS = [name for names in CNT + PH for name in names]
 LOCATE_PROBES = PROBES + [f"xdut.{tap}" for tap in TAPS] + [f"xdut.xph2_{bit}.x" for bit in range(len(TAPS))]
 
 
@@ -148,10 +138,12 @@ def schedule(passes):
     return cycles, [(start, START_GAP / 2) for start in starts], list(zip(stops, widths)), end
 
 
-def circuit(arm, starts, stops, extra=()):
-    """Deck lines from the title to the output loads, for the given source points."""
+def tdc_deck(passes, vdd, data, probes=PROBES):
+    cycles, starts, stops, end = schedule(passes)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return [
+    arm = level_train([cycle["window"] for cycle in cycles], vdd, end)
+    outputs = [name for names in CNT + PH for name in names]
+    lines = [
         "* cyclic TDC on start and stop intervals",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -166,163 +158,27 @@ def circuit(arm, starts, stops, extra=()):
         "vsupply vdd 0 {vdd}",
         "",
         "* CLOCKS THROUGH KIT BUFFERS",
-        f"vstart start_source 0 {pwl(starts)}",
-        f"vstop stop_source 0 {pwl(stops)}",
+        f"vstart start_source 0 {pwl(pulse_train(starts, vdd, end))}",
+        f"vstop stop_source 0 {pwl(pulse_train(stops, vdd, end))}",
         "xstart start start_source vdd 0 sg13g2_buf_8",
         "xstop stop stop_source vdd 0 sg13g2_buf_8",
         f"varm arm 0 {pwl(arm)}",
-        *extra,
         "",
-        "xdut arm start stop " + " ".join(OUTPUTS) + " vdd 0 dsk_tdc",
-        *[f"cload_{name} {name} 0 {OUTPUT_LOAD}" for name in OUTPUTS],
+        "xdut arm start stop " + " ".join(outputs) + " vdd 0 dsk_tdc",
+        *[f"cload_{name} {name} 0 {OUTPUT_LOAD}" for name in outputs],
         "",
-    ]
-
-
-def control(end, output):
-    return [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran {STEP_MAX} {end:.6e} 0 {STEP_MAX}",
-        output,
+        f"wrdata {data} " + " ".join(f"v({name})" for name in probes + outputs),
         "rusage all",
         "quit",
         ".endc",
         ".end",
     ]
-
-
-def probe_list(probes):
-    return " ".join(f"v({name})" for name in list(probes) + OUTPUTS)
-
-
-def tdc_deck(passes, vdd, data, probes=PROBES):
-    cycles, starts, stops, end = schedule(passes)
-    arm = level_train([cycle["window"] for cycle in cycles], vdd, end)
-    lines = circuit(arm, pulse_train(starts, vdd, end), pulse_train(stops, vdd, end))
-    lines += control(end, f"wrdata {data} {probe_list(probes)}")
     return "\n".join(lines) + "\n", cycles
-
-
-def ring_deck(vdd, saves, raw):
-    """The ring from its start edge with no stop edge, with a time point on every save (s after the
-    start edge), all of it written to a binary raw file. Returns the deck and the start edge."""
-    late = saves[-1] + 1e-9
-    cycles, starts, stops, whole = schedule([[late, late + MIN_SPACING]])
-    begin = cycles[0]["window"][0] + ARM_LEAD + START_GAP
-    end = begin + saves[-1] + 0.05e-9
-    arm = level_train([cycle["window"] for cycle in cycles], vdd, whole)
-    starts = pulse_train(starts, vdd, whole)
-
-    # The PWL corners of this source put a time point on every save.
-    corners = [(0.0, 0.0)] + [(begin + save, float(index % 2)) for index, save in enumerate(saves)] + [(end, 0.0)]
-    extra = ["", f"vsave save 0 {pwl(corners)}", "rsave save 0 1k"]
-    lines = circuit(shifted(arm, 0.0, end), shifted(starts, 0.0, end),
-                    shifted(pulse_train(stops, vdd, whole), 0.0, end), extra)
-    lines += control(end, f"write {raw}")
-    lines.insert(lines.index(".control") + 1, "set filetype=binary")
-    return "\n".join(lines) + "\n", begin, starts
-
-
-def read_raw(path):
-    """Names and values (points by variables) of a real binary raw file."""
-    path = Path(path)
-    try:
-        data = path.read_bytes()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise MeasureError(f"{path}: no binary section")
-    header = data[:marker].decode(errors="replace").splitlines()
-    try:
-        count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
-        first = header.index("Variables:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise MeasureError(f"{path}: header without variables or points") from None
-    if not any(line.startswith("Flags:") and "real" in line for line in header):
-        raise MeasureError(f"{path}: not a real raw file")
-    variables = [line.split() for line in header[first:first + count]]
-    if len(variables) != count or any(len(fields) < 3 for fields in variables):
-        raise MeasureError(f"{path}: {len(variables)} variable lines, header says {count}")
-    values = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
-    if values.size != count * points:
-        raise MeasureError(f"{path}: {values.size} values for {points} points of {count} variables")
-    return [(fields[1], fields[2]) for fields in variables], values.reshape(points, count)
-
-
-def ring_states(variables, values, begin, saves):
-    """Node voltages at every save, each as a list of (node, volts); source nodes and nodes inside a
-    device are left out. Raises unless the record has a time point on every save."""
-    names = [name for name, _ in variables]
-    if not names or names[0] != "time":
-        raise MeasureError("the ring record does not start with time")
-    nodes = [(index, name[2:-1] if name.startswith("v(") else name) for index, (name, kind) in enumerate(variables)
-             if kind == "voltage" and index]
-    nodes = [(index, name) for index, name in nodes if "#" not in name and name not in SOURCE_NODES]
-    if not nodes:
-        raise MeasureError("the ring record holds no node voltage")
-    stamps = values[:, 0]
-    states = []
-    for save in saves:
-        row = int(np.argmin(np.abs(stamps - (begin + save))))
-        if abs(stamps[row] - (begin + save)) > 1e-14:
-            raise MeasureError(f"no time point at the save {save * 1e9:.3f} ns after the start edge")
-        states.append([(name, float(values[row, index])) for index, name in nodes])
-    return states
-
-
-def shifted(points, origin, end):
-    """PWL points moved to start at origin, with the level at origin first and nothing past end."""
-    times = np.array([time for time, _ in points])
-    levels = np.array([level for _, level in points])
-    moved = [(0.0, float(np.interp(origin, times, levels)))]
-    moved += [(time - origin, level) for time, level in points if origin < time < origin + end]
-    return moved + [(end, float(np.interp(origin + end, times, levels)))]
-
-
-def resumed_deck(stops, vdd, ring, data):
-    """One pass resumed from the ring state saved just ahead of its first stop edge. Returns the deck
-    and the pass's start edge and reading time on the deck's own time axis."""
-    saves = ring["saves"]
-    index = int(np.floor((stops[0] - SAVE_LEAD - saves[0]) / SAVE_GRID + 1e-6))
-    if index < 0:
-        raise BenchError(f"a first stop edge {stops[0] * 1e9:.3f} ns after the start edge comes before the first save")
-    index = min(index, len(saves) - 1)
-    origin = ring["begin"] + saves[index]
-    read = ring["begin"] + stops[-1] + READ_DELAY - origin
-    end = read + 0.05e-9
-    edges = [ring["begin"] + stop - origin for stop in stops]
-    widths = [min(STOP_WIDTH, (later - earlier) / 2) for earlier, later in zip(edges, edges[1:])] + [STOP_WIDTH]
-    lines = circuit([(0.0, vdd), (end, vdd)], shifted(ring["starts"], origin, end),
-                    pulse_train(list(zip(edges, widths)), vdd, end))
-    lines += [f".ic v({name})={volts:.9g}" for name, volts in ring["states"][index]]
-    lines += [""] + control(end, f"wrdata {data} {probe_list(PROBES)}")
-    return "\n".join(lines) + "\n", {"began": ring["began"] - origin, "read": read}
-
-
-def resumed_snapshots(waves, timing, vdd):
-    """Both snapshots of a resumed pass, as snapshots() gives them."""
-    t = waves["time"]
-    stop = edge_times(t, waves["v(stop)"], vdd, "rise")
-    closes = []
-    for reading in (1, 2):
-        falls = edge_times(t, waves[f"v(xdut.g{reading})"], vdd, "fall")
-        if falls.size == 0:
-            raise MeasureError(f"snapshot {reading} of a resumed pass never closed")
-        closes.append(float(falls[0]))
-    if closes[1] <= closes[0]:
-        raise MeasureError(f"the second snapshot closed before the first at {closes[1]:.6g} s")
-    found = []
-    for reading, close in enumerate(closes):
-        used = last_before(stop, close, "stop")
-        levels = [sample(waves, f"v({name})", timing["read"]) for name in CNT[reading] + PH[reading]]
-        found.append({"reading": reading + 1, "began": timing["began"], "close": close, "levels": levels,
-                      "interval": used - timing["began"], "snapshot_delay": close - used})
-    return found
 
 
 def step_deck(vdd, data):
@@ -362,40 +218,28 @@ def step_deck(vdd, data):
 # RUNS
 
 def run_decks(folder, decks):
-    """Every deck, up to PARTS at a time, each started as soon as one ends."""
     for name, text in decks:
         (folder / f"{name}.sp").write_text(text)
-    waiting, running = [name for name, _ in decks], []
-    try:
-        while waiting or running:
-            while waiting and len(running) < PARTS:
-                name = waiting.pop(0)
-                log = open(folder / f"{name}.log", "w")
-                running.append((name, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                                            stdout=log, stderr=subprocess.STDOUT)))
-            done = [item for item in running if item[2].poll() is not None]
-            if not done:
-                time.sleep(0.2)
-                continue
-            for item in done:
-                running.remove(item)
-                item[1].close()
-                check_log(folder, item[0], item[2].returncode)
-    finally:
-        for _, log, process in running:
-            process.kill()
-            process.wait()
-            log.close()
+    for first in range(0, len(decks), PARTS):
+        run_batch(folder, decks[first:first + PARTS])
 
 
-def check_log(folder, name, code):
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    for pattern in (r"^\s*Error", r"^\s*ERROR", r"Timestep too small", r"simulation\(s\) aborted"):
-        found = re.search(pattern, text, re.MULTILINE)
-        if found:
-            raise BenchError(f"ngspice failed in {name}: {text[found.start():found.start() + 200]!r}")
-    if code:
-        raise BenchError(f"ngspice exited with {code} in {name}")
+def run_batch(folder, decks):
+    running = []
+    for name, text in decks:
+        log = open(folder / f"{name}.log", "w")
+        running.append((name, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                                    stdout=log, stderr=subprocess.STDOUT)))
+    for name, log, process in running:
+        process.wait()
+        log.close()
+        text = (folder / f"{name}.log").read_text(errors="replace")
+        for pattern in (r"^\s*Error", r"^\s*ERROR", r"Timestep too small", r"simulation\(s\) aborted"):
+            found = re.search(pattern, text, re.MULTILINE)
+            if found:
+                raise BenchError(f"ngspice failed in {name}: {text[found.start():found.start() + 200]!r}")
+        if process.returncode:
+            raise BenchError(f"ngspice exited with {process.returncode} in {name}")
 
 
 # MEASUREMENT
@@ -576,6 +420,17 @@ def crossed(history):
     return "wrong" in verdicts or ("before" in verdicts and "after" in verdicts)
 
 
+def split(passes, parts):
+    """Passes shared out over the decks, longest first, for about equal run times."""
+    decks = [[] for _ in range(parts)]
+    loads = [0.0] * parts
+    for item in sorted(passes, key=lambda item: -item["stops"][-1]):
+        lightest = loads.index(min(loads))
+        decks[lightest].append(item)
+        loads[lightest] += item["stops"][-1] + ARM_LEAD + START_GAP + READ_DELAY + ARM_LOW
+    return [deck for deck in decks if deck]
+
+
 def classify(reading, group, edges, vdd):
     """'before' or 'after' for a swept reading on that side of its edge, up to NEIGHBOURS codes away,
     'plain' for a reading outside the sweep, or 'wrong'."""
@@ -716,41 +571,23 @@ def decode_errors(counts, phases, targets, steps_per_turn, offset):
 
 # MAIN
 
-def ring_record(path, vdd, saves, begin, starts):
-    """The ring's saved states and its start edge from the ring deck's record."""
-    variables, values = read_raw(path)
-    names = [name for name, _ in variables]
-    t = values[:, 0]
-    columns = {}
-    for probe in ("start", "xdut.run"):
-        for name in (probe, f"v({probe})"):
-            if name in names:
-                columns[probe] = values[:, names.index(name)]
-        if probe not in columns:
-            raise MeasureError(f"no {probe} in the ring record")
-    began = last_before(edge_times(t, columns["start"], vdd, "rise"),
-                        float(edge_times(t, columns["xdut.run"], vdd, "rise")[0]), "start")
-    return {"saves": saves, "begin": begin, "began": began, "starts": starts,
-            "states": ring_states(variables, values, begin, saves)}
-
-
-def run_resumed(folder, passes, vdd, name, ring):
-    """Snapshots of the given passes, each resumed from the ring's saved state in a deck of its own and
-    tagged with its sweep group and point."""
-    decks, timings = [], []
-    for index, item in enumerate(passes):
-        text, timing = resumed_deck(item["stops"], vdd, ring, f"{name}_{index}.txt")
+def run_passes(folder, passes, vdd, name):
+    """Snapshots of the given passes, run in decks side by side, each tagged with its sweep group and point."""
+    decks, schedules = [], []
+    for index, part in enumerate(split(passes, PARTS)):
+        text, cycles = tdc_deck([item["stops"] for item in part], vdd, f"{name}_{index}.txt")
         decks.append((f"{name}_{index}", text))
-        timings.append(timing)
+        schedules.append((f"{name}_{index}", part, cycles))
     run_decks(folder, decks)
     found = []
-    for (deck, _), item, timing in zip(decks, passes, timings):
-        items = resumed_snapshots(read_waves(folder, deck), timing, vdd)
-        for reading in (0, 1):
-            entry = items[reading]
-            entry["group"] = item["groups"][reading]
-            entry["point"] = item.get("points", [None, None])[reading]
-            found.append(entry)
+    for deck, part, cycles in schedules:
+        items = snapshots(read_waves(folder, deck), cycles, vdd)
+        for pass_index, item in enumerate(part):
+            for reading in (0, 1):
+                entry = items[2 * pass_index + reading]
+                entry["group"] = item["groups"][reading]
+                entry["point"] = item.get("points", [None, None])[reading]
+                found.append(entry)
     return found
 
 
@@ -777,10 +614,7 @@ def main():
     # one period later and just past the end of the second snapshot's range.
     locate = [[NEAR_ZERO, NEAR_ZERO + PERIOD, RANGES[2][1] + LOCATE_TAIL]]
     text, locate_cycles = tdc_deck(locate, vdd, "locate.txt", LOCATE_PROBES)
-    saves = list(np.arange(FIRST_TAKEN - SAVE_LEAD, RANGES[2][1], SAVE_GRID))
-    ring_text, begin, starts = ring_deck(vdd, saves, "ring.raw")
-    decks = [("locate", text), ("step", step_deck(vdd, "step.txt"))]
-    run_decks(folder, decks + ([] if arguments.estimate else [("ring", ring_text)]))
+    run_decks(folder, [("locate", text), ("step", step_deck(vdd, "step.txt"))])
     step = coarse_step(read_wrdata(folder / "step.txt", ["v(c2)", f"v(c{CHAIN - 2})"]), vdd, CHAIN - 4)
     waves = read_waves(folder, "locate", LOCATE_PROBES)
     located = snapshots(waves, locate_cycles, vdd)
@@ -800,13 +634,12 @@ def main():
         return
 
     # HAND-PICKED PASSES
-    ring = ring_record(folder / "ring.raw", vdd, saves, begin, starts)
     if arguments.passes:
         try:
             pairs = [[float(value) * 1e-9 for value in text.split(",")] for text in arguments.passes]
         except ValueError:
             raise BenchError(f"passes must be pairs of numbers in ns, got {arguments.passes}") from None
-        found += run_resumed(folder, [{"stops": pair, "groups": [None, None]} for pair in pairs], vdd, "hand", ring)
+        found += run_passes(folder, [{"stops": pair, "groups": [None, None]} for pair in pairs], vdd, "hand")
 
     # SWEEP
     # Every tap edge inside a snapshot's range is read on both sides, so every code is read near
@@ -822,7 +655,7 @@ def main():
                                for point in points[group]] for group in groups if points[group]}
             if not targets:
                 break
-            entries = run_resumed(folder, sweep_passes(targets, fill), vdd, f"sweep{round_index}", ring)
+            entries = run_passes(folder, sweep_passes(targets, fill), vdd, f"sweep{round_index}")
             for entry in entries:
                 entry["verdict"] = classify(entry, entry["group"], edges, vdd)
                 entry["value"] = None if entry["verdict"] == "wrong" else decode(entry["levels"], vdd)

@@ -414,6 +414,14 @@ def test_crossed():
     assert not tdc.crossed([])
 
 
+def test_split_keeps_every_pass_and_balances():
+    passes = [{"stops": [0.5e-9, stop * 1e-9]} for stop in (6, 5, 4, 3, 2, 1)]
+    decks = tdc.split(passes, 2)
+    assert sorted(item["stops"][1] for deck in decks for item in deck) == sorted(p["stops"][1] for p in passes)
+    loads = [sum(item["stops"][1] for item in deck) for deck in decks]
+    assert abs(loads[0] - loads[1]) <= 1.5e-9
+
+
 # COARSE STEP
 
 def ramp_clock(t, delay, rise_delay, fall_delay, period=4e-9):
@@ -594,88 +602,3 @@ def test_snapshots_refuse_swapped_snapshots():
     cycles = [{"window": (0.1e-9, 3.0e-9), "read": 2.8e-9}]
     with pytest.raises(MeasureError, match="second snapshot closed before"):
         tdc.snapshots(pass_waves(2.2e-9, 1.6e-9), cycles, VDD)
-
-
-# RESUMED PASSES
-
-def raw_bytes(names, rows, flags="real"):
-    header = ["Title: ring", "Date: now", "Plotname: Transient Analysis", f"Flags: {flags}",
-              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
-    header += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(names)]
-    return ("\n".join(header) + "\nBinary:\n").encode() + np.asarray(rows, dtype="<f8").tobytes()
-
-
-RAW_NAMES = [("time", "time"), ("v(xdut.run)", "voltage"), ("xdut.x1.n1", "voltage"), ("vdd", "voltage"),
-             ("xdut.xm1#dbody", "voltage"), ("vsupply#branch", "current")]
-
-
-def test_read_raw_known_answer(tmp_path):
-    rows = [[0.0, 0.0, 0.1, 1.2, 0.3, -1e-3], [1e-9, 1.2, 0.4, 1.2, 0.5, -2e-3]]
-    (tmp_path / "ring.raw").write_bytes(raw_bytes(RAW_NAMES, rows))
-    variables, values = tdc.read_raw(tmp_path / "ring.raw")
-    assert variables == RAW_NAMES
-    assert values.shape == (2, 6) and values[1, 2] == pytest.approx(0.4)
-
-
-@pytest.mark.parametrize("damage", ["cut", "count", "complex", "nobinary"])
-def test_read_raw_refuses_a_damaged_file(tmp_path, damage):
-    rows = [[0.0, 0.0, 0.1, 1.2, 0.3, -1e-3], [1e-9, 1.2, 0.4, 1.2, 0.5, -2e-3]]
-    data = raw_bytes(RAW_NAMES, rows, "complex" if damage == "complex" else "real")
-    if damage == "cut":
-        data = data[:-8]
-    if damage == "count":
-        data = data.replace(b"No. Variables: 6", b"No. Variables: 5")
-    if damage == "nobinary":
-        data = data.replace(b"Binary:", b"Values:")
-    (tmp_path / "ring.raw").write_bytes(data)
-    with pytest.raises(MeasureError):
-        tdc.read_raw(tmp_path / "ring.raw")
-    with pytest.raises(MeasureError):
-        tdc.read_raw(tmp_path / "absent.raw")
-
-
-def test_ring_states_take_the_saves_and_skip_sources_and_device_nodes():
-    values = np.array([[0.0, 0.0, 0.1, 1.2, 0.3, 0.0], [1.0e-9, 0.6, 0.2, 1.2, 0.3, 0.0],
-                       [1.5e-9, 1.2, 0.9, 1.2, 0.3, 0.0]])
-    states = tdc.ring_states(RAW_NAMES, values, 0.5e-9, [0.5e-9, 1.0e-9])
-    assert states == [[("xdut.run", 0.6), ("xdut.x1.n1", 0.2)], [("xdut.run", 1.2), ("xdut.x1.n1", 0.9)]]
-    with pytest.raises(MeasureError, match="no time point"):
-        tdc.ring_states(RAW_NAMES, values, 0.5e-9, [0.6e-9])
-
-
-def test_shifted_keeps_the_level_at_the_origin():
-    points = [(0.0, 0.0), (1e-9, 0.0), (1.05e-9, 1.2), (1.25e-9, 1.2), (1.3e-9, 0.0), (4e-9, 0.0)]
-    moved = tdc.shifted(points, 1.1e-9, 1e-9)
-    assert moved[0] == pytest.approx((0.0, 1.2))
-    assert [time for time, _ in moved] == pytest.approx([0.0, 0.15e-9, 0.2e-9, 1e-9])
-    assert moved[-1][1] == 0.0
-
-
-def fake_ring(saves):
-    return {"saves": saves, "begin": 1.0e-9, "began": 0.98e-9, "starts": [(0.0, 0.0), (20e-9, 0.0)],
-            "states": [[("xdut.n", float(index))] for index, _ in enumerate(saves)]}
-
-
-def test_resumed_deck_starts_from_the_last_save_ahead_of_the_first_stop(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    saves = list(np.arange(0.35e-9, 6.6e-9, tdc.SAVE_GRID))
-    text, timing = tdc.resumed_deck([2.0e-9, 3.0e-9], VDD, fake_ring(saves), "pass.txt")
-    # 2.0 ns less the lead is 1.9 ns, so the save at 1.85 ns (index 15) is taken
-    assert ".ic v(xdut.n)=15" in text
-    assert timing["began"] == pytest.approx(0.98e-9 - 2.85e-9)
-    assert timing["read"] == pytest.approx(3.0e-9 + tdc.READ_DELAY - 1.85e-9)
-    stop = next(line for line in text.splitlines() if line.startswith("vstop"))
-    assert "1.500000e-10 0" in stop and "1.150000e-09 0" in stop
-    with pytest.raises(tdc.BenchError):
-        tdc.resumed_deck([0.4e-9, 1.0e-9], VDD, fake_ring(saves), "pass.txt")
-
-
-def test_resumed_snapshots_known_answer():
-    timing = {"began": -0.2e-9, "read": 2.8e-9}
-    found = tdc.resumed_snapshots(pass_waves(1.6e-9, 2.2e-9), timing, VDD)
-    assert [item["reading"] for item in found] == [1, 2]
-    assert [item["interval"] for item in found] == pytest.approx([1.6e-9, 2.2e-9], abs=2e-13)
-    assert [item["snapshot_delay"] for item in found] == pytest.approx([0.2e-9, 0.2e-9], abs=2e-13)
-    with pytest.raises(MeasureError, match="second snapshot closed before"):
-        tdc.resumed_snapshots(pass_waves(2.2e-9, 1.6e-9), timing, VDD)
