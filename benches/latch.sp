@@ -130,10 +130,11 @@ let first = -420e-12
 let spacing = 8e-12
 
 * Code times 8 ps apart across the band where the hand-off rise moves with them, and 16 ps apart
-* on either side, each stretch in a run of its own. On the full 8 ps grid these are the steps 0 to 28
-* (every other one), 30 to 50 and 52 to 84 (every other one).
-compose firsts values -420e-12 -180e-12 -4e-12
-compose spacings values 16e-12 8e-12 16e-12
+* on either side, each stretch in a run of its own. On a grid of 8 ps from first these are the steps
+* 0 to 28 (every other one), 30 to 50 and 52 to 84 (every other one). compose reads a list of
+* negative numbers as one sum, so the stretches are given in steps.
+compose starts values 0 30 52
+compose strides values 2 1 2
 compose counts values 15 21 17
 
 * REFERENCES
@@ -178,15 +179,15 @@ while case < 2
   * SWEEP
   let segment = 0
   while segment < 3
-    let first = firsts[segment]
-    let spacing = spacings[segment]
+    let start = first + starts[segment]*8e-12
+    let stride = strides[segment]*8e-12
     let points = counts[segment]
     alterparam case = $&case
     alterparam mode = 0
     alterparam tclose = $closetime
     alterparam shift = $shifttime
-    alterparam first = $&first
-    alterparam spacing = $&spacing
+    alterparam first = $&start
+    alterparam spacing = $&stride
     reset
     if case = 0
       let tstop = 0.4e-9 + (3 + 2*points + 2.6)*period

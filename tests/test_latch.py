@@ -216,24 +216,23 @@ def test_combine_takes_the_worst_and_sums_the_counts():
         latch.combine([])
 
 
-def deck_segments(text):
+def deck_stretches(text):
     found = {}
-    for name in ("firsts", "spacings", "counts"):
+    for name in ("starts", "strides", "counts"):
         line = re.search(rf"^compose {name} values (.+)$", text, re.MULTILINE)
         assert line, f"no {name} in the deck"
-        found[name] = [float(value) for value in line.group(1).split()]
+        found[name] = [int(value) for value in line.group(1).split()]
     return found
 
 
-def test_latch_deck_segments_join_on_the_grid():
+def test_latch_deck_stretches_join_on_the_grid():
     root = CASES.parent.parent.parent
-    found = deck_segments((root / "benches" / "latch.sp").read_text())
-    assert len(found["firsts"]) == len(found["spacings"]) == len(found["counts"]) == latch.SEGMENTS
-    ends = []
-    for first, spacing, count in zip(found["firsts"], found["spacings"], found["counts"]):
-        assert spacing in (8e-12, 16e-12) and count == int(count) and count > 0
-        ends.append((first, first + (count - 1) * spacing, spacing))
-    for (_, last, spacing), (first, _, after) in zip(ends, ends[1:]):
-        assert first - last == pytest.approx(max(spacing, after), abs=1e-16)
-    # the fine stretch is the middle one
-    assert [spacing for *_, spacing in ends] == [16e-12, 8e-12, 16e-12]
+    found = deck_stretches((root / "benches" / "latch.sp").read_text())
+    assert len(found["starts"]) == len(found["strides"]) == len(found["counts"]) == latch.SEGMENTS
+    ends = [(start, start + (count - 1) * stride, stride)
+            for start, stride, count in zip(found["starts"], found["strides"], found["counts"])]
+    assert ends[0][0] == 0
+    for (_, last, stride), (start, _, after) in zip(ends, ends[1:]):
+        assert start - last == max(stride, after)
+    # steps of 8 ps in the middle stretch, 16 ps on either side
+    assert [stride for *_, stride in ends] == [2, 1, 2]
