@@ -107,10 +107,10 @@ Each case first runs twice with its codes held, once with the old and once with 
 
 | Case | What changes | Changes apart |
 |---|---|---|
-| Tracking | fine and next bit 8 together, code 8 to 9 and back, tag low, coarse 1 | 2 cycles |
+| Tracking | fine and next bit 8 together, code 8 to 9 and back, tag low, coarse 1 | 1 cycle |
 | Hand-off | up hand-off (next bits 0 to 10 and the tag, code 11 to 0, coarse 0 to 1, fine two cycles later), then the mirror down hand-off (code 0 to 11, coarse 1 to 0) | 3 cycles |
 
-Each change comes 8 ps later against its ckd rise than the previous change in the same direction, for 84 steps. At the latch inputs this spans about 330 ps either side of the rise. The bench fails unless the changes of each direction reach past both ends of the latch window of bit 8 with no gap over 10 ps. The window is taken as in the model bench, from sb staying within 10 % of its rail while the latch holds.
+The code times lie on a grid of 8 ps, 85 steps that span about 330 ps either side of the rise at the latch inputs. Each sweep runs as three transients: every grid step from step 30 to step 50 (about -100 to +60 ps at the latch inputs), where the hand-off rise moves with the code time, and every other step on either side (see Bench cost). Within a transient each change comes one step later against its ckd rise than the previous change in the same direction. The bench fails unless the changes of each direction reach past both ends of the latch window of bit 8 and of the band from -70 to +35 ps, with no gap over 10 ps inside the band and none over 20 ps elsewhere. The window is taken as in the model bench, from sb staying within 10 % of its rail while the latch holds.
 
 The logic changes its codes at most once in four cycles and holds the tag for eight launches, so the bench packs the changes closer than the logic can. One change never reaches the edges of the next. As in the line bench, the up hand-off clears bits 0 to 10 rather than 5 to 15.
 
@@ -233,6 +233,25 @@ We then ran the whole decks of the same runs (both cases, 84 steps of 8 ps) with
 At tt and ff every fall stays within 1.4 ps. At ss every falling edge past 2 ps is the next fall of a hand-off (84 edges, 3.3 to 5.8 ps late), and the rises past 2 ps (2.05 to 2.37 ps) come one cycle later, in the last steps of the sweep. The tracking fall at ss reaches 2.00 ps, against 0.77 ps without the capacitors. At ff one rise at code 0 comes 2.52 ps faster than its settled rise, where the Results table has 2.24 ps for the rises after an up hand-off.
 
 The capacitor therefore removes the down hand-off fall at all three corners and meets latch_excursion at tt, narrowly. It misses the row at ff by the early rise (2.52 ps) and at ss by the next fall (5.81 ps). The candidate fix is 0.6 fF from s to n2 in each latch, drawn as coupling between the two wires and checked by extraction, together with cures for the fine change under the tag at ss and for the early rise at ff. Until both are found, the design and the layout stay as they are, and the row stays missed with the figures of the Results table.
+
+### Bench cost
+
+With 85 code times in each case and the tracking changes two cycles apart, the bench took 668, 630 and 797 CPU seconds at tt, ss and ff here (27 analysis minutes over the three corners in the CI run of 8dc781e), against 240 s a corner. Nearly all of it is the two sweeps, 840 cycles of 600 MHz with the extracted fine section. We made two changes to the bench and ran each at tt, ss and ff against the full version. The figures are from the extracted fine section, by `signoff sim signoff/deskew.toml latch --corner C --out build/sim-latch-NAME-C`, with NAME full on commit 4d8ac48, a1 on the tree of commit 5abb926 and a2 on commit 8aba98b. The CPU seconds are user and system time of the whole command, on a machine shared with other runs, where the same deck varies by about 10 %.
+
+1. Tracking changes one cycle apart (a1). A tracking change is written by the end of the low phase that follows it, so the code has settled before the next change comes a cycle later. The tracking case now takes 2 cycles a step in place of 4, 672 cycles in all.
+2. Fewer code times outside a band (a2, with a1). In the full runs only the hand-off rise moves with the code time, from about -60 to +30 ps at the latch inputs (peaks of 1.7, 2.2 and 1.9 ps at tt, ss and ff). Every other excursion has no peak that follows the code time and scatters from step to step by less than 1 ps, the resolution of the runs at their 20 ps largest step. Taking every grid step across the band and every other one on either side, 53 of the 85 code times, kept every excursion of the full runs within 0.22 ps when the steps were picked from those runs, and the bench then ran that set, about 460 cycles in six transients.
+
+| Figure | tt full | tt a1 | tt a2 | ss full | ss a1 | ss a2 | ff full | ff a1 | ff a2 |
+|---|---|---|---|---|---|---|---|---|---|
+| CPU seconds | 668 | 615 | 398 | 630 | 591 | 367 | 797 | 704 | 424 |
+| excursion_ps, row latch_excursion | 16.47 | 16.47 | 16.47 | 29.81 | 29.81 | 29.81 | 12.01 | 12.01 | 11.79 |
+| bad_edges, row latch_edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Tracking, rising and falling excursion (ps) | 0.27, 0.74 | 0.28, 0.81 | 0.29, 0.58 | 0.38, 0.74 | 0.41, 1.01 | 0.39, 0.93 | 1.65, 0.71 | 1.64, 0.71 | 1.63, 0.70 |
+| Hand-off, rising and falling excursion (ps) | 1.74, 16.47 | 1.74, 16.47 | 1.74, 16.47 | 2.20, 29.81 | 2.20, 29.81 | 2.20, 29.81 | 2.31, 12.01 | 2.31, 12.01 | 2.16, 11.79 |
+| Latch setup and hold of bit 8 (ps) | 203, 184 | 203, 184 | 215, 184 | 291, 264 | 299, 265 | 295, 265 | 153, 134 | 153, 134 | 148, 141 |
+| Output edges judged (tracking, hand-off) | 675, 1011 | 339, 1011 | 221, 645 | 675, 1011 | 339, 1011 | 221, 645 | 675, 1011 | 339, 1011 | 221, 645 |
+
+Both changes are kept. latch_edges stays at 0 at every corner, and latch_excursion stays within 0.01 ps at tt and ss and falls by 0.22 ps at ff, where the down hand-off fall left 12.0 ps early in two of the first four steps of the full run and 11.8 ps early in every other step. Every excursion of the four kinds stays within 0.27 ps of the full version with the first change and within 0.22 ps with both. The setup and hold of bit 8 move by up to 12 ps, because outside the band they are now read on steps of 16 ps. They serve the coverage check only, which still needs both ends of the window. Together the changes take 40 to 47 % off the bench's CPU time, to 367 to 424 s a corner, which still misses 240 s.
 
 ### Not run
 
