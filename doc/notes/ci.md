@@ -166,6 +166,18 @@ Attempts:
    at each corner and the model bench took them: the model bench's analysis minutes fell from 48 in
    the run of a91cfe2 to 8, and the fault stage from 727 to 293 s.
 
+5. Latch bench (fine latch notes, Bench cost): tracking changes one cycle apart, and code times 16 ps
+   apart outside the band where the hand-off rise follows them, 53 of 85. By `signoff sim` on
+   8aba98b the bench took 398, 367 and 424 CPU seconds at tt, ss and ff against 668, 630 and 797
+   for the full version on 4d8ac48 on the same machine, with latch_excursion within 0.22 ps and
+   latch_edges 0. Kept, and still over 240 s a corner.
+
+6. TDC bench (TDC notes, Coverage and cost): every pass resumed from a ring state saved ahead of its
+   first stop edge. At ss (ec83b33) error_steps fell from 0.986 to 0.847 because readings near an
+   aperture moved, and the bench took 1202 ngspice CPU seconds against 1184 for the full version
+   on the same machine, since each of its 120 pass decks reads the netlist and models anew. Not
+   kept.
+
 Not tried: leaving the idle TDC out of the transistor runs (about a quarter fewer devices), because
 those runs would then no longer be the IP on transistors, and fewer mismatch samples for the rows of
 our own, which would ease those rows.

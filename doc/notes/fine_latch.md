@@ -103,7 +103,7 @@ The logic writes fine and next at a fixed time after clk_logic, while the phase 
 - fout drives dsk_outbuf and two tree inputs, with the wire estimates of dsk_path on ckd, the tag and fout.
 - dsk_fine is the extracted netlist (capacitance only), because the deskew configuration gives it its layout key. Every other block is simulated from its schematic.
 
-Each case first runs twice with its codes held, once with the old and once with the new codes, for the settled delays. The sweep is then one transient per case.
+Each case first runs twice with its codes held, once with the old and once with the new codes, for the settled delays, and then sweeps the code times.
 
 | Case | What changes | Changes apart |
 |---|---|---|

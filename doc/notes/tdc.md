@@ -120,7 +120,29 @@ Three changes would narrow that spread, and none of them is made yet: a gating N
 
 The sweep reads every code of both snapshots over their ranges at each corner. Each code edge needs its own pass, because a snapshot closes once a pass, and the ring has to run from the start edge up to the second snapshot's stop edge. The second snapshot's range sets the cost: at tt it holds about 50 tap edges, so round 0 runs about 100 passes of up to 7 ns each, about 600 ns of transient over two decks. With trtol = 1 the decks take about 80 time points a nanosecond and 4.5 iterations a point, so the bench took 20 to 52 CPU minutes a corner and 10 to 27 minutes of wall time (table above), well over the 4 CPU minutes aimed at. The bench's time-out is 40 minutes. The default trtol with a 20 ps largest step took about a quarter less (540 s against 680 s for the same round 0 deck at tt), at the cost of a step 0.7% short.
 
-We also tried a single round, one stop edge on each side of every edge located by the locating pass (0.4 steps before and 0.2 after it, 0.4 after on the falling edges of ph_0 to ph_7, which held every edge of the full runs at ss and ff) and the error taken at the located edges. At ss and ff it gave 0.987 and 0.935 steps against the full sweep's 0.986 and 0.937, with no bad reading, and took 848 and 2438 CPU seconds. It was not kept, because round 0 holds most of the cost whatever the rounds after it, so it saved about a fifth at ff while it confirmed each edge only to within its 0.6 to 0.8-step bracket. The next step is to start each pass from a ring state saved shortly before its stop edge, which has not been tried.
+We also tried a single round, one stop edge on each side of every edge located by the locating pass (0.4 steps before and 0.2 after it, 0.4 after on the falling edges of ph_0 to ph_7, which held every edge of the full runs at ss and ff) and the error taken at the located edges. At ss and ff it gave 0.987 and 0.935 steps against the full sweep's 0.986 and 0.937, with no bad reading, and took 848 and 2438 CPU seconds. It was not kept, because round 0 holds most of the cost whatever the rounds after it, so it saved about a fifth at ff while it confirmed each edge only to within its 0.6 to 0.8-step bracket.
+
+We then started each pass from a saved ring state. Up to its first stop edge every pass runs the same ring from the same start edge, so a ring deck without stop edges wrote every node voltage to a binary raw file, with a time point every 0.1 ns from 0.35 ns after the start edge. Each pass then ran as a deck of its own from the last save at least 0.1 ns ahead of its first stop edge, with `.ic` on every node outside the devices (the operating point solves the nodes inside them) and the start and stop sources moved to the deck's time axis. The passes and their pairing were those of the sweep, and two decks ran at a time. The run at ss is `signoff sim signoff/deskew.toml tdc --corner ss --out build/sim-tdc-resume-ss` on commit ec83b33, on the schematic. The full sweep is the same command with `--out build/sim-tdc-full-ss` on commit 8aba98b, whose tdc bench is that of 4d8ac48, run on the same machine right after. It read every reading of the CI run of 8dc781e to the last digit.
+
+| Figure | Full sweep | Resumed passes |
+|---|---|---|
+| error_steps | 0.986 | 0.847 |
+| sampled_error_steps | 0.937 | 0.793 |
+| change_error_steps | 0.986 | 0.847 |
+| range_end_error_steps | 0.386 | 0.386 |
+| bad_readings | 0 | 0 |
+| edges swept, codes read (1st, 2nd) | 20, 36 and 21, 37 | 20, 36 and 21, 37 |
+| readings, rounds | 202, 3 | 242, 4 |
+| ngspice_cpu_s | 1184 | 1202 |
+| ngspice analysis time of the sweep decks (s) | 1143 | 837 |
+| wall time (min) | 10.2 | 10.4 |
+
+It was not kept, for two reasons:
+
+- The readings moved. Matched by interval (within 0.6 ps), 27 of 194 readings decoded to another code, and the snapshot closed from 1.5 ps earlier to 2.1 ps later than in the full sweep. In the six readings of passes that open a deck of the full sweep, which start from the operating point as the resumed passes do, the snapshot delays lay within 0.8 ps. The later passes of a deck also carry what the pass before them left, across the 0.4 ns of arm low. Readings that close within a picosecond of an aperture then fall on the other side, the later rounds split other gaps, and error_steps, the worst bound at the closest readings, fell by 0.14 steps. Through the refinement rounds the figure therefore follows differences of a picosecond in the passes.
+- The CPU time did not fall. The analysis time of the sweep fell by about a quarter, but each of the 120 pass decks spent 2.5 to 4 s reading the netlist and the models (312 s in all), and the ring deck took 24 s.
+
+The resumed passes were not run at tt and ff, since ss already missed both aims. The bench of commit ec83b33 holds them for a later trial, for example with a sweep whose passes all start from the same idle state so that both versions can agree.
 
 The two stop edges of an edge lie 0.2 steps apart (21 ps at tt, 30 ps at ss, 16 ps at ff) unless the edge was split. change_error_steps bounds the error at each swept edge from that spacing, so error_steps can only overstate the worst error, by at most the spacing at the edge that sets it.
 
