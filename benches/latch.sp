@@ -131,7 +131,7 @@ let spacing = 8e-12
 
 * Code times 8 ps apart across the band where the hand-off rise moves with them, and 16 ps apart
 * on either side, each stretch in a run of its own. On a grid of 8 ps from first these are the steps
-* 0 to 28 (every other one), 30 to 50 and 52 to 84 (every other one). compose reads a list of
+* 0 to 28 (every other one), 30 to 50 and 52 to 84 (every other one). compose reads a list with
 * negative numbers as one sum, so the stretches are given in steps.
 compose starts values 0 30 52
 compose strides values 2 1 2
