@@ -8,7 +8,7 @@ Fine latch code changes across the ckd rise, a tracking step and both hand-offs 
 
 * RUN SETTINGS
 * The control section sets case, mode, tclose and shift for every run. Case 0 steps fine and next
-* together from code 8 to 9 and back two cycles later. Case 1 alternates an up hand-off (coarse 0 to 1,
+* together from code 8 to 9 and back one cycle later. Case 1 alternates an up hand-off (coarse 0 to 1,
 * code 11 to 11 - K_up) and a down hand-off (coarse 1 to 0, code 0 to K_down) three cycles apart, with
 * next and the tag first and fine two cycles later. Mode 1 holds the old codes and mode 2 the new ones.
 * Each change comes spacing later against its ckd rise than the one before in the same direction.
@@ -16,8 +16,8 @@ Fine latch code changes across the ckd rise, a tracking step and both hand-offs 
 .param k_up=11 k_down=11
 .param first=0 spacing=10p
 .param tcode={tclose+first}
-.param cycle={case == 0 ? 4*period+spacing : 6*period+spacing}
-.param nextheld={case == 0 ? 2*period+spacing/2-50p : 3*period+shift+spacing/2-50p}
+.param cycle={case == 0 ? 2*period+spacing : 6*period+spacing}
+.param nextheld={case == 0 ? period+spacing/2-50p : 3*period+shift+spacing/2-50p}
 .param fineheld={case == 0 ? nextheld : 3*period-shift+spacing/2-50p}
 .param tfine={case == 0 ? tcode : tcode+2*period+shift}
 
@@ -128,7 +128,14 @@ let half = @vsupply[dc]/2
 let period = 1.6667e-9
 let first = -420e-12
 let spacing = 8e-12
-let points = 84
+
+* Code times 8 ps apart across the band where the hand-off rise moves with them, and 16 ps apart
+* on either side, each stretch in a run of its own. On a grid of 8 ps from first these are the steps
+* 0 to 28 (every other one), 30 to 50 and 52 to 84 (every other one). compose reads a list with
+* negative numbers as one sum, so the stretches are given in steps.
+compose starts values 0 30 52
+compose strides values 2 1 2
+compose counts values 15 21 17
 
 * REFERENCES
 * Each case first runs with its old and with its new codes held, for the settled delays and the ckd
@@ -170,22 +177,33 @@ while case < 2
   end
 
   * SWEEP
-  alterparam case = $&case
-  alterparam mode = 0
-  alterparam tclose = $closetime
-  alterparam shift = $shifttime
-  reset
-  if case = 0
-    let tstop = 0.4e-9 + (3 + 4*points + 2.6)*period
-    tran 5p $&tstop 0 20p uic
-    wrdata latch_track_sweep.txt v(ckd) v(fout) v(tag) v(fine8) v(xfine.sb8)
-  else
-    let tstop = 0.4e-9 + (3 + 6*points + 2.6)*period
-    tran 5p $&tstop 0 20p uic
-    wrdata latch_handoff_sweep.txt v(ckd) v(fout) v(tag) v(next0) v(fine0)
+  let segment = 0
+  while segment < 3
+    let start = first + starts[segment]*8e-12
+    let stride = strides[segment]*8e-12
+    let points = counts[segment]
+    alterparam case = $&case
+    alterparam mode = 0
+    alterparam tclose = $closetime
+    alterparam shift = $shifttime
+    alterparam first = $&start
+    alterparam spacing = $&stride
+    reset
+    if case = 0
+      let tstop = 0.4e-9 + (3 + 2*points + 2.6)*period
+      tran 5p $&tstop 0 20p uic
+      set sweepfile = latch_track_sweep{$&segment}.txt
+      wrdata $sweepfile v(ckd) v(fout) v(tag) v(fine8) v(xfine.sb8)
+    else
+      let tstop = 0.4e-9 + (3 + 6*points + 2.6)*period
+      tran 5p $&tstop 0 20p uic
+      set sweepfile = latch_handoff_sweep{$&segment}.txt
+      wrdata $sweepfile v(ckd) v(fout) v(tag) v(next0) v(fine0)
+    end
+    setplot const
+    destroy all
+    let segment = segment + 1
   end
-  setplot const
-  destroy all
   let case = case + 1
 end
 rusage all
