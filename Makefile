@@ -11,7 +11,7 @@ RTL := $(wildcard rtl/*.sv)
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all cells rtl layout venv test loop loop-full loop-behavioural signoff clean model-sweep crossings
+.PHONY: all cells rtl layout venv test loop loop-full loop-behavioural signoff clean model-sweep crossings flow
 
 all: cells rtl layout venv
 
@@ -47,6 +47,10 @@ $(BUILD)/rtl/dll_ctrl.vvp: $(RTL)
 $(BUILD)/rtl/dll_ctrl_cosim.vvp: benches/cosim/dll_ctrl_cosim.sv $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s dll_ctrl_cosim benches/cosim/dll_ctrl_cosim.sv $(RTL)
+
+# Stock OpenROAD flow on dll_ctrl, about 10 minutes on two cores; results in build/flow
+flow: rtl
+	flow/run.sh $(BUILD)/flow
 
 # Behavioural loop around the logic: a design aid, never a signed figure.
 loop-behavioural: rtl

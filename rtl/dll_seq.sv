@@ -167,6 +167,8 @@ module dll_seq #(
     assign other_way = (watch_q == DIR_EARLY && late) || (watch_q == DIR_LATE && early);
 
     // TDC DECODE
+    logic               decoded_no_edge1, decoded_no_edge2;
+    logic signed [10:0] decoded_steps1, decoded_steps2;
     logic               no_edge1, no_edge2;
     logic signed [10:0] steps1, steps2;
     logic               no_feedback;
@@ -175,13 +177,30 @@ module dll_seq #(
 
     dll_tdc_decode decode1 (
         .count(tdc_count1), .phase(tdc_phase1), .turn(tdc_turn), .offset(tdc_offset),
-        .no_edge(no_edge1), .steps(steps1)
+        .no_edge(decoded_no_edge1), .steps(decoded_steps1)
     );
 
     dll_tdc_decode decode2 (
         .count(tdc_count2), .phase(tdc_phase2), .turn(tdc_turn), .offset(tdc_offset),
-        .no_edge(no_edge2), .steps(steps2)
+        .no_edge(decoded_no_edge2), .steps(decoded_steps2)
     );
+
+    // The decoded readings are registered, which keeps the multiply by the turn off the path into the
+    // codes (it missed the period at the slow Liberty corner). The snapshots settle about one logic
+    // cycle after tdc_arm rises, so the register holds them from the third clock edge of the pass on.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            no_edge1 <= 1'b1;
+            no_edge2 <= 1'b1;
+            steps1   <= 11'sd0;
+            steps2   <= 11'sd0;
+        end else begin
+            no_edge1 <= decoded_no_edge1;
+            no_edge2 <= decoded_no_edge2;
+            steps1   <= decoded_steps1;
+            steps2   <= decoded_steps2;
+        end
+    end
 
     // A zero first snapshot alone is a ref edge less than a step after fb, so the second is taken and
     // range checked. Otherwise the second is taken for headroom only when it still fits the line.
