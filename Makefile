@@ -11,7 +11,7 @@ RTL := $(wildcard rtl/*.sv)
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all cells rtl layout venv test loop loop-full loop-behavioural signoff clean model-sweep crossings flow
+.PHONY: all cells rtl layout venv test loop loop-full loop-behavioural signoff clean model-sweep crossings flow retime-output
 
 all: cells rtl layout venv
 
@@ -48,9 +48,17 @@ $(BUILD)/rtl/dll_ctrl_cosim.vvp: benches/cosim/dll_ctrl_cosim.sv $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s dll_ctrl_cosim benches/cosim/dll_ctrl_cosim.sv $(RTL)
 
-# Stock OpenROAD flow on dll_ctrl, about 10 minutes on two cores; results in build/flow
+# Stock OpenROAD flow on dll_ctrl, about 7 minutes on two cores; results in build/flow
 flow: rtl
 	flow/run.sh $(BUILD)/flow
+
+# Retime flops' clock-to-output for the flow's SDC, at tt, ss and ff. Not in CI; the deck has no row,
+# so a configuration beside the build names it.
+retime-output: all
+	@mkdir -p $(BUILD)/retime
+	printf 'include = ["signoff/deskew.toml"]\n\n[[bench]]\nname = "retime_output"\ndeck = "benches/retime_output.sp"\n' \
+	  > $(BUILD)/retime/retime.toml
+	signoff sim $(BUILD)/retime/retime.toml retime_output --corner tt,ss,ff -j 1 --out $(BUILD)/sim-retime
 
 # Behavioural loop around the logic: a design aid, never a signed figure.
 loop-behavioural: rtl

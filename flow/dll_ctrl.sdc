@@ -25,14 +25,16 @@ if {[info exists ::env(DLL_CORNER)] && $::env(DLL_CORNER) ne ""} {
 }
 
 # CLOCKS
-create_clock -name clk_logic -period 6.667 [get_ports clk_logic]
+# Both periods are cut to four decimals, 150.006 and 600.02 MHz, because the flow writes its SDC with
+# four and the two must keep their ratio of 4 exactly.
+create_clock -name clk_logic -period 6.6664 [get_ports clk_logic]
 set_clock_latency -source [dict get $dll_figures logic_clock] [get_clocks clk_logic]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [get_clocks clk_logic]
 }
 
 # cki at 600 MHz, the fastest input, rising with every CKIN rise; clk_logic rises with every fourth.
-create_clock -name cki -period [expr {6.667 / 4}]
+create_clock -name cki -period 1.6666
 set_clock_latency -source [dict get $dll_figures pin_to_cki] [get_clocks cki]
 
 set_timing_derate -early 0.95

@@ -35,7 +35,7 @@ Every output is a flop (or a direct copy of one), so no decode glitch reaches th
 | State | Code | Action |
 |---|---|---|
 | RESET | 0 | coarse_sel zero for 3 cycles with tag_reset in the last, then coarse 0 and fine 0, or the forced codes |
-| TDC | 1 | tdc_arm for 4 cycles, both snapshots read in the last one |
+| TDC | 1 | tdc_arm for 4 cycles, both snapshots decoded into a register at every clock edge and read in the last cycle |
 | COARSE | 2 | load reading - 1 with fine 16, then coarse + 1 on early, at most 3 decisions |
 | FINE | 3 | binary search over fine 0..16, at most 5 decisions |
 | TRACK | 4 | one decision every U cycles, hand-off at the fine ends |
@@ -216,3 +216,4 @@ Synthesis was checked with `yosys -p "read_slang rtl/*.sv; synth -top dll_ctrl"`
 - K correction was off from reset while K_up = K_down = 11, so at ff (10.1 fine steps a coarse step) every up hand-off moved the edge about 0.9 fine step the wrong way. It is now on from reset.
 - With the correction on from reset, the Icarus case restart failed: after a 1 ns phase jump the loop slewed through an up hand-off while still locked, the decisions after it went on the same way, and K_up was lowered to 10 on a plant of 11 fine steps a coarse step. A hand-off is now judged only when its own decision was the first of its direction.
 - Under a slow drift the rule of one more decision the same way settled on a K that leaves the edge up to a step the wrong way, because a miss of less than a step still gives exactly one more decision. At ff's ratio the model's 1 ms ramps kept K_up at 11 (the up hand-off moves the edge 0.8 step the wrong way), and by the same count (worked by hand, not run) at ss's 11.2 it would raise K to 12 for a miss of 0.2 step the right way. A hand-off is now judged by the decisions to the next exit of the window against the gap before it.
+- In the stock OpenROAD flow the path from the TDC inputs and the turn register through the decode's multiply, the reading's choice and the code request into the code flops took about 7.7 ns at the slow Liberty corner (1.08 V, 125 C), against a 6.67 ns period. The snapshots settle about one logic cycle after tdc_arm rises and stay frozen until it falls, so the decoded readings are now registered at every clock edge and the last pass cycle reads the register. Every Icarus and cocotb case holds its snapshot from the third clock edge of the pass on. The flow notes give the figures.
