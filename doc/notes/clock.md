@@ -112,7 +112,7 @@ The split changed no device. netgen's LVS of the flat dsk_retime netlist of 43a9
 
 ### Phase of clk_logic
 
-The select latch of every coarse stage closes at every cki rise, and a select change inside its setup and hold window can cut or add a pulse. The logic's codes reach the latches 0.3 ns (ff) to 1.0 ns (ss) after clk_logic, the figure code_output_ns of the deskew configuration, which stands in for the flow's timing until that exists. The phase of clk_logic was chosen so that this whole span, at every corner, lies between two cki rises with the latch's measured setup and hold to spare, at 300 and at 600 MHz.
+The select latch of every coarse stage closes at every cki rise, and a select change inside its setup and hold window can cut or add a pulse. The logic's codes reach the latches code_output_ns after clk_logic (deskew configuration). That was the plan's 0.3 ns (ff) to 1.0 ns (ss) when the phase below was chosen, and is now the flow's 0.56 to 1.26 ns (flow notes). The phase of clk_logic was chosen so that this whole span, at every corner, lies between two cki rises with the latch's measured setup and hold to spare, at 300 and at 600 MHz.
 
 - With the counter on falling ref edges, clk_logic rose 1.12 ns after the CKIN edge at 600 MHz and tt, and cki 0.25 ns after it. The codes then arrived 1.18 to 1.88 ns after a cki rise, across the next one at 1.67 ns. The setup-side margin was -440 ps (hand-run deck of the core's clock path at tt, with the select latch figures of the tt run below).
 - On rising ref edges through two inverters, clk_logic rises 36 ps (ff) to 80 ps (ss) before cki, so at tt the codes arrive 0.25 to 0.95 ns after a cki rise. That leaves 0.3 to 0.5 ns on either side at 600 MHz at every corner, and over 2 ns on the setup side at 300 MHz (table below).

@@ -1,0 +1,107 @@
+# Logic flow (dll_ctrl)
+
+The control logic goes through the stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform ihp-sg13g2) from its SystemVerilog source to a routed layout. `flow/run.sh [FOLDER]` runs `make finish` of ORFS with `flow/config.mk` into a work folder outside the sources (build/flow by default, `make flow`). The repository holds only the design configuration, the SDC (`flow/dll_ctrl.sdc`), the track and routing-layer scripts and the hook after clock tree synthesis. Nothing of ORFS is copied.
+
+Synthesis reads the RTL with `read_slang`, which Yosys has built in. ORFS selects it with `SYNTH_HDL_FRONTEND = slang`, so no read step of our own is needed.
+
+The bench `flow` (`signoff/flow.toml`, `benches/flow.py`) runs the script in its own folder, then times the routed design (6_final.odb with the 6_final.spef that the flow extracts from the routing) in three openroad sessions, each with one Liberty corner loaded alone (`benches/flow_sta.tcl`): slow (1.08 V, 125 C), typical (1.20 V, 25 C) and fast (1.32 V, -40 C), from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib`. Each session reads the same SDC with the corner named in DLL_CORNER, so each corner gets its own block figures. The rows take the worse of slow and fast. A missing report, an unparsed figure line, a failed tool or a missing corner fails the bench (`tests/test_flow.py`).
+
+## Flow settings
+
+| Setting | Value | Reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | SystemVerilog through Yosys's read_slang |
+| LIB_FILES | slow Liberty | synthesis maps against the corner where the longest paths are |
+| ABC_CLOCK_PERIOD_IN_PS | 4500 | short of the 6.67 ns period, to leave the repair some room |
+| CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast, the kit's Liberty | the flow repairs both corners in one session |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.05 ns | a margin against the one-corner timing of the bench |
+| CORE_UTILIZATION, PLACE_DENSITY | 30 %, 0.50 | global routing failed with congestion at 40 % and 0.60 |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 holds on the clock nets too |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | the hook sets clock_tree_built, reads the SDC again, then repairs and legalises |
+| MAKE_TRACKS | `flow/make_tracks.tcl` | 0.48 um in x and 0.42 um in y on Metal1 to Metal5, the cells' grid |
+| FASTROUTE_TCL | `flow/fastroute.tcl` | layer adjustment 0.3 on Metal2 to Metal5 |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells in the fill |
+
+The SDC is read again after the tree is built because the ports of the host and the TDC count from the mean clock arrival at the registers (`at_mean_arrival` of `/opt/signoff/sdc.tcl`), which exists only once the tree does. SDC_FILE is unset by the time the hook runs, so the configuration passes the path as DLL_SDC.
+
+The flow's `make lvs` fails as installed. Nothing of it is used.
+
+## Constraints
+
+clk_logic has a period of 6.6664 ns and cki, a virtual clock, 1.6666 ns, so that the SDC that ORFS writes back with four decimals keeps their ratio of 4 exactly. Both are a little faster than 150 and 600 MHz. Both clocks count from a CKIN rise. clk_logic's source latency is the divider's delay, and its tree is propagated once built. cki's source latency is the delay from CKIN to cki at the select latches. A 5 % derate (`set_timing_derate -early 0.95 -late 1.05`) is set on cells and nets.
+
+The block figures come from the model bench's block runs in the CI run of 8dc781e (spec/model/CORNER/blocks/blocks.json, schematic). The retime flops' clock-to-output comes from `make retime-output` on commit efbe429, which runs `benches/retime_output.sp` at tt, ss and ff on the schematic. That deck clocks dsk_retime from a kit buf_2 with the logic's clock root and 10 fF of wire on clk_logic, and loads each output with a kit buf_1 (the flow's input buffer) and 10 fF of wire.
+
+| Figure (ps) | slow (ss) | typical (tt) | fast (ff) |
+|---|---|---|---|
+| CKIN to clk_logic at the divider output | 269 | 194 | 139 |
+| CKIN to cki at the select latches | 353 | 246 | 178 |
+| select latch setup / hold | 341 / -130 | 232 / -85 | 173 / -58 |
+| fine latch setup / hold | 270 / 302 | 188 / 199 | 139 / 140 |
+| retime flop clock-to-output, rise / fall | 298 / 372 | 210 / 262 | 152 / 186 |
+
+### Codes at the latches
+
+coarse_sel, fine_code, fine_next, handoff and tag_reset carry `set_output_delay -clock cki` with the select latch's setup as -max and its hold, negated, as -min. A code launched at a clk_logic rise must then reach its latch after the cki rise that follows clk_logic by the hold, and before the next cki rise by the setup. Counted from clk_logic at the divider output, the window is:
+
+| Corner | Earliest | Latest |
+|---|---|---|
+| slow | -46 ps | 1410 ps |
+| typical | -33 ps | 1487 ps |
+| fast | -19 ps | 1533 ps |
+
+This is the window of code_margins() in `model/timing.py` at 600 MHz, and the model's margin rows hold the same placement. The fine latches are clocked by ckd, whose phase follows the coarse code, so no fixed window against cki exists for them. The latch bench sweeps a fine code change across the whole ckd cycle, so the fine codes keep the select window, which is the tighter statement and keeps them with coarse_sel and handoff.
+
+The flow holds both corners in one session, where a clock's latency can't differ by corner. It takes the slow corner's figures, and moves the fast corner's hold edge (-19 ps) onto the slow corner's latencies, which gives an output -min of 103 ps. Each edge of the window is then the tighter of the two corners.
+
+Every line output has a load of 70 fF, an estimate for up to 350 um of Metal2 at 0.2 fF/um along the line and the latch inputs (each select bit drives two 0.15 um gates). The RC delay of that wire, about 6 ps, is not in the figures.
+
+### Retime inputs
+
+pd_early and pd_late come from dsk_retime, which runs on clk_logic at the divider output, ahead of the logic's clock tree. They carry `set_input_delay -clock clk_logic` with the retime flops' clock-to-output, the latest fall as -max and the earliest rise as -min (the slow and the fast corner's in the flow). Because the input delay counts from clk_logic's source latency alone and the capturing flops sit behind the propagated tree, the hold check holds these inputs against the tree's latency. The driver is a kit buf_1, close to the retime flop's 1 um and 0.4 um output stage.
+
+### Other ports
+
+| Ports | Constraint | Reason |
+|---|---|---|
+| rst_n, reg_addr, reg_wdata, reg_write | input 0 to 2.0 ns, from the mean arrival at the registers | the host's register port runs on the same clk_logic |
+| tdc_count1/2, tdc_phase1/2 | input 0 to 3.333 ns, setup multicycle of 2 | the snapshots settle about one logic cycle after tdc_arm rises and stay frozen until it falls |
+| tdc_arm, lock, lost, cal_error, reg_rdata | output 0 to 2.0 ns, from the mean arrival, 10 fF | flops read by the TDC and the host |
+
+## Results
+
+The figures come from `signoff sim signoff/deskew.toml flow --corner tt --out build/sim-flow` on commit COMMIT, routed layout with its extracted parasitics, Liberty timing. That run took WALL minutes of wall time and CPU CPU minutes on two cores (the bench's own wall_minutes and cpu_minutes figures).
+
+| Figure | slow | typical | fast |
+|---|---|---|---|
+| Setup slack, ns | 0.155 | 0.677 | 0.978 |
+| Hold slack, ns | 0.267 | 0.164 | 0.108 |
+| Setup / hold slack of the line outputs, ns | 0.155 / 1.058 | 0.677 / 0.679 | 0.978 / 0.465 |
+| Setup / hold slack of pd_early and pd_late, ns | 1.102 / 0.544 | 3.124 / 0.347 | 4.355 / 0.218 |
+| Mean clock tree latency, ns | 0.846 | 0.572 | 0.408 |
+| Codes at the latches after clk_logic, earliest to latest, ns | 1.012 to 1.255 | 0.646 to 0.810 | 0.446 to 0.555 |
+| Power at 150 MHz, OpenSTA's default activity, mW | 8.45 | 10.73 | 13.49 |
+| Power at 150 MHz, clock alone with every input quiet, mW | 4.12 | 5.20 | 6.48 |
+
+| Figure | Value |
+|---|---|
+| Violations after detailed routing | 0 |
+| Cells (without fill) | 3344 |
+| Area of the cells | 46675 um2 |
+| Utilisation of the core | 33 % |
+
+setup_slack and hold_slack are met at the slow and fast corners with the 5 % derate, and the routing is clean. The worst setup path ends at a line output at the slow corner, and the worst hold path is at the fast corner. The retime inputs needed hold buffers. At the fast corner the tree's latency (0.41 ns) exceeds the retime flops' clock-to-output (0.15 ns), which is the race of R18, and the flow's hold repair delays those inputs. The register clock tree and the clock pins of about 470 flops take most of the power. With every input quiet the power is that of the clock alone.
+
+## Code timing
+
+Before the flow, code_output_ns in the deskew configuration held the plan's estimate, ff=0.30, tt=0.55 and ss=1.00 ns. The flow's latest arrival is about 0.26 ns later at each corner. code_output_ns now holds the flow's latest arrival at each corner, rounded up to 10 ps (ff=0.56, tt=0.81, ss=1.26). The latest arrival is the time the model's plant takes the codes as settled, and the earliest is within 0.25 ns of it at every corner. The STA's hold check, not the model, holds the earliest arrival. The bench prints the configured value less its own latest arrival at each corner (code_output_difference_*), so a logic or flow change that moves the timing shows there.
+
+MODEL
+
+## Design failures met
+
+- The first run put the TDC inputs at half a period with no multicycle, and the path from them through the decode into the code flops gave -4.5 ns at the slow corner before placement. The snapshots are static when read, so the inputs now have a setup multicycle of 2.
+- The turn register's path through the decode's multiply, the choice of reading and the code request into the code flops still missed by 1.1 ns at the slow corner after repair (ABC at the period), and by 0.5 ns with ABC aimed at 4.5 ns. The decoded readings are now registered in `dll_seq` (logic notes, design failures). Every internal path then met.
+- Global routing stopped with congestion (GRT-0116) at 40 % utilisation and a density of 0.60 with the 0.3 layer adjustment. At 30 % and 0.50 it routes clean.
+- With cki at 6.667 / 4 ns, the SDC that ORFS writes back rounds cki to 1.6667 ns. OpenSTA then found no common period of the two clocks (STA-1010) in every later step and timed the outputs against an edge about 1.6 us on, where the clocks had drifted 50 ps apart. Both periods are now cut to four decimals with an exact ratio.
+- A first SDC took placeholder retime delays (90 to 300 ps) before the retime deck ran. The deck gave 152 to 372 ps, which the SDC now holds.
