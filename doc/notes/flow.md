@@ -70,7 +70,7 @@ pd_early and pd_late come from dsk_retime, which runs on clk_logic at the divide
 
 ## Results
 
-The figures come from `signoff sim signoff/deskew.toml flow --corner tt --out build/sim-flow` on commit COMMIT, routed layout with its extracted parasitics, Liberty timing. That run took WALL minutes of wall time and CPU CPU minutes on two cores (the bench's own wall_minutes and cpu_minutes figures).
+The figures come from `signoff sim signoff/deskew.toml flow --corner tt --out build/sim-flow` on commit f2161fd, routed layout with its extracted parasitics, Liberty timing. The run on e431fec (`make flow` and the bench's STA by hand) gave every figure alike. The bench took 5.1 minutes of wall time and 8.4 CPU minutes on two cores (its bench_wall_minutes and bench_cpu_minutes), almost all of it in the flow. Detailed routing took 196 of the flow's 268 s of steps (its elapsed-time table).
 
 | Figure | slow | typical | fast |
 |---|---|---|---|
@@ -78,7 +78,7 @@ The figures come from `signoff sim signoff/deskew.toml flow --corner tt --out bu
 | Hold slack, ns | 0.267 | 0.164 | 0.108 |
 | Setup / hold slack of the line outputs, ns | 0.155 / 1.058 | 0.677 / 0.679 | 0.978 / 0.465 |
 | Setup / hold slack of pd_early and pd_late, ns | 1.102 / 0.544 | 3.124 / 0.347 | 4.355 / 0.218 |
-| Mean clock tree latency, ns | 0.846 | 0.572 | 0.408 |
+| Mean clock arrival at the registers after the CKIN rise, ns | 0.846 | 0.572 | 0.408 |
 | Codes at the latches after clk_logic, earliest to latest, ns | 1.012 to 1.255 | 0.646 to 0.810 | 0.446 to 0.555 |
 | Power at 150 MHz, OpenSTA's default activity, mW | 8.45 | 10.73 | 13.49 |
 | Power at 150 MHz, clock alone with every input quiet, mW | 4.12 | 5.20 | 6.48 |
@@ -90,18 +90,28 @@ The figures come from `signoff sim signoff/deskew.toml flow --corner tt --out bu
 | Area of the cells | 46675 um2 |
 | Utilisation of the core | 33 % |
 
-setup_slack and hold_slack are met at the slow and fast corners with the 5 % derate, and the routing is clean. The worst setup path ends at a line output at the slow corner, and the worst hold path is at the fast corner. The retime inputs needed hold buffers. At the fast corner the tree's latency (0.41 ns) exceeds the retime flops' clock-to-output (0.15 ns), which is the race of R18, and the flow's hold repair delays those inputs. The register clock tree and the clock pins of about 470 flops take most of the power. With every input quiet the power is that of the clock alone.
+setup_slack and hold_slack are met at the slow and fast corners with the 5 % derate, and the routing is clean. The worst setup path ends at a line output at the slow corner, and the worst hold path is at the fast corner. At the fast corner the tree's delay to the flop at the end of the shortest path from pd_early (0.29 ns after clk_logic) exceeds the retime flops' clock-to-output (0.15 ns), which is the race of R18. The input buffer and four gates ahead of that flop make up the difference with 0.22 ns to spare, so the flow's hold repair found nothing to do. The clock tree and the clock pins of the 291 flops take most of the power. With every input quiet the power is that of the clock alone.
 
 ## Code timing
 
 Before the flow, code_output_ns in the deskew configuration held the plan's estimate, ff=0.30, tt=0.55 and ss=1.00 ns. The flow's latest arrival is about 0.26 ns later at each corner. code_output_ns now holds the flow's latest arrival at each corner, rounded up to 10 ps (ff=0.56, tt=0.81, ss=1.26). The latest arrival is the time the model's plant takes the codes as settled, and the earliest is within 0.25 ns of it at every corner. The STA's hold check, not the model, holds the earliest arrival. The bench prints the configured value less its own latest arrival at each corner (code_output_difference_*), so a logic or flow change that moves the timing shows there.
 
-MODEL
+With the new figures the model bench holds every row. The runs were `signoff sim signoff/deskew.toml model --corner C --out build/sim-flow-model-C`, tt on commit 43bbde3 and ss and ff on f2161fd (the same configuration and model), one corner at a time. signoff printed each row as met on the schematic.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| code_margin_600, ps (setup side; hold side) | 228 (228; 592) | 150 (150; 607) | 272 (272; 580) |
+| code_margin_300, ps | 592 | 607 | 580 |
+| retime_margin, ps | 147 | 218 | 107 |
+| lock_time_300 / lock_time_600, input cycles | 76 / 76 | 76 / 52 | 64 / 64 |
+| lock losses in the ramps | 0 | 0 | 0 |
+
+The setup side at 600 MHz is now the smaller one at every corner, because every corner takes the slowest configured arrival (1.26 ns). In the CI run of 8dc781e, with the plan's estimate, both margins were 332, 347 and 320 ps at tt, ss and ff, all on the hold side. retime_margin does not depend on the code timing.
 
 ## Design failures met
 
 - The first run put the TDC inputs at half a period with no multicycle, and the path from them through the decode into the code flops gave -4.5 ns at the slow corner before placement. The snapshots are static when read, so the inputs now have a setup multicycle of 2.
 - The turn register's path through the decode's multiply, the choice of reading and the code request into the code flops still missed by 1.1 ns at the slow corner after repair (ABC at the period), and by 0.5 ns with ABC aimed at 4.5 ns. The decoded readings are now registered in `dll_seq` (logic notes, design failures). Every internal path then met.
 - Global routing stopped with congestion (GRT-0116) at 40 % utilisation and a density of 0.60 with the 0.3 layer adjustment. At 30 % and 0.50 it routes clean.
-- With cki at 6.667 / 4 ns, the SDC that ORFS writes back rounds cki to 1.6667 ns. OpenSTA then found no common period of the two clocks (STA-1010) in every later step and timed the outputs against an edge about 1.6 us on, where the clocks had drifted 50 ps apart. Both periods are now cut to four decimals with an exact ratio.
+- With cki at 6.667 / 4 ns, the SDC that ORFS writes back rounds cki to 1.6667 ns. OpenSTA then found no common period of the two clocks (STA-1010) in the steps from placement on, and timed the outputs against an edge about 1.6 us on, where the clocks had drifted 50 ps apart. Both periods are now cut to four decimals with an exact ratio.
 - A first SDC took placeholder retime delays (90 to 300 ps) before the retime deck ran. The deck gave 152 to 372 ps, which the SDC now holds.
