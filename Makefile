@@ -48,7 +48,7 @@ $(BUILD)/rtl/dll_ctrl_cosim.vvp: benches/cosim/dll_ctrl_cosim.sv $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s dll_ctrl_cosim benches/cosim/dll_ctrl_cosim.sv $(RTL)
 
-# Stock OpenROAD flow on dll_ctrl, about 7 minutes on two cores; results in build/flow
+# Stock OpenROAD flow on dll_ctrl, about 5 minutes on two cores; results in build/flow
 flow: rtl
 	flow/run.sh $(BUILD)/flow
 

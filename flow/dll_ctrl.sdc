@@ -68,8 +68,9 @@ set_input_delay {*}$outside -max 2.0 $host_inputs
 set_input_delay {*}$outside -min 0.0 $host_inputs
 set_input_delay {*}$outside -max 3.333 $tdc_inputs
 set_input_delay {*}$outside -min 0.0 $tdc_inputs
-# The snapshots settle about one logic cycle after tdc_arm rises and stay frozen until it falls,
-# and the logic reads them at the fourth clock edge of the pass, so they get two cycles.
+# The snapshots settle about one logic cycle after tdc_arm rises and stay frozen until it falls. The
+# decode register that the last pass cycle reads takes them at the third clock edge of the pass, so
+# they get two cycles.
 set_multicycle_path -setup 2 -from $tdc_inputs
 set_multicycle_path -hold 1 -from $tdc_inputs
 set_driving_cell -lib_cell sg13g2_buf_2 [concat $host_inputs $tdc_inputs]
