@@ -70,7 +70,7 @@ pd_early and pd_late come from dsk_retime, which runs on clk_logic at the divide
 
 ## Results
 
-The figures come from `signoff sim signoff/deskew.toml flow --corner tt --out build/sim-flow` on commit f2161fd, routed layout with its extracted parasitics, Liberty timing. The run on e431fec (`make flow` and the bench's STA by hand) gave every figure alike. The bench took 5.1 minutes of wall time and 8.4 CPU minutes on two cores (its bench_wall_minutes and bench_cpu_minutes), almost all of it in the flow. Detailed routing took 196 of the flow's 268 s of steps (its elapsed-time table).
+The figures come from `signoff sim signoff/deskew.toml flow --corner tt --out build/sim-flow` on commit f2161fd, routed layout with its extracted parasitics, Liberty timing. The same command on c1d181f (`--out build/sim-flow-final`, a comment changed in the SDC) and the run on e431fec (`make flow` and the bench's STA by hand) gave every figure alike. The bench took 5.1 and 5.4 minutes of wall time and 8.4 and 8.9 CPU minutes on two cores in the two signoff runs (its bench_wall_minutes and bench_cpu_minutes), almost all of it in the flow. Detailed routing took 196 of the flow's 268 s of steps (its elapsed-time table).
 
 | Figure | slow | typical | fast |
 |---|---|---|---|
