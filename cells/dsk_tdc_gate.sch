@@ -44,18 +44,16 @@ N 280 110 620 110 {lab=y}
 N 620 110 620 190 {lab=y}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 70 0 0 {name=MPR
 l=0.13u
-w=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {MPR: 1 um, stronger
-than the NMOS stack, so
-the ring's rise is as
-quick as its fall and the
-two half turns stay 9 and
-8 steps at every corner} 40 74 0 0 0.16 0.16 {}
+T {MPR: gate area of the
+chain gate, short L so
+both gate edges take one
+step} 40 74 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 70 0 0 {name=MPN
 l=0.13u
 w=0.6u
@@ -64,9 +62,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {MPN: run pull-up, only
-stops the ring, 0.6 um
-keeps ch0 light} 300 74 0 0 0.16 0.16 {}
+T {MPN: run pull-up, equal to
+MPR} 300 74 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 190 0 0 {name=MNR
 l=0.13u
 w=0.6u

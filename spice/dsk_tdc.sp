@@ -13,20 +13,15 @@
 * samples the asynchronous arm has a whole period to settle.
 xarm    arm   start arm armed  armedb VDD VSS dsk_tdc_dff
 xgo     armed start arm go     gob    VDD VSS dsk_tdc_dff
-xfirst  go    stopd arm first  g1     VDD VSS dsk_tdc_dff
-xsecond first stopd arm second g2     VDD VSS dsk_tdc_dff
+xfirst  go    stop  arm first  g1     VDD VSS dsk_tdc_dff
+xsecond first stop  arm second g2     VDD VSS dsk_tdc_dff
 xrun    go g2 run_and VDD VSS dsk_tdc_and
 
-* START AND STOP DELAYS
-* The ring starts through a line stage loaded like a chain node, which holds it back by a step that
-* follows the line over supply, temperature and process. Two inverters delay the stop edge into
-* the sequence flops, so the logic delay left between the start and the snapshot paths is about
-* four gates shorter and the code edges move less against whole steps with the corner.
-xrundelay VSS VDD VSS run_and run VDD VSS dsk_stage
-xruntap run VDD VSS dsk_path_tap
-cwrun run VSS 1f
-xstopdelay1 stop  stopb VDD VSS dsk_tdc_inv
-xstopdelay2 stopb stopd VDD VSS dsk_tdc_inv
+* RUN DELAY
+* Two inverters hold back the ring start by about half a line step. Without them the code edges
+* sat on whole steps of the decode at tt, so a reading could be a whole step off.
+xrundelay1 run_and run_b VDD VSS dsk_tdc_inv
+xrundelay2 run_b   run   VDD VSS dsk_tdc_inv
 
 * RING
 xgate run ch8 ch0 VDD VSS dsk_tdc_gate

@@ -71,10 +71,10 @@ def test_retime_is_two_flops_behind_one_clock_pair():
     assert instance_count("dsk_retime", "dsk_clock_inv") == 2
 
 
-def test_tdc_pick_is_four_bits_behind_a_select_buffer():
+def test_tdc_pick_is_four_bits_behind_one_select_inverter():
     assert spice_blocks()["dsk_tdc_pick"] == {"dsk_tdc_inv", "dsk_tdc_pick_bit"}
     assert instance_count("dsk_tdc_pick", "dsk_tdc_pick_bit") == 4
-    assert instance_count("dsk_tdc_pick", "dsk_tdc_inv") == 2
+    assert instance_count("dsk_tdc_pick", "dsk_tdc_inv") == 1
 
 
 # CELL LISTS
