@@ -44,6 +44,8 @@ The line, duty, fine span and hand-off rows hold at every crossing on the extrac
 
 The TDC reads the same figures as in the run on 22e0c6f, since its cells did not change. It misses tdc_error at ss_cold by almost half a step. It reads 1.46 steps there, with codes 10 and 11 of count 2 in the second snapshot 1.41 steps low. A turn is 17.21 steps there in the fit, so each count reads 0.2 steps lower than the one before, and the code edges sit later against whole steps than at ss. With P and the offset fitted to the same readings (17.21 and 3.24) the error is 0.75 steps, so the turn and the offset, not the code widths, miss. At ff_hot_low it reads 1.03 steps and misses too, although a turn is 17.02 steps there. There the code edges sit early against whole steps, and codes 3 of counts 0 and 2 read up to 0.97 steps high at their start. The offset fitted there is 2.66 steps against the register's +3, and with it the error is 0.68 steps. It read no undecided or mixed reading at either crossing (row tdc_count_sweep). The mend at ss_cold is a turn that stays at 17 steps at every corner, and at ff_hot_low a start path whose delay follows the line step with supply and temperature. The gating NAND as a copy of the chain gate gave 16.99 steps at ss_cold in an estimate from the locating pass, but it cost margin at tt, as the TDC notes describe, so it is not in. That is the one attempt on the crossings' tdc_error so far, and the row stays listed with its figure.
 
+Two more attempts on the TDC's crossings are recorded in the TDC notes. A stronger pull-up in the gating NAND evens the ring's two half turns and keeps a turn within 0.04 steps of 17 at every corner, which mended ss_cold in the estimate from the locating pass (0.92 steps) but took ff_hot_low to 1.05 there. With the ring start also taken through a line stage, a stop delay and a buffered count select (commit 1b808db), the tdc bench read 0.860 steps at ss_cold, but 1.062 at ff_hot_low, where every count reads high and a turn is 16.92 steps, and 0.952 at ff against 0.937, so the design went back. That makes three attempts, and tdc_error stays missed at both crossings with the figures above.
+
 ## Cases for the owners
 
 The figures of refbuf and pd are within 0.4 ps of those of the run on commit 6ae9705, so the causes seen then still hold. refbuf has eight recorded attempts in the clock notes, none of which holds tt, ss and ff together. tree_edge is met at every crossing after the leaf change, so the tree has no case left.

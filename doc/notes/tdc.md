@@ -112,9 +112,10 @@ A decode in whole steps is off by half a code width plus the distance of the cod
 - The start and stop paths. The first 18-code decode, with no run delay, put the falling wave's code edges within 0.05 steps of whole steps at tt, so a reading could be a whole step off (1.18 steps at tt and 1.39 at ff with the register values, against 0.50 and 0.55 with a fitted offset of 2.53 and 2.35). The run delay moves every code edge by about 0.5 steps at each corner.
 - The corner. The start path (sequence flop, run AND, delay inverters, NAND and tap latch) and the snapshot latch's aperture follow the line step only roughly, so the code edges move against whole steps with the corner. The edge after code 8 of count 0 lies at 11.43 steps at tt, 11.74 at ss and 11.20 at ff (bench readings, cells of commit b75055b), and the whole-step offset cannot follow that spread of half a step. The run delay centres it.
 - The turn. The tap edges of the locating pass (hand runs with trtol = 1 and 40 ps) give a turn of 17.08 steps at ss, 17.09 at ff and 17.12 at tt (17.20 at ss, 1.14 V, -40 C) against P = 17, so each count reads about 0.1 steps lower than the one before, and the second snapshot's range reaches count 4 at ff.
+- The half turns. From a falling tap edge to the same tap's rise the ring takes 9.2 to 9.4 steps where the decode counts 9, and the rest of the turn 7.7 to 7.9 steps where it counts 8 (locating pass on 4d8ac48 at tt, ss, ff and both supply and temperature crossings). The gating NAND's single 0.6 um PMOS makes the ring's rise slow, and its NMOS stack makes the fall quick. Codes 9 and 10 together span 1.14 to 1.40 steps, so the rising wave's codes read 0.23 to 0.44 steps lower than the falling wave's.
 - The ph_0 and ph_8 snapshot latches. They take a new level later than the stage latches, because turnclk's tap latch also drives the counter clocks and the ph_8 latch's output also drives the count select. The codes that end at their edges (0, 8 and 17) come out wider than a step and the codes after them (1, 9 and 0) narrower, as the widths at ss in the decode table show.
 
-Three changes would narrow that spread, and none of them is made yet: a gating NAND that follows the chain gate, so that a turn is 17.0 steps at every corner (see the design notes), counter clocks that do not load the ph_0 tap latch, and a count select that loads the ph_8 latch no more than a phase output loads the others.
+Three changes would narrow that spread, and none of them is made yet: a gating NAND that follows the chain gate, so that a turn is 17.0 steps at every corner (see the design notes), counter clocks that do not load the ph_0 tap latch, and a count select that loads the ph_8 latch no more than a phase output loads the others. The second and third attempts on the crossings (see the design notes) tried a stronger NAND pull-up, the buffered select and a start path through a line stage, and are not in.
 
 ## Coverage and cost
 
@@ -148,3 +149,15 @@ With arm low and start and stop at 600 MHz, the TDC drew 12.5 uW at tt (a hand-r
 - Undecided readings at the aperture (tdc bench at ss on commit 7bee585, stopped after its first round): with every code edge swept, four readings of that round had a bit between 0.3 and 0.7 of the supply 0.75 ns after the last stop edge, a ph_4 or ph_8 latch closed right at its aperture and, behind ph2_8, two count bits of the select. The logic reads the TDC four logic cycles after arming it, so the bench now reads 1.5 ns after the last stop edge.
 - Stop edge past a narrow code (tdc bench, ss): code 9 lasts 0.14 to 0.31 steps at ss, so a stop edge placed 0.1 steps past the tap 8 fall can land in code 10, which the bench counted as a bad reading although the TDC read a true ring state. No reading of the runs above landed past its neighbour code. A reading up to two codes past its edge on the expected side now counts as that side, and a reading of the wrong count is still bad.
 - Gating NAND as a copy of the chain gate (estimates from the locating pass, tdc bench at tt): at ss, 1.14 V, -40 C a turn is 17.20 steps, so count 2 of the second snapshot reads 0.4 steps lower than count 0, and the estimate gave 1.46 steps there, as the tdc bench did at that crossing (see the crossings notes). With the four devices of `dsk_tdc_gate` at the chain gate's 1 um and 0.15 um, a turn came to 16.99 to 17.04 steps at tt, ss, ff, ss at -40 C and ff at 1.14 V and 125 C, and the estimate at ss and -40 C to 1.06 steps. But the tdc bench at tt (the bench of 7bee585 on a tree with the gate change and a 100 ps largest step, not committed) read 0.975 steps against 0.869 with the present gate. Code 0 narrowed to 0.78 steps while code 17, which the ph_8 latch stretches, stayed at 1.17, and code 17 of count 2 read 0.92 steps low. We kept the present gate. Loading the ph_8 latch no more than the other phase latches (a buffered select in `dsk_tdc_pick`) would let the copy's turn pay off.
+- Gating NAND pull-up, second attempt on the crossings (estimates from the locating pass, tt, ss, ff, ss at 1.14 V and -40 C, ff at 1.14 V and 125 C): the ring's slow rise and quick fall split a turn unevenly (see "Code edges"). With MPR at 1.2 um and every other device of 4d8ac48, a turn came to 16.96 to 17.04 steps at the five corners and the rising wave's codes to within 0.03 to 0.23 steps of the falling wave's. The estimate went from 0.943, 0.987, 0.935, 1.458 and 0.968 steps (4d8ac48, same order) to 0.697, 0.859, 0.943, 0.918 and 1.051. ss at -40 C was mended, but at ff and at ff, 1.14 V, 125 C the falling wave's codes still read 0.33 to 0.54 steps high at their centres, because the start path is quicker in steps there. This was not run in the full bench on its own. The estimates come from a scratch configuration that includes the crossings configuration and runs `benches/tdc.py --estimate` with the tdc bench's cells, `signoff sim CONFIG tdcest --corner tt,ss,ff -j 1` and `--corner ss_cold,ff_hot_low -j 1`, on a working tree of 4d8ac48 with the one cell change. On 4d8ac48 itself they agree with the tdc bench at ss and at ss, -40 C (0.987 against 0.986, 1.458 against 1.458), read 0.07 steps high at tt and 0.06 low at ff, 1.14 V, 125 C.
+- Start path through a line stage, third attempt on the crossings (tdc bench at tt, ss, ff and at both supply and temperature crossings, commit 1b808db): the logic between the start edge and the ring (sequence flop, run AND, two delay inverters, NAND, tap latch) moves against the line step with the corner by more than the snapshot path (sequence flop, snapshot latch) does, by 0.49 steps over the five corners in the locating pass (start edge to the first fall of turnclk, less stop edge to the fall of g1, 2.41 to 2.90 steps on 4d8ac48). We put the ring start through a `dsk_stage` loaded with a `dsk_path_tap` and 1 fF in place of the two run delay inverters, two `dsk_tdc_inv` on the stop edge ahead of `xfirst` and `xsecond`, MPR at 1 um, and two `dsk_tdc_inv` in `dsk_tdc_pick` so that the ph_8 latch drives one inverter. That spread fell to 0.28 steps (2.56 to 2.84), and the estimate read 0.716, 0.800, 0.889, 0.861 and 0.921 steps at tt, ss, ff, ss at -40 C and ff at 1.14 V, 125 C. On the way it gave 1.001 at ff, 1.14 V, 125 C with the stage unloaded and 0.902 with MPR at 1.2 um. The buffered select changed no estimate, because the estimate takes a fixed lead for each latch, and hand-run passes at ss (`--passes`) put the ph_8 edges at least 0.16 to 0.23 steps earlier than it did. The tdc bench read:
+
+  | Corner | error_steps | before | bad_readings | fitted P | fitted offset | fitted error | CPU s |
+  |---|---|---|---|---|---|---|---|
+  | tt | 0.819 | 0.869 | 0 | 16.98 | 2.87 | 0.602 | 2570 |
+  | ss | 0.813 | 0.986 | 0 | 16.97 | 3.15 | 0.638 | 1228 |
+  | ff | 0.952 | 0.937 | 0 | 16.99 | 2.76 | 0.655 | 4224 |
+  | ss, 1.14 V, -40 C | 0.860 | 1.458 | 0 | 17.05 | 3.07 | 0.641 | 1505 |
+  | ff, 1.14 V, 125 C | 1.062 | 1.026 | 0 | 16.92 | 2.73 | 0.589 | 2928 |
+
+  The figures before are those of the runs under "Results" and in the crossings notes, on the same cells as 4d8ac48. The commands were `signoff sim signoff/deskew.toml tdc --corner ss --out build/sim-tdc-ss3`, `signoff sim benches/crossings.toml tdc --corner ss_cold,ff_hot_low -j 1 --out build/sim-tdc-cross3` and the same as the first at tt and ff, on the schematic. At ff, 1.14 V, 125 C every count now reads high (mean errors of 0.29 to 0.51 steps over the counts), a turn is 16.92 steps and the falling wave's codes of counts 2 and 3 in the second snapshot read up to 1.01 steps high at their start, so that crossing got worse. At ff every count reads high too (mean errors of 0.26 to 0.37 steps), and the figure rose from 0.937 to 0.952. The design went back to the cells and blocks of 4d8ac48 (commit c40ee5a). At ss code 8 narrowed from up to 1.14 to 0.93 to 0.99 steps and code 17 read 0.93 to 0.95, but code 0, which now starts on the quicker ph_8 latch and still ends on the ph_0 latch, widened to 1.35 to 1.40 steps and set the figure (code 0 of count 1 read 0.76 steps low at its end), and code 9 lasted only 0.09 to 0.13 steps, which leaves little room for mismatch (not run). The next steps are a pull-up between 0.6 and 1 um, for a turn of 17 steps at ff, 1.14 V, 125 C with room at ss, -40 C (17.05 at 1 um), counter clocks behind their own inverter (the estimate put code 0 at ss at 1.08 steps against 1.18, not run in the full bench), and the start path's remaining spread of about 0.4 steps between ss and ff, 1.14 V, 125 C.
