@@ -18,8 +18,35 @@ at 1.2 V (1.14 to 1.26 V), -40 to 125 C.
 | VDD, VSS | supply | core, 1.2 V; 20 pF of kit MIM decoupling inside the IP |
 | VDDT | supply | receive tree alone |
 | rst_n | in | asynchronous assertion, synchronised release |
-| reg_addr, reg_wdata, reg_write, reg_rdata | in, in, in, out | 3, 8, 1 and 8 bits, synchronous to the logic clock |
-| lock, lost, cal_error | out | status |
+| clk_logic | out | logic clock, CKIN/4 from the divider, the register port's clock |
+| reg_addr, reg_wdata, reg_write, reg_rdata | in, in, in, out | 3, 8, 1 and 8 bits, synchronous to clk_logic |
+| lock, lost, cal_error | out | status, synchronous to clk_logic |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD, VDDT | 1.14 | 1.20 | 1.26 | V |
+| Junction temperature | -40 | | 125 | C |
+| CKIN frequency | 300 | | 600 | MHz |
+| CKIN duty cycle | | 50 | | % |
+| CKIN edge at the pin, 20 to 80 % | 38 | | 127 | ps |
+| clk_logic frequency (CKIN/4) | 75 | | 150 | MHz |
+
+The sign-off corners are tt (1.20 V, 25 C), ss (1.14 V, 125 C, slow passives) and ff (1.26 V, -40 C,
+fast passives). The control logic is timed on the kit's Liberty corners, slow (1.08 V, 125 C),
+typical (1.20 V, 25 C) and fast (1.32 V, -40 C), which lie outside the supply range at both ends.
+
+## Supplies
+
+| Supply | Feeds | Current at 600 MHz, tt |
+|---|---|---|
+| VDD | input buffers, line, fine section, output buffer, replica tree, detector, retime flops, divider, TDC, 20 pF of MIM decoupling | 1.33 mA (1.60 mW) in lock, logic excluded |
+| VDD | control logic (standard cells) at 150 MHz | LOGIC_CURRENT |
+| VDDT | receive tree only | set by the receive tree |
+
+VDDT is kept apart so that the receive tree's current stays out of the IP's figure. The replica tree runs
+on VDD, so a difference between VDDT and VDD shows as phase error at the receive leaf.
 
 ## Operation
 
