@@ -62,10 +62,20 @@ module dll_regs (
     // WRITES
     // These flops take the raw reset so that a write in the first cycles after release is kept.
     // Each holds its value unless written, so the asynchronous release can't upset it.
+    // Their clock runs on a write and through the synchronised reset, whose release can't upset the
+    // gate's latch, so a reset held from power-up is taken in simulation as well.
+    logic write_clk;
+
+    dll_clock_gate write_gate (.clk(clk), .enable(write || !rst_sync_n), .gated_clk(write_clk));
+
     always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) restart <= 1'b0;
+        else        restart <= write && addr == A_CTRL && wdata[1];
+    end
+
+    always_ff @(posedge write_clk or negedge rst_n) begin
         if (!rst_n) begin
             enable          <= 1'b1;
-            restart         <= 1'b0;
             hold            <= 1'b0;
             force_codes     <= 1'b0;
             page            <= 1'b0;
@@ -80,12 +90,10 @@ module dll_regs (
             tdc_offset      <= 3'sd3;                       // fitted by the tdc bench at every corner
             min_start       <= 6'd12;
         end else begin
-            restart <= 1'b0;
             if (write) begin
                 case (addr)
                     A_CTRL: begin
                         enable      <= wdata[0];
-                        restart     <= wdata[1];
                         hold        <= wdata[2];
                         force_codes <= wdata[3];
                         page        <= wdata[4];

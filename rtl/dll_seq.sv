@@ -188,7 +188,13 @@ module dll_seq #(
     // The decoded readings are registered, which keeps the multiply by the turn off the path into the
     // codes (it missed the period at the slow Liberty corner). The snapshots settle about one logic
     // cycle after tdc_arm rises, so the register holds them from the third clock edge of the pass on.
-    always_ff @(posedge clk or negedge rst_n) begin
+    // The register and the readings are read only in the pass, so their clock runs only while
+    // tdc_arm is high (and through reset).
+    logic tdc_clk;
+
+    dll_clock_gate tdc_gate (.clk(clk), .enable(arm_q || !rst_n), .gated_clk(tdc_clk));
+
+    always_ff @(posedge tdc_clk or negedge rst_n) begin
         if (!rst_n) begin
             no_edge1 <= 1'b1;
             no_edge2 <= 1'b1;
@@ -582,27 +588,11 @@ module dll_seq #(
             half_q     <= 1'b0;
             drain_q    <= 1'b1;
             arm_q      <= 1'b0;
-            low_q      <= 5'd0;
-            high_q     <= 5'd0;
-            tries_q    <= 3'd0;
-            dir_q      <= DIR_NONE;
-            run_q      <= 5'd0;
-            since_q    <= 5'd0;
             lock_q     <= 1'b0;
             lost_q     <= 1'b0;
             error_q    <= 1'b0;
             away_q     <= 1'b0;
             again_q    <= 1'b0;
-            watch_q    <= DIR_NONE;
-            after_q    <= 2'd0;
-            settled_q  <= 1'b0;
-            gap_q      <= 12'd0;
-            pace_q     <= 12'd0;
-            last_q     <= DIR_NONE;
-            up_adjust_q   <= 3'sd0;
-            down_adjust_q <= 3'sd0;
-            reading1_q <= 8'd0;
-            reading2_q <= 8'd0;
             coarse_sel <= 64'd0;
             fine_code  <= 16'd0;
             fine_next  <= 16'd0;
@@ -618,17 +608,63 @@ module dll_seq #(
             half_q     <= half_n;
             drain_q    <= drain_n;
             arm_q      <= arm_n;
+            lock_q     <= lock_n;
+            lost_q     <= lost_n;
+            error_q    <= error_n;
+            away_q     <= away_n;
+            again_q    <= again_n;
+            coarse_sel <= drain_n ? 64'd0 : (64'd1 << coarse_n);
+            fine_code  <= thermometer(fine_n);
+            fine_next  <= thermometer(busy_n ? pending_n : fine_n);
+            tag_reset  <= tag_n;
+        end
+    end
+
+    // READINGS
+    always_ff @(posedge tdc_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reading1_q <= 8'd0;
+            reading2_q <= 8'd0;
+        end else begin
+            reading1_q <= reading1_n;
+            reading2_q <= reading2_n;
+        end
+    end
+
+    // SEARCH, TRACKING AND K COUNTERS
+    // These move only on a decision, in the TDC pass, at a reset entry, on leaving a force, or while
+    // the K correction is off or the loop is out of lock, so their clock runs only then.
+    logic decision_clk;
+
+    dll_clock_gate decision_gate (
+        .clk(clk),
+        .enable(decide || arm_q || go_reset || !k_correct || !lock_q || state_q == ST_FORCE || !rst_n),
+        .gated_clk(decision_clk)
+    );
+
+    always_ff @(posedge decision_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            low_q      <= 5'd0;
+            high_q     <= 5'd0;
+            tries_q    <= 3'd0;
+            dir_q      <= DIR_NONE;
+            run_q      <= 5'd0;
+            since_q    <= 5'd0;
+            watch_q    <= DIR_NONE;
+            after_q    <= 2'd0;
+            settled_q  <= 1'b0;
+            gap_q      <= 12'd0;
+            pace_q     <= 12'd0;
+            last_q     <= DIR_NONE;
+            up_adjust_q   <= 3'sd0;
+            down_adjust_q <= 3'sd0;
+        end else begin
             low_q      <= low_n;
             high_q     <= high_n;
             tries_q    <= tries_n;
             dir_q      <= dir_n;
             run_q      <= run_n;
             since_q    <= since_n;
-            lock_q     <= lock_n;
-            lost_q     <= lost_n;
-            error_q    <= error_n;
-            away_q     <= away_n;
-            again_q    <= again_n;
             watch_q    <= watch_n;
             after_q    <= after_n;
             settled_q  <= settled_n;
@@ -637,12 +673,6 @@ module dll_seq #(
             last_q     <= last_n;
             up_adjust_q   <= up_adjust_n;
             down_adjust_q <= down_adjust_n;
-            reading1_q <= reading1_n;
-            reading2_q <= reading2_n;
-            coarse_sel <= drain_n ? 64'd0 : (64'd1 << coarse_n);
-            fine_code  <= thermometer(fine_n);
-            fine_next  <= thermometer(busy_n ? pending_n : fine_n);
-            tag_reset  <= tag_n;
         end
     end
 
