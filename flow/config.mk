@@ -28,9 +28,9 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 # The stock arguments with no delay buffers. TritonCTS would otherwise pad the ungated tree to the
-# latency of the gated ones, which moves the codes about 0.1 ns later at the slow corner.
+# latency of the gate latches, which moves the codes about 0.1 ns later at the slow corner.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
-  -sink_clustering_size $(CTS_CLUSTER_SIZE) -delay_buffer_derate 0
+  -sink_clustering_size $(CTS_CLUSTER_SIZE) -no_insertion_delay
 export POST_CTS_TCL = $(DLL_ROOT)/flow/post_cts.tcl
 
 # TIMING REPAIR
