@@ -18,6 +18,7 @@ The bench `flow` (`signoff/flow.toml`, `benches/flow.py`) runs the script in its
 | CORE_UTILIZATION, PLACE_DENSITY | 30 %, 0.50 | global routing failed with congestion at 40 % and 0.60 |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 holds on the clock nets too |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | the hook sets clock_tree_built, reads the SDC again, then repairs and legalises |
+| CTS_ARGS | the stock arguments with `-no_insertion_delay` | no delay buffers ahead of the ungated tree (logic power, below) |
 | MAKE_TRACKS | `flow/make_tracks.tcl` | 0.48 um in x and 0.42 um in y on Metal1 to Metal5, the cells' grid |
 | FASTROUTE_TCL | `flow/fastroute.tcl` | layer adjustment 0.3 on Metal2 to Metal5 |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells in the fill |
@@ -70,7 +71,7 @@ pd_early and pd_late come from dsk_retime, which runs on clk_logic at the divide
 
 ## Results
 
-The figures come from `signoff sim signoff/deskew.toml flow --corner tt --out build/sim-flow` on commit f2161fd, routed layout with its extracted parasitics, Liberty timing. The same command on c1d181f (`--out build/sim-flow-final`, a comment changed in the SDC) and the run on e431fec (`make flow` and the bench's STA by hand) gave every figure alike. The bench took 5.1 and 5.4 minutes of wall time and 8.4 and 8.9 CPU minutes on two cores in the two signoff runs (its bench_wall_minutes and bench_cpu_minutes), almost all of it in the flow. Detailed routing took 196 of the flow's 268 s of steps (its elapsed-time table).
+These are the figures of the logic before its clock gates (the section on the logic's power has the figures with them). The figures come from `signoff sim signoff/deskew.toml flow --corner tt --out build/sim-flow` on commit f2161fd, routed layout with its extracted parasitics, Liberty timing. The same command on c1d181f (`--out build/sim-flow-final`, a comment changed in the SDC) and the run on e431fec (`make flow` and the bench's STA by hand) gave every figure alike. The bench took 5.1 and 5.4 minutes of wall time and 8.4 and 8.9 CPU minutes on two cores in the two signoff runs (its bench_wall_minutes and bench_cpu_minutes), almost all of it in the flow. Detailed routing took 196 of the flow's 268 s of steps (its elapsed-time table).
 
 | Figure | slow | typical | fast |
 |---|---|---|---|
@@ -108,10 +109,59 @@ With the new figures the model bench holds every row. The runs were `signoff sim
 
 The setup side at 600 MHz is now the smaller one at every corner, because every corner takes the slowest configured arrival (1.26 ns). In the CI run of 8dc781e, with the plan's estimate, both margins were 332, 347 and 320 ps at tt, ss and ff, all on the hold side. retime_margin does not depend on the code timing.
 
+## Power of the logic
+
+The plan budgets 0.5 mW for the logic at 150 MHz. Before the clock gates the routed logic took 10.7 mW at the typical Liberty corner with OpenSTA's default activity, and 5.2 mW with every input quiet. The quiet figure is the clock alone: 2.31 mW of internal power in the clock pins of the 291 flops and 2.89 mW in the clock tree (2.09 mW internal to the clock buffers, 0.80 mW switching). In lock almost none of the flops changes from one cycle to the next, so the clock is where the power can be saved.
+
+### Clock gates
+
+Three clock gates (`dll_clock_gate`, a latch open while clk_logic is low and an AND) now feed 150 of the flops. The latch keeps the enable steady while the gated clock is high. Icarus and the flow both read the gate as plain RTL, and the kit's integrated gate (sg13g2_lgcp_1) is not used because the platform lists it as don't-use.
+
+| Gate | Flops | Enable |
+|---|---|---|
+| write_gate (dll_regs) | 48, every host register but restart | a write, or the synchronised reset |
+| tdc_gate (dll_seq) | 40, the decode register and the two readings | tdc_arm, or reset |
+| decision_gate (dll_seq) | 62, the search bounds and tries, the run, direction and since counters, and the K correction state | a decision, the TDC pass, a reset entry, ST_FORCE, K correction off, out of lock, or reset |
+
+Each enable covers every cycle in which a flop of its group can take a new value, so the logic's behaviour is unchanged. The reset terms keep the clock running while reset is held, so that a reset held from power-up (with no falling edge) still sets these flops in simulation. The code flops, the state, the timer and the status flops stay on the ungated clock, so the codes are still launched by the same tree as before. restart clears itself every cycle, so it now has its own flop on the ungated clock.
+
+TritonCTS builds one tree below each gate. With its stock arguments it then balanced the ungated tree against the gate latches and put four delay buffers (buf_16) ahead of it. The code flops' clock came about 0.1 ns later, and the latest code at the slow corner (1.35 ns) passed the configured code_output_ns of 1.26 ns. `-delay_buffer_derate 0` left the buffers in place. `-no_insertion_delay` in CTS_ARGS, an ORFS setting, turns the balancing off.
+
+### Results
+
+The runs were `signoff sim signoff/deskew.toml flow --corner tt --out build/sim-power-flowN` (routed layout with its extracted parasitics, Liberty timing). The column without the gates is the flow section's run on c1d181f, since the RTL and the flow settings had not changed since.
+
+| Figure | Without gates (c1d181f) | Gates, stock CTS (ea6a844) | Gates, no delay buffers (16bb8a1) |
+|---|---|---|---|
+| Power, default activity, slow / typical / fast, mW | 8.45 / 10.73 / 13.49 | 8.47 / 10.75 / 13.52 | 8.27 / 10.50 / 13.21 |
+| Power, every input quiet, slow / typical / fast, mW | 4.12 / 5.20 / 6.48 | 3.69 / 4.66 / 5.82 | 3.53 / 4.45 / 5.55 |
+| Setup slack (slow), ns | 0.155 | 0.062 | 0.196 |
+| Hold slack (fast), ns | 0.108 | 0.100 | 0.019 |
+| Setup slack of the line outputs (slow), ns | 0.155 | 0.062 | 0.196 |
+| Latest code after clk_logic, slow / typical / fast, ns | 1.255 / 0.810 / 0.555 | 1.348 / 0.870 / 0.603 | 1.213 / 0.781 / 0.526 |
+| Earliest code after clk_logic, slow / typical / fast, ns | 1.012 / 0.646 / 0.446 | 1.136 / 0.727 / 0.503 | 0.942 / 0.595 / 0.407 |
+| Setup / hold slack of pd_early and pd_late, worst corner, ns | 1.102 / 0.218 | 1.179 / 0.127 | 0.428 / 0.265 |
+| Violations after detailed routing | 0 | 0 | 0 |
+| Cells / area of the cells, um2 | 3344 / 46675 | 3399 / 48078 | 3406 / 46256 |
+
+On 16bb8a1 every latest code stays 29 to 47 ps below the configured code_output_ns (ff=0.56, tt=0.81, ss=1.26) and comes 29 to 42 ps earlier than without the gates, so the model's code margins still hold. The hold slack of 0.019 ns is the status output `lost` at the fast corner. The status ports count from the mean clock arrival, which the later gated flops now pull up. pd_early and pd_late now also reach the decision gate's latch, which sets their setup slack at the slow corner.
+
+The quiet figure shows little of the gating. OpenSTA gives a gated clock the clock's density times the duty that it propagates for the enable, and with the inputs quiet it finds the decision enable high 98 % of the time. A hand session on the routed 16bb8a1 design (`benches/flow_sta.tcl`'s reads and SDC, inputs quiet, then `set_power_activity -pins` on the output of each gate's AND) sets the lock case instead. The write and TDC clocks are still, and the decision clock pulses once every three cycles (density 1e8/s, duty 1/6). This is an estimate from an annotated activity, outside any bench.
+
+| Lock estimate (16bb8a1, hand session) | slow | typical | fast |
+|---|---|---|---|
+| Power with every input quiet, mW | 2.17 | 2.74 | 3.42 |
+| Flop clock pins / clock tree, mW | 1.06 / 1.11 | 1.32 / 1.42 | 1.60 / 1.82 |
+
+The gates are kept. They take the clock's power in lock from 5.2 to about 2.7 mW at the typical corner. The plan's 0.5 mW is still missed by a factor of five. What is left is the 141 ungated flops, 96 of them the code flops on the line outputs, and the tree that feeds them. Gating the code flops would move the codes' launch, which the latch window has to hold, so it was not tried here.
+
+The checks were `make test` (pytest with the Icarus reset test and the RTL tests, 523 passed) and `signoff sim signoff/deskew.toml logic --corner tt --out build/sim-power-logic` (14 cases, 0 failed checks, 0 unknown bits) on ea6a844, both again on 16bb8a1 (`--out build/sim-power-logic2`, the same RTL), and the flow bench above. Every one passed.
+
 ## Design failures met
 
 - The first run put the TDC inputs at half a period with no multicycle, and the path from them through the decode into the code flops gave -4.5 ns at the slow corner before placement. The snapshots are static when read, so the inputs now have a setup multicycle of 2.
 - The turn register's path through the decode's multiply, the choice of reading and the code request into the code flops still missed by 1.1 ns at the slow corner after repair (ABC at the period), and by 0.5 ns with ABC aimed at 4.5 ns. The decoded readings are now registered in `dll_seq` (logic notes, design failures). Every internal path then met.
 - Global routing stopped with congestion (GRT-0116) at 40 % utilisation and a density of 0.60 with the 0.3 layer adjustment. At 30 % and 0.50 it routes clean.
 - With cki at 6.667 / 4 ns, the SDC that ORFS writes back rounds cki to 1.6667 ns. OpenSTA then found no common period of the two clocks (STA-1010) in the steps from placement on, and timed the outputs against an edge about 1.6 us on, where the clocks had drifted 50 ps apart. Both periods are now cut to four decimals with an exact ratio.
+- With three clock gates in the logic, TritonCTS's latency balancing put four delay buffers ahead of the ungated tree, and the latest code at the slow corner moved from 1.26 to 1.35 ns, past the configured code_output_ns. `-delay_buffer_derate 0` changed nothing. CTS_ARGS now carries `-no_insertion_delay`, and the codes come 29 to 42 ps earlier than without the gates.
 - A first SDC took placeholder retime delays (90 to 300 ps) before the retime deck ran. The deck gave 152 to 372 ps, which the SDC now holds.

@@ -9,6 +9,7 @@ The control logic runs on clk_logic (CKIN/4, at most 150 MHz) and owns the line 
 | `dll_regs` | host registers and the registered read port |
 | `dll_seq` | sequencer, TDC use, search, tracking, hand-off, lock and loss of lock, output flops |
 | `dll_tdc_decode` | decode of one TDC snapshot into line steps |
+| `dll_clock_gate` | clock gate, a latch open while the clock is low and an AND |
 
 Every output is a flop (or a direct copy of one), so no decode glitch reaches the select latches. The sequence follows "Deskew DLL: architecture and budgets", section Loop and sequencing.
 
@@ -112,6 +113,8 @@ CTRL.page selects what addresses 5, 6 and 7 show and which half a write to 5 or 
 hold stops decisions and leaves the codes where they are. restart and a fall of enable go through RESET. With enable low the line stays at its minimum in IDLE. Writing COARSE or FINE without force changes nothing until force is set. Note that the live code read back is what a host needs to force an offset from the locked codes.
 
 The register flops are reset by the raw rst_n, not by the synchronised one. A host that writes in the first two cycles after release (as the transistor loop bench does) would otherwise lose those writes. These flops hold their value unless written, so an asynchronous release cannot upset them. reg_rdata and the sequencer use the synchronised reset, so a read in the first two cycles after release returns 0.
+
+Three clock gates stop the clock of the flops that hold their value for many cycles in lock: the host registers (on a write), the TDC decode register and readings (while tdc_arm is high) and the search, tracking and K correction counters (on a decision and the few other cycles that move them). Each gate also runs through reset. The codes, the state, the timer and the status flops stay on the ungated clock. The logic flow notes give the enables and the power.
 
 ## Simulation wrapper for d_cosim
 
