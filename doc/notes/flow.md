@@ -155,7 +155,7 @@ The quiet figure shows little of the gating. OpenSTA gives a gated clock the clo
 
 The gates are kept. They take the clock's power in lock from 5.2 to about 2.7 mW at the typical corner. The plan's 0.5 mW is still missed by a factor of five. What is left is the 141 ungated flops, 96 of them the code flops on the line outputs, and the tree that feeds them. Gating the code flops would move the codes' launch, which the latch window has to hold, so it was not tried here.
 
-The checks were `make test` (pytest with the Icarus reset test and the RTL tests, 523 passed) and `signoff sim signoff/deskew.toml logic --corner tt --out build/sim-power-logic` (14 cases, 0 failed checks, 0 unknown bits) on ea6a844, both again on 16bb8a1 (`--out build/sim-power-logic2`, the same RTL), and the flow bench above. Every one passed.
+The checks were `make test` (pytest with the Icarus reset test and the RTL tests, 523 passed) and `signoff sim signoff/deskew.toml logic --corner tt --out build/sim-power-logic` (14 cases, 0 failed checks, 0 unknown bits) on ea6a844, both again on 16bb8a1 (`--out build/sim-power-logic2`, the same RTL), and the flow bench above. Every one passed. The behavioural loop deck (`make loop-behavioural`, a design aid) gave the same lock cycles, last edge difference and cal_error at 600 and 300 MHz on 16bb8a1 as on d85ec7d without the gates.
 
 ## Design failures met
 
