@@ -123,7 +123,7 @@ Three clock gates (`dll_clock_gate`, a latch open while clk_logic is low and an 
 | tdc_gate (dll_seq) | 40, the decode register and the two readings | tdc_arm, or reset |
 | decision_gate (dll_seq) | 62, the search bounds and tries, the run, direction and since counters, and the K correction state | a decision, the TDC pass, a reset entry, ST_FORCE, K correction off, out of lock, or reset |
 
-Each enable covers every cycle in which a flop of its group can take a new value, so the logic's behaviour is unchanged. The reset terms keep the clock running while reset is held, so that a reset held from power-up (with no falling edge) still sets these flops in simulation. The code flops, the state, the timer and the status flops stay on the ungated clock, so the codes are still launched by the same tree as before. restart clears itself every cycle, so it now has its own flop on the ungated clock.
+Each enable covers every cycle in which a flop of its group can take a new value, so the logic's behaviour is unchanged. The reset terms keep the clock running while reset is held, so that a reset held from power-up (with no falling edge) still sets these flops in simulation. The code flops, the state, the timer and the status flops stay on the ungated clock, so the codes are still launched from the ungated tree, which now has 141 flops and the three gates as its sinks. restart clears itself every cycle, so it now has its own flop on the ungated clock.
 
 TritonCTS builds one tree below each gate. With its stock arguments it then balanced the ungated tree against the gate latches and put four delay buffers (buf_16) ahead of it. The code flops' clock came about 0.1 ns later, and the latest code at the slow corner (1.35 ns) passed the configured code_output_ns of 1.26 ns. `-delay_buffer_derate 0` left the buffers in place. `-no_insertion_delay` in CTS_ARGS, an ORFS setting, turns the balancing off.
 
