@@ -5,8 +5,8 @@ The plan was read by reviewers who had no part in it and who were given only
 the requirements and the plan. Each finding below came with a failing case that
 was worked by hand from the kit's data and arithmetic. The plan was then fixed.
 The table keeps, for each finding, the case, how much it matters, the fix, and
-the test or run that covers it. "To come" marks a test that is not built yet and
-stands on the pending list (``signoff/pending``).
+the test or run that covers it. A finding whose row is still missed stands on the
+pending list (``signoff/pending``) with its figure and attempts.
 
 A second set of cases was found later by reading the plan and the
 specification (S1 to S5). They are entered below the first. The third set
@@ -15,7 +15,8 @@ would: its netlists, RTL, benches and lock waveforms. B1 and B2 were found by
 the benches built for that set. The fourth set (R20 to R28) came from reading
 the loop at tt, ss and ff in its two-run form, with the model, the logic bench
 and the transistor runs' logs and waveforms. The fifth set (R29 to R33) and B3 came from reading the
-fine section drawn, extracted and back in the loop at tt, ss and ff.
+fine section drawn, extracted and back in the loop at tt, ss and ff. B4 to B6
+came from the crossings and from the logic's flow.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +165,9 @@ fine section drawn, extracted and back in the loop at tt, ss and ff.
      - Output constraints on coarse_sel, fine_next and handoff against the
        latch window, counting divider and clock-tree delay, at both STA
        corners.
-     - flow script (to come)
+     - flow bench (rows setup_slack and hold_slack, with the line outputs'
+       own slacks line_setup_slack and line_hold_slack at the slow, typical
+       and fast Liberty corners); flow notes
    * - R13
      - A forced code drop of more than half a period of delay (13 coarse
        steps at tt and 600 MHz) merged two pulses at the new entry, so ckd
@@ -227,7 +230,9 @@ fine section drawn, extracted and back in the loop at tt, ss and ff.
      - hidden by d_cosim
      - The flow's constraints hold these inputs against clk_logic at the
        clock tree's latency, as they hold the select outputs (S5).
-     - flow script (to come, with the logic's flow)
+     - flow bench (rows setup_slack and hold_slack, with the retime inputs'
+       own slacks retime_setup_slack and retime_hold_slack at each Liberty
+       corner); flow notes
    * - R19
      - The TDC row was judged with the steps a turn and offset fitted at
        each corner, while the logic decodes with the register defaults (17
@@ -288,13 +293,15 @@ fine section drawn, extracted and back in the loop at tt, ss and ff.
        the model each used a code timing of their own.
      - risks a select change at the latch's closing edge
      - One clock-to-output figure (``code_output_ns`` in the configuration)
-       serves the model and the loop decks until the flow's timing replaces
-       it. The latches' setup and hold come from block runs. dsk_div4 steps
+       serves the model and the loop decks. It holds the flow's latest code
+       arrival at each Liberty corner, rounded up (0.56, 0.81 and 1.26 ns at
+       ff, tt and ss). The latches' setup and hold come from block runs. dsk_div4 steps
        on the rising ref edge, which puts the codes 0.32 to 0.35 ns clear of
        both cki rises at 300 and 600 MHz.
      - model bench rows code_margin_300, code_margin_600 and retime_margin
        at every corner; ``tests/test_code_timing.py``; div4_works; the
-       flow's output constraint (S5, to come)
+       flow's output constraint (S5) and the flow bench's
+       code_output_difference figures
    * - R25
      - The datasheet gave the two runs' resting points as the resting error,
        a sample and not a bound.
@@ -397,9 +404,12 @@ fine section drawn, extracted and back in the loop at tt, ss and ff.
      - unknown margin at the crossings
      - The crossings were rerun with the extracted fine section. Every line,
        duty and hand-off row and tree_edge hold at the four crossings.
-       refbuf_match, pd_window at ss, 1.14 V, -40 C and tdc_error at the
-       two supply and temperature crossings still miss and are listed with
-       their figures.
+       refbuf_match and tdc_error at the two supply and temperature
+       crossings still miss and are listed with their figures. pd_window
+       holds there since B4. tdc_error has three recorded attempts (TDC
+       notes). The third, a line stage in the start path with a stronger
+       NAND pull-up (1b808db), met ss at 1.14 V, -40 C (0.86 steps) but read
+       1.06 at ff at 1.14 V, 125 C and 0.95 at ff, and was not kept.
      - ``make crossings``, recorded in the crossings notes; pending row
        crossings
    * - B1
@@ -440,3 +450,43 @@ fine section drawn, extracted and back in the loop at tt, ss and ff.
      - loop bench at every corner (row model_agreement, 3.8, 2.7 and
        2.0 % in the CI run of 8dc781e); ``tests/test_model_blocks.py``,
        ``tests/test_loop_bench.py``
+   * - B4
+     - At ss, 1.14 V, -40 C the detector window was 34.59 ps, 0.6 ps over
+       pd_window, because the unit loads' delay grows as the path edges
+       slow.
+     - pd_window missed at a crossing
+     - The unit load is 1.5 x 0.5 um: 33.19 ps there, and 23.8, 31.2 and
+       17.9 ps at tt, ss and ff (schematic detector, extracted fine section,
+       runs on 2936eb5). Under 20 mismatch samples one sample puts the
+       centre 4.58 ps off at ss, 4.89 at ss, 1.14 V, -40 C and 4.77 at ff,
+       1.14 V, 125 C. That is over the 4.5 ps of the tt row but within half
+       of each corner's fine step, and the 1.6 um load gave the same.
+     - pd bench at every corner (rows pd_window, pd_window_steps) and under
+       mismatch at tt (pd_center_mismatch, pd_window_mismatch,
+       pd_window_steps_mismatch); ``make crossings``; clock notes
+   * - B5
+     - The TDC decode's multiply by the turn register lay on a single-cycle
+       path into the code flops, about 7.7 ns at the slow Liberty corner
+       against the 6.67 ns period. The flow's repair left -1.1 ns (-0.5 ns
+       with synthesis aimed at 4.5 ns).
+     - setup_slack missed
+     - The decoded readings are registered at every clock edge of the pass
+       and the last pass cycle reads the register. The snapshots settle about
+       one logic cycle after tdc_arm rises.
+     - flow bench (row setup_slack); Icarus tests; logic bench; model bench
+       at tt, ss and ff; loop bench
+   * - B6
+     - The routed logic took 5.2 mW at 150 MHz at the typical Liberty corner
+       with every input quiet (10.7 mW with OpenSTA's default activity),
+       against the plan's 0.5 mW. The clock reached all 291 flops every
+       cycle, and the clock tree and the flops' clock pins took nearly all
+       of it.
+     - the IP's power with its logic, over the plan's budget; the power row
+       (transistors, logic excluded) is not affected
+     - Clock gates (a latch and an AND in the RTL) on the register block,
+       the TDC readings and the decision counters, 150 of the 291 flops, and
+       a clock tree without insertion-delay buffers: 4.45 mW quiet and
+       10.5 mW with default activity (flow bench on 16bb8a1). The 96 code
+       flops and their tree stay ungated, because a gate would move the
+       codes' launch against the latch window. The budget is not met.
+     - flow bench (power_typical_mw, power_quiet_typical_mw); flow notes

@@ -57,7 +57,8 @@ def two_run(folder, vdd, source):
         axes.set_ylabel("CKIN pin to leaf error (ps)")
         axes.legend(fontsize=8)
         axes.grid(alpha=0.3)
-    figure.suptitle(f"Lock from both sides, 600 MHz, {source}", fontsize=9)
+    figure.suptitle(f"Lock from both sides, 600 MHz, dsk_fine from the {source}, every other block from its schematic",
+                    fontsize=9)
     return figure
 
 
@@ -72,7 +73,8 @@ def full_loop(folder, vdd, source):
     axes.axhline(0, color="black", linewidth=0.6)
     axes.set_xlabel("input cycles after the forced codes are released")
     axes.set_ylabel("CKIN pin to leaf error (ps)")
-    axes.set_title(f"Lock from a forced offset, 600 MHz, {source}", fontsize=9)
+    axes.set_title(f"Lock from a forced offset, 600 MHz, dsk_fine from the {source}, every other block from its "
+                   "schematic", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     return figure

@@ -139,7 +139,8 @@ bench_cpu), which CI prints with the rows not met and the parts not built yet.
 
 The project needs the tools of this machine: ngspice with the XSPICE d_cosim
 model and Icarus Verilog (`ivlng`), xschem, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3.11 with `venv`, and `signoff`, the sign-off command.
+`$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with
+OpenROAD and Yosys on the path, Python 3.11 with `venv`, and `signoff`, the sign-off command.
 Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off; `SIGNOFF OPEN`
 means that every failure is on the pending list.
 
@@ -166,6 +167,11 @@ transistors at tt), `make model-sweep` (the loop model over 21 frequencies at ea
 and `make crossings` (the shortest bench of each block at four crossings of process,
 supply, temperature and passives).
 
+`make flow` runs the kit's stock OpenROAD flow on the control logic into build/flow (about six
+minutes on two cores); the flow bench in CI runs the same script in its own folder. `make plots
+RUN=FOLDER` redraws doc/plots/delay_codes.png and doc/plots/model_lock.png from a signoff run
+folder, and `make results-table RUN=FOLDER` prints the tables of the Results section from it.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -173,6 +179,7 @@ supply, temperature and passives).
 | `cells/` | xschem leaf cells (transistors), the source of every leaf, with the reason for each size beside the device |
 | `spice/` | SPICE blocks above the leaves: line, fine section, tag FIFO, path, tree, detector, retime flops, divider, TDC and its count select, core |
 | `rtl/` | control logic `dll_ctrl` in SystemVerilog |
+| `flow/` | the stock OpenROAD flow's design configuration, SDC and run script for `dll_ctrl` |
 | `model/` | z-domain loop model in Python, with `dll_ctrl` under cocotb |
 | `benches/` | ngspice benches, their measurement code and the d_cosim wrappers |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |

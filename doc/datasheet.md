@@ -71,9 +71,10 @@ with the new coarse code.
 The logic clock is CKIN/4 from a Johnson counter stepped on the rising edge of the buffered
 pin, so it rises a few tens of picoseconds before the cki edge that follows. The codes must
 reach the line's select and fine latches after the logic's clock-to-output, between two cki
-rises with the latches' setup and hold to spare. The design assumes a clock-to-output of
-0.30 ns at ff, 0.55 ns at tt and 1.00 ns at ss (clock tree, flop and wires, at the line's
-latches), until the logic's own flow gives it.
+rises with the latches' setup and hold to spare. The routed logic's latest code reaches the line's
+ports 0.53, 0.78 and 1.21 ns after clk_logic at the fast, typical and slow Liberty corners (clock
+tree, flop and output buffer), and the model and loop benches take 0.56, 0.81 and 1.26 ns at ff, tt
+and ss. The flow holds every code inside the latch window at both Liberty corners.
 
 Lock is asserted on an in-window decision or on two alternating out-of-window
 decisions. A run of same-direction decisions as long as the loss count (8 by default)
@@ -89,9 +90,20 @@ paired with the wrong tag.
 
 ## Registers
 
-The register port is synchronous to the logic clock (CKIN/4). A write takes effect at the
+The register port is synchronous to clk_logic (CKIN/4). A write takes effect at the
 next logic clock edge, and the register flops are reset by the raw rst_n, so writes in the
 first two cycles after release are kept.
+
+The port's timing is that of the logic's flow constraints, against the clock edge at the logic's
+registers. That edge follows the clk_logic pin by the logic's clock tree, 0.45, 0.64 and 0.95 ns
+at the fast, typical and slow Liberty corners. The host clocks its side of the port from clk_logic.
+
+| Signal | Requirement or guarantee | Value |
+|---|---|---|
+| reg_addr, reg_wdata, reg_write, rst_n release | setup before the register clock edge | 4.67 ns at 150 MHz (the period less 2.0 ns) |
+| reg_addr, reg_wdata, reg_write, rst_n release | hold after the register clock edge | 0 ns |
+| reg_rdata, lock, lost, cal_error | valid after the register clock edge | at most 4.67 ns at 150 MHz |
+| reg_rdata, lock, lost, cal_error | held after the next register clock edge | 0 ns |
 
 | Addr | Name | Field | Reset | Meaning |
 |---|---|---|---|---|
@@ -161,7 +173,7 @@ peak-to-peak error comes from transients without noise sources; the random jitte
 estimate from .noise at the switching point of each gate and the edge slopes.
 
 The power figure covers the whole IP on VDD, replica tree included, and leaves out the receive
-tree (VDDT) and the control logic, which has no power estimate until its flow is run.
+tree (VDDT) and the control logic. The logic's power comes from its flow, below.
 
 The TDC reads nine phase bits a snapshot, the gating stage's tap among them, so a ring turn
 has 18 codes.
@@ -173,6 +185,28 @@ ckd rise, on the fall of the last old-code launch in a down hand-off. Both are l
 The fine section is drawn in one row of 95.7 by 7.9 um (754 um2) with 140.8 fF of wiring in its
 extraction (signoff run of the fine section's configuration in the CI run of 8dc781e). Its ports are
 labelled on metal inside the cell (doc/fine.md).
+
+## Control logic
+
+dll_ctrl goes through the kit's stock OpenROAD flow (`make flow`, doc/notes/flow.md), and the flow
+bench times the routed layout with its extracted parasitics at each Liberty corner alone, with a 5 %
+derate. The figures below come from the flow bench in FLOWRUN.
+
+| Figure | slow (1.08 V, 125 C) | typical (1.20 V, 25 C) | fast (1.32 V, -40 C) |
+|---|---|---|---|
+| Setup slack, ns | SETUP_S | SETUP_T | SETUP_F |
+| Hold slack, ns | HOLD_S | HOLD_T | HOLD_F |
+| Codes at the line's ports after clk_logic, earliest to latest, ns | CODE_S | CODE_T | CODE_F |
+| Power at 150 MHz, OpenSTA's default activity, mW | POWER_S | POWER_T | POWER_F |
+| Power at 150 MHz, every input quiet, mW | QUIET_S | QUIET_T | QUIET_F |
+
+The routed block has CELLS cells in AREA um2 of cell area at UTIL % utilisation, with no violation
+after detailed routing. Three clock gates stop the clock of 150 of its 291 flops while they can't
+change (the register block, the TDC readings and the decision counters). The 96 code flops and their
+tree stay on the ungated clock, so that the codes' launch keeps its place in the latch window. The
+quiet power is nearly all clock, in the flops' clock pins and the tree. OpenSTA takes the decision
+gate's enable as high most of the time, so the quiet figure counts nearly the whole clock. The plan
+budgeted 0.5 mW for the logic, and that is not met (pending list, logic_power).
 
 ## Integrating the receive tree
 
