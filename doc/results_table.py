@@ -17,6 +17,7 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"([A-Za-z0-9_]+)(?: sample (\d+))?")
 STRETCH_NOTE = re.compile(r"stretch row ([\w.+-]+), ([a-z ]+?): ")
 MODEL_BENCHES = ("model", "logic")     # the loop model and the logic around it, no transistor in the loop
+FLOW_BENCHES = ("flow",)                # the routed logic, timed on Liberty
 
 
 class TableError(Exception):
@@ -178,6 +179,8 @@ def source(run, row):
     for value, where, netlist in (entry for entries in row.values.values() for entry in entries):
         if netlist == "layout":
             kind = "extracted"
+        elif row.bench in FLOW_BENCHES:
+            kind = "routed layout, Liberty timing"
         else:
             folder = Path(run) / row.configuration / "spec" / row.bench / where.replace(" ", "_")
             try:

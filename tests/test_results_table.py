@@ -161,3 +161,13 @@ def test_command_exits_non_zero_on_a_garbled_run(run):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "no number" in done.stderr
+
+
+def test_flow_source(run):
+    values = run / "demo" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "route_violations,tt,0,violations,configured\n")
+    (run / "demo" / "spec" / "flow" / "tt").mkdir(parents=True)
+    shutil.copy(CASES / "cells_schematic.spice", run / "demo" / "spec" / "flow" / "tt" / "cells.spice")
+    line = next(line for line in table(run).splitlines() if line.startswith("| route_violations"))
+    assert line.split(" | ")[2:3] == ["0"]
+    assert "| flow bench, routed layout, Liberty timing |" in line

@@ -34,106 +34,110 @@ edge already in the line sees a mixed code.
 
 The fine section (dsk_fine) is drawn in Magic, and every deskew bench that holds it (line, duty, pd,
 latch, noise, model and loop) simulates its extracted netlist (capacitance only). Every other block is
-simulated from its schematic. All figures below come from `.ci/run` on a clean clone of commit 8dc781e
-with an empty HOME (exit 0, deskew SIGNOFF OPEN with only pending rows, fine SIGNOFF PASS). The loop
-rows come from the loop bench in its two-run form (a settling run with a behavioural line, then one
-transistor run from each side, forced 3 fine steps outside the window at the code the model locks to
-from reset). The noise figure is an estimate from .noise and edge slopes.
+simulated from its schematic, and the control logic is timed as a routed layout on the kit's Liberty.
+All figures below come from `.ci/run` on a clean clone of commit cab8356 with an empty HOME (exit 0,
+deskew SIGNOFF OPEN with only pending rows, fine SIGNOFF PASS). The tables are printed by
+`make results-table RUN=FOLDER` (doc/results_table.py) from that run's values.csv and report.json. The
+loop rows come from the loop bench in its two-run form (a settling run with a behavioural line, then
+one transistor run from each side, forced 3 fine steps outside the window at the code the model locks
+to from reset). The noise figure is an estimate from .noise and edge slopes.
 
 | Row | Limit | tt | ss | ff | Source | State |
 |---|---|---|---|---|---|---|
-| range (ns) | >= 3.4 | 6.64 | 9.25 | 4.92 | line bench, extracted fine | met |
-| fine_span (coarse steps) | >= 1.25 at ss | | 1.44 | | line bench, extracted fine | met |
-| fine_cover (coarse steps) | >= 1.0 | 1.48 | 1.44 | 1.57 | line bench, extracted fine | met |
-| jitter_handoff (ps pp, worse direction) | <= 50 | 4.8 | 17.1 | 7.8 | line bench, extracted fine | met |
-| duty_corners (%) | 45 to 55 | 50.37 | 50.02 | 49.77 | duty bench, extracted fine | met |
-| duty, 20 mismatch samples at tt (%) | 45 to 55 | 47.47 to 53.29 | | | duty bench, extracted fine | met |
-| random_jitter (ps rms, estimate) | <= 4 at ss | | 3.64 | | noise bench, extracted fine | met |
-| random_jitter_stretch (ps rms) | <= 2 at ss | | 3.64 | | noise bench, extracted fine | stretch, missed |
-| tdc_error (coarse steps, every code of both snapshots) | <= 1 | 0.89 | 0.99 | 0.94 | tdc bench, schematic | met |
-| lock_tt | 1 | 1 | | | loop bench, extracted fine | met |
-| lock | 1 | 1 | 1 | 1 | loop bench, extracted fine | met |
-| phase_error (ps) | <= 40 | 11.1 | 20.4 | 7.4 | loop bench, extracted fine | met |
-| jitter_pp (ps pp, no noise sources) | <= 50 | 0.49 | 0.63 | 0.37 | loop bench, extracted fine | met |
-| power (mW, VDD, logic excluded) | <= 6 at tt | 1.60 | | | loop bench, extracted fine | met |
-| model_agreement (%) | <= 20 | 3.8 | 2.7 | 2.0 | loop bench, extracted fine | met |
-| lock_time_300 (input cycles) | <= 200 | 76 | 76 | 64 | model, extracted fine | met |
-| lock_time_600 (input cycles) | <= 200 | 76 | 52 | 64 | model, extracted fine | met |
-| ramp_300, ramp_600 (losses) | 0 | 0, 0 | 0, 0 | 0, 0 | model, extracted fine | met |
-| logic_cases | >= 6 | 14 | | | logic bench | met |
-| logic_bench (failed checks) | 0 | 0 | | | logic bench | met |
-| logic_reset (unknown output bits, in and after reset) | 0 | 0 | | | logic bench | met |
-| route_violations, setup_slack, hold_slack | | | | | flow | not built, pending |
-| fine_dnl (fine steps) | <= 0.5 | 0.091 | 0.221 | 0.082 | fine bench, extracted | met |
-
-The fine section's own configuration (signoff/fine.toml) ends SIGNOFF PASS in the same run: zero DRC
-errors, LVS matched, fine_dnl met on the extraction at every corner and both faults caught. On the
-schematic the same bench gives fine_dnl 0.122, 0.109 and 0.126 and a fine step of 10.84, 14.62 and
-8.42 ps (tt, ss, ff, `signoff sim signoff/fine.toml fine --schematic` on bc5172b), against 9.66, 12.88
-and 7.53 ps extracted (doc/plots/fine_steps.png, doc/fine.md).
-
-The noise bench also runs the fine section's schematic at ss and prints each term beside the
-extracted one: 3.57 ps rms in all on the schematic against 3.64 ps on the extraction, most of the
-difference in x2 and x3, whose nodes carry the drawn wiring (doc/notes/noise.md).
-
-power_mw is the average current of VDD times VDD over the late side's cycles in lock: the
-whole IP with the replica tree, without the receive tree (VDDT) and without the control
-logic, which has no power figure until its flow exists.
+| range (ns) | >= 3.4 | 6.64 | 9.25 | 4.92 | line bench, schematic, dsk_fine extracted | met |
+| fine_span (coarse steps) | >= 1.25 | - | 1.44 | - | line bench, schematic, dsk_fine extracted | met |
+| fine_cover (coarse steps) | >= 1 | 1.48 | 1.44 | 1.57 | line bench, schematic, dsk_fine extracted | met |
+| duty (%, 20 mismatch samples) | 45 to 55 | 47.5 to 53.3 | - | - | duty bench, schematic, dsk_fine extracted | met |
+| duty_corners (%) | 45 to 55 | 50.4 | 50.0 | 49.8 | duty bench, schematic, dsk_fine extracted | met |
+| random_jitter (ps) | <= 4 | - | 3.64 | - | noise bench, schematic, dsk_fine extracted | met |
+| random_jitter_stretch (ps) | <= 2 | - | 3.64 | - | noise bench, schematic, dsk_fine extracted | stretch, missed |
+| jitter_handoff (ps) | <= 50 | 4.82 | 17.0 | 7.75 | line bench, schematic, dsk_fine extracted | met |
+| tdc_error (coarse steps) | <= 1 | 0.888 | 0.986 | 0.937 | tdc bench, schematic | met |
+| lock_tt | >= 1 | 1 | - | - | loop bench, schematic, dsk_fine extracted | met |
+| lock | >= 1 | 1 | 1 | 1 | loop bench, schematic, dsk_fine extracted | met |
+| phase_error (ps) | <= 40 | 11.1 | 20.4 | 7.43 | loop bench, schematic, dsk_fine extracted | met |
+| jitter_pp (ps) | <= 50 | 0.513 | 0.629 | 0.371 | loop bench, schematic, dsk_fine extracted | met |
+| power (mW) | <= 6 | 1.60 | - | - | loop bench, schematic, dsk_fine extracted | met |
+| model_agreement (%) | <= 20 | 3.35 | 2.65 | 1.95 | loop bench, schematic, dsk_fine extracted | met |
+| lock_time_300 (cycles) | <= 200 | 76 | 76 | 64 | model bench, model, dsk_fine extracted | met |
+| lock_time_600 (cycles) | <= 200 | 76 | 52 | 64 | model bench, model, dsk_fine extracted | met |
+| ramp_300 (events) | <= 0 | 0 | 0 | 0 | model bench, model, dsk_fine extracted | met |
+| ramp_600 (events) | <= 0 | 0 | 0 | 0 | model bench, model, dsk_fine extracted | met |
+| logic_cases (cases) | >= 6 | 14 | - | - | logic bench, model | met |
+| logic_bench (checks) | <= 0 | 0 | - | - | logic bench, model | met |
+| logic_reset (bits) | <= 0 | 0 | - | - | logic bench, model | met |
+| route_violations (violations) | <= 0 | 0 | - | - | flow bench, routed layout, Liberty timing | met |
+| setup_slack (ns) | >= 0 | 0.196 | - | - | flow bench, routed layout, Liberty timing | met |
+| hold_slack (ns) | >= 0 | 0.0192 | - | - | flow bench, routed layout, Liberty timing | met |
+| fine_dnl (fine steps) | <= 0.5 | 0.0907 | 0.221 | 0.0819 | fine bench, extracted | met |
 
 Rows of our own from the same run:
 
-| Row | Limit | tt | ss | ff | State |
-|---|---|---|---|---|---|
-| duty_mismatch_ss, 20 samples at ss (%) | 45 to 55 | | 45.40 to 54.75 | | met |
-| latch_excursion (ps, an output edge outside the old and new codes' delays, codes moved across the ckd rise) | <= 2 | 16.5 | 29.8 | 12.0 | missed, pending after three attempts |
-| latch_edges (runts, extra and missing output edges, same sweep) | 0 | 0 | 0 | 0 | met |
-| refbuf_match (ps) | <= 8 | 7.7 | 9.7 | 2.1 | missed at ss, pending after eight attempts |
-| tree_edge (ps) | <= 20 | 0.69 | 3.46 | 2.35 | met |
-| pd_window (ps) | 9 to 34 | 24.8 | 32.9 | 18.8 | met |
-| pd_center (ps) | <= 3 | 0.07 | 0.07 | 0.07 | met |
-| pd_center_mismatch, 20 samples at tt (ps) | <= 4.5 | 3.75 | | | met |
-| pd_window_mismatch, 20 samples at tt (ps) | >= 13.5 | 18.4 | | | met |
-| pd_window_steps (window over the largest fine step) | >= 1.5 | 2.48 | 2.48 | 2.50 | met |
-| pd_window_steps_mismatch | >= 1.5 | 1.83 | | | met |
-| pd_exclusive | <= 0.25 | 2e-6 | 2e-5 | 3e-5 | met |
-| div4_works at 1.5 GHz | 1 | 1 | 1 | 1 | met |
-| tdc_count_sweep (wrong readings) | 0 | 0 | 0 | 0 | met |
-| ramp_back_300, ramp_back_600 (losses, 125 to -40 C) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| code_margin_300, code_margin_600 (ps, codes to the nearer cki rise less setup or hold) | >= 0 | 332 | 347 | 320 | met |
-| retime_margin (ps, after the retime flops' hold) | >= 0 | 147 | 218 | 107 | met |
+| Row | Limit | tt | ss | ff | Source | State |
+|---|---|---|---|---|---|---|
+| duty_mismatch_ss (%, 20 mismatch samples) | 45 to 55 | - | 45.4 to 54.7 | - | duty bench, schematic, dsk_fine extracted | met |
+| latch_excursion (ps) | <= 2 | 16.5 | 29.8 | 11.8 | latch bench, schematic, dsk_fine extracted | missed, pending |
+| latch_edges (edges) | <= 0 | 0 | 0 | 0 | latch bench, schematic, dsk_fine extracted | met |
+| refbuf_match (ps) | <= 8 | 7.72 | 9.73 | 2.10 | refbuf bench, schematic | missed, pending |
+| pd_window (ps) | 9 to 34 | 23.8 | 31.2 | 17.9 | pd bench, schematic, dsk_fine extracted | met |
+| pd_center (ps) | <= 3 | 0.141 | 0.211 | 0.141 | pd bench, schematic, dsk_fine extracted | met |
+| pd_center_mismatch (ps, 20 mismatch samples) | <= 4.5 | 0.0659 to 3.68 | - | - | pd bench, schematic, dsk_fine extracted | met |
+| pd_window_mismatch (ps, 20 mismatch samples) | >= 13.5 | 17.2 to 28.3 | - | - | pd bench, schematic, dsk_fine extracted | met |
+| pd_exclusive | <= 0.25 | 2.1e-06 | 4.2e-12 | 3.1e-05 | pd bench, schematic, dsk_fine extracted | met |
+| pd_window_steps | >= 1.5 | 2.38 | 2.35 | 2.36 | pd bench, schematic, dsk_fine extracted | met |
+| pd_window_steps_mismatch (20 mismatch samples) | >= 1.5 | 1.71 to 2.91 | - | - | pd bench, schematic, dsk_fine extracted | met |
+| div4_works | >= 1 | 1 | 1 | 1 | div4 bench, schematic | met |
+| tree_edge (ps) | <= 20 | 0.693 | 3.46 | 2.35 | tree bench, schematic | met |
+| tdc_count_sweep (readings) | <= 0 | 0 | 0 | 0 | tdc bench, schematic | met |
+| code_margin_300 (ps) | >= 0 | 592 | 607 | 580 | model bench, model, dsk_fine extracted | met |
+| code_margin_600 (ps) | >= 0 | 228 | 150 | 272 | model bench, model, dsk_fine extracted | met |
+| retime_margin (ps) | >= 0 | 147 | 216 | 107 | model bench, model, dsk_fine extracted | met |
+| ramp_back_300 (events) | <= 0 | 0 | 0 | 0 | model bench, model, dsk_fine extracted | met |
+| ramp_back_600 (events) | <= 0 | 0 | 0 | 0 | model bench, model, dsk_fine extracted | met |
+
+A dash marks a corner at which the row is not judged.
+
+The fine section's own configuration (signoff/fine.toml) ends SIGNOFF PASS in the same run: zero DRC
+errors, LVS matched, fine_dnl met on the extraction at every corner and both layout faults caught.
+
+power is the average current of VDD times VDD over the late side's cycles in lock: the whole IP with
+the replica tree, without the receive tree (VDDT) and without the control logic. The routed logic
+takes 4.45 mW at 150 MHz at the typical Liberty corner with every input quiet and 10.5 mW with
+OpenSTA's default activity (flow bench, same run), against the plan's 0.5 mW; that budget stands on
+the pending list (logic_power) with three attempts in doc/notes/flow.md.
+
+The flow bench runs the kit's stock OpenROAD flow on dll_ctrl and times the routed layout with its
+extracted parasitics at the slow and the fast Liberty corner alone, with a 5 % derate. Its SDC holds
+every code inside one cki latch window at 600 MHz and the retimed detector outputs against the
+logic's clock tree (doc/notes/flow.md). The latest code reaches the line 1.21, 0.78 and 0.53 ns after
+clk_logic at the slow, typical and fast corners, inside the 1.26, 0.81 and 0.56 ns that the model and
+loop benches take.
 
 Each transistor run started 3 fine steps outside the window on its side and locked. The receive leaf
 rested 5.7 ps late and 11.1 ps early (late and early run) at tt, 1.0 ps early and 20.4 ps early at ss,
-and 0.1 ps late and 7.4 ps early at ff, inside the resting bounds of -15.4 to +8.5, -20.7 to +10.4 and
--11.8 to +6.6 ps. The loop ran at the codes the model locks to from reset, coarse 18 at tt, 20 at ss
-and 30 at ff. Against the CI run of bc5172b phase_error rose from 7.4, 13.4 and 4.5 ps. The loop's transistor decks
-differ from those of that run in the last tree buffer (output pMOS 14 um in place of 20, for tree_edge,
-doc/notes/clock.md) and in outbuf's input stage (1.08/0.72 um, for duty under mismatch at ss,
-doc/notes/path.md). The detector window from measured fb offsets alone left the ff transistor runs at
-4.50 ps (loop bench of d8a7e7f). We have not separated the two circuit changes. model_agreement fell
-from 8.6, 9.9 and 20.3 % with that window and with the transistors' trajectory started at the
-release's CKIN edge (doc/notes/loop.md).
+and 0.1 ps late and 7.4 ps early at ff, inside the resting bounds of -15.4 to +8.0, -20.1 to +9.9 and
+-11.2 to +5.7 ps. The loop ran at the codes the model locks to from reset, coarse 18 at tt, 20 at ss
+and 30 at ff.
 
 In the latch bench a tracking step keeps every output edge within 1.6 ps of the interval between the
 two codes' delays. In every down hand-off the fall of the last launch at the old coarse code leaves
 early, because the tag writes the next code while n2 is still falling. Three attempts are recorded in
-doc/notes/fine_latch.md. The best, 0.6 fF from each latch's storage node to n2 in scratch decks, removes
-that fall at every corner but still leaves 5.8 ps at ss and 2.5 ps at ff, so the design is unchanged
-and the row stays pending.
+doc/notes/fine_latch.md, and the row stays pending.
 
-The crossings (ss, 1.14 V, -40 C; ff, 1.14 V, 125 C; and passives against transistors) were rerun with
-the extracted fine section outside CI (doc/notes/crossings.md). Every line, duty and hand-off row and
-tree_edge hold there. refbuf_match, pd_window at ss and cold, and tdc_error at the two supply and
-temperature crossings miss and stand on the pending list.
+The crossings (ss, 1.14 V, -40 C; ff, 1.14 V, 125 C; and passives against transistors) were run with
+the extracted fine section outside CI (doc/notes/crossings.md). Every line, duty and hand-off row,
+tree_edge and, since the detector's unit load went to 1.5 um, pd_window hold there. refbuf_match and
+tdc_error at the two supply and temperature crossings miss and stand on the pending list, with eight
+and three recorded attempts.
 
 The planted faults of the deskew configuration, a tree trunk segment entered in kilohms (ramp_300,
 model) and a U clamp removed from the register block (logic_bench), were caught in the same run, and
 so were the fine section's two faults (a load drawn with short gates and the load cell's schematic at
 the symbol's default gate length, both by LVS).
 
-The run took 55 minutes in all on 8 cores, 53 for the sign-off, and 383.9 CPU minutes, within the hour
-and over the 240 CPU minutes aimed at (doc/notes/ci.md). The miss stands on the pending list (ci_time,
-bench_cpu), which CI prints with the rows not met and the parts not built yet.
+The run took 62 minutes in all on 8 cores, 60 for the sign-off, and 434.1 CPU minutes, over the hour
+and the 240 CPU minutes aimed at (doc/notes/ci.md). The miss stands on the pending list (ci_time,
+bench_cpu), which CI prints with the rows not met.
 
 ## Getting started
 

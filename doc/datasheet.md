@@ -42,7 +42,7 @@ typical (1.20 V, 25 C) and fast (1.32 V, -40 C), which lie outside the supply ra
 | Supply | Feeds | Current at 600 MHz, tt |
 |---|---|---|
 | VDD | input buffers, line, fine section, output buffer, replica tree, detector, retime flops, divider, TDC, 20 pF of MIM decoupling | 1.33 mA (1.60 mW) in lock, logic excluded |
-| VDD | control logic (standard cells) at 150 MHz | LOGIC_CURRENT |
+| VDD | control logic (standard cells) at 150 MHz | 3.7 mA (4.45 mW) with every input quiet, 8.7 mA (10.5 mW) with OpenSTA's default activity, typical Liberty corner (flow) |
 | VDDT | receive tree only | set by the receive tree |
 
 VDDT is kept apart so that the receive tree's current stays out of the IP's figure. The replica tree runs
@@ -136,33 +136,34 @@ steps.
 
 The fine section is drawn, and the line, duty, pd, latch, noise, model and loop benches simulate its
 extracted netlist (capacitance only). Every other block is simulated from its schematic. The figures
-come from the sign-off inside `.ci/run` on a clean clone of commit 8dc781e. "line", "duty" and the like
+come from the sign-off inside `.ci/run` on a clean clone of commit cab8356. "line", "duty" and the like
 name the benches, "model" the loop model with block figures of the same run.
 
 | Parameter | Condition | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
 | Delay range above the minimum | sel63 against sel0 | 6.64 ns | 9.25 ns | 4.92 ns | >= 3.4 ns | line |
 | Fine span | sel0 | 1.48 steps | 1.44 steps | 1.57 steps | >= 1.25 steps at ss | line |
-| Output move at a hand-off | 600 MHz, K_up = K_down = 11, worse direction | 4.8 ps pp | 17.1 ps pp | 7.8 ps pp | <= 50 ps | line |
+| Output move at a hand-off | 600 MHz, K_up = K_down = 11, worse direction | 4.8 ps pp | 17.0 ps pp | 7.8 ps pp | <= 50 ps | line |
 | Fine DNL | codes 0 to 16, extracted layout | 0.091 | 0.221 | 0.082 | <= 0.5 | fine |
 | Output duty cycle | 600 MHz, longest setting | 50.4 % | 50.0 % | 49.8 % | 45 to 55 % | duty |
 | Output duty cycle, 20 mismatch samples | tt and ss | 47.47 to 53.29 % | 45.40 to 54.75 % | | 45 to 55 % | duty |
 | Random jitter of line, fine section and outbuf | longest setting, estimate | | 3.64 ps rms | | <= 4 ps rms | noise |
-| Output edge outside the two codes' delays | codes moved across the ckd rise, tracking step and hand-offs | 16.5 ps | 29.8 ps | 12.0 ps | <= 2 ps | latch |
+| Output edge outside the two codes' delays | codes moved across the ckd rise, tracking step and hand-offs | 16.5 ps | 29.8 ps | 11.8 ps | <= 2 ps | latch |
 | TDC error with the register values 17, +3 | every code of both snapshots | 0.89 steps | 0.99 steps | 0.94 steps | <= 1 step | tdc |
-| Detector window | | 24.8 ps | 32.9 ps | 18.8 ps | | pd |
-| Detector window, narrowest of 20 mismatch samples | | 18.4 ps | | | | pd |
+| Detector window | | 23.8 ps | 31.2 ps | 17.9 ps | 9 to 34 ps | pd |
+| Detector window, narrowest of 20 mismatch samples | | 17.2 ps | | | >= 13.5 ps | pd |
 | refbuf against fbbuf | 38 to 127 ps input edges | 7.7 ps | 9.7 ps | 2.1 ps | | refbuf |
-| Code arrival margin at the line's latches | 300 and 600 MHz | 332 ps | 347 ps | 320 ps | >= 0 | model |
-| Retime margin after the retime flops' hold | | 147 ps | 218 ps | 107 ps | >= 0 | model |
+| Code arrival margin at the line's latches | 600 MHz | 228 ps | 150 ps | 272 ps | >= 0 | model |
+| Code arrival margin at the line's latches | 300 MHz | 592 ps | 607 ps | 580 ps | >= 0 | model |
+| Retime margin after the retime flops' hold | | 147 ps | 216 ps | 107 ps | >= 0 | model |
 | Lock from reset | 300 MHz, 600 MHz, input cycles | 76, 76 | 76, 52 | 64, 64 | <= 200 | model |
 | Lock losses in a -40 to 125 C ramp in 1 ms | 300 and 600 MHz, both directions, fine section and detector at their own temperature ratios | 0 | 0 | 0 | 0 | model |
 | Closed loop locked | each side, from 3 fine steps outside the window | 1 | 1 | 1 | 1 | loop |
 | Static phase error, CKIN pin to receive leaf | larger of the two sides | 11.1 ps | 20.4 ps | 7.4 ps | <= 40 ps | loop |
-| Resting error, bound | window and centre moved by the path offset | -15.4 to +8.5 ps | -20.7 to +10.4 ps | -11.8 to +6.6 ps | | loop |
+| Resting error, bound | window and centre moved by the path offset | -15.4 to +8.0 ps | -20.1 to +9.9 ps | -11.2 to +5.7 ps | | loop |
 | Resting error, the two runs | late and early side | +5.7, -11.1 ps | -1.0, -20.4 ps | +0.1, -7.4 ps | | loop |
-| Error peak to peak in lock | no noise sources | 0.49 ps | 0.63 ps | 0.37 ps | <= 50 ps | loop |
-| Model against transistors | response to a forced 3-step offset | 3.8 % | 2.7 % | 2.0 % | <= 20 % | loop |
+| Error peak to peak in lock | no noise sources | 0.51 ps | 0.63 ps | 0.37 ps | <= 50 ps | loop |
+| Model against transistors | response to a forced 3-step offset | 3.4 % | 2.7 % | 2.0 % | <= 20 % | loop |
 | Supply power, VDD | 600 MHz, in lock, logic excluded | 1.60 mW | 1.44 mW | 2.03 mW | <= 6 mW at tt | loop |
 
 The loop rests where fb first enters the detector's window, so the receive leaf can rest anywhere
@@ -183,24 +184,52 @@ ckd rise, on the fall of the last old-code launch in a down hand-off. Both are l
 `signoff/pending` with their causes and attempts.
 
 The fine section is drawn in one row of 95.7 by 7.9 um (754 um2) with 140.8 fF of wiring in its
-extraction (signoff run of the fine section's configuration in the CI run of 8dc781e). Its ports are
+extraction (signoff run of the fine section's configuration in the CI run of cab8356). Its ports are
 labelled on metal inside the cell (doc/fine.md).
+
+### Figures
+
+Each plot names its run in its footer. All four come from the CI run of cab8356.
+
+![Delay against code](plots/delay_codes.png)
+
+Delay against coarse and fine code at tt, ss and ff, from the model bench's block runs (fine section
+extracted, the line from its schematic; `make plots`). The coarse line steps by 104.8, 146.4 and
+77.2 ps, and the fine section by 9.71, 12.83 and 7.55 ps (1.48, 1.40 and 1.57 coarse steps).
+
+![Lock from reset](plots/model_lock.png)
+
+Lock from reset in the loop model around dll_ctrl at 300 and 600 MHz, each corner with its own block
+figures (model; `make plots`). Lock comes after 76 and 76 input cycles at tt, 76 and 52 at ss and 64
+and 64 at ff.
+
+![Lock transient](plots/lock_transient.png)
+
+The loop bench at tt: the settling runs with a behavioural line, then the two transistor runs from 3
+fine steps outside the window (transistors, dsk_fine extracted; `doc/plots/plot_loop.py` on the
+loop bench's folder).
+
+![Random jitter by source](plots/jitter_by_source.png)
+
+Random jitter at ss and the longest setting by gate and noise source, an estimate from .noise at
+each gate's switching point and the edge slopes (dsk_fine extracted, and its schematic hatched
+beside it; `doc/plots/plot_noise.py` on the noise bench's folder).
 
 ## Control logic
 
 dll_ctrl goes through the kit's stock OpenROAD flow (`make flow`, doc/notes/flow.md), and the flow
 bench times the routed layout with its extracted parasitics at each Liberty corner alone, with a 5 %
-derate. The figures below come from the flow bench in FLOWRUN.
+derate. The figures below come from the flow bench in the CI run of cab8356.
 
 | Figure | slow (1.08 V, 125 C) | typical (1.20 V, 25 C) | fast (1.32 V, -40 C) |
 |---|---|---|---|
-| Setup slack, ns | SETUP_S | SETUP_T | SETUP_F |
-| Hold slack, ns | HOLD_S | HOLD_T | HOLD_F |
-| Codes at the line's ports after clk_logic, earliest to latest, ns | CODE_S | CODE_T | CODE_F |
-| Power at 150 MHz, OpenSTA's default activity, mW | POWER_S | POWER_T | POWER_F |
-| Power at 150 MHz, every input quiet, mW | QUIET_S | QUIET_T | QUIET_F |
+| Setup slack, ns | 0.196 | 0.614 | 0.856 |
+| Hold slack, ns | 0.068 | 0.033 | 0.019 |
+| Codes at the line's ports after clk_logic, earliest to latest, ns | 0.94 to 1.21 | 0.59 to 0.78 | 0.41 to 0.53 |
+| Power at 150 MHz, OpenSTA's default activity, mW | 8.27 | 10.50 | 13.21 |
+| Power at 150 MHz, every input quiet, mW | 3.53 | 4.45 | 5.55 |
 
-The routed block has CELLS cells in AREA um2 of cell area at UTIL % utilisation, with no violation
+The routed block has 3406 cells in 46256 um2 of cell area at 33 % utilisation, with no violation
 after detailed routing. Three clock gates stop the clock of 150 of its 291 flops while they can't
 change (the register block, the TDC readings and the decision counters). The 96 code flops and their
 tree stay on the ungated clock, so that the codes' launch keeps its place in the latch window. The

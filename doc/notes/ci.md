@@ -20,6 +20,7 @@ the analysis minutes are ngspice's own timer summed over every bench and fault.
 | 94512b5 | 0 | 45 min | 46 min | 315.5 | 433.4 (475.6 printed, see below) | deskew OPEN, fine OPEN, faults 3 of 3 |
 | bc5172b | 1 | 53 min | 54 min | 326.5 | 395.9 (model and loop at ss stopped early) | deskew FAIL (model and loop block run at ss, a fault patch that no longer applied, model_agreement missed at ff), fine PASS, faults 1 of 3 and 1 of 1 |
 | 8dc781e | 0 | 53 min | 55 min | 383.9 | 559.8 | deskew OPEN, fine PASS, faults 2 of 2 and 2 of 2 |
+| cab8356 | 0 | 60 min | 62 min | 434.1 | 618.2 | deskew OPEN, fine PASS, faults 2 of 2 and 2 of 2 |
 
 The runs of 2b7401d and 262f4be gave the same value for every row, so the spread of their run
 times is the machine's own. Both miss the aim of 240 CPU minutes, and the second also the hour. Of
@@ -122,6 +123,16 @@ were loop 269, tdc 162, duty 48, latch 27, model 17, the tree-trunk fault 12, pd
 refbuf 2, fine 2, div4 1 and tree 1. The sign-off took 53 minutes, within the hour, and 383.9 CPU
 minutes, further over the aim of 240. ngspice's timer runs above the CPU time on a loaded machine,
 since the sign-off ran up to 15 processes on 8 cores.
+
+The run of cab8356 (clone in /tmp, HOME empty, from 05:58 to 07:00 UTC) added the flow bench, the
+clock-gated logic, the detector's 1.5 um unit load, the flow's code timing and the shorter latch
+sweep. Its analysis minutes were loop 307, tdc 187, duty 55, model 20, pd 12, line 11, the tree-trunk
+fault 10, latch 8, refbuf 3, noise 2, div4 2, fine 1 and tree 1. The flow bench took 13 minutes of wall
+time and 11.4 CPU minutes (it prints both), where it took 5 to 7 minutes alone on two cores. The latch
+bench fell from 27 to 8 analysis minutes. The loop and tdc benches, whose decks did not change, took
+38 and 25 minutes more than in the run of 8dc781e, since the sign-off again ran up to 15 processes on
+8 cores and ngspice's timer follows the clock. The sign-off took 60 minutes and 434.1 CPU minutes,
+both over the aim.
 
 ## What sets the CPU time
 
