@@ -115,17 +115,25 @@ async def offset_job(dut, job):
 JOBS = {"lock": lock_job, "ramp": ramp_job, "offset": offset_job}
 
 
-@cocotb.test()
-async def run_jobs(dut):
-    """Runs every job of MODEL_JOBS in turn and writes their results to MODEL_RESULTS."""
+async def run_job_file(dut, runners):
+    """Runs every job of MODEL_JOBS with the runner of its kind and writes the results to MODEL_RESULTS.
+    A job that fails, or whose kind has no runner, gets its error in place of a result."""
     with open(os.environ["MODEL_JOBS"]) as source:
         jobs = json.load(source)
     results = []
     for job in jobs:
         try:
-            result = await JOBS[job["kind"]](dut, job)
+            if job["kind"] not in runners:
+                raise ValueError(f"job {job.get('name')} is a {job['kind']} job, which this run does not take")
+            result = await runners[job["kind"]](dut, job)
         except Exception as error:
             result = {"error": f"{type(error).__name__}: {error}", "trace": traceback.format_exc()}
         results.append({"name": job.get("name", job["kind"]), **result})
     with open(os.environ["MODEL_RESULTS"], "w") as target:
         json.dump(results, target, indent=1)
+
+
+@cocotb.test()
+async def run_jobs(dut):
+    """Runs every job of MODEL_JOBS in turn and writes their results to MODEL_RESULTS."""
+    await run_job_file(dut, JOBS)

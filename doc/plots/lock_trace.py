@@ -1,13 +1,10 @@
-import json
 import math
-import os
-import traceback
 
 import cocotb
 
 from model.harness import Harness
 from model.plant import coarse_code, fine_count
-from model.scenarios import lock_from_reset, make_loop
+from model.scenarios import lock_from_reset, make_loop, run_job_file
 
 # The last decisions need codes of logic cycles not run yet, so the trace stops this many cycles short.
 TAIL = 4
@@ -40,16 +37,4 @@ async def lock_trace(dut, job):
 @cocotb.test()
 async def run_jobs(dut):
     """Runs every lock job of MODEL_JOBS in turn and writes their traces to MODEL_RESULTS."""
-    with open(os.environ["MODEL_JOBS"]) as source:
-        jobs = json.load(source)
-    results = []
-    for job in jobs:
-        try:
-            if job["kind"] != "lock":
-                raise ValueError(f"job {job.get('name')} is a {job['kind']} job, and only lock jobs are traced")
-            result = await lock_trace(dut, job)
-        except Exception as error:
-            result = {"error": f"{type(error).__name__}: {error}", "trace": traceback.format_exc()}
-        results.append({"name": job.get("name", job["kind"]), **result})
-    with open(os.environ["MODEL_RESULTS"], "w") as target:
-        json.dump(results, target)
+    await run_job_file(dut, {"lock": lock_trace})
