@@ -41,8 +41,8 @@ typical (1.20 V, 25 C) and fast (1.32 V, -40 C), which lie outside the supply ra
 
 | Supply | Feeds | Current at 600 MHz, tt |
 |---|---|---|
-| VDD | input buffers, line, fine section, output buffer, replica tree, detector, retime flops, divider, TDC, 20 pF of MIM decoupling | 1.33 mA (1.60 mW) in lock, logic excluded |
-| VDD | control logic (standard cells) at 150 MHz | 3.7 mA (4.45 mW) with every input quiet, 8.7 mA (10.5 mW) with OpenSTA's default activity, typical Liberty corner (flow) |
+| VDD | input buffers, line, fine section, output buffer, replica tree, detector, retime flops, divider, TDC, 20 pF of MIM decoupling | 1.33 mA (1.60 mW) in lock, logic excluded (loop bench, transistors with dsk_fine extracted, CI run of cab8356) |
+| VDD | control logic (standard cells) at 150 MHz | 3.7 mA (4.45 mW) with every input quiet, 8.7 mA (10.5 mW) with OpenSTA's default activity, typical Liberty corner (flow bench on the routed layout, CI run of cab8356) |
 | VDDT | receive tree only | set by the receive tree |
 
 VDDT is kept apart so that the receive tree's current stays out of the IP's figure. The replica tree runs
@@ -73,7 +73,7 @@ pin, so it rises a few tens of picoseconds before the cki edge that follows. The
 reach the line's select and fine latches after the logic's clock-to-output, between two cki
 rises with the latches' setup and hold to spare. The routed logic's latest code reaches the line's
 ports 0.53, 0.78 and 1.21 ns after clk_logic at the fast, typical and slow Liberty corners (clock
-tree, flop and output buffer), and the model and loop benches take 0.56, 0.81 and 1.26 ns at ff, tt
+tree, flop and output buffer; flow bench on the routed layout in the CI run of cab8356), and the model and loop benches take 0.56, 0.81 and 1.26 ns at ff, tt
 and ss. The flow holds every code inside the latch window at both Liberty corners.
 
 Lock is asserted on an in-window decision or on two alternating out-of-window
@@ -96,7 +96,8 @@ first two cycles after release are kept.
 
 The port's timing is that of the logic's flow constraints, against the clock edge at the logic's
 registers. That edge follows the clk_logic pin by the logic's clock tree, 0.45, 0.64 and 0.95 ns
-at the fast, typical and slow Liberty corners. The host clocks its side of the port from clk_logic.
+at the fast, typical and slow Liberty corners (flow bench on the routed layout in the CI run of
+cab8356). The host clocks its side of the port from clk_logic.
 
 | Signal | Requirement or guarantee | Value |
 |---|---|---|
