@@ -16,7 +16,7 @@ at 1.2 V (1.14 to 1.26 V), -40 to 125 C.
 | CKIN | in | forwarded clock, 300 to 600 MHz, about 30 fF (refbuf) plus the input buffer |
 | CKOUT | out | output buffer, drives the receive tree input and the replica input |
 | VDD, VSS | supply | core, 1.2 V; 20 pF of kit MIM decoupling inside the IP |
-| VDDT | supply | receive tree alone |
+| VDDT | supply | receive tree alone, tied to VDD |
 | rst_n | in | asynchronous assertion, synchronised release |
 | clk_logic | out | logic clock, CKIN/4 from the divider, the register port's clock |
 | reg_addr, reg_wdata, reg_write, reg_rdata | in, in, in, out | 3, 8, 1 and 8 bits, synchronous to clk_logic |
@@ -26,7 +26,8 @@ at 1.2 V (1.14 to 1.26 V), -40 to 125 C.
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
-| VDD, VDDT | 1.14 | 1.20 | 1.26 | V |
+| VDD | 1.14 | 1.20 | 1.26 | V |
+| VDDT | equal to VDD | equal to VDD | equal to VDD | V |
 | Junction temperature | -40 | | 125 | C |
 | CKIN frequency | 300 | | 600 | MHz |
 | CKIN duty cycle | | 50 | | % |
@@ -43,10 +44,14 @@ typical (1.20 V, 25 C) and fast (1.32 V, -40 C), which lie outside the supply ra
 |---|---|---|
 | VDD | input buffers, line, fine section, output buffer, replica tree, detector, retime flops, divider, TDC, 20 pF of MIM decoupling | 1.33 mA (1.60 mW) in lock, logic excluded (loop bench, transistors with dsk_fine extracted, CI run of cab8356) |
 | VDD | control logic (standard cells) at 150 MHz | 3.7 mA (4.45 mW) with every input quiet, 8.7 mA (10.5 mW) with OpenSTA's default activity, typical Liberty corner (flow bench on the routed layout, CI run of cab8356) |
-| VDDT | receive tree only | set by the receive tree |
+| VDDT | receive tree only, tied to VDD | set by the receive tree |
 
-VDDT is kept apart so that the receive tree's current stays out of the IP's figure. The replica tree runs
-on VDD, so a difference between VDDT and VDD shows as phase error at the receive leaf.
+VDDT must be tied to VDD. It is a pin of its own only so that the receive tree's current stays out
+of the IP's figure; it is the VDD rail, not a second supply. The loop aligns the replica leaf, on VDD,
+with the CKIN pin, and the receive leaf, on VDDT, follows the pin only while the two are equal: a
+difference between them moves the receive leaf against the replica leaf, and the loop can't see it.
+The phase-error figures under Performance hold only with VDDT tied to VDD; in the runs behind them
+VDDT is a source at the corner's VDD.
 
 ## Operation
 
@@ -259,5 +264,6 @@ built as the replica (dsk_tree) is modelled:
 - The receive leaf also carries a dummy equal to fbbuf's input (a copy of dsk_refbuf with its output
   left open), because the replica leaf drives fbbuf. dsk_rxtree is the receive tree with this dummy.
   Without it the receive leaf sits about 4 ps early of the replica leaf at tt.
-- The receive tree has its own supply, VDDT, so that its current stays out of the IP's power figure.
-  The replica runs on VDD, so a difference between VDDT and VDD appears as phase error.
+- The receive tree's supply pin, VDDT, keeps its current out of the IP's power figure, and must be
+  tied to VDD. The replica runs on VDD, so the receive leaf follows the CKIN pin only while VDDT
+  equals VDD, and the phase-error figures under Performance hold only then.
