@@ -36,7 +36,8 @@ The fine section (dsk_fine) is drawn in Magic, and every deskew bench that holds
 latch, noise, model and loop) simulates its extracted netlist (capacitance only). Every other block is
 simulated from its schematic, and the control logic is timed as a routed layout on the kit's Liberty.
 All figures below come from `.ci/run` on a clean clone of commit cab8356 with an empty HOME (exit 0,
-deskew SIGNOFF OPEN with only pending rows, fine SIGNOFF PASS). The tables are printed by
+deskew SIGNOFF OPEN with only pending rows, fine SIGNOFF PASS); the run of 0c10dfb, which changed
+only the datasheet, printed the same tables line for line. The tables are printed by
 `make results-table RUN=FOLDER` (doc/results_table.py) from that run's values.csv and report.json. The
 loop rows come from the loop bench in its two-run form (a settling run with a behavioural line, then
 one transistor run from each side, forced 3 fine steps outside the window at the code the model locks
@@ -135,8 +136,9 @@ model) and a U clamp removed from the register block (logic_bench), were caught 
 so were the fine section's two faults (a load drawn with short gates and the load cell's schematic at
 the symbol's default gate length, both by LVS).
 
-The run took 62 minutes in all on 8 cores, 60 for the sign-off, and 434.1 CPU minutes, over the hour
-and the 240 CPU minutes aimed at (doc/notes/ci.md). The miss stands on the pending list (ci_time,
+The run of cab8356 took 62 minutes in all on 8 cores, 60 for the sign-off, and 434.1 CPU minutes; the
+run of 0c10dfb took 67 minutes, 65 for the sign-off, and 475.1 CPU minutes. Both are over the hour and
+the 240 CPU minutes aimed at (doc/notes/ci.md). The miss stands on the pending list (ci_time,
 bench_cpu), which CI prints with the rows not met.
 
 ## Getting started

@@ -21,6 +21,7 @@ the analysis minutes are ngspice's own timer summed over every bench and fault.
 | bc5172b | 1 | 53 min | 54 min | 326.5 | 395.9 (model and loop at ss stopped early) | deskew FAIL (model and loop block run at ss, a fault patch that no longer applied, model_agreement missed at ff), fine PASS, faults 1 of 3 and 1 of 1 |
 | 8dc781e | 0 | 53 min | 55 min | 383.9 | 559.8 | deskew OPEN, fine PASS, faults 2 of 2 and 2 of 2 |
 | cab8356 | 0 | 60 min | 62 min | 434.1 | 618.2 | deskew OPEN, fine PASS, faults 2 of 2 and 2 of 2 |
+| 0c10dfb | 0 | 65 min | 67 min | 475.1 | 675.4 | deskew OPEN, fine PASS, faults 2 of 2 and 2 of 2 |
 
 The runs of 2b7401d and 262f4be gave the same value for every row, so the spread of their run
 times is the machine's own. Both miss the aim of 240 CPU minutes, and the second also the hour. Of
@@ -133,6 +134,14 @@ bench fell from 27 to 8 analysis minutes. The loop and tdc benches, whose decks 
 38 and 25 minutes more than in the run of 8dc781e, since the sign-off again ran up to 15 processes on
 8 cores and ngspice's timer follows the clock. The sign-off took 60 minutes and 434.1 CPU minutes,
 both over the aim.
+
+The run of 0c10dfb (clone in ../ci-clone, HOME empty, from 18:00 to 19:07 UTC) changed only the
+datasheet after cab8356. `make results-table` on its folder printed the README's tables line for
+line, so every row there gave the same figure to the digits printed. Its analysis minutes were loop 339, tdc 206, duty 59, model
+19, pd 14, the tree-trunk fault 10, line 10, latch 8, refbuf 3, noise 2, div4 2, fine 1 and tree 1, of
+675; the flow bench took 14.8 minutes of wall time and 12.9 CPU minutes. With the same decks, the
+sign-off took 65 minutes and 475.1 CPU minutes, about 9 % over the run of cab8356, close to the 8 %
+spread seen between identical runs above; both stay over the aim.
 
 ## What sets the CPU time
 
