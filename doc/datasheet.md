@@ -264,6 +264,5 @@ built as the replica (dsk_tree) is modelled:
 - The receive leaf also carries a dummy equal to fbbuf's input (a copy of dsk_refbuf with its output
   left open), because the replica leaf drives fbbuf. dsk_rxtree is the receive tree with this dummy.
   Without it the receive leaf sits about 4 ps early of the replica leaf at tt.
-- The receive tree's supply pin, VDDT, keeps its current out of the IP's power figure, and must be
-  tied to VDD. The replica runs on VDD, so the receive leaf follows the CKIN pin only while VDDT
-  equals VDD, and the phase-error figures under Performance hold only then.
+- VDDT must be tied to VDD (Supplies): the replica runs on VDD, so the receive leaf follows the CKIN
+  pin only while VDDT equals VDD, and the phase-error figures under Performance hold only then.
